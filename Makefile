@@ -1,0 +1,39 @@
+# coolant-dq: the two commands of the README, and the smaller targets they are made of.
+#   make lane   the transistor lane at the typical corner: prints its figures, writes the eye plot
+#   make test   the project's tests, then the whole sign-off (its last line is the verdict)
+PY     ?= python3
+CFG    := signoff/coolant_dq.toml
+CORNER ?= tt
+SIMDIR  = build/signoff/coolant_dq.sim.$(B)/spec/$(B)/$(CORNER)
+
+.PHONY: lane test pytest signoff bench channel-plot cases lock
+
+lane:
+	signoff sim $(CFG) lane --corner $(CORNER)
+	@test -f build/signoff/coolant_dq.sim.lane/spec/lane/$(CORNER)/eye.png || \
+	  { echo "make lane: the lane wrote no eye plot (see build/signoff/coolant_dq.sim.lane/spec/lane/$(CORNER))" >&2; exit 1; }
+	mkdir -p docs/img
+	cp build/signoff/coolant_dq.sim.lane/spec/lane/$(CORNER)/eye.png docs/img/eye_$(CORNER).png
+
+test: pytest signoff
+
+pytest:
+	$(PY) -m pytest tests -q
+
+# The whole sign-off; exit 0 on SIGNOFF PASS or OPEN (all that fails is on signoff/pending).
+signoff:
+	signoff run $(CFG)
+
+# One bench at one corner while working: make bench B=ser4 CORNER=ss
+bench:
+	@test -n "$(B)" || { echo "make bench: name the bench, e.g. make bench B=ser4" >&2; exit 2; }
+	signoff sim $(CFG) $(B) --corner $(CORNER)
+
+channel-plot:
+	$(PY) scripts/plot_channel.py
+
+cases:
+	$(PY) tests/cases/make_cases.py
+
+lock:
+	signoff lock

@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+"""The transistor lane of coolant-dq at one corner: one DQ and the DQS path.
+
+PRBS7 at 8.0 Gb/s goes from d[3:0] through ser4, predrv, drv, the TX pad, the channel and the RX pad
+(with odt) to two StrongARM slicers clocked by the strobe (bench DQS source -> channel copies -> pads
++ odt -> dqsrx -> dqsdly), against VREF from vrefdac; 14 dummy slicers load VREF and the strobe as the
+rest of the byte does (design review R7). The decided bits are compared with those sent.
+
+It is the `lane` command bench of signoff/coolant_dq.toml: it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST
+and $SIGNOFF_DIR, writes the corner's whole deck into $SIGNOFF_DIR, runs ngspice there (one thread),
+checks from the log and the data that the transient reached its end, and prints its figures as
+`name = number` lines. It exits non-zero when the simulation or a measurement fails.
+
+`--behav BLOCKS` replaces the named blocks by the stand-ins of benches/behav/behav.sp (for the bench's
+own test); the sign-off runs it with none.
+"""
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import measure as ms  # noqa: E402
+
+UI = 125e-12                 # 8.0 Gb/s
+TCK = 4 * UI                 # ck0 period, 2 GHz quadrature clocks
+T0 = 100e-12                 # first ck0 rising edge starts here (mid-swing at T0 + 10 ps)
+TEDGE = 20e-12               # bench clock and data edges
+PREAMBLE = 48                # 1010... bits before the PRBS: settling, and the duty-cycle section
+DUTY_SKIP = 16               # preamble bits left out of the duty measurement (channel settling)
+BLOCKS = ("ser4", "predrv", "drvleg", "dqsrx", "dqsdly", "slicer", "vrefdac")
+
+# Hand-chosen codes for the typical corner (the logic finds them in a later issue).
+TT_CODES = {
+    # ZQ trim of the driver's legs and the termination's legs: the codes at which one leg measures
+    # 240 ohm at tt in the drvleg bench (pull-up, pull-down).
+    "zpu": 32, "zpd": 32,
+    # PVT segment codes: the typical corner's map (segments early = 1); the tx bench's tt setting.
+    "vgp": (1, 0, 0), "vgn": (1, 0, 0),
+    # VREF code: nearest the mid-level of the settled RX swing, (VOL + VDDQ)/2 ~ 0.50 V ~ 0.714 VDDQ.
+    "vref": 34,
+    # Strobe delay code: puts the slicers' decision at the centre of the RX-pad eye at tt.
+    "dqsdly": 40,
+}
+# Launch time of d[3:0] after ck0 rises (inside ser4's window of 30 to 300 ps).
+T_LAUNCH = 150e-12
+# From the ck0 edge that starts slot 0 (one ck0 period after the launch) to the DQ TX pad's crossing
+# for that bit, measured at tt by this bench (tx_latency_ps); the DQS source is edge-aligned with it,
+# and dqs_dq_skew_ps prints the error left at each corner.
+T_DQ_LAT = 48e-12
+# The stand-ins' own timing (bench test only): their DQ latency, and the strobe delay that centres
+# their eye (from the behavioural run of tests/test_lane_behav.py).
+BEHAV_T_DQ_LAT = 48e-12
+BEHAV_DQSDLY = 136e-12
+
+
+def prbs7(n, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1), n bits, from a non-zero 7-bit seed."""
+    state, out = seed & 0x7F, []
+    for _ in range(n):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        out.append((state >> 6) & 1)
+        state = ((state << 1) | bit) & 0x7F
+    return out
+
+
+def bits_pattern(n_prbs):
+    """Preamble 1010..., then PRBS7, padded with PRBS7 to whole nibbles plus two spare nibbles."""
+    pre = [1 - (k % 2) for k in range(PREAMBLE)]
+    total = PREAMBLE + n_prbs
+    total += (-total) % 4 + 8
+    return pre + prbs7(total - PREAMBLE)
+
+
+def pwl(values, times, lo, hi):
+    """PWL text for a digital level sequence changing at the given times with TEDGE edges."""
+    pts = [(0.0, hi if values[0] else lo)]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t = times[k]
+            pts.append((t, hi if values[k - 1] else lo))
+            pts.append((t + TEDGE, hi if values[k] else lo))
+    return " ".join(f"{t:.6e} {v}" for t, v in pts)
+
+
+def code_nets(value, width):
+    return ["hi" if (value >> k) & 1 else "lo" for k in range(width)]
+
+
+def deck(args, bits, tstop, behav):
+    """The corner's whole lane deck as text."""
+    c = TT_CODES
+    name = {b: (b + "_behav" if b in behav else b) for b in BLOCKS}
+    drv = "drv_behav" if "drvleg" in behav else "drv"
+    odt = "odt_behav" if "drvleg" in behav else "odt"
+    vdd = "{vdd}"
+    zpu = " ".join(code_nets(c["zpu"], 6))
+    zpd = " ".join(code_nets(c["zpd"], 6))
+    vgp = " ".join("hi" if b else "lo" for b in c["vgp"])
+    vgn = " ".join("hi" if b else "lo" for b in c["vgn"])
+    vref = " ".join(code_nets(c["vref"], 6))
+    dly = " ".join(code_nets(c["dqsdly"], 8))
+    L = []
+    a = L.append
+    a(f"* coolant-dq lane at corner {os.environ.get('SIGNOFF_CORNER', '?')}: PRBS7 at 8.0 Gb/s, one DQ and DQS")
+    a(f".include {args.header}")
+    a(f".include {args.netlist}")
+    if drv == "drv":
+        a(f".include {ROOT}/blocks/drv.sp")
+        a(f".include {ROOT}/blocks/odt.sp")
+    a(f".include {ROOT}/channel/channel.sp")
+    if behav:
+        a(f".include {ROOT}/benches/behav/behav.sp")
+    a("* Supplies, one source for each energy share (architecture, Measurements: energy)")
+    a(f"Vtx vtx 0 {vdd}       $ ser4, predrv, drv: the DQ transmitter")
+    a(f"Vodt vodt 0 {vdd}     $ DQ receive termination")
+    a(f"Vrx vrx 0 {vdd}       $ the lane's two slicers")
+    a(f"Vvref vvref 0 {vdd}   $ vrefdac, shared by the byte (counted /8)")
+    a(f"Vdqs vdqs 0 {vdd}     $ DQS path: termination, dqsrx, dqsdly (counted /8)")
+    a(f"Vdum vdum 0 {vdd}     $ the 14 dummy slicers (not counted; their strobe load is)")
+    a(f"Vctl hi 0 {vdd}       $ static code and enable levels from the logic")
+    a("Vlo lo 0 0")
+    a("* 2 GHz quadrature clocks (bench sources; ser4 buffers them)")
+    for k, nm in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        td = T0 + k * UI
+        a(f"V{nm} {nm} 0 pulse(0 {vdd} {td:.4e} {TEDGE:.1e} {TEDGE:.1e} {TCK/2 - TEDGE:.4e} {TCK:.4e})")
+    nib = len(bits) // 4
+    launch = [T0 + 10e-12 + k * TCK + T_LAUNCH for k in range(nib)]
+    for i in range(4):
+        vals = [bits[4 * k + i] for k in range(nib)]
+        a(f"Vd{i} d{i} 0 pwl({pwl(vals, launch, 0, args.vdd)})")
+    a("* DQ transmitter")
+    a(f"xser d0 d1 d2 d3 ck0 ck90 ck180 ck270 hi dout vtx 0 {name['ser4']}")
+    a(f"xpre dout hi {vgp} {vgn} gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 vtx 0 {name['predrv']}")
+    a(f"xdrv gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 {zpu} {zpd} pad_tx vtx 0 {drv}")
+    a("xpadt pad_tx vtx 0 pad")
+    a("xchq pad_tx pad_rx channel")
+    a("xpadr pad_rx vodt 0 pad")
+    a(f"xodt pad_rx hi {zpu} vodt 0 {odt}")
+    a("* DQS: bench source behind 40 ohm, edge-aligned with DQ at the TX pad, through two channel copies")
+    lat = BEHAV_T_DQ_LAT if {"ser4", "predrv", "drvleg"} <= behav else T_DQ_LAT
+    tdqs = T0 + 10e-12 + TCK + lat - TEDGE / 2
+    a(f"Vdqst st 0 pulse(0 {vdd} {tdqs:.4e} {TEDGE:.1e} {TEDGE:.1e} {UI - TEDGE:.4e} {2*UI:.4e})")
+    a(f"Vdqsc sc 0 pulse({vdd} 0 {tdqs:.4e} {TEDGE:.1e} {TEDGE:.1e} {UI - TEDGE:.4e} {2*UI:.4e})")
+    a("Rst st dqst_tx 40")
+    a("Rsc sc dqsc_tx 40")
+    a("xpst dqst_tx vdqs 0 pad")
+    a("xpsc dqsc_tx vdqs 0 pad")
+    a("xcht dqst_tx dqst_rx channel")
+    a("xchc dqsc_tx dqsc_rx channel")
+    a("xprt dqst_rx vdqs 0 pad")
+    a("xprc dqsc_rx vdqs 0 pad")
+    a(f"xodtt dqst_rx hi {zpu} vdqs 0 {odt}")
+    a(f"xodtc dqsc_rx hi {zpu} vdqs 0 {odt}")
+    a(f"xdqsrx dqst_rx dqsc_rx hi dqs_cmos vdqs 0 {name['dqsrx']}")
+    inst = f" dly={BEHAV_DQSDLY:.4e}" if "dqsdly" in behav else ""
+    a(f"xdly dqs_cmos hi lo {dly} clk_r clk_f vdqs 0 {name['dqsdly']}{inst}")
+    a("Ccapr clk_r 0 2f   $ the logic's capture clock on each strobe phase (stand-in)")
+    a("Ccapf clk_f 0 2f")
+    a("* VREF and the slicers; the stated 15 mV offsets as bench sources in series with inn")
+    a(f"xvref {vref} hi vref vvref 0 {name['vrefdac']}")
+    a("Voffr vref_r vref 15m")
+    a("Vofff vref_f vref -15m")
+    a(f"xslr pad_rx vref_r clk_r rx_r rx_rb vrx 0 {name['slicer']}")
+    a(f"xslf pad_rx vref_f clk_f rx_f rx_fb vrx 0 {name['slicer']}")
+    a("Cqr rx_r 0 1f   $ capture flop input (stand-in)")
+    a("Cqf rx_f 0 1f")
+    a("* 14 dummy slicers: the rest of the byte on VREF and the strobe, inputs from a copy of the pad")
+    a("Edum pad_dum 0 pad_rx 0 1")
+    for k in range(14):
+        ck = "clk_r" if k < 7 else "clk_f"
+        a(f"xdum{k} pad_dum vref {ck} dq{k} dqb{k} vdum 0 {name['slicer']}")
+        a(f"Cdq{k} dq{k} 0 1f")
+    vecs = ("v(pad_tx) v(pad_rx) v(clk_r) v(clk_f) v(rx_r) v(rx_f) v(vref) v(dqst_tx) v(dqsc_tx) "
+            "i(vtx) i(vodt) i(vrx) i(vvref) i(vdqs)")
+    a(".control")
+    a("set wr_singlescale")
+    a("set wr_vecnames")
+    a("set numdgt=12")
+    a(f"save {vecs}")   # only what is measured: the channel copies alone hold ~1 GB a copy otherwise
+    a(f"tran {args.tstep:.3e} {tstop:.6e} 0 {args.tmax:.3e}")
+    a(f"linearize {vecs}")   # a uniform grid at tstep: strictly increasing time for the measurements
+    a(f"wrdata lane.dat {vecs}")
+    a("echo LANE_TRAN_DONE")
+    a(".endc")
+    a(".end")
+    return "\n".join(L) + "\n", vecs.split()
+
+
+def fail(msg):
+    print(f"lane: error: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_ngspice(workdir, deckfile, timeout):
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\n")
+        f.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    log = os.path.join(workdir, "lane.log")
+    t = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(log, "w") as lf:
+            rc = subprocess.run(["ngspice", "-b", deckfile], cwd=workdir, stdout=lf,
+                                stderr=subprocess.STDOUT, timeout=timeout).returncode
+    except FileNotFoundError:
+        fail("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        fail(f"ngspice did not finish within {timeout} s (see {log})")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = open(log, errors="replace").read()
+    bad = [ln for ln in text.splitlines()
+           if ln.lower().startswith("error") or "aborted" in ln.lower() or "timestep too small" in ln.lower()]
+    if rc != 0 or bad or "LANE_TRAN_DONE" not in text:
+        fail(f"ngspice run failed (exit {rc}); {bad[:3] if bad else 'no end marker'}; see {log}")
+    return cpu, time.time() - t
+
+
+def main():
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("--bits", type=int, default=254, help="PRBS7 bits after the preamble (>= 127)")
+    p.add_argument("--behav", default="", help="comma list of blocks to replace by stand-ins, or 'all'")
+    p.add_argument("--tstep", type=float, default=0.5e-12, help="output grid of the measured waveforms")
+    p.add_argument("--tmax", type=float, default=1e-12, help="largest time step (ASAP7 wants <= 1 ps)")
+    p.add_argument("--timeout", type=int, default=1800)
+    p.add_argument("--plot", default="eye.png", help="eye plot, written in the run folder")
+    args = p.parse_args()
+    if args.bits < 127:
+        fail("--bits must be at least 127 (one whole PRBS7 period)")
+    behav = set(BLOCKS) if args.behav == "all" else {b for b in args.behav.split(",") if b}
+    unknown = behav - set(BLOCKS)
+    if unknown:
+        fail(f"unknown block(s) for --behav: {', '.join(sorted(unknown))}")
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(var):
+            fail(f"${var} is not set: run this through `signoff sim signoff/coolant_dq.toml lane` or `make lane`")
+    args.header, args.netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    for f in (args.header, args.netlist):
+        if not os.path.isfile(f):
+            fail(f"missing file {f}")
+    try:
+        args.vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        fail(f"$SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
+    work = os.environ["SIGNOFF_DIR"]
+
+    bits = bits_pattern(args.bits)
+    tstop = T0 + 10e-12 + (len(bits) // 4 + 1) * TCK + 1.0e-9
+    text, vecs = deck(args, bits, tstop, behav)
+    with open(os.path.join(work, "lane.sp"), "w") as f:
+        f.write(text)
+    cpu, wall = run_ngspice(work, "lane.sp", args.timeout)
+
+    try:
+        d = ms.load_wrdata(os.path.join(work, "lane.dat"), 1 + len(vecs))
+    except ms.MeasureError as e:
+        fail(str(e))
+    t = d[:, 0]
+    if t[-1] < tstop * (1 - 1e-6):
+        fail(f"transient ended at {t[-1]:.4e} s, before {tstop:.4e} s")
+    col = {v: d[:, k + 1] for k, v in enumerate(vecs)}
+    vtx, vrx = col["v(pad_tx)"], col["v(pad_rx)"]
+    n_all = len(bits) - 8            # the two spare nibbles at the end are not judged
+    prbs = slice(PREAMBLE, PREAMBLE + args.bits)
+    slot0 = T0 + 10e-12 + TCK        # ck0 edge that starts slot 0 of nibble 0
+    try:
+        # Where bit 0 starts at each pad: searched around the expected latency.
+        t0_tx = ms.find_t0(t, vtx, UI, bits[:n_all], slot0, slot0 + 8 * UI)
+        t0_rx = ms.find_t0(t, vrx, UI, bits[:n_all], t0_tx, t0_tx + 8 * UI)
+        # Eye at the RX pad over the PRBS section (the preamble is settling).
+        ey = ms.eye(t, vrx, UI, t0_rx, bits[:PREAMBLE + args.bits], skip_bits=PREAMBLE)
+        # Duty cycle of the 1010 preamble at the RX pad, at the mid-level of the settled swing.
+        du = ms.duty(t, vrx, t0_rx + DUTY_SKIP * UI, t0_rx + PREAMBLE * UI, ey["vref"])
+        # Energy over the PRBS section, timed at the TX pad.
+        ta, tb = t0_tx + PREAMBLE * UI, t0_tx + (PREAMBLE + args.bits) * UI
+        e = {k: ms.energy(t, np.full_like(t, args.vdd), col[f"i({k})"], ta, tb, args.bits)
+             for k in ("vtx", "vodt", "vrx", "vvref", "vdqs")}
+    except ms.MeasureError as exc:
+        fail(f"measurement refused: {exc}")
+    e_bit = e["vtx"] + e["vodt"] + e["vrx"] + (e["vvref"] + e["vdqs"]) / 8
+
+    # Decisions: each rising edge of clk_r (clk_f) makes slicer_r (slicer_f) decide the bit whose
+    # RX-pad UI holds that instant; its q is read 0.8 UI later, before the slicer decides again.
+    errors, compared, offsets = 0, 0, []
+    vmid = args.vdd / 2
+    for clk, q in (("v(clk_r)", "v(rx_r)"), ("v(clk_f)", "v(rx_f)")):
+        ck = col[clk]
+        up = np.nonzero((ck[:-1] < vmid) & (ck[1:] >= vmid))[0]
+        for i in up:
+            tc = t[i] + (vmid - ck[i]) * (t[i + 1] - t[i]) / (ck[i + 1] - ck[i])
+            k = int(np.floor((tc - t0_rx) / UI))
+            if not (prbs.start <= k < prbs.stop):
+                continue
+            tq = tc + 0.8 * UI
+            if tq > t[-1]:
+                fail("a decision falls after the end of the transient")
+            got = 1 if np.interp(tq, t, col[q]) > vmid else 0
+            errors += got != bits[k]
+            compared += 1
+            offsets.append(tc - (t0_rx + k * UI) - ey["t_centre"])
+    if compared == 0:
+        fail("no slicer decision fell inside the PRBS section (strobe missing?)")
+    # DQS edges against the DQ bit boundaries at the TX pad (edge-aligned by construction at tt).
+    xs, _ = ms.crossings(t, col["v(dqst_tx)"] - col["v(dqsc_tx)"], 0.0, ta, tb)
+    if len(xs) < 8:
+        fail("the DQS pair does not toggle at the TX pads")
+    dqs_skew = float(np.median((xs - t0_tx + UI / 2) % UI - UI / 2))
+
+    out = {
+        "prbs_errors": errors,
+        "prbs_bits": compared,
+        "eye_height_mv": ey["height_v"] * 1e3,
+        "eye_width_ui": ey["width_ui"],
+        "energy_pj_bit": e_bit * 1e12,
+        "duty_pct": du,
+        "e_tx_pj_bit": e["vtx"] * 1e12,
+        "e_odt_pj_bit": e["vodt"] * 1e12,
+        "e_rx_pj_bit": e["vrx"] * 1e12,
+        "e_share_pj_bit": (e["vvref"] + e["vdqs"]) / 8 * 1e12,
+        "eye_vref_mv": ey["vref"] * 1e3,
+        "strobe_to_centre_ps": float(np.median(offsets)) * 1e12,
+        "dqs_dq_skew_ps": dqs_skew * 1e12,
+        "tx_latency_ps": (t0_tx - slot0) * 1e12,
+        "cpu_s": cpu,
+        "cpu_s_per_bit": cpu / len(bits),
+    }
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    try:
+        plot_eye(os.path.join(work, args.plot), t, vrx, t0_rx, bits, args, ey)
+    except Exception as exc:  # the figures stand; a missing plot is reported, not hidden
+        fail(f"eye plot not written: {exc}")
+
+
+def plot_eye(path, t, v, t0, bits, args, ey):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for k in range(PREAMBLE, PREAMBLE + args.bits - 1):
+        a, b = t0 + (k - 0.5) * UI, t0 + (k + 1.5) * UI
+        m = (t >= a) & (t <= b)
+        ax.plot((t[m] - t0 - k * UI) * 1e12, v[m] * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
+    ax.axhline(ey["vref"] * 1e3, color="k", lw=0.6, ls=":")
+    ax.axvline(ey["t_best"] * 1e12, color="tab:red", lw=0.6, ls=":")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    ax.set_title(f"RX pad eye, lane at {corner}: {ey['height_v']*1e3:.0f} mV, {ey['width_ui']:.2f} UI "
+                 f"(benches/lane.py)", fontsize=9)
+    ax.set_xlabel("time in the UI (ps)")
+    ax.set_ylabel("RX pad (mV)")
+    ax.set_xlim(-UI / 2 * 1e12, 1.5 * UI * 1e12)
+    fig.tight_layout()
+    tmp = path + ".tmp.png"
+    fig.savefig(tmp)
+    os.replace(tmp, path)
+
+
+if __name__ == "__main__":
+    main()

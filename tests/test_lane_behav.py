@@ -1,0 +1,73 @@
+"""The lane bench's own test: benches/lane.py on the behavioural stand-ins of benches/behav/.
+
+The stand-ins are ideal enough that the lane must carry PRBS7 without an error, so this checks the
+bench script itself (deck writing, the run, the end-of-analysis check, the bit comparison, the
+measurements it calls) apart from the transistor blocks. It runs ngspice directly, with a header
+written here that defines only the corner parameters (the stand-ins and the pad need no device
+models), so it takes seconds instead of the transistor lane's minutes.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LANE = os.path.join(ROOT, "benches", "lane.py")
+
+
+def run_lane(tmp_path, *extra):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the lane bench cannot run")
+    header = tmp_path / "header.spice"
+    header.write_text("* behavioural lane test: corner parameters only\n"
+                      ".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n"
+                      ".param wload=1.5e-16\n.param sigvt1=0.03\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header),
+               SIGNOFF_NETLIST=os.path.join(ROOT, "blocks", "pad.sp"),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="behav")
+    return subprocess.run([sys.executable, LANE, "--behav", "all", *extra], env=env,
+                          capture_output=True, text=True, timeout=600)
+
+
+def figures(text):
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_behavioural_lane_carries_prbs7(tmp_path):
+    r = run_lane(tmp_path, "--bits", "127")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["prbs_bits"] >= 127
+    assert f["prbs_errors"] == 0
+    assert f["eye_height_mv"] > 70 and f["eye_width_ui"] > 0.5
+    assert 45 < f["duty_pct"] < 55
+    assert f["energy_pj_bit"] > 0
+    assert (tmp_path / "eye.png").stat().st_size > 0
+
+
+def test_lane_refuses_too_few_bits(tmp_path):
+    r = run_lane(tmp_path, "--bits", "100")
+    assert r.returncode != 0
+    assert "at least 127" in r.stderr
+
+
+def test_lane_refuses_unknown_block(tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text(".param vdd=0.7\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(header),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7")
+    r = subprocess.run([sys.executable, LANE, "--behav", "nosuchblock"], env=env,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0
+    assert "unknown block" in r.stderr
+
+
+def test_lane_needs_its_environment(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    r = subprocess.run([sys.executable, LANE], env=env, capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0
+    assert "SIGNOFF_HEADER" in r.stderr
