@@ -5,7 +5,7 @@
 * Digital parts are XSPICE; the kit notes say XSPICE gates and bridges default to 1 ns delays and
 * edges, so every delay and edge is set here explicitly.
 
-.model bh_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-13 fall_delay=1e-13)
+.model bh_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model bh_dac dac_bridge(out_low=0 out_high={vdd} t_rise=12p t_fall=12p)
 .model bh_ff d_dff(clk_delay=8p set_delay=8p reset_delay=8p rise_delay=1p fall_delay=1p)
 .model bh_lat d_dlatch(data_delay=8p enable_delay=8p set_delay=8p reset_delay=8p rise_delay=1p fall_delay=1p)

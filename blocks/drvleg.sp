@@ -1,0 +1,96 @@
+* drvleg: one 240 ohm POD driver leg, pull-up and pull-down, each with 6-bit binary ZQ trim.
+* Ports: gp gn zpu0..zpu5 zpd0..zpd5 pad vdd vss
+*   gp    pull-up data gate (PMOS gates; 0 = the enabled pull-up fingers conduct)
+*   gn    pull-down data gate (NMOS gates; 1 = the enabled pull-down fingers conduct)
+*   zpuK  pull-up trim bit K (1 = finger enabled), static 0/vdd, LSB first
+*   zpdK  pull-down trim bit K (1 = finger enabled), static 0/vdd, LSB first
+*   pad   leg output
+* Scheme: each finger is a data transistor at the rail (gate gp or gn) in series with a code switch
+* (static gate) toward the pad, so the code never sits in the data path: the data gates are the
+* nodes the pre-driver drives and senses, their load does not change with the code, and no finger is
+* later than another. A base finger (code switch tied on) carries the part of the conductance that
+* the code never removes. Bit K has 2^K times the LSB finger, so the code is exactly binary.
+* Each side meets the pad through its own series resistor {40*rscale}: it takes 1/6 of the leg's
+* 240 ohm and damps the code step (the transistor part is non-linear over the POD swing).
+* Sizing (ASAP7 lvt, pad held at VDD/2, simulated by sweeping every code at tt, ss, ff):
+*   pull-down finger unit: data 1 fin + code 1 fin (about half a fin's conductance); base 45 units.
+*   pull-up finger unit: data 1 fin + code 6 fins (about 0.86 of a fin: the PMOS needs a coarser
+*     LSB than the NMOS because its corner spread is wider, 2.2x in conductance from ff/rscale 0.8
+*     to ss/rscale 1.2 against 1.9x for the NMOS); base 34 units.
+*   240 ohm falls at code ~25 (pull-up) and ~26 (pull-down) at tt, ~57/56 at ss with rscale 1.2,
+*     ~8/8 at ff with rscale 0.8: at least 5 LSB (the ~4 LSB comparator offset + 1) from either end.
+*     The tt code sits below mid-range because the spread is lopsided (ss needs +55 % pull-up
+*     conductance, ff only -29 %).
+* Simulated: benches/drvleg_tb.sp (signoff bench drvleg) at tt, ss, ff; figures in docs/datasheet.
+.subckt drvleg gp gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss
+* ---- series resistors (linearity; 1/6 of the leg)
+Rpd pad nd {40*rscale}    $ pull-down series R: damps the code step, takes 40 of the 240 ohm
+Rpu pad nu {40*rscale}    $ pull-up series R, same reason
+* ---- pull-down: base finger and binary fingers, data NMOS at vss, code NMOS toward the pad
+Nnb_c nd vdd snb vss nmos_lvt l=20n nfin=45   $ base code switch tied on: 45 units carry the floor of the range (code 0 = ~365 ohm at tt)
+Nnb_d snb gn vss vss nmos_lvt l=20n nfin=45   $ base data device, 45 units
+Nn0_c nd zpd0 sn0 vss nmos_lvt l=20n nfin=1   $ bit 0 code switch, 1 unit(s): equal to its data device, halves a fin's conductance so the LSB is ~1.4 % at tt
+Nn0_d sn0 gn vss vss nmos_lvt l=20n nfin=1    $ bit 0 data device, 1 fin(s) (binary weight)
+Nn1_c nd zpd1 sn1 vss nmos_lvt l=20n nfin=2   $ bit 1 code switch, 2 unit(s): equal to its data device, halves a fin's conductance so the LSB is ~1.4 % at tt
+Nn1_d sn1 gn vss vss nmos_lvt l=20n nfin=2    $ bit 1 data device, 2 fin(s) (binary weight)
+Nn2_c nd zpd2 sn2 vss nmos_lvt l=20n nfin=4   $ bit 2 code switch, 4 unit(s): equal to its data device, halves a fin's conductance so the LSB is ~1.4 % at tt
+Nn2_d sn2 gn vss vss nmos_lvt l=20n nfin=4    $ bit 2 data device, 4 fin(s) (binary weight)
+Nn3_c nd zpd3 sn3 vss nmos_lvt l=20n nfin=8   $ bit 3 code switch, 8 unit(s): equal to its data device, halves a fin's conductance so the LSB is ~1.4 % at tt
+Nn3_d sn3 gn vss vss nmos_lvt l=20n nfin=8    $ bit 3 data device, 8 fin(s) (binary weight)
+Nn4_c nd zpd4 sn4 vss nmos_lvt l=20n nfin=16   $ bit 4 code switch, 16 unit(s): equal to its data device, halves a fin's conductance so the LSB is ~1.4 % at tt
+Nn4_d sn4 gn vss vss nmos_lvt l=20n nfin=16    $ bit 4 data device, 16 fin(s) (binary weight)
+Nn5_c nd zpd5 sn5 vss nmos_lvt l=20n nfin=32   $ bit 5 code switch, 32 unit(s): equal to its data device, halves a fin's conductance so the LSB is ~1.4 % at tt
+Nn5_d sn5 gn vss vss nmos_lvt l=20n nfin=32    $ bit 5 data device, 32 fin(s) (binary weight)
+* ---- pull-up: base finger and binary fingers, data PMOS at vdd, code PMOS toward the pad
+Npb_c nu vss spb vdd pmos_lvt l=20n nfin=204   $ base code switch tied on, 6x its data device (unit ratio)
+Npb_d spb gp vdd vdd pmos_lvt l=20n nfin=34    $ base data device: 34 units carry the floor of the range (code 0 = ~400 ohm at tt)
+Np0_c nu zb0 sp0 vdd pmos_lvt l=20n nfin=6   $ bit 0 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np0_d sp0 gp vdd vdd pmos_lvt l=20n nfin=1    $ bit 0 data device, 1 fin(s) (binary weight)
+Np1_c nu zb1 sp1 vdd pmos_lvt l=20n nfin=12   $ bit 1 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np1_d sp1 gp vdd vdd pmos_lvt l=20n nfin=2    $ bit 1 data device, 2 fin(s) (binary weight)
+Np2_c nu zb2 sp2 vdd pmos_lvt l=20n nfin=24   $ bit 2 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np2_d sp2 gp vdd vdd pmos_lvt l=20n nfin=4    $ bit 2 data device, 4 fin(s) (binary weight)
+Np3_c nu zb3 sp3 vdd pmos_lvt l=20n nfin=48   $ bit 3 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np3_d sp3 gp vdd vdd pmos_lvt l=20n nfin=8    $ bit 3 data device, 8 fin(s) (binary weight)
+Np4_c nu zb4 sp4 vdd pmos_lvt l=20n nfin=96   $ bit 4 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np4_d sp4 gp vdd vdd pmos_lvt l=20n nfin=16    $ bit 4 data device, 16 fin(s) (binary weight)
+Np5_c nu zb5 sp5 vdd pmos_lvt l=20n nfin=192   $ bit 5 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np5_d sp5 gp vdd vdd pmos_lvt l=20n nfin=32    $ bit 5 data device, 32 fin(s) (binary weight)
+* ---- local code inverters: the pull-up code switch (PMOS) needs zpuK inverted; static, minimum size
+Ni0n zb0 zpu0 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni0p zb0 zpu0 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni1n zb1 zpu1 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni1p zb1 zpu1 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni2n zb2 zpu2 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni2p zb2 zpu2 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni3n zb3 zpu3 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni3p zb3 zpu3 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni4n zb4 zpu4 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni4p zb4 zpu4 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni5n zb5 zpu5 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
+Ni5p zb5 zpu5 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
+* ---- wire loads on every local net
+Cw_pad pad vss {wload*cscale}
+Cw_nd nd vss {wload*cscale}
+Cw_nu nu vss {wload*cscale}
+Cw_snb snb vss {wload*cscale}
+Cw_spb spb vss {wload*cscale}
+Cw_sn0 sn0 vss {wload*cscale}
+Cw_sn1 sn1 vss {wload*cscale}
+Cw_sn2 sn2 vss {wload*cscale}
+Cw_sn3 sn3 vss {wload*cscale}
+Cw_sn4 sn4 vss {wload*cscale}
+Cw_sn5 sn5 vss {wload*cscale}
+Cw_sp0 sp0 vss {wload*cscale}
+Cw_sp1 sp1 vss {wload*cscale}
+Cw_sp2 sp2 vss {wload*cscale}
+Cw_sp3 sp3 vss {wload*cscale}
+Cw_sp4 sp4 vss {wload*cscale}
+Cw_sp5 sp5 vss {wload*cscale}
+Cw_zb0 zb0 vss {wload*cscale}
+Cw_zb1 zb1 vss {wload*cscale}
+Cw_zb2 zb2 vss {wload*cscale}
+Cw_zb3 zb3 vss {wload*cscale}
+Cw_zb4 zb4 vss {wload*cscale}
+Cw_zb5 zb5 vss {wload*cscale}
+.ends drvleg

@@ -1,0 +1,53 @@
+* slicer: receive data slicer, StrongARM latch with a set-reset output latch.
+* Ports: inp inn clk q qb vdd vss
+*   inp  receive pad (POD, 0.30 .. 0.70 V)
+*   inn  reference (VREF, about 0.50 V, shared by the byte's 16 slicers)
+*   clk  strobe from dqsdly, CMOS 0..vdd; rising = evaluate, low = precharge
+*   q    1 when inp > inn at the clock's rising edge; q and qb hold until the next decision
+*   qb   complement of q
+* Topology: NMOS input pair on a clocked tail; NMOS and PMOS cross-coupled pairs regenerate oa/ob,
+* which are precharged high with the integration nodes xa/xb. oa falls when inp > inn. Two equal
+* inverters isolate oa/ob from the output latch, so the latch's state loads both sides alike (the
+* first cut drove a NAND latch straight from oa/ob: its state-dependent load gave an offset of
+* more than 10 mV, so +10 mV and -10 mV inputs both decided 0). The output stage is the driven set-reset latch: q is pulled up by oa low and pulled down
+* by ib high, qb the same way on the other side, and a weak cross-coupled inverter pair holds the
+* decision while oa = ob = high in precharge.
+* Simulated (benches/slicer_tb.sp, q load 1 fF, qb open) at tt, ss and ff; figures in the datasheet.
+.subckt slicer inp inn clk q qb vdd vss
+* --- StrongARM core
+N0  t   clk vss vss nmos_lvt l=20n nfin=20  $ tail switch: half the pair's fins keeps regeneration fast at ss and clk load moderate
+N1  xa  inp t   vss nmos_lvt l=20n nfin=40  $ input pair: 40 fins sets noise and offset against kick charge on VREF (see datasheet)
+N2  xb  inn t   vss nmos_lvt l=20n nfin=40  $ input pair: matched to N1
+N3  oa  ob  xa  vss nmos_lvt l=20n nfin=8   $ NMOS latch pair: 1/5 of the input pair, regeneration gain without loading xa/xb
+N4  ob  oa  xb  vss nmos_lvt l=20n nfin=8   $ NMOS latch pair: matched to N3
+N5  oa  ob  vdd vdd pmos_lvt l=20n nfin=4   $ PMOS latch pair: restores the losing side to vdd, half the NMOS pair
+N6  ob  oa  vdd vdd pmos_lvt l=20n nfin=4   $ PMOS latch pair: matched to N5
+N7  oa  clk vdd vdd pmos_lvt l=20n nfin=3   $ precharge of oa: back to vdd within the 125 ps low phase at ss
+N8  ob  clk vdd vdd pmos_lvt l=20n nfin=3   $ precharge of ob: matched to N7
+N9  xa  clk vdd vdd pmos_lvt l=20n nfin=2   $ precharge of xa: removes the previous decision's memory
+N10 xb  clk vdd vdd pmos_lvt l=20n nfin=2   $ precharge of xb: matched to N9
+* --- isolating inverters (equal loads on oa and ob whatever the latch holds)
+N11 ia  oa  vdd vdd pmos_lvt l=20n nfin=2   $ small: its gate is part of oa's load
+N12 ia  oa  vss vss nmos_lvt l=20n nfin=2   $ small: its gate is part of oa's load
+N13 ib  ob  vdd vdd pmos_lvt l=20n nfin=2   $ matched to N11
+N14 ib  ob  vss vss nmos_lvt l=20n nfin=2   $ matched to N12
+* --- driven set-reset latch
+N15 q   oa  vdd vdd pmos_lvt l=20n nfin=3   $ sets q: drives 1 fF of capture flop within a few ps, overrides the keeper
+N16 q   ib  vss vss nmos_lvt l=20n nfin=3   $ resets q: same strength as N15
+N17 qb  ob  vdd vdd pmos_lvt l=20n nfin=3   $ sets qb: matched to N15
+N18 qb  ia  vss vss nmos_lvt l=20n nfin=3   $ resets qb: matched to N16
+N19 q   qb  vdd vdd pmos_lvt l=20n nfin=1   $ keeper: one fin, weaker than the drivers it must yield to
+N20 q   qb  vss vss nmos_lvt l=20n nfin=1   $ keeper
+N21 qb  q   vdd vdd pmos_lvt l=20n nfin=1   $ keeper
+N22 qb  q   vss vss nmos_lvt l=20n nfin=1   $ keeper
+* --- wire loads of the local nets
+Cw1 t   vss {wload*cscale}
+Cw2 xa  vss {wload*cscale}
+Cw3 xb  vss {wload*cscale}
+Cw4 oa  vss {wload*cscale}
+Cw5 ob  vss {wload*cscale}
+Cw6 ia  vss {wload*cscale}
+Cw7 ib  vss {wload*cscale}
+Cw8 q   vss {wload*cscale}
+Cw9 qb  vss {wload*cscale}
+.ends slicer
