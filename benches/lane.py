@@ -31,8 +31,8 @@ UI = 125e-12                 # 8.0 Gb/s
 TCK = 4 * UI                 # ck0 period, 2 GHz quadrature clocks
 T0 = 100e-12                 # first ck0 rising edge starts here (mid-swing at T0 + 10 ps)
 TEDGE = 20e-12               # bench clock and data edges
-PREAMBLE = 48                # 1010... bits before the PRBS: settling, and the duty-cycle section
-DUTY_SKIP = 16               # preamble bits left out of the duty measurement (channel settling)
+PREAMBLE = 24                # 1010... bits before the PRBS: settling, and the duty-cycle section
+DUTY_SKIP = 8                # preamble bits left out of the duty measurement (channel settling)
 BLOCKS = ("ser4", "predrv", "drvleg", "dqsrx", "dqsdly", "slicer", "vrefdac")
 
 # Hand-chosen codes for the typical corner (the logic finds them in a later issue).
@@ -44,15 +44,16 @@ TT_CODES = {
     "vgp": (1, 0, 0), "vgn": (1, 0, 0),
     # VREF code: nearest the mid-level of the settled RX swing, (VOL + VDDQ)/2 ~ 0.50 V ~ 0.714 VDDQ.
     "vref": 34,
-    # Strobe delay code: puts the slicers' decision at the centre of the RX-pad eye at tt.
-    "dqsdly": 40,
+    # Strobe delay code: puts the slicers' decision at the centre of the RX-pad eye at tt: code 48
+    # left clk_r 19.7 ps before the centre (lane at tt), and the dqsdly bench gives 1.66 ps a step.
+    "dqsdly": 60,
 }
 # Launch time of d[3:0] after ck0 rises (inside ser4's window of 30 to 300 ps).
 T_LAUNCH = 150e-12
 # From the ck0 edge that starts slot 0 (one ck0 period after the launch) to the DQ TX pad's crossing
 # for that bit, measured at tt by this bench (tx_latency_ps); the DQS source is edge-aligned with it,
 # and dqs_dq_skew_ps prints the error left at each corner.
-T_DQ_LAT = 48e-12
+T_DQ_LAT = 112e-12
 # The stand-ins' own timing (bench test only): their DQ latency, and the strobe delay that centres
 # their eye (from the behavioural run of tests/test_lane_behav.py).
 BEHAV_T_DQ_LAT = 48e-12
@@ -225,10 +226,13 @@ def run_ngspice(workdir, deckfile, timeout):
 
 def main():
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("--bits", type=int, default=254, help="PRBS7 bits after the preamble (>= 127)")
+    p.add_argument("--bits", type=int, default=127,
+                   help="PRBS7 bits after the preamble (>= 127; one CPU-bound lane costs ~4 s a bit)")
     p.add_argument("--behav", default="", help="comma list of blocks to replace by stand-ins, or 'all'")
     p.add_argument("--tstep", type=float, default=0.5e-12, help="output grid of the measured waveforms")
-    p.add_argument("--tmax", type=float, default=1e-12, help="largest time step (ASAP7 wants <= 1 ps)")
+    p.add_argument("--tmax", type=float, default=2e-12,
+                   help="largest time step: 2 ps moved the pads by <= 8 mV on edges (<= 1 ps) against 1 ps, "
+                        "and cut the run by a quarter (tt, 3 ns; Design failures, Lane bench)")
     p.add_argument("--timeout", type=int, default=1800)
     p.add_argument("--plot", default="eye.png", help="eye plot, written in the run folder")
     args = p.parse_args()

@@ -1,0 +1,123 @@
+# coolant-dq datasheet (pre-layout, first cut)
+
+A DDR5-style DQ/DQS data slice on predictive ASAP7 low-threshold FinFETs at VDD = VDDQ = 0.7 V,
+8.0 Gb/s per pin. This sheet gathers the block figures as simulated; the sign-off rows, with their
+limits, are in the README's table of results.
+
+Every figure below was printed by the bench named in its table, run as
+`signoff sim signoff/coolant_dq.toml BENCH --corner C` (ngspice 45, one thread) in the session of
+2026-12-19, with the block netlists of this commit. Corners: tt 0.70 V 25 C (R, C nominal); ss
+0.665 V 105 C (R, C +20 %); ff 0.735 V 0 C (R, C -20 %). "not run" means what it says. The corners
+and the PVT code map come in a later issue: at ss and ff the blocks run with the typical corner's
+codes unless the table says otherwise, so those columns show the uncompensated block.
+
+## Channel (bench `channel`; channel/channel.sp, a fixed board and package model)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| insertion loss at 2 / 4 / 8 GHz, pad to pad, 45 ohm ports (dB) | 3.285 / 5.130 / 8.652 | - / 5.20 / - | - / 5.07 / - |
+| group delay at 4 GHz, pads included (ps) | 136.8 | | |
+| Z0, bare board trace / one package (ohm) | 45.59 / 45.52 | | |
+| DC resistance, whole channel (ohm) | 1.92 | | |
+
+Controller package, board trace and DRAM package: 20 + 100 + 20 sections of 0.15 mm, each with
+three parallel R-L skin branches (R within 2.4 % of rdc*sqrt(1 + f/12.5 MHz) over 0.2..20 GHz) and
+three series R-C dielectric branches in the shunt (G within 3.1 % of g1*f). The loss per mm is
+several times a real laminate's: the price of 5 dB in 137 ps. The transient pulse response matches
+the inverse FFT of the AC transfer function within 0.02 % of the peak (tests/test_channel.py).
+![channel loss](img/channel_loss.png)
+
+## ser4 (bench `ser4`; 189 devices)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors, data changing 30 ps / 300 ps after ck0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| latency, ck0 edge opening slot 0 to dout at vdd/2 (ps) | 40.2 | 54.7 | 31.7 |
+| jitter p-p on the 125 ps grid, DCD included (ps) | 0.89 | 0.74 | 1.29 |
+| dout 20-80 % rise / fall into 3 fF (ps) | 10.6 / 12.4 | 15.8 / 17.4 | 7.7 / 9.5 |
+| supply current at 8 Gb/s (uA) | 28.7 | 27.8 | 31.5 |
+| idle (en = 0): dout p-p (mV) / supply (uA) | ~0 / 0.10 | ~0 / 0.30 | ~0 / 0.08 |
+
+Retimes d[3:0] on ck270 (75 ps setup and 155 ps hold inside the window 30..300 ps after ck0); d2
+and d3 pass a latch open while ck0 & ck90. A scratch scan of the launch time (not a committed
+bench) took data starting up to 380 ps at ss and from -110 ps at ff without an error.
+
+## Driver leg, driver and termination (benches `drvleg`, `odt`)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| one leg pull-up / pull-down at the tt code 25 / 26 (ohm) | 240.6 / 238.9 | 352.8 / 329.1 | 176.3 / 183.9 |
+| code for 240 ohm, pull-up / pull-down | 25 / 26 | 57 / 56 | 8 / 8 |
+| trip codes at rscale 0.8 ; 1.2, pull-up/pull-down | 23/24 ; 26/27 | 52/51 ; 56/55 | 8/7 ; 9/10 |
+| pull-up range, code 0..63 (ohm) | 401.8..155.9 | 592.7..226.0 | 292.6..115.4 |
+| pull-down range, code 0..63 (ohm) | 364.6..165.4 | 505.2..225.8 | 279.3..128.2 |
+| largest step near the corner's own code (%) | 1.63 | 1.00 | 2.39 (> 1.75) |
+| whole driver pull-up / pull-down at the tt code (ohm) | 40.09 / 39.81 | 58.8 / 54.8 | 29.4 / 30.7 |
+| termination at the tt code (ohm) | 60.14 | 88.2 | 44.1 |
+| termination off (en = 0): leakage (uA) | 0.043 | 0.91 | 0.014 |
+
+## Pre-driver and driver at the TX pad (bench `tx`: predrv + drv + pads + channel + odt)
+
+Each corner with its own 240-ohm ZQ code, as calibration would give; slew code vgn = vgp = 1,0,0.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| slew 20-80 % of settled swing, fall / rise (V/ns) | 8.24 / 6.22 | 7.28 / 4.63 | 9.69 / 7.69 |
+| fall, all segments early / all late (V/ns) | 8.35 / 7.96 | 7.65 / 6.72 | 9.70 / 9.54 |
+| rise, all early / all late (V/ns) | 7.43 / 5.89 | 5.60 / 4.39 | 9.13 / 7.27 |
+| non-overlap gap, fall / rise (ps; budget >= 5 at ff, <= 15 at ss) | 15.9 / 13.5 | 21.1 / 18.0 | 13.5 / 11.1 |
+| pad DCD (ps) | 0.24 | 3.66 | 0.11 |
+| din to TX pad (ps) | 85.1 | 105.9 | 72.3 |
+| longest dwell between 15 and 85 % (ps) | 12.2 | 10.6 | 9.9 |
+| VOL / VOH at the TX pad (mV) | 240 / 705 | 236 / 669 | 252 / 740 |
+| shoot-through charge (fC) | 3.2 | 5.3 | 2.8 |
+
+At tt, scratch runs of four slew codes gave fall / rise 8.40 / 7.51 (111), 8.39 / 7.00 (110),
+8.09 / 6.23 (100) and 7.62 / 5.92 V/ns (000): monotonic, but the code moves the falling edge little,
+because the 80 % point of the falling pad lies on the lossy channel's tail. The termination
+extremes (Ron 36 / 44, Rtt 54 / 66 ohm) were not run.
+
+## dqsrx (bench `dqsrx`; 31 devices)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| delay rise / fall (ps; budget <= 40 at ss) | 20.8 / 21.1 | 27.2 / 27.7 | 17.0 / 17.3 |
+| DCD (ps; budget <= 2 at ss) | 0.31 | 0.51 | 0.26 |
+| bias, inputs static (uA; budget <= 200) | 47.7 | 35.5 | 65.6 |
+| en = 0: supply (uA) / out's highest (mV) | 0.003 / 0.006 | 0.048 / 0.051 | 0.001 / 0.005 |
+| valid after en rises (ns; budget <= 20) | 3.9 | 6.1 | 2.1 |
+
+## dqsdly (bench `dqsdly`; 304 devices)
+
+Each output loaded with 15 fF, the charge equivalent of 8 slicer clocks and the capture clock.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| delay at code 0 (ps) | 191.6 | bench fails | 135.7 |
+| range, code 0 to 255 / LSB (ps) | 423.9 / 1.66 | bench fails | 244.6 / 0.96 |
+| half = 1: range / LSB (ps) | 862.4 / 3.38 | bench fails | 493.6 / 1.94 |
+| step at the 127 to 128 carry (ps) | 1.56 | bench fails | 0.84 |
+| largest single-bit error (ps) | 2.36 | bench fails | 2.12 |
+| out_f - out_r error over the codes (ps) | 1.21 | bench fails | 0.50 |
+| runts with en toggled asynchronously | 0 | bench fails | 0 |
+| supply at 4 GHz, code 128 (uA) | 429.5 | bench fails | 409.1 |
+
+Delay at tt: code 1 193.2, 2 194.8, 4 198.0, 8 204.3, 16 216.8, 32 242.6, 64 295.7, 127 402.8,
+128 404.3, 255 615.6 ps. At ss the bench loses pulses after its quiet gaps (plates of off switches
+leak at 105 C); codes 1 to 64 measured 288.4..466.0 ps there, about 2.8 ps a step, before it failed.
+
+## slicer (bench `slicer`; 23 devices)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| clk to q, 10 mV (ps; budget <= 35 at ss) | 17.9 | 24.7 | 13.4 |
+| clk to q, 50 / 200 mV (ps) | 15.8 / 15.4 | 21.6 / 20.8 | 11.8 / 11.8 |
+| wrong decisions | 0 | 0 | 0 |
+| kick charge on inn, peak-to-peak over a period (fC) | 1.03 | 0.93 | 1.17 |
+| clk input capacitance (fF) | 1.61 | 1.43 | 1.90 |
+| supply at 4 GHz (uA) | 17.1 | 16.4 | 19.2 |
+
+## vrefdac (bench `vrefdac`)
+
+See the second pass's figures in the README's open items; the first cut measured at tt: code 0 /
+32 / 63 = 350.0 / 492.3 / 630.1 mV, 4.44 mV a step, code 34 for 0.50 V, 71.7 uA.
