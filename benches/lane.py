@@ -42,8 +42,9 @@ TT_CODES = {
     "zpu": 25, "zpd": 26,
     # PVT segment codes: the typical corner's map (segments early = 1); the tx bench's tt setting.
     "vgp": (1, 0, 0), "vgn": (1, 0, 0),
-    # VREF code: nearest the mid-level of the settled RX swing, (VOL + VDDQ)/2 ~ 0.50 V ~ 0.714 VDDQ.
-    "vref": 34,
+    # VREF code: nearest the mid-level of the settled RX swing at tt, 482 mV in the lane at tt
+    # (eye_vref_mv); the vrefdac bench gives 0.50 VDDQ + 4.37 mV a code at tt.
+    "vref": 30,
     # Strobe delay code: puts the slicers' decision at the centre of the RX-pad eye at tt: code 48
     # left clk_r 19.7 ps before the centre (lane at tt), and the dqsdly bench gives 1.66 ps a step.
     "dqsdly": 60,
@@ -344,25 +345,32 @@ def main():
 
 
 def plot_eye(path, t, v, t0, bits, args, ey):
+    """RX-pad eye as a density plot of the folded PRBS section (small PNG)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    xs, ys = [], []
+    grid = np.arange(-0.5, 1.5, 1 / 200) * UI
     for k in range(PREAMBLE, PREAMBLE + args.bits - 1):
-        a, b = t0 + (k - 0.5) * UI, t0 + (k + 1.5) * UI
-        m = (t >= a) & (t <= b)
-        ax.plot((t[m] - t0 - k * UI) * 1e12, v[m] * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
+        xs.append(grid)
+        ys.append(np.interp(t0 + k * UI + grid, t, v))
+    x, y = np.concatenate(xs) * 1e12, np.concatenate(ys) * 1e3
+    fig, ax = plt.subplots(figsize=(6.0, 3.8), dpi=90)
+    h, xe, ye = np.histogram2d(x, y, bins=(150, 90))
+    ax.imshow(np.ceil(np.log1p(h.T) * 2) / 2, origin="lower", aspect="auto", cmap="Blues",
+              interpolation="nearest",
+              extent=(xe[0], xe[-1], ye[0], ye[-1]))
     ax.axhline(ey["vref"] * 1e3, color="k", lw=0.6, ls=":")
-    ax.axvline(ey["t_best"] * 1e12, color="tab:red", lw=0.6, ls=":")
+    ax.axvline(ey["t_centre"] * 1e12, color="tab:red", lw=0.6, ls=":")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    ax.set_title(f"RX pad eye, lane at {corner}: {ey['height_v']*1e3:.0f} mV, {ey['width_ui']:.2f} UI "
-                 f"(benches/lane.py)", fontsize=9)
+    ax.set_title(f"RX pad eye, lane at {corner}, {args.bits} PRBS7 bits: {ey['height_v']*1e3:.0f} mV, "
+                 f"{ey['width_ui']:.2f} UI (benches/lane.py)", fontsize=8)
     ax.set_xlabel("time in the UI (ps)")
     ax.set_ylabel("RX pad (mV)")
-    ax.set_xlim(-UI / 2 * 1e12, 1.5 * UI * 1e12)
     fig.tight_layout()
     tmp = path + ".tmp.png"
     fig.savefig(tmp)
+    plt.close(fig)
     os.replace(tmp, path)
 
 

@@ -119,5 +119,20 @@ leak at 105 C); codes 1 to 64 measured 288.4..466.0 ps there, about 2.8 ps a ste
 
 ## vrefdac (bench `vrefdac`)
 
-See the second pass's figures in the README's open items; the first cut measured at tt: code 0 /
-32 / 63 = 350.0 / 492.3 / 630.1 mV, 4.44 mV a step, code 34 for 0.50 V, 71.7 uA.
+Resistor string (9.77 kohm) with a break-before-make one-hot select and 2.6 pF of decoupling. The
+tt column is from `signoff sim ... vrefdac --corner tt`; the ss and ff columns are from the same
+deck run by ngspice with a copy of the sign-off header for that corner (not through signoff sim).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vref at code 0 / 32 / 63 (mV) | 355.6 / 495.6 / 631.1 | 339.3 / 471.6 / 599.3 | 373.4 / 520.3 / 662.7 |
+| step (mV; budget <= 5) | 4.37 | 4.13 | 4.59 |
+| code nearest 0.50 V (its level, mV) | 33 (499.9) | 39 (500.5) | 28 (502.0) |
+| supply (uA; budget <= 100) | 70.6 | 56.9 | 92.6 |
+| settling, code 0 to 63, to 1 mV (ns; budget <= 20) | 15.4 | 22.4 (miss) | 9.9 |
+| settling, one step, to 1 mV (ns) | 8.6 | 11.1 | 6.1 |
+| 16 slicers deciding alike: VREF excursion (mV; budget <= 5) | 3.92 | 2.95 | 5.49 (miss) |
+| vref with en = 0 (mV) | 700.0 | 664.9 | 735.0 |
+
+Code 0 sits 5.6 mV high at tt (0.508 VDDQ): the enable switch measures about 140 ohm where 60 was
+planned; not corrected yet.

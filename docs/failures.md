@@ -41,6 +41,22 @@ from the project's root; dates are the session's (2026-12-19).
   Cause: the stand-in strobe delay was a guess. Fix: its delay set from the measured offset (136 ps).
   Run: the behavioural lane.
 
+- **The transistor lane too slow: 125 s for 3 ns at tt.** Symptom: the first transistor-TX lane ran
+  ~40 s a simulated ns. Cause: device evaluation (BSIM-CMG through OSDI) takes ~85 % of the run
+  (ngspice `rusage all`: load 26.4 s of 31.1 s of transient time on 1.3 ns), ~3.5 Newton iterations a
+  time point and ~780 time points a ns, set by the circuit's own edges (a 5 ps step bound saved
+  little more than a 2 ps one). Attempts: (1) KLU in place of Sparse 1.3: 151 to 125 s on 3 ns; (2)
+  a 2 ps step bound in place of 1 ps: 125 to 91 s, with the TX pad moving <= 8 mV on edges (<= 1
+  ps) and the RX pad <= 4 mV against the 1 ps run; (3) the preamble cut from 48 to 24 bits and the
+  default run to 127 PRBS7 bits. Still open: the whole lane (2579 devices, of which vrefdac 813) takes
+  ~1000 s of CPU a corner against the issue's 10 minutes. Runs: scratch 3 ns and 1.3 ns copies of the
+  lane deck at tt (`ngspice -b`, `rusage all`); `signoff run` (cpu_s).
+- **1 error in 127 at ff.** Symptom: prbs_errors = 1 at ff, strobe_to_centre_ps = 42.7 (eye 0.77 UI).
+  Cause: every corner runs on the typical corner's codes and DQS timing; at ff the TX latency is 93
+  ps against 112 at tt and the strobe delay shorter, so the decision sits near the eye's edge. Fix:
+  per-corner codes from the logic (a later issue); the row prbs7_errors stays pending. Run: `signoff
+  run signoff/coolant_dq.toml` (lane at ff).
+
 ## ser4
 
 - **Pattern-dependent jitter, 10.5 ps p-p.** Symptom: jitter_pp_ps = 10.45 at tt, DCD 3.9 ps; the
@@ -112,6 +128,30 @@ from the project's root; dates are the session's (2026-12-19).
   large ones edge-rate dependent. Fix: the second pass switches each capacitor at its bottom plate.
   Run: `signoff sim ... dqsdly --corner tt` (first cut).
 
+## dqsdly (second pass)
+
+- **out_f - out_r drifted with code** (-0.5 ps at code 0 to -2.2 ps at 255). Cause: the phase
+  splitter took the slow line-end node directly, its threshold paired with no line stage. Fix: a
+  receiving inverter with the line's 4/5 ratio. Run: a scratch deck at codes 0 and 255, tt.
+- **The input inverter's N/P ratio swung that drift** (+0.7 ps with 3/3 fins, -1.1 ps with 3/4). Fix:
+  4/5 fins. Run: the same deck.
+- **half = 1 at code 0 was 43 ps slow, out_f - out_r -4.8 ps.** Cause: the twin load was joined
+  through a series half switch whose channel loaded the off element. Fix: the twin has its own switch
+  gated by code AND half. Run: the scratch bench at 2 GHz.
+- **Not monotonic at 127 to 128** (-0.94 ps at tt). Cause: the delay grows faster than linearly with
+  load, and the single-bit error figure hid it. Fix: a code-127 window and step_c128_ps in the bench,
+  and trimmed weights (code5 1.945, code6 3.87, code7 7.78, code0 0.585 units): +1.56 ps at tt. Run:
+  `signoff sim ... dqsdly --corner tt`.
+- **Open: a runt after a code change in a quiet line.** Symptom: the first out_r pulse 40 ps wide,
+  0.686 V peak (start_runt_count = 1 at tt and ff). Cause: a plate switched off (or left at DC) while
+  its node is high sits at vss, so the node's next falling edge sees that load once. Workaround (block
+  header): change codes while en = 0, or let a few strobe edges pass before raising en. Run: the
+  dqsdly bench at tt.
+- **Open: the bench fails at ss.** Symptom: after its ~1 ns quiet gaps, pulses are lost at codes 128
+  and 255 and at code 0 after the start burst; two measures are not found. Likely cause, not shown:
+  at 105 C the off switches leak and drain the plates of nodes held high during a gap (the runt above,
+  stronger). Run: `signoff sim ... dqsdly --corner ss`.
+
 ## slicer and vrefdac
 
 - **Slicer decided the same way for +10 and -10 mV.** Cause: a NAND latch driven straight from the
@@ -119,6 +159,21 @@ from the project's root; dates are the session's (2026-12-19).
   isolating inverters and a driven set-reset latch. Run: a scratch slicer deck at tt, +-10 mV.
 - **A clock-driven dummy made kickback worse** (2.06 to 2.67 fC). Cause: the dummy turns off earlier
   on the clock ramp than the tail falls, adding a -1.2 fC spike. Fix: dropped. Run: scratch kick deck.
+- **vrefdac transient aborted at the code edge** ("Timestep too small ... 2.5e-23", at ff in the
+  first cut, at tt in the second at 1.014 ns, at a decoder node). Cause: not found. It reproduced on
+  the DAC alone and on one decoder alone; it stayed with a break-before-make decode, thicker
+  inverters, skewed code bits, a 200 ps code edge and method=gear, and went away with a 30 ps code
+  edge or a maximum step of 5 ps or less: a convergence failure of the simulator on a large step
+  during switching, not a glitch of the circuit (the decode is break-before-make). Fix: the settling
+  runs use a 5 ps maximum step (a tighter step, no tolerance loosened). Run: `signoff sim ...
+  vrefdac --corner ff` (first cut); scratch decks of the second pass at tt, ss, ff.
+- **Open: full-scale VREF settling at ss and the byte's kick at ff.** Symptom: 22.4 ns at ss
+  (budget 20) and 5.49 mV at ff (budget 5). Cause: the string's output resistance is at least
+  x(1 - x) VDD / I, about 1.05 kohm at code 63 at ss with the string current held under 100 uA at
+  ff; with the select gate and 2.6 pF x 1.2 the step takes ~5.6 time constants. More C meets the ff
+  kick and worsens ss settling: a passive string and a capacitor can't meet both; a timed boost of
+  the string or a buffer would. Run: the vrefdac bench, second pass, at ss and ff (scratch copies of
+  the sign-off header).
 - **vrefdac bench at 8.5 min CPU.** Cause: a 40 ns run at 2 ps steps with two DAC copies and 16
   slicers. Fix: one DAC, slicer latches started in a state; still 2 min, reworked in the second pass.
   Run: `signoff sim ... vrefdac --corner tt`.
