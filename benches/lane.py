@@ -31,7 +31,7 @@ UI = 125e-12                 # 8.0 Gb/s
 TCK = 4 * UI                 # ck0 period, 2 GHz quadrature clocks
 T0 = 100e-12                 # first ck0 rising edge starts here (mid-swing at T0 + 10 ps)
 TEDGE = 20e-12               # bench clock and data edges
-PREAMBLE = 24                # 1010... bits before the PRBS: settling, and the duty-cycle section
+PREAMBLE = 16                # 1010... bits before the PRBS: settling, and the duty-cycle section
 DUTY_SKIP = 8                # preamble bits left out of the duty measurement (channel settling)
 BLOCKS = ("ser4", "predrv", "drvleg", "dqsrx", "dqsdly", "slicer", "vrefdac")
 
@@ -257,7 +257,9 @@ def main():
     work = os.environ["SIGNOFF_DIR"]
 
     bits = bits_pattern(args.bits)
-    tstop = T0 + 10e-12 + (len(bits) // 4 + 1) * TCK + 1.0e-9
+    # Ends 1 ns after the last judged bit leaves ser4's slot: covers the TX latency (~110..150 ps), the
+    # channel (137 ps), the strobe path and the read of the last decision, at every corner.
+    tstop = T0 + 10e-12 + TCK + (PREAMBLE + args.bits) * UI + 1.0e-9
     text, vecs = deck(args, bits, tstop, behav)
     with open(os.path.join(work, "lane.sp"), "w") as f:
         f.write(text)
@@ -334,7 +336,7 @@ def main():
         "dqs_dq_skew_ps": dqs_skew * 1e12,
         "tx_latency_ps": (t0_tx - slot0) * 1e12,
         "cpu_s": cpu,
-        "cpu_s_per_bit": cpu / len(bits),
+        "cpu_s_per_bit": cpu / (PREAMBLE + args.bits),   # a bit sent through the lane, preamble included
     }
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")

@@ -13,7 +13,8 @@ vrefdac bench: levels, LSB, code for 0.50 V, supply current, power-down, settlin
 *   vref_off_mv, idd_off_ua   vref and the supply current at en = 0
 * Settling (slicers idle, codes with 20 ps edges crossing vdd/2 at 1.01 ns; measured from 1.01 ns to
 * the last time |vref - vref(final code, operating point)| exceeds 1 mV; the figure is printed only if
-* vref is within 1 mV at the end of the run, 25 ns after the edge):
+* vref is within 1 mV at the end of the run, 25 ns after the edge). Time step: at most 2 ps across the
+* code edge (the corners of Vbk's PWL are breakpoints), at most 50 ps after it; see Vbk.
 *   settle_fs_ns   full-scale step, code 0 -> 63 (all bits together)
 *   settle_lsb_ns  one-LSB step, code c -> c + 1 (the training's step near 0.50 V)
 * Kickback: xc at code c; 16 clock periods at 4 GHz (20 ps edges) from 1 ns; every inp from one source,
@@ -33,6 +34,22 @@ Vc3 c3 0 dc 0 pwl(0 0 1n 0)
 Vc4 c4 0 dc 0 pwl(0 0 1n 0)
 Vc5 c5 0 dc 0 pwl(0 0 1n 0)
 Ven en 0 {vdd}
+* time-step guide for the settling runs, connected to nothing of the DAC: a PWL's corners are
+* breakpoints, so the step is at most 2 ps from 1.0 to 1.2 ns (the code edge and the decoders' switching)
+* and the runs may take 50 ps steps elsewhere. With no guide and a 20 or 50 ps maximum step, the
+* full-scale run aborted at the code edge ("timestep too small" at 1.014 ns, at tt with tran 20p, at
+* ff with tran 1p and 0.1p); a 5 ps maximum step throughout costs about three times the CPU.
+Vbk bk 0 pwl(0 0 1n 0 1.002n 0 1.004n 0 1.006n 0 1.008n 0 1.010n 0 1.012n 0 1.014n 0 1.016n 0
++ 1.018n 0 1.020n 0 1.022n 0 1.024n 0 1.026n 0 1.028n 0 1.030n 0 1.032n 0 1.034n 0 1.036n 0 1.038n 0
++ 1.040n 0 1.042n 0 1.044n 0 1.046n 0 1.048n 0 1.050n 0 1.052n 0 1.054n 0 1.056n 0 1.058n 0 1.060n 0
++ 1.062n 0 1.064n 0 1.066n 0 1.068n 0 1.070n 0 1.072n 0 1.074n 0 1.076n 0 1.078n 0 1.080n 0 1.082n 0
++ 1.084n 0 1.086n 0 1.088n 0 1.090n 0 1.092n 0 1.094n 0 1.096n 0 1.098n 0 1.100n 0 1.102n 0 1.104n 0
++ 1.106n 0 1.108n 0 1.110n 0 1.112n 0 1.114n 0 1.116n 0 1.118n 0 1.120n 0 1.122n 0 1.124n 0 1.126n 0
++ 1.128n 0 1.130n 0 1.132n 0 1.134n 0 1.136n 0 1.138n 0 1.140n 0 1.142n 0 1.144n 0 1.146n 0 1.148n 0
++ 1.150n 0 1.152n 0 1.154n 0 1.156n 0 1.158n 0 1.160n 0 1.162n 0 1.164n 0 1.166n 0 1.168n 0 1.170n 0
++ 1.172n 0 1.174n 0 1.176n 0 1.178n 0 1.180n 0 1.182n 0 1.184n 0 1.186n 0 1.188n 0 1.190n 0 1.192n 0
++ 1.194n 0 1.196n 0 1.198n 0 1.200n 0)
+Rbk bk 0 1k
 xc c0 c1 c2 c3 c4 c5 en vref_c vsc 0 vrefdac
 
 * the byte's 16 slicers on xc's vref (idle until the kickback run: clocks low, inp 0.30 V)
@@ -164,15 +181,15 @@ echo "step_c_mv = $&stepc"
 echo "idd_ua = $&imax"
 echo "vref_off_mv = $voff"
 echo "idd_off_ua = $ioff"
-* ---- settling 1: full scale, code 0 -> 63 (every bit rises at 1.0 ns). Maximum step 5 ps: with 20 ps
-* the run aborted at the code edge (timestep too small) at tt, ss and ff.
+* ---- settling 1: full scale, code 0 -> 63 (every bit rises at 1.0 ns). Step: 1 ps first step, at most
+* 2 ps across the edge (Vbk), at most 50 ps after it.
 alter @vc0[pwl] = [ 0 0 1n 0 1.02n $vddval ]
 alter @vc1[pwl] = [ 0 0 1n 0 1.02n $vddval ]
 alter @vc2[pwl] = [ 0 0 1n 0 1.02n $vddval ]
 alter @vc3[pwl] = [ 0 0 1n 0 1.02n $vddval ]
 alter @vc4[pwl] = [ 0 0 1n 0 1.02n $vddval ]
 alter @vc5[pwl] = [ 0 0 1n 0 1.02n $vddval ]
-tran 5p 26.01n
+tran 1p 26.01n 0 50p
 let efs = abs(v(vref_c) - $c63/1000)
 meas tran efs_end find efs at=26n
 meas tran tfs when efs=1e-3 cross=last
@@ -189,7 +206,7 @@ alter @vc2[pwl] = [ 0 $bv2 1n $bv2 1.02n $nv2 ]
 alter @vc3[pwl] = [ 0 $bv3 1n $bv3 1.02n $nv3 ]
 alter @vc4[pwl] = [ 0 $bv4 1n $bv4 1.02n $nv4 ]
 alter @vc5[pwl] = [ 0 $bv5 1n $bv5 1.02n $nv5 ]
-tran 5p 26.01n
+tran 1p 26.01n 0 50p
 let elsb = abs(v(vref_c) - $cnext/1000)
 meas tran elsb_end find elsb at=26n
 meas tran tlsb when elsb=1e-3 cross=last

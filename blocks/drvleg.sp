@@ -21,7 +21,7 @@
 *     ~8/8 at ff with rscale 0.8: at least 5 LSB (the ~4 LSB comparator offset + 1) from either end.
 *     The tt code sits below mid-range because the spread is lopsided (ss needs +55 % pull-up
 *     conductance, ff only -29 %).
-* Simulated: benches/drvleg_tb.sp (signoff bench drvleg) at tt, ss, ff; figures in docs/datasheet.
+* Simulated: benches/drvleg_tb.sp (signoff bench drvleg) at tt, ss, ff; figures in the datasheet (coolant-dq datasheet, driver leg section).
 .subckt drvleg gp gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss
 * ---- series resistors (linearity; 1/6 of the leg)
 Rpd pad nd {40*rscale}    $ pull-down series R: damps the code step, takes 40 of the 240 ohm

@@ -1,196 +1,237 @@
-* vrefdac: VREF generator for the byte's 16 slicers: resistor string, one-hot select, decoupling.
+* vrefdac: VREF generator for the byte's 16 slicers: resistor string, row/column select, decoupling.
 * Ports: code0 code1 code2 code3 code4 code5 en vref vdd vss
 *   code0..code5  static CMOS code, code0 = LSB; code 0 = 0.50 VDDQ, code 63 = 0.90 VDDQ
 *   en            1 = on (normal and idle: VREF stays on in idle); 0 = power-down
 *   vref          reference to the slicers' inn
-* String: vdd - Rtop - 64 tap cells of one 62 ohm unit each (taps s0..s63, s63 one unit below s64)
-*   - Rbot - Nen - vss. Above s63: Rtop + one unit = 976.5 ohm (0.10 of the string); 63 units between
-*   s0 and s63 (0.40); below s0: Rbot + Nen = 4882.5 ohm (0.50). Total 9.77 kohm: LSB = 0.40 VDDQ / 63,
-*   4.44 mV at 0.70 V.
-* Select: one transmission gate per tap onto vref (PMOS-heavy: over 0.45..0.67 V only the PMOS conducts),
-*   gated by NAND2(lo, hi) of two 3-to-8 decoders. Each decoder output turns on late and off early
-*   (break-before-make), so no two taps are ever connected together during a code change.
+* String: vdd - Rtop - 64 units of 62 ohm (taps s0..s63, s63 one unit below s64) - Rbot - Nen - vss.
+*   Above s63: Rtop + one unit = 976.5 ohm (0.10 of the string); 63 units between s0 and s63 (0.40);
+*   below s0: Rbot + Nen = 4882.5 ohm (0.50). Total 9.77 kohm: LSB = 0.40 VDDQ / 63, 4.44 mV at 0.70 V.
+* Select, row/column: the 64 taps form 8 rows of 8 (row i = code5..3 holds taps 8i..8i+7, column j =
+*   code2..0). Each tap's transmission gate joins its tap to its row node r0..r7, gated directly by its
+*   column line (colN = col, colbN = its complement, shared by the 8 rows: no per-tap logic). Each row
+*   node joins vref through one larger row transmission gate gated by the row line. The unselected
+*   rows' nodes sit at their column's tap, cut off from vref by their row gate.
+* Decode: two 3-to-8 decoders (vrefdac_dec3), rows from code5..3, columns from code2..0. Each line's
+*   active-low output comes from a shared NMOS tree (3 in series, weak) with three parallel PMOS
+*   pull-ups (strong), and its active-high output from an inverter that falls fast: a line turns off
+*   faster than the next one turns on (break-before-make), so no two taps are joined during a change.
 * Decoupling: Cdec on vref holds the kick of the slicers deciding together (see Cdec).
-* Power-down (en = 0): Nen opens the string; no current flows and vref rises to vdd through the string
-*   and the selected gate (vref = VDDQ while disabled).
-* Simulated (benches/vrefdac_tb.sp) at tt: LSB 4.37 mV, code 33 for 0.50 V, 70.6 uA, full-scale settle
-*   15.4 ns, 1-LSB settle 8.6 ns, byte kick 3.9 mV.
+* Power-down (en = 0): Nen opens the string; no current flows and every tap, row node and vref rise to
+*   vdd through the string and the selected gates (vref = VDDQ while disabled).
+* Devices: 265 transistors (taps 128, row gates 16, decoders 2 x 60, Nen 1).
+* Simulated (benches/vrefdac_tb.sp through signoff sim at tt, ss and ff):
+*   code 0 / 63 at 349.98 / 629.99 mV at tt (0.500 / 0.900 VDDQ), LSB 4.44 mV, code 34 for 0.50 V;
+*   supply 71.7 uA at tt, 94.1 at ff; full-scale settle 15.7 ns tt, 22.2 ss (budget 20: a miss, set by
+*   the string's 1.06 kohm output at code 63 and Cdec at ss), 10.4 ff; one-step settle 9.8 / 11.8 /
+*   7.6 ns; byte kick 3.8 / 2.9 / 5.2 mV (ff a miss). Break-before-make, from a scratch deck of the
+*   full-scale step at tt, ss, ff (old line's vdd/2 crossing before the new line's): columns 109 ps,
+*   rows 52 ps, both at ff (the least). All 64 codes monotonic at tt and ss (scratch op sweep).
 *
 * ---- local cells
-.subckt vrefdac_inv a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=1            $ minimum: static logic, drives a few gates
-Nn y a vss vss nmos_lvt l=20n nfin=1            $ minimum
-Cw y vss {wload*cscale}
-.ends vrefdac_inv
-.subckt vrefdac_nand2 a b y vdd vss
-Npa y a vdd vdd pmos_lvt l=20n nfin=1           $ minimum: static decode
-Npb y b vdd vdd pmos_lvt l=20n nfin=1           $ as Npa
-Nna y a m vss nmos_lvt l=20n nfin=2             $ two in series: two fins keep the fall near the rise
-Nnb m b vss vss nmos_lvt l=20n nfin=2           $ as Nna
-Cw1 m vss {wload*cscale}
-Cw2 y vss {wload*cscale}
-.ends vrefdac_nand2
-.subckt vrefdac_nor2 a b y vdd vss
-Npa m a vdd vdd pmos_lvt l=20n nfin=4           $ two in series: 4 fins drive 8 tap NAND2 inputs
-Npb y b m vdd pmos_lvt l=20n nfin=4             $ as Npa
-Nna y a vss vss nmos_lvt l=20n nfin=2           $ turn-off path: faster than the turn-on (break-before-make)
-Nnb y b vss vss nmos_lvt l=20n nfin=2           $ as Nna
-Cw1 m vss {wload*cscale}
-Cw2 y vss {wload*cscale}
-.ends vrefdac_nor2
-* 3-to-8 decoder with break-before-make outputs: y(k) = (a == k), rising only after nb(k) has been low
-* for four inverter delays, falling as soon as nb(k) rises. Two-input gates only: a 2-to-4 predecode
-* (NOR2) of a1..a0, then a NAND2 with a2 or its complement.
-.subckt vrefdac_dec3 a0 a1 a2 y0 y1 y2 y3 y4 y5 y6 y7 vdd vss
-Xi0 a0 b0 vdd vss vrefdac_inv
-Xi1 a1 b1 vdd vss vrefdac_inv
-Xi2 a2 b2 vdd vss vrefdac_inv
-Xp0 a0 a1 p0 vdd vss vrefdac_nor2
-Xp1 b0 a1 p1 vdd vss vrefdac_nor2
-Xp2 a0 b1 p2 vdd vss vrefdac_nor2
-Xp3 b0 b1 p3 vdd vss vrefdac_nor2
-Xn0 p0 b2 nb0 vdd vss vrefdac_nand2
-Xd0a nb0 d0a vdd vss vrefdac_inv
-Xd0b d0a d0b vdd vss vrefdac_inv
-Xd0c d0b d0c vdd vss vrefdac_inv
-Xd0d d0c d0d vdd vss vrefdac_inv
-Xo0 nb0 d0d y0 vdd vss vrefdac_nor2
-Xn1 p1 b2 nb1 vdd vss vrefdac_nand2
-Xd1a nb1 d1a vdd vss vrefdac_inv
-Xd1b d1a d1b vdd vss vrefdac_inv
-Xd1c d1b d1c vdd vss vrefdac_inv
-Xd1d d1c d1d vdd vss vrefdac_inv
-Xo1 nb1 d1d y1 vdd vss vrefdac_nor2
-Xn2 p2 b2 nb2 vdd vss vrefdac_nand2
-Xd2a nb2 d2a vdd vss vrefdac_inv
-Xd2b d2a d2b vdd vss vrefdac_inv
-Xd2c d2b d2c vdd vss vrefdac_inv
-Xd2d d2c d2d vdd vss vrefdac_inv
-Xo2 nb2 d2d y2 vdd vss vrefdac_nor2
-Xn3 p3 b2 nb3 vdd vss vrefdac_nand2
-Xd3a nb3 d3a vdd vss vrefdac_inv
-Xd3b d3a d3b vdd vss vrefdac_inv
-Xd3c d3b d3c vdd vss vrefdac_inv
-Xd3d d3c d3d vdd vss vrefdac_inv
-Xo3 nb3 d3d y3 vdd vss vrefdac_nor2
-Xn4 p0 a2 nb4 vdd vss vrefdac_nand2
-Xd4a nb4 d4a vdd vss vrefdac_inv
-Xd4b d4a d4b vdd vss vrefdac_inv
-Xd4c d4b d4c vdd vss vrefdac_inv
-Xd4d d4c d4d vdd vss vrefdac_inv
-Xo4 nb4 d4d y4 vdd vss vrefdac_nor2
-Xn5 p1 a2 nb5 vdd vss vrefdac_nand2
-Xd5a nb5 d5a vdd vss vrefdac_inv
-Xd5b d5a d5b vdd vss vrefdac_inv
-Xd5c d5b d5c vdd vss vrefdac_inv
-Xd5d d5c d5d vdd vss vrefdac_inv
-Xo5 nb5 d5d y5 vdd vss vrefdac_nor2
-Xn6 p2 a2 nb6 vdd vss vrefdac_nand2
-Xd6a nb6 d6a vdd vss vrefdac_inv
-Xd6b d6a d6b vdd vss vrefdac_inv
-Xd6c d6b d6c vdd vss vrefdac_inv
-Xd6d d6c d6d vdd vss vrefdac_inv
-Xo6 nb6 d6d y6 vdd vss vrefdac_nor2
-Xn7 p3 a2 nb7 vdd vss vrefdac_nand2
-Xd7a nb7 d7a vdd vss vrefdac_inv
-Xd7b d7a d7b vdd vss vrefdac_inv
-Xd7c d7b d7c vdd vss vrefdac_inv
-Xd7d d7c d7d vdd vss vrefdac_inv
-Xo7 nb7 d7d y7 vdd vss vrefdac_nor2
+* 3-to-8 decoder, both polarities: yb(k) = NAND(bits of k) as a shared NMOS tree (a2, then a1, then a0
+* from vss: 2 + 4 + 8 devices) with three PMOS pull-ups per line; y(k) = NOT yb(k).
+.subckt vrefdac_dec3 a0 a1 a2 y0 y1 y2 y3 y4 y5 y6 y7 yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 vdd vss
+Npi0 b0 a0 vdd vdd pmos_lvt l=20n nfin=2        $ input complement: drives 4 tree and 12 pull-up gates
+Nni0 b0 a0 vss vss nmos_lvt l=20n nfin=2        $ as Npi0
+Npi1 b1 a1 vdd vdd pmos_lvt l=20n nfin=2        $ as Npi0
+Nni1 b1 a1 vss vss nmos_lvt l=20n nfin=2        $ as Npi0
+Npi2 b2 a2 vdd vdd pmos_lvt l=20n nfin=2        $ as Npi0
+Nni2 b2 a2 vss vss nmos_lvt l=20n nfin=2        $ as Npi0
+Nt2_0 m0 b2 vss vss nmos_lvt l=20n nfin=4          $ tree root: 4 fins, so the 2-fin leaf sets the turn-on
+Nt2_1 m1 a2 vss vss nmos_lvt l=20n nfin=4          $ as Nt2_0
+Nt1_00 m00 b1 m0 vss nmos_lvt l=20n nfin=4         $ as Nt2_0
+Nt1_01 m01 a1 m0 vss nmos_lvt l=20n nfin=4         $ as Nt2_0
+Nt1_10 m10 b1 m1 vss nmos_lvt l=20n nfin=4         $ as Nt2_0
+Nt1_11 m11 a1 m1 vss nmos_lvt l=20n nfin=4         $ as Nt2_0
+Nt0_0 yb0 b0 m00 vss nmos_lvt l=20n nfin=2         $ leaf: 3 in series turn the line on slowly (break-before-make)
+Nt0_1 yb1 a0 m00 vss nmos_lvt l=20n nfin=2         $ as Nt0_0
+Nt0_2 yb2 b0 m01 vss nmos_lvt l=20n nfin=2         $ as Nt0_0
+Nt0_3 yb3 a0 m01 vss nmos_lvt l=20n nfin=2         $ as Nt0_0
+Nt0_4 yb4 b0 m10 vss nmos_lvt l=20n nfin=2         $ as Nt0_0
+Nt0_5 yb5 a0 m10 vss nmos_lvt l=20n nfin=2         $ as Nt0_0
+Nt0_6 yb6 b0 m11 vss nmos_lvt l=20n nfin=2         $ as Nt0_0
+Nt0_7 yb7 a0 m11 vss nmos_lvt l=20n nfin=2         $ as Nt0_0
+Npu0_0 yb0 b0 vdd vdd pmos_lvt l=20n nfin=4          $ one alone turns the line off: 4 fins, fast
+Npu0_1 yb0 b1 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu0_2 yb0 b2 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu1_0 yb1 a0 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu1_1 yb1 b1 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu1_2 yb1 b2 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu2_0 yb2 b0 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu2_1 yb2 a1 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu2_2 yb2 b2 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu3_0 yb3 a0 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu3_1 yb3 a1 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu3_2 yb3 b2 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu4_0 yb4 b0 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu4_1 yb4 b1 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu4_2 yb4 a2 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu5_0 yb5 a0 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu5_1 yb5 b1 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu5_2 yb5 a2 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu6_0 yb6 b0 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu6_1 yb6 a1 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu6_2 yb6 a2 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu7_0 yb7 a0 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu7_1 yb7 a1 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npu7_2 yb7 a2 vdd vdd pmos_lvt l=20n nfin=4          $ as Npu0_0
+Npy0 y0 yb0 vdd vdd pmos_lvt l=20n nfin=2          $ active-high line: rise follows the slow yb fall
+Nny0 y0 yb0 vss vss nmos_lvt l=20n nfin=4          $ fast fall: NMOS gates turn off early
+Npy1 y1 yb1 vdd vdd pmos_lvt l=20n nfin=2          $ as Npy0
+Nny1 y1 yb1 vss vss nmos_lvt l=20n nfin=4          $ as Nny0
+Npy2 y2 yb2 vdd vdd pmos_lvt l=20n nfin=2          $ as Npy0
+Nny2 y2 yb2 vss vss nmos_lvt l=20n nfin=4          $ as Nny0
+Npy3 y3 yb3 vdd vdd pmos_lvt l=20n nfin=2          $ as Npy0
+Nny3 y3 yb3 vss vss nmos_lvt l=20n nfin=4          $ as Nny0
+Npy4 y4 yb4 vdd vdd pmos_lvt l=20n nfin=2          $ as Npy0
+Nny4 y4 yb4 vss vss nmos_lvt l=20n nfin=4          $ as Nny0
+Npy5 y5 yb5 vdd vdd pmos_lvt l=20n nfin=2          $ as Npy0
+Nny5 y5 yb5 vss vss nmos_lvt l=20n nfin=4          $ as Nny0
+Npy6 y6 yb6 vdd vdd pmos_lvt l=20n nfin=2          $ as Npy0
+Nny6 y6 yb6 vss vss nmos_lvt l=20n nfin=4          $ as Nny0
+Npy7 y7 yb7 vdd vdd pmos_lvt l=20n nfin=2          $ as Npy0
+Nny7 y7 yb7 vss vss nmos_lvt l=20n nfin=4          $ as Nny0
+Cw0 b0 vss {wload*cscale}
+Cw1 b1 vss {wload*cscale}
+Cw2 b2 vss {wload*cscale}
+Cw3 m0 vss {wload*cscale}
+Cw4 m1 vss {wload*cscale}
+Cw5 m00 vss {wload*cscale}
+Cw6 m01 vss {wload*cscale}
+Cw7 m10 vss {wload*cscale}
+Cw8 m11 vss {wload*cscale}
+Cw9 yb0 vss {wload*cscale}
+Cw10 yb1 vss {wload*cscale}
+Cw11 yb2 vss {wload*cscale}
+Cw12 yb3 vss {wload*cscale}
+Cw13 yb4 vss {wload*cscale}
+Cw14 yb5 vss {wload*cscale}
+Cw15 yb6 vss {wload*cscale}
+Cw16 yb7 vss {wload*cscale}
+Cw17 y0 vss {wload*cscale}
+Cw18 y1 vss {wload*cscale}
+Cw19 y2 vss {wload*cscale}
+Cw20 y3 vss {wload*cscale}
+Cw21 y4 vss {wload*cscale}
+Cw22 y5 vss {wload*cscale}
+Cw23 y6 vss {wload*cscale}
+Cw24 y7 vss {wload*cscale}
 .ends vrefdac_dec3
-* One tap: the string unit above the tap, its select NAND2 and inverter, its gate onto vref.
-.subckt vrefdac_tap up t lo hi vref vdd vss
+* One tap: the string unit above the tap and the tap's transmission gate onto its row node.
+.subckt vrefdac_tap up t col colb row vdd vss
 Ru up t {62*rscale}                             $ one LSB: 0.40 of the string / 63
-Npa selb lo vdd vdd pmos_lvt l=20n nfin=2       $ NAND2: 2 fins for the 64-fin PMOS gate
-Npb selb hi vdd vdd pmos_lvt l=20n nfin=2       $ as Npa
-Nna selb lo m vss nmos_lvt l=20n nfin=4         $ two in series: 4 fins match the pull-up
-Nnb m hi vss vss nmos_lvt l=20n nfin=4          $ as Nna
-Nip sel selb vdd vdd pmos_lvt l=20n nfin=2      $ inverter for the NMOS gate
-Nin sel selb vss vss nmos_lvt l=20n nfin=2      $ as Nip
-Ntp t selb vref vdd pmos_lvt l=20n nfin=64      $ select PMOS: 64 fins, 180 ohm at 0.60 V ss, small beside the string's 1.05 kohm
-Ntn t sel vref vss nmos_lvt l=20n nfin=16       $ select NMOS: helps only the low taps (below 0.45 V), where the PMOS is weakest
+Ntp t colb row vdd pmos_lvt l=20n nfin=128     $ tap PMOS: in series with the row gate (sizes below)
+Ntn t col row vss nmos_lvt l=20n nfin=16      $ tap NMOS: helps the low taps, where the PMOS is weakest
 Cw1 t vss {wload*cscale}
-Cw2 selb vss {wload*cscale}
-Cw3 sel vss {wload*cscale}
-Cw4 m vss {wload*cscale}
 .ends vrefdac_tap
+* Tap and row gate sizes, from the bench at ss (tap PMOS / row PMOS fins: full-scale settle, one-step
+* settle): 96/192: 23.0, 11.7 ns; 128/512: 22.2, 11.8 ns; 192/384: 22.2, 12.4 ns (the larger tap's
+* channel charge, taken as it turns on, pulls vref down after the step). 128/512 keeps the full-scale
+* settle under the one-level select's 22.4 ns without slowing the one-step settle.
 *
 .subckt vrefdac code0 code1 code2 code3 code4 code5 en vref vdd vss
-* --- decoders: lo(k) = (code2..0 == k), hi(k) = (code5..3 == k)
-Xdlo code0 code1 code2 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss vrefdac_dec3
-Xdhi code3 code4 code5 hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 vdd vss vrefdac_dec3
-* --- string
+* --- decoders: col(j) = (code2..0 == j), row(i) = (code5..3 == i), with complements
+Xdc code0 code1 code2 col0 col1 col2 col3 col4 col5 col6 col7
++ colb0 colb1 colb2 colb3 colb4 colb5 colb6 colb7 vdd vss vrefdac_dec3
+Xdr code3 code4 code5 row0 row1 row2 row3 row4 row5 row6 row7
++ rowb0 rowb1 rowb2 rowb3 rowb4 rowb5 rowb6 rowb7 vdd vss vrefdac_dec3
+* --- string and tap gates (tap k: row k/8, column k mod 8)
 Rtop vdd s64 {914.5*rscale}                     $ with tap 63's unit: 0.10 of the string above s63
-Xt63 s64 s63 lo7 hi7 vref vdd vss vrefdac_tap
-Xt62 s63 s62 lo6 hi7 vref vdd vss vrefdac_tap
-Xt61 s62 s61 lo5 hi7 vref vdd vss vrefdac_tap
-Xt60 s61 s60 lo4 hi7 vref vdd vss vrefdac_tap
-Xt59 s60 s59 lo3 hi7 vref vdd vss vrefdac_tap
-Xt58 s59 s58 lo2 hi7 vref vdd vss vrefdac_tap
-Xt57 s58 s57 lo1 hi7 vref vdd vss vrefdac_tap
-Xt56 s57 s56 lo0 hi7 vref vdd vss vrefdac_tap
-Xt55 s56 s55 lo7 hi6 vref vdd vss vrefdac_tap
-Xt54 s55 s54 lo6 hi6 vref vdd vss vrefdac_tap
-Xt53 s54 s53 lo5 hi6 vref vdd vss vrefdac_tap
-Xt52 s53 s52 lo4 hi6 vref vdd vss vrefdac_tap
-Xt51 s52 s51 lo3 hi6 vref vdd vss vrefdac_tap
-Xt50 s51 s50 lo2 hi6 vref vdd vss vrefdac_tap
-Xt49 s50 s49 lo1 hi6 vref vdd vss vrefdac_tap
-Xt48 s49 s48 lo0 hi6 vref vdd vss vrefdac_tap
-Xt47 s48 s47 lo7 hi5 vref vdd vss vrefdac_tap
-Xt46 s47 s46 lo6 hi5 vref vdd vss vrefdac_tap
-Xt45 s46 s45 lo5 hi5 vref vdd vss vrefdac_tap
-Xt44 s45 s44 lo4 hi5 vref vdd vss vrefdac_tap
-Xt43 s44 s43 lo3 hi5 vref vdd vss vrefdac_tap
-Xt42 s43 s42 lo2 hi5 vref vdd vss vrefdac_tap
-Xt41 s42 s41 lo1 hi5 vref vdd vss vrefdac_tap
-Xt40 s41 s40 lo0 hi5 vref vdd vss vrefdac_tap
-Xt39 s40 s39 lo7 hi4 vref vdd vss vrefdac_tap
-Xt38 s39 s38 lo6 hi4 vref vdd vss vrefdac_tap
-Xt37 s38 s37 lo5 hi4 vref vdd vss vrefdac_tap
-Xt36 s37 s36 lo4 hi4 vref vdd vss vrefdac_tap
-Xt35 s36 s35 lo3 hi4 vref vdd vss vrefdac_tap
-Xt34 s35 s34 lo2 hi4 vref vdd vss vrefdac_tap
-Xt33 s34 s33 lo1 hi4 vref vdd vss vrefdac_tap
-Xt32 s33 s32 lo0 hi4 vref vdd vss vrefdac_tap
-Xt31 s32 s31 lo7 hi3 vref vdd vss vrefdac_tap
-Xt30 s31 s30 lo6 hi3 vref vdd vss vrefdac_tap
-Xt29 s30 s29 lo5 hi3 vref vdd vss vrefdac_tap
-Xt28 s29 s28 lo4 hi3 vref vdd vss vrefdac_tap
-Xt27 s28 s27 lo3 hi3 vref vdd vss vrefdac_tap
-Xt26 s27 s26 lo2 hi3 vref vdd vss vrefdac_tap
-Xt25 s26 s25 lo1 hi3 vref vdd vss vrefdac_tap
-Xt24 s25 s24 lo0 hi3 vref vdd vss vrefdac_tap
-Xt23 s24 s23 lo7 hi2 vref vdd vss vrefdac_tap
-Xt22 s23 s22 lo6 hi2 vref vdd vss vrefdac_tap
-Xt21 s22 s21 lo5 hi2 vref vdd vss vrefdac_tap
-Xt20 s21 s20 lo4 hi2 vref vdd vss vrefdac_tap
-Xt19 s20 s19 lo3 hi2 vref vdd vss vrefdac_tap
-Xt18 s19 s18 lo2 hi2 vref vdd vss vrefdac_tap
-Xt17 s18 s17 lo1 hi2 vref vdd vss vrefdac_tap
-Xt16 s17 s16 lo0 hi2 vref vdd vss vrefdac_tap
-Xt15 s16 s15 lo7 hi1 vref vdd vss vrefdac_tap
-Xt14 s15 s14 lo6 hi1 vref vdd vss vrefdac_tap
-Xt13 s14 s13 lo5 hi1 vref vdd vss vrefdac_tap
-Xt12 s13 s12 lo4 hi1 vref vdd vss vrefdac_tap
-Xt11 s12 s11 lo3 hi1 vref vdd vss vrefdac_tap
-Xt10 s11 s10 lo2 hi1 vref vdd vss vrefdac_tap
-Xt9 s10 s9 lo1 hi1 vref vdd vss vrefdac_tap
-Xt8 s9 s8 lo0 hi1 vref vdd vss vrefdac_tap
-Xt7 s8 s7 lo7 hi0 vref vdd vss vrefdac_tap
-Xt6 s7 s6 lo6 hi0 vref vdd vss vrefdac_tap
-Xt5 s6 s5 lo5 hi0 vref vdd vss vrefdac_tap
-Xt4 s5 s4 lo4 hi0 vref vdd vss vrefdac_tap
-Xt3 s4 s3 lo3 hi0 vref vdd vss vrefdac_tap
-Xt2 s3 s2 lo2 hi0 vref vdd vss vrefdac_tap
-Xt1 s2 s1 lo1 hi0 vref vdd vss vrefdac_tap
-Xt0 s1 s0 lo0 hi0 vref vdd vss vrefdac_tap
-Rbot s0 bot {4822.5*rscale}                    $ with Nen: 0.50 of the string below s0 (trim for Nen's measured value open)
-Nen bot en vss vss nmos_lvt l=20n nfin=24       $ power-down switch, gate is en itself; sized for 60 ohm, about 140 at tt (vref(0) 5.6 mV high)
+Xt63 s64 s63 col7 colb7 r7 vdd vss vrefdac_tap
+Xt62 s63 s62 col6 colb6 r7 vdd vss vrefdac_tap
+Xt61 s62 s61 col5 colb5 r7 vdd vss vrefdac_tap
+Xt60 s61 s60 col4 colb4 r7 vdd vss vrefdac_tap
+Xt59 s60 s59 col3 colb3 r7 vdd vss vrefdac_tap
+Xt58 s59 s58 col2 colb2 r7 vdd vss vrefdac_tap
+Xt57 s58 s57 col1 colb1 r7 vdd vss vrefdac_tap
+Xt56 s57 s56 col0 colb0 r7 vdd vss vrefdac_tap
+Xt55 s56 s55 col7 colb7 r6 vdd vss vrefdac_tap
+Xt54 s55 s54 col6 colb6 r6 vdd vss vrefdac_tap
+Xt53 s54 s53 col5 colb5 r6 vdd vss vrefdac_tap
+Xt52 s53 s52 col4 colb4 r6 vdd vss vrefdac_tap
+Xt51 s52 s51 col3 colb3 r6 vdd vss vrefdac_tap
+Xt50 s51 s50 col2 colb2 r6 vdd vss vrefdac_tap
+Xt49 s50 s49 col1 colb1 r6 vdd vss vrefdac_tap
+Xt48 s49 s48 col0 colb0 r6 vdd vss vrefdac_tap
+Xt47 s48 s47 col7 colb7 r5 vdd vss vrefdac_tap
+Xt46 s47 s46 col6 colb6 r5 vdd vss vrefdac_tap
+Xt45 s46 s45 col5 colb5 r5 vdd vss vrefdac_tap
+Xt44 s45 s44 col4 colb4 r5 vdd vss vrefdac_tap
+Xt43 s44 s43 col3 colb3 r5 vdd vss vrefdac_tap
+Xt42 s43 s42 col2 colb2 r5 vdd vss vrefdac_tap
+Xt41 s42 s41 col1 colb1 r5 vdd vss vrefdac_tap
+Xt40 s41 s40 col0 colb0 r5 vdd vss vrefdac_tap
+Xt39 s40 s39 col7 colb7 r4 vdd vss vrefdac_tap
+Xt38 s39 s38 col6 colb6 r4 vdd vss vrefdac_tap
+Xt37 s38 s37 col5 colb5 r4 vdd vss vrefdac_tap
+Xt36 s37 s36 col4 colb4 r4 vdd vss vrefdac_tap
+Xt35 s36 s35 col3 colb3 r4 vdd vss vrefdac_tap
+Xt34 s35 s34 col2 colb2 r4 vdd vss vrefdac_tap
+Xt33 s34 s33 col1 colb1 r4 vdd vss vrefdac_tap
+Xt32 s33 s32 col0 colb0 r4 vdd vss vrefdac_tap
+Xt31 s32 s31 col7 colb7 r3 vdd vss vrefdac_tap
+Xt30 s31 s30 col6 colb6 r3 vdd vss vrefdac_tap
+Xt29 s30 s29 col5 colb5 r3 vdd vss vrefdac_tap
+Xt28 s29 s28 col4 colb4 r3 vdd vss vrefdac_tap
+Xt27 s28 s27 col3 colb3 r3 vdd vss vrefdac_tap
+Xt26 s27 s26 col2 colb2 r3 vdd vss vrefdac_tap
+Xt25 s26 s25 col1 colb1 r3 vdd vss vrefdac_tap
+Xt24 s25 s24 col0 colb0 r3 vdd vss vrefdac_tap
+Xt23 s24 s23 col7 colb7 r2 vdd vss vrefdac_tap
+Xt22 s23 s22 col6 colb6 r2 vdd vss vrefdac_tap
+Xt21 s22 s21 col5 colb5 r2 vdd vss vrefdac_tap
+Xt20 s21 s20 col4 colb4 r2 vdd vss vrefdac_tap
+Xt19 s20 s19 col3 colb3 r2 vdd vss vrefdac_tap
+Xt18 s19 s18 col2 colb2 r2 vdd vss vrefdac_tap
+Xt17 s18 s17 col1 colb1 r2 vdd vss vrefdac_tap
+Xt16 s17 s16 col0 colb0 r2 vdd vss vrefdac_tap
+Xt15 s16 s15 col7 colb7 r1 vdd vss vrefdac_tap
+Xt14 s15 s14 col6 colb6 r1 vdd vss vrefdac_tap
+Xt13 s14 s13 col5 colb5 r1 vdd vss vrefdac_tap
+Xt12 s13 s12 col4 colb4 r1 vdd vss vrefdac_tap
+Xt11 s12 s11 col3 colb3 r1 vdd vss vrefdac_tap
+Xt10 s11 s10 col2 colb2 r1 vdd vss vrefdac_tap
+Xt9 s10 s9 col1 colb1 r1 vdd vss vrefdac_tap
+Xt8 s9 s8 col0 colb0 r1 vdd vss vrefdac_tap
+Xt7 s8 s7 col7 colb7 r0 vdd vss vrefdac_tap
+Xt6 s7 s6 col6 colb6 r0 vdd vss vrefdac_tap
+Xt5 s6 s5 col5 colb5 r0 vdd vss vrefdac_tap
+Xt4 s5 s4 col4 colb4 r0 vdd vss vrefdac_tap
+Xt3 s4 s3 col3 colb3 r0 vdd vss vrefdac_tap
+Xt2 s3 s2 col2 colb2 r0 vdd vss vrefdac_tap
+Xt1 s2 s1 col1 colb1 r0 vdd vss vrefdac_tap
+Xt0 s1 s0 col0 colb0 r0 vdd vss vrefdac_tap
+* --- row gates onto vref
+Nrp7 r7 rowb7 vref vdd pmos_lvt l=20n nfin=512     $ row PMOS: only 8 of them; sized with Ntp (see there)
+Nrn7 r7 row7 vref vss nmos_lvt l=20n nfin=32      $ row NMOS: for the low rows, as the tap NMOS
+Nrp6 r6 rowb6 vref vdd pmos_lvt l=20n nfin=512     $ as Nrp7
+Nrn6 r6 row6 vref vss nmos_lvt l=20n nfin=32      $ as Nrn7
+Nrp5 r5 rowb5 vref vdd pmos_lvt l=20n nfin=512     $ as Nrp7
+Nrn5 r5 row5 vref vss nmos_lvt l=20n nfin=32      $ as Nrn7
+Nrp4 r4 rowb4 vref vdd pmos_lvt l=20n nfin=512     $ as Nrp7
+Nrn4 r4 row4 vref vss nmos_lvt l=20n nfin=32      $ as Nrn7
+Nrp3 r3 rowb3 vref vdd pmos_lvt l=20n nfin=512     $ as Nrp7
+Nrn3 r3 row3 vref vss nmos_lvt l=20n nfin=32      $ as Nrn7
+Nrp2 r2 rowb2 vref vdd pmos_lvt l=20n nfin=512     $ as Nrp7
+Nrn2 r2 row2 vref vss nmos_lvt l=20n nfin=32      $ as Nrn7
+Nrp1 r1 rowb1 vref vdd pmos_lvt l=20n nfin=512     $ as Nrp7
+Nrn1 r1 row1 vref vss nmos_lvt l=20n nfin=32      $ as Nrn7
+Nrp0 r0 rowb0 vref vdd pmos_lvt l=20n nfin=512     $ as Nrp7
+Nrn0 r0 row0 vref vss nmos_lvt l=20n nfin=32      $ as Nrn7
+Rbot s0 bot {4772.5*rscale}                    $ with Nen (110 ohm at tt): 0.50 of the string below s0
+Nen bot en vss vss nmos_lvt l=20n nfin=48      $ power-down switch: 110 ohm at tt (24 fins: 220, code 0 5.6 mV high)
 * --- decoupling
-Cdec vref vss {2.6p*cscale}                     $ 8 slicers deciding together move vref <= 5 mV (kick_dv 3.9 mV at tt); more C slows settle_fs at ss
+Cdec vref vss {2.6p*cscale}                     $ byte kick <= 5 mV: 3.8 tt, 5.2 ff (miss); more C slows ss settle
 * --- wire loads of the local nets
 Cw0 vref vss {wload*cscale}
 Cw1 s64 vss {wload*cscale}
 Cw2 bot vss {wload*cscale}
+Cwr0 r0 vss {wload*cscale}
+Cwr1 r1 vss {wload*cscale}
+Cwr2 r2 vss {wload*cscale}
+Cwr3 r3 vss {wload*cscale}
+Cwr4 r4 vss {wload*cscale}
+Cwr5 r5 vss {wload*cscale}
+Cwr6 r6 vss {wload*cscale}
+Cwr7 r7 vss {wload*cscale}
 .ends vrefdac

@@ -117,22 +117,23 @@ leak at 105 C); codes 1 to 64 measured 288.4..466.0 ps there, about 2.8 ps a ste
 | clk input capacitance (fF) | 1.61 | 1.43 | 1.90 |
 | supply at 4 GHz (uA) | 17.1 | 16.4 | 19.2 |
 
-## vrefdac (bench `vrefdac`)
+## vrefdac (bench `vrefdac`; 265 devices)
 
-Resistor string (9.77 kohm) with a break-before-make one-hot select and 2.6 pF of decoupling. The
-tt column is from `signoff sim ... vrefdac --corner tt`; the ss and ff columns are from the same
-deck run by ngspice with a copy of the sign-off header for that corner (not through signoff sim).
+Resistor string (9.7 kohm) with a row/column select: each of the 64 taps has one transmission gate
+onto its row node, gated straight by its column line; 8 row gates join the rows to vref; two
+break-before-make 3-to-8 decoders; 2.6 pF of decoupling. Columns from `signoff sim ... vrefdac
+--corner C`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| vref at code 0 / 32 / 63 (mV) | 355.6 / 495.6 / 631.1 | 339.3 / 471.6 / 599.3 | 373.4 / 520.3 / 662.7 |
-| step (mV; budget <= 5) | 4.37 | 4.13 | 4.59 |
-| code nearest 0.50 V (its level, mV) | 33 (499.9) | 39 (500.5) | 28 (502.0) |
-| supply (uA; budget <= 100) | 70.6 | 56.9 | 92.6 |
-| settling, code 0 to 63, to 1 mV (ns; budget <= 20) | 15.4 | 22.4 (miss) | 9.9 |
-| settling, one step, to 1 mV (ns) | 8.6 | 11.1 | 6.1 |
-| 16 slicers deciding alike: VREF excursion (mV; budget <= 5) | 3.92 | 2.95 | 5.49 (miss) |
-| vref with en = 0 (mV) | 700.0 | 664.9 | 735.0 |
+| vref at code 0 / 32 / 63 (mV) | 349.98 / 492.21 / 629.99 | 333.26 / 468.04 / 598.24 | 367.48 / 516.82 / 661.49 |
+| step (mV; budget <= 5) | 4.44 | 4.21 | 4.67 |
+| code nearest 0.50 V (its level, mV) | 34 (501.10) | 40 (501.71) | 28 (498.15) |
+| supply (uA; budget <= 100) | 71.71 | 57.12 | 94.10 |
+| settling, code 0 to 63, to 1 mV (ns; budget <= 20) | 15.66 | 22.22 (miss) | 10.43 |
+| settling, one step, to 1 mV (ns) | 9.79 | 11.85 | 7.56 |
+| 16 slicers deciding alike: VREF excursion (mV; budget <= 5) | 3.83 | 2.90 | 5.23 (miss) |
+| vref / supply with en = 0 (mV / uA) | 699.95 / 0.035 | 664.80 / 0.305 | 734.95 / 0.032 |
 
-Code 0 sits 5.6 mV high at tt (0.508 VDDQ): the enable switch measures about 140 ohm where 60 was
-planned; not corrected yet.
+A scratch sweep of all 64 codes (not a committed bench) found them monotonic: steps 4.437..4.447 mV
+at tt (largest INL 0.008 mV), 3.84..4.30 mV at ss (INL 0.44 mV, off-gate leakage at 105 C).

@@ -168,12 +168,22 @@ from the project's root; dates are the session's (2026-12-19).
   runs use a 5 ps maximum step (a tighter step, no tolerance loosened). Run: `signoff sim ...
   vrefdac --corner ff` (first cut); scratch decks of the second pass at tt, ss, ff.
 - **Open: full-scale VREF settling at ss and the byte's kick at ff.** Symptom: 22.4 ns at ss
-  (budget 20) and 5.49 mV at ff (budget 5). Cause: the string's output resistance is at least
+  (budget 20) and 5.49 mV at ff (budget 5) in the second pass; 22.2 ns and 5.23 mV in the third. Cause: the string's output resistance is at least
   x(1 - x) VDD / I, about 1.05 kohm at code 63 at ss with the string current held under 100 uA at
   ff; with the select gate and 2.6 pF x 1.2 the step takes ~5.6 time constants. More C meets the ff
   kick and worsens ss settling: a passive string and a capacitor can't meet both; a timed boost of
   the string or a buffer would. Run: the vrefdac bench, second pass, at ss and ff (scratch copies of
   the sign-off header).
+- **vrefdac: 813 transistors, a third of the lane.** Symptom: the lane's CPU went up with the second
+  pass; device evaluation dominates the lane. Cause: per-tap decode (a NAND2 and an inverter a tap)
+  and one-hot gates. Fix: third pass, row/column select (tap gates driven straight by the column
+  lines, 8 row gates), 265 transistors; the two gates in series cost settling: tap 96 / row 192 fins
+  gave 23.0 ns at ss, tap 128 / row 512 gives 22.2 ns (second pass 22.4); larger taps slowed the
+  one-step settle (their channel charge pulls vref ~3 mV, recovering with the string's ~6.8 ns).
+  Runs: scratch full benches at ss (third pass); `signoff sim ... vrefdac --corner ss`.
+- **vrefdac code 0 sat 5.6 mV high at tt.** Cause: the enable switch was ~220 ohm at tt (worked back
+  from the second pass's own current and string), not the 60 planned. Fix: 48 fins (110 ohm) and Rbot
+  retrimmed to 4772.5 ohm: code 0 = 349.98 mV at tt. Run: `signoff sim ... vrefdac --corner tt`.
 - **vrefdac bench at 8.5 min CPU.** Cause: a 40 ns run at 2 ps steps with two DAC copies and 16
   slicers. Fix: one DAC, slicer latches started in a state; still 2 min, reworked in the second pass.
   Run: `signoff sim ... vrefdac --corner tt`.

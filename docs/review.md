@@ -13,7 +13,7 @@ which part will carry it, and stands on signoff/pending until then.
 | R4 | ZQ that cannot succeed ends "done" with a rail code; 5-bit quantisation | drvleg 6-bit trim with its range (drvleg bench); logic cases ZQ open, shorted, no eye; zqcal at rscale 0.8 and 1.2 | leg built (drvleg bench); zqcal and logic not built yet: pending |
 | R5 | leaving idle sends runt strobes to the slicers and the RX FIFO | dqsrx bench out_en0_max_mv (out low while en = 0); dqsdly bench runt_count with en toggled while the strobe runs | dqsrx out 0.006 mV max with en = 0 at tt, valid 3.9 ns after en; dqsdly runt_count 0 at tt and ff (bench fails at ss, pending); the model's resume case is not built yet: pending |
 | R6 | PVT detector codes at boundaries and ends | slew bench with neighbouring codes forced at each corner; pvtdet at the two off-corner points | not built yet (pvtdet, corners): pending |
-| R7 | VREF and the strobe serve the byte but were proven on one DQ | vrefdac bench with 16 slicers deciding alike (kick_dv_mv); the lane carries 14 dummy slicers on VREF and the strobe, inputs from a copy of the RX pad | kick 3.92 mV at tt, 2.95 at ss, 5.49 at ff (miss, pending); the lane at tt carries the dummies |
+| R7 | VREF and the strobe serve the byte but were proven on one DQ | vrefdac bench with 16 slicers deciding alike (kick_dv_mv); the lane carries 14 dummy slicers on VREF and the strobe, inputs from a copy of the RX pad | kick 3.83 mV at tt, 2.90 at ss, 5.23 at ff (miss, pending); the lane at tt carries the dummies |
 | R8 | the logic-to-ser4 hand-off was neither closed nor checked | ser4 bench with data at both window edges (S1); flow slack over d[3:0] | ser4: see S1; flow not built yet: pending |
 | R9 | dqsdly's 7 bits could not give its range and step, nor centre the half-rate eye | dqsdly bench: 8 bits and half; range_ps, lsb_ps, range_half_ps, lsb_half_ps | range 244.6 ps at ff (>= 220), 493.6 ps with half (>= 440); step at ss not measured (the bench fails at ss; 2.8 ps a step for codes 1..64 before it failed): pending |
 | R10 | idle power dominated by the ungated logic | model bench idle_logic_mw beside idle_mw | not built yet (logic, model): pending |
