@@ -19,7 +19,6 @@ import os
 import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -200,21 +199,18 @@ def fail(msg):
     sys.exit(1)
 
 
-def run_ngspice(workdir, deckfile, timeout):
+def run_ngspice(workdir, deckfile):
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\n")
         f.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     log = os.path.join(workdir, "lane.log")
-    t = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         with open(log, "w") as lf:
             rc = subprocess.run(["ngspice", "-b", deckfile], cwd=workdir, stdout=lf,
-                                stderr=subprocess.STDOUT, timeout=timeout).returncode
+                                stderr=subprocess.STDOUT).returncode
     except FileNotFoundError:
         fail("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice did not finish within {timeout} s (see {log})")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = open(log, errors="replace").read()
@@ -222,7 +218,7 @@ def run_ngspice(workdir, deckfile, timeout):
            if ln.lower().startswith("error") or "aborted" in ln.lower() or "timestep too small" in ln.lower()]
     if rc != 0 or bad or "LANE_TRAN_DONE" not in text:
         fail(f"ngspice run failed (exit {rc}); {bad[:3] if bad else 'no end marker'}; see {log}")
-    return cpu, time.time() - t
+    return cpu
 
 
 def main():
@@ -234,7 +230,6 @@ def main():
     p.add_argument("--tmax", type=float, default=2e-12,
                    help="largest time step: 2 ps moved the pads by <= 8 mV on edges (<= 1 ps) against 1 ps, "
                         "and cut the run by a quarter (tt, 3 ns; Design failures, Lane bench)")
-    p.add_argument("--timeout", type=int, default=1800)
     p.add_argument("--plot", default="eye.png", help="eye plot, written in the run folder")
     args = p.parse_args()
     if args.bits < 127:
@@ -263,7 +258,7 @@ def main():
     text, vecs = deck(args, bits, tstop, behav)
     with open(os.path.join(work, "lane.sp"), "w") as f:
         f.write(text)
-    cpu, wall = run_ngspice(work, "lane.sp", args.timeout)
+    cpu = run_ngspice(work, "lane.sp")   # its time bound is the bench's, in the sign-off configuration
 
     try:
         d = ms.load_wrdata(os.path.join(work, "lane.dat"), 1 + len(vecs))
@@ -341,12 +336,12 @@ def main():
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     try:
-        plot_eye(os.path.join(work, args.plot), t, vrx, t0_rx, bits, args, ey)
+        plot_eye(os.path.join(work, args.plot), t, vrx, t0_rx, args, ey)
     except Exception as exc:  # the figures stand; a missing plot is reported, not hidden
         fail(f"eye plot not written: {exc}")
 
 
-def plot_eye(path, t, v, t0, bits, args, ey):
+def plot_eye(path, t, v, t0, args, ey):
     """RX-pad eye as a density plot of the folded PRBS section (small PNG)."""
     import matplotlib
     matplotlib.use("Agg")
