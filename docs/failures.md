@@ -48,8 +48,12 @@ from the project's root; dates are the session's (2026-12-19).
   little more than a 2 ps one). Attempts: (1) KLU in place of Sparse 1.3: 151 to 125 s on 3 ns; (2)
   a 2 ps step bound in place of 1 ps: 125 to 91 s, with the TX pad moving <= 8 mV on edges (<= 1
   ps) and the RX pad <= 4 mV against the 1 ps run; (3) the preamble cut from 48 to 24 bits and the
-  default run to 127 PRBS7 bits. Still open: the whole lane (2579 devices, of which vrefdac 813) takes
-  ~1000 s of CPU a corner against the issue's 10 minutes. Runs: scratch 3 ns and 1.3 ns copies of the
+  default run to 127 PRBS7 bits; (4) vrefdac cut from 813 to 265 devices (row/column select) and the
+  run ended 1 ns after the last judged bit. Tried and dropped: sine clock and DQS sources (14 % fewer
+  time points on 2.5 ns, no net gain in CPU); the 14 dummies as two instances with m = 7 (ngspice's
+  subcircuit multiplier did not scale the OSDI devices: the copy's output never switched in a test
+  deck). Still open: 614 to 669 s of CPU a corner in CI (2031 devices) against the issue's 10
+  minutes. Runs: scratch 3 ns and 1.3 ns copies of the
   lane deck at tt (`ngspice -b`, `rusage all`); `signoff run` (cpu_s).
 - **1 error in 127 at ff.** Symptom: prbs_errors = 1 at ff, strobe_to_centre_ps = 42.7 (eye 0.77 UI).
   Cause: every corner runs on the typical corner's codes and DQS timing; at ff the TX latency is 93
