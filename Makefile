@@ -4,7 +4,6 @@
 PY     ?= python3
 CFG    := signoff/coolant_dq.toml
 CORNER ?= tt
-SIMDIR  = build/signoff/coolant_dq.sim.$(B)/spec/$(B)/$(CORNER)
 
 .PHONY: lane test pytest signoff bench channel-plot cases lock
 

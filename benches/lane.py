@@ -179,7 +179,7 @@ def deck(args, bits, tstop, behav):
         a(f"Cdq{k} dq{k} 0 1f")
     vecs = ("v(pad_tx) v(pad_rx) v(clk_r) v(clk_f) v(rx_r) v(rx_f) v(vref) v(dqst_tx) v(dqsc_tx) "
             "i(vtx) i(vodt) i(vrx) i(vvref) i(vdqs)")
-    a(".option klu   $ KLU: about 25 % faster than Sparse 1.3 on this deck (measured at tt, 3 ns)")
+    a(".option klu   $ KLU: about 17 % faster than Sparse 1.3 on this deck (151 to 125 s, tt, 3 ns)")
     a(".control")
     a("set wr_singlescale")
     a("set wr_vecnames")
