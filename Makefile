@@ -14,8 +14,8 @@ lane:
 	-signoff sim $(CFG) lane --corner $(CORNER)
 	@grep -q '^prbs_errors = ' $(LANEDIR)/command.log 2>/dev/null && test -f $(LANEDIR)/eye.png || \
 	  { echo "make lane: the lane did not finish (see $(LANEDIR)/command.log)" >&2; exit 1; }
-	mkdir -p docs/img
-	cp $(LANEDIR)/eye.png docs/img/eye_$(CORNER).png
+	mkdir -p doc/img
+	cp $(LANEDIR)/eye.png doc/img/eye_$(CORNER).png
 	@grep -E '^(prbs_errors|prbs_bits|eye_height_mv|eye_width_ui|energy_pj_bit|duty_pct|cpu_s) = ' $(LANEDIR)/command.log
 
 test: pytest signoff

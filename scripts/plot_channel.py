@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Plot the channel's insertion loss: docs/img/channel_loss.png.
+"""Plot the channel's insertion loss: doc/img/channel_loss.png.
 
 Runs ngspice .ac on channel/channel.sp with a pad at each end (typical corner: cscale = 1,
 wload = 0.15 fF), both ports 45 ohm: 2 V behind 45 ohm at the near pad, 45 ohm at the far pad, so
 S21 = V(far) / 1 V. Plots |S21| in dB to 16 GHz with the 4 GHz point and the specification's
 5.0..5.25 dB band, titled with the run (ngspice version, corner, hash of the channel file).
 
-Usage: python3 scripts/plot_channel.py [--out docs/img/channel_loss.png]
+Usage: python3 scripts/plot_channel.py [--out doc/img/channel_loss.png]
 Exits non-zero with a message, and writes nothing, if ngspice is missing or its run fails.
 """
 import argparse

@@ -91,15 +91,15 @@ slicers and 0.085 the byte's shares of the DQS path and VREF (divided by 8).
 
 Block figures by corner are in the coolant-dq datasheet; the faults found in the plan, with the test
 or run that covers each, are in the Review table; each design failure met is in Design failures (all
-three under docs/). Plots: the RX-pad eye of the lane at tt (from `make lane`) and the channel's
+three under doc/). Plots: the RX-pad eye of the lane at tt (from `make lane`) and the channel's
 insertion loss (from `make channel-plot`).
 
-![RX pad eye at tt](docs/img/eye_tt.png)
+![RX pad eye at tt](doc/img/eye_tt.png)
 
 ## Two commands
 
 - `make lane`: the transistor lane at the typical corner (one ngspice run, one thread, about
-  11 minutes of CPU): prints its figures and writes the eye plot to docs/img/eye_tt.png.
+  11 minutes of CPU): prints its figures and writes the eye plot to doc/img/eye_tt.png.
 - `make test`: the project's tests (`pytest tests`), then the whole sign-off,
   `signoff run signoff/coolant_dq.toml`.
 
