@@ -25,39 +25,18 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import measure as ms  # noqa: E402
+from model.bench_timing import DATA_LAUNCH, DQS_LAUNCH, UI  # noqa: E402
 
-UI = 125e-12                 # 8.0 Gb/s
 TCK = 4 * UI                 # ck0 period, 2 GHz quadrature clocks
 T0 = 100e-12                 # first ck0 rising edge starts here (mid-swing at T0 + 10 ps)
 TEDGE = 20e-12               # bench clock and data edges
 PREAMBLE = 16                # 1010... bits before the PRBS: settling, and the duty-cycle section
 DUTY_SKIP = 8                # preamble bits left out of the duty measurement (channel settling)
 BLOCKS = ("ser4", "predrv", "drvleg", "dqsrx", "dqsdly", "slicer", "vrefdac")
-
-# Hand-chosen codes for the typical corner (the logic finds them in a later issue).
-TT_CODES = {
-    # ZQ trim of the driver's legs and the termination's legs: the codes at which one leg measures
-    # 240 ohm at tt in the drvleg bench (pull-up, pull-down).
-    "zpu": 25, "zpd": 26,
-    # PVT segment codes: the typical corner's map (segments early = 1); the tx bench's tt setting.
-    "vgp": (1, 0, 0), "vgn": (1, 0, 0),
-    # VREF code: nearest the mid-level of the settled RX swing at tt, 482 mV in the lane at tt
-    # (eye_vref_mv); the vrefdac bench gives 0.50 VDDQ + 4.37 mV a code at tt.
-    "vref": 30,
-    # Strobe delay code: puts the slicers' decision at the centre of the RX-pad eye at tt: code 48
-    # left clk_r 19.7 ps before the centre (lane at tt), and the dqsdly bench gives 1.66 ps a step.
-    "dqsdly": 60,
-}
-# Launch time of d[3:0] after ck0 rises (inside ser4's window of 30 to 300 ps).
-T_LAUNCH = 150e-12
-# From the ck0 edge that starts slot 0 (one ck0 period after the launch) to the DQ TX pad's crossing
-# for that bit, measured at tt by this bench (tx_latency_ps); the DQS source is edge-aligned with it,
-# and dqs_dq_skew_ps prints the error left at each corner.
-T_DQ_LAT = 112e-12
-# The stand-ins' own timing (bench test only): their DQ latency, and the strobe delay that centres
-# their eye (from the behavioural run of tests/test_lane_behav.py).
-BEHAV_T_DQ_LAT = 48e-12
-BEHAV_DQSDLY = 136e-12
+CODE_KEYS = ("zpu", "zpd", "vgp", "vgn", "vref", "dqsdly")
+# The stand-ins' own timing (bench test only): the strobe delay that centres their eye (from the
+# behavioural run of tests/test_lane_behav.py).
+BEHAV_DQSDLY = 72e-12
 
 
 def prbs7(n, seed=0x7F):
@@ -93,9 +72,8 @@ def code_nets(value, width):
     return ["hi" if (value >> k) & 1 else "lo" for k in range(width)]
 
 
-def deck(args, bits, tstop, behav):
-    """The corner's whole lane deck as text."""
-    c = TT_CODES
+def deck(args, bits, tstop, behav, c):
+    """The corner's whole lane deck as text, on the codes c."""
     name = {b: (b + "_behav" if b in behav else b) for b in BLOCKS}
     drv = "drv_behav" if "drvleg" in behav else "drv"
     odt = "odt_behav" if "drvleg" in behav else "odt"
@@ -117,6 +95,8 @@ def deck(args, bits, tstop, behav):
     a(f".include {ROOT}/channel/channel.sp")
     if behav:
         a(f".include {ROOT}/benches/behav/behav.sp")
+    if "ser4" not in behav:
+        a(f".include {ROOT}/benches/drivers.sp")
     a("* Supplies, one source for each energy share (architecture, Measurements: energy)")
     a(f"Vtx vtx 0 {vdd}       $ ser4, predrv, drv: the DQ transmitter")
     a(f"Vodt vodt 0 {vdd}     $ DQ receive termination")
@@ -126,15 +106,21 @@ def deck(args, bits, tstop, behav):
     a(f"Vdum vdum 0 {vdd}     $ the 14 dummy slicers (not counted; their strobe load is)")
     a(f"Vctl hi 0 {vdd}       $ static code and enable levels from the logic")
     a("Vlo lo 0 0")
-    a("* 2 GHz quadrature clocks (bench sources; ser4 buffers them)")
+    # Clocks and data reach ser4 through drivers with the kit's cell sizes (the clock tree's and the
+    # logic's port buffers), so its pins see real edges and a real source impedance.
+    buf = (lambda src, pin, size: a(f"xb{pin} {src} {pin} vtx 0 bufx{size}")) if "ser4" not in behav \
+        else (lambda src, pin, size: a(f"Rb{pin} {src} {pin} 1"))
+    a("* 2 GHz quadrature clocks")
     for k, nm in enumerate(("ck0", "ck90", "ck180", "ck270")):
         td = T0 + k * UI
-        a(f"V{nm} {nm} 0 pulse(0 {vdd} {td:.4e} {TEDGE:.1e} {TEDGE:.1e} {TCK/2 - TEDGE:.4e} {TCK:.4e})")
+        a(f"V{nm} {nm}_src 0 pulse(0 {vdd} {td:.4e} {TEDGE:.1e} {TEDGE:.1e} {TCK/2 - TEDGE:.4e} {TCK:.4e})")
+        buf(f"{nm}_src", nm, 4)
     nib = len(bits) // 4
-    launch = [T0 + 10e-12 + k * TCK + T_LAUNCH for k in range(nib)]
+    launch = [T0 + 10e-12 + k * TCK + DATA_LAUNCH for k in range(nib)]
     for i in range(4):
         vals = [bits[4 * k + i] for k in range(nib)]
-        a(f"Vd{i} d{i} 0 pwl({pwl(vals, launch, 0, args.vdd)})")
+        a(f"Vd{i} d{i}_src 0 pwl({pwl(vals, launch, 0, args.vdd)})")
+        buf(f"d{i}_src", f"d{i}", 2)
     a("* DQ transmitter")
     a(f"xser d0 d1 d2 d3 ck0 ck90 ck180 ck270 hi dout vtx 0 {name['ser4']}")
     a(f"xpre dout hi {vgp} {vgn} gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 vtx 0 {name['predrv']}")
@@ -144,8 +130,8 @@ def deck(args, bits, tstop, behav):
     a("xpadr pad_rx vodt 0 pad")
     a(f"xodt pad_rx hi {zpu} vodt 0 {odt}")
     a("* DQS: bench source behind 40 ohm, edge-aligned with DQ at the TX pad, through two channel copies")
-    lat = BEHAV_T_DQ_LAT if {"ser4", "predrv", "drvleg"} <= behav else T_DQ_LAT
-    tdqs = T0 + 10e-12 + TCK + lat - TEDGE / 2
+    # The DQS source leaves at a fixed time after ck0 at every corner (written once, read by the model)
+    tdqs = T0 + 10e-12 + TCK + DQS_LAUNCH - TEDGE / 2
     a(f"Vdqst st 0 pulse(0 {vdd} {tdqs:.4e} {TEDGE:.1e} {TEDGE:.1e} {UI - TEDGE:.4e} {2*UI:.4e})")
     a(f"Vdqsc sc 0 pulse({vdd} 0 {tdqs:.4e} {TEDGE:.1e} {TEDGE:.1e} {UI - TEDGE:.4e} {2*UI:.4e})")
     a("Rst st dqst_tx 40")
@@ -199,6 +185,32 @@ def fail(msg):
     sys.exit(1)
 
 
+def read_codes(path):
+    """Codes from a JSON file, every key present and in range."""
+    import json
+    try:
+        with open(path) as f:
+            c = json.load(f)
+    except (OSError, ValueError) as exc:
+        fail(f"cannot read codes from {path}: {exc}")
+    widths = {"zpu": 6, "zpd": 6, "vref": 6, "dqsdly": 8}
+    for key in CODE_KEYS:
+        if key not in c:
+            fail(f"codes file {path} has no '{key}'")
+    for key, width in widths.items():
+        if not isinstance(c[key], int) or not 0 <= c[key] < (1 << width):
+            fail(f"code {key} = {c[key]!r} is not an integer of {width} bits")
+    for key in ("vgp", "vgn"):
+        if not (isinstance(c[key], list) and len(c[key]) == 3 and all(b in (0, 1) for b in c[key])):
+            fail(f"code {key} = {c[key]!r} is not three bits [segment 1, 2, 3]")
+    return c
+
+
+def logic_codes(work):
+    """The codes that the logic finds on the model at this corner (the model bench's steps)."""
+    fail("the model steps are not wired into the lane yet: give --codes")
+
+
 def run_ngspice(workdir, deckfile):
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\n")
@@ -231,6 +243,8 @@ def main():
                    help="largest time step: 2 ps moved the pads by <= 8 mV on edges (<= 1 ps) against 1 ps, "
                         "and cut the run by a quarter (tt, 3 ns; Design failures, Lane bench)")
     p.add_argument("--plot", default="eye.png", help="eye plot, written in the run folder")
+    p.add_argument("--codes", help="JSON file of codes (zpu, zpd, vgp, vgn, vref, dqsdly) in place of "
+                                   "the logic's, for the bench's own test and for development runs")
     args = p.parse_args()
     if args.bits < 127:
         fail("--bits must be at least 127 (one whole PRBS7 period)")
@@ -255,7 +269,8 @@ def main():
     # Ends 1 ns after the last judged bit leaves ser4's slot: covers the TX latency (~110..150 ps), the
     # channel (137 ps), the strobe path and the read of the last decision, at every corner.
     tstop = T0 + 10e-12 + TCK + (PREAMBLE + args.bits) * UI + 1.0e-9
-    text, vecs = deck(args, bits, tstop, behav)
+    codes = read_codes(args.codes) if args.codes else logic_codes(work)
+    text, vecs = deck(args, bits, tstop, behav, codes)
     with open(os.path.join(work, "lane.sp"), "w") as f:
         f.write(text)
     cpu = run_ngspice(work, "lane.sp")   # its time bound is the bench's, in the sign-off configuration

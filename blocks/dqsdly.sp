@@ -1,36 +1,4 @@
-* dqsdly: DQS strobe delay, switched-load line with bottom-plate switches, 8 bits, glitch-free enable
-* (coolant-dq).
-* Ports: in en half code0 code1 code2 code3 code4 code5 code6 code7 out_r out_f vdd vss
-*   in        CMOS strobe from dqsrx (0..vdd, 4 GHz; 2 GHz at half rate)
-*   en        gate, asynchronous: 0 -> out_r and out_f low; each output takes it in its own low phase
-*   half      1 doubles the unit load (4.0 Gb/s mode: step and range twice those of half = 0)
-*   code0..7  delay code, code0 = LSB (static CMOS 0/vdd); code7 drives the gates of 16 x 16 switch fins (and its AND gate)
-*   out_r     rises a delay after in rises; out_f rises the same delay after in falls
-* Line: input inverter, 16 equal inverting stages (8 odd/even pairs), a receiving inverter with the
-* line's N/P ratio, a phase splitter (pass gate + inverter against two inverters, weak cross-coupled
-* pair), two gated output drivers.
-* Load element of weight w (units cu = 0.52 fF) on a stage output y: capacitor Ca from y to a bottom
-* plate m, NMOS switch m -> vss gated by the code bit (bottom-plate switching: the full Ca on both
-* edges, no threshold drop); a twin Cb from y to n, its own NMOS to vss gated by code AND half, so
-* half = 1 doubles every weight. Switch off: the plate follows y and the load left is Ca in series
-* with the wire and drain capacitance of m (cbx); Ca is solved so that on minus off is w*cu:
-* Ca^2/(Ca+cbx) = w*cu (an earlier element measured 0.519 fF a unit, w = 0.5..8, by edge charge at tt).
-* Placement (design review R3): both stages of a pair carry the same elements, so a rising and a
-* falling edge of in meet the same loads (out_f - out_r stays half a period):
-*   code7 8 cu, code6 4 cu, code5 2 cu, code4 1 cu on each of the 16 stages;
-*   code3 1 cu on stages 0-7, code2 1 cu on stages 8-11, code1 1 cu on 12-13, code0 cu/2 on 14-15.
-* The receiving inverter after n16 has the line's threshold, so the slow ramp of n16 at long codes
-* pairs with stage 15's and adds the same time to both edges.
-* Off bottom plates are defined at DC by their switches (no resistor, no .ic). Known behaviour: a
-* plate switched off (or left at DC) while its node is high sits at vss, and the node's next falling
-* edge sees that element's load once; the first strobe pulse after such a code change in a quiet line
-* can come out short (see the bench's start_runt_count). Change codes while en = 0 or let a few
-* strobe edges pass before opening en.
-* Devices: 16 x 12 in the line, 2 input, 2 receiving, 12 splitter, 8 x 6 AND, 2 x 18 flops,
-* 2 x 4 NAND, 2 x 2 output: 304 transistors.
-* Simulated: benches/dqsdly_tb.sp at tt, ss and ff (signoff sim signoff/coolant_dq.toml dqsdly);
-* figures in the datasheet and the bench log.
-
+* dqsdly: switched-load strobe delay, 8 bits
 * ---- load element: weight w units of cu (w*cu on minus off, measured as a capacitance); fs
 * ---- switch fins track the weight (2 a unit), so every element's switch RC is the same (~1.5 ps)
 .subckt dqsdly_el y c h vss w=1 fs=2

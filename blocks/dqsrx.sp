@@ -1,17 +1,4 @@
-* dqsrx: differential DQS receiver, POD pair to CMOS (coolant-dq).
-* Ports: dqs_t dqs_c en out vdd vss
-*   dqs_t, dqs_c  POD strobe pair after the channel, each 0.30..0.70 V, complementary, 4 GHz
-*   en            1 = on; 0 = bias and amplifiers off, out held low (design review R5)
-*   out           CMOS strobe, rises when dqs_t goes above dqs_c
-* Two NMOS-input mirror-load amplifiers with swapped inputs (A: t over c, B: c over t), each
-* followed by an inverter; a weak cross-coupled pair joins the two inverter outputs so that each
-* out edge is the average of one amplifier rising and the other falling: the duty cycle does not
-* depend on the mirror's slow and fast edges. out = NOR(ya, enb).
-* Bias from vdd inside the block: Rb into a diode NMOS (sized for about 12 uA), RC-filtered (Rf, Cf,
-* about 1 ns) onto the tail gates, mirrored 1:4 into each tail.
-* Simulated: benches/dqsrx_tb.sp (signoff sim signoff/coolant_dq.toml dqsrx) at tt, ss and ff:
-* delay 21 / 27.7 / 17.3 ps (worst edge), DCD 0.31 / 0.51 / 0.26 ps, static 48 / 36 / 66 uA, valid 3.9 / 6.1 / 2.1 ns.
-
+* dqsrx: differential DQS receiver
 .subckt dqsrx dqs_t dqs_c en out vdd vss
 
 * ---- enable

@@ -1,27 +1,4 @@
-* drvleg: one 240 ohm POD driver leg, pull-up and pull-down, each with 6-bit binary ZQ trim.
-* Ports: gp gn zpu0..zpu5 zpd0..zpd5 pad vdd vss
-*   gp    pull-up data gate (PMOS gates; 0 = the enabled pull-up fingers conduct)
-*   gn    pull-down data gate (NMOS gates; 1 = the enabled pull-down fingers conduct)
-*   zpuK  pull-up trim bit K (1 = finger enabled), static 0/vdd, LSB first
-*   zpdK  pull-down trim bit K (1 = finger enabled), static 0/vdd, LSB first
-*   pad   leg output
-* Scheme: each finger is a data transistor at the rail (gate gp or gn) in series with a code switch
-* (static gate) toward the pad, so the code never sits in the data path: the data gates are the
-* nodes the pre-driver drives and senses, their load does not change with the code, and no finger is
-* later than another. A base finger (code switch tied on) carries the part of the conductance that
-* the code never removes. Bit K has 2^K times the LSB finger, so the code is exactly binary.
-* Each side meets the pad through its own series resistor {40*rscale}: it takes 1/6 of the leg's
-* 240 ohm and damps the code step (the transistor part is non-linear over the POD swing).
-* Sizing (ASAP7 lvt, pad held at VDD/2, simulated by sweeping every code at tt, ss, ff):
-*   pull-down finger unit: data 1 fin + code 1 fin (about half a fin's conductance); base 45 units.
-*   pull-up finger unit: data 1 fin + code 6 fins (about 0.86 of a fin: the PMOS needs a coarser
-*     LSB than the NMOS because its corner spread is wider, 2.2x in conductance from ff/rscale 0.8
-*     to ss/rscale 1.2 against 1.9x for the NMOS); base 34 units.
-*   240 ohm falls at code ~25 (pull-up) and ~26 (pull-down) at tt, ~57/56 at ss with rscale 1.2,
-*     ~8/8 at ff with rscale 0.8: at least 5 LSB (the ~4 LSB comparator offset + 1) from either end.
-*     The tt code sits below mid-range because the spread is lopsided (ss needs +55 % pull-up
-*     conductance, ff only -29 %).
-* Simulated: benches/drvleg_tb.sp (signoff bench drvleg) at tt, ss, ff; figures in the datasheet (coolant-dq datasheet, driver leg section).
+* drvleg: one 240 ohm POD driver leg with 6-bit ZQ trim
 .subckt drvleg gp gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss
 * ---- series resistors (linearity; 1/6 of the leg)
 Rpd pad nd {40*rscale}    $ pull-down series R: damps the code step, takes 40 of the 240 ohm

@@ -1,49 +1,4 @@
-* ser4: quarter-rate 4:1 serialiser, 4 x 2 Gb/s -> 8.0 Gb/s, with its own clock input buffers and
-* output buffer.
-* Ports: d0 d1 d2 d3 ck0 ck90 ck180 ck270 en dout vdd vss
-*   d0..d3   data word from the logic, launched once a ck0 period, changing 30..300 ps after ck0 rises;
-*            d0 is sent first, d3 last
-*   ck0..ck270  2 GHz quadrature clocks (ck90 = ck0 + 125 ps), 0/vdd
-*   en       static enable; en = 0 (idle) gates every clock inside and holds dout high
-*   dout     serial data to predrv's din, full CMOS swing
-*
-* How it works
-*   Clock input: each phase enters one NAND2 with en (nbK = not(ckK & en)); an inverter from nbK
-*   drives the mux (cK). Every nbK carries the same load: the mux inverter plus one logic gate input
-*   (nb270: the flop clock gate; nb0, nb90: the latch clock gate; nb180: a dummy inverter), so the four
-*   mux phases stay matched whatever the retiming logic hangs on its own branch.
-*   Retime: d0..d3 are stable only 300..530 ps after ck0 rises, so four static master-slave
-*   flip-flops take them on ck270 rising (375 ps: 75 ps setup, 155 ps hold). The flop clock is
-*   g = not ck270 & en (master open while g = 1), so in idle all four masters are shut and the data pins
-*   toggle nothing inside.
-*   Slots: X is the mux node (X = the slot's bit), each slot a nand3 / nor3 pair driving one
-*   PMOS / NMOS from X to a rail:
-*     slot 0 = ck270 & ck0   (opens at ck0 rise,   t = 500 ps after the launching ck0 rise) : q0
-*     slot 1 = ck0   & ck90  (opens at ck90 rise,  625 ps)                                    : q1
-*     slot 2 = ck90  & ck180 (opens at ck180 rise, 750 ps)                                    : q2 latched
-*     slot 3 = ck180 & ck270 (opens at ck270 rise, 875 ps)                                    : q3 latched
-*   The nor3 sees the opposite phases (the complement of ck0 is ck180), so a slot opens on the rise
-*   of one phase and the fall of its opposite, and closes on the next pair.
-*   The flops change again at the next ck270 rise (875 ps), inside slot 3 and at the end of slot 2.
-*   So q2 and q3 pass a static latch that is open only while ck0 & ck90 (625..750 ps): it takes them
-*   ~200 ps after they settled and holds them from 750 to 1125 ps, over slots 2 and 3 with >= 100 ps
-*   either side. q0 and q1 need no latch (stable ~420..~920 ps, slots 500..750 ps).
-*   Latency for the lane: from the ck0 rise ONE PERIOD AFTER the ck0 rise that launched the word
-*   (that later ck0 rise opens slot 0) to dout crossing vdd/2 for d0.
-*   Output: X -> inv -> nand2(y, en) (sized for predrv's input, 3 fF) -> dout; en = 0 forces dout
-*   high (a high pad draws no POD current) and clamps X low, so nothing floats in idle.
-*
-* Simulated: benches/ser4_tb.sp (signoff sim signoff/coolant_dq.toml ser4 --corner C), 3 fF load,
-* 96 PRBS7 bits, data at both window edges:           tt      ss      ff
-*   bit errors (early / late half)                   0/0     0/0     0/0
-*   latency, ck0 rise to dout (ps, see above)        40.2    54.7    31.7
-*   jitter p-p on the 125 ps grid, DCD included (ps)  0.89    0.74    1.29
-*   dout 20-80 % rise / fall (ps)                    10.6/12.4 15.8/17.4 7.7/9.5
-*   supply current at 8 Gb/s (uA)                    28.7    27.8    31.5
-*   idle (en = 0): dout p-p (mV) / supply (uA)       ~0/0.10 ~0/0.30 ~0/0.08
-* 189 devices.
-* Devices: ASAP7 lvt, l = 20 nm. Wire load wload*cscale on every local net and on dout.
-
+* ser4: quarter-rate 4:1 serialiser
 .subckt ser4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 en dout vdd vss
 
 *---- Clock input buffers: nbK = not(ckK & en), cK = not nbK (mux clock). Clock pin nearest the

@@ -1,18 +1,4 @@
-* slicer: receive data slicer, StrongARM latch with a set-reset output latch.
-* Ports: inp inn clk q qb vdd vss
-*   inp  receive pad (POD, 0.30 .. 0.70 V)
-*   inn  reference (VREF, about 0.50 V, shared by the byte's 16 slicers)
-*   clk  strobe from dqsdly, CMOS 0..vdd; rising = evaluate, low = precharge
-*   q    1 when inp > inn at the clock's rising edge; q and qb hold until the next decision
-*   qb   complement of q
-* Topology: NMOS input pair on a clocked tail; NMOS and PMOS cross-coupled pairs regenerate oa/ob,
-* which are precharged high with the integration nodes xa/xb. oa falls when inp > inn. Two equal
-* inverters isolate oa/ob from the output latch, so the latch's state loads both sides alike (the
-* first cut drove a NAND latch straight from oa/ob: its state-dependent load gave an offset of
-* more than 10 mV, so +10 mV and -10 mV inputs both decided 0). The output stage is the driven set-reset latch: q is pulled up by oa low and pulled down
-* by ib high, qb the same way on the other side, and a weak cross-coupled inverter pair holds the
-* decision while oa = ob = high in precharge.
-* Simulated (benches/slicer_tb.sp, q load 1 fF, qb open) at tt, ss and ff; figures in the datasheet.
+* slicer: StrongARM slicer with set-reset latch
 .subckt slicer inp inn clk q qb vdd vss
 * --- StrongARM core
 N0  t   clk vss vss nmos_lvt l=20n nfin=20  $ tail switch: half the pair's fins keeps regeneration fast at ss and clk load moderate

@@ -1,32 +1,4 @@
-* vrefdac: VREF generator for the byte's 16 slicers: resistor string, row/column select, decoupling.
-* Ports: code0 code1 code2 code3 code4 code5 en vref vdd vss
-*   code0..code5  static CMOS code, code0 = LSB; code 0 = 0.50 VDDQ, code 63 = 0.90 VDDQ
-*   en            1 = on (normal and idle: VREF stays on in idle); 0 = power-down
-*   vref          reference to the slicers' inn
-* String: vdd - Rtop - 64 units of 62 ohm (taps s0..s63, s63 one unit below s64) - Rbot - Nen - vss.
-*   Above s63: Rtop + one unit = 976.5 ohm (0.10 of the string); 63 units between s0 and s63 (0.40);
-*   below s0: Rbot + Nen = 4882.5 ohm (0.50). Total 9.77 kohm: LSB = 0.40 VDDQ / 63, 4.44 mV at 0.70 V.
-* Select, row/column: the 64 taps form 8 rows of 8 (row i = code5..3 holds taps 8i..8i+7, column j =
-*   code2..0). Each tap's transmission gate joins its tap to its row node r0..r7, gated directly by its
-*   column line (colN = col, colbN = its complement, shared by the 8 rows: no per-tap logic). Each row
-*   node joins vref through one larger row transmission gate gated by the row line. The unselected
-*   rows' nodes sit at their column's tap, cut off from vref by their row gate.
-* Decode: two 3-to-8 decoders (vrefdac_dec3), rows from code5..3, columns from code2..0. Each line's
-*   active-low output comes from a shared NMOS tree (3 in series, weak) with three parallel PMOS
-*   pull-ups (strong), and its active-high output from an inverter that falls fast: a line turns off
-*   faster than the next one turns on (break-before-make), so no two taps are joined during a change.
-* Decoupling: Cdec on vref holds the kick of the slicers deciding together (see Cdec).
-* Power-down (en = 0): Nen opens the string; no current flows and every tap, row node and vref rise to
-*   vdd through the string and the selected gates (vref = VDDQ while disabled).
-* Devices: 265 transistors (taps 128, row gates 16, decoders 2 x 60, Nen 1).
-* Simulated (benches/vrefdac_tb.sp through signoff sim at tt, ss and ff):
-*   code 0 / 63 at 349.98 / 629.99 mV at tt (0.500 / 0.900 VDDQ), LSB 4.44 mV, code 34 for 0.50 V;
-*   supply 71.7 uA at tt, 94.1 at ff; full-scale settle 15.7 ns tt, 22.2 ss (budget 20: a miss, set by
-*   the string's 1.06 kohm output at code 63 and Cdec at ss), 10.4 ff; one-step settle 9.8 / 11.8 /
-*   7.6 ns; byte kick 3.8 / 2.9 / 5.2 mV (ff a miss). Break-before-make, from a scratch deck of the
-*   full-scale step at tt, ss, ff (old line's vdd/2 crossing before the new line's): columns 109 ps,
-*   rows 52 ps, both at ff (the least). All 64 codes monotonic at tt and ss (scratch op sweep).
-*
+* vrefdac: VREF resistor string with row and column select
 * ---- local cells
 * 3-to-8 decoder, both polarities: yb(k) = NAND(bits of k) as a shared NMOS tree (a2, then a1, then a0
 * from vss: 2 + 4 + 8 devices) with three PMOS pull-ups per line; y(k) = NOT yb(k).

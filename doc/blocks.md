@@ -1,0 +1,102 @@
+# Block design notes
+
+These notes hold what the block files no longer carry in their headers: how each block works and
+why it is built that way. Sizes and their reasons stay beside the devices in `blocks/`, and every
+simulated figure is in the datasheet with the run that printed it.
+
+## ser4
+
+ser4 is a quarter-rate 4:1 serialiser with its own clock input buffers and output buffer. The logic
+launches d0..d3 once a ck0 period, changing 30 to 300 ps after ck0 rises, and d0 is sent first.
+
+- Each clock phase enters a NAND2 with en, then an inverter drives the mux. Every NAND2 output
+  carries the same load (the mux inverter and one gate input, with a dummy inverter on ck180), so
+  the four mux phases stay matched whatever the retiming logic hangs on its own branch.
+- d0..d3 are stable only 300 to 530 ps after ck0 rises, so four static master-slave flip-flops take
+  them on ck270 (75 ps setup, 155 ps hold). In idle the flop clock is held, so toggling data pins
+  move nothing inside.
+- Slot k is open while two adjacent phases are high. Each slot is a NAND3/NOR3 pair driving one
+  PMOS or NMOS from the mux node to a rail, so the mux node meets only rail-connected drains (the
+  first cut's clocked stacks shared charge between slots and gave 10.5 ps of pattern jitter).
+- The flops change again inside slot 3, so q2 and q3 pass a latch that is open only while ck0 and
+  ck90 are both high and holds them over slots 2 and 3.
+- en = 0 forces dout high (a high POD pad draws no current) and clamps the mux node low, so nothing
+  floats in idle.
+
+The latency that the lane and the model use runs from the ck0 rise that opens slot 0 (one period
+after the rise that launched the word) to dout crossing VDD/2 for d0.
+
+## predrv and drv
+
+POD draws no current while the pad is high, so the pull-down sets both pad edges: a falling pad is
+the pull-down segments turning on, a rising pad is them releasing (the pad jumps by I*Z0, about 75 %
+of the swing). The pull-up leaves before a falling edge and arrives after a rising one. The driver
+has six drvleg legs split 2/1/1/2 among segment 0 (main) and segments 1 to 3; segment 0 switches
+first and segments 1 to 3 follow early or late by their vg bit, on turn-on and on release, and all
+end on. The slew code therefore sets the edge rate while ZQ alone sets impedance. The non-overlap
+is in transistors: the pull-down's first segment waits for a NAND4 sense of the four real pull-up
+gates, and the pull-up waits for a NOR4 sense of the four real pull-down gates.
+
+## drvleg and odt
+
+Each trim finger is a data transistor at the rail in series with a code switch toward the pad, so
+the code never sits in the data path and the data-gate load does not change with the code. A base
+finger carries the part of the conductance that the code never removes, and bit K has 2^K times the
+LSB finger, so the code is exactly binary. Each side meets the pad through its own series resistor
+of 40 ohm (1/6 of the leg), which damps the code step and linearises the leg over the POD swing.
+
+The pull-up unit is coarser than the pull-down's because the PMOS spread over the corners is wider
+(2.2 times in conductance from ff with rscale 0.8 to ss with rscale 1.2, against 1.9 for the NMOS).
+The 240 ohm code falls near 25 (pull-up) and 26 (pull-down) at tt, 57/56 at ss and 8/8 at ff, and
+the tt code sits below mid-range because the spread is lopsided.
+
+odt is four drvleg pull-ups in parallel (60 ohm) on the ZQ pull-up code. Each leg's pull-down is
+held off, so only the pull-ups and their series resistors hang on the pad.
+
+## dqsrx
+
+Two NMOS-input mirror-load amplifiers with swapped inputs are each followed by an inverter, and a
+weak cross-coupled pair joins the two inverter outputs. Each out edge is then the average of one
+amplifier rising and the other falling, so the duty cycle does not depend on the mirror's slow and
+fast edges. The bias comes from a resistor into a diode NMOS, RC-filtered onto the tail gates. While
+en = 0 the bias and amplifiers are off and out is held low, so no runt strobe reaches the slicers.
+
+## dqsdly
+
+The strobe delay is a line of 16 equal inverting stages in eight odd/even pairs, with a receiving
+inverter of the line's N/P ratio, a phase splitter and two gated output drivers.
+
+- A load element is a capacitor from a stage output to a bottom plate switched to vss by its code
+  bit. Bottom-plate switching gives the full capacitance on both edges with no threshold drop (the
+  first cut's pass switches at the top plate made the bit weights far from binary).
+- A twin element on its own switch, gated by code AND half, doubles every weight in the 4.0 Gb/s
+  mode.
+- Both stages of a pair carry the same elements, so a rising and a falling strobe edge meet the same
+  loads and out_f - out_r stays half a DQS period (design review R3).
+- en gates each output glitch-free in its own low phase through a negative-edge flop.
+
+A plate switched off while its node is high sits at vss, so that node's next falling edge sees the
+element once. The first strobe pulse after a code change in a quiet line can therefore come out
+short, and the logic changes the code only while en = 0. At 105 C the off plates leak and the block
+loses pulses after quiet gaps (design review V2, open).
+
+## slicer
+
+The slicer is a StrongARM latch (NMOS input pair on a clocked tail, NMOS and PMOS cross-coupled
+pairs, precharged high) followed by a driven set-reset latch. Two equal inverters isolate the
+StrongARM's outputs from the latch, so the latch's state loads both sides alike. The first cut drove
+a NAND latch straight from the regeneration nodes, and its state-dependent load made an offset of
+more than 10 mV. A weak cross-coupled inverter pair holds the decision during precharge.
+
+## vrefdac
+
+VREF comes from a resistor string of 64 taps between 0.50 and 0.90 VDDQ (4.44 mV a step at 0.70 V).
+The taps form 8 rows of 8. Each tap's transmission gate joins it to its row node, driven straight by
+its column line, and each row node joins vref through one larger row gate. Two 3-to-8 decoders turn a
+line off faster than the next one turns on, so no two taps are joined during a code change. A
+decoupling capacitor on vref holds the kick of the byte's slicers deciding together. With en = 0 the
+string is open and no current flows. VREF stays on in idle.
+
+The string's output resistance at the top codes and the decoupling set the full-scale settling, and
+the same capacitor sets the kick. A passive string under the 100 uA bound cannot meet both budgets at
+ss and ff at once (see Design failures).
