@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""The transistor lane of coolant-dq at one corner: one DQ and the DQS path.
-
-PRBS7 at 8.0 Gb/s goes from d[3:0] through ser4, predrv, drv, the TX pad, the channel and the RX pad
-(with odt) to two StrongARM slicers clocked by the strobe (bench DQS source -> channel copies -> pads
-+ odt -> dqsrx -> dqsdly), against VREF from vrefdac; 14 dummy slicers load VREF and the strobe as the
-rest of the byte does (design review R7). The decided bits are compared with those sent.
-
-It is the `lane` command bench of signoff/coolant_dq.toml: it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST
-and $SIGNOFF_DIR, writes the corner's whole deck into $SIGNOFF_DIR, runs ngspice there (one thread),
-checks from the log and the data that the transient reached its end, and prints its figures as
-`name = number` lines. It exits non-zero when the simulation or a measurement fails.
-
-`--behav BLOCKS` replaces the named blocks by the stand-ins of benches/behav/behav.sp (for the bench's
-own test); the sign-off runs it with none.
-"""
+"""The transistor lane at one corner: PRBS7 at 8.0 Gb/s from ser4 to the slicers, one DQ and the DQS path."""
 import argparse
 import os
 import resource
@@ -157,12 +143,11 @@ def deck(args, bits, tstop, behav, c):
     a(f"xslf pad_rx vref_f clk_f rx_f rx_fb vrx 0 {name['slicer']}")
     a("Cqr rx_r 0 1f   $ capture flop input (stand-in)")
     a("Cqf rx_f 0 1f")
-    a("* 14 dummy slicers: the rest of the byte on VREF and the strobe, inputs from a copy of the pad")
+    a("* The byte's 14 other slicers: two copies of 7 times the size on VREF and the strobe, inputs from a copy of the pad")
     a("Edum pad_dum 0 pad_rx 0 1")
-    for k in range(14):
-        ck = "clk_r" if k < 7 else "clk_f"
-        a(f"xdum{k} pad_dum vref {ck} dq{k} dqb{k} vdum 0 {name['slicer']}")
-        a(f"Cdq{k} dq{k} 0 1f")
+    for k, ck in enumerate(("clk_r", "clk_f")):
+        a(f"xdum{k} pad_dum vref {ck} dq{k} dqb{k} vdum 0 {name['slicer']} m=7")
+        a(f"Cdq{k} dq{k} 0 7f")
     vecs = ("v(pad_tx) v(pad_rx) v(clk_r) v(clk_f) v(rx_r) v(rx_f) v(vref) v(dqst_tx) v(dqsc_tx) "
             "i(vtx) i(vodt) i(vrx) i(vvref) i(vdqs)")
     a(".option klu   $ KLU: about 17 % faster than Sparse 1.3 on this deck (151 to 125 s, tt, 3 ns)")

@@ -28,7 +28,7 @@ def run_lane(tmp_path, *extra):
     env = dict(os.environ, SIGNOFF_HEADER=str(header),
                SIGNOFF_NETLIST=os.path.join(ROOT, "blocks", "pad.sp"),
                SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="behav")
-    codes = os.path.join(ROOT, "tests", "cases", "lane_codes_behav.json")
+    codes = os.path.join(ROOT, "tests", "cases", "lane", "codes_behav.json")
     return subprocess.run([sys.executable, LANE, "--behav", "all", "--codes", codes, *extra], env=env,
                           capture_output=True, text=True, timeout=600)
 

@@ -74,8 +74,10 @@ def test_cases_match_generator(tmp_path):
     with open(path) as f:
         exec(compile(f.read(), path, "exec"), gen)
     written = gen["write_cases"](str(tmp_path))
+    # Subfolders hold other benches' cases.
     committed = sorted(n for n in os.listdir(CASES_DIR)
-                       if n != "make_cases.py" and not n.startswith(".") and n != "__pycache__")
+                       if n != "make_cases.py" and not n.startswith(".")
+                       and os.path.isfile(os.path.join(CASES_DIR, n)))
     assert committed == written, "tests/cases/ differs from the generator's file list: run make cases"
     for name in written:
         with open(tmp_path / name, "rb") as a, open(os.path.join(CASES_DIR, name), "rb") as b:

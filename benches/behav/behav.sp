@@ -102,7 +102,7 @@ Aout [dr df] [out_r out_f] bh_dac
 .ends dqsdly_behav
 
 * slicer: decides inp > inn on the rising clock edge, 20 ps later; holds until the next decision.
-.subckt slicer_behav inp inn clk q qb vdd vss
+.subckt slicer_behav inp inn clk q qb vdd vss m=1
 Bcmp cmp vss V = v(inp,inn) > 0 ? v(vdd,vss) : 0
 Ain [cmp clk] [dc dk] bh_adc
 Aff dc dk NULL NULL dq dqb bh_ff

@@ -1,0 +1,163 @@
+# Bit-by-bit model
+
+The model is a byte lane of 8 DQ and one DQS, evaluated bit by bit from transistor block runs at one
+corner. The logic's testbench trains against it (`ByteLane.decide`, `zq_cmp`, `pvt_codes`), and its
+eye is compared with the transistor lane's at every corner. We build the RX-pad voltage by
+superposing measured edges, because the edge changes with the slew code and the POD current follows
+the data, so a statistical eye with one fixed linear edge would not do.
+
+The code is `model/lane_model.py` (class `ByteLane`) and `model/params.py` (`load_params`, which
+refuses a missing, garbled or out-of-range field with a `ValueError` naming its key).
+
+## RX-pad voltage
+
+Bit j of DQ p crosses the TX pad at
+
+    t_j = j * UI + t_ck0_to_pad + skew[p]
+
+where t = 0 is the ck0 mid crossing that starts slot 0. When the file gives the two edges' own
+latencies (`tx.t_ck0_to_pad_rise`, `tx.t_ck0_to_pad_fall`), each edge takes its own, so the TX-pad
+DCD is kept. Bits before index 0 are 1 (POD idle high).
+
+Each transition adds a measured RX-pad edge response, and the pad voltage is
+
+    v(t) = VOH + sum over falling j of (VOL - VOH) * f(t - t_j)
+               + sum over rising j of (VOH - VOL) * r(t - t_j)
+
+f and r are the measured falling and rising responses (`tx.fall`, `tx.rise`, t = 0 at the TX-pad
+mid crossing, so they include the channel) scaled to run from 0 to 1. VOH and VOL are the settled
+RX-pad levels from the operating points (`tx.voh`, `tx.vol`), never Ron and Rtt at VDDQ/2. The
+scaling pins every settled level to the operating point. Without it, a table end 1 mV off the
+level would drift the pad by 1 mV on every pair of edges.
+
+An edge older than its table has settled, so it enters only through the level of the bit it left.
+The sum therefore runs over the last ceil(span / UI) + 1 bits (14 for a 1.6 ns table at 8.0 Gb/s).
+
+## Strobe and decisions
+
+Strobe decision i (both edges of DQS, one decision per UI) takes place at
+
+    t_i = t_launch + i * UI + t_channel + t_pad_to_clk[dly_code] + (i odd) * t_rf_err
+
+t_i is the clk_r or clk_f mid crossing. Even i are rising strobe edges (slicer_r), odd i falling
+ones (slicer_f). Decision i of DQ p is 1 when
+
+    mean of v(t) over t_i + c +- a/2  >  VREF[vref_code] + offset[i mod 2] + kick_i + n_i,p
+
+with these terms:
+
+- c is the aperture centre from the clock crossing (`slicer.aperture_centre_s`, 0 when absent) and
+  a the aperture width (`slicer.aperture_s`), averaged at 8 points.
+- offset is +15 mV on slicer_r and -15 mV on slicer_f (`slicer.offset_v`), the same on every DQ.
+- kick_i = kick_common + kick_v * (ones - zeros) / 8 over the byte's decisions at i - 1, and 0 for
+  the first decision. `slicer.kick_v` is the VREF shift per decision with 8 slicers deciding alike,
+  positive when deciding 1 raises VREF, and `slicer.kick_common_v` (0 when absent) the part that
+  does not depend on the data. Older kicks are taken as recovered by the vrefdac decoupling.
+- n is Gaussian noise of `slicer.noise_v_rms`, drawn per decision from the lane's seeded generator.
+
+A whole-bit slip costs nothing, because the checker is self-seeding. `ByteLane.errors` therefore
+counts, per DQ, the mismatches at the best alignment of decision i with bit i + s, for |s| <= 8.
+`ByteLane.dead = True` makes every decision 0.
+
+### Noise and jitter assumed
+
+The model's error counts are estimates. The only random term is the threshold noise above. The
+model has no random jitter and no supply noise. Deterministic timing enters through the measured
+latencies, the per-pin skew (+-5 ps) and t_rf_err. ser4's phase error is not in the model,
+because every bit slot starts exactly j * UI after ck0. The TX-pad DCD is in the model only when the
+two edges' latencies are given.
+
+## Calibration answers
+
+`zq_cmp(sel, swap, code_pu, code_pd)` answers from the corner's trip codes: with sel = 0 it returns 1
+when code_pu < pu_trip[swap], with sel = 1 when code_pd < pd_trip[swap]. The comparator offset is
+already in the two trip codes, since the zqcal runs carry it. `pvt_codes()` returns the detector
+codes (pcode, ncode) of the corner.
+
+## Eye and comparison with the transistor lane
+
+`ByteLane.eye(vref_code, dly_code)` sends the lane's pattern (16 bits of 1010, then PRBS7 of at least
+127 bits) on one DQ with no skew. It builds v(t) on a grid of UI/128 and measures it with the
+project's measurements as the lane does: `find_t0` for the start of bit 0 at the RX pad, then `eye`
+over the PRBS section, at VREF[vref_code] or at the mid-level when no code is given. The lane
+measures its width at the mid-level, so the comparison passes no VREF code. It also returns
+`strobe_to_centre_s`, the median over the decisions in the PRBS section of the strobe instant less
+the eye's horizontal centre. The transistor lane prints the same figure as `strobe_to_centre_ps`.
+`sample_to_centre_s` adds the aperture centre c.
+
+`eye_error_pct(model_eye, lane_eye)` returns three errors and their worst (`worst_pct`, the figure of
+the row model_eye_error, limit 20 %):
+
+| error | definition |
+|---|---|
+| height_pct | abs(model height - lane height) / lane height |
+| width_pct | abs(model width - lane width) / lane width |
+| centre_pct | abs(model strobe_to_centre - lane strobe_to_centre) / lane width, wrapped to +-UI/2 |
+
+`lane_eye(figures, ui)` takes the lane's printed `eye_height_mv`, `eye_width_ui` and
+`strobe_to_centre_ps`. A closed transistor eye is refused, since no error can be stated against it.
+
+`margin_scan(vref_code, dly_code)` counts the byte's errors on PRBS7 against every strobe code at
+one VREF code and every VREF code at one strobe code (`plot_margin` draws it). The command
+`python3 -m model.lane_model PARAMS --vref-code V --dly-code D [--plot PNG]` prints the model's eye,
+errors and energy.
+
+## Energy
+
+Energy is an estimate from block energies, per bit of the byte. Every DQ counts whole and the byte's
+shared parts are divided by 8. For the bits b of 8 DQ over n bit times:
+
+    E_bit = [ N_low * P_term * UI + N_rise * E_rise + N_fall * E_fall + 8n/4 * E_clock
+              + 8n * E_decision + n/2 * E_dqs + n * UI * (P_dqs + P_vref) ] / (8n)
+
+The energies per event are taken as independent of the rate. At 4.0 Gb/s the UI doubles, so the
+termination and static shares double. The default pattern is one PRBS7 period on every DQ (63 low
+bits in 127).
+
+| key (`energy.`) | unit | meaning |
+|---|---|---|
+| p_term_low_w | W | VDDQ power of one DQ while its pad is low (odt through channel and pull-down) |
+| e_tx_rise_j | J | ser4, predrv and drv supply energy of one rising pad edge, clock excluded |
+| e_tx_fall_j | J | the same for one falling pad edge |
+| e_tx_clock_j | J | ser4 and its clock buffers per ck0 cycle (4 bits) with the data held |
+| e_rx_decision_j | J | one slicer decision, including its clock load |
+| e_dqs_cycle_j | J | dqsrx and dqsdly switching per DQS cycle (2 bits), with the byte's load |
+| p_dqs_static_w | W | DQS path static power: the pair's termination and dqsrx bias |
+| p_vref_w | W | vrefdac static power |
+
+## Parameters
+
+One JSON file per corner (schema 1), written by the model bench from block runs at that corner.
+All times are in s, voltages in V and resistances in ohm.
+
+| key | meaning | source |
+|---|---|---|
+| ui | 8.0 Gb/s UI (125 ps) | bench timing |
+| zq.pu_trip, zq.pd_trip | trip codes [straight, swapped], lowest code at which cmp reads 0 (64: never) | zqcal run with the stated offset |
+| zq.ron_pu, ron_pd, rtt | impedance per code near the trips | drv and odt operating points |
+| pvt.pcode, pvt.ncode | detector codes (0, 1 or 3) | pvtdet_p and pvtdet_n runs |
+| tx.t_ck0_to_pad | ck0 edge to TX-pad mid crossing (ser4, predrv, drv) | tx run |
+| tx.t_ck0_to_pad_rise, _fall | the same for each edge (optional) | tx run |
+| tx.rise, tx.fall | RX-pad response to one isolated edge, at least 1.5 ns, settled | tx run with channel and odt |
+| tx.voh, tx.vol | settled RX-pad levels | operating points |
+| dqs.t_launch | bench DQS first rising mid crossing | bench timing (DQS_LAUNCH) |
+| dqs.t_channel | DQS source crossing to RX DQS pad zero crossing | dqs run |
+| dqs.t_pad_to_clk | RX DQS pad crossing to clk_r rising crossing, 256 codes | dqs run, dqsdly loaded by 16 slicers |
+| dqs.t_pad_to_clk_half | the same with half = 1 (optional, needed at 4.0 Gb/s) | dqs run |
+| dqs.t_rf_err | out_f - out_r less half a DQS period, worst over codes | dqs run |
+| slicer.offset_v | [slicer_r, slicer_f] offsets | stated, +-15 mV |
+| slicer.noise_v_rms, aperture_s, clk_to_q_s | slicer noise, aperture width, clk-to-q | slicer run or budget |
+| slicer.aperture_centre_s | aperture centre from the clk crossing (optional) | slicer run |
+| slicer.kick_v, kick_common_v | VREF shift one UI after 8 slicers decide alike, by sign and common (optional) | vrefdac run with 16 slicers |
+| vref.v | vrefdac output, 64 codes | vrefdac operating points |
+| byte.skew_s | stated per-pin skew, 8 values within +-5 ps | stated |
+| energy | the keys above | block runs |
+
+The clk-to-q time is checked but does not enter the decisions. It adds the same latency to every
+decision, and the testbench reads the decisions on the logic's own strobe. Fields not named here
+(vdd, temp, rscale, cscale, `zq.pd_against_pu_code`, `pvt.*_margin_pct`, `tx.vg`, the slews) are
+checked and carried for the record, and any other field is ignored.
+
+The model assumes linear superposition of one rising and one falling edge. A pattern-dependent
+edge (a second edge before the first has settled, with the legs in a different part of their
+curves) shows up as a difference from the transistor eye, which the row model_eye_error bounds.
