@@ -1,0 +1,502 @@
+import csv
+import os
+import re
+
+import numpy as np
+
+import cocotb
+from cocotb.triggers import (ClockCycles, FallingEdge, ReadOnly, RisingEdge, SimTimeoutError, Timer,
+                             with_timeout)
+
+from model.lane_model import ByteLane
+from model.params import load_params
+
+ROOT = os.environ["LOGIC_ROOT"]
+PARAMS_DIR = os.environ["LOGIC_PARAMS_DIR"]
+OUT = os.environ["LOGIC_OUT"]
+
+NDQ = 8
+BATCH = 8                    # tb_top's BATCH
+HISTORY = 16                 # bits before a batch handed to the model (the edge tables' span)
+SEED = 1
+
+# REGISTERS
+CTRL, STATUS, ZQ, ZQ_TRIP_PU, ZQ_TRIP_PD, PVT = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
+CODES_FULL, CODES_HALF, PRBS_ERR, PRBS_WORDS, LATENCY = 0x06, 0x07, 0x08, 0x09, 0x0A
+TIMEOUT, ZQ_BOUND, SCAN, WAIT, COUNT = 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
+MODE_FULL, MODE_HALF, MODE_IDLE = 0, 1, 2
+PRBS_ON, START, INJECT, CLEAR = 1 << 2, 1 << 8, 1 << 9, 1 << 10
+(ST_DONE, ST_BUSY, ST_PU_RAIL, ST_PD_RAIL, ST_SPREAD, ST_NO_EYE, ST_TIME_OUT, ST_LOCKED, ST_VALID,
+ ST_IDLE, ST_WAKING, ST_SLIP, ST_OVERFLOW, ST_HALF) = (1 << k for k in range(14))
+ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
+ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
+ZQ_BOUND_LSB = 4             # the register's reset value
+
+# The bench's play-back lags the logic's code changes by up to AHEAD words, so every scan point
+# settles that long before it counts (the product needs only VREF's 20 ns).
+SETTLE_CYCLES = 2 * (BATCH + 2) + 4
+DQSRX_WAIT = 10
+
+# CYCLE BOUNDS (clk_out cycles)
+TRAIN_BOUND = 20000
+STALL_BOUND = 1000           # a scan point takes under 100
+WAKE_BOUND = 400
+PRBS_WORDS_CHECKED = 32      # 512 bits a DQ
+
+
+def slew_table():
+    """The PVT map as the logic holds it (rtl/dq_pkg.sv, VG_TABLE), code 0 first."""
+    with open(os.path.join(ROOT, "rtl", "dq_pkg.sv")) as f:
+        text = f.read()
+    m = re.search(r"VG_TABLE\s*=\s*\{([^}]*)\}", text)
+    if not m:
+        raise RuntimeError("rtl/dq_pkg.sv: VG_TABLE not found")
+    fields = re.findall(r"3'b([01]{3})", m.group(1))
+    if len(fields) != 4:
+        raise RuntimeError(f"rtl/dq_pkg.sv: VG_TABLE has {len(fields)} entries, not 4")
+    return [int(f, 2) for f in reversed(fields)]
+
+
+def corner_params(corner):
+    return load_params(os.path.join(PARAMS_DIR, f"{corner}.json"))
+
+
+class Bench:
+    """Drives tb_top: the register port, the ZQ comparator, the PVT codes and the slicers."""
+
+    def __init__(self, dut, params):
+        self.dut = dut
+        self.params = params
+        self.dead = False
+        self.lanes = {}
+        self.zq_pin = "model"        # or "open" (always 1) or "short" (always 0)
+        self.trace = []
+        self.tasks = []
+
+    def lane(self, half):
+        """The model at 8.0 or 4.0 Gb/s, built when first needed."""
+        if half not in self.lanes:
+            self.lanes[half] = ByteLane(self.params, seed=SEED, rate_gbps=4.0 if half else 8.0)
+            self.lanes[half].dead = self.dead
+        return self.lanes[half]
+
+    def set_dead(self, dead):
+        self.dead = dead
+        for lane in self.lanes.values():
+            lane.dead = dead
+
+    # ---- RESET AND CLOCKS
+
+    async def reset(self, release_ck2g_periods=0.3):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.slow_clock.value = 0
+        dut.reg_we.value = 0
+        dut.zq_cmp.value = 0
+        pcode, ncode = self.lane(False).pvt_codes()
+        dut.pcode_set.value = pcode
+        dut.ncode_set.value = ncode
+        for _ in range(8):
+            await RisingEdge(dut.ck2g)
+        await Timer(round(500 * release_ck2g_periods), "ps")
+        dut.rst_n.value = 1
+        self.tasks = [cocotb.start_soon(self.lane_loop()), cocotb.start_soon(self.zq_loop()),
+                      cocotb.start_soon(self.trace_loop())]
+        await self.wait_running()
+        await self.write(WAIT, (SETTLE_CYCLES << 8) | DQSRX_WAIT)
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    async def wait_running(self, bound=WAKE_BOUND):
+        for cycle in range(bound):
+            await RisingEdge(self.dut.clk_out)
+            if self.dut.dut.u_mode.running.value == 1:
+                return cycle
+        raise AssertionError(f"the slice did not come out of its resume within {bound} cycles")
+
+    # ---- REGISTER PORT
+
+    async def write(self, addr, data):
+        dut = self.dut
+        await RisingEdge(dut.clk_out)
+        dut.reg_addr.value = addr
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await RisingEdge(dut.clk_out)
+        dut.reg_we.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        await RisingEdge(dut.clk_out)
+        dut.reg_addr.value = addr
+        await RisingEdge(dut.clk_out)
+        await RisingEdge(dut.clk_out)
+        await ReadOnly()
+        return int(dut.reg_rdata.value)
+
+    # ---- MODEL LOOPS
+
+    async def zq_loop(self):
+        dut = self.dut
+        lane = self.lane(False)
+        while True:
+            await RisingEdge(dut.zq_clk)
+            if self.zq_pin == "open":
+                answer = 1
+            elif self.zq_pin == "short":
+                answer = 0
+            else:
+                answer = lane.zq_cmp(int(dut.zq_sel.value), int(dut.zq_swap.value),
+                                     int(dut.zpu.value), int(dut.zpd.value))
+            dut.zq_cmp.value = answer
+
+    async def lane_loop(self):
+        """TX words to the model, BATCH words at a time with one word of look-ahead."""
+        dut = self.dut
+        history = np.ones((NDQ, HISTORY), dtype=int)
+        words, numbers = [], []
+        while True:
+            await FallingEdge(dut.tx_tick)
+            raw = int(dut.tx_word.value).to_bytes(2 * NDQ, "little")
+            bits = np.unpackbits(np.frombuffer(raw, np.uint8), bitorder="little")
+            words.append(bits.reshape(NDQ, 16).astype(int))
+            numbers.append(int(dut.tx_number.value))
+            if len(words) < BATCH + 1:
+                continue
+            stream = np.concatenate([history] + words, axis=1)
+            strobe_on = dut.dly_en.value == 1 and dut.dqsrx_en.value == 1
+            if strobe_on:
+                lane = self.lane(dut.dly_half.value == 1)
+                decisions = lane.decide(stream, int(dut.vref_code.value), int(dut.dly_code.value))
+            else:
+                decisions = np.ones_like(stream)
+            batch = decisions[:, HISTORY:HISTORY + 16 * BATCH].reshape(NDQ, BATCH, 16)
+            flat = np.packbits(batch.transpose(1, 0, 2).astype(np.uint8).ravel(), bitorder="little")
+            packed = int.from_bytes(flat.tobytes(), "little")
+            dut.rx_in.value = ((numbers[0] & 0xFF) << (16 * NDQ * BATCH)) | packed
+            history = np.concatenate([history] + words[:BATCH], axis=1)[:, -HISTORY:]
+            words, numbers = words[BATCH:], numbers[BATCH:]
+
+    async def trace_loop(self):
+        centre = self.dut.dut.u_centre
+        while True:
+            await RisingEdge(centre.point_done)
+            await ReadOnly()
+            self.trace.append((int(centre.point_scan.value), int(centre.vref_code.value),
+                               int(centre.dly_code.value), int(centre.point_errors.value),
+                               int(centre.point_pass.value)))
+
+    # ---- SEQUENCES
+
+    async def train(self, mode=MODE_FULL):
+        """Start a training and wait for its end; a sequence that stops making progress fails."""
+        dut = self.dut
+        self.trace = []
+        await self.write(CTRL, mode | PRBS_ON | START)
+        points = -1
+        for _ in range(TRAIN_BOUND // STALL_BOUND):
+            if points == len(self.trace):
+                raise AssertionError(f"training stalled: no scan point in {STALL_BOUND} cycles "
+                                     f"after point {points}")
+            points = len(self.trace)
+            try:
+                await with_timeout(RisingEdge(dut.train_done), 2 * STALL_BOUND, "ns")
+            except SimTimeoutError:
+                continue
+            await ClockCycles(dut.clk_out, 4)
+            return await self.read(STATUS)
+        raise AssertionError(f"training did not end within {TRAIN_BOUND} cycles")
+
+    async def prbs_errors(self, mode, words=PRBS_WORDS_CHECKED):
+        """Errors over at least the given number of checked words, after a clear."""
+        await self.write(CTRL, mode | PRBS_ON | CLEAR)
+        for _ in range(8 * words):
+            await ClockCycles(self.dut.clk_out, 8)
+            if await self.read(PRBS_WORDS) >= words:
+                return await self.read(PRBS_ERR)
+        raise AssertionError(f"the checker did not count {words} words (not locked?)")
+
+    async def enter_idle(self, mode_flags=PRBS_ON):
+        await self.write(CTRL, MODE_IDLE | mode_flags)
+        for _ in range(WAKE_BOUND):
+            await RisingEdge(self.dut.clk_out)
+            if self.dut.dut.u_mode.idle.value == 1:
+                return
+        raise AssertionError("the slice did not reach idle")
+
+    async def resume(self, mode):
+        """Leave idle; returns the clk cycles to the end of the resume sequence."""
+        await self.write(CTRL, mode | PRBS_ON)
+        await ClockCycles(self.dut.clk_out, 2)
+        cycles = await self.wait_running()
+        await self.wait_checked()
+        return cycles
+
+    async def wait_checked(self):
+        """Wait for the checker's lock and latency compare after a resume or an override."""
+        for _ in range(WAKE_BOUND // 8):
+            await ClockCycles(self.dut.clk_out, 4)
+            if not await self.read(STATUS) & ST_WAKING:
+                return
+        raise AssertionError(f"the check after a resume or override ran past {WAKE_BOUND} cycles")
+
+    def codes(self):
+        dut = self.dut
+        return {name: int(getattr(dut, name).value)
+                for name in ("zpu", "zpd", "vgp", "vgn", "vref_code", "dly_code")}
+
+
+def expected_zq(params, which):
+    trips = params["zq"][f"{which}_trip"]
+    return (trips[0] + trips[1] + 1) // 2, trips
+
+
+def check(condition, message, failures):
+    if not condition:
+        failures.append(message)
+
+
+def finish(failures):
+    assert not failures, "; ".join(failures)
+
+
+def write_trace(trace, name):
+    with open(os.path.join(OUT, name), "w", newline="") as f:
+        out = csv.writer(f)
+        out.writerow(["step", "scan", "vref_code", "dly_code", "errors", "pass"])
+        names = {0: "strobe_coarse", 1: "vref", 2: "strobe_low_edge", 3: "strobe_high_edge"}
+        for step, (scan, vref, dly, errors, passed) in enumerate(trace):
+            out.writerow([step, names.get(scan, str(scan)), vref, dly, errors, passed])
+
+
+TRAINED = {}                 # codes of the corner trainings, reused by later cases
+
+
+async def training_case(dut, corner):
+    params = corner_params(corner)
+    bench = Bench(dut, params)
+    failures = []
+    try:
+        await bench.reset()
+        status = await bench.train()
+        check(status & ST_DONE, "training did not end done", failures)
+        check(not status & ERRORS, f"error bits set (status 0x{status:04x})", failures)
+
+        # ZQ codes from the corner's trip codes
+        for which, got in (("pu", bench.codes()["zpu"]), ("pd", bench.codes()["zpd"])):
+            code, trips = expected_zq(params, which)
+            if min(trips) <= 0 or max(trips) >= 63 or abs(trips[0] - trips[1]) > 2 * ZQ_BOUND_LSB:
+                failures.append(f"the corner's {which} trip codes {trips} are a ZQ error")
+            check(got == code, f"z{which} = {got}, expected {code} from trips {trips}", failures)
+
+        # slew codes from the detector codes
+        table = slew_table()
+        pcode, ncode = params["pvt"]["pcode"], params["pvt"]["ncode"]
+        got = bench.codes()
+        check(got["vgp"] == table[pcode], f"vgp = {got['vgp']:03b}, expected {table[pcode]:03b}",
+              failures)
+        check(got["vgn"] == table[ncode], f"vgn = {got['vgn']:03b}, expected {table[ncode]:03b}",
+              failures)
+
+        # centred codes carry the PRBS
+        errors = await bench.prbs_errors(MODE_FULL)
+        check(errors == 0, f"{errors} PRBS errors after training", failures)
+        dut._log.info("%s: codes %s, %d PRBS errors in %d bits a DQ", corner, got, errors,
+                      16 * PRBS_WORDS_CHECKED)
+        TRAINED[corner] = {"codes_full": await bench.read(CODES_FULL), **got}
+        write_trace(bench.trace, f"training_trace_{corner}.csv")
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def train_tt(dut):
+    await training_case(dut, "tt")
+
+
+@cocotb.test()
+async def train_ss(dut):
+    await training_case(dut, "ss")
+
+
+@cocotb.test()
+async def train_ff(dut):
+    await training_case(dut, "ff")
+
+
+async def zq_pin_case(dut, pin):
+    bench = Bench(dut, corner_params("tt"))
+    bench.zq_pin = pin
+    failures = []
+    try:
+        await bench.reset()
+        status = await bench.train()
+        got = bench.codes()
+        check(status & ST_DONE, "training did not end", failures)
+        check(status & ST_PU_RAIL, f"no pull-up rail error (status 0x{status:04x})", failures)
+        check(got["zpu"] == ZPU_TYP and got["zpd"] == ZPD_TYP,
+              f"codes {got['zpu']}/{got['zpd']}, expected the typical {ZPU_TYP}/{ZPD_TYP}",
+              failures)
+        trips = await bench.read(ZQ_TRIP_PU)
+        rail = 63 if pin == "open" else 0
+        check((trips & 0x3F) == rail and (trips >> 8) == rail,
+              f"pull-up trips 0x{trips:04x}, expected both {rail}", failures)
+        check(dut.train_error.value == 1, "train_error low", failures)
+        check(not status & ST_NO_EYE, "the centring after the ZQ error found no eye", failures)
+        errors = await bench.prbs_errors(MODE_FULL)
+        check(errors == 0, f"{errors} PRBS errors after the sequence went on", failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def zq_open(dut):
+    await zq_pin_case(dut, "open")
+
+
+@cocotb.test()
+async def zq_short(dut):
+    await zq_pin_case(dut, "short")
+
+
+@cocotb.test()
+async def no_eye(dut):
+    bench = Bench(dut, corner_params("tt"))
+    bench.set_dead(True)
+    failures = []
+    try:
+        await bench.reset()
+        status = await bench.train()
+        got = bench.codes()
+        check(status & ST_DONE, "training did not end", failures)
+        check(status & ST_NO_EYE, f"no-eye bit clear (status 0x{status:04x})", failures)
+        check(status & ST_TIME_OUT, "the final lock wait did not time out", failures)
+        check(got["vref_code"] == VREF_SAFE and got["dly_code"] == DLY_SAFE,
+              f"codes {got['vref_code']}/{got['dly_code']}, expected the safe "
+              f"{VREF_SAFE}/{DLY_SAFE}", failures)
+        write_trace(bench.trace, "training_trace_no_eye.csv")
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def prbs_injection(dut):
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    injected = 5
+    try:
+        await bench.reset()
+        if "tt" in TRAINED:
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await bench.write(CODES_FULL, TRAINED["tt"]["codes_full"])
+            await bench.wait_checked()
+        else:
+            await bench.train()
+        baseline = await bench.prbs_errors(MODE_FULL)
+        check(baseline == 0, f"{baseline} errors before injection", failures)
+        await bench.write(CTRL, MODE_FULL | PRBS_ON | CLEAR)
+        for _ in range(injected):
+            await bench.write(CTRL, MODE_FULL | PRBS_ON | INJECT)
+            await ClockCycles(dut.clk_out, 20)
+        await ClockCycles(dut.clk_out, 40)
+        counted = await bench.read(PRBS_ERR)
+        words = await bench.read(PRBS_WORDS)
+        check(words > 100, f"only {words} words checked", failures)
+        check(counted == injected, f"checker counted {counted} errors for {injected} injected",
+              failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+async def rate_and_idle_case(dut, release):
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    try:
+        await bench.reset(release)
+
+        # TRAINED OR LOADED CODE SETS
+        sets = TRAINED.get("rate")
+        if sets is None:
+            status = await bench.train(MODE_FULL)
+            check(not status & ERRORS, f"full-rate training status 0x{status:04x}", failures)
+        else:
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await bench.write(CODES_FULL, sets["full"])
+            await bench.wait_checked()
+        full = bench.codes()
+        errors = await bench.prbs_errors(MODE_FULL)
+        check(errors == 0, f"{errors} errors at 8.0 Gb/s before idle", failures)
+
+        await bench.enter_idle()
+        idle_codes = bench.codes()
+        dut_now = bench.dut
+        outputs = {name: int(getattr(dut_now, name).value)
+                   for name in ("ser_en", "oe", "dly_en", "odt_en", "pvt_en", "dqsrx_en", "zq_en")}
+        check(not any(outputs.values()), f"enables in idle: {outputs}", failures)
+        check(idle_codes == full, f"codes moved on entering idle: {idle_codes} against {full}",
+              failures)
+        d_before = int(dut_now.d.value)
+        toggles = 0
+        for _ in range(20):
+            await Timer(250, "ps")
+            toggles += int(dut_now.dut.gclk.value)
+        check(toggles == 0 and int(dut_now.d.value) == d_before, "gated clock or d moving in idle",
+              failures)
+
+        dut.slow_clock.value = 1
+        cycles = await bench.resume(MODE_HALF)
+        dut._log.info("resume into half rate: %d clk cycles", cycles)
+        if sets is None:
+            status = await bench.train(MODE_HALF)
+            check(not status & ERRORS, f"half-rate training status 0x{status:04x}", failures)
+            sets = {"full": await bench.read(CODES_FULL), "half": await bench.read(CODES_HALF)}
+            TRAINED["rate"] = sets
+        else:
+            await bench.write(CODES_HALF, sets["half"])
+            await bench.wait_checked()
+        half = bench.codes()
+        check(dut.dly_half.value == 1, "dly_half low at half rate", failures)
+        errors = await bench.prbs_errors(MODE_HALF)
+        check(errors == 0, f"{errors} errors at 4.0 Gb/s", failures)
+        trainings = (await bench.read(COUNT)) & 0xFF
+
+        # BACK AND FORTH WITHOUT TRAINING
+        for mode, slow, expect, label in ((MODE_FULL, 0, full, "8.0 Gb/s"),
+                                          (MODE_HALF, 1, half, "4.0 Gb/s"),
+                                          (MODE_FULL, 0, full, "8.0 Gb/s")):
+            await bench.enter_idle()
+            dut.slow_clock.value = slow
+            cycles = await bench.resume(mode)
+            check(cycles * 2 <= 100, f"resume to {label} took {cycles} clk cycles", failures)
+            check(bench.codes() == expect, f"codes after resume to {label}: {bench.codes()}",
+                  failures)
+            errors = await bench.prbs_errors(mode)
+            status = await bench.read(STATUS)
+            check(errors == 0, f"{errors} errors after resume to {label}", failures)
+            check(not status & (ST_SLIP | ST_TIME_OUT | ST_OVERFLOW),
+                  f"status 0x{status:04x} after resume to {label}", failures)
+        check((await bench.read(COUNT)) & 0xFF == trainings, "a resume retrained", failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def rate_and_idle_phase0(dut):
+    await rate_and_idle_case(dut, 0.3)
+
+
+@cocotb.test()
+async def rate_and_idle_phase1(dut):
+    await rate_and_idle_case(dut, 1.55)
+
+
+@cocotb.test()
+async def rate_and_idle_phase2(dut):
+    await rate_and_idle_case(dut, 2.8)

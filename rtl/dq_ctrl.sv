@@ -1,0 +1,207 @@
+// Logic of the coolant-dq byte slice.
+module dq_ctrl #(
+  parameter int NDQ = 8
+) (
+  input  logic              ck2g,
+  input  logic              rst_n,
+  output logic              clk_out,
+  input  logic [5:0]        reg_addr,
+  input  logic [15:0]       reg_wdata,
+  input  logic              reg_we,
+  output logic [15:0]       reg_rdata,
+  output logic [4*NDQ-1:0]  d,
+  output logic              ser_en,
+  output logic              oe,
+  output logic [2:0]        vgp,
+  output logic [2:0]        vgn,
+  output logic [5:0]        zpu,
+  output logic [5:0]        zpd,
+  output logic              odt_en,
+  output logic              zq_en,
+  output logic              zq_sel,
+  output logic              zq_swap,
+  output logic              zq_clk,
+  input  logic              zq_cmp,
+  output logic              pvt_en,
+  output logic              pvt_clk,
+  input  logic [1:0]        pcode,
+  input  logic [1:0]        ncode,
+  output logic              dqsrx_en,
+  output logic              dly_en,
+  output logic              dly_half,
+  output logic [7:0]        dly_code,
+  output logic [5:0]        vref_code,
+  input  logic              clk_r,
+  input  logic              clk_f,
+  input  logic [NDQ-1:0]    rx_r,
+  input  logic [NDQ-1:0]    rx_f,
+  output logic              train_done,
+  output logic              train_error
+);
+
+  // CLOCKS AND RESETS
+  logic       clk, gclk, gck2g;
+  logic       rst_ck_n, rst_clk_n;
+  logic [1:0] phase;
+  logic       word_valid;
+
+  // registers
+  logic [1:0]  mode;
+  logic        prbs_en, start_pulse, inject_pulse, clear_pulse;
+  logic [7:0]  dqsrx_wait, settle_wait, lock_timeout, rx_timeout;
+  logic [3:0]  zq_bound, min_pass, strobe_step, vref_step, count_words;
+  logic        write_zq, write_pvt, write_full, write_half;
+  logic [15:0] status;
+
+  // mode control
+  logic       gate_en, half, tx_on, strobe_open, fifo_reset, resume_check, running, idle;
+  logic [7:0] resume_count;
+
+  // ZQ and PVT
+  logic            zq_clk_en, zq_busy, zq_done;
+  logic [5:0]      probe_pu, probe_pd, zpu_code, zpd_code;
+  logic [1:0][5:0] trip_pu, trip_pd;
+  logic            err_pu_rail, err_pd_rail, err_spread;
+  logic            pvt_clk_en, pvt_busy, pvt_done;
+  logic [1:0]      pcode_major, ncode_major;
+
+  // centring and sequence
+  logic       centre_start, centre_done, centre_restart, centre_gate, no_eye, rx_time_out;
+  logic [5:0] centre_vref, set_vref;
+  logic [7:0] centre_dly, set_dly;
+  logic       point_done, point_pass;
+  logic [2:0] point_scan;
+  logic [9:0] point_errors;
+  logic       zq_start, pvt_start, train_restart, train_gate, centring, train_busy, train_active;
+  logic       lock_time_out, latency_slip, latency_measure, latency_done;
+  logic [15:0] codes_full, codes_half;
+  logic [6:0] latency, latency_ref;
+  logic [7:0] train_count;
+
+  // data path
+  logic [16*NDQ-1:0] tx_word, rx_word;
+  logic [6:0]        word_position, sent_position, state0;
+  logic              rx_valid, overflow;
+  logic [NDQ-1:0]    locked;
+  logic              all_locked, checked;
+  logic [7:0]        word_errors;
+  logic [15:0]       error_total, word_total;
+
+  dq_clkdiv u_clkdiv (
+    .ck2g, .rst_n, .half, .clk, .rst_ck_n, .rst_clk_n, .phase, .word_valid
+  );
+
+  dq_clkgate u_gate_clk (.clk_in(clk),  .rst_n(rst_clk_n), .enable(gate_en),    .clk_out(gclk));
+  dq_clkgate u_gate_ck  (.clk_in(ck2g), .rst_n(rst_ck_n),  .enable(gate_en),    .clk_out(gck2g));
+  dq_clkgate u_gate_zq  (.clk_in(clk),  .rst_n(rst_clk_n), .enable(zq_clk_en),  .clk_out(zq_clk));
+  dq_clkgate u_gate_pvt (.clk_in(clk),  .rst_n(rst_clk_n), .enable(pvt_clk_en), .clk_out(pvt_clk));
+
+  assign clk_out = clk;
+
+  // REGISTERS AND MODE
+  assign status = {2'b00, half, overflow, latency_slip,
+                   (!running && !idle) || (train_active && !train_busy), idle,
+                   half ? codes_half[15] : codes_full[15], all_locked,
+                   rx_time_out || lock_time_out, no_eye, err_spread, err_pd_rail, err_pu_rail,
+                   train_busy, train_done};
+
+  dq_regs u_regs (
+    .clk, .gclk, .rst_n(rst_clk_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .mode, .prbs_en, .start_pulse, .inject_pulse, .clear_pulse, .dqsrx_wait, .settle_wait,
+    .lock_timeout, .rx_timeout, .zq_bound, .min_pass, .strobe_step, .vref_step, .count_words,
+    .write_zq, .write_pvt, .write_full, .write_half,
+    .status,
+    .zq_word({2'b00, zpd_code, 2'b00, zpu_code}),
+    .zq_trip_pu({2'b00, trip_pu[1], 2'b00, trip_pu[0]}),
+    .zq_trip_pd({2'b00, trip_pd[1], 2'b00, trip_pd[0]}),
+    .pvt_word({2'b00, ncode_major, 2'b00, pcode_major, 1'b0, vgn, 1'b0, vgp}),
+    .codes_full, .codes_half,
+    .prbs_errors(error_total), .prbs_words(word_total),
+    .latency({1'b0, latency_ref, 1'b0, latency}),
+    .counts({resume_count, train_count})
+  );
+
+  dq_mode u_mode (
+    .clk, .rst_n(rst_clk_n), .mode, .train_active, .dqsrx_wait,
+    .gate_en, .half, .tx_on, .odt_en, .dqsrx_en, .strobe_open, .fifo_reset, .resume_check,
+    .running, .idle, .resume_count
+  );
+
+  // TRAINING
+  dq_zq u_zq (
+    .clk(gclk), .rst_n(rst_clk_n), .start(zq_start), .bound(zq_bound), .zq_cmp,
+    .write(write_zq), .wdata(reg_wdata),
+    .zq_en, .zq_sel, .zq_swap, .zq_clk_en, .probe_pu, .probe_pd, .busy(zq_busy), .done(zq_done),
+    .zpu(zpu_code), .zpd(zpd_code), .trip_pu, .trip_pd, .err_pu_rail, .err_pd_rail, .err_spread
+  );
+
+  dq_pvt u_pvt (
+    .clk(gclk), .rst_n(rst_clk_n), .start(pvt_start), .pcode, .ncode,
+    .write(write_pvt), .wdata(reg_wdata),
+    .pvt_en, .pvt_clk_en, .busy(pvt_busy), .done(pvt_done), .pcode_major, .ncode_major, .vgp, .vgn
+  );
+
+  dq_centre u_centre (
+    .clk(gclk), .rst_n(rst_clk_n), .start(centre_start),
+    .vref_initial(set_vref), .dly_initial(set_dly),
+    .min_pass, .strobe_step, .vref_step, .count_words, .settle_wait, .lock_timeout, .rx_timeout,
+    .rx_valid, .all_locked, .checked, .errors(word_errors),
+    .checker_restart(centre_restart), .strobe_gate(centre_gate),
+    .vref_code(centre_vref), .dly_code(centre_dly), .busy(), .done(centre_done), .no_eye,
+    .rx_time_out, .point_done, .point_scan, .point_errors, .point_pass
+  );
+
+  dq_train u_train (
+    .clk(gclk), .rst_n(rst_clk_n), .start(start_pulse && running), .half, .prbs_en,
+    .resume_check(resume_check && prbs_en), .lock_timeout, .settle_wait,
+    .write_full, .write_half, .wdata(reg_wdata),
+    .zq_start, .zq_done, .pvt_start, .pvt_done, .centre_start, .centre_done,
+    .centre_vref, .centre_dly, .all_locked, .latency_measure, .latency_done, .latency,
+    .checker_restart(train_restart), .strobe_gate(train_gate), .centring, .busy(train_busy),
+    .active(train_active),
+    .done(train_done), .lock_time_out, .latency_slip, .vref_code(set_vref), .dly_code(set_dly),
+    .codes_full, .codes_half, .latency_ref, .train_count
+  );
+
+  assign train_error = err_pu_rail || err_pd_rail || err_spread || no_eye || rx_time_out
+                       || lock_time_out;
+
+  // ANALOG CONTROLS
+  assign ser_en    = tx_on;
+  assign oe        = tx_on;
+  assign zpu       = zq_busy ? probe_pu : zpu_code;
+  assign zpd       = zq_busy ? probe_pd : zpd_code;
+  assign dly_en    = strobe_open && !centre_gate && !train_gate;
+  assign dly_half  = half;
+  assign dly_code  = centring ? centre_dly : set_dly;
+  assign vref_code = centring ? centre_vref : set_vref;
+
+  // DATA PATH
+  dq_prbs_gen #(.NDQ(NDQ)) u_gen (
+    .clk(gclk), .rst_n(rst_clk_n), .word_valid, .enable(train_busy || prbs_en),
+    .inject(inject_pulse), .word(tx_word), .word_position
+  );
+
+  dq_txgear #(.NDQ(NDQ)) u_txgear (
+    .ck2g(gck2g), .rst_n(rst_ck_n), .phase, .word(tx_word), .word_position, .d, .sent_position
+  );
+
+  dq_rxpath #(.NDQ(NDQ)) u_rxpath (
+    .clk_r, .clk_f, .rx_r, .rx_f, .clk(gclk), .rst_n(rst_clk_n), .fifo_reset,
+    .word(rx_word), .valid(rx_valid), .overflow
+  );
+
+  dq_prbs_check #(.NDQ(NDQ)) u_check (
+    .clk(gclk), .rst_n(rst_clk_n), .valid(rx_valid), .rx_word,
+    .restart(centre_restart || train_restart), .clear(clear_pulse),
+    .count_enable(prbs_en && !train_busy), .locked, .all_locked, .checked,
+    .errors(word_errors), .error_total, .word_total, .state0
+  );
+
+  dq_latency u_latency (
+    .clk(gclk), .rst_n(rst_clk_n), .measure(latency_measure), .word_valid,
+    .position(sent_position), .state0,
+    .busy(), .done(latency_done), .latency
+  );
+
+endmodule

@@ -1,0 +1,152 @@
+// Mode control on the always-on clock: rate, idle entry and the resume sequence.
+module dq_mode (
+  input  logic       clk,             // always-on word clock
+  input  logic       rst_n,
+  input  logic [1:0] mode,            // 0 full rate, 1 half rate, 2 or 3 idle
+  input  logic       train_active,    // a training or a check is running
+  input  logic [7:0] dqsrx_wait,
+  output logic       gate_en,         // word clock and ck2g to the gated logic
+  output logic       half,
+  output logic       tx_on,           // ser_en and oe
+  output logic       odt_en,
+  output logic       dqsrx_en,
+  output logic       strobe_open,     // allows dly_en
+  output logic       fifo_reset,
+  output logic       resume_check,    // one cycle: start the checker
+  output logic       running,
+  output logic       idle,
+  output logic [7:0] resume_count
+);
+
+  localparam logic [7:0] CLOCK_WAIT  = 8'd4;   // 8 ns for the gated clocks to come back
+  localparam logic [7:0] ODT_WAIT    = 8'd3;   // termination settled
+  localparam logic [7:0] STROBE_WAIT = 8'd2;   // first strobe pulses through dqsdly
+  localparam logic [7:0] FIFO_HOLD   = 8'd4;   // reset held over both FIFO domains
+  localparam logic [7:0] STOP_WAIT   = 8'd2;
+
+  typedef enum logic [3:0] {
+    RUN, STOP_STROBE, STOP_ANALOG, STOP_CLOCK, IDLE,
+    WAKE_CLOCK, WAKE_ODT, WAKE_DQSRX, WAKE_STROBE, WAKE_FIFO, WAKE_CHECK
+  } state_t;
+
+  state_t     state;
+  logic [7:0] count;
+  logic       want_idle, want_half;
+
+  assign want_idle = mode[1];
+  assign want_half = mode == 2'd1;
+  assign running   = state == RUN;
+  assign idle      = state == IDLE;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= IDLE;
+      count        <= '0;
+      gate_en      <= 1'b0;
+      half         <= 1'b0;
+      tx_on        <= 1'b0;
+      odt_en       <= 1'b0;
+      dqsrx_en     <= 1'b0;
+      strobe_open  <= 1'b0;
+      fifo_reset   <= 1'b1;
+      resume_check <= 1'b0;
+      resume_count <= '0;
+    end else begin
+      resume_check <= 1'b0;
+      count        <= count + 8'd1;
+      case (state)
+        RUN: begin
+          count <= '0;
+          if ((want_idle || want_half != half) && !train_active) state <= STOP_STROBE;
+        end
+
+        // IDLE ENTRY
+        STOP_STROBE: begin
+          strobe_open <= 1'b0;
+          if (count == STOP_WAIT) begin
+            count <= '0;
+            state <= STOP_ANALOG;
+          end
+        end
+
+        STOP_ANALOG: begin
+          tx_on    <= 1'b0;
+          odt_en   <= 1'b0;
+          dqsrx_en <= 1'b0;
+          if (count == STOP_WAIT) begin
+            count <= '0;
+            state <= STOP_CLOCK;
+          end
+        end
+
+        STOP_CLOCK: begin
+          gate_en <= 1'b0;
+          if (count == STOP_WAIT) begin
+            count <= '0;
+            state <= IDLE;
+          end
+        end
+
+        // The divide ratio follows the mode only here, with every clock but this one gated.
+        IDLE: begin
+          if (!want_idle) half <= want_half;
+          if (count < STOP_WAIT || want_idle || want_half != half) count <= count + 8'd1;
+          else begin
+            count <= '0;
+            state <= WAKE_CLOCK;
+          end
+        end
+
+        // RESUME
+        WAKE_CLOCK: begin
+          gate_en <= 1'b1;
+          if (count == CLOCK_WAIT) begin
+            count <= '0;
+            state <= WAKE_ODT;
+          end
+        end
+
+        WAKE_ODT: begin
+          odt_en <= 1'b1;
+          tx_on  <= 1'b1;
+          if (count == ODT_WAIT) begin
+            count <= '0;
+            state <= WAKE_DQSRX;
+          end
+        end
+
+        WAKE_DQSRX: begin
+          dqsrx_en <= 1'b1;
+          if (count == dqsrx_wait) begin
+            count <= '0;
+            state <= WAKE_STROBE;
+          end
+        end
+
+        WAKE_STROBE: begin
+          strobe_open <= 1'b1;
+          if (count == STROBE_WAIT) begin
+            count <= '0;
+            state <= WAKE_FIFO;
+          end
+        end
+
+        WAKE_FIFO: begin
+          fifo_reset <= count < FIFO_HOLD;
+          if (count == FIFO_HOLD + STOP_WAIT) begin
+            count <= '0;
+            state <= WAKE_CHECK;
+          end
+        end
+
+        WAKE_CHECK: begin
+          resume_check <= 1'b1;
+          resume_count <= resume_count + 8'd1;
+          state        <= RUN;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,165 @@
+// ZQ calibration: pull-up then pull-down trip searches, straight and swapped, averaged.
+module dq_zq
+  import dq_pkg::*;
+(
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic [3:0] bound,           // comparator offset bound in LSB
+  input  logic       zq_cmp,
+  input  logic        write,          // host override of zpu and zpd
+  input  logic [15:0] wdata,
+  output logic       zq_en,
+  output logic       zq_sel,
+  output logic       zq_swap,
+  output logic       zq_clk_en,
+  output logic [5:0] probe_pu,
+  output logic [5:0] probe_pd,
+  output logic       busy,
+  output logic       done,            // one cycle, with the results below
+  output logic [5:0] zpu,
+  output logic [5:0] zpd,
+  output logic [1:0][5:0] trip_pu, // straight, swapped
+  output logic [1:0][5:0] trip_pd,
+  output logic       err_pu_rail,
+  output logic       err_pd_rail,
+  output logic       err_spread
+);
+
+  localparam int SETTLE = 4;          // zq_clk cycles from a code change to the comparator read
+
+  typedef enum logic [2:0] {IDLE, PROBE, READ, CHECK, FINISH} state_t;
+
+  state_t     state;
+  logic [1:0] search;                 // 0, 1: pull-up straight, swapped; 2, 3: pull-down
+  logic [2:0] bit_index;
+  logic [5:0] low;                    // every code below low reads 1
+  logic [2:0] wait_count;
+  logic       cmp_q;
+  logic [5:0] probe;
+  logic [5:0] trip_a, trip_b;
+  logic [6:0] average;
+  logic [5:0] spread;
+  logic       rail, wide;
+
+  assign probe   = low + (6'd1 << bit_index) - 6'd1;
+  assign trip_a  = search[1] ? trip_pd[0] : trip_pu[0];
+  assign trip_b  = search[1] ? trip_pd[1] : trip_pu[1];
+  assign average = ({1'b0, trip_a} + {1'b0, trip_b} + 7'd1) >> 1;
+  assign spread  = trip_a > trip_b ? trip_a - trip_b : trip_b - trip_a;
+  assign rail    = trip_a == 6'd0 || trip_a == 6'd63 || trip_b == 6'd0 || trip_b == 6'd63;
+  assign wide    = {1'b0, spread} > {2'b0, bound, 1'b0};
+
+  assign zq_sel  = search[1];
+  assign zq_swap = search[0];
+  assign busy    = state != IDLE;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) cmp_q <= 1'b0;
+    else        cmp_q <= zq_cmp;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state       <= IDLE;
+      search      <= '0;
+      bit_index   <= '0;
+      low         <= '0;
+      wait_count  <= '0;
+      zq_en       <= 1'b0;
+      zq_clk_en   <= 1'b0;
+      probe_pu    <= ZPU_TYP;
+      probe_pd    <= ZPD_TYP;
+      done        <= 1'b0;
+      zpu         <= ZPU_TYP;
+      zpd         <= ZPD_TYP;
+      trip_pu     <= '0;
+      trip_pd     <= '0;
+      err_pu_rail <= 1'b0;
+      err_pd_rail <= 1'b0;
+      err_spread  <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      case (state)
+        IDLE:
+          if (write) begin
+            zpu <= wdata[5:0];
+            zpd <= wdata[13:8];
+          end else if (start) begin
+            zq_en       <= 1'b1;
+            zq_clk_en   <= 1'b1;
+            search      <= 2'd0;
+            bit_index   <= 3'd5;
+            low         <= '0;
+            wait_count  <= '0;
+            probe_pd    <= ZPD_TYP;
+            err_pu_rail <= 1'b0;
+            err_pd_rail <= 1'b0;
+            err_spread  <= 1'b0;
+            state       <= PROBE;
+          end
+
+        // SUCCESSIVE APPROXIMATION
+        PROBE: begin
+          if (search[1]) probe_pd <= probe;
+          else           probe_pu <= probe;
+          wait_count <= wait_count + 3'd1;
+          if (wait_count == SETTLE[2:0]) state <= READ;
+        end
+
+        READ: begin
+          wait_count <= '0;
+          if (cmp_q) low <= low + (6'd1 << bit_index);
+          if (bit_index == 3'd0) begin
+            state <= CHECK;
+            if (!search[0]) begin
+              state     <= PROBE;
+              search    <= search + 2'd1;
+              bit_index <= 3'd5;
+              low       <= '0;
+            end
+            if (search[1]) trip_pd[search[0]] <= cmp_q ? low + 6'd1 : low;
+            else           trip_pu[search[0]] <= cmp_q ? low + 6'd1 : low;
+          end else begin
+            bit_index <= bit_index - 3'd1;
+            state     <= PROBE;
+          end
+        end
+
+        // RAIL AND SPREAD CHECK
+        // A failed pull-up leaves nothing to calibrate the pull-down against, so both codes fall
+        // back to the typical corner's.
+        CHECK:
+          if (!search[1]) begin
+            if (rail || wide) begin
+              err_pu_rail <= rail;
+              err_spread  <= wide;
+              zpu         <= ZPU_TYP;
+              zpd         <= ZPD_TYP;
+              state       <= FINISH;
+            end else begin
+              zpu       <= average[5:0];
+              probe_pu  <= average[5:0];
+              search    <= 2'd2;
+              bit_index <= 3'd5;
+              low       <= '0;
+              state     <= PROBE;
+            end
+          end else begin
+            err_pd_rail <= rail;
+            err_spread  <= err_spread | wide;
+            zpd         <= rail || wide ? ZPD_TYP : average[5:0];
+            state       <= FINISH;
+          end
+
+        FINISH: begin
+          zq_en     <= 1'b0;
+          zq_clk_en <= 1'b0;
+          done      <= 1'b1;
+          state     <= IDLE;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,205 @@
+# Logic of the byte slice (dq_ctrl)
+
+The logic trains and runs one byte slice: 8 DQ sharing one strobe, one VREF and one set of ZQ and
+slew codes. It is synthesisable SystemVerilog in `rtl/`, one part a file, with `dq_ctrl` on top
+and `NDQ = 8` as its only parameter. Everything per DQ (PRBS generator and checker, gearbox,
+capture and deserialiser) is replicated, while the VREF code, the strobe code and the analog
+controls are shared.
+
+## Clocks and resets
+
+There is one clock root, `ck2g` (ck0 of the quadrature clock). A two-bit divider on `ck2g` makes
+the word clock `clk` (500 MHz) and a word phase, and the half-rate word-valid flag comes from the
+same divider, so the gearbox and the words cannot slip against each other after reset.
+
+| rate | ck2g | clk | words | dly_half |
+|---|---|---|---|---|
+| 8.0 Gb/s | 2 GHz | ck2g / 4 | every clk | 0 |
+| 4.0 Gb/s | 1 GHz | ck2g / 2 | alternate clk | 1 |
+
+- `clk`, its phase and `word_valid` are flops on `ck2g`. The flag changes only on edges where
+  `clk` falls, so it never races the edge that samples it.
+- The divide ratio changes only in idle, with every clock but the always-on one gated; the resume
+  sequence follows.
+- `rst_n` is asserted asynchronously and released through two flops on `ck2g`, then two on `clk`.
+  The strobe domain is released on `clk_r` once the strobe runs.
+- Clock gates use a falling-edge enable flop and an AND, which keeps the netlist free of latches.
+
+| domain | clock | contents |
+|---|---|---|
+| always-on | `clk` | register port and read-back, control and wait fields, mode control, resume sequence (about 80 flops) |
+| gated | `clk` gated | configuration, training, ZQ, PVT, centring, PRBS, FIFO read side, latency compare |
+| gated | `ck2g` gated | TX gearbox (16:8 on the 1 GHz phase, 8:4 on every edge) |
+| strobe | `clk_r`, `clk_f` | capture, 2:16 deserialiser, FIFO write side |
+| copies | `zq_clk`, `pvt_clk` | `clk` gated for the zqcal comparator and the detector launches |
+
+## Data path
+
+The TX side sends 16-bit words, DQ k on `d[4k+3:4k]`, bit 0 first. Each DQ has its own PRBS7
+generator (x^7 + x^6 + 1), DQ k starting 16k bits along the sequence. With PRBS off, the words
+are all ones, the POD idle level.
+
+On the RX side `rx_r` is captured on the next rising edge of `clk_r`, one strobe period after its
+decision, and `rx_f` on the next rising edge of `clk_f`. The even and odd bits enter a 2:16
+deserialiser on `clk_r`, and whole words (128 bits for the byte) go through an 8-deep FIFO with
+gray pointers into `clk`. The word alignment is free, because the checker is self-seeding.
+
+The checker of each DQ seeds from one received word and locks after two further error-free
+words. Once locked it runs on its own state, so each wrong bit is counted once. A seed of all
+zeros is refused, otherwise a dead input would lock on it.
+
+The fixed-latency compare measures the bits in flight on DQ 0, modulo 127, from the word being
+serialised to the next bit the checker expects. Each generated word carries its sequence index
+through the gearbox, so a word sent twice or dropped around idle does not count as an RX slip. A
+search steps a copy of the generator from its seed until it meets the checker's state (127 clk
+cycles at most). The first lock after a training, or after a code set written by the host, stores
+the reference of that rate. After every resume the count is taken again, and a difference of
+more than two bits sets the slip flag. Two bits (one strobe cycle) are allowed because the
+synchronised FIFO reset can release one strobe edge later.
+
+## Training sequence
+
+A training is started by the start bit of `CTRL` in full or half rate. It trains the code set of
+the rate in use and runs these steps in turn. Every step ends, with or without an error, and the
+sequence goes on to `train_done`.
+
+1. ZQ: four successive-approximation searches of six probes, pull-up straight (`zq_sel` 0,
+   `zq_swap` 0), pull-up swapped, then pull-down straight and swapped against the averaged
+   pull-up code. Each probe waits 4 `zq_clk` cycles before the comparator is read. The trip code
+   is the lowest code where `zq_cmp` reads 0, and 63 when it never does. The code loaded is
+   (straight + swapped + 1) / 2.
+2. PVT: `pvt_en` for 2 cycles, then 8 launches on `pvt_clk`. The codes pass a two-flop
+   synchroniser and each launch is sampled 3 cycles later. A code read by at least 5 of the 8
+   samples as slow (0) or fast (3) wins, otherwise the result is typical (1). Code 2 counts as
+   typical. `vgp` follows `pcode` and `vgn` follows `ncode` through one map, `VG_TABLE` in
+   `dq_pkg.sv`.
+3. Centring on the byte's PRBS7 error counts, with PRBS forced on:
+   - a coarse strobe scan over codes 0 to 255 at VREF code 30;
+   - a VREF scan over codes 0 to 63 at the coarse strobe centre;
+   - two strobe scans in steps of one code over the coarse step that holds each end of the
+     opening, at the new VREF.
+   Each coarse or VREF scan takes the centre of its widest run of passing points. The final
+   strobe code is the middle of the two edges found.
+4. The trained set is loaded, the checker is restarted and must lock within the lock time-out,
+   and the latency reference is measured.
+
+Each scan point runs as follows. A point passes when every DQ locks and the byte counts no error.
+
+1. If the strobe code changes, `dly_en` falls for 3 cycles, the code changes, and `dly_en` rises
+   2 cycles later. The strobe code never changes while `dly_en` is high, because dqsdly gives a
+   whole first pulse after a quiet spell only if its code settled first.
+2. Wait `settle` cycles (VREF settling and the RX pipeline).
+3. Wait for an RX word (RX time-out), restart the checker, and wait for all 8 DQ to lock (lock
+   time-out).
+4. Count the byte's errors over `count_words` words (RX time-out between words).
+
+### Errors
+
+| error | condition | codes loaded | status bit |
+|---|---|---|---|
+| ZQ pull-up rail | a pull-up trip of 0 or 63 | `ZPU_TYP` 25 and `ZPD_TYP` 26, pull-down search skipped | 2 |
+| ZQ pull-down rail | a pull-down trip of 0 or 63 | `ZPD_TYP` 26 | 3 |
+| ZQ spread | straight and swapped trips more than 2 x `zq_bound` apart | as the rail error of that leg | 4 |
+| no eye | a coarse or VREF scan whose widest opening has fewer than `min_pass` points | VREF 30, strobe 60 | 5 |
+| time-out | no RX word within the RX time-out at a point, or no lock after the training or a resume | unchanged | 6 |
+
+A lock time-out during a scan only fails that point. A rail or spread error never leaves a rail
+code in place, so `train_done` with an error always carries the typical ZQ codes. The ZQ and PVT
+waits are fixed counts on the logic's own clock with no handshake, so they end by construction
+and carry no time-out.
+
+## Idle, resume and rate change
+
+`CTRL.mode` 2 or 3 enters idle. The strobe gate closes first, then `ser_en`, `oe`, `odt_en`,
+`dqsrx_en` (and `pvt_en`, already low) fall, then every clock but the always-on one stops. VREF
+stays on, and every code is held in the gated flops. Writes to gated registers are lost in idle,
+while reads return the held values.
+
+Writing mode 0 or 1 resumes in this order, with the cycle counts at 2 ns:
+
+| step | action | wait (clk) |
+|---|---|---|
+| 1 | divide ratio set from the mode, clocks ungated | 4 |
+| 2 | `odt_en`, `ser_en`, `oe` on | 3 |
+| 3 | `dqsrx_en` on | `dqsrx_wait` (10, 20 ns) |
+| 4 | `dly_en` allowed | 2 |
+| 5 | RX FIFO and deserialiser reset in both domains | 4 + 2 |
+| 6 | checker restarted; lock and latency compare follow | - |
+
+A resume never retrains. A change of rate selects the other code set, which must have been
+trained (or written) once at that rate. A mode change requested during a training or a check
+waits for its end, and a start, a resume check or a code set written while the sequencer is busy
+is held until it is free.
+
+A code set written for the rate in use is applied with the strobe gated. With PRBS on, the
+checker then waits `settle` cycles, locks again and takes the latency reference.
+
+## Registers
+
+The port is synchronous to `clk_out`. A write takes effect on the clock edge that samples
+`reg_we`, and `reg_rdata` follows `reg_addr` one cycle later.
+
+| addr | name | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 1:0 | rw, always-on | 0 | mode: 0 full rate, 1 half rate, 2 or 3 idle |
+| | | 2 | rw, always-on | 0 | PRBS on (generator, checker counting, resume check) |
+| | | 8 | write 1 | - | start training |
+| | | 9 | write 1 | - | inject one error (bit 0 of DQ 0 in the next word) |
+| | | 10 | write 1 | - | clear PRBS_ERR and PRBS_WORDS |
+| 0x01 | STATUS | 0 / 1 | ro | 0 | training done / busy |
+| | | 2 to 6 | ro | 0 | errors, see above |
+| | | 7 | ro | 0 | checker locked on every DQ |
+| | | 8 | ro | 0 | code set of the rate in use is valid |
+| | | 9 / 10 | ro | 0 | idle / entering or leaving idle, or a check after a resume or code write |
+| | | 11 | ro | 0 | latency slip after a resume |
+| | | 12 | ro | 0 | RX FIFO overflow (sticky) |
+| | | 13 | ro | 0 | half rate |
+| 0x02 | ZQ | 5:0, 13:8 | rw | 25, 26 | `zpu`, `zpd`; a write overrides |
+| 0x03 | ZQ_TRIP_PU | 5:0, 13:8 | ro | 0 | pull-up trip codes, straight and swapped |
+| 0x04 | ZQ_TRIP_PD | 5:0, 13:8 | ro | 0 | pull-down trip codes, straight and swapped |
+| 0x05 | PVT | 2:0, 6:4 | rw | 001, 001 | `vgp`, `vgn`; a write overrides |
+| | | 9:8, 13:12 | ro | 1, 1 | majority `pcode`, `ncode` |
+| 0x06 | CODES_FULL | 7:0, 13:8, 15 | rw | 60, 30, 0 | strobe code, VREF code and valid bit at 8.0 Gb/s; a write overrides, with the strobe gated |
+| 0x07 | CODES_HALF | 7:0, 13:8, 15 | rw | 60, 30, 0 | the same at 4.0 Gb/s |
+| 0x08 | PRBS_ERR | 15:0 | ro | 0 | bit errors of the byte, saturating |
+| 0x09 | PRBS_WORDS | 15:0 | ro | 0 | words checked, saturating |
+| 0x0A | LATENCY | 6:0, 14:8 | ro | 127, 127 | last measured bits in flight, and the reference of the rate in use (127: none) |
+| 0x0B | TIMEOUT | 7:0, 15:8 | rw | 32, 40 | lock time-out, RX time-out (clk cycles) |
+| 0x0C | ZQ_BOUND | 3:0 | rw | 4 | comparator offset bound in LSB |
+| 0x0D | SCAN | 3:0 | rw | 4 | `min_pass`: passing points needed in an opening |
+| | | 7:4 | rw | 8 | coarse strobe step (codes) |
+| | | 11:8 | rw | 4 | VREF step (codes) |
+| | | 15:12 | rw | 4 | `count_words` at each point |
+| 0x0E | WAIT | 7:0 | rw, always-on | 10 | `dqsrx_wait` (clk cycles) |
+| | | 15:8 | rw, always-on | 12 | `settle` after a code change (clk cycles) |
+| 0x0F | COUNT | 7:0, 15:8 | ro | 0 | trainings started, resumes done |
+
+## Verification
+
+The `logic` bench (`benches/logic.py`) runs two parts under Icarus.
+
+The reset test (`benches/logic/tb_reset.sv`) holds every input at 0, then at 1, asserts reset
+before any clock edge, runs `ck2g` for 40 cycles in reset and 400 after release, and counts the
+output bits that are X or Z at each of the three points.
+
+The cocotb cases (`benches/logic/logic_cases.py` around `tb_top.sv`) close the loops around the
+byte-lane model at the parameters of each corner. The testbench collects the nibbles on `d` into
+words. The model's `ByteLane.decide` turns them into slicer decisions 8 words at a time, with
+16 bits of history and one word of look-ahead. The decisions are played back on `rx_r` and
+`rx_f` on a strobe locked to `ck2g`, whose phase follows `dly_code` and which stops while `dly_en`
+or `dqsrx_en` is low. `zq_cmp` comes from `ByteLane.zq_cmp` and `pcode` and `ncode` from
+`ByteLane.pvt_codes`. The play-back runs 10 words behind the TX words, so the bench sets `settle`
+to 24 cycles. The product needs only the 20 ns of VREF settling.
+
+| case | what must hold |
+|---|---|
+| train_tt, train_ss, train_ff | done with no error; `zpu`, `zpd` from the corner's trip codes and `vgp`, `vgn` from its detector codes; 512 error-free bits a DQ |
+| zq_open, zq_short | `zq_cmp` always 1 (0): both pull-up trips on 63 (0), rail error, typical codes, centring still finds the eye |
+| no_eye | model dead: no-eye and time-out bits, VREF 30 and strobe 60, done within the bound |
+| prbs_injection | 5 injected errors counted as exactly 5 |
+| rate_and_idle_phase0..2 | three reset phases of `ck2g`: idle outputs low and clocks stopped, 8.0 to 4.0 Gb/s and back twice, resume within 50 cycles, codes unchanged, no training, no slip, error-free after each resume |
+
+A case also fails when its training makes no scan point for 1000 cycles or runs past 20000. The
+bench prints `reset_unknown_bits`, `failures` and `cases`, lists each case by name, and writes
+the training trace of each corner (`training_trace_<corner>.csv`: step, scan, VREF code, strobe
+code, errors, pass) in its run folder.
