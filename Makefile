@@ -5,7 +5,7 @@ PY     ?= python3
 CFG    := signoff/coolant_dq.toml
 CORNER ?= tt
 
-.PHONY: lane test pytest signoff bench channel-plot cases lock
+.PHONY: lane test pytest signoff bench channel-plot cases lock crossed
 
 # signoff sim exits non-zero while rows of the lane bench are still open (the model's rows), so the
 # lane's own outcome is read from its run folder: its figures and its eye plot must be there.
@@ -31,6 +31,10 @@ signoff:
 bench:
 	@test -n "$(B)" || { echo "make bench: name the bench, e.g. make bench B=ser4" >&2; exit 2; }
 	signoff sim $(CFG) $(B) --corner $(CORNER)
+
+# The block benches at the locked corners and at their crossings, outside CI: build/crossed/table.md
+crossed:
+	$(PY) scripts/crossed.py
 
 channel-plot:
 	$(PY) scripts/plot_channel.py

@@ -1,4 +1,5 @@
 import csv
+import json
 import os
 import re
 
@@ -274,6 +275,16 @@ def write_trace(trace, name):
 TRAINED = {}                 # codes of the corner trainings, reused by later cases
 
 
+def write_codes(codes, name):
+    """The trained codes as the lane takes them (slew bits listed segment 1 first)."""
+    out = {"zpu": codes["zpu"], "zpd": codes["zpd"],
+           "vgp": [(codes["vgp"] >> k) & 1 for k in range(3)],
+           "vgn": [(codes["vgn"] >> k) & 1 for k in range(3)],
+           "vref": codes["vref_code"], "dqsdly": codes["dly_code"]}
+    with open(os.path.join(OUT, name), "w") as f:
+        json.dump(out, f)
+
+
 async def training_case(dut, corner):
     params = corner_params(corner)
     bench = Bench(dut, params)
@@ -307,6 +318,7 @@ async def training_case(dut, corner):
                       16 * PRBS_WORDS_CHECKED)
         TRAINED[corner] = {"codes_full": await bench.read(CODES_FULL), **got}
         write_trace(bench.trace, f"training_trace_{corner}.csv")
+        write_codes(got, f"codes_{corner}.json")
     finally:
         bench.stop()
     finish(failures)
