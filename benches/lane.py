@@ -18,6 +18,7 @@ T0 = 100e-12                 # first ck0 rising edge starts here (mid-swing at T
 TEDGE = 20e-12               # bench clock and data edges
 PREAMBLE = 16                # 1010... bits before the PRBS: settling, and the duty-cycle section
 DUTY_SKIP = 8                # preamble bits left out of the duty measurement (channel settling)
+STATED_OFFSET = 15e-3        # slicer_r +15 mV, slicer_f -15 mV, as bench sources in series with inn
 BLOCKS = ("ser4", "predrv", "drvleg", "dqsrx", "dqsdly", "slicer", "vrefdac")
 CODE_KEYS = ("zpu", "zpd", "vgp", "vgn", "vref", "dqsdly")
 # The stand-ins' own timing (bench test only): the strobe delay that centres their eye (from the
@@ -191,9 +192,19 @@ def read_codes(path):
     return c
 
 
-def logic_codes(work):
-    """The codes that the logic finds on the model at this corner (the model bench's steps)."""
-    fail("the model steps are not wired into the lane yet: give --codes")
+def model_steps():
+    """The model bench's steps at this corner (block runs, model, the logic trained on it)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    result = bench.main([])
+    if not result:
+        fail("the model steps returned nothing")
+    if result["trained"]["logic_train_failures"]:
+        print("lane: the logic's training case failed at this corner; the lane runs on its codes",
+              file=sys.stderr)
+    return result
 
 
 def run_ngspice(workdir, deckfile):
@@ -254,7 +265,8 @@ def main():
     # Ends 1 ns after the last judged bit leaves ser4's slot: covers the TX latency (~110..150 ps), the
     # channel (137 ps), the strobe path and the read of the last decision, at every corner.
     tstop = T0 + 10e-12 + TCK + (PREAMBLE + args.bits) * UI + 1.0e-9
-    codes = read_codes(args.codes) if args.codes else logic_codes(work)
+    steps = None if args.codes else model_steps()
+    codes = read_codes(args.codes) if args.codes else steps["codes"]
     text, vecs = deck(args, bits, tstop, behav, codes)
     with open(os.path.join(work, "lane.sp"), "w") as f:
         f.write(text)
@@ -277,9 +289,13 @@ def main():
         t0_tx = ms.find_t0(t, vtx, UI, bits[:n_all], slot0, slot0 + 8 * UI)
         t0_rx = ms.find_t0(t, vrx, UI, bits[:n_all], t0_tx, t0_tx + 8 * UI)
         # Eye at the RX pad over the PRBS section (the preamble is settling).
-        ey = ms.eye(t, vrx, UI, t0_rx, bits[:PREAMBLE + args.bits], skip_bits=PREAMBLE)
+        # Eye width at the trained VREF (the mean of the vref net over the PRBS section).
+        judged = (t >= t0_rx + PREAMBLE * UI) & (t <= t0_rx + (PREAMBLE + args.bits) * UI)
+        vref_v = float(np.mean(col["v(vref)"][judged]))
+        mid = ms.eye(t, vrx, UI, t0_rx, bits[:PREAMBLE + args.bits], skip_bits=PREAMBLE)
+        ey = ms.eye(t, vrx, UI, t0_rx, bits[:PREAMBLE + args.bits], skip_bits=PREAMBLE, vref=vref_v)
         # Duty cycle of the 1010 preamble at the RX pad, at the mid-level of the settled swing.
-        du = ms.duty(t, vrx, t0_rx + DUTY_SKIP * UI, t0_rx + PREAMBLE * UI, ey["vref"])
+        du = ms.duty(t, vrx, t0_rx + DUTY_SKIP * UI, t0_rx + PREAMBLE * UI, mid["vref"])
         # Energy over the PRBS section, timed at the TX pad.
         ta, tb = t0_tx + PREAMBLE * UI, t0_tx + (PREAMBLE + args.bits) * UI
         e = {k: ms.energy(t, np.full_like(t, args.vdd), col[f"i({k})"], ta, tb, args.bits)
@@ -290,9 +306,9 @@ def main():
 
     # Decisions: each rising edge of clk_r (clk_f) makes slicer_r (slicer_f) decide the bit whose
     # RX-pad UI holds that instant; its q is read 0.8 UI later, before the slicer decides again.
-    errors, compared, offsets = 0, 0, []
+    errors, compared, offsets, volt_margins = 0, 0, [], []
     vmid = args.vdd / 2
-    for clk, q in (("v(clk_r)", "v(rx_r)"), ("v(clk_f)", "v(rx_f)")):
+    for clk, q, offset in (("v(clk_r)", "v(rx_r)", STATED_OFFSET), ("v(clk_f)", "v(rx_f)", -STATED_OFFSET)):
         ck = col[clk]
         up = np.nonzero((ck[:-1] < vmid) & (ck[1:] >= vmid))[0]
         for i in up:
@@ -306,6 +322,9 @@ def main():
             got = 1 if np.interp(tq, t, col[q]) > vmid else 0
             errors += got != bits[k]
             compared += 1
+            # The slicer's threshold is VREF plus its stated offset, at the decision instant.
+            v_pad = np.interp(tc, t, vrx) - np.interp(tc, t, col["v(vref)"]) - offset
+            volt_margins.append(v_pad if bits[k] else -v_pad)
             offsets.append(tc - (t0_rx + k * UI) - ey["t_centre"])
     if compared == 0:
         fail("no slicer decision fell inside the PRBS section (strobe missing?)")
@@ -333,12 +352,32 @@ def main():
         "cpu_s": cpu,
         "cpu_s_per_bit": cpu / (PREAMBLE + args.bits),   # a bit sent through the lane, preamble included
     }
+    strobe = float(np.median(offsets))
+    out["eye_vref_mv"] = vref_v * 1e3
+    out["sample_margin_ps"] = (ey["width_ui"] * UI / 2 - abs(strobe)) * 1e12
+    out["sample_margin_mv"] = min(volt_margins) * 1e3
+    if steps:
+        out |= comparison(steps, out)
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     try:
         plot_eye(os.path.join(work, args.plot), t, vrx, t0_rx, args, ey)
     except Exception as exc:  # the figures stand; a missing plot is reported, not hidden
         fail(f"eye plot not written: {exc}")
+
+
+def comparison(steps, lane):
+    """The model's eye and strobe position against the transistor lane's, at the trained codes."""
+    from model.lane_model import eye_error_pct, lane_eye
+    try:
+        err = eye_error_pct(steps["model"]["_eye"], lane_eye(lane, UI))
+    except ValueError as exc:
+        fail(f"model comparison refused: {exc}")
+    model_strobe = steps["model"]["model_strobe_to_centre_ps"]
+    return {"model_eye_err_pct": err["worst_pct"], "model_eye_height_err_pct": err["height_pct"],
+            "model_eye_width_err_pct": err["width_pct"], "model_eye_centre_err_pct": err["centre_pct"],
+            "model_strobe_to_centre_ps": model_strobe,
+            "strobe_model_err_pct": err["centre_pct"]}
 
 
 def plot_eye(path, t, v, t0, args, ey):

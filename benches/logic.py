@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import resource
@@ -30,13 +31,13 @@ def rtl_sources():
     return [os.path.join(rtl, f) for f in ["dq_pkg.sv"] + files]
 
 
-def check_params(folder):
+def check_params(folder, corners=CORNERS):
     sys.path.insert(0, ROOT)
     try:
         from model.params import load_params
     except ImportError as e:
         fail(f"the model package cannot be imported: {e}")
-    for corner in CORNERS:
+    for corner in corners:
         path = os.path.join(folder, f"{corner}.json")
         if not os.path.isfile(path):
             fail(f"missing model parameter file {path}")
@@ -100,6 +101,23 @@ def cocotb_cases(work, sources, params_dir, only):
     return names, failed
 
 
+def train_only(work, sources, params_dir, corner):
+    """One corner's training case; prints its outcome and the codes it trained."""
+    codes_file = os.path.join(work, f"codes_{corner}.json")
+    if os.path.exists(codes_file):
+        os.remove(codes_file)
+    names, failed = cocotb_cases(work, sources, params_dir, [f"train_{corner}"])
+    if not os.path.isfile(codes_file):
+        fail(f"the training case at {corner} wrote no codes (see {os.path.join(work, 'cases.log')})")
+    with open(codes_file) as f:
+        codes = json.load(f)
+    print(f"train_failures = {len(failed)}")
+    for key in ("zpu", "zpd", "vref", "dqsdly"):
+        print(f"{key} = {codes[key]}")
+    for key in ("vgn", "vgp"):
+        print(f"{key} = {''.join(str(b) for b in codes[key])}")
+
+
 def main():
     # Exits non-zero only when the bench cannot run; a failing case is a figure.
     p = argparse.ArgumentParser(description="reset test and cocotb cases of dq_ctrl on the model")
@@ -108,16 +126,22 @@ def main():
     p.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"),
                    help="run folder (default $SIGNOFF_DIR); the training traces are written here")
     p.add_argument("--cases", default="", help="comma list of cases to run (default: all)")
+    p.add_argument("--train", choices=CORNERS,
+                   help="the model bench's logic step: only this corner's training case, on its "
+                        "parameter file alone, then the trained codes as figures")
     args = p.parse_args()
     if not args.out:
         fail("no run folder: give --out or set $SIGNOFF_DIR")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
-    check_params(os.path.abspath(args.params))
+    check_params(os.path.abspath(args.params), [args.train] if args.train else CORNERS)
     work = os.path.abspath(args.out)
     os.makedirs(work, exist_ok=True)
     sources = rtl_sources()
+    if args.train:
+        train_only(work, sources, os.path.abspath(args.params), args.train)
+        return
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     unknown = reset_test(work, sources)

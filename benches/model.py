@@ -1,0 +1,1133 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import shutil
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import bench_timing as timing  # noqa: E402
+from model import measure as ms  # noqa: E402
+
+DECKS = os.path.join(ROOT, "benches", "model")
+END_MARK = "MODEL_RUN_DONE"
+BLOCK_RUNS = ("zq", "pvt", "slicer", "vref", "dqs", "tx")
+LOGIC_TIMEOUT_S = 900            # one training case of the logic in cocotb
+LOGIC_CPU = {}
+
+UI = timing.UI
+TCK = 4 * UI                 # ck0 period, 2 GHz
+TDQS = 2 * UI                # DQS period, 4 GHz
+TEDGE = 20e-12               # bench source edges
+T0 = 100e-12                 # first ck0 ramp starts here
+
+# The logic's typical corner codes: the ZQ codes it loads after a ZQ error, and the slew code of
+# detector code 01 (vgn = vgp = 001, bit i-1 drives segment i, so segment 1 alone is early).
+TYPICAL_ZPU = 25
+TYPICAL_ZPD = 26
+TYPICAL_VG = (1, 0, 0)
+
+ZQ_SPAN = 3                  # codes measured each side of the trip codes
+DQS_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)
+KICK_CODE = 32
+# VREF codes simulated; the others are interpolated along the string (see run_vref).
+VREF_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+DQS_SETTLE = 110e-12       # RX pad edges this long after en falls see the window's code
+DQS_GAP = 3                # the source leaves out its 4th pulse: the mark that counts the line
+KICK_PATTERN = (1, 1, 0, 0, 1, 0, 0, 1)
+
+# The slicer's noise is the budget's figure, never a simulation: ngspice transients carry no device
+# noise, and .noise linearises about one operating point, which a clocked latch does not have.
+SLICER_NOISE_V_RMS = 1.5e-3
+SLICER_OFFSETS_V = (0.015, -0.015)
+# The stated per-pin skew of the byte, DQ0..DQ7 (+-5 ps, a fixed spread, not drawn).
+BYTE_SKEW_S = (-1.4e-12, 5.0e-12, -3.6e-12, 0.7e-12, 3.6e-12, -5.0e-12, 2.1e-12, -0.7e-12)
+
+APERTURE_DV = 0.010          # step half-height, the clk-to-q row's overdrive
+APERTURE_COARSE = np.arange(-6, 41, 2) * 1e-12      # step times from the source clock edge
+APERTURE_FINE = np.arange(-10, 11) * 0.25e-12      # then around each coarse flip
+APERTURE_SHARE = 0.6         # d = -/+0.6 dv: the 20 % and 80 % points of the aperture
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(message):
+    print(f"model: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ---------------------------------------------------------------------------------------------
+# RUNS
+
+def bits_of(code, width):
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def code_nets(code, width):
+    return " ".join("hi" if b else "lo" for b in bits_of(code, width))
+
+
+def vg_nets(bits):
+    return " ".join("hi" if b else "lo" for b in bits)
+
+
+def code_bit_sources(nets, sweep):
+    """B-sources holding nets[k] at bit k of the (rounded) voltage of the node `sweep`, in 0/vdd."""
+    n = f"floor(v({sweep})+0.5)"
+    return "\n".join(f"B{net} {net} 0 v = {{vdd}}*(floor({n}/{1 << k}) - 2*floor({n}/{2 << k}))"
+                      for k, net in enumerate(nets))
+
+
+def render(template, tokens):
+    path = os.path.join(DECKS, template)
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise BenchError(f"cannot read the deck {path}: {e.strerror}") from None
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise BenchError(f"{template}: {', '.join(left)} not filled in")
+    return text
+
+
+class Runner:
+    """Writes each deck into the run folder, runs ngspice on one thread and checks the run's end."""
+
+    def __init__(self, work, header, netlist):
+        self.work, self.header, self.netlist = work, header, netlist
+        self.cpu = {}
+        with open(os.path.join(work, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+            f.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+            f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+    def tokens(self, **extra):
+        return {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, **extra}
+
+    def run(self, name, text):
+        deck = os.path.join(self.work, f"{name}.sp")
+        log = os.path.join(self.work, f"{name}.log")
+        with open(deck, "w") as f:
+            f.write(text)
+        env = dict(os.environ, SPICE_USERINIT_DIR=self.work, OPENBLAS_NUM_THREADS="1")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            with open(log, "w") as lf:
+                rc = subprocess.run(["ngspice", "-b", deck], cwd=self.work, stdout=lf,
+                                    stderr=subprocess.STDOUT, env=env).returncode
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = self.cpu.get(name, 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        with open(log, errors="replace") as f:
+            text = f.read()
+        bad = log_errors(text)
+        if rc != 0 or bad or END_MARK not in text:
+            why = "; ".join(bad[:3]) if bad else ("exit code %d" % rc if rc else "no end marker")
+            raise BenchError(f"the {name} run failed ({why}); see {log}")
+        return text
+
+
+_LOG_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                        r"no such command|undefined parameter|unable to open|"
+                        r"too (few|many) parameters|unknown subckt|could not find|"
+                        r"measure.*failed|^\s*warning: .*not found", re.I)
+
+
+def log_errors(text):
+    return [line.strip()[:160] for line in text.splitlines() if _LOG_ERROR.search(line)]
+
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(text, names, source):
+    """The figures `name = number` that a run printed, exactly once each, all finite."""
+    wanted, found = set(names), {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if not m or m.group(1) not in wanted:
+            continue
+        name = m.group(1)
+        if name in found:
+            raise BenchError(f"{source}: {name} is printed twice")
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise BenchError(f"{source}: {name} is not a number ({m.group(2)!r})") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: {name} is {value}")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"{source}: no figure {', '.join(missing[:4])}"
+                         f"{' ...' if len(missing) > 4 else ''}")
+    return found
+
+
+def integer_figure(figures, name, low, high, source):
+    x = figures[name]
+    if x != round(x) or not low <= x <= high:
+        raise BenchError(f"{source}: {name} = {x:g} is not an integer from {low} to {high}")
+    return int(round(x))
+
+
+def adapt_block_bench(path, netlist):
+    """A block bench deck made to run through the corner's header and netlist, as signoff runs it.
+
+    The netlist's leaf blocks replace the deck's own .include of them; parents and the channel are
+    included from the project; the run must reach the end of its control block.
+    """
+    with open(path) as f:
+        lines = f.read().split("\n")
+    with open(netlist) as f:
+        listed = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", f.read()))
+    out = [lines[0], "@INCLUDES@"]
+    for line in lines[1:]:
+        m = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
+        if m:
+            target = m.group(1)
+            target = target if os.path.isabs(target) else os.path.join(ROOT, target)
+            if not os.path.isfile(target):
+                raise BenchError(f"{path}: included file {m.group(1)} is missing")
+            with open(target) as f:
+                defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", f.read()))
+            if defined and defined <= listed:
+                continue
+            line = f".include {target}"
+        out.append(line)
+    ends = [k for k, line in enumerate(out) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise BenchError(f"{path}: no .control block")
+    out.insert(ends[-1], f"echo {END_MARK}")
+    return "\n".join(out)
+
+
+def run_block_bench(runner, name, bench, names):
+    path = os.path.join(ROOT, "benches", bench)
+    if not os.path.isfile(path):
+        raise BenchError(f"benches/{bench} is missing, so the {name} figures cannot be measured")
+    text = adapt_block_bench(path, runner.netlist)
+    text = text.replace("@INCLUDES@", f".include {runner.header}\n.include {runner.netlist}", 1)
+    return read_figures(runner.run(name, text), names, f"benches/{bench}")
+
+
+def load_vectors(runner, name, vectors):
+    try:
+        names, data = ms.load_wrdata_named(os.path.join(runner.work, f"{name}.dat"), 1 + len(vectors))
+    except ms.MeasureError as e:
+        raise BenchError(str(e)) from None
+    return {v: data[:, k + 1] for k, v in enumerate(vectors)} | {"time": data[:, 0]}
+
+
+# ---------------------------------------------------------------------------------------------
+# ZQ: TRIP CODES AND IMPEDANCE TABLES
+
+def zq_reads(kind, codes, first, nodes):
+    lines = []
+    for c in codes:
+        for node, source in nodes:
+            lines += [f"let cur = i({source})[{c - first}]", f'echo "{node}_{kind}_i_c{c} = $&cur"']
+    return "\n".join(lines)
+
+
+def zq_codes(trips, typical):
+    codes = set(range(min(trips) - ZQ_SPAN, max(trips) + ZQ_SPAN + 1)) | {typical}
+    return sorted(c for c in codes if 0 <= c <= 63)
+
+
+def zq_tables(figures, pu_codes, pd_codes, vdd):
+    """Impedance tables {code: ohm} from the currents at a pad held at VDDQ/2."""
+    half = vdd / 2
+    try:
+        return {
+            "leg_pu": {str(c): ms.impedance(half, figures[f"leg_pu_i_c{c}"]) for c in pu_codes},
+            "leg_pd": {str(c): ms.impedance(half, -figures[f"leg_pd_i_c{c}"]) for c in pd_codes},
+            "ron_pu": {str(c): ms.impedance(half, figures[f"drv_pu_i_c{c}"]) for c in pu_codes},
+            "ron_pd": {str(c): ms.impedance(half, -figures[f"drv_pd_i_c{c}"]) for c in pd_codes},
+            "rtt": {str(c): ms.impedance(half, figures[f"odt_pu_i_c{c}"]) for c in pu_codes},
+        }
+    except ms.MeasureError as e:
+        raise BenchError(f"zq tables: {e}") from None
+
+
+def run_zq(runner, vdd):
+    names = ("pu_trip_straight", "pu_trip_swapped", "pd_trip_straight", "pd_trip_swapped",
+             "zq_offset_mv", "pd_against_pu_code")
+    found = run_block_bench(runner, "zqcal", "zqcal_tb.sp", names)
+    src = "benches/zqcal_tb.sp"
+    pu = [integer_figure(found, f"pu_trip_{w}", 0, 64, src) for w in ("straight", "swapped")]
+    pd = [integer_figure(found, f"pd_trip_{w}", 0, 64, src) for w in ("straight", "swapped")]
+    against = integer_figure(found, "pd_against_pu_code", 0, 63, src)
+
+    pu_codes = zq_codes(pu + [against], TYPICAL_ZPU)
+    pd_codes = zq_codes(pd, TYPICAL_ZPD)
+    bits = (code_bit_sources([f"zpu{k}" for k in range(6)], "pucode") + "\n"
+            + code_bit_sources([f"zpd{k}" for k in range(6)], "pdcode"))
+    text = render("zq.sp", runner.tokens(
+        CODE_BITS=bits, PU_FIRST=pu_codes[0], PU_LAST=pu_codes[-1], PD_FIRST=pd_codes[0],
+        PD_LAST=pd_codes[-1],
+        PU_READ=zq_reads("pu", pu_codes, pu_codes[0], (("leg", "Vleg"), ("drv", "Vdrv"),
+                                                       ("odt", "Vodt"))),
+        PD_READ=zq_reads("pd", pd_codes, pd_codes[0], (("leg", "Vleg"), ("drv", "Vdrv")))))
+    names = ([f"{n}_pu_i_c{c}" for n in ("leg", "drv", "odt") for c in pu_codes]
+             + [f"{n}_pd_i_c{c}" for n in ("leg", "drv") for c in pd_codes])
+    figures = read_figures(runner.run("zq", text), names, "benches/model/zq.sp")
+    tables = zq_tables(figures, pu_codes, pd_codes, vdd)
+    section = {"offset_v": found["zq_offset_mv"] * 1e-3, "pu_trip": pu, "pd_trip": pd,
+               "pd_against_pu_code": against, **tables}
+    printed = {"pu_trip_straight": pu[0], "pu_trip_swapped": pu[1],
+               "pd_trip_straight": pd[0], "pd_trip_swapped": pd[1]}
+    return section, printed
+
+
+# ---------------------------------------------------------------------------------------------
+# PVT DETECTORS
+
+def run_pvt(runner):
+    names = ("pcode", "ncode", "p_margin_pct", "n_margin_pct")
+    found = run_block_bench(runner, "pvtdet", "pvtdet_tb.sp", names)
+    section = {}
+    for key in ("pcode", "ncode"):
+        code = integer_figure(found, key, 0, 3, "benches/pvtdet_tb.sp")
+        if code == 2:
+            raise BenchError(f"benches/pvtdet_tb.sp: {key} = 2 (10) is not a thermometer code")
+        section[key] = code
+    section["p_margin_pct"] = found["p_margin_pct"]
+    section["n_margin_pct"] = found["n_margin_pct"]
+    return section, dict(section)
+
+
+# ---------------------------------------------------------------------------------------------
+# SLICER: CLK-TO-Q, KICK CHARGE, SUPPLY, APERTURE
+
+def step_pwl(tclk0, taus, level_before, level_after):
+    """inp for the aperture scan: before-level in each precharge phase, a 2 ps step at tau."""
+    pts = [(0.0, level_before)]
+    for k, tau in enumerate(taus):
+        edge = tclk0 + TEDGE / 2 + k * TDQS
+        pts += [(edge + tau - 1e-12, level_before), (edge + tau + 1e-12, level_after),
+                (edge + UI + 10e-12, level_after), (edge + UI + 12e-12, level_before)]
+    return " ".join(f"{t:.6e} {v:.6f}" for t, v in pts)
+
+
+def flip_time(taus, decisions, early, source):
+    """Where a scan of decisions against the step time flips from `early` to its opposite.
+
+    The decisions must read `early` at the first taus and the other value at the last, with a
+    single change between them; the flip is the middle of that interval.
+    """
+    d = np.asarray(decisions)
+    if d[0] != early or d[-1] == early:
+        raise BenchError(f"{source}: the scan does not cross the aperture (decisions "
+                         f"{''.join(map(str, d))} from {taus[0]*1e12:.2f} to {taus[-1]*1e12:.2f} ps)")
+    changes = np.nonzero(d[1:] != d[:-1])[0]
+    if changes.size != 1:
+        raise BenchError(f"{source}: the decisions change {changes.size} times across the scan "
+                         f"({''.join(map(str, d))}): noise or a wrong edge")
+    k = changes[0]
+    return 0.5 * (taus[k] + taus[k + 1])
+
+
+APERTURE_POINTS = {"20": -APERTURE_SHARE, "50": 0.0, "80": APERTURE_SHARE}
+
+
+def aperture_scan(runner, name, taus, vdd):
+    """One run of the three slicers, each with its own step times from the source clock edge.
+
+    Returns {point: (flip from the source edge, clock buffer delay)}.
+    """
+    tclk0 = 200e-12
+    n = len(next(iter(taus.values())))
+    tokens = {}
+    for point, share in APERTURE_POINTS.items():
+        d = share * APERTURE_DV
+        tokens[f"STEP{point}"] = step_pwl(tclk0, taus[point], 0.5 - APERTURE_DV + d,
+                                          0.5 + APERTURE_DV + d)
+    tstop = tclk0 + n * TDQS + 50e-12
+    runner.run(name, render("aperture.sp", runner.tokens(
+        TCLK=f"{tclk0:.4e}", TSTEP="0.5p", TSTOP=f"{tstop:.4e}", TMAX="2p", **tokens)))
+    os.replace(os.path.join(runner.work, "aperture.dat"), os.path.join(runner.work, f"{name}.dat"))
+    vecs = [f"v(clk{p})" for p in APERTURE_POINTS] + [f"v(q{p})" for p in APERTURE_POINTS]
+    col = load_vectors(runner, name, vecs)
+    flips = {}
+    for point in APERTURE_POINTS:
+        flips[point] = aperture_flip(col["time"], col[f"v(clk{point})"], col[f"v(q{point})"],
+                                     vdd, tclk0, np.asarray(taus[point]), f"{name} {point} %")
+    return flips
+
+
+def aperture_flip(t, clk, q, vdd, tclk0, taus, source):
+    """Decisions of a scan (q read 100 ps after each clock edge): (flip, buffer delay) in s."""
+    n = taus.size
+    try:
+        edges, direction = ms.crossings(t, clk, vdd / 2)
+    except ms.MeasureError as e:
+        raise BenchError(f"{source}: {e}") from None
+    rising = edges[direction > 0][:n]
+    if rising.size != n:
+        raise BenchError(f"{source}: {rising.size} clock edges, expected {n}")
+    decisions = (np.interp(rising + 100e-12, t, q) > vdd / 2).astype(int)
+    delay = rising - (tclk0 + TEDGE / 2 + np.arange(n) * TDQS)
+    if np.ptp(delay) > 0.5e-12:
+        raise BenchError(f"{source}: the clock buffer's delay moves by {np.ptp(delay)*1e12:.2f} ps")
+    # A step long before the edge is seen whole (decision 1); one long after is missed (0).
+    return flip_time(taus, decisions, 1, source), float(np.mean(delay))
+
+
+def run_slicer(runner, vdd):
+    found = run_block_bench(runner, "slicer", "slicer_tb.sp",
+                            ("tcq_10mv_ps", "kick_fc", "idd_ua", "errors"))
+    if found["errors"] != 0:
+        raise BenchError(f"benches/slicer_tb.sp: {found['errors']:g} wrong decisions")
+
+    # Coarse scan from the source clock edge, then a fine one around each flip.
+    coarse = aperture_scan(runner, "aperture_coarse", {p: APERTURE_COARSE for p in APERTURE_POINTS},
+                           vdd)
+    fine = aperture_scan(runner, "aperture_fine",
+                         {p: APERTURE_FINE + coarse[p][0] for p in APERTURE_POINTS}, vdd)
+    flips = {p: flip - delay for p, (flip, delay) in fine.items()}
+
+    # A uniform aperture of the same 20 to 80 % span, as the model averages the pad over it.
+    width = (flips["80"] - flips["20"]) / APERTURE_SHARE
+    if width <= 0:
+        raise BenchError(f"aperture: the 80 % point ({flips['80']*1e12:.2f} ps) is not after the "
+                         f"20 % point ({flips['20']*1e12:.2f} ps)")
+    section = {"offset_v": list(SLICER_OFFSETS_V), "noise_v_rms": SLICER_NOISE_V_RMS,
+               "aperture_s": width, "aperture_centre_s": flips["50"],
+               "clk_to_q_s": found["tcq_10mv_ps"] * 1e-12,
+               "kick_charge_c": found["kick_fc"] * 1e-15}
+    energy = {"e_rx_decision_j": vdd * found["idd_ua"] * 1e-6 * TDQS}
+    printed = {"slicer_tcq_10mv_ps": found["tcq_10mv_ps"], "aperture_ps": width * 1e12,
+               "aperture_centre_ps": flips["50"] * 1e12}
+    return section, energy, printed
+
+
+# ---------------------------------------------------------------------------------------------
+# VREF: LEVELS, SUPPLY AND KICKBACK
+
+def vref_ops():
+    lines = []
+    for c in VREF_CODES:
+        lines += [f"alter Vcode dc = {c}", "op", "let x = v(vref)", f'echo "vref_c{c} = $&x"',
+                  "let x = i(Vvr)", f'echo "idd_c{c} = $&x"']
+    return "\n".join(lines)
+
+
+def slicer_loads(nets, netlist, vdd_net):
+    """Eight slicers on each of the given clock nets: one copy times 8 where the block allows it."""
+    with open(netlist) as f:
+        scaled = re.search(r"(?im)^\s*\.subckt\s+slicer\b.*\bparams:.*\bm\s*=", f.read()) is not None
+    lines = []
+    for k, (inp, inn, clk) in enumerate(nets):
+        if scaled:
+            lines.append(f"xsl{k} {inp} {inn} {clk} q{k} qb{k} {vdd_net} 0 slicer m=8")
+            lines.append(f"Cq{k} q{k} 0 8f   $ capture flops (stand-in)")
+            lines.append(f".nodeset v(q{k})=0 v(qb{k})={{vdd}}")
+        else:
+            for j in range(8):
+                lines.append(f"xsl{k}_{j} {inp} {inn} {clk} q{k}_{j} qb{k}_{j} {vdd_net} 0 slicer")
+                lines.append(f"Cq{k}_{j} q{k}_{j} 0 1f")
+                lines.append(f".nodeset v(q{k}_{j})=0 v(qb{k}_{j})={{vdd}}")
+    return "\n".join(lines)
+
+
+def run_vref(runner, vdd):
+    tclk0 = 0.3e-9
+    n = len(KICK_PATTERN)
+    pts = [(0.0, 0.3)]
+    for k, b in enumerate(KICK_PATTERN):
+        t = tclk0 + k * TDQS - 60e-12
+        pts += [(t, pts[-1][1]), (t + 10e-12, 0.7 if b else 0.3)]
+    inp = " ".join(f"{t:.6e} {v}" for t, v in pts)
+    loads = slicer_loads((("inp", "vref", "clk_r"), ("lo_in", "vref", "lo")), runner.netlist, "vsl")
+    loads += "\nVloin lo_in 0 0.3"
+    tstop = tclk0 + n * TDQS + 100e-12
+    text = render("vref.sp", runner.tokens(
+        CODE_BITS=code_bit_sources([f"c{k}" for k in range(6)], "code"), SWEEP=vref_ops(),
+        KICK_CODE=KICK_CODE, TCLK=f"{tclk0:.4e}", INP=inp, SLICERS=loads, TSTEP="1p",
+        TSTOP=f"{tstop:.4e}", TMAX="2p"))
+    out = runner.run("vref", text)
+    names = [f"vref_c{c}" for c in VREF_CODES] + [f"idd_c{c}" for c in VREF_CODES]
+    figures = read_figures(out, names, "benches/model/vref.sp")
+    measured = [figures[f"vref_c{c}"] for c in VREF_CODES]
+    steps = np.diff(measured)
+    if not (steps > 0).all():
+        k = int(np.argmin(steps))
+        raise BenchError(f"vref: not monotonic, code {VREF_CODES[k + 1]} is {steps[k]*1e3:.3f} mV "
+                         f"from code {VREF_CODES[k]}")
+    levels = [float(x) for x in np.interp(np.arange(64), VREF_CODES, measured)]
+    supply = [-figures[f"idd_c{c}"] for c in VREF_CODES]
+    if min(supply) <= 0:
+        raise BenchError("vref: the vrefdac supply delivers no current at some code")
+
+    col = load_vectors(runner, "vref", ["v(vref)", "v(clk_r)"])
+    kick = kick_shift(col["time"], col["v(vref)"], col["v(clk_r)"], vdd, KICK_PATTERN,
+                      levels[KICK_CODE])
+    section = {"v": levels, "measured": {str(c): v for c, v in zip(VREF_CODES, measured)},
+               "method": "operating points at the measured codes, the others interpolated "
+                         "linearly between them (a resistor string; one operating point of the "
+                         "DAC costs about 1.5 s of CPU)"}
+    energy = {"p_vref_w": vdd * max(supply)}
+    printed = {"vref_c0_mv": levels[0] * 1e3, "vref_c63_mv": levels[63] * 1e3,
+               "kick_mv": kick["kick_v"] * 1e3, "kick_peak_mv": kick["peak_v"] * 1e3}
+    return section, kick, energy, printed
+
+
+def kick_shift(t, vref, clk, vdd, pattern, v_rest):
+    """VREF shift caused by one decision of the eight deciding slicers, by sign of the decision.
+
+    The step of each decision is VREF half a UI after its clock edge (the other phase's decision)
+    minus VREF just before the edge. kick_v is half the difference of the mean steps after ones
+    and after zeros (the model adds it times the byte's mean decision sign); the common part is a
+    level shift that training absorbs. peak_v is the largest excursion from the operating point.
+    """
+    try:
+        edges, direction = ms.crossings(t, clk, vdd / 2)
+    except ms.MeasureError as e:
+        raise BenchError(f"kickback: {e}") from None
+    rising = edges[direction > 0][:len(pattern)]
+    if rising.size != len(pattern):
+        raise BenchError(f"kickback: {rising.size} clock edges, expected {len(pattern)}")
+    before = np.interp(rising - 5e-12, t, vref)
+    after = np.interp(rising + UI, t, vref)
+    step = after - before
+    b = np.asarray(pattern)
+    up, down = step[b == 1].mean(), step[b == 0].mean()
+    window = t >= rising[0] - 20e-12
+    return {"kick_v": 0.5 * (up - down), "common_v": 0.5 * (up + down),
+            "peak_v": float(np.max(np.abs(vref[window] - v_rest)))}
+
+
+# ---------------------------------------------------------------------------------------------
+# DQS PATH: CHANNEL AND STROBE DELAY TABLE
+
+def dqs_windows(codes):
+    """Code windows of the DQS run: (code, en falls, code set, en rises, window end).
+
+    Window 0 holds code 0 from the start and carries the mark (a pulse left out); its fifth pulse
+    after the mark is measured, as out_f still comes about 4 ps early on the third. Each later window
+    drops en, sets its code and raises en again while the strobe runs on. It starts 25 ps before
+    a rising edge of the source and measures the pulse after the one that reaches the RX pad about
+    170 ps in: the first edges after a code change or the mark meet the plates that the change
+    left at vss and come out late. It lasts for the slowest corner's line delay at its code plus
+    the falling half of the strobe (checked after the run).
+    """
+    t_first = 300e-12
+    t_mark = t_first + (DQS_GAP + 5) * TDQS + 200e-12
+    out = [(codes[0], None, None, None, t_mark + dqs_bound(codes[0]) + TDQS)]
+    for c in codes[1:]:
+        m = math.ceil((out[-1][4] + 25e-12 - t_first - TEDGE / 2) / TDQS)
+        start = t_first + TEDGE / 2 + m * TDQS - 25e-12
+        out.append((c, start, start + 40e-12, start + 120e-12,
+                    start + 470e-12 + TDQS + dqs_bound(c)))
+    return t_first, out
+
+
+def dqs_bound(code):
+    return 0.40e-9 + 3.2e-12 * code
+
+
+def pwl_levels(changes, level0, vdd):
+    """PWL text of a 0/vdd control changing at the given (time, level) pairs, with 20 ps edges."""
+    pts, level = [(0.0, level0)], level0
+    for t, new in changes:
+        pts += [(t, level), (t + TEDGE, new)]
+        level = new
+    return " ".join(f"{t:.6e} {v * vdd:.4f}" for t, v in pts)
+
+
+def dqs_controls(windows, vdd):
+    en = []
+    code_changes = [[] for _ in range(8)]
+    for code, t_off, t_code, t_on, _ in windows[1:]:
+        en += [(t_off, 0), (t_on, 1)]
+        for k, b in enumerate(bits_of(code, 8)):
+            code_changes[k].append((t_code, b))
+    lines = [f"Ven ensrc 0 pwl({pwl_levels(en, 1, vdd)})", "xen ensrc en vlog 0 bufx4"]
+    for k in range(8):
+        lines.append(f"Vcode{k} csrc{k} 0 pwl({pwl_levels(code_changes[k], 0, vdd)})")
+        lines.append(f"xcode{k} csrc{k} code{k} vlog 0 bufx4")
+    return "\n".join(lines)
+
+
+def dqs_source(t_first, tstop, vdd):
+    """PWL of dqs_t and dqs_c: low / high until t_first, then a 4 GHz strobe without pulse DQS_GAP."""
+    pts_t, pts_c = [(0.0, 0.0)], [(0.0, vdd)]
+    m = 0
+    while t_first + m * TDQS < tstop:
+        if m != DQS_GAP:
+            for t, level in ((t_first + m * TDQS, 1), (t_first + m * TDQS + UI, 0)):
+                pts_t += [(t, (1 - level) * vdd), (t + TEDGE, level * vdd)]
+                pts_c += [(t, level * vdd), (t + TEDGE, (1 - level) * vdd)]
+        m += 1
+    return (" ".join(f"{a:.6e} {b:.4f}" for a, b in pts_t),
+            " ".join(f"{a:.6e} {b:.4f}" for a, b in pts_c))
+
+
+def after_gap(edges, source):
+    """Index of the first edge after the one interval of about two periods (the mark)."""
+    gaps = np.nonzero(np.abs(np.diff(edges) - 2 * TDQS) < TDQS / 4)[0]
+    if gaps.size != 1:
+        raise BenchError(f"{source}: {gaps.size} marks (a pulse left out) found, expected one")
+    return int(gaps[0]) + 1
+
+
+def match_delay(targets, sources, predicted, period, source):
+    """The delay from a source edge to the target edge nearest source + predicted.
+
+    Refused when no target lies within a quarter period of the prediction.
+    """
+    best = targets[np.argmin(np.abs(targets - (sources + predicted)))]
+    delay = best - sources
+    if abs(delay - predicted) > period / 4:
+        raise BenchError(f"{source}: no clock edge within {period/4*1e12:.0f} ps of the predicted "
+                         f"delay {predicted*1e12:.1f} ps (nearest {delay*1e12:.1f} ps)")
+    return float(delay)
+
+
+def strobe_table(delays):
+    """t_pad_to_clk for all 256 codes from code 0, each single bit and 255, by adding bit weights.
+
+    Returns (table, additivity error at 255 in s).
+    """
+    base = delays[0]
+    weights = [delays[1 << b] - base for b in range(8)]
+    table = [base + sum(w for b, w in enumerate(weights) if (c >> b) & 1) for c in range(256)]
+    return table, delays[255] - table[255]
+
+
+def run_dqs(runner, zpu, vdd):
+    t_first, windows = dqs_windows(DQS_CODES)
+    tstop = windows[-1][4]
+    dqs_t, dqs_c = dqs_source(t_first, tstop, vdd)
+    loads = slicer_loads((("sl_inp", "sl_inn", "clk_r"), ("sl_inp", "sl_inn", "clk_f")),
+                         runner.netlist, "vsl")
+    text = render("dqs.sp", runner.tokens(
+        DQS_T=dqs_t, DQS_C=dqs_c, ZPU=code_nets(zpu, 6), CONTROLS=dqs_controls(windows, vdd),
+        SLICERS=loads, TSTEP="0.5p", TSTOP=f"{tstop:.4e}", TMAX="2p"))
+    runner.run("dqs", text)
+    vecs = ["v(st)", "v(sc)", "v(dqst_rx)", "v(dqsc_rx)", "v(dqs_cmos)", "v(clk_r)", "v(clk_f)",
+            "i(vdqs)"]
+    col = load_vectors(runner, "dqs", vecs)
+    return dqs_figures(col, windows, t_first, vdd)
+
+
+def dqs_figures(col, windows, t_first, vdd):
+    t = col["time"]
+    try:
+        src, src_dir = ms.crossings(t, col["v(st)"] - col["v(sc)"], 0.0)
+        rx, rx_dir = ms.crossings(t, col["v(dqst_rx)"] - col["v(dqsc_rx)"], 0.0)
+        ckr, ckr_dir = ms.crossings(t, col["v(clk_r)"], vdd / 2)
+        ckf, ckf_dir = ms.crossings(t, col["v(clk_f)"], vdd / 2)
+    except ms.MeasureError as e:
+        raise BenchError(f"dqs: {e}") from None
+    src_r = src[src_dir > 0]
+    rx_r, rx_f = rx[rx_dir > 0], rx[rx_dir < 0]
+    ckr, ckf = ckr[ckr_dir > 0], ckf[ckf_dir > 0]
+    if src_r.size < 8 or rx_r.size < 8 or ckr.size < 4 or ckf.size < 4:
+        raise BenchError("dqs: the strobe does not reach clk_r and clk_f")
+
+    # Channel: the k-th source edge against the k-th RX pad edge, before the mark.
+    k = np.arange(1, DQS_GAP)
+    channel = rx_r[k] - src_r[k]
+    if not ((channel > 0) & (channel < TDQS)).all():
+        raise BenchError(f"dqs: source to RX pad delays {channel*1e12} ps are not within a period")
+    t_channel = float(np.median(channel))
+
+    # Code 0: the first clk_r edge after the mark belongs to the first RX pad edge after it, which
+    # fixes the count of periods in the line (the enable flops may swallow the first pulses).
+    g_rx = after_gap(rx_r[rx_r < windows[0][4]], "dqs RX pad")
+    g_ck = after_gap(ckr[ckr < windows[0][4]], "dqs clk_r")
+    first = ckr[g_ck] - rx_r[g_rx]
+    if first <= 0:
+        raise BenchError("dqs: clk_r rises before the strobe reaches the RX pad")
+    delays, rf_errors = {}, []
+    weights = {}
+    for code, t_off, t_code, t_on, t_end in windows:
+        if code == 0:
+            edge = rx_r[g_rx + 4]
+            predicted = first
+        else:
+            edge = rx_r[rx_r >= t_off + DQS_SETTLE][1]
+            if code == 255:
+                predicted = delays[0] + sum(weights.values())
+            else:
+                bit = code.bit_length() - 1
+                predicted = delays[0] + (2 * weights[bit - 1] if bit else 2e-12)
+        d = match_delay(ckr, edge, predicted, TDQS, f"dqs code {code}")
+        fall = rx_f[rx_f > edge][0]
+        d_f = match_delay(ckf, fall, d, TDQS, f"dqs code {code}, clk_f")
+        if fall + d_f + UI > t_end:
+            raise BenchError(f"dqs code {code}: the measured strobe ends after its window "
+                             f"({(fall + d_f + UI)*1e9:.3f} ns > {t_end*1e9:.3f} ns): the line is "
+                             f"slower than the window allows")
+        delays[code] = d
+        if code and code != 255:
+            weights[code.bit_length() - 1] = d - delays[0]
+        rf_errors.append(float((fall + d_f) - (edge + d) - UI))
+
+    table, additivity = strobe_table(delays)
+    if any(table[c + 1] <= table[c] for c in range(255)):
+        raise BenchError("dqs: the strobe delay table built from bit weights is not monotonic")
+    t_rf_err = float(max(rf_errors, key=abs))
+
+    # DQS path energy: static power before the strobe starts, then per cycle after the mark.
+    p = -vdd * col["i(vdqs)"]
+    quiet = (t > 0.5 * t_first) & (t < t_first)
+    p_static = float(np.mean(p[quiet]))
+    ta, tb = rx_r[g_rx], rx_r[g_rx + 1]
+    try:
+        e_cycle = ms.energy(t, vdd, col["i(vdqs)"], ta, tb, 1) - p_static * (tb - ta)
+    except ms.MeasureError as e:
+        raise BenchError(f"dqs energy: {e}") from None
+    section = {"t_launch": timing.DQS_LAUNCH, "t_pad_to_clk": table, "t_rf_err": float(t_rf_err),
+               "t_channel": t_channel,
+               "t_pad_to_clk_measured": {str(c): d for c, d in delays.items()},
+               "t_rf_err_measured": {str(c): e for c, e in zip(delays, rf_errors)},
+               "t_pad_to_clk_additivity_s": float(additivity),
+               "t_pad_to_clk_method": "codes 0, 1, 2, 4, ..., 128 and 255 simulated; every other "
+                                      "code is code 0 plus the single-bit weights it holds; "
+                                      "t_pad_to_clk_additivity_s is code 255 simulated minus "
+                                      "code 255 built"}
+    energy = {"e_dqs_cycle_j": e_cycle, "p_dqs_static_w": p_static}
+    printed = {"t_channel_ps": t_channel * 1e12, "t_pad_to_clk_c0_ps": delays[0] * 1e12,
+               "t_pad_to_clk_c255_ps": delays[255] * 1e12,
+               "dqs_additivity_ps": additivity * 1e12, "t_rf_err_ps": t_rf_err * 1e12}
+    return section, energy, printed
+
+
+# ---------------------------------------------------------------------------------------------
+# TX: EDGES AT THE RX PAD, SLEW, LATENCY, LEVELS AND ENERGY
+
+TX_ONES_BEFORE = 4           # bits of ones before the falling edge
+TX_RUN = 13                  # zeros, then ones, after each edge: 1.625 ns
+TX_PRE_RESPONSE = 50e-12     # the responses start this long before the TX-pad crossing
+TX_RESPONSE = 1.46e-9        # and run this long after it
+TX_RESPONSE_STEP = 2e-12
+
+
+def tx_bits():
+    bits = [1] * TX_ONES_BEFORE + [0] * TX_RUN + [1] * TX_RUN
+    return bits + [1] * ((-len(bits)) % 4 + 4)
+
+
+def tx_sources(bits, vdd):
+    lines = []
+    # ck180 and ck270 start high, as the phases before T0 would leave them: with every phase low,
+    # no slot of ser4 drives its output node and the operating point fails.
+    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        low, high = (0, vdd) if k < 2 else (vdd, 0)
+        td = T0 + (k % 2) * UI
+        lines.append(f"V{name} {name}_src 0 pulse({low} {high} {td:.4e} {TEDGE:.1e} {TEDGE:.1e} "
+                     f"{TCK/2 - TEDGE:.4e} {TCK:.4e})")
+        lines.append(f"x{name} {name}_src {name} vlog 0 bufx4")
+    data = []
+    nibbles = len(bits) // 4
+    for i in range(4):
+        changes = []
+        for n in range(1, nibbles):
+            if bits[4 * n + i] != bits[4 * (n - 1) + i]:
+                changes.append((T0 + TEDGE / 2 + n * TCK + timing.DATA_LAUNCH - TEDGE / 2,
+                                bits[4 * n + i]))
+        data.append(f"Vd{i} d{i}_src 0 pwl({pwl_levels(changes, bits[i], vdd)})")
+        data.append(f"xd{i} d{i}_src d{i} vlog 0 bufx2")
+    return "\n".join(lines), "\n".join(data)
+
+
+def run_levels(runner, zpu, zpd):
+    text = render("levels.sp", runner.tokens(ZPU=code_nets(zpu, 6), ZPD=code_nets(zpd, 6)))
+    names = ("high_rx_v", "high_tx_v", "low_rx_v", "low_tx_v", "low_odt_a")
+    levels = read_figures(runner.run(f"levels_{zpu}_{zpd}", text), names,
+                          "benches/model/levels.sp")
+    if not levels["high_rx_v"] - levels["low_rx_v"] > 0.05:
+        raise BenchError(f"levels: the RX pad swings only {levels['low_rx_v']:.4g} to "
+                         f"{levels['high_rx_v']:.4g} V")
+    return levels
+
+
+def run_tx(runner, zpu, zpd, vg, vdd):
+    """One transient at the given ZQ and slew codes: the tx parameters and the TX energies."""
+    bits = tx_bits()
+    slot0 = T0 + TEDGE / 2 + TCK
+    clocks, data = tx_sources(bits, vdd)
+    j_fall, j_rise = TX_ONES_BEFORE, TX_ONES_BEFORE + TX_RUN
+    tstop = slot0 + j_rise * UI + 150e-12 + TX_RESPONSE + 50e-12
+    tag = f"{''.join(map(str, vg['vgn']))}{''.join(map(str, vg['vgp']))}"
+    text = render("tx.sp", runner.tokens(
+        CLOCKS=clocks, DATA=data, ZPU=code_nets(zpu, 6), ZPD=code_nets(zpd, 6),
+        VGN=vg_nets(vg["vgn"]), VGP=vg_nets(vg["vgp"]), TSTEP="0.5p", TSTOP=f"{tstop:.4e}",
+        TMAX="2p"))
+    runner.run(f"tx_{tag}", text)
+    os.replace(os.path.join(runner.work, "tx.dat"), os.path.join(runner.work, f"tx_{tag}.dat"))
+    col = load_vectors(runner, f"tx_{tag}", ["v(ck0)", "v(pad_tx)", "v(pad_rx)", "i(vtx)",
+                                              "i(vodt)"])
+    return tx_figures(col, j_fall, j_rise, vdd, vg, run_levels(runner, zpu, zpd))
+
+
+def tx_figures(col, j_fall, j_rise, vdd, vg, levels):
+    t = col["time"]
+    vtx, vrx = col["v(pad_tx)"], col["v(pad_rx)"]
+    try:
+        ck, ck_dir = ms.crossings(t, col["v(ck0)"], vdd / 2)
+    except ms.MeasureError as e:
+        raise BenchError(f"tx: {e}") from None
+    ck = ck[ck_dir > 0]
+    slot0 = ck[ck > T0 + TCK - UI][0]
+
+    # Settled TX-pad levels at the end of each run, the mid level, and both crossings.
+    low_tx = float(np.mean(vtx[(t > slot0 + (j_rise - 0.5) * UI) & (t < slot0 + j_rise * UI)]))
+    high_tx = float(np.mean(vtx[(t > slot0 + (j_fall - 0.5) * UI) & (t < slot0 + j_fall * UI)]))
+    mid = 0.5 * (low_tx + high_tx)
+    try:
+        fall, fall_dir = ms.crossings(t, vtx, mid, slot0 + (j_fall - 1) * UI, slot0 + (j_fall + 4) * UI)
+        rise, rise_dir = ms.crossings(t, vtx, mid, slot0 + (j_rise - 1) * UI, slot0 + (j_rise + 4) * UI)
+        if fall.size != 1 or fall_dir[0] > 0 or rise.size != 1 or rise_dir[0] < 0:
+            raise BenchError(f"tx: the TX pad crosses its mid level {fall.size} and {rise.size} "
+                             f"times at the two edges (one each expected)")
+        tf, tr = float(fall[0]), float(rise[0])
+        slew_fall = ms.slew(t, vtx, tf - UI / 2, UI, False, low_tx, high_tx)
+        slew_rise = ms.slew(t, vtx, tr - UI / 2, UI, True, low_tx, high_tx)
+    except ms.MeasureError as e:
+        raise BenchError(f"tx: {e}") from None
+    lat_fall, lat_rise = tf - (slot0 + j_fall * UI), tr - (slot0 + j_rise * UI)
+    if not (0 < lat_fall < 2 * UI and 0 < lat_rise < 2 * UI):
+        raise BenchError(f"tx: latencies {lat_fall*1e12:.1f} / {lat_rise*1e12:.1f} ps are not "
+                         f"within two UI of the slot")
+
+    # RX-pad responses, t = 0 at each edge's TX-pad crossing.
+    rel = np.arange(-TX_PRE_RESPONSE, TX_RESPONSE + TX_RESPONSE_STEP / 2, TX_RESPONSE_STEP)
+    if tr + rel[-1] > t[-1]:
+        raise BenchError("tx: the run ends before the rising response does")
+    response = {name: {"t": [float(x) for x in rel],
+                       "v": [float(x) for x in np.interp(edge + rel, t, vrx)]}
+                for name, edge in (("fall", tf), ("rise", tr))}
+
+    # Energies: TX supply per ck0 cycle with no data edge (the settled ones before the fall), each
+    # edge's excess over that in the 1 ns after it, and the termination while low.
+    e = {}
+    try:
+        quiet = ms.energy(t, vdd, col["i(vtx)"], slot0 + (j_fall - 4) * UI, slot0 + j_fall * UI, 1)
+        base = quiet / TCK
+        for name, edge in (("fall", tf), ("rise", tr)):
+            window = ms.energy(t, vdd, col["i(vtx)"], edge - UI / 2, edge + 1e-9, 1)
+            e[f"e_tx_{name}_j"] = window - base * (1e-9 + UI / 2)
+    except ms.MeasureError as exc:
+        raise BenchError(f"tx energy: {exc}") from None
+    e["e_tx_clock_j"] = quiet
+    e["p_term_low_w"] = -vdd * levels["low_odt_a"]
+    if e["p_term_low_w"] <= 0 or e["e_tx_clock_j"] <= 0:
+        raise BenchError("tx energy: the termination or the transmitter supply delivers nothing")
+
+    section = {"vg": {"vgn": list(vg["vgn"]), "vgp": list(vg["vgp"])},
+               "t_ck0_to_pad": 0.5 * (lat_fall + lat_rise),
+               "t_ck0_to_pad_fall": lat_fall, "t_ck0_to_pad_rise": lat_rise,
+               "rise": response["rise"], "fall": response["fall"],
+               "voh": levels["high_rx_v"], "vol": levels["low_rx_v"],
+               "voh_tx": levels["high_tx_v"], "vol_tx": levels["low_tx_v"],
+               "slew_rise_vns": slew_rise, "slew_fall_vns": slew_fall}
+    return section, e
+
+
+# ---------------------------------------------------------------------------------------------
+# PARAMETER FILE AND THE LOGIC
+
+def check_params(params):
+    """The model's own validation where it exists, else the checks that the printing relies on."""
+    try:
+        from model.params import validate_params
+    except ImportError:
+        validate_params = None
+    if validate_params is not None:
+        try:
+            validate_params(params)
+        except ValueError as e:
+            raise BenchError(f"params.json refused by the model: {e}") from None
+        return
+    for key in ("zq", "pvt", "tx", "dqs", "slicer", "vref", "byte", "energy"):
+        if key not in params:
+            raise BenchError(f"params.json: section {key} missing")
+    if len(params["dqs"]["t_pad_to_clk"]) != 256 or len(params["vref"]["v"]) != 64:
+        raise BenchError("params.json: the strobe or VREF table has the wrong length")
+
+
+def write_params(path, params):
+    check_params(params)
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        json.dump(params, f, indent=1)
+        f.write("\n")
+    os.replace(tmp, path)
+
+
+def run_logic(params_path, step):
+    """The logic (rtl/ dq_ctrl in cocotb and Icarus) trained on the model built from params_path.
+
+    Both steps run the corner's training case of benches/logic.py. "calibrate" returns the ZQ and
+    slew codes ({"zpu", "zpd", "vgn", "vgp"}); "train" returns every trained code and the case's
+    outcome as {name: number}.
+    """
+    with open(params_path) as f:
+        corner = json.load(f)["corner"]
+    folder = os.path.join(os.path.dirname(os.path.abspath(params_path)), f"logic_{step}")
+    os.makedirs(os.path.join(folder, "params"), exist_ok=True)
+    shutil.copyfile(params_path, os.path.join(folder, "params", f"{corner}.json"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic.py"),
+                              "--params", os.path.join(folder, "params"), "--out", folder,
+                              "--train", corner], capture_output=True, text=True,
+                             timeout=LOGIC_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the logic's training at {corner} ran past {LOGIC_TIMEOUT_S} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    LOGIC_CPU[step] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(os.path.join(folder, "logic.log"), "w") as f:
+        f.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"the logic's training at {corner} did not run (exit {run.returncode}): "
+                         f"{run.stderr.strip()[-300:]}")
+    found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    missing = [k for k in ("train_failures", "zpu", "zpd", "vgn", "vgp", "vref", "dqsdly")
+               if k not in found]
+    if missing:
+        raise BenchError(f"the logic's training at {corner} printed no {', '.join(missing)}")
+    if step == "calibrate":
+        return {"zpu": found["zpu"], "zpd": found["zpd"], "vgn": list(found["vgn"]),
+                "vgp": list(found["vgp"])}
+    return {"logic_train_failures": int(found["train_failures"]),
+            "trained_zpu": int(found["zpu"]), "trained_zpd": int(found["zpd"]),
+            "trained_vref": int(found["vref"]), "trained_dqsdly": int(found["dqsdly"]),
+            "trained_vgn": int(found["vgn"][::-1], 2), "trained_vgp": int(found["vgp"][::-1], 2)}
+
+
+def check_codes(codes):
+    try:
+        zpu, zpd = int(codes["zpu"]), int(codes["zpd"])
+        vgn, vgp = [int(b) for b in codes["vgn"]], [int(b) for b in codes["vgp"]]
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"the logic's codes are incomplete or garbled: {codes!r} ({e})") from None
+    if not (0 <= zpu <= 63 and 0 <= zpd <= 63) or len(vgn) != 3 or len(vgp) != 3 \
+            or not set(vgn + vgp) <= {0, 1}:
+        raise BenchError(f"the logic's codes are out of range: {codes!r}")
+    return {"zpu": zpu, "zpd": zpd, "vg": {"vgn": vgn, "vgp": vgp}}
+
+
+def parse_codes(text):
+    """--codes ZPU,ZPD,VGN,VGP, the slew codes as bits of segments 1..3 (e.g. 25,26,100,100)."""
+    parts = text.split(",")
+    if len(parts) != 4 or not all(re.fullmatch(r"\d+", p) for p in parts[:2]) \
+            or not all(re.fullmatch(r"[01]{3}", p) for p in parts[2:]):
+        raise BenchError(f"--codes {text!r}: expected ZPU,ZPD,VGN,VGP such as 25,26,100,100")
+    return check_codes({"zpu": parts[0], "zpd": parts[1], "vgn": list(parts[2]),
+                        "vgp": list(parts[3])})
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+
+def table_value(table, code, what):
+    if str(code) not in table:
+        raise BenchError(f"{what}: code {code} is not in the measured table ({', '.join(table)})")
+    return table[str(code)]
+
+
+# ---------------------------------------------------------------------------------------------
+
+def environment(args):
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        if not os.environ.get(var):
+            raise BenchError(f"${var} is not set: run this through `signoff sim "
+                             f"signoff/coolant_dq.toml model --corner tt`")
+    if not args.out and not os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("$SIGNOFF_DIR is not set (or give --out DIR for a development run)")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    for f in (header, netlist):
+        if not os.path.isfile(f):
+            raise BenchError(f"missing file {f}")
+    corner = {"corner": os.environ["SIGNOFF_CORNER"]}
+    for key, var, kind in (("vdd", "SIGNOFF_VDD", float), ("temp", "SIGNOFF_TEMP", float),
+                           ("rscale", "SIGNOFF_RSCALE", float), ("cscale", "SIGNOFF_CSCALE", float)):
+        text = os.environ.get(var)
+        if text is None:
+            raise BenchError(f"${var} is not set")
+        try:
+            corner[key] = kind(text)
+        except ValueError:
+            raise BenchError(f"${var} is not a number: {text!r}") from None
+        if not math.isfinite(corner[key]):
+            raise BenchError(f"${var} is not finite: {text!r}")
+    if not 0.3 < corner["vdd"] < 1.5:
+        raise BenchError(f"$SIGNOFF_VDD = {corner['vdd']} V is not a supply of this kit")
+    work = args.out or os.environ["SIGNOFF_DIR"]
+    os.makedirs(work, exist_ok=True)
+    return header, netlist, work, corner
+
+
+def parse_args(argv):
+    p = argparse.ArgumentParser(
+        description="Model parameters of coolant-dq from block runs at one corner, then the logic "
+                    "on the model, and the locked model figures.")
+    p.add_argument("--out", help="development run: this folder instead of $SIGNOFF_DIR")
+    p.add_argument("--only", help="development run: these block runs only, comma separated ("
+                                  + ", ".join(BLOCK_RUNS) + "); writes no parameter file")
+    p.add_argument("--codes", help="development run: ZPU,ZPD,VGN,VGP in place of the logic's "
+                                   "calibration (e.g. 25,26,100,100)")
+    args = p.parse_args(argv)
+    if (args.only or args.codes) and not args.out:
+        raise BenchError("--only and --codes are for development runs, with --out DIR")
+    args.codes = parse_codes(args.codes) if args.codes else None
+    if args.only:
+        args.only = [b for b in args.only.split(",") if b]
+        unknown = sorted(set(args.only) - set(BLOCK_RUNS))
+        if unknown or not args.only:
+            raise BenchError(f"--only: unknown block run(s) {', '.join(unknown) or '(none)'}; "
+                             f"choose from {', '.join(BLOCK_RUNS)}")
+    return args
+
+
+def main(argv=None):
+    try:
+        args = parse_args(sys.argv[1:] if argv is None else argv)
+        header, netlist, work, corner = environment(args)
+    except BenchError as e:
+        fail(str(e))
+    runner = Runner(work, header, netlist)
+    try:
+        return run_all(args, runner, corner, work)
+    except BenchError as e:
+        print_figures(cpu_figures(runner))
+        fail(str(e))
+
+
+def cpu_figures(runner):
+    out = {f"cpu_{name}_s": round(cpu, 2) for name, cpu in runner.cpu.items()}
+    out |= {f"cpu_logic_{step}_s": round(cpu, 2) for step, cpu in LOGIC_CPU.items()}
+    out["cpu_s"] = round(sum(runner.cpu.values()) + sum(LOGIC_CPU.values()), 2)
+    return out
+
+
+def run_all(args, runner, corner, work):
+    vdd = corner["vdd"]
+    todo = args.only or list(BLOCK_RUNS)
+    params = {"schema": 1,
+              "generated_by": f"benches/model.py at corner {corner['corner']} (block runs through "
+                              f"the sign-off header and netlist; generated, do not edit)",
+              **corner, "ui": UI}
+    energy = {}
+
+    if "zq" in todo:
+        params["zq"], printed = run_zq(runner, vdd)
+        print_figures(printed)
+    if "pvt" in todo:
+        params["pvt"], printed = run_pvt(runner)
+        print_figures(printed)
+    if "slicer" in todo:
+        params["slicer"], e, printed = run_slicer(runner, vdd)
+        energy |= e
+        print_figures(printed)
+    if "vref" in todo:
+        params["vref"], kick, e, printed = run_vref(runner, vdd)
+        energy |= e
+        if "slicer" in params:
+            params["slicer"]["kick_v"] = kick["kick_v"]
+            params["slicer"]["kick_common_v"] = kick["common_v"]
+        print_figures(printed)
+    if "dqs" in todo:
+        zpu = provisional_codes(params, args)["zpu"]
+        params["dqs"], e, printed = run_dqs(runner, zpu, vdd)
+        energy |= e
+        print_figures(printed)
+    params["byte"] = {"skew_s": list(BYTE_SKEW_S)}
+    params["energy"] = energy
+    if "tx" not in todo:
+        raise BenchError("development run of part of the blocks: no parameter file written")
+
+    # TX at the typical slew code and the ZQ codes that the trip codes give (or the logic's, when
+    # they differ), then at the logic's slew code.
+    first = provisional_codes(params, args)
+    typical = {"vgn": list(TYPICAL_VG), "vgp": list(TYPICAL_VG)}
+    tx_typical, e = run_tx(runner, first["zpu"], first["zpd"], typical, vdd)
+    params["tx"], params["energy"] = tx_typical, energy | e
+    path = os.path.join(work, "params.json")
+    if set(todo) != set(BLOCK_RUNS):
+        print_figures(slew_figures(tx_typical, "uncomp_"))
+        raise BenchError("development run of part of the blocks: no parameter file written")
+    write_params(path, params)
+
+    codes = args.codes or check_codes(run_logic(path, "calibrate"))
+    if (codes["zpu"], codes["zpd"]) != (first["zpu"], first["zpd"]):
+        tx_typical, e = run_tx(runner, codes["zpu"], codes["zpd"], typical, vdd)
+    if codes["vg"] == typical:
+        tx_codes = tx_typical
+    else:
+        tx_codes, e = run_tx(runner, codes["zpu"], codes["zpd"], codes["vg"], vdd)
+    params["tx"], params["energy"] = tx_codes, energy | e
+    write_params(path, params)
+
+    zq = params["zq"]
+    out = {"ron_pu_ohm": table_value(zq["ron_pu"], codes["zpu"], "ron_pu"),
+           "ron_pd_ohm": table_value(zq["ron_pd"], codes["zpd"], "ron_pd"),
+           "rtt_ohm": table_value(zq["rtt"], codes["zpu"], "rtt"),
+           "zpu_code": codes["zpu"], "zpd_code": codes["zpd"]}
+    out |= slew_figures(tx_codes, "") | slew_figures(tx_typical, "uncomp_")
+    print_figures(out)
+    if args.codes:
+        raise BenchError("development run with --codes: the logic's calibration was not run")
+    trained = run_logic(path, "train")
+    model = model_figures(path, trained)
+    print_figures(trained | {k: v for k, v in model.items() if not k.startswith("_")}
+                  | cpu_figures(runner))
+    return {"params": path, "trained": trained, "model": model,
+            "codes": {"zpu": trained["trained_zpu"], "zpd": trained["trained_zpd"],
+                      "vgn": [(trained["trained_vgn"] >> k) & 1 for k in range(3)],
+                      "vgp": [(trained["trained_vgp"] >> k) & 1 for k in range(3)],
+                      "vref": trained["trained_vref"], "dqsdly": trained["trained_dqsdly"]}}
+
+
+def model_figures(path, trained):
+    """The model's eye, strobe position and energy at the trained codes (estimates)."""
+    from model.lane_model import ByteLane
+    from model.params import load_params
+    try:
+        lane = ByteLane(load_params(path), seed=1)
+        eye = lane.eye(trained["trained_vref"], trained["trained_dqsdly"])
+        energy = lane.energy()
+    except ValueError as e:
+        raise BenchError(f"the model refused its own parameters: {e}") from None
+    return {"model_eye_height_mv": eye["height_v"] * 1e3, "model_eye_width_ui": eye["width_ui"],
+            "model_strobe_to_centre_ps": eye["strobe_to_centre_s"] * 1e12,
+            "model_energy_pj_bit": energy["total"] * 1e12, "_eye": eye}
+
+
+def slew_figures(tx, tag):
+    return {f"slew_rise_{tag}vns": tx["slew_rise_vns"], f"slew_fall_{tag}vns": tx["slew_fall_vns"]}
+
+
+def provisional_codes(params, args):
+    """ZQ codes before the logic runs: the mean of the straight and swapped trip codes."""
+    if args.codes:
+        return args.codes
+    if "zq" not in params:
+        raise BenchError("the ZQ codes are needed: run zq, or give --codes")
+    pu, pd = params["zq"]["pu_trip"], params["zq"]["pd_trip"]
+    return {"zpu": (pu[0] + pu[1] + 1) // 2, "zpd": (pd[0] + pd[1] + 1) // 2}
+
+
+if __name__ == "__main__":
+    main()

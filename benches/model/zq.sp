@@ -1,0 +1,41 @@
+model bench: driver leg, driver and termination impedance at VDDQ/2 over ZQ codes
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/blocks/drv.sp
+.include @ROOT@/blocks/odt.sp
+
+* SUPPLY AND PADS HELD AT VDDQ/2
+Vdd vdd 0 {vdd}
+Vhi hi 0 {vdd}
+Vleg pad_leg 0 {vdd/2}
+Vdrv pad_drv 0 {vdd/2}
+Vodt pad_odt 0 {vdd/2}
+
+* DATA GATES AND CODES
+* Static levels; the ZQ codes are bit k of the value of Vpu and Vpd, which DC sweeps walk.
+Vgp gp 0 0
+Vgn gn 0 0
+Vpu pucode 0 0
+Vpd pdcode 0 0
+@CODE_BITS@
+
+* BLOCKS
+Xleg gp gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad_leg vdd 0 drvleg
+Xdrv gp gp gp gp gn gn gn gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad_drv vdd 0 drv
+Xodt pad_odt hi zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vdd 0 odt
+
+.control
+let vd = 0
+let cur = 0
+op
+let vd = v(vdd)
+echo "vdd_v = $&vd"
+dc Vpu @PU_FIRST@ @PU_LAST@ 1
+@PU_READ@
+alter Vgp dc = vd
+alter Vgn dc = vd
+dc Vpd @PD_FIRST@ @PD_LAST@ 1
+@PD_READ@
+echo MODEL_RUN_DONE
+.endc
+.end

@@ -1,0 +1,461 @@
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCH = os.path.join(ROOT, "benches", "model.py")
+CASES = os.path.join(ROOT, "tests", "cases", "model_bench")
+
+# The bench file shares its name with the model package, so it is loaded under another name.
+_spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+mb = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(mb)
+
+PS = 1e-12
+
+
+def case_text(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def run_bench(tmp_path, args, **env_changes):
+    header = tmp_path / "header.spice"
+    header.write_text("* test header\n.param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* test cells\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_VDD="0.7", SIGNOFF_CORNER="tt", SIGNOFF_TEMP="25", SIGNOFF_RSCALE="1.0",
+               SIGNOFF_CSCALE="1.0", SIGNOFF_DIR=str(tmp_path / "run"))
+    for key, value in env_changes.items():
+        if value is None:
+            env.pop(key, None)
+        else:
+            env[key] = value
+    return subprocess.run([sys.executable, BENCH, *args], env=env, capture_output=True, text=True,
+                          timeout=60)
+
+
+# ---- ARGUMENTS AND ENVIRONMENT
+
+@pytest.mark.parametrize("args, words", [
+    (["--only", "dqs"], "development runs"),
+    (["--codes", "25,26,100,100"], "development runs"),
+    (["--out", "x", "--codes", "25,26,12,100"], "ZPU,ZPD,VGN,VGP"),
+    (["--out", "x", "--codes", "25,26,100"], "ZPU,ZPD,VGN,VGP"),
+    (["--out", "x", "--codes", "64,26,100,100"], "out of range"),
+    (["--out", "x", "--only", "dqs,eye"], "unknown block run"),
+    (["--out", "x", "--only", ","], "unknown block run"),
+])
+def test_bad_arguments(tmp_path, args, words):
+    args = [str(tmp_path / a) if a == "x" else a for a in args]
+    done = run_bench(tmp_path, args)
+    assert done.returncode != 0
+    assert words in done.stderr
+    assert "Traceback" not in done.stderr
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"SIGNOFF_HEADER": None}, "$SIGNOFF_HEADER is not set"),
+    ({"SIGNOFF_DIR": None}, "$SIGNOFF_DIR is not set"),
+    ({"SIGNOFF_VDD": "0,7"}, "not a number"),
+    ({"SIGNOFF_VDD": "nan"}, "not finite"),
+    ({"SIGNOFF_VDD": "7"}, "not a supply"),
+    ({"SIGNOFF_RSCALE": None}, "$SIGNOFF_RSCALE is not set"),
+    ({"SIGNOFF_NETLIST": "/nonexistent/cells.spice"}, "missing file"),
+])
+def test_bad_environment(tmp_path, changes, words):
+    done = run_bench(tmp_path, [], **changes)
+    assert done.returncode != 0
+    assert words in done.stderr
+    assert "Traceback" not in done.stderr
+
+
+# ---- PRINTED FIGURES
+
+def test_figures_of_a_block_bench():
+    names = ("pu_trip_straight", "pu_trip_swapped", "pd_trip_straight", "pd_trip_swapped",
+             "zq_offset_mv", "pd_against_pu_code")
+    found = mb.read_figures(case_text("zqcal.log"), names, "case")
+    assert found == {"pu_trip_straight": 23, "pu_trip_swapped": 28, "pd_trip_straight": 29,
+                     "pd_trip_swapped": 24, "zq_offset_mv": 15, "pd_against_pu_code": 26}
+    assert mb.integer_figure(found, "pu_trip_swapped", 0, 64, "case") == 28
+
+
+@pytest.mark.parametrize("case, names, words", [
+    ("twice.log", ("pcode", "ncode"), "printed twice"),
+    ("garbled.log", ("pcode", "ncode"), "not a number"),
+    ("nan.log", ("tcq_10mv_ps", "kick_fc"), "kick_fc is nan"),
+    ("missing.log", ("pcode", "n_margin_pct"), "no figure n_margin_pct"),
+])
+def test_bad_figures(case, names, words):
+    with pytest.raises(mb.BenchError, match=re.escape(words)):
+        mb.read_figures(case_text(case), names, case)
+
+
+def test_figure_not_an_integer():
+    with pytest.raises(mb.BenchError, match="not an integer"):
+        mb.integer_figure({"pcode": 1.5}, "pcode", 0, 3, "case")
+    with pytest.raises(mb.BenchError, match="not an integer"):
+        mb.integer_figure({"pu_trip_straight": 65.0}, "pu_trip_straight", 0, 64, "case")
+
+
+def test_detector_code_ten_refused(tmp_path, monkeypatch):
+    text = case_text("pvt_ten.log")
+    monkeypatch.setattr(mb, "run_block_bench",
+                        lambda runner, name, bench, names: mb.read_figures(text, names, bench))
+    with pytest.raises(mb.BenchError, match="not a thermometer code"):
+        mb.run_pvt(None)
+
+
+def test_log_errors():
+    text = ("No. of Data Rows : 1\nError: unknown subckt: x1 a b zqcal\n"
+            "doAnalyses: TRAN:  Timestep too small; trouble with node x\nerrors = 0\n")
+    bad = mb.log_errors(text)
+    assert len(bad) == 2 and "unknown subckt" in bad[0] and "Timestep" in bad[1]
+
+
+# ---- BLOCK BENCH DECKS THROUGH THE HEADER AND NETLIST
+
+def test_block_bench_adapted(tmp_path):
+    deck = tmp_path / "some_tb.sp"
+    deck.write_text("some bench: title\n.include blocks/drv.sp\n.include blocks/slicer.sp\n"
+                    "X1 a b c slicer\n.control\nop\n.endc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slicer inp inn clk q qb vdd vss\n.ends slicer\n")
+    text = mb.adapt_block_bench(str(deck), str(netlist)).split("\n")
+    assert text[0] == "some bench: title" and text[1] == "@INCLUDES@"
+    assert f".include {ROOT}/blocks/drv.sp" in text       # a parent: from the project
+    assert not any("slicer.sp" in line for line in text)  # a leaf: from the netlist
+    assert text.index(f"echo {mb.END_MARK}") == text.index(".endc") - 1
+
+
+@pytest.mark.parametrize("body, words", [
+    (".include blocks/nokit_leaf.sp\n.control\nop\n.endc\n", "is missing"),
+    ("X1 a b c slicer\nop\n", "no .control block"),
+])
+def test_block_bench_refused(tmp_path, body, words):
+    deck = tmp_path / "bad_tb.sp"
+    deck.write_text("bad bench\n" + body + ".end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    with pytest.raises(mb.BenchError, match=words):
+        mb.adapt_block_bench(str(deck), str(netlist))
+
+
+def test_missing_block_bench_fails():
+    runner = type("R", (), {"netlist": os.devnull})()
+    with pytest.raises(mb.BenchError, match="nokit_tb.sp is missing"):
+        mb.run_block_bench(runner, "nokit", "nokit_tb.sp", ("x",))
+
+
+# ---- ZQ TABLES
+
+def test_zq_tables_known_answer():
+    # 0.35 V across each: 240 ohm legs, 40 ohm driver, 60 ohm termination; the pull-down currents
+    # flow out of the pad source (negative).
+    f = {"leg_pu_i_c25": 0.35 / 240, "drv_pu_i_c25": 0.35 / 40, "odt_pu_i_c25": 0.35 / 60,
+         "leg_pd_i_c26": -0.35 / 238, "drv_pd_i_c26": -0.35 / 39.5}
+    t = mb.zq_tables(f, [25], [26], 0.7)
+    assert t["leg_pu"]["25"] == pytest.approx(240)
+    assert t["ron_pu"]["25"] == pytest.approx(40)
+    assert t["rtt"]["25"] == pytest.approx(60)
+    assert t["leg_pd"]["26"] == pytest.approx(238)
+    assert t["ron_pd"]["26"] == pytest.approx(39.5)
+
+
+def test_zq_tables_wrong_sign_refused():
+    f = {"leg_pu_i_c25": -0.35 / 240, "drv_pu_i_c25": 0.35 / 40, "odt_pu_i_c25": 0.35 / 60}
+    with pytest.raises(mb.BenchError, match="opposite signs"):
+        mb.zq_tables(f, [25], [], 0.7)
+
+
+def test_zq_codes():
+    assert mb.zq_codes([23, 28], 25) == list(range(20, 32))
+    assert mb.zq_codes([58, 62], 25) == [25] + list(range(55, 64))
+    assert mb.zq_codes([0, 2], 25) == [0, 1, 2, 3, 4, 5, 25]
+
+
+def test_typical_codes_match_the_logic():
+    path = os.path.join(ROOT, "rtl", "dq_pkg.sv")
+    if not os.path.isfile(path):
+        pytest.fail("rtl/dq_pkg.sv is missing: the logic's typical codes cannot be compared")
+    with open(path) as f:
+        text = f.read()
+    zpu = int(re.search(r"ZPU_TYP\s*=\s*6'd(\d+)", text).group(1))
+    zpd = int(re.search(r"ZPD_TYP\s*=\s*6'd(\d+)", text).group(1))
+    table = re.search(r"VG_TABLE\s*=\s*\{([^}]*)\}", text).group(1)
+    entries = re.findall(r"3'b([01]{3})", table)          # written from entry 3 down to entry 0
+    typical = entries[::-1][1]                           # detector code 01
+    assert (zpu, zpd) == (mb.TYPICAL_ZPU, mb.TYPICAL_ZPD)
+    assert [int(b) for b in reversed(typical)] == list(mb.TYPICAL_VG)
+
+
+# ---- STROBE DELAY TABLE
+
+def test_strobe_table_by_bit_weights():
+    weights = [1.5, 3.1, 6.4, 12.5, 25.6, 51.0, 103.0, 207.0]
+    delays = {0: 200.0}
+    for b, w in enumerate(weights):
+        delays[1 << b] = 200.0 + w
+    delays[255] = 200.0 + sum(weights) + 2.0
+    table, additivity = mb.strobe_table({c: d * PS for c, d in delays.items()})
+    assert len(table) == 256
+    assert table[0] == pytest.approx(200 * PS)
+    assert table[5] == pytest.approx((200 + 1.5 + 6.4) * PS)
+    assert table[128] == pytest.approx(407 * PS)
+    assert table[255] == pytest.approx((200 + sum(weights)) * PS)
+    assert additivity == pytest.approx(2.0 * PS)
+
+
+def test_match_delay():
+    targets = np.array([100, 350, 600, 850]) * PS
+    assert mb.match_delay(targets, 50 * PS, 560 * PS, 250 * PS, "case") == pytest.approx(550 * PS)
+    assert mb.match_delay(targets, 50 * PS, 320 * PS, 250 * PS, "case") == pytest.approx(300 * PS)
+    with pytest.raises(mb.BenchError, match="no clock edge"):
+        mb.match_delay(targets, 50 * PS, 425 * PS, 250 * PS, "case")
+
+
+def test_after_gap():
+    edges = np.array([0, 250, 500, 1000, 1250]) * PS
+    assert mb.after_gap(edges, "case") == 3
+    with pytest.raises(mb.BenchError, match="0 marks"):
+        mb.after_gap(np.array([0, 250, 500, 750]) * PS, "case")
+    with pytest.raises(mb.BenchError, match="2 marks"):
+        mb.after_gap(np.array([0, 500, 750, 1250]) * PS, "case")
+
+
+def synthetic_dqs(t_channel, delay, rf_err, vdd=0.7):
+    """Waveforms of the DQS run for a line whose delay at code c is delay(c)."""
+    t_first, windows = mb.dqs_windows(mb.DQS_CODES)
+    tstop = windows[-1][4]
+    t = np.arange(0.0, tstop, 0.1 * PS)
+    src = []
+    m = 0
+    while t_first + m * mb.TDQS < tstop:
+        if m != mb.DQS_GAP:
+            src.append(t_first + mb.TEDGE / 2 + m * mb.TDQS)
+        m += 1
+    src = np.array(src)
+
+    def square(rises, width):
+        v = np.zeros_like(t)
+        for r in rises:
+            v[(t >= r) & (t < r + width)] = 1.0
+        return v
+
+    st = square(src, mb.UI)
+    rx = square(src + t_channel, mb.UI)
+    code_at = np.zeros_like(src + t_channel)
+    starts = [w[1] for w in windows[1:]]
+    for k, r in enumerate(src + t_channel):
+        n = sum(1 for s in starts if r >= s)
+        code_at[k] = windows[n][0]
+    rises = np.array([r + delay(int(c)) for r, c in zip(src + t_channel, code_at)])
+    col = {"time": t, "v(st)": st * vdd, "v(sc)": (1 - st) * vdd, "v(dqst_rx)": 0.3 + 0.4 * rx,
+           "v(dqsc_rx)": 0.7 - 0.4 * rx, "v(dqs_cmos)": rx * vdd,
+           "v(clk_r)": square(rises, mb.UI / 2) * vdd,
+           "v(clk_f)": square(rises + mb.UI + rf_err, mb.UI / 2) * vdd,
+           "i(vdqs)": np.full_like(t, -1e-3)}
+    return col, windows, t_first
+
+
+def test_dqs_figures_known_answer():
+    def delay(c):
+        return (310 + 2.9 * c) * PS          # longer than a strobe period: the mark counts it
+
+    col, windows, t_first = synthetic_dqs(147 * PS, delay, 1.2 * PS)
+    section, energy, printed = mb.dqs_figures(col, windows, t_first, 0.7)
+    assert section["t_channel"] == pytest.approx(147 * PS, abs=0.6 * PS)
+    assert section["t_pad_to_clk"][0] == pytest.approx(310 * PS, abs=0.6 * PS)
+    assert section["t_pad_to_clk"][100] == pytest.approx(delay(100), abs=1.2 * PS)
+    assert section["t_pad_to_clk"][255] == pytest.approx(delay(255), abs=1.2 * PS)
+    assert section["t_rf_err"] == pytest.approx(1.2 * PS, abs=0.6 * PS)
+    assert abs(printed["dqs_additivity_ps"]) < 1.5
+    assert energy["p_dqs_static_w"] == pytest.approx(0.7e-3)
+
+
+def test_dqs_figures_slow_line_refused():
+    col, windows, t_first = synthetic_dqs(147 * PS, lambda c: (430 + 4.0 * c) * PS, 0.0)
+    with pytest.raises(mb.BenchError, match="slower than the window allows|no clock edge"):
+        mb.dqs_figures(col, windows, t_first, 0.7)
+
+
+# ---- SLICER APERTURE AND KICKBACK
+
+def test_flip_time():
+    taus = np.arange(0, 6) * PS
+    assert mb.flip_time(taus, [1, 1, 1, 0, 0, 0], 1, "case") == pytest.approx(2.5 * PS)
+    with pytest.raises(mb.BenchError, match="does not cross"):
+        mb.flip_time(taus, [1, 1, 1, 1, 1, 1], 1, "case")
+    with pytest.raises(mb.BenchError, match="does not cross"):
+        mb.flip_time(taus, [0, 0, 0, 1, 1, 1], 1, "case")
+    with pytest.raises(mb.BenchError, match="change 3 times"):
+        mb.flip_time(taus, [1, 0, 1, 0, 0, 0], 1, "case")
+
+
+def test_kick_shift_known_answer():
+    # VREF steps +3 mV after a decision of ones and -1 mV after zeros, half a UI after each edge.
+    pattern = (1, 1, 0, 0, 1, 0, 0, 1)
+    t = np.arange(0, 2.5e-9, 0.5 * PS)
+    edges = 0.3e-9 + np.arange(len(pattern)) * mb.TDQS
+    clk = np.zeros_like(t)
+    vref = np.full_like(t, 0.5)
+    for e, b in zip(edges, pattern):
+        clk[(t >= e) & (t < e + mb.UI)] = 0.7
+        vref[t >= e + 20 * PS] += 3e-3 if b else -1e-3
+    k = mb.kick_shift(t, vref, clk, 0.7, pattern, 0.5)
+    assert k["kick_v"] == pytest.approx(2e-3, abs=1e-6)
+    assert k["common_v"] == pytest.approx(1e-3, abs=1e-6)
+    assert k["peak_v"] == pytest.approx(8e-3, abs=1e-6)   # +3 +3 -1 -1 +3 -1 -1 +3 mV
+
+
+# ---- STIMULI
+
+def test_code_bit_sources():
+    lines = mb.code_bit_sources(["c0", "c1", "c2"], "code").split("\n")
+    assert lines[2] == "Bc2 c2 0 v = {vdd}*(floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8))"
+
+
+def test_tx_data_launch():
+    bits = mb.tx_bits()
+    assert len(bits) % 4 == 0 and bits[mb.TX_ONES_BEFORE - 1] == 1 and bits[mb.TX_ONES_BEFORE] == 0
+    _, data = mb.tx_sources(bits, 0.7)
+    # d0 carries bits 0, 4, 8, ...: it falls with the nibble of the first zero, launched
+    # DATA_LAUNCH after the ck0 mid crossing of that nibble's cycle.
+    d0 = re.search(r"Vd0 d0_src 0 pwl\(([^)]*)\)", data).group(1).split()
+    ramp = float(d0[2])
+    nibble = mb.TX_ONES_BEFORE // 4
+    launch = mb.T0 + mb.TEDGE / 2 + nibble * mb.TCK + mb.timing.DATA_LAUNCH
+    assert ramp + mb.TEDGE / 2 == pytest.approx(launch)
+    assert float(d0[3]) == pytest.approx(0.7) and float(d0[5]) == pytest.approx(0.0)
+
+
+def test_parse_codes():
+    c = mb.parse_codes("25,26,100,110")
+    assert c == {"zpu": 25, "zpd": 26, "vg": {"vgn": [1, 0, 0], "vgp": [1, 1, 0]}}
+
+
+# ---- PARAMETER FILE
+
+def test_params_refused_without_a_section(tmp_path):
+    with pytest.raises(mb.BenchError, match="params.json"):
+        mb.write_params(str(tmp_path / "params.json"), {"schema": 1, "corner": "tt"})
+    assert not (tmp_path / "params.json").exists()
+
+
+# ---- THE WHOLE SEQUENCE ON STAND-IN BLOCK RUNS
+
+def stand_in_runs(monkeypatch, calls):
+    vdd = 0.7
+    t = list(np.arange(-50, 1461, 10) * PS)
+
+    def edge(v0, v1):
+        return {"t": t, "v": [v0 + (v1 - v0) * min(max((x - 100 * PS) / (60 * PS), 0), 1) for x in t]}
+
+    def tx(runner, zpu, zpd, vg, vdd):
+        calls.append(("tx", zpu, zpd, tuple(vg["vgn"]), tuple(vg["vgp"])))
+        slew = 6.0 + sum(vg["vgn"])                      # a code with more early bits is faster
+        return ({"vg": vg, "t_ck0_to_pad": 120 * PS, "rise": edge(0.25, 0.7), "fall": edge(0.7, 0.25),
+                 "voh": 0.7, "vol": 0.25, "slew_rise_vns": slew, "slew_fall_vns": slew + 0.5},
+                {"e_tx_rise_j": 0.3e-12, "e_tx_fall_j": 0.05e-12, "e_tx_clock_j": 0.01e-12,
+                 "p_term_low_w": 4.6e-3})
+
+    table = {str(c): 40.0 + 25 - c for c in range(20, 32)}
+    monkeypatch.setattr(mb, "run_zq", lambda runner, vdd: (
+        {"offset_v": 0.008, "pu_trip": [28, 23], "pd_trip": [25, 29], "pd_against_pu_code": 26,
+         "ron_pu": table, "ron_pd": table, "rtt": {c: 1.5 * r for c, r in table.items()}}, {}))
+    monkeypatch.setattr(mb, "run_pvt", lambda runner: (
+        {"pcode": 0, "ncode": 1, "p_margin_pct": 10.0, "n_margin_pct": 12.0}, {}))
+    monkeypatch.setattr(mb, "run_slicer", lambda runner, vdd: (
+        {"offset_v": [0.015, -0.015], "noise_v_rms": 1.5e-3, "aperture_s": 1.2 * PS,
+         "clk_to_q_s": 18 * PS}, {"e_rx_decision_j": 3e-15}, {}))
+    monkeypatch.setattr(mb, "run_vref", lambda runner, vdd: (
+        {"v": [0.35 + 0.0044 * c for c in range(64)]}, {"kick_v": 1e-4, "common_v": 1e-3},
+        {"p_vref_w": 5e-5}, {}))
+    monkeypatch.setattr(mb, "run_dqs", lambda runner, zpu, vdd: (
+        {"t_launch": 112 * PS, "t_pad_to_clk": [(215 + 1.66 * c) * PS for c in range(256)],
+         "t_rf_err": -1 * PS, "t_channel": 151 * PS},
+        {"e_dqs_cycle_j": 0.18e-12, "p_dqs_static_w": 4.5e-3}, {}))
+    monkeypatch.setattr(mb, "run_tx", tx)
+
+
+def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
+    calls, steps = [], []
+    stand_in_runs(monkeypatch, calls)
+
+    def logic(path, step):
+        steps.append(step)
+        assert mb.json.load(open(path))["tx"]["vg"]["vgn"] == ([1, 0, 0] if step == "calibrate"
+                                                              else [1, 1, 1])
+        if step == "calibrate":
+            return {"zpu": 27, "zpd": 26, "vgn": [1, 1, 1], "vgp": [0, 0, 0]}
+        return {"logic_train_failures": 0, "trained_zpu": 27, "trained_zpd": 26, "trained_vref": 30, "trained_dqsdly": 100, "trained_vgn": 7, "trained_vgp": 0}
+
+    monkeypatch.setattr(mb, "run_logic", logic)
+    monkeypatch.setattr(mb, "model_figures", lambda path, trained: {"model_eye_height_mv": 1.0})
+    args = mb.parse_args(["--out", str(tmp_path)])
+    runner = type("R", (), {"cpu": {}})()
+    corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    mb.run_all(args, runner, corner, str(tmp_path))
+    out = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+
+    # Provisional TX at the mean trip codes (26, 27) and the typical slew code, again at the logic's
+    # ZQ codes for the uncompensated figures, then at the logic's whole code.
+    assert calls == [("tx", 26, 27, (1, 0, 0), (1, 0, 0)), ("tx", 27, 26, (1, 0, 0), (1, 0, 0)),
+                     ("tx", 27, 26, (1, 1, 1), (0, 0, 0))]
+    assert steps == ["calibrate", "train"]
+    assert float(out["ron_pu_ohm"]) == 38.0 and float(out["ron_pd_ohm"]) == 39.0
+    assert float(out["rtt_ohm"]) == 57.0
+    assert float(out["slew_rise_vns"]) == 9.0 and float(out["slew_fall_vns"]) == 9.5
+    assert float(out["slew_rise_uncomp_vns"]) == 7.0 and float(out["slew_fall_uncomp_vns"]) == 7.5
+    assert out["trained_vref"] == "30"
+    from model.params import load_params
+    assert load_params(str(tmp_path / "params.json"))["tx"]["vg"]["vgn"] == [1, 1, 1]
+
+
+def test_sequence_without_the_logic_fails(tmp_path, monkeypatch, capsys):
+    stand_in_runs(monkeypatch, [])
+
+    def no_logic(path, step):
+        raise mb.BenchError("the logic's training at tt did not run")
+
+    monkeypatch.setattr(mb, "run_logic", no_logic)
+    args = mb.parse_args(["--out", str(tmp_path)])
+    runner = type("R", (), {"cpu": {}})()
+    corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    with pytest.raises(mb.BenchError, match="did not run"):
+        mb.run_all(args, runner, corner, str(tmp_path))
+    assert "ron_pu_ohm" not in capsys.readouterr().out
+    assert (tmp_path / "params.json").exists()         # the block runs are kept for the logic
+
+
+def test_logic_code_outside_the_table(tmp_path, monkeypatch):
+    stand_in_runs(monkeypatch, [])
+    monkeypatch.setattr(mb, "run_logic", lambda path, step: {"zpu": 63, "zpd": 26, "vgn": [1, 0, 0],
+                                                             "vgp": [1, 0, 0]})
+    args = mb.parse_args(["--out", str(tmp_path)])
+    runner = type("R", (), {"cpu": {}})()
+    corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    with pytest.raises(mb.BenchError, match="code 63 is not in the measured table"):
+        mb.run_all(args, runner, corner, str(tmp_path))
+
+
+def test_sequence_typical_slew_code_runs_tx_once_more(tmp_path, monkeypatch, capsys):
+    calls = []
+    stand_in_runs(monkeypatch, calls)
+    monkeypatch.setattr(mb, "run_logic", lambda path, step: (
+        {"zpu": 25, "zpd": 27, "vgn": [1, 0, 0], "vgp": [1, 0, 0]} if step == "calibrate" else {"logic_train_failures": 0, "trained_zpu": 27, "trained_zpd": 26, "trained_vref": 30, "trained_dqsdly": 100, "trained_vgn": 7, "trained_vgp": 0}))
+    monkeypatch.setattr(mb, "model_figures", lambda path, trained: {"model_eye_height_mv": 1.0})
+    args = mb.parse_args(["--out", str(tmp_path)])
+    runner = type("R", (), {"cpu": {}})()
+    corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    mb.run_all(args, runner, corner, str(tmp_path))
+    assert calls == [("tx", 26, 27, (1, 0, 0), (1, 0, 0)), ("tx", 25, 27, (1, 0, 0), (1, 0, 0))]
+    out = capsys.readouterr().out
+    assert "slew_rise_vns = 7\n" in out and "slew_rise_uncomp_vns = 7\n" in out
