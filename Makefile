@@ -5,7 +5,7 @@ PY     ?= python3
 CFG    := signoff/coolant_dq.toml
 CORNER ?= tt
 
-.PHONY: lane test pytest signoff bench channel-plot cases lock crossed
+.PHONY: lane test pytest signoff bench channel-plot cases lock crossed params
 
 # signoff sim exits non-zero while rows of the lane bench are still open (the model's rows), so the
 # lane's own outcome is read from its run folder: its figures and its eye plot must be there.
@@ -31,6 +31,17 @@ signoff:
 bench:
 	@test -n "$(B)" || { echo "make bench: name the bench, e.g. make bench B=ser4" >&2; exit 2; }
 	signoff sim $(CFG) $(B) --corner $(CORNER)
+
+# The model's parameter files that the logic bench reads (generated): the model bench at each corner,
+# then each corner's params.json checked by the model and copied to model/params/.
+PARAMSDIR = build/params
+params:
+	-signoff sim $(CFG) model --corner tt,ss,ff -j 3 --out $(PARAMSDIR)
+	mkdir -p model/params
+	for c in tt ss ff; do \
+	  $(PY) -c "import sys; sys.path.insert(0, '.'); from model.params import load_params; load_params(sys.argv[1])" \
+	    $(PARAMSDIR)/spec/model/$$c/params.json && cp $(PARAMSDIR)/spec/model/$$c/params.json model/params/$$c.json || exit 1; \
+	done
 
 # The block benches at the locked corners and at their crossings, outside CI: build/crossed/table.md
 crossed:

@@ -215,11 +215,16 @@ def adapt_block_bench(path, netlist):
     return "\n".join(out)
 
 
-def run_block_bench(runner, name, bench, names):
+def run_block_bench(runner, name, bench, names, settings=()):
+    """A block bench at the corner; settings are (line, replacement) pairs that the deck must hold."""
     path = os.path.join(ROOT, "benches", bench)
     if not os.path.isfile(path):
         raise BenchError(f"benches/{bench} is missing, so the {name} figures cannot be measured")
     text = adapt_block_bench(path, runner.netlist)
+    for line, replacement in settings:
+        if line not in text:
+            raise BenchError(f"benches/{bench} has no line '{line}' for the model bench to set")
+        text = text.replace(line, replacement)
     text = text.replace("@INCLUDES@", f".include {runner.header}\n.include {runner.netlist}", 1)
     return read_figures(runner.run(name, text), names, f"benches/{bench}")
 
@@ -266,7 +271,8 @@ def zq_tables(figures, pu_codes, pd_codes, vdd):
 def run_zq(runner, vdd):
     names = ("pu_trip_straight", "pu_trip_swapped", "pd_trip_straight", "pd_trip_swapped",
              "zq_offset_mv", "pd_against_pu_code")
-    found = run_block_bench(runner, "zqcal", "zqcal_tb.sp", names)
+    found = run_block_bench(runner, "zqcal", "zqcal_tb.sp", names,
+                            settings=(("let passes = 3", "let passes = 1"),))
     src = "benches/zqcal_tb.sp"
     pu = [integer_figure(found, f"pu_trip_{w}", 0, 64, src) for w in ("straight", "swapped")]
     pd = [integer_figure(found, f"pd_trip_{w}", 0, 64, src) for w in ("straight", "swapped")]
