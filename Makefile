@@ -5,7 +5,7 @@ PY     ?= python3
 CFG    := signoff/coolant_dq.toml
 CORNER ?= tt
 
-.PHONY: lane test pytest signoff bench channel-plot cases lock crossed params
+.PHONY: lane test pytest signoff bench blocks channel-plot cases lock crossed params
 
 # signoff sim exits non-zero while rows of the lane bench are still open (the model's rows), so the
 # lane's own outcome is read from its run folder: its figures and its eye plot must be there.
@@ -27,10 +27,17 @@ pytest:
 signoff:
 	signoff run $(CFG)
 
-# One bench at one corner while working: make bench B=ser4 CORNER=ss
+# One bench at one corner while working: make bench B=ser4 CORNER=ss. benches/blocks.toml includes
+# the sign-off configuration and adds the block benches that carry no row.
+BCFG := benches/blocks.toml
 bench:
 	@test -n "$(B)" || { echo "make bench: name the bench, e.g. make bench B=ser4" >&2; exit 2; }
-	signoff sim $(CFG) $(B) --corner $(CORNER)
+	signoff sim $(BCFG) $(B) --corner $(CORNER)
+
+# The block benches without rows at tt, ss and ff, outside CI (build/blocks/spec/table.md)
+BLOCK_BENCHES = drvleg tx odt dqsrx dqsdly slicer vrefdac pvtdet zqcal
+blocks:
+	signoff sim $(BCFG) $(BLOCK_BENCHES) --corner tt,ss,ff -j 2 --out build/blocks
 
 # The model's parameter files that the logic bench reads (generated): the model bench at each corner,
 # then each corner's params.json checked by the model and copied to model/params/.

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/coolant_dq.toml"
+CONFIG = "benches/blocks.toml"
 LIMITS = ROOT / "signoff/coolant_dq.limits.toml"
 OUT = ROOT / "build/crossed"
 

@@ -2,7 +2,8 @@
 
 Each failure met while building coolant-dq: symptom, cause, fix, and the run that showed it. Runs
 named `signoff sim ... BENCH --corner C` are `signoff sim signoff/coolant_dq.toml BENCH --corner C`
-from the project's root; dates are the session's (2026-12-19).
+from the project's root. The first lane's entries are from the runs of 2026-12-19; the logic, model, zqcal,
+pvtdet and pre-driver rework entries from those of 2026-12-20.
 
 ## Channel
 
@@ -191,3 +192,113 @@ from the project's root; dates are the session's (2026-12-19).
 - **vrefdac bench at 8.5 min CPU.** Cause: a 40 ns run at 2 ps steps with two DAC copies and 16
   slicers. Fix: one DAC, slicer latches started in a state; still 2 min, reworked in the second pass.
   Run: `signoff sim ... vrefdac --corner tt`.
+
+## Pre-driver rework (slew authority, design review V1)
+
+- **No code brought ff's falling edge under 9.0 V/ns.** Symptom: 9.69 V/ns all early and 9.47 all
+  late at ff; at ss the rising edge spanned 4.39 to 5.60 V/ns. Cause: the code loads sat before the
+  non-overlap NAND2, so every segment waited for the pull-up sense and the early-to-late spread was
+  only 14 to 20 ps. Fix: segments 1 to 3 count their code loads from the sense node itself. Run:
+  `signoff sim ... tx --corner ff` (first cut) and scratch copies of the tx bench.
+- **Ideal gate ramps showed what the pad needs.** With every segment together the falling edge at ff
+  stays near 9.9 V/ns whatever the gate ramp, and only a spread of turn-on (10 ps a segment: 7.45
+  V/ns) slows it. The rising edge is set by when the pull-up arrives: after the pull-down lets go
+  the pad stops near 72 to 75 % of the swing, and segment 0's pull-up alone reaches only about
+  80 %. So the 80 % point of a rising edge depends on the pull-up's arrival, which design review R2
+  had not counted. Fix: the pull-up segments arrive together and the release is mirrored (segment 0
+  lets go last). Run: scratch decks of drv with PWL gate ramps at tt, ss, ff.
+- **Release taken straight from the request chain.** Symptom: fall gap 25 ps and pad DCD -34 to
+  -38 ps. Cause: the same chain also gated turn-on. Fix: each release stage is a NAND2 of the chain's
+  first stage and its tap. Run: scratch variants at tt.
+- **One release tap for every segment.** Symptom: at code 111 segment 3 let go after segment 0, a 20
+  ps rise gap. Cause: unequal final stages. Fix: staggered taps. Run: scratch variants at tt, ss, ff.
+- **Open: gaps and DCD at ss and ff.** The non-overlap gap is 28.6 ps (fall) and 22.6 ps (rise) at
+  ss against the 15 ps budget, and the TX-pad DCD is -10.8 ps at ss and +8.6 ps at ff against 2 ps:
+  the falling pad's mid level sits near the 3-leg step at 48 % of the swing, so the segments' turn-on
+  moves the crossing with the code. Run: `signoff sim ... tx --corner ss|ff`.
+- **The kit's cells in plain ngspice.** Symptom: "incorrect model type" on M0. Cause: the kit's SPICE
+  netlists use M devices, which the BSIM-CMG OSDI model refuses. Fix: sign-off's deck benches name
+  the kit cells (it converts them); the command benches use benches/drivers.sp, the kit cells'
+  device sizes as N devices. Run: a scratch deck.
+
+## zqcal
+
+- **A net named gnd.** Symptom: both pull-down trips were 63 at every rscale. Cause: ngspice takes a
+  net named gnd as ground, so the inner pull-down gate never rose. Fix: renamed. Run: the first
+  scratch zqcal bench at tt.
+- **Latch kick on the reference.** Symptom: vref fell 4 to 5 mV at each clock edge and was still 2 mV
+  low at the next. Cause: one preamp stage, a 48-fin latch pair and 100 fF on vref. Fix: a second
+  preamp stage, a 12-fin latch pair and 2 pF: vref moves 0.1 mV. Run: a scratch single-decision run.
+- **Reference switch mismatch.** Symptom: vref 0.67 mV below VDDQ/2 at tt. Cause: the PMOS header's
+  on-resistance above the NMOS footer's. Fix: 64-fin header, 48-fin footer: within 0.12 mV at every
+  corner. Run: a scratch operating-point sweep.
+- **Time step.** Symptom: "Timestep too small" at the latch edge with a 5 or 10 ps maximum step,
+  even with an ideal input. Fix: the bench runs at 2 ps. Run: the first bench run at tt.
+- **Rail trips printed after a failed run.** Cause: an ngspice error inside a while loop ends the loop,
+  so the failure flag was never set. Fix: a search counts only when all six decisions were counted.
+  Run: the same.
+- **A 15 mV comparator offset does not fit the trim range.** At ss with rscale 1.2 the pull-up's 240
+  ohm code is 57 and an LSB is about 1.95 mV at the sense node, so 15 mV would need code 65. The
+  comparator has a 512-fin preamp pair and a stated offset of 8 mV (an estimate of 6.9 mV 3-sigma
+  from sigvt1 until the zqcal_mc loop exists): the highest trip is then 61. Run: `signoff sim ...
+  zqcal --corner ss`.
+- **The stated offset first sat inside the block** as an ideal source. Fix: the crossing's output and
+  the comparator's input are ports (crossn, cmpn), one net in the product, and the bench puts the
+  source between them. Run: `signoff sim ... zqcal --corner tt` (same trip codes before and after).
+
+## Logic
+
+- **Half-rate training never started.** Cause: the start pulse came while the sequencer was still
+  running its post-resume check. Fix: start, resume-check and code-write requests are held until the
+  sequencer is free. Run: the logic bench's rate case on development parameters.
+- **About 50 % errors and a false latency slip after a rate change.** Cause: the previous resume's
+  latency search ran on the gated clock and froze in idle. Fix: mode control waits for any check to
+  end before gating, and the latency compare uses the index of the word on the wire. Run: the same.
+- **1834 errors after a host code write.** Cause: the strobe code changed while the checker stayed
+  locked on the old bit alignment. Fix: a code write is applied with the strobe gated, then the
+  checker relocks. Run: the same.
+- **95 unknown bits in the reset test.** Cause in the testbench: a reset that starts low gives Icarus
+  no falling edge. Fix: reset starts high and falls. Run: `python3 benches/logic.py`.
+- **Icarus refused a packed-array localparam and enum ternaries.** Fix: a flat 12-bit table read by a
+  function, and if/else. Run: the first Icarus build.
+
+## Model and model bench
+
+- **Energy tests passed with factors of 8 and 2 planted.** Cause: pytest.approx keeps a 1e-12
+  absolute tolerance, which swamps energies of 1e-13 J. Fix: abs=0 on every small comparison. Run:
+  a scratch copy of the model with planted slips.
+- **Half the bits wrong with the strobe one UI later.** Cause: the model's checker tried alignments on
+  earlier bits only. Fix: alignments from -8 to +8 bits. Run: a strobe-code sweep on synthetic
+  parameters.
+- **VREF sweep too slow in the model bench.** Symptom: 1.5 s an operating point, 98 s for 64 codes.
+  Cause: floating decoder nodes in vrefdac need gmin stepping. Fix: 9 codes simulated, the rest
+  interpolated along the string (said in the parameter file). Run: the model bench's vref step at tt.
+- **tx operating point failed.** Cause: with all four clock phases low no ser4 slot drives its node.
+  Fix: ck180 and ck270 start high, as the phases before t = 0 leave them. Run: the model bench's tx
+  step at tt.
+- **DQS delay at code 0 two periods long.** Cause: dqsdly's enable flops swallow the first pulses.
+  Fix: one pulse is left out of the strobe as a mark to count from. Run: the model bench's dqs step.
+- **Early clk_f right after a code change (3 to 7 ps).** Cause: edges meet load plates left at vss by
+  the change (the quiet-line fault of design review V2). Fix: a later pulse is measured. Run: the
+  same.
+- **VOL 13 to 15 mV off in the edge run.** Cause: the RX pad still settles on the channel's slow tail
+  1.46 ns after an edge. Fix: VOH, VOL and the termination power come from operating points. Run: the
+  model bench's tx step at tt.
+- **Test inputs broke the measurement cases' file list.** Fix: other benches' cases live in
+  subfolders of tests/cases/. Run: `python3 -m pytest tests/test_measure.py`.
+
+## Crossed corners (make crossed)
+
+The block benches were run once at ss models 0.665 V 0 C, ff models 0.665 V 105 C, ss models with
+rscale and cscale 0.8, and ff models with rscale and cscale 1.2 (doc/crossed_corners.md).
+- **dqsdly loses pulses at ss, 0 C** (code-255 windows 3.01 and 5.36 ns, two measures not found), so
+  the ss failure of design review V2 is not only leakage at 105 C: it follows the +20 % passives with
+  slow transistors. Open, with V2.
+- **dqsdly with fast passives at ss:** out_f - out_r is 11.4 ps off at code 255 (budget 2) and one
+  runt is seen on the enable toggles. Open.
+- **vrefdac** settles full scale in 21.96 ns at ss 0 C and 21.72 ns at ff with slow passives (budget
+  20), and the byte's kick is 5.02 mV at ff 105 C 0.665 V (budget 5). Open, with the ss and ff misses.
+- **drvleg's step near the corner's own code** is 1.85 % at ff 105 C 0.665 V and 2.17 % at ff with
+  slow passives (budget 1.75 %). Open, with the ff miss.
+- zqcal and pvtdet were run at the crossings by their own benches (plain ngspice): every zqcal search
+  ends inside the trim range (highest margin to a rail: 2 LSB at ss with rscale 0.8).
