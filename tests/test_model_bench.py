@@ -108,7 +108,7 @@ def test_figure_not_an_integer():
 def test_detector_code_ten_refused(tmp_path, monkeypatch):
     text = case_text("pvt_ten.log")
     monkeypatch.setattr(mb, "run_block_bench",
-                        lambda runner, name, bench, names: mb.read_figures(text, names, bench))
+                        lambda runner, name, bench, names, settings=(): mb.read_figures(text, names, bench))
     with pytest.raises(mb.BenchError, match="not a thermometer code"):
         mb.run_pvt(None)
 

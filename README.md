@@ -3,32 +3,36 @@
 coolant-dq is a DDR5-style DQ/DQS data slice for the DRAM interface of a memory controller: 8.0 Gb/s
 per pin with a 4.0 Gb/s half-speed mode and an idle state that keeps its codes, pre-layout on the
 predictive ASAP7 low-threshold FinFET kit at VDD = VDDQ = 0.7 V, 0 to 105 C. Its technique is
-PVT-compensated slew control: PVT detector codes set the turn-on sequence of three compensating
-segments of a 40 ohm pseudo-open-drain driver, ZQ alone sets impedance, and a transistor
-non-overlap pre-driver stops shoot-through. The circuits are hand-written SPICE for ngspice; the
-logic (SystemVerilog) and the bit-by-bit model (Python) come in later issues.
+PVT-compensated slew control: P and N PVT detector codes set the turn-on and release sequence of
+three compensating segments of a 40 ohm pseudo-open-drain driver, ZQ alone sets impedance, and a
+transistor non-overlap pre-driver stops shoot-through. The circuits are hand-written SPICE for
+ngspice, the logic is SystemVerilog, and the bit-by-bit byte-lane model is Python.
 
-This first lane carries PRBS7 at 8.0 Gb/s at the typical corner through one DQ and the DQS path,
-every block of the data path in transistors, with hand-chosen codes.
+The logic calibrates ZQ, encodes the detector codes and trains VREF and the strobe delay on the
+model, whose parameters come from transistor block runs at the same corner; the transistor lane
+then carries PRBS7 through the channel on the codes that the logic found.
 
 ## Block diagram
 
 ```
- bench: d[3:0] (PRBS7, standing in for the logic's gearbox), 2 GHz quadrature clocks ck0..ck270
- d[3:0] --> ser4 --> predrv --> drv (6 x drvleg, 40 ohm) --> pad ==channel==> pad --+--> slicer_r --> rx_r
-              ^ vgp/vgn[3:1] (slew code)   ^ zpu/zpd (ZQ code)        odt (60 ohm) -+ +--> slicer_f --> rx_f
-                                                                        vrefdac --> VREF (+-15 mV stated
-                                                                                     offsets as sources)
- bench DQS source (40 ohm) ==two channel copies==> pads + odt --> dqsrx --> dqsdly --> clk_r / clk_f
- 14 dummy slicers (the rest of the byte) load VREF and the strobe, inputs from a copy of the RX pad
+ dq_ctrl (rtl/, 500 MHz clk from ck2g)                        bench: ZQ 240 ohm, 2 GHz quadrature clocks
+ 16:8:4 gearbox --d[3:0]--> ser4 --> predrv --> drv (6 x drvleg) --> pad ==channel==> pad --+--> slicer_r --> rx_r
+   PVT encoder --vgp/vgn[3:1]----------^             ^ zpu/zpd              odt (60 ohm) -+ +--> slicer_f --> rx_f
+   ZQ FSM <--cmp-- zqcal (replica legs, comparator)                        vrefdac --> VREF (trained)
+   pvtdet_p / pvtdet_n --pcode/ncode--> synchroniser, majority of 8             ^ clk_r / clk_f
+   VREF and strobe centring, PRBS7, registers, mode control, idle and resume    |
+ bench DQS source (40 ohm) ==two channel copies==> pads + odt --> dqsrx --> dqsdly (trained code)
+ the byte's 14 other slicers load VREF and the strobe (two 7-fold copies, inputs from a copy of the pad)
 ```
 
 Blocks, one subcircuit a file in `blocks/`: ser4 (quarter-rate 4:1 serialiser), predrv (non-overlap
 pre-driver with the slew-code sequencing), drvleg (one 240 ohm leg with 6-bit ZQ trim), drv (six
 legs in four segments, 2/1/1/2), pad (200 fF), odt (four pull-up legs, 60 ohm), dqsrx (differential
 strobe receiver), dqsdly (8-bit switched-load strobe delay with glitch-free enable), slicer
-(StrongARM with an SR latch), vrefdac (64-step VREF). The channel (`channel/channel.sp`) is the
-project's own RLGC ladder with skin and dielectric loss, 5.13 dB at 4 GHz pad to pad.
+(StrongARM with an SR latch), vrefdac (64-step VREF), pvtdet_p and pvtdet_n (PVT detectors), zqcal
+(replica legs and comparator). The channel (`channel/channel.sp`) is the project's own RLGC ladder
+with skin and dielectric loss. Design notes are in doc/blocks.md (circuits), doc/logic.md (the
+logic) and doc/model.md (the model).
 
 ## Results
 
@@ -98,13 +102,16 @@ insertion loss (from `make channel-plot`).
 
 ## Two commands
 
-- `make lane`: the transistor lane at the typical corner (one ngspice run, one thread, about
-  11 minutes of CPU): prints its figures and writes the eye plot to doc/img/eye_tt.png.
+- `make lane`: the main job at the typical corner. The model bench's block runs, the logic trained
+  on the model in cocotb, then the transistor lane on the logic's codes (about 35 minutes of CPU on
+  one core): prints its figures and writes the eye plot to doc/img/eye_tt.png.
 - `make test`: the project's tests (`pytest tests`), then the whole sign-off,
   `signoff run signoff/coolant_dq.toml`.
 
-CI runs `.ci/run`, which installs the pinned Python packages, runs `make test` and prints
-`signoff/pending`.
+CI runs `.ci/run`, which installs what the project uses, runs `make test` and prints
+`signoff/pending`. Longer runs are make targets outside CI, whose results are recorded in doc/:
+`make blocks` (the block benches without rows, at tt, ss and ff), `make crossed` (the block benches
+at the crossed corners) and `make params` (the model parameter files that the logic bench reads).
 
 ## The sign-off command
 
@@ -117,4 +124,5 @@ the specification not built yet, each with its reason. The configuration is
 `signoff/coolant_dq.limits.toml`.
 
 Tools the project needs on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model ($PDK_ROOT),
-signoff, Python 3.11 (the pinned packages are installed by `.ci/run`), GNU make.
+signoff, Icarus Verilog 13 and Yosys (with read_slang), Python 3.11 (the pinned packages, cocotb
+among them, are installed by `.ci/run`), GNU make.
