@@ -622,6 +622,16 @@ def strobe_table(delays):
     return table, (delays[255] - table[255] if 255 in delays else None)
 
 
+HALF_TABLE_METHOD = ("estimate, not simulated: half = 1 doubles every load element, so each code's "
+                     "delay over code 0 is taken twice (the 4.0 Gb/s strobe table is measured with "
+                     "the half-rate mode)")
+
+
+def half_rate_table(table):
+    """The 4.0 Gb/s strobe table estimated from the 8.0 Gb/s one: every bit weight doubled."""
+    return [table[0] + 2 * (t - table[0]) for t in table]
+
+
 def run_dqs(runner, zpu, vdd):
     t_first, windows = dqs_windows(DQS_CODES)
     tstop = windows[-1][4]
@@ -722,6 +732,8 @@ def dqs_figures(col, windows, t_first, vdd):
                "t_pad_to_clk_measured": {str(c): d for c, d in delays.items()},
                "t_rf_err_measured": {str(c): e for c, e in zip(delays, rf_errors)},
                "t_pad_to_clk_additivity_s": None if additivity is None else float(additivity),
+               "t_pad_to_clk_half": half_rate_table(table),
+               "t_pad_to_clk_half_method": HALF_TABLE_METHOD,
                "t_pad_to_clk_method": "codes 0, 1, 2, 4, ..., 128 and 255 simulated; every other "
                                       "code is code 0 plus the single-bit weights it holds; "
                                       "t_pad_to_clk_additivity_s is code 255 simulated minus "

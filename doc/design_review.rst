@@ -26,81 +26,81 @@ from the checks; *low* costs time or clarity.
      - The model carries both absolute path latencies, DC levels from operating points and the
        kickback shift; the model-eye row bounds the centre position too.
      - Lane at every corner: rows model_eye_error, sample_margin_time and sample_margin_volt.
-       RESULT_R1
+       Built: the model carries ser4, predrv and drv latency per edge, the channel copy, dqsrx and dqsdly per code, DC levels from operating points and the byte kick. Lane at tt (development run, 2026-12-20): model eye error 13.6 % (height 2.9, width 10.9, centre 13.6), sample margin 40.7 ps and 73.2 mV. ss and ff: CI_R1
    * - R2
      - The slew's 80 % point can sit on a plateau of the segmented falling edge.
      - high
      - Legs split 2/1/1/2, segments spaced closer than one segment's edge; vgn orders turn-on and
        release; the slew bench drives the channel.
-     - tx bench dwell_ps between 15 and 85 % of the settled swing, both edges. RESULT_R2
+     - tx bench dwell_ps between 15 and 85 % of the settled swing, both edges. tx bench on the reworked pre-driver: longest dwell 12.2 ps at tt over every code, 9.9 at ss and 10.8 at ff on their codes (budget 15). The Ron and Rtt extremes were not run (pending).
    * - R3
      - Duty cycle: the non-overlap gap skews the pad's edges, and out_f - out_r of the strobe line
        drifts with the code.
      - medium
      - The pull-down sets both pad edges; dqsdly splits its load bits between odd and even stages.
-     - tx bench dcd_ps; dqsdly bench rf_err_max_ps; lane duty_pct. RESULT_R3
+     - tx bench dcd_ps; dqsdly bench rf_err_max_ps; lane duty_pct. TX-pad DCD 0.99 ps at tt, -10.8 at ss, +8.6 at ff on the reworked pre-driver (budget 2: missed at ss and ff, pending); out_f - out_r within 3.4 ps in the model bench at tt; RX-pad 1010 duty 56.6 % at tt in the lane (stretch row missed).
    * - R4
      - ZQ that cannot succeed ends "done" with a rail code, and 5-bit quantisation broke the budget.
      - high
      - 6-bit trim with headroom for the comparator offset; a rail trip or a straight/swapped spread
        over twice the offset is an error with safe typical codes.
      - Logic bench cases ZQ open, ZQ shorted and no eye; zqcal bench trip codes at rscale 0.8 and
-       1.2. RESULT_R4
+       1.2. zqcal bench: every trip inside the trim range at tt, ss and ff and at rscale 0.8 and 1.2 (closest: 2 LSB from code 63 at ss). Logic bench cases zq_open and zq_short: LOGIC_R4
    * - R5
      - Leaving idle sends runt strobes to the slicers and the RX FIFO.
      - high
      - dqsrx output low while disabled; dqsdly has a glitch-free enable; a fixed resume order ends
        with a FIFO reset before the checker starts.
      - dqsrx bench out_en0_max_mv; dqsdly bench runt_count; logic bench idle and resume case.
-       RESULT_R5
+       dqsrx out held low while disabled (first lane); the logic's resume order and fixed-latency compare are built, and the logic bench's rate and idle case runs over three reset phases: LOGIC_R5. The dqsdly quiet-line fault stays open (V2).
    * - R6
      - PVT detector codes at boundaries and at the ends of the range.
      - medium
      - Thermometer detector outputs, a two-flop synchroniser and a majority of 8 launches; a code map
        whose neighbours also meet 5 to 9 V/ns; end codes checked off the locked corners.
      - pvtdet bench margins at tt, ss, ff and at ss 0.665 V 0 C, ff 0.735 V 105 C; tx bench slews of
-       every code at each corner. RESULT_R6
+       every code at each corner. pvtdet bench at tt, ss, ff: codes 1/1, 0/0, 3/3 with margins of 13.8 % or more. At ff 0.735 V 105 C both detectors read 01 (margin 0.1 %), and with passives crossed against transistors the N margin falls to 4.1 % (ss) and 0.3 % (ff); there is no temperature inversion. The neighbouring codes give 5.21 V/ns falling at ss (code 001) and 8.98 V/ns rising at ff (code 001): inside 5 to 9 with no spare. Open items on the pending list.
    * - R7
      - VREF and the strobe serve the byte but were budgeted and proven on one DQ.
      - medium
      - Byte budgets for the kick; dqsdly's table measured with the byte's load; the lane carries
        14 dummy slicers on VREF and the strobe.
-     - vrefdac bench kick_dv_mv with 16 slicers; the lane with its dummies. RESULT_R7
+     - vrefdac bench kick_dv_mv with 16 slicers; the lane with its dummies. The model bench measures the strobe table with 16 slicers on the strobe and the kick with 8 slicers deciding together: 2.5 mV peak at tt. The lane carries the byte's 14 other slicers as two 7-fold copies.
    * - R8
      - The logic-to-ser4 hand-off was neither closed nor checked.
      - high
      - One clock root; ser4 retimes on ck270 (window 30 to 300 ps after ck0); SDC output delays on
        d[3:0].
      - ser4 bench rows ser4_window_early and ser4_window_late; flow slack over d[3:0] (not built
-       yet). RESULT_R8
+       yet). ser4 rows met at tt, ss and ff in the CI run; the flow is not built yet (pending).
    * - R9
      - dqsdly's 7 bits could not give its range and step, nor centre the half-rate eye.
      - medium
      - 8 bits and a half input that doubles the unit load.
-     - dqsdly bench range_ps at ff and lsb_ps at ss, both modes. RESULT_R9
+     - dqsdly bench range_ps at ff and lsb_ps at ss, both modes. Range and step of the first lane stand (244.6 ps at ff, 493.6 with half); the step at ss is not measured while the block fails at ss (pending).
    * - R10
      - Idle power was dominated by the ungated logic, outside the row.
      - medium
      - clk gated everywhere but an always-on island, costed from the kit's Liberty in the model
        bench.
-     - Model bench idle_logic_mw beside idle_mw (not built yet: idle row). RESULT_R10
+     - Model bench idle_logic_mw beside idle_mw (not built yet: idle row). Not built yet: idle power comes with the idle issue; the logic has an always-on island of about 80 flops (doc/logic.md).
    * - S1
      - ser4 retimed on ck90 or ck180, where d[3:0] may still be changing.
      - high
      - ser4 retimes on ck270 (75 ps setup, 155 ps hold inside the window).
-     - ser4 bench with data changing 30 ps and settling 320 ps after ck0. RESULT_S1
+     - ser4 bench with data changing 30 ps and settling 320 ps after ck0. 0 / 0 errors at tt, ss and ff; rows ser4_window_early and ser4_window_late met in the CI run.
    * - S2
      - No row or bench times the hand-off from the slicers to the capture logic.
      - medium
      - The SDC defines the strobe clocks and gives rx_r and rx_f input delays from the slicer runs
        at ff and ss, with the capture edge stated.
-     - Flow bench (not built yet). RESULT_S2
+     - Flow bench (not built yet). Not built yet (flow issue, pending).
    * - S3
      - The half-rate clock plan let clk fall to 250 MHz.
      - medium
      - At half rate ck0 is divided by two, so clk stays at 500 MHz; the ratio changes only with
        clocks gated, then the resume sequence runs.
-     - Logic bench half-rate case over several reset phases. RESULT_S3
+     - Logic bench half-rate case over several reset phases. One divider on ck2g, clk stays 500 MHz at half rate; the logic bench's rate case over three reset phases: LOGIC_S3
    * - V1
      - No slew code brings ff's falling edge under 9.0 V/ns (9.70 early, 9.54 late), and at ss the
        rising edge spans 4.39 to 5.60 V/ns.
@@ -108,45 +108,45 @@ from the checks; *low* costs time or clarity.
      - predrv rework so that some code at every corner puts both edges in 5.5 to 8.5 V/ns, dwell
        at most 15 ps.
      - tx bench, fastest and slowest code's slews at tt, ss, ff; model rows slew_rise and
-       slew_fall on the logic's codes. RESULT_V1
+       slew_fall on the logic's codes. Reworked: each corner's own code gives fall / rise 6.49 / 7.14 V/ns at tt (001), 7.28 / 6.18 at ss (111) and 7.09 / 8.12 at ff (000), all inside 5.5 to 8.5; the fastest and slowest codes are 8.16 / 8.19 and 5.71 / 6.55 at tt, 9.59 / 10.17 and 7.09 / 8.12 at ff. Model rows slew_rise and slew_fall on the logic's codes: CI_V1
    * - V2
      - dqsdly loses the strobe after a quiet line at ss, and the first pulse after a code change in
        a quiet line can be a runt.
      - high
      - Block fix, with a bench that checks the first pulse after 100 ns quiet at every corner (not
        built yet). Meanwhile the logic changes the strobe code only with dly_en low.
-     - dqsdly bench at ss (fails, open). RESULT_V2
+     - dqsdly bench at ss (fails, open). Not built yet (layout issue). The logic changes dly_code only with dly_en low. The model bench's strobe run at ss lost the pulses of code 255, and the crossed corners show pulses lost at ss 0 C too (pending).
    * - V3
      - The lane and the tx bench drove block inputs straight from ideal sources.
      - medium
      - Data and clocks reach ser4 and predrv through kit inverters with real edges.
-     - Lane and tx bench decks. RESULT_V3
+     - Lane and tx bench decks. Done: ser4's clocks and data come through drivers with the kit cells' device sizes (BUFx4, BUFx2) in the lane and the model bench; the tx bench drives din through the kit's INVx1 and INVx2.
    * - V4
      - No row used the block benches, so CI never ran them and the datasheet's block tables could go
        stale.
      - medium
      - The model bench runs the block decks at each corner; the datasheet's tables come from that
        run.
-     - Model bench at tt, ss, ff. RESULT_V4
+     - Model bench at tt, ss, ff. Done: the model bench runs the zqcal, pvtdet and slicer decks and its own tx, dqs, vref and zq decks at every corner in CI; the datasheet's first tables come from that run. The row-less block benches run outside CI (make blocks).
    * - V5
      - The slicer's 40-fin input pair is estimated at about 20 mV 3-sigma against the stated 15 mV.
      - high
      - slicer_mc (fixed seed list, delvtrand from sigvt1/sqrt(fins)) and sizing (not built yet).
-     - slicer_mc bench (not built yet). RESULT_V5
+     - slicer_mc bench (not built yet). Not built yet (layout issue, pending).
    * - V6
      - Block files opened with headers that listed ports, schemes and simulated figures, which go
        stale.
      - low
      - A title line at most; size reasons beside the devices; design notes in the block design
        notes, figures in the datasheet; the review table is this file.
-     - Reading of blocks/ and benches/. RESULT_V6
+     - Reading of blocks/ and benches/. Done for every block file: a title line, size reasons beside the devices, design notes in doc/blocks.md. The bench decks keep their measurement definitions as comments.
    * - V7
      - At ss with rscale 1.2 a 15 mV ZQ comparator offset sends the swapped search past code 63; no
        run shows it because the runs have no mismatch.
      - high
      - A stated comparator offset as a bench source in every zqcal run, with the trim range holding
        the 240 ohm code plus the offset at every corner; zqcal_mc later bounds the offset.
-     - zqcal bench at tt, ss, ff (margin_lo_lsb, margin_hi_lsb). RESULT_V7
+     - zqcal bench at tt, ss, ff (margin_lo_lsb, margin_hi_lsb). The zqcal comparator has a stated offset of 8 mV (15 mV cannot fit the trim range at ss with rscale 1.2), a bench source behind the crossing in every run; highest trip 61 at ss. zqcal_mc comes with the layout issue (pending).
    * - V8
      - The bench DQS left at the typical DQ latency at every corner, and a model assuming edge
        alignment would train the ss strobe about 35 ps early while model_eye_error passed.
@@ -154,22 +154,22 @@ from the checks; *low* costs time or clarity.
      - The DQS launch is written once (model/bench_timing.py) and read by the model; the lane prints
        the model's predicted strobe position beside the measured one, and a project row holds the
        difference.
-     - Lane at every corner: strobe_model_error_ps against 0.2 of the eye width. RESULT_V8
+     - Lane at every corner: strobe_model_err_pct (row strobe_model_error, at most 20 % of the eye width). Done: model/bench_timing.py holds the DQS launch; the lane prints model_strobe_to_centre_ps beside strobe_to_centre_ps, and the project row strobe_model_error holds their difference within 20 % of the eye width: 13.6 % at tt (development run); CI_V8
    * - V9
      - The model steps run in both the model and the lane bench at every corner: 100 to 150
        minutes of CI on 2 cores.
      - medium
      - Model steps at most 5 CPU-min a corner; CI at most 120 CPU-min.
-     - CPU times printed by the benches and CI. RESULT_V9
+     - CPU times printed by the benches and CI. Missed: the model steps take about 13 to 22 CPU-minutes a corner (pvtdet 5, the strobe table 6, zqcal 2.5, the logic 1) against 5; CI_V9
    * - V10
      - The flow cannot see a wrong d[3:0] window (ASAP7's SDC is in ps).
      - medium
      - The flow bench prints the arrival extremes of d[3:0] and of rx_r/rx_f against project rows
        (with the flow, not built yet).
-     - Flow bench (not built yet). RESULT_V10
+     - Flow bench (not built yet). Not built yet (flow issue, pending).
    * - V11
      - A logic fault that no case sees: an open or shorted ZQ pin ends on a rail at once, so a
        time-out that never starts changes nothing there.
      - medium
      - The planted logic fault sits where a case sees it, in the wait of the no-eye case.
-     - Logic bench no-eye case and the logic [[fault]] entry. RESULT_V11
+     - Logic bench no-eye case and the logic [[fault]] entry. The planted fault logic_lock_timeout makes the lock wait's time-out never start, so the no-eye case and every training hang to their cycle bounds: LOGIC_V11

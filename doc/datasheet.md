@@ -1,15 +1,19 @@
-# coolant-dq datasheet (pre-layout, first cut)
+# coolant-dq datasheet (pre-layout)
 
 A DDR5-style DQ/DQS data slice on predictive ASAP7 low-threshold FinFETs at VDD = VDDQ = 0.7 V,
 8.0 Gb/s per pin. This sheet gathers the block figures as simulated; the sign-off rows, with their
 limits, are in the README's table of results.
 
-Every figure below was printed by the bench named in its table, run as
-`signoff sim signoff/coolant_dq.toml BENCH --corner C` (ngspice 45, one thread) in the session of
-2026-12-19, with the block netlists of this commit. Corners: tt 0.70 V 25 C (R, C nominal); ss
-0.665 V 105 C (R, C +20 %); ff 0.735 V 0 C (R, C -20 %). "not run" means what it says. The corners
-and the PVT code map come in a later issue: at ss and ff the blocks run with the typical corner's
-codes unless the table says otherwise, so those columns show the uncompensated block.
+Corners: tt 0.70 V 25 C (R, C nominal); ss 0.665 V 105 C (R, C +20 %); ff 0.735 V 0 C (R, C
+-20 %). Every figure names the run that printed it. The first two sections come from the sign-off's
+own benches in CI (the model bench's block runs, the logic trained on the model, and the transistor
+lane on the logic's codes). The block sections after them come from the block benches that carry
+no row, run outside CI (`make blocks`, or `signoff sim benches/blocks.toml BENCH --corner C`):
+except where a section says otherwise they are the runs of 2026-12-19, on the first lane's
+netlists with the typical corner's codes at every corner. The crossed corners are in
+doc/crossed_corners.md.
+
+MODEL_AND_LANE_TABLES
 
 ## Channel (bench `channel`; channel/channel.sp, a fixed board and package model)
 
@@ -58,24 +62,37 @@ bench) took data starting up to 380 ps at ss and from -110 ps at ff without an e
 
 ## Pre-driver and driver at the TX pad (bench `tx`: predrv + drv + pads + channel + odt)
 
-Each corner with its own 240-ohm ZQ code, as calibration would give; slew code vgn = vgp = 1,0,0.
+The reworked pre-driver (design review V1). Each corner runs with its own 240-ohm ZQ code, as
+calibration would give, and its own slew code from the PVT map (slow 111, typical 001, fast 000 as
+vgn[3:1], vgp the same); din comes through the kit's INVx1 and INVx2. Runs: `signoff sim
+benches/blocks.toml tx --corner C` on the committed pre-driver, 2026-12-20. At ss the bench's
+sweep of the other codes ends before their slow rising edges reach 80 % of the swing, so those
+rising slews were not measured (the run is void as a whole for that reason) and only the ss code's
+figures are given.
 
-| figure | tt | ss | ff |
+| figure | tt (001) | ss (111) | ff (000) |
 |---|---|---|---|
-| slew 20-80 % of settled swing, fall / rise (V/ns) | 8.24 / 6.22 | 7.28 / 4.63 | 9.69 / 7.69 |
-| fall, all segments early / all late (V/ns) | 8.35 / 7.96 | 7.65 / 6.72 | 9.70 / 9.54 |
-| rise, all early / all late (V/ns) | 7.43 / 5.89 | 5.60 / 4.39 | 9.13 / 7.27 |
-| non-overlap gap, fall / rise (ps; budget >= 5 at ff, <= 15 at ss) | 15.9 / 13.5 | 21.1 / 18.0 | 13.5 / 11.1 |
-| pad DCD (ps) | 0.24 | 3.66 | 0.11 |
-| din to TX pad (ps) | 85.1 | 105.9 | 72.3 |
-| longest dwell between 15 and 85 % (ps) | 12.2 | 10.6 | 9.9 |
-| VOL / VOH at the TX pad (mV) | 240 / 705 | 236 / 669 | 252 / 740 |
-| shoot-through charge (fC) | 3.2 | 5.3 | 2.8 |
+| slew 20-80 % of settled swing, fall / rise (V/ns) | 6.49 / 7.14 | 7.28 / 6.18 | 7.09 / 8.12 |
+| non-overlap gap, fall / rise (ps; budget >= 5 at ff, <= 15 at ss) | 21.7 / 16.6 | 28.6 / 22.6 | 18.1 / 9.4 |
+| pad DCD (ps; budget 2) | 0.99 | -10.8 | 8.6 |
+| din to TX pad (ps) | 107.0 | 131.6 | 91.1 |
+| longest dwell between 15 and 85 %, any code (ps) | 12.2 | 9.9 (own code) | 10.8 |
+| VOL / VOH at the TX pad (mV) | 242 / 704 | 238 / 668 | 254 / 740 |
+| shoot-through charge (fC) | 3.1 | 5.3 | 3.0 |
 
-At tt, scratch runs of four slew codes gave fall / rise 8.40 / 7.51 (111), 8.39 / 7.00 (110),
-8.09 / 6.23 (100) and 7.62 / 5.92 V/ns (000): monotonic, but the code moves the falling edge little,
-because the 80 % point of the falling pad lies on the lossy channel's tail. The termination
-extremes (Ron 36 / 44, Rtt 54 / 66 ohm) were not run.
+Fall / rise slews of every code (V/ns), vgn[3:1], vgp following vgn:
+
+| code | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.71 / 6.55 | 6.49 / 7.14 | 6.52 / 7.24 | 7.37 / 7.79 | 6.30 / 6.97 | 7.20 / 7.61 | 7.21 / 7.87 | 8.16 / 8.19 |
+| ss | 4.35 / - | 5.21 / - | 5.13 / - | 6.27 / - | 4.94 / - | 6.03 / - | 5.87 / - | 7.28 / 6.18 |
+| ff | 7.09 / 8.12 | 7.85 / 8.98 | 8.00 / 8.99 | 8.76 / 9.78 | 7.75 / 8.67 | 8.60 / 9.56 | 8.76 / 9.79 | 9.59 / 10.17 |
+
+Every corner's own code is inside 5.5 to 8.5 V/ns on both edges; the typical code at ff (the
+uncompensated driver) rises at 8.98 V/ns, and the model bench's CI runs print both (tables below).
+The neighbours of design review R6 hold 5 to 9 V/ns only just: ss at code 001 falls at 5.21 V/ns,
+and ff at 001 rises at 8.98 V/ns. The gaps at ss and the DCD at ss and ff are over their budgets
+(Design failures, pre-driver rework).
 
 ## dqsrx (bench `dqsrx`; 31 devices)
 
@@ -137,3 +154,36 @@ break-before-make 3-to-8 decoders; 2.6 pF of decoupling. Columns from `signoff s
 
 A scratch sweep of all 64 codes (not a committed bench) found them monotonic: steps 4.437..4.447 mV
 at tt (largest INL 0.008 mV), 3.84..4.30 mV at ss (INL 0.44 mV, off-gate leakage at 105 C).
+
+## zqcal (bench `zqcal`; 82 devices and two drvleg replicas)
+
+Runs: `signoff sim benches/blocks.toml zqcal --corner C`, 2026-12-20, with the stated comparator
+offset of 8 mV as a bench source behind the input crossing. Trip codes are straight / swapped; the
+pull-down is searched against the second replica's pull-up at the rounded mean of the pull-up trips.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pull-up trips | 28 / 23 | 61 / 53 | 10 / 7 |
+| pull-down trips (against pull-up code) | 25 / 29 (26) | 53 / 60 (57) | 8 / 11 (9) |
+| pull-up ; pull-down trips at rscale 0.8 | 27/22 ; 24/28 | 57/50 ; 51/57 | 10/7 ; 8/11 |
+| pull-up ; pull-down trips at rscale 1.2 | 30/25 ; 27/32 | 61/53 ; 53/60 | 12/9 ; 11/14 |
+| smallest margin of any trip to code 0 / 63 (LSB) | 22 / 31 | 50 / 2 | 7 / 49 |
+| reference error against VDDQ/2 (mV) | -0.009 | -0.082 | +0.033 |
+| comparator supply, enabled / idle (uA) | 71.6 / 0.10 | 55.7 / 0.72 | 97.6 / 0.07 |
+
+The stated offset is an estimate (6.9 mV 3-sigma from sigvt1 over the preamp and latch pairs) until
+the zqcal_mc loop exists. After en rises the reference needs about 0.4 us to settle within 0.1 mV at
+ss (a scratch run), so the ZQ FSM's first decision must wait that long.
+
+## pvtdet_p and pvtdet_n (bench `pvtdet`; 45 and 47 devices)
+
+Codes are 2*code1 + code0 (0 slow, 1 typical, 3 fast); the margin is the smaller distance of the two
+taps from the sample instant, in % of the tap's delay. Runs: the model bench's pvtdet step in the CI
+run (codes and margins, tables above) and `signoff sim benches/blocks.toml pvtdet --corner tt`,
+2026-12-20 (currents).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| P short / long tap after the launch, sample instant (ps) | 834.7 / 1172.7, 1010.6 | | |
+| N short / long tap after the launch, sample instant (ps) | 843.0 / 1172.1, 1010.5 | | |
+| supply at 500 MHz / idle (uA) | 37.8 / 0.10 | | |

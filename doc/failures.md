@@ -246,6 +246,33 @@ pvtdet and pre-driver rework entries from those of 2026-12-20.
   the comparator's input are ports (crossn, cmpn), one net in the product, and the bench puts the
   source between them. Run: `signoff sim ... zqcal --corner tt` (same trip codes before and after).
 
+## PVT detectors
+
+- **The operating point failed.** Symptom: "Transient op failed, timestep too small" after a
+  6-minute run. Cause: the inner nodes of the weak stacks are held only by devices that are all off,
+  and the kit cells on the bench made gmin and source stepping fail. Fix: the bench starts from uic
+  with two warm-up launches. Run: the first `signoff sim ... pvtdet --corner tt`.
+- **A late long tap at ss.** Symptom: on launch 1 the P long tap crossed 2009 ps after the launch.
+  Cause: the stacks had not reached their periodic state, and a 1-fin reset closed to within 190 ps
+  behind the launch edge. Fix: a 2-device reset stack and two warm-up launches. Run: plain ngspice
+  at ss (first cut, 55 stages).
+- **Idle current read too early** (4.5 uA at tt). Cause: read while the lines settled after uic.
+  Fix: read over 4 to 6 ns. Run: plain tt and ss runs.
+- **Wrong corner ratios.** Symptom: a 12-stage chain predicted ss/tt = 1.38, the whole line gave 1.53.
+  Fix: taps placed from per-stage arrival times in the whole bench at tt, ss and ff. Runs: plain tt,
+  ss, ff runs of 80-stage lines.
+- **Open: no P/N separation.** With a 30 mV Vth shift on a 12-stage chain of the block's stage at tt,
+  the P line slows 3.4 % for a weaker PMOS and 5.2 % for a weaker NMOS, the N line 5.0 % and 4.8 %:
+  both detectors read the joint corner, because the restoring inverter and the reset put the other
+  device in the launch path (no stage variant did better than about 1.2 : 1). Harmless at the
+  locked corners, where P and N move together; the kit has no skewed models.
+- **Open: passives against transistors.** Wire loads are a large share of each stage's load, so
+  cscale moves the delay by about 13 %: ss models with cscale 0.8 read 00 with the N margin at
+  4.1 %, and ff models with cscale 1.2 read 3 / 1 with margins 2.1 / 0.3 %. ff at 0.735 V 105 C reads
+  01 (margin 0.1 %); no tap position keeps it 8 % clear while tt and ff keep theirs. There is no
+  temperature inversion (hot is slower), so ff at 0 C stays the fast extreme. Runs: plain ngspice
+  copies of the tt run with the point's models, supply, temperature and scales.
+
 ## Logic
 
 - **Half-rate training never started.** Cause: the start pulse came while the sequencer was still

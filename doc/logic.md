@@ -166,7 +166,7 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | 0x0A | LATENCY | 6:0, 14:8 | ro | 127, 127 | last measured bits in flight, and the reference of the rate in use (127: none) |
 | 0x0B | TIMEOUT | 7:0, 15:8 | rw | 32, 40 | lock time-out, RX time-out (clk cycles) |
 | 0x0C | ZQ_BOUND | 3:0 | rw | 4 | comparator offset bound in LSB |
-| 0x0D | SCAN | 3:0 | rw | 4 | `min_pass`: passing points needed in an opening |
+| 0x0D | SCAN | 3:0 | rw | 2 | `min_pass`: passing points needed in an opening |
 | | | 7:4 | rw | 8 | coarse strobe step (codes) |
 | | | 11:8 | rw | 4 | VREF step (codes) |
 | | | 15:12 | rw | 4 | `count_words` at each point |
