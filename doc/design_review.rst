@@ -26,7 +26,7 @@ from the checks; *low* costs time or clarity.
      - The model carries both absolute path latencies, DC levels from operating points and the
        kickback shift; the model-eye row bounds the centre position too.
      - Lane at every corner: rows model_eye_error, sample_margin_time and sample_margin_volt.
-       Built: the model carries ser4, predrv and drv latency per edge, the channel copy, dqsrx and dqsdly per code, DC levels from operating points and the byte kick. Lane at tt (development run, 2026-12-20): model eye error 13.6 % (height 2.9, width 10.9, centre 13.6), sample margin 40.7 ps and 73.2 mV. ss and ff: CI_R1
+       Built: the model carries ser4, predrv and drv latency per edge, the channel copy, dqsrx and dqsdly per code, DC levels from operating points and the byte kick. Lane at tt (development run, 2026-12-20): model eye error 13.6 % (height 2.9, width 10.9, centre 13.6), sample margin 40.7 ps and 73.2 mV. ss and ff: model eye error 20.04 % at ss (width: model 0.764 UI, lane 0.637 UI at the trained VREF; a miss by 0.04 %, pending) and 12.5 % at ff; sample margins 34.0 ps and 62.5 mV at ss, 36.7 ps and 59.2 mV at ff (CI run of commit dcb71db; the ss lane also in its rerun after the min_pass fix).
    * - R2
      - The slew's 80 % point can sit on a plateau of the segmented falling edge.
      - high
@@ -45,14 +45,14 @@ from the checks; *low* costs time or clarity.
      - 6-bit trim with headroom for the comparator offset; a rail trip or a straight/swapped spread
        over twice the offset is an error with safe typical codes.
      - Logic bench cases ZQ open, ZQ shorted and no eye; zqcal bench trip codes at rscale 0.8 and
-       1.2. zqcal bench: every trip inside the trim range at tt, ss and ff and at rscale 0.8 and 1.2 (closest: 2 LSB from code 63 at ss). Logic bench cases zq_open and zq_short: LOGIC_R4
+       1.2. zqcal bench: every trip inside the trim range at tt, ss and ff and at rscale 0.8 and 1.2 (closest: 2 LSB from code 63 at ss). Logic bench cases zq_open and zq_short: pass (logic bench, 10 cases, committed parameters; error flag, typical codes, never done on a rail code).
    * - R5
      - Leaving idle sends runt strobes to the slicers and the RX FIFO.
      - high
      - dqsrx output low while disabled; dqsdly has a glitch-free enable; a fixed resume order ends
        with a FIFO reset before the checker starts.
      - dqsrx bench out_en0_max_mv; dqsdly bench runt_count; logic bench idle and resume case.
-       dqsrx out held low while disabled (first lane); the logic's resume order and fixed-latency compare are built, and the logic bench's rate and idle case runs over three reset phases: LOGIC_R5. The dqsdly quiet-line fault stays open (V2).
+       dqsrx out held low while disabled (first lane); the logic's resume order and fixed-latency compare are built, and the logic bench's rate and idle case runs over three reset phases: pass over three reset phases (codes unchanged, no retraining, error-free after resume). The dqsdly quiet-line fault stays open (V2).
    * - R6
      - PVT detector codes at boundaries and at the ends of the range.
      - medium
@@ -100,7 +100,7 @@ from the checks; *low* costs time or clarity.
      - medium
      - At half rate ck0 is divided by two, so clk stays at 500 MHz; the ratio changes only with
        clocks gated, then the resume sequence runs.
-     - Logic bench half-rate case over several reset phases. One divider on ck2g, clk stays 500 MHz at half rate; the logic bench's rate case over three reset phases: LOGIC_S3
+     - Logic bench half-rate case over several reset phases. One divider on ck2g, clk stays 500 MHz at half rate; the logic bench's rate case over three reset phases: pass over three reset phases.
    * - V1
      - No slew code brings ff's falling edge under 9.0 V/ns (9.70 early, 9.54 late), and at ss the
        rising edge spans 4.39 to 5.60 V/ns.
@@ -108,7 +108,7 @@ from the checks; *low* costs time or clarity.
      - predrv rework so that some code at every corner puts both edges in 5.5 to 8.5 V/ns, dwell
        at most 15 ps.
      - tx bench, fastest and slowest code's slews at tt, ss, ff; model rows slew_rise and
-       slew_fall on the logic's codes. Reworked: each corner's own code gives fall / rise 6.49 / 7.14 V/ns at tt (001), 7.28 / 6.18 at ss (111) and 7.09 / 8.12 at ff (000), all inside 5.5 to 8.5; the fastest and slowest codes are 8.16 / 8.19 and 5.71 / 6.55 at tt, 9.59 / 10.17 and 7.09 / 8.12 at ff. Model rows slew_rise and slew_fall on the logic's codes: CI_V1
+       slew_fall on the logic's codes. Reworked: each corner's own code gives fall / rise 6.49 / 7.14 V/ns at tt (001), 7.28 / 6.18 at ss (111) and 7.09 / 8.12 at ff (000), all inside 5.5 to 8.5; the fastest and slowest codes are 8.16 / 8.19 and 5.71 / 6.55 at tt, 9.59 / 10.17 and 7.09 / 8.12 at ff. Model rows slew_rise and slew_fall on the logic's codes: met at every corner in the CI run of commit dcb71db: rise / fall 7.35 / 6.20 V/ns at tt, 6.29 / 6.61 at ss, 8.45 / 7.14 at ff; with the typical code ss falls at 4.95 and ff rises at 9.38 V/ns (stretch rows, missed), which is the technique at work.
    * - V2
      - dqsdly loses the strobe after a quiet line at ss, and the first pulse after a code change in
        a quiet line can be a runt.
@@ -154,13 +154,13 @@ from the checks; *low* costs time or clarity.
      - The DQS launch is written once (model/bench_timing.py) and read by the model; the lane prints
        the model's predicted strobe position beside the measured one, and a project row holds the
        difference.
-     - Lane at every corner: strobe_model_err_pct (row strobe_model_error, at most 20 % of the eye width). Done: model/bench_timing.py holds the DQS launch; the lane prints model_strobe_to_centre_ps beside strobe_to_centre_ps, and the project row strobe_model_error holds their difference within 20 % of the eye width: 13.6 % at tt (development run); CI_V8
+     - Lane at every corner: strobe_model_err_pct (row strobe_model_error, at most 20 % of the eye width). Done: model/bench_timing.py holds the DQS launch; the lane prints model_strobe_to_centre_ps beside strobe_to_centre_ps, and the project row strobe_model_error holds their difference within 20 % of the eye width: 13.6 % at tt (development run); 12.3 % at tt, 13.2 % at ss and 12.5 % at ff in the CI run of commit dcb71db.
    * - V9
      - The model steps run in both the model and the lane bench at every corner: 100 to 150
        minutes of CI on 2 cores.
      - medium
      - Model steps at most 5 CPU-min a corner; CI at most 120 CPU-min.
-     - CPU times printed by the benches and CI. Missed: the model steps take about 13 to 22 CPU-minutes a corner (pvtdet 5, the strobe table 6, zqcal 2.5, the logic 1) against 5; CI_V9
+     - CPU times printed by the benches and CI. Missed: the model steps take about 13 to 22 CPU-minutes a corner (pvtdet 5, the strobe table 6, zqcal 2.5, the logic 1) against 5; CI took 42 min wall and 181 CPU-min on 8 cores (CI-equivalent run of commit f70c4d3), over the 120 CPU-min budget (pending review-V9-cpu).
    * - V10
      - The flow cannot see a wrong d[3:0] window (ASAP7's SDC is in ps).
      - medium
@@ -172,4 +172,4 @@ from the checks; *low* costs time or clarity.
        time-out that never starts changes nothing there.
      - medium
      - The planted logic fault sits where a case sees it, in the wait of the no-eye case.
-     - Logic bench no-eye case and the logic [[fault]] entry. The planted fault logic_lock_timeout makes the lock wait's time-out never start, so the no-eye case and every training hang to their cycle bounds: LOGIC_V11
+     - Logic bench no-eye case and the logic [[fault]] entry. The planted fault logic_lock_timeout makes the lock wait's time-out never start, so the no-eye case and every training hang to their cycle bounds: with the patch on a copy every one of the 10 cases fails; the [[fault]] entry logic_lock_timeout is caught by signoff run.
