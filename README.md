@@ -36,69 +36,81 @@ logic) and doc/model.md (the model).
 
 ## Results
 
-The table is written by scripts/results_table.py from the sign-off's own table of the run named in
-its last column (the CI run of commit 89c5ae6, `bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-19); "not measured" rows wait for parts not built yet, each on signoff/pending.
+The table is written by scripts/results_table.py from the sign-off's own table of the CI run of commit dcb71db
+(`bash .ci/run` on a clean clone with an empty HOME, 2026-12-20); "not measured" rows wait for
+parts not built yet, and each row not met stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Status | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of 89c5ae6, bench lane |
-| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 2 | bits | ff | missed on the schematic | CI run of 89c5ae6, bench lane |
-| PRBS7 bits compared after settling | at least 127 | 127 | bits | tt | met on the schematic | CI run of 89c5ae6, bench lane |
-| Receive-pad eye height, slow corner | at least 70 | 135.86 | mV | ss | met on the schematic | CI run of 89c5ae6, bench lane |
-| Receive-pad eye width, slow corner | at least 0.5 | 0.53083 | UI | ss | met on the schematic | CI run of 89c5ae6, bench lane |
-| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.43776 | pJ/bit | tt | met on the schematic | CI run of 89c5ae6, bench lane |
-| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | - | % | - | not measured | not measured: bench lane or its figure not built yet (signoff/pending) |
-| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | - | Ohm | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | - | Ohm | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | - | Ohm | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | - | V/ns | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | - | V/ns | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
+| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit dcb71db, bench lane |
+| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit dcb71db, bench lane |
+| PRBS7 bits compared after settling | at least 127 | 127 | bits | tt | met on the schematic | CI run of commit dcb71db, bench lane |
+| Receive-pad eye height, slow corner | at least 70 | 184.5 | mV | ss | met on the schematic | CI run of commit dcb71db, bench lane |
+| Receive-pad eye width, slow corner | at least 0.5 | 0.63657 | UI | ss | met on the schematic | CI run of commit dcb71db, bench lane |
+| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.45078 | pJ/bit | tt | met on the schematic | CI run of commit dcb71db, bench lane |
+| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | 20.042 | % | ss | missed on the schematic | CI run of commit dcb71db, bench lane |
+| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.167 | Ohm | ff | met on the schematic | CI run of commit dcb71db, bench model |
+| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 38.636 | Ohm | ff | met on the schematic | CI run of commit dcb71db, bench model |
+| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | 58.751 | Ohm | ff | met on the schematic | CI run of commit dcb71db, bench model |
+| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | 8.4472 | V/ns | ff | met on the schematic | CI run of commit dcb71db, bench model |
+| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | 6.2015 | V/ns | tt | met on the schematic | CI run of commit dcb71db, bench model |
 | Energy at 4.0 Gb/s (model from transistor block energies) | at most 1.8 | - | pJ/bit | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Idle power of the byte slice, summed from transistor block benches | at most 0.4 | - | mW | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Idle exit to error-free PRBS (model) | at most 100 | - | ns | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Trained codes changed across idle and resume (model) | at most 0 | - | codes | - | not measured | not measured: bench lane or its figure not built yet (signoff/pending) |
 | Training runs started by resume (model) | at most 0 | - | runs | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Slicer offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 15 mV | at most 15 | - | mV | - | not measured | not measured: bench slicer_mc or its figure not built yet (signoff/pending) |
-| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of 89c5ae6, bench channel |
-| Self-checking logic bench around the model: failed cases | at most 0 | - | cases | - | not measured | not measured: bench logic or its figure not built yet (signoff/pending) |
-| Self-checking logic bench around the model: cases run | at least 6 | - | cases | - | not measured | not measured: bench logic or its figure not built yet (signoff/pending) |
-| Output bits unknown after reset (Icarus) | at most 0 | - | bits | - | not measured | not measured: bench logic or its figure not built yet (signoff/pending) |
+| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of commit dcb71db, bench channel |
+| Self-checking logic bench around the model: failed cases | at most 0 | 0 | cases | tt | met | CI run of commit dcb71db, bench logic |
+| Self-checking logic bench around the model: cases run | at least 6 | 10 | cases | tt | met | CI run of commit dcb71db, bench logic |
+| Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | tt | met | CI run of commit dcb71db, bench logic |
 | Routed logic: DRC violations after detailed routing | at most 0 | - | violations | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | Worst setup slack, slow corner, 5% derate | at least 0 | - | ps | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | Worst hold slack, slow corner, 5% derate | at least 0 | - | ps | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | Worst setup slack, fast corner, 5% derate | at least 0 | - | ps | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | Worst hold slack, fast corner, 5% derate | at least 0 | - | ps | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | On-chip variation derate applied in the flow's timing | at least 5 | - | % | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
-| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 57.549 | % | ss | missed on the schematic (stretch) | CI run of 89c5ae6, bench lane |
-| Energy at 8.0 Gb/s, stretch | at most 1 | 0.43776 | pJ/bit | tt | met on the schematic (stretch) | CI run of 89c5ae6, bench lane |
-| Receive-pad eye height at every corner | at least 70 | 135.86 | mV | ss | met on the schematic (stretch) | CI run of 89c5ae6, bench lane |
-| Receive-pad eye width at every corner | at least 0.5 | 0.53083 | UI | ss | met on the schematic (stretch) | CI run of 89c5ae6, bench lane |
-| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | - | V/ns | - | not measured (stretch) | not measured: bench model or its figure not built yet (signoff/pending) |
-| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | - | V/ns | - | not measured (stretch) | not measured: bench model or its figure not built yet (signoff/pending) |
-| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | - | ps | - | not measured (stretch) | not measured: bench lane or its figure not built yet (signoff/pending) |
-| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | - | mV | - | not measured (stretch) | not measured: bench lane or its figure not built yet (signoff/pending) |
-| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of 89c5ae6, bench ser4 |
-| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of 89c5ae6, bench ser4 |
+| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 59.45 | % | ff | missed on the schematic (stretch) | CI run of commit dcb71db, bench lane |
+| Energy at 8.0 Gb/s, stretch | at most 1 | 0.45078 | pJ/bit | tt | met on the schematic (stretch) | CI run of commit dcb71db, bench lane |
+| Receive-pad eye height at every corner | at least 70 | 184.5 | mV | ss | met on the schematic (stretch) | CI run of commit dcb71db, bench lane |
+| Receive-pad eye width at every corner | at least 0.5 | 0.63657 | UI | ss | met on the schematic (stretch) | CI run of commit dcb71db, bench lane |
+| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 9.3821 | V/ns | ff | missed on the schematic (stretch) | CI run of commit dcb71db, bench model |
+| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 4.953 | V/ns | ss | missed on the schematic (stretch) | CI run of commit dcb71db, bench model |
+| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | 34.011 | ps | ss | met on the schematic (stretch) | CI run of commit dcb71db, bench lane |
+| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | 59.241 | mV | ff | met on the schematic (stretch) | CI run of commit dcb71db, bench lane |
+| Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 13.191 | % | ss | met on the schematic | CI run of commit dcb71db, bench lane |
+| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit dcb71db, bench ser4 |
+| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit dcb71db, bench ser4 |
 
-The transistor lane at each corner, in the same run (bench `lane`; every corner on the typical
-corner's hand-chosen codes, which the logic will replace with its own in a later issue):
+The transistor lane at each corner on the codes that the logic trained on the model, in the same
+run (bench `lane`; written by scripts/datasheet_tables.py):
 
-| corner | PRBS7 errors / bits | RX eye height (mV) | RX eye width (UI) | energy (pJ/bit) | 1010 duty at RX pad (%) | strobe to eye centre (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 / 127 | 216.7 | 0.693 | 0.438 | 56.8 | 0.7 | 641 |
-| ss | 0 / 127 | 135.9 | 0.531 | 0.304 | 57.5 | 13.2 | 614 |
-| ff | 2 / 127 | 238.9 | 0.765 | 0.589 | 55.5 | 42.8 | 669 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 210.1 / 0.723 | 184.5 / 0.637 | 234.4 / 0.767 |
+| trained VREF at the slicers (mV) | 527.7 | 493.3 | 563.4 |
+| strobe to eye centre, lane / model (ps) | -4.5 / 6.6 | -5.8 / 4.7 | -11.3 / 0.7 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 40.7 / 73.2 | 34.0 / 62.5 | 36.7 / 59.2 |
+| model eye error: worst / height / width / centre (%) | 12.3 / 2.9 / 10.9 / 12.3 | 20.0 / 10.9 / 20.0 / 13.2 | 12.5 / 0.7 / 4.8 / 12.5 |
+| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.451 | 0.414 | 0.497 |
+| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.047 / 0.314 / 0.003 / 0.086 | 0.042 / 0.293 / 0.002 / 0.077 | 0.058 / 0.341 / 0.003 / 0.095 |
+| 1010 duty cycle at the RX pad (%) | 56.6 | 50.3 | 59.4 |
+| ck0 to TX pad (ps) | 143.5 | 184.6 | 120.7 |
+| CPU of the transistor lane (s) | 1190 | 1051 | 1227 |
 
-Energy at tt splits as 0.042 pJ/bit transmitter (ser4, predrv, drv), 0.307 termination, 0.003
-slicers and 0.085 the byte's shares of the DQS path and VREF (divided by 8).
+With the typical corner's slew code the TX pad falls at 4.95 V/ns at ss and rises at 9.38 V/ns at
+ff, outside 5 to 9 V/ns; with the codes that the logic made of the PVT detectors' codes both corners
+are inside (the stretch rows slew_*_uncomp against the rows slew_rise and slew_fall).
 
-Block figures by corner are in the coolant-dq datasheet; the faults found in the plan, with the test
-or run that covers each, are in the Review table; each design failure met is in Design failures (all
-three under doc/). Plots: the RX-pad eye of the lane at tt (from `make lane`) and the channel's
-insertion loss (from `make channel-plot`).
+Block figures by corner are in the datasheet, the findings of every review with their runs in the
+design review table, and each design failure in the design failures note (all under doc/). Plots:
+the RX-pad eye at each corner (bench `lane`), the training trace and the margin scan at tt (the
+logic on the model, model bench at tt), and the channel's insertion loss (`make channel-plot`).
 
 ![RX pad eye at tt](doc/img/eye_tt.png)
+![Training trace at tt](doc/img/training_tt.png)
+![Margin scan at tt](doc/img/margin_tt.png)
 
 ## Two commands
 

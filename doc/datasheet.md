@@ -13,7 +13,50 @@ except where a section says otherwise they are the runs of 2026-12-19, on the fi
 netlists with the typical corner's codes at every corner. The crossed corners are in
 doc/crossed_corners.md.
 
-MODEL_AND_LANE_TABLES
+## Model bench and lane by corner (CI run of commit dcb71db)
+
+Bench `model`
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ZQ trip codes, pull-up straight / swapped | 28 / 23 | 61 / 53 | 10 / 7 |
+| ZQ trip codes, pull-down straight / swapped | 25 / 29 | 53 / 60 | 8 / 11 |
+| ZQ codes the logic loaded, pull-up / pull-down | 26 / 27 | 57 / 57 | 9 / 10 |
+| driver pull-up / pull-down impedance at VDDQ/2 (ohm) | 39.49 / 39.31 | 39.81 / 39.55 | 39.17 / 38.64 |
+| termination at VDDQ/2 (ohm) | 59.23 | 59.72 | 58.75 |
+| PVT detector codes P / N (0 slow, 1 typical, 3 fast) | 1 / 1 | 0 / 0 | 3 / 3 |
+| detector margin to a code boundary, P / N (% of delay) | 14.0 / 14.1 | 19.4 / 17.7 | 14.2 / 13.1 |
+| slew code the logic loaded, vgn / vgp (segment 3..1) | 001 / 001 | 111 / 111 | 000 / 000 |
+| TX-pad slew rise / fall, logic's code (V/ns) | 7.35 / 6.20 | 6.29 / 6.61 | 8.45 / 7.14 |
+| TX-pad slew rise / fall, typical code (V/ns) | 7.35 / 6.20 | 5.35 / 4.95 | 9.38 / 7.84 |
+| slicer clk-to-q at 10 mV (ps) | 17.9 | 24.7 | 13.4 |
+| slicer aperture width / centre (ps) | 1.25 / 1.30 | 1.67 / -0.15 | 2.09 / -1.01 |
+| VREF at code 0 / 63 (mV) | 350.0 / 630.0 | 333.3 / 598.2 | 367.5 / 661.5 |
+| VREF kick by the byte's decisions, data-dependent / peak (mV) | -0.14 / 2.50 | -0.12 / 1.78 | -0.16 / 3.77 |
+| DQS channel copy, source to RX pad (ps) | 149.8 | 151.5 | 147.9 |
+| DQS pad to clk_r at strobe code 0 / 255 (ps) | 215.1 / 639.2 | not printed | 155.5 / 400.0 |
+| strobe table: additivity error at 255 / out_f - out_r error (ps) | 8.8 / -2.6 | not printed | 8.0 / -2.2 |
+| VREF / strobe codes the logic trained | 40 / 76 | 38 / 23 | 42 / 32 |
+| model eye at the RX pad: height (mV) / width (UI) | 216.2 / 0.802 | 204.7 / 0.764 | 232.8 / 0.804 |
+| model strobe to eye centre (ps) | 6.6 | 4.7 | 0.7 |
+| model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.457 | 0.413 | 0.510 |
+| CPU of the model steps (s) | 1098 | 1189 | 1224 |
+
+Bench `lane`
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 210.1 / 0.723 | 184.5 / 0.637 | 234.4 / 0.767 |
+| trained VREF at the slicers (mV) | 527.7 | 493.3 | 563.4 |
+| strobe to eye centre, lane / model (ps) | -4.5 / 6.6 | -5.8 / 4.7 | -11.3 / 0.7 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 40.7 / 73.2 | 34.0 / 62.5 | 36.7 / 59.2 |
+| model eye error: worst / height / width / centre (%) | 12.3 / 2.9 / 10.9 / 12.3 | 20.0 / 10.9 / 20.0 / 13.2 | 12.5 / 0.7 / 4.8 / 12.5 |
+| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.451 | 0.414 | 0.497 |
+| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.047 / 0.314 / 0.003 / 0.086 | 0.042 / 0.293 / 0.002 / 0.077 | 0.058 / 0.341 / 0.003 / 0.095 |
+| 1010 duty cycle at the RX pad (%) | 56.6 | 50.3 | 59.4 |
+| ck0 to TX pad (ps) | 143.5 | 184.6 | 120.7 |
+| CPU of the transistor lane (s) | 1190 | 1051 | 1227 |
 
 ## Channel (bench `channel`; channel/channel.sp, a fixed board and package model)
 
