@@ -1,5 +1,5 @@
 * drvleg: one 240 ohm POD driver leg with 6-bit ZQ trim
-.subckt drvleg gp gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss
+.subckt drvleg gp gn zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss
 * ---- series resistors (linearity; 1/6 of the leg)
 Rpd pad nd {40*rscale}    $ pull-down series R: damps the code step, takes 40 of the 240 ohm
 Rpu pad nu {40*rscale}    $ pull-up series R, same reason
@@ -19,33 +19,21 @@ Nn4_d sn4 gn vss vss nmos_lvt l=20n nfin=16    $ bit 4 data device, 16 fin(s) (b
 Nn5_c nd zpd5 sn5 vss nmos_lvt l=20n nfin=32   $ bit 5 code switch, 32 unit(s): equal to its data device, halves a fin's conductance so the LSB is ~1.4 % at tt
 Nn5_d sn5 gn vss vss nmos_lvt l=20n nfin=32    $ bit 5 data device, 32 fin(s) (binary weight)
 * ---- pull-up: base finger and binary fingers, data PMOS at vdd, code PMOS toward the pad
+* The pull-up code arrives inverted (zpubK), from one inverter a bit in the parent.
 Npb_c nu vss spb vdd pmos_lvt l=20n nfin=204   $ base code switch tied on, 6x its data device (unit ratio)
 Npb_d spb gp vdd vdd pmos_lvt l=20n nfin=34    $ base data device: 34 units carry the floor of the range (code 0 = ~400 ohm at tt)
-Np0_c nu zb0 sp0 vdd pmos_lvt l=20n nfin=6   $ bit 0 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np0_c nu zpub0 sp0 vdd pmos_lvt l=20n nfin=6   $ bit 0 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
 Np0_d sp0 gp vdd vdd pmos_lvt l=20n nfin=1    $ bit 0 data device, 1 fin(s) (binary weight)
-Np1_c nu zb1 sp1 vdd pmos_lvt l=20n nfin=12   $ bit 1 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np1_c nu zpub1 sp1 vdd pmos_lvt l=20n nfin=12   $ bit 1 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
 Np1_d sp1 gp vdd vdd pmos_lvt l=20n nfin=2    $ bit 1 data device, 2 fin(s) (binary weight)
-Np2_c nu zb2 sp2 vdd pmos_lvt l=20n nfin=24   $ bit 2 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np2_c nu zpub2 sp2 vdd pmos_lvt l=20n nfin=24   $ bit 2 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
 Np2_d sp2 gp vdd vdd pmos_lvt l=20n nfin=4    $ bit 2 data device, 4 fin(s) (binary weight)
-Np3_c nu zb3 sp3 vdd pmos_lvt l=20n nfin=48   $ bit 3 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np3_c nu zpub3 sp3 vdd pmos_lvt l=20n nfin=48   $ bit 3 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
 Np3_d sp3 gp vdd vdd pmos_lvt l=20n nfin=8    $ bit 3 data device, 8 fin(s) (binary weight)
-Np4_c nu zb4 sp4 vdd pmos_lvt l=20n nfin=96   $ bit 4 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np4_c nu zpub4 sp4 vdd pmos_lvt l=20n nfin=96   $ bit 4 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
 Np4_d sp4 gp vdd vdd pmos_lvt l=20n nfin=16    $ bit 4 data device, 16 fin(s) (binary weight)
-Np5_c nu zb5 sp5 vdd pmos_lvt l=20n nfin=192   $ bit 5 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
+Np5_c nu zpub5 sp5 vdd pmos_lvt l=20n nfin=192   $ bit 5 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
 Np5_d sp5 gp vdd vdd pmos_lvt l=20n nfin=32    $ bit 5 data device, 32 fin(s) (binary weight)
-* ---- local code inverters: the pull-up code switch (PMOS) needs zpuK inverted; static, minimum size
-Ni0n zb0 zpu0 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni0p zb0 zpu0 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni1n zb1 zpu1 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni1p zb1 zpu1 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni2n zb2 zpu2 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni2p zb2 zpu2 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni3n zb3 zpu3 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni3p zb3 zpu3 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni4n zb4 zpu4 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni4p zb4 zpu4 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni5n zb5 zpu5 vss vss nmos_lvt l=20n nfin=1   $ static level only: minimum
-Ni5p zb5 zpu5 vdd vdd pmos_lvt l=20n nfin=1   $ static level only: minimum
 * ---- wire loads on every local net
 Cw_pad pad vss {wload*cscale}
 Cw_nd nd vss {wload*cscale}
@@ -64,10 +52,10 @@ Cw_sp2 sp2 vss {wload*cscale}
 Cw_sp3 sp3 vss {wload*cscale}
 Cw_sp4 sp4 vss {wload*cscale}
 Cw_sp5 sp5 vss {wload*cscale}
-Cw_zb0 zb0 vss {wload*cscale}
-Cw_zb1 zb1 vss {wload*cscale}
-Cw_zb2 zb2 vss {wload*cscale}
-Cw_zb3 zb3 vss {wload*cscale}
-Cw_zb4 zb4 vss {wload*cscale}
-Cw_zb5 zb5 vss {wload*cscale}
+Cw_zpub0 zpub0 vss {wload*cscale}
+Cw_zpub1 zpub1 vss {wload*cscale}
+Cw_zpub2 zpub2 vss {wload*cscale}
+Cw_zpub3 zpub3 vss {wload*cscale}
+Cw_zpub4 zpub4 vss {wload*cscale}
+Cw_zpub5 zpub5 vss {wload*cscale}
 .ends drvleg

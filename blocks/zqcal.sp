@@ -24,8 +24,23 @@ Ngnin2 gnin gpin vss vss nmos_lvt l=20n nfin=2
 * ---- REPLICA LEGS
 * The pull-down of Xinner is calibrated against its own pull-up, which carries the code that the
 * pull-up search on the ZQ pin has just found, so the two halves meet at VDDQ/2 on node mid.
-Xpin gpu vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zq vdd vss drvleg
-Xinner gpin gnin zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 mid vdd vss drvleg
+Xpin gpu vss zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zq vdd vss drvleg
+Xinner gpin gnin zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 mid vdd vss drvleg
+
+* ---- PULL-UP CODE INVERTERS
+* The replicas' code PMOS switches take zpuK inverted, so one inverter a bit serves both.
+Nzi0n zpub0 zpu0 vss vss nmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi0p zpub0 zpu0 vdd vdd pmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi1n zpub1 zpu1 vss vss nmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi1p zpub1 zpu1 vdd vdd pmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi2n zpub2 zpu2 vss vss nmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi2p zpub2 zpu2 vdd vdd pmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi3n zpub3 zpu3 vss vss nmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi3p zpub3 zpu3 vdd vdd pmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi4n zpub4 zpu4 vss vss nmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi4p zpub4 zpu4 vdd vdd pmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi5n zpub5 zpu5 vss vss nmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi5p zpub5 zpu5 vdd vdd pmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
 
 * ---- SENSE SELECT
 Nmz1 sense selb zq vss nmos_lvt l=20n nfin=8      $ transmission gates into a gate, so no DC current; 8 fins, because two in series must settle the pair's input within 0.2 ns

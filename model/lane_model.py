@@ -24,13 +24,18 @@ def prbs7(n, seed=0x7F):
 
 
 class EdgeShape:
-    """A measured RX-pad edge scaled to run from 0 (before the edge) to 1 (settled)."""
+    """A measured RX-pad edge as a share of the settled swing: 0 before the edge, 1 once settled.
 
-    def __init__(self, table):
+    The table is divided by the swing between the operating-point levels, not stretched to its own
+    end value: the part of the step that the channel's slow tail still owes at the table's end
+    enters when the edge counts as settled.
+    """
+
+    def __init__(self, table, swing):
         t = np.asarray(table["t"], dtype=float)
         v = np.asarray(table["v"], dtype=float)
         self.t = t
-        self.s = (v - v[0]) / (v[-1] - v[0])
+        self.s = (v - v[0]) / swing
         self.t_first, self.t_last = t[0], t[-1]
 
     def __call__(self, tau):
@@ -64,7 +69,8 @@ class ByteLane:
         # DATA PATH
         tx = p["tx"]
         self.voh, self.vol = tx["voh"], tx["vol"]
-        self.rise, self.fall = EdgeShape(tx["rise"]), EdgeShape(tx["fall"])
+        self.rise = EdgeShape(tx["rise"], self.voh - self.vol)
+        self.fall = EdgeShape(tx["fall"], self.vol - self.voh)
         self.t_ck0_to_pad = tx["t_ck0_to_pad"]
         self.t_ck0_to_rise = tx.get("t_ck0_to_pad_rise", self.t_ck0_to_pad)
         self.t_ck0_to_fall = tx.get("t_ck0_to_pad_fall", self.t_ck0_to_pad)

@@ -122,6 +122,22 @@ def test_each_transition_takes_its_own_edge():
     assert worst(exchanged) > 0.05
 
 
+def test_unsettled_table_is_not_stretched():
+    # A rising table that ends 3 % of the swing short of VOH (a slow tail): inside the table the
+    # pad follows it as measured, and once the edge has settled the pad is at VOH.
+    params = synthetic_params()
+    rise = params["tx"]["rise"]
+    short = 0.03 * (VOH - VOL)
+    rise["v"] = [v - short * (v - VOL) / (VOH - VOL) for v in rise["v"]]
+    lane = ByteLane(params)
+    bits = [1] * 4 + [0] * 20 + [1] * 40
+    t_rise = params["tx"]["t_ck0_to_pad"] + 24 * UI
+    tau = np.linspace(0, rise["t"][-1] - 1 * PS, 161)
+    inside = lane.pad_voltage(bits, t_rise + tau)
+    assert np.max(np.abs(inside - edge_table_voltage(rise, tau))) < 1e-4
+    assert lane.pad_voltage(bits, [t_rise + rise["t"][-1] + 8 * UI])[0] == pytest.approx(VOH)
+
+
 def test_superposition_of_close_edges():
     # A lone 0 between ones: the pad is VOH + (fall(t - t0) - VOH) + (rise(t - t1) - VOL).
     params = synthetic_params(t_rise=60 * PS, t_fall=60 * PS)

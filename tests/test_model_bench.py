@@ -108,7 +108,7 @@ def test_figure_not_an_integer():
 def test_detector_code_ten_refused(tmp_path, monkeypatch):
     text = case_text("pvt_ten.log")
     monkeypatch.setattr(mb, "run_block_bench",
-                        lambda runner, name, bench, names, settings=(): mb.read_figures(text, names, bench))
+                        lambda runner, name, bench, names, **kw: mb.read_figures(text, names, bench))
     with pytest.raises(mb.BenchError, match="not a thermometer code"):
         mb.run_pvt(None)
 
@@ -118,6 +118,29 @@ def test_log_errors():
             "doAnalyses: TRAN:  Timestep too small; trouble with node x\nerrors = 0\n")
     bad = mb.log_errors(text)
     assert len(bad) == 2 and "unknown subckt" in bad[0] and "Timestep" in bad[1]
+
+
+def test_block_bench_stops_where_asked(tmp_path, monkeypatch):
+    bench = tmp_path / "benches"
+    bench.mkdir()
+    (bench / "x_tb.sp").write_text("x bench\n.control\ntran 1p 1n\necho \"a = 1\"\n"
+                                   "* SECOND PART\ntran 1p 9n\n.endc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    monkeypatch.setattr(mb, "ROOT", str(tmp_path))
+
+    class Runner:
+        header, netlist = "h.spice", str(tmp_path / "cells.spice")
+
+        def run(self, name, text):
+            self.text = text
+            return "a = 1\n"
+
+    r = Runner()
+    assert mb.run_block_bench(r, "x", "x_tb.sp", ("a",), stop_at="* SECOND PART") == {"a": 1.0}
+    assert "9n" not in r.text and f"echo {mb.END_MARK}\n.endc" in r.text
+    with pytest.raises(mb.BenchError, match="no line '\\* THIRD PART'"):
+        mb.run_block_bench(r, "x", "x_tb.sp", ("a",), stop_at="* THIRD PART")
 
 
 # ---- BLOCK BENCH DECKS THROUGH THE HEADER AND NETLIST
@@ -200,17 +223,18 @@ def test_typical_codes_match_the_logic():
 
 def test_strobe_table_by_bit_weights():
     weights = [1.5, 3.1, 6.4, 12.5, 25.6, 51.0, 103.0, 207.0]
-    delays = {0: 200.0}
-    for b, w in enumerate(weights):
+    delays = {0: 200.0, 7: 200.0 + 1.5 + 3.1 + 6.4}
+    for b, w in enumerate(weights[3:], start=3):
         delays[1 << b] = 200.0 + w
-    delays[255] = 200.0 + sum(weights) + 2.0
-    table, additivity = mb.strobe_table({c: d * PS for c, d in delays.items()})
+    table = mb.strobe_table({c: d * PS for c, d in delays.items()})
+    low = [11.0 * k / 7 for k in (1, 2, 4)]          # code 7's weight shared 1 : 2 : 4
     assert len(table) == 256
     assert table[0] == pytest.approx(200 * PS)
-    assert table[5] == pytest.approx((200 + 1.5 + 6.4) * PS)
+    assert table[1] == pytest.approx((200 + low[0]) * PS)
+    assert table[5] == pytest.approx((200 + low[0] + low[2]) * PS)
+    assert table[7] == pytest.approx(211 * PS)
     assert table[128] == pytest.approx(407 * PS)
     assert table[255] == pytest.approx((200 + sum(weights)) * PS)
-    assert additivity == pytest.approx(2.0 * PS)
 
 
 def test_match_delay():
@@ -276,7 +300,7 @@ def test_dqs_figures_known_answer():
     assert section["t_pad_to_clk"][100] == pytest.approx(delay(100), abs=1.2 * PS)
     assert section["t_pad_to_clk"][255] == pytest.approx(delay(255), abs=1.2 * PS)
     assert section["t_rf_err"] == pytest.approx(1.2 * PS, abs=0.6 * PS)
-    assert abs(printed["dqs_additivity_ps"]) < 1.5
+    assert printed["t_pad_to_clk_c128_ps"] == pytest.approx(delay(128) / PS, abs=0.6)
     assert energy["p_dqs_static_w"] == pytest.approx(0.7e-3)
 
 

@@ -20,7 +20,20 @@ Vpd pdcode 0 0
 @CODE_BITS@
 
 * BLOCKS
-Xleg gp gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad_leg vdd 0 drvleg
+* PULL-UP CODE INVERTERS (one set, as the parents hold them)
+Nbi0n zpub0 zpu0 0 0 nmos_lvt l=20n nfin=1
+Nbi0p zpub0 zpu0 vdd vdd pmos_lvt l=20n nfin=1
+Nbi1n zpub1 zpu1 0 0 nmos_lvt l=20n nfin=1
+Nbi1p zpub1 zpu1 vdd vdd pmos_lvt l=20n nfin=1
+Nbi2n zpub2 zpu2 0 0 nmos_lvt l=20n nfin=1
+Nbi2p zpub2 zpu2 vdd vdd pmos_lvt l=20n nfin=1
+Nbi3n zpub3 zpu3 0 0 nmos_lvt l=20n nfin=1
+Nbi3p zpub3 zpu3 vdd vdd pmos_lvt l=20n nfin=1
+Nbi4n zpub4 zpu4 0 0 nmos_lvt l=20n nfin=1
+Nbi4p zpub4 zpu4 vdd vdd pmos_lvt l=20n nfin=1
+Nbi5n zpub5 zpu5 0 0 nmos_lvt l=20n nfin=1
+Nbi5p zpub5 zpu5 vdd vdd pmos_lvt l=20n nfin=1
+Xleg gp gn zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad_leg vdd 0 drvleg
 Xdrv gp gp gp gp gn gn gn gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad_drv vdd 0 drv
 Xodt pad_odt hi zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vdd 0 odt
 

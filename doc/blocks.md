@@ -53,6 +53,11 @@ the tt code sits below mid-range because the spread is lopsided.
 odt is four drvleg pull-ups in parallel (60 ohm) on the ZQ pull-up code. Each leg's pull-down is
 held off, so only the pull-ups and their series resistors hang on the pad.
 
+The pull-up code switches are PMOS, so a leg takes the pull-up code inverted (zpubK). Each parent
+(drv, odt, zqcal) holds one inverter a bit for all its legs, with one fin a leg, so a code edge
+reaches every gate as fast as it did from each leg's own inverter. The lane carries 12 devices a
+parent in place of 12 a leg.
+
 ## dqsrx
 
 Two NMOS-input mirror-load amplifiers with swapped inputs are each followed by an inverter, and a

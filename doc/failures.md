@@ -322,16 +322,41 @@ pvtdet and pre-driver rework entries from those of 2026-12-20.
   is the 7th pulse, not the 4th. Run: `signoff sim ... model --corner ss,ff`.
 - **Code 255 lost at ss.** Symptom: no clk_r edge near the predicted 1030 ps. Cause: dqsdly loses
   pulses at long codes at ss (design review V2, open). Fix, in the bench only: code 255 serves to
-  check the bit weights' sum, so its loss is printed (dqs_c255_measured = 0) and not fatal; the
-  block stays on the pending list. Run: the model bench's dqs step at ss.
+  check the bit weights' sum, so its loss was printed (dqs_c255_measured = 0) and not fatal; the
+  block stays on the pending list. Code 255 was later dropped from the run to save CPU (below).
+  Run: the model bench's dqs step at ss.
 - **No aperture order at ss and ff.** Symptom: the 80 % flip 1 ps before the 20 % flip on a 0.25 ps
   scan. Cause: the aperture is narrower than the scan separates. Fix: the magnitude is kept (at
   least one scan step) and aperture_order_ok is printed. Run: the model bench at ss and ff.
+- **Model steps over their CPU budget (design review V9).** Symptom: 1108 to 1254 CPU-s a corner in
+  the CI-equivalent run of commit f70c4d3, against 300, run twice a corner (model and lane
+  benches). Attempts: (1) the zqcal deck runs one rscale pass for the model (460 to 160 s) and the
+  row-less block benches left CI; (2) pvtdet at a 2 ps step (590 to 300 s); (3) the pvtdet run ends
+  after the first launch past the two warm-up launches and skips the idle run, at a 4 ps step
+  (codes equal, margins 19.75 / 18.13 % against 19.43 / 17.69 % at 2 ps, 100 to 57 s at ss); the
+  strobe table measures codes 0, 7, 8, 16, ..., 128 (bits 0 to 2 share code 7's weight 1 : 2 : 4,
+  and code 255, the additivity check, is dropped), 16.7 to 12.1 ns of simulated time; the legs of
+  drv, odt and zqcal share their pull-up code inverters (12 devices a parent in place of 12 a
+  leg). A 4 ps step on the strobe run was tried and dropped: 305 to 209 s, but every delay moved
+  1.2 to 1.4 ps against the 2 ps step the lane runs at. Now 509, 534 and 555 CPU-s at tt, ss and
+  ff, with the strobe table (196 to 215 s) and zqcal (87 to 97 s) the largest. Open. Runs: scratch
+  `model.py --only pvt|dqs` runs at ss; `signoff sim ... lane --corner tt|ss|ff` (cpu_s).
 - **The model's eye width 20.04 % off at ss.** Symptom: model_eye_error missed at ss by 0.04 % (model
-  0.764 UI, lane 0.637 UI at the trained VREF of 493 mV). Cause, likely and not shown: the model
-  superposes isolated edge responses, which at ss keeps more of the opening away from the
-  mid-level than the lane's slow edges; tt and ff are at 12.3 and 12.5 %. Open, first recorded
-  attempt. Run: `signoff sim ... lane --corner ss` after the min_pass fix.
+  0.764 UI, lane 0.637 UI at the trained VREF of 493 mV); tt and ff at 12.3 and 12.5 %. First
+  recorded attempt: the cause was taken to be the superposition of isolated edges and not shown.
+  Second attempt, the cause shown: the model's RX pad against the lane's on the same PRBS7 bits
+  rose above VOH after every rise (0.68 V against 0.64 V at ss) and sat high after falls. Each
+  response table was stretched to reach the settled swing at its own end, but the lossy channel's
+  slow tail leaves a table 2 to 3 % of the swing short after 1.46 ns (rise 0.250 to 0.657 V, fall
+  0.665 to 0.252 V, against VOL 0.239 and VOH 0.665 V at ss), so every edge came out 3 to 5 %
+  large over its first nanosecond. Fix: a table is divided by the settled swing and not stretched,
+  and the remainder enters when the edge counts as settled. Tried and dropped: one shape for both
+  edges (eye 0.569 UI against 0.637), and an exponential tail fitted to each table's last 500 ps
+  (a 2 ns time constant on the rise; eye 0.410 UI). The RMS difference between the two RX-pad
+  waveforms fell from 35.0, 31.0 and 36.7 mV to 19.4, 17.1 and 20.0 mV at tt, ss and ff, and
+  model_eye_error is 7.7, 12.5 and 9.9 % (width 0.9, 6.1 and 4.4 %). Runs: `signoff sim ... lane
+  --corner ss` (the miss), scratch comparisons of the lane's lane.dat with the model on the same
+  bits, then `signoff sim ... lane --corner tt|ss|ff` on the fixed model.
 - **Test inputs broke the measurement cases' file list.** Fix: other benches' cases live in
   subfolders of tests/cases/. Run: `python3 -m pytest tests/test_measure.py`.
 

@@ -25,10 +25,13 @@ Each transition adds a measured RX-pad edge response, and the pad voltage is
                + sum over rising j of (VOH - VOL) * r(t - t_j)
 
 f and r are the measured falling and rising responses (`tx.fall`, `tx.rise`, t = 0 at the TX-pad
-mid crossing, so they include the channel) scaled to run from 0 to 1. VOH and VOL are the settled
-RX-pad levels from the operating points (`tx.voh`, `tx.vol`), never Ron and Rtt at VDDQ/2. The
-scaling pins every settled level to the operating point. Without it, a table end 1 mV off the
-level would drift the pad by 1 mV on every pair of edges.
+mid crossing, so they include the channel), each taken from its level before the edge and divided
+by the settled swing VOH - VOL. VOH and VOL are the settled RX-pad levels from the operating points
+(`tx.voh`, `tx.vol`), never Ron and Rtt at VDDQ/2. A table is not stretched to reach 1 at its own
+end. The lossy channel's slow tail leaves it 2 to 3 % of the swing short of the level after 1.46 ns
+at ss, and stretching it would make every edge that much larger over its first nanosecond (the
+model's eye came out 20 % wider than the transistor lane's at ss). The step's remainder enters when
+the edge counts as settled, so a settled level is still the operating point's.
 
 An edge older than its table has settled, so it enters only through the level of the bit it left.
 The sum therefore runs over the last ceil(span / UI) + 1 bits (14 for a 1.6 ns table at 8.0 Gb/s).
