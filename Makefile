@@ -5,7 +5,7 @@ PY     ?= python3
 CFG    := signoff/coolant_dq.toml
 CORNER ?= tt
 
-.PHONY: lane test pytest signoff bench blocks channel-plot cases lock crossed params
+.PHONY: lane test pytest signoff bench blocks channel-plot cases lock crossed params wireload2
 
 # signoff sim exits non-zero while rows of the lane bench are still open (the model's rows), so the
 # lane's own outcome is read from its run folder: its figures and its eye plot must be there.
@@ -53,6 +53,11 @@ params:
 # The block benches at the locked corners and at their crossings, outside CI: build/crossed/table.md
 crossed:
 	$(PY) scripts/crossed.py
+
+# Every row of the model and the lane at 1x and 2x wire load on every net, outside CI:
+# build/wireload2/table.md. BASE=build/signoff/coolant_dq reuses the 1x lanes of a sign-off run.
+wireload2:
+	$(PY) scripts/wireload2.py -j 3 $(if $(BASE),--base $(BASE))
 
 channel-plot:
 	$(PY) scripts/plot_channel.py

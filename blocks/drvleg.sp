@@ -34,28 +34,28 @@ Np4_c nu zpub4 sp4 vdd pmos_lvt l=20n nfin=96   $ bit 4 code switch, 6x the data
 Np4_d sp4 gp vdd vdd pmos_lvt l=20n nfin=16    $ bit 4 data device, 16 fin(s) (binary weight)
 Np5_c nu zpub5 sp5 vdd pmos_lvt l=20n nfin=192   $ bit 5 code switch, 6x the data device: unit = ~0.86 fin, LSB ~1.7 % at tt
 Np5_d sp5 gp vdd vdd pmos_lvt l=20n nfin=32    $ bit 5 data device, 32 fin(s) (binary weight)
-* ---- wire loads on every local net
-Cw_pad pad vss {wload*cscale}
-Cw_nd nd vss {wload*cscale}
-Cw_nu nu vss {wload*cscale}
-Cw_snb snb vss {wload*cscale}
-Cw_spb spb vss {wload*cscale}
-Cw_sn0 sn0 vss {wload*cscale}
-Cw_sn1 sn1 vss {wload*cscale}
-Cw_sn2 sn2 vss {wload*cscale}
-Cw_sn3 sn3 vss {wload*cscale}
-Cw_sn4 sn4 vss {wload*cscale}
-Cw_sn5 sn5 vss {wload*cscale}
-Cw_sp0 sp0 vss {wload*cscale}
-Cw_sp1 sp1 vss {wload*cscale}
-Cw_sp2 sp2 vss {wload*cscale}
-Cw_sp3 sp3 vss {wload*cscale}
-Cw_sp4 sp4 vss {wload*cscale}
-Cw_sp5 sp5 vss {wload*cscale}
-Cw_zpub0 zpub0 vss {wload*cscale}
-Cw_zpub1 zpub1 vss {wload*cscale}
-Cw_zpub2 zpub2 vss {wload*cscale}
-Cw_zpub3 zpub3 vss {wload*cscale}
-Cw_zpub4 zpub4 vss {wload*cscale}
-Cw_zpub5 zpub5 vss {wload*cscale}
+* ---- wire loads on every local net, doubled: the layout stand-in for the drawn and extracted leg
+Cw_pad pad vss {2*wload*cscale}
+Cw_nd nd vss {2*wload*cscale}
+Cw_nu nu vss {2*wload*cscale}
+Cw_snb snb vss {2*wload*cscale}
+Cw_spb spb vss {2*wload*cscale}
+Cw_sn0 sn0 vss {2*wload*cscale}
+Cw_sn1 sn1 vss {2*wload*cscale}
+Cw_sn2 sn2 vss {2*wload*cscale}
+Cw_sn3 sn3 vss {2*wload*cscale}
+Cw_sn4 sn4 vss {2*wload*cscale}
+Cw_sn5 sn5 vss {2*wload*cscale}
+Cw_sp0 sp0 vss {2*wload*cscale}
+Cw_sp1 sp1 vss {2*wload*cscale}
+Cw_sp2 sp2 vss {2*wload*cscale}
+Cw_sp3 sp3 vss {2*wload*cscale}
+Cw_sp4 sp4 vss {2*wload*cscale}
+Cw_sp5 sp5 vss {2*wload*cscale}
+Cw_zpub0 zpub0 vss {2*wload*cscale}
+Cw_zpub1 zpub1 vss {2*wload*cscale}
+Cw_zpub2 zpub2 vss {2*wload*cscale}
+Cw_zpub3 zpub3 vss {2*wload*cscale}
+Cw_zpub4 zpub4 vss {2*wload*cscale}
+Cw_zpub5 zpub5 vss {2*wload*cscale}
 .ends drvleg

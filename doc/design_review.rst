@@ -83,7 +83,7 @@ from the checks; *low* costs time or clarity.
      - medium
      - clk gated everywhere but an always-on island, costed from the kit's Liberty in the model
        bench.
-     - Model bench idle_logic_mw beside idle_mw (not built yet: idle row). Not built yet: idle power comes with the idle issue; the logic has an always-on island of about 80 flops (doc/logic.md).
+     - Model bench idle_logic_mw beside idle_mw (not built yet: idle row). Not built yet: idle power comes with the idle rows; the logic has an always-on island of about 80 flops (doc/logic.md).
    * - S1
      - ser4 retimed on ck90 or ck180, where d[3:0] may still be changing.
      - high
@@ -94,7 +94,7 @@ from the checks; *low* costs time or clarity.
      - medium
      - The SDC defines the strobe clocks and gives rx_r and rx_f input delays from the slicer runs
        at ff and ss, with the capture edge stated.
-     - Flow bench (not built yet). Not built yet (flow issue, pending).
+     - Flow bench (not built yet). Not built yet (comes with the flow, pending).
    * - S3
      - The half-rate clock plan let clk fall to 250 MHz.
      - medium
@@ -115,7 +115,7 @@ from the checks; *low* costs time or clarity.
      - high
      - Block fix, with a bench that checks the first pulse after 100 ns quiet at every corner (not
        built yet). Meanwhile the logic changes the strobe code only with dly_en low.
-     - dqsdly bench at ss (fails, open). Not built yet (layout issue). The logic changes dly_code only with dly_en low. The model bench's strobe run at ss lost the pulses of code 255, and the crossed corners show pulses lost at ss 0 C too (pending).
+     - dqsdly bench at ss (fails, open). Not built yet (layout step). The logic changes dly_code only with dly_en low. The model bench's strobe run at ss lost the pulses of code 255, and the crossed corners show pulses lost at ss 0 C too (pending).
    * - V3
      - The lane and the tx bench drove block inputs straight from ideal sources.
      - medium
@@ -132,7 +132,7 @@ from the checks; *low* costs time or clarity.
      - The slicer's 40-fin input pair is estimated at about 20 mV 3-sigma against the stated 15 mV.
      - high
      - slicer_mc (fixed seed list, delvtrand from sigvt1/sqrt(fins)) and sizing (not built yet).
-     - slicer_mc bench (not built yet). Not built yet (layout issue, pending).
+     - slicer_mc bench (not built yet). Not built yet (layout step, pending).
    * - V6
      - Block files opened with headers that listed ports, schemes and simulated figures, which go
        stale.
@@ -146,7 +146,7 @@ from the checks; *low* costs time or clarity.
      - high
      - A stated comparator offset as a bench source in every zqcal run, with the trim range holding
        the 240 ohm code plus the offset at every corner; zqcal_mc later bounds the offset.
-     - zqcal bench at tt, ss, ff (margin_lo_lsb, margin_hi_lsb). The zqcal comparator has a stated offset of 8 mV (15 mV cannot fit the trim range at ss with rscale 1.2), a bench source behind the crossing in every run; highest trip 61 at ss. zqcal_mc comes with the layout issue (pending).
+     - zqcal bench at tt, ss, ff (margin_lo_lsb, margin_hi_lsb). The zqcal comparator has a stated offset of 8 mV (15 mV cannot fit the trim range at ss with rscale 1.2), a bench source behind the crossing in every run; highest trip 61 at ss. zqcal_mc comes with the layout step (pending).
    * - V8
      - The bench DQS left at the typical DQ latency at every corner, and a model assuming edge
        alignment would train the ss strobe about 35 ps early while model_eye_error passed.
@@ -166,7 +166,7 @@ from the checks; *low* costs time or clarity.
      - medium
      - The flow bench prints the arrival extremes of d[3:0] and of rx_r/rx_f against project rows
        (with the flow, not built yet).
-     - Flow bench (not built yet). Not built yet (flow issue, pending).
+     - Flow bench (not built yet). Not built yet (comes with the flow, pending).
    * - V11
      - A logic fault that no case sees: an open or shorted ZQ pin ends on a rail at once, so a
        time-out that never starts changes nothing there.

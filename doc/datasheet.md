@@ -1,4 +1,4 @@
-# coolant-dq datasheet (pre-layout)
+# coolant-dq datasheet
 
 A DDR5-style DQ/DQS data slice on predictive ASAP7 low-threshold FinFETs at VDD = VDDQ = 0.7 V,
 8.0 Gb/s per pin. This sheet gathers the block figures as simulated; the sign-off rows, with their
@@ -12,6 +12,22 @@ no row, run outside CI (`make blocks`, or `signoff sim benches/blocks.toml BENCH
 except where a section says otherwise they are the runs of 2026-12-19, on the first lane's
 netlists with the typical corner's codes at every corner. The crossed corners are in
 doc/crossed_corners.md.
+
+## Views and layout
+
+| view | where | state |
+|---|---|---|
+| SPICE schematics | blocks/ | every data-path block, the PVT detectors and zqcal in transistors |
+| bit-by-bit model | model/ | parameters from block runs at each corner |
+| RTL | rtl/ | dq_ctrl, synthesisable |
+| routed logic | none yet | comes with the flow |
+| analog layout | none | no analog block is drawn on ASAP7 |
+
+ASAP7 is a predictive kit, so no analog block of coolant-dq is drawn and none is extracted: there
+is no GDS, no extracted netlist and no layout plot of them. The layout step is a stand-in. drvleg,
+whose wires carry the pad current and the largest gate loads, has twice the estimated wire load on
+every local net (`2*wload*cscale`), standing for the drawn and extracted leg. Every other block
+keeps the estimate of one wire load a net (wload, 0.15 fF at every corner, scaled by cscale).
 
 ## Model bench and lane by corner (CI run of commit dcb71db)
 

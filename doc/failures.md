@@ -53,13 +53,13 @@ pvtdet and pre-driver rework entries from those of 2026-12-20.
   run ended 1 ns after the last judged bit. Tried and dropped: sine clock and DQS sources (14 % fewer
   time points on 2.5 ns, no net gain in CPU); the 14 dummies as two instances with m = 7 (ngspice's
   subcircuit multiplier did not scale the OSDI devices: the copy's output never switched in a test
-  deck). Still open: 614 to 669 s of CPU a corner in CI (2031 devices) against the issue's 10
+  deck). Still open: 614 to 669 s of CPU a corner in CI (2031 devices) against an aim of 10
   minutes. Runs: scratch 3 ns and 1.3 ns copies of the
   lane deck at tt (`ngspice -b`, `rusage all`); `signoff run` (cpu_s).
 - **1 error in 127 at ff.** Symptom: prbs_errors = 1 at ff, strobe_to_centre_ps = 42.7 (eye 0.77 UI).
   Cause: every corner runs on the typical corner's codes and DQS timing; at ff the TX latency is 93
   ps against 112 at tt and the strobe delay shorter, so the decision sits near the eye's edge. Fix:
-  per-corner codes from the logic (a later issue); the row prbs7_errors stays pending. Run: `signoff
+  per-corner codes from the logic (a later step); the row prbs7_errors stays pending. Run: `signoff
   run signoff/coolant_dq.toml` (lane at ff).
 
 ## ser4
