@@ -57,7 +57,7 @@ crossed:
 # Every row of the model and the lane at 1x and 2x wire load on every net, outside CI:
 # build/wireload2/table.md. BASE=build/signoff/coolant_dq reuses the 1x lanes of a sign-off run.
 wireload2:
-	$(PY) scripts/wireload2.py -j 3 $(if $(BASE),--base $(BASE))
+	$(PY) scripts/wireload2.py -j $(or $(J),3) $(if $(BASE),--base $(BASE))
 
 channel-plot:
 	$(PY) scripts/plot_channel.py

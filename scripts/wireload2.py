@@ -175,7 +175,7 @@ def table(row_list, base, doubled, title):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", dest="workers", type=int, default=3,
-                        help="lanes at once (each about 21 CPU-minutes)")
+                        help="lanes at once, of six (each about 21 CPU-minutes)")
     parser.add_argument("--base", help="a run folder holding the 1x lane runs (spec/lane/CORNER/"
                                        "command.log), e.g. build/signoff/coolant_dq after make test; "
                                        "without it the 1x lanes are run too")
@@ -190,18 +190,19 @@ def main(argv=None):
         config = OUT / "wireload2.toml"
         config.write_text(doubled_config(corner_table))
 
-        doubled_names = [name + SUFFIX for name in LOCKED]
-        run_lanes(config, doubled_names, args.workers, OUT / "x2")
+        lanes = OUT / "lanes"
+        names = [name + SUFFIX for name in LOCKED]
         if args.base:
             base_folder = Path(args.base).resolve()
             if not base_folder.is_dir():
                 raise Refused(f"--base {args.base}: no such folder")
         else:
-            base_folder = OUT / "x1"
-            run_lanes(config, list(LOCKED), args.workers, base_folder)
+            base_folder = lanes
+            names += list(LOCKED)
+        run_lanes(config, names, args.workers, lanes)
 
         base = {c: read_corner(base_folder, c) for c in LOCKED}
-        doubled = {c: read_corner(OUT / "x2", c + SUFFIX) for c in LOCKED}
+        doubled = {c: read_corner(lanes, c + SUFFIX) for c in LOCKED}
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True).stdout.strip() or "unknown commit"
         text = table(row_list, base, doubled,
