@@ -1,4 +1,4 @@
-dqsdly bench: delay table, range, step, out_f - out_r, supply current and the enable gate
+dqsdly bench: delay table, range, step, out_f - out_r, supply current, the enable gate and the quiet line
 * One transient from the DC operating point (no .ic). in: CMOS 0..vdd, 20 ps edges, sent in bursts
 * of two pulses (4 GHz at half = 0, 2 GHz at half = 1); the code is set while in is quiet and the
 * line has emptied, so the n-th out edge after a burst starts belongs to the n-th in edge. The second
@@ -38,7 +38,16 @@ dqsdly bench: delay table, range, step, out_f - out_r, supply current and the en
 *                      width at vdd/2 is under 100 ps (80 % of the 125 ps high phase), in wC from
 *                      29.1 ns (in running 1 ns) to 33.4 ns: the enable toggles
 *   start_runt_count   the same over 28.1..29.1 ns: the first pulses after a code change in a quiet
-*                      line (known behaviour, see the block's header); pulses_wc counts all pulses
+*                      line; pulses_wc counts all pulses
+* A second run (after the figures above) starts from the operating point at code 127 with a run-in
+* burst, then keeps in low for 100 ns while the code goes to 255 with half = 1 at 31 ns (every load
+* switched on with its node at rest) and to 128 with half = 0 at 61 ns (seven loads and every twin
+* switched off), and ends with 8 pulses at 4 GHz from 101.1 ns:
+*   quiet_dly_ps       first out_r pulse's delay after the gap (code 128)
+*   quiet_dly_err_ps   largest |first - eighth| delay of out_r (in rise) and out_f (in fall); <= 2
+*   quiet_width_err_ps largest |first - eighth| width of out_r high and out_f low at vdd/2; <= 2
+*   quiet_swing_pct    the first out_r pulse's peak and out_f low phase's depth, % of vdd; >= 90
+*   quiet_glitch_mv    largest excursion of out_r above vss or out_f below vdd in the gap, 3..101 ns
 
 Vdd vdd 0 {vdd}
 * burst trains: p4 (4 GHz) and p2 (2 GHz) from 0.1 ns, gated by g4 and g2 in the low phases
@@ -249,6 +258,98 @@ echo "idd_ua = $&idd_ua"
 echo "runt_count = $&runt_count"
 echo "start_runt_count = $&start_runt_count"
 echo "pulses_wc = $&pulses_wc"
+* ---- quiet line: a second run from the operating point at code 127: a run-in burst, then 100 ns
+* ---- of quiet in which the code goes to 255 with half = 1 (every load on) and on to 128 with
+* ---- half = 0 (seven loads and every twin off), then a burst of 8 pulses at 4 GHz
+* The step is held to 4 ps here: at 10 ps and over the kit's models abort at the line's edges.
+let vq = vecmax(v(vdd))
+alter @vg4[pwl] = [ 0 0 0.05n 0 0.051n 1 1.05n 1 1.051n 0 101.05n 0 101.051n 1 103.05n 1 103.051n 0 ]
+alter @vg2[pwl] = [ 0 0 1n 0 ]
+alter @ven[pwl] = [ 0 $&vq 1n $&vq ]
+alter @vh[pwl] = [ 0 0 31n 0 31.02n $&vq 61n $&vq 61.02n 0 ]
+alter @v0[pwl] = [ 0 $&vq 61n $&vq 61.02n 0 ]
+alter @v1[pwl] = [ 0 $&vq 61n $&vq 61.02n 0 ]
+alter @v2[pwl] = [ 0 $&vq 61n $&vq 61.02n 0 ]
+alter @v3[pwl] = [ 0 $&vq 61n $&vq 61.02n 0 ]
+alter @v4[pwl] = [ 0 $&vq 61n $&vq 61.02n 0 ]
+alter @v5[pwl] = [ 0 $&vq 61n $&vq 61.02n 0 ]
+alter @v6[pwl] = [ 0 $&vq 61n $&vq 61.02n 0 ]
+alter @v7[pwl] = [ 0 0 31n 0 31.02n $&vq ]
+tran 2p 104.2n 0 4p
+let vq = vecmax(v(vdd))
+let vh = 0.5*vq
+let missing = 0
+let ir1 = -1
+let irn = -1
+let if1 = -1
+let ifn = -1
+let rr1 = -1
+let rrn = -1
+let rf1 = -1
+let rfn = -1
+let fr1 = -1
+let frn = -1
+let ff1 = -1
+let ffn = -1
+meas tran ir1 when v(in)=$&vh rise=1 td=101.05n
+meas tran irn when v(in)=$&vh rise=8 td=101.05n
+meas tran if1 when v(in)=$&vh fall=1 td=101.05n
+meas tran ifn when v(in)=$&vh fall=8 td=101.05n
+meas tran rr1 when v(out_r)=$&vh rise=1 td=101.05n
+meas tran rrn when v(out_r)=$&vh rise=8 td=101.05n
+meas tran rf1 when v(out_r)=$&vh fall=1 td=101.05n
+meas tran rfn when v(out_r)=$&vh fall=8 td=101.05n
+meas tran fr1 when v(out_f)=$&vh rise=1 td=101.05n
+meas tran frn when v(out_f)=$&vh rise=8 td=101.05n
+meas tran ff1 when v(out_f)=$&vh fall=1 td=101.05n
+meas tran ffn when v(out_f)=$&vh fall=8 td=101.05n
+foreach m ir1 irn if1 ifn rr1 rrn rf1 rfn fr1 frn ff1 ffn
+  if $m lt 0
+    let missing = missing + 1
+  end
+end
+echo "meas_missing_quiet = $&missing"
+if missing gt 0
+  echo "dqsdly_tb: $&missing quiet-line measures not found"
+  quit 1
+end
+let rpk = 0
+let fmin = vq
+let gr = vq
+let gf = 0
+meas tran rpk max v(out_r) from=$&rr1 to=$&rf1
+meas tran fmin min v(out_f) from=$&ff1 to=$&fr1
+meas tran gr max v(out_r) from=3n to=101n
+meas tran gf min v(out_f) from=3n to=101n
+* first pulse against the eighth (steady)
+let e1 = abs((rr1 - ir1) - (rrn - irn))
+let e2 = abs((fr1 - if1) - (frn - ifn))
+if e2 gt e1
+  let e1 = e2
+end
+let quiet_dly_err_ps = e1*1e12
+let e1 = abs((rf1 - rr1) - (rfn - rrn))
+let e2 = abs((fr1 - ff1) - (frn - ffn))
+if e2 gt e1
+  let e1 = e2
+end
+let quiet_width_err_ps = e1*1e12
+let e1 = rpk
+if vq - fmin lt e1
+  let e1 = vq - fmin
+end
+let quiet_swing_pct = 100*e1/vq
+let e1 = gr
+if vq - gf gt e1
+  let e1 = vq - gf
+end
+let quiet_glitch_mv = e1*1000
+let quiet_dly_ps = (rr1 - ir1)*1e12
+echo "quiet_dly_ps = $&quiet_dly_ps"
+echo "quiet_dly_err_ps = $&quiet_dly_err_ps"
+echo "quiet_width_err_ps = $&quiet_width_err_ps"
+echo "quiet_swing_pct = $&quiet_swing_pct"
+echo "quiet_glitch_mv = $&quiet_glitch_mv"
 rusage time
 .endc
 .end

@@ -115,7 +115,7 @@ from the checks; *low* costs time or clarity.
      - high
      - Block fix, with a bench that checks the first pulse after 100 ns quiet at every corner (not
        built yet). Meanwhile the logic changes the strobe code only with dly_en low.
-     - dqsdly bench at ss (fails, open). Not built yet (layout step). The logic changes dly_code only with dly_en low. The model bench's strobe run at ss lost the pulses of code 255, and the crossed corners show pulses lost at ss 0 C too (pending).
+     - dqsdly bench at tt, ss, ff with its quiet-line case (100 ns gap, code changed inside it): the first pulse is lost at tt and ss and 76 ps late at ff, and the bench fails at ss. First attempt, plate ties, recorded and not kept: the first pulse stayed 4.9, 26.7 and 3.4 ps late at tt, ss and ff, because at ss the loaded nodes do not settle within a high phase (Design failures, dqsdly after a quiet line). The logic changes dly_code only with dly_en low (pending).
    * - V3
      - The lane and the tx bench drove block inputs straight from ideal sources.
      - medium

@@ -149,13 +149,40 @@ pvtdet and pre-driver rework entries from those of 2026-12-20.
   `signoff sim ... dqsdly --corner tt`.
 - **Open: a runt after a code change in a quiet line.** Symptom: the first out_r pulse 40 ps wide,
   0.686 V peak (start_runt_count = 1 at tt and ff). Cause: a plate switched off (or left at DC) while
-  its node is high sits at vss, so the node's next falling edge sees that load once. Workaround (block
-  header): change codes while en = 0, or let a few strobe edges pass before raising en. Run: the
-  dqsdly bench at tt.
+  its node is high sits at vss, so the node's next falling edge sees that load once. Workaround: the
+  logic changes codes only while en = 0. Run: the dqsdly bench at tt.
 - **Open: the bench fails at ss.** Symptom: after its ~1 ns quiet gaps, pulses are lost at codes 128
-  and 255 and at code 0 after the start burst; two measures are not found. Likely cause, not shown:
-  at 105 C the off switches leak and drain the plates of nodes held high during a gap (the runt above,
-  stronger). Run: `signoff sim ... dqsdly --corner ss`.
+  and 255 and at code 0 after the start burst; two measures are not found. Run: `signoff sim ...
+  dqsdly --corner ss`.
+
+## dqsdly after a quiet line (design review V2, first attempt)
+
+The bench now has a quiet-line case: a run-in burst at code 127, then 100 ns with in low, the code
+moved to 255 (half = 1) and then to 128 (half = 0) inside the gap, and eight 4 GHz pulses whose
+first is compared with the eighth (quiet_dly_err_ps, quiet_width_err_ps). On the block as it stands
+the first pulse is lost at tt and ss and 76 ps late at ff.
+- **Two causes, shown at ss.** In a copy of the ss deck with the line nodes saved, the first code-128
+  pulse after the gap was 125 ps wide on n1, 60 ps on n11 and gone before n12. (1) The nodes that
+  rest high had their off plates near vss (the runt above, with the switches' leakage at 105 C), and
+  their leading edges were about 5 ps slow. (2) At ss a loaded node takes about 40 ps at code 128 and
+  65 ps at code 255 against a 125 ps high phase, so a first edge that starts from rest is 2 to 3 ps
+  a node slower than the edges after it, which start from a part swing, and the pulse narrows at
+  every node until it dies. The node delay is the total over 16 stages, and the total at ss is set by
+  ff's range and a 2.9x ss/ff spread (1.5x of it from the passives).
+- **Tried and not kept: plate ties.** A 1-fin PMOS from each plate to its node, on while the element
+  is off, with a fitted 0.0225 fF an element and code 7 trimmed to 7.68 units to restore the weights.
+  Codes 0 to 128 were then measured at ss and the runts went at tt and ff, but the first pulse after
+  the gap stayed 4.9 ps late at tt (a PMOS tie cannot hold a plate the switch's turn-off kicks to
+  -20 mV on a node resting low), 3.4 ps at ff and 26.7 ps late and 50 ps short at ss, codes from
+  about 192 were still lost at ss, and the block grew from 304 to 464 transistors, a third more
+  devices in the model's strobe run. NMOS ties on the nodes resting low put the first pulse within
+  0.4 ps at tt but moved out_f - out_r to 10.5 ps; half-size dummy switches left it 11 ps late. The
+  second cause needs faster nodes at ss (more stages, or load capacitors that do not follow cscale),
+  which the next attempt must take. Runs: scratch decks of the block at tt and ss; the dqsdly bench
+  with the quiet case at tt, ss and ff with and without the ties (run folders of 2026-12-20).
+- **The quiet run aborts with a longer step.** "Timestep too small" at the line's first edges with
+  a maximum step of 10 ps or more, with or without ties: the 104 ns quiet run is held to 4 ps
+  (about 250 s a corner). Run: scratch quiet-line decks at tt.
 
 ## slicer and vrefdac
 
