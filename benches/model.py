@@ -913,7 +913,29 @@ def write_params(path, params):
     os.replace(tmp, path)
 
 
-def run_logic(params_path, step):
+LOGIC_CASES = ("tt", "ss", "ff")   # the logic bench's training cases, one a set of models
+
+
+def logic_case(corner, header):
+    """The logic bench's training case for a corner: its own name, or its models' corner.
+
+    A corner outside the locked three (a crossing, doubled wire loads) trains with the case of the
+    models its header includes; the case differs only in the parameter file it reads.
+    """
+    if corner in LOGIC_CASES:
+        return corner
+    try:
+        with open(header) as f:
+            models = set(re.findall(r"7nm_(TT|SS|FF)\.pm", f.read()))
+    except OSError as e:
+        raise BenchError(f"can't read the header {header}: {e}") from None
+    if len(models) != 1:
+        raise BenchError(f"corner {corner}: the header includes {len(models)} sets of models, so "
+                         f"no training case of the logic can be chosen")
+    return models.pop().lower()
+
+
+def run_logic(params_path, step, header):
     """The logic (rtl/ dq_ctrl in cocotb and Icarus) trained on the model built from params_path.
 
     Both steps run the corner's training case of benches/logic.py. "calibrate" returns the ZQ and
@@ -922,14 +944,15 @@ def run_logic(params_path, step):
     """
     with open(params_path) as f:
         corner = json.load(f)["corner"]
+    case = logic_case(corner, header)
     folder = os.path.join(os.path.dirname(os.path.abspath(params_path)), f"logic_{step}")
     os.makedirs(os.path.join(folder, "params"), exist_ok=True)
-    shutil.copyfile(params_path, os.path.join(folder, "params", f"{corner}.json"))
+    shutil.copyfile(params_path, os.path.join(folder, "params", f"{case}.json"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic.py"),
                               "--params", os.path.join(folder, "params"), "--out", folder,
-                              "--train", corner], capture_output=True, text=True,
+                              "--train", case], capture_output=True, text=True,
                              timeout=LOGIC_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise BenchError(f"the logic's training at {corner} ran past {LOGIC_TIMEOUT_S} s") from None
@@ -1111,7 +1134,7 @@ def run_all(args, runner, corner, work):
         raise BenchError("development run of part of the blocks: no parameter file written")
     write_params(path, params)
 
-    codes = args.codes or check_codes(run_logic(path, "calibrate"))
+    codes = args.codes or check_codes(run_logic(path, "calibrate", runner.header))
     if (codes["zpu"], codes["zpd"]) != (first["zpu"], first["zpd"]):
         tx_typical, e = run_tx(runner, codes["zpu"], codes["zpd"], typical, vdd)
     if codes["vg"] == typical:
@@ -1130,7 +1153,7 @@ def run_all(args, runner, corner, work):
     print_figures(out)
     if args.codes:
         raise BenchError("development run with --codes: the logic's calibration was not run")
-    trained = run_logic(path, "train")
+    trained = run_logic(path, "train", runner.header)
     model = model_figures(path, trained)
     print_figures(trained | {k: v for k, v in model.items() if not k.startswith("_")}
                   | cpu_figures(runner))

@@ -483,3 +483,15 @@ def test_sequence_typical_slew_code_runs_tx_once_more(tmp_path, monkeypatch, cap
     assert calls == [("tx", 26, 27, (1, 0, 0), (1, 0, 0)), ("tx", 25, 27, (1, 0, 0), (1, 0, 0))]
     out = capsys.readouterr().out
     assert "slew_rise_vns = 7\n" in out and "slew_rise_uncomp_vns = 7\n" in out
+
+
+def test_logic_case_of_a_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_w2\n.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm\n.param wload=3e-16\n")
+    assert mb.logic_case("tt", str(header)) == "tt"
+    assert mb.logic_case("ss_w2", str(header)) == "ss"
+    header.write_text("* odd\n.include /x/7nm_SS.pm\n.include /x/7nm_FF.pm\n")
+    with pytest.raises(mb.BenchError, match="2 sets of models"):
+        mb.logic_case("odd", str(header))
+    with pytest.raises(mb.BenchError, match="can't read the header"):
+        mb.logic_case("odd", str(tmp_path / "none.spice"))
