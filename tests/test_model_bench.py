@@ -413,7 +413,7 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
     calls, steps = [], []
     stand_in_runs(monkeypatch, calls)
 
-    def logic(path, step):
+    def logic(path, step, header):
         steps.append(step)
         assert mb.json.load(open(path))["tx"]["vg"]["vgn"] == ([1, 0, 0] if step == "calibrate"
                                                               else [1, 1, 1])
@@ -424,7 +424,7 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(mb, "run_logic", logic)
     monkeypatch.setattr(mb, "model_figures", lambda path, trained: {"model_eye_height_mv": 1.0})
     args = mb.parse_args(["--out", str(tmp_path)])
-    runner = type("R", (), {"cpu": {}})()
+    runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
     corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
     mb.run_all(args, runner, corner, str(tmp_path))
     out = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
@@ -446,12 +446,12 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
 def test_sequence_without_the_logic_fails(tmp_path, monkeypatch, capsys):
     stand_in_runs(monkeypatch, [])
 
-    def no_logic(path, step):
+    def no_logic(path, step, header):
         raise mb.BenchError("the logic's training at tt did not run")
 
     monkeypatch.setattr(mb, "run_logic", no_logic)
     args = mb.parse_args(["--out", str(tmp_path)])
-    runner = type("R", (), {"cpu": {}})()
+    runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
     corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
     with pytest.raises(mb.BenchError, match="did not run"):
         mb.run_all(args, runner, corner, str(tmp_path))
@@ -461,10 +461,10 @@ def test_sequence_without_the_logic_fails(tmp_path, monkeypatch, capsys):
 
 def test_logic_code_outside_the_table(tmp_path, monkeypatch):
     stand_in_runs(monkeypatch, [])
-    monkeypatch.setattr(mb, "run_logic", lambda path, step: {"zpu": 63, "zpd": 26, "vgn": [1, 0, 0],
+    monkeypatch.setattr(mb, "run_logic", lambda path, step, header: {"zpu": 63, "zpd": 26, "vgn": [1, 0, 0],
                                                              "vgp": [1, 0, 0]})
     args = mb.parse_args(["--out", str(tmp_path)])
-    runner = type("R", (), {"cpu": {}})()
+    runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
     corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
     with pytest.raises(mb.BenchError, match="code 63 is not in the measured table"):
         mb.run_all(args, runner, corner, str(tmp_path))
@@ -473,11 +473,11 @@ def test_logic_code_outside_the_table(tmp_path, monkeypatch):
 def test_sequence_typical_slew_code_runs_tx_once_more(tmp_path, monkeypatch, capsys):
     calls = []
     stand_in_runs(monkeypatch, calls)
-    monkeypatch.setattr(mb, "run_logic", lambda path, step: (
+    monkeypatch.setattr(mb, "run_logic", lambda path, step, header: (
         {"zpu": 25, "zpd": 27, "vgn": [1, 0, 0], "vgp": [1, 0, 0]} if step == "calibrate" else {"logic_train_failures": 0, "trained_zpu": 27, "trained_zpd": 26, "trained_vref": 30, "trained_dqsdly": 100, "trained_vgn": 7, "trained_vgp": 0}))
     monkeypatch.setattr(mb, "model_figures", lambda path, trained: {"model_eye_height_mv": 1.0})
     args = mb.parse_args(["--out", str(tmp_path)])
-    runner = type("R", (), {"cpu": {}})()
+    runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
     corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
     mb.run_all(args, runner, corner, str(tmp_path))
     assert calls == [("tx", 26, 27, (1, 0, 0), (1, 0, 0)), ("tx", 25, 27, (1, 0, 0), (1, 0, 0))]
