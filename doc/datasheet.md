@@ -230,8 +230,17 @@ pull-down is searched against the second replica's pull-up at the rounded mean o
 | reference error against VDDQ/2 (mV) | -0.009 | -0.082 | +0.033 |
 | comparator supply, enabled / idle (uA) | 71.6 / 0.10 | 55.7 / 0.72 | 97.6 / 0.07 |
 
-The stated offset is an estimate (6.9 mV 3-sigma from sigvt1 over the preamp and latch pairs) until
-the zqcal_mc loop exists. After en rises the reference needs about 0.4 us to settle within 0.1 mV at
+The stated offset is bounded by the zqcal_mc bench: 50 fixed seeds, each drawing delvtrand with a
+sigma of sigvt1/sqrt(nfin) on the 34 comparator devices, and the offset found from clocked decisions
+of the whole block at the 240 ohm code (runs of `signoff sim signoff/coolant_dq.toml zqcal_mc`).
+
+| figure (mV) | tt | ss | ff |
+|---|---|---|---|
+| offset, 3 sigma (row zqcal_offset_3sigma, at most 8) | 6.97 | 7.96 | 6.81 |
+| offset mean / sigma | 0.18 / 2.32 | 0.15 / 2.65 | 0.21 / 2.27 |
+| worst seed (offset) | 5 (6.09) | 5 (6.90) | 17 (5.89) |
+
+After en rises the reference needs about 0.4 us to settle within 0.1 mV at
 ss (a scratch run), so the ZQ FSM's first decision must wait that long.
 
 ## pvtdet_p and pvtdet_n (bench `pvtdet`; 45 and 47 devices)

@@ -272,6 +272,19 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
 - **The stated offset first sat inside the block** as an ideal source. Fix: the crossing's output and
   the comparator's input are ports (crossn, cmpn), one net in the product, and the bench puts the
   source between them. Run: `signoff sim ... zqcal --corner tt` (same trip codes before and after).
+- **The stated offset is bounded with no margin at ss.** Symptom: the zqcal_mc bench gives a 3-sigma
+  offset of 7.96 mV at ss against the stated 8 mV (6.97 at tt, 6.81 at ff). Seed 3 reads +6.0 mV at
+  ss although its preamp null lies within 1 mV of the nominal one. Cause: the preamp's mirror diode
+  Nbd has 2 fins (21 mV sigma) against tails of 8 and 4 fins. Seed 3 draws Nbd 3.3 sigma high, so
+  both tails carry far more than their share, the first stage's load drop takes the second stage's
+  headroom, and the latch's own offset is no longer divided by the preamp's gain. With Nbd alone set
+  to zero the same seed reads 0.46 mV. The linear sum of single-device shifts at ss is 2.25 mV sigma
+  (first pair 1.88, second pair 0.98, latch pair 0.58, regenerative NMOS 0.46 mV), against 2.65 mV
+  from the 50 seeds. Fix: none in the block, because the row is met at every corner. A scratch run at
+  ss with Nbd, Ntail1 and Ntail2 at 16, 64 and 32 fins gave 6.63 mV, but it also moves the first
+  stage's load drop at ss from 0.21 to 0.28 V, so it needs the zqcal bench at every corner before it
+  can go in. Runs: `signoff sim ... zqcal_mc --corner C`, and scratch runs of the bench's functions
+  on single devices and on the larger bias at ss.
 
 ## PVT detectors
 
