@@ -196,6 +196,9 @@ def main(argv=None):
             base_folder = Path(args.base).resolve()
             if not base_folder.is_dir():
                 raise Refused(f"--base {args.base}: no such folder")
+            if base_folder == lanes.resolve() or lanes.resolve() in base_folder.parents:
+                raise Refused(f"--base {args.base}: signoff sim empties {lanes.relative_to(ROOT)} "
+                              f"before it runs, so the 1x runs must lie elsewhere")
         else:
             base_folder = lanes
             names += list(LOCKED)
