@@ -400,6 +400,23 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
 - **Test inputs broke the measurement cases' file list.** Fix: other benches' cases live in
   subfolders of tests/cases/. Run: `python3 -m pytest tests/test_measure.py`.
 
+## Every wire load doubled (make wireload2)
+
+The lane bench, with its model steps, was run at tt, ss and ff with wload doubled on every net
+(drvleg, which already carries twice the estimate, then four times), outside CI.
+- **The PVT detectors read one corner slower.** Symptom: tt reads pcode = ncode = 0 (slow) with its
+  short taps at 1126 and 1159 ps against the 1013 ps sample, and ff reads 1 (typical), with margins
+  of 9.6 to 12.6 %. Cause: wire loads are a large share of each detector stage's load (the same
+  cause as the passive spread of the crossed corners), so doubling them slows every tap by about
+  15 %. The logic then loads the slow corner's slew code at tt (111: 8.10 / 7.40 V/ns) and the
+  typical code at ff (001: rise 8.89 V/ns, 0.11 V/ns inside 9.0). Every row is still met at tt and
+  ff. Open: the taps would need to be placed on the drawn detector's own wire loads.
+- **ss does not run.** Symptom: at ss the P line's long tap arrives after the next launch (the
+  measure finds no crossing before 7 ns) and ncode reads 10, so the model bench stops before the
+  logic and no lane runs. Cause: the same slowing, on the slowest corner, pushes the long tap past
+  the 2 ns launch period. Open, with pvtdet-passive-spread. Run: `make wireload2` at commit a0641ba
+  (build/wireload2/lanes/spec/lane/ss_w2/pvtdet.log).
+
 ## Crossed corners (make crossed)
 
 The block benches were run once at ss models 0.665 V 0 C, ff models 0.665 V 105 C, ss models with
