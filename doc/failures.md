@@ -409,7 +409,7 @@ The lane bench, with its model steps, was run at tt, ss and ff with wload double
   of 9.6 to 12.6 %. Cause: wire loads are a large share of each detector stage's load (the same
   cause as the passive spread of the crossed corners), so doubling them slows every tap by about
   15 %. The logic then loads the slow corner's slew code at tt (111: 8.10 / 7.40 V/ns) and the
-  typical code at ff (001: rise 8.89 V/ns, 0.11 V/ns inside 9.0). Every row is still met at tt and
+  typical code at ff (001: rise 8.89 V/ns, 0.11 V/ns inside 9.0). Every binding row is still met at tt and
   ff. Open: the taps would need to be placed on the drawn detector's own wire loads.
 - **ss does not run.** Symptom: at ss the P line's long tap arrives after the next launch (the
   measure finds no crossing before 7 ns) and ncode reads 10, so the model bench stops before the
