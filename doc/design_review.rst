@@ -4,7 +4,8 @@ Design review table
 Every review of coolant-dq ends here as one row a finding: the failing case, its severity, the fix
 (or the reason for none) and the test or run that covers it, with its latest result. Three reviews
 are recorded: the design review of the plan (R1 to R10), the second review of the plan (S1 to S3)
-and the review of the first lane (V1 to V11). A row whose part is not built yet says so, and its
+and the review of the first lane (V1 to V11). Later changes to the architecture are reviewed the
+same way (C1, C2). A row whose part is not built yet says so, and its
 item stands on the pending list (``signoff/pending``) until the part exists.
 
 Severity: *high* loses data or a binding row at some corner; *medium* costs margin or hides a fault
@@ -174,3 +175,25 @@ from the checks; *low* costs time or clarity.
      - medium
      - The planted logic fault sits where a case sees it, in the wait of the no-eye case.
      - Logic bench no-eye case and the logic [[fault]] entry. The planted fault logic_lock_timeout makes the lock wait's time-out never start, so the no-eye case and every training hang to their cycle bounds: with the patch on a copy every one of the 10 cases fails; the [[fault]] entry logic_lock_timeout is caught by signoff run.
+   * - C1
+     - Change to the architecture's ports: drvleg takes its pull-up code inverted (zpub0..zpub5) in
+       place of zpu0..zpu5. A parent that passed zpu straight to a leg would turn the pull-up code
+       round and calibrate to the wrong end of the range.
+     - medium
+     - One inverter a bit in each parent (drv, odt, zqcal), one fin a leg, so every leg's gates see
+       the same edge as before and the lane carries 12 devices a parent in place of 12 a leg. The
+       parents keep zpu0..zpu5 as their ports; the drvleg bench and the model bench's zq deck hold
+       the same inverters.
+     - drvleg bench at tt (code240 25 / 26 as before); the model bench's zqcal and zq runs at ss
+       (trip codes 61 / 53 / 53 / 60 and impedances within 0.03 % of the per-leg inverters); lane
+       runs at tt, ss and ff of 2026-12-20 (every binding row met).
+   * - C2
+     - Change to the model bench's strobe table: codes 0, 7, 8, 16, ..., 128 are simulated, so bits 0
+       to 2 share code 7's weight in the ratio 1 : 2 : 4 and code 255 no longer checks the sum of
+       the weights (it measured 8.8 and 8.0 ps over the built table at tt and ff).
+     - low
+     - Kept for CPU (design review V9). The trained codes sit far from 255 (21 to 168), and the
+       lane's strobe row compares the model's strobe position with the transistor lane's at the
+       trained code.
+     - Lane runs at tt, ss and ff of 2026-12-20: strobe_model_err 7.7, 12.5 and 9.9 % (row at most
+       20 %).
