@@ -206,6 +206,19 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
   kick and worsens ss settling: a passive string and a capacitor can't meet both; a timed boost of
   the string or a buffer would. Run: the vrefdac bench, second pass, at ss and ff (scratch copies of
   the sign-off header).
+- **A settling boost met both vrefdac budgets in the block bench but broke the model bench at ss
+  (attempt, not kept).** Tried: every code change starts a self-timed window (each bit against a
+  copy of itself delayed by 20 kohm and 20 fF, then 200 kohm into 50 fF), and while it runs a replica
+  string of an eighth of the resistance drives the string's ends through rvt switches; the decoupling
+  went from 2.6 to 3.0 pF. The block bench then settled full scale in 9.24 ns at ss (8.70 at ss 0 C,
+  7.03 at ff with slow passives) and the byte's kick was 4.62 mV at ff (4.44 at ff 105 C 0.665 V),
+  with every other figure within 0.1 mV, at 328 transistors in place of 265. But each full-scale
+  change drew 5.18 pC at ff beyond the 94 uA static current, the model bench's VREF deck took three
+  times the CPU at ff (99 s against 31), and at ss its operating point failed ("timestep too small"
+  at the detector node xvref.xdc.b0), so the model could not be built there. Open: the boost's
+  timing nodes need a defined DC state before it can go in. Runs: `signoff sim benches/blocks.toml
+  vrefdac --corner ss|ff`, `scripts/crossed.py --bench vrefdac`, and `model.py --only slicer,vref`
+  at ss and ff on the changed block.
 - **vrefdac: 813 transistors, a third of the lane.** Symptom: the lane's CPU went up with the second
   pass; device evaluation dominates the lane. Cause: per-tap decode (a NAND2 and an inverter a tap)
   and one-hot gates. Fix: third pass, row/column select (tap gates driven straight by the column
