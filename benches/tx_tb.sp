@@ -61,8 +61,9 @@ Xodt rxp ten zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vddt 0 odt
 
 * Run 0 is the corner's own code over 1.5 ns: settled levels (vol_mv over 0.80..0.84 ns at the
 * end of the zeros, voh_mv over 1.45..1.50 ns), slews, gaps, DCD, dwell, supply currents. Runs
-* 1..8 take vgn[3:1] = vgp[3:1] = 000..111 over 1.0 ns and measure slews and dwell against the
-* levels of run 0 (the slew code does not move the settled levels). Slew is 20 to 80 % of the
+* 1..8 take vgn[3:1] = vgp[3:1] = 000..111 over 1.2 ns and measure slews and dwell against the
+* levels of run 0 (the slew code does not move the settled levels). At ss the rising pad reaches
+* 80 % about 1.03 ns into the run, so a 1.0 ns run left every code's rising slew unmeasured. Slew is 20 to 80 % of the
 * settled swing at the TX pad. A gap is the first gate of the side turning on (vdd/2 crossing)
 * less the last gate of the other side turning off: gap_fall_ps on edge A, gap_rise_ps on edge B.
 * dcd_ps is the din-to-pad delay (din at vdd/2, pad at mid-swing) of edge A less that of edge B.
@@ -93,7 +94,7 @@ while run < 9
     alter Vgp1 dc = b1
     alter Vgp2 dc = b2
     alter Vgp3 dc = b3
-    tran 2p 1.0n 0 2p
+    tran 2p 1.2n 0 2p
   else
     tran 2p 1.5n 0 2p
     let vd = v(vddq)[0]

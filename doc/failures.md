@@ -260,6 +260,60 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
   netlists use M devices, which the BSIM-CMG OSDI model refuses. Fix: sign-off's deck benches name
   the kit cells (it converts them); the command benches use benches/drivers.sp, the kit cells'
   device sizes as N devices. Run: a scratch deck.
+- **Non-overlap gap at ss (recorded attempt, not kept).** Symptom: 28.5 ps (fall) and 22.6 ps (rise)
+  at ss against 15. Cause, shown by a scratch copy of the tx deck that prints every node's
+  mid-level crossing: at ss the NAND4 sense took 16 ps from the last pull-up gate to puoffb and the
+  NOR2 13 ps from puoffb to gn0; on the rise at code 111 y came 9 ps after gn0 (segments 1 to 3 let
+  go only 9 to 15 ps ahead of segment 0, and y is two stages behind them), so pdoff waited for y.
+  Fix: the series stacks of both senses are SLVT (the NAND4, the NOR2 into gn0, the NOR3 of y and
+  its inverter's N, the pdoff and pdK stacks, the N stacks of the four pull-up NAND2s), because a
+  lower threshold gains most where the overdrive is smallest, at ss. puoffb now drives the NOR2's
+  device next to gn0, so gnm is charged while r0b waits. The NAND4 grew from 24 to 64 fins and
+  drives the NOR2 alone, and an 8-fin copy (puoffc) starts segments 1 to 3. The NOR2's P went from
+  48 to 80 fins (its release N from 16 to 24), y's stack from 6 to 10 fins, and the pull-up gates
+  rise sooner (pur-side P 24 / 12 to 48 / 24 fins, pur's N 20 to 32), so the sense trips sooner
+  after their mid-level. Steps at ss, code 111, fall / rise: SLVT and input order 22.4 / 14.9 ps,
+  a 36-fin stack 20.0, the separate turn-on sense 18.7, the larger NOR2 and y 17.2 / 10.9, a 48-fin
+  stack and faster pull-up gates 15.6 / 11.1, the final sizes 14.0 / 10.6. The faster turn-on moved
+  the tt DCD from +0.8 to -8.0 ps, so the pull-up request delay has two more unit stages (-1.6 ps).
+  Result: 14.0 / 11.9 ps at ss, 11.1 / 9.5 at tt, 9.5 / 7.6 at ff; every corner's own code stays
+  inside 5.5 to 8.5 V/ns (tt 5.84 / 7.83, ss 6.02 / 7.25, ff 6.34 / 7.89) with dwell 12.3 ps at
+  most; predrv has 264 transistors (252). Not kept, because of the same change: the neighbouring codes
+  of design review R6 moved out of 5 to 9 V/ns (ss at 001 falls at 4.47 V/ns, ff at 001 rises at
+  9.55), because segment 0 now turns on earlier while segments 1 to 3 do not, and the pull-up
+  arrives sooner after the release. Tried and not kept: a 16-fin puoffc and 3-fin late units on the
+  pull-up side (ss 001 fall 4.76, ff 001 rise 9.47, ss DCD -16.6 ps), then also 3-fin weak P in oK
+  and LVT N in the pull-up NAND2s (ss 001 at 5.73 / 5.73 V/ns, but ff 001 rise 9.22, rise gap 13.5
+  ps at ss and DCD -21.8 / -5.0 ps at ss / ff). Runs: scratch node-crossing decks at tt, ss and ff;
+  `signoff sim benches/blocks.toml tx --corner tt|ss|ff` before and after (the other two only at ss
+  and ff). A detector that reads one corner off lands on exactly that neighbouring code: with every
+  wire load doubled ff reads the typical code (Every wire load doubled, below), where the fix's
+  rising edge is 9.55 V/ns against the binding 9.0, so the pre-driver stays as it was.
+- **The tx bench's code sweep ended before the rising edge at ss.** Symptom: every code's rising
+  slew at ss unmeasured (m_r80 not found). Cause: the sweep runs lasted 1.0 ns, and at ss the rising
+  pad reaches 80 % about 1.03 ns into the run. Fix: 1.2 ns sweep runs; the committed pre-driver then
+  reads 5.25 V/ns rising at ss code 001 and 4.88 at 000. Run: `signoff sim benches/blocks.toml tx
+  --corner ss` before and after.
+- **Pad DCD and RX-pad duty (recorded attempt, not kept).** Symptom: DCD -11.3 ps at ss and +8.6 at
+  ff (budget 2); the 1010 preamble's duty at the RX pad 56.6 % at tt and 59.4 % at ff. The
+  node-crossing deck showed the code, not the corner, spreading the DCD: with the gap fix above the
+  DCD at ss is -13.8, -0.8 and +12.7 ps at codes 111, 001 and 000. Idea: with the mirrored release
+  a late bit moves a segment's turn-on later and its release earlier, so the pad's crossing moves
+  twice. We made each segment a pure delay of segment 0 (oK = NOR2(r0b, puoffb) with weak drives,
+  so one late load delays turn-on and release alike, segment 0 first on both edges, the release
+  taps and units of segments 1 to 3 removed), and split drv 2/2/1/1 so that segment 1's step would
+  hold the crossing of both edges. Result: DCD -26.6, -41.7 and -47.0 ps at ss (111, 001, 000) and
+  -33.3 at ff (000). Cause: the edges' levels are not mirrored. From high, three of the six legs
+  take the pad past mid-level (two legs 66 %, three 48 %); from low the line carries the DC current,
+  and with every leg released the pad stops near 72 to 75 % until the pull-up arrives, so mid-level
+  needs about four legs released. In a pure-delay order those are the late segments, and the rising
+  crossing followed the code the other way. A probe that delayed segment 1's release with bits 1 and
+  2 moved the ss DCD only from -13.8 to -12.1 ps at 111 and from +12.7 to +8.1 at 000, because at
+  111 segment 3's release sets the rising crossing. The mirrored order stays: its rising crossing
+  is on segment 0's own release, and the code acts on the falling crossing alone, through segment 1
+  and the 48 % plateau. A next attempt needs segment 0 alone to take the falling pad past
+  mid-level. The RX-pad duty was not measured (the lane was not run). Runs: scratch node-crossing
+  decks at ss (111, 001, 000) and ff (000, 111), with predrv and drv restored afterwards.
 
 ## zqcal
 
