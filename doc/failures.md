@@ -89,6 +89,24 @@ pvtdet and pre-driver rework entries from those of 2026-12-20.
   ss needs 57, tt step 1.63 %. Open: the step near ff's own code is 2.39 % (> 1.75 %); with 6 binary
   bits the pull-up can't have both the range and the step at every corner. Run: a scratch code sweep
   at tt, ss, ff; `signoff sim ... drvleg --corner ff` (step_own_pct).
+- **Pull-up step near ff's code, first attempt: an LSB that grows with the code (not kept).** Symptom:
+  step_own_pct 2.39 % at ff (budget 1.75 %). Cause: with a conductance linear in the code bits, the
+  relative step is largest at the lowest codes, where ff sits; an LSB fine enough there leaves too few
+  codes for the 2.2x PMOS spread. Tried: fingers behind a second code switch on zpub4 or zpub5, so
+  bits 0..3 weigh more while bit 4 is set and bits 0..4 weigh more while bit 5 is set (LSB about
+  1 : 1.7 : 2 : 2.7 over the four quarters). Sizes: base 38/228 fins, bits 0..3 1:1 (0.5-fin unit),
+  bit 4 10/50, bit 5 26/156, bit-4 extras 1-1-1, 1-5-5, 2-10-10, 4-20-20 and bit-5 extras
+  2^K-2^(K+1)-2^(K+1) fins (data, bit switch, quarter switch). Result: the pull-up step at ff's own
+  code fell to 1.41 % and the ss trip at rscale 1.2 to 52 (from 56), but the bit-4 quarter starts
+  with 1.96 % steps (codes 16 to 21, at tt, ss and ff alike), tt's own step rose to 1.72 % (code
+  27) and ss's to 1.69 %. Bit 0's extra can't be made smaller than a 1-1-1 stack (about 0.33 fin
+  against the 0.2 wanted). The operating points at tt and ff also fell back to source stepping on
+  46 to 49 of 155 points (a node between two stacked code switches, the lower one on and the upper
+  one off), so the bench took 7.2 minutes at ff in place of 49 s. The netlist is back to
+  1 + 6-fin units. The same runs show that the pull-down alone steps 1.86 % at ff's own code (code
+  4 to 5 of the window around 8), which step_own_pct hid behind the pull-up's 2.39 %. Run:
+  `signoff sim benches/blocks.toml drvleg` at tt, ss and ff before and after, and scratch code
+  sweeps of the pull-up at tt, ss and ff and of the pull-down at ff.
 - **Slew code did nothing, gaps 21 to 30 ps (pre-driver, first cut).** Symptom: all-early and
   all-late slews equal (8.16 / 8.16 V/ns falling at tt); gaps 21 / 22 ps at tt, 28 / 30 at ss; pad
   DCD -7 ps at tt, -16 at ss. Cause: the non-overlap feedback (NAND4 sense, NOR2 final stage into
