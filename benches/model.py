@@ -243,11 +243,16 @@ def run_block_bench(runner, name, bench, names, settings=(), stop_at=None):
 
 
 def load_vectors(runner, name, vectors):
+    """The vectors of a run's data file, each from the column its header names."""
     try:
         names, data = ms.load_wrdata_named(os.path.join(runner.work, f"{name}.dat"), 1 + len(vectors))
     except ms.MeasureError as e:
         raise BenchError(str(e)) from None
-    return {v: data[:, k + 1] for k, v in enumerate(vectors)} | {"time": data[:, 0]}
+    header = [n.lower() for n in names[1:]]
+    if sorted(header) != sorted(v.lower() for v in vectors):
+        raise BenchError(f"{name}.dat holds {', '.join(names[1:])}, expected "
+                         f"{', '.join(vectors)}")
+    return {v: data[:, 1 + header.index(v.lower())] for v in vectors} | {"time": data[:, 0]}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -428,10 +433,8 @@ def run_slicer(runner, vdd):
                          {p: APERTURE_FINE + coarse[p][0] for p in APERTURE_POINTS}, vdd)
     flips = {p: flip - delay for p, (flip, delay) in fine.items()}
 
-    # A uniform aperture of the same 20 to 80 % span, as the model averages the pad over it. At ss
-    # and ff the two flips came out about 1 ps in reverse order on a 0.25 ps scan: the aperture is
-    # then narrower than the scan separates, so its magnitude is kept (at least one scan step) and
-    # the order is printed.
+    # A uniform aperture of the same 20 to 80 % span, as the model averages the pad over it. Its
+    # magnitude is kept at one scan step at least, and the flips' order is printed as a check.
     span = flips["80"] - flips["20"]
     step = APERTURE_FINE[1] - APERTURE_FINE[0]
     width = max(abs(span), step) / APERTURE_SHARE

@@ -132,8 +132,12 @@ from the checks; *low* costs time or clarity.
    * - V5
      - The slicer's 40-fin input pair is estimated at about 20 mV 3-sigma against the stated 15 mV.
      - high
-     - slicer_mc (fixed seed list, delvtrand from sigvt1/sqrt(fins)) and sizing (not built yet).
-     - slicer_mc bench (not built yet). Not built yet (layout step, pending).
+     - slicer_mc (fixed seed list, delvtrand from sigvt1/sqrt(fins)) and sizing.
+     - slicer_mc bench (40 seeds and the nominal in one deck, each copy clocked by a kit inverter,
+       a bisection after forced decisions): 31.7, 39.3 and 29.0 mV at tt, ss and ff (row
+       slicer_offset_3sigma, at most 15: missed, pending). The latch pair counts about as much as
+       the input pair. A resize that met the row (12.6 / 13.8 / 12.2 mV) tripled the byte's kick on
+       VREF and was not kept (Design failures, slicer and vrefdac).
    * - V6
      - Block files opened with headers that listed ports, schemes and simulated figures, which go
        stale.

@@ -323,6 +323,19 @@ def test_flip_time():
         mb.flip_time(taus, [1, 0, 1, 0, 0, 0], 1, "case")
 
 
+def test_load_vectors_by_header_name(tmp_path):
+    """The aperture deck writes v(clk50) before v(clk20): columns are taken by their header names,
+    not by the order the caller lists them (they were read swapped before)."""
+    (tmp_path / "ap.dat").write_text(" time v(clk50) v(clk20) v(q50) v(q20)\n"
+                                     " 0 1 2 3 4\n 1e-12 5 6 7 8\n")
+    runner = type("R", (), {"work": str(tmp_path)})()
+    col = mb.load_vectors(runner, "ap", ["v(clk20)", "v(clk50)", "v(q20)", "v(q50)"])
+    assert list(col["v(clk20)"]) == [2, 6] and list(col["v(clk50)"]) == [1, 5]
+    assert list(col["v(q20)"]) == [4, 8] and list(col["time"]) == [0, 1e-12]
+    with pytest.raises(mb.BenchError, match="expected"):
+        mb.load_vectors(runner, "ap", ["v(clk20)", "v(clk80)", "v(q20)", "v(q50)"])
+
+
 def test_kick_shift_known_answer():
     # VREF steps +3 mV after a decision of ones and -1 mV after zeros, half a UI after each edge.
     pattern = (1, 1, 0, 0, 1, 0, 0, 1)

@@ -209,6 +209,44 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
   isolating inverters and a driven set-reset latch. Run: a scratch slicer deck at tt, +-10 mV.
 - **A clock-driven dummy made kickback worse** (2.06 to 2.67 fC). Cause: the dummy turns off earlier
   on the clock ramp than the tail falls, adding a -1.2 fC spike. Fix: dropped. Run: scratch kick deck.
+- **The slicer's offset: the 40-fin input pair is about 32 mV 3-sigma, not 20.** Symptom: slicer_mc
+  gave 31.98 mV at tt and 29.01 at ff (sigma 9.68 and 8.84 mV) in its first runs, and at ss one
+  sample's threshold lay beyond a +-32 mV search (39.3 mV with +-64 mV). Cause: the estimate counted
+  the input pair only; one device at a time shifted by one sigma gave 4.75 mV a sigma on each input
+  device and 4.5 on each 8-fin NMOS latch device at tt, and the latch pair's share grows at ss
+  (3.1 mV a sigma at 105 C behind a 140-fin pair). Runs: development runs of `slicer_mc` at tt and
+  ff, and scratch sensitivity decks at ss.
+- **A resize met the offset but tripled the byte's kick on VREF (attempt, not kept).** Upsizing the
+  lvt pair alone stayed near 17 to 18 mV at ss, and a smaller tail pushed clk-to-q at ss past 35 ps.
+  Tried: input pair 130 fins rvt (less overdrive, more gain before the latch), NMOS latch 24 fins
+  slvt, PMOS latch 8, tail 12: 12.60 / 13.81 / 12.22 mV at tt / ss / ff with clk-to-q at 10 mV
+  30.8 ps at ss. But the kick charge rose from 1.03 to 3.46 fC at tt and the vrefdac bench's byte
+  kick to 9.41 / 7.57 / 12.73 mV (budget 5; 3.83 / 2.90 / 5.23 before), mostly a step when the
+  strobe starts: both slicer groups idle in precharge, so the first rising edge draws 8 slicers'
+  gate charge with nothing giving it back. With clk_f idling high (the falling-edge slicers parked
+  decided) a scratch copy of the kick run gave 2.87 / 2.41 / 4.02 mV, a change to the strobe path's
+  idle state that was not made. The slicer stays at 40 fins. Runs: `signoff sim ... slicer_mc` at
+  each corner; `signoff sim benches/blocks.toml vrefdac --corner tt|ss|ff` and scratch kick decks
+  on the resized slicer.
+- **slicer_mc: the offset followed the time step.** Symptom: a 2 ps maximum step read 13.1 mV where
+  0.25 and 0.5 ps read 14.1 on one sample. Cause: with the default chgtol (1e-14 C) the truncation
+  error control never acts on fF node charges, so the step is the maximum step; a 5 ps maximum step
+  with trtol 1 aborted. Fix: chgtol 1e-18 C and a 10 ps maximum step, within 0.25 mV of the 0.5 ps
+  runs at half the CPU of a 1 ps step. Run: scratch runs of the bench at tt on three seeds.
+- **slicer_mc: a staircase of inputs read the latch's memory.** Symptom: near the threshold the
+  decisions toggled on a rising staircase. Cause: the threshold moves by about 0.5 mV with the
+  previous decision. Fix: every tested level follows a forced decision, and a bisection replaces
+  the staircase; the offset is the mean of the thresholds after a 0 and after a 1, and the memory is
+  printed. Run: development runs of the bench at tt.
+- **The model bench read the aperture's 20 % and 50 % scans swapped.** Symptom: on the resized
+  slicer the model bench stopped at "aperture_fine 20 %: the scan does not cross the aperture";
+  before, the 20 % and 80 % flips came out in reverse order at ss and ff. Cause: aperture.sp writes
+  v(clk50) v(clk20) v(clk80), and load_vectors took the columns in the order the caller listed them
+  (20, 50, 80), so each fine scan was centred on another point's coarse flip. Fix: load_vectors
+  takes each column by its header name and refuses a file whose names differ. Read right, the
+  40-fin slicer's aperture is 2.91 / 3.74 / 2.50 ps wide with its centre 2.30 / 3.10 / 1.74 ps after
+  the clock at tt / ss / ff (the CI run of commit dcb71db had 1.25 / 1.67 / 2.09 and 1.30 / -0.15 /
+  -1.01). Run: `python3 benches/model.py --out DIR --only slicer` at each corner.
 - **vrefdac transient aborted at the code edge** ("Timestep too small ... 2.5e-23", at ff in the
   first cut, at tt in the second at 1.014 ns, at a decoder node). Cause: not found. It reproduced on
   the DAC alone and on one decoder alone; it stayed with a break-before-make decode, thicker
