@@ -1,7 +1,7 @@
 # coolant-dq
 
 coolant-dq is a DDR5-style DQ/DQS data slice for the DRAM interface of a memory controller: 8.0 Gb/s
-per pin with a 4.0 Gb/s half-speed mode and an idle state that keeps its codes, pre-layout on the
+per pin with a 4.0 Gb/s half-speed mode and an idle state that keeps its codes, on the
 predictive ASAP7 low-threshold FinFET kit at VDD = VDDQ = 0.7 V, 0 to 105 C. Its technique is
 PVT-compensated slew control: P and N PVT detector codes set the turn-on and release sequence of
 three compensating segments of a 40 ohm pseudo-open-drain driver, ZQ alone sets impedance, and a
