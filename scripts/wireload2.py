@@ -176,6 +176,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", dest="workers", type=int, default=3,
                         help="lanes at once, of six (each about 21 CPU-minutes)")
+    parser.add_argument("--doubled", help="a folder holding 2x lane runs already made (spec/lane/"
+                                          "CORNER_w2/command.log); with it no 2x lane is run")
     parser.add_argument("--base", help="a run folder holding the 1x lane runs (spec/lane/CORNER/"
                                        "command.log), e.g. build/signoff/coolant_dq after make test; "
                                        "without it the 1x lanes are run too")
@@ -190,26 +192,32 @@ def main(argv=None):
         config = OUT / "wireload2.toml"
         config.write_text(doubled_config(corner_table))
 
-        lanes = OUT / "lanes"
-        names = [name + SUFFIX for name in LOCKED]
+        lanes = Path(args.doubled).resolve() if args.doubled else OUT / "lanes"
+        if args.doubled and not lanes.is_dir():
+            raise Refused(f"--doubled {args.doubled}: no such folder")
+        names = [] if args.doubled else [name + SUFFIX for name in LOCKED]
         if args.base:
             base_folder = Path(args.base).resolve()
             if not base_folder.is_dir():
                 raise Refused(f"--base {args.base}: no such folder")
-            if base_folder == lanes.resolve() or lanes.resolve() in base_folder.parents:
+            if not args.doubled and (base_folder == lanes.resolve() or lanes.resolve() in base_folder.parents):
                 raise Refused(f"--base {args.base}: signoff sim empties {lanes.relative_to(ROOT)} "
                               f"before it runs, so the 1x runs must lie elsewhere")
         else:
+            if args.doubled:
+                raise Refused("--doubled needs --base: the 1x runs are not run beside given 2x runs")
             base_folder = lanes
             names += list(LOCKED)
-        run_lanes(config, names, args.workers, lanes)
+        if names:
+            run_lanes(config, names, args.workers, lanes)
 
         base = {c: read_corner(base_folder, c) for c in LOCKED}
         doubled = {c: read_corner(lanes, c + SUFFIX) for c in LOCKED}
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True).stdout.strip() or "unknown commit"
-        text = table(row_list, base, doubled,
-                     f"Rows at 1x and 2x wire load on every net (make wireload2 at commit {commit})")
+        sources = (f"1x from {base_folder}, 2x from {lanes}" if args.doubled
+                   else f"make wireload2 at commit {commit}")
+        text = table(row_list, base, doubled, f"Rows at 1x and 2x wire load on every net ({sources})")
     except Refused as error:
         print(f"wireload2: {error}", file=sys.stderr)
         return 2
