@@ -27,7 +27,7 @@ from the checks; *low* costs time or clarity.
      - The model carries both absolute path latencies, DC levels from operating points and the
        kickback shift; the model-eye row bounds the centre position too.
      - Lane at every corner: rows model_eye_error, sample_margin_time and sample_margin_volt.
-       Built: the model carries ser4, predrv and drv latency per edge, the channel copy, dqsrx and dqsdly per code, DC levels from operating points and the byte kick. The first lane's CI run (commit dcb71db) missed model_eye_error at ss by 0.04 % (20.04 %, the width); the edge tables were then divided by the settled swing in place of being stretched to it (Design failures, Model and model bench). Lane runs of 2026-12-20 on the fixed model: model eye error 7.7, 12.5 and 9.9 % at tt, ss and ff; sample margins 43.9 ps and 79.0 mV, 33.3 ps and 63.0 mV, 45.0 ps and 93.9 mV.
+       Built: the model carries ser4, predrv and drv latency per edge, the channel copy, dqsrx and dqsdly per code, DC levels from operating points and the byte kick. The first lane's CI run (commit dcb71db) missed model_eye_error at ss by 0.04 % (20.04 %, the width); the edge tables were then divided by the settled swing in place of being stretched to it (Design failures, Model and model bench). CI run of commit 44e09b5 on the fixed model: model eye error 7.9, 13.2 and 10.9 % at tt, ss and ff; sample margins 41.8 ps and 77.6 mV, 27.5 ps and 62.4 mV, 41.2 ps and 90.2 mV.
    * - R2
      - The slew's 80 % point can sit on a plateau of the segmented falling edge.
      - high
@@ -160,13 +160,13 @@ from the checks; *low* costs time or clarity.
      - The DQS launch is written once (model/bench_timing.py) and read by the model; the lane prints
        the model's predicted strobe position beside the measured one, and a project row holds the
        difference.
-     - Lane at every corner: strobe_model_err_pct (row strobe_model_error, at most 20 % of the eye width). Done: model/bench_timing.py holds the DQS launch; the lane prints model_strobe_to_centre_ps beside strobe_to_centre_ps, and the project row strobe_model_error holds their difference within 20 % of the eye width: 12.3 % at tt, 13.2 % at ss and 12.5 % at ff in the CI run of commit dcb71db; 7.7, 12.5 and 9.9 % in the lane runs of 2026-12-20 on the fixed model.
+     - Lane at every corner: strobe_model_err_pct (row strobe_model_error, at most 20 % of the eye width). Done: model/bench_timing.py holds the DQS launch; the lane prints model_strobe_to_centre_ps beside strobe_to_centre_ps, and the project row strobe_model_error holds their difference within 20 % of the eye width: 12.3 % at tt, 13.2 % at ss and 12.5 % at ff in the CI run of commit dcb71db; 7.9, 13.2 and 10.9 % in the CI run of commit 44e09b5.
    * - V9
      - The model steps run in both the model and the lane bench at every corner: 100 to 150
        minutes of CI on 2 cores.
      - medium
      - Model steps at most 5 CPU-min a corner; CI at most 120 CPU-min.
-     - CPU times printed by the benches and CI. Missed: the model steps took 1108 to 1254 CPU-s a corner in the CI-equivalent run of commit f70c4d3 and 509 to 555 after the recorded attempts (pvtdet to its first measured launch at a 4 ps step, the strobe table on 7 codes, shared code inverters; lane runs of 2026-12-20), against 300. CI CPU: see the datasheet's sign-off run. Pending review-V9-cpu.
+     - CPU times printed by the benches and CI. Missed: the model steps took 1108 to 1254 CPU-s a corner in the CI-equivalent run of commit f70c4d3 and 509 to 555 after the recorded attempts (pvtdet to its first measured launch at a 4 ps step, the strobe table on 7 codes, shared code inverters; lane runs of 2026-12-20), against 300. The CI run of commit 44e09b5 took 24 min wall and 110 CPU-min on 8 cores (model steps 468 to 550 CPU-s a corner), inside the 120 CPU-min budget. Pending review-V9-cpu for the steps.
    * - V10
      - The flow cannot see a wrong d[3:0] window (ASAP7's SDC is in ps).
      - medium
@@ -199,5 +199,5 @@ from the checks; *low* costs time or clarity.
      - Kept for CPU (design review V9). The trained codes sit far from 255 (21 to 168), and the
        lane's strobe row compares the model's strobe position with the transistor lane's at the
        trained code.
-     - Lane runs at tt, ss and ff of 2026-12-20: strobe_model_err 7.7, 12.5 and 9.9 % (row at most
-       20 %).
+     - CI run of commit 44e09b5: strobe_model_err 7.9, 13.2 and 10.9 % at tt, ss and ff (row at
+       most 20 %).

@@ -29,7 +29,7 @@ whose wires carry the pad current and the largest gate loads, has twice the esti
 every local net (`2*wload*cscale`), standing for the drawn and extracted leg. Every other block
 keeps the estimate of one wire load a net (wload, 0.15 fF at every corner, scaled by cscale).
 
-## Model bench and lane by corner (CI run of commit dcb71db)
+## Model bench and lane by corner (CI run of commit 44e09b5)
 
 Bench `model`
 
@@ -41,38 +41,111 @@ Bench `model`
 | driver pull-up / pull-down impedance at VDDQ/2 (ohm) | 39.49 / 39.31 | 39.81 / 39.55 | 39.17 / 38.64 |
 | termination at VDDQ/2 (ohm) | 59.23 | 59.72 | 58.75 |
 | PVT detector codes P / N (0 slow, 1 typical, 3 fast) | 1 / 1 | 0 / 0 | 3 / 3 |
-| detector margin to a code boundary, P / N (% of delay) | 14.0 / 14.1 | 19.4 / 17.7 | 14.2 / 13.1 |
+| detector margin to a code boundary, P / N (% of delay) | 14.8 / 15.1 | 19.8 / 18.1 | 12.1 / 10.6 |
 | slew code the logic loaded, vgn / vgp (segment 3..1) | 001 / 001 | 111 / 111 | 000 / 000 |
-| TX-pad slew rise / fall, logic's code (V/ns) | 7.35 / 6.20 | 6.29 / 6.61 | 8.45 / 7.14 |
-| TX-pad slew rise / fall, typical code (V/ns) | 7.35 / 6.20 | 5.35 / 4.95 | 9.38 / 7.84 |
+| TX-pad slew rise / fall, logic's code (V/ns) | 7.34 / 6.17 | 6.27 / 6.56 | 8.43 / 7.12 |
+| TX-pad slew rise / fall, typical code (V/ns) | 7.34 / 6.17 | 5.35 / 4.92 | 9.37 / 7.81 |
 | slicer clk-to-q at 10 mV (ps) | 17.9 | 24.7 | 13.4 |
-| slicer aperture width / centre (ps) | 1.25 / 1.30 | 1.67 / -0.15 | 2.09 / -1.01 |
+| slicer aperture width / centre (ps) | 2.91 / 2.30 | 3.74 / 3.10 | 2.50 / 1.74 |
 | VREF at code 0 / 63 (mV) | 350.0 / 630.0 | 333.3 / 598.2 | 367.5 / 661.5 |
 | VREF kick by the byte's decisions, data-dependent / peak (mV) | -0.14 / 2.50 | -0.12 / 1.78 | -0.16 / 3.77 |
-| DQS channel copy, source to RX pad (ps) | 149.8 | 151.5 | 147.9 |
-| DQS pad to clk_r at strobe code 0 / 255 (ps) | 215.1 / 639.2 | not printed | 155.5 / 400.0 |
-| strobe table: additivity error at 255 / out_f - out_r error (ps) | 8.8 / -2.6 | not printed | 8.0 / -2.2 |
-| VREF / strobe codes the logic trained | 40 / 76 | 38 / 23 | 42 / 32 |
-| model eye at the RX pad: height (mV) / width (UI) | 216.2 / 0.802 | 204.7 / 0.764 | 232.8 / 0.804 |
-| model strobe to eye centre (ps) | 6.6 | 4.7 | 0.7 |
-| model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.457 | 0.413 | 0.510 |
-| CPU of the model steps (s) | 1098 | 1189 | 1224 |
+| DQS channel copy, source to RX pad (ps) | 149.9 | 151.6 | 148.0 |
+| DQS pad to clk_r at strobe code 0 / 128 (ps) | 215.1 / 427.5 | 316.3 / 678.4 | 155.5 / 276.4 |
+| strobe table: out_f - out_r error, worst code (ps) | -2.6 | -4.9 | -2.2 |
+| VREF / strobe codes the logic trained | 36 / 148 | 36 / 20 | 36 / 35 |
+| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.717 | 217.3 / 0.761 |
+| model strobe to eye centre (ps) | -0.4 | -3.5 | 2.3 |
+| model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.457 | 0.414 | 0.510 |
+| CPU of the model steps (s) | 499 | 526 | 533 |
 
 Bench `lane`
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
-| RX-pad eye height (mV) / width at the trained VREF (UI) | 210.1 / 0.723 | 184.5 / 0.637 | 234.4 / 0.767 |
-| trained VREF at the slicers (mV) | 527.7 | 493.3 | 563.4 |
-| strobe to eye centre, lane / model (ps) | -4.5 / 6.6 | -5.8 / 4.7 | -11.3 / 0.7 |
-| sample margin, time (ps) / voltage with the stated offset (mV) | 40.7 / 73.2 | 34.0 / 62.5 | 36.7 / 59.2 |
-| model eye error: worst / height / width / centre (%) | 12.3 / 2.9 / 10.9 / 12.3 | 20.0 / 10.9 / 20.0 / 13.2 | 12.5 / 0.7 / 4.8 / 12.5 |
-| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.451 | 0.414 | 0.497 |
-| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.047 / 0.314 / 0.003 / 0.086 | 0.042 / 0.293 / 0.002 / 0.077 | 0.058 / 0.341 / 0.003 / 0.095 |
-| 1010 duty cycle at the RX pad (%) | 56.6 | 50.3 | 59.4 |
-| ck0 to TX pad (ps) | 143.5 | 184.6 | 120.7 |
-| CPU of the transistor lane (s) | 1190 | 1051 | 1227 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 209.4 / 0.802 | 184.3 / 0.676 | 233.8 / 0.796 |
+| trained VREF at the slicers (mV) | 509.9 | 484.8 | 535.4 |
+| strobe to eye centre, lane / model (ps) | -8.4 / -0.4 | -14.7 / -3.5 | -8.5 / 2.3 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 41.8 / 77.6 | 27.5 / 62.4 | 41.2 / 90.2 |
+| model eye error: worst / height / width / centre (%) | 7.9 / 3.6 / 1.0 / 7.9 | 13.2 / 5.7 / 6.2 / 13.2 | 10.9 / 7.0 / 4.4 / 10.9 |
+| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.452 | 0.414 | 0.497 |
+| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.048 / 0.314 / 0.003 / 0.088 | 0.042 / 0.293 / 0.002 / 0.076 | 0.058 / 0.341 / 0.003 / 0.095 |
+| 1010 duty cycle at the RX pad (%) | 56.5 | 50.2 | 59.6 |
+| ck0 to TX pad (ps) | 143.9 | 185.0 | 120.9 |
+| CPU of the transistor lane (s) | 772 | 716 | 785 |
+
+## Every wire load doubled
+
+Each row of the model and the lane at the estimated wire load (1x: the CI run of commit 44e09b5)
+and with wload doubled on every net (2x: `make wireload2`'s 2x lanes at commit a0641ba, which
+differs from 44e09b5 in benches and docs only, among them the model bench's reading of the
+aperture scan's columns). drvleg carries twice the estimate in both, so it sits at four times in
+the 2x runs. Each cell gives the figure and, in brackets, its margin to the nearer limit. Rows whose
+figure is not built yet are left out.
+
+At 2x the PVT detectors read one corner slower (tt reads slow, ff typical), and the logic loads that
+corner's slew code. Every binding row holds at tt and ff. At ss the P detector's long tap arrives
+after the next launch and ncode reads 10, so the model bench stops and no lane runs ("failed" in
+the table, pending datasheet-doubled-wire-loads).
+
+| row | limit | corner | 1x wire load | 2x wire load |
+|---|---|---|---|---|
+| prbs7_errors_tt | <= 0 bits | tt | 0 (+0) | 0 (+0) |
+| prbs7_errors | <= 0 bits | tt | 0 (+0) | 0 (+0) |
+| prbs7_errors | <= 0 bits | ss | 0 (+0) | failed |
+| prbs7_errors | <= 0 bits | ff | 0 (+0) | 0 (+0) |
+| prbs7_bits | >= 127 bits | tt | 127 (+0) | 127 (+0) |
+| prbs7_bits | >= 127 bits | ss | 127 (+0) | failed |
+| prbs7_bits | >= 127 bits | ff | 127 (+0) | 127 (+0) |
+| eye_height_ss | >= 70 mV | ss | 184.3 (+114) | failed |
+| eye_width_ss | >= 0.5 UI | ss | 0.6756 (+0.176) | failed |
+| energy_8g | <= 1.3 pJ/bit | tt | 0.4521 (+0.848) | 0.4708 (+0.829) |
+| model_eye_error | <= 20 % | tt | 7.885 (+12.1) | 12.09 (+7.91) |
+| model_eye_error | <= 20 % | ss | 13.2 (+6.8) | failed |
+| model_eye_error | <= 20 % | ff | 10.93 (+9.07) | 9.837 (+10.2) |
+| ron_pu | >= 36 .. <= 44 Ohm | tt | 39.49 (+3.49) | 39.49 (+3.49) |
+| ron_pu | >= 36 .. <= 44 Ohm | ss | 39.81 (+3.81) | failed |
+| ron_pu | >= 36 .. <= 44 Ohm | ff | 39.17 (+3.17) | 39.17 (+3.17) |
+| ron_pd | >= 36 .. <= 44 Ohm | tt | 39.31 (+3.31) | 39.31 (+3.31) |
+| ron_pd | >= 36 .. <= 44 Ohm | ss | 39.55 (+3.55) | failed |
+| ron_pd | >= 36 .. <= 44 Ohm | ff | 38.64 (+2.64) | 38.64 (+2.64) |
+| rtt | >= 54 .. <= 66 Ohm | tt | 59.23 (+5.23) | 59.23 (+5.23) |
+| rtt | >= 54 .. <= 66 Ohm | ss | 59.72 (+5.72) | failed |
+| rtt | >= 54 .. <= 66 Ohm | ff | 58.75 (+4.75) | 58.75 (+4.75) |
+| slew_rise | >= 5 .. <= 9 V/ns | tt | 7.337 (+1.66) | 8.095 (+0.905) |
+| slew_rise | >= 5 .. <= 9 V/ns | ss | 6.268 (+1.27) | failed |
+| slew_rise | >= 5 .. <= 9 V/ns | ff | 8.435 (+0.565) | 8.885 (+0.115) |
+| slew_fall | >= 5 .. <= 9 V/ns | tt | 6.167 (+1.17) | 7.403 (+1.6) |
+| slew_fall | >= 5 .. <= 9 V/ns | ss | 6.558 (+1.56) | failed |
+| slew_fall | >= 5 .. <= 9 V/ns | ff | 7.123 (+1.88) | 7.595 (+1.4) |
+| resume_time | <= 100 ns | ss | not printed | failed |
+| resume_code_changes | <= 0 codes | ss | not printed | failed |
+| resume_trainings | <= 0 runs | ss | not printed | failed |
+| duty_1010 | >= 48 .. <= 52 % (stretch) | tt | 56.49 (-4.49, missed) | 49.62 (+1.62) |
+| duty_1010 | >= 48 .. <= 52 % (stretch) | ss | 50.2 (+1.8) | failed |
+| duty_1010 | >= 48 .. <= 52 % (stretch) | ff | 59.56 (-7.56, missed) | 54.65 (-2.65, missed) |
+| energy_8g_stretch | <= 1 pJ/bit (stretch) | tt | 0.4521 (+0.548) | 0.4708 (+0.529) |
+| eye_height | >= 70 mV (stretch) | tt | 209.4 (+139) | 216 (+146) |
+| eye_height | >= 70 mV (stretch) | ss | 184.3 (+114) | failed |
+| eye_height | >= 70 mV (stretch) | ff | 233.8 (+164) | 240.1 (+170) |
+| eye_width | >= 0.5 UI (stretch) | tt | 0.8023 (+0.302) | 0.7001 (+0.2) |
+| eye_width | >= 0.5 UI (stretch) | ss | 0.6756 (+0.176) | failed |
+| eye_width | >= 0.5 UI (stretch) | ff | 0.7964 (+0.296) | 0.7988 (+0.299) |
+| slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | tt | 7.337 (+1.66) | 6.822 (+1.82) |
+| slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | ss | 5.352 (+0.352) | failed |
+| slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | ff | 9.372 (-0.372, missed) | 8.885 (+0.115) |
+| slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | tt | 6.167 (+1.17) | 5.92 (+0.92) |
+| slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | ss | 4.921 (-0.0795, missed) | failed |
+| slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | ff | 7.81 (+1.19) | 7.595 (+1.4) |
+| sample_margin_time | >= 12.5 ps (stretch) | tt | 41.79 (+29.3) | 34.11 (+21.6) |
+| sample_margin_time | >= 12.5 ps (stretch) | ss | 27.53 (+15) | failed |
+| sample_margin_time | >= 12.5 ps (stretch) | ff | 41.23 (+28.7) | 44.1 (+31.6) |
+| sample_margin_volt | >= 10 mV (stretch) | tt | 77.62 (+67.6) | 77.31 (+67.3) |
+| sample_margin_volt | >= 10 mV (stretch) | ss | 62.43 (+52.4) | failed |
+| sample_margin_volt | >= 10 mV (stretch) | ff | 90.22 (+80.2) | 95.62 (+85.6) |
+| strobe_model_error | <= 20 % | tt | 7.885 (+12.1) | 12.09 (+7.91) |
+| strobe_model_error | <= 20 % | ss | 13.2 (+6.8) | failed |
+| strobe_model_error | <= 20 % | ff | 10.93 (+9.07) | 9.837 (+10.2) |
 
 ## Channel (bench `channel`; channel/channel.sp, a fixed board and package model)
 
@@ -192,6 +265,10 @@ leak at 105 C); codes 1 to 64 measured 288.4..466.0 ps there, about 2.8 ps a ste
 | kick charge on inn, peak-to-peak over a period (fC) | 1.03 | 0.93 | 1.17 |
 | clk input capacitance (fF) | 1.61 | 1.43 | 1.90 |
 | supply at 4 GHz (uA) | 17.1 | 16.4 | 19.2 |
+
+The offset over 40 fixed delvtrand seeds (bench `slicer_mc`, CI run of commit 44e09b5) is 31.7,
+39.3 and 29.0 mV 3-sigma at tt, ss and ff, against the 15 mV that the lane and the model state
+(pending). The NMOS latch pair counts about as much as the input pair.
 
 ## vrefdac (bench `vrefdac`; 265 devices)
 
