@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import bench_timing as timing  # noqa: E402
 from model import measure as ms  # noqa: E402
+from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 END_MARK = "MODEL_RUN_DONE"
@@ -57,10 +58,6 @@ APERTURE_DV = 0.010          # step half-height, the clk-to-q row's overdrive
 APERTURE_COARSE = np.arange(-6, 41, 2) * 1e-12      # step times from the source clock edge
 APERTURE_FINE = np.arange(-10, 11) * 0.25e-12      # then around each coarse flip
 APERTURE_SHARE = 0.6         # d = -/+0.6 dv: the 20 % and 80 % points of the aperture
-
-
-class BenchError(Exception):
-    pass
 
 
 def fail(message):
@@ -106,51 +103,20 @@ def render(template, tokens):
 
 
 class Runner:
-    """Writes each deck into the run folder, runs ngspice on one thread and checks the run's end."""
+    """Runs the bench's decks in the run folder and keeps each run's CPU time."""
 
     def __init__(self, work, header, netlist):
         self.work, self.header, self.netlist = work, header, netlist
         self.cpu = {}
-        with open(os.path.join(work, ".spiceinit"), "w") as f:
-            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-            f.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-            f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        write_spiceinit(work, [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"])
 
     def tokens(self, **extra):
         return {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, **extra}
 
     def run(self, name, text):
-        deck = os.path.join(self.work, f"{name}.sp")
-        log = os.path.join(self.work, f"{name}.log")
-        with open(deck, "w") as f:
-            f.write(text)
-        env = dict(os.environ, SPICE_USERINIT_DIR=self.work, OPENBLAS_NUM_THREADS="1")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            with open(log, "w") as lf:
-                rc = subprocess.run(["ngspice", "-b", deck], cwd=self.work, stdout=lf,
-                                    stderr=subprocess.STDOUT, env=env).returncode
-        except FileNotFoundError:
-            raise BenchError("ngspice is not on PATH") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = self.cpu.get(name, 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        with open(log, errors="replace") as f:
-            text = f.read()
-        bad = log_errors(text)
-        if rc != 0 or bad or END_MARK not in text:
-            why = "; ".join(bad[:3]) if bad else ("exit code %d" % rc if rc else "no end marker")
-            raise BenchError(f"the {name} run failed ({why}); see {log}")
-        return text
-
-
-_LOG_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
-                        r"no such command|undefined parameter|unable to open|"
-                        r"too (few|many) parameters|unknown subckt|could not find|"
-                        r"measure.*failed|^\s*warning: .*not found", re.I)
-
-
-def log_errors(text):
-    return [line.strip()[:160] for line in text.splitlines() if _LOG_ERROR.search(line)]
+        out, cpu = run_deck(self.work, name, text, END_MARK)
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
+        return out
 
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

@@ -5,8 +5,6 @@ import ast
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -14,6 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import measure as ms  # noqa: E402
+from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
 
 END_MARK = "SLICER_MC_DONE"
 
@@ -51,10 +50,6 @@ OPTIONS = ["chgtol=1e-18", "klu"]   # KLU: a third less factor time than Sparse 
 # point: the operating point of 41 balanced latches needed gmin stepping (about 2600 iterations,
 # half of a run's CPU). Each run's first decision is a forced one, and the decisions came out the
 # same as from the operating point (run r1 at tt, 41 copies).
-
-
-class BenchError(Exception):
-    pass
 
 
 def fail(message):
@@ -332,47 +327,16 @@ def statistics(offsets, seeds):
 # ---------------------------------------------------------------------------------------------
 # RUNS
 
-_LOG_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
-                        r"no such command|undefined parameter|unable to open|"
-                        r"too (few|many) parameters|unknown subckt|could not find|"
-                        r"unknown parameter|measure.*failed|^\s*warning: .*not found", re.I)
-
-
-def log_errors(text):
-    return [line.strip()[:160] for line in text.splitlines() if _LOG_ERROR.search(line)]
-
-
 class Runner:
-    """Writes each deck into the run folder, runs ngspice on one thread and checks the run's end."""
+    """Runs the bench's decks in the run folder and keeps each run's CPU time."""
 
     def __init__(self, work, header, netlist):
         self.work, self.header, self.netlist = work, header, netlist
         self.cpu = {}
-        with open(os.path.join(work, ".spiceinit"), "w") as f:
-            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-            f.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+        write_spiceinit(work)
 
     def run(self, name, text):
-        deck = os.path.join(self.work, f"{name}.sp")
-        log = os.path.join(self.work, f"{name}.log")
-        with open(deck, "w") as f:
-            f.write(text)
-        env = dict(os.environ, SPICE_USERINIT_DIR=self.work, OPENBLAS_NUM_THREADS="1")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            with open(log, "w") as lf:
-                rc = subprocess.run(["ngspice", "-b", deck], cwd=self.work, stdout=lf,
-                                    stderr=subprocess.STDOUT, env=env).returncode
-        except FileNotFoundError:
-            raise BenchError("ngspice is not on PATH") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        with open(log, errors="replace") as f:
-            out = f.read()
-        bad = log_errors(out)
-        if rc != 0 or bad or END_MARK not in out:
-            why = "; ".join(bad[:3]) if bad else ("exit code %d" % rc if rc else "no end marker")
-            raise BenchError(f"the {name} run failed ({why}); see {log}")
+        out, self.cpu[name] = run_deck(self.work, name, text, END_MARK)
         return out
 
 

@@ -3,11 +3,12 @@ import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
 
 END_MARK = "ZQCAL_MC_DONE"
 
@@ -41,10 +42,6 @@ CODE_BITS = 6
 TMAX = "2p"
 TSTOP = "0.2n"
 RESOLVED_SHARE = 0.2          # oa and ob within 20 % of opposite rails
-
-
-class BenchError(Exception):
-    pass
 
 
 def fail(message):
@@ -299,17 +296,6 @@ def read_sense(text):
     return float(rows[0][0]) * 1e-3
 
 
-_LOG_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
-                        r"no such command|undefined parameter|unable to open|"
-                        r"too (few|many) parameters|unknown subckt|could not find|"
-                        r"no such (device|parameter)|measure.*failed|^\s*warning: .*not found",
-                        re.I)
-
-
-def log_errors(text):
-    return [line.strip()[:160] for line in text.splitlines() if _LOG_ERROR.search(line)]
-
-
 _OP_LINE = re.compile(rf"^\s*(\S+)\s+=\s+({_NUMBER})\s*$")
 # Nodes that a source sets, or that follow another node through the offset source, take no node
 # set: a stale one (another code, another offset) fights the source and costs a gmin stepping.
@@ -423,40 +409,20 @@ def decision_analyses(values):
 
 
 class Runner:
-    """Writes each deck into the run folder, runs ngspice on one thread and checks the run's end."""
+    """Runs the bench's decks in the run folder and keeps their CPU time and count."""
 
     def __init__(self, work, header, netlist):
         self.work, self.header, self.netlist = work, header, netlist
         self.cpu, self.runs = 0.0, 0
-        with open(os.path.join(work, ".spiceinit"), "w") as f:
-            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-            f.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+        write_spiceinit(work)
 
     def run(self, name, code, analyses, alters="", nodesets=""):
         text = DECK.format(name=name, header=self.header, netlist=self.netlist,
                            codes=code_sources(code), nodesets=nodesets, alters=alters,
                            analyses=analyses, end=END_MARK)
-        deck = os.path.join(self.work, f"{name}.sp")
-        log = os.path.join(self.work, f"{name}.log")
-        with open(deck, "w") as f:
-            f.write(text)
-        env = dict(os.environ, SPICE_USERINIT_DIR=self.work, OPENBLAS_NUM_THREADS="1")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            with open(log, "w") as lf:
-                rc = subprocess.run(["ngspice", "-b", deck], cwd=self.work, stdout=lf,
-                                    stderr=subprocess.STDOUT, env=env).returncode
-        except FileNotFoundError:
-            raise BenchError("ngspice is not on PATH") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        out, cpu = run_deck(self.work, name, text, END_MARK)
+        self.cpu += cpu
         self.runs += 1
-        with open(log, errors="replace") as f:
-            out = f.read()
-        bad = log_errors(out)
-        if rc != 0 or bad or END_MARK not in out:
-            why = "; ".join(bad[:3]) if bad else ("exit code %d" % rc if rc else "no end marker")
-            raise BenchError(f"the {name} run failed ({why}); see {log}")
         return out
 
 

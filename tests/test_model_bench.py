@@ -113,13 +113,6 @@ def test_detector_code_ten_refused(tmp_path, monkeypatch):
         mb.run_pvt(None)
 
 
-def test_log_errors():
-    text = ("No. of Data Rows : 1\nError: unknown subckt: x1 a b zqcal\n"
-            "doAnalyses: TRAN:  Timestep too small; trouble with node x\nerrors = 0\n")
-    bad = mb.log_errors(text)
-    assert len(bad) == 2 and "unknown subckt" in bad[0] and "Timestep" in bad[1]
-
-
 def test_block_bench_stops_where_asked(tmp_path, monkeypatch):
     bench = tmp_path / "benches"
     bench.mkdir()

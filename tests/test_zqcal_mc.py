@@ -229,14 +229,6 @@ def test_read_sense_and_op():
         zq.read_op("vdd = 0.7\n")
 
 
-def test_log_errors():
-    text = ("No. of Data Rows : 1\nError: unknown subckt: xzq zq zqcal\n"
-            "doAnalyses: TRAN:  Timestep too small; trouble with node x\n"
-            "Error: no such device or model name n.xzq.npz\n")
-    bad = zq.log_errors(text)
-    assert len(bad) == 3 and "Timestep" in bad[1]
-
-
 # ---- ENVIRONMENT
 
 def run_bench(tmp_path, args, **env_changes):
