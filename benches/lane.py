@@ -2,8 +2,6 @@
 """The transistor lane at one corner: PRBS7 at 8.0 Gb/s from ser4 to the slicers, one DQ and the DQS path."""
 import argparse
 import os
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import measure as ms  # noqa: E402
 from model.bench_timing import DATA_LAUNCH, DQS_LAUNCH, UI  # noqa: E402
+from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
 
 TCK = 4 * UI                 # ck0 period, 2 GHz quadrature clocks
 T0 = 100e-12                 # first ck0 rising edge starts here (mid-swing at T0 + 10 ps)
@@ -207,28 +206,6 @@ def model_steps():
     return result
 
 
-def run_ngspice(workdir, deckfile):
-    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\n")
-        f.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-    log = os.path.join(workdir, "lane.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with open(log, "w") as lf:
-            rc = subprocess.run(["ngspice", "-b", deckfile], cwd=workdir, stdout=lf,
-                                stderr=subprocess.STDOUT).returncode
-    except FileNotFoundError:
-        fail("ngspice is not on PATH")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = open(log, errors="replace").read()
-    bad = [ln for ln in text.splitlines()
-           if ln.lower().startswith("error") or "aborted" in ln.lower() or "timestep too small" in ln.lower()]
-    if rc != 0 or bad or "LANE_TRAN_DONE" not in text:
-        fail(f"ngspice run failed (exit {rc}); {bad[:3] if bad else 'no end marker'}; see {log}")
-    return cpu
-
-
 def main():
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--bits", type=int, default=127,
@@ -268,9 +245,11 @@ def main():
     steps = None if args.codes else model_steps()
     codes = read_codes(args.codes) if args.codes else steps["codes"]
     text, vecs = deck(args, bits, tstop, behav, codes)
-    with open(os.path.join(work, "lane.sp"), "w") as f:
-        f.write(text)
-    cpu = run_ngspice(work, "lane.sp")   # its time bound is the bench's, in the sign-off configuration
+    write_spiceinit(work)
+    try:
+        _, cpu = run_deck(work, "lane", text, "LANE_TRAN_DONE")   # time bound: the bench's minutes
+    except BenchError as e:
+        fail(str(e))
 
     try:
         d = ms.load_wrdata(os.path.join(work, "lane.dat"), 1 + len(vecs))
