@@ -6,7 +6,8 @@ drvleg bench: leg and driver impedance at VDDQ/2, ZQ code range and step
 * finds the same codes on silicon.
 * Prints: ron_leg_pu_ohm, ron_leg_pd_ohm (tt codes); ron_leg_pu/pd_c0_ohm, _c63_ohm (range);
 *   step_pu_pct, step_pd_pct, step_pct (largest |R(c+1)-R(c)|/R(c) for c = tt code -4 .. +3);
-*   code240_pu, code240_pd (code nearest 240 ohm at this corner); step_own_pct (largest step
+*   code240_pu, code240_pd (code nearest 240 ohm at this corner), code216_* and code264_* (nearest
+*   216 and 264 ohm, the tx bench's extremes); step_own_pct (largest step
 *   within 4 codes of this corner's own code240, either side); ron_pu_ohm, ron_pd_ohm of the
 *   whole drv (six legs, all gates on, tt codes); zq_trip_pu/pd_rlo/_rhi: the ZQ-style trip code
 *   (largest code still >= 240 ohm, found by successive approximation) with rscale forced to 0.8
@@ -166,6 +167,31 @@ while c < 64
   end
   let c = c + 1
 end
+* codes nearest 216 and 264 ohm a leg: Ron 36 and 44 ohm, Rtt 54 and 66 ohm (the tx bench's extremes)
+let epu = abs(rpu - 216)
+let epd = abs(rpd - 216)
+let fpu = abs(rpu - 264)
+let fpd = abs(rpd - 264)
+let code216_pu = 0
+let code216_pd = 0
+let code264_pu = 0
+let code264_pd = 0
+let c = 0
+while c < 64
+  if epu[c] < epu[code216_pu]
+    let code216_pu = c
+  end
+  if epd[c] < epd[code216_pd]
+    let code216_pd = c
+  end
+  if fpu[c] < fpu[code264_pu]
+    let code264_pu = c
+  end
+  if fpd[c] < fpd[code264_pd]
+    let code264_pd = c
+  end
+  let c = c + 1
+end
 echo "ron_leg_pu_ohm = $&ron_leg_pu_ohm"
 echo "ron_leg_pd_ohm = $&ron_leg_pd_ohm"
 echo "ron_leg_pu_c0_ohm = $&ron_leg_pu_c0_ohm"
@@ -177,6 +203,10 @@ echo "step_pd_pct = $&step_pd_pct"
 echo "step_pct = $&step_pct"
 echo "code240_pu = $&code240_pu"
 echo "code240_pd = $&code240_pd"
+echo "code216_pu = $&code216_pu"
+echo "code216_pd = $&code216_pd"
+echo "code264_pu = $&code264_pu"
+echo "code264_pd = $&code264_pd"
 * largest step over this corner's own 240-ohm code -4 .. +4, either side (clipped to 0..63)
 let side = 0
 while side < 2

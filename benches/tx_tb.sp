@@ -50,19 +50,43 @@ Xdrv2 0 vddl dinb din INVx2_ASAP7_75t_L
 Cw_dinb dinb 0 {wload*cscale}
 Cw_din din 0 {wload*cscale}
 
+* ODT CODE (the pull-up code, moved apart from the driver's in the extreme runs)
+Vto0 zto0 0 {vdd*(floor(cpu/1) - 2*floor(cpu/2))}
+Vto1 zto1 0 {vdd*(floor(cpu/2) - 2*floor(cpu/4))}
+Vto2 zto2 0 {vdd*(floor(cpu/4) - 2*floor(cpu/8))}
+Vto3 zto3 0 {vdd*(floor(cpu/8) - 2*floor(cpu/16))}
+Vto4 zto4 0 {vdd*(floor(cpu/16) - 2*floor(cpu/32))}
+Vto5 zto5 0 {vdd*floor(cpu/32)}
+
+* EXTREME CODES
+* Codes nearest 216 and 264 ohm a leg (benches/drvleg_tb.sp: code216_*, code264_*), so Ron 36 and
+* 44 ohm and Rtt 54 and 66 ohm: tt 33/34 and 19/19, ss 63/63 and 47/45, ff 13/14 and 4/3. At ss
+* code 63 is 226 ohm a leg (Ron 37.7, Rtt 56.5), the lowest that calibration can reach there.
+* They ride on sources so that the control section can read them.
+Vk1 k216u 0 {vdd < 0.68 ? 63 : (vdd > 0.72 ? 13 : 33)}
+Vk2 k216d 0 {vdd < 0.68 ? 63 : (vdd > 0.72 ? 14 : 34)}
+Vk3 k264u 0 {vdd < 0.68 ? 47 : (vdd > 0.72 ? 4 : 19)}
+Vk4 k264d 0 {vdd < 0.68 ? 45 : (vdd > 0.72 ? 3 : 19)}
+Rk1 k216u 0 1meg
+Rk2 k216d 0 1meg
+Rk3 k264u 0 1meg
+Rk4 k264d 0 1meg
+
 * TRANSMITTER, CHANNEL, RECEIVE END
 Xpre din oe vgp1 vgp2 vgp3 vgn1 vgn2 vgn3 gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 vddp 0 predrv
 Xdrv gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 txp vddq 0 drv
 Xtxpad txp vddq 0 pad
 Xch txp rxp channel
 Xrxpad rxp vddt 0 pad
-Xodt rxp ten zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vddt 0 odt
+Xodt rxp ten zto0 zto1 zto2 zto3 zto4 zto5 vddt 0 odt
 .options method=gear
 
 * Run 0 is the corner's own code over 1.5 ns: settled levels (vol_mv over 0.80..0.84 ns at the
 * end of the zeros, voh_mv over 1.45..1.50 ns), slews, gaps, DCD, dwell, supply currents. Runs
 * 1..8 take vgn[3:1] = vgp[3:1] = 000..111 over 1.2 ns and measure slews and dwell against the
-* levels of run 0 (the slew code does not move the settled levels). At ss the rising pad reaches
+* levels of run 0 (the slew code does not move the settled levels). Runs 9..12 take the corner's own
+* slew code with Ron and Rtt at their extremes, (Ron, Rtt) = (36, 54), (36, 66), (44, 54), (44, 66),
+* over 1.5 ns with their own levels: dwell_ext_ps and the slews there. At ss the rising pad reaches
 * 80 % about 1.03 ns into the run, so a 1.0 ns run left every code's rising slew unmeasured. Slew is 20 to 80 % of the
 * settled swing at the TX pad. A gap is the first gate of the side turning on (vdd/2 crossing)
 * less the last gate of the other side turning off: gap_fall_ps on edge A, gap_rise_ps on edge B.
@@ -77,13 +101,63 @@ let sw = 0
 let vol = 0
 let l20 = 0
 let l80 = 0
-let sf = vector(9)
-let sr = vector(9)
-let dw = vector(9)
+let sf = vector(13)
+let sr = vector(13)
+let dw = vector(13)
 let nbad = 0
+let cvg0 = 0
+let kc = vector(4)
 let run = 0
-while run < 9
-  if run > 0
+while run < 13
+  if run > 8
+    * EXTREMES: pull-up and pull-down codes for Ron, the ODT code for Rtt
+    let ext = run - 9
+    let cu = kc[0]
+    let cd = kc[1]
+    if ext > 1
+      let cu = kc[2]
+      let cd = kc[3]
+    end
+    let ct = kc[0]
+    if ext = 1 | ext = 3
+      let ct = kc[2]
+    end
+    let b1 = vd*(cvg0 - 2*floor(cvg0/2))
+    let b2 = vd*(floor(cvg0/2) - 2*floor(cvg0/4))
+    let b3 = vd*floor(cvg0/4)
+    alter Vgn1 dc = b1
+    alter Vgn2 dc = b2
+    alter Vgn3 dc = b3
+    alter Vgp1 dc = b1
+    alter Vgp2 dc = b2
+    alter Vgp3 dc = b3
+    alter Vzu0 dc = vd*(cu - 2*floor(cu/2))
+    alter Vzu1 dc = vd*(floor(cu/2) - 2*floor(cu/4))
+    alter Vzu2 dc = vd*(floor(cu/4) - 2*floor(cu/8))
+    alter Vzu3 dc = vd*(floor(cu/8) - 2*floor(cu/16))
+    alter Vzu4 dc = vd*(floor(cu/16) - 2*floor(cu/32))
+    alter Vzu5 dc = vd*floor(cu/32)
+    alter Vzd0 dc = vd*(cd - 2*floor(cd/2))
+    alter Vzd1 dc = vd*(floor(cd/2) - 2*floor(cd/4))
+    alter Vzd2 dc = vd*(floor(cd/4) - 2*floor(cd/8))
+    alter Vzd3 dc = vd*(floor(cd/8) - 2*floor(cd/16))
+    alter Vzd4 dc = vd*(floor(cd/16) - 2*floor(cd/32))
+    alter Vzd5 dc = vd*floor(cd/32)
+    alter Vto0 dc = vd*(ct - 2*floor(ct/2))
+    alter Vto1 dc = vd*(floor(ct/2) - 2*floor(ct/4))
+    alter Vto2 dc = vd*(floor(ct/4) - 2*floor(ct/8))
+    alter Vto3 dc = vd*(floor(ct/8) - 2*floor(ct/16))
+    alter Vto4 dc = vd*(floor(ct/16) - 2*floor(ct/32))
+    alter Vto5 dc = vd*floor(ct/32)
+    tran 2p 1.5n 0 2p
+    meas tran m_vol avg v(txp) from=0.80n to=0.84n
+    meas tran m_voh avg v(txp) from=1.45n to=1.50n
+    let vol = m_vol
+    let sw = m_voh - m_vol
+    let l20 = m_vol + 0.2*sw
+    let l80 = m_vol + 0.8*sw
+  end
+  if run > 0 & run < 9
     let code = run - 1
     let b1 = vd*(code - 2*floor(code/2))
     let b2 = vd*(floor(code/2) - 2*floor(code/4))
@@ -95,9 +169,15 @@ while run < 9
     alter Vgp2 dc = b2
     alter Vgp3 dc = b3
     tran 2p 1.2n 0 2p
-  else
+  end
+  if run = 0
     tran 2p 1.5n 0 2p
     let vd = v(vddq)[0]
+    let cvg0 = floor(v(vgn1)[0]/vd + 0.5) + 2*floor(v(vgn2)[0]/vd + 0.5) + 4*floor(v(vgn3)[0]/vd + 0.5)
+    let kc[0] = floor(v(k216u)[0] + 0.5)
+    let kc[1] = floor(v(k216d)[0] + 0.5)
+    let kc[2] = floor(v(k264u)[0] + 0.5)
+    let kc[3] = floor(v(k264d)[0] + 0.5)
     meas tran m_vol avg v(txp) from=0.80n to=0.84n
     meas tran m_voh avg v(txp) from=1.45n to=1.50n
     let vol = m_vol
@@ -216,7 +296,12 @@ let slew_rise_c110_vns = sr[7]
 let slew_fall_c111_vns = sf[8]
 let slew_rise_c111_vns = sr[8]
 let dwell_ps = dw[0]
-let dwell_any_code_ps = vecmax(dw)
+let dwell_any_code_ps = vecmax(dw[0,8])
+let dwell_ext_ps = vecmax(dw[9,12])
+let slew_ext_min_vns = min(vecmin(sf[9,12]), vecmin(sr[9,12]))
+let slew_ext_max_vns = max(vecmax(sf[9,12]), vecmax(sr[9,12]))
+echo "slew_ext_min_vns = $&slew_ext_min_vns"
+echo "slew_ext_max_vns = $&slew_ext_max_vns"
 echo "slew_fall_vns = $&slew_fall_vns"
 echo "slew_rise_vns = $&slew_rise_vns"
 echo "slew_fall_early_vns = $&slew_fall_early_vns"
@@ -242,6 +327,15 @@ echo "slew_rise_c111_vns = $&slew_rise_c111_vns"
 if nbad = 0
   echo "dwell_ps = $&dwell_ps"
   echo "dwell_any_code_ps = $&dwell_any_code_ps"
+  echo "dwell_ext_ps = $&dwell_ext_ps"
+  let dwell_r36_t54_ps = dw[9]
+  let dwell_r36_t66_ps = dw[10]
+  let dwell_r44_t54_ps = dw[11]
+  let dwell_r44_t66_ps = dw[12]
+  echo "dwell_r36_t54_ps = $&dwell_r36_t54_ps"
+  echo "dwell_r36_t66_ps = $&dwell_r36_t66_ps"
+  echo "dwell_r44_t54_ps = $&dwell_r44_t54_ps"
+  echo "dwell_r44_t66_ps = $&dwell_r44_t66_ps"
 end
 .endc
 .end

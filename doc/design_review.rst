@@ -33,7 +33,7 @@ from the checks; *low* costs time or clarity.
      - high
      - Legs split 2/1/1/2, segments spaced closer than one segment's edge; vgn orders turn-on and
        release; the slew bench drives the channel.
-     - tx bench dwell_ps between 15 and 85 % of the settled swing, both edges. tx bench on the reworked pre-driver: longest dwell 12.2 ps at tt over every code, 9.9 at ss and 10.8 at ff on their codes (budget 15). The Ron and Rtt extremes were not run (pending).
+     - tx bench dwell_ps between 15 and 85 % of the settled swing, both edges. tx bench on the reworked pre-driver: longest dwell 12.2 ps at tt over every code, 9.9 at ss and 10.8 at ff on their codes (budget 15). At the extremes (tx bench runs 9 to 12) the dwell is 3.6 to 6.3 ps with Rtt 54 at every corner, but 91.8, 66.4 and 109.9 ps at tt, ss and ff with Rtt 66, where the far end's reflection holds the TX pad at 14 to 16 % (falling) and 85 to 86 % (rising) until it returns after 275 ps; the fall slew at Ron 44 and Rtt 66 is 4.86 V/ns at tt (pending).
    * - R3
      - Duty cycle: the non-overlap gap skews the pad's edges, and out_f - out_r of the strobe line
        drifts with the code.

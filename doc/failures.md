@@ -80,6 +80,14 @@ pvtdet and pre-driver rework entries from those of 2026-12-20.
 
 ## Driver, pre-driver, termination
 
+- **Dwell at the termination extremes (open).** Symptom: the tx bench's runs at Ron 36 / 44 and
+  Rtt 54 / 66 ohm (design review R2) give a longest dwell of 3.6 to 6.3 ps with Rtt 54 at every
+  corner, but 91.8 ps at tt, 66.4 at ss and 109.9 at ff with Rtt 66, and a fall slew of 4.86 V/ns
+  at Ron 44 / Rtt 66 at tt. Cause: not the segments. With Rtt 66 the far end reflects, and the
+  reflection reaches the TX pad 275 ps after the edge (two channel delays). Until then the falling
+  pad rests at 14 to 16 % of its swing and the rising pad at 85 to 86 %, on the edges of the 15 to
+  85 % band that the dwell measure scans. Open. Runs: `signoff sim benches/blocks.toml tx --corner
+  tt|ss|ff` with the extreme runs, and a scratch copy of the tt deck that wrote the TX and RX pads.
 - **drvleg bench lost its vectors.** Symptom: "no such vector vd" and 896 more errors. Cause: a `let`
   after `op` lives in that analysis's plot, which the next `op` replaces. Fix: every vector made
   before the first analysis. Run: the first `signoff sim ... drvleg --corner tt`.
