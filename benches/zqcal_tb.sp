@@ -1,4 +1,4 @@
-zqcal bench: pull-up and pull-down trip codes straight and swapped, margins, comparator current
+zqcal bench: pull-up and pull-down trip codes straight and swapped, margins, supply, reference settling
 
 * STATED COMPARATOR OFFSET
 .param zq_offset = 8m
@@ -12,7 +12,8 @@ Xpad zq vdd 0 pad
 * CONTROLS
 Vsel sel 0 0
 Vswap swap 0 0
-Ven en 0 {vdd}
+Ven en enstep {vdd}
+Venstep enstep 0 pwl(0 0 1n 0)                  $ steps en for the reference settling
 
 * CLOCK
 * 500 MHz through two inverters, with rising edges at about 0.5 and 2.5 ns.
@@ -101,6 +102,12 @@ let idd_idle_ua = 0
 let lo = 0
 let hi = 0
 let allgood = 0
+let vref_op = 0
+let vref_end = 0
+let vref_en_start_v = 0
+let tlast = 0
+let tend = 0
+let vref_en_settle_ns = 0
 * Passes of rscale: the corner's own, then 0.8 and 1.2. The model bench needs the first alone and
 * sets passes = 1, which leaves the rscale and margin figures unprinted.
 let passes = 3
@@ -111,6 +118,7 @@ let off_mv = 1000*(v(cmpn) - v(crossn))
 echo "zq_offset_mv = $&off_mv"
 let vref_err_mv = 1000*(v(xzq.vref) - vd/2)
 echo "vref_err_mv = $&vref_err_mv"
+let vref_op = v(xzq.vref)
 
 * SEARCHES
 * rs = 0 at the corner's rscale, 1 at 0.8, 2 at 1.2. trips[4*rs + 2*side + sw]: side 0 pull-up
@@ -288,6 +296,36 @@ while rs < passes
       echo "idd_idle_ua = $&idd_idle_ua"
     end
     alter Ven dc = vd
+
+    * REFERENCE SETTLING
+    * From the idle operating point, en rises at 10 ns and vref_en_settle_ns runs to the last point
+    * of vref outside 0.1 mV of its end value. The clock is stopped with the latch in precharge, as
+    * the ZQ FSM holds it while it waits, so a 0.5 ns step holds over 2 us. The end value must be the
+    * enabled operating point's within 0.02 mV, and the last microsecond must lie inside the band.
+    if passes = 3
+      alter Ven dc = 0
+      alter @venstep[pwl] = [ 0 0 10n 0 10.02n $&vd ]
+      alter @vck[pulse] = [ 0 0 0.48n 20p 20p 0.98n 2n ]
+      destroy all
+      let tend = 0
+      tran 0.5n 2u
+      let tend = time[length(time) - 1]
+      let vref_end = v(xzq.vref)[length(time) - 1]
+      let vref_en_start_v = v(xzq.vref)[0]
+      let tlast = vecmax((abs(v(xzq.vref) - vref_end) gt 0.1m) * time)
+      if tend > 1.999u
+        if abs(vref_end - vref_op) < 0.02m
+          if tlast < 1u
+            let vref_en_settle_ns = 1e9*(tlast - 10n)
+            echo "vref_en_start_v = $&vref_en_start_v"
+            echo "vref_en_settle_ns = $&vref_en_settle_ns"
+          end
+        end
+      end
+      alter Ven dc = vd
+      alter @venstep[pwl] = [ 0 0 1n 0 ]
+      alter @vck[pulse] = [ 0 $&vd 0.48n 20p 20p 0.98n 2n ]
+    end
   end
 
   let rs = rs + 1

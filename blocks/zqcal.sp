@@ -76,19 +76,19 @@ Nxc4 crossn swapb sense vdd pmos_lvt l=20n nfin=8
 * ---- PREAMP BIAS
 Nbh nbr enb vdd vdd pmos_lvt l=20n nfin=2         $ enable header
 Rbias nbr nbias {40k*rscale}                      $ 10 uA at tt, so the load drops track rscale
-Nbd nbias nbias vss vss nmos_lvt l=20n nfin=2     $ mirror diode
+Nbd nbias nbias vss vss nmos_lvt l=20n nfin=16    $ mirror diode: 7.5 mV sigma, where 2 fins (21 mV) let one draw starve the second stage
 Nbo nbias enb vss vss nmos_lvt l=20n nfin=1       $ holds both tails off while disabled
 
 * ---- PREAMP
 * Two static stages keep the latch's kick off the inputs and the reference, and divide the
 * latch's offset by their gain. The first pair runs in weak inversion (about 40 nA a fin), where
 * its gain is set by the load drop alone.
-Ntail1 tail1 nbias vss vss nmos_lvt l=20n nfin=8  $ 40 uA, 1:4 with the diode
+Ntail1 tail1 nbias vss vss nmos_lvt l=20n nfin=64 $ 40 uA, 1:4 with the diode
 Npa pan inp tail1 vss nmos_lvt l=20n nfin=512     $ input pair: sqrt(2)*30 mV/sqrt(512) = 1.9 mV sigma, most of the stated offset's budget
 Npb pap cmpn tail1 vss nmos_lvt l=20n nfin=512    $ matched to Npa
 Rla vdd pan {14k*rscale}                          $ 0.28 V drop at 20 uA: gain 5.4 to 8, and settled within the 2 ns from a code change to the next edge
 Rlb vdd pap {14k*rscale}
-Ntail2 tail2 nbias vss vss nmos_lvt l=20n nfin=4  $ 20 uA
+Ntail2 tail2 nbias vss vss nmos_lvt l=20n nfin=32 $ 20 uA
 Nsa san pap tail2 vss nmos_lvt l=20n nfin=64      $ second pair: 5.3 mV sigma, under 1 mV at the input after the first stage
 Nsb sap pan tail2 vss nmos_lvt l=20n nfin=64      $ matched to Nsa
 Rsa vdd san {20k*rscale}                          $ 0.2 V drop: gain 4 to 6, latch inputs at ~0.5 V

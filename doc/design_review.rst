@@ -152,7 +152,7 @@ from the checks; *low* costs time or clarity.
      - A stated comparator offset as a bench source in every zqcal run, with the trim range holding
        the 240 ohm code plus the offset at every corner; the zqcal_mc bench bounds the offset
        (project row zqcal_offset_3sigma, at most 8 mV).
-     - zqcal bench at tt, ss, ff (margin_lo_lsb, margin_hi_lsb) and zqcal_mc bench at tt, ss, ff. The zqcal comparator has a stated offset of 8 mV (15 mV cannot fit the trim range at ss with rscale 1.2), a bench source behind the crossing in every run; highest trip 61 at ss. zqcal_mc (50 fixed seeds, delvtrand from sigvt1/sqrt(nfin) on 34 comparator devices, offset from clocked decisions of the whole block): 3-sigma 6.97, 7.96 and 6.81 mV at tt, ss and ff, so the row is met at every corner, with 0.04 mV to spare at ss. The 2-fin bias diode is the weak point (Design failures, zqcal); a larger bias is not in the block yet (pending zqcal-offset-margin).
+     - zqcal bench at tt, ss, ff (margin_lo_lsb, margin_hi_lsb) and zqcal_mc bench at tt, ss, ff. The zqcal comparator has a stated offset of 8 mV (15 mV cannot fit the trim range at ss with rscale 1.2), a bench source behind the crossing in every run; highest trip 61 at ss. zqcal_mc (50 fixed seeds, delvtrand from sigvt1/sqrt(nfin) on 34 comparator devices, offset from clocked decisions of the whole block): 3-sigma 6.97, 7.96 and 6.81 mV at tt, ss and ff on the first bias, with 0.04 mV to spare at ss, because a 3-sigma draw of the 2-fin bias diode starved the second stage (Design failures, zqcal). With the bias at 16, 64 and 32 fins: 6.18, 6.63 and 6.03 mV (zqcal_mc runs of 2026-12-20), every trip code kept but one (57 to 56 at ss, rscale 0.8), and the ZQ FSM waits 260 cycles after zq_en for the reference (vref_en_settle_ns 199, 347 and 135 at tt, ss and ff; zqcal bench at ss rerun on the merged tree).
    * - V8
      - The bench DQS left at the typical DQ latency at every corner, and a model assuming edge
        alignment would train the ss strobe about 35 ps early while model_eye_error passed.

@@ -27,14 +27,16 @@ module dq_zq
 );
 
   localparam int SETTLE = 4;          // zq_clk cycles from a code change to the comparator read
+  localparam int ENABLE_WAIT = 260;   // cycles from zq_en to the first probe, 1.5 times vref's settling
 
-  typedef enum logic [2:0] {IDLE, PROBE, READ, CHECK, FINISH} state_t;
+  typedef enum logic [2:0] {IDLE, ENABLE, PROBE, READ, CHECK, FINISH} state_t;
 
   state_t     state;
   logic [1:0] search;                 // 0, 1: pull-up straight, swapped; 2, 3: pull-down
   logic [2:0] bit_index;
   logic [5:0] low;                    // every code below low reads 1
   logic [2:0] wait_count;
+  logic [8:0] enable_count;
   logic       cmp_q;
   logic [5:0] probe;
   logic [5:0] trip_a, trip_b;
@@ -65,6 +67,7 @@ module dq_zq
       bit_index   <= '0;
       low         <= '0;
       wait_count  <= '0;
+      enable_count <= '0;
       zq_en       <= 1'b0;
       zq_clk_en   <= 1'b0;
       probe_pu    <= ZPU_TYP;
@@ -86,7 +89,7 @@ module dq_zq
             zpd <= wdata[13:8];
           end else if (start) begin
             zq_en       <= 1'b1;
-            zq_clk_en   <= 1'b1;
+            enable_count <= '0;
             search      <= 2'd0;
             bit_index   <= 3'd5;
             low         <= '0;
@@ -95,8 +98,19 @@ module dq_zq
             err_pu_rail <= 1'b0;
             err_pd_rail <= 1'b0;
             err_spread  <= 1'b0;
-            state       <= PROBE;
+            state       <= ENABLE;
           end
+
+        // REFERENCE SETTLING
+        // The comparator clock stays off, so the latch is held in precharge as in the zqcal bench's
+        // settling run.
+        ENABLE: begin
+          enable_count <= enable_count + 9'd1;
+          if (enable_count == ENABLE_WAIT[8:0] - 9'd1) begin
+            zq_clk_en <= 1'b1;
+            state     <= PROBE;
+          end
+        end
 
         // SUCCESSIVE APPROXIMATION
         PROBE: begin

@@ -301,11 +301,13 @@ pull-down is searched against the second replica's pull-up at the rounded mean o
 |---|---|---|---|
 | pull-up trips | 28 / 23 | 61 / 53 | 10 / 7 |
 | pull-down trips (against pull-up code) | 25 / 29 (26) | 53 / 60 (57) | 8 / 11 (9) |
-| pull-up ; pull-down trips at rscale 0.8 | 27/22 ; 24/28 | 57/50 ; 51/57 | 10/7 ; 8/11 |
+| pull-up ; pull-down trips at rscale 0.8 | 27/22 ; 24/28 | 57/50 ; 51/56 | 10/7 ; 8/11 |
 | pull-up ; pull-down trips at rscale 1.2 | 30/25 ; 27/32 | 61/53 ; 53/60 | 12/9 ; 11/14 |
 | smallest margin of any trip to code 0 / 63 (LSB) | 22 / 31 | 50 / 2 | 7 / 49 |
 | reference error against VDDQ/2 (mV) | -0.009 | -0.082 | +0.033 |
-| comparator supply, enabled / idle (uA) | 71.6 / 0.10 | 55.7 / 0.72 | 97.6 / 0.07 |
+| comparator supply, enabled / idle (uA) | 85.9 / 0.11 | 69.0 / 0.83 | 115.4 / 0.08 |
+| reference with en = 0, settling start (V) | 0.419 | 0.619 | 0.268 |
+| reference settling after en, within 0.1 mV (ns) | 199 | 347 | 135 |
 
 The stated offset is bounded by the zqcal_mc bench: 50 fixed seeds, each drawing delvtrand with a
 sigma of sigvt1/sqrt(nfin) on the 34 comparator devices, and the offset found from clocked decisions
@@ -313,12 +315,13 @@ of the whole block at the 240 ohm code (runs of `signoff sim signoff/coolant_dq.
 
 | figure (mV) | tt | ss | ff |
 |---|---|---|---|
-| offset, 3 sigma (row zqcal_offset_3sigma, at most 8) | 6.97 | 7.96 | 6.81 |
-| offset mean / sigma | 0.18 / 2.32 | 0.15 / 2.65 | 0.21 / 2.27 |
-| worst seed (offset) | 5 (6.09) | 5 (6.90) | 17 (5.89) |
+| offset, 3 sigma (row zqcal_offset_3sigma, at most 8) | 6.18 | 6.63 | 6.03 |
+| offset mean / sigma | 0.12 / 2.06 | 0.09 / 2.21 | 0.12 / 2.01 |
+| worst seed (offset) | 17 (5.89) | 17 (5.89) | 17 (5.81) |
 
-After en rises the reference needs about 0.4 us to settle within 0.1 mV at
-ss (a scratch run), so the ZQ FSM's first decision must wait that long.
+The settling is measured from the operating point with en = 0, where leakage holds the reference,
+with the comparator clock stopped as the ZQ FSM keeps it. The FSM waits 260 cycles (0.52 us) after
+zq_en before its first probe.
 
 ## pvtdet_p and pvtdet_n (bench `pvtdet`; 45 and 47 devices)
 

@@ -406,16 +406,34 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
 - **The stated offset is bounded with no margin at ss.** Symptom: the zqcal_mc bench gives a 3-sigma
   offset of 7.96 mV at ss against the stated 8 mV (6.97 at tt, 6.81 at ff). Seed 3 reads +6.0 mV at
   ss although its preamp null lies within 1 mV of the nominal one. Cause: the preamp's mirror diode
-  Nbd has 2 fins (21 mV sigma) against tails of 8 and 4 fins. Seed 3 draws Nbd 3.3 sigma high, so
-  both tails carry far more than their share, the first stage's load drop takes the second stage's
-  headroom, and the latch's own offset is no longer divided by the preamp's gain. With Nbd alone set
-  to zero the same seed reads 0.46 mV. The linear sum of single-device shifts at ss is 2.25 mV sigma
+  Nbd has 2 fins (21 mV sigma) against tails of 8 and 4 fins. Seed 3 draws Nbd 3.3 sigma (delvtrand
+  +70 mV, a stronger diode), so nbias falls from 0.31 to 0.26 V at ss and the tails carry about 0.4
+  of their share (tail1 10 uA against 25). Both stages run in weak inversion, where the gain follows
+  the load drop, so the latch's own offset is no longer divided by the preamp's gain. With Nbd alone
+  set to zero the same seed reads 0.46 mV. A draw the other way (-3 sigma) takes tail1 to 44 uA and
+  leaves tail2 0.12 V of headroom. The linear sum of single-device shifts at ss is 2.25 mV sigma
   (first pair 1.88, second pair 0.98, latch pair 0.58, regenerative NMOS 0.46 mV), against 2.65 mV
-  from the 50 seeds. Fix: none in the block, because the row is met at every corner. A scratch run at
-  ss with Nbd, Ntail1 and Ntail2 at 16, 64 and 32 fins gave 6.63 mV, but it also moves the first
-  stage's load drop at ss from 0.21 to 0.28 V, so it needs the zqcal bench at every corner before it
-  can go in. Runs: `signoff sim ... zqcal_mc --corner C`, and scratch runs of the bench's functions
-  on single devices and on the larger bias at ss.
+  from the 50 seeds. Fix: Nbd, Ntail1 and Ntail2 at 16, 64 and 32 fins, with the same 1:4 and 1:2
+  ratios. A 3-sigma draw of the diode now moves tail1 from 33 uA to 20 or 52 uA at ss (11 or 44 uA
+  about 25 uA before). The high draw leaves tail2 0.06 V (0.12 V before), and the 50 seeds still
+  improve. The lower fin density also brings the currents to the 10, 40 and 20 uA the sizes were
+  written for (8.6, 32 and 17 uA at tt before), so the first stage's load drop at ss goes from 0.21
+  to 0.28 V and the enabled comparator draws 13 to 18 uA more. zqcal_mc: 6.18, 6.63 and 6.03 mV at
+  tt, ss and ff. The zqcal bench keeps every trip code of the old bias at every corner and rscale
+  but one (the swapped pull-down at ss with rscale 0.8, 57 to 56), with the same margins (22 / 31,
+  50 / 2 and 7 / 49 LSB at tt, ss and ff). A 32/128/64-fin bias gave 6.51 mV at ss, and the same
+  with 52 kohm of Rbias (old currents) 6.74 mV. We kept 16/64/32, because the larger bias buys
+  0.1 mV and takes more of the second stage's headroom on a high draw. Runs: `signoff sim ...
+  zqcal_mc --corner C` and `signoff sim ... zqcal --corner C` of 2026-12-20, and scratch operating
+  points and zqcal_mc runs of the three biases at ss.
+- **The first comparator read came before the reference had settled.** Symptom: the ZQ FSM read the
+  comparator 5 cycles (10 ns) after raising zq_en, while vref starts from its idle level (0.62 V at
+  ss, held there by the header's leakage) and needs 0.35 us at ss to come within 0.1 mV of its
+  final value. Cause: the 30k/30k string on 2 pF, about 43 ns at ss with rscale and cscale at 1.2.
+  Fix: the FSM waits 260 cycles (0.52 us, 1.5 times the ss figure) after zq_en with the comparator
+  clock off, and the zqcal bench measures the settling from the idle operating point
+  (vref_en_settle_ns 199, 347 and 135 ns at tt, ss and ff). Runs: `signoff sim ... zqcal --corner C`
+  and `signoff sim ... logic` of 2026-12-20.
 
 ## PVT detectors
 

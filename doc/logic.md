@@ -65,8 +65,10 @@ sequence goes on to `train_done`.
 
 1. ZQ: four successive-approximation searches of six probes, pull-up straight (`zq_sel` 0,
    `zq_swap` 0), pull-up swapped, then pull-down straight and swapped against the averaged
-   pull-up code. Each probe waits 4 `zq_clk` cycles before the comparator is read. The trip code
-   is the lowest code where `zq_cmp` reads 0, and 63 when it never does. The code loaded is
+   pull-up code. `zq_en` rises 260 cycles (0.52 us) before the first probe, with `zq_clk` still
+   off, because zqcal's reference needs 0.35 us at ss to settle within 0.1 mV from its idle level.
+   Each probe waits 4 `zq_clk` cycles before the comparator is read. The trip code is the lowest
+   code where `zq_cmp` reads 0, and 63 when it never does. The code loaded is
    (straight + swapped + 1) / 2.
 2. PVT: `pvt_en` for 2 cycles, then 8 launches on `pvt_clk`. The codes pass a two-flop
    synchroniser and each launch is sampled 3 cycles later. A code read by at least 5 of the 8
