@@ -4,7 +4,7 @@ vrefdac bench: levels, LSB, code for 0.50 V, supply current, power-down, settlin
 * One DAC instance xc on its own supply, codes from sources changed with alter between analyses, the
 * byte's 16 slicers on its vref (8 clocked by clk_r, 8 by clk_f, the byte's rising and falling
 * slicers), on their own supply. Three steps: operating points, two settling transients with the
-* slicers idle (clocks low, inp 0.30 V), then a short transient with the slicers deciding.
+* slicers idle (clk_r low, clk_f high, inp 0.30 V), then a short transient with the slicers deciding.
 * Operating points on xc: codes 0, 63, 32, the code nearest 0.50 V (c = round((0.5 V - vref(0)) /
 * LSB)), c + 1, and en = 0 at code c.
 *   vref_c0_mv, vref_c32_mv, vref_c63_mv; lsb_mv = (vref(63) - vref(0)) / 63
@@ -17,10 +17,12 @@ vrefdac bench: levels, LSB, code for 0.50 V, supply current, power-down, settlin
 * code edge (the corners of Vbk's PWL are breakpoints), at most 50 ps after it; see Vbk.
 *   settle_fs_ns   full-scale step, code 0 -> 63 (all bits together)
 *   settle_lsb_ns  one-LSB step, code c -> c + 1 (the training's step near 0.50 V)
-* Kickback: xc at code c; 16 clock periods at 4 GHz (20 ps edges) from 1 ns; every inp from one source,
-* a 0.30 / 0.70 V pattern 1100 at 125 ps a bit, so at each edge the 8 deciding slicers decide the same
-* way and every slicer flips its decision each period.
-*   kick_dv_mv   largest |vref - vref(0.95 ns)| from 0.95 ns to 5.2 ns (before the first edge to the end)
+* Kickback: xc at code c; 8 clock periods at 4 GHz (20 ps edges) from 1 ns, with the strobe path's idle
+* state and opening: clk_r low and clk_f high before the burst, clk_r rising and clk_f falling at 1 ns,
+* then complementary (clk_f is clk_r half a period later); every inp from one source, a 0.30 / 0.70 V
+* pattern 1100 at 125 ps a bit, so at each edge the 8 deciding slicers decide the same way and every
+* slicer flips its decision each period.
+*   kick_dv_mv   largest |vref - vref(0.95 ns)| from 0.95 ns to 3.2 ns (before the first edge to the end)
 
 Vsc vsc 0 {vdd}
 Vss vss_sl 0 {vdd}
@@ -52,9 +54,11 @@ Vbk bk 0 pwl(0 0 1n 0 1.002n 0 1.004n 0 1.006n 0 1.008n 0 1.010n 0 1.012n 0 1.01
 Rbk bk 0 1k
 xc c0 c1 c2 c3 c4 c5 en vref_c vsc 0 vrefdac
 
-* the byte's 16 slicers on xc's vref (idle until the kickback run: clocks low, inp 0.30 V)
+* the byte's 16 slicers on xc's vref (idle until the kickback run: clk_r low, clk_f high, inp 0.30 V).
+* clk_f idles high as dqsdly's out_f does with its gate closed, so the first strobe edge puts 8 slicers
+* into evaluation and 8 into precharge, and their kicks partly cancel.
 Vckr clk_r 0 pulse(0 0 1n 20p 20p 105p 250p 16)
-Vckf clk_f 0 pulse(0 0 1.125n 20p 20p 105p 250p 16)
+Vckf clk_f 0 pulse({vdd} {vdd} 1n 20p 20p 105p 250p 16)
 Vinp inp 0 pulse(0.3 0.3 1.057n 10p 10p 240p 500p 8)
 xr1 inp vref_c clk_r qr1 qbr1 vss_sl 0 slicer
 xr2 inp vref_c clk_r qr2 qbr2 vss_sl 0 slicer
@@ -78,6 +82,13 @@ Cqf1 qf1 0 1f
 * at their metastable point)
 .ic v(qr1)=0 v(qr2)=0 v(qr3)=0 v(qr4)=0 v(qr5)=0 v(qr6)=0 v(qr7)=0 v(qr8)=0
 .ic v(qf1)=0 v(qf2)=0 v(qf3)=0 v(qf4)=0 v(qf5)=0 v(qf6)=0 v(qf7)=0 v(qf8)=0
+* start the falling group decided on inp 0.30 V (ob low, qb high): with clk_f high the operating point
+* left their StrongARM latches at the metastable point, and 8 of them resolving at once stopped the
+* settling runs 5 ps in ("timestep too small")
+.ic v(xf1.oa)={vdd} v(xf1.ob)=0 v(qbf1)={vdd} v(xf2.oa)={vdd} v(xf2.ob)=0 v(qbf2)={vdd}
+.ic v(xf3.oa)={vdd} v(xf3.ob)=0 v(qbf3)={vdd} v(xf4.oa)={vdd} v(xf4.ob)=0 v(qbf4)={vdd}
+.ic v(xf5.oa)={vdd} v(xf5.ob)=0 v(qbf5)={vdd} v(xf6.oa)={vdd} v(xf6.ob)=0 v(qbf6)={vdd}
+.ic v(xf7.oa)={vdd} v(xf7.ob)=0 v(qbf7)={vdd} v(xf8.oa)={vdd} v(xf8.ob)=0 v(qbf8)={vdd}
 
 .control
 * ---- operating points
@@ -224,7 +235,7 @@ alter @vc3[pwl] = [ 0 $bv3 1n $bv3 ]
 alter @vc4[pwl] = [ 0 $bv4 1n $bv4 ]
 alter @vc5[pwl] = [ 0 $bv5 1n $bv5 ]
 alter @vckr[pulse] = [ 0 $vddval 1n 20p 20p 105p 250p 8 ]
-alter @vckf[pulse] = [ 0 $vddval 1.125n 20p 20p 105p 250p 8 ]
+alter @vckf[pulse] = [ $vddval 0 1n 20p 20p 105p 250p 8 ]
 alter @vinp[pulse] = [ 0.3 0.7 1.057n 10p 10p 240p 500p 4 ]
 tran 2p 3.2n
 meas tran vset find v(vref_c) at=0.95n

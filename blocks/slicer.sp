@@ -2,13 +2,13 @@
 .subckt slicer inp inn clk q qb vdd vss params: m=1
 * m scales every device and wire load: the lane stands for 7 of the byte's dummy slicers with one m=7 copy
 * --- StrongARM core
-N0  t   clk vss vss nmos_lvt l=20n nfin={20*m}  $ tail switch: half the pair's fins keeps regeneration fast at ss and clk load moderate
-N1  xa  inp t   vss nmos_lvt l=20n nfin={40*m}  $ input pair: 40 fins sets noise and offset against kick charge on VREF (see datasheet)
-N2  xb  inn t   vss nmos_lvt l=20n nfin={40*m}  $ input pair: matched to N1
-N3  oa  ob  xa  vss nmos_lvt l=20n nfin={8*m}   $ NMOS latch pair: 1/5 of the input pair, regeneration gain without loading xa/xb
-N4  ob  oa  xb  vss nmos_lvt l=20n nfin={8*m}   $ NMOS latch pair: matched to N3
-N5  oa  ob  vdd vdd pmos_lvt l=20n nfin={4*m}   $ PMOS latch pair: restores the losing side to vdd, half the NMOS pair
-N6  ob  oa  vdd vdd pmos_lvt l=20n nfin={4*m}   $ PMOS latch pair: matched to N5
+N0  t   clk vss vss nmos_lvt l=20n nfin={12*m}  $ tail switch: 12 fins keep the pair's overdrive low, clk-to-q 31 ps at ss (a smaller tail passed 35)
+N1  xa  inp t   vss nmos_rvt l=20n nfin={140*m} $ input pair: 140 rvt fins (more gain than lvt) hold the offset to 13.4 mV 3-sigma at ss, VREF kick 4.6 mV at ff
+N2  xb  inn t   vss nmos_rvt l=20n nfin={140*m} $ input pair: matched to N1
+N3  oa  ob  xa  vss nmos_slvt l=20n nfin={24*m} $ NMOS latch pair: 24 fins cut its offset share (4.5 mV a sigma a device at 8 lvt fins), slvt for fast regeneration
+N4  ob  oa  xb  vss nmos_slvt l=20n nfin={24*m} $ NMOS latch pair: matched to N3
+N5  oa  ob  vdd vdd pmos_lvt l=20n nfin={8*m}   $ PMOS latch pair: restores the losing side to vdd, a third of the NMOS pair
+N6  ob  oa  vdd vdd pmos_lvt l=20n nfin={8*m}   $ PMOS latch pair: matched to N5
 N7  oa  clk vdd vdd pmos_lvt l=20n nfin={3*m}   $ precharge of oa: back to vdd within the 125 ps low phase at ss
 N8  ob  clk vdd vdd pmos_lvt l=20n nfin={3*m}   $ precharge of ob: matched to N7
 N9  xa  clk vdd vdd pmos_lvt l=20n nfin={2*m}   $ precharge of xa: removes the previous decision's memory

@@ -257,25 +257,34 @@ leak at 105 C); codes 1 to 64 measured 288.4..466.0 ps there, about 2.8 ps a ste
 
 ## slicer (bench `slicer`; 23 devices)
 
+A 140-fin rvt input pair on a 12-fin tail, a 24-fin slvt NMOS latch pair and an 8-fin PMOS latch
+pair, sized for the 15 mV offset. Runs: `signoff sim benches/blocks.toml slicer --corner C` and
+`signoff sim signoff/coolant_dq.toml slicer_mc --corner C`, 2026-12-20.
+
 | figure | tt | ss | ff |
 |---|---|---|---|
-| clk to q, 10 mV (ps; budget <= 35 at ss) | 17.9 | 24.7 | 13.4 |
-| clk to q, 50 / 200 mV (ps) | 15.8 / 15.4 | 21.6 / 20.8 | 11.8 / 11.8 |
+| clk to q, 10 mV (ps; budget <= 35 at ss) | 23.6 | 31.3 | 18.7 |
+| clk to q, 50 / 200 mV (ps) | 21.9 / 22.6 | 28.9 / 29.9 | 17.1 / 17.6 |
 | wrong decisions | 0 | 0 | 0 |
-| kick charge on inn, peak-to-peak over a period (fC) | 1.03 | 0.93 | 1.17 |
-| clk input capacitance (fF) | 1.61 | 1.43 | 1.90 |
-| supply at 4 GHz (uA) | 17.1 | 16.4 | 19.2 |
+| kick charge on inn, peak-to-peak over a period (fC) | 3.76 | 3.41 | 4.27 |
+| clk input capacitance (fF) | 1.18 | 1.05 | 1.39 |
+| supply at 4 GHz (uA) | 33.5 | 31.3 | 38.1 |
+| offset over 40 delvtrand seeds, 3-sigma (mV; limit <= 15) | 12.38 | 13.41 | 11.96 |
+| offset sigma / mean (mV) | 3.89 / 0.71 | 4.15 / 0.95 | 3.78 / 0.63 |
 
-The offset over 40 fixed delvtrand seeds (bench `slicer_mc`, CI run of commit 44e09b5) is 31.7,
-39.3 and 29.0 mV 3-sigma at tt, ss and ff, against the 15 mV that the lane and the model state
-(pending). The NMOS latch pair counts about as much as the input pair.
+The 40-fin lvt slicer before it read 31.7, 39.3 and 29.0 mV 3-sigma (CI run of commit 44e09b5) with
+17.9 / 24.7 / 13.4 ps clk-to-q at 10 mV and 1.03 / 0.93 / 1.17 fC of kick charge. The model and lane
+tables (CI run of commit 44e09b5) still hold the 40-fin slicer's figures, and the noise and aperture
+of the resized slicer come from the model bench, which has not been run on it yet.
 
 ## vrefdac (bench `vrefdac`; 265 devices)
 
 Resistor string (9.7 kohm) with a row/column select: each of the 64 taps has one transmission gate
 onto its row node, gated straight by its column line; 8 row gates join the rows to vref; two
-break-before-make 3-to-8 decoders; 2.6 pF of decoupling. Columns from `signoff sim ... vrefdac
---corner C`.
+break-before-make 3-to-8 decoders; 2.6 pF of decoupling. Runs: `signoff sim benches/blocks.toml
+vrefdac --corner C`, 2026-12-20, with the resized slicer and the strobe path's idle state (clk_r
+low, clk_f high as dqsdly's out_f rests with its gate closed), so the first strobe edge puts 8
+slicers into evaluation and 8 into precharge.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -283,13 +292,26 @@ break-before-make 3-to-8 decoders; 2.6 pF of decoupling. Columns from `signoff s
 | step (mV; budget <= 5) | 4.44 | 4.21 | 4.67 |
 | code nearest 0.50 V (its level, mV) | 34 (501.10) | 40 (501.71) | 28 (498.15) |
 | supply (uA; budget <= 100) | 71.71 | 57.12 | 94.10 |
-| settling, code 0 to 63, to 1 mV (ns; budget <= 20) | 15.66 | 22.22 (miss) | 10.43 |
-| settling, one step, to 1 mV (ns) | 9.79 | 11.85 | 7.56 |
-| 16 slicers deciding alike: VREF excursion (mV; budget <= 5) | 3.83 | 2.90 | 5.23 (miss) |
+| settling, code 0 to 63, to 1 mV (ns; budget <= 20) | 16.02 | 22.58 (miss) | 10.80 |
+| settling, one step, to 1 mV (ns) | 10.01 | 12.05 | 7.79 |
+| 16 slicers deciding alike: VREF excursion (mV; budget <= 5) | 3.25 | 2.81 | 4.60 |
 | vref / supply with en = 0 (mV / uA) | 699.95 / 0.035 | 664.80 / 0.305 | 734.95 / 0.032 |
 
 A scratch sweep of all 64 codes (not a committed bench) found them monotonic: steps 4.437..4.447 mV
 at tt (largest INL 0.008 mV), 3.84..4.30 mV at ss (INL 0.44 mV, off-gate leakage at 105 C).
+
+With 2.3 pF of decoupling the same bench gave 20.22 ns of full-scale settling at ss and a 5.16 mV
+kick at ff, both over budget, so 2.6 pF stays.
+
+At the crossed corners we ran the vrefdac and slicer benches on the resized slicer one corner at a
+time (`signoff sim` on the crossings of `scripts/crossed.py`, 2026-12-20), and
+doc/crossed_corners.md still holds the 40-fin slicer's figures.
+
+| figure | ss_cold | ff_hot_low | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|
+| vrefdac settling, code 0 to 63 (ns; budget <= 20) | 22.36 (miss) | 10.79 | 11.15 | 22.26 (miss) |
+| vrefdac byte kick (mV; budget <= 5) | 2.62 | 4.65 | 4.09 | 3.12 |
+| slicer clk to q, 10 mV (ps) | 29.7 | 22.1 | not run | not run |
 
 ## zqcal (bench `zqcal`; 82 devices and two drvleg replicas)
 

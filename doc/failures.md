@@ -233,9 +233,24 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
   strobe starts: both slicer groups idle in precharge, so the first rising edge draws 8 slicers'
   gate charge with nothing giving it back. With clk_f idling high (the falling-edge slicers parked
   decided) a scratch copy of the kick run gave 2.87 / 2.41 / 4.02 mV, a change to the strobe path's
-  idle state that was not made. The slicer stays at 40 fins. Runs: `signoff sim ... slicer_mc` at
-  each corner; `signoff sim benches/blocks.toml vrefdac --corner tt|ss|ff` and scratch kick decks
-  on the resized slicer.
+  idle state that was not made then. The slicer stayed at 40 fins. Runs: `signoff sim ...
+  slicer_mc` at each corner; `signoff sim benches/blocks.toml vrefdac --corner tt|ss|ff` and
+  scratch kick decks on the resized slicer.
+- **The resize kept, once the falling slicers' clock idles high (second attempt).** Symptom: the
+  40-fin slicer's offset as above. Cause: the kick step at the strobe's start came from both slicer
+  groups idling in precharge. Fix: input pair 140 fins rvt, NMOS latch 24 fins slvt, PMOS latch 8,
+  tail 12, with clk_f resting high as dqsdly's out_f now does while its gate is closed, so the first
+  strobe edge sends 8 slicers into evaluation and 8 into precharge. The vrefdac bench starts clk_f
+  high and sets the falling group's latches by .ic, because the operating point left them at the
+  metastable point and 8 of them resolving at once stopped the settling runs 5 ps in. Results at
+  tt / ss / ff: offset 12.38 / 13.41 / 11.96 mV 3-sigma, clk-to-q at 10 mV 23.6 / 31.3 / 18.7 ps,
+  kick charge 3.76 / 3.41 / 4.27 fC, byte kick 3.25 / 2.81 / 4.60 mV (budget 5). The excursion
+  left is data-dependent (+3.5 / -4.6 mV at ff, repeating with the 1100 pattern), not a start-up
+  step. Note that 8 kick charges over 5 mV asks for 6.8 pF at ff by the sizing rule, against 2.08
+  pF there; the bench meets the budget because the kick charge is a peak-to-peak on an ideal
+  source and most of it comes back within the period. Runs: `signoff sim signoff/coolant_dq.toml
+  slicer_mc --corner tt|ss|ff`, `signoff sim benches/blocks.toml slicer|vrefdac --corner
+  tt|ss|ff` (2026-12-20), and a scratch copy of the kick run at ff for the waveform.
 - **slicer_mc: the offset followed the time step.** Symptom: a 2 ps maximum step read 13.1 mV where
   0.25 and 0.5 ps read 14.1 on one sample. Cause: with the default chgtol (1e-14 C) the truncation
   error control never acts on fF node charges, so the step is the maximum step; a 5 ps maximum step
@@ -283,6 +298,13 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
   timing nodes need a defined DC state before it can go in. Runs: `signoff sim benches/blocks.toml
   vrefdac --corner ss|ff`, `scripts/crossed.py --bench vrefdac`, and `model.py --only slicer,vref`
   at ss and ff on the changed block.
+- **Less decoupling for ss settling (second attempt at vrefdac-settle-ss, not kept).** Symptom:
+  full-scale settling 22.58 ns at ss (budget 20) with the resized slicer. Tried: Cdec from 2.6 to
+  2.3 pF, counting on the smaller kick of complementary clocks. Result: 20.22 ns at ss and a 5.16 mV
+  kick at ff, both over budget. Cause: settling grows with C and the kick falls with it, and the
+  product of ss settling and ff kick stayed near 104 ns mV at both values, where the two budgets
+  allow 100, so no Cdec meets both. Fix: none, Cdec stays 2.6 pF. Runs: `signoff sim
+  benches/blocks.toml vrefdac --corner ss|ff` at 2.6 and 2.3 pF, 2026-12-20.
 - **vrefdac: 813 transistors, a third of the lane.** Symptom: the lane's CPU went up with the second
   pass; device evaluation dominates the lane. Cause: per-tap decode (a NAND2 and an inverter a tap)
   and one-hot gates. Fix: third pass, row/column select (tap gates driven straight by the column
