@@ -8,7 +8,7 @@ dqsdly bench: delay table, range, step, out_f - out_r, supply current, the enabl
 * 1.90 at ff, measured as the charge of one clk edge / vdd on blocks/slicer.sp) and the logic's
 * capture clock (2 fF), design review R7. Eight real slicers on each output cost ~5x the CPU.
 * Timetable (ns): window, code, half, code set at S, burst at B (two pulses)
-*   pre  0    0   0      0.1      flushes the DC state of the enable flops
+*   pre  0    0   0      0.1      flushes the DC state of the enable flop
 *   w0   0    0   1.0    1.6
 *   w1   1    0   2.5    3.1
 *   w2   2    0   4.0    4.6
@@ -34,11 +34,14 @@ dqsdly bench: delay table, range, step, out_f - out_r, supply current, the enabl
 *   rf_err_max_ps      largest |(out_f rise - in fall) - (out_r rise - in rise)| over the 12 windows,
 *                      i.e. out_f - out_r against half a period
 *   idd_ua             average block supply current, code 128, 4 GHz, en = 1, output loads included
-*   runt_count         pulses on out_r or out_f (above 0.1 vdd) whose peak is under 0.9 vdd or whose
-*                      width at vdd/2 is under 100 ps (80 % of the 125 ps high phase), in wC from
-*                      29.1 ns (in running 1 ns) to 33.4 ns: the enable toggles
+*   runt_count         pulses on out_r (high, above 0.1 vdd) or out_f (low, below 0.9 vdd; out_f
+*                      idles high) whose far level misses 0.9 or 0.1 vdd or whose width at vdd/2 is
+*                      under 100 ps (80 % of the 125 ps phase), in wC from 29.1 ns (in running 1 ns)
+*                      to 33.4 ns: the enable toggles
 *   start_runt_count   the same over 28.1..29.1 ns: the first pulses after a code change in a quiet
 *                      line; pulses_wc counts all pulses
+*   unpaired_count     out_r rising edges with no out_f falling edge within 40 ps, and the reverse,
+*                      in wC: the gate must open and close both outputs on the same strobe edge
 * A second run (after the figures above) starts from the operating point at code 127 with a run-in
 * burst, then keeps in low for 100 ns while the code goes to 255 with half = 1 at 31 ns (every load
 * switched on with its node at rest) and to 128 with half = 0 at 61 ns (seven loads and every twin
@@ -157,7 +160,7 @@ if iavg gt 0
   let missing = missing + 1
 end
 let idd_ua = -iavg*1e6
-* ---- runts in window wC: pulses above 0.1 vdd, their peak and their width at vdd/2
+* ---- runts in window wC: pulses away from each output's idle level, their far level and width
 let vlo = 0.2*vh
 let vhi = 1.8*vh
 let tt = time
@@ -169,8 +172,15 @@ end
 let runts = 0
 let sruns = 0
 let npulse = 0
-foreach sig out_r out_f
-  let vs = v($sig)
+let pr = v(out_r)
+let pf = 2*vh - v(out_f)
+let er = vector(200)*0
+let ef = vector(200)*0
+let ner = 0
+let nef = 0
+let side = 0
+foreach sig pr pf
+  let vs = $sig
   let inp = 0
   if vs[k0] gt vlo
     let inp = -1
@@ -196,6 +206,13 @@ foreach sig out_r out_f
       if a le vh
         if b gt vh
           let tu = tt[k-1] + (vh - a)*(tt[k] - tt[k-1])/(b - a)
+          if side eq 0
+            let er[ner] = tu
+            let ner = ner + 1
+          else
+            let ef[nef] = tu
+            let nef = nef + 1
+          end
         end
       end
       if a gt vh
@@ -225,10 +242,44 @@ foreach sig out_r out_f
     end
     let k = k + 1
   end
+  let side = side + 1
+end
+* ---- each out_r rise against the out_f falls, and the reverse
+let unpaired = 0
+let i = 0
+while i lt ner
+  let hit = 0
+  let j = 0
+  while j lt nef
+    if abs(er[i] - ef[j]) lt 40p
+      let hit = 1
+    end
+    let j = j + 1
+  end
+  if hit eq 0
+    let unpaired = unpaired + 1
+  end
+  let i = i + 1
+end
+let j = 0
+while j lt nef
+  let hit = 0
+  let i = 0
+  while i lt ner
+    if abs(er[i] - ef[j]) lt 40p
+      let hit = 1
+    end
+    let i = i + 1
+  end
+  if hit eq 0
+    let unpaired = unpaired + 1
+  end
+  let j = j + 1
 end
 let runt_count = runts
 let start_runt_count = sruns
 let pulses_wc = npulse
+let unpaired_count = unpaired
 * a figure whose measure was not found is not printed: the bench fails instead (meas_missing)
 echo "meas_missing = $&missing"
 if missing gt 0
@@ -258,6 +309,7 @@ echo "idd_ua = $&idd_ua"
 echo "runt_count = $&runt_count"
 echo "start_runt_count = $&start_runt_count"
 echo "pulses_wc = $&pulses_wc"
+echo "unpaired_count = $&unpaired_count"
 * ---- quiet line: a second run from the operating point at code 127: a run-in burst, then 100 ns
 * ---- of quiet in which the code goes to 255 with half = 1 (every load on) and on to 128 with
 * ---- half = 0 (seven loads and every twin off), then a burst of 8 pulses at 4 GHz

@@ -290,9 +290,10 @@ def run_pvt(runner):
     names = ("pcode", "ncode", "p_margin_pct", "n_margin_pct")
     # The model reads the codes of the first launch after the two warm-up launches (the bench's
     # launches 3 and 4 check that the code holds, and its idle run measures idle current, which the
-    # model does not use). The codes and margins need no 1 ps step: the taps sit 13 % or more of
-    # their delay from the sample instant, and a 4 ps bound moves them by about 0.4 % (5 ps of
-    # 1260 at ss, margins 19.75 / 18.13 % against 19.43 / 17.69 % at 2 ps).
+    # model does not use). The codes need no 1 ps step: the taps sit 13 % or more of their delay
+    # from the sample instant, and a 4 ps bound moves the margins by up to about 3 points (ff:
+    # 12.1 / 10.6 % against 14.8 / 13.8 % on the pvtdet bench's 1 ps step), so the printed margins
+    # are not the block's; the pvtdet bench's are.
     found = run_block_bench(runner, "pvtdet", "pvtdet_tb.sp", names,
                             settings=(("tran 1p 10.8n 0 1p uic", f"tran 1p 7n 0 {PVT_TMAX} uic"),
                                       ("while i < 5", "while i < 3"),
@@ -521,9 +522,9 @@ def dqs_windows(codes):
     after the mark is measured, as out_f still comes about 4 ps early on the third. Each later window
     drops en, sets its code and raises en again while the strobe runs on. It starts 25 ps before
     a rising edge of the source and measures the pulse after the one that reaches the RX pad about
-    170 ps in: the first edges after a code change or the mark meet the plates that the change
-    left at vss and come out late. It lasts for the slowest corner's line delay at its code plus
-    the falling half of the strobe (checked after the run).
+    170 ps in, so the first edges after a code change or the mark are not measured. It lasts for
+    the slowest corner's line delay at its code plus the falling half of the strobe (checked after
+    the run).
     """
     t_first = 300e-12
     t_mark = t_first + (DQS_GAP + 5) * TDQS + 200e-12
@@ -537,7 +538,7 @@ def dqs_windows(codes):
 
 
 def dqs_bound(code):
-    return 0.40e-9 + 3.2e-12 * code
+    return 0.50e-9 + 3.2e-12 * code
 
 
 def pwl_levels(changes, level0, vdd):

@@ -15,8 +15,24 @@ Cwm m vss {wload*cscale}
 Cwn n vss {wload*cscale}
 .ends dqsdly_el
 
+* ---- the same element on a node that rests high: plate switched to vdd, so an off plate rests where
+* ---- its node's first edge leaves it
+.subckt dqsdly_elp y cb hb vdd vss w=1 fs=2
+.param cu=0.52e-15
+.param cdf=0.011e-15
+.param d={w*cu}
+.param cbx={wload + fs*cdf}
+.param ca={(d + sqrt(d*d + 4*d*cbx))/2}
+Ca y m {ca*cscale}
+Nc m cb vdd vdd pmos_lvt l=20n nfin={fs}          $ code switch, on with cb low; fins as the NMOS element's
+Cb y n {ca*cscale}
+Nh n hb vdd vdd pmos_lvt l=20n nfin={fs}          $ twin switch, gate = NOT (code AND half), equal to Nc
+Cwm m vss {wload*cscale}
+Cwn n vss {wload*cscale}
+.ends dqsdly_elp
+
 * ---- code AND half for the twins (NAND + inverter, 1 fin: static lines)
-.subckt dqsdly_and a b y vdd vss
+.subckt dqsdly_and a b y yb vdd vss
 Nn1 yb a x vss nmos_lvt l=20n nfin=1
 Nn2 x b vss vss nmos_lvt l=20n nfin=1
 Np1 yb a vdd vdd pmos_lvt l=20n nfin=1
@@ -28,19 +44,25 @@ Cw2 yb vss {wload*cscale}
 Cw3 y vss {wload*cscale}
 .ends dqsdly_and
 
-* ---- one line stage: inverter and its elements (one low-bit element, one each of code4..7)
-.subckt dqsdly_st a y clo c4 c5 c6 c7 hlo h4 h5 h6 h7 vdd vss wlo=1 flo=2
+* ---- one line stage: inverter and its code6 and code7 elements
+.subckt dqsdly_st a y c6 c7 h6 h7 vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=4             $ 4 fins: sets cu (0.67 fF) for a 1.7 ps step
 Np y a vdd vdd pmos_lvt l=20n nfin=5             $ 5 fins: PMOS is ~17 % weaker a fin; rise ~ fall
 Cw y vss {wload*cscale}
-Xlo y clo hlo vss dqsdly_el w={wlo} fs={flo}   $ low bit: 1 cu (code1..3) or cu/2 (code0, trimmed +17 %: end of line)
-X4 y c4 h4 vss dqsdly_el w=1 fs=2              $ code4: 16 x 1 cu
-X5 y c5 h5 vss dqsdly_el w=1.945 fs=4          $ code5: 16 x 2 cu, trimmed -2.8 % (line delay is convex in load; tt)
-X6 y c6 h6 vss dqsdly_el w=3.87 fs=8           $ code6: 16 x 4 cu, trimmed -3.3 % (as code5)
-X7 y c7 h7 vss dqsdly_el w=7.78 fs=16          $ code7: 16 x 8 cu, trimmed -2.8 %: step 127 -> 128 near one LSB at tt
+X6 y c6 h6 vss dqsdly_el w=1.935 fs=4          $ code6: 32 x 2 cu, trimmed -3.3 % (line delay is convex in load; tt)
+X7 y c7 h7 vss dqsdly_el w=3.855 fs=8          $ code7: 32 x 4 cu, trimmed -3.6 %: step 127 -> 128 near one LSB at tt
 .ends dqsdly_st
 
-* ---- static two-input NAND (gate of each output)
+* ---- the same stage with its output resting high (odd stages): elements switched to vdd
+.subckt dqsdly_stp a y c6 c7 h6 h7 vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=4             $ 4/5 fins, as dqsdly_st: both stages of a pair equal
+Np y a vdd vdd pmos_lvt l=20n nfin=5
+Cw y vss {wload*cscale}
+X6 y c6 h6 vdd vss dqsdly_elp w=1.935 fs=4
+X7 y c7 h7 vdd vss dqsdly_elp w=3.855 fs=8
+.ends dqsdly_stp
+
+* ---- static two-input NAND (gate of out_r)
 .subckt dqsdly_nand a b y vdd vss
 Nn1 y a x vss nmos_lvt l=20n nfin=6              $ series pair 6 fins: pulls the 28-fin driver gate down in ~8 ps
 Nn2 x b vss vss nmos_lvt l=20n nfin=6
@@ -48,6 +70,15 @@ Np1 y a vdd vdd pmos_lvt l=20n nfin=3            $ one PMOS alone lifts it (out 
 Np2 y b vdd vdd pmos_lvt l=20n nfin=3
 Cw x vss {wload*cscale}
 .ends dqsdly_nand
+
+* ---- static two-input NOR (gate of out_f): the NAND's strengths with N and P swapped
+.subckt dqsdly_nor a b y vdd vss
+Nn1 y a vss vss nmos_lvt l=20n nfin=4            $ 4 fins: out_f rises with out_r (with 3, the NAND pair's match, 1.8 ps late)
+Nn2 y b vss vss nmos_lvt l=20n nfin=3            $ holds out_f high while the gate is closed
+Np1 x b vdd vdd pmos_lvt l=20n nfin=6            $ series pair 6 fins: as the NAND's single 3-fin PMOS
+Np2 y a x vdd pmos_lvt l=20n nfin=6              $ the timed input next to the output
+Cw x vss {wload*cscale}
+.ends dqsdly_nor
 
 * ---- negative-edge D flop (transmission-gate master-slave): takes en when its output's phase falls
 .subckt dqsdly_dffn d ck q vdd vss
@@ -86,37 +117,123 @@ Npbi n0 in vdd vdd pmos_lvt l=20n nfin=5
 Cw0 n0 vss {wload*cscale}
 
 * ---- twin gates: hcK = codeK AND half
-Xh0 code0 half hc0 vdd vss dqsdly_and
-Xh1 code1 half hc1 vdd vss dqsdly_and
-Xh2 code2 half hc2 vdd vss dqsdly_and
-Xh3 code3 half hc3 vdd vss dqsdly_and
-Xh4 code4 half hc4 vdd vss dqsdly_and
-Xh5 code5 half hc5 vdd vss dqsdly_and
-Xh6 code6 half hc6 vdd vss dqsdly_and
-Xh7 code7 half hc7 vdd vss dqsdly_and
+Xh0 code0 half hc0 hb0 vdd vss dqsdly_and
+Xh1 code1 half hc1 hb1 vdd vss dqsdly_and
+Xh2 code2 half hc2 hb2 vdd vss dqsdly_and
+Xh3 code3 half hc3 hb3 vdd vss dqsdly_and
+Xh4 code4 half hc4 hb4 vdd vss dqsdly_and
+Xh5 code5 half hc5 hb5 vdd vss dqsdly_and
+Xh6 code6 half hc6 hb6 vdd vss dqsdly_and
+Xh7 code7 half hc7 hb7 vdd vss dqsdly_and
 
-* ---- the line: 16 stages in 8 pairs; low bits: code3 pairs 0-3, code2 4-5, code1 6, code0 7 (cu/2)
-Xs0  n0 n1 code3 code4 code5 code6 code7 hc3 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs1  n1 n2 code3 code4 code5 code6 code7 hc3 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs2  n2 n3 code3 code4 code5 code6 code7 hc3 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs3  n3 n4 code3 code4 code5 code6 code7 hc3 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs4  n4 n5 code3 code4 code5 code6 code7 hc3 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs5  n5 n6 code3 code4 code5 code6 code7 hc3 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs6  n6 n7 code3 code4 code5 code6 code7 hc3 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs7  n7 n8 code3 code4 code5 code6 code7 hc3 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs8  n8 n9 code2 code4 code5 code6 code7 hc2 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs9  n9 n10 code2 code4 code5 code6 code7 hc2 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs10 n10 n11 code2 code4 code5 code6 code7 hc2 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs11 n11 n12 code2 code4 code5 code6 code7 hc2 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs12 n12 n13 code1 code4 code5 code6 code7 hc1 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs13 n13 n14 code1 code4 code5 code6 code7 hc1 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=1
-Xs14 n14 n15 code0 code4 code5 code6 code7 hc0 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=0.585 flo=1
-Xs15 n15 n16 code0 code4 code5 code6 code7 hc0 hc4 hc5 hc6 hc7 vdd vss dqsdly_st wlo=0.585 flo=1
+* ---- code complements for the odd stages (1 fin: static lines)
+Nci0 cb0 code0 vss vss nmos_lvt l=20n nfin=1
+Npci0 cb0 code0 vdd vdd pmos_lvt l=20n nfin=1
+Nci1 cb1 code1 vss vss nmos_lvt l=20n nfin=1
+Npci1 cb1 code1 vdd vdd pmos_lvt l=20n nfin=1
+Nci2 cb2 code2 vss vss nmos_lvt l=20n nfin=1
+Npci2 cb2 code2 vdd vdd pmos_lvt l=20n nfin=1
+Nci3 cb3 code3 vss vss nmos_lvt l=20n nfin=1
+Npci3 cb3 code3 vdd vdd pmos_lvt l=20n nfin=1
+Nci4 cb4 code4 vss vss nmos_lvt l=20n nfin=1
+Npci4 cb4 code4 vdd vdd pmos_lvt l=20n nfin=1
+Nci5 cb5 code5 vss vss nmos_lvt l=20n nfin=1
+Npci5 cb5 code5 vdd vdd pmos_lvt l=20n nfin=1
+Nci6 cb6 code6 vss vss nmos_lvt l=20n nfin=1
+Npci6 cb6 code6 vdd vdd pmos_lvt l=20n nfin=1
+Nci7 cb7 code7 vss vss nmos_lvt l=20n nfin=1
+Npci7 cb7 code7 vdd vdd pmos_lvt l=20n nfin=1
+Cwcb0 cb0 vss {wload*cscale}
+Cwcb1 cb1 vss {wload*cscale}
+Cwcb2 cb2 vss {wload*cscale}
+Cwcb3 cb3 vss {wload*cscale}
+Cwcb4 cb4 vss {wload*cscale}
+Cwcb5 cb5 vss {wload*cscale}
+Cwcb6 cb6 vss {wload*cscale}
+Cwcb7 cb7 vss {wload*cscale}
 
-* ---- n16 (slow at long codes) is taken by one inverter of the line's own N/P ratio: its threshold
-* ---- pairs with stage 15's, so the ramp of n16 adds the same time to rising and falling edges
-Nrx b1 n16 vss vss nmos_lvt l=20n nfin=4         $ 4/5 fins: the line's switching threshold (see above)
-Nprx b1 n16 vdd vdd pmos_lvt l=20n nfin=5
+* ---- the line: 32 stages in 16 pairs, so that a node settles within a 125 ps phase at ss. code6 and
+* ---- code7 on every stage; code5 on pairs 8-15; code4 on pairs 4-7; low bits: code3 pairs 0-3, code2
+* ---- 4-5, code1 6, code0 7 (cu/2). As cu/2 on all 32 stages, code4 moved out_f - out_r by 1.2 ps at
+* ---- ss, so code4 and code5 sit on fewer stages at 2 cu.
+Xs0 n0 n1 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs1 n1 n2 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs2 n2 n3 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs3 n3 n4 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs4 n4 n5 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs5 n5 n6 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs6 n6 n7 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs7 n7 n8 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs8 n8 n9 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs9 n9 n10 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs10 n10 n11 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs11 n11 n12 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs12 n12 n13 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs13 n13 n14 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs14 n14 n15 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs15 n15 n16 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs16 n16 n17 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs17 n17 n18 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs18 n18 n19 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs19 n19 n20 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs20 n20 n21 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs21 n21 n22 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs22 n22 n23 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs23 n23 n24 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs24 n24 n25 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs25 n25 n26 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs26 n26 n27 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs27 n27 n28 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs28 n28 n29 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs29 n29 n30 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+Xs30 n30 n31 code6 code7 hc6 hc7 vdd vss dqsdly_st
+Xs31 n31 n32 cb6 cb7 hb6 hb7 vdd vss dqsdly_stp
+
+Xe5_16 n17 code5 hc5 vss dqsdly_el w=1.945 fs=4   $ code5: 16 x 2 cu, trimmed -2.8 %
+Xe5_17 n18 cb5 hb5 vdd vss dqsdly_elp w=1.945 fs=4
+Xe5_18 n19 code5 hc5 vss dqsdly_el w=1.945 fs=4
+Xe5_19 n20 cb5 hb5 vdd vss dqsdly_elp w=1.945 fs=4
+Xe5_20 n21 code5 hc5 vss dqsdly_el w=1.945 fs=4
+Xe5_21 n22 cb5 hb5 vdd vss dqsdly_elp w=1.945 fs=4
+Xe5_22 n23 code5 hc5 vss dqsdly_el w=1.945 fs=4
+Xe5_23 n24 cb5 hb5 vdd vss dqsdly_elp w=1.945 fs=4
+Xe5_24 n25 code5 hc5 vss dqsdly_el w=1.945 fs=4
+Xe5_25 n26 cb5 hb5 vdd vss dqsdly_elp w=1.945 fs=4
+Xe5_26 n27 code5 hc5 vss dqsdly_el w=1.945 fs=4
+Xe5_27 n28 cb5 hb5 vdd vss dqsdly_elp w=1.945 fs=4
+Xe5_28 n29 code5 hc5 vss dqsdly_el w=1.945 fs=4
+Xe5_29 n30 cb5 hb5 vdd vss dqsdly_elp w=1.945 fs=4
+Xe5_30 n31 code5 hc5 vss dqsdly_el w=1.945 fs=4
+Xe5_31 n32 cb5 hb5 vdd vss dqsdly_elp w=1.945 fs=4
+Xe4_8 n9 code4 hc4 vss dqsdly_el w=2 fs=4       $ code4: 8 x 2 cu
+Xe4_9 n10 cb4 hb4 vdd vss dqsdly_elp w=2 fs=4
+Xe4_10 n11 code4 hc4 vss dqsdly_el w=2 fs=4
+Xe4_11 n12 cb4 hb4 vdd vss dqsdly_elp w=2 fs=4
+Xe4_12 n13 code4 hc4 vss dqsdly_el w=2 fs=4
+Xe4_13 n14 cb4 hb4 vdd vss dqsdly_elp w=2 fs=4
+Xe4_14 n15 code4 hc4 vss dqsdly_el w=2 fs=4
+Xe4_15 n16 cb4 hb4 vdd vss dqsdly_elp w=2 fs=4
+Xl0 n1 code3 hc3 vss dqsdly_el w=1 fs=2         $ low bits: 1 cu (code1..3)
+Xl1 n2 cb3 hb3 vdd vss dqsdly_elp w=1 fs=2
+Xl2 n3 code3 hc3 vss dqsdly_el w=1 fs=2
+Xl3 n4 cb3 hb3 vdd vss dqsdly_elp w=1 fs=2
+Xl4 n5 code3 hc3 vss dqsdly_el w=1 fs=2
+Xl5 n6 cb3 hb3 vdd vss dqsdly_elp w=1 fs=2
+Xl6 n7 code3 hc3 vss dqsdly_el w=1 fs=2
+Xl7 n8 cb3 hb3 vdd vss dqsdly_elp w=1 fs=2
+Xl8 n9 code2 hc2 vss dqsdly_el w=1 fs=2
+Xl9 n10 cb2 hb2 vdd vss dqsdly_elp w=1 fs=2
+Xl10 n11 code2 hc2 vss dqsdly_el w=1 fs=2
+Xl11 n12 cb2 hb2 vdd vss dqsdly_elp w=1 fs=2
+Xl12 n13 code1 hc1 vss dqsdly_el w=1 fs=2
+Xl13 n14 cb1 hb1 vdd vss dqsdly_elp w=1 fs=2
+Xl14 n15 code0 hc0 vss dqsdly_el w=0.585 fs=1   $ code0: cu/2, trimmed +17 %
+Xl15 n16 cb0 hb0 vdd vss dqsdly_elp w=0.585 fs=1
+
+* ---- n32 (slow at long codes) is taken by one inverter of the line's own N/P ratio: its threshold
+* ---- pairs with stage 31's, so the ramp of n32 adds the same time to rising and falling edges
+Nrx b1 n32 vss vss nmos_lvt l=20n nfin=4         $ 4/5 fins: the line's switching threshold (see above)
+Nprx b1 n32 vdd vdd pmos_lvt l=20n nfin=5
 Cwb1 b1 vss {wload*cscale}
 * ---- phase splitter: b1 is in, delayed. f: pass gate + inverter; r: two inverters
 Ntg b1 vdd t1 vss nmos_lvt l=20n nfin=2          $ always-on pass gate stands in for one inverter delay
@@ -136,18 +253,24 @@ Cwf1 f1 vss {wload*cscale}
 Cwxr xr vss {wload*cscale}
 Cwxf xf vss {wload*cscale}
 
-* ---- glitch-free gates: en is taken by a flop on the falling edge of each phase, so the NAND's
-* ---- other input only changes while that phase is low
-Xqr en xr qr vdd vss dqsdly_dffn
-Xqf en xf qf vdd vss dqsdly_dffn
+* ---- glitch-free gates: one flop takes en on the falling edge of xr, so both gates change while
+* ---- in is low. out_r idles low and out_f idles high, and the first edge through either gate is
+* ---- out_r rising with out_f falling, from the same strobe edge.
+Xq en xr qr vdd vss dqsdly_dffn
+Nqi qfb qr vss vss nmos_lvt l=20n nfin=1          $ qfb = not qr, for the NOR
+Npqi qfb qr vdd vdd pmos_lvt l=20n nfin=1
+Ndn vss xf vss vss nmos_lvt l=20n nfin=1           $ dummy gate load on xf, 1 + 1 fins: trims out_f - out_r (0.3 ps a fin)
+Ndp vdd xf vdd vdd pmos_lvt l=20n nfin=1           $ P half (with an inverter in place of this tied-off pair, the quiet runs aborted)
 Xgr xr qr gr vdd vss dqsdly_nand
-Xgf xf qf gf vdd vss dqsdly_nand
+Xgf xf qfb gf vdd vss dqsdly_nor
 Nor out_r gr vss vss nmos_lvt l=20n nfin=12      $ 12 fins: out low edge (slicer precharge) under the budget
 Npor out_r gr vdd vdd pmos_lvt l=20n nfin=16     $ 16 fins: 15 fF (8 slicer clocks + capture clock) 20-80 % < 25 ps
 Nof out_f gf vss vss nmos_lvt l=20n nfin=12
 Npof out_f gf vdd vdd pmos_lvt l=20n nfin=16
 Cwgr gr vss {wload*cscale}
 Cwgf gf vss {wload*cscale}
+Cwq qr vss {wload*cscale}
+Cwqb qfb vss {wload*cscale}
 Cwor out_r vss {wload*cscale}
 Cwof out_f vss {wload*cscale}
 .ends dqsdly

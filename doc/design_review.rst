@@ -53,7 +53,7 @@ from the checks; *low* costs time or clarity.
      - dqsrx output low while disabled; dqsdly has a glitch-free enable; a fixed resume order ends
        with a FIFO reset before the checker starts.
      - dqsrx bench out_en0_max_mv; dqsdly bench runt_count; logic bench idle and resume case.
-       dqsrx out held low while disabled (first lane); the logic's resume order and fixed-latency compare are built, and the logic bench's rate and idle case runs over three reset phases: pass over three reset phases (codes unchanged, no retraining, error-free after resume). The dqsdly quiet-line fault stays open (V2).
+       dqsrx out held low while disabled (first lane); the logic's resume order and fixed-latency compare are built, and the logic bench's rate and idle case runs over three reset phases: pass over three reset phases (codes unchanged, no retraining, error-free after resume). dqsdly after a quiet line: closed by the second attempt of V2 (the first pulse after 100 ns quiet whole and on time at every corner, project rows dqsdly_quiet_*).
    * - R6
      - PVT detector codes at boundaries and at the ends of the range.
      - medium
@@ -78,7 +78,7 @@ from the checks; *low* costs time or clarity.
      - dqsdly's 7 bits could not give its range and step, nor centre the half-rate eye.
      - medium
      - 8 bits and a half input that doubles the unit load.
-     - dqsdly bench range_ps at ff and lsb_ps at ss, both modes. Range and step of the first lane stand (244.6 ps at ff, 493.6 with half); the step at ss is not measured while the block fails at ss (pending).
+     - dqsdly bench range_ps at ff and lsb_ps at ss, both modes. On the 32-stage line (dqsdly bench, development runs of 2026-12-20): range 238.4 ps at ff (487.6 with half), step 2.81 ps at ss (5.79 with half), 1.64 ps at tt.
    * - R10
      - Idle power was dominated by the ungated logic, outside the row.
      - medium
@@ -114,9 +114,9 @@ from the checks; *low* costs time or clarity.
      - dqsdly loses the strobe after a quiet line at ss, and the first pulse after a code change in
        a quiet line can be a runt.
      - high
-     - Block fix, with a bench that checks the first pulse after 100 ns quiet at every corner (not
-       built yet). Meanwhile the logic changes the strobe code only with dly_en low.
-     - dqsdly bench at tt, ss, ff with its quiet-line case (100 ns gap, code changed inside it): the first pulse is lost at tt and ss and 76 ps late at ff, and the bench fails at ss. First attempt, plate ties, recorded and not kept: the first pulse stayed 4.9, 26.7 and 3.4 ps late at tt, ss and ff, because at ss the loaded nodes do not settle within a high phase (Design failures, dqsdly after a quiet line). The logic changes dly_code only with dly_en low (pending).
+     - Block fix, with a bench that checks the first pulse after 100 ns quiet at every corner. The
+       logic changes the strobe code only with dly_en low.
+     - dqsdly bench at tt, ss, ff with its quiet-line case (100 ns gap, code changed inside it): the first pulse was lost at tt and ss and 76 ps late at ff, and the bench failed at ss. First attempt, plate ties, recorded and not kept: the first pulse stayed 4.9, 26.7 and 3.4 ps late at tt, ss and ff, because at ss the loaded nodes do not settle within a high phase. Second attempt, kept: each plate switch goes to the rail its node rests at, and the line has 32 stages at half the load each; out_f rests high while the gate is closed (Design failures, dqsdly after a quiet line). Project bench dqsdly_quiet (rows dqsdly_quiet_dly_err, _width_err, _swing, _glitch): first against eighth pulse 0.0 / 0.1, 0.3 / 0.4 and 0.2 / 0.2 ps (delay / width) at tt, ss and ff, 0.1 / 0.2 at ss 0 C, swing 101 %; no runt and no unpaired edge in the dqsdly bench at tt, ss, ff and ss 0 C (development runs of 2026-12-20).
    * - V3
      - The lane and the tx bench drove block inputs straight from ideal sources.
      - medium
@@ -135,9 +135,13 @@ from the checks; *low* costs time or clarity.
      - slicer_mc (fixed seed list, delvtrand from sigvt1/sqrt(fins)) and sizing.
      - slicer_mc bench (40 seeds and the nominal in one deck, each copy clocked by a kit inverter,
        a bisection after forced decisions): 31.7, 39.3 and 29.0 mV at tt, ss and ff (row
-       slicer_offset_3sigma, at most 15: missed, pending). The latch pair counts about as much as
-       the input pair. A resize that met the row (12.6 / 13.8 / 12.2 mV) tripled the byte's kick on
-       VREF and was not kept (Design failures, slicer and vrefdac).
+       slicer_offset_3sigma, at most 15: missed). The latch pair counts about as much as the input
+       pair. A first resize (130-fin rvt pair) met the row but tripled the byte's kick on VREF while
+       the falling slicers' clock idled low, and was not kept. Kept: a 140-fin rvt input pair and a
+       24-fin slvt latch, with dqsdly's out_f resting high while its gate is closed, so the first
+       strobe edge puts half the byte's slicers into evaluation and half into precharge:
+       slicer_mc 12.38, 13.41 and 11.96 mV at tt, ss and ff, byte kick 3.25, 2.81 and 4.60 mV in
+       the vrefdac bench (runs of 2026-12-20; Design failures, slicer and vrefdac).
    * - V6
      - Block files opened with headers that listed ports, schemes and simulated figures, which go
        stale.

@@ -68,22 +68,31 @@ en = 0 the bias and amplifiers are off and out is held low, so no runt strobe re
 
 ## dqsdly
 
-The strobe delay is a line of 16 equal inverting stages in eight odd/even pairs, with a receiving
+The strobe delay is a line of 32 equal inverting stages in 16 odd/even pairs, with a receiving
 inverter of the line's N/P ratio, a phase splitter and two gated output drivers.
 
-- A load element is a capacitor from a stage output to a bottom plate switched to vss by its code
+- A load element is a capacitor from a stage output to a bottom plate switched to a rail by its code
   bit. Bottom-plate switching gives the full capacitance on both edges with no threshold drop (the
   first cut's pass switches at the top plate made the bit weights far from binary).
+- Each plate is switched to the rail its node rests at while the strobe is low: NMOS to vss on the
+  nodes that rest low, PMOS to vdd (driven by the code's complement) on those that rest high. An off
+  plate therefore rests where its node's first edge leaves it, and the first pulse after a quiet
+  line or a code change sees the same loads as the pulses after it (design review V2).
+- The line has 32 stages, not 16, so each node carries half the load. A node must settle within a
+  125 ps phase at ss, where the range that ff needs makes the line about three times slower; a
+  first edge that starts from rest is otherwise slower than the edges after it, and the pulse
+  narrows from node to node.
+- code6 and code7 sit on every stage, code5 on 16 and code4 on 8 stages at 2 cu, and the low bits at
+  1 cu (code0 at 0.585 cu) on the first 16 stages. Elements much under 1 cu load the two edges unequally and move
+  out_f - out_r with code.
 - A twin element on its own switch, gated by code AND half, doubles every weight in the 4.0 Gb/s
   mode.
 - Both stages of a pair carry the same elements, so a rising and a falling strobe edge meet the same
   loads and out_f - out_r stays half a DQS period (design review R3).
-- en gates each output glitch-free in its own low phase through a negative-edge flop.
-
-A plate switched off while its node is high sits at vss, so that node's next falling edge sees the
-element once. The first strobe pulse after a code change in a quiet line can therefore come out
-short, and the logic changes the code only while en = 0. At 105 C the off plates leak and the block
-loses pulses after quiet gaps (design review V2, open).
+- One flop takes en on the falling edge of xr, so both gates change while the strobe is low. out_r
+  idles low and out_f idles high (its slicers parked decided), so the first strobe edge after the
+  gate opens evaluates the rising-edge slicers while it precharges the falling-edge ones, and their
+  kicks on VREF cancel. The last edge before the gate closes does the same.
 
 ## slicer
 

@@ -236,24 +236,36 @@ and ff at 001 rises at 8.98 V/ns. The gaps at ss and the DCD at ss and ff are ov
 | en = 0: supply (uA) / out's highest (mV) | 0.003 / 0.006 | 0.048 / 0.051 | 0.001 / 0.005 |
 | valid after en rises (ns; budget <= 20) | 3.9 | 6.1 | 2.1 |
 
-## dqsdly (bench `dqsdly`; 304 devices)
+## dqsdly (bench `dqsdly`; 386 devices)
 
-Each output loaded with 15 fF, the charge equivalent of 8 slicer clocks and the capture clock.
+Each output loaded with 15 fF, the charge equivalent of 8 slicer clocks and the capture clock. The
+figures are from runs of 2026-12-20 on the 32-stage line. Every row but the last two comes from
+`signoff sim benches/blocks.toml dqsdly --corner C`. The last two come from the rows' own quiet
+bench, `signoff sim signoff/coolant_dq.toml dqsdly_quiet --corner C`, which passed its four rows
+(dqsdly_quiet_*) at every corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| delay at code 0 (ps) | 191.6 | bench fails | 135.7 |
-| range, code 0 to 255 / LSB (ps) | 423.9 / 1.66 | bench fails | 244.6 / 0.96 |
-| half = 1: range / LSB (ps) | 862.4 / 3.38 | bench fails | 493.6 / 1.94 |
-| step at the 127 to 128 carry (ps) | 1.56 | bench fails | 0.84 |
-| largest single-bit error (ps) | 2.36 | bench fails | 2.12 |
-| out_f - out_r error over the codes (ps) | 1.21 | bench fails | 0.50 |
-| runts with en toggled asynchronously | 0 | bench fails | 0 |
-| supply at 4 GHz, code 128 (uA) | 429.5 | bench fails | 409.1 |
+| delay at code 0 (ps) | 261.3 | 388.2 | 186.9 |
+| range, code 0 to 255 / LSB (ps) | 418.6 / 1.64 | 715.5 / 2.81 | 238.4 / 0.93 |
+| half = 1: range / LSB (ps) | 855.4 / 3.35 | 1477.7 / 5.79 | 487.6 / 1.91 |
+| step at the 127 to 128 carry (ps) | 1.26 | 2.99 | 0.48 |
+| largest single-bit error (ps) | 8.04 | 12.90 | 4.42 |
+| out_f - out_r error over the codes (ps) | 0.91 | 1.66 | 0.41 |
+| runts with en toggled asynchronously / after a code change | 0 / 0 | 0 / 0 | 0 / 0 |
+| out_r rises without out_f falling, or the reverse, at the gate | 0 | 0 | 0 |
+| supply at 4 GHz, code 128 (uA) | 485.8 | 511.0 | 467.9 |
+| first pulse after 100 ns quiet: delay (ps) | 467.0 | 741.1 | 306.7 |
+| first against eighth pulse, delay / width (ps) | 0.0 / 0.0 | 0.3 / 0.3 | 0.1 / 0.2 |
+| first pulse's swing (% of vdd) | 100.5 | 100.7 | 100.6 |
+| quiet bench: first against eighth, delay / width (ps; rows <= 2) | 0.0 / 0.1 | 0.3 / 0.4 | 0.2 / 0.2 |
+| quiet bench: largest output glitch in the gap (mV; row <= 50) | 0.001 | 0.032 | 0.0004 |
 
-Delay at tt: code 1 193.2, 2 194.8, 4 198.0, 8 204.3, 16 216.8, 32 242.6, 64 295.7, 127 402.8,
-128 404.3, 255 615.6 ps. At ss the bench loses pulses after its quiet gaps (plates of off switches
-leak at 105 C); codes 1 to 64 measured 288.4..466.0 ps there, about 2.8 ps a step, before it failed.
+Delay at tt: code 1 262.7, 2 264.2, 4 267.2, 8 272.7, 16 286.4, 32 309.8, 64 358.3, 127 463.5,
+128 464.7, 255 679.9 ps. Because the line's delay is convex in load, a code's delay exceeds code 0
+plus its bits' single weights, by 9.9 ps at code 127 and 22.9 ps at code 255 (tt). While the gate
+is closed, out_r is low and out_f high. Every run found its operating point by gmin stepping, and
+most printed "singular matrix" warnings there on the dummy gate load on xf. Every run completed.
 
 ## slicer (bench `slicer`; 23 devices)
 
@@ -348,12 +360,15 @@ zq_en before its first probe.
 ## pvtdet_p and pvtdet_n (bench `pvtdet`; 45 and 47 devices)
 
 Codes are 2*code1 + code0 (0 slow, 1 typical, 3 fast); the margin is the smaller distance of the two
-taps from the sample instant, in % of the tap's delay. Runs: the model bench's pvtdet step in the CI
-run (codes and margins, tables above) and `signoff sim benches/blocks.toml pvtdet --corner tt`,
-2026-12-20 (currents).
+taps from the sample instant, in % of the tap's delay. Runs: `signoff sim benches/blocks.toml
+pvtdet --corner tt|ss|ff`, 2026-12-20, at the bench's 1 ps step. The model bench runs the deck to
+its first measured launch at a 4 ps step, which moves the margins by up to 3.2 points (ff, N: 10.6 %
+in the model table above).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| P short / long tap after the launch, sample instant (ps) | 834.7 / 1172.7, 1010.6 | | |
-| N short / long tap after the launch, sample instant (ps) | 843.0 / 1172.1, 1010.5 | | |
-| supply at 500 MHz / idle (uA) | 37.8 / 0.10 | | |
+| codes P / N | 1 / 1 | 0 / 0 | 3 / 3 |
+| P short / long tap after the launch, sample instant (ps) | 834.7 / 1172.7, 1010.6 | 1257.9 / 1774.9, 1014.5 | 623.9 / 878.6, 1008.4 |
+| N short / long tap after the launch, sample instant (ps) | 843.0 / 1172.1, 1010.5 | 1230.7 / 1716.8, 1014.3 | 636.1 / 886.2, 1008.3 |
+| margin to a code boundary, P / N (% of delay) | 13.8 / 13.8 | 19.4 / 17.6 | 14.8 / 13.8 |
+| supply at 500 MHz / idle (uA) | 37.8 / 0.10 | 38.0 / 0.62 | 41.5 / 0.07 |

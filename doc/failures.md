@@ -173,13 +173,14 @@ pvtdet and pre-driver rework entries from those of 2026-12-20.
   load, and the single-bit error figure hid it. Fix: a code-127 window and step_c128_ps in the bench,
   and trimmed weights (code5 1.945, code6 3.87, code7 7.78, code0 0.585 units): +1.56 ps at tt. Run:
   `signoff sim ... dqsdly --corner tt`.
-- **Open: a runt after a code change in a quiet line.** Symptom: the first out_r pulse 40 ps wide,
+- **A runt after a code change in a quiet line.** Symptom: the first out_r pulse 40 ps wide,
   0.686 V peak (start_runt_count = 1 at tt and ff). Cause: a plate switched off (or left at DC) while
   its node is high sits at vss, so the node's next falling edge sees that load once. Workaround: the
-  logic changes codes only while en = 0. Run: the dqsdly bench at tt.
-- **Open: the bench fails at ss.** Symptom: after its ~1 ns quiet gaps, pulses are lost at codes 128
-  and 255 and at code 0 after the start burst; two measures are not found. Run: `signoff sim ...
-  dqsdly --corner ss`.
+  logic changes codes only while en = 0. Run: the dqsdly bench at tt. Closed by the second V2
+  attempt (plates switched to their node's rest rail).
+- **The bench fails at ss.** Symptom: after its ~1 ns quiet gaps, pulses are lost at codes 128 and
+  255 and at code 0 after the start burst; two measures are not found. Run: `signoff sim ...
+  dqsdly --corner ss`. Closed by the second V2 attempt (32 stages).
 
 ## dqsdly after a quiet line (design review V2, first attempt)
 
@@ -209,6 +210,58 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
 - **The quiet run aborts with a longer step.** "Timestep too small" at the line's first edges with
   a maximum step of 10 ps or more, with or without ties: the 104 ns quiet run is held to 4 ps
   (about 250 s a corner). Run: scratch quiet-line decks at tt.
+
+## dqsdly after a quiet line (design review V2, second attempt, kept)
+
+The scratch decks and bench runs of the intermediate netlists behind the first four items were not
+kept, and their figures are quoted as recorded, not repeated. The kept line was run again on
+2026-12-20 with `signoff sim benches/blocks.toml dqsdly --corner C` and `signoff sim
+signoff/coolant_dq.toml dqsdly_quiet --corner C` at tt, ss and ff (Datasheet, dqsdly), and every
+figure of the kept line below is from those runs.
+
+- **Off plates (the first cause).** Fix: every element's plate switch goes to the rail its node rests
+  at while in is low. Nodes that rest low (even stages) keep NMOS switches to vss, and nodes that rest
+  high (odd stages) get PMOS switches to vdd, driven by the code's complement. An off plate then rests
+  where its node's next edge leaves it, and leakage pulls it further that way. The complement
+  inverters add 16 devices. start_runt_count is 0 at tt, ss and ff. On the 16-stage line the first
+  pulse after the gap then arrived at ss, but 7.7 ps late and 11 ps short. Run: the quiet case as a
+  scratch deck at ss (not kept).
+- **Slow nodes at ss (the second cause).** The same 16-stage line with every element halved put the
+  first pulse within 0.4 ps (delay) and 0.5 ps (width) at ss, so the error falls much faster than
+  the node delay. At ss and code 255 the 16-stage line could not pass a 4 GHz strobe at all (the
+  pulse died by n4). Runs: scratch decks at ss (not kept). Fix: 32 stages in 16 pairs with half the
+  load each, so the range is unchanged. Cost: 386 devices in place of 304 (counted on the netlist),
+  and code 0 is 70 ps slower at tt (261.3 ps, against 191.6 ps in the 16-stage line's last run).
+- **out_f - out_r moved with code.** With the PMOS plate switches, small elements load the two edges
+  unequally: code4 as cu/2 on all 32 stages moved out_f - out_r by 1.2 ps at ss. Fix: code4 on 8
+  stages and code5 on 16, each at 2 cu. The NOR of the new out_f gate (below) made out_f 1.8 ps late
+  with the NAND pair's strength; its timed NMOS went to 4 fins and the dummy load on xf to 1 + 1
+  fins. Runs: the dqsdly bench's windows on the intermediate netlists (not kept). On the kept line
+  rf_err_max_ps is 0.91, 1.66 and 0.41 ps at tt, ss and ff.
+- **The carry turned negative** (-0.8 ps at tt) with the old -2.8 % trim on code7: a 32-stage line is
+  less convex in load. Fix: code7 at -3.6 %. Runs: the dqsdly bench on the intermediate netlists (not
+  kept). On the kept line step_c128_ps is 1.26, 2.99 and 0.48 ps at tt, ss and ff.
+- **The quiet run aborts with a long step.** A 100 ps maximum step aborts at the line's edges just
+  after the run-in burst ("timestep too small", also with gear integration; scratch quiet decks at
+  ss, not kept). The quiet bench keeps the 1 ns step for the gap and paces the solver with unloaded
+  pulse sources over the two bursts. With a breakpoint every 10 ps it passed at tt, ss and ff on the
+  kept line (first against eighth pulse 0.2 / 0.2, 0.5 / 0.6 and 0.3 / 0.4 ps, about 30 CPU-s a
+  corner), but it aborted on the variant below. The pacing is now 4 ps, the dqsdly bench's own step
+  in its quiet case: 0.0 / 0.1, 0.3 / 0.4 and 0.2 / 0.2 ps, within 0.1 ps of that case, for 50 to
+  100 CPU-s a corner against 320 to 525 s for the whole dqsdly bench. At 4 ps the first and eighth
+  pulses can fall on the same time grid and differ by 1e-11 ps, so the bench lists its two error
+  figures in as_printed. Runs: `signoff sim signoff/coolant_dq.toml dqsdly_quiet --corner C` at tt,
+  ss and ff, with each pacing.
+- **Tried and not kept: a dummy inverter on xf.** Every run finds its operating point by gmin
+  stepping, and most print "singular matrix" warnings on the tied-off MOS caps that load xf (ser4 met
+  the same). With the caps replaced by a 1 + 1-fin inverter whose output is unused, the warnings
+  went, but the quiet run aborted with "timestep too small" at x1.n0: at 1.18 ns in the quiet bench
+  with 10 ps pacing, and at 101.56 ns in the dqsdly bench's quiet case (4 ps step) at tt. The quiet
+  bench with 4 ps pacing passed on it at tt, ss and ff. The tied-off caps were kept, because the
+  dqsdly bench passes with them at every corner. Note that the kit's models abort on a step pattern
+  that a one-device change can bring about, so a quiet run that passes today is no proof for the
+  next netlist. Runs: `signoff sim signoff/coolant_dq.toml dqsdly_quiet` at tt, ss and ff and
+  `signoff sim benches/blocks.toml dqsdly --corner tt` on the variant.
 
 ## slicer and vrefdac
 
@@ -483,6 +536,37 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
   01 (margin 0.1 %); no tap position keeps it 8 % clear while tt and ff keep theirs. There is no
   temperature inversion (hot is slower), so ff at 0 C stays the fast extreme. Runs: plain ngspice
   copies of the tt run with the point's models, supply, temperature and scales.
+- **Gate-loaded stages against the passive spread (recorded attempt, not kept).** Tried: a 30-fin
+  gate load on x in every stage (a PMOS gate with source and drain at VDD on the N line, an NMOS gate
+  at VSS on the P line), so that device capacitance rather than wire sets the stage delay. The slower
+  stage shortens the lines to 23 and 21 stages, with taps at y17 / y22 (N) and y15 / y20 (P), each
+  trimmed by the load of its own stage (N 35 and 33 fins, P 44 and 33). The passive spread halved:
+  from cscale 1.2 to 0.8 at ss the N short tap moves 6.3 % (1197 to 1122 ps), and both crossings
+  read their corner's code. But the corner spread narrowed with it, and every locked corner lost
+  margin (P / N in % of delay, all at the bench's 1 ps step):
+
+  | point | committed lines | gate-loaded lines |
+  |---|---|---|
+  | tt | 13.8 / 13.8 | 11.7 / 10.4 |
+  | ss | 19.4 / 17.6 | 17.0 / 15.3 |
+  | ff | 14.8 / 13.8 | 11.9 / 10.5 |
+  | ss, cscale 0.8 | 0 / 0, N at 4.1 | 0 / 0, 12.0 / 9.7 |
+  | ff, cscale 1.2 | 3 / 1, 2.1 / 0.3 | 3 / 3, 6.5 / 4.8 |
+  | ss, wload doubled | ncode 10 | ncode 10 |
+
+  No tap trim recovers the locked margins. The long taps move only 1.24 (N) and 1.27 (P) times from
+  ff to tt, where 13.8 % at both corners needs 1.32, so the best even split is 10.6 % (N) and 11.9 %
+  (P). With every wire load doubled at ss the launch edges stay inside the period (long taps at 1898
+  and 1836 ps, P / N), but the N line's reset passes its long tap 3070 ps after the launch, after the
+  next sample at 3018 ps, so the flop still holds the last launch's level and ncode reads 10. Cause:
+  the reset pull-up (two 1-fin PMOS in series) charges x against the PMOS gate load while that gate
+  is fully on, because x is low. A load meant for the launch edge must leave the reset edge free.
+  Fix: none; the committed lines were restored. Runs: `signoff sim benches/blocks.toml pvtdet
+  --corner tt|ss|ff` on both versions; the crossings (scripts/crossed.py's ss_rc_fast and
+  ff_rc_slow) and ss with wload 0.3 fF as corners of a scratch configuration that includes
+  benches/blocks.toml; a plain ngspice copy of that ss deck run to 12.8 ns with each tap's launch and
+  reset crossings printed. The committed lines' crossed figures are the plain ngspice runs above,
+  and their doubled wire load run is `make wireload2` at commit a0641ba.
 
 ## Logic
 
@@ -532,7 +616,7 @@ the first pulse is lost at tt and ss and 76 ps late at ff.
   the enable flops swallowed the pulses before the mark, so clk_r started after it. Fix: the mark
   is the 7th pulse, not the 4th. Run: `signoff sim ... model --corner ss,ff`.
 - **Code 255 lost at ss.** Symptom: no clk_r edge near the predicted 1030 ps. Cause: dqsdly loses
-  pulses at long codes at ss (design review V2, open). Fix, in the bench only: code 255 serves to
+  pulses at long codes at ss (design review V2, closed by its second attempt). Fix, in the bench only: code 255 serves to
   check the bit weights' sum, so its loss was printed (dqs_c255_measured = 0) and not fatal; the
   block stays on the pending list. Code 255 was later dropped from the run to save CPU (below).
   Run: the model bench's dqs step at ss.
@@ -582,10 +666,11 @@ The lane bench, with its model steps, was run at tt, ss and ff with wload double
   15 %. The logic then loads the slow corner's slew code at tt (111: 8.10 / 7.40 V/ns) and the
   typical code at ff (001: rise 8.89 V/ns, 0.11 V/ns inside 9.0). Every binding row is still met at tt and
   ff. Open: the taps would need to be placed on the drawn detector's own wire loads.
-- **ss does not run.** Symptom: at ss the P line's long tap arrives after the next launch (the
+- **ss does not run.** Symptom: at ss a long tap arrives after the next launch (the
   measure finds no crossing before 7 ns) and ncode reads 10, so the model bench stops before the
   logic and no lane runs. Cause: the same slowing, on the slowest corner, pushes the long tap past
-  the 2 ns launch period. Open, with pvtdet-passive-spread. Run: `make wireload2` at commit a0641ba
+  the 2 ns launch period. Open, with pvtdet-passive-spread (the gate-loaded lines recorded under PVT
+  detectors read 10 as well). Run: `make wireload2` at commit a0641ba
   (build/wireload2/lanes/spec/lane/ss_w2/pvtdet.log).
 
 ## Crossed corners (make crossed)
@@ -594,11 +679,16 @@ The block benches were run once at ss models 0.665 V 0 C, ff models 0.665 V 105 
 rscale and cscale 0.8, and ff models with rscale and cscale 1.2 (doc/crossed_corners.md).
 - **dqsdly loses pulses at ss, 0 C** (code-255 windows 3.01 and 5.36 ns, two measures not found), so
   the ss failure of design review V2 is not only leakage at 105 C: it follows the +20 % passives with
-  slow transistors. Open, with V2.
+  slow transistors. Closed by the second V2 attempt: on the 32-stage line at ss 0 C the dqsdly
+  bench counts no runt and no unpaired edge, and the quiet bench's first pulse is within 0.1 / 0.2
+  ps of the eighth (development runs of 2026-12-20; doc/crossed_corners.md predates them).
 - **dqsdly with fast passives at ss:** out_f - out_r is 11.4 ps off at code 255 (budget 2) and one
-  runt is seen on the enable toggles. Open.
+  runt is seen on the enable toggles. Closed by the 32-stage line of the second V2 attempt: 1.45 ps
+  at most, no runt (dqsdly bench at ss with rscale and cscale 0.8, development run of 2026-12-20).
 - **vrefdac** settles full scale in 21.96 ns at ss 0 C and 21.72 ns at ff with slow passives (budget
-  20), and the byte's kick is 5.02 mV at ff 105 C 0.665 V (budget 5). Open, with the ss and ff misses.
+  20), and the byte's kick is 5.02 mV at ff 105 C 0.665 V (budget 5). The kick is closed by the
+  resized slicer with clk_f idling high (4.65 mV at ff 105 C 0.665 V, vrefdac bench, development run
+  of 2026-12-20); the settling stays open (22.36 ns at ss 0 C, 22.26 at ff with slow passives).
 - **drvleg's step near the corner's own code** is 1.85 % at ff 105 C 0.665 V and 2.17 % at ff with
   slow passives (budget 1.75 %). Open, with the ff miss.
 - zqcal and pvtdet were run at the crossings by their own benches (plain ngspice): every zqcal search
