@@ -372,6 +372,17 @@ figure of the kept line below is from those runs.
   slicers. Fix: one DAC, slicer latches started in a state; still 2 min, reworked in the second pass.
   Run: `signoff sim ... vrefdac --corner tt`.
 
+- **The model bench's VREF deck with clk_f resting high (tried, not kept).** Symptom: with the
+  falling group clocked in antiphase and resting high, as the lane has it, the deck stopped at ff
+  ("Transient op failed, timestep too small"). With the decided latch state as a nodeset, gmin and
+  source stepping still failed at ss and ff, and the runs were stopped there. Cause: 8 StrongARM
+  latches in evaluation at the operating point.
+  Kept: the falling group stays in precharge in that deck. Its data-dependent kick, which the model
+  uses, is the rising group's alone either way, but its printed peak is the rising group's start-up
+  step, which the lane's complementary clocks partly cancel (10.8 mV at ff against 4.60 in the
+  vrefdac bench). Run: `python3 benches/model.py --only vref` at ss and ff, development runs of
+  2026-12-20.
+
 ## Pre-driver rework (slew authority, design review V1)
 
 - **No code brought ff's falling edge under 9.0 V/ns.** Symptom: 9.69 V/ns all early and 9.47 all
