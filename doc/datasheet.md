@@ -315,15 +315,9 @@ at tt (largest INL 0.008 mV), 3.84..4.30 mV at ss (INL 0.44 mV, off-gate leakage
 With 2.3 pF of decoupling the same bench gave 20.22 ns of full-scale settling at ss and a 5.16 mV
 kick at ff, both over budget, so 2.6 pF stays.
 
-At the crossed corners we ran the vrefdac and slicer benches on the resized slicer one corner at a
-time (`signoff sim` on the crossings of `scripts/crossed.py`, 2026-12-20), and
-doc/crossed_corners.md still holds the 40-fin slicer's figures.
-
-| figure | ss_cold | ff_hot_low | ss_rc_fast | ff_rc_slow |
-|---|---|---|---|---|
-| vrefdac settling, code 0 to 63 (ns; budget <= 20) | 22.36 (miss) | 10.79 | 11.15 | 22.26 (miss) |
-| vrefdac byte kick (mV; budget <= 5) | 2.62 | 4.65 | 4.09 | 3.12 |
-| slicer clk to q, 10 mV (ps) | 29.7 | 22.1 | not run | not run |
+At the crossed corners (`make crossed` of 2026-12-20, doc/crossed_corners.md) full-scale settling
+misses at ss 0 C (22.36 ns) and at ff with slow passives (22.26 ns). The byte kick is 4.65 mV at most
+(ff 105 C 0.665 V), and the slicer's clk-to-q at 10 mV is 29.7 ps at most (ss with fast passives).
 
 ## zqcal (bench `zqcal`; 82 devices and two drvleg replicas)
 

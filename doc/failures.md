@@ -692,10 +692,11 @@ rscale and cscale 0.8, and ff models with rscale and cscale 1.2 (doc/crossed_cor
   the ss failure of design review V2 is not only leakage at 105 C: it follows the +20 % passives with
   slow transistors. Closed by the second V2 attempt: on the 32-stage line at ss 0 C the dqsdly
   bench counts no runt and no unpaired edge, and the quiet bench's first pulse is within 0.1 / 0.2
-  ps of the eighth (development runs of 2026-12-20; doc/crossed_corners.md predates them).
+  ps of the eighth (make crossed of 2026-12-20).
 - **dqsdly with fast passives at ss:** out_f - out_r is 11.4 ps off at code 255 (budget 2) and one
-  runt is seen on the enable toggles. Closed by the 32-stage line of the second V2 attempt: 1.45 ps
-  at most, no runt (dqsdly bench at ss with rscale and cscale 0.8, development run of 2026-12-20).
+  runt is seen on the enable toggles. The 32-stage line of the second V2 attempt brought it to 1.45
+  ps, with no runt, but at ss 0 C the error is now 2.11 ps (budget 2). Open at ss 0 C (make crossed
+  of 2026-12-20).
 - **vrefdac** settles full scale in 21.96 ns at ss 0 C and 21.72 ns at ff with slow passives (budget
   20), and the byte's kick is 5.02 mV at ff 105 C 0.665 V (budget 5). The kick is closed by the
   resized slicer with clk_f idling high (4.65 mV at ff 105 C 0.665 V, vrefdac bench, development run
