@@ -5,7 +5,7 @@ PY     ?= python3
 CFG    := signoff/coolant_dq.toml
 CORNER ?= tt
 
-.PHONY: lane test pytest signoff bench blocks channel-plot cases lock crossed params wireload2
+.PHONY: lane test pytest signoff bench blocks channel-plot cases lock crossed params wireload2 layout
 
 # signoff sim exits non-zero while rows of the lane bench are still open (the model's rows), so the
 # lane's own outcome is read from its run folder: its figures and its eye plot must be there.
@@ -67,3 +67,9 @@ cases:
 
 lock:
 	signoff lock
+
+# The logic through the stock OpenROAD flow into build/flow (its figures on stdout), then the plot
+# of the routed block in doc/img.
+layout:
+	$(PY) flow/run.py
+	$(PY) scripts/plot_layout.py

@@ -95,7 +95,7 @@ from the checks; *low* costs time or clarity.
      - medium
      - The SDC defines the strobe clocks and gives rx_r and rx_f input delays from the slicer runs
        at ff and ss, with the capture edge stated.
-     - Flow bench (not built yet). Not built yet (comes with the flow, pending).
+     - flow/run.py (make layout); project rows for the rx window come with the flow bench. Built (flow/dq_ctrl.sdc: 11.8 to 24.7 ps against the clk_r or clk_f edge that fires the slicer, taken on the next). development run of 2026-12-20 (routed, extracted): setup -21.0 ps at slow, because the hold buffers the flow puts on rx_r / rx_f at fast are slow at slow; hold +23.3 ps at fast (pending).
    * - S3
      - The half-rate clock plan let clk fall to 250 MHz.
      - medium
@@ -174,9 +174,8 @@ from the checks; *low* costs time or clarity.
    * - V10
      - The flow cannot see a wrong d[3:0] window (ASAP7's SDC is in ps).
      - medium
-     - The flow bench prints the arrival extremes of d[3:0] and of rx_r/rx_f against project rows
-       (with the flow, not built yet).
-     - Flow bench (not built yet). Not built yet (comes with the flow, pending).
+     - The flow bench prints the arrival extremes of d[3:0] and of rx_r/rx_f against project rows.
+     - flow/run.py (make layout); project rows for the d window come with the flow bench. Built. Development run of 2026-12-20 (routed, extracted): d 151.7 ps after ck0 at fast and 385.8 ps at slow, so the window's late edge (300 ps) is missed (pending, Design failures, Logic layout).
    * - V11
      - A logic fault that no case sees: an open or shorted ZQ pin ends on a rail at once, so a
        time-out that never starts changes nothing there.

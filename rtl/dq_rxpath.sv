@@ -25,6 +25,9 @@ module dq_rxpath #(
   logic [3:0]              rbin, rgray, rgray_meta, rgray_sync;
   logic [16*NDQ-1:0]       mem [DEPTH];
   logic                    full, empty;
+  logic                    full_q, pairs_six;
+  logic [DEPTH-1:0]        write_entry;   // one-hot, the entry written at the next pairs == 7
+  logic                    write_skip;    // no entry free for the next word
   logic                    overflow_r, overflow_meta;
 
   function automatic logic [3:0] to_gray(input logic [3:0] b);
@@ -59,31 +62,42 @@ module dq_rxpath #(
 
   assign full = wgray == {~rgray_sync[3:2], rgray_sync[1:0]};
 
+  // The write decision is registered two strobe cycles ahead of the write, because a strobe
+  // period holds only about three gates at the flow's slow corner. full_q and the decision are
+  // up to two cycles stale, which can only report the FIFO full when a read has just freed it.
   always_ff @(posedge clk_r or negedge rst_r_n)
     if (!rst_r_n) begin
-      shift      <= '0;
-      pairs      <= '0;
-      wbin       <= '0;
-      wgray      <= '0;
-      rgray_meta <= '0;
-      rgray_sync <= '0;
-      overflow_r <= 1'b0;
+      shift       <= '0;
+      pairs       <= '0;
+      wbin        <= '0;
+      wgray       <= '0;
+      rgray_meta  <= '0;
+      rgray_sync  <= '0;
+      full_q      <= 1'b0;
+      pairs_six   <= 1'b0;
+      write_entry <= '0;
+      write_skip  <= 1'b0;
+      overflow_r  <= 1'b0;
     end else begin
-      rgray_meta <= rgray;
-      rgray_sync <= rgray_meta;
-      shift      <= shift_next;
-      pairs      <= pairs + 3'd1;
-      if (pairs == 3'd7) begin
-        if (full) overflow_r <= 1'b1;
-        else begin
-          wbin  <= wbin + 4'd1;
-          wgray <= to_gray(wbin + 4'd1);
-        end
+      rgray_meta  <= rgray;
+      rgray_sync  <= rgray_meta;
+      shift       <= shift_next;
+      pairs       <= pairs + 3'd1;
+      full_q      <= full;
+      pairs_six   <= pairs == 3'd5;
+      write_skip  <= pairs_six && full_q;
+      for (int i = 0; i < DEPTH; i++)
+        write_entry[i] <= pairs_six && !full_q && wbin[2:0] == i[2:0];
+      if (write_skip) overflow_r <= 1'b1;
+      if (|write_entry) begin
+        wbin  <= wbin + 4'd1;
+        wgray <= to_gray(wbin + 4'd1);
       end
     end
 
   always_ff @(posedge clk_r)
-    if (rst_r_n && pairs == 3'd7 && !full) mem[wbin[2:0]] <= shift_next;
+    for (int i = 0; i < DEPTH; i++)
+      if (write_entry[i]) mem[i] <= shift_next;
 
   // READ SIDE
   assign empty = rgray == wgray_sync;

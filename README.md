@@ -124,7 +124,9 @@ logic on the model, model bench at tt), and the channel's insertion loss (`make 
 CI runs `.ci/run`, which installs what the project uses, runs `make test` and prints
 `signoff/pending`. Longer runs are make targets outside CI, whose results are recorded in doc/:
 `make blocks` (the block benches without rows, at tt, ss and ff), `make crossed` (the block benches
-at the crossed corners) and `make params` (the model parameter files that the logic bench reads).
+at the crossed corners), `make params` (the model parameter files that the logic bench reads) and
+`make layout` (the logic through the stock OpenROAD flow into build/flow, and the plot of the block in
+doc/img/layout_dq_ctrl.png).
 
 ## The sign-off command
 

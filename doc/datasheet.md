@@ -20,7 +20,7 @@ doc/crossed_corners.md.
 | SPICE schematics | blocks/ | every data-path block, the PVT detectors and zqcal in transistors |
 | bit-by-bit model | model/ | parameters from block runs at each corner |
 | RTL | rtl/ | dq_ctrl, synthesisable |
-| routed logic | none yet | comes with the flow |
+| routed logic | flow/ (stock OpenROAD flow, ASAP7) | routed with 232 violations left, timing not closed (Logic layout below) |
 | analog layout | none | no analog block is drawn on ASAP7 |
 
 ASAP7 is a predictive kit, so no analog block of coolant-dq is drawn and none is extracted: there
@@ -146,6 +146,38 @@ the table, pending datasheet-doubled-wire-loads).
 | strobe_model_error | <= 20 % | tt | 7.885 (+12.1) | 12.09 (+7.91) |
 | strobe_model_error | <= 20 % | ss | 13.2 (+6.8) | failed |
 | strobe_model_error | <= 20 % | ff | 10.93 (+9.07) | 9.837 (+10.2) |
+
+## Logic layout (`make layout`)
+
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) by
+`flow/run.py`, with the project's `flow/config.mk` and `flow/dq_ctrl.sdc`. The flow repairs at the
+slow and fast Liberty corners together (0.63 V 100 C and 0.77 V 0 C, wider than the project's ss
+and ff), and every figure carries a 5 % derate. The script then times the routed and extracted
+block in one OpenROAD session for each corner. It is not a sign-off bench yet: one run takes about
+47 minutes on two cores and its figures miss, so the six flow rows stay pending.
+
+The figures come from a development run of 2026-12-20 (run2): the script under `signoff sim` up to
+global routing, stopped in detailed routing, then `python3 flow/run.py --work` on the same folder
+with the router capped at two passes, which routed, extracted and timed the block.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup slack (ps) | -359.0 | -57.0 | >= 0 |
+| worst hold slack (ps) | -222.4 | -122.1 | >= 0 |
+| `d[*]` after ck0: latest at slow, earliest at fast (ps) | 385.8 | 151.7 | 30 to 300 |
+| `rx_r` / `rx_f` at the capture flop after the firing edge: latest, earliest (ps) | 394.1 | 73.2 | |
+| `rx_r` / `rx_f` capture slack: setup at slow, hold at fast (ps) | -21.0 | 23.3 | >= 0 |
+| derate, early and late (%) | 5 | 5 | >= 5 |
+| detailed-route violations after two passes | 232 | | 0 |
+
+The block has 13,003 cells after synthesis (2,407 flops, 1,024 of them the RX FIFO), 1935 um2
+of cells at 37 % utilisation. run2 spent 928 CPU-s up to global routing and 3400 CPU-s after it
+(the two router passes 3282 s, 28 minutes on two cores), about 72 CPU-minutes in all, against the
+15 that CI can give the bench. The causes of every miss are in Design failures (Logic layout).
+The plot shows run2's routed block without the supply grid (`python3 scripts/plot_layout.py
+--odb` on its 6_final.odb).
+
+![Routed dq_ctrl, run2](img/layout_dq_ctrl.png)
 
 ## Channel (bench `channel`; channel/channel.sp, a fixed board and package model)
 

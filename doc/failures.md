@@ -666,6 +666,75 @@ figure of the kept line below is from those runs.
 - **Test inputs broke the measurement cases' file list.** Fix: other benches' cases live in
   subfolders of tests/cases/. Run: `python3 -m pytest tests/test_measure.py`.
 
+## Logic layout (OpenROAD flow)
+
+Runs of 2026-12-20: two development runs of `make` in $FLOW_HOME with
+`DESIGN_CONFIG=flow/config.mk`, then the script as a sign-off bench in a development configuration,
+twice (run1 and run2). It is not a bench of the sign-off yet (the run's time, below). Slacks are at the flow's slow Liberty corner (0.63 V, 100 C) with the 5 % derate unless a
+line says otherwise.
+- **The strobe domain's FIFO write missed by 306 ps after placement.** Cause: `pairs == 7 && !full`
+  was decoded in the write cycle and fanned out to the enables of all 1024 entry bits, while a
+  strobe period is 250 ps and a resettable flop's clock-to-q alone is about 100 ps at the slow
+  corner. Fix kept (rtl/dq_rxpath.sv): the entry to write, or none when full, is registered two
+  strobe cycles ahead. The worst strobe path after the tree went from -346 ps (first run) to -117 ps
+  (run1), and the logic bench still passes 10 of 10 cases with no unknown bit after reset
+  (`signoff sim signoff/coolant_dq.toml logic`). Still missed: see the remaining misses below.
+- **The word clock landed on a tie cell.** Symptom: STA-1062, "generated clock clk source pin
+  u_clkdiv.clk$_DFF_PN0__333/H missing paths from master clock". Cause: the floorplan names the tie
+  cell of the divider flop's set pin after the flop, so `u_clkdiv.clk$*` matched it too. Fix: the
+  SDC takes only cells whose master is a flop.
+- **`d*` also matched `dly_code`, `dly_en`, `dly_half` and `dqsrx_en`.** Symptom: the d window
+  reported an analog control's path. Fix: `d[*]` in the SDC and in the bench's reports.
+- **The tree builder crashed (signal 11 in separateMacroRegSinks).** Cause: with
+  `DONT_BUFFER_PORTS = 1`, tried to take 35 ps off `d`, the word clock net drove the `clk_out` port
+  directly. Fix: ports are buffered again (the stock setting).
+- **The strobe reset's release missed recovery by 127 ps on `f_cap`.** Cause: `rst_r_n` is
+  launched on `clk_r` and `f_cap` is on `clk_f`, half a strobe period later. The two-cycle
+  exception for the release did not apply in run1, because OpenSTA keeps the netlist's escapes in
+  flat names and the SDC's `rst_sync\[1\]*` matched no cell. Fix: a `?` for each bracket and a flop
+  filter (run2).
+- **run1 did not finish.** Symptom: "the command of bench flow had not finished after 40 minutes".
+  Cause: at 45 % utilisation and a placement density of 0.6 the detailed router left 3105
+  violations after its first pass (1140 of them end-of-line keep-outs on M2, with no global
+  congestion) and took about 17 minutes a pass on two cores. The repair after global routing also
+  took 6.5 minutes (690 CPU-s) on paths it cannot fix. Fix tried in run2: 35 % and 0.45, total-slack
+  repair on the worst 5 % of endpoints, at most 4 router passes.
+- **run2 did not finish either.** Symptom: the detailed router's first pass left 2781 violations
+  after about 14 minutes on two cores, and its second pass ran at the same speed, so the four passes
+  could not end inside the bench's 75 minutes. run2 was stopped in the second pass. It had spent
+  928 CPU-s up to global routing (CTS 250 s and the repair after global routing 508 s of it). Fix
+  tried: `DETAILED_ROUTE_END_ITERATION = 1`, which stops the router after its second pass, and
+  `python3 flow/run.py --work` on run2's folder. The router then took 28 minutes (3282 CPU-s) and
+  left 232 violations, and the script timed the extracted block (the datasheet's figures). Open:
+  the router's time, not congestion (global routing left no overflow), keeps the bench over CI's
+  budget.
+- **The rx capture misses setup by 21 ps at slow once routed.** Cause: the flow puts hold buffers
+  on `rx_r` and `rx_f` at fast, where the slicer's clock-to-q is 11.8 ps and the strobe tree about
+  60 ps, and the same buffers are about twice as slow at slow. Open.
+
+Misses that the flow cannot repair, seen on run1's clock-tree database (development STA at the
+slow corner with placement parasitics, the bench's own SDC and derate) and again on run2's globally
+routed database (the figures in the datasheet):
+- **`d[*]` settles 404 ps after ck0 (limit 300).** Cause: ck2g reaches the gearbox's output flops
+  through two root buffers, the ck2g clock gate (an INVx1 and a NOR2x1, 83 ps slew) and two
+  levels of the gated tree, 240 ps in all, before 100 ps of clock-to-q, the output inverter and the
+  port buffer. Open: the output flops would need a short ungated branch of ck2g, or a sized gate.
+- **`clk` to ck2g crossings miss setup by up to 392 ps.** Cause: `clk` comes off the divider flop
+  and drives about 2400 flops, so its edges reach the registers about 710 ps after ck2g's edge,
+  against about 250 ps for ck2g's own registers. `gate_en` then reaches the ck2g gate's enable flop
+  (falling edge, 250 ps) and `half` the divider flops (500 ps) after the edge that should take them.
+  Open: both are quasi-static and would need two-flop synchronisers on ck2g.
+- **The ck2g clock gate misses its gating check by 63 ps.** Cause: its falling-edge enable flop
+  leaves half a 2 GHz period for clock-to-q and the skew to the gate. Open: the kit's ICG cell for
+  the 2 GHz gate.
+- **ck2g to `clk` paths miss hold by up to 231 ps at the slow corner** (`sent_position` into the
+  latency compare, and the release of `rst_ck_n` into the `clk` domain's synchroniser). Cause: the
+  same 460 ps between the two trees. The flow's hold repair did not reach them.
+- **The strobe domain misses setup by 117 to 162 ps after the fix above.** Cause: after a 105 ps
+  clock-to-q and 26 ps of tree skew, 250 ps leaves about 105 ps for a fan-out of 128 entry bits or a
+  4-bit increment and its Gray code. Open: the write pointer and its Gray code precomputed a cycle
+  ahead, and entry enables duplicated per byte.
+
 ## Every wire load doubled (make wireload2)
 
 The lane bench, with its model steps, was run at tt, ss and ff with wload doubled on every net

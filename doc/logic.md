@@ -43,6 +43,10 @@ On the RX side `rx_r` is captured on the next rising edge of `clk_r`, one strobe
 decision, and `rx_f` on the next rising edge of `clk_f`. The even and odd bits enter a 2:16
 deserialiser on `clk_r`, and whole words (128 bits for the byte) go through an 8-deep FIFO with
 gray pointers into `clk`. The word alignment is free, because the checker is self-seeding.
+The write decision (which entry, or none when the FIFO is full) is registered two strobe cycles
+ahead of the write, because a 250 ps strobe period holds only about three gates at the flow's slow
+corner. The full flag it uses is therefore up to two strobe cycles old, which can only drop a
+word and set `overflow` when a read freed the last entry inside that time.
 
 The checker of each DQ seeds from one received word and locks after two further error-free
 words. Once locked it runs on its own state, so each wrong bit is counted once. A seed of all
@@ -175,6 +179,35 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | 0x0E | WAIT | 7:0 | rw, always-on | 10 | `dqsrx_wait` (clk cycles) |
 | | | 15:8 | rw, always-on | 12 | `settle` after a code change (clk cycles) |
 | 0x0F | COUNT | 7:0, 15:8 | ro | 0 | trainings started, resumes done |
+
+## Timing constraints
+
+The flow times the logic with `flow/dq_ctrl.sdc`, in ps and fF as the ASAP7 Liberty is. `ck2g` is
+ck0 of the quadrature clock, 500 ps. `clk` is a generated clock on the divider flop, divided by 4.
+The flop has only an inverted output, so the SDC inverts the generated clock there and the word
+clock's rising edge is that clock's fall, which the port delays name. The strobe clocks are defined
+at 8.0 Gb/s, where they are fastest: `clk_r` 250 ps, and `clk_f` the same shifted by 125 ps.
+
+| ports | against | window | from |
+|---|---|---|---|
+| `d[31:0]` | `ck2g` rising (ck0) | changes no earlier than 30 ps and settles by 300 ps after the edge | ser4 retimes on ck270 with 75 ps setup and 155 ps hold |
+| `rx_r[7:0]` | `clk_r` rising, the edge that fires the slicer | 11.8 to 24.7 ps after it, taken on the next rising edge | slicer clock-to-q at ff (50 mV) and ss (10 mV) |
+| `rx_f[7:0]` | `clk_f` rising (the strobe's fall) | as `rx_r` | as `rx_r` |
+| register port, analog controls | `clk` | 400 ps in and out, inputs held 100 ps | budget |
+
+The `d` window becomes an output delay of 200 ps (max) and -30 ps (min) against the next and the
+same ck0 edge. The flow derates every corner by 5 % early and late, so the window holds with
+on-chip variation at the slow and the fast Liberty corner.
+
+Exceptions, each with its reason in the SDC:
+- The gearbox takes each word two `ck2g` cycles after the `clk` edge that launches it, so
+  `clk` to the gearbox registers is a two-cycle path.
+- `rst_n`, `zq_cmp`, `pcode` and `ncode` are synchronised and have no path to time. The strobe
+  domain's reset release may reach a register one strobe cycle late (a two-cycle path), because
+  each of those registers either holds its reset value at first or carries bits whose alignment the
+  checker finds.
+- The FIFO's crossings are held to one `ck2g` period (into `clk`) and one strobe period (into the
+  strobe), with no hold check.
 
 ## Verification
 
