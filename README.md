@@ -36,52 +36,56 @@ logic) and doc/model.md (the model).
 
 ## Results
 
-The table is written by scripts/results_table.py from the sign-off's own table of the CI run of commit 44e09b5
-(`bash .ci/run` on a clean clone with an empty HOME, 2026-12-20, 24 min wall and 110 CPU-min on 8 cores); "not measured" rows wait for
+The table is written by scripts/results_table.py from the sign-off's own table of the CI run of commit 40c0560
+(`bash .ci/run` on a clean clone with an empty HOME, 2026-12-20, 28 min wall and 127 CPU-min on 8 cores); "not measured" rows wait for
 parts not built yet, and each row not met stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Status | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 44e09b5, bench lane |
-| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 44e09b5, bench lane |
-| PRBS7 bits compared after settling | at least 127 | 127 | bits | tt | met on the schematic | CI run of commit 44e09b5, bench lane |
-| Receive-pad eye height, slow corner | at least 70 | 184.31 | mV | ss | met on the schematic | CI run of commit 44e09b5, bench lane |
-| Receive-pad eye width, slow corner | at least 0.5 | 0.67558 | UI | ss | met on the schematic | CI run of commit 44e09b5, bench lane |
-| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.45214 | pJ/bit | tt | met on the schematic | CI run of commit 44e09b5, bench lane |
-| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | 13.204 | % | ss | met on the schematic | CI run of commit 44e09b5, bench lane |
-| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.167 | Ohm | ff | met on the schematic | CI run of commit 44e09b5, bench model |
-| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 38.636 | Ohm | ff | met on the schematic | CI run of commit 44e09b5, bench model |
-| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | 58.751 | Ohm | ff | met on the schematic | CI run of commit 44e09b5, bench model |
-| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | 8.4349 | V/ns | ff | met on the schematic | CI run of commit 44e09b5, bench model |
-| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | 6.1669 | V/ns | tt | met on the schematic | CI run of commit 44e09b5, bench model |
+| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 40c0560, bench lane |
+| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 40c0560, bench lane |
+| PRBS7 bits compared after settling | at least 127 | 127 | bits | tt | met on the schematic | CI run of commit 40c0560, bench lane |
+| Receive-pad eye height, slow corner | at least 70 | 183.9 | mV | ss | met on the schematic | CI run of commit 40c0560, bench lane |
+| Receive-pad eye width, slow corner | at least 0.5 | 0.71647 | UI | ss | met on the schematic | CI run of commit 40c0560, bench lane |
+| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.45372 | pJ/bit | tt | met on the schematic | CI run of commit 40c0560, bench lane |
+| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | 12.792 | % | tt | met on the schematic | CI run of commit 40c0560, bench lane |
+| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.167 | Ohm | ff | met on the schematic | CI run of commit 40c0560, bench model |
+| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 38.636 | Ohm | ff | met on the schematic | CI run of commit 40c0560, bench model |
+| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | 58.751 | Ohm | ff | met on the schematic | CI run of commit 40c0560, bench model |
+| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | 8.4349 | V/ns | ff | met on the schematic | CI run of commit 40c0560, bench model |
+| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | 6.1669 | V/ns | tt | met on the schematic | CI run of commit 40c0560, bench model |
 | Energy at 4.0 Gb/s (model from transistor block energies) | at most 1.8 | - | pJ/bit | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Idle power of the byte slice, summed from transistor block benches | at most 0.4 | - | mW | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Idle exit to error-free PRBS (model) | at most 100 | - | ns | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Trained codes changed across idle and resume (model) | at most 0 | - | codes | - | not measured | not measured: bench lane or its figure not built yet (signoff/pending) |
 | Training runs started by resume (model) | at most 0 | - | runs | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Slicer offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 15 mV | at most 15 | 39.316 | mV | ss | missed on the schematic | CI run of commit 44e09b5, bench slicer_mc |
-| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of commit 44e09b5, bench channel |
-| Self-checking logic bench around the model: failed cases | at most 0 | 0 | cases | tt | met | CI run of commit 44e09b5, bench logic |
-| Self-checking logic bench around the model: cases run | at least 6 | 10 | cases | tt | met | CI run of commit 44e09b5, bench logic |
-| Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | tt | met | CI run of commit 44e09b5, bench logic |
+| Slicer offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 15 mV | at most 15 | 13.407 | mV | ss | met on the schematic | CI run of commit 40c0560, bench slicer_mc |
+| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of commit 40c0560, bench channel |
+| Self-checking logic bench around the model: failed cases | at most 0 | 0 | cases | tt | met | CI run of commit 40c0560, bench logic |
+| Self-checking logic bench around the model: cases run | at least 6 | 10 | cases | tt | met | CI run of commit 40c0560, bench logic |
+| Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | tt | met | CI run of commit 40c0560, bench logic |
 | Routed logic: DRC violations after detailed routing | at most 0 | - | violations | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | Worst setup slack, slow corner, 5% derate | at least 0 | - | ps | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | Worst hold slack, slow corner, 5% derate | at least 0 | - | ps | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | Worst setup slack, fast corner, 5% derate | at least 0 | - | ps | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | Worst hold slack, fast corner, 5% derate | at least 0 | - | ps | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
 | On-chip variation derate applied in the flow's timing | at least 5 | - | % | - | not measured | not measured: bench flow or its figure not built yet (signoff/pending) |
-| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 59.562 | % | ff | missed on the schematic (stretch) | CI run of commit 44e09b5, bench lane |
-| Energy at 8.0 Gb/s, stretch | at most 1 | 0.45214 | pJ/bit | tt | met on the schematic (stretch) | CI run of commit 44e09b5, bench lane |
-| Receive-pad eye height at every corner | at least 70 | 184.31 | mV | ss | met on the schematic (stretch) | CI run of commit 44e09b5, bench lane |
-| Receive-pad eye width at every corner | at least 0.5 | 0.67558 | UI | ss | met on the schematic (stretch) | CI run of commit 44e09b5, bench lane |
-| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 9.3718 | V/ns | ff | missed on the schematic (stretch) | CI run of commit 44e09b5, bench model |
-| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 4.9205 | V/ns | ss | missed on the schematic (stretch) | CI run of commit 44e09b5, bench model |
-| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | 27.53 | ps | ss | met on the schematic (stretch) | CI run of commit 44e09b5, bench lane |
-| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | 62.43 | mV | ss | met on the schematic (stretch) | CI run of commit 44e09b5, bench lane |
-| Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 13.204 | % | ss | met on the schematic | CI run of commit 44e09b5, bench lane |
-| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 44e09b5, bench ser4 |
-| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 44e09b5, bench ser4 |
-| zqcal comparator offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 8 mV that the zqcal bench and the model bench apply | at most 8 | 7.9619 | mV | ss | met on the schematic | CI run of commit 44e09b5, bench zqcal_mc |
+| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 59.374 | % | ff | missed on the schematic (stretch) | CI run of commit 40c0560, bench lane |
+| Energy at 8.0 Gb/s, stretch | at most 1 | 0.45372 | pJ/bit | tt | met on the schematic (stretch) | CI run of commit 40c0560, bench lane |
+| Receive-pad eye height at every corner | at least 70 | 183.9 | mV | ss | met on the schematic (stretch) | CI run of commit 40c0560, bench lane |
+| Receive-pad eye width at every corner | at least 0.5 | 0.71647 | UI | ss | met on the schematic (stretch) | CI run of commit 40c0560, bench lane |
+| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 9.3718 | V/ns | ff | missed on the schematic (stretch) | CI run of commit 40c0560, bench model |
+| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 4.9205 | V/ns | ss | missed on the schematic (stretch) | CI run of commit 40c0560, bench model |
+| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | 28.916 | ps | ss | met on the schematic (stretch) | CI run of commit 40c0560, bench lane |
+| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | 56.501 | mV | ss | met on the schematic (stretch) | CI run of commit 40c0560, bench lane |
+| Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 12.792 | % | tt | met on the schematic | CI run of commit 40c0560, bench lane |
+| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 40c0560, bench ser4 |
+| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 40c0560, bench ser4 |
+| dqsdly first pulse after 100 ns quiet (code changed in the gap) against the eighth: delay of out_r and out_f | at most 2 | 0.3 | ps | ss | met on the schematic | CI run of commit 40c0560, bench model |
+| dqsdly first pulse after 100 ns quiet against the eighth: width of out_r high and out_f low at vdd/2 | at most 2 | 0.4 | ps | ss | met on the schematic | CI run of commit 40c0560, bench model |
+| dqsdly first pulse after 100 ns quiet: out_r's peak and out_f's low depth, % of vdd | at least 90 | 100.76 | % | ss | met on the schematic | CI run of commit 40c0560, bench model |
+| dqsdly outputs in the 100 ns gap: out_r above vss or out_f below vdd | at most 50 | 0.031963 | mV | ss | met on the schematic | CI run of commit 40c0560, bench model |
+| zqcal comparator offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 8 mV that the zqcal bench and the model bench apply | at most 8 | 6.6325 | mV | ss | met on the schematic | CI run of commit 40c0560, bench zqcal_mc |
 
 The transistor lane at each corner on the codes that the logic trained on the model, in the same
 run (bench `lane`; written by scripts/datasheet_tables.py):
@@ -89,16 +93,16 @@ run (bench `lane`; written by scripts/datasheet_tables.py):
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
-| RX-pad eye height (mV) / width at the trained VREF (UI) | 209.4 / 0.802 | 184.3 / 0.676 | 233.8 / 0.796 |
-| trained VREF at the slicers (mV) | 509.9 | 484.8 | 535.4 |
-| strobe to eye centre, lane / model (ps) | -8.4 / -0.4 | -14.7 / -3.5 | -8.5 / 2.3 |
-| sample margin, time (ps) / voltage with the stated offset (mV) | 41.8 / 77.6 | 27.5 / 62.4 | 41.2 / 90.2 |
-| model eye error: worst / height / width / centre (%) | 7.9 / 3.6 / 1.0 / 7.9 | 13.2 / 5.7 / 6.2 / 13.2 | 10.9 / 7.0 / 4.4 / 10.9 |
-| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.452 | 0.414 | 0.497 |
-| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.048 / 0.314 / 0.003 / 0.088 | 0.042 / 0.293 / 0.002 / 0.076 | 0.058 / 0.341 / 0.003 / 0.095 |
-| 1010 duty cycle at the RX pad (%) | 56.5 | 50.2 | 59.6 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 208.9 / 0.803 | 183.9 / 0.716 | 232.6 / 0.808 |
+| trained VREF at the slicers (mV) | 509.7 | 475.9 | 554.0 |
+| strobe to eye centre, lane / model (ps) | -13.0 / -0.1 | -15.9 / -9.5 | -10.5 / -3.2 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 37.2 / 72.8 | 28.9 / 56.5 | 40.0 / 77.5 |
+| model eye error: worst / height / width / centre (%) | 12.8 / 3.3 / 1.0 / 12.8 | 7.1 / 5.9 / 5.9 / 7.1 | 7.2 / 6.6 / 1.7 / 7.2 |
+| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.454 | 0.417 | 0.503 |
+| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.048 / 0.314 / 0.006 / 0.086 | 0.042 / 0.293 / 0.005 / 0.077 | 0.058 / 0.341 / 0.007 / 0.097 |
+| 1010 duty cycle at the RX pad (%) | 56.4 | 50.2 | 59.4 |
 | ck0 to TX pad (ps) | 143.9 | 185.0 | 120.9 |
-| CPU of the transistor lane (s) | 772 | 716 | 785 |
+| CPU of the transistor lane (s) | 742 | 642 | 743 |
 
 With the typical corner's slew code the TX pad falls at 4.92 V/ns at ss and rises at 9.37 V/ns at
 ff, outside 5 to 9 V/ns; with the codes that the logic made of the PVT detectors' codes both corners

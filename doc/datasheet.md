@@ -29,7 +29,7 @@ whose wires carry the pad current and the largest gate loads, has twice the esti
 every local net (`2*wload*cscale`), standing for the drawn and extracted leg. Every other block
 keeps the estimate of one wire load a net (wload, 0.15 fF at every corner, scaled by cscale).
 
-## Model bench and lane by corner (CI run of commit 44e09b5)
+## Model bench and lane by corner (CI run of commit 40c0560)
 
 Bench `model`
 
@@ -45,34 +45,34 @@ Bench `model`
 | slew code the logic loaded, vgn / vgp (segment 3..1) | 001 / 001 | 111 / 111 | 000 / 000 |
 | TX-pad slew rise / fall, logic's code (V/ns) | 7.34 / 6.17 | 6.27 / 6.56 | 8.43 / 7.12 |
 | TX-pad slew rise / fall, typical code (V/ns) | 7.34 / 6.17 | 5.35 / 4.92 | 9.37 / 7.81 |
-| slicer clk-to-q at 10 mV (ps) | 17.9 | 24.7 | 13.4 |
-| slicer aperture width / centre (ps) | 2.91 / 2.30 | 3.74 / 3.10 | 2.50 / 1.74 |
+| slicer clk-to-q at 10 mV (ps) | 23.6 | 31.3 | 18.7 |
+| slicer aperture width / centre (ps) | 6.67 / 5.37 | 7.92 / 6.78 | 5.42 / 4.50 |
 | VREF at code 0 / 63 (mV) | 350.0 / 630.0 | 333.3 / 598.2 | 367.5 / 661.5 |
-| VREF kick by the byte's decisions, data-dependent / peak (mV) | -0.14 / 2.50 | -0.12 / 1.78 | -0.16 / 3.77 |
+| VREF kick by 8 slicers deciding alike, data-dependent / peak from rest with the other 8 in precharge (mV) | -0.55 / 7.38 | -0.47 / 5.41 | -0.64 / 10.79 |
 | DQS channel copy, source to RX pad (ps) | 149.9 | 151.6 | 148.0 |
-| DQS pad to clk_r at strobe code 0 / 128 (ps) | 215.1 / 427.5 | 316.3 / 678.4 | 155.5 / 276.4 |
-| strobe table: out_f - out_r error, worst code (ps) | -2.6 | -4.9 | -2.2 |
-| VREF / strobe codes the logic trained | 36 / 148 | 36 / 20 | 36 / 35 |
-| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.717 | 217.3 / 0.761 |
-| model strobe to eye centre (ps) | -0.4 | -3.5 | 2.3 |
-| model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.457 | 0.414 | 0.510 |
-| CPU of the model steps (s) | 499 | 526 | 533 |
+| DQS pad to clk_r at strobe code 0 / 128 (ps) | 283.3 / 486.3 | 416.6 / 767.1 | 205.3 / 320.9 |
+| strobe table: out_f - out_r error, worst code (ps) | -3.0 | -4.3 | -2.6 |
+| VREF / strobe codes the logic trained | 36 / 32 | 34 / 30 | 40 / 116 |
+| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.759 | 217.3 / 0.794 |
+| model strobe to eye centre (ps) | -0.1 | -9.5 | -3.2 |
+| model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.460 | 0.416 | 0.514 |
+| CPU of the model steps (s) | 572 | 651 | 683 |
 
 Bench `lane`
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
-| RX-pad eye height (mV) / width at the trained VREF (UI) | 209.4 / 0.802 | 184.3 / 0.676 | 233.8 / 0.796 |
-| trained VREF at the slicers (mV) | 509.9 | 484.8 | 535.4 |
-| strobe to eye centre, lane / model (ps) | -8.4 / -0.4 | -14.7 / -3.5 | -8.5 / 2.3 |
-| sample margin, time (ps) / voltage with the stated offset (mV) | 41.8 / 77.6 | 27.5 / 62.4 | 41.2 / 90.2 |
-| model eye error: worst / height / width / centre (%) | 7.9 / 3.6 / 1.0 / 7.9 | 13.2 / 5.7 / 6.2 / 13.2 | 10.9 / 7.0 / 4.4 / 10.9 |
-| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.452 | 0.414 | 0.497 |
-| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.048 / 0.314 / 0.003 / 0.088 | 0.042 / 0.293 / 0.002 / 0.076 | 0.058 / 0.341 / 0.003 / 0.095 |
-| 1010 duty cycle at the RX pad (%) | 56.5 | 50.2 | 59.6 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 208.9 / 0.803 | 183.9 / 0.716 | 232.6 / 0.808 |
+| trained VREF at the slicers (mV) | 509.7 | 475.9 | 554.0 |
+| strobe to eye centre, lane / model (ps) | -13.0 / -0.1 | -15.9 / -9.5 | -10.5 / -3.2 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 37.2 / 72.8 | 28.9 / 56.5 | 40.0 / 77.5 |
+| model eye error: worst / height / width / centre (%) | 12.8 / 3.3 / 1.0 / 12.8 | 7.1 / 5.9 / 5.9 / 7.1 | 7.2 / 6.6 / 1.7 / 7.2 |
+| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.454 | 0.417 | 0.503 |
+| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.048 / 0.314 / 0.006 / 0.086 | 0.042 / 0.293 / 0.005 / 0.077 | 0.058 / 0.341 / 0.007 / 0.097 |
+| 1010 duty cycle at the RX pad (%) | 56.4 | 50.2 | 59.4 |
 | ck0 to TX pad (ps) | 143.9 | 185.0 | 120.9 |
-| CPU of the transistor lane (s) | 772 | 716 | 785 |
+| CPU of the transistor lane (s) | 742 | 642 | 743 |
 
 ## Every wire load doubled
 
@@ -317,9 +317,9 @@ pair, sized for the 15 mV offset. Runs: `signoff sim benches/blocks.toml slicer 
 | offset sigma / mean (mV) | 3.89 / 0.71 | 4.15 / 0.95 | 3.78 / 0.63 |
 
 The 40-fin lvt slicer before it read 31.7, 39.3 and 29.0 mV 3-sigma (CI run of commit 44e09b5) with
-17.9 / 24.7 / 13.4 ps clk-to-q at 10 mV and 1.03 / 0.93 / 1.17 fC of kick charge. The model and lane
-tables (CI run of commit 44e09b5) still hold the 40-fin slicer's figures, and the noise and aperture
-of the resized slicer come from the model bench, which has not been run on it yet.
+17.9 / 24.7 / 13.4 ps clk-to-q at 10 mV and 1.03 / 0.93 / 1.17 fC of kick charge. The resized
+slicer's aperture in the model bench is 6.67 / 7.92 / 5.42 ps at tt / ss / ff (CI run of commit
+40c0560, budget 8 with setup).
 
 ## vrefdac (bench `vrefdac`; 265 devices)
 
