@@ -5,7 +5,7 @@ Every review of coolant-dq ends here as one row a finding: the failing case, its
 (or the reason for none) and the test or run that covers it, with its latest result. Three reviews
 are recorded: the design review of the plan (R1 to R10), the second review of the plan (S1 to S3)
 and the review of the first lane (V1 to V11). Later changes to the architecture are reviewed the
-same way (C1, C2). A row whose part is not built yet says so, and its
+same way (C1 to C4). A row whose part is not built yet says so, and its
 item stands on the pending list (``signoff/pending``) until the part exists.
 
 Severity: *high* loses data or a binding row at some corner; *medium* costs margin or hides a fault
@@ -204,3 +204,28 @@ from the checks; *low* costs time or clarity.
        trained code.
      - CI run of commit 44e09b5: strobe_model_err 7.9, 13.2 and 10.9 % at tt, ss and ff (row at
        most 20 %).
+   * - C3
+     - Change to dqsdly's idle state: with the gate closed out_f rests high (out_r low), where both
+       rested low. A slicer or capture flop that took out_f's rise as its first edge after a quiet
+       line would see one edge fewer.
+     - medium
+     - Kept, because the first strobe edge then evaluates the rising-edge slicers while it
+       precharges the falling-edge ones, so their kicks on VREF partly cancel (byte kick 4.60 mV at
+       ff; 12.7 mV with the first resize, a 130-fin pair, and both clocks resting low). After the
+       gate opens, out_f falls with out_r's first rise and the falling-edge slicers decide on its
+       first rise, as before; the RX FIFO is reset after every resume.
+     - dqsdly bench (unpaired_count 0 at tt, ss, ff and the four crossings, make crossed of
+       2026-12-20) and dqsdly_quiet rows; vrefdac bench with clk_f resting high; lane at tt, ss, ff
+       in the CI run of commit 40c0560: 0 errors in 127 bits at each corner.
+   * - C4
+     - Change to the RX FIFO: the write decision (the entry, or none when full) is registered two
+       strobe cycles ahead of the write, so the full flag it uses is up to two strobe cycles older.
+       A read that frees the last entry inside that time still finds the word dropped and
+       overflow set.
+     - low
+     - Kept for timing: a 250 ps strobe period holds about three gates at the flow's slow Liberty
+       corner, and the decoded write enable fanned out to 1024 flops missed by 306 ps. The FIFO
+       runs far from full in every mode, because both domains move one word each 16 UI.
+     - Logic bench (10 cases, 0 failures, 0 unknown bits after reset) in the CI run of commit
+       40c0560; the worst strobe path went from -346 to -117 ps in the make layout runs of
+       2026-12-20 (Design failures, Logic layout).
