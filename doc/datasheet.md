@@ -76,16 +76,15 @@ Bench `lane`
 
 ## Every wire load doubled
 
-Each row of the model and the lane at the estimated wire load (1x: the CI run of commit 44e09b5)
-and with wload doubled on every net (2x: `make wireload2`'s 2x lanes at commit a0641ba, which
-differs from 44e09b5 in benches and docs only, among them the model bench's reading of the
-aperture scan's columns). drvleg carries twice the estimate in both, so it sits at four times in
-the 2x runs. Each cell gives the figure and, in brackets, its margin to the nearer limit. Rows whose
-figure is not built yet are left out.
+Each row of the model and the lane at the estimated wire load (1x: the CI run of commit 40c0560)
+and with wload doubled on every net (2x: `make wireload2 BASE=build/signoff/coolant_dq` on the clean
+clone of that CI run, 2026-12-20, which reused its 1x lanes). drvleg carries twice the estimate in
+both, so it sits at four times in the 2x runs. Each cell gives the figure and, in brackets, its
+margin to the nearer limit. Rows whose figure is not built yet are left out.
 
 At 2x the PVT detectors read one corner slower (tt reads slow, ff typical), and the logic loads that
-corner's slew code. Every binding row holds at tt and ff. At ss the P detector's long tap arrives
-after the next launch and ncode reads 10, so the model bench stops and no lane runs ("failed" in
+corner's slew code. Every binding row holds at tt and ff. At ss the P detector's long tap is not
+found within the launch and ncode reads 10, so the model bench stops and no lane runs ("failed" in
 the table, pending datasheet-doubled-wire-loads).
 
 | row | limit | corner | 1x wire load | 2x wire load |
@@ -97,12 +96,12 @@ the table, pending datasheet-doubled-wire-loads).
 | prbs7_bits | >= 127 bits | tt | 127 (+0) | 127 (+0) |
 | prbs7_bits | >= 127 bits | ss | 127 (+0) | failed |
 | prbs7_bits | >= 127 bits | ff | 127 (+0) | 127 (+0) |
-| eye_height_ss | >= 70 mV | ss | 184.3 (+114) | failed |
-| eye_width_ss | >= 0.5 UI | ss | 0.6756 (+0.176) | failed |
-| energy_8g | <= 1.3 pJ/bit | tt | 0.4521 (+0.848) | 0.4708 (+0.829) |
-| model_eye_error | <= 20 % | tt | 7.885 (+12.1) | 12.09 (+7.91) |
-| model_eye_error | <= 20 % | ss | 13.2 (+6.8) | failed |
-| model_eye_error | <= 20 % | ff | 10.93 (+9.07) | 9.837 (+10.2) |
+| eye_height_ss | >= 70 mV | ss | 183.9 (+114) | failed |
+| eye_width_ss | >= 0.5 UI | ss | 0.7165 (+0.216) | failed |
+| energy_8g | <= 1.3 pJ/bit | tt | 0.4537 (+0.846) | 0.4746 (+0.825) |
+| model_eye_error | <= 20 % | tt | 12.79 (+7.21) | 8.725 (+11.3) |
+| model_eye_error | <= 20 % | ss | 7.146 (+12.9) | failed |
+| model_eye_error | <= 20 % | ff | 7.18 (+12.8) | 9.375 (+10.6) |
 | ron_pu | >= 36 .. <= 44 Ohm | tt | 39.49 (+3.49) | 39.49 (+3.49) |
 | ron_pu | >= 36 .. <= 44 Ohm | ss | 39.81 (+3.81) | failed |
 | ron_pu | >= 36 .. <= 44 Ohm | ff | 39.17 (+3.17) | 39.17 (+3.17) |
@@ -118,34 +117,31 @@ the table, pending datasheet-doubled-wire-loads).
 | slew_fall | >= 5 .. <= 9 V/ns | tt | 6.167 (+1.17) | 7.403 (+1.6) |
 | slew_fall | >= 5 .. <= 9 V/ns | ss | 6.558 (+1.56) | failed |
 | slew_fall | >= 5 .. <= 9 V/ns | ff | 7.123 (+1.88) | 7.595 (+1.4) |
-| resume_time | <= 100 ns | ss | not printed | failed |
-| resume_code_changes | <= 0 codes | ss | not printed | failed |
-| resume_trainings | <= 0 runs | ss | not printed | failed |
-| duty_1010 | >= 48 .. <= 52 % (stretch) | tt | 56.49 (-4.49, missed) | 49.62 (+1.62) |
-| duty_1010 | >= 48 .. <= 52 % (stretch) | ss | 50.2 (+1.8) | failed |
-| duty_1010 | >= 48 .. <= 52 % (stretch) | ff | 59.56 (-7.56, missed) | 54.65 (-2.65, missed) |
-| energy_8g_stretch | <= 1 pJ/bit (stretch) | tt | 0.4521 (+0.548) | 0.4708 (+0.529) |
-| eye_height | >= 70 mV (stretch) | tt | 209.4 (+139) | 216 (+146) |
-| eye_height | >= 70 mV (stretch) | ss | 184.3 (+114) | failed |
-| eye_height | >= 70 mV (stretch) | ff | 233.8 (+164) | 240.1 (+170) |
-| eye_width | >= 0.5 UI (stretch) | tt | 0.8023 (+0.302) | 0.7001 (+0.2) |
-| eye_width | >= 0.5 UI (stretch) | ss | 0.6756 (+0.176) | failed |
-| eye_width | >= 0.5 UI (stretch) | ff | 0.7964 (+0.296) | 0.7988 (+0.299) |
+| duty_1010 | >= 48 .. <= 52 % (stretch) | tt | 56.38 (-4.38, missed) | 49.58 (+1.58) |
+| duty_1010 | >= 48 .. <= 52 % (stretch) | ss | 50.24 (+1.76) | failed |
+| duty_1010 | >= 48 .. <= 52 % (stretch) | ff | 59.37 (-7.37, missed) | 54.54 (-2.54, missed) |
+| energy_8g_stretch | <= 1 pJ/bit (stretch) | tt | 0.4537 (+0.546) | 0.4746 (+0.525) |
+| eye_height | >= 70 mV (stretch) | tt | 208.9 (+139) | 215.8 (+146) |
+| eye_height | >= 70 mV (stretch) | ss | 183.9 (+114) | failed |
+| eye_height | >= 70 mV (stretch) | ff | 232.6 (+163) | 240.3 (+170) |
+| eye_width | >= 0.5 UI (stretch) | tt | 0.8029 (+0.303) | 0.7004 (+0.2) |
+| eye_width | >= 0.5 UI (stretch) | ss | 0.7165 (+0.216) | failed |
+| eye_width | >= 0.5 UI (stretch) | ff | 0.8079 (+0.308) | 0.7627 (+0.263) |
 | slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | tt | 7.337 (+1.66) | 6.822 (+1.82) |
 | slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | ss | 5.352 (+0.352) | failed |
 | slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | ff | 9.372 (-0.372, missed) | 8.885 (+0.115) |
 | slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | tt | 6.167 (+1.17) | 5.92 (+0.92) |
 | slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | ss | 4.921 (-0.0795, missed) | failed |
 | slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | ff | 7.81 (+1.19) | 7.595 (+1.4) |
-| sample_margin_time | >= 12.5 ps (stretch) | tt | 41.79 (+29.3) | 34.11 (+21.6) |
-| sample_margin_time | >= 12.5 ps (stretch) | ss | 27.53 (+15) | failed |
-| sample_margin_time | >= 12.5 ps (stretch) | ff | 41.23 (+28.7) | 44.1 (+31.6) |
-| sample_margin_volt | >= 10 mV (stretch) | tt | 77.62 (+67.6) | 77.31 (+67.3) |
-| sample_margin_volt | >= 10 mV (stretch) | ss | 62.43 (+52.4) | failed |
-| sample_margin_volt | >= 10 mV (stretch) | ff | 90.22 (+80.2) | 95.62 (+85.6) |
-| strobe_model_error | <= 20 % | tt | 7.885 (+12.1) | 12.09 (+7.91) |
-| strobe_model_error | <= 20 % | ss | 13.2 (+6.8) | failed |
-| strobe_model_error | <= 20 % | ff | 10.93 (+9.07) | 9.837 (+10.2) |
+| sample_margin_time | >= 12.5 ps (stretch) | tt | 37.21 (+24.7) | 27.48 (+15) |
+| sample_margin_time | >= 12.5 ps (stretch) | ss | 28.92 (+16.4) | failed |
+| sample_margin_time | >= 12.5 ps (stretch) | ff | 40 (+27.5) | 33.91 (+21.4) |
+| sample_margin_volt | >= 10 mV (stretch) | tt | 72.76 (+62.8) | 57.7 (+47.7) |
+| sample_margin_volt | >= 10 mV (stretch) | ss | 56.5 (+46.5) | failed |
+| sample_margin_volt | >= 10 mV (stretch) | ff | 77.52 (+67.5) | 77.03 (+67) |
+| strobe_model_error | <= 20 % | tt | 12.79 (+7.21) | 8.725 (+11.3) |
+| strobe_model_error | <= 20 % | ss | 7.146 (+12.9) | failed |
+| strobe_model_error | <= 20 % | ff | 7.18 (+12.8) | 9.375 (+10.6) |
 
 ## Logic layout (`make layout`)
 

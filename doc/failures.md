@@ -750,8 +750,9 @@ The lane bench, with its model steps, was run at tt, ss and ff with wload double
   measure finds no crossing before 7 ns) and ncode reads 10, so the model bench stops before the
   logic and no lane runs. Cause: the same slowing, on the slowest corner, pushes the long tap past
   the 2 ns launch period. Open, with pvtdet-passive-spread (the gate-loaded lines recorded under PVT
-  detectors read 10 as well). Run: `make wireload2` at commit a0641ba
-  (build/wireload2/lanes/spec/lane/ss_w2/pvtdet.log).
+  detectors read 10 as well). Runs: `make wireload2` at commits a0641ba and 40c0560
+  (build/wireload2/lanes/spec/lane/ss_w2/pvtdet.log: the P detector's long tap measure finds no
+  crossing, and ncode reads 10).
 
 ## Crossed corners (make crossed)
 
