@@ -81,10 +81,10 @@ parts not built yet, and each row not met stands on signoff/pending with its rea
 | Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 12.792 | % | tt | met on the schematic | CI run of commit 40c0560, bench lane |
 | ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 40c0560, bench ser4 |
 | ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 40c0560, bench ser4 |
-| dqsdly first pulse after 100 ns quiet (code changed in the gap) against the eighth: delay of out_r and out_f | at most 2 | 0.3 | ps | ss | met on the schematic | CI run of commit 40c0560, bench model |
-| dqsdly first pulse after 100 ns quiet against the eighth: width of out_r high and out_f low at vdd/2 | at most 2 | 0.4 | ps | ss | met on the schematic | CI run of commit 40c0560, bench model |
-| dqsdly first pulse after 100 ns quiet: out_r's peak and out_f's low depth, % of vdd | at least 90 | 100.76 | % | ss | met on the schematic | CI run of commit 40c0560, bench model |
-| dqsdly outputs in the 100 ns gap: out_r above vss or out_f below vdd | at most 50 | 0.031963 | mV | ss | met on the schematic | CI run of commit 40c0560, bench model |
+| dqsdly first pulse after 100 ns quiet (code changed in the gap) against the eighth: delay of out_r and out_f | at most 2 | 0.3 | ps | ss | met on the schematic | CI run of commit 40c0560, bench dqsdly_quiet |
+| dqsdly first pulse after 100 ns quiet against the eighth: width of out_r high and out_f low at vdd/2 | at most 2 | 0.4 | ps | ss | met on the schematic | CI run of commit 40c0560, bench dqsdly_quiet |
+| dqsdly first pulse after 100 ns quiet: out_r's peak and out_f's low depth, % of vdd | at least 90 | 100.76 | % | ss | met on the schematic | CI run of commit 40c0560, bench dqsdly_quiet |
+| dqsdly outputs in the 100 ns gap: out_r above vss or out_f below vdd | at most 50 | 0.031963 | mV | ss | met on the schematic | CI run of commit 40c0560, bench dqsdly_quiet |
 | zqcal comparator offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 8 mV that the zqcal bench and the model bench apply | at most 8 | 6.6325 | mV | ss | met on the schematic | CI run of commit 40c0560, bench zqcal_mc |
 
 The transistor lane at each corner on the codes that the logic trained on the model, in the same
