@@ -43,7 +43,7 @@ module dq_ctrl #(
   logic       clk, gclk, gck2g;
   logic       rst_ck_n, rst_clk_n;
   logic [1:0] phase;
-  logic       word_valid;
+  logic       word_valid, tx_send;
 
   // registers
   logic [1:0]  mode;
@@ -82,21 +82,17 @@ module dq_ctrl #(
   logic [16*NDQ-1:0] tx_word, rx_word;
   logic [6:0]        word_position, sent_position, state0;
   logic              rx_valid, overflow;
+  logic [3:0]        word_slip;
   logic [NDQ-1:0]    locked;
   logic              all_locked, checked;
   logic [7:0]        word_errors;
   logic [15:0]       error_total, word_total;
 
-  dq_clkdiv u_clkdiv (
-    .ck2g, .rst_n, .half, .clk, .rst_ck_n, .rst_clk_n, .phase, .word_valid
+  dq_clocks u_clocks (
+    .ck2g, .rst_n, .half, .gate_en, .tx_on, .zq_clk_en, .pvt_clk_en,
+    .clk, .gclk, .gck2g, .rst_ck_n, .rst_clk_n, .phase, .word_valid, .tx_send,
+    .clk_out, .zq_clk, .pvt_clk
   );
-
-  dq_clkgate u_gate_clk (.clk_in(clk),  .rst_n(rst_clk_n), .enable(gate_en),    .clk_out(gclk));
-  dq_clkgate u_gate_ck  (.clk_in(ck2g), .rst_n(rst_ck_n),  .enable(gate_en),    .clk_out(gck2g));
-  dq_clkgate u_gate_zq  (.clk_in(clk),  .rst_n(rst_clk_n), .enable(zq_clk_en),  .clk_out(zq_clk));
-  dq_clkgate u_gate_pvt (.clk_in(clk),  .rst_n(rst_clk_n), .enable(pvt_clk_en), .clk_out(pvt_clk));
-
-  assign clk_out = clk;
 
   // REGISTERS AND MODE
   assign status = {2'b00, half, overflow, latency_slip,
@@ -171,24 +167,33 @@ module dq_ctrl #(
   assign oe        = tx_on;
   assign zpu       = zq_busy ? probe_pu : zpu_code;
   assign zpd       = zq_busy ? probe_pd : zpd_code;
-  assign dly_en    = strobe_open && !centre_gate && !train_gate;
   assign dly_half  = half;
   assign dly_code  = centring ? centre_dly : set_dly;
   assign vref_code = centring ? centre_vref : set_vref;
 
+  // STROBE GATE
+  // dly_en moves only on edges that carry a word, so that at half rate too the strobe domain
+  // restarts at the same point of the word after every opening.
+  always_ff @(posedge gclk or negedge rst_clk_n)
+    if (!rst_clk_n)      dly_en <= 1'b0;
+    else if (word_valid) dly_en <= strobe_open && !centre_gate && !train_gate;
+
   // DATA PATH
+  assign word_slip = '0;
+
   dq_prbs_gen #(.NDQ(NDQ)) u_gen (
     .clk(gclk), .rst_n(rst_clk_n), .word_valid, .enable(train_busy || prbs_en),
     .inject(inject_pulse), .word(tx_word), .word_position
   );
 
   dq_txgear #(.NDQ(NDQ)) u_txgear (
-    .ck2g(gck2g), .rst_n(rst_ck_n), .phase, .word(tx_word), .word_position, .d, .sent_position
+    .gck2g, .ck2g, .rst_n(rst_ck_n), .phase, .send(tx_send), .word(tx_word), .word_position, .d,
+    .sent_position
   );
 
   dq_rxpath #(.NDQ(NDQ)) u_rxpath (
-    .clk_r, .clk_f, .rx_r, .rx_f, .clk(gclk), .rst_n(rst_clk_n), .fifo_reset,
-    .word(rx_word), .valid(rx_valid), .overflow
+    .clk_r, .clk_f, .rx_r, .rx_f, .clk(gclk), .rst_n(rst_clk_n), .dly_en, .flush(fifo_reset),
+    .slip(word_slip), .word(rx_word), .valid(rx_valid), .overflow
   );
 
   dq_prbs_check #(.NDQ(NDQ)) u_check (

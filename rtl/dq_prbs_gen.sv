@@ -25,25 +25,27 @@ module dq_prbs_gen
   logic [6:0]          position;       // DQ 0: sequence index of the next bit, 0 to 126
   logic                inject_pending;
 
+  // WORD
+  always_ff @(posedge clk)
+    if (word_valid)
+      for (int k = 0; k < NDQ; k++)
+        word[16*k +: 16] <= enable ? prbs_word(state[k]) ^ {15'd0, k == 0 && inject_pending} : '1;
+
+  // SEQUENCE STATE
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       for (int k = 0; k < NDQ; k++) state[k] <= seed_of(k);
-      word           <= '1;
       word_position  <= '0;
       position       <= '0;
       inject_pending <= 1'b0;
     end else begin
       if (word_valid) begin
         if (enable) begin
-          for (int k = 0; k < NDQ; k++) begin
-            word[16*k +: 16] <= prbs_word(state[k]) ^ {15'd0, k == 0 && inject_pending};
-            state[k]         <= prbs_advance16(state[k]);
-          end
+          for (int k = 0; k < NDQ; k++) state[k] <= prbs_advance16(state[k]);
           word_position  <= position;
           position       <= position >= 7'd111 ? position - 7'd111 : position + 7'd16;
           inject_pending <= inject;
         end else begin
-          word <= '1;
           if (inject) inject_pending <= 1'b1;
         end
       end else if (inject) begin

@@ -1,4 +1,4 @@
-// RX capture on the strobe, 2:16 deserialiser and a gray-pointer FIFO into clk.
+// RX capture on the strobe, 2:16 deserialiser, a gray-pointer FIFO into the word clock, and the bit slip.
 module dq_rxpath #(
   parameter int NDQ = 8
 ) (
@@ -8,35 +8,50 @@ module dq_rxpath #(
   input  logic [NDQ-1:0]    rx_f,
   input  logic              clk,          // gated word clock
   input  logic              rst_n,        // clk domain reset
-  input  logic              fifo_reset,   // clk domain request, held for a few cycles
+  input  logic              dly_en,       // the strobe gate, clk domain
+  input  logic              flush,        // clk domain: drop the words queued
+  input  logic [3:0]        slip,         // bits taken from the previous word
   output logic [16*NDQ-1:0] word,
   output logic              valid,
   output logic              overflow      // sticky
 );
 
-  localparam int DEPTH = 8;
+  localparam int DEPTH = 4;
 
-  logic                    strobe_arst_n, rst_r_n;
+  logic                    gate_q, strobe_clear, strobe_arst_n, rst_r_n;
   logic [1:0]              rst_sync;
   logic [NDQ-1:0]          r_cap, f_cap;
-  logic [16*NDQ-1:0]       shift, shift_next;
-  logic [2:0]              pairs;
-  logic [3:0]              wbin, wgray, wgray_meta, wgray_sync;
-  logic [3:0]              rbin, rgray, rgray_meta, rgray_sync;
+  logic [16*NDQ-1:0]       shift;
+  logic [2:0]              count;
+  logic [2:0]              wbin, wgray, wgray_meta, wgray_sync;
+  logic [2:0]              rbin, rgray, wbin_sync;
+  logic [DEPTH-1:0]        entry_write, entry_clk;
   logic [16*NDQ-1:0]       mem [DEPTH];
-  logic                    full, empty;
-  logic                    full_q, pairs_six;
-  logic [DEPTH-1:0]        write_entry;   // one-hot, the entry written at the next pairs == 7
-  logic                    write_skip;    // no entry free for the next word
-  logic                    overflow_r, overflow_meta;
+  logic [16*NDQ-1:0]       current, previous;
+  logic                    empty, read, filled;
 
-  function automatic logic [3:0] to_gray(input logic [3:0] b);
+  function automatic logic [2:0] to_gray(input logic [2:0] b);
     return b ^ (b >> 1);
   endfunction
 
+  function automatic logic [2:0] from_gray(input logic [2:0] g);
+    return {g[2], g[2] ^ g[1], g[2] ^ g[1] ^ g[0]};
+  endfunction
+
   // STROBE DOMAIN RESET
-  // Asserted at once, released on the strobe: the strobe runs only once dly_en is open.
-  assign strobe_arst_n = rst_n && !fifo_reset;
+  // Pulsed one clk cycle after every close of the strobe gate, while the strobe is quiet, and
+  // released on the strobe's second edge after the gate opens again. The word boundary then
+  // falls on the same strobe edge after every opening, whatever the strobe's phase against clk.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      gate_q       <= 1'b0;
+      strobe_clear <= 1'b1;
+    end else begin
+      gate_q       <= dly_en;
+      strobe_clear <= gate_q && !dly_en;
+    end
+
+  assign strobe_arst_n = rst_n && !strobe_clear;
 
   always_ff @(posedge clk_r or negedge strobe_arst_n)
     if (!strobe_arst_n) rst_sync <= '0;
@@ -44,91 +59,94 @@ module dq_rxpath #(
 
   assign rst_r_n = rst_sync[1];
 
-  // CAPTURE
+  // CAPTURE AND DESERIALISER
   // Each slicer output is taken one strobe period after its decision. The odd bit reaches the
   // clk_r domain half a period after its capture on clk_f.
-  always_ff @(posedge clk_r or negedge rst_r_n)
-    if (!rst_r_n) r_cap <= '0;
-    else          r_cap <= rx_r;
-
-  always_ff @(posedge clk_f or negedge rst_r_n)
-    if (!rst_r_n) f_cap <= '0;
-    else          f_cap <= rx_f;
-
-  // DESERIALISER AND WRITE SIDE
-  always_comb
-    for (int k = 0; k < NDQ; k++)
-      shift_next[16*k +: 16] = {f_cap[k], r_cap[k], shift[16*k+2 +: 14]};
-
-  assign full = wgray == {~rgray_sync[3:2], rgray_sync[1:0]};
-
-  // The write decision is registered two strobe cycles ahead of the write, because a strobe
-  // period holds only about three gates at the flow's slow corner. full_q and the decision are
-  // up to two cycles stale, which can only report the FIFO full when a read has just freed it.
-  always_ff @(posedge clk_r or negedge rst_r_n)
-    if (!rst_r_n) begin
-      shift       <= '0;
-      pairs       <= '0;
-      wbin        <= '0;
-      wgray       <= '0;
-      rgray_meta  <= '0;
-      rgray_sync  <= '0;
-      full_q      <= 1'b0;
-      pairs_six   <= 1'b0;
-      write_entry <= '0;
-      write_skip  <= 1'b0;
-      overflow_r  <= 1'b0;
-    end else begin
-      rgray_meta  <= rgray;
-      rgray_sync  <= rgray_meta;
-      shift       <= shift_next;
-      pairs       <= pairs + 3'd1;
-      full_q      <= full;
-      pairs_six   <= pairs == 3'd5;
-      write_skip  <= pairs_six && full_q;
-      for (int i = 0; i < DEPTH; i++)
-        write_entry[i] <= pairs_six && !full_q && wbin[2:0] == i[2:0];
-      if (write_skip) overflow_r <= 1'b1;
-      if (|write_entry) begin
-        wbin  <= wbin + 4'd1;
-        wgray <= to_gray(wbin + 4'd1);
-      end
-    end
+  always_ff @(posedge clk_r) r_cap <= rx_r;
+  always_ff @(posedge clk_f) f_cap <= rx_f;
 
   always_ff @(posedge clk_r)
-    for (int i = 0; i < DEPTH; i++)
-      if (write_entry[i]) mem[i] <= shift_next;
+    for (int k = 0; k < NDQ; k++)
+      shift[16*k +: 16] <= {f_cap[k], r_cap[k], shift[16*k+2 +: 14]};
+
+  // WRITE SIDE
+  // Eight strobe cycles make a word. Entry i is clocked only on the edge that writes it, and the
+  // pointer's gray copy moves one strobe cycle after the write, so a reader that sees it finds the
+  // entry settled. The entry decode is registered a cycle ahead, because its clock gate takes the
+  // enable on the falling edge.
+  always_ff @(posedge clk_r or negedge rst_r_n)
+    if (!rst_r_n) begin
+      count       <= '0;
+      wbin        <= '0;
+      wgray       <= '0;
+      entry_write <= '0;
+    end else begin
+      count <= count + 3'd1;
+      wgray <= to_gray(wbin);
+      if (count == 3'd7) wbin <= wbin + 3'd1;
+      for (int i = 0; i < DEPTH; i++) entry_write[i] <= count == 3'd6 && wbin[1:0] == i[1:0];
+    end
+
+  for (genvar i = 0; i < DEPTH; i++) begin : g_entry
+    dq_clkgate u_gate (.clk_in(clk_r), .rst_n(rst_r_n), .enable(entry_write[i]),
+                       .clk_out(entry_clk[i]));
+
+    always_ff @(posedge entry_clk[i]) mem[i] <= shift;
+  end
 
   // READ SIDE
-  assign empty = rgray == wgray_sync;
+  // Both domains move one word each 16 UI, so the reader runs a word or two behind the writer and
+  // an entry is rewritten only four words after its write. A reader three words behind sets
+  // overflow.
+  assign empty     = rgray == wgray_sync;
+  assign read      = !empty && !flush;
+  assign wbin_sync = from_gray(wgray_sync);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      wgray_meta    <= '0;
-      wgray_sync    <= '0;
-      rbin          <= '0;
-      rgray         <= '0;
-      word          <= '0;
-      valid         <= 1'b0;
-      overflow_meta <= 1'b0;
-      overflow      <= 1'b0;
-    end else if (fifo_reset) begin
       wgray_meta <= '0;
       wgray_sync <= '0;
       rbin       <= '0;
       rgray      <= '0;
       valid      <= 1'b0;
+      filled     <= 1'b0;
+      overflow   <= 1'b0;
+    end else if (strobe_clear) begin
+      wgray_meta <= '0;
+      wgray_sync <= '0;
+      rbin       <= '0;
+      rgray      <= '0;
+      valid      <= 1'b0;
+      filled     <= 1'b0;
     end else begin
-      wgray_meta    <= wgray;
-      wgray_sync    <= wgray_meta;
-      overflow_meta <= overflow_r;
-      overflow      <= overflow | overflow_meta;
-      valid         <= !empty;
-      if (!empty) begin
-        word  <= mem[rbin[2:0]];
-        rbin  <= rbin + 4'd1;
-        rgray <= to_gray(rbin + 4'd1);
+      wgray_meta <= wgray;
+      wgray_sync <= wgray_meta;
+      valid      <= read && filled;
+      if (read) filled <= 1'b1;
+      if (wbin_sync - rbin >= 3'd3) overflow <= 1'b1;
+      if (flush) begin
+        rbin  <= wbin_sync;
+        rgray <= wgray_sync;
+      end else if (read) begin
+        rbin  <= rbin + 3'd1;
+        rgray <= to_gray(rbin + 3'd1);
       end
+    end
+
+  // A word is valid once the one before it is in, because the slip reaches back into it.
+  always_ff @(posedge clk)
+    if (read) begin
+      current  <= mem[rbin[1:0]];
+      previous <= current;
+    end
+
+  // BIT SLIP
+  // The word boundary is set by training: slip bits of the previous word lead the current one.
+  always_comb
+    for (int k = 0; k < NDQ; k++) begin
+      logic [31:0] window;
+      window          = {current[16*k +: 16], previous[16*k +: 16]} << slip;
+      word[16*k +: 16] = window[31:16];
     end
 
 endmodule

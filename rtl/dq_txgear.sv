@@ -2,9 +2,11 @@
 module dq_txgear #(
   parameter int NDQ = 8
 ) (
-  input  logic              ck2g,     // gated in idle
-  input  logic              rst_n,
-  input  logic [1:0]        phase,    // divider phase; the word changes where it turns 0
+  input  logic              gck2g,    // gated in idle
+  input  logic              ck2g,     // the root, for the d register
+  input  logic              rst_n,    // ck2g domain
+  input  logic [1:0]        phase,    // word phase; 0 follows a word clock edge
+  input  logic              send,     // d carries the nibbles, else the POD idle level
   input  logic [16*NDQ-1:0] word,
   input  logic [6:0]        word_position,
   output logic [4*NDQ-1:0]  d,
@@ -12,26 +14,33 @@ module dq_txgear #(
 );
 
   logic [8*NDQ-1:0] byte_now, byte_high;
+  logic [4*NDQ-1:0] nibble;
 
-  // The word is taken two ck2g cycles after the clk edge that launches it, and its high byte is
-  // held until the low byte has gone out.
-  always_ff @(posedge ck2g or negedge rst_n)
-    if (!rst_n) begin
-      byte_now      <= '1;
-      byte_high     <= '1;
-      d             <= '1;
-      sent_position <= '0;
-    end else begin
-      if (phase == 2'd1) sent_position <= word_position;
-      for (int k = 0; k < NDQ; k++) begin
-        d[4*k +: 4] <= phase[0] ? byte_now[8*k+4 +: 4] : byte_now[8*k +: 4];
-        if (phase == 2'd1) begin
-          byte_now[8*k +: 8]  <= word[16*k +: 8];
-          byte_high[8*k +: 8] <= word[16*k+8 +: 8];
-        end else if (phase == 2'd3) begin
-          byte_now[8*k +: 8]  <= byte_high[8*k +: 8];
-        end
+  // BYTES
+  // The word is taken two ck2g cycles after the word clock edge that launches it, and its high
+  // byte is held until the low byte has gone out.
+  always_ff @(posedge gck2g)
+    for (int k = 0; k < NDQ; k++) begin
+      if (phase == 2'd1) begin
+        byte_now[8*k +: 8]  <= word[16*k +: 8];
+        byte_high[8*k +: 8] <= word[16*k+8 +: 8];
+      end else if (phase == 2'd3) begin
+        byte_now[8*k +: 8]  <= byte_high[8*k +: 8];
       end
     end
+
+  always_ff @(posedge gck2g)
+    if (phase == 2'd1) sent_position <= word_position;
+
+  // D REGISTER
+  // On ungated ck2g beside the root, so that d lands early in ser4's window. It keeps its reset
+  // because the pin must idle high before the first clock.
+  always_comb
+    for (int k = 0; k < NDQ; k++)
+      nibble[4*k +: 4] = phase[0] ? byte_now[8*k+4 +: 4] : byte_now[8*k +: 4];
+
+  always_ff @(posedge ck2g or negedge rst_n)
+    if (!rst_n) d <= '1;
+    else        d <= send ? nibble : '1;
 
 endmodule
