@@ -17,22 +17,18 @@ export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
 # FLOORPLAN
-# At 45 % and a placement density of 0.6 the detailed router left 3105 violations after its first
-# pass and took about 17 minutes a pass on two cores, so the cells are spread wider.
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.45
 
+# CLOCK TREE
+# The word clocks are gated at the root, so the tree is built without latency balancing, which
+# would put delay buffers ahead of the gates' enable flops.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
 # REPAIR
-# Worst slack is repaired in full, total slack on the worst 5 % of endpoints only, to keep the run
-# inside the time of a landing.
+# Every endpoint is repaired, at both corners.
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 5
-export TNS_END_PERCENT    = 5
-export SKIP_LAST_GASP     = 1
-
-# ROUTING
-# The detailed router stops after its second pass (iterations 0 and 1), for the same reason.
-# Violations left are counted.
-export DETAILED_ROUTE_END_ITERATION = 1
+export TNS_END_PERCENT    = 100

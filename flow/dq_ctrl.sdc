@@ -3,11 +3,15 @@
 # CLOCKS
 create_clock -name ck2g -period 500 [get_ports ck2g]
 
-# The word clock is the divider flop on ck2g. The flop has only an inverted output, so the
-# generated clock is inverted there and the inverter and clock gates behind it restore the sense.
-# The word clock's rising edge is therefore the fall of clock clk, which the port delays name.
-create_generated_clock -name clk -source [get_ports ck2g] -divide_by 4 -invert \
-  [get_pins -of_objects [get_cells -filter "ref_name =~ DFF*" {u_clkdiv.clk$*}] -filter "direction == output"]
+# The word clocks are ck2g through the clock gates at the root. clk and gclk pass one ck2g edge
+# in four and gck2g every edge while the logic runs. Each is created on its gate's output, found
+# as the driver of its net.
+proc gate_output {net} {
+  return [get_pins -of_objects [get_nets $net] -filter "direction == output"]
+}
+create_generated_clock -name clk   -source [get_ports ck2g] -edges {1 2 9} [gate_output clk]
+create_generated_clock -name gclk  -source [get_ports ck2g] -edges {1 2 9} [gate_output gclk]
+create_generated_clock -name gck2g -source [get_ports ck2g] -edges {1 2 3} [gate_output gck2g]
 
 # The strobe at 8.0 Gb/s: clk_r rises on the strobe's rising edges, clk_f on its falling ones.
 create_clock -name clk_r -period 250 -waveform {0 125} [get_ports clk_r]
@@ -21,10 +25,12 @@ set_timing_derate -late 1.05
 set word_inputs [get_ports {reg_addr* reg_wdata* reg_we}]
 set word_outputs [get_ports {reg_rdata* ser_en oe vgp* vgn* zpu* zpd* odt_en zq_en zq_sel zq_swap
   pvt_en dqsrx_en dly_en dly_half dly_code* vref_code* train_done train_error}]
+set analog_clocks [get_ports {clk_out zq_clk pvt_clk}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2 [get_ports {d[*]}]
 set_load 4 $word_outputs
+set_load 4 $analog_clocks
 
 # SERIALISER DATA
 # ser4 takes d[3:0] on ck270 (75 ps setup, 155 ps hold), which holds d still from 300 ps after ck0
@@ -43,38 +49,32 @@ set_input_delay -clock clk_f -max 24.7 [get_ports rx_f*]
 set_input_delay -clock clk_f -min 11.8 [get_ports rx_f*]
 
 # REGISTER PORT AND ANALOG CONTROLS
-set_input_delay -clock clk -clock_fall -max 400 $word_inputs
-set_input_delay -clock clk -clock_fall -min 100 $word_inputs
-set_output_delay -clock clk -clock_fall -max 400 $word_outputs
-set_output_delay -clock clk -clock_fall -min 0 $word_outputs
+# The host and the analog blocks work on clk_out, which rises with clk.
+set_input_delay -clock clk -max 1000 $word_inputs
+set_input_delay -clock clk -min 100 $word_inputs
+set_output_delay -clock clk -max 1000 $word_outputs
+set_output_delay -clock clk -min 0 $word_outputs
+set_output_delay -clock ck2g -max 100 $analog_clocks
+set_output_delay -clock ck2g -min 0 $analog_clocks
 
 # WORD HAND-OFF
-# The gearbox takes each word at phase 1, two ck2g cycles after the clk edge that launches it.
+# The gearbox takes each word at phase 1, two ck2g cycles after the word clock edge that launches it.
 set gearbox_loads [get_pins {u_txgear.byte_now*/D u_txgear.byte_high*/D u_txgear.sent_position*/D}]
-set_multicycle_path -setup 2 -from [get_clocks clk] -to $gearbox_loads
-set_multicycle_path -hold 1 -from [get_clocks clk] -to $gearbox_loads
+set_multicycle_path -setup 2 -from [get_clocks gclk] -to $gearbox_loads
+set_multicycle_path -hold 1 -from [get_clocks gclk] -to $gearbox_loads
 
 # ASYNCHRONOUS INPUTS
 # rst_n is released through two-flop synchronisers on ck2g and clk, and the comparator and detector
 # codes pass two flops before use, so none of them has a path to time.
 set_false_path -from [get_ports {rst_n zq_cmp pcode* ncode*}]
 
-# The strobe domain's reset is asserted from clk and released through its own two flops on
-# clk_r, so the first flop's reset pin has no recovery check to meet.
+# The strobe domain's reset is pulsed from gclk while the strobe gate is closed and released
+# through two flops on clk_r once the strobe runs again, so it has no recovery check to meet.
 set_false_path -to [get_pins {u_rxpath.rst_sync*/RESETN}]
 
-# Its release may reach a register one strobe cycle late. Every strobe register either holds its
-# reset value through the first cycles (pointers, write decision, overflow) or carries bits whose
-# alignment the checker finds on its own (capture, shift, pair count).
-set strobe_reset [get_cells -filter "ref_name =~ DFF*" {u_rxpath.rst_sync?1?*}]
-set_multicycle_path -setup 2 -from $strobe_reset
-set_multicycle_path -hold 1 -from $strobe_reset
-
 # STROBE CROSSINGS
-# The FIFO crosses between the strobe and clk on Gray pointers, and its entries are read two clk
-# cycles after their pointer arrives. Crossings into clk are held to one ck2g period and those into
-# the strobe to one strobe period, with no hold check.
-set_max_delay 500 -ignore_clock_latency -from [get_clocks {clk_r clk_f}] -to [get_clocks {clk ck2g}]
-set_max_delay 250 -ignore_clock_latency -from [get_clocks {clk ck2g}] -to [get_clocks {clk_r clk_f}]
-set_false_path -hold -from [get_clocks {clk_r clk_f}] -to [get_clocks {clk ck2g}]
-set_false_path -hold -from [get_clocks {clk ck2g}] -to [get_clocks {clk_r clk_f}]
+# The FIFO crosses from the strobe into gclk on a gray pointer that moves a strobe cycle after its
+# entry is written, and an entry is read at least two gclk cycles after its pointer arrives. The
+# crossings are held to one ck2g period, with no hold check.
+set_max_delay 500 -ignore_clock_latency -from [get_clocks {clk_r clk_f}] -to [get_clocks gclk]
+set_false_path -hold -from [get_clocks {clk_r clk_f}] -to [get_clocks gclk]

@@ -14,6 +14,7 @@ module tb_top #(
   logic              reg_we = 1'b0;
   logic              zq_cmp = 1'b0;
   logic [1:0]        pcode_set = 2'd1, ncode_set = 2'd1;
+  integer            strobe_offset_ps = 0;     // strobe and data later against ck2g
   logic [8+BATCH*16*NDQ-1:0] rx_in = '0;       // {first word number, BATCH words of decisions}
 
   // DUT
@@ -76,7 +77,7 @@ module tb_top #(
 
   always @(posedge ck2g) begin
     ui_ps    = slow_clock ? 250 : 125;
-    phase_ps = 100 + dly_code * (dly_half ? 2 : 1);
+    phase_ps = 100 + strobe_offset_ps + dly_code * (dly_half ? 2 : 1);
     for (int k = 0; k < 4; k++) slot <= #(phase_ps + k * ui_ps) 4 * ck_count + k;
   end
 
