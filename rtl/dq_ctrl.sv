@@ -122,7 +122,7 @@ module dq_ctrl #(
   );
 
   dq_mode u_mode (
-    .clk, .rst_n(rst_clk_n), .mode, .train_active, .dqsrx_wait,
+    .clk, .rst_n(rst_clk_n), .mode, .train_active, .start(start_pulse), .dqsrx_wait,
     .gate_en, .half, .tx_on, .odt_en, .dqsrx_en, .strobe_open, .fifo_reset, .resume_check,
     .running, .idle, .resume_count
   );

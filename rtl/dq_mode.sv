@@ -4,6 +4,7 @@ module dq_mode (
   input  logic       rst_n,
   input  logic [1:0] mode,            // 0 full rate, 1 half rate, 2 or 3 idle
   input  logic       train_active,    // a training or a check is running
+  input  logic       start,           // start written, taken only while running
   input  logic [7:0] dqsrx_wait,
   output logic       gate_en,         // word clock and ck2g to the gated logic
   output logic       half,
@@ -55,9 +56,11 @@ module dq_mode (
       resume_check <= 1'b0;
       count        <= count + 8'd1;
       case (state)
+        // The sequencer's active flag rises one edge after a start, so the guard also reads the
+        // start itself: a start written with a mode change trains at the rate in use first.
         RUN: begin
           count <= '0;
-          if ((want_idle || want_half != half) && !train_active) state <= STOP_STROBE;
+          if ((want_idle || want_half != half) && !train_active && !start) state <= STOP_STROBE;
         end
 
         // IDLE ENTRY

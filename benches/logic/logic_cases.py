@@ -31,6 +31,7 @@ PRBS_ON, START, INJECT, CLEAR = 1 << 2, 1 << 8, 1 << 9, 1 << 10
  ST_IDLE, ST_WAKING, ST_SLIP, ST_OVERFLOW, ST_HALF) = (1 << k for k in range(14))
 ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
 ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
+CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
 ZQ_BOUND_LSB = 4             # the register's reset value
 
 # The bench's play-back lags the logic's code changes by up to AHEAD words, so every scan point
@@ -72,6 +73,7 @@ class Bench:
         self.lanes = {}
         self.zq_pin = "model"        # or "open" (always 1) or "short" (always 0)
         self.trace = []
+        self.at_done = {}
         self.tasks = []
 
     def lane(self, half):
@@ -110,12 +112,21 @@ class Bench:
         for task in self.tasks:
             task.cancel()
 
-    async def wait_running(self, bound=WAKE_BOUND):
+    async def wait_until(self, condition, what, bound=WAKE_BOUND):
+        """clk cycles until condition() holds at a rising edge of clk_out."""
         for cycle in range(bound):
             await RisingEdge(self.dut.clk_out)
-            if self.dut.dut.u_mode.running.value == 1:
+            if condition():
                 return cycle
-        raise AssertionError(f"the slice did not come out of its resume within {bound} cycles")
+        raise AssertionError(f"{what} within {bound} cycles")
+
+    async def wait_running(self, bound=WAKE_BOUND):
+        return await self.wait_until(lambda: self.dut.dut.u_mode.running.value == 1,
+                                     "the slice did not come out of its resume", bound)
+
+    async def wait_idle(self):
+        await self.wait_until(lambda: self.dut.dut.u_mode.idle.value == 1,
+                              "the slice did not reach idle")
 
     # ---- REGISTER PORT
 
@@ -191,11 +202,11 @@ class Bench:
 
     # ---- SEQUENCES
 
-    async def train(self, mode=MODE_FULL):
+    async def train(self, mode=MODE_FULL, flags=PRBS_ON):
         """Start a training and wait for its end; a sequence that stops making progress fails."""
         dut = self.dut
         self.trace = []
-        await self.write(CTRL, mode | PRBS_ON | START)
+        await self.write(CTRL, mode | flags | START)
         points = -1
         for _ in range(TRAIN_BOUND // STALL_BOUND):
             if points == len(self.trace):
@@ -206,6 +217,8 @@ class Bench:
                 await with_timeout(RisingEdge(dut.train_done), 2 * STALL_BOUND, "ns")
             except SimTimeoutError:
                 continue
+            self.at_done = {"running": int(dut.dut.u_mode.running.value),
+                            "half": int(dut.dut.u_mode.half.value)}
             await ClockCycles(dut.clk_out, 4)
             return await self.read(STATUS)
         raise AssertionError(f"training did not end within {TRAIN_BOUND} cycles")
@@ -221,11 +234,7 @@ class Bench:
 
     async def enter_idle(self, mode_flags=PRBS_ON):
         await self.write(CTRL, MODE_IDLE | mode_flags)
-        for _ in range(WAKE_BOUND):
-            await RisingEdge(self.dut.clk_out)
-            if self.dut.dut.u_mode.idle.value == 1:
-                return
-        raise AssertionError("the slice did not reach idle")
+        await self.wait_idle()
 
     async def resume(self, mode):
         """Leave idle; returns the clk cycles to the end of the resume sequence."""
@@ -512,3 +521,45 @@ async def rate_and_idle_phase1(dut):
 @cocotb.test()
 async def rate_and_idle_phase2(dut):
     await rate_and_idle_case(dut, 2.8)
+
+
+async def start_with_mode_case(dut, mode, flags):
+    """A start and a mode change in one CTRL word from 8.0 Gb/s: the training comes first."""
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    try:
+        await bench.reset()
+        status = await bench.train(mode, flags)
+        check(status & ST_DONE and not status & ERRORS, f"training status 0x{status:04x}", failures)
+        check(bench.at_done == {"running": 1, "half": 0},
+              f"the training ended with the slice at {bench.at_done}, not running at 8.0 Gb/s",
+              failures)
+
+        # THEN THE MODE CHANGE
+        await bench.wait_idle()
+        if mode == MODE_HALF:
+            dut.slow_clock.value = 1
+            await bench.wait_running()
+        status = await bench.read(STATUS)
+        expected = ST_IDLE if mode == MODE_IDLE else ST_HALF
+        check(status & expected, f"status 0x{status:04x} after the mode change", failures)
+        check(dut.zq_en.value == 0, "zq_en high after the training", failures)
+        full, half = await bench.read(CODES_FULL), await bench.read(CODES_HALF)
+        check(full & CODE_VALID and not half & CODE_VALID,
+              f"code sets 0x{full:04x} (8.0 Gb/s) and 0x{half:04x} (4.0 Gb/s): only the 8.0 Gb/s "
+              "set should be trained", failures)
+        trainings = (await bench.read(COUNT)) & 0xFF
+        check(trainings == 1, f"{trainings} trainings counted", failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def start_with_idle(dut):
+    await start_with_mode_case(dut, MODE_IDLE, PRBS_ON)
+
+
+@cocotb.test()
+async def start_with_half(dut):
+    await start_with_mode_case(dut, MODE_HALF, 0)
