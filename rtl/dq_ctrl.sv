@@ -55,6 +55,7 @@ module dq_ctrl #(
 
   // mode control
   logic       gate_en, half, tx_on, strobe_open, fifo_reset, resume_check, running, idle;
+  logic       start_refused;
   logic [7:0] resume_count;
 
   // ZQ and PVT
@@ -99,7 +100,7 @@ module dq_ctrl #(
   assign clk_out = clk;
 
   // REGISTERS AND MODE
-  assign status = {2'b00, half, overflow, latency_slip,
+  assign status = {1'b0, start_refused, half, overflow, latency_slip,
                    (!running && !idle) || (train_active && !train_busy), idle,
                    half ? codes_half[15] : codes_full[15], all_locked,
                    rx_time_out || lock_time_out, no_eye, err_spread, err_pd_rail, err_pu_rail,
@@ -124,7 +125,7 @@ module dq_ctrl #(
   dq_mode u_mode (
     .clk, .rst_n(rst_clk_n), .mode, .train_active, .start(start_pulse), .dqsrx_wait,
     .gate_en, .half, .tx_on, .odt_en, .dqsrx_en, .strobe_open, .fifo_reset, .resume_check,
-    .running, .idle, .resume_count
+    .running, .idle, .start_refused, .resume_count
   );
 
   // TRAINING

@@ -16,6 +16,7 @@ module dq_mode (
   output logic       resume_check,    // one cycle: start the checker
   output logic       running,
   output logic       idle,
+  output logic       start_refused,   // the last start was written while not running
   output logic [7:0] resume_count
 );
 
@@ -51,10 +52,12 @@ module dq_mode (
       strobe_open  <= 1'b0;
       fifo_reset   <= 1'b1;
       resume_check <= 1'b0;
+      start_refused <= 1'b0;
       resume_count <= '0;
     end else begin
       resume_check <= 1'b0;
       count        <= count + 8'd1;
+      if (start) start_refused <= state != RUN;
       case (state)
         // The sequencer's active flag rises one edge after a start, so the guard also reads the
         // start itself: a start written with a mode change trains at the rate in use first.

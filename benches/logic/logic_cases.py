@@ -28,7 +28,7 @@ TIMEOUT, ZQ_BOUND, SCAN, WAIT, COUNT = 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
 MODE_FULL, MODE_HALF, MODE_IDLE = 0, 1, 2
 PRBS_ON, START, INJECT, CLEAR = 1 << 2, 1 << 8, 1 << 9, 1 << 10
 (ST_DONE, ST_BUSY, ST_PU_RAIL, ST_PD_RAIL, ST_SPREAD, ST_NO_EYE, ST_TIME_OUT, ST_LOCKED, ST_VALID,
- ST_IDLE, ST_WAKING, ST_SLIP, ST_OVERFLOW, ST_HALF) = (1 << k for k in range(14))
+ ST_IDLE, ST_WAKING, ST_SLIP, ST_OVERFLOW, ST_HALF, ST_REFUSED) = (1 << k for k in range(15))
 ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
 ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
 CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
@@ -563,3 +563,43 @@ async def start_with_idle(dut):
 @cocotb.test()
 async def start_with_half(dut):
     await start_with_mode_case(dut, MODE_HALF, 0)
+
+
+@cocotb.test()
+async def start_refused(dut):
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    try:
+        # IN IDLE
+        await bench.reset()
+        await bench.enter_idle(0)
+        await bench.write(CTRL, MODE_IDLE | START)
+        status = await bench.read(STATUS)
+        check(status & ST_REFUSED and not status & ST_BUSY,
+              f"status 0x{status:04x} after a start written in idle", failures)
+        bench.stop()
+        await RisingEdge(dut.clk_out)
+
+        # WHILE WAKING
+        await bench.reset()
+        status = await bench.read(STATUS)
+        check(not status & ST_REFUSED, f"status 0x{status:04x} after reset", failures)
+        await bench.enter_idle(0)
+        await bench.write(CTRL, MODE_FULL)
+        await bench.write(CTRL, MODE_FULL | START)
+        check(dut.dut.u_mode.running.value == 0, "the resume ended before the start", failures)
+        await bench.wait_running()
+        status = await bench.read(STATUS)
+        check(status & ST_REFUSED and not status & ST_BUSY,
+              f"status 0x{status:04x} after a start written while waking", failures)
+        trainings = (await bench.read(COUNT)) & 0xFF
+        check(trainings == 0, f"{trainings} trainings counted", failures)
+
+        # TAKEN
+        await bench.write(CTRL, MODE_FULL | START)
+        status = await bench.read(STATUS)
+        check(status & ST_BUSY and not status & ST_REFUSED,
+              f"status 0x{status:04x} after a start written while running", failures)
+    finally:
+        bench.stop()
+    finish(failures)
