@@ -157,6 +157,7 @@ module dq_ctrl #(
     .resume_check(resume_check && prbs_en), .lock_timeout, .settle_wait,
     .write_full, .write_half, .wdata(reg_wdata),
     .zq_start, .zq_done, .pvt_start, .pvt_done, .centre_start, .centre_done,
+    .centre_no_eye(no_eye),
     .centre_vref, .centre_dly, .all_locked, .latency_measure, .latency_done, .latency,
     .checker_restart(train_restart), .strobe_gate(train_gate), .centring, .busy(train_busy),
     .active(train_active),

@@ -21,6 +21,7 @@ module dq_train
   input  logic        pvt_done,
   output logic        centre_start,
   input  logic        centre_done,
+  input  logic        centre_no_eye,   // the centring ended on the safe codes
   input  logic [5:0]  centre_vref,
   input  logic [7:0]  centre_dly,
   input  logic        all_locked,
@@ -150,8 +151,8 @@ module dq_train
 
         CENTRE:
           if (centre_done) begin
-            if (half) set_half <= {1'b1, centre_vref, centre_dly, 7'd127};
-            else      set_full <= {1'b1, centre_vref, centre_dly, 7'd127};
+            if (half) set_half <= {!centre_no_eye, centre_vref, centre_dly, 7'd127};
+            else      set_full <= {!centre_no_eye, centre_vref, centre_dly, 7'd127};
             checker_restart <= 1'b1;
             wait_count      <= '0;
             state           <= VERIFY;

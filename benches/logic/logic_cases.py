@@ -272,6 +272,15 @@ def finish(failures):
     assert not failures, "; ".join(failures)
 
 
+def check_safe_ending(bench, status, failures):
+    """A centring with no eye ends on the safe codes, stored as not valid."""
+    got = bench.codes()
+    check(got["vref_code"] == VREF_SAFE and got["dly_code"] == DLY_SAFE,
+          f"codes {got['vref_code']}/{got['dly_code']}, expected the safe {VREF_SAFE}/{DLY_SAFE}",
+          failures)
+    check(not status & ST_VALID, "the safe codes are marked valid", failures)
+
+
 def write_trace(trace, name):
     with open(os.path.join(OUT, name), "w", newline="") as f:
         out = csv.writer(f)
@@ -392,13 +401,10 @@ async def no_eye(dut):
     try:
         await bench.reset()
         status = await bench.train()
-        got = bench.codes()
         check(status & ST_DONE, "training did not end", failures)
         check(status & ST_NO_EYE, f"no-eye bit clear (status 0x{status:04x})", failures)
         check(status & ST_TIME_OUT, "the final lock wait did not time out", failures)
-        check(got["vref_code"] == VREF_SAFE and got["dly_code"] == DLY_SAFE,
-              f"codes {got['vref_code']}/{got['dly_code']}, expected the safe "
-              f"{VREF_SAFE}/{DLY_SAFE}", failures)
+        check_safe_ending(bench, status, failures)
         write_trace(bench.trace, "training_trace_no_eye.csv")
     finally:
         bench.stop()
