@@ -50,7 +50,7 @@ module dq_centre
   logic [7:0] dly_hold, dly_target;
   logic [7:0] wait_count;
   logic [3:0] words;
-  logic [9:0] total;
+  logic [10:0] total;                 // errors at the point, saturating at 1023
   logic       locked_ok;
   logic [8:0] run_start, run_length, best_start, best_length;
   logic [8:0] centre;
@@ -196,7 +196,7 @@ module dq_centre
           end else if (wait_count >= rx_timeout) begin
             rx_time_out <= 1'b1;
             locked_ok   <= 1'b0;
-            total       <= 10'd1023;
+            total       <= 11'd1023;
             state       <= POINT_END;
           end else begin
             wait_count <= wait_count + 8'd1;
@@ -212,7 +212,7 @@ module dq_centre
           end else if (wait_count >= lock_timeout) begin
             wait_count <= '0;
             locked_ok  <= 1'b0;
-            total      <= 10'd1023;
+            total      <= 11'd1023;
             state      <= POINT_END;
           end else begin
             wait_count <= wait_count + 8'd1;
@@ -221,14 +221,14 @@ module dq_centre
         COUNT:
           if (checked) begin
             wait_count <= '0;
-            total      <= total + 10'(errors) > 10'd1023 ? 10'd1023 : total + 10'(errors);
+            total      <= total + 11'(errors) > 11'd1023 ? 11'd1023 : total + 11'(errors);
             words      <= words + 4'd1;
             if (words + 4'd1 >= count_words) state <= POINT_END;
           end else if (wait_count >= rx_timeout) begin
             wait_count  <= '0;
             rx_time_out <= 1'b1;
             locked_ok   <= 1'b0;
-            total       <= 10'd1023;
+            total       <= 11'd1023;
             state       <= POINT_END;
           end else begin
             wait_count <= wait_count + 8'd1;
@@ -238,7 +238,7 @@ module dq_centre
         POINT_END: begin
           point_done   <= 1'b1;
           point_scan   <= scan;
-          point_errors <= total;
+          point_errors <= total[9:0];
           point_pass   <= locked_ok && total == '0;
           if (locked_ok && total == '0) begin
             if (run_length == '0) run_start <= code;

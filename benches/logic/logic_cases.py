@@ -6,6 +6,7 @@ import re
 import numpy as np
 
 import cocotb
+from cocotb.handle import Force, Release
 from cocotb.triggers import (ClockCycles, FallingEdge, ReadOnly, RisingEdge, SimTimeoutError, Timer,
                              with_timeout)
 
@@ -33,6 +34,7 @@ ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
 ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
 CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
 ZQ_BOUND_LSB = 4             # the register's reset value
+SCAN_RESET = 0x4482          # count_words 4, VREF step 4, strobe step 8, min_pass 2
 
 # The bench's play-back lags the logic's code changes by up to AHEAD words, so every scan point
 # settles that long before it counts (the product needs only VREF's 20 ns).
@@ -607,5 +609,27 @@ async def start_refused(dut):
         check(status & ST_BUSY and not status & ST_REFUSED,
               f"status 0x{status:04x} after a start written while running", failures)
     finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def closed_eye_eight_words(dut):
+    """Every checked word wrong in all 128 bits: eight words make 1,024 errors at a point."""
+    bench = Bench(dut, corner_params("tt"))
+    errors = dut.dut.word_errors
+    failures = []
+    try:
+        await bench.reset()
+        await bench.write(SCAN, (SCAN_RESET & 0x0FFF) | (8 << 12))
+        errors.value = Force(128)
+        status = await bench.train()
+        passed = [point for point in bench.trace if point[4]]
+        check(status & ST_DONE and status & ST_NO_EYE, f"status 0x{status:04x}", failures)
+        check(not passed, f"{len(passed)} scan points passed, the first {passed[:1]}", failures)
+        check_safe_ending(bench, status, failures)
+    finally:
+        await RisingEdge(dut.clk_out)
+        errors.value = Release()
         bench.stop()
     finish(failures)
