@@ -194,6 +194,7 @@ module dq_centre
             checker_restart <= 1'b1;
             state           <= LOCK;
           end else if (wait_count >= rx_timeout) begin
+            wait_count  <= '0;
             rx_time_out <= 1'b1;
             locked_ok   <= 1'b0;
             total       <= 11'd1023;

@@ -9,6 +9,7 @@ import cocotb
 from cocotb.handle import Force, Release
 from cocotb.triggers import (ClockCycles, FallingEdge, ReadOnly, RisingEdge, SimTimeoutError, Timer,
                              with_timeout)
+from cocotb.utils import get_sim_time
 
 from model.lane_model import ByteLane
 from model.params import load_params
@@ -34,6 +35,7 @@ ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
 ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
 CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
 ZQ_BOUND_LSB = 4             # the register's reset value
+RX_TIMEOUT_CYCLES = 40       # the register's reset value
 SCAN_RESET = 0x4482          # count_words 4, VREF step 4, strobe step 8, min_pass 2
 
 # The bench's play-back lags the logic's code changes by up to AHEAD words, so every scan point
@@ -75,6 +77,7 @@ class Bench:
         self.lanes = {}
         self.zq_pin = "model"        # or "open" (always 1) or "short" (always 0)
         self.trace = []
+        self.trace_times = []        # ns, one a scan point
         self.at_done = {}
         self.tasks = []
 
@@ -201,6 +204,7 @@ class Bench:
             self.trace.append((int(centre.point_scan.value), int(centre.vref_code.value),
                                int(centre.dly_code.value), int(centre.point_errors.value),
                                int(centre.point_pass.value)))
+            self.trace_times.append(get_sim_time("ns"))
 
     # ---- SEQUENCES
 
@@ -208,6 +212,7 @@ class Bench:
         """Start a training and wait for its end; a sequence that stops making progress fails."""
         dut = self.dut
         self.trace = []
+        self.trace_times = []
         await self.write(CTRL, mode | flags | START)
         points = -1
         for _ in range(TRAIN_BOUND // STALL_BOUND):
@@ -631,5 +636,31 @@ async def closed_eye_eight_words(dut):
     finally:
         await RisingEdge(dut.clk_out)
         errors.value = Release()
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def lost_strobe(dut):
+    """No strobe at the slicers: every scan point ends on the RX time-out, none runs long."""
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    bound = SETTLE_CYCLES + RX_TIMEOUT_CYCLES + 16
+    try:
+        await bench.reset()
+        dut.dly_en.value = Force(0)
+        status = await bench.train()
+        check(status & ST_DONE and status & ST_NO_EYE and status & ST_TIME_OUT,
+              f"status 0x{status:04x}", failures)
+        check_safe_ending(bench, status, failures)
+        spans = np.diff(bench.trace_times) / 2.0
+        dut._log.info("lost strobe: %d scan points, the longest %.0f clk cycles", len(spans) + 1,
+                      spans.max() if len(spans) else 0)
+        check(len(spans) > 0 and spans.max() <= bound,
+              f"scan points of up to {spans.max() if len(spans) else 0:.0f} clk cycles "
+              f"(bound {bound})", failures)
+    finally:
+        await RisingEdge(dut.clk_out)
+        dut.dly_en.value = Release()
         bench.stop()
     finish(failures)
