@@ -92,7 +92,11 @@ module dq_regs
       case (reg_addr)
         A_TIMEOUT:  {rx_timeout, lock_timeout} <= reg_wdata;
         A_ZQ_BOUND: zq_bound <= reg_wdata[3:0];
-        A_SCAN:     {count_words, vref_step, strobe_step, min_pass} <= reg_wdata;
+        // min_pass 0 would pass a scan with no passing point, so it is taken as 1.
+        A_SCAN: begin
+          {count_words, vref_step, strobe_step} <= reg_wdata[15:4];
+          min_pass <= reg_wdata[3:0] == 4'd0 ? 4'd1 : reg_wdata[3:0];
+        end
         default: ;
       endcase
     end

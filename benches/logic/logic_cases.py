@@ -664,3 +664,15 @@ async def lost_strobe(dut):
         dut.dly_en.value = Release()
         bench.stop()
     finish(failures)
+
+
+@cocotb.test()
+async def min_pass_zero(dut):
+    bench = Bench(dut, corner_params("tt"))
+    try:
+        await bench.reset()
+        await bench.write(SCAN, SCAN_RESET & ~0xF)
+        scan = await bench.read(SCAN)
+    finally:
+        bench.stop()
+    assert scan == (SCAN_RESET & ~0xF) | 1, f"SCAN reads 0x{scan:04x} after min_pass 0 was written"
