@@ -229,3 +229,58 @@ from the checks; *low* costs time or clarity.
      - Logic bench (10 cases, 0 failures, 0 unknown bits after reset) in the CI run of commit
        40c0560; the worst strobe path went from -346 to -117 ps in the make layout runs of
        2026-12-20 (Design failures, Logic layout).
+   * - W4
+     - One register write can idle the slice mid-training. CTRL = idle | PRBS | START from running
+       left the slice idle with the training frozen in ZQ and zq_en high, and half | START trained
+       across idle and ended at the other rate, because the mode control's RUN guard read the
+       sequencer's active flag, which rises one edge after the start.
+     - high
+     - The RUN guard reads the start pulse as well, so the training runs first at the rate in use
+       and the mode changes after it.
+     - Logic cases start_with_idle and start_with_half (training done with no error while the
+       slice still runs at 8.0 Gb/s, then idle or 4.0 Gb/s, zq_en low, only the 8.0 Gb/s set
+       valid, one training). Logic bench on the findings branch, 2026-12-20: pass (16 cases, 0
+       failures, 0 unknown bits after reset). On the unfixed logic both fail: the training stalls
+       in ZQ, and the half-rate write trains at 4.0 Gb/s.
+   * - W7
+     - A centring count wraps. dq_centre summed a point's errors in 10 bits before saturating
+       (1,000 + 100 gave 76), so with count_words 8 or more a point with 1,024 errors passed.
+     - high
+     - The sum is held in 11 bits, one more than its limit of 1023. The other saturating counts
+       (PRBS_ERR in 17 bits, PRBS_WORDS by equality) were already safe.
+     - Logic case closed_eye_eight_words (count_words 8, the byte's count forced to 128 on every
+       checked word): no point passes, no eye, safe codes. Logic bench on the findings branch,
+       2026-12-20: pass. On the unfixed logic 46 points passed and VREF 38, strobe 31 were
+       trained.
+   * - L1
+     - Found by the review of the logic: a centring that finds no eye stores its safe codes with
+       the valid bit set, so STATUS bit 8 reports a trained set.
+     - medium
+     - dq_train clears the valid bit of the set with the centring's no-eye flag.
+     - Logic cases no_eye, closed_eye_eight_words and lost_strobe check the bit clear. Logic bench
+       on the findings branch, 2026-12-20: pass.
+   * - L2
+     - Found by the review of the logic: an RX time-out at a scan point leaves dq_centre's wait
+       count at its limit, so the next point's first wait runs on through the wrap, about 218
+       extra cycles a point.
+     - low
+     - The RX time-out clears the count, as the lock and count time-outs did.
+     - Logic case lost_strobe (the strobe held off at the slicers, every point ends on the RX
+       time-out): 32 points, the longest 74 cycles against a bound of 80 (290 on the unfixed
+       logic). Logic bench on the findings branch, 2026-12-20: pass.
+   * - L3
+     - Found by the review of the logic: a START written while the slice is idle or waking is
+       dropped with no status bit, so a host waiting for train_done waits for nothing.
+     - medium
+     - The start is still dropped, because the sequencer's clock is gated, and STATUS bit 14
+       (start refused) is set. The next start that is taken, or a reset, clears it.
+     - Logic case start_refused (a start in idle and one while waking set the bit and start no
+       training; a start while running clears it). Logic bench on the findings branch,
+       2026-12-20: pass.
+   * - L4
+     - Found by the review of the logic: min_pass = 0 is accepted, so a scan with no passing point
+       passes the no-eye check and the centring goes on from code 0.
+     - medium
+     - A write of 0 to min_pass is taken as 1.
+     - Logic case min_pass_zero (SCAN reads back 1 after 0 is written). Logic bench on the
+       findings branch, 2026-12-20: pass.

@@ -99,6 +99,11 @@ Each scan point runs as follows. A point passes when every DQ locks and the byte
    time-out).
 4. Count the byte's errors over `count_words` words (RX time-out between words).
 
+A point's count saturates at 1023, and a point that times out or does not lock counts 1023. The
+sum is held in 11 bits, one more than its limit, because 8 words of 128 errors make 1,024, which
+10 bits would wrap to a pass. Every wait restarts from zero at each step of a point, including
+after an RX time-out.
+
 ### Errors
 
 | error | condition | codes loaded | status bit |
@@ -106,7 +111,7 @@ Each scan point runs as follows. A point passes when every DQ locks and the byte
 | ZQ pull-up rail | a pull-up trip of 0 or 63 | `ZPU_TYP` 25 and `ZPD_TYP` 26, pull-down search skipped | 2 |
 | ZQ pull-down rail | a pull-down trip of 0 or 63 | `ZPD_TYP` 26 | 3 |
 | ZQ spread | straight and swapped trips more than 2 x `zq_bound` apart | as the rail error of that leg | 4 |
-| no eye | a coarse or VREF scan whose widest opening has fewer than `min_pass` points | VREF 30, strobe 60 | 5 |
+| no eye | a coarse or VREF scan whose widest opening has fewer than `min_pass` points | VREF 30, strobe 60, stored as not valid | 5 |
 | time-out | no RX word within the RX time-out at a point, or no lock after the training or a resume | unchanged | 6 |
 
 A lock time-out during a scan only fails that point. A rail or spread error never leaves a rail
@@ -137,6 +142,15 @@ trained (or written) once at that rate. A mode change requested during a trainin
 waits for its end, and a start, a resume check or a code set written while the sequencer is busy
 is held until it is free.
 
+A start and a mode change written in one `CTRL` word train first. The training runs at the rate
+in use, and the slice then enters idle or changes rate, so `CTRL` = idle | PRBS | start leaves
+the slice idle with a trained code set and `zq_en` low. Mode control reads the start itself as
+well as the sequencer's active flag, because that flag rises one clock edge after the start.
+
+A start is taken only while the slice runs. One written while the slice is idle, entering idle
+or leaving it is dropped, because the sequencer's clock is gated then, and it sets STATUS bit 14.
+The next start that is taken, or a reset, clears the bit.
+
 A code set written for the rate in use is applied with the strobe gated. With PRBS on, the
 checker then waits `settle` cycles, locks again and takes the latency reference.
 
@@ -160,6 +174,7 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | | | 11 | ro | 0 | latency slip after a resume |
 | | | 12 | ro | 0 | RX FIFO overflow (sticky) |
 | | | 13 | ro | 0 | half rate |
+| | | 14 | ro | 0 | the last start was refused (written while not running) |
 | 0x02 | ZQ | 5:0, 13:8 | rw | 25, 26 | `zpu`, `zpd`; a write overrides |
 | 0x03 | ZQ_TRIP_PU | 5:0, 13:8 | ro | 0 | pull-up trip codes, straight and swapped |
 | 0x04 | ZQ_TRIP_PD | 5:0, 13:8 | ro | 0 | pull-down trip codes, straight and swapped |
@@ -172,7 +187,7 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | 0x0A | LATENCY | 6:0, 14:8 | ro | 127, 127 | last measured bits in flight, and the reference of the rate in use (127: none) |
 | 0x0B | TIMEOUT | 7:0, 15:8 | rw | 32, 40 | lock time-out, RX time-out (clk cycles) |
 | 0x0C | ZQ_BOUND | 3:0 | rw | 4 | comparator offset bound in LSB |
-| 0x0D | SCAN | 3:0 | rw | 2 | `min_pass`: passing points needed in an opening |
+| 0x0D | SCAN | 3:0 | rw | 2 | `min_pass`: passing points needed in an opening; 0 is taken as 1 |
 | | | 7:4 | rw | 8 | coarse strobe step (codes) |
 | | | 11:8 | rw | 4 | VREF step (codes) |
 | | | 15:12 | rw | 4 | `count_words` at each point |
@@ -230,9 +245,18 @@ to 24 cycles. The product needs only the 20 ns of VREF settling.
 |---|---|
 | train_tt, train_ss, train_ff | done with no error; `zpu`, `zpd` from the corner's trip codes and `vgp`, `vgn` from its detector codes; 512 error-free bits a DQ |
 | zq_open, zq_short | `zq_cmp` always 1 (0): both pull-up trips on 63 (0), rail error, typical codes, centring still finds the eye |
-| no_eye | model dead: no-eye and time-out bits, VREF 30 and strobe 60, done within the bound |
+| no_eye | model dead: no-eye and time-out bits, VREF 30 and strobe 60 stored as not valid, done within the bound |
 | prbs_injection | 5 injected errors counted as exactly 5 |
 | rate_and_idle_phase0..2 | three reset phases of `ck2g`: idle outputs low and clocks stopped, 8.0 to 4.0 Gb/s and back twice, resume within 50 cycles, codes unchanged, no training, no slip, error-free after each resume |
+| start_with_idle, start_with_half | `CTRL` = idle \| PRBS \| start and half \| start from 8.0 Gb/s: the training ends with no error while the slice still runs at 8.0 Gb/s, then the slice goes idle (or runs at 4.0 Gb/s), `zq_en` low, only the 8.0 Gb/s code set valid, one training counted |
+| start_refused | a start written in idle, and one written while waking, set STATUS bit 14 and start nothing; a start written while running clears it and starts a training |
+| closed_eye_eight_words | `count_words` 8 and the byte's count of every checked word forced to 128: no scan point passes, no eye, safe codes stored as not valid |
+| lost_strobe | the strobe held off at the slicers: every scan point ends on the RX time-out within `settle` + RX time-out + 16 cycles, no eye and time-out bits, safe codes stored as not valid |
+| min_pass_zero | `min_pass` 0 written to SCAN reads back as 1 |
+
+Two cases force a signal from cocotb. closed_eye_eight_words forces the byte's error count of
+each checked word (`word_errors`), because no state of the model lets the checker lock and then
+miss every bit. lost_strobe forces `dly_en` low at the testbench, so the play-back sends no strobe.
 
 A case also fails when its training makes no scan point for 1000 cycles or runs past 20000. The
 bench prints `reset_unknown_bits`, `failures` and `cases`, lists each case by name, and writes
