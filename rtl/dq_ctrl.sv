@@ -55,6 +55,7 @@ module dq_ctrl #(
 
   // mode control
   logic       gate_en, half, tx_on, strobe_open, fifo_reset, resume_check, running, idle;
+  logic       start_refused;
   logic [7:0] resume_count;
 
   // ZQ and PVT
@@ -95,7 +96,7 @@ module dq_ctrl #(
   );
 
   // REGISTERS AND MODE
-  assign status = {2'b00, half, overflow, latency_slip,
+  assign status = {1'b0, start_refused, half, overflow, latency_slip,
                    (!running && !idle) || (train_active && !train_busy), idle,
                    half ? codes_half[15] : codes_full[15], all_locked,
                    rx_time_out || lock_time_out, no_eye, err_spread, err_pd_rail, err_pu_rail,
@@ -118,9 +119,9 @@ module dq_ctrl #(
   );
 
   dq_mode u_mode (
-    .clk, .rst_n(rst_clk_n), .mode, .train_active, .dqsrx_wait,
+    .clk, .rst_n(rst_clk_n), .mode, .train_active, .start(start_pulse), .dqsrx_wait,
     .gate_en, .half, .tx_on, .odt_en, .dqsrx_en, .strobe_open, .fifo_reset, .resume_check,
-    .running, .idle, .resume_count
+    .running, .idle, .start_refused, .resume_count
   );
 
   // TRAINING
@@ -152,6 +153,7 @@ module dq_ctrl #(
     .resume_check(resume_check && prbs_en), .lock_timeout, .settle_wait,
     .write_full, .write_half, .wdata(reg_wdata),
     .zq_start, .zq_done, .pvt_start, .pvt_done, .centre_start, .centre_done,
+    .centre_no_eye(no_eye),
     .centre_vref, .centre_dly, .all_locked, .latency_measure, .latency_done, .latency,
     .checker_restart(train_restart), .strobe_gate(train_gate), .centring, .busy(train_busy),
     .active(train_active),

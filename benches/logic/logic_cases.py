@@ -6,8 +6,10 @@ import re
 import numpy as np
 
 import cocotb
+from cocotb.handle import Force, Release
 from cocotb.triggers import (ClockCycles, FallingEdge, ReadOnly, RisingEdge, SimTimeoutError, Timer,
                              with_timeout)
+from cocotb.utils import get_sim_time
 
 from model.lane_model import ByteLane
 from model.params import load_params
@@ -28,10 +30,13 @@ TIMEOUT, ZQ_BOUND, SCAN, WAIT, COUNT = 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
 MODE_FULL, MODE_HALF, MODE_IDLE = 0, 1, 2
 PRBS_ON, START, INJECT, CLEAR = 1 << 2, 1 << 8, 1 << 9, 1 << 10
 (ST_DONE, ST_BUSY, ST_PU_RAIL, ST_PD_RAIL, ST_SPREAD, ST_NO_EYE, ST_TIME_OUT, ST_LOCKED, ST_VALID,
- ST_IDLE, ST_WAKING, ST_SLIP, ST_OVERFLOW, ST_HALF) = (1 << k for k in range(14))
+ ST_IDLE, ST_WAKING, ST_SLIP, ST_OVERFLOW, ST_HALF, ST_REFUSED) = (1 << k for k in range(15))
 ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
 ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
+CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
 ZQ_BOUND_LSB = 4             # the register's reset value
+RX_TIMEOUT_CYCLES = 40       # the register's reset value
+SCAN_RESET = 0x4482          # count_words 4, VREF step 4, strobe step 8, min_pass 2
 
 # The bench's play-back lags the logic's code changes by up to AHEAD words, so every scan point
 # settles that long before it counts (the product needs only VREF's 20 ns).
@@ -72,6 +77,8 @@ class Bench:
         self.lanes = {}
         self.zq_pin = "model"        # or "open" (always 1) or "short" (always 0)
         self.trace = []
+        self.trace_times = []        # ns, one a scan point
+        self.at_done = {}
         self.tasks = []
 
     def lane(self, half):
@@ -110,12 +117,21 @@ class Bench:
         for task in self.tasks:
             task.cancel()
 
-    async def wait_running(self, bound=WAKE_BOUND):
+    async def wait_until(self, condition, what, bound=WAKE_BOUND):
+        """clk cycles until condition() holds at a rising edge of clk_out."""
         for cycle in range(bound):
             await RisingEdge(self.dut.clk_out)
-            if self.dut.dut.u_mode.running.value == 1:
+            if condition():
                 return cycle
-        raise AssertionError(f"the slice did not come out of its resume within {bound} cycles")
+        raise AssertionError(f"{what} within {bound} cycles")
+
+    async def wait_running(self, bound=WAKE_BOUND):
+        return await self.wait_until(lambda: self.dut.dut.u_mode.running.value == 1,
+                                     "the slice did not come out of its resume", bound)
+
+    async def wait_idle(self):
+        await self.wait_until(lambda: self.dut.dut.u_mode.idle.value == 1,
+                              "the slice did not reach idle")
 
     # ---- REGISTER PORT
 
@@ -188,14 +204,16 @@ class Bench:
             self.trace.append((int(centre.point_scan.value), int(centre.vref_code.value),
                                int(centre.dly_code.value), int(centre.point_errors.value),
                                int(centre.point_pass.value)))
+            self.trace_times.append(get_sim_time("ns"))
 
     # ---- SEQUENCES
 
-    async def train(self, mode=MODE_FULL):
+    async def train(self, mode=MODE_FULL, flags=PRBS_ON):
         """Start a training and wait for its end; a sequence that stops making progress fails."""
         dut = self.dut
         self.trace = []
-        await self.write(CTRL, mode | PRBS_ON | START)
+        self.trace_times = []
+        await self.write(CTRL, mode | flags | START)
         points = -1
         for _ in range(TRAIN_BOUND // STALL_BOUND):
             if points == len(self.trace):
@@ -206,6 +224,8 @@ class Bench:
                 await with_timeout(RisingEdge(dut.train_done), 2 * STALL_BOUND, "ns")
             except SimTimeoutError:
                 continue
+            self.at_done = {"running": int(dut.dut.u_mode.running.value),
+                            "half": int(dut.dut.u_mode.half.value)}
             await ClockCycles(dut.clk_out, 4)
             return await self.read(STATUS)
         raise AssertionError(f"training did not end within {TRAIN_BOUND} cycles")
@@ -221,11 +241,7 @@ class Bench:
 
     async def enter_idle(self, mode_flags=PRBS_ON):
         await self.write(CTRL, MODE_IDLE | mode_flags)
-        for _ in range(WAKE_BOUND):
-            await RisingEdge(self.dut.clk_out)
-            if self.dut.dut.u_mode.idle.value == 1:
-                return
-        raise AssertionError("the slice did not reach idle")
+        await self.wait_idle()
 
     async def resume(self, mode):
         """Leave idle; returns the clk cycles to the end of the resume sequence."""
@@ -261,6 +277,15 @@ def check(condition, message, failures):
 
 def finish(failures):
     assert not failures, "; ".join(failures)
+
+
+def check_safe_ending(bench, status, failures):
+    """A centring with no eye ends on the safe codes, stored as not valid."""
+    got = bench.codes()
+    check(got["vref_code"] == VREF_SAFE and got["dly_code"] == DLY_SAFE,
+          f"codes {got['vref_code']}/{got['dly_code']}, expected the safe {VREF_SAFE}/{DLY_SAFE}",
+          failures)
+    check(not status & ST_VALID, "the safe codes are marked valid", failures)
 
 
 def write_trace(trace, name):
@@ -383,13 +408,10 @@ async def no_eye(dut):
     try:
         await bench.reset()
         status = await bench.train()
-        got = bench.codes()
         check(status & ST_DONE, "training did not end", failures)
         check(status & ST_NO_EYE, f"no-eye bit clear (status 0x{status:04x})", failures)
         check(status & ST_TIME_OUT, "the final lock wait did not time out", failures)
-        check(got["vref_code"] == VREF_SAFE and got["dly_code"] == DLY_SAFE,
-              f"codes {got['vref_code']}/{got['dly_code']}, expected the safe "
-              f"{VREF_SAFE}/{DLY_SAFE}", failures)
+        check_safe_ending(bench, status, failures)
         write_trace(bench.trace, "training_trace_no_eye.csv")
     finally:
         bench.stop()
@@ -512,3 +534,145 @@ async def rate_and_idle_phase1(dut):
 @cocotb.test()
 async def rate_and_idle_phase2(dut):
     await rate_and_idle_case(dut, 2.8)
+
+
+async def start_with_mode_case(dut, mode, flags):
+    """A start and a mode change in one CTRL word from 8.0 Gb/s: the training comes first."""
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    try:
+        await bench.reset()
+        status = await bench.train(mode, flags)
+        check(status & ST_DONE and not status & ERRORS, f"training status 0x{status:04x}", failures)
+        check(bench.at_done == {"running": 1, "half": 0},
+              f"the training ended with the slice at {bench.at_done}, not running at 8.0 Gb/s",
+              failures)
+
+        # THEN THE MODE CHANGE
+        await bench.wait_idle()
+        if mode == MODE_HALF:
+            dut.slow_clock.value = 1
+            await bench.wait_running()
+        status = await bench.read(STATUS)
+        expected = ST_IDLE if mode == MODE_IDLE else ST_HALF
+        check(status & expected, f"status 0x{status:04x} after the mode change", failures)
+        check(dut.zq_en.value == 0, "zq_en high after the training", failures)
+        full, half = await bench.read(CODES_FULL), await bench.read(CODES_HALF)
+        check(full & CODE_VALID and not half & CODE_VALID,
+              f"code sets 0x{full:04x} (8.0 Gb/s) and 0x{half:04x} (4.0 Gb/s): only the 8.0 Gb/s "
+              "set should be trained", failures)
+        trainings = (await bench.read(COUNT)) & 0xFF
+        check(trainings == 1, f"{trainings} trainings counted", failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def start_with_idle(dut):
+    await start_with_mode_case(dut, MODE_IDLE, PRBS_ON)
+
+
+@cocotb.test()
+async def start_with_half(dut):
+    await start_with_mode_case(dut, MODE_HALF, 0)
+
+
+@cocotb.test()
+async def start_refused(dut):
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    try:
+        # IN IDLE
+        await bench.reset()
+        await bench.enter_idle(0)
+        await bench.write(CTRL, MODE_IDLE | START)
+        status = await bench.read(STATUS)
+        check(status & ST_REFUSED and not status & ST_BUSY,
+              f"status 0x{status:04x} after a start written in idle", failures)
+        bench.stop()
+        await RisingEdge(dut.clk_out)
+
+        # WHILE WAKING
+        await bench.reset()
+        status = await bench.read(STATUS)
+        check(not status & ST_REFUSED, f"status 0x{status:04x} after reset", failures)
+        await bench.enter_idle(0)
+        await bench.write(CTRL, MODE_FULL)
+        await bench.write(CTRL, MODE_FULL | START)
+        check(dut.dut.u_mode.running.value == 0, "the resume ended before the start", failures)
+        await bench.wait_running()
+        status = await bench.read(STATUS)
+        check(status & ST_REFUSED and not status & ST_BUSY,
+              f"status 0x{status:04x} after a start written while waking", failures)
+        trainings = (await bench.read(COUNT)) & 0xFF
+        check(trainings == 0, f"{trainings} trainings counted", failures)
+
+        # TAKEN
+        await bench.write(CTRL, MODE_FULL | START)
+        status = await bench.read(STATUS)
+        check(status & ST_BUSY and not status & ST_REFUSED,
+              f"status 0x{status:04x} after a start written while running", failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def closed_eye_eight_words(dut):
+    """Every checked word wrong in all 128 bits: eight words make 1,024 errors at a point."""
+    bench = Bench(dut, corner_params("tt"))
+    errors = dut.dut.word_errors
+    failures = []
+    try:
+        await bench.reset()
+        await bench.write(SCAN, (SCAN_RESET & 0x0FFF) | (8 << 12))
+        errors.value = Force(128)
+        status = await bench.train()
+        passed = [point for point in bench.trace if point[4]]
+        check(status & ST_DONE and status & ST_NO_EYE, f"status 0x{status:04x}", failures)
+        check(not passed, f"{len(passed)} scan points passed, the first {passed[:1]}", failures)
+        check_safe_ending(bench, status, failures)
+    finally:
+        await RisingEdge(dut.clk_out)
+        errors.value = Release()
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def lost_strobe(dut):
+    """No strobe at the slicers: every scan point ends on the RX time-out, none runs long."""
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    bound = SETTLE_CYCLES + RX_TIMEOUT_CYCLES + 16
+    try:
+        await bench.reset()
+        dut.dly_en.value = Force(0)
+        status = await bench.train()
+        check(status & ST_DONE and status & ST_NO_EYE and status & ST_TIME_OUT,
+              f"status 0x{status:04x}", failures)
+        check_safe_ending(bench, status, failures)
+        spans = np.diff(bench.trace_times) / 2.0
+        dut._log.info("lost strobe: %d scan points, the longest %.0f clk cycles", len(spans) + 1,
+                      spans.max() if len(spans) else 0)
+        check(len(spans) > 0 and spans.max() <= bound,
+              f"scan points of up to {spans.max() if len(spans) else 0:.0f} clk cycles "
+              f"(bound {bound})", failures)
+    finally:
+        await RisingEdge(dut.clk_out)
+        dut.dly_en.value = Release()
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def min_pass_zero(dut):
+    bench = Bench(dut, corner_params("tt"))
+    try:
+        await bench.reset()
+        await bench.write(SCAN, SCAN_RESET & ~0xF)
+        scan = await bench.read(SCAN)
+    finally:
+        bench.stop()
+    assert scan == (SCAN_RESET & ~0xF) | 1, f"SCAN reads 0x{scan:04x} after min_pass 0 was written"
