@@ -26,7 +26,7 @@ module dq_rxpath #(
   logic [2:0]              wbin, wgray, wgray_meta, wgray_sync;
   logic [2:0]              rbin, rgray, wbin_sync;
   logic [DEPTH-1:0]        entry_write, entry_clk;
-  logic [16*NDQ-1:0]       mem [DEPTH];
+  logic [DEPTH-1:0][16*NDQ-1:0] mem;   // packed, so that synthesis keeps flops and their clocks
   logic [16*NDQ-1:0]       current, previous;
   logic                    empty, read, filled;
 
