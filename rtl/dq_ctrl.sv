@@ -158,7 +158,7 @@ module dq_ctrl #(
     .checker_restart(train_restart), .strobe_gate(train_gate), .centring, .busy(train_busy),
     .active(train_active),
     .done(train_done), .lock_time_out, .latency_slip, .vref_code(set_vref), .dly_code(set_dly),
-    .codes_full, .codes_half, .latency_ref, .train_count
+    .codes_full, .codes_half, .latency_ref, .word_slip, .train_count
   );
 
   assign train_error = err_pu_rail || err_pd_rail || err_spread || no_eye || rx_time_out
@@ -181,8 +181,6 @@ module dq_ctrl #(
     else if (word_valid) dly_en <= strobe_open && !centre_gate && !train_gate;
 
   // DATA PATH
-  assign word_slip = '0;
-
   dq_prbs_gen #(.NDQ(NDQ)) u_gen (
     .clk(gclk), .rst_n(rst_clk_n), .word_valid, .enable(train_busy || prbs_en),
     .inject(inject_pulse), .word(tx_word), .word_position

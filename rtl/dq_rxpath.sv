@@ -22,8 +22,8 @@ module dq_rxpath #(
   logic [1:0]              rst_sync;
   logic [NDQ-1:0]          r_cap, f_cap;
   logic [16*NDQ-1:0]       shift;
-  logic [2:0]              count;
-  logic [2:0]              wbin, wgray, wgray_meta, wgray_sync;
+  logic [7:0]              count;        // one-hot, the strobe cycle within a word
+  logic [2:0]              wbin, wbin_inc, wgray, wgray_meta, wgray_sync;
   logic [2:0]              rbin, rgray, wbin_sync;
   logic [DEPTH-1:0]        entry_write, entry_clk;
   logic [DEPTH-1:0][16*NDQ-1:0] mem;   // packed, so that synthesis keeps flops and their clocks
@@ -72,19 +72,24 @@ module dq_rxpath #(
   // WRITE SIDE
   // Eight strobe cycles make a word. Entry i is clocked only on the edge that writes it, and the
   // pointer's gray copy moves one strobe cycle after the write, so a reader that sees it finds the
-  // entry settled. The entry decode is registered a cycle ahead, because its clock gate takes the
-  // enable on the falling edge.
+  // entry settled. A strobe period holds only a few gates at the slow corner, so the cycle count
+  // is a one-hot ring, the pointer's increment is formed a word ahead, and the entry decode is
+  // registered a cycle ahead of the clock gate that takes it on the falling edge.
+  always_ff @(posedge clk_r)
+    if (!rst_r_n) count <= 8'd1;
+    else          count <= {count[6:0], count[7]};
+
   always_ff @(posedge clk_r or negedge rst_r_n)
     if (!rst_r_n) begin
-      count       <= '0;
       wbin        <= '0;
+      wbin_inc    <= 3'd1;
       wgray       <= '0;
       entry_write <= '0;
     end else begin
-      count <= count + 3'd1;
       wgray <= to_gray(wbin);
-      if (count == 3'd7) wbin <= wbin + 3'd1;
-      for (int i = 0; i < DEPTH; i++) entry_write[i] <= count == 3'd6 && wbin[1:0] == i[1:0];
+      if (count[7]) wbin <= wbin_inc;
+      if (count[0]) wbin_inc <= wbin + 3'd1;
+      for (int i = 0; i < DEPTH; i++) entry_write[i] <= count[6] && wbin[1:0] == i[1:0];
     end
 
   for (genvar i = 0; i < DEPTH; i++) begin : g_entry

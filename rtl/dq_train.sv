@@ -43,6 +43,7 @@ module dq_train
   output logic [15:0] codes_full,
   output logic [15:0] codes_half,
   output logic [6:0]  latency_ref,
+  output logic [3:0]  word_slip,       // bits of the previous RX word that lead the current one
   output logic [7:0]  train_count
 );
 
@@ -55,9 +56,10 @@ module dq_train
     logic [5:0] vref;
     logic [7:0] dly;
     logic [6:0] latency;              // 127: no reference
+    logic [3:0] slip;
   } code_set_t;
 
-  localparam code_set_t SAFE_SET = {1'b0, VREF_SAFE, DLY_SAFE, 7'd127};
+  localparam code_set_t SAFE_SET = {1'b0, VREF_SAFE, DLY_SAFE, 7'd127, 4'd0};
 
   state_t     state;
   code_set_t  set_full, set_half, set_now;
@@ -67,6 +69,8 @@ module dq_train
   logic       override_pending, override_half;
   logic [15:0] override_data;
   logic [6:0] slip;
+  logic [3:0] align;                  // slip that puts the latency on a word boundary
+  logic       aligned;
 
   assign set_now         = half ? set_half : set_full;
   assign active          = state != IDLE || start_pending || resume_pending || override_pending;
@@ -76,10 +80,16 @@ module dq_train
   assign vref_code       = set_now.vref;
   assign dly_code        = set_now.dly;
   assign latency_ref     = set_now.latency;
+  assign word_slip       = set_now.slip;
   assign codes_full      = {set_full.valid, 1'b0, set_full.vref, set_full.dly};
   assign codes_half      = {set_half.valid, 1'b0, set_half.vref, set_half.dly};
   assign slip            = latency >= set_now.latency ? latency - set_now.latency
                                                        : set_now.latency - latency;
+
+  // WORD ALIGNMENT
+  // The latency is counted modulo 127, the PRBS period. The slip adds its bits to the latency, so
+  // the nearest word boundary at or above it is 127 past 112 and the next multiple of 16 below.
+  assign align = latency > 7'd112 ? 4'(7'd127 - latency) : 4'(7'd0 - latency);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -102,6 +112,7 @@ module dq_train
       lock_time_out   <= 1'b0;
       latency_slip    <= 1'b0;
       train_count     <= '0;
+      aligned         <= 1'b0;
     end else begin
       zq_start        <= 1'b0;
       pvt_start       <= 1'b0;
@@ -151,8 +162,9 @@ module dq_train
 
         CENTRE:
           if (centre_done) begin
-            if (half) set_half <= {!centre_no_eye, centre_vref, centre_dly, 7'd127};
-            else      set_full <= {!centre_no_eye, centre_vref, centre_dly, 7'd127};
+            if (half) set_half <= {!centre_no_eye, centre_vref, centre_dly, 7'd127, 4'd0};
+            else      set_full <= {!centre_no_eye, centre_vref, centre_dly, 7'd127, 4'd0};
+            aligned         <= 1'b0;
             checker_restart <= 1'b1;
             wait_count      <= '0;
             state           <= VERIFY;
@@ -170,17 +182,27 @@ module dq_train
             wait_count <= wait_count + 8'd1;
           end
 
+        // Off a word boundary, the slip is set and the checker locks and measures again.
         MEASURE:
           if (latency_done) begin
-            if (half) set_half.latency <= latency;
-            else      set_full.latency <= latency;
-            done  <= 1'b1;
-            state <= IDLE;
+            if (!aligned && align != 4'd0) begin
+              if (half) set_half.slip <= align;
+              else      set_full.slip <= align;
+              aligned         <= 1'b1;
+              checker_restart <= 1'b1;
+              wait_count      <= '0;
+              state           <= VERIFY;
+            end else begin
+              if (half) set_half.latency <= latency;
+              else      set_full.latency <= latency;
+              done  <= 1'b1;
+              state <= IDLE;
+            end
           end
 
         // RESUME CHECK
-        // One strobe cycle of difference comes from where the synchronised FIFO reset releases,
-        // so a slip is flagged only beyond two bits.
+        // The strobe domain restarts on the same strobe edge after every opening of its gate, so
+        // the latency must come back exactly.
         RESUME_LOCK:
           if (all_locked && !checker_restart) begin
             latency_measure <= 1'b1;
@@ -198,7 +220,7 @@ module dq_train
             if (set_now.latency == 7'd127) begin
               if (half) set_half.latency <= latency;
               else      set_full.latency <= latency;
-            end else if (slip > 7'd2 && slip < 7'd125) begin
+            end else if (slip != 7'd0) begin
               latency_slip <= 1'b1;
             end
             state <= IDLE;
@@ -212,9 +234,9 @@ module dq_train
           strobe_gate <= override_half == half && wait_count < 8'd6;
           if (wait_count == 8'd3) begin
             if (override_half)
-              set_half <= {1'b1, override_data[13:8], override_data[7:0], 7'd127};
+              set_half <= {1'b1, override_data[13:8], override_data[7:0], 7'd127, 4'd0};
             else
-              set_full <= {1'b1, override_data[13:8], override_data[7:0], 7'd127};
+              set_full <= {1'b1, override_data[13:8], override_data[7:0], 7'd127, 4'd0};
           end
           if (wait_count == 8'd7) begin
             wait_count <= '0;

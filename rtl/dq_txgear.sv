@@ -15,22 +15,26 @@ module dq_txgear #(
 
   logic [8*NDQ-1:0] byte_now, byte_high;
   logic [4*NDQ-1:0] nibble;
+  logic [1:0]       word_phase;     // the phase, on the gearbox's own clock
 
   // BYTES
   // The word is taken two ck2g cycles after the word clock edge that launches it, and its high
-  // byte is held until the low byte has gone out.
+  // byte is held until the low byte has gone out. The gated tree lags the root, so the phase is
+  // copied onto gck2g once and decoded there, and only two nets need hold buffers.
+  always_ff @(posedge gck2g) word_phase <= phase + 2'd1;
+
   always_ff @(posedge gck2g)
     for (int k = 0; k < NDQ; k++) begin
-      if (phase == 2'd1) begin
+      if (word_phase == 2'd1) begin
         byte_now[8*k +: 8]  <= word[16*k +: 8];
         byte_high[8*k +: 8] <= word[16*k+8 +: 8];
-      end else if (phase == 2'd3) begin
+      end else if (word_phase == 2'd3) begin
         byte_now[8*k +: 8]  <= byte_high[8*k +: 8];
       end
     end
 
   always_ff @(posedge gck2g)
-    if (phase == 2'd1) sent_position <= word_position;
+    if (word_phase == 2'd1) sent_position <= word_position;
 
   // D REGISTER
   // On ungated ck2g beside the root, so that d lands early in ser4's window. It keeps its reset

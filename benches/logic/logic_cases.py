@@ -676,3 +676,47 @@ async def min_pass_zero(dut):
     finally:
         bench.stop()
     assert scan == (SCAN_RESET & ~0xF) | 1, f"SCAN reads 0x{scan:04x} after min_pass 0 was written"
+
+
+# STROBE PHASE AGAINST THE STROBE DOMAIN'S RESTART
+# The strobe and its data move together against ck2g over one strobe period. At each step the
+# training must put the latency on a word boundary, and a resume must bring it back exactly.
+STROBE_STEPS_PS = (0, 50, 100, 150, 200, 240, 250)
+
+
+@cocotb.test()
+async def strobe_phase_step(dut):
+    bench = None
+    failures = []
+    try:
+        for offset in STROBE_STEPS_PS:
+            await Timer(1, "ns")
+            dut.strobe_offset_ps.value = offset
+            bench = Bench(dut, corner_params("tt"))
+            await bench.reset()
+            status = await bench.train(MODE_FULL)
+            check(not status & ERRORS, f"{offset} ps: training status 0x{status:04x}", failures)
+            reference = (await bench.read(LATENCY)) >> 8 & 0x7F
+            check(reference % 16 == 0, f"{offset} ps: latency {reference} off a word boundary",
+                  failures)
+
+            await bench.enter_idle()
+            await bench.resume(MODE_FULL)
+            errors = await bench.prbs_errors(MODE_FULL)
+            status = await bench.read(STATUS)
+            latency = (await bench.read(LATENCY)) & 0x7F
+            dut._log.info("strobe %d ps later: slip %d, latency %d, reference %d, %d errors",
+                          offset, int(dut.dut.word_slip.value), latency, reference, errors)
+            check(errors == 0, f"{offset} ps: {errors} errors after the resume", failures)
+            check(not status & (ST_SLIP | ST_TIME_OUT | ST_OVERFLOW),
+                  f"{offset} ps: status 0x{status:04x} after the resume", failures)
+            check(latency == reference, f"{offset} ps: latency {latency} against {reference}",
+                  failures)
+            bench.stop()
+            bench = None
+    finally:
+        await Timer(1, "ns")
+        dut.strobe_offset_ps.value = 0
+        if bench is not None:
+            bench.stop()
+    finish(failures)
