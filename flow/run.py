@@ -155,6 +155,20 @@ def derate_pct(text):
     return round(100 * min(margins), 3)
 
 
+def synth_counts(stat):
+    """Cells and flip-flops of the synthesised netlist, from Yosys's statistics."""
+    cells = re.findall(r"^\s*(\d+)\s+\S+\s+cells$", stat, re.M)
+    if len(cells) != 1:
+        raise FlowError(f"expected one cell count in the synthesis statistics, found {len(cells)}")
+    rows = re.findall(r"^\s*(\d+)\s+\S+\s+(\w+_ASAP7_75t_\w+)$", stat, re.M)
+    if not rows:
+        raise FlowError("the synthesis statistics list no ASAP7 cells")
+    if sum(int(n) for n, _ in rows) != int(cells[0]):
+        raise FlowError("the synthesis statistics' cells do not add up to their total")
+    flops = sum(int(n) for n, name in rows if name.startswith(("DFF", "DHL", "DLL", "SDF", "ICG")))
+    return int(cells[0]), flops
+
+
 def figures(route_log, reports):
     """Every printed figure from the route log and the slow and fast STA reports."""
     slow = sections(reports["slow"])
@@ -245,6 +259,10 @@ def main():
         reports[corner] = open(log).read()
 
     values = figures(open(route_log).read(), reports)
+    stat = os.path.join(work, "reports", "asap7", "dq_ctrl", "base", "synth_stat.txt")
+    if not os.path.isfile(stat):
+        raise FlowError(f"no synthesis statistics {stat}")
+    values["synth_cells"], values["synth_flops"] = synth_counts(open(stat).read())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in values.items():
         print(f"{name} = {value:g}")

@@ -21,32 +21,40 @@ module dq_prbs_gen
     return s;
   endfunction
 
-  logic [NDQ-1:0][6:0] state;
-  logic [6:0]          position;       // DQ 0: sequence index of the next bit, 0 to 126
-  logic                inject_pending;
+  logic [NDQ-1:0][6:0] state;          // the word on show
+  logic [6:0]          position;       // DQ 0: sequence index of that word's first bit, 0 to 126
+  logic                word_on, inject_pending, inject_shown;
 
   // WORD
-  always_ff @(posedge clk)
-    if (word_valid)
-      for (int k = 0; k < NDQ; k++)
-        word[16*k +: 16] <= enable ? prbs_word(state[k]) ^ {15'd0, k == 0 && inject_pending} : '1;
+  // The word is formed from the state, in place of a register of its own. The gearbox takes it
+  // two ck2g cycles after the word clock edge, so the state has a multicycle path to it.
+  always_comb
+    for (int k = 0; k < NDQ; k++)
+      word[16*k +: 16] = word_on ? prbs_word(state[k]) ^ {15'd0, k == 0 && inject_shown} : '1;
+
+  assign word_position = position;
 
   // SEQUENCE STATE
+  // A word shown is sent, so the state moves on at the next word edge, also when PRBS stops.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       for (int k = 0; k < NDQ; k++) state[k] <= seed_of(k);
-      word_position  <= '0;
       position       <= '0;
+      word_on        <= 1'b0;
       inject_pending <= 1'b0;
+      inject_shown   <= 1'b0;
     end else begin
       if (word_valid) begin
-        if (enable) begin
+        word_on <= enable;
+        if (word_on) begin
           for (int k = 0; k < NDQ; k++) state[k] <= prbs_advance16(state[k]);
-          word_position  <= position;
-          position       <= position >= 7'd111 ? position - 7'd111 : position + 7'd16;
+          position <= position >= 7'd111 ? position - 7'd111 : position + 7'd16;
+        end
+        if (enable) begin
+          inject_shown   <= inject_pending;
           inject_pending <= inject;
-        end else begin
-          if (inject) inject_pending <= 1'b1;
+        end else if (inject) begin
+          inject_pending <= 1'b1;
         end
       end else if (inject) begin
         inject_pending <= 1'b1;

@@ -71,3 +71,14 @@ def test_garbled_report_fails():
     twice = case("sta_slow.txt").replace("worst slack min 3.25", "worst slack min 3.25\nworst slack min 1.00")
     with pytest.raises(flow.FlowError, match="found 2"):
         flow.figures(case("route.log"), {"slow": twice, "fast": case("sta_fast.txt")})
+
+
+def test_synth_counts():
+    assert flow.synth_counts(case("synth_stat.txt")) == (10, 5)
+    short = case("synth_stat.txt").replace("        4   36.829   AND2x2", "        3   36.829   AND2x2")
+    with pytest.raises(flow.FlowError, match="do not add up"):
+        flow.synth_counts(short)
+    with pytest.raises(flow.FlowError, match="one cell count"):
+        flow.synth_counts(case("synth_stat.txt").replace(" cells\n", " cels\n"))
+    with pytest.raises(flow.FlowError, match="no ASAP7 cells"):
+        flow.synth_counts("       10 1.35E+03 cells\n")

@@ -8,45 +8,75 @@ controls are shared.
 
 ## Clocks and resets
 
-There is one clock root, `ck2g` (ck0 of the quadrature clock). A two-bit divider on `ck2g` makes
-the word clock `clk` (500 MHz) and a word phase, and the half-rate word-valid flag comes from the
-same divider, so the gearbox and the words cannot slip against each other after reset.
+There is one clock root, `ck2g` (ck0 of the quadrature clock), and one tree. No register output
+clocks a register. A free-running two-bit phase counter on `ck2g` marks the `ck2g` cycle within a
+word, and a registered word tick from it opens the clock gates that sit at the root, so every word
+clock is `ck2g` itself with edges taken away.
 
-| rate | ck2g | clk | words | dly_half |
+| clock | made of | edges | contents |
+|---|---|---|---|
+| `ck2g` | the port | every edge | reset synchronisers, phase counter, gate enables, `d` register, the analog clocks that leave the block |
+| `clk` | `ck2g` gated by the word tick | one in four (one in two at half rate) | register port and read-back, control and wait fields, mode control, resume sequence, `word_valid` |
+| `gclk` | `ck2g` gated by the word tick and `gate_en` | as `clk`, stopped in idle | configuration, training, ZQ, PVT, centring, PRBS, FIFO read side, latency compare |
+| `gck2g` | `ck2g` gated by `gate_en` | every edge, stopped in idle | TX gearbox (16:8 on the 1 GHz phase, 8:4 on every edge) |
+| `clk_r`, `clk_f` | the strobe | every edge after the strobe gate opens | capture, 2:16 shift, word counter, FIFO write pointer |
+| FIFO entries | `clk_r` gated, one gate an entry | one edge in 32 | the four FIFO entries |
+
+| rate | ck2g | word clocks | words | dly_half |
 |---|---|---|---|---|
-| 8.0 Gb/s | 2 GHz | ck2g / 4 | every clk | 0 |
-| 4.0 Gb/s | 1 GHz | ck2g / 2 | alternate clk | 1 |
+| 8.0 Gb/s | 2 GHz | 500 MHz | every edge | 0 |
+| 4.0 Gb/s | 1 GHz | 500 MHz | alternate edges | 1 |
 
-- `clk`, its phase and `word_valid` are flops on `ck2g`. The flag changes only on edges where
-  `clk` falls, so it never races the edge that samples it.
-- The divide ratio changes only in idle, with every clock but the always-on one gated; the resume
-  sequence follows.
+- Each clock gate is a falling-edge enable flop and a gate on `ck2g`, which keeps the netlist
+  free of latches. Its enable is a register on `ck2g` (`word_tick`, and `gate_on`, the `ck2g` copy
+  of `gate_en`), so the enable has half a `ck2g` period and no path from a word clock.
+- `word_valid` is a register on `clk`, set from the phase once a word, so its large fanout has a
+  whole word period.
+- `clk_out`, `zq_clk` and `pvt_clk` are registers on `ck2g` of half duty that rise with the word
+  clocks. `zq_clk` and `pvt_clk` take their enables only at a word clock edge, so every pulse is
+  whole.
+- The divide ratio changes only in idle, with every clock but `clk` gated; the resume sequence
+  follows.
 - `rst_n` is asserted asynchronously and released through two flops on `ck2g`, then two on `clk`.
-  The strobe domain is released on `clk_r` once the strobe runs.
-- Clock gates use a falling-edge enable flop and an AND, which keeps the netlist free of latches.
+  Control state keeps an asynchronous reset with this synchronous release. Data registers (the
+  gearbox's bytes, the PRBS word, the shift, the FIFO entries and the read side's words) carry no
+  reset. The `d` register keeps its reset, because the pin must idle high before the first clock.
 
-| domain | clock | contents |
-|---|---|---|
-| always-on | `clk` | register port and read-back, control and wait fields, mode control, resume sequence (about 80 flops) |
-| gated | `clk` gated | configuration, training, ZQ, PVT, centring, PRBS, FIFO read side, latency compare |
-| gated | `ck2g` gated | TX gearbox (16:8 on the 1 GHz phase, 8:4 on every edge) |
-| strobe | `clk_r`, `clk_f` | capture, 2:16 deserialiser, FIFO write side |
-| copies | `zq_clk`, `pvt_clk` | `clk` gated for the zqcal comparator and the detector launches |
+The flow's SDC creates `clk`, `gclk` and `gck2g` as generated clocks (`-edges`) on their gates'
+outputs, and the tree is built without latency balancing. The gated trees are deeper than the
+root's own branch, so two paths were placed with care. The `d` register takes its nibble select
+from the root's phase directly, while the gearbox decodes its own copy of the phase on `gck2g`, so
+the hold buffers of the root-to-gearbox crossing sit on two nets and not in the path to `d`.
 
 ## Data path
 
 The TX side sends 16-bit words, DQ k on `d[4k+3:4k]`, bit 0 first. Each DQ has its own PRBS7
 generator (x^7 + x^6 + 1), DQ k starting 16k bits along the sequence. With PRBS off, the words
-are all ones, the POD idle level.
+are all ones, the POD idle level. `d` carries the gearbox's nibbles only while `tx_on` is set, and
+all ones otherwise.
 
 On the RX side `rx_r` is captured on the next rising edge of `clk_r`, one strobe period after its
-decision, and `rx_f` on the next rising edge of `clk_f`. The even and odd bits enter a 2:16
-deserialiser on `clk_r`, and whole words (128 bits for the byte) go through an 8-deep FIFO with
-gray pointers into `clk`. The word alignment is free, because the checker is self-seeding.
-The write decision (which entry, or none when the FIFO is full) is registered two strobe cycles
-ahead of the write, because a 250 ps strobe period holds only about three gates at the flow's slow
-corner. The full flag it uses is therefore up to two strobe cycles old, which can only drop a
-word and set `overflow` when a read freed the last entry inside that time.
+decision, and `rx_f` on the next rising edge of `clk_f`. The even and odd bits enter a 16-bit
+shift per DQ on `clk_r`. A one-hot ring of eight flops counts the strobe cycles of a word, and on
+the eighth the word is written into one of four FIFO entries, each clocked by its own gate on
+`clk_r` for that one edge. The write pointer's gray copy moves one strobe cycle after the write, so
+a reader that sees it finds the entry settled. The strobe domain holds 165 flops for the byte.
+
+The read side on `gclk` follows the gray pointer through two flops and reads one word whenever
+the FIFO is not empty. Both sides move one word each 16 UI, so the reader runs one or two words
+behind and an entry is rewritten only four words after its write. A reader three words behind
+sets `overflow`. A resume flushes the words queued.
+
+The strobe domain is reset one `gclk` cycle after every close of the strobe gate (`dly_en` low),
+while the strobe is quiet, and its reset is released on the strobe's second edge after the gate
+opens again. `dly_en` moves only on word clock edges that carry a word. The word boundary therefore
+falls on the same strobe edge after every opening, whatever the strobe's phase against `ck2g`, and
+a training and a later resume at the same phase see the same boundary.
+
+After the FIFO a bit slip takes 0 to 15 bits of the previous word ahead of the current one. The
+training sets it for the rate, so that the latency reference is a multiple of 16 bits, and keeps it
+in the rate's code set, which a resume reloads. The latency is counted modulo 127, the PRBS period,
+so a boundary is defined on that count (past 112 the next boundary is 127, that is 0).
 
 The checker of each DQ seeds from one received word and locks after two further error-free
 words. Once locked it runs on its own state, so each wrong bit is counted once. A seed of all
@@ -57,9 +87,13 @@ serialised to the next bit the checker expects. Each generated word carries its 
 through the gearbox, so a word sent twice or dropped around idle does not count as an RX slip. A
 search steps a copy of the generator from its seed until it meets the checker's state (127 clk
 cycles at most). The first lock after a training, or after a code set written by the host, stores
-the reference of that rate. After every resume the count is taken again, and a difference of
-more than two bits sets the slip flag. Two bits (one strobe cycle) are allowed because the
-synchronised FIFO reset can release one strobe edge later.
+the reference of that rate. After every resume the count is taken again, and any difference sets
+the slip flag.
+
+Note that the boundary is fixed against the strobe's first edge after the gate opens, not against
+the data. Drift between a training and a resume that carries a strobe edge across the instant the
+gate opens moves the boundary by two bits, and the compare then sets the slip flag. Placing the
+gate's opening away from the strobe edges (read-gate training) is beyond this design.
 
 ## Training sequence
 
@@ -198,31 +232,31 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 ## Timing constraints
 
 The flow times the logic with `flow/dq_ctrl.sdc`, in ps and fF as the ASAP7 Liberty is. `ck2g` is
-ck0 of the quadrature clock, 500 ps. `clk` is a generated clock on the divider flop, divided by 4.
-The flop has only an inverted output, so the SDC inverts the generated clock there and the word
-clock's rising edge is that clock's fall, which the port delays name. The strobe clocks are defined
-at 8.0 Gb/s, where they are fastest: `clk_r` 250 ps, and `clk_f` the same shifted by 125 ps.
+ck0 of the quadrature clock, 500 ps. `clk` and `gclk` are generated clocks on their gates' outputs
+with the root's edges 1, 2 and 9 (2 ns, 250 ps high), and `gck2g` one with edges 1, 2 and 3. Each
+gate's output pin is found as the driver of its net. The strobe clocks are defined at 8.0 Gb/s,
+where they are fastest: `clk_r` 250 ps, and `clk_f` the same shifted by 125 ps.
 
 | ports | against | window | from |
 |---|---|---|---|
 | `d[31:0]` | `ck2g` rising (ck0) | changes no earlier than 30 ps and settles by 300 ps after the edge | ser4 retimes on ck270 with 75 ps setup and 155 ps hold |
 | `rx_r[7:0]` | `clk_r` rising, the edge that fires the slicer | 11.8 to 24.7 ps after it, taken on the next rising edge | slicer clock-to-q at ff (50 mV) and ss (10 mV) |
 | `rx_f[7:0]` | `clk_f` rising (the strobe's fall) | as `rx_r` | as `rx_r` |
-| register port, analog controls | `clk` | 400 ps in and out, inputs held 100 ps | budget |
+| register port, analog controls | `clk` | 1000 ps in and out, inputs held 100 ps | half a word period |
+| `clk_out`, `zq_clk`, `pvt_clk` | `ck2g` | 100 ps | budget |
 
 The `d` window becomes an output delay of 200 ps (max) and -30 ps (min) against the next and the
 same ck0 edge. The flow derates every corner by 5 % early and late, so the window holds with
 on-chip variation at the slow and the fast Liberty corner.
 
 Exceptions, each with its reason in the SDC:
-- The gearbox takes each word two `ck2g` cycles after the `clk` edge that launches it, so
-  `clk` to the gearbox registers is a two-cycle path.
+- The gearbox takes each word two `ck2g` cycles after the `gclk` edge that launches it, so
+  `gclk` to the gearbox registers is a two-cycle path.
 - `rst_n`, `zq_cmp`, `pcode` and `ncode` are synchronised and have no path to time. The strobe
-  domain's reset release may reach a register one strobe cycle late (a two-cycle path), because
-  each of those registers either holds its reset value at first or carries bits whose alignment the
-  checker finds.
-- The FIFO's crossings are held to one `ck2g` period (into `clk`) and one strobe period (into the
-  strobe), with no hold check.
+  domain's reset is pulsed while the strobe is quiet, so its synchroniser's reset pins have no
+  recovery check.
+- The FIFO's crossing into `gclk` is held to one `ck2g` period, with no hold check. Nothing
+  crosses into the strobe domain but its reset.
 
 ## Verification
 
@@ -236,8 +270,8 @@ The cocotb cases (`benches/logic/logic_cases.py` around `tb_top.sv`) close the l
 byte-lane model at the parameters of each corner. The testbench collects the nibbles on `d` into
 words. The model's `ByteLane.decide` turns them into slicer decisions 8 words at a time, with
 16 bits of history and one word of look-ahead. The decisions are played back on `rx_r` and
-`rx_f` on a strobe locked to `ck2g`, whose phase follows `dly_code` and which stops while `dly_en`
-or `dqsrx_en` is low. `zq_cmp` comes from `ByteLane.zq_cmp` and `pcode` and `ncode` from
+`rx_f` on a strobe locked to `ck2g`, whose phase follows `dly_code` and a bench offset
+(`strobe_offset_ps`) and which stops while `dly_en` or `dqsrx_en` is low. `zq_cmp` comes from `ByteLane.zq_cmp` and `pcode` and `ncode` from
 `ByteLane.pvt_codes`. The play-back runs 10 words behind the TX words, so the bench sets `settle`
 to 24 cycles. The product needs only the 20 ns of VREF settling.
 
@@ -253,6 +287,7 @@ to 24 cycles. The product needs only the 20 ns of VREF settling.
 | closed_eye_eight_words | `count_words` 8 and the byte's count of every checked word forced to 128: no scan point passes, no eye, safe codes stored as not valid |
 | lost_strobe | the strobe held off at the slicers: every scan point ends on the RX time-out within `settle` + RX time-out + 16 cycles, no eye and time-out bits, safe codes stored as not valid |
 | min_pass_zero | `min_pass` 0 written to SCAN reads back as 1 |
+| strobe_phase_step | the strobe and its data 0, 50, 100, 150, 200, 240 and 250 ps later against `ck2g`: at each, the training ends with the latency reference on a word boundary, and after idle and a resume the latency equals it exactly, with no slip and no errors |
 
 Two cases force a signal from cocotb. closed_eye_eight_words forces the byte's error count of
 each checked word (`word_errors`), because no state of the model lets the checker lock and then
