@@ -70,11 +70,11 @@ module dq_rxpath #(
       shift[16*k +: 16] <= {f_cap[k], r_cap[k], shift[16*k+2 +: 14]};
 
   // WRITE SIDE
-  // Eight strobe cycles make a word. Entry i is clocked only on the edge that writes it, and the
-  // pointer's gray copy moves one strobe cycle after the write, so a reader that sees it finds the
-  // entry settled. A strobe period holds only a few gates at the slow corner, so the cycle count
-  // is a one-hot ring, the pointer's increment is formed a word ahead, and the entry decode is
-  // registered a cycle ahead of the clock gate that takes it on the falling edge.
+  // Eight strobe cycles make a word. Entry i is clocked only by the falling strobe edge that
+  // writes it, half a cycle after the shift moved, so the gated entry clocks' later arrival costs
+  // no hold. The pointer's gray copy moves half a strobe cycle after the write, so a reader that
+  // sees it finds the entry settled. A strobe period holds only a few gates at the slow corner, so
+  // the cycle count is a one-hot ring and the pointer's increment is formed a word ahead.
   always_ff @(posedge clk_r)
     if (!rst_r_n) count <= 8'd1;
     else          count <= {count[6:0], count[7]};
@@ -93,8 +93,8 @@ module dq_rxpath #(
     end
 
   for (genvar i = 0; i < DEPTH; i++) begin : g_entry
-    dq_clkgate u_gate (.clk_in(clk_r), .rst_n(rst_r_n), .enable(entry_write[i]),
-                       .clk_out(entry_clk[i]));
+    dq_clkgate #(.ON_FALL(1'b1)) u_gate (.clk_in(clk_r), .rst_n(rst_r_n),
+                                         .enable(entry_write[i]), .clk_out(entry_clk[i]));
 
     always_ff @(posedge entry_clk[i]) mem[i] <= shift;
   end
