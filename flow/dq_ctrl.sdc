@@ -49,9 +49,10 @@ set_input_delay -clock clk_f -max 24.7 [get_ports rx_f*]
 set_input_delay -clock clk_f -min 11.8 [get_ports rx_f*]
 
 # REGISTER PORT AND ANALOG CONTROLS
-# The host and the analog blocks work on clk_out, which rises with clk.
-set_input_delay -clock clk -max 1000 $word_inputs
-set_input_delay -clock clk -min 100 $word_inputs
+# The host and the analog blocks work on clk_out, which rises with clk. The host drives the
+# register port on clk_out's fall, half a word period after the edge, within 400 ps.
+set_input_delay -clock clk -max 1400 $word_inputs
+set_input_delay -clock clk -min 1100 $word_inputs
 set_output_delay -clock clk -max 1000 $word_outputs
 set_output_delay -clock clk -min 0 $word_outputs
 set_output_delay -clock ck2g -max 100 $analog_clocks
@@ -67,6 +68,11 @@ set_multicycle_path -hold 1 -from [get_clocks gclk] -to $gearbox_loads
 # rst_n is released through two-flop synchronisers on ck2g and clk, and the comparator and detector
 # codes pass two flops before use, so none of them has a path to time.
 set_false_path -from [get_ports {rst_n zq_cmp pcode* ncode*}]
+
+# The word domain's reset is released on clk while gate_en, which it also resets, holds gclk
+# off, and gclk first runs after the resume's clock wait, so the release has no recovery or
+# removal check against gclk.
+set_false_path -from [get_cells -filter "ref_name =~ DFF*" {u_clocks.sync_clk?1?*}] -to [get_clocks gclk]
 
 # The strobe domain's reset is pulsed from gclk while the strobe gate is closed and released
 # through two flops on clk_r once the strobe runs again, so it has no recovery check to meet.

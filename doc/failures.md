@@ -735,6 +735,38 @@ routed database (the figures in the datasheet):
   4-bit increment and its Gray code. Open: the write pointer and its Gray code precomputed a cycle
   ahead, and entry enables duplicated per byte.
 
+## Logic after the clock and strobe-domain rework
+
+Development runs of 2026-12-20 on the reworked logic (one clock tree gated at the root, a strobe
+domain of capture, shift and counter, FIFO entries on their own gated strobe clocks): the logic
+bench (`python3 benches/logic.py --out DIR`), the stock flow's synthesis alone (`make synth` in
+$FLOW_HOME with `DESIGN_CONFIG=flow/config.mk`), and `python3 flow/run.py --work DIR` (runs A to F
+below, named by their folder).
+- **Synthesis stopped on an unmapped memory.** Symptom: "Cell dq_ctrl.u_rxpath.mem is an unmapped
+  internal cell of type $mem_v2" and check -assert failed. Cause: the FIFO entries were an
+  unpacked array written from four gated clocks, which Yosys infers as a memory with four write
+  ports. Fix: a packed array, which stays as flops on their own clocks.
+- **A resume into 4.0 Gb/s set the slip flag.** Symptom: rate_and_idle_phase1 and _phase2 failed
+  with STATUS 0x2980 after the resume to 4.0 Gb/s (logic bench). Cause: at half rate the word
+  clocks have two edges a word, and `dly_en` could open on either, so the strobe domain restarted
+  eight bits apart after an override and after a resume. Fix: `dly_en` is a register that moves
+  only on edges that carry a word. All cases pass.
+- **Setup at slow missed by 72.5 ps after routing** (run flow1, the first reworked logic; routed
+  with no violation, hold +49.6 ps at slow, setup +68.1 and hold +21.7 ps at fast, d 229.3 ps at
+  slow and 85.7 ps at fast). Causes: in the strobe domain the cycle counter fed a 3-bit increment
+  and the write pointer through resettable flops (92 ps clock-to-q) inside a 250 ps period
+  (-75 ps); and the `d` register's nibble select shared the phase flop with the gearbox, whose
+  crossing from the root to the later gated tree took five hold buffers into the `d` path
+  (-41 ps). Fixes: a one-hot ring counts the strobe cycles and the pointer's increment is formed a
+  word ahead; the gearbox decodes its own copy of the phase on `gck2g`.
+- **The tree builder's hold repair crashed.** Symptom: "ODB-1200 InsertBufferBeforeLoads: Load pin
+  '_17249_/SN' is not connected" in 4_1_cts after 630 iterations, with 1196 hold endpoints and
+  -92.6 ns of hold TNS (runs flow2 to flow4, of the same logic with three floorplans). Cause: the
+  FIFO entries took the shift on the same strobe edge through their gates, whose outputs reach the
+  entry flops about 160 ps after the shift's own clock, so every entry bit missed hold. Fix: the
+  entries are written by the falling strobe edge, through gates that pass the inverted strobe,
+  half a cycle after the shift moves.
+
 ## Every wire load doubled (make wireload2)
 
 The lane bench, with its model steps, was run at tt, ss and ff with wload doubled on every net
