@@ -9,6 +9,11 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/dq_pkg.sv \
                             $(filter-out %/dq_pkg.sv,$(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv)))
 export SDC_FILE           = $(PROJECT_ROOT)/flow/dq_ctrl.sdc
 
+# The platform maps adders onto its half- and full-adder cells, and the resizer's hold repair
+# crashes on a net that a half adder's sum output drives (ODB-1200 on the SN pin), so adders are
+# left to the gate mapping.
+export ADDER_MAP_FILE =
+
 # CORNERS
 # Synthesis maps against the slow library; placement, the tree and routing repair at both.
 export CORNER          = WC
