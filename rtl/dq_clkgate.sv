@@ -12,10 +12,10 @@ module dq_clkgate #(
   // enable then has half a clock period to arrive.
   logic enable_q;
 
+  // The falling-edge gate serves a 4 GHz strobe, where half a period holds no resettable flop's
+  // clock-to-q, so its reset is synchronous.
   if (ON_FALL) begin : g_fall
-    always_ff @(posedge clk_in or negedge rst_n)
-      if (!rst_n) enable_q <= 1'b0;
-      else        enable_q <= enable;
+    always_ff @(posedge clk_in) enable_q <= rst_n && enable;
 
     assign clk_out = !clk_in & enable_q;
   end else begin : g_rise

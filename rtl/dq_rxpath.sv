@@ -75,22 +75,25 @@ module dq_rxpath #(
   // no hold. The pointer's gray copy moves half a strobe cycle after the write, so a reader that
   // sees it finds the entry settled. A strobe period holds only a few gates at the slow corner, so
   // the cycle count is a one-hot ring and the pointer's increment is formed a word ahead.
+  // Only the pointer's gray copy, which the reader sees, keeps an asynchronous reset. The rest
+  // is reset on the strobe's first two edges after the gate opens, and resettable flops are too
+  // slow for a strobe period anyway.
   always_ff @(posedge clk_r)
-    if (!rst_r_n) count <= 8'd1;
-    else          count <= {count[6:0], count[7]};
-
-  always_ff @(posedge clk_r or negedge rst_r_n)
     if (!rst_r_n) begin
+      count       <= 8'd1;
       wbin        <= '0;
       wbin_inc    <= 3'd1;
-      wgray       <= '0;
       entry_write <= '0;
     end else begin
-      wgray <= to_gray(wbin);
+      count <= {count[6:0], count[7]};
       if (count[7]) wbin <= wbin_inc;
       if (count[0]) wbin_inc <= wbin + 3'd1;
       for (int i = 0; i < DEPTH; i++) entry_write[i] <= count[6] && wbin[1:0] == i[1:0];
     end
+
+  always_ff @(posedge clk_r or negedge rst_r_n)
+    if (!rst_r_n) wgray <= '0;
+    else          wgray <= to_gray(wbin);
 
   for (genvar i = 0; i < DEPTH; i++) begin : g_entry
     dq_clkgate #(.ON_FALL(1'b1)) u_gate (.clk_in(clk_r), .rst_n(rst_r_n),

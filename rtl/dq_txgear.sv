@@ -21,7 +21,7 @@ module dq_txgear #(
   // The word is taken two ck2g cycles after the word clock edge that launches it, and its high
   // byte is held until the low byte has gone out. The gated tree lags the root, so the phase is
   // copied onto gck2g once and decoded there, and only two nets need hold buffers.
-  always_ff @(posedge gck2g) word_phase <= phase + 2'd1;
+  always_ff @(posedge gck2g) word_phase <= {phase[1] ^ phase[0], !phase[0]};
 
   always_ff @(posedge gck2g)
     for (int k = 0; k < NDQ; k++) begin
