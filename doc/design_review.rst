@@ -2,11 +2,12 @@ Design review table
 ===================
 
 Every review of coolant-dq ends here as one row a finding: the failing case, its severity, the fix
-(or the reason for none) and the test or run that covers it, with its latest result. Three reviews
-are recorded: the design review of the plan (R1 to R10), the second review of the plan (S1 to S3)
-and the review of the first lane (V1 to V11). Later changes to the architecture are reviewed the
-same way (C1 to C4). A row whose part is not built yet says so, and its
-item stands on the pending list (``signoff/pending``) until the part exists.
+(or the reason for none) and the test or run that covers it, with its latest result. Four reviews
+are recorded: the design review of the plan (R1 to R10), the second review of the plan (S1 to S3),
+the review of the first lane (V1 to V11) and the review of the logic, model, corners and layout
+stand-in (W1 to W18, with the smaller logic findings L1 to L4). Later changes to the architecture
+are reviewed the same way (C1 to C5). A row whose part is not built yet says so, and its item
+stands on the pending list (``signoff/pending``) until the part exists.
 
 Severity: *high* loses data or a binding row at some corner; *medium* costs margin or hides a fault
 from the checks; *low* costs time or clarity.
@@ -229,6 +230,69 @@ from the checks; *low* costs time or clarity.
      - Logic bench (10 cases, 0 failures, 0 unknown bits after reset) in the CI run of commit
        40c0560; the worst strobe path went from -346 to -117 ps in the make layout runs of
        2026-12-20 (Design failures, Logic layout).
+   * - C5
+     - Change to the RX FIFO with the smaller strobe domain (W3), in place of C4's write decision:
+       four entries and no full flag on the write side. A reader that fell behind would find an
+       entry rewritten before it read it.
+     - low
+     - Kept: both sides move one word each 16 UI and the reader takes a word whenever the FIFO is
+       not empty, so it reads an entry at most about 6.3 ns after its write (pointer half a strobe
+       cycle later, two synchroniser flops and the read, each 2 ns), against 8 ns before the entry
+       is written again at 8.0 Gb/s and 16 ns at 4.0 Gb/s. A reader three words behind sets
+       overflow.
+     - Logic cases rate_and_idle_phase0..2 and strobe_phase_step check the overflow bit clear
+       after every resume at both rates. LOGIC_RESULT
+   * - W1
+     - Word clocks from a divider flop behind gates. After the tree ck2g reached its flops at 149
+       to 223 ps and the word flops at 808 to 1,005 ps at slow, and the latency balancer put
+       delay buffers ahead of a gate's enable flop: setup -359 ps and hold -222 ps at slow.
+     - high
+     - One clock tree. A free-running phase counter on ck2g makes a registered word tick, and
+       every word clock (clk, gclk, gck2g) is ck2g through a gate at the root whose enable is a
+       register on ck2g. The SDC creates each as a generated clock on its gate's output
+       (-edges), and the tree is built without latency balancing. The analog clocks that leave
+       the block are half-duty registers on ck2g. The word domain's reset release is not timed
+       against gclk, which is off while it happens.
+     - Flow bench, rows flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast.
+       FLOW_RESULT
+   * - W2
+     - d[3:0] lands late: 186 ps of tree, 112 ps of clock-to-Q, an inverter and a port buffer put d
+       385.8 ps after ck0 at slow, against ser4's 300.
+     - high
+     - The d register sits on ungated ck2g beside the root and takes the gearbox's nibble there.
+       The gearbox decodes its own copy of the phase on gck2g, so the hold buffers of the
+       crossing from the root to the later gated tree stay out of the path to d.
+     - Flow bench, project rows flow_d_late (at most 300 ps at slow) and flow_d_early (at least
+       30 ps at fast). D_RESULT
+   * - W3
+     - The strobe domain is too big to close or route: 1,176 flops on the 4 GHz strobe, 1,024 of
+       them an enable-muxed FIFO, every asynchronous-reset flop a DFFASRHQNx1 with a tie cell,
+       13,003 cells, 52 CPU-min a detailed-routing pass.
+     - high
+     - The strobe clocks reach only the capture (16 flops), a 16-bit shift per DQ (128), a one-hot
+       ring of 8 that counts the strobe cycles, the write pointer and four entry-gate enables:
+       165 flops for the byte. The four FIFO entries (512 flops) are each clocked by their own
+       gate on the falling strobe edge, once a word. Data registers carry no reset, and the
+       strobe domain's counters reset synchronously. The router runs to convergence and repair
+       covers every endpoint.
+     - Flow bench in CI. CELLS_RESULT
+   * - W16
+     - Nothing fixes the word boundary: which strobe edge carries bit 0 of a word depends on where
+       the strobe domain's reset release falls against the strobe, and a boundary two bits off
+       fails the fixed-latency compare behind the resume rows.
+     - medium
+     - The strobe domain is reset after every close of the strobe gate, while the strobe is
+       quiet, and restarts on the same strobe edge after each opening; dly_en moves only on word
+       clock edges that carry a word. Training sets a bit slip after the FIFO for each rate, so
+       the latency reference lies on a word boundary, and keeps it with the rate's codes, which a
+       resume reloads. The resume compare is exact (it allowed two bits). Drift between a
+       training and a resume that carries a strobe edge across the gate's opening still moves the
+       boundary by two bits, which the compare flags; placing the opening away from the strobe
+       edges (read-gate training) is beyond this design.
+     - Logic case strobe_phase_step: the strobe and its data 0 to 250 ps later against ck2g in
+       seven steps, a training, idle and a resume at each; the slip is 14 bits up to 240 ps and
+       12 at 250 ps, and the latency comes back exactly with no slip flag and no errors.
+       LOGIC_RESULT
    * - W4
      - One register write can idle the slice mid-training. CTRL = idle | PRBS | START from running
        left the slice idle with the training frozen in ZQ and zq_en high, and half | START trained

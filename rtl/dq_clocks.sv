@@ -23,7 +23,7 @@ module dq_clocks (
   logic [1:0] sync_ck, sync_clk;
   logic [1:0] phase_next;
   logic       word_tick, gate_on, half_next, word_edge, zq_on_next, pvt_on_next;
-  logic       zq_on, pvt_on;
+  logic       zq_on, pvt_on, zq_want, pvt_want;
 
   // RESET RELEASE
   always_ff @(posedge ck2g or negedge rst_n)
@@ -45,9 +45,10 @@ module dq_clocks (
   assign half_next  = half ? !phase_next[0] : !phase_next[1];
   assign word_edge  = phase_next == 2'd0 || (half && phase_next == 2'd2);
 
-  // The analog clocks take a new enable only at a word clock edge, so every pulse is whole.
-  assign zq_on_next  = word_edge ? zq_clk_en : zq_on;
-  assign pvt_on_next = word_edge ? pvt_clk_en : pvt_on;
+  // The analog clocks take a new enable only at a word clock edge, so every pulse is whole. The
+  // enables come from the gated tree, which lags the root, so each passes one flop first.
+  assign zq_on_next  = word_edge ? zq_want : zq_on;
+  assign pvt_on_next = word_edge ? pvt_want : pvt_on;
 
   always_ff @(posedge ck2g or negedge rst_ck_n)
     if (!rst_ck_n) begin
@@ -56,6 +57,8 @@ module dq_clocks (
       gate_on   <= 1'b0;
       tx_send   <= 1'b0;
       clk_out   <= 1'b0;
+      zq_want   <= 1'b0;
+      pvt_want  <= 1'b0;
       zq_on     <= 1'b0;
       pvt_on    <= 1'b0;
       zq_clk    <= 1'b0;
@@ -66,6 +69,8 @@ module dq_clocks (
       gate_on   <= gate_en;
       tx_send   <= tx_on;
       clk_out   <= half_next;
+      zq_want   <= zq_clk_en;
+      pvt_want  <= pvt_clk_en;
       zq_on     <= zq_on_next;
       pvt_on    <= pvt_on_next;
       zq_clk    <= half_next && zq_on_next;
