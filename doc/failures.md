@@ -740,8 +740,8 @@ routed database (the figures in the datasheet):
 Development runs of 2026-12-20 on the reworked logic (one clock tree gated at the root, a strobe
 domain of capture, shift and counter, FIFO entries on their own gated strobe clocks): the logic
 bench (`python3 benches/logic.py --out DIR`), the stock flow's synthesis alone (`make synth` in
-$FLOW_HOME with `DESIGN_CONFIG=flow/config.mk`), and `python3 flow/run.py --work DIR` (runs A to F
-below, named by their folder).
+$FLOW_HOME with `DESIGN_CONFIG=flow/config.mk`), and `python3 flow/run.py --work DIR` (runs named
+by their folder below).
 - **Synthesis stopped on an unmapped memory.** Symptom: "Cell dq_ctrl.u_rxpath.mem is an unmapped
   internal cell of type $mem_v2" and check -assert failed. Cause: the FIFO entries were an
   unpacked array written from four gated clocks, which Yosys infers as a memory with four write
@@ -766,6 +766,28 @@ below, named by their folder).
   entry flops about 160 ps after the shift's own clock, so every entry bit missed hold. Fix: the
   entries are written by the falling strobe edge, through gates that pass the inverted strobe,
   half a cycle after the shift moves.
+- **The hold repair crashed again, on a half adder.** Symptom: the same ODB-1200 on pin SN of an
+  HAxp5 cell, with about 400 hold endpoints (runs flowA and flowD). Cause: the register port's
+  inputs were timed against the word clock's rising edge with 100 ps of hold, where the host drives
+  them half a word period later, and the word domain's reset release was timed for removal
+  against gclk; the repair of these paths buffered a net that a half adder's carry drives, and the
+  resizer listed the cell's sum output as a load. Fixes: the inputs against clk_out's fall as
+  before (1100 to 1400 ps after the edge), the release untimed against gclk (gclk is off while it
+  happens), and the platform's adder mapping left out (ADDER_MAP_FILE empty), because flowD, with
+  only the phase counter's adder rewritten, crashed on another half adder. Synthesis then gives
+  11,155 cells in place of 10,189.
+- **Setup at slow missed by 49.7 ps in the strobe domain and by 21.8 ps at zq_clk after the tree**
+  (runs flowA and flowE). Causes: resettable flops (115 ps clock-to-q at slow) for the write
+  pointer's increment and the entry gates' enables inside a 250 ps strobe period (the enables have
+  half of it); and zq_clk_en and pvt_clk_en, launched on the gated tree, decoded into the analog
+  clocks on the root's branch, about 250 ps earlier. Fixes: the strobe domain's counter, pointer and
+  gate enables reset synchronously on the strobe's first edges (only the pointer's gray copy, which
+  the reader sees, keeps its asynchronous reset); each analog clock's enable passes one ck2g flop.
+- **The first planted flow fault was caught by 2.9 ps only.** The flow given the slow corner alone
+  (run flowC, the logic before the two fixes above) left hold at fast at -2.9 ps, on the rx
+  capture (setup at slow -41.4 ps, from the misses above). A catch that rests on 3 ps of one run's
+  placement is no test, so the planted flow fault is a late derate typed 1.005 for 1.05, which the
+  derate row reads back.
 
 ## Every wire load doubled (make wireload2)
 
