@@ -73,8 +73,9 @@ from the checks; *low* costs time or clarity.
      - high
      - One clock root; ser4 retimes on ck270 (window 30 to 300 ps after ck0); SDC output delays on
        d[3:0].
-     - ser4 bench rows ser4_window_early and ser4_window_late; flow slack over d[3:0] (not built
-       yet). ser4 rows met at tt, ss and ff in the CI run; the flow is not built yet (pending).
+     - ser4 bench rows ser4_window_early and ser4_window_late; the flow bench's rows flow_d_late
+       and flow_d_early. ser4 rows met at tt, ss and ff; d lands 223.38 ps after ck0 at slow and
+       86.13 ps at fast in the CI run of commit 21bdef6.
    * - R9
      - dqsdly's 7 bits could not give its range and step, nor centre the half-rate eye.
      - medium
@@ -96,7 +97,9 @@ from the checks; *low* costs time or clarity.
      - medium
      - The SDC defines the strobe clocks and gives rx_r and rx_f input delays from the slicer runs
        at ff and ss, with the capture edge stated.
-     - flow/run.py (make layout); project rows for the rx window come with the flow bench. Built (flow/dq_ctrl.sdc: 11.8 to 24.7 ps against the clk_r or clk_f edge that fires the slicer, taken on the next). development run of 2026-12-20 (routed, extracted): setup -21.0 ps at slow, because the hold buffers the flow puts on rx_r / rx_f at fast are slow at slow; hold +23.3 ps at fast (pending).
+     - Flow bench, project rows flow_rx_setup and flow_rx_hold (flow/dq_ctrl.sdc: 11.8 to 24.7 ps
+       against the clk_r or clk_f edge that fires the slicer, taken on the next). CI run of commit
+       21bdef6 (routed, extracted): setup +38.94 ps at slow, hold +17.41 ps at fast.
    * - S3
      - The half-rate clock plan let clk fall to 250 MHz.
      - medium
@@ -176,7 +179,8 @@ from the checks; *low* costs time or clarity.
      - The flow cannot see a wrong d[3:0] window (ASAP7's SDC is in ps).
      - medium
      - The flow bench prints the arrival extremes of d[3:0] and of rx_r/rx_f against project rows.
-     - flow/run.py (make layout); project rows for the d window come with the flow bench. Built. Development run of 2026-12-20 (routed, extracted): d 151.7 ps after ck0 at fast and 385.8 ps at slow, so the window's late edge (300 ps) is missed (pending, Design failures, Logic layout).
+     - Flow bench, project rows flow_d_late and flow_d_early. CI run of commit 21bdef6 (routed,
+       extracted): d 86.13 ps after ck0 at fast and 223.38 ps at slow, inside 30 to 300 ps.
    * - V11
      - A logic fault that no case sees: an open or shorted ZQ pin ends on a rail at once, so a
        time-out that never starts changes nothing there.
@@ -241,7 +245,7 @@ from the checks; *low* costs time or clarity.
        is written again at 8.0 Gb/s and 16 ns at 4.0 Gb/s. A reader three words behind sets
        overflow.
      - Logic cases rate_and_idle_phase0..2 and strobe_phase_step check the overflow bit clear
-       after every resume at both rates. LOGIC_RESULT
+       after every resume at both rates. Logic bench in the CI run of commit 21bdef6: 17 cases, 0 failures.
    * - W1
      - Word clocks from a divider flop behind gates. After the tree ck2g reached its flops at 149
        to 223 ps and the word flops at 808 to 1,005 ps at slow, and the latency balancer put
@@ -254,7 +258,9 @@ from the checks; *low* costs time or clarity.
        the block are half-duty registers on ck2g. The word domain's reset release is not timed
        against gclk, which is off while it happens.
      - Flow bench, rows flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast.
-       FLOW_RESULT
+       CI run of commit 21bdef6: routed with no violation; setup +2.92 ps and hold +32.36 ps at
+       slow, setup +78.36 ps and hold +17.41 ps at fast, 5 % derate (on the first cut -359,
+       -222, -57 and -122 ps). The worst setup path is the FIFO entry decode in the strobe domain.
    * - W2
      - d[3:0] lands late: 186 ps of tree, 112 ps of clock-to-Q, an inverter and a port buffer put d
        385.8 ps after ck0 at slow, against ser4's 300.
@@ -263,7 +269,8 @@ from the checks; *low* costs time or clarity.
        The gearbox decodes its own copy of the phase on gck2g, so the hold buffers of the
        crossing from the root to the later gated tree stay out of the path to d.
      - Flow bench, project rows flow_d_late (at most 300 ps at slow) and flow_d_early (at least
-       30 ps at fast). D_RESULT
+       30 ps at fast). CI run of commit 21bdef6: d settles 223.38 ps after ck0 at slow and changes no earlier
+       than 86.13 ps at fast (385.8 and 151.7 ps on the first cut).
    * - W3
      - The strobe domain is too big to close or route: 1,176 flops on the 4 GHz strobe, 1,024 of
        them an enable-muxed FIFO, every asynchronous-reset flop a DFFASRHQNx1 with a tie cell,
@@ -271,11 +278,14 @@ from the checks; *low* costs time or clarity.
      - high
      - The strobe clocks reach only the capture (16 flops), a 16-bit shift per DQ (128), a one-hot
        ring of 8 that counts the strobe cycles, the write pointer and four entry-gate enables:
-       165 flops for the byte. The four FIFO entries (512 flops) are each clocked by their own
+       171 flops for the byte. The four FIFO entries (512 flops) are each clocked by their own
        gate on the falling strobe edge, once a word. Data registers carry no reset, and the
        strobe domain's counters reset synchronously. The router runs to convergence and repair
        covers every endpoint.
-     - Flow bench in CI. CELLS_RESULT
+     - Flow bench in CI. CI run of commit 21bdef6: 11,638 cells and 1,906 flops after synthesis (13,003 and
+       2,407 on the first cut; the adders are left to the gate mapping, Design failures), the
+       router converges in four passes (2868, 194, 59, 0 violations), 65.5 CPU-min and 36.3 min on
+       two cores for the whole flow, over the aim of about 20 CPU-min (pending flow-cpu).
    * - W16
      - Nothing fixes the word boundary: which strobe edge carries bit 0 of a word depends on where
        the strobe domain's reset release falls against the strobe, and a boundary two bits off
@@ -290,9 +300,10 @@ from the checks; *low* costs time or clarity.
        boundary by two bits, which the compare flags; placing the opening away from the strobe
        edges (read-gate training) is beyond this design.
      - Logic case strobe_phase_step: the strobe and its data 0 to 250 ps later against ck2g in
-       seven steps, a training, idle and a resume at each; the slip is 14 bits up to 240 ps and
-       12 at 250 ps, and the latency comes back exactly with no slip flag and no errors.
-       LOGIC_RESULT
+       seven steps, a training, idle and a resume at each. The boundary moves between 240 and
+       250 ps (slip 1 bit, reference 112 bits, then slip 14, reference 0), and at every step the
+       latency comes back exactly with no slip flag and no errors.
+       Logic bench in the CI run of commit 21bdef6: 17 cases, 0 failures, 0 unknown bits after reset.
    * - W4
      - One register write can idle the slice mid-training. CTRL = idle | PRBS | START from running
        left the slice idle with the training frozen in ZQ and zq_en high, and half | START trained
@@ -303,7 +314,7 @@ from the checks; *low* costs time or clarity.
        and the mode changes after it.
      - Logic cases start_with_idle and start_with_half (training done with no error while the
        slice still runs at 8.0 Gb/s, then idle or 4.0 Gb/s, zq_en low, only the 8.0 Gb/s set
-       valid, one training). Logic bench on the findings branch, 2026-12-20: pass (16 cases, 0
+       valid, one training). Logic bench in the CI run of commit 21bdef6: pass (17 cases, 0
        failures, 0 unknown bits after reset). On the unfixed logic both fail: the training stalls
        in ZQ, and the half-rate write trains at 4.0 Gb/s.
    * - W7
@@ -313,8 +324,7 @@ from the checks; *low* costs time or clarity.
      - The sum is held in 11 bits, one more than its limit of 1023. The other saturating counts
        (PRBS_ERR in 17 bits, PRBS_WORDS by equality) were already safe.
      - Logic case closed_eye_eight_words (count_words 8, the byte's count forced to 128 on every
-       checked word): no point passes, no eye, safe codes. Logic bench on the findings branch,
-       2026-12-20: pass. On the unfixed logic 46 points passed and VREF 38, strobe 31 were
+       checked word): no point passes, no eye, safe codes. Logic bench in the CI run of commit 21bdef6: pass. On the unfixed logic 46 points passed and VREF 38, strobe 31 were
        trained.
    * - L1
      - Found by the review of the logic: a centring that finds no eye stores its safe codes with
@@ -322,7 +332,7 @@ from the checks; *low* costs time or clarity.
      - medium
      - dq_train clears the valid bit of the set with the centring's no-eye flag.
      - Logic cases no_eye, closed_eye_eight_words and lost_strobe check the bit clear. Logic bench
-       on the findings branch, 2026-12-20: pass.
+       in the CI run of commit 21bdef6: pass.
    * - L2
      - Found by the review of the logic: an RX time-out at a scan point leaves dq_centre's wait
        count at its limit, so the next point's first wait runs on through the wrap, about 218
@@ -331,7 +341,7 @@ from the checks; *low* costs time or clarity.
      - The RX time-out clears the count, as the lock and count time-outs did.
      - Logic case lost_strobe (the strobe held off at the slicers, every point ends on the RX
        time-out): 32 points, the longest 74 cycles against a bound of 80 (290 on the unfixed
-       logic). Logic bench on the findings branch, 2026-12-20: pass.
+       logic). Logic bench in the CI run of commit 21bdef6: pass.
    * - L3
      - Found by the review of the logic: a START written while the slice is idle or waking is
        dropped with no status bit, so a host waiting for train_done waits for nothing.
@@ -339,12 +349,11 @@ from the checks; *low* costs time or clarity.
      - The start is still dropped, because the sequencer's clock is gated, and STATUS bit 14
        (start refused) is set. The next start that is taken, or a reset, clears it.
      - Logic case start_refused (a start in idle and one while waking set the bit and start no
-       training; a start while running clears it). Logic bench on the findings branch,
-       2026-12-20: pass.
+       training; a start while running clears it). Logic bench in the CI run of commit 21bdef6: pass.
    * - L4
      - Found by the review of the logic: min_pass = 0 is accepted, so a scan with no passing point
        passes the no-eye check and the centring goes on from code 0.
      - medium
      - A write of 0 to min_pass is taken as 1.
-     - Logic case min_pass_zero (SCAN reads back 1 after 0 is written). Logic bench on the
-       findings branch, 2026-12-20: pass.
+     - Logic case min_pass_zero (SCAN reads back 1 after 0 is written). Logic bench in the
+       CI run of commit 21bdef6: pass.

@@ -129,8 +129,8 @@ CI runs `.ci/run`, which installs what the project uses, runs `make test` and pr
 `signoff/pending`. Longer runs are make targets outside CI, whose results are recorded in doc/:
 `make blocks` (the block benches without rows, at tt, ss and ff), `make crossed` (the block benches
 at the crossed corners), `make params` (the model parameter files that the logic bench reads) and
-`make layout` (the logic through the stock OpenROAD flow into build/flow, and the plot of the block in
-doc/img/layout_dq_ctrl.png).
+`make layout` (the sign-off's flow bench on its own: the logic through the stock OpenROAD flow into
+build/flow, and the plot of the block in doc/img/layout_dq_ctrl.png).
 
 ## The sign-off command
 

@@ -20,7 +20,7 @@ doc/crossed_corners.md.
 | SPICE schematics | blocks/ | every data-path block, the PVT detectors and zqcal in transistors |
 | bit-by-bit model | model/ | parameters from block runs at each corner |
 | RTL | rtl/ | dq_ctrl, synthesisable |
-| routed logic | flow/ (stock OpenROAD flow, ASAP7) | routed with 232 violations left, timing not closed (Logic layout below) |
+| routed logic | flow/ (stock OpenROAD flow, ASAP7) | routed with no violation, timing closed at slow and fast with a 5 % derate (Logic layout below) |
 | analog layout | none | no analog block is drawn on ASAP7 |
 
 ASAP7 is a predictive kit, so no analog block of coolant-dq is drawn and none is extracted: there
@@ -143,37 +143,44 @@ the table, pending datasheet-doubled-wire-loads).
 | strobe_model_error | <= 20 % | ss | 7.146 (+12.9) | failed |
 | strobe_model_error | <= 20 % | ff | 7.18 (+12.8) | 9.375 (+10.6) |
 
-## Logic layout (`make layout`)
+## Logic layout (bench `flow`)
 
 The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) by
 `flow/run.py`, with the project's `flow/config.mk` and `flow/dq_ctrl.sdc`. The flow repairs at the
 slow and fast Liberty corners together (0.63 V 100 C and 0.77 V 0 C, wider than the project's ss
-and ff), and every figure carries a 5 % derate. The script then times the routed and extracted
-block in one OpenROAD session for each corner. It is not a sign-off bench yet: one run takes about
-47 minutes on two cores and its figures miss, so the six flow rows stay pending.
+and ff), builds the clock tree without latency balancing, repairs every endpoint and routes to
+convergence. Every figure carries a 5 % derate. The script then times the routed and extracted
+block in one OpenROAD session for each corner. It is the sign-off's `flow` bench, and
+`make layout` runs it on its own.
 
-The figures come from a development run of 2026-12-20 (run2): the script under `signoff sim` up to
-global routing, stopped in detailed routing, then `python3 flow/run.py --work` on the same folder
-with the router capped at two passes, which routed, extracted and timed the block.
+The figures come from the CI run of commit 21bdef6 (bench `flow`, 2026-12-21). The same logic and
+configuration in the development run flowF gave the same figures to the last digit.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack (ps) | -359.0 | -57.0 | >= 0 |
-| worst hold slack (ps) | -222.4 | -122.1 | >= 0 |
-| `d[*]` after ck0: latest at slow, earliest at fast (ps) | 385.8 | 151.7 | 30 to 300 |
-| `rx_r` / `rx_f` at the capture flop after the firing edge: latest, earliest (ps) | 394.1 | 73.2 | |
-| `rx_r` / `rx_f` capture slack: setup at slow, hold at fast (ps) | -21.0 | 23.3 | >= 0 |
+| worst setup slack (ps) | 2.92 | 78.36 | >= 0 |
+| worst hold slack (ps) | 32.36 | 17.41 | >= 0 |
+| `d[*]` after ck0: latest at slow, earliest at fast (ps) | 223.38 | 86.13 | 30 to 300 (ser4's window) |
+| `rx_r` / `rx_f` at the capture flop after the firing edge: latest, earliest (ps) | 310.43 | 58.02 | |
+| `rx_r` / `rx_f` capture slack: setup at slow, hold at fast (ps) | 38.94 | 17.41 | >= 0 |
 | derate, early and late (%) | 5 | 5 | >= 5 |
-| detailed-route violations after two passes | 232 | | 0 |
+| detailed-route violations after convergence | 0 | | 0 |
 
-The block has 13,003 cells after synthesis (2,407 flops, 1,024 of them the RX FIFO), 1935 um2
-of cells at 37 % utilisation. run2 spent 928 CPU-s up to global routing and 3400 CPU-s after it
-(the two router passes 3282 s, 28 minutes on two cores), about 72 CPU-minutes in all, against the
-15 that CI can give the bench. The causes of every miss are in Design failures (Logic layout).
-The plot shows run2's routed block without the supply grid (`python3 scripts/plot_layout.py
---odb` on its 6_final.odb).
+The worst setup path at slow is in the strobe domain, the decode of the FIFO entry to write
+(`entry_write`) inside the 250 ps strobe period. The run took 65.5 CPU-minutes and 36.3 minutes on
+two cores beside the other benches of the sign-off, 43 CPU-minutes of it in the detailed router,
+whose first pass leaves about 2900 violations on ASAP7's lower layers and whose fourth ends with
+none. That is over the aim of about 20 CPU-minutes, and the planted flow fault runs it again
+(pending `flow-cpu`).
 
-![Routed dq_ctrl, run2](img/layout_dq_ctrl.png)
+The flow's synthesis gives 11,638 cells and 1,906 flops (13,003 and 2,407 in the first cut).
+Half and full adders are left to the gate mapping, because the resizer's hold repair crashes on
+their outputs (Design failures, Logic after the clock and strobe-domain rework). The strobe domain
+(capture, shift, word counter, write pointer and the FIFO entries' gate enables) holds 171 flops
+for the byte, and the four FIFO entries 512 more, each clocked once a word. The plot shows the routed block without the supply
+grid (`python3 scripts/plot_layout.py --odb` on that CI run's 6_final.odb).
+
+![Routed dq_ctrl](img/layout_dq_ctrl.png)
 
 ## Channel (bench `channel`; channel/channel.sp, a fixed board and package model)
 

@@ -783,6 +783,12 @@ by their folder below).
   clocks on the root's branch, about 250 ps earlier. Fixes: the strobe domain's counter, pointer and
   gate enables reset synchronously on the strobe's first edges (only the pointer's gray copy, which
   the reader sees, keeps its asynchronous reset); each analog clock's enable passes one ck2g flop.
+- **The flow costs 65.5 CPU-minutes, over the aim of about 20** (CI run of commit 21bdef6, 43 of
+  them in the detailed router). Cause: the router's first pass leaves about 2900 violations on
+  ASAP7's lower layers and the next two take most of the time (2868, 194, 59, then 0). Attempt,
+  not kept: one site of cell padding in global and detailed placement (run flowG), whose first two
+  passes left 2431 and 264 violations against 2373 and 183 without it (run flowE); it was stopped
+  there. Open (pending `flow-cpu`).
 - **The first planted flow fault was caught by 2.9 ps only.** The flow given the slow corner alone
   (run flowC, the logic before the two fixes above) left hold at fast at -2.9 ps, on the rx
   capture (setup at slow -41.4 ps, from the misses above). A catch that rests on 3 ps of one run's
