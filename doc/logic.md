@@ -41,6 +41,9 @@ clock is `ck2g` itself with edges taken away.
   Control state keeps an asynchronous reset with this synchronous release. Data registers (the
   gearbox's bytes, the PRBS word, the shift, the FIFO entries and the read side's words) carry no
   reset. The `d` register keeps its reset, because the pin must idle high before the first clock.
+  In the strobe domain only the write pointer's gray copy keeps an asynchronous reset; the ring,
+  the pointer and the entry gates' enables reset synchronously on the strobe's first two edges,
+  because a resettable flop's clock-to-q takes half of a 250 ps strobe period at the slow corner.
 
 The flow's SDC creates `clk`, `gclk` and `gck2g` as generated clocks (`-edges`) on their gates'
 outputs, and the tree is built without latency balancing. The gated trees are deeper than the
