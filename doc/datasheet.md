@@ -29,7 +29,7 @@ whose wires carry the pad current and the largest gate loads, has twice the esti
 every local net (`2*wload*cscale`), standing for the drawn and extracted leg. Every other block
 keeps the estimate of one wire load a net (wload, 0.15 fF at every corner, scaled by cscale).
 
-## Model bench and lane by corner (CI run of commit 40c0560)
+## Model bench and lane by corner (CI run of commit 21bdef6)
 
 Bench `model`
 
@@ -52,27 +52,27 @@ Bench `model`
 | DQS channel copy, source to RX pad (ps) | 149.9 | 151.6 | 148.0 |
 | DQS pad to clk_r at strobe code 0 / 128 (ps) | 283.3 / 486.3 | 416.6 / 767.1 | 205.3 / 320.9 |
 | strobe table: out_f - out_r error, worst code (ps) | -3.0 | -4.3 | -2.6 |
-| VREF / strobe codes the logic trained | 36 / 32 | 34 / 30 | 40 / 116 |
-| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.759 | 217.3 / 0.794 |
-| model strobe to eye centre (ps) | -0.1 | -9.5 | -3.2 |
+| VREF / strobe codes the logic trained | 36 / 32 | 36 / 29 | 40 / 116 |
+| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.717 | 217.3 / 0.794 |
+| model strobe to eye centre (ps) | -0.1 | -12.1 | -3.2 |
 | model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.460 | 0.416 | 0.514 |
-| CPU of the model steps (s) | 572 | 651 | 683 |
+| CPU of the model steps (s) | 607 | 655 | 680 |
 
 Bench `lane`
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
-| RX-pad eye height (mV) / width at the trained VREF (UI) | 208.9 / 0.803 | 183.9 / 0.716 | 232.6 / 0.808 |
-| trained VREF at the slicers (mV) | 509.7 | 475.9 | 554.0 |
-| strobe to eye centre, lane / model (ps) | -13.0 / -0.1 | -15.9 / -9.5 | -10.5 / -3.2 |
-| sample margin, time (ps) / voltage with the stated offset (mV) | 37.2 / 72.8 | 28.9 / 56.5 | 40.0 / 77.5 |
-| model eye error: worst / height / width / centre (%) | 12.8 / 3.3 / 1.0 / 12.8 | 7.1 / 5.9 / 5.9 / 7.1 | 7.2 / 6.6 / 1.7 / 7.2 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 208.9 / 0.803 | 184.1 / 0.677 | 232.6 / 0.808 |
+| trained VREF at the slicers (mV) | 509.7 | 484.4 | 554.0 |
+| strobe to eye centre, lane / model (ps) | -13.0 / -0.1 | -18.7 / -12.1 | -10.5 / -3.2 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 37.2 / 72.8 | 23.6 / 44.4 | 40.0 / 77.5 |
+| model eye error: worst / height / width / centre (%) | 12.8 / 3.3 / 1.0 / 12.8 | 7.8 / 5.8 / 5.9 / 7.8 | 7.2 / 6.6 / 1.7 / 7.2 |
 | energy at 8.0 Gb/s, termination included (pJ/bit) | 0.454 | 0.417 | 0.503 |
 | energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.048 / 0.314 / 0.006 / 0.086 | 0.042 / 0.293 / 0.005 / 0.077 | 0.058 / 0.341 / 0.007 / 0.097 |
 | 1010 duty cycle at the RX pad (%) | 56.4 | 50.2 | 59.4 |
 | ck0 to TX pad (ps) | 143.9 | 185.0 | 120.9 |
-| CPU of the transistor lane (s) | 742 | 642 | 743 |
+| CPU of the transistor lane (s) | 768 | 704 | 798 |
 
 ## Every wire load doubled
 
