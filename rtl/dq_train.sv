@@ -88,7 +88,7 @@ module dq_train
 
   // WORD ALIGNMENT
   // The latency is counted modulo 127, the PRBS period. The slip adds its bits to the latency, so
-  // the nearest word boundary at or above it is 127 past 112 and the next multiple of 16 below.
+  // it is the distance up to the next multiple of 16, or up to 127 (that is 0) past 112.
   assign align = latency > 7'd112 ? 4'(7'd127 - latency) : 4'(7'd0 - latency);
 
   always_ff @(posedge clk or negedge rst_n)
