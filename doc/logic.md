@@ -274,8 +274,8 @@ byte-lane model at the parameters of each corner. The testbench collects the nib
 words. The model's `ByteLane.decide` turns them into slicer decisions 8 words at a time, with
 16 bits of history and one word of look-ahead. The decisions are played back on `rx_r` and
 `rx_f` on a strobe locked to `ck2g`, whose phase follows `dly_code` and a bench offset
-(`strobe_offset_ps`) and which stops while `dly_en` or `dqsrx_en` is low. `zq_cmp` comes from `ByteLane.zq_cmp` and `pcode` and `ncode` from
-`ByteLane.pvt_codes`. The play-back runs 10 words behind the TX words, so the bench sets `settle`
+(`strobe_offset_ps`) and which stops while `dly_en` or `dqsrx_en` is low. `zq_cmp` comes from
+`ByteLane.zq_cmp` and `pcode` and `ncode` from `ByteLane.pvt_codes`. The play-back runs 10 words behind the TX words, so the bench sets `settle`
 to 24 cycles. The product needs only the 20 ns of VREF settling.
 
 | case | what must hold |
