@@ -10,8 +10,8 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/dq_pkg.sv \
 export SDC_FILE           = $(PROJECT_ROOT)/flow/dq_ctrl.sdc
 
 # The platform maps adders onto its half- and full-adder cells, and the resizer's hold repair
-# crashes on a net that a half adder's sum output drives (ODB-1200 on the SN pin), so adders are
-# left to the gate mapping.
+# crashes when it buffers a net that a half adder drives (ODB-1200 takes the cell's other output,
+# SN, for a load), so adders are left to the gate mapping.
 export ADDER_MAP_FILE =
 
 # CORNERS
