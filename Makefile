@@ -46,6 +46,9 @@ params:
 	-signoff sim $(CFG) model --corner tt,ss,ff -j 3 --out $(PARAMSDIR)
 	mkdir -p model/params
 	for c in tt ss ff; do \
+	  log=$(PARAMSDIR)/spec/model/$$c/command.log; \
+	  grep -q '^logic_train_failures = 0$$' $$log && ! grep -q '^model: error' $$log || \
+	    { echo "make params: the model bench did not finish at $$c (see $$log)" >&2; exit 1; }; \
 	  $(PY) -c "import sys; sys.path.insert(0, '.'); from model.params import load_params; load_params(sys.argv[1])" \
 	    $(PARAMSDIR)/spec/model/$$c/params.json && cp $(PARAMSDIR)/spec/model/$$c/params.json model/params/$$c.json || exit 1; \
 	done

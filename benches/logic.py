@@ -66,6 +66,10 @@ def reset_test(work, sources):
     return int(found[0])
 
 
+# The model bench's calibration steps are cases of their own, outside the logic bench's list.
+BENCH_CASES = r"^(?!.*\.calibrate_)"
+
+
 def cocotb_cases(work, sources, params_dir, only):
     """Run the cocotb cases; returns (case names, failing case names)."""
     from cocotb_tools.runner import get_runner
@@ -86,7 +90,8 @@ def cocotb_cases(work, sources, params_dir, only):
     try:
         runner.test(hdl_toplevel="tb_top", test_module="logic_cases", build_dir=build_dir,
                     test_dir=work, extra_env=env, results_xml=results,
-                    testcase=only or None, log_file=os.path.join(work, "cases.log"))
+                    testcase=only or None, test_filter=None if only else BENCH_CASES,
+                    log_file=os.path.join(work, "cases.log"))
     except SystemExit as e:
         fail(f"the cocotb run stopped (exit {e.code}); see {os.path.join(work, 'cases.log')}")
     if not os.path.isfile(results):
@@ -101,18 +106,18 @@ def cocotb_cases(work, sources, params_dir, only):
     return names, failed
 
 
-def train_only(work, sources, params_dir, corner):
-    """One corner's training case; prints its outcome and the codes it trained."""
+def train_only(work, sources, params_dir, corner, step):
+    """One corner's training case, or its ZQ and PVT steps alone; prints the outcome and codes."""
     codes_file = os.path.join(work, f"codes_{corner}.json")
     if os.path.exists(codes_file):
         os.remove(codes_file)
-    names, failed = cocotb_cases(work, sources, params_dir, [f"train_{corner}"])
+    names, failed = cocotb_cases(work, sources, params_dir, [f"{step}_{corner}"])
     if not os.path.isfile(codes_file):
-        fail(f"the training case at {corner} wrote no codes (see {os.path.join(work, 'cases.log')})")
+        fail(f"the {step} case at {corner} wrote no codes (see {os.path.join(work, 'cases.log')})")
     with open(codes_file) as f:
         codes = json.load(f)
-    print(f"train_failures = {len(failed)}")
-    for key in ("zpu", "zpd", "vref", "dqsdly"):
+    print(f"{step}_failures = {len(failed)}")
+    for key in ("zpu", "zpd") + (("vref", "dqsdly") if step == "train" else ()):
         print(f"{key} = {codes[key]}")
     for key in ("vgn", "vgp"):
         print(f"{key} = {''.join(str(b) for b in codes[key])}")
@@ -129,18 +134,25 @@ def main():
     p.add_argument("--train", choices=CORNERS,
                    help="the model bench's logic step: only this corner's training case, on its "
                         "parameter file alone, then the trained codes as figures")
+    p.add_argument("--calibrate", choices=CORNERS,
+                   help="the model bench's first logic step: only the ZQ and PVT steps of this "
+                        "corner's training, then their codes as figures")
     args = p.parse_args()
+    if args.train and args.calibrate:
+        fail("--train and --calibrate are two steps: give one")
     if not args.out:
         fail("no run folder: give --out or set $SIGNOFF_DIR")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
-    check_params(os.path.abspath(args.params), [args.train] if args.train else CORNERS)
+    corner = args.train or args.calibrate
+    check_params(os.path.abspath(args.params), [corner] if corner else CORNERS)
     work = os.path.abspath(args.out)
     os.makedirs(work, exist_ok=True)
     sources = rtl_sources()
-    if args.train:
-        train_only(work, sources, os.path.abspath(args.params), args.train)
+    if corner:
+        train_only(work, sources, os.path.abspath(args.params), corner,
+                   "train" if args.train else "calibrate")
         return
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -16,6 +16,7 @@ sys.path.insert(0, ROOT)
 from model import bench_timing as timing  # noqa: E402
 from model import measure as ms  # noqa: E402
 from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
+from model.zq import ZqPin  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 END_MARK = "MODEL_RUN_DONE"
@@ -36,6 +37,8 @@ TYPICAL_ZPD = 26
 TYPICAL_VG = (1, 0, 0)
 
 ZQ_SPAN = 3                  # codes measured each side of the trip codes
+ZQ_TRIP_TOLERANCE = 1        # computed against transistor trip codes at 240 ohm
+CODES = 64
 PVT_TMAX = "4p"              # the pvtdet run's maximum step
 DQS_TMAX = "2p"              # the DQS run's maximum step
 DQS_CODES = (0, 7, 8, 16, 32, 64, 128)   # code 0, the three low bits together, each higher bit
@@ -252,16 +255,47 @@ def zq_tables(figures, pu_codes, pd_codes, vdd):
         raise BenchError(f"zq tables: {e}") from None
 
 
+def cmp_reads(kind):
+    """Echo lines of the comparator tables: the leg current at every code, from the sweep's vector."""
+    lines = []
+    for c in range(CODES):
+        lines += [f"let cur = i(Vleg)[{c}]", f'echo "cmp_{kind}_i_c{c} = $&cur"']
+    return "\n".join(lines)
+
+
+def cmp_tables(figures):
+    """Leg currents at the two thresholds, [straight, swapped] x 64 codes, out of the pull-up into the
+    pad and out of the pad into the pull-down."""
+    tables = {}
+    for side, sign in (("pu", 1.0), ("pd", -1.0)):
+        rows = []
+        for way in ("s", "w"):
+            row = [sign * figures[f"cmp_{side}_{way}_i_c{c}"] for c in range(CODES)]
+            if min(row) <= 0:
+                raise BenchError(f"zq comparator tables: the {side} leg carries no current at "
+                                 f"some code")
+            if any(b <= a for a, b in zip(row, row[1:])):
+                raise BenchError(f"zq comparator tables: the {side} leg's current does not grow "
+                                 f"with the code")
+            rows.append(row)
+        tables[f"leg_{side}_i"] = rows
+    return tables
+
+
 def run_zq(runner, vdd):
     names = ("pu_trip_straight", "pu_trip_swapped", "pd_trip_straight", "pd_trip_swapped",
-             "zq_offset_mv", "pd_against_pu_code")
+             "zq_offset_mv", "vref_err_mv", "pd_against_pu_code")
     found = run_block_bench(runner, "zqcal", "zqcal_tb.sp", names,
                             settings=(("let passes = 3", "let passes = 1"),))
     src = "benches/zqcal_tb.sp"
     pu = [integer_figure(found, f"pu_trip_{w}", 0, 64, src) for w in ("straight", "swapped")]
     pd = [integer_figure(found, f"pd_trip_{w}", 0, 64, src) for w in ("straight", "swapped")]
     against = integer_figure(found, "pd_against_pu_code", 0, 63, src)
+    vref = vdd / 2 + found["vref_err_mv"] * 1e-3
+    offset = found["zq_offset_mv"] * 1e-3
+    thresholds = [vref + offset, vref - offset]
 
+    # Impedance tables near the transistor trips, and the comparator tables at every code
     pu_codes = zq_codes(pu + [against], TYPICAL_ZPU)
     pd_codes = zq_codes(pd, TYPICAL_ZPD)
     bits = (code_bit_sources([f"zpu{k}" for k in range(6)], "pucode") + "\n"
@@ -275,11 +309,36 @@ def run_zq(runner, vdd):
     names = ([f"{n}_pu_i_c{c}" for n in ("leg", "drv", "odt") for c in pu_codes]
              + [f"{n}_pd_i_c{c}" for n in ("leg", "drv") for c in pd_codes])
     figures = read_figures(runner.run("zq", text), names, "benches/model/zq.sp")
-    tables = zq_tables(figures, pu_codes, pd_codes, vdd)
-    section = {"offset_v": found["zq_offset_mv"] * 1e-3, "pu_trip": pu, "pd_trip": pd,
-               "pd_against_pu_code": against, **tables}
+
+    text = render("zqcmp.sp", runner.tokens(
+        CODE_BITS=bits, THR_STRAIGHT=f"{thresholds[0]:.6f}", THR_SWAPPED=f"{thresholds[1]:.6f}",
+        **{f"{side.upper()}_{way}_READ": cmp_reads(f"{side}_{tag}")
+           for side in ("pu", "pd") for way, tag in (("STRAIGHT", "s"), ("SWAPPED", "w"))}))
+    names = [f"cmp_{side}_{way}_i_c{c}" for side in ("pu", "pd") for way in ("s", "w")
+             for c in range(CODES)]
+    currents = read_figures(runner.run("zqcmp", text), names, "benches/model/zqcmp.sp")
+    section = {"offset_v": offset, "cmp_v": [float(v) for v in thresholds],
+               **cmp_tables(currents), "pu_trip": pu, "pd_trip": pd,
+               "pd_against_pu_code": against, **zq_tables(figures, pu_codes, pd_codes, vdd),
+               "method": "the comparator is computed from the replica leg's currents at its two "
+                         "thresholds (vref of the zqcal run plus and minus the stated offset); "
+                         "pu_trip and pd_trip are the zqcal block's own transistor search at "
+                         "240 ohm, kept as a check"}
+
+    # The computed comparator must find the block's own trip codes at 240 ohm.
+    model = ZqPin(section).calibrate()
     printed = {"pu_trip_straight": pu[0], "pu_trip_swapped": pu[1],
-               "pd_trip_straight": pd[0], "pd_trip_swapped": pd[1]}
+               "pd_trip_straight": pd[0], "pd_trip_swapped": pd[1],
+               "model_pu_trip_straight": model["pu_trip"][0],
+               "model_pu_trip_swapped": model["pu_trip"][1],
+               "model_pd_trip_straight": model["pd_trip"][0],
+               "model_pd_trip_swapped": model["pd_trip"][1]}
+    worst = max(abs(a - b) for a, b in zip(model["pu_trip"] + model["pd_trip"], pu + pd))
+    if worst > ZQ_TRIP_TOLERANCE:
+        print_figures(printed)
+        raise BenchError(f"zq: the computed comparator's trip codes {model['pu_trip']} / "
+                         f"{model['pd_trip']} are up to {worst} codes from the zqcal block's "
+                         f"{pu} / {pd} at 240 ohm (tolerance {ZQ_TRIP_TOLERANCE})")
     return section, printed
 
 
@@ -728,6 +787,7 @@ TX_RUN = 13                  # zeros, then ones, after each edge: 1.625 ns
 TX_PRE_RESPONSE = 50e-12     # the responses start this long before the TX-pad crossing
 TX_RESPONSE = 1.46e-9        # and run this long after it
 TX_RESPONSE_STEP = 2e-12
+TX_LATENCY_BOUND = 2 * UI    # slot to TX-pad crossing, the slowest set (typical ZQ codes at ss)
 
 
 def tx_bits():
@@ -769,14 +829,18 @@ def run_levels(runner, zpu, zpd):
     return levels
 
 
-def run_tx(runner, zpu, zpd, vg, vdd):
-    """One transient at the given ZQ and slew codes: the tx parameters and the TX energies."""
+def run_tx(runner, zpu, zpd, vg, vdd, slew=True):
+    """One transient at the given ZQ and slew codes: the tx parameters and the TX energies.
+
+    slew=False leaves the TX-pad slew out, for a set that only carries data (the typical ZQ codes of
+    a ZQ error): the slew refuses an edge that dwells over a UI, and it is no figure of that set.
+    """
     bits = tx_bits()
     slot0 = T0 + TEDGE / 2 + TCK
     clocks, data = tx_sources(bits, vdd)
     j_fall, j_rise = TX_ONES_BEFORE, TX_ONES_BEFORE + TX_RUN
-    tstop = slot0 + j_rise * UI + 150e-12 + TX_RESPONSE + 50e-12
-    tag = f"{''.join(map(str, vg['vgn']))}{''.join(map(str, vg['vgp']))}"
+    tstop = slot0 + j_rise * UI + TX_LATENCY_BOUND + TX_RESPONSE + 50e-12
+    tag = f"{zpu}_{zpd}_{''.join(map(str, vg['vgn']))}{''.join(map(str, vg['vgp']))}"
     text = render("tx.sp", runner.tokens(
         CLOCKS=clocks, DATA=data, ZPU=code_nets(zpu, 6), ZPD=code_nets(zpd, 6),
         VGN=vg_nets(vg["vgn"]), VGP=vg_nets(vg["vgp"]), TSTEP="0.5p", TSTOP=f"{tstop:.4e}",
@@ -785,10 +849,11 @@ def run_tx(runner, zpu, zpd, vg, vdd):
     os.replace(os.path.join(runner.work, "tx.dat"), os.path.join(runner.work, f"tx_{tag}.dat"))
     col = load_vectors(runner, f"tx_{tag}", ["v(ck0)", "v(pad_tx)", "v(pad_rx)", "i(vtx)",
                                               "i(vodt)"])
-    return tx_figures(col, j_fall, j_rise, vdd, vg, run_levels(runner, zpu, zpd))
+    section, energy = tx_figures(col, j_fall, j_rise, vdd, vg, run_levels(runner, zpu, zpd), slew)
+    return {"zpu": zpu, "zpd": zpd, **section}, energy
 
 
-def tx_figures(col, j_fall, j_rise, vdd, vg, levels):
+def tx_figures(col, j_fall, j_rise, vdd, vg, levels, slew=True):
     t = col["time"]
     vtx, vrx = col["v(pad_tx)"], col["v(pad_rx)"]
     try:
@@ -809,12 +874,13 @@ def tx_figures(col, j_fall, j_rise, vdd, vg, levels):
             raise BenchError(f"tx: the TX pad crosses its mid level {fall.size} and {rise.size} "
                              f"times at the two edges (one each expected)")
         tf, tr = float(fall[0]), float(rise[0])
-        slew_fall = ms.slew(t, vtx, tf - UI / 2, UI, False, low_tx, high_tx)
-        slew_rise = ms.slew(t, vtx, tr - UI / 2, UI, True, low_tx, high_tx)
+        if slew:
+            slew_fall = ms.slew(t, vtx, tf - UI / 2, UI, False, low_tx, high_tx)
+            slew_rise = ms.slew(t, vtx, tr - UI / 2, UI, True, low_tx, high_tx)
     except ms.MeasureError as e:
         raise BenchError(f"tx: {e}") from None
     lat_fall, lat_rise = tf - (slot0 + j_fall * UI), tr - (slot0 + j_rise * UI)
-    if not (0 < lat_fall < 2 * UI and 0 < lat_rise < 2 * UI):
+    if not (0 < lat_fall < TX_LATENCY_BOUND and 0 < lat_rise < TX_LATENCY_BOUND):
         raise BenchError(f"tx: latencies {lat_fall*1e12:.1f} / {lat_rise*1e12:.1f} ps are not "
                          f"within two UI of the slot")
 
@@ -848,7 +914,7 @@ def tx_figures(col, j_fall, j_rise, vdd, vg, levels):
                "rise": response["rise"], "fall": response["fall"],
                "voh": levels["high_rx_v"], "vol": levels["low_rx_v"],
                "voh_tx": levels["high_tx_v"], "vol_tx": levels["low_tx_v"],
-               "slew_rise_vns": slew_rise, "slew_fall_vns": slew_fall}
+               **({"slew_rise_vns": slew_rise, "slew_fall_vns": slew_fall} if slew else {})}
     return section, e
 
 
@@ -906,11 +972,11 @@ def logic_case(corner, header):
 
 
 def run_logic(params_path, step, header):
-    """The logic (rtl/ dq_ctrl in cocotb and Icarus) trained on the model built from params_path.
+    """The logic (rtl/ dq_ctrl in cocotb and Icarus) on the model built from params_path.
 
-    Both steps run the corner's training case of benches/logic.py. "calibrate" returns the ZQ and
-    slew codes ({"zpu", "zpd", "vgn", "vgp"}); "train" returns every trained code and the case's
-    outcome as {name: number}.
+    "calibrate" runs the ZQ and PVT steps of the corner's training and returns their codes
+    ({"zpu", "zpd", "vgn", "vgp"}); "train" runs the corner's whole training case and returns every
+    trained code and the case's outcome as {name: number}.
     """
     with open(params_path) as f:
         corner = json.load(f)["corner"]
@@ -922,23 +988,28 @@ def run_logic(params_path, step, header):
     try:
         run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic.py"),
                               "--params", os.path.join(folder, "params"), "--out", folder,
-                              "--train", case], capture_output=True, text=True,
+                              f"--{step}", case], capture_output=True, text=True,
                              timeout=LOGIC_TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"the logic's training at {corner} ran past {LOGIC_TIMEOUT_S} s") from None
+        raise BenchError(f"the logic's {step} step at {corner} ran past {LOGIC_TIMEOUT_S} s") \
+            from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     LOGIC_CPU[step] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     with open(os.path.join(folder, "logic.log"), "w") as f:
         f.write(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise BenchError(f"the logic's training at {corner} did not run (exit {run.returncode}): "
-                         f"{run.stderr.strip()[-300:]}")
+        raise BenchError(f"the logic's {step} step at {corner} did not run (exit "
+                         f"{run.returncode}): {run.stderr.strip()[-300:]}")
     found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
-    missing = [k for k in ("train_failures", "zpu", "zpd", "vgn", "vgp", "vref", "dqsdly")
-               if k not in found]
+    wanted = (f"{step}_failures", "zpu", "zpd", "vgn", "vgp") + (
+        ("vref", "dqsdly") if step == "train" else ())
+    missing = [k for k in wanted if k not in found]
     if missing:
-        raise BenchError(f"the logic's training at {corner} printed no {', '.join(missing)}")
+        raise BenchError(f"the logic's {step} step at {corner} printed no {', '.join(missing)}")
     if step == "calibrate":
+        if found["calibrate_failures"] != "0":
+            raise BenchError(f"the logic's ZQ and PVT steps at {corner} failed (see "
+                             f"{os.path.join(folder, 'cases.log')})")
         return {"zpu": found["zpu"], "zpd": found["zpd"], "vgn": list(found["vgn"]),
                 "vgp": list(found["vgp"])}
     return {"logic_train_failures": int(found["train_failures"]),
@@ -1092,8 +1163,9 @@ def run_all(args, runner, corner, work):
     if "tx" not in todo:
         raise BenchError("development run of part of the blocks: no parameter file written")
 
-    # TX at the typical slew code and the ZQ codes that the trip codes give (or the logic's, when
-    # they differ), then at the logic's slew code.
+    # TX at the typical slew code and the ZQ codes of the model's own search (or the logic's, when
+    # they differ), then at the logic's slew code, and at the typical ZQ codes that a ZQ error
+    # loads with the logic's slew code.
     first = provisional_codes(params, args)
     typical = {"vgn": list(TYPICAL_VG), "vgp": list(TYPICAL_VG)}
     tx_typical, e = run_tx(runner, first["zpu"], first["zpd"], typical, vdd)
@@ -1107,11 +1179,18 @@ def run_all(args, runner, corner, work):
     codes = args.codes or check_codes(run_logic(path, "calibrate", runner.header))
     if (codes["zpu"], codes["zpd"]) != (first["zpu"], first["zpd"]):
         tx_typical, e = run_tx(runner, codes["zpu"], codes["zpd"], typical, vdd)
-    if codes["vg"] == typical:
-        tx_codes = tx_typical
-    else:
-        tx_codes, e = run_tx(runner, codes["zpu"], codes["zpd"], codes["vg"], vdd)
+    measured = {tx_set_key(tx_typical): (tx_typical, e)}
+
+    def measure(zpu, zpd, vg, slew=True):
+        key = tx_set_key({"zpu": zpu, "zpd": zpd, "vg": vg})
+        if key not in measured:
+            measured[key] = run_tx(runner, zpu, zpd, vg, vdd, slew)
+        return measured[key]
+
+    tx_codes, e = measure(codes["zpu"], codes["zpd"], codes["vg"])
+    measure(TYPICAL_ZPU, TYPICAL_ZPD, codes["vg"], slew=False)
     params["tx"], params["energy"] = tx_codes, energy | e
+    params["tx_sets"] = [tx for tx, _ in measured.values() if tx is not tx_codes]
     write_params(path, params)
 
     zq = params["zq"]
@@ -1154,13 +1233,17 @@ def slew_figures(tx, tag):
 
 
 def provisional_codes(params, args):
-    """ZQ codes before the logic runs: the mean of the straight and swapped trip codes."""
+    """ZQ codes before the logic runs: the model's own search at 240 ohm."""
     if args.codes:
         return args.codes
     if "zq" not in params:
         raise BenchError("the ZQ codes are needed: run zq, or give --codes")
-    pu, pd = params["zq"]["pu_trip"], params["zq"]["pd_trip"]
-    return {"zpu": (pu[0] + pu[1] + 1) // 2, "zpd": (pd[0] + pd[1] + 1) // 2}
+    found = ZqPin(params["zq"]).calibrate()
+    return {"zpu": found["zpu"], "zpd": found["zpd"]}
+
+
+def tx_set_key(tx):
+    return (tx["zpu"], tx["zpd"], tuple(tx["vg"]["vgn"]), tuple(tx["vg"]["vgp"]))
 
 
 if __name__ == "__main__":

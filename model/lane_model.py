@@ -6,6 +6,7 @@ import numpy as np
 
 from model import measure
 from model.params import NDQ, load_params, validate_params
+from model.zq import ZqPin
 
 RATES_GBPS = (8.0, 4.0)
 PREAMBLE = 16                  # 1010... before the PRBS, as in the lane
@@ -42,8 +43,31 @@ class EdgeShape:
         return np.interp(tau, self.t, self.s, left=0.0, right=1.0)
 
 
+class TxEdges:
+    """One measured code set: RX-pad edges, their latencies from ck0, and the settled levels."""
+
+    def __init__(self, tx):
+        self.voh, self.vol = tx["voh"], tx["vol"]
+        self.rise = EdgeShape(tx["rise"], self.voh - self.vol)
+        self.fall = EdgeShape(tx["fall"], self.vol - self.voh)
+        self.t_ck0_to_rise = tx.get("t_ck0_to_pad_rise", tx["t_ck0_to_pad"])
+        self.t_ck0_to_fall = tx.get("t_ck0_to_pad_fall", tx["t_ck0_to_pad"])
+
+
+def tx_key(tx):
+    """(zpu, zpd, vgn, vgp) of a measured set, the slew codes as numbers (bit k = segment k + 1)."""
+    vg = tx["vg"]
+    return (tx["zpu"], tx["zpd"], sum(b << k for k, b in enumerate(vg["vgn"])),
+            sum(b << k for k, b in enumerate(vg["vgp"])))
+
+
+def describe_codes(key):
+    zpu, zpd, vgn, vgp = key
+    return f"zpu {zpu} zpd {zpd} vgn {vgn:03b} vgp {vgp:03b}"
+
+
 class ByteLane:
-    def __init__(self, params, seed=1, rate_gbps=8.0):
+    def __init__(self, params, seed=1, rate_gbps=8.0, zq_resistor=240.0):
         p = validate_params(params)
         self.params = p
         self.dead = False
@@ -67,13 +91,15 @@ class ByteLane:
         self.t_pad_to_clk = np.asarray(table, dtype=float)
 
         # DATA PATH
-        tx = p["tx"]
-        self.voh, self.vol = tx["voh"], tx["vol"]
-        self.rise = EdgeShape(tx["rise"], self.voh - self.vol)
-        self.fall = EdgeShape(tx["fall"], self.vol - self.voh)
-        self.t_ck0_to_pad = tx["t_ck0_to_pad"]
-        self.t_ck0_to_rise = tx.get("t_ck0_to_pad_rise", self.t_ck0_to_pad)
-        self.t_ck0_to_fall = tx.get("t_ck0_to_pad_fall", self.t_ck0_to_pad)
+        # One edge set for each measured code set; the parameter file's own tx is the default.
+        self.tx_sets = {}
+        for tx in [p["tx"]] + list(p.get("tx_sets", [])):
+            key = tx_key(tx)
+            if key in self.tx_sets:
+                raise ValueError(f"tx_sets: the codes {describe_codes(key)} are measured twice")
+            self.tx_sets[key] = TxEdges(tx)
+        self.tx_default = tx_key(p["tx"])
+        self._use_tx(self.tx_default)
         self.skew = np.asarray(p["byte"]["skew_s"], dtype=float)
 
         # STROBE PATH
@@ -92,17 +118,46 @@ class ByteLane:
         self.kick_common_v = slicer.get("kick_common_v", 0.0)
         self.vref_v = np.asarray(p["vref"]["v"], dtype=float)
 
+        # ZQ PIN
+        self.zq = ZqPin(p["zq"], zq_resistor)
+
+    # ---- TX CODES
+
+    def _use_tx(self, key):
+        if key not in self.tx_sets:
+            measured = "; ".join(describe_codes(k) for k in self.tx_sets)
+            raise ValueError(f"no measured edge for the codes {describe_codes(key)} (measured: "
+                             f"{measured})")
+        tx = self.tx_sets[key]
+        self.tx_codes = key
+        self.voh, self.vol = tx.voh, tx.vol
+        self.rise, self.fall = tx.rise, tx.fall
+        self.t_ck0_to_rise, self.t_ck0_to_fall = tx.t_ck0_to_rise, tx.t_ck0_to_fall
+
+    def set_tx_codes(self, zpu, zpd, vgn, vgp):
+        """The driver codes the logic drives: zpu, zpd (0 to 63), vgn, vgp (bit k = segment k + 1)."""
+        for name, x, high in (("zpu", zpu, 63), ("zpd", zpd, 63), ("vgn", vgn, 7), ("vgp", vgp, 7)):
+            if isinstance(x, bool) or not isinstance(x, (int, np.integer)) or not 0 <= x <= high:
+                raise ValueError(f"set_tx_codes: {name} must be an integer from 0 to {high}, "
+                                 f"got {x!r}")
+        self._use_tx((int(zpu), int(zpd), int(vgn), int(vgp)))
+
     # ---- CALIBRATION ANSWERS
+
+    @property
+    def zq_resistor(self):
+        return self.zq.resistor
+
+    @zq_resistor.setter
+    def zq_resistor(self, ohm):
+        self.zq.resistor = ohm
 
     def zq_cmp(self, sel, swap, code_pu, code_pd):
         for name, x, high in (("sel", sel, 1), ("swap", swap, 1), ("code_pu", code_pu, 63),
                               ("code_pd", code_pd, 63)):
             if isinstance(x, bool) or not isinstance(x, (int, np.integer)) or not 0 <= x <= high:
                 raise ValueError(f"zq_cmp: {name} must be an integer from 0 to {high}, got {x!r}")
-        zq = self.params["zq"]
-        if sel == 0:
-            return int(code_pu < zq["pu_trip"][swap])
-        return int(code_pd < zq["pd_trip"][swap])
+        return self.zq.cmp(int(sel), int(swap), int(code_pu), int(code_pd))
 
     def pvt_codes(self):
         return self.params["pvt"]["pcode"], self.params["pvt"]["ncode"]
@@ -156,7 +211,11 @@ class ByteLane:
         return (self.t_launch + i * self.ui + self.t_channel + self.t_pad_to_clk[dly_code]
                 + (i % 2) * self.t_rf_err)
 
-    def decide(self, tx_bits, vref_code, dly_code):
+    def decide(self, tx_bits, vref_code, dly_code, tx_codes=None):
+        """Decisions of the byte's slicers; tx_codes (zpu, zpd, vgn, vgp) picks the measured edges,
+        and None keeps the set in use."""
+        if tx_codes is not None:
+            self.set_tx_codes(*tx_codes)
         bits = self._tx_bits(tx_bits)
         vref = self._vref(vref_code)
         n = bits.shape[1]

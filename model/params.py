@@ -57,6 +57,14 @@ def validate_params(params):
 
     # ZQ
     check.number("zq.offset_v", -0.1, 0.1)
+    low, high = check.number_list("zq.cmp_v", 2, 0.0, vdd)
+    if not low > high:
+        raise ValueError(f"zq.cmp_v: the straight threshold {low:.6g} V must lie above the "
+                         f"swapped one {high:.6g} V")
+    for key in ("zq.leg_pu_i", "zq.leg_pd_i"):
+        rows = check._list(key, 2)
+        for k, row in enumerate(rows):
+            check.number_list(f"{key}[{k}]", ZQ_CODES, 0.0, 1.0, value=row, low_open=True)
     for key in ("zq.pu_trip", "zq.pd_trip"):
         check.integer_list(key, 2, 0, ZQ_CODES)
     check.integer("zq.pd_against_pu_code", 0, ZQ_CODES - 1)
@@ -72,20 +80,18 @@ def validate_params(params):
     check.number("pvt.n_margin_pct", -100.0, 100.0)
 
     # TX EDGES AND LEVELS
-    check.integer_list("tx.vg.vgn", 3, 0, 1)
-    check.integer_list("tx.vg.vgp", 3, 0, 1)
-    check.number("tx.t_ck0_to_pad", 0.0, 1e-9)
-    for key in ("tx.t_ck0_to_pad_rise", "tx.t_ck0_to_pad_fall"):
-        if check.has(key):
-            check.number(key, 0.0, 1e-9)
-    voh = check.number("tx.voh", 0.0, 1.1 * vdd)
-    vol = check.number("tx.vol", 0.0, 1.1 * vdd)
-    if voh - vol < 0.05:
-        raise ValueError(f"tx.vol: {vol:.4g} V is not at least 50 mV below tx.voh ({voh:.4g} V)")
-    check.edge("tx.rise", vol, voh)
-    check.edge("tx.fall", voh, vol)
-    check.number("tx.slew_rise_vns", 0.0, 100.0, low_open=True)
-    check.number("tx.slew_fall_vns", 0.0, 100.0, low_open=True)
+    check_tx(check, vdd, slew=True)
+    if check.has("tx_sets"):
+        keys = {tx_codes(params["tx"])}
+        for k, tx in enumerate(check._list("tx_sets", None)):
+            _require_object(tx, f"tx_sets[{k}]")
+            try:
+                check_tx(_Checker({"tx": tx}), vdd, slew=False)
+            except ValueError as e:
+                raise ValueError(f"tx_sets[{k}]: {e}") from None
+            if tx_codes(tx) in keys:
+                raise ValueError(f"tx_sets[{k}]: the codes {tx_codes(tx)} are measured twice")
+            keys.add(tx_codes(tx))
 
     # STROBE PATH
     check.number("dqs.t_launch", 0.0, 2e-9)
@@ -115,6 +121,32 @@ def validate_params(params):
         check.number(f"energy.{key}", 0.0, 1.0)
 
     return params
+
+
+def check_tx(check, vdd, slew):
+    """One measured code set under the key tx: its codes, latencies, levels and edges; the slew
+    figures are required when slew is set and checked when present."""
+    check.integer("tx.zpu", 0, ZQ_CODES - 1)
+    check.integer("tx.zpd", 0, ZQ_CODES - 1)
+    check.integer_list("tx.vg.vgn", 3, 0, 1)
+    check.integer_list("tx.vg.vgp", 3, 0, 1)
+    check.number("tx.t_ck0_to_pad", 0.0, 1e-9)
+    for key in ("tx.t_ck0_to_pad_rise", "tx.t_ck0_to_pad_fall"):
+        if check.has(key):
+            check.number(key, 0.0, 1e-9)
+    voh = check.number("tx.voh", 0.0, 1.1 * vdd)
+    vol = check.number("tx.vol", 0.0, 1.1 * vdd)
+    if voh - vol < 0.05:
+        raise ValueError(f"tx.vol: {vol:.4g} V is not at least 50 mV below tx.voh ({voh:.4g} V)")
+    check.edge("tx.rise", vol, voh)
+    check.edge("tx.fall", voh, vol)
+    for key in ("tx.slew_rise_vns", "tx.slew_fall_vns"):
+        if slew or check.has(key):
+            check.number(key, 0.0, 100.0, low_open=True)
+
+
+def tx_codes(tx):
+    return (tx["zpu"], tx["zpd"], tuple(tx["vg"]["vgn"]), tuple(tx["vg"]["vgp"]))
 
 
 def _require_object(value, key):
@@ -177,9 +209,12 @@ class _Checker:
             raise ValueError(f"{key}: {len(xs)} entries, expected {length}")
         return xs
 
-    def number_list(self, key, length, low, high):
-        xs = self._list(key, length)
-        return [self.number(f"{key}[{k}]", low, high, value=x) for k, x in enumerate(xs)]
+    def number_list(self, key, length, low, high, value=None, low_open=False):
+        xs = self._list(key, length) if value is None else value
+        if value is not None and (not isinstance(xs, list) or len(xs) != length):
+            raise ValueError(f"{key}: expected a list of {length} numbers")
+        return [self.number(f"{key}[{k}]", low, high, value=x, low_open=low_open)
+                for k, x in enumerate(xs)]
 
     def integer_list(self, key, length, low, high):
         xs = self._list(key, length)

@@ -10,6 +10,8 @@ SECTIONS = {
     "model": [
         ("ZQ trip codes, pull-up straight / swapped", ("pu_trip_straight", "pu_trip_swapped"), "{:.0f} / {:.0f}"),
         ("ZQ trip codes, pull-down straight / swapped", ("pd_trip_straight", "pd_trip_swapped"), "{:.0f} / {:.0f}"),
+        ("ZQ trip codes of the model's computed comparator at 240 ohm, pull-up straight / swapped", ("model_pu_trip_straight", "model_pu_trip_swapped"), "{:.0f} / {:.0f}"),
+        ("ZQ trip codes of the model's computed comparator at 240 ohm, pull-down straight / swapped", ("model_pd_trip_straight", "model_pd_trip_swapped"), "{:.0f} / {:.0f}"),
         ("ZQ codes the logic loaded, pull-up / pull-down", ("trained_zpu", "trained_zpd"), "{:.0f} / {:.0f}"),
         ("driver pull-up / pull-down impedance at VDDQ/2 (ohm)", ("ron_pu_ohm", "ron_pd_ohm"), "{:.2f} / {:.2f}"),
         ("termination at VDDQ/2 (ohm)", ("rtt_ohm",), "{:.2f}"),

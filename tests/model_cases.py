@@ -40,6 +40,23 @@ def step_edge(v_start, v_end, t_cross=T_CHANNEL):
             "v": [v_start, v_start, v_end, v_end]}
 
 
+ZQ_OFFSET = 0.008
+
+
+def leg_ohm(code, centre):
+    """A replica leg as a resistor: 240 ohm at its centre code, 1.2 % a code."""
+    return 240.0 * (1 + 0.012 * (centre - code))
+
+
+def zq_tables(vdd, pu_centre=31, pd_centre=28):
+    """Comparator tables of resistor legs: pull-up current into a pad at each threshold, and the
+    pull-down current out of it."""
+    thresholds = [vdd / 2 + ZQ_OFFSET, vdd / 2 - ZQ_OFFSET]
+    return {"cmp_v": thresholds,
+            "leg_pu_i": [[(vdd - v) / leg_ohm(c, pu_centre) for c in range(64)] for v in thresholds],
+            "leg_pd_i": [[v / leg_ohm(c, pd_centre) for c in range(64)] for v in thresholds]}
+
+
 def synthetic_params(t_rise=T_RISE_2080, t_fall=T_FALL_2080, ideal=False):
     rise = step_edge(VOL, VOH) if ideal else erf_edge(VOL, VOH, t_rise)
     fall = step_edge(VOH, VOL) if ideal else erf_edge(VOH, VOL, t_fall)
@@ -49,13 +66,13 @@ def synthetic_params(t_rise=T_RISE_2080, t_fall=T_FALL_2080, ideal=False):
         "generated_by": f"{GENERATOR}: synthetic analytic edges, not from block runs",
         "corner": "tt", "vdd": vdd, "temp": 25, "rscale": 1.0, "cscale": 1.0,
         "ui": UI,
-        "zq": {"offset_v": 0.015, "pu_trip": [28, 34], "pd_trip": [31, 25],
+        "zq": {"offset_v": ZQ_OFFSET, **zq_tables(vdd), "pu_trip": [28, 34], "pd_trip": [31, 25],
                "pd_against_pu_code": 31,
                "ron_pu": {str(c): round(40.0 * (1 + 0.012 * (31 - c)), 3) for c in range(28, 35)},
                "ron_pd": {str(c): round(40.0 * (1 + 0.012 * (28 - c)), 3) for c in range(25, 32)},
                "rtt": {str(c): round(60.0 * (1 + 0.012 * (31 - c)), 3) for c in range(28, 35)}},
         "pvt": {"pcode": 1, "ncode": 1, "p_margin_pct": 12.0, "n_margin_pct": 14.0},
-        "tx": {"vg": {"vgn": [1, 0, 0], "vgp": [1, 0, 0]},
+        "tx": {"zpu": 31, "zpd": 28, "vg": {"vgn": [1, 0, 0], "vgp": [1, 0, 0]},
                "t_ck0_to_pad": T_CK0_TO_PAD,
                "rise": rise, "fall": fall,
                "voh": VOH, "vol": VOL,

@@ -11,7 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tests"))
 import model_cases as cases  # noqa: E402
-from model_cases import PS, UI, VOH, VOL, synthetic_params  # noqa: E402
+from model_cases import (PS, T_CHANNEL, T_FALL_2080, T_RISE_2080, UI, VOH, VOL,  # noqa: E402
+                         erf_edge, synthetic_params)
 from model.lane_model import (MAX_BIT_SHIFT, NDQ, ByteLane, eye_error_pct, lane_eye,  # noqa: E402
                               prbs7)
 from model.params import load_params  # noqa: E402
@@ -310,16 +311,53 @@ def test_margin_scan_is_a_bathtub():
 
 # ---- CALIBRATION ANSWERS
 
-@pytest.mark.parametrize("pu_trip, pd_trip", [([28, 34], [31, 25]), ([34, 28], [25, 31])])
-def test_zq_cmp_trips_at_its_codes(pu_trip, pd_trip):
-    params = synthetic_params()
-    params["zq"].update(pu_trip=pu_trip, pd_trip=pd_trip)
-    lane = ByteLane(params)
+def test_zq_comparator_from_resistor_legs():
+    # Legs of 240 ohm at code 31 (pull-up) and 28 (pull-down), 1.2 % a code: at 240 ohm the pin
+    # sits at VDDQ/2 with code 31, and the 8 mV thresholds at 0.35 V are 2.3 % of the pin's
+    # divider, about two codes each side.
+    lane = ByteLane(synthetic_params())
     for swap in (0, 1):
         pu = [lane.zq_cmp(0, swap, code, 0) for code in range(64)]
-        pd = [lane.zq_cmp(1, swap, 63, code) for code in range(64)]
-        assert pu == [1] * pu_trip[swap] + [0] * (64 - pu_trip[swap])
-        assert pd == [1] * pd_trip[swap] + [0] * (64 - pd_trip[swap])
+        trip = pu.index(0)
+        assert pu == [1] * trip + [0] * (64 - trip)
+        v = lane.zq.thresholds[swap]
+        r = 240.0 * (1 + 0.012 * (31 - trip))
+        assert 0.7 * 240 / (240 + r) > v                         # first code that reads 0
+        r = 240.0 * (1 + 0.012 * (31 - trip + 1))
+        assert 0.7 * 240 / (240 + r) < v                         # last code that reads 1
+    found = lane.zq.calibrate()
+    assert found["pu_trip"][0] > found["zpu"] > found["pu_trip"][1]
+    assert abs(found["zpu"] - 31) <= 1
+    assert abs(found["zpd"] - (28 + found["zpu"] - 31)) <= 1     # the pull-down matches zpu
+
+
+def test_zq_pull_down_follows_the_live_pull_up_code():
+    # A stronger pull-up at mid needs a stronger pull-down to bring mid down to the threshold.
+    lane = ByteLane(synthetic_params())
+    weak = lane.zq.trip(1, 0, 20)
+    strong = lane.zq.trip(1, 0, 40)
+    assert strong > weak + 8
+    assert [lane.zq_cmp(1, 0, 40, c) for c in range(64)].index(0) == strong
+
+
+def test_zq_resistor_moves_the_codes_the_right_way():
+    low, mid, high = (ByteLane(synthetic_params(), zq_resistor=r).zq.calibrate()
+                      for r in (228.0, 240.0, 252.0))
+    assert low["zpu"] > mid["zpu"] > high["zpu"]
+    assert low["zpd"] > mid["zpd"] > high["zpd"]
+
+
+def test_zq_open_and_shorted_pins_read_the_rails():
+    lane = ByteLane(synthetic_params(), zq_resistor=math.inf)
+    assert lane.zq.calibrate()["pu_trip"] == [0, 0]
+    lane.zq_resistor = 0.0
+    assert lane.zq.calibrate()["pu_trip"] == [63, 63]
+
+
+@pytest.mark.parametrize("ohm", [-1.0, math.nan, "240", True])
+def test_zq_resistor_refuses_bad_values(ohm):
+    with pytest.raises(ValueError, match="zq resistor"):
+        ByteLane(synthetic_params(), zq_resistor=ohm)
 
 
 @pytest.mark.parametrize("args", [(2, 0, 0, 0), (0, 2, 0, 0), (0, 0, 64, 0), (1, 0, 0, -1),
@@ -333,6 +371,69 @@ def test_pvt_codes():
     params = synthetic_params()
     params["pvt"].update(pcode=0, ncode=3)
     assert ByteLane(params).pvt_codes() == (0, 3)
+
+
+# ---- TX CODES
+
+def two_code_sets():
+    """The file's own set, and one at other ZQ codes with a 20 mV lower VOL and a later fall."""
+    params = synthetic_params()
+    other = json.loads(json.dumps(params["tx"]))
+    other.update(zpu=25, zpd=26, vol=params["tx"]["vol"] - 0.02)
+    other["fall"] = erf_edge(VOH, VOL - 0.02, T_FALL_2080, T_CHANNEL + 5 * PS)
+    other["rise"] = erf_edge(VOL - 0.02, VOH, T_RISE_2080)
+    params["tx_sets"] = [other]
+    return params
+
+
+def test_a_changed_code_changes_the_pad():
+    lane = ByteLane(two_code_sets())
+    bits = [1, 0, 0, 0, 1, 1, 0, 1] * 4
+    t = np.arange(0, 30 * UI, UI / 8)
+    own = lane.pad_voltage(bits, t)
+    lane.set_tx_codes(25, 26, 1, 1)
+    other = lane.pad_voltage(bits, t)
+    assert np.max(np.abs(other - own)) > 0.015
+    assert min(other) == pytest.approx(VOL - 0.02, abs=1e-3)
+    lane.set_tx_codes(31, 28, 1, 1)
+    assert np.array_equal(lane.pad_voltage(bits, t), own)
+
+
+def test_decide_takes_the_logic_codes():
+    lane = ByteLane(two_code_sets())
+    bits = np.array([prbs7(64, seed=0x7F - 11 * k) for k in range(8)])
+    lane.decide(bits, 32, 20, tx_codes=(25, 26, 1, 1))
+    assert lane.tx_codes == (25, 26, 1, 1)
+
+
+@pytest.mark.parametrize("codes", [(26, 26, 1, 1), (31, 28, 7, 7), (25, 26, 1, 0)])
+def test_a_code_set_with_no_measured_edge_is_refused(codes):
+    lane = ByteLane(two_code_sets())
+    bits = np.array([prbs7(64, seed=0x7F - 11 * k) for k in range(8)])
+    with pytest.raises(ValueError, match="no measured edge"):
+        lane.decide(bits, 32, 20, tx_codes=codes)
+
+
+def test_a_further_set_needs_no_slew_but_the_own_set_does(tmp_path):
+    params = two_code_sets()
+    for key in ("slew_rise_vns", "slew_fall_vns"):
+        del params["tx_sets"][0][key]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    load_params(path)
+    del params["tx"]["slew_rise_vns"]
+    path.write_text(json.dumps(params))
+    with pytest.raises(ValueError, match=r"tx\.slew_rise_vns: missing"):
+        load_params(path)
+
+
+def test_a_code_set_measured_twice_is_refused(tmp_path):
+    params = two_code_sets()
+    params["tx_sets"].append(params["tx_sets"][0])
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(ValueError, match=r"tx_sets\[1\]: the codes .* measured twice"):
+        load_params(path)
 
 
 # ---- RATES
@@ -473,6 +574,11 @@ RISE_T_SHORT = [x * 0.5 for x in synthetic_params()["tx"]["rise"]["t"]]
     ("pvt.pcode", 2, r"pvt\.pcode: 2 is not a thermometer code"),
     ("zq.pu_trip", [28], r"zq\.pu_trip: 1 entries, expected 2"),
     ("zq.rtt", {"x": 60.0}, r"zq\.rtt: 'x' is not a code"),
+    ("zq.cmp_v", [0.34, 0.36], r"zq\.cmp_v: the straight threshold"),
+    ("zq.leg_pu_i", [[1e-3] * 64], r"zq\.leg_pu_i: 1 entries, expected 2"),
+    ("zq.leg_pd_i", [[1e-3] * 64, [0.0] * 64], r"zq\.leg_pd_i\[1\]\[0\]: 0 is outside \(0"),
+    ("tx.zpu", 64, r"tx\.zpu: 64 is outside"),
+    ("tx_sets", [{"zpu": 1}], r"tx_sets\[0\]: tx\.zpd: missing"),
     ("tx.vol", 0.68, r"tx\.vol: .* not at least 50 mV below"),
     ("dqs", [], r"dqs: expected an object"),
     ("tx.t_ck0_to_pad_rise", -1e-12, r"tx\.t_ck0_to_pad_rise: -1e-12 is outside"),

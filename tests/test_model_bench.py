@@ -15,6 +15,9 @@ CASES = os.path.join(ROOT, "tests", "cases", "model_bench")
 _spec = importlib.util.spec_from_file_location("model_bench", BENCH)
 mb = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(mb)
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+import model_cases  # noqa: E402
+from model.zq import ZqPin  # noqa: E402
 
 PS = 1e-12
 
@@ -388,18 +391,18 @@ def stand_in_runs(monkeypatch, calls):
     def edge(v0, v1):
         return {"t": t, "v": [v0 + (v1 - v0) * min(max((x - 100 * PS) / (60 * PS), 0), 1) for x in t]}
 
-    def tx(runner, zpu, zpd, vg, vdd):
+    def tx(runner, zpu, zpd, vg, vdd, slew=True):
         calls.append(("tx", zpu, zpd, tuple(vg["vgn"]), tuple(vg["vgp"])))
         slew = 6.0 + sum(vg["vgn"])                      # a code with more early bits is faster
-        return ({"vg": vg, "t_ck0_to_pad": 120 * PS, "rise": edge(0.25, 0.7), "fall": edge(0.7, 0.25),
+        return ({"zpu": zpu, "zpd": zpd, "vg": vg, "t_ck0_to_pad": 120 * PS, "rise": edge(0.25, 0.7), "fall": edge(0.7, 0.25),
                  "voh": 0.7, "vol": 0.25, "slew_rise_vns": slew, "slew_fall_vns": slew + 0.5},
                 {"e_tx_rise_j": 0.3e-12, "e_tx_fall_j": 0.05e-12, "e_tx_clock_j": 0.01e-12,
                  "p_term_low_w": 4.6e-3})
 
     table = {str(c): 40.0 + 25 - c for c in range(20, 32)}
     monkeypatch.setattr(mb, "run_zq", lambda runner, vdd: (
-        {"offset_v": 0.008, "pu_trip": [28, 23], "pd_trip": [25, 29], "pd_against_pu_code": 26,
-         "ron_pu": table, "ron_pd": table, "rtt": {c: 1.5 * r for c, r in table.items()}}, {}))
+        {"offset_v": 0.008, **model_cases.zq_tables(vdd, 26, 27), "pu_trip": [28, 23],
+         "pd_trip": [25, 29], "pd_against_pu_code": 26, "ron_pu": table, "ron_pd": table, "rtt": {c: 1.5 * r for c, r in table.items()}}, {}))
     monkeypatch.setattr(mb, "run_pvt", lambda runner: (
         {"pcode": 0, "ncode": 1, "p_margin_pct": 10.0, "n_margin_pct": 12.0}, {}))
     monkeypatch.setattr(mb, "run_slicer", lambda runner, vdd: (
@@ -435,10 +438,14 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
     mb.run_all(args, runner, corner, str(tmp_path))
     out = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
 
-    # Provisional TX at the mean trip codes (26, 27) and the typical slew code, again at the logic's
-    # ZQ codes for the uncompensated figures, then at the logic's whole code.
-    assert calls == [("tx", 26, 27, (1, 0, 0), (1, 0, 0)), ("tx", 27, 26, (1, 0, 0), (1, 0, 0)),
-                     ("tx", 27, 26, (1, 1, 1), (0, 0, 0))]
+    # Provisional TX at the model's own ZQ codes and the typical slew code, again at the logic's
+    # ZQ codes for the uncompensated figures, then at the logic's whole code, then at the typical
+    # ZQ codes with the logic's slew code.
+    first = ZqPin(model_cases.zq_tables(0.7, 26, 27)).calibrate()
+    assert (first["zpu"], first["zpd"]) != (27, 26)
+    assert calls == [("tx", first["zpu"], first["zpd"], (1, 0, 0), (1, 0, 0)),
+                     ("tx", 27, 26, (1, 0, 0), (1, 0, 0)), ("tx", 27, 26, (1, 1, 1), (0, 0, 0)),
+                     ("tx", 25, 26, (1, 1, 1), (0, 0, 0))]
     assert steps == ["calibrate", "train"]
     assert float(out["ron_pu_ohm"]) == 38.0 and float(out["ron_pd_ohm"]) == 39.0
     assert float(out["rtt_ohm"]) == 57.0
@@ -446,7 +453,10 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
     assert float(out["slew_rise_uncomp_vns"]) == 7.0 and float(out["slew_fall_uncomp_vns"]) == 7.5
     assert out["trained_vref"] == "30"
     from model.params import load_params
-    assert load_params(str(tmp_path / "params.json"))["tx"]["vg"]["vgn"] == [1, 1, 1]
+    params = load_params(str(tmp_path / "params.json"))
+    assert params["tx"]["vg"]["vgn"] == [1, 1, 1]
+    assert [(tx["zpu"], tx["zpd"], tx["vg"]["vgn"]) for tx in params["tx_sets"]] == [
+        (27, 26, [1, 0, 0]), (25, 26, [1, 1, 1])]
 
 
 def test_sequence_without_the_logic_fails(tmp_path, monkeypatch, capsys):
@@ -476,7 +486,7 @@ def test_logic_code_outside_the_table(tmp_path, monkeypatch):
         mb.run_all(args, runner, corner, str(tmp_path))
 
 
-def test_sequence_typical_slew_code_runs_tx_once_more(tmp_path, monkeypatch, capsys):
+def test_sequence_typical_slew_code_runs_tx_at_the_logic_and_safe_codes(tmp_path, monkeypatch, capsys):
     calls = []
     stand_in_runs(monkeypatch, calls)
     monkeypatch.setattr(mb, "run_logic", lambda path, step, header: (
@@ -486,7 +496,9 @@ def test_sequence_typical_slew_code_runs_tx_once_more(tmp_path, monkeypatch, cap
     runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
     corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
     mb.run_all(args, runner, corner, str(tmp_path))
-    assert calls == [("tx", 26, 27, (1, 0, 0), (1, 0, 0)), ("tx", 25, 27, (1, 0, 0), (1, 0, 0))]
+    first = ZqPin(model_cases.zq_tables(0.7, 26, 27)).calibrate()
+    assert calls == [("tx", first["zpu"], first["zpd"], (1, 0, 0), (1, 0, 0)),
+                     ("tx", 25, 27, (1, 0, 0), (1, 0, 0)), ("tx", 25, 26, (1, 0, 0), (1, 0, 0))]
     out = capsys.readouterr().out
     assert "slew_rise_vns = 7\n" in out and "slew_rise_uncomp_vns = 7\n" in out
 

@@ -1,5 +1,6 @@
 import csv
 import json
+import math
 import os
 import re
 
@@ -34,7 +35,7 @@ PRBS_ON, START, INJECT, CLEAR = 1 << 2, 1 << 8, 1 << 9, 1 << 10
 ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
 ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
 CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
-ZQ_BOUND_LSB = 4             # the register's reset value
+ZQ_BOUND_LSB = 6             # the register's reset value
 RX_TIMEOUT_CYCLES = 40       # the register's reset value
 SCAN_RESET = 0x4482          # count_words 4, VREF step 4, strobe step 8, min_pass 2
 
@@ -42,6 +43,10 @@ SCAN_RESET = 0x4482          # count_words 4, VREF step 4, strobe step 8, min_pa
 # settles that long before it counts (the product needs only VREF's 20 ns).
 SETTLE_CYCLES = 2 * (BATCH + 2) + 4
 DQSRX_WAIT = 10
+
+# Training sequencer states (rtl/dq_train.sv) in which the logic reads no receive data
+TRAIN_ZQ, TRAIN_PVT, TRAIN_CENTRE = 1, 2, 3
+ZQ_BOUND_CYCLES = 2000       # clk_out cycles from a start to the end of the ZQ sequence
 
 # CYCLE BOUNDS (clk_out cycles)
 TRAIN_BOUND = 20000
@@ -75,7 +80,8 @@ class Bench:
         self.params = params
         self.dead = False
         self.lanes = {}
-        self.zq_pin = "model"        # or "open" (always 1) or "short" (always 0)
+        self.zq_resistor = 240.0     # ohm; math.inf for an open pin, 0 for a shorted one
+        self.pad_modelled = True     # False in cases that read no receive data
         self.trace = []
         self.trace_times = []        # ns, one a scan point
         self.at_done = {}
@@ -84,9 +90,15 @@ class Bench:
     def lane(self, half):
         """The model at 8.0 or 4.0 Gb/s, built when first needed."""
         if half not in self.lanes:
-            self.lanes[half] = ByteLane(self.params, seed=SEED, rate_gbps=4.0 if half else 8.0)
+            self.lanes[half] = ByteLane(self.params, seed=SEED, rate_gbps=4.0 if half else 8.0,
+                                        zq_resistor=self.zq_resistor)
             self.lanes[half].dead = self.dead
         return self.lanes[half]
+
+    def set_zq_resistor(self, ohm):
+        self.zq_resistor = ohm
+        for lane in self.lanes.values():
+            lane.zq_resistor = ohm
 
     def set_dead(self, dead):
         self.dead = dead
@@ -160,14 +172,8 @@ class Bench:
         lane = self.lane(False)
         while True:
             await RisingEdge(dut.zq_clk)
-            if self.zq_pin == "open":
-                answer = 1
-            elif self.zq_pin == "short":
-                answer = 0
-            else:
-                answer = lane.zq_cmp(int(dut.zq_sel.value), int(dut.zq_swap.value),
-                                     int(dut.zpu.value), int(dut.zpd.value))
-            dut.zq_cmp.value = answer
+            dut.zq_cmp.value = lane.zq_cmp(int(dut.zq_sel.value), int(dut.zq_swap.value),
+                                           int(dut.zpu.value), int(dut.zpd.value))
 
     async def lane_loop(self):
         """TX words to the model, BATCH words at a time with one word of look-ahead."""
@@ -184,9 +190,11 @@ class Bench:
                 continue
             stream = np.concatenate([history] + words, axis=1)
             strobe_on = dut.dly_en.value == 1 and dut.dqsrx_en.value == 1
-            if strobe_on:
+            if strobe_on and self.pad_modelled and self.reads_data():
                 lane = self.lane(dut.dly_half.value == 1)
-                decisions = lane.decide(stream, int(dut.vref_code.value), int(dut.dly_code.value))
+                codes = tuple(int(getattr(dut, name).value) for name in ("zpu", "zpd", "vgn", "vgp"))
+                decisions = lane.decide(stream, int(dut.vref_code.value), int(dut.dly_code.value),
+                                        tx_codes=codes)
             else:
                 decisions = np.ones_like(stream)
             batch = decisions[:, HISTORY:HISTORY + 16 * BATCH].reshape(NDQ, BATCH, 16)
@@ -195,6 +203,18 @@ class Bench:
             dut.rx_in.value = ((numbers[0] & 0xFF) << (16 * NDQ * BATCH)) | packed
             history = np.concatenate([history] + words[:BATCH], axis=1)[:, -HISTORY:]
             words, numbers = words[BATCH:], numbers[BATCH:]
+
+    def reads_data(self):
+        """Whether the logic uses receive data now: in a centring, or on a valid code set outside
+        the ZQ and PVT steps. Only then is the pad modelled, on the codes the logic drives, and a
+        code set with no measured edge is an error; otherwise the slicers read ones, as with the
+        strobe off."""
+        train = self.dut.dut.u_train
+        state = int(train.state.value)
+        if state in (TRAIN_ZQ, TRAIN_PVT):
+            return False
+        codes = train.codes_half if int(self.dut.dut.u_mode.half.value) else train.codes_full
+        return state == TRAIN_CENTRE or bool(int(codes.value) & CODE_VALID)
 
     async def trace_loop(self):
         centre = self.dut.dut.u_centre
@@ -265,11 +285,6 @@ class Bench:
                 for name in ("zpu", "zpd", "vgp", "vgn", "vref_code", "dly_code")}
 
 
-def expected_zq(params, which):
-    trips = params["zq"][f"{which}_trip"]
-    return (trips[0] + trips[1] + 1) // 2, trips
-
-
 def check(condition, message, failures):
     if not condition:
         failures.append(message)
@@ -320,12 +335,12 @@ async def training_case(dut, corner):
         check(status & ST_DONE, "training did not end done", failures)
         check(not status & ERRORS, f"error bits set (status 0x{status:04x})", failures)
 
-        # ZQ codes from the corner's trip codes
-        for which, got in (("pu", bench.codes()["zpu"]), ("pd", bench.codes()["zpd"])):
-            code, trips = expected_zq(params, which)
-            if min(trips) <= 0 or max(trips) >= 63 or abs(trips[0] - trips[1]) > 2 * ZQ_BOUND_LSB:
-                failures.append(f"the corner's {which} trip codes {trips} are a ZQ error")
-            check(got == code, f"z{which} = {got}, expected {code} from trips {trips}", failures)
+        # ZQ codes as the model's comparator gives them at 240 ohm
+        expected = bench.lane(False).zq.calibrate()
+        for which in ("pu", "pd"):
+            got, trips = bench.codes()[f"z{which}"], expected[f"{which}_trip"]
+            check(got == expected[f"z{which}"],
+                  f"z{which} = {got}, expected {expected[f'z{which}']} from trips {trips}", failures)
 
         # slew codes from the detector codes
         table = slew_table()
@@ -349,6 +364,37 @@ async def training_case(dut, corner):
     finish(failures)
 
 
+async def calibrate_case(dut, corner):
+    """The ZQ and PVT steps of a training, for the model bench: their codes, before any data."""
+    bench = Bench(dut, corner_params(corner))
+    bench.pad_modelled = False
+    try:
+        await bench.reset()
+        await bench.write(CTRL, MODE_FULL | PRBS_ON | START)
+        await bench.wait_until(lambda: int(dut.dut.u_train.state.value) == TRAIN_CENTRE,
+                               "the ZQ and PVT steps did not end", ZQ_BOUND_CYCLES)
+        got = bench.codes()
+    finally:
+        bench.stop()
+    got.update(vref_code=0, dly_code=0)
+    write_codes(got, f"codes_{corner}.json")
+
+
+@cocotb.test()
+async def calibrate_tt(dut):
+    await calibrate_case(dut, "tt")
+
+
+@cocotb.test()
+async def calibrate_ss(dut):
+    await calibrate_case(dut, "ss")
+
+
+@cocotb.test()
+async def calibrate_ff(dut):
+    await calibrate_case(dut, "ff")
+
+
 @cocotb.test()
 async def train_tt(dut):
     await training_case(dut, "tt")
@@ -364,9 +410,10 @@ async def train_ff(dut):
     await training_case(dut, "ff")
 
 
-async def zq_pin_case(dut, pin):
+async def zq_pin_case(dut, resistor):
+    """An open pin reads pull-up too strong at every code and a shorted one too weak."""
     bench = Bench(dut, corner_params("tt"))
-    bench.zq_pin = pin
+    bench.set_zq_resistor(resistor)
     failures = []
     try:
         await bench.reset()
@@ -378,13 +425,13 @@ async def zq_pin_case(dut, pin):
               f"codes {got['zpu']}/{got['zpd']}, expected the typical {ZPU_TYP}/{ZPD_TYP}",
               failures)
         trips = await bench.read(ZQ_TRIP_PU)
-        rail = 63 if pin == "open" else 0
+        rail = 0 if resistor == math.inf else 63
         check((trips & 0x3F) == rail and (trips >> 8) == rail,
               f"pull-up trips 0x{trips:04x}, expected both {rail}", failures)
         check(dut.train_error.value == 1, "train_error low", failures)
         check(not status & ST_NO_EYE, "the centring after the ZQ error found no eye", failures)
         errors = await bench.prbs_errors(MODE_FULL)
-        check(errors == 0, f"{errors} PRBS errors after the sequence went on", failures)
+        check(errors == 0, f"{errors} PRBS errors on the typical ZQ codes", failures)
     finally:
         bench.stop()
     finish(failures)
@@ -392,12 +439,85 @@ async def zq_pin_case(dut, pin):
 
 @cocotb.test()
 async def zq_open(dut):
-    await zq_pin_case(dut, "open")
+    await zq_pin_case(dut, math.inf)
 
 
 @cocotb.test()
 async def zq_short(dut):
-    await zq_pin_case(dut, "short")
+    await zq_pin_case(dut, 0.0)
+
+
+async def zq_sequence(bench):
+    """A training's ZQ step alone: its codes, trips and error bits as it ends."""
+    dut = bench.dut
+    zq = dut.dut.u_zq
+    await bench.write(CTRL, MODE_FULL | PRBS_ON | START)
+    for _ in range(ZQ_BOUND_CYCLES):
+        await RisingEdge(dut.clk_out)
+        if int(zq.done.value):
+            break
+    else:
+        raise AssertionError(f"the ZQ sequence did not end within {ZQ_BOUND_CYCLES} cycles")
+    await ReadOnly()
+    trip_pu, trip_pd = int(zq.trip_pu.value), int(zq.trip_pd.value)
+    return {"zpu": int(zq.zpu.value), "zpd": int(zq.zpd.value),
+            "pu_trip": [trip_pu & 0x3F, trip_pu >> 6], "pd_trip": [trip_pd & 0x3F, trip_pd >> 6],
+            "errors": [name for name in ("err_pu_rail", "err_pd_rail", "err_spread")
+                       if int(getattr(zq, name).value)]}
+
+
+async def zq_resistor_case(dut, corner, resistors, failures):
+    """The logic's ZQ sequence at each resistor against the model's own search; no error expected.
+    These cases read no receive data, so the pad is not modelled."""
+    results = {}
+    for ohm in resistors:
+        bench = Bench(dut, corner_params(corner))
+        bench.set_zq_resistor(ohm)
+        bench.pad_modelled = False
+        try:
+            await bench.reset()
+            got = await zq_sequence(bench)
+        finally:
+            bench.stop()
+        expected = bench.lane(False).zq.calibrate()
+        dut._log.info("%s, %.1f ohm: trips %s / %s, codes %d / %d, errors %s", corner, ohm,
+                      got["pu_trip"], got["pd_trip"], got["zpu"], got["zpd"], got["errors"])
+        check(not got["errors"], f"{corner} at {ohm} ohm: {', '.join(got['errors'])}", failures)
+        for key in ("pu_trip", "pd_trip", "zpu", "zpd"):
+            check(got[key] == expected[key],
+                  f"{corner} at {ohm} ohm: {key} {got[key]}, the model's search gives "
+                  f"{expected[key]}", failures)
+        results[ohm] = got
+        await RisingEdge(dut.clk_out)
+    return results
+
+
+@cocotb.test()
+async def zq_resistor_tracking(dut):
+    """At 5 % under and over 240 ohm the codes follow the resistor: a smaller one wants a
+    stronger pull-up (a higher code)."""
+    failures = []
+    got = await zq_resistor_case(dut, "tt", (228.0, 240.0, 252.0), failures)
+    for low, high in ((228.0, 240.0), (240.0, 252.0)):
+        check(got[low]["zpu"] > got[high]["zpu"],
+              f"zpu {got[low]['zpu']} at {low} ohm is not above {got[high]['zpu']} at {high} ohm",
+              failures)
+        check(got[low]["zpd"] > got[high]["zpd"],
+              f"zpd {got[low]['zpd']} at {low} ohm is not above {got[high]['zpd']} at {high} ohm",
+              failures)
+    finish(failures)
+
+
+# A good pin steps 238 to 242 ohm by 0.5 ohm at the corners with the smallest and largest LSB.
+ZQ_STEP_RESISTORS = tuple(238.0 + 0.5 * k for k in range(9))
+
+
+@cocotb.test()
+async def zq_resistor_steps(dut):
+    failures = []
+    for corner in ("ss", "ff"):
+        await zq_resistor_case(dut, corner, ZQ_STEP_RESISTORS, failures)
+    finish(failures)
 
 
 @cocotb.test()

@@ -1,0 +1,64 @@
+import math
+
+CODES = 64
+OPEN = math.inf
+SHORT = 0.0
+
+
+class ZqPin:
+    """The zqcal block at a corner: its replica legs, the ZQ resistor and the comparator.
+
+    The pull-up search puts the replica's pull-up on the ZQ pin against the resistor to ground; the
+    pull-down search puts the inner replica's pull-up, at the live pull-up code, against its own
+    pull-down on node mid. The comparator trips at vref + offset when straight and vref - offset
+    when swapped. Each leg current is tabled at both thresholds, so a decision needs no operating
+    point: the node sits below a threshold exactly when, at the threshold, the current into the
+    node is less than the current out of it.
+    """
+
+    def __init__(self, zq, resistor=240.0):
+        self.thresholds = [float(v) for v in zq["cmp_v"]]
+        self.i_pu = [[float(i) for i in row] for row in zq["leg_pu_i"]]
+        self.i_pd = [[float(i) for i in row] for row in zq["leg_pd_i"]]
+        self.resistor = resistor
+
+    @property
+    def resistor(self):
+        return self._resistor
+
+    @resistor.setter
+    def resistor(self, ohm):
+        if isinstance(ohm, bool) or not isinstance(ohm, (int, float)) or math.isnan(ohm) \
+                or ohm < 0:
+            raise ValueError(f"zq resistor: expected ohms from 0 (shorted pin) to inf (open pin), "
+                             f"got {ohm!r}")
+        self._resistor = float(ohm)
+
+    def cmp(self, sel, swap, code_pu, code_pd):
+        """1 asks for a higher code: the pull-up too weak, or the pull-down too weak."""
+        v = self.thresholds[swap]
+        if sel == 0:
+            if self._resistor == SHORT:
+                return 1
+            return int(self.i_pu[swap][code_pu] < v / self._resistor)
+        return int(self.i_pu[swap][code_pu] > self.i_pd[swap][code_pd])
+
+    def trip(self, sel, swap, code_pu):
+        """The logic's successive approximation: codes below the trip read 1 (6 bits, 0 to 63)."""
+        low = 0
+        for bit in range(5, -1, -1):
+            probe = low + (1 << bit) - 1
+            answer = self.cmp(sel, swap, code_pu if sel else probe, probe)
+            if bit:
+                low += answer << bit
+            else:
+                return low + answer
+        raise AssertionError("unreachable")
+
+    def calibrate(self):
+        """Trip codes and the codes they give, as the logic's ZQ sequence reaches them."""
+        pu = [self.trip(0, swap, 0) for swap in (0, 1)]
+        zpu = (pu[0] + pu[1] + 1) // 2
+        pd = [self.trip(1, swap, zpu) for swap in (0, 1)]
+        zpd = (pd[0] + pd[1] + 1) // 2
+        return {"pu_trip": pu, "pd_trip": pd, "zpu": zpu, "zpd": zpd}

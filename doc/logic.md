@@ -110,7 +110,10 @@ sequence goes on to `train_done`.
    off, because zqcal's reference needs 0.35 us at ss to settle within 0.1 mV from its idle level.
    Each probe waits 4 `zq_clk` cycles before the comparator is read. The trip code is the lowest
    code where `zq_cmp` reads 0, and 63 when it never does. The code loaded is
-   (straight + swapped + 1) / 2.
+   (straight + swapped + 1) / 2. Twice the stated 8 mV offset is 9.4 codes at the smallest LSB
+   (ss, 1.7 mV at the pin), so the straight and swapped trips of a good pin lie 9 or 10 codes
+   apart there. The spread bound's reset value of 6 (12 codes) leaves two codes of quantisation
+   on top.
 2. PVT: `pvt_en` for 2 cycles, then 8 launches on `pvt_clk`. The codes pass a two-flop
    synchroniser and each launch is sampled 3 cycles later. A code read by at least 5 of the 8
    samples as slow (0) or fast (3) wins, otherwise the result is typical (1). Code 2 counts as
@@ -147,7 +150,7 @@ after an RX time-out.
 |---|---|---|---|
 | ZQ pull-up rail | a pull-up trip of 0 or 63 | `ZPU_TYP` 25 and `ZPD_TYP` 26, pull-down search skipped | 2 |
 | ZQ pull-down rail | a pull-down trip of 0 or 63 | `ZPD_TYP` 26 | 3 |
-| ZQ spread | straight and swapped trips more than 2 x `zq_bound` apart | as the rail error of that leg | 4 |
+| ZQ spread | straight and swapped trips more than 2 x `zq_bound` (12 at reset) apart | as the rail error of that leg | 4 |
 | no eye | a coarse or VREF scan whose widest opening has fewer than `min_pass` points | VREF 30, strobe 60, stored as not valid | 5 |
 | time-out | no RX word within the RX time-out at a point, or no lock after the training or a resume | unchanged | 6 |
 
@@ -223,7 +226,7 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | 0x09 | PRBS_WORDS | 15:0 | ro | 0 | words checked, saturating |
 | 0x0A | LATENCY | 6:0, 14:8 | ro | 127, 127 | last measured bits in flight, and the reference of the rate in use (127: none) |
 | 0x0B | TIMEOUT | 7:0, 15:8 | rw | 32, 40 | lock time-out, RX time-out (clk cycles) |
-| 0x0C | ZQ_BOUND | 3:0 | rw | 4 | comparator offset bound in LSB |
+| 0x0C | ZQ_BOUND | 3:0 | rw | 6 | comparator offset bound in LSB |
 | 0x0D | SCAN | 3:0 | rw | 2 | `min_pass`: passing points needed in an opening; 0 is taken as 1 |
 | | | 7:4 | rw | 8 | coarse strobe step (codes) |
 | | | 11:8 | rw | 4 | VREF step (codes) |
@@ -274,14 +277,24 @@ byte-lane model at the parameters of each corner. The testbench collects the nib
 words. The model's `ByteLane.decide` turns them into slicer decisions 8 words at a time, with
 16 bits of history and one word of look-ahead. The decisions are played back on `rx_r` and
 `rx_f` on a strobe locked to `ck2g`, whose phase follows `dly_code` and a bench offset
-(`strobe_offset_ps`) and which stops while `dly_en` or `dqsrx_en` is low. `zq_cmp` comes from
-`ByteLane.zq_cmp` and `pcode` and `ncode` from `ByteLane.pvt_codes`. The play-back runs 10 words behind the TX words, so the bench sets `settle`
+(`strobe_offset_ps`) and which stops while `dly_en` or `dqsrx_en` is low. The model takes the
+driver codes the logic drives (`zpu`, `zpd`, `vgn`, `vgp`) with every batch and uses the edges
+measured at those codes; a code set with no measured edge stops the case with an error. The pad
+is modelled only while the logic reads receive data, that is in a centring and on a valid code
+set outside the ZQ and PVT steps. At other times the slicers read ones, as with the strobe off,
+because the ZQ search drives probe codes that no run measures. `zq_cmp` comes from
+`ByteLane.zq_cmp`, which computes the comparator from the replica leg's currents at the
+corner, the ZQ resistor of the case (240 ohm unless the case sets another, an open pin as
+infinity and a shorted one as zero) and the live pull-up code. `pcode` and `ncode` come from
+`ByteLane.pvt_codes`. The play-back runs 10 words behind the TX words, so the bench sets `settle`
 to 24 cycles. The product needs only the 20 ns of VREF settling.
 
 | case | what must hold |
 |---|---|
-| train_tt, train_ss, train_ff | done with no error; `zpu`, `zpd` from the corner's trip codes and `vgp`, `vgn` from its detector codes; 512 error-free bits a DQ |
-| zq_open, zq_short | `zq_cmp` always 1 (0): both pull-up trips on 63 (0), rail error, typical codes, centring still finds the eye |
+| train_tt, train_ss, train_ff | done with no error; `zpu`, `zpd` as the model's own search finds them at 240 ohm and `vgp`, `vgn` from the detector codes; 512 error-free bits a DQ |
+| zq_open, zq_short | an open pin reads the pull-up too strong at every code and a shorted one too weak: both pull-up trips on 0 (63), rail error, typical ZQ codes, and the centring and 512 error-free bits a DQ on the typical ZQ codes' own edges |
+| zq_resistor_tracking | tt at 228, 240 and 252 ohm (ZQ step alone): trips and codes equal to the model's search, no error bit, and `zpu` and `zpd` higher at the smaller resistor |
+| zq_resistor_steps | ss and ff at 238 to 242 ohm in steps of 0.5 ohm (ZQ step alone): trips and codes equal to the model's search and no error bit |
 | no_eye | model dead: no-eye and time-out bits, VREF 30 and strobe 60 stored as not valid, done within the bound |
 | prbs_injection | 5 injected errors counted as exactly 5 |
 | rate_and_idle_phase0..2 | three reset phases of `ck2g`: idle outputs low and clocks stopped, 8.0 to 4.0 Gb/s and back twice, resume within 50 cycles, codes unchanged, no training, no slip, error-free after each resume |
@@ -295,6 +308,10 @@ to 24 cycles. The product needs only the 20 ns of VREF settling.
 Two cases force a signal from cocotb. closed_eye_eight_words forces the byte's error count of
 each checked word (`word_errors`), because no state of the model lets the checker lock and then
 miss every bit. lost_strobe forces `dly_en` low at the testbench, so the play-back sends no strobe.
+
+The model bench runs two more cases, outside the logic bench's list: calibrate_tt, calibrate_ss
+and calibrate_ff run a training's ZQ and PVT steps alone and write their codes, so that the model
+bench can measure the driver's edges at them before the whole training runs.
 
 A case also fails when its training makes no scan point for 1000 cycles or runs past 20000. The
 bench prints `reset_unknown_bits`, `failures` and `cases`, lists each case by name, and writes
