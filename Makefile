@@ -5,7 +5,7 @@ PY     ?= python3
 CFG    := signoff/coolant_dq.toml
 CORNER ?= tt
 
-.PHONY: lane test pytest signoff bench blocks channel-plot cases lock crossed params wireload2 layout
+.PHONY: lane test pytest signoff bench blocks channel-plot cases lock crossed params wireload2 layout drift
 
 # signoff sim exits non-zero while rows of the lane bench are still open (the model's rows), so the
 # lane's own outcome is read from its run folder: its figures and its eye plot must be there.
@@ -58,6 +58,15 @@ crossed:
 # build/wireload2/table.md. BASE=build/signoff/coolant_dq reuses the 1x lanes of a sign-off run.
 wireload2:
 	$(PY) scripts/wireload2.py -j $(or $(J),3) $(if $(BASE),--base $(BASE))
+
+# The strobe path's delay against temperature and supply at each corner's trained code, outside CI:
+# build/drift/table.md and doc/img/strobe_drift.png. RUN is a sign-off run folder whose lanes give
+# the trained codes and time margins; CODE=, ZPU= and MARGIN= (e.g. tt=32,ss=29) come first.
+RUN ?= build/signoff/coolant_dq
+drift:
+	$(PY) scripts/strobe_drift.py --run $(RUN) --plot doc/img/strobe_drift.png \
+	  $(if $(CODE),--code $(CODE)) $(if $(ZPU),--zpu $(ZPU)) $(if $(MARGIN),--margin $(MARGIN)) \
+	  $(if $(LABEL),--label "$(LABEL)")
 
 channel-plot:
 	$(PY) scripts/plot_channel.py
