@@ -326,6 +326,23 @@ from the checks; *low* costs time or clarity.
      - Logic case closed_eye_eight_words (count_words 8, the byte's count forced to 128 on every
        checked word): no point passes, no eye, safe codes. Logic bench in the CI run of commit 21bdef6: pass. On the unfixed logic 46 points passed and VREF 38, strobe 31 were
        trained.
+   * - W9
+     - The strobe path drifts after training. dqsrx and dqsdly at the trained code are 3 to 9 UI
+       that the DQ side does not match, and a resume keeps the codes: at ss the trained code moves
+       about -0.87 ps/mV and code 32 is 33 ps faster at 0 C than at 105 C, against a trained time
+       margin of 24 to 29 ps at ss.
+     - medium
+     - No circuit change: a strobe delay referenced to the clock is beyond the specification. The
+       datasheet gives, at each corner's trained code, the path's delay against temperature and
+       supply and the step of each that uses half of the trained time margin (Datasheet, Strobe
+       drift after training), so that the host knows when to re-centre.
+     - ``make drift`` (the bench strobe_drift: the model bench's DQS chain at one code, 0 to 105 C
+       and -35 to +35 mV at each corner) on commit ea40d86, codes and margins from the CI run of
+       commit 59e1367: at ss (code 29, margin 23.6 ps) +0.25 ps/C and -0.90 ps/mV at the corner, so
+       cooling by 43 C or a supply step of 12.7 mV (down) or 13.7 mV (up) uses half the margin, and
+       +35 mV, inside the supply range, moves 28.5 ps; at tt (code 32) +79 C or -31 mV; at ff (code
+       116) +79 C, and no supply step within 35 mV. The script's parsing and arithmetic:
+       tests/test_strobe_drift.py, pass.
    * - L1
      - Found by the review of the logic: a centring that finds no eye stores its safe codes with
        the valid bit set, so STATUS bit 8 reports a trained set.

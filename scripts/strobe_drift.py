@@ -257,7 +257,7 @@ def run_figures(text, source):
     return out
 
 
-def run_corner(config, name, entry, workers, simulate):
+def run_corner(config, name, entry, code, workers, simulate):
     folder = OUT / name
     bench = f"strobe_{name}"
     sweep = points(name, entry)
@@ -283,9 +283,12 @@ def run_corner(config, name, entry, workers, simulate):
         if "dly_r_ps" not in found or "dly_f_ps" not in found:
             broken.append(f"{point} (see {path.relative_to(ROOT)})")
             continue
+        if found.get("code") != code:
+            broken.append(f"{point} (run at code {found.get('code', 'unknown'):g}, not {code})")
+            continue
         figures[point] = found
     if broken:
-        raise Refused(f"corner {name}: runs without a delay: {', '.join(broken)}")
+        raise Refused(f"corner {name}: runs not usable: {', '.join(broken)}")
     return figures
 
 
@@ -398,7 +401,8 @@ def main(argv=None):
         for name in selected:
             print(f"strobe_drift: {name} at code {trained[name]['code']}, margin "
                   f"{trained[name]['margin_ps']:.2f} ps ({trained[name]['source']})", flush=True)
-            figures = run_corner(config, name, table[name], args.workers, not args.no_sim)
+            figures = run_corner(config, name, table[name], trained[name]["code"], args.workers,
+                                 not args.no_sim)
             results[name] = analyse(table[name], trained[name], figures)
     except Refused as error:
         sys.exit(f"strobe_drift: {error}")

@@ -186,3 +186,20 @@ def test_bench_arguments_refused():
 def test_missing_run_folder_refused():
     with pytest.raises(drift.Refused, match="is not there"):
         drift.trained_values(["tt"], os.path.join(CASES, "nowhere"), None, None, None)
+
+
+def test_runs_at_another_code_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(drift, "ROOT", tmp_path)
+    monkeypatch.setattr(drift, "OUT", tmp_path / "drift")
+    entry = {"vdd": 0.665, "temp": 105}
+    for point in drift.points("ss", entry):
+        folder = tmp_path / "drift" / "ss" / "spec" / "strobe_ss" / point
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("dly_r_ps = 493.7\ndly_f_ps = 491.8\ncode = 29\n")
+    figures = drift.run_corner(None, "ss", entry, 29, 1, simulate=False)
+    assert figures["ss"]["dly_r_ps"] == 493.7
+    with pytest.raises(drift.Refused, match="run at code 29, not 30"):
+        drift.run_corner(None, "ss", entry, 30, 1, simulate=False)
+    (tmp_path / "drift" / "ss" / "spec" / "strobe_ss" / "ss_t0" / "command.log").unlink()
+    with pytest.raises(drift.Refused, match="ss_t0 \\(no log"):
+        drift.run_corner(None, "ss", entry, 29, 1, simulate=False)

@@ -134,8 +134,9 @@ routed logic (bench `flow`).
 CI runs `.ci/run`, which installs what the project uses, runs `make test` and prints
 `signoff/pending`. Longer runs are make targets outside CI, whose results are recorded in doc/:
 `make blocks` (the block benches without rows, at tt, ss and ff), `make crossed` (the block benches
-at the crossed corners), `make params` (the model parameter files that the logic bench reads) and
-`make layout` (the sign-off's flow bench on its own: the logic through the stock OpenROAD flow into
+at the crossed corners), `make params` (the model parameter files that the logic bench reads),
+`make drift RUN=<sign-off run folder>` (the strobe path's delay against temperature and supply at
+the trained codes of that run's lanes, with the plot doc/img/strobe_drift.png) and `make layout` (the sign-off's flow bench on its own: the logic through the stock OpenROAD flow into
 build/flow, and the plot of the block in doc/img/layout_dq_ctrl.png).
 
 ## The sign-off command

@@ -74,6 +74,44 @@ Bench `lane`
 | ck0 to TX pad (ps) | 143.9 | 185.0 | 120.9 |
 | CPU of the transistor lane (s) | 768 | 704 | 798 |
 
+## Strobe drift after training
+
+The strobe path (dqsrx, then dqsdly at the trained code, loaded by the byte's 16 slicers) is 2.5 to
+4 UI long at the trained codes, and nothing on the DQ side tracks it. Training centres the strobe
+at one temperature and supply and a resume keeps the codes, so whatever the path's delay moves
+afterwards comes out of the trained time margin. We give the delay from the DQS RX pad (the
+crossing of dqs_t and dqs_c) to clk_r at each corner's trained code, its slopes, and the step of
+temperature and of supply, each alone with the rest at the corner, that moves it by half of the
+trained time margin.
+
+| corner | trained code | time margin (ps) | delay (ps) | ps/C at the corner (worst) | ps/mV at the corner (worst) | temperature step for half the margin | supply step for half the margin |
+|---|---|---|---|---|---|---|---|
+| tt | 32 | 37.2 | 331.6 | +0.28 (+0.30) | -0.54 (-0.64) | +79 C (cooling to 0 C moves 7.4 ps) | -31 mV (+35 mV moves 17.1 ps) |
+| ss | 29 | 23.6 | 493.7 | +0.25 (+0.42) | -0.90 (-1.05) | -43 C | -12.7 mV, +13.7 mV |
+| ff | 116 | 40.0 | 310.0 | +0.28 (+0.28) | -0.45 (-0.52) | +79 C | none within 35 mV (17.4 ps at -35 mV, 14.2 at +35) |
+
+Run: `make drift` on commit ea40d86, codes and margins from the CI run of commit 59e1367 (its
+lanes' trained_dqsdly, trained_zpu and sample_margin_ps). Each point is one run of the bench
+`strobe_drift` through the sign-off header and netlist: the model bench's DQS chain (40 ohm source,
+pads, channel copies, termination at the trained ZQ code) with the code held from the start, the
+delay averaged over the 4th to 6th pulses after a left-out pulse (those three agree within 0.16 ps).
+Temperatures 0, 25, 55, 85 and 105 C at the corner's supply, supplies -35 to +35 mV at its
+temperature; 33 runs, 35 CPU-minutes. The local slope is taken between the corner's neighbouring
+points, the worst between any two neighbouring points, and the steps are interpolated linearly.
+clk_f, timed from the falling RX pad edge, is 0.8 to 1.9 ps earlier and gives the same steps within
+1.1 C and 0.5 mV. Every operating point was found by gmin stepping, with the "singular matrix"
+warnings on the dqsdly line that its own bench shows, and every run completed.
+
+![Strobe drift](img/strobe_drift.png)
+
+The path slows as it heats and as the supply falls, so the two steps add when the die cools while
+the supply rises, or the reverse. At ss, cooling by 43 C or a supply step of 13 mV after training
+uses half of the time margin. Because ss already sits at the bottom of the 0.665 to 0.735 V range,
+a supply that rises by 35 mV within the specification moves the strobe 28.5 ps, more than the whole
+23.6 ps margin. A training therefore holds only near the temperature and supply it ran at: the host
+must re-centre (train again) when either has moved by these steps, or periodically. Wider drift
+needs a strobe delay referenced to the clock, which is beyond the specification.
+
 ## Every wire load doubled
 
 Each row of the model and the lane at the estimated wire load (1x: the CI run of commit 40c0560)

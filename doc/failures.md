@@ -835,3 +835,14 @@ rscale and cscale 0.8, and ff models with rscale and cscale 1.2 (doc/crossed_cor
   slow passives (budget 1.75 %). Open, with the ff miss.
 - zqcal and pvtdet were run at the crossings by their own benches (plain ngspice): every zqcal search
   ends inside the trim range (highest margin to a rail: 2 LSB at ss with rscale 0.8).
+
+## Strobe drift after training (make drift, design review W9)
+
+- **A supply rise inside the range costs more than the whole margin at ss.** Symptom: trained at ss
+  (code 29, 23.6 ps time margin), the DQS pad to clk_r delay is 28.5 ps shorter at 0.700 V than at
+  0.665 V, and 34.7 ps shorter at 0 C than at 105 C. Cause: the strobe path is about 4 UI of
+  gate delay at ss with nothing on the DQ side to track it, and a resume keeps the trained code.
+  No fix in the design: a strobe delay referenced to the clock is beyond the specification, so the
+  datasheet gives the steps that use half the margin (12.7 mV down, 13.7 mV up, or cooling by 43 C
+  at ss) and the host re-centres. Run: `make drift` on commit ea40d86, codes and margins from the CI
+  run of commit 59e1367.
