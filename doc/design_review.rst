@@ -326,6 +326,53 @@ from the checks; *low* costs time or clarity.
      - Logic case closed_eye_eight_words (count_words 8, the byte's count forced to 128 on every
        checked word): no point passes, no eye, safe codes. Logic bench in the CI run of commit 21bdef6: pass. On the unfixed logic 46 points passed and VREF 38, strobe 31 were
        trained.
+   * - W5
+     - The model's ZQ comparator replayed the logic's answer: it returned the trip codes found at
+       240 ohm and ignored the pull-up code in the pull-down search, so a logic that calibrated the
+       pull-down against a stale pull-up code passed every case.
+     - high
+     - The comparator is computed (model/zq.py): the replica leg's pull-up and pull-down currents
+       at every code are tabled at the comparator's two thresholds (zqcal's VREF plus and minus the
+       stated 8 mV), and a decision compares the current into the node with the current out of it
+       at the threshold, against the case's ZQ resistor (240 ohm, infinity open, 0 shorted) or the
+       live pull-up code. At 240 ohm the computed trips equal the zqcal block's transistor trips
+       at tt, ss and ff (28 / 23, 25 / 29; 61 / 53, 53 / 60; 10 / 7, 8 / 11), which the model
+       bench checks within one code. The open pin now reads too strong at every code (trips 0):
+       the old stand-in answered 1 and the case expected 63 (Design failures).
+     - Logic cases zq_resistor_tracking (tt at 228, 240 and 252 ohm: trips and codes equal to the
+       model's search, no error bit, codes higher at the smaller resistor), zq_open and zq_short
+       on 0 and infinite resistors, train_tt/ss/ff against the model's search. Logic bench on the
+       new model (development run of 2026-12-21): 19 cases, 0 failures. With the pull-up probe's
+       reload deleted from dq_zq (a scratch copy): train_tt/ss/ff, the resistor cases and every
+       case that trains fail; at tt the pull-down lands on 23 against 27, and at 228 / 240 / 252
+       ohm its trips are 4 to 5 codes low.
+   * - W6
+     - The model's pad ignored the driver codes: decide() took only the VREF and strobe codes, so
+       zq_open and zq_short checked their PRBS on the trained codes' edges, not on the typical ZQ
+       codes they load.
+     - high
+     - The parameter file holds one measured set a code combination (ZQ codes, slew codes, edges,
+       latencies and levels from a tx run and an operating point at those codes): the logic's
+       codes, the same ZQ codes at the typical slew code, and the typical ZQ codes 25 / 26 at the
+       logic's slew code. The testbench passes the codes the logic drives with every batch, and a
+       combination with no measured set raises an error. The pad is modelled whenever the logic
+       reads data (every sequencer step but ZQ and PVT, and at rest on a valid set). One tx run
+       more a corner, about 50 CPU-s.
+     - Model tests test_a_changed_code_changes_the_pad (the other set's VOL 20 mV lower shows at
+       the pad), test_decide_takes_the_logic_codes and test_a_code_set_with_no_measured_edge_is_
+       refused. zq_open and zq_short now carry 512 error-free bits a DQ on the typical ZQ codes'
+       own edges. The W5 scratch copy above stops on "no measured edge for the codes zpu 26 zpd
+       23".
+   * - W14
+     - A good ZQ pin flagged as broken: the spread bound was 2 x 4 = 8 codes, and twice the
+       stated offset is 9.4 codes at ss, so the computed comparator gives a spread of 9 at ss at
+       239.0 ohm (pull-up trips 62 / 53), which the old bound flags as a spread error.
+     - high
+     - ZQ_BOUND resets to 6, a bound of 12 codes: 9.4 codes of offset and two of quantisation.
+     - Logic case zq_resistor_steps (ss and ff at 238 to 242 ohm in steps of 0.5 ohm, the ZQ step
+       alone): trips and codes equal to the model's search and no error bit at all 18 points
+       (spread 8 or 9 at ss, 3 or 4 at ff). Logic bench on the new model (development run of
+       2026-12-21): pass.
    * - W9
      - The strobe path drifts after training. dqsrx and dqsdly at the trained code are 3 to 9 UI
        that the DQ side does not match, and a resume keeps the codes: at ss the trained code moves

@@ -44,8 +44,8 @@ SCAN_RESET = 0x4482          # count_words 4, VREF step 4, strobe step 8, min_pa
 SETTLE_CYCLES = 2 * (BATCH + 2) + 4
 DQSRX_WAIT = 10
 
-# Training sequencer states (rtl/dq_train.sv) in which the logic reads no receive data
-TRAIN_ZQ, TRAIN_PVT, TRAIN_CENTRE = 1, 2, 3
+# Training sequencer states (rtl/dq_train.sv)
+TRAIN_IDLE, TRAIN_ZQ, TRAIN_PVT, TRAIN_CENTRE = 0, 1, 2, 3
 ZQ_BOUND_CYCLES = 2000       # clk_out cycles from a start to the end of the ZQ sequence
 
 # CYCLE BOUNDS (clk_out cycles)
@@ -205,16 +205,18 @@ class Bench:
             words, numbers = words[BATCH:], numbers[BATCH:]
 
     def reads_data(self):
-        """Whether the logic uses receive data now: in a centring, or on a valid code set outside
-        the ZQ and PVT steps. Only then is the pad modelled, on the codes the logic drives, and a
-        code set with no measured edge is an error; otherwise the slicers read ones, as with the
-        strobe off."""
+        """Whether the logic uses receive data now: in any step of the training sequencer but ZQ
+        and PVT (centring, lock checks, resumes, code loads), and when it rests on a valid code set.
+        Only then is the pad modelled, on the codes the logic drives, and a code set with no
+        measured edge is an error; otherwise the slicers read ones, as with the strobe off."""
         train = self.dut.dut.u_train
         state = int(train.state.value)
         if state in (TRAIN_ZQ, TRAIN_PVT):
             return False
+        if state != TRAIN_IDLE:
+            return True
         codes = train.codes_half if int(self.dut.dut.u_mode.half.value) else train.codes_full
-        return state == TRAIN_CENTRE or bool(int(codes.value) & CODE_VALID)
+        return bool(int(codes.value) & CODE_VALID)
 
     async def trace_loop(self):
         centre = self.dut.dut.u_centre

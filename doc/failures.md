@@ -666,6 +666,36 @@ figure of the kept line below is from those runs.
 - **Test inputs broke the measurement cases' file list.** Fix: other benches' cases live in
   subfolders of tests/cases/. Run: `python3 -m pytest tests/test_measure.py`.
 
+## Model answers every code (design review W5, W6, W14)
+
+- **The open-pin case had the wrong rails.** Symptom: with the comparator computed from the pin,
+  zq_open ended with both pull-up trips on 0, and the case expected 63. Cause: the bench's open
+  pin answered 1 (asks a higher code) at every probe, a stand-in chosen for the rail check and not
+  from the pin. An open pin sits at VDDQ, so the pull-up reads too strong at every code. Fix: the
+  pins are 0 and infinite resistors in the computed comparator, and the cases expect 0 (open) and
+  63 (shorted). Run: the logic bench on the new model (development run of 2026-12-21).
+- **The typical ZQ codes' edge set refused at ss.** Symptom: "tx: slew: the falling edge ... does
+  not cross the 20 % level within one UI" in the model bench at ss. Cause: at ss the typical codes
+  (25, 26) give a 55 ohm pull-down against a 88 ohm termination, and the TX pad dwells on the far
+  end's reflection above 20 % of its swing for over a UI. The slew is no figure of that set, which
+  only carries data after a ZQ error. Fix: the set is measured without its slew (the parameter
+  file makes the slew optional in further sets and required in the logic's own). Run: `make params`
+  (development run of 2026-12-21), ss.
+- **The typical codes' rise ran past the edge run at ss.** Symptom: "tx: the run ends before the
+  rising response does". Cause: the slot-to-pad latency of that set is 195 ps at ss, and the run
+  allowed 150 ps. Fix: the run and the latency check allow two UI. Run: the model bench's tx step
+  at ss on codes 25, 26, 111111, then `signoff sim ... model --corner ss`.
+- **make params copied the parameter file of a failed run.** Symptom: after the ss failure above,
+  model/params/ss.json was the provisional file the bench writes for the logic's calibration step.
+  Fix: make params first reads each corner's log for a finished training and no bench error. Run:
+  the same.
+- **The logic's resumes timed out with the pad modelled only on valid code sets.** Symptom:
+  rate_and_idle_phase1 and phase2 ended with STATUS 0x01c0 (time-out) after each resume. Cause:
+  the first rule for when the bench models the pad (a centring, or a valid code set) left the
+  resume into 4.0 Gb/s on a not yet trained set with no data, though the logic checks its lock
+  there. Fix: the pad is modelled in every step of the sequencer but ZQ and PVT, and at rest on a
+  valid set. Run: the logic bench on the new model (development runs of 2026-12-21).
+
 ## Logic layout (OpenROAD flow)
 
 Runs of 2026-12-20: two development runs of `make` in $FLOW_HOME with

@@ -280,9 +280,10 @@ words. The model's `ByteLane.decide` turns them into slicer decisions 8 words at
 (`strobe_offset_ps`) and which stops while `dly_en` or `dqsrx_en` is low. The model takes the
 driver codes the logic drives (`zpu`, `zpd`, `vgn`, `vgp`) with every batch and uses the edges
 measured at those codes; a code set with no measured edge stops the case with an error. The pad
-is modelled only while the logic reads receive data, that is in a centring and on a valid code
-set outside the ZQ and PVT steps. At other times the slicers read ones, as with the strobe off,
-because the ZQ search drives probe codes that no run measures. `zq_cmp` comes from
+is modelled only while the logic reads receive data, that is in every step of the training
+sequencer but ZQ and PVT (centring, lock checks, resumes, code loads) and while it rests on a
+valid code set. At other times the slicers read ones, as with the strobe off, because the ZQ
+search drives probe codes that no run measures. `zq_cmp` comes from
 `ByteLane.zq_cmp`, which computes the comparator from the replica leg's currents at the
 corner, the ZQ resistor of the case (240 ohm unless the case sets another, an open pin as
 infinity and a shorted one as zero) and the live pull-up code. `pcode` and `ncode` come from

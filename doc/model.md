@@ -6,8 +6,9 @@ eye is compared with the transistor lane's at every corner. We build the RX-pad 
 superposing measured edges, because the edge changes with the slew code and the POD current follows
 the data, so a statistical eye with one fixed linear edge would not do.
 
-The code is `model/lane_model.py` (class `ByteLane`) and `model/params.py` (`load_params`, which
-refuses a missing, garbled or out-of-range field with a `ValueError` naming its key).
+The code is `model/lane_model.py` (class `ByteLane`), `model/zq.py` (class `ZqPin`) and
+`model/params.py` (`load_params`, which refuses a missing, garbled or out-of-range field with a
+`ValueError` naming its key).
 
 ## RX-pad voltage
 
@@ -70,12 +71,38 @@ latencies, the per-pin skew (+-5 ps) and t_rf_err. ser4's phase error is not in 
 because every bit slot starts exactly j * UI after ck0. The TX-pad DCD is in the model only when the
 two edges' latencies are given.
 
+## Driver codes
+
+The file holds one measured code set in `tx` (the logic's trained codes at the corner) and further
+sets in `tx_sets`. Each set carries its codes (`zpu`, `zpd`, `vg.vgn`, `vg.vgp`), its edges,
+latencies and levels, all from a tx run and an operating point at those codes. The model bench
+measures three sets a corner: the logic's ZQ codes with its slew code, the same ZQ codes with the
+typical slew code (the uncompensated slew figures), and the typical ZQ codes 25 and 26 with the
+logic's slew code, which a ZQ error loads. `ByteLane.set_tx_codes(zpu, zpd, vgn, vgp)` and the
+`tx_codes` argument of `decide` select a set; a code set with no measured edge raises a
+`ValueError` naming the sets that were measured. The logic's testbench passes the codes the logic
+drives with every batch.
+
 ## Calibration answers
 
-`zq_cmp(sel, swap, code_pu, code_pd)` answers from the corner's trip codes: with sel = 0 it returns 1
-when code_pu < pu_trip[swap], with sel = 1 when code_pd < pd_trip[swap]. The comparator offset is
-already in the two trip codes, since the zqcal runs carry it. `pvt_codes()` returns the detector
-codes (pcode, ncode) of the corner.
+`zq_cmp(sel, swap, code_pu, code_pd)` computes the zqcal comparator at the corner. With sel = 0 the
+replica's pull-up drives the ZQ pin against the resistor R to ground, and with sel = 1 the inner
+replica's pull-up, at the live code code_pu, drives node mid against its own pull-down at code_pd.
+The comparator trips at VREF + offset when straight and at VREF - offset when swapped (VREF of the
+zqcal run, offset the stated 8 mV). Each node's voltage falls as the current out of it grows, so the
+decision needs the leg currents only at the threshold v:
+
+    sel = 0:  cmp = 1  when  I_pu(code_pu, v) < v / R
+    sel = 1:  cmp = 1  when  I_pu(code_pu, v) > I_pd(code_pd, v)
+
+I_pu and I_pd are the replica leg's pull-up and pull-down currents at every code with the pad held
+at each threshold (`zq.leg_pu_i`, `zq.leg_pd_i`). cmp = 1 asks for a higher code. R is 240 ohm by
+default, any value a case sets (`ByteLane(..., zq_resistor=R)` or `lane.zq_resistor`), infinity for
+an open pin (the pull-up reads too strong at every code) and 0 for a shorted one (too weak).
+`ZqPin.calibrate()` runs the logic's successive approximation on the comparator and returns the
+trips and codes a correct logic reaches. The model bench checks at 240 ohm that these trips are the
+zqcal block's own transistor trips within one code; they were equal at tt, ss and ff in every run so
+far. `pvt_codes()` returns the detector codes (pcode, ncode) of the corner.
 
 ## Eye and comparison with the transistor lane
 
@@ -136,9 +163,13 @@ All times are in s, voltages in V and resistances in ohm.
 | key | meaning | source |
 |---|---|---|
 | ui | 8.0 Gb/s UI (125 ps) | bench timing |
-| zq.pu_trip, zq.pd_trip | trip codes [straight, swapped], lowest code at which cmp reads 0 (64: never) | zqcal run with the stated offset |
+| zq.cmp_v | comparator thresholds [straight, swapped]: zqcal's VREF plus and minus the offset | zqcal run |
+| zq.leg_pu_i, zq.leg_pd_i | replica leg current at each threshold, [straight, swapped] x 64 codes | leg operating points (zqcmp deck) |
+| zq.pu_trip, zq.pd_trip | the zqcal block's own trip codes at 240 ohm [straight, swapped], kept as the check of the computed comparator | zqcal run with the stated offset |
 | zq.ron_pu, ron_pd, rtt | impedance per code near the trips | drv and odt operating points |
 | pvt.pcode, pvt.ncode | detector codes (0, 1 or 3) | pvtdet_p and pvtdet_n runs |
+| tx.zpu, tx.zpd, tx.vg | the set's codes | the logic's calibration |
+| tx_sets | further code sets, each with the fields of tx (the slews optional) | tx runs |
 | tx.t_ck0_to_pad | ck0 edge to TX-pad mid crossing (ser4, predrv, drv) | tx run |
 | tx.t_ck0_to_pad_rise, _fall | the same for each edge (optional) | tx run |
 | tx.rise, tx.fall | RX-pad response to one isolated edge, at least 1.5 ns, settled | tx run with channel and odt |
@@ -158,7 +189,7 @@ All times are in s, voltages in V and resistances in ohm.
 
 The clk-to-q time is checked but does not enter the decisions. It adds the same latency to every
 decision, and the testbench reads the decisions on the logic's own strobe. Fields not named here
-(vdd, temp, rscale, cscale, `zq.pd_against_pu_code`, `pvt.*_margin_pct`, `tx.vg`, the slews) are
+(vdd, temp, rscale, cscale, `zq.pd_against_pu_code`, `pvt.*_margin_pct`, the slews) are
 checked and carried for the record, and any other field is ignored.
 
 The model assumes linear superposition of one rising and one falling edge. A pattern-dependent
