@@ -424,11 +424,17 @@ def vref_ops():
     for c in VREF_CODES:
         lines += [f"alter Vcode dc = {c}", "op", "let x = v(vref)", f'echo "vref_c{c} = $&x"',
                   "let x = i(Vvr)", f'echo "idd_c{c} = $&x"']
+        if c == KICK_CODE:
+            lines.append("let vk = v(vref)")
     return "\n".join(lines)
 
 
-def slicer_loads(nets, netlist, vdd_net):
-    """Eight slicers on each of the given clock nets: one copy times 8 where the block allows it."""
+def slicer_loads(nets, netlist, vdd_net, precharged=False):
+    """Eight slicers on each of the given clock nets: one copy times 8 where the block allows it.
+
+    With precharged, the StrongARM nodes of every slicer also get their precharge levels as node
+    sets (the VREF run's operating points, with every clock low, failed at some codes without).
+    """
     with open(netlist) as f:
         scaled = re.search(r"(?im)^\s*\.subckt\s+slicer\b.*\bparams:.*\bm\s*=", f.read()) is not None
     lines = []
@@ -437,12 +443,21 @@ def slicer_loads(nets, netlist, vdd_net):
             lines.append(f"xsl{k} {inp} {inn} {clk} q{k} qb{k} {vdd_net} 0 slicer m=8")
             lines.append(f"Cq{k} q{k} 0 8f   $ capture flops (stand-in)")
             lines.append(f".nodeset v(q{k})=0 v(qb{k})={{vdd}}")
+            if precharged:
+                lines.append(precharge_nodesets(f"xsl{k}"))
         else:
             for j in range(8):
                 lines.append(f"xsl{k}_{j} {inp} {inn} {clk} q{k}_{j} qb{k}_{j} {vdd_net} 0 slicer")
                 lines.append(f"Cq{k}_{j} q{k}_{j} 0 1f")
                 lines.append(f".nodeset v(q{k}_{j})=0 v(qb{k}_{j})={{vdd}}")
+                if precharged:
+                    lines.append(precharge_nodesets(f"xsl{k}_{j}"))
     return "\n".join(lines)
+
+
+def precharge_nodesets(name):
+    high = " ".join(f"v({name}.{n})={{vdd}}" for n in ("oa", "ob", "xa", "xb"))
+    return f".nodeset {high} v({name}.ia)=0 v({name}.ib)=0"
 
 
 def run_vref(runner, vdd):
@@ -453,13 +468,15 @@ def run_vref(runner, vdd):
         t = tclk0 + k * TDQS - 60e-12
         pts += [(t, pts[-1][1]), (t + 10e-12, 0.7 if b else 0.3)]
     inp = " ".join(f"{t:.6e} {v}" for t, v in pts)
-    loads = slicer_loads((("inp", "vref", "clk_r"), ("lo_in", "vref", "lo")), runner.netlist, "vsl")
+    loads = slicer_loads((("inp", "vref", "clk_r"), ("lo_in", "vref", "clk_f")), runner.netlist,
+                         "vsl", precharged=True)
     loads += "\nVloin lo_in 0 0.3"
     tstop = tclk0 + n * TDQS + 100e-12
     text = render("vref.sp", runner.tokens(
         CODE_BITS=code_bit_sources([f"c{k}" for k in range(6)], "code"), SWEEP=vref_ops(),
         KICK_CODE=KICK_CODE, TCLK=f"{tclk0:.4e}", INP=inp, SLICERS=loads, TSTEP="1p",
-        TSTOP=f"{tstop:.4e}", TMAX="2p"))
+        TSTOP=f"{tstop:.4e}", TMAX="2p", CLKF=idle_clk_f(tclk0, tstop, vdd),
+        THOLD=f"{KICK_HOLD_END:.4e}", THOLD_END=f"{KICK_HOLD_END + 1e-12:.4e}"))
     out = runner.run("vref", text)
     names = [f"vref_c{c}" for c in VREF_CODES] + [f"idd_c{c}" for c in VREF_CODES]
     figures = read_figures(out, names, "benches/model/vref.sp")
@@ -474,9 +491,10 @@ def run_vref(runner, vdd):
     if min(supply) <= 0:
         raise BenchError("vref: the vrefdac supply delivers no current at some code")
 
-    col = load_vectors(runner, "vref", ["v(vref)", "v(clk_r)"])
-    kick = kick_shift(col["time"], col["v(vref)"], col["v(clk_r)"], vdd, KICK_PATTERN,
-                      levels[KICK_CODE])
+    col = load_vectors(runner, "vref", ["v(vref)", "v(clk_r)", "v(clk_f)"])
+    v_idle = idle_rest(col["time"], col["v(vref)"], col["v(clk_r)"], col["v(clk_f)"], vdd,
+                       KICK_HOLD_END + 1e-12, tclk0 - 60e-12)
+    kick = kick_shift(col["time"], col["v(vref)"], col["v(clk_r)"], vdd, KICK_PATTERN, v_idle)
     section = {"v": levels, "measured": {str(c): v for c, v in zip(VREF_CODES, measured)},
                "method": "operating points at the measured codes, the others interpolated "
                          "linearly between them (a resistor string; one operating point of the "
@@ -487,13 +505,60 @@ def run_vref(runner, vdd):
     return section, kick, energy, printed
 
 
+KICK_CLKF_UP = 20e-12         # clk_f rises to its idle level, the falling group decides
+KICK_HOLD_END = 180e-12       # VREF let go, the idle state set
+KICK_REST_DRIFT = 0.05e-3     # VREF's largest move between KICK_HOLD_END and the first input change
+KICK_EDGE_SKEW = 5e-12        # clk_r rising to clk_f falling on the first strobe edge
+
+
+def idle_clk_f(tclk0, tstop, vdd):
+    """PWL of the falling group's clock source: low for the operating points, up to the idle level
+    at KICK_CLKF_UP, then from tclk0 on clk_r's complement (it falls as clk_r rises)."""
+    pts = [(0.0, 0.0), (KICK_CLKF_UP, 0.0), (KICK_CLKF_UP + TEDGE, vdd)]
+    t = tclk0
+    while t < tstop:
+        pts += [(t, vdd), (t + TEDGE, 0.0), (t + UI, 0.0), (t + UI + TEDGE, vdd)]
+        t += TDQS
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+
+
+def idle_rest(t, vref, clk_r, clk_f, vdd, t_rest, t_quiet):
+    """VREF in the idle state at t_rest, after checking that the run is in that state.
+
+    At t_rest clk_r must be low and clk_f high, VREF must hold still until t_quiet (the first input
+    change), and the first strobe edge after t_rest must be clk_r rising as clk_f falls.
+    """
+    def at(v):
+        return float(np.interp(t_rest, t, v))
+
+    if not (at(clk_r) < 0.1 * vdd and at(clk_f) > 0.9 * vdd):
+        raise BenchError(f"kickback: clk_r {at(clk_r):.3f} V, clk_f {at(clk_f):.3f} V at rest, not "
+                         f"at the strobe gate's idle levels (low, high)")
+    try:
+        rise, rise_dir = ms.crossings(t, clk_r, vdd / 2, t_a=t_rest)
+        fall, fall_dir = ms.crossings(t, clk_f, vdd / 2, t_a=t_rest)
+    except ms.MeasureError as e:
+        raise BenchError(f"kickback: {e}") from None
+    if rise.size == 0 or fall.size == 0 or rise_dir[0] < 0 or fall_dir[0] > 0:
+        raise BenchError("kickback: the first strobe edge is not clk_r rising with clk_f falling")
+    if abs(fall[0] - rise[0]) > KICK_EDGE_SKEW:
+        raise BenchError(f"kickback: clk_f falls {(fall[0] - rise[0]) * 1e12:.1f} ps from the first "
+                         f"clk_r edge")
+    quiet = (t >= t_rest) & (t <= t_quiet)
+    drift = float(np.max(np.abs(vref[quiet] - at(vref)))) if quiet.any() else math.inf
+    if drift > KICK_REST_DRIFT:
+        raise BenchError(f"kickback: VREF moves {drift * 1e3:.3f} mV at rest before the first edge")
+    return at(vref)
+
+
 def kick_shift(t, vref, clk, vdd, pattern, v_rest):
     """VREF shift caused by one decision of the eight deciding slicers, by sign of the decision.
 
-    The step of each decision is VREF half a UI after its clock edge (the other phase's decision)
-    minus VREF just before the edge. kick_v is half the difference of the mean steps after ones
-    and after zeros (the model adds it times the byte's mean decision sign); the common part is a
-    level shift that training absorbs. peak_v is the largest excursion from the operating point.
+    The step of each decision is VREF one UI (half a strobe period) after its clock edge, at the
+    other phase's decision, minus VREF just before the edge. kick_v is half the difference of the
+    mean steps after ones and after zeros (the model adds it times the byte's mean decision sign).
+    The common part is a level shift that training absorbs. peak_v is the largest excursion from
+    v_rest, VREF in the idle state, from just before the first edge on.
     """
     try:
         edges, direction = ms.crossings(t, clk, vdd / 2)

@@ -330,7 +330,7 @@ def test_load_vectors_by_header_name(tmp_path):
 
 
 def test_kick_shift_known_answer():
-    # VREF steps +3 mV after a decision of ones and -1 mV after zeros, half a UI after each edge.
+    # VREF steps +3 mV after a decision of ones and -1 mV after zeros, 20 ps after each edge.
     pattern = (1, 1, 0, 0, 1, 0, 0, 1)
     t = np.arange(0, 2.5e-9, 0.5 * PS)
     edges = 0.3e-9 + np.arange(len(pattern)) * mb.TDQS
@@ -343,6 +343,69 @@ def test_kick_shift_known_answer():
     assert k["kick_v"] == pytest.approx(2e-3, abs=1e-6)
     assert k["common_v"] == pytest.approx(1e-3, abs=1e-6)
     assert k["peak_v"] == pytest.approx(8e-3, abs=1e-6)   # +3 +3 -1 -1 +3 -1 -1 +3 mV
+
+
+def idle_run(vdd=0.7, tclk0=0.3e-9):
+    """Clocks of the VREF run: clk_f from the bench's PWL, clk_r its complement from tclk0."""
+    t = np.arange(0, 2.4e-9, 0.5 * PS)
+    pts = np.array(mb.idle_clk_f(tclk0, t[-1], vdd).split(), dtype=float).reshape(-1, 2)
+    clk_f = np.interp(t, pts[:, 0], pts[:, 1])
+    clk_r = np.where(t >= tclk0, vdd - clk_f, 0.0)
+    return t, clk_r, clk_f
+
+
+def test_idle_clk_f_rests_high_and_follows_clk_r():
+    t, clk_r, clk_f = idle_run()
+    assert clk_f[0] == 0.0                          # low for the operating points
+    rest = (t > mb.KICK_CLKF_UP + mb.TEDGE) & (t < 0.3e-9)
+    assert (clk_f[rest] == 0.7).all()                # the idle level before the first edge
+    fall, d = mb.ms.crossings(t, clk_f, 0.35, t_a=mb.KICK_HOLD_END)
+    assert d[0] == -1 and fall[0] == pytest.approx(0.3e-9 + mb.TEDGE / 2, abs=0.1 * PS)
+    # then half a strobe period low and half high, as the pulse that drives clk_r
+    assert list(d[:4]) == [-1, 1, -1, 1]
+    assert np.diff(fall[:4]) == pytest.approx([mb.UI] * 3, abs=0.1 * PS)
+
+
+def test_idle_rest_returns_vref_at_rest():
+    t, clk_r, clk_f = idle_run()
+    vref = np.full_like(t, 0.5)
+    vref[t < mb.KICK_HOLD_END] -= 0.2e-3             # the falling group deciding, VREF held
+    vref[t > 0.35e-9] -= 2e-3
+    assert mb.idle_rest(t, vref, clk_r, clk_f, 0.7, mb.KICK_HOLD_END + PS, 0.24e-9) == 0.5
+
+
+@pytest.mark.parametrize("change, message", [
+    ("clk_f_low", "idle levels"),
+    ("drift", "moves 0.100 mV"),
+    ("late_fall", "clk_f falls"),
+])
+def test_idle_rest_refuses_another_state(change, message):
+    t, clk_r, clk_f = idle_run()
+    vref = np.full_like(t, 0.5)
+    if change == "clk_f_low":
+        clk_f = np.where(t < 0.3e-9, 0.0, clk_f)     # the falling group held in precharge
+    elif change == "drift":
+        vref = vref - 0.1e-3 * (t > 0.2e-9)
+    else:
+        clk_f = np.interp(t - 10 * PS, t, clk_f)
+    with pytest.raises(mb.BenchError, match=message):
+        mb.idle_rest(t, vref, clk_r, clk_f, 0.7, mb.KICK_HOLD_END + PS, 0.24e-9)
+
+
+def test_vref_run_slicers_and_hold_value(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slicer inp inn clk q qb vdd vss m=1\n.ends slicer\n")
+    text = mb.slicer_loads((("inp", "vref", "clk_r"), ("lo_in", "vref", "clk_f")), str(netlist),
+                           "vsl", precharged=True)
+    assert "xsl1_7 lo_in vref clk_f q1_7 qb1_7 vsl 0 slicer" in text
+    assert (".nodeset v(xsl1_7.oa)={vdd} v(xsl1_7.ob)={vdd} v(xsl1_7.xa)={vdd} v(xsl1_7.xb)={vdd} "
+            "v(xsl1_7.ia)=0 v(xsl1_7.ib)=0") in text
+    plain = mb.slicer_loads((("a", "b", "clk_r"),), str(netlist), "vsl")
+    assert "xsl0_0.oa" not in plain
+    # VREF is held at the code sweep's level of the kick code, taken from that code's operating point
+    ops = mb.vref_ops().split("\n")
+    k = ops.index(f"alter Vcode dc = {mb.KICK_CODE}")
+    assert "let vk = v(vref)" in ops[k:k + 7] and ops.count("let vk = v(vref)") == 1
 
 
 # ---- STIMULI

@@ -17,12 +17,31 @@ Vcode code 0 0
 xvref c0 c1 c2 c3 c4 c5 hi vref vvr 0 vrefdac
 
 * SLICERS
-* Eight rising-edge slicers deciding alike (one copy with every device times 8) and eight
-* falling-edge slicers held in precharge. Their clock source stays low for the operating points.
+* Eight rising-edge slicers deciding alike (one copy with every device times 8) on clk_r and eight
+* falling-edge slicers on clk_f. Both clocks are low for the operating points. The transient first
+* sets the strobe gate's idle state, clk_r low (precharge) and clk_f high (evaluation, the decision
+* held), then opens the gate as a resume does: clk_r rises as clk_f falls on the first edge, and
+* the two run complementary.
 Vck cksrc 0 pulse(0 0 @TCLK@ 20p 20p 105p 250p)
+Vckf ckfsrc 0 pwl(@CLKF@)
 xck cksrc clk_r vlog 0 bufx4
+xckf ckfsrc clk_f vlog 0 bufx4
 Vinp inp 0 pwl(@INP@)
 @SLICERS@
+
+* VREF HOLD
+* VREF is held at its operating point while the falling group decides after clk_f rises, and let
+* go before the first input change. An operating point with clk_f high lands on the latches'
+* metastable point or fails to converge, and VREF takes tens of ns to recover from their decision.
+Vhold vhold 0 0
+Vholdctl holdctl 0 pwl(0 0)
+Shold vref vhold holdctl 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+
+* The kit's FinFET model keeps a thermal node with no conductance, so each operating point starts
+* from a singular matrix and leans on gmin stepping, which failed at some codes. A 1 Tohm shunt on
+* every node (under 1 pA on VREF) makes the operating points converge at every code and corner.
+.option rshunt=1e12
 
 .control
 set wr_singlescale
@@ -30,15 +49,18 @@ set wr_vecnames
 set numdgt=12
 let x = 0
 let vd = 0
+let vk = 0
 op
 let vd = v(vvr)
 @SWEEP@
 alter Vcode dc = @KICK_CODE@
+alter Vhold dc = $&vk
+alter @vholdctl[pwl] = [ 0 1 @THOLD@ 1 @THOLD_END@ 0 ]
 alter @vck[pulse] = [ 0 $&vd @TCLK@ 20p 20p 105p 250p ]
-save v(vref) v(clk_r)
+save v(vref) v(clk_r) v(clk_f)
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
-linearize v(vref) v(clk_r)
-wrdata vref.dat v(vref) v(clk_r)
+linearize v(vref) v(clk_r) v(clk_f)
+wrdata vref.dat v(vref) v(clk_r) v(clk_f)
 rusage time
 echo MODEL_RUN_DONE
 .endc
