@@ -21,7 +21,7 @@ SECTIONS = {
         ("slicer clk-to-q at 10 mV (ps)", ("slicer_tcq_10mv_ps",), "{:.1f}"),
         ("slicer aperture width / centre (ps)", ("aperture_ps", "aperture_centre_ps"), "{:.2f} / {:.2f}"),
         ("VREF at code 0 / 63 (mV)", ("vref_c0_mv", "vref_c63_mv"), "{:.1f} / {:.1f}"),
-        ("VREF kick by 8 slicers deciding alike, data-dependent / peak from rest with the other 8 in precharge (mV)", ("kick_mv", "kick_peak_mv"), "{:.2f} / {:.2f}"),
+        ("VREF kick by 8 slicers deciding alike, data-dependent / peak from rest in the idle state (mV)", ("kick_mv", "kick_peak_mv"), "{:.2f} / {:.2f}"),
         ("DQS channel copy, source to RX pad (ps)", ("t_channel_ps",), "{:.1f}"),
         ("DQS pad to clk_r at strobe code 0 / 128 (ps)", ("t_pad_to_clk_c0_ps", "t_pad_to_clk_c128_ps"), "{:.1f} / {:.1f}"),
         ("strobe table: out_f - out_r error, worst code (ps)", ("t_rf_err_ps",), "{:.1f}"),

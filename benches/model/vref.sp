@@ -38,9 +38,9 @@ Vholdctl holdctl 0 pwl(0 0)
 Shold vref vhold holdctl 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
-* The kit's FinFET model keeps a thermal node with no conductance, so each operating point starts
-* from a singular matrix and leans on gmin stepping, which failed at some codes. A 1 Tohm shunt on
-* every node (under 1 pA on VREF) makes the operating points converge at every code and corner.
+* Every operating point starts from a singular matrix at the slicer devices' internal thermal
+* nodes and leans on gmin stepping, which failed at some codes. A 1 Tohm shunt on every node (under
+* 1 pA on VREF) made them converge at every code at tt, ss and ff.
 .option rshunt=1e12
 
 .control
