@@ -48,7 +48,7 @@ Bench `model`
 | slicer clk-to-q at 10 mV (ps) | 23.6 | 31.3 | 18.7 |
 | slicer aperture width / centre (ps) | 6.67 / 5.37 | 7.92 / 6.78 | 5.42 / 4.50 |
 | VREF at code 0 / 63 (mV) | 350.0 / 630.0 | 333.3 / 598.2 | 367.5 / 661.5 |
-| VREF kick by 8 slicers deciding alike, data-dependent / peak from rest with the other 8 in precharge (mV) | -0.55 / 7.38 | -0.47 / 5.41 | -0.64 / 10.79 |
+| VREF kick by 8 slicers deciding alike, data-dependent / peak from rest in the idle state (mV) | -0.55 / 2.82 | -0.47 / 2.61 | -0.65 / 3.92 |
 | DQS channel copy, source to RX pad (ps) | 149.9 | 151.6 | 148.0 |
 | DQS pad to clk_r at strobe code 0 / 128 (ps) | 283.3 / 486.3 | 416.6 / 767.1 | 205.3 / 320.9 |
 | strobe table: out_f - out_r error, worst code (ps) | -3.0 | -4.3 | -2.6 |
@@ -57,6 +57,11 @@ Bench `model`
 | model strobe to eye centre (ps) | -0.1 | -12.1 | -3.2 |
 | model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.460 | 0.416 | 0.514 |
 | CPU of the model steps (s) | 607 | 655 | 680 |
+
+The VREF kick row comes from development runs of the model bench's vref step alone on commit
+b673049 (`python3 benches/model.py --only vref` with the CI run's header and cells at each corner).
+The peak from rest starts from the strobe gate's idle state, with the falling-edge slicers parked
+decided. Every other row is from the CI run of commit 21bdef6.
 
 Bench `lane`
 

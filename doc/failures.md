@@ -665,6 +665,25 @@ figure of the kept line below is from those runs.
   bits, then `signoff sim ... lane --corner tt|ss|ff` on the fixed model.
 - **Test inputs broke the measurement cases' file list.** Fix: other benches' cases live in
   subfolders of tests/cases/. Run: `python3 -m pytest tests/test_measure.py`.
+- **The VREF kick's peak from rest was measured in a state the slice never rests in.** Symptom: the
+  model bench printed 7.38 / 5.41 / 10.79 mV at tt / ss / ff (CI run of commit 21bdef6), against
+  the byte kick budget of 5 mV, while the vrefdac bench gave 3.25 / 2.81 / 4.60 mV. Cause: the
+  vref deck held the falling-edge slicers in precharge (clock tied low) and started the rising
+  group from precharge, so the first strobe edge drew 8 slicers' charge with nothing giving it
+  back. In idle dqsdly's gate is closed with out_r low and out_f high, so the falling group sits in
+  evaluation with its decision held, and the first edge after a resume precharges it as it
+  evaluates the rising group. Fix: clk_f rests high and both clocks come from matched bench
+  buffers, clk_r rising as clk_f falls on the first edge and complementary after it. VREF is held
+  at its operating point while the falling group decides, let go 60 ps before the first input
+  change, and checked to stay within 0.05 mV until then. An operating point with clk_f high
+  landed on the latches' metastable point (their decision then kicked VREF by 0.78 mV before the
+  first edge at ss), and with node sets or .ic on the latch it failed to converge at some codes.
+  Precharge node sets on every slicer and a 1 Tohm shunt on every node made every operating point
+  converge at the three corners. The data-dependent kick is unchanged (-0.55 / -0.47 / -0.65 mV).
+  The common part handed to the model as kick_common_v fell from -5.37 to -0.55 mV at ss, since
+  the falling group's precharge now offsets the rising group's evaluation. Peak from rest 2.82 /
+  2.61 / 3.92 mV. Runs: `python3 benches/model.py --only vref` at tt, ss and ff on commit b673049,
+  with the header and cells of the CI run of commit 21bdef6.
 
 ## Logic layout (OpenROAD flow)
 
