@@ -295,7 +295,7 @@ def run_pvt(runner):
     # 12.1 / 10.6 % against 14.8 / 13.8 % on the pvtdet bench's 1 ps step), so the printed margins
     # are not the block's; the pvtdet bench's are.
     found = run_block_bench(runner, "pvtdet", "pvtdet_tb.sp", names,
-                            settings=(("tran 1p 10.8n 0 1p uic", f"tran 1p 7n 0 {PVT_TMAX} uic"),
+                            settings=(("tran 1p 11n 0 1p uic", f"tran 1p 7n 0 {PVT_TMAX} uic"),
                                       ("while i < 5", "while i < 3"),
                                       ("from=4.2n to=10.2n", "from=4.2n to=6.2n")),
                             stop_at="* IDLE: EN LOW, CLOCK STILL RUNNING")

@@ -4,15 +4,13 @@
 Nw1 m1 a vss vss nmos_lvt l=20n nfin=1          $ weak pull-down: three 1-fin NMOS in series set the launch edge
 Nw2 m2 a m1 vss nmos_lvt l=20n nfin=1
 Nw3 x a m2 vss nmos_lvt l=20n nfin=1
-Nr1 r1 a vdd vdd pmos_lvt l=20n nfin=1          $ reset pull-up, two 1-fin PMOS in series: the reset wave
-Nr2 x a r1 vdd pmos_lvt l=20n nfin=1            $ trails the launch by nearly the clock's high time
+Nr1 x a vdd vdd pmos_lvt l=20n nfin=2           $ reset pull-up, 2 fins: the reset runs 2 times the launch (1 fin only 1.47)
 Nip y x vdd vdd pmos_lvt l=20n nfin=1           $ restoring inverter, minimum: a larger one narrows the corner spread
 Nin y x vss vss nmos_lvt l=20n nfin=1
 Cw1 m1 vss {wload*cscale}
 Cw2 m2 vss {wload*cscale}
-Cw3 r1 vss {wload*cscale}
-Cw4 x vss {wload*cscale}
-Cw5 y vss {wload*cscale}
+Cw3 x vss {wload*cscale}
+Cw4 y vss {wload*cscale}
 .ends pvtdet_n_stage
 
 * ---- SAMPLING FLOP
@@ -63,6 +61,9 @@ Nln lin clkb vss vss nmos_lvt l=20n nfin=2
 * ---- DELAY LINE
 * Each tap sits midway, in margin, between the two corners that bound it: tt and ss for the short
 * tap, tt and ff for the long one. The stage after the long tap is its load.
+* A launch's level stays on a tap at the next sample only if its reset takes more than a period to
+* get there and the launch less than one and a half. The reset wave runs at least 1.5 times as fast
+* as the launch, so that never happens, and a line slower than the slow boundary reads 00.
 Xs1 lin y1 vdd vss pvtdet_n_stage
 Xs2 y1 y2 vdd vss pvtdet_n_stage
 Xs3 y2 y3 vdd vss pvtdet_n_stage
@@ -124,15 +125,14 @@ Xs58 y57 y58 vdd vss pvtdet_n_stage
 Xs59 y58 y59 vdd vss pvtdet_n_stage
 Xs60 y59 y60 vdd vss pvtdet_n_stage
 Xs61 y60 y61 vdd vss pvtdet_n_stage
-Xs62 y61 y62 vdd vss pvtdet_n_stage
-Xs63 y62 y63 vdd vss pvtdet_n_stage   $ long tap
-Xs64 y63 y64 vdd vss pvtdet_n_stage
+Xs62 y61 y62 vdd vss pvtdet_n_stage   $ long tap
+Xs63 y62 y63 vdd vss pvtdet_n_stage
 
 * ---- TAPS AND FLOPS
 Nt0p d0 y45 vdd vdd pmos_lvt l=20n nfin=1        $ tap buffers, minimum: they load their node by 2 fins only
 Nt0n d0 y45 vss vss nmos_lvt l=20n nfin=1
-Nt1p d1 y63 vdd vdd pmos_lvt l=20n nfin=1
-Nt1n d1 y63 vss vss nmos_lvt l=20n nfin=1
+Nt1p d1 y62 vdd vdd pmos_lvt l=20n nfin=1
+Nt1n d1 y62 vss vss nmos_lvt l=20n nfin=1
 Xf0 d0 ck ckb q0 s0 vdd vss pvtdet_n_flop
 Xf1 d1 ck ckb q1 s1 vdd vss pvtdet_n_flop
 

@@ -4,15 +4,13 @@
 Nw1 m1 a vdd vdd pmos_lvt l=20n nfin=1          $ weak pull-up: three 1-fin PMOS in series set the launch edge
 Nw2 m2 a m1 vdd pmos_lvt l=20n nfin=1
 Nw3 x a m2 vdd pmos_lvt l=20n nfin=1
-Nr1 r1 a vss vss nmos_lvt l=20n nfin=1          $ reset pull-down, two 1-fin NMOS in series: the reset wave
-Nr2 x a r1 vss nmos_lvt l=20n nfin=1            $ trails the launch by nearly the clock's high time
+Nr1 x a vss vss nmos_lvt l=20n nfin=1           $ reset pull-down, 1 fin: the reset runs 1.6 times the launch (2 fins 2.2, too short a reach)
 Nip y x vdd vdd pmos_lvt l=20n nfin=1           $ restoring inverter, minimum: a larger one narrows the corner spread
 Nin y x vss vss nmos_lvt l=20n nfin=1
 Cw1 m1 vss {wload*cscale}
 Cw2 m2 vss {wload*cscale}
-Cw3 r1 vss {wload*cscale}
-Cw4 x vss {wload*cscale}
-Cw5 y vss {wload*cscale}
+Cw3 x vss {wload*cscale}
+Cw4 y vss {wload*cscale}
 .ends pvtdet_p_stage
 
 * ---- SAMPLING FLOP
@@ -61,6 +59,9 @@ Nebn enb en vss vss nmos_lvt l=20n nfin=1
 * ---- DELAY LINE
 * Each tap sits midway, in margin, between the two corners that bound it: tt and ss for the short
 * tap, tt and ff for the long one. The stage after the long tap is its load.
+* A launch's level stays on a tap at the next sample only if its reset takes more than a period to
+* get there and the launch less than one and a half. The reset wave runs at least 1.5 times as fast
+* as the launch, so that never happens, and a line slower than the slow boundary reads 00.
 Xs1 clkb y1 vdd vss pvtdet_p_stage
 Xs2 y1 y2 vdd vss pvtdet_p_stage
 Xs3 y2 y3 vdd vss pvtdet_p_stage
@@ -101,11 +102,11 @@ Xs37 y36 y37 vdd vss pvtdet_p_stage
 Xs38 y37 y38 vdd vss pvtdet_p_stage
 Xs39 y38 y39 vdd vss pvtdet_p_stage
 Xs40 y39 y40 vdd vss pvtdet_p_stage
-Xs41 y40 y41 vdd vss pvtdet_p_stage   $ short tap
+Xs41 y40 y41 vdd vss pvtdet_p_stage
 Xs42 y41 y42 vdd vss pvtdet_p_stage
 Xs43 y42 y43 vdd vss pvtdet_p_stage
 Xs44 y43 y44 vdd vss pvtdet_p_stage
-Xs45 y44 y45 vdd vss pvtdet_p_stage
+Xs45 y44 y45 vdd vss pvtdet_p_stage   $ short tap
 Xs46 y45 y46 vdd vss pvtdet_p_stage
 Xs47 y46 y47 vdd vss pvtdet_p_stage
 Xs48 y47 y48 vdd vss pvtdet_p_stage
@@ -118,14 +119,20 @@ Xs54 y53 y54 vdd vss pvtdet_p_stage
 Xs55 y54 y55 vdd vss pvtdet_p_stage
 Xs56 y55 y56 vdd vss pvtdet_p_stage
 Xs57 y56 y57 vdd vss pvtdet_p_stage
-Xs58 y57 y58 vdd vss pvtdet_p_stage   $ long tap
+Xs58 y57 y58 vdd vss pvtdet_p_stage
 Xs59 y58 y59 vdd vss pvtdet_p_stage
+Xs60 y59 y60 vdd vss pvtdet_p_stage
+Xs61 y60 y61 vdd vss pvtdet_p_stage
+Xs62 y61 y62 vdd vss pvtdet_p_stage
+Xs63 y62 y63 vdd vss pvtdet_p_stage
+Xs64 y63 y64 vdd vss pvtdet_p_stage   $ long tap
+Xs65 y64 y65 vdd vss pvtdet_p_stage
 
 * ---- TAPS AND FLOPS
-Nt0p d0 y41 vdd vdd pmos_lvt l=20n nfin=1        $ tap buffers, minimum: they load their node by 2 fins only
-Nt0n d0 y41 vss vss nmos_lvt l=20n nfin=1
-Nt1p d1 y58 vdd vdd pmos_lvt l=20n nfin=1
-Nt1n d1 y58 vss vss nmos_lvt l=20n nfin=1
+Nt0p d0 y45 vdd vdd pmos_lvt l=20n nfin=1        $ tap buffers, minimum: they load their node by 2 fins only
+Nt0n d0 y45 vss vss nmos_lvt l=20n nfin=1
+Nt1p d1 y64 vdd vdd pmos_lvt l=20n nfin=1
+Nt1n d1 y64 vss vss nmos_lvt l=20n nfin=1
 Xf0 d0 ck ckb q0 s0 vdd vss pvtdet_p_flop
 Xf1 d1 ck ckb q1 s1 vdd vss pvtdet_p_flop
 

@@ -61,7 +61,7 @@ from the checks; *low* costs time or clarity.
      - Thermometer detector outputs, a two-flop synchroniser and a majority of 8 launches; a code map
        whose neighbours also meet 5 to 9 V/ns; end codes checked off the locked corners.
      - pvtdet bench margins at tt, ss, ff and at ss 0.665 V 0 C, ff 0.735 V 105 C; tx bench slews of
-       every code at each corner. pvtdet bench at tt, ss, ff: codes 1/1, 0/0, 3/3 with margins of 13.8 % or more. At ff 0.735 V 105 C both detectors read 01 (margin 0.1 %), and with passives crossed against transistors the N margin falls to 4.1 % (ss) and 0.3 % (ff); there is no temperature inversion. The neighbouring codes give 5.21 V/ns falling at ss (code 001) and 8.98 V/ns rising at ff (code 001): inside 5 to 9 with no spare. Open items on the pending list.
+       every code at each corner. pvtdet bench at tt, ss, ff: codes 1/1, 0/0, 3/3 with margins of 13.8 % or more. At ff 0.735 V 105 C both detectors read 01 (margin 0.1 %; 1.8 / 0.3 % on the W13 lines, run of 2026-12-21), and with passives crossed against transistors the N margin falls to 4.1 % (ss) and 0.3 % (ff); there is no temperature inversion. The neighbouring codes give 5.21 V/ns falling at ss (code 001) and 8.98 V/ns rising at ff (code 001): inside 5 to 9 with no spare. Open items on the pending list.
    * - R7
      - VREF and the strobe serve the byte but were budgeted and proven on one DQ.
      - medium
@@ -326,6 +326,26 @@ from the checks; *low* costs time or clarity.
      - Logic case closed_eye_eight_words (count_words 8, the byte's count forced to 128 on every
        checked word): no point passes, no eye, safe codes. Logic bench in the CI run of commit 21bdef6: pass. On the unfixed logic 46 points passed and VREF 38, strobe 31 were
        trained.
+   * - W13
+     - A detector reading that stops training. With every wire load doubled at ss the N long tap
+       still held the last launch's level at the next sample while the short tap had not been
+       reached, so ncode read 10, the model bench stopped and no lane ran at ss. Any reset slower
+       than 1.5 times the launch leaves such a range of slow lines; the first cut's ran at 1.07
+       (N) and 1.26 (P) times.
+     - high
+     - One reset device a stage, sized so that the reset wave runs 1.6 (P, 1 fin) and 2 (N, 2
+       fins) times as fast as the launch at every corner. A launch that has not reached a tap by
+       about 1.5 periods is cleared on the way, so a line past the slow end reads 00. The P taps
+       moved out to y45 / y64 (the line runs 7 to 10 % faster) and the N long tap to y62. The fast
+       end has no such hazard and has no bench case.
+     - pvtdet bench, which now checks each launch's code against its taps' arrivals and runs a
+       case past the slow end with the detectors at 0.45 V (slow_end_pcode, slow_end_ncode, an
+       error on 10). `signoff sim benches/blocks.toml pvtdet --corner tt,ss,ff` of 2026-12-21:
+       codes 1/1, 0/0, 3/3, margins 15.2 / 14.2, 21.7 / 19.5 and 15.0 / 13.8 % (first cut 13.8 /
+       13.8, 19.4 / 17.6, 14.8 / 13.8), idle 0.04, 0.58 and 0.02 uA; slow end 0 / 0 at every
+       corner, where the first cut reads ncode 10 at tt. At ss with every wire load doubled: 0 / 0,
+       margins 45.1 / 43.5 %, both long taps cleared before the launch reaches them. make
+       wireload2 is not yet run on the fixed detectors (pending datasheet-doubled-wire-loads).
    * - L1
      - Found by the review of the logic: a centring that finds no eye stores its safe codes with
        the valid bit set, so STATUS bit 8 reports a trained set.

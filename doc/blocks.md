@@ -114,3 +114,41 @@ string is open and no current flows. VREF stays on in idle.
 The string's output resistance at the top codes and the decoupling set the full-scale settling, and
 the same capacitor sets the kick. A passive string under the 100 uA bound cannot meet both budgets at
 ss and ff at once (see Design failures).
+
+## pvtdet_p and pvtdet_n
+
+Each detector is a delay line of equal stages that the 500 MHz detector clock launches on its rising
+edge. Two flops sample the line at a short and a long tap on the falling edge, 1 ns later. A stage is
+a weak stack of three 1-fin devices (PMOS in pvtdet_p, NMOS in pvtdet_n) that moves its inner node on
+the launch, one reset device of the other type that restores it, and a minimum restoring inverter.
+The weak stack sets the launch's speed, so the line follows one device type at each corner. A tap
+that the launch has passed by the sample reads 1, which gives a thermometer code: 00 at the slow
+corner (no tap reached), 01 at the typical corner (the short tap only) and 11 at the fast corner.
+The outputs are low while en = 0, and the line then rests in its reset state.
+
+The clock's falling edge sends a reset wave down the line behind the launch. A launch's level can
+still sit on a tap at the next launch's sample only if the tap's reset comes more than one period
+after the sample while the launch reached the tap within one and a half periods, that is if the
+reset runs slower than 1.5 times the launch. The reset device is therefore sized so that the reset
+runs faster than that at every corner (about 1.6 times the launch in pvtdet_p and 2 times in
+pvtdet_n). The launched pulse narrows along the line and dies where the reset catches it, so a line
+slower than the slow boundary reads 00 however slow it is. The first cut reset each stage through a
+stack of two 1-fin devices, which ran at 1.07 (N) and 1.26 (P) times the launch: with every wire
+load doubled at ss the N long tap still held the last launch's level at the next sample, and ncode
+read 10 (design review W13).
+
+A faster reset shortens the line's reach. At ss the pulse still reaches pvtdet_n's long tap about
+100 ps wide, so that its margin can be measured. A 2-fin reset in pvtdet_p ran 2.2 times as fast
+as the launch and, with every wire load doubled at ss, cleared it by stage 36, so pvtdet_p keeps
+1 fin. With every wire load doubled at ss both long taps are cleared before the launch reaches
+them, and they read as not arrived.
+
+| detector | stages | short tap | long tap | reset device |
+|---|---|---|---|---|
+| pvtdet_p | 65 | y45 | y64 | NMOS, 1 fin |
+| pvtdet_n | 63 | y45 | y62 | PMOS, 2 fins |
+
+Each tap sits midway, in margin, between the two corners that bound it: tt and ss for the short tap,
+tt and ff for the long one. With 1-fin resets in pvtdet_p the line runs 7 to 10 % faster than with
+the first cut's stacks (a stage's input drives one reset gate in place of two), and faster at ff
+than at ss, so its taps moved out by 4 and 6 stages and gained margin.

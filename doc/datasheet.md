@@ -83,9 +83,11 @@ both, so it sits at four times in the 2x runs. Each cell gives the figure and, i
 margin to the nearer limit. Rows whose figure is not built yet are left out.
 
 At 2x the PVT detectors read one corner slower (tt reads slow, ff typical), and the logic loads that
-corner's slew code. Every binding row holds at tt and ff. At ss the P detector's long tap is not
-found within the launch and ncode reads 10, so the model bench stops and no lane runs ("failed" in
-the table, pending datasheet-doubled-wire-loads).
+corner's slew code. Every binding row holds at tt and ff. At ss the first cut's N detector read 10,
+so the model bench stopped and no lane ran ("failed" in the table). The detectors now read their slow
+end code there (design review W13): the pvtdet bench at ss with every wire load doubled reads 00 / 00
+(pvtdet_p and pvtdet_n below). The ss column waits for a `make wireload2` run on the fixed detectors
+(pending datasheet-doubled-wire-loads).
 
 | row | limit | corner | 1x wire load | 2x wire load |
 |---|---|---|---|---|
@@ -386,18 +388,51 @@ The settling is measured from the operating point with en = 0, where leakage hol
 with the comparator clock stopped as the ZQ FSM keeps it. The FSM waits 260 cycles (0.52 us) after
 zq_en before its first probe.
 
-## pvtdet_p and pvtdet_n (bench `pvtdet`; 45 and 47 devices)
+## pvtdet_p and pvtdet_n (bench `pvtdet`; 44 and 46 devices)
 
 Codes are 2*code1 + code0 (0 slow, 1 typical, 3 fast); the margin is the smaller distance of the two
-taps from the sample instant, in % of the tap's delay. Runs: `signoff sim benches/blocks.toml
-pvtdet --corner tt|ss|ff`, 2026-12-20, at the bench's 1 ps step. The model bench runs the deck to
-its first measured launch at a 4 ps step, which moves the margins by up to 3.2 points (ff, N: 10.6 %
-in the model table above).
+taps from the sample instant, in % of the tap's delay. A tap that the launch does not reach within
+the period (the reset clears the launch first) reads as not arrived and enters the margin at the end
+of the period. Runs: `signoff sim benches/blocks.toml pvtdet --corner tt,ss,ff --out build/pvt1`,
+2026-12-21, at the bench's 1 ps step, on the bench before its 20 ps boundary allowance (a tap that
+close to the sample may read either way), which no tap of these runs comes near. The model bench runs the deck to its first measured launch at a
+4 ps step, which moves the margins by up to 3 points. The model table above is from the first
+cut's lines (14.8 / 15.1, 19.8 / 18.1 and 12.1 / 10.6 %). On the new lines the model bench's pvt
+step gives 16.4 / 15.5, 22.1 / 20.0 and 12.2 / 10.9 % at tt, ss and ff, with the same codes
+(development runs `python3 benches/model.py --only pvt --out build/model_pvt_C` on the netlist of
+build/pvt1, 2026-12-21, 39 to 45 CPU-s each).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | codes P / N | 1 / 1 | 0 / 0 | 3 / 3 |
-| P short / long tap after the launch, sample instant (ps) | 834.7 / 1172.7, 1010.6 | 1257.9 / 1774.9, 1014.5 | 623.9 / 878.6, 1008.4 |
-| N short / long tap after the launch, sample instant (ps) | 843.0 / 1172.1, 1010.5 | 1230.7 / 1716.8, 1014.3 | 636.1 / 886.2, 1008.3 |
-| margin to a code boundary, P / N (% of delay) | 13.8 / 13.8 | 19.4 / 17.6 | 14.8 / 13.8 |
-| supply at 500 MHz / idle (uA) | 37.8 / 0.10 | 38.0 / 0.62 | 41.5 / 0.07 |
+| P short / long tap after the launch, sample instant (ps) | 843.5 / 1192.1, 1010.4 | 1295.0 / 1838.6, 1014.3 | 619.2 / 877.0, 1008.3 |
+| N short / long tap after the launch, sample instant (ps) | 860.1 / 1177.7, 1010.5 | 1259.4 / 1730.7, 1014.3 | 645.9 / 886.1, 1008.3 |
+| margin to a code boundary, P / N (% of delay) | 15.2 / 14.2 | 21.7 / 19.5 | 15.0 / 13.8 |
+| supply at 500 MHz / idle (uA) | 38.3 / 0.04 | 38.2 / 0.58 | 42.1 / 0.02 |
+| past the slow end (detectors at 0.45 V): codes P / N | 0 / 0 | 0 / 0 | 0 / 0 |
+
+The first cut's lines gave margins of 13.8 / 13.8, 19.4 / 17.6 and 14.8 / 13.8 % and idle currents
+of 0.10, 0.62 and 0.07 uA at tt, ss and ff (runs of 2026-12-20). With the detectors at 0.45 V the
+short taps are reached 1439 (P) and 1417 ps (N) after the launch at ff, after the sample, and not
+within the period at tt and ss. The first cut's lines read ncode 10 at tt there (Design failures,
+PVT detectors).
+
+Beyond the locked corners the same bench ran at three more points, each a corner of a configuration
+under build/ that includes benches/blocks.toml: ss with every wire load doubled (wload 0.3 fF),
+ss models at 0.665 V 0 C, and ff models at 0.735 V 105 C. Runs: `signoff sim build/pvt_w2.toml
+pvtdet --corner ss_w2,ff_hot,ss_cold --out build/pvt_w2`, 2026-12-21, on the bench before its
+boundary allowance, and ff 0.735 V 105 C again on the final bench (`--corner ff_hot --out
+build/pvt_ffhot`, the figures below). The first ff 0.735 V 105 C run flagged the N code against its
+long tap, which arrived 3.4 ps before the sample instant and was not taken by the flop.
+
+| point | codes P / N | short / long tap, P (ps) | short / long tap, N (ps) | sample (ps) | margin P / N (%) |
+|---|---|---|---|---|---|
+| ss, every wire load doubled | 0 / 0 | 1855.0 / not reached | 1802.9 / not reached | 1017.8 | 45.1 / 43.5 |
+| ss models, 0.665 V 0 C | 0 / 0 | 1113.4 / 1578.5 | 1125.1 / 1544.6 | 1013.1 | 9.0 / 10.0 |
+| ff models, 0.735 V 105 C | 1 / 1 | 727.0 / 1027.5 | 732.9 / 1005.7 | 1009.1 / 1009.0 | 1.8 / 0.3 |
+
+With every wire load doubled at ss both long taps are cleared before the launch reaches them, and
+the short taps arrive 837 and 785 ps after the sample. At ff 0.735 V 105 C the long taps
+sit at the sample (P 1.8 %, N 0.3 % of their delay), and both detectors read 01, the typical code
+(pending pvtdet-passive-spread; there is no temperature inversion, so ff at 0 C stays the fast
+extreme).

@@ -578,6 +578,33 @@ figure of the kept line below is from those runs.
   benches/blocks.toml; a plain ngspice copy of that ss deck run to 12.8 ns with each tap's launch and
   reset crossings printed. The committed lines' crossed figures are the plain ngspice runs above,
   and their doubled wire load run is `make wireload2` at commit a0641ba.
+- **A launch's level left on a tap at the next sample (design review W13).** Symptom: with every
+  wire load doubled at ss, ncode read 10 on every launch, and the P long tap was found after the
+  next launch, so the pvtdet bench printed no margin and the model bench stopped. Cause: each
+  stage's reset, two 1-fin devices in series, ran only 1.07 (N) and 1.26 (P) times as fast as the
+  launch (per stage at ss with doubled loads: N launch 38.5 ps and reset 35.8 ps, P 42.4 and
+  33.6 ps). The N long tap was reached 2447 ps after its launch and reset 3272 ps after it, so it
+  still held that launch's level at the next launch's sample, 3018 ps after it, while the short
+  tap (1751 ps) had not been reached: 10. A tap holds the last launch's level at a sample only if
+  its reset comes more than a period after the sample while the launch reached it within one and a
+  half periods, so any reset slower than 1.5 times the launch leaves a range of slow lines that
+  read a wrong code (01 or 11 as well, once the short tap falls in it). Fix: one reset device a
+  stage, sized so that the reset wave runs more than 1.5 times as fast as the launch at every
+  corner: 1 fin in pvtdet_p (1.59, 1.60 and 1.69 times at ff, tt and ss), 2 fins in pvtdet_n
+  (1.98 to 2.1 times). One fin in pvtdet_n gave 1.47 to 1.49 times, and two in pvtdet_p ran 2.2
+  times and, with doubled wire loads at ss, cleared the launch by stage 36, short of any use for a
+  long tap at ss. The launched pulse now dies where the
+  reset catches it, so a slower line reads 00. The P line runs 7 to 10 % faster with one reset
+  gate a stage input, and its taps moved from y41 / y58 to y45 / y64 (65 stages); the N long tap
+  moved from y63 to y62 (63 stages). The pvtdet bench now takes a tap's arrival past any pulse
+  that ends before the sample (the last launch's), counts a tap not reached within the period as
+  not arrived, checks every code against its taps, and runs a case past the slow end with the
+  detectors at 0.45 V. Runs: plain ngspice copies of the bench deck printing every stage's launch
+  and reset crossings, at ss with doubled wire loads (both versions), at tt, ss and ff, and at tt
+  with the detectors at 0.45 V, where the first cut reads ncode 10 (its N long tap reached 2487 ps
+  after the launch and reset 3255 ps after it) and the new lines read 00; then `signoff sim
+  benches/blocks.toml pvtdet --corner tt,ss,ff` and the doubled-load and crossed runs named in the
+  datasheet.
 
 ## Logic
 
@@ -809,8 +836,10 @@ The lane bench, with its model steps, was run at tt, ss and ff with wload double
 - **ss does not run.** Symptom: at ss a long tap arrives after the next launch (the
   measure finds no crossing before 7 ns) and ncode reads 10, so the model bench stops before the
   logic and no lane runs. Cause: the same slowing, on the slowest corner, pushes the long tap past
-  the 2 ns launch period. Open, with pvtdet-passive-spread (the gate-loaded lines recorded under PVT
-  detectors read 10 as well). Runs: `make wireload2` at commits a0641ba and 40c0560
+  the 2 ns launch period, and the first cut's reset was too slow to clear it before the next
+  sample. Fixed in the detectors (PVT detectors, a launch's level left on a tap): the pvtdet bench
+  at ss with doubled wire loads reads 00 / 00. The table's ss column waits for the next `make
+  wireload2` run. Runs: `make wireload2` at commits a0641ba and 40c0560
   (build/wireload2/lanes/spec/lane/ss_w2/pvtdet.log: the P detector's long tap measure finds no
   crossing, and ncode reads 10).
 
