@@ -348,10 +348,10 @@ def run_zq(runner, vdd):
 def run_pvt(runner):
     names = ("pcode", "ncode", "p_margin_pct", "n_margin_pct")
     # The model reads the codes of the first launch after the two warm-up launches (the bench's
-    # launches 3 and 4 check that the code holds, and its idle run measures idle current, which the
-    # model does not use). The codes need no 1 ps step: the taps sit 13 % or more of their delay
+    # launches 3 and 4 check that the code holds, and its idle run and slow-end case measure what
+    # the model does not use). The codes need no 1 ps step: the taps sit 13 % or more of their delay
     # from the sample instant, and a 4 ps bound moves the margins by up to about 3 points (ff:
-    # 12.1 / 10.6 % against 14.8 / 13.8 % on the pvtdet bench's 1 ps step), so the printed margins
+    # 12.2 / 10.9 % against 15.0 / 13.8 % on the pvtdet bench's 1 ps step), so the printed margins
     # are not the block's; the pvtdet bench's are.
     found = run_block_bench(runner, "pvtdet", "pvtdet_tb.sp", names,
                             settings=(("tran 1p 11n 0 1p uic", f"tran 1p 7n 0 {PVT_TMAX} uic"),
@@ -647,8 +647,8 @@ def dqs_windows(codes):
     drops en, sets its code and raises en again while the strobe runs on. It starts 25 ps before
     a rising edge of the source and measures the pulse after the one that reaches the RX pad about
     170 ps in, so the first edges after a code change or the mark are not measured. It lasts for
-    the slowest corner's line delay at its code plus the falling half of the strobe (checked after
-    the run).
+    the slowest line's delay at its code (ss with every wire load doubled) plus the falling half of
+    the strobe (checked after the run).
     """
     t_first = 300e-12
     t_mark = t_first + (DQS_GAP + 5) * TDQS + 200e-12
@@ -662,7 +662,7 @@ def dqs_windows(codes):
 
 
 def dqs_bound(code):
-    return 0.50e-9 + 3.2e-12 * code
+    return 0.60e-9 + 3.6e-12 * code
 
 
 def pwl_levels(changes, level0, vdd):

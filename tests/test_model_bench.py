@@ -301,7 +301,7 @@ def test_dqs_figures_known_answer():
 
 
 def test_dqs_figures_slow_line_refused():
-    col, windows, t_first = synthetic_dqs(147 * PS, lambda c: (530 + 4.0 * c) * PS, 0.0)
+    col, windows, t_first = synthetic_dqs(147 * PS, lambda c: (630 + 4.4 * c) * PS, 0.0)
     with pytest.raises(mb.BenchError, match="slower than the window allows|no clock edge"):
         mb.dqs_figures(col, windows, t_first, 0.7)
 
