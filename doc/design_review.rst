@@ -341,10 +341,10 @@ from the checks; *low* costs time or clarity.
        the old stand-in answered 1 and the case expected 63 (Design failures).
      - Logic cases zq_resistor_tracking (tt at 228, 240 and 252 ohm: trips and codes equal to the
        model's search, no error bit, codes higher at the smaller resistor), zq_open and zq_short
-       on 0 and infinite resistors, train_tt/ss/ff against the model's search. Logic bench on the
-       new model (development run of 2026-12-21): 19 cases, 0 failures. With the pull-up probe's
-       reload deleted from dq_zq (a scratch copy): train_tt/ss/ff, the resistor cases and every
-       case that trains fail; at tt the pull-down lands on 23 against 27, and at 228 / 240 / 252
+       on 0 and infinite resistors, train_tt/ss/ff against the model's search. Logic bench in the CI
+       run of commit 23f6440: 19 cases, 0 failures (tt: codes 30 / 32, 26 / 27 and 23 / 24 at 228,
+       240 and 252 ohm). With the pull-up probe's reload deleted from dq_zq (a scratch copy):
+       train_tt/ss/ff, the resistor cases and every case that trains fail; at tt the pull-down lands on 23 against 27, and at 228 / 240 / 252
        ohm its trips are 4 to 5 codes low.
    * - W6
      - The model's pad ignored the driver codes: decide() took only the VREF and strobe codes, so
@@ -359,10 +359,11 @@ from the checks; *low* costs time or clarity.
        reads data (every sequencer step but ZQ and PVT, and at rest on a valid set). One tx run
        more a corner, about 50 CPU-s.
      - Model tests test_a_changed_code_changes_the_pad (the other set's VOL 20 mV lower shows at
-       the pad), test_decide_takes_the_logic_codes and test_a_code_set_with_no_measured_edge_is_
-       refused. zq_open and zq_short now carry 512 error-free bits a DQ on the typical ZQ codes'
-       own edges. The W5 scratch copy above stops on "no measured edge for the codes zpu 26 zpd
-       23".
+       the pad), test_decide_takes_the_logic_codes and
+       test_a_code_set_with_no_measured_edge_is_refused. zq_open and zq_short now carry 512
+       error-free bits a DQ on the typical ZQ codes' own edges (logic bench in the CI run of
+       commit 23f6440: pass). The W5 scratch copy above stops on "no measured edge for the codes
+       zpu 26 zpd 23".
    * - W14
      - A good ZQ pin flagged as broken: the spread bound was 2 x 4 = 8 codes, and twice the
        stated offset is 9.4 codes at ss, so the computed comparator gives a spread of 9 at ss at
@@ -371,8 +372,7 @@ from the checks; *low* costs time or clarity.
      - ZQ_BOUND resets to 6, a bound of 12 codes: 9.4 codes of offset and two of quantisation.
      - Logic case zq_resistor_steps (ss and ff at 238 to 242 ohm in steps of 0.5 ohm, the ZQ step
        alone): trips and codes equal to the model's search and no error bit at all 18 points
-       (spread 8 or 9 at ss, 3 or 4 at ff). Logic bench on the new model (development run of
-       2026-12-21): pass.
+       (spread 8 or 9 at ss, 3 or 4 at ff). Logic bench in the CI run of commit 23f6440: pass.
    * - W9
      - The strobe path drifts after training. dqsrx and dqsdly at the trained code are 3 to 9 UI
        that the DQ side does not match, and a resume keeps the codes: at ss the trained code moves
@@ -388,7 +388,9 @@ from the checks; *low* costs time or clarity.
        commit 59e1367: at ss (code 29, margin 23.6 ps) +0.25 ps/C and -0.90 ps/mV at the corner, so
        cooling by 43 C or a supply step of 12.7 mV (down) or 13.7 mV (up) uses half the margin, and
        +35 mV, inside the supply range, moves 28.5 ps; at tt (code 32) +79 C or -31 mV; at ff (code
-       116) +79 C, and no supply step within 35 mV. The script's parsing and arithmetic:
+       116) +79 C, and no supply step within 35 mV. With the margins of the CI run of commit
+       23f6440 (the same codes; ff's margin 41.6 ps) the stored runs give +83 C at ff and the
+       same steps at tt and ss. The script's parsing and arithmetic:
        tests/test_strobe_drift.py, pass.
    * - W13
      - A detector reading that stops training. With every wire load doubled at ss the N long tap
@@ -408,8 +410,10 @@ from the checks; *low* costs time or clarity.
        codes 1/1, 0/0, 3/3, margins 15.2 / 14.2, 21.7 / 19.5 and 15.0 / 13.8 % (first cut 13.8 /
        13.8, 19.4 / 17.6, 14.8 / 13.8), idle 0.04, 0.58 and 0.02 uA; slow end 0 / 0 at every
        corner, where the first cut reads ncode 10 at tt. At ss with every wire load doubled: 0 / 0,
-       margins 45.1 / 43.5 %, both long taps cleared before the launch reaches them. make
-       wireload2 is not yet run on the fixed detectors (pending datasheet-doubled-wire-loads).
+       margins 45.1 / 43.5 %, both long taps cleared before the launch reaches them. ``make
+       wireload2`` on commit 23f6440 (with the strobe table's longer windows, Design failures):
+       the lane runs at tt, ss and ff with every wire load doubled, 0 PRBS7 errors, every binding
+       row met (ss: eye 163.3 mV / 0.602 UI, model eye error 16.4 %, detectors 00 / 00).
    * - L1
      - Found by the review of the logic: a centring that finds no eye stores its safe codes with
        the valid bit set, so STATUS bit 8 reports a trained set.

@@ -29,7 +29,7 @@ whose wires carry the pad current and the largest gate loads, has twice the esti
 every local net (`2*wload*cscale`), standing for the drawn and extracted leg. Every other block
 keeps the estimate of one wire load a net (wload, 0.15 fF at every corner, scaled by cscale).
 
-## Model bench and lane by corner (CI run of commit 21bdef6)
+## Model bench and lane by corner (CI run of commit 23f6440)
 
 Bench `model`
 
@@ -37,11 +37,13 @@ Bench `model`
 |---|---|---|---|
 | ZQ trip codes, pull-up straight / swapped | 28 / 23 | 61 / 53 | 10 / 7 |
 | ZQ trip codes, pull-down straight / swapped | 25 / 29 | 53 / 60 | 8 / 11 |
+| ZQ trip codes of the model's computed comparator at 240 ohm, pull-up straight / swapped | 28 / 23 | 61 / 53 | 10 / 7 |
+| ZQ trip codes of the model's computed comparator at 240 ohm, pull-down straight / swapped | 25 / 29 | 53 / 60 | 8 / 11 |
 | ZQ codes the logic loaded, pull-up / pull-down | 26 / 27 | 57 / 57 | 9 / 10 |
 | driver pull-up / pull-down impedance at VDDQ/2 (ohm) | 39.49 / 39.31 | 39.81 / 39.55 | 39.17 / 38.64 |
 | termination at VDDQ/2 (ohm) | 59.23 | 59.72 | 58.75 |
 | PVT detector codes P / N (0 slow, 1 typical, 3 fast) | 1 / 1 | 0 / 0 | 3 / 3 |
-| detector margin to a code boundary, P / N (% of delay) | 14.8 / 15.1 | 19.8 / 18.1 | 12.1 / 10.6 |
+| detector margin to a code boundary, P / N (% of delay) | 16.4 / 15.5 | 22.1 / 20.0 | 12.2 / 10.9 |
 | slew code the logic loaded, vgn / vgp (segment 3..1) | 001 / 001 | 111 / 111 | 000 / 000 |
 | TX-pad slew rise / fall, logic's code (V/ns) | 7.34 / 6.17 | 6.27 / 6.56 | 8.43 / 7.12 |
 | TX-pad slew rise / fall, typical code (V/ns) | 7.34 / 6.17 | 5.35 / 4.92 | 9.37 / 7.81 |
@@ -52,32 +54,34 @@ Bench `model`
 | DQS channel copy, source to RX pad (ps) | 149.9 | 151.6 | 148.0 |
 | DQS pad to clk_r at strobe code 0 / 128 (ps) | 283.3 / 486.3 | 416.6 / 767.1 | 205.3 / 320.9 |
 | strobe table: out_f - out_r error, worst code (ps) | -3.0 | -4.3 | -2.6 |
-| VREF / strobe codes the logic trained | 36 / 32 | 36 / 29 | 40 / 116 |
-| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.717 | 217.3 / 0.794 |
-| model strobe to eye centre (ps) | -0.1 | -12.1 | -3.2 |
+| VREF / strobe codes the logic trained | 36 / 32 | 36 / 29 | 38 / 116 |
+| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.717 | 217.3 / 0.797 |
+| model strobe to eye centre (ps) | -0.1 | -12.2 | -1.3 |
 | model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.460 | 0.416 | 0.514 |
-| CPU of the model steps (s) | 607 | 655 | 680 |
+| CPU of the model steps (s) | 592 | 638 | 670 |
 
-The VREF kick row comes from development runs of the model bench's vref step alone on commit
-b673049 (`python3 benches/model.py --only vref` with the CI run's header and cells at each corner).
-The peak from rest starts from the strobe gate's idle state, with the falling-edge slicers parked
-decided. Every other row is from the CI run of commit 21bdef6.
+The ZQ trip codes are the zqcal block's own transistor search at 240 ohm, and the rows below them
+are the model's computed comparator at 240 ohm, which the logic trains against. The peak from rest
+of the VREF kick starts from the strobe gate's idle state, with the falling-edge slicers parked
+decided. The model bench also measures the driver's edges at the typical ZQ codes 25 and 26 with
+the logic's slew code, which a ZQ error loads (no slew figure: at ss that set's falling TX pad
+dwells on the far end's reflection over a UI).
 
 Bench `lane`
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
-| RX-pad eye height (mV) / width at the trained VREF (UI) | 208.9 / 0.803 | 184.1 / 0.677 | 232.6 / 0.808 |
-| trained VREF at the slicers (mV) | 509.7 | 484.4 | 554.0 |
-| strobe to eye centre, lane / model (ps) | -13.0 / -0.1 | -18.7 / -12.1 | -10.5 / -3.2 |
-| sample margin, time (ps) / voltage with the stated offset (mV) | 37.2 / 72.8 | 23.6 / 44.4 | 40.0 / 77.5 |
-| model eye error: worst / height / width / centre (%) | 12.8 / 3.3 / 1.0 / 12.8 | 7.8 / 5.8 / 5.9 / 7.8 | 7.2 / 6.6 / 1.7 / 7.2 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 208.9 / 0.803 | 184.1 / 0.677 | 232.7 / 0.832 |
+| trained VREF at the slicers (mV) | 509.7 | 484.4 | 544.6 |
+| strobe to eye centre, lane / model (ps) | -13.0 / -0.1 | -18.7 / -12.2 | -10.4 / -1.3 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 37.2 / 72.8 | 23.6 / 44.4 | 41.6 / 86.9 |
+| model eye error: worst / height / width / centre (%) | 12.8 / 3.3 / 1.0 / 12.8 | 7.8 / 5.8 / 5.9 / 7.8 | 8.7 / 6.6 / 4.2 / 8.7 |
 | energy at 8.0 Gb/s, termination included (pJ/bit) | 0.454 | 0.417 | 0.503 |
 | energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.048 / 0.314 / 0.006 / 0.086 | 0.042 / 0.293 / 0.005 / 0.077 | 0.058 / 0.341 / 0.007 / 0.097 |
 | 1010 duty cycle at the RX pad (%) | 56.4 | 50.2 | 59.4 |
 | ck0 to TX pad (ps) | 143.9 | 185.0 | 120.9 |
-| CPU of the transistor lane (s) | 768 | 704 | 798 |
+| CPU of the transistor lane (s) | 675 | 580 | 686 |
 
 ## Strobe drift after training
 
@@ -93,10 +97,12 @@ trained time margin.
 |---|---|---|---|---|---|---|---|
 | tt | 32 | 37.2 | 331.6 | +0.28 (+0.30) | -0.54 (-0.64) | +79 C (cooling to 0 C moves 7.4 ps) | -31 mV (+35 mV moves 17.1 ps) |
 | ss | 29 | 23.6 | 493.7 | +0.25 (+0.42) | -0.90 (-1.05) | -43 C | -12.7 mV, +13.7 mV |
-| ff | 116 | 40.0 | 310.0 | +0.28 (+0.28) | -0.45 (-0.52) | +79 C | none within 35 mV (17.4 ps at -35 mV, 14.2 at +35) |
+| ff | 116 | 41.6 | 310.0 | +0.28 (+0.28) | -0.45 (-0.52) | +83 C | none within 35 mV (17.4 ps at -35 mV, 14.2 at +35) |
 
-Run: `make drift` on commit ea40d86, codes and margins from the CI run of commit 59e1367 (its
-lanes' trained_dqsdly, trained_zpu and sample_margin_ps). Each point is one run of the bench
+Run: `make drift` on commit ea40d86, with the codes and margins of the CI run of commit 59e1367
+(its lanes' trained_dqsdly, trained_zpu and sample_margin_ps). The CI run of commit 23f6440 trained
+the same strobe and ZQ codes with the same margins at tt and ss and 41.6 ps at ff (40.0 before), so
+the table was made again from the stored runs with its margins (`scripts/strobe_drift.py --no-sim`). Each point is one run of the bench
 `strobe_drift` through the sign-off header and netlist: the model bench's DQS chain (40 ohm source,
 pads, channel copies, termination at the trained ZQ code) with the code held from the start, the
 delay averaged over the 4th to 6th pulses after a left-out pulse (those three agree within 0.16 ps).
@@ -119,74 +125,73 @@ needs a strobe delay referenced to the clock, which is beyond the specification.
 
 ## Every wire load doubled
 
-Each row of the model and the lane at the estimated wire load (1x: the CI run of commit 40c0560)
-and with wload doubled on every net (2x: `make wireload2 BASE=build/signoff/coolant_dq` on the clean
-clone of that CI run, 2026-12-20, which reused its 1x lanes). drvleg carries twice the estimate in
-both, so it sits at four times in the 2x runs. Each cell gives the figure and, in brackets, its
-margin to the nearer limit. Rows whose figure is not built yet are left out.
+Each row of the model and the lane at the estimated wire load (1x: the CI run of commit 23f6440)
+and with wload doubled on every net (2x: `make wireload2 BASE=<that CI run>` on commit 23f6440,
+2026-12-21, which reused its 1x lanes). drvleg carries twice the estimate in both, so it sits at
+four times in the 2x runs. Each cell gives the figure and, in brackets, its margin to the nearer
+limit. Rows whose figure is not built yet are left out.
 
-At 2x the PVT detectors read one corner slower (tt reads slow, ff typical), and the logic loads that
-corner's slew code. Every binding row holds at tt and ff. At ss the first cut's N detector read 10,
-so the model bench stopped and no lane ran ("failed" in the table). The detectors now read their slow
-end code there (design review W13): the pvtdet bench at ss with every wire load doubled reads 00 / 00
-(pvtdet_p and pvtdet_n below). The ss column waits for a `make wireload2` run on the fixed detectors
-(pending datasheet-doubled-wire-loads).
+At 2x the PVT detectors read one corner slower at tt (slow) and at ff (typical), and the logic
+loads that corner's slew code; at ss they read their slow end code (00 / 00, the detectors of
+design review W13). Every binding row holds at tt, ss and ff. The thinnest are the model eye error
+at ss (16.4 %, limit 20) and the slew at ff (8.89 V/ns rising, limit 9). Of the stretch rows, the
+duty cycle misses at ss (47.5 %) and ff, and the uncompensated slew misses at ss.
 
 | row | limit | corner | 1x wire load | 2x wire load |
 |---|---|---|---|---|
 | prbs7_errors_tt | <= 0 bits | tt | 0 (+0) | 0 (+0) |
 | prbs7_errors | <= 0 bits | tt | 0 (+0) | 0 (+0) |
-| prbs7_errors | <= 0 bits | ss | 0 (+0) | failed |
+| prbs7_errors | <= 0 bits | ss | 0 (+0) | 0 (+0) |
 | prbs7_errors | <= 0 bits | ff | 0 (+0) | 0 (+0) |
 | prbs7_bits | >= 127 bits | tt | 127 (+0) | 127 (+0) |
-| prbs7_bits | >= 127 bits | ss | 127 (+0) | failed |
+| prbs7_bits | >= 127 bits | ss | 127 (+0) | 127 (+0) |
 | prbs7_bits | >= 127 bits | ff | 127 (+0) | 127 (+0) |
-| eye_height_ss | >= 70 mV | ss | 183.9 (+114) | failed |
-| eye_width_ss | >= 0.5 UI | ss | 0.7165 (+0.216) | failed |
-| energy_8g | <= 1.3 pJ/bit | tt | 0.4537 (+0.846) | 0.4746 (+0.825) |
-| model_eye_error | <= 20 % | tt | 12.79 (+7.21) | 8.725 (+11.3) |
-| model_eye_error | <= 20 % | ss | 7.146 (+12.9) | failed |
-| model_eye_error | <= 20 % | ff | 7.18 (+12.8) | 9.375 (+10.6) |
+| eye_height_ss | >= 70 mV | ss | 184.1 (+114) | 163.3 (+93.3) |
+| eye_width_ss | >= 0.5 UI | ss | 0.6773 (+0.177) | 0.6017 (+0.102) |
+| energy_8g | <= 1.3 pJ/bit | tt | 0.4537 (+0.846) | 0.4745 (+0.826) |
+| model_eye_error | <= 20 % | tt | 12.79 (+7.21) | 7.636 (+12.4) |
+| model_eye_error | <= 20 % | ss | 7.784 (+12.2) | 16.44 (+3.56) |
+| model_eye_error | <= 20 % | ff | 8.676 (+11.3) | 9.639 (+10.4) |
 | ron_pu | >= 36 .. <= 44 Ohm | tt | 39.49 (+3.49) | 39.49 (+3.49) |
-| ron_pu | >= 36 .. <= 44 Ohm | ss | 39.81 (+3.81) | failed |
+| ron_pu | >= 36 .. <= 44 Ohm | ss | 39.81 (+3.81) | 39.81 (+3.81) |
 | ron_pu | >= 36 .. <= 44 Ohm | ff | 39.17 (+3.17) | 39.17 (+3.17) |
 | ron_pd | >= 36 .. <= 44 Ohm | tt | 39.31 (+3.31) | 39.31 (+3.31) |
-| ron_pd | >= 36 .. <= 44 Ohm | ss | 39.55 (+3.55) | failed |
+| ron_pd | >= 36 .. <= 44 Ohm | ss | 39.55 (+3.55) | 39.55 (+3.55) |
 | ron_pd | >= 36 .. <= 44 Ohm | ff | 38.64 (+2.64) | 38.64 (+2.64) |
 | rtt | >= 54 .. <= 66 Ohm | tt | 59.23 (+5.23) | 59.23 (+5.23) |
-| rtt | >= 54 .. <= 66 Ohm | ss | 59.72 (+5.72) | failed |
+| rtt | >= 54 .. <= 66 Ohm | ss | 59.72 (+5.72) | 59.72 (+5.72) |
 | rtt | >= 54 .. <= 66 Ohm | ff | 58.75 (+4.75) | 58.75 (+4.75) |
 | slew_rise | >= 5 .. <= 9 V/ns | tt | 7.337 (+1.66) | 8.095 (+0.905) |
-| slew_rise | >= 5 .. <= 9 V/ns | ss | 6.268 (+1.27) | failed |
+| slew_rise | >= 5 .. <= 9 V/ns | ss | 6.268 (+1.27) | 5.876 (+0.876) |
 | slew_rise | >= 5 .. <= 9 V/ns | ff | 8.435 (+0.565) | 8.885 (+0.115) |
 | slew_fall | >= 5 .. <= 9 V/ns | tt | 6.167 (+1.17) | 7.403 (+1.6) |
-| slew_fall | >= 5 .. <= 9 V/ns | ss | 6.558 (+1.56) | failed |
+| slew_fall | >= 5 .. <= 9 V/ns | ss | 6.558 (+1.56) | 6.285 (+1.28) |
 | slew_fall | >= 5 .. <= 9 V/ns | ff | 7.123 (+1.88) | 7.595 (+1.4) |
-| duty_1010 | >= 48 .. <= 52 % (stretch) | tt | 56.38 (-4.38, missed) | 49.58 (+1.58) |
-| duty_1010 | >= 48 .. <= 52 % (stretch) | ss | 50.24 (+1.76) | failed |
-| duty_1010 | >= 48 .. <= 52 % (stretch) | ff | 59.37 (-7.37, missed) | 54.54 (-2.54, missed) |
-| energy_8g_stretch | <= 1 pJ/bit (stretch) | tt | 0.4537 (+0.546) | 0.4746 (+0.525) |
-| eye_height | >= 70 mV (stretch) | tt | 208.9 (+139) | 215.8 (+146) |
-| eye_height | >= 70 mV (stretch) | ss | 183.9 (+114) | failed |
-| eye_height | >= 70 mV (stretch) | ff | 232.6 (+163) | 240.3 (+170) |
-| eye_width | >= 0.5 UI (stretch) | tt | 0.8029 (+0.303) | 0.7004 (+0.2) |
-| eye_width | >= 0.5 UI (stretch) | ss | 0.7165 (+0.216) | failed |
-| eye_width | >= 0.5 UI (stretch) | ff | 0.8079 (+0.308) | 0.7627 (+0.263) |
+| duty_1010 | >= 48 .. <= 52 % (stretch) | tt | 56.38 (-4.38, missed) | 49.96 (+1.96) |
+| duty_1010 | >= 48 .. <= 52 % (stretch) | ss | 50.23 (+1.77) | 47.46 (-0.54, missed) |
+| duty_1010 | >= 48 .. <= 52 % (stretch) | ff | 59.37 (-7.37, missed) | 54.56 (-2.56, missed) |
+| energy_8g_stretch | <= 1 pJ/bit (stretch) | tt | 0.4537 (+0.546) | 0.4745 (+0.526) |
+| eye_height | >= 70 mV (stretch) | tt | 208.9 (+139) | 215.1 (+145) |
+| eye_height | >= 70 mV (stretch) | ss | 184.1 (+114) | 163.3 (+93.3) |
+| eye_height | >= 70 mV (stretch) | ff | 232.7 (+163) | 239.8 (+170) |
+| eye_width | >= 0.5 UI (stretch) | tt | 0.8029 (+0.303) | 0.7726 (+0.273) |
+| eye_width | >= 0.5 UI (stretch) | ss | 0.6773 (+0.177) | 0.6017 (+0.102) |
+| eye_width | >= 0.5 UI (stretch) | ff | 0.832 (+0.332) | 0.7989 (+0.299) |
 | slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | tt | 7.337 (+1.66) | 6.822 (+1.82) |
-| slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | ss | 5.352 (+0.352) | failed |
+| slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | ss | 5.352 (+0.352) | 4.825 (-0.175, missed) |
 | slew_rise_uncomp | >= 5 .. <= 9 V/ns (stretch) | ff | 9.372 (-0.372, missed) | 8.885 (+0.115) |
 | slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | tt | 6.167 (+1.17) | 5.92 (+0.92) |
-| slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | ss | 4.921 (-0.0795, missed) | failed |
+| slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | ss | 4.921 (-0.0795, missed) | 4.595 (-0.405, missed) |
 | slew_fall_uncomp | >= 5 .. <= 9 V/ns (stretch) | ff | 7.81 (+1.19) | 7.595 (+1.4) |
-| sample_margin_time | >= 12.5 ps (stretch) | tt | 37.21 (+24.7) | 27.48 (+15) |
-| sample_margin_time | >= 12.5 ps (stretch) | ss | 28.92 (+16.4) | failed |
-| sample_margin_time | >= 12.5 ps (stretch) | ff | 40 (+27.5) | 33.91 (+21.4) |
-| sample_margin_volt | >= 10 mV (stretch) | tt | 72.76 (+62.8) | 57.7 (+47.7) |
-| sample_margin_volt | >= 10 mV (stretch) | ss | 56.5 (+46.5) | failed |
-| sample_margin_volt | >= 10 mV (stretch) | ff | 77.52 (+67.5) | 77.03 (+67) |
-| strobe_model_error | <= 20 % | tt | 12.79 (+7.21) | 8.725 (+11.3) |
-| strobe_model_error | <= 20 % | ss | 7.146 (+12.9) | failed |
-| strobe_model_error | <= 20 % | ff | 7.18 (+12.8) | 9.375 (+10.6) |
+| sample_margin_time | >= 12.5 ps (stretch) | tt | 37.21 (+24.7) | 33.72 (+21.2) |
+| sample_margin_time | >= 12.5 ps (stretch) | ss | 23.59 (+11.1) | 23.14 (+10.6) |
+| sample_margin_time | >= 12.5 ps (stretch) | ff | 41.64 (+29.1) | 39.18 (+26.7) |
+| sample_margin_volt | >= 10 mV (stretch) | tt | 72.76 (+62.8) | 67.58 (+57.6) |
+| sample_margin_volt | >= 10 mV (stretch) | ss | 44.35 (+34.4) | 40.05 (+30.1) |
+| sample_margin_volt | >= 10 mV (stretch) | ff | 86.9 (+76.9) | 89.87 (+79.9) |
+| strobe_model_error | <= 20 % | tt | 12.79 (+7.21) | 7.636 (+12.4) |
+| strobe_model_error | <= 20 % | ss | 7.784 (+12.2) | 14.98 (+5.02) |
+| strobe_model_error | <= 20 % | ff | 8.676 (+11.3) | 9.639 (+10.4) |
 
 ## Logic layout (bench `flow`)
 
@@ -198,32 +203,33 @@ convergence. Every figure carries a 5 % derate. The script then times the routed
 block in one OpenROAD session for each corner. It is the sign-off's `flow` bench, and
 `make layout` runs it on its own.
 
-The figures come from the CI run of commit 21bdef6 (bench `flow`, 2026-12-21). The same logic and
-configuration in the development run flowF gave the same figures to the last digit.
+The figures come from the CI run of commit 23f6440 (bench `flow`, 2026-12-21). Against the CI run
+of commit 21bdef6 only the ZQ spread bound's reset value changed in the logic (4 to 6), and the
+placement moved with it.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack (ps) | 2.92 | 78.36 | >= 0 |
-| worst hold slack (ps) | 32.36 | 17.41 | >= 0 |
-| `d[*]` after ck0: latest at slow, earliest at fast (ps) | 223.38 | 86.13 | 30 to 300 (ser4's window) |
-| `rx_r` / `rx_f` at the capture flop after the firing edge: latest, earliest (ps) | 310.43 | 58.02 | |
-| `rx_r` / `rx_f` capture slack: setup at slow, hold at fast (ps) | 38.94 | 17.41 | >= 0 |
+| worst setup slack (ps) | 5.97 | 76.77 | >= 0 |
+| worst hold slack (ps) | 32.52 | 14.39 | >= 0 |
+| `d[*]` after ck0: latest at slow, earliest at fast (ps) | 224.98 | 86.42 | 30 to 300 (ser4's window) |
+| `rx_r` / `rx_f` at the capture flop after the firing edge: latest, earliest (ps) | 251.24 | 58.58 | |
+| `rx_r` / `rx_f` capture slack: setup at slow, hold at fast (ps) | 95.38 | 14.39 | >= 0 |
 | derate, early and late (%) | 5 | 5 | >= 5 |
 | detailed-route violations after convergence | 0 | | 0 |
 
-The worst setup path at slow is in the strobe domain, the decode of the FIFO entry to write
-(`entry_write`) inside the 250 ps strobe period. The run took 65.5 CPU-minutes and 36.3 minutes on
-two cores beside the other benches of the sign-off, 43 CPU-minutes of it in the detailed router,
-whose first pass leaves about 2900 violations on ASAP7's lower layers and whose fourth ends with
-none. That is over the aim of about 20 CPU-minutes, and the planted flow fault runs it again
-(pending `flow-cpu`).
+In the CI run of commit 21bdef6 the worst setup path at slow was in the strobe domain, the decode
+of the FIFO entry to write (`entry_write`) inside the 250 ps strobe period (+2.92 ps); the worst
+path of this run was not read. The run took 59.0 CPU-minutes and 32.2 minutes on two cores beside
+the other benches of the sign-off (65.5 and 36.3 in the run of commit 21bdef6), 44.8 CPU-minutes of
+it in the detailed router, whose passes leave 2857, 194, 67 and then no violations. That is over the aim of about 20 CPU-minutes, and the planted flow
+fault runs it again (pending `flow-cpu`).
 
 The flow's synthesis gives 11,638 cells and 1,906 flops (13,003 and 2,407 in the first cut).
 Half and full adders are left to the gate mapping, because the resizer's hold repair crashes on
 their outputs (Design failures, Logic after the clock and strobe-domain rework). The strobe domain
 (capture, shift, word counter, write pointer and the FIFO entries' gate enables) holds 171 flops
 for the byte, and the four FIFO entries 512 more, each clocked once a word. The plot shows the routed block without the supply
-grid (`python3 scripts/plot_layout.py --odb` on that CI run's 6_final.odb).
+grid (`python3 scripts/plot_layout.py --odb` on the 6_final.odb of the CI run of commit 23f6440).
 
 ![Routed dq_ctrl](img/layout_dq_ctrl.png)
 

@@ -887,10 +887,16 @@ The lane bench, with its model steps, was run at tt, ss and ff with wload double
   logic and no lane runs. Cause: the same slowing, on the slowest corner, pushes the long tap past
   the 2 ns launch period, and the first cut's reset was too slow to clear it before the next
   sample. Fixed in the detectors (PVT detectors, a launch's level left on a tap): the pvtdet bench
-  at ss with doubled wire loads reads 00 / 00. The table's ss column waits for the next `make
-  wireload2` run. Runs: `make wireload2` at commits a0641ba and 40c0560
+  at ss with doubled wire loads reads 00 / 00, and after the fix below `make wireload2` on commit
+  23f6440 ran the whole lane at ss with every binding row met. Runs: `make wireload2` at commits a0641ba and 40c0560
   (build/wireload2/lanes/spec/lane/ss_w2/pvtdet.log: the P detector's long tap measure finds no
   crossing, and ncode reads 10).
+- **The strobe table's windows were too short at ss.** Symptom: on the fixed detectors the model
+  bench at ss with doubled wire loads read 00 / 00 and then stopped on "dqs code 0: the measured
+  strobe ends after its window (4.048 ns > 4.000 ns)". Cause: the windows of the strobe-table run
+  were sized for the slowest locked corner at the estimated wire load (0.50 ns plus 3.2 ps a
+  code). Fix: 0.60 ns plus 3.6 ps a code, 9 % more simulated time in that run. Runs: `make
+  wireload2` on commit 5ea2749 (ss_w2, stopped), then on commit 23f6440.
 
 ## Crossed corners (make crossed)
 
