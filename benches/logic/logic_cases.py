@@ -35,7 +35,6 @@ PRBS_ON, START, INJECT, CLEAR = 1 << 2, 1 << 8, 1 << 9, 1 << 10
 ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
 ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
 CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
-ZQ_BOUND_LSB = 6             # the register's reset value
 RX_TIMEOUT_CYCLES = 40       # the register's reset value
 SCAN_RESET = 0x4482          # count_words 4, VREF step 4, strobe step 8, min_pass 2
 
@@ -46,7 +45,7 @@ DQSRX_WAIT = 10
 
 # Training sequencer states (rtl/dq_train.sv)
 TRAIN_IDLE, TRAIN_ZQ, TRAIN_PVT, TRAIN_CENTRE = 0, 1, 2, 3
-ZQ_BOUND_CYCLES = 2000       # clk_out cycles from a start to the end of the ZQ sequence
+ZQ_SEQUENCE_CYCLES = 2000    # clk_out cycles from a start to the end of the ZQ sequence
 
 # CYCLE BOUNDS (clk_out cycles)
 TRAIN_BOUND = 20000
@@ -374,7 +373,7 @@ async def calibrate_case(dut, corner):
         await bench.reset()
         await bench.write(CTRL, MODE_FULL | PRBS_ON | START)
         await bench.wait_until(lambda: int(dut.dut.u_train.state.value) == TRAIN_CENTRE,
-                               "the ZQ and PVT steps did not end", ZQ_BOUND_CYCLES)
+                               "the ZQ and PVT steps did not end", ZQ_SEQUENCE_CYCLES)
         got = bench.codes()
     finally:
         bench.stop()
@@ -454,12 +453,12 @@ async def zq_sequence(bench):
     dut = bench.dut
     zq = dut.dut.u_zq
     await bench.write(CTRL, MODE_FULL | PRBS_ON | START)
-    for _ in range(ZQ_BOUND_CYCLES):
+    for _ in range(ZQ_SEQUENCE_CYCLES):
         await RisingEdge(dut.clk_out)
         if int(zq.done.value):
             break
     else:
-        raise AssertionError(f"the ZQ sequence did not end within {ZQ_BOUND_CYCLES} cycles")
+        raise AssertionError(f"the ZQ sequence did not end within {ZQ_SEQUENCE_CYCLES} cycles")
     await ReadOnly()
     trip_pu, trip_pd = int(zq.trip_pu.value), int(zq.trip_pd.value)
     return {"zpu": int(zq.zpu.value), "zpd": int(zq.zpd.value),
