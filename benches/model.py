@@ -16,6 +16,7 @@ sys.path.insert(0, ROOT)
 from model import bench_timing as timing  # noqa: E402
 from model import measure as ms  # noqa: E402
 from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
+from model.params import ZQ_CODES, tx_codes as tx_set_key  # noqa: E402
 from model.zq import ZqPin  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -38,7 +39,6 @@ TYPICAL_VG = (1, 0, 0)
 
 ZQ_SPAN = 3                  # codes measured each side of the trip codes
 ZQ_TRIP_TOLERANCE = 1        # computed against transistor trip codes at 240 ohm
-CODES = 64
 PVT_TMAX = "4p"              # the pvtdet run's maximum step
 DQS_TMAX = "2p"              # the DQS run's maximum step
 DQS_CODES = (0, 7, 8, 16, 32, 64, 128)   # code 0, the three low bits together, each higher bit
@@ -258,7 +258,7 @@ def zq_tables(figures, pu_codes, pd_codes, vdd):
 def cmp_reads(kind):
     """Echo lines of the comparator tables: the leg current at every code, from the sweep's vector."""
     lines = []
-    for c in range(CODES):
+    for c in range(ZQ_CODES):
         lines += [f"let cur = i(Vleg)[{c}]", f'echo "cmp_{kind}_i_c{c} = $&cur"']
     return "\n".join(lines)
 
@@ -270,7 +270,7 @@ def cmp_tables(figures):
     for side, sign in (("pu", 1.0), ("pd", -1.0)):
         rows = []
         for way in ("s", "w"):
-            row = [sign * figures[f"cmp_{side}_{way}_i_c{c}"] for c in range(CODES)]
+            row = [sign * figures[f"cmp_{side}_{way}_i_c{c}"] for c in range(ZQ_CODES)]
             if min(row) <= 0:
                 raise BenchError(f"zq comparator tables: the {side} leg carries no current at "
                                  f"some code")
@@ -315,7 +315,7 @@ def run_zq(runner, vdd):
         **{f"{side.upper()}_{way}_READ": cmp_reads(f"{side}_{tag}")
            for side in ("pu", "pd") for way, tag in (("STRAIGHT", "s"), ("SWAPPED", "w"))}))
     names = [f"cmp_{side}_{way}_i_c{c}" for side in ("pu", "pd") for way in ("s", "w")
-             for c in range(CODES)]
+             for c in range(ZQ_CODES)]
     currents = read_figures(runner.run("zqcmp", text), names, "benches/model/zqcmp.sp")
     section = {"offset_v": offset, "cmp_v": [float(v) for v in thresholds],
                **cmp_tables(currents), "pu_trip": pu, "pd_trip": pd,
@@ -1306,9 +1306,6 @@ def provisional_codes(params, args):
     found = ZqPin(params["zq"]).calibrate()
     return {"zpu": found["zpu"], "zpd": found["zpd"]}
 
-
-def tx_set_key(tx):
-    return (tx["zpu"], tx["zpd"], tuple(tx["vg"]["vgn"]), tuple(tx["vg"]["vgp"]))
 
 
 if __name__ == "__main__":

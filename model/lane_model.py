@@ -92,12 +92,7 @@ class ByteLane:
 
         # DATA PATH
         # One edge set for each measured code set; the parameter file's own tx is the default.
-        self.tx_sets = {}
-        for tx in [p["tx"]] + list(p.get("tx_sets", [])):
-            key = tx_key(tx)
-            if key in self.tx_sets:
-                raise ValueError(f"tx_sets: the codes {describe_codes(key)} are measured twice")
-            self.tx_sets[key] = TxEdges(tx)
+        self.tx_sets = {tx_key(tx): TxEdges(tx) for tx in [p["tx"]] + list(p.get("tx_sets", []))}
         self.tx_default = tx_key(p["tx"])
         self._use_tx(self.tx_default)
         self.skew = np.asarray(p["byte"]["skew_s"], dtype=float)

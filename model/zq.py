@@ -1,7 +1,5 @@
 import math
 
-CODES = 64
-OPEN = math.inf
 SHORT = 0.0
 
 
@@ -48,12 +46,8 @@ class ZqPin:
         low = 0
         for bit in range(5, -1, -1):
             probe = low + (1 << bit) - 1
-            answer = self.cmp(sel, swap, code_pu if sel else probe, probe)
-            if bit:
-                low += answer << bit
-            else:
-                return low + answer
-        raise AssertionError("unreachable")
+            low += self.cmp(sel, swap, code_pu if sel else probe, probe) << bit
+        return low
 
     def calibrate(self):
         """Trip codes and the codes they give, as the logic's ZQ sequence reaches them."""
