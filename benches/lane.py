@@ -15,11 +15,22 @@ from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E40
 TCK = 4 * UI                 # ck0 period, 2 GHz quadrature clocks
 T0 = 100e-12                 # first ck0 rising edge starts here (mid-swing at T0 + 10 ps)
 TEDGE = 20e-12               # bench clock and data edges
-PREAMBLE = 16                # 1010... bits before the PRBS: settling, and the duty-cycle section
-DUTY_SKIP = 8                # preamble bits left out of the duty measurement (channel settling)
+QUIET = 10                   # DQ bits held high (a quiet POD line) before bit 0 of the burst
+PREAMBLE = 16                # 1010... bits that open the burst: settling, and the duty-cycle section
+DUTY_SKIP = 8                # of these, left out of the duty measurement (channel settling)
+STROBE_PREAMBLE = 8          # strobe edges before bit 0 (4 tCK, the longest DDR5 read preamble)
+STROBE_POSTAMBLE = 4         # strobe edges at least after the last bit (2 tCK)
 STATED_OFFSET = 15e-3        # slicer_r +15 mV, slicer_f -15 mV, as bench sources in series with inn
+FLOP = "DFFHQNx1_ASAP7_75t_L"   # the logic's capture flop (ports VSS VDD CLK D QN)
 BLOCKS = ("ser4", "predrv", "drvleg", "dqsrx", "dqsdly", "slicer", "vrefdac")
 CODE_KEYS = ("zpu", "zpd", "vgp", "vgn", "vref", "dqsdly")
+# The byte's other DQ pads, as the 14 dummy slicers see them: the model's predicted pad behind the
+# pad's source impedance, the channel's 45 ohm in parallel with the 60 ohm termination.
+PAD_SOURCE_OHM = 45.0 * 60.0 / (45.0 + 60.0)
+OTHER_DQ = 7
+REPLAY_STEP = 2e-12          # grid of the replayed pad waveform, before its flat parts are thinned
+REPLAY_TOL = 0.5e-3          # largest departure of the thinned PWL from that grid, V
+PAD_F = 200e-15 + 0.15e-15   # the pad cell's capacitance and wire load at cscale = 1
 # The stand-ins' own timing (bench test only): the strobe delay that centres their eye (from the
 # behavioural run of tests/test_lane_behav.py).
 BEHAV_DQSDLY = 72e-12
@@ -36,11 +47,35 @@ def prbs7(n, seed=0x7F):
 
 
 def bits_pattern(n_prbs):
-    """Preamble 1010..., then PRBS7, padded with PRBS7 to whole nibbles plus two spare nibbles."""
-    pre = [1 - (k % 2) for k in range(PREAMBLE)]
-    total = PREAMBLE + n_prbs
+    """A read burst on a quiet line: QUIET ones, then 1010... and PRBS7, then ones to whole nibbles
+    plus two spare nibbles."""
+    burst = [1 - (k % 2) for k in range(PREAMBLE)] + prbs7(n_prbs)
+    total = QUIET + len(burst)
     total += (-total) % 4 + 8
-    return pre + prbs7(total - PREAMBLE)
+    return [1] * QUIET + burst + [1] * (total - QUIET - len(burst))
+
+
+def strobe_slots(n_prbs):
+    """Slots of the strobe's first and last edge: STROBE_PREAMBLE edges before bit 0 of the burst
+    and at least STROBE_POSTAMBLE after its last bit, an even count so the pair ends where it
+    started (dqs_t low)."""
+    first = QUIET - STROBE_PREAMBLE
+    last = QUIET + PREAMBLE + n_prbs - 1 + STROBE_POSTAMBLE
+    last += (last - first + 1) % 2
+    return first, last
+
+
+def strobe_pwl(first, last, t_first, lo, hi):
+    """dqs_t as PWL text: low, edges k = 0 .. last - first at t_first + k UI (ramp starts), rising
+    first, then low."""
+    pts = [(0.0, lo)]
+    level = lo
+    for k in range(last - first + 1):
+        t = t_first + k * UI
+        new = hi if level == lo else lo
+        pts += [(t, level), (t + TEDGE, new)]
+        level = new
+    return " ".join(f"{t:.6e} {v}" for t, v in pts)
 
 
 def pwl(values, times, lo, hi):
@@ -58,9 +93,10 @@ def code_nets(value, width):
     return ["hi" if (value >> k) & 1 else "lo" for k in range(width)]
 
 
-def deck(args, bits, tstop, behav, c):
-    """The corner's whole lane deck as text, on the codes c."""
+def deck(args, bits, tstop, behav, c, replay):
+    """The corner's whole lane deck as text, on the codes c; replay is the dummy pads' PWL text."""
     name = {b: (b + "_behav" if b in behav else b) for b in BLOCKS}
+    flop = "dff_behav" if "slicer" in behav else FLOP
     drv = "drv_behav" if "drvleg" in behav else "drv"
     odt = "odt_behav" if "drvleg" in behav else "odt"
     vdd = "{vdd}"
@@ -89,7 +125,7 @@ def deck(args, bits, tstop, behav, c):
     a(f"Vrx vrx 0 {vdd}       $ the lane's two slicers")
     a(f"Vvref vvref 0 {vdd}   $ vrefdac, shared by the byte (counted /8)")
     a(f"Vdqs vdqs 0 {vdd}     $ DQS path: termination, dqsrx, dqsdly (counted /8)")
-    a(f"Vdum vdum 0 {vdd}     $ the 14 dummy slicers (not counted; their strobe load is)")
+    a(f"Vdum vdum 0 {vdd}     $ the 14 dummy slicers and their flops (not counted; their strobe load is)")
     a(f"Vctl hi 0 {vdd}       $ static code and enable levels from the logic")
     a("Vlo lo 0 0")
     # Clocks and data reach ser4 through drivers with the kit's cell sizes (the clock tree's and the
@@ -115,11 +151,14 @@ def deck(args, bits, tstop, behav, c):
     a("xchq pad_tx pad_rx channel")
     a("xpadr pad_rx vodt 0 pad")
     a(f"xodt pad_rx hi {zpu} vodt 0 {odt}")
-    a("* DQS: bench source behind 40 ohm, edge-aligned with DQ at the TX pad, through two channel copies")
-    # The DQS source leaves at a fixed time after ck0 at every corner (written once, read by the model)
-    tdqs = T0 + 10e-12 + TCK + DQS_LAUNCH - TEDGE / 2
-    a(f"Vdqst st 0 pulse(0 {vdd} {tdqs:.4e} {TEDGE:.1e} {TEDGE:.1e} {UI - TEDGE:.4e} {2*UI:.4e})")
-    a(f"Vdqsc sc 0 pulse({vdd} 0 {tdqs:.4e} {TEDGE:.1e} {TEDGE:.1e} {UI - TEDGE:.4e} {2*UI:.4e})")
+    a("* DQS: a read burst from a quiet strobe; bench source behind 40 ohm, edge-aligned with DQ at")
+    a("* the TX pad, through two channel copies")
+    # The DQS source's edges leave at a fixed time after ck0 at every corner (written once, read by
+    # the model). The pair is held quiet (dqs_t low, dqs_c high) from the operating point.
+    first, last = strobe_slots(args.bits)
+    t_first = T0 + 10e-12 + TCK + DQS_LAUNCH - TEDGE / 2 + first * UI
+    a(f"Vdqst st 0 pwl({strobe_pwl(first, last, t_first, 0, args.vdd)})")
+    a(f"Vdqsc sc 0 pwl({strobe_pwl(first, last, t_first, args.vdd, 0)})")
     a("Rst st dqst_tx 40")
     a("Rsc sc dqsc_tx 40")
     a("xpst dqst_tx vdqs 0 pad")
@@ -131,23 +170,32 @@ def deck(args, bits, tstop, behav, c):
     a(f"xodtt dqst_rx hi {zpu} vdqs 0 {odt}")
     a(f"xodtc dqsc_rx hi {zpu} vdqs 0 {odt}")
     a(f"xdqsrx dqst_rx dqsc_rx hi dqs_cmos vdqs 0 {name['dqsrx']}")
+    # The logic raises the gate's enable one UI before the first preamble edge leaves the TX pad;
+    # the gate takes it on the first falling edge that reaches it, inside the preamble.
+    t_en = t_first - UI
+    a(f"Ven en_src 0 pwl(0 0 {t_en:.6e} 0 {t_en + TEDGE:.6e} {vdd})")
+    buf("en_src", "en", 2)
     inst = f" dly={BEHAV_DQSDLY:.4e}" if "dqsdly" in behav else ""
-    a(f"xdly dqs_cmos hi lo {dly} clk_r clk_f vdqs 0 {name['dqsdly']}{inst}")
-    a("Ccapr clk_r 0 2f   $ the logic's capture clock on each strobe phase (stand-in)")
-    a("Ccapf clk_f 0 2f")
+    a(f"xdly dqs_cmos en lo {dly} clk_r clk_f vdqs 0 {name['dqsdly']}{inst}")
     a("* VREF and the slicers; the stated 15 mV offsets as bench sources in series with inn")
     a(f"xvref {vref} hi vref vvref 0 {name['vrefdac']}")
     a("Voffr vref_r vref 15m")
     a("Vofff vref_f vref -15m")
     a(f"xslr pad_rx vref_r clk_r rx_r rx_rb vrx 0 {name['slicer']}")
     a(f"xslf pad_rx vref_f clk_f rx_f rx_fb vrx 0 {name['slicer']}")
-    a("Cqr rx_r 0 1f   $ capture flop input (stand-in)")
-    a("Cqf rx_f 0 1f")
-    a("* The byte's 14 other slicers: two copies of 7 times the size on VREF and the strobe, inputs from a copy of the pad")
-    a("Edum pad_dum 0 pad_rx 0 1")
+    a("* The logic's capture flops, each on its slicer's output and its strobe phase")
+    a(f"xcapr 0 vrx clk_r rx_r cap_r {flop}")
+    a(f"xcapf 0 vrx clk_f rx_f cap_f {flop}")
+    a(f"* The byte's other {2 * OTHER_DQ} slicers: two copies of {OTHER_DQ} times the size on VREF and the strobe.")
+    a(f"* Their pads replay the model's predicted DQ pad behind {OTHER_DQ} pad source impedances in parallel.")
+    a(f"Vrep rep_src 0 pwl({replay})")
+    a(f"Rrep rep_src pad_dum {PAD_SOURCE_OHM / OTHER_DQ:.4g}")
+    for k in range(OTHER_DQ):
+        a(f"xpadd{k} pad_dum vdum 0 pad")
     for k, ck in enumerate(("clk_r", "clk_f")):
-        a(f"xdum{k} pad_dum vref {ck} dq{k} dqb{k} vdum 0 {name['slicer']} m=7")
-        a(f"Cdq{k} dq{k} 0 7f")
+        a(f"xdum{k} pad_dum vref {ck} dq{k} dqb{k} vdum 0 {name['slicer']} m={OTHER_DQ}")
+        for j in range(OTHER_DQ):
+            a(f"xcapd{k}_{j} 0 vdum {ck} dq{k} capd{k}_{j} {flop}")
     vecs = ("v(pad_tx) v(pad_rx) v(clk_r) v(clk_f) v(rx_r) v(rx_f) v(vref) v(dqst_tx) v(dqsc_tx) "
             "i(vtx) i(vodt) i(vrx) i(vvref) i(vdqs)")
     a(".option klu   $ KLU: about 17 % faster than Sparse 1.3 on this deck (151 to 125 s, tt, 3 ns)")
@@ -163,6 +211,63 @@ def deck(args, bits, tstop, behav, c):
     a(".endc")
     a(".end")
     return "\n".join(L) + "\n", vecs.split()
+
+
+def strobe_edges(t, clk_r, clk_f, vmid):
+    """Every strobe edge in time order as (instant, phase): the rising vdd/2 crossings of clk_r
+    (phase 0) and of clk_f (phase 1), linearly interpolated."""
+    out = []
+    for phase, ck in enumerate((clk_r, clk_f)):
+        up = np.nonzero((ck[:-1] < vmid) & (ck[1:] >= vmid))[0]
+        out += [(t[i] + (vmid - ck[i]) * (t[i + 1] - t[i]) / (ck[i + 1] - ck[i]), phase) for i in up]
+    return sorted(out)
+
+
+def replay_pwl(params_path, codes, bits, t_origin, tstop):
+    """The model's predicted DQ pad on these codes as the dummy pads' source, PWL text.
+
+    The source sits behind the pads' source resistance and in front of their capacitance, so it
+    carries v + R C dv/dt: unloaded, the dummy pad node then follows the predicted pad itself.
+    """
+    from model.lane_model import ByteLane
+    from model.params import load_params
+    params = load_params(params_path)
+    lane = ByteLane(params)
+    lane.set_tx_codes(codes["zpu"], codes["zpd"], sum(b << k for k, b in enumerate(codes["vgn"])),
+                      sum(b << k for k, b in enumerate(codes["vgp"])))
+    t = np.arange(0.0, tstop - t_origin, REPLAY_STEP)
+    v = lane.pad_voltage(bits, t)
+    v = v + PAD_SOURCE_OHM * PAD_F * params["cscale"] * np.gradient(v, t)
+    # Every PWL corner is a breakpoint that cuts the solver's step, so only the corners that the
+    # waveform needs are kept.
+    keep = thin(t, v, REPLAY_TOL)
+    pts = [f"0 {v[0]:.5f}"] + [f"{t_origin + t[k]:.6e} {v[k]:.5f}" for k in keep]
+    return " ".join(pts)
+
+
+def thin(t, v, tol):
+    """Indices of the samples that a PWL needs to stay within tol of every sample: greedy, each kept
+    point as far on as the chord from the last one allows."""
+    keep, last, n = [0], 0, len(t)
+    while last < n - 1:
+        step = 1
+        # the longest chord from `last` that stays within tol, by doubling then bisection
+        def fits(end):
+            seg = slice(last, end + 1)
+            chord = v[last] + (v[end] - v[last]) * (t[seg] - t[last]) / (t[end] - t[last])
+            return np.max(np.abs(chord - v[seg])) <= tol
+        while last + 2 * step < n and fits(last + 2 * step):
+            step *= 2
+        lo, hi = last + step, min(last + 2 * step, n - 1)
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if fits(mid):
+                lo = mid
+            else:
+                hi = mid
+        last = hi if fits(hi) else lo
+        keep.append(last)
+    return keep
 
 
 def fail(msg):
@@ -218,7 +323,11 @@ def main():
     p.add_argument("--plot", default="eye.png", help="eye plot, written in the run folder")
     p.add_argument("--codes", help="JSON file of codes (zpu, zpd, vgp, vgn, vref, dqsdly) in place of "
                                    "the logic's, for the bench's own test and for development runs")
+    p.add_argument("--params", help="with --codes: the model's parameter file whose predicted pad the "
+                                    "dummy slicers' pads replay")
     args = p.parse_args()
+    if bool(args.codes) != bool(args.params):
+        fail("--codes and --params go together (the dummy pads replay the model's pad on those codes)")
     if args.bits < 127:
         fail("--bits must be at least 127 (one whole PRBS7 period)")
     behav = set(BLOCKS) if args.behav == "all" else {b for b in args.behav.split(",") if b}
@@ -239,12 +348,20 @@ def main():
     work = os.environ["SIGNOFF_DIR"]
 
     bits = bits_pattern(args.bits)
-    # Ends 1 ns after the last judged bit leaves ser4's slot: covers the TX latency (~110..150 ps), the
-    # channel (137 ps), the strobe path and the read of the last decision, at every corner.
-    tstop = T0 + 10e-12 + TCK + (PREAMBLE + args.bits) * UI + 1.0e-9
+    # Ends 1.2 ns after the strobe's last source edge: covers the channel (150 ps), a strobe path of
+    # up to 1 ns (ss at code 255 is 1.1 ns from the pad), and the read of the last decision, so the
+    # last strobe edge is in the waveform and counting back from it names every edge's slot.
+    slot0 = T0 + 10e-12 + TCK        # ck0 edge that starts slot 0 of nibble 0
+    burst = slice(QUIET, QUIET + PREAMBLE + args.bits)
+    prbs = slice(QUIET + PREAMBLE, burst.stop)
+    tstop = slot0 + DQS_LAUNCH + strobe_slots(args.bits)[1] * UI + 1.2e-9
     steps = None if args.codes else model_steps()
     codes = read_codes(args.codes) if args.codes else steps["codes"]
-    text, vecs = deck(args, bits, tstop, behav, codes)
+    try:
+        replay = replay_pwl(args.params or steps["params"], codes, bits, slot0, tstop)
+    except (OSError, ValueError, KeyError) as exc:
+        fail(f"the dummy pads' replay of the model's pad: {exc}")
+    text, vecs = deck(args, bits, tstop, behav, codes, replay)
     write_spiceinit(work)
     try:
         _, cpu = run_deck(work, "lane", text, "LANE_TRAN_DONE")   # time bound: the bench's minutes
@@ -261,22 +378,21 @@ def main():
     col = {v: d[:, k + 1] for k, v in enumerate(vecs)}
     vtx, vrx = col["v(pad_tx)"], col["v(pad_rx)"]
     n_all = len(bits) - 8            # the two spare nibbles at the end are not judged
-    prbs = slice(PREAMBLE, PREAMBLE + args.bits)
-    slot0 = T0 + 10e-12 + TCK        # ck0 edge that starts slot 0 of nibble 0
     try:
         # Where bit 0 starts at each pad: searched around the expected latency.
         t0_tx = ms.find_t0(t, vtx, UI, bits[:n_all], slot0, slot0 + 8 * UI)
         t0_rx = ms.find_t0(t, vrx, UI, bits[:n_all], t0_tx, t0_tx + 8 * UI)
         # Eye at the RX pad over the PRBS section (the preamble is settling).
         # Eye width at the trained VREF (the mean of the vref net over the PRBS section).
-        judged = (t >= t0_rx + PREAMBLE * UI) & (t <= t0_rx + (PREAMBLE + args.bits) * UI)
+        judged = (t >= t0_rx + prbs.start * UI) & (t <= t0_rx + prbs.stop * UI)
         vref_v = float(np.mean(col["v(vref)"][judged]))
-        mid = ms.eye(t, vrx, UI, t0_rx, bits[:PREAMBLE + args.bits], skip_bits=PREAMBLE)
-        ey = ms.eye(t, vrx, UI, t0_rx, bits[:PREAMBLE + args.bits], skip_bits=PREAMBLE, vref=vref_v)
-        # Duty cycle of the 1010 preamble at the RX pad, at the mid-level of the settled swing.
-        du = ms.duty(t, vrx, t0_rx + DUTY_SKIP * UI, t0_rx + PREAMBLE * UI, mid["vref"])
+        mid = ms.eye(t, vrx, UI, t0_rx, bits[:prbs.stop], skip_bits=prbs.start)
+        ey = ms.eye(t, vrx, UI, t0_rx, bits[:prbs.stop], skip_bits=prbs.start, vref=vref_v)
+        # Duty cycle of the burst's 1010 section at the RX pad, at the mid-level of the settled swing.
+        du = ms.duty(t, vrx, t0_rx + (burst.start + DUTY_SKIP) * UI, t0_rx + prbs.start * UI,
+                     mid["vref"])
         # Energy over the PRBS section, timed at the TX pad.
-        ta, tb = t0_tx + PREAMBLE * UI, t0_tx + (PREAMBLE + args.bits) * UI
+        ta, tb = t0_tx + prbs.start * UI, t0_tx + prbs.stop * UI
         e = {k: ms.energy(t, np.full_like(t, args.vdd), col[f"i({k})"], ta, tb, args.bits)
              for k in ("vtx", "vodt", "vrx", "vvref", "vdqs")}
     except ms.MeasureError as exc:
@@ -285,28 +401,40 @@ def main():
 
     # Decisions: each rising edge of clk_r (clk_f) makes slicer_r (slicer_f) decide the bit whose
     # RX-pad UI holds that instant; its q is read 0.8 UI later, before the slicer decides again.
-    errors, compared, offsets, volt_margins = 0, 0, [], []
+    # Every bit of the burst is compared, and a burst bit that no strobe edge samples is an error.
+    errors, compared, offsets, volt_margins, decided = 0, 0, [], [], set()
     vmid = args.vdd / 2
-    for clk, q, offset in (("v(clk_r)", "v(rx_r)", STATED_OFFSET), ("v(clk_f)", "v(rx_f)", -STATED_OFFSET)):
-        ck = col[clk]
-        up = np.nonzero((ck[:-1] < vmid) & (ck[1:] >= vmid))[0]
-        for i in up:
-            tc = t[i] + (vmid - ck[i]) * (t[i + 1] - t[i]) / (ck[i + 1] - ck[i])
-            k = int(np.floor((tc - t0_rx) / UI))
-            if not (prbs.start <= k < prbs.stop):
-                continue
-            tq = tc + 0.8 * UI
-            if tq > t[-1]:
-                fail("a decision falls after the end of the transient")
-            got = 1 if np.interp(tq, t, col[q]) > vmid else 0
-            errors += got != bits[k]
-            compared += 1
-            # The slicer's threshold is VREF plus its stated offset, at the decision instant.
-            v_pad = np.interp(tc, t, vrx) - np.interp(tc, t, col["v(vref)"]) - offset
-            volt_margins.append(v_pad if bits[k] else -v_pad)
-            offsets.append(tc - (t0_rx + k * UI) - ey["t_centre"])
-    if compared == 0:
+    first, last = strobe_slots(args.bits)
+    edges = strobe_edges(t, col["v(clk_r)"], col["v(clk_f)"], vmid)
+    # The last source edge makes the last strobe edge (the gate stays open), so counting back from
+    # it gives each strobe edge's source slot, and bit k - slot is the strobe path in whole UI.
+    shifts = []
+    phases = (("v(rx_r)", STATED_OFFSET), ("v(rx_f)", -STATED_OFFSET))
+    for j, (tc, phase) in enumerate(edges):
+        q, offset = phases[phase]
+        k = int(np.floor((tc - t0_rx) / UI))
+        if not (burst.start <= k < burst.stop):
+            continue
+        decided.add(k)
+        shifts.append(k - (last - (len(edges) - 1 - j)))
+        tq = tc + 0.8 * UI
+        if tq > t[-1]:
+            fail("a decision falls after the end of the transient")
+        got = 1 if np.interp(tq, t, col[q]) > vmid else 0
+        errors += got != bits[k]
+        compared += 1
+        if not (prbs.start <= k < prbs.stop):
+            continue
+        # The slicer's threshold is VREF plus its stated offset, at the decision instant.
+        v_pad = np.interp(tc, t, vrx) - np.interp(tc, t, col["v(vref)"]) - offset
+        volt_margins.append(v_pad if bits[k] else -v_pad)
+        offsets.append(tc - (t0_rx + k * UI) - ey["t_centre"])
+    if not volt_margins:
         fail("no slicer decision fell inside the PRBS section (strobe missing?)")
+    unsampled = sorted(set(range(burst.start, burst.stop)) - decided)
+    errors += len(unsampled)
+    if len(edges) > last - first + 1:
+        fail(f"{len(edges)} strobe edges from {last - first + 1} source edges")
     # DQS edges against the DQ bit boundaries at the TX pad (edge-aligned by construction at tt).
     xs, _ = ms.crossings(t, col["v(dqst_tx)"] - col["v(dqsc_tx)"], 0.0, ta, tb)
     if len(xs) < 8:
@@ -316,6 +444,12 @@ def main():
     out = {
         "prbs_errors": errors,
         "prbs_bits": compared,
+        "burst_bits": burst.stop - burst.start,
+        "burst_unsampled": len(unsampled),
+        "burst_first_sampled": min(decided) - burst.start if decided else -1,
+        "strobe_bit_shift": int(np.median(shifts)),
+        "strobe_bit_shift_spread": max(shifts) - min(shifts),
+        "strobe_edges_swallowed": (last - first + 1) - len(edges),
         "eye_height_mv": ey["height_v"] * 1e3,
         "eye_width_ui": ey["width_ui"],
         "energy_pj_bit": e_bit * 1e12,
@@ -329,7 +463,7 @@ def main():
         "dqs_dq_skew_ps": dqs_skew * 1e12,
         "tx_latency_ps": (t0_tx - slot0) * 1e12,
         "cpu_s": cpu,
-        "cpu_s_per_bit": cpu / (PREAMBLE + args.bits),   # a bit sent through the lane, preamble included
+        "cpu_s_per_bit": cpu / burst.stop,   # a bit sent through the lane, the quiet line included
     }
     strobe = float(np.median(offsets))
     out["eye_vref_mv"] = vref_v * 1e3
@@ -366,7 +500,7 @@ def plot_eye(path, t, v, t0, args, ey):
     import matplotlib.pyplot as plt
     xs, ys = [], []
     grid = np.arange(-0.5, 1.5, 1 / 200) * UI
-    for k in range(PREAMBLE, PREAMBLE + args.bits - 1):
+    for k in range(QUIET + PREAMBLE, QUIET + PREAMBLE + args.bits - 1):
         xs.append(grid)
         ys.append(np.interp(t0 + k * UI + grid, t, v))
     x, y = np.concatenate(xs) * 1e12, np.concatenate(ys) * 1e3

@@ -54,6 +54,7 @@ KICK_PATTERN = (1, 1, 0, 0, 1, 0, 0, 1)
 # noise, and .noise linearises about one operating point, which a clocked latch does not have.
 SLICER_NOISE_V_RMS = 1.5e-3
 SLICER_OFFSETS_V = (0.015, -0.015)
+CAPTURE_FLOP = "DFFHQNx1_ASAP7_75t_L"   # the logic's capture flop (ports VSS VDD CLK D QN)
 # The stated per-pin skew of the byte, DQ0..DQ7 (+-5 ps, a fixed spread, not drawn).
 BYTE_SKEW_S = (-1.4e-12, 5.0e-12, -3.6e-12, 0.7e-12, 3.6e-12, -5.0e-12, 2.1e-12, -0.7e-12)
 
@@ -489,7 +490,8 @@ def vref_ops():
 
 
 def slicer_loads(nets, netlist, vdd_net, precharged=False):
-    """Eight slicers on each of the given clock nets: one copy times 8 where the block allows it.
+    """Eight slicers on each of the given clock nets, one copy times 8 where the block allows it,
+    each output on the kit flop that captures it, clocked by the same net.
 
     With precharged, the StrongARM nodes of every slicer also get their precharge levels as node
     sets (the VREF run's operating points, with every clock low, failed at some codes without).
@@ -500,14 +502,14 @@ def slicer_loads(nets, netlist, vdd_net, precharged=False):
     for k, (inp, inn, clk) in enumerate(nets):
         if scaled:
             lines.append(f"xsl{k} {inp} {inn} {clk} q{k} qb{k} {vdd_net} 0 slicer m=8")
-            lines.append(f"Cq{k} q{k} 0 8f   $ capture flops (stand-in)")
             lines.append(f".nodeset v(q{k})=0 v(qb{k})={{vdd}}")
             if precharged:
                 lines.append(precharge_nodesets(f"xsl{k}"))
+            lines += [f"xcap{k}_{j} 0 {vdd_net} {clk} q{k} capq{k}_{j} {CAPTURE_FLOP}" for j in range(8)]
         else:
             for j in range(8):
                 lines.append(f"xsl{k}_{j} {inp} {inn} {clk} q{k}_{j} qb{k}_{j} {vdd_net} 0 slicer")
-                lines.append(f"Cq{k}_{j} q{k}_{j} 0 1f")
+                lines.append(f"xcap{k}_{j} 0 {vdd_net} {clk} q{k}_{j} capq{k}_{j} {CAPTURE_FLOP}")
                 lines.append(f".nodeset v(q{k}_{j})=0 v(qb{k}_{j})={{vdd}}")
                 if precharged:
                     lines.append(precharge_nodesets(f"xsl{k}_{j}"))

@@ -33,17 +33,29 @@ xdqsrx dqst_rx dqsc_rx hi dqs_cmos vdqs 0 dqsrx
 xdly dqs_cmos hi lo @CODE@ clk_r clk_f vdqs 0 dqsdly
 
 * STROBE LOADS
-* The byte's 16 slicers, 8 on each phase, with their inputs held at a decided level, and the
-* logic's capture clock on each phase.
+* The byte's 16 slicers, 8 on each phase, with their inputs held at a decided level, each on the
+* logic's capture flop clocked by its phase.
 Vinp sl_inp 0 0.55
 Vinn sl_inn 0 0.50
 xslr sl_inp sl_inn clk_r qr qbr vsl 0 slicer m=8
 xslf sl_inp sl_inn clk_f qf qbf vsl 0 slicer m=8
-Cqr qr 0 8f   $ capture flops (stand-in)
-Cqf qf 0 8f
+xcapr0 0 vsl clk_r qr capr0 DFFHQNx1_ASAP7_75t_L
+xcapr1 0 vsl clk_r qr capr1 DFFHQNx1_ASAP7_75t_L
+xcapr2 0 vsl clk_r qr capr2 DFFHQNx1_ASAP7_75t_L
+xcapr3 0 vsl clk_r qr capr3 DFFHQNx1_ASAP7_75t_L
+xcapr4 0 vsl clk_r qr capr4 DFFHQNx1_ASAP7_75t_L
+xcapr5 0 vsl clk_r qr capr5 DFFHQNx1_ASAP7_75t_L
+xcapr6 0 vsl clk_r qr capr6 DFFHQNx1_ASAP7_75t_L
+xcapr7 0 vsl clk_r qr capr7 DFFHQNx1_ASAP7_75t_L
+xcapf0 0 vsl clk_f qf capf0 DFFHQNx1_ASAP7_75t_L
+xcapf1 0 vsl clk_f qf capf1 DFFHQNx1_ASAP7_75t_L
+xcapf2 0 vsl clk_f qf capf2 DFFHQNx1_ASAP7_75t_L
+xcapf3 0 vsl clk_f qf capf3 DFFHQNx1_ASAP7_75t_L
+xcapf4 0 vsl clk_f qf capf4 DFFHQNx1_ASAP7_75t_L
+xcapf5 0 vsl clk_f qf capf5 DFFHQNx1_ASAP7_75t_L
+xcapf6 0 vsl clk_f qf capf6 DFFHQNx1_ASAP7_75t_L
+xcapf7 0 vsl clk_f qf capf7 DFFHQNx1_ASAP7_75t_L
 .nodeset v(qr)=0 v(qbr)={vdd} v(qf)=0 v(qbf)={vdd}
-Ccapr clk_r 0 2f   $ capture clock (stand-in)
-Ccapf clk_f 0 2f
 
 .option klu
 .control

@@ -15,7 +15,7 @@ LIMITS = ROOT / "signoff/coolant_dq.limits.toml"
 OUT = ROOT / "build/drift"
 LOCKED = ("tt", "ss", "ff")
 LANE_LOG = Path("spec/lane/{corner}/command.log")
-CELLS = ["pad", "drvleg", "dqsrx", "dqsdly", "slicer"]
+CELLS = ["pad", "drvleg", "dqsrx", "dqsdly", "slicer", "DFFHQNx1_ASAP7_75t_L"]
 
 TEMPS = (0, 25, 55, 85, 105)                    # C, at the corner's supply
 SUPPLY_STEPS = (-35, -20, -10, 0, 10, 20, 35)   # mV from the corner's supply, at its temperature

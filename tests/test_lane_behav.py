@@ -29,7 +29,9 @@ def run_lane(tmp_path, *extra):
                SIGNOFF_NETLIST=os.path.join(ROOT, "blocks", "pad.sp"),
                SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="behav")
     codes = os.path.join(ROOT, "tests", "cases", "lane", "codes_behav.json")
-    return subprocess.run([sys.executable, LANE, "--behav", "all", "--codes", codes, *extra], env=env,
+    params = os.path.join(ROOT, "model", "params", "tt.json")
+    return subprocess.run([sys.executable, LANE, "--behav", "all", "--codes", codes, "--params", params,
+                           *extra], env=env,
                           capture_output=True, text=True, timeout=600)
 
 
@@ -44,6 +46,11 @@ def test_behavioural_lane_carries_prbs7(tmp_path):
     f = figures(r.stdout)
     assert f["prbs_bits"] >= 127
     assert f["prbs_errors"] == 0
+    assert f["burst_unsampled"] == 0 and f["burst_first_sampled"] == 0
+    assert f["burst_bits"] == 16 + 127 and f["prbs_bits"] == f["burst_bits"]
+    # the stand-ins' strobe path is under 1 UI past the pad, and their gate swallows nothing
+    assert f["strobe_bit_shift"] == 1 and f["strobe_bit_shift_spread"] == 0
+    assert f["strobe_edges_swallowed"] == 0
     assert f["eye_height_mv"] > 70 and f["eye_width_ui"] > 0.5
     assert 45 < f["duty_pct"] < 55
     assert f["energy_pj_bit"] > 0

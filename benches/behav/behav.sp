@@ -90,14 +90,16 @@ Aout [dout] [out] bh_dac
 .ends dqsrx_behav
 
 * dqsdly: a fixed delay `dly` (the stand-in takes the delay as an instance parameter, not from the
-* code pins); out_r follows in, out_f its complement; en = 0 holds both low.
+* code pins); out_r follows in, out_f its complement; en = 0 holds out_r low and out_f high, the
+* block's idle levels, so opening the gate while in is low makes no edge.
 .subckt dqsdly_behav in en half code0 code1 code2 code3 code4 code5 code6 code7 out_r out_f vdd vss dly=100p
 .model bh_dly d_buffer(rise_delay={dly} fall_delay={dly})
 Ain [in en] [di den] bh_adc
 Adly di dd bh_dly
 Ainv dd ddb bh_inv
+Aenb den denb bh_inv
 Aar [dd den] dr bh_and
-Aaf [ddb den] df bh_and
+Aaf [ddb denb] df bh_or
 Aout [dr df] [out_r out_f] bh_dac
 .ends dqsdly_behav
 
@@ -135,3 +137,10 @@ xb gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vss vss vss vss vss vss pad vdd vss drv
 xc gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vss vss vss vss vss vss pad vdd vss drvleg_behav
 xd gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vss vss vss vss vss vss pad vdd vss drvleg_behav
 .ends odt_behav
+
+* the logic's capture flop (the kit cell's ports): its pins' load only
+.subckt dff_behav VSS VDD CLK D QN
+Cck CLK VSS 0.6f
+Cd D VSS 0.6f
+Rqn QN VSS 1meg
+.ends dff_behav

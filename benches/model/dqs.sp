@@ -39,13 +39,11 @@ xdly dqs_cmos en half code0 code1 code2 code3 code4 code5 code6 code7 clk_r clk_
 Vhalf half 0 0
 
 * STROBE LOADS
-* The byte's 16 slicers, 8 on each phase, with their inputs held at a decided level, and the
-* logic's capture clock on each phase.
+* The byte's 16 slicers, 8 on each phase, with their inputs held at a decided level, each on the
+* logic's capture flop clocked by its phase.
 Vinp sl_inp 0 0.55
 Vinn sl_inn 0 0.50
 @SLICERS@
-Ccapr clk_r 0 2f   $ capture clock (stand-in)
-Ccapf clk_f 0 2f
 
 .option klu
 .control

@@ -22,7 +22,7 @@ then carries PRBS7 through the channel on the codes that the logic found.
    pvtdet_p / pvtdet_n --pcode/ncode--> synchroniser, majority of 8             ^ clk_r / clk_f
    VREF and strobe centring, PRBS7, registers, mode control, idle and resume    |
  bench DQS source (40 ohm) ==two channel copies==> pads + odt --> dqsrx --> dqsdly (trained code)
- the byte's 14 other slicers load VREF and the strobe (two 7-fold copies, inputs from a copy of the pad)
+ the byte's 14 other slicers load VREF and the strobe (two 7-fold copies on a replay of the model's pad)
 ```
 
 Blocks, one subcircuit a file in `blocks/`: ser4 (quarter-rate 4:1 serialiser), predrv (non-overlap

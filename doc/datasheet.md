@@ -83,6 +83,19 @@ Bench `lane`
 | ck0 to TX pad (ps) | 143.9 | 185.0 | 120.9 |
 | CPU of the transistor lane (s) | 675 | 580 | 686 |
 
+The lane sends one read burst on a quiet line. DQ is held high for 10 UI, then carries 16 bits of
+1010 and 127 bits of PRBS7, and every bit of the burst is compared; a burst bit that no strobe edge
+samples counts as an error (burst_unsampled). The strobe pair is held quiet (dqs_t low) from the
+operating point, toggles a preamble of 8 edges (4 tCK) before bit 0 and at least 4 edges after the
+last bit, and the logic's gate enable rises 1 UI before the first preamble edge leaves the source,
+so the dqsdly gate opens on the first falling edge that reaches it. Strobe edge k samples bit k + n,
+where n is the strobe path in UI (about 2 at tt and ff and 4 at ss at the trained codes), so bit 0 is
+sampled by a preamble edge. The byte's 14 other slicers sit on VREF and the strobe as two 7-fold
+copies whose pads replay the model's predicted DQ pad on the logic's codes (a PWL source behind the
+pads' source resistance, 45 ohm of channel in parallel with 60 ohm of termination, divided by 7, and
+their 7 pad capacitances). Every slicer output, the dummies' included, drives the kit flop
+DFFHQNx1_ASAP7_75t_L that captures it, clocked by its strobe phase.
+
 ## Strobe drift after training
 
 The strobe path (dqsrx, then dqsdly at the trained code, loaded by the byte's 16 slicers) is 2.5 to

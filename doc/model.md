@@ -106,8 +106,8 @@ far. `pvt_codes()` returns the detector codes (pcode, ncode) of the corner.
 
 ## Eye and comparison with the transistor lane
 
-`ByteLane.eye(vref_code, dly_code)` sends the lane's pattern (16 bits of 1010, then PRBS7 of at least
-127 bits) on one DQ with no skew. It builds v(t) on a grid of UI/128 and measures it with the
+`ByteLane.eye(vref_code, dly_code)` sends the lane's burst (16 bits of 1010, then PRBS7 of at least
+127 bits, without the quiet line ahead of it) on one DQ with no skew. It builds v(t) on a grid of UI/128 and measures it with the
 project's measurements as the lane does: `find_t0` for the start of bit 0 at the RX pad, then `eye`
 over the PRBS section, at VREF[vref_code] or at the mid-level when no code is given. The lane
 measures its width at the mid-level, so the comparison passes no VREF code. It also returns
