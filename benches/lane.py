@@ -29,7 +29,7 @@ CODE_KEYS = ("zpu", "zpd", "vgp", "vgn", "vref", "dqsdly")
 PAD_SOURCE_OHM = 45.0 * 60.0 / (45.0 + 60.0)
 OTHER_DQ = 7
 REPLAY_STEP = 2e-12          # grid of the replayed pad waveform, before its flat parts are thinned
-REPLAY_TOL = 0.5e-3          # largest departure of the thinned PWL from that grid, V
+REPLAY_TOL = 1e-3            # largest departure of the thinned PWL from that grid, V
 PAD_F = 200e-15 + 0.15e-15   # the pad cell's capacitance and wire load at cscale = 1
 # The stand-ins' own timing (bench test only): the strobe delay that centres their eye (from the
 # behavioural run of tests/test_lane_behav.py).

@@ -414,6 +414,39 @@ from the checks; *low* costs time or clarity.
        wireload2`` on commit 23f6440 (with the strobe table's longer windows, Design failures):
        the lane runs at tt, ss and ff with every wire load doubled, 0 PRBS7 errors, every binding
        row met (ss: eye 163.3 mV / 0.602 UI, model eye error 16.4 %, detectors 00 / 00).
+   * - W12
+     - Ideal parts in the lane. An ideal VCVS copied the lane's pad onto the 14 dummy slicers'
+       inputs, and the capture flops and the logic's capture clock were 1 to 2 fF capacitors.
+     - medium
+     - The dummies' pads replay the model's predicted DQ pad on the logic's codes, a PWL source
+       behind the pads' source resistance (45 ohm of channel in parallel with 60 ohm of
+       termination, over 7) and in front of their 7 pad capacitances; the source carries
+       v + RC dv/dt so that the unloaded node follows the prediction. Every slicer output, the
+       dummies' included, drives the kit flop DFFHQNx1_ASAP7_75t_L, clocked by its strobe phase,
+       and those 8 flops a phase are the strobe's capture-clock load, also in the model bench's
+       strobe table and the drift bench. The lane deck holds no controlled source.
+     - tests/test_lane_burst.py (the replay against the model's pad and its RC lead, the thinning
+       within 1 mV, an unmeasured code set refused) and tests/test_lane_behav.py, pass. Lane at ss
+       on commit 803f84e with the codes of the CI run of commit 23f6440 (development run,
+       ``--codes``): 0 errors in 143 burst bits, eye 183.0 mV / 0.677 UI (184.1 / 0.677 before),
+       margins 24.2 ps / 45.0 mV (23.6 / 44.4). The kit flops cost about 40 % of the lane's CPU
+       and the replay about 15 % (4 ns scratch decks against capacitors and the old copy); the ss
+       lane took 1353 s against 580.
+   * - W15
+     - The first bits of a burst are sampled by no strobe edge. Strobe edge k samples DQ bit
+       k + n, n the strobe path in UI, while the lane's DQ and strobe ran from t = 0, so no bench
+       saw the bits at the start of a read.
+     - high
+     - The lane sends one read burst on a quiet line (DQ high for 10 UI, then the burst) and
+       starts the strobe from quiet (dqs_t low from the operating point) with a preamble of 8 edges
+       (4 tCK, the longest DDR5 read preamble) and a postamble of at least 4; the logic's gate
+       enable rises 1 UI before the first preamble edge. Every bit of the burst is compared, and a
+       bit that no edge samples is an error. The lane prints n (strobe_bit_shift, counted back from
+       the last source edge), the edges the gate swallowed and the first burst bit sampled.
+     - Lane at ss, development run above: every one of the 143 burst bits sampled and right
+       (burst_unsampled 0). tests/test_lane_behav.py: the stand-ins' lane samples bit 0 with
+       n = 1 and the strobe pattern's preamble and postamble are tested in
+       tests/test_lane_burst.py, pass.
    * - L1
      - Found by the review of the logic: a centring that finds no eye stores its safe codes with
        the valid bit set, so STATUS bit 8 reports a trained set.

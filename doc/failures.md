@@ -930,3 +930,17 @@ rscale and cscale 0.8, and ff models with rscale and cscale 1.2 (doc/crossed_cor
   datasheet gives the steps that use half the margin (12.7 mV down, 13.7 mV up, or cooling by 43 C
   at ss) and the host re-centres. Run: `make drift` on commit ea40d86, codes and margins from the CI
   run of commit 59e1367.
+
+## The lane from a quiet strobe (design review W12, W15)
+
+- **A strobe edge that no source edge made.** Symptom: the stand-ins' lane counted 157 strobe edges
+  from 156 source edges. Cause: the stand-in dqsdly held both outputs low while en was low, so
+  opening the gate with in low raised clk_f, an edge the transistor gate never makes (its out_f idles
+  high). Fix: the stand-in idles as the block does (out_r low, out_f high). Run:
+  tests/test_lane_behav.py on the first cut of the burst lane.
+- **The lane costs twice its CPU.** Symptom: the ss lane took 1353 s against 580 s on the same codes.
+  Cause: the 16 kit capture flops (about 40 % more CPU than 0.6 fF capacitors in 4 ns scratch decks)
+  and the replay's PWL corners, each a breakpoint that cuts the step (about 15 % against the old
+  ideal copy; a 2 ps grid gave 10,600 corners). Fix, in part: the replay is thinned to the corners
+  it needs within 1 mV (1,300 at ss). The flops stay, because the capture flop is the slicer's load.
+  Runs: the development lanes at ss of 2026-12-21 and the 4 ns scratch decks beside them.
