@@ -54,7 +54,7 @@ from the checks; *low* costs time or clarity.
      - dqsrx output low while disabled; dqsdly has a glitch-free enable; a fixed resume order ends
        with a FIFO reset before the checker starts.
      - dqsrx bench out_en0_max_mv; dqsdly bench runt_count; logic bench idle and resume case.
-       dqsrx out held low while disabled (first lane); the logic's resume order and fixed-latency compare are built, and the logic bench's rate and idle case runs over three reset phases: pass over three reset phases (codes unchanged, no retraining, error-free after resume). dqsdly after a quiet line: closed by the second attempt of V2 (the first pulse after 100 ns quiet whole and on time at every corner, project rows dqsdly_quiet_*).
+       dqsrx out held low while disabled (first lane); the logic's resume order and fixed-latency compare are built, and the logic bench's rate and idle case runs over three reset phases: pass over three reset phases (codes unchanged, no retraining, error-free after resume). dqsdly after a quiet line: closed by the second attempt of V2 on an ideal input (the first pulse after 100 ns quiet whole and on time at every corner); on the strobe chain (W10) the first data-carrying pulse is whole and on time from the RX pad, and its width row is pending.
    * - R6
      - PVT detector codes at boundaries and at the ends of the range.
      - medium
@@ -120,7 +120,7 @@ from the checks; *low* costs time or clarity.
      - high
      - Block fix, with a bench that checks the first pulse after 100 ns quiet at every corner. The
        logic changes the strobe code only with dly_en low.
-     - dqsdly bench at tt, ss, ff with its quiet-line case (100 ns gap, code changed inside it): the first pulse was lost at tt and ss and 76 ps late at ff, and the bench failed at ss. First attempt, plate ties, recorded and not kept: the first pulse stayed 4.9, 26.7 and 3.4 ps late at tt, ss and ff, because at ss the loaded nodes do not settle within a high phase. Second attempt, kept: each plate switch goes to the rail its node rests at, and the line has 32 stages at half the load each; out_f rests high while the gate is closed (Design failures, dqsdly after a quiet line). Project bench dqsdly_quiet (rows dqsdly_quiet_dly_err, _width_err, _swing, _glitch): first against eighth pulse 0.0 / 0.1, 0.3 / 0.4 and 0.2 / 0.2 ps (delay / width) at tt, ss and ff, 0.1 / 0.2 at ss 0 C, swing 101 %; no runt and no unpaired edge in the dqsdly bench at tt, ss, ff and ss 0 C (development runs of 2026-12-20).
+     - dqsdly bench at tt, ss, ff with its quiet-line case (100 ns gap, code changed inside it): the first pulse was lost at tt and ss and 76 ps late at ff, and the bench failed at ss. First attempt, plate ties, recorded and not kept: the first pulse stayed 4.9, 26.7 and 3.4 ps late at tt, ss and ff, because at ss the loaded nodes do not settle within a high phase. Second attempt, kept: each plate switch goes to the rail its node rests at, and the line has 32 stages at half the load each; out_f rests high while the gate is closed (Design failures, dqsdly after a quiet line). Project bench dqsdly_quiet (rows dqsdly_quiet_dly_err, _width_err, _swing, _glitch): first against eighth pulse 0.0 / 0.1, 0.3 / 0.4 and 0.2 / 0.2 ps (delay / width) at tt, ss and ff, 0.1 / 0.2 at ss 0 C, swing 101 %; no runt and no unpaired edge in the dqsdly bench at tt, ss, ff and ss 0 C (development runs of 2026-12-20). The bench dqsdly_quiet has since moved to the strobe chain (W10).
    * - V3
      - The lane and the tx bench drove block inputs straight from ideal sources.
      - medium
@@ -392,6 +392,23 @@ from the checks; *low* costs time or clarity.
        23f6440 (the same codes; ff's margin 41.6 ps) the stored runs give +83 C at ff and the
        same steps at tt and ss. The script's parsing and arithmetic:
        tests/test_strobe_drift.py, pass.
+   * - W10
+     - The first strobe after a quiet line was proven only on an ideal input into 15 fF. In the
+       model step's chain the first DQS pulse left dqsrx 15.7 ps late and 22.3 ps narrow and the
+       gate swallowed it; the first clk_r pulse through was 5.0 ps late and 8.6 ps narrow.
+     - high
+     - The quiet bench drives the strobe chain: the bench DQS source behind 40 ohm, pads, two
+       channel copies, odt at the code nearest 60 ohm (a replica swept over the 64 codes), dqsrx,
+       and dqsdly with the byte's 16 slicers and 16 capture flops. A read burst after 100 ns quiet
+       has an 8-edge preamble, and the bench measures n, fails if bit 0 falls on a swallowed edge,
+       and takes the first data-carrying pulse on each phase against the eighth. No block change:
+       the width the rows miss is in the RX pad's own pulse.
+     - Bench dqsdly_quiet at tt, ss and ff (runs of 2026-12-21, Datasheet, dqsdly): bit 0 on edges
+       5, 2 and 6, never swallowed. Delay error 0.34, 1.09 and 0.29 ps, swing 101 % and glitch
+       under 0.05 mV: met. Width error 5.00, 8.53 and 3.69 ps: missed, pending. The RX pad's pulse
+       is 4.29, 6.62 and 3.16 ps narrow (6.23 at ss with ideal 60 ohm terminations), and dqsrx and
+       dqsdly add 0.5 to 1.9 ps (Design failures, The first strobe after a quiet line on the
+       strobe chain).
    * - W13
      - A detector reading that stops training. With every wire load doubled at ss the N long tap
        still held the last launch's level at the next sample while the short tap had not been

@@ -93,6 +93,18 @@ inverter of the line's N/P ratio, a phase splitter and two gated output drivers.
   idles low and out_f idles high (its slicers parked decided), so the first strobe edge after the
   gate opens evaluates the rising-edge slicers while it precharges the falling-edge ones, and their
   kicks on VREF cancel. The last edge before the gate closes does the same.
+- A read burst starts from a quiet strobe, and en rises before the preamble's first edge. The flop
+  takes it on the first falling edge of xr, so the preamble's first two edges are swallowed: out_r's
+  first pulse comes from edge 2 and out_f's from edge 3. Because edge k samples DQ bit k + n, with n
+  the path from the RX pad in whole UI, bit 0 is sampled by edge 8 - n of the 8-edge preamble, and
+  n must stay at 6 or less at the trained code. At ss the path reaches 7 UI near code 165 (6.15 UI
+  at code 128 and the ss LSB).
+- The quiet bench (dqsdly_quiet) measures this on the strobe chain: the bench DQS source, two
+  channel copies with their pads and odt, dqsrx, and dqsdly loaded by the byte's 16 slicers and 16
+  capture flops. Its first data-carrying pulse comes out whole, and its delay from the RX pad is
+  within 2 ps of the steady pulses at every corner. Its width is not. The channel copy has not
+  settled two to six edges after 100 ns at one level, so the RX pad's own pulse is already several
+  ps narrow, and dqsrx and dqsdly add less than 2 ps to that (Datasheet, dqsdly).
 
 ## slicer
 

@@ -325,10 +325,8 @@ and ff at 001 rises at 8.98 V/ns. The gaps at ss and the DCD at ss and ff are ov
 ## dqsdly (bench `dqsdly`; 386 devices)
 
 Each output loaded with 15 fF, the charge equivalent of 8 slicer clocks and the capture clock. The
-figures are from runs of 2026-12-20 on the 32-stage line. Every row but the last two comes from
-`signoff sim benches/blocks.toml dqsdly --corner C`. The last two come from the rows' own quiet
-bench, `signoff sim signoff/coolant_dq.toml dqsdly_quiet --corner C`, which passed its four rows
-(dqsdly_quiet_*) at every corner.
+figures are from runs of 2026-12-20 on the 32-stage line, with
+`signoff sim benches/blocks.toml dqsdly --corner C`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -344,14 +342,45 @@ bench, `signoff sim signoff/coolant_dq.toml dqsdly_quiet --corner C`, which pass
 | first pulse after 100 ns quiet: delay (ps) | 467.0 | 741.1 | 306.7 |
 | first against eighth pulse, delay / width (ps) | 0.0 / 0.0 | 0.3 / 0.3 | 0.1 / 0.2 |
 | first pulse's swing (% of vdd) | 100.5 | 100.7 | 100.6 |
-| quiet bench: first against eighth, delay / width (ps; rows <= 2) | 0.0 / 0.1 | 0.3 / 0.4 | 0.2 / 0.2 |
-| quiet bench: largest output glitch in the gap (mV; row <= 50) | 0.001 | 0.032 | 0.0004 |
 
 Delay at tt: code 1 262.7, 2 264.2, 4 267.2, 8 272.7, 16 286.4, 32 309.8, 64 358.3, 127 463.5,
 128 464.7, 255 679.9 ps. Because the line's delay is convex in load, a code's delay exceeds code 0
 plus its bits' single weights, by 9.9 ps at code 127 and 22.9 ps at code 255 (tt). While the gate
 is closed, out_r is low and out_f high. Every run found its operating point by gmin stepping, and
 most printed "singular matrix" warnings there on the dummy gate load on xf. Every run completed.
+
+### After a quiet line, on the strobe chain (bench `dqsdly_quiet`)
+
+The rows dqsdly_quiet_* are measured on the strobe chain: the bench DQS source behind 40 ohm, pads,
+two channel copies, odt at the code nearest 60 ohm (a replica swept over the 64 codes at VDDQ/2),
+dqsrx, and dqsdly driving the byte's 16 slicers and 16 capture flops. A run-in burst sets the gate
+flop. The line is then quiet for 100 ns while the code goes from 127 to 255 (half = 1) and to 128,
+and a read burst follows with an 8-edge preamble, 16 data edges and a 2-edge postamble. en rises
+before the preamble, and the preamble's first two edges are swallowed at every corner. Bit 0 is
+sampled by edge 8 - n, where n is the path from the RX pad in whole UI, and each row compares the
+first data-carrying pulse on each phase with the eighth after it. The figures are from
+`signoff sim signoff/coolant_dq.toml dqsdly_quiet --corner C` of 2026-12-21 (run folders
+build/q4tt, build/q4ss and build/q4ff of the work on design review W10).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| termination code (ohm at VDDQ/2) | 25 (60.13) | 56 (60.26) | 8 (60.02) |
+| path from the RX pad at code 128 (UI) / n | 3.894 / 3 | 6.147 / 6 | 2.569 / 2 |
+| edge that samples bit 0 (first out_r, out_f pulses through the gate: 2, 3) | 5 | 2 | 6 |
+| first data-carrying out_r pulse: delay from the RX pad (ps) | 487.1 | 769.6 | 321.4 |
+| delay error against the eighth (ps; row <= 2) | 0.34 | 1.09 | 0.29 |
+| width error against the eighth (ps; row <= 2) | 5.00 | 8.53 | 3.69 |
+| of the width error: RX pad, dqsrx, dqsdly (ps) | -4.29, -0.73, +0.02 | -6.62, -1.47, -0.45 | -3.16, -0.33, -0.20 |
+| delay error from the source, channel included (ps) | 2.28 | 4.96 | 1.98 |
+| swing (% of vdd; row >= 90) | 101.4 | 101.1 | 101.4 |
+| largest output glitch in the gap (mV; row <= 50) | 0.008 | 0.042 | 0.007 |
+| first pulse through the gate: delay / width error (ps) | 0.68 / 7.72 | 1.09 / 8.53 | 0.61 / 7.26 |
+
+The delay, swing and glitch rows are met at every corner, and the width row is missed at every
+corner. Most of the width error is in the RX pad's own pulse, which the channel copy has not settled
+two to six edges after 100 ns at one level: its rising crossing comes late and its falling crossing
+early against the source. dqsrx and dqsdly together add 0.5 to 1.9 ps. The run takes 6.6 to 6.9
+CPU-min a corner, most of it in the 2 ps steps over the two bursts.
 
 ## slicer (bench `slicer`; 23 devices)
 
