@@ -931,40 +931,42 @@ rscale and cscale 0.8, and ff models with rscale and cscale 1.2 (doc/crossed_cor
   at ss) and the host re-centres. Run: `make drift` on commit ea40d86, codes and margins from the CI
   run of commit 59e1367.
 
-## The first strobe after a quiet line on the strobe chain (design review W10, W15)
+## The first strobe after a quiet line on the strobe chain (design review W10)
 
 The quiet bench (dqsdly_quiet) now drives the strobe chain in place of an ideal input into 15 fF:
 the bench DQS source behind 40 ohm with 20 ps edges, pads, two channel copies, odt at the code
 nearest 60 ohm, dqsrx, and dqsdly loaded by the byte's 16 slicers and 16 capture flops. A run-in
-burst sets the gate flop, the line is quiet for 100 ns while the code goes to 255 (half = 1) and then
-to 128, and a read burst follows with an 8-edge preamble, 16 data edges and a 2-edge postamble. The
-rows take the first data-carrying pulse on each phase (bit 0 on preamble edge 8 - n) against the
+burst sets the gate flop, the line is quiet for 100 ns while the code goes to 255 (half = 1) and
+then to 128, and a read burst follows with an 8-edge preamble, 16 data edges and a 2-edge postamble.
+The rows take the first data-carrying pulse on each phase (bit 0 on preamble edge 8 - n) against the
 eighth after it, with delays from the RX pad's crossing. Runs are `signoff sim ... dqsdly_quiet
---corner C --out build/FOLDER` on the worktree of 2026-12-21 (folders named below).
+--corner C --out build/FOLDER` of 2026-12-21, with the folders named below.
 
 - **The bench cost 24 CPU-min at ss.** Symptom: the first run on the chain (build/q1) took 1453 s,
-  653 s of it in a DC sweep of a replica odt over the 64 codes. Cause: every point of the sweep of
-  the whole deck fell back to gmin stepping (about 500 iterations a point, "singular matrix" at
-  internal nodes of the slicers and of dqsdly's tied-off gate load), and breakpoints every 2 ps over
-  the bursts restart the step at a tenth, so the solver took about 4.6 steps a breakpoint. Fix: the
-  replica steps through the codes in the transient (400 ps a code, before the run-in); the transient
-  stops, the code lines are set and it resumes. An unloaded capacitor carrying a sine over each
-  burst holds the step near 2 ps by its truncation error, with no breakpoints. The ss run then took
-  270 s (build/q3) with the same figures within 0.1 ps. The final deck takes 5 to 7 CPU-min a
-  corner, against an aim of about 2.
+  and a copy of its deck spent 653 s in the DC sweep of a replica odt over the 64 codes. Cause:
+  every point of the sweep of the whole deck fell back to gmin stepping (about 500 iterations a
+  point, "singular matrix" at internal nodes of the slicers and of dqsdly's tied-off gate load),
+  and breakpoints every 2 ps over the bursts restart the step at a tenth, so the solver took about
+  4.6 steps a breakpoint. Fix: the replica steps through the codes in the transient (400 ps a
+  code, before the run-in); the transient stops, the code lines are set and it resumes. An
+  unloaded capacitor carrying a sine over each burst holds the step near 2 ps by its truncation
+  error, with no breakpoints. The ss run then took 270 s (build/q3) with the same figures within
+  0.1 ps. The final deck takes 395 to 413 CPU-s a corner (2 ps steps over the run-in as well,
+  below), against an aim of about 2 CPU-min.
 - **The run aborted twice.** Symptom: "timestep too small" at ss at 58.64 ns, just after the code
   change, with 1 ns steps there (build/q2), and at ff at 27.99 ns in the run-in with 4 ps steps
-  (build/q3ff). Fix: 4 ps pacing over both code changes and 2 ps over the run-in. Runs: build/q4ff,
-  build/q4ss, build/q4tt.
+  (build/q3ff). Fix: 4 ps pacing over both code changes and 2 ps over the run-in. Runs:
+  build/q4ff, build/q4ss, build/q4tt.
 - **The width row is missed at every corner, by the channel.** Symptom: the first data-carrying
   pulse is 5.00, 8.53 and 3.69 ps narrower than the eighth at tt, ss and ff (row: 2 ps), while its
   delay from the RX pad is within 0.34, 1.09 and 0.29 ps. Bit 0 falls on edges 5, 2 and 6 (paths
-  of 3.89, 6.15 and 2.57 UI at code 128). Cause, by stage: the RX pad's own pulse is 4.29, 6.62 and
-  3.16 ps narrow, dqsrx takes 0.73, 1.47 and 0.33 ps more off it, and dqsdly widens it by
-  0.02 ps at tt and narrows it by 0.45 and 0.20 ps at ss and ff. At ss the pad's rising crossing of edge 2 is 3.87 ps late and the falling one of edge 3
-  2.75 ps early against the source: two edges after 100 ns at one level the channel copy is still
-  settling. With ideal 60 ohm resistors in place of the odt (a scratch copy of the ss deck,
-  build/qideal_ss) the pad's pulse is still 6.23 ps narrow and the output 8.09 ps, so neither the
-  termination nor the strobe blocks can bring the width within 2 ps. The preamble is already the
-  longest that DDR5 reads allow (4 tCK), and at ss bit 0 falls on the first edge that passes the
-  gate. No fix; the row stays pending with these numbers. Runs: build/q4tt, build/q4ss, build/q4ff.
+  of 3.89, 6.15 and 2.57 UI at code 128). Cause, by stage: the RX pad's own pulse is 4.29, 6.62
+  and 3.16 ps narrow, dqsrx takes 0.73, 1.47 and 0.33 ps more off it, and dqsdly widens it by 0.02
+  ps at tt and narrows it by 0.45 and 0.20 ps at ss and ff. At ss the pad's rising crossing of
+  edge 2 is 3.87 ps late and the falling one of edge 3 2.75 ps early against the source: two edges
+  after 100 ns at one level the channel copy is still settling. With ideal 60 ohm resistors in
+  place of the odt (a scratch copy of the ss deck, build/qideal_ss) the pad's pulse is still 6.23
+  ps narrow and the output 8.09 ps, so neither the termination nor the strobe blocks can bring the
+  width within 2 ps. The preamble is already the longest that DDR5 reads allow (4 tCK), and at ss
+  bit 0 falls on the first edge that passes the gate. No fix; the row stays pending with these
+  numbers. Runs: build/q4tt, build/q4ss, build/q4ff.
