@@ -450,15 +450,22 @@ end
 
 * ---- FIGURES
 * Each is the first data-carrying pulse against the eighth after it on the same phase. Delays are
-* taken from the RX pad's crossing, and the channel's own settling after the quiet line is printed
-* apart (quiet_pad_err_ps, from the source).
+* taken from the source's crossing, because DQ is launched on time and a strobe edge that the
+* channel's settling moves is late against it; the part from the RX pad's crossing is printed
+* apart (quiet_pad_ref_dly_err_ps).
 let kr8 = kr + 14
 let kf8 = kf + 14
-let e1 = abs(dly[kr] - dly[kr8])
-let e2 = abs(dly[kf] - dly[kf8])
+let e1 = abs(ch[kr] + dly[kr] - ch[kr8] - dly[kr8])
+let e2 = abs(ch[kf] + dly[kf] - ch[kf8] - dly[kf8])
 let quiet_dly_err_ps = 1e12*e1
 if e2 gt e1
   let quiet_dly_err_ps = 1e12*e2
+end
+let e1 = abs(dly[kr] - dly[kr8])
+let e2 = abs(dly[kf] - dly[kf8])
+let quiet_pad_ref_dly_err_ps = 1e12*e1
+if e2 gt e1
+  let quiet_pad_ref_dly_err_ps = 1e12*e2
 end
 let e1 = abs(wid[kr] - wid[kr8])
 let e2 = abs(wid[kf] - wid[kf8])
@@ -473,16 +480,10 @@ if e2 lt e1
 end
 let quiet_swing_pct = 100*e1/vq
 let quiet_dly_ps = 1e12*dly[kr]
-let e1 = abs(ch[kr] + dly[kr] - ch[kr8] - dly[kr8])
-let e2 = abs(ch[kf] + dly[kf] - ch[kf8] - dly[kf8])
-let quiet_src_dly_err_ps = 1e12*e1
-if e2 gt e1
-  let quiet_src_dly_err_ps = 1e12*e2
-end
 
 * the same for the first pulses through the gate
-let e1 = abs(dly[passr] - dly[kr8])
-let e2 = abs(dly[passf] - dly[kf8])
+let e1 = abs(ch[passr] + dly[passr] - ch[kr8] - dly[kr8])
+let e2 = abs(ch[passf] + dly[passf] - ch[kf8] - dly[kf8])
 let quiet_pass_dly_err_ps = 1e12*e1
 if e2 gt e1
   let quiet_pass_dly_err_ps = 1e12*e2
@@ -567,7 +568,7 @@ echo "quiet_f_rx_width_err_ps = $&quiet_f_rx_width_err_ps"
 echo "quiet_f_line_dly_err_ps = $&quiet_f_line_dly_err_ps"
 echo "quiet_f_dly_err_ps = $&quiet_f_dly_err_ps"
 echo "quiet_f_width_err_ps = $&quiet_f_width_err_ps"
-echo "quiet_src_dly_err_ps = $&quiet_src_dly_err_ps"
+echo "quiet_pad_ref_dly_err_ps = $&quiet_pad_ref_dly_err_ps"
 echo "quiet_pass_dly_err_ps = $&quiet_pass_dly_err_ps"
 echo "quiet_pass_width_err_ps = $&quiet_pass_width_err_ps"
 echo "quiet_pass_swing_pct = $&quiet_pass_swing_pct"
