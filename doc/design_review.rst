@@ -54,7 +54,7 @@ from the checks; *low* costs time or clarity.
      - dqsrx output low while disabled; dqsdly has a glitch-free enable; a fixed resume order ends
        with a FIFO reset before the checker starts.
      - dqsrx bench out_en0_max_mv; dqsdly bench runt_count; logic bench idle and resume case.
-       dqsrx out held low while disabled (first lane); the logic's resume order and fixed-latency compare are built, and the logic bench's rate and idle case runs over three reset phases: pass over three reset phases (codes unchanged, no retraining, error-free after resume). dqsdly after a quiet line: closed by the second attempt of V2 on an ideal input (the first pulse after 100 ns quiet whole and on time at every corner); on the strobe chain (W10) the first data-carrying pulse is whole and on time from the RX pad, and its width row is pending.
+       dqsrx out held low while disabled (first lane); the logic's resume order and fixed-latency compare are built, and the logic bench's rate and idle case runs over three reset phases: pass over three reset phases (codes unchanged, no retraining, error-free after resume). dqsdly after a quiet line: closed by the second attempt of V2 on an ideal input (the first pulse after 100 ns quiet whole and on time at every corner); on the strobe chain (W10) the first data-carrying pulse's delay and width rows are pending (the channel copy's settling after the quiet line).
    * - R6
      - PVT detector codes at boundaries and at the ends of the range.
      - medium
@@ -404,8 +404,9 @@ from the checks; *low* costs time or clarity.
        and takes the first data-carrying pulse on each phase against the eighth. No block change:
        the width the rows miss is in the RX pad's own pulse.
      - Bench dqsdly_quiet at tt, ss and ff (runs of 2026-12-21, Datasheet, dqsdly): bit 0 on edges
-       5, 2 and 6, never swallowed. Delay error 0.34, 1.09 and 0.29 ps, swing 101 % and glitch
-       under 0.05 mV: met. Width error 5.00, 8.53 and 3.69 ps: missed, pending. The RX pad's pulse
+       5, 2 and 6, never swallowed. Swing 101 % and glitch under 0.05 mV: met. Delay error from
+       the bench source 2.28, 4.96 and 1.98 ps (0.34, 1.09 and 0.29 from the RX pad's crossing):
+       missed at tt and ss, pending. Width error 5.00, 8.53 and 3.69 ps: missed, pending. The RX pad's pulse
        is 4.29, 6.62 and 3.16 ps narrow (6.23 at ss with ideal 60 ohm terminations), and dqsrx and
        dqsdly add 0.5 to 1.9 ps (Design failures, The first strobe after a quiet line on the
        strobe chain).
