@@ -381,16 +381,16 @@ build/q4tt, build/q4ss and build/q4ff of the work on design review W10).
 | path from the RX pad at code 128 (UI) / n | 3.894 / 3 | 6.147 / 6 | 2.569 / 2 |
 | edge that samples bit 0 (first out_r, out_f pulses through the gate: 2, 3) | 5 | 2 | 6 |
 | first data-carrying out_r pulse: delay from the RX pad (ps) | 487.1 | 769.6 | 321.4 |
-| delay error against the eighth (ps; row <= 2) | 0.34 | 1.09 | 0.29 |
+| delay error against the eighth from the bench source (ps; row <= 2) | 2.28 | 4.96 | 1.98 |
 | width error against the eighth (ps; row <= 2) | 5.00 | 8.53 | 3.69 |
 | of the width error: RX pad, dqsrx, dqsdly (ps) | -4.29, -0.73, +0.02 | -6.62, -1.47, -0.45 | -3.16, -0.33, -0.20 |
-| delay error from the source, channel included (ps) | 2.28 | 4.96 | 1.98 |
+| of it, from the RX pad's crossing on (ps) | 0.34 | 1.09 | 0.29 |
 | swing (% of vdd; row >= 90) | 101.4 | 101.1 | 101.4 |
 | largest output glitch in the gap (mV; row <= 50) | 0.008 | 0.042 | 0.007 |
-| first pulse through the gate: delay / width error (ps) | 0.68 / 7.72 | 1.09 / 8.53 | 0.61 / 7.26 |
+| first pulse through the gate: delay from the RX pad / width error (ps) | 0.68 / 7.72 | 1.09 / 8.53 | 0.61 / 7.26 |
 
-The delay, swing and glitch rows are met at every corner, and the width row is missed at every
-corner. Most of the width error is in the RX pad's own pulse, which the channel copy has not settled
+The swing and glitch rows are met at every corner, the delay row at ff only and the width row at
+none. The delay is taken from the bench source, because DQ is launched on time. Most of the width error is in the RX pad's own pulse, which the channel copy has not settled
 two to six edges after 100 ns at one level: its rising crossing comes late and its falling crossing
 early against the source. dqsrx and dqsdly together add 0.5 to 1.9 ps. The run takes 6.6 to 6.9
 CPU-min a corner, most of it in the 2 ps steps over the two bursts.
