@@ -27,9 +27,11 @@ Vi80 inp80 0 pwl(@STEP80@)
 xs50 inp50 inn clk50 q50 qb50 vsl 0 slicer
 xs20 inp20 inn clk20 q20 qb20 vsl 0 slicer
 xs80 inp80 inn clk80 q80 qb80 vsl 0 slicer
-Cq50 q50 0 1f   $ capture flop (stand-in)
-Cq20 q20 0 1f
-Cq80 q80 0 1f
+
+* CAPTURE FLOPS
+xf50 0 vsl clk50 q50 qn50 DFFHQNx1_ASAP7_75t_L
+xf20 0 vsl clk20 q20 qn20 DFFHQNx1_ASAP7_75t_L
+xf80 0 vsl clk80 q80 qn80 DFFHQNx1_ASAP7_75t_L
 
 .control
 set wr_singlescale
