@@ -491,8 +491,11 @@ def vref_ops():
 def slicer_loads(nets, netlist, vdd_net, precharged=False):
     """Eight slicers on each of the given clock nets: one copy times 8 where the block allows it.
 
-    With precharged, the StrongARM nodes of every slicer also get their precharge levels as node
-    sets (the VREF run's operating points, with every clock low, failed at some codes without).
+    With precharged, the preamplifier and latch nodes of every slicer also get their precharge
+    levels as node sets (the VREF run's operating points, with every clock low, failed at some
+    codes without), and 1 Gohm on q and qb towards those levels. Gmin stepping drops the node
+    sets, and 16 set-reset latches left at their metastable point failed the operating points at
+    ff. The resistors carry under 1 nA against the keepers' microamps.
     """
     with open(netlist) as f:
         scaled = re.search(r"(?im)^\s*\.subckt\s+slicer\b.*\bparams:.*\bm\s*=", f.read()) is not None
@@ -504,6 +507,8 @@ def slicer_loads(nets, netlist, vdd_net, precharged=False):
             lines.append(f".nodeset v(q{k})=0 v(qb{k})={{vdd}}")
             if precharged:
                 lines.append(precharge_nodesets(f"xsl{k}"))
+                lines.append(f"Rq{k} q{k} 0 1g")
+                lines.append(f"Rqb{k} qb{k} {vdd_net} 1g")
         else:
             for j in range(8):
                 lines.append(f"xsl{k}_{j} {inp} {inn} {clk} q{k}_{j} qb{k}_{j} {vdd_net} 0 slicer")
@@ -511,12 +516,14 @@ def slicer_loads(nets, netlist, vdd_net, precharged=False):
                 lines.append(f".nodeset v(q{k}_{j})=0 v(qb{k}_{j})={{vdd}}")
                 if precharged:
                     lines.append(precharge_nodesets(f"xsl{k}_{j}"))
+                    lines.append(f"Rq{k}_{j} q{k}_{j} 0 1g")
+                    lines.append(f"Rqb{k}_{j} qb{k}_{j} {vdd_net} 1g")
     return "\n".join(lines)
 
 
 def precharge_nodesets(name):
-    high = " ".join(f"v({name}.{n})={{vdd}}" for n in ("oa", "ob", "xa", "xb"))
-    return f".nodeset {high} v({name}.ia)=0 v({name}.ib)=0"
+    high = " ".join(f"v({name}.{n})={{vdd}}" for n in ("fa", "fb", "ia", "ib"))
+    return f".nodeset {high} v({name}.oa)=0 v({name}.ob)=0"
 
 
 def run_vref(runner, vdd):

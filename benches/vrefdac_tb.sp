@@ -82,13 +82,13 @@ Cqf1 qf1 0 1f
 * at their metastable point)
 .ic v(qr1)=0 v(qr2)=0 v(qr3)=0 v(qr4)=0 v(qr5)=0 v(qr6)=0 v(qr7)=0 v(qr8)=0
 .ic v(qf1)=0 v(qf2)=0 v(qf3)=0 v(qf4)=0 v(qf5)=0 v(qf6)=0 v(qf7)=0 v(qf8)=0
-* start the falling group decided on inp 0.30 V (ob low, qb high): with clk_f high the operating point
-* left their StrongARM latches at the metastable point, and 8 of them resolving at once stopped the
-* settling runs 5 ps in ("timestep too small")
-.ic v(xf1.oa)={vdd} v(xf1.ob)=0 v(qbf1)={vdd} v(xf2.oa)={vdd} v(xf2.ob)=0 v(qbf2)={vdd}
-.ic v(xf3.oa)={vdd} v(xf3.ob)=0 v(qbf3)={vdd} v(xf4.oa)={vdd} v(xf4.ob)=0 v(qbf4)={vdd}
-.ic v(xf5.oa)={vdd} v(xf5.ob)=0 v(qbf5)={vdd} v(xf6.oa)={vdd} v(xf6.ob)=0 v(qbf6)={vdd}
-.ic v(xf7.oa)={vdd} v(xf7.ob)=0 v(qbf7)={vdd} v(xf8.oa)={vdd} v(xf8.ob)=0 v(qbf8)={vdd}
+* start the falling group decided on inp 0.30 V (fa and fb discharged, ob high, qb high): with clk_f
+* high the operating point left their latches at the metastable point, and 8 of them resolving at
+* once stopped the settling runs 5 ps in ("timestep too small")
+.ic v(xf1.fa)=0 v(xf1.fb)=0 v(xf1.oa)=0 v(xf1.ob)={vdd} v(qbf1)={vdd} v(xf2.fa)=0 v(xf2.fb)=0 v(xf2.oa)=0 v(xf2.ob)={vdd} v(qbf2)={vdd}
+.ic v(xf3.fa)=0 v(xf3.fb)=0 v(xf3.oa)=0 v(xf3.ob)={vdd} v(qbf3)={vdd} v(xf4.fa)=0 v(xf4.fb)=0 v(xf4.oa)=0 v(xf4.ob)={vdd} v(qbf4)={vdd}
+.ic v(xf5.fa)=0 v(xf5.fb)=0 v(xf5.oa)=0 v(xf5.ob)={vdd} v(qbf5)={vdd} v(xf6.fa)=0 v(xf6.fb)=0 v(xf6.oa)=0 v(xf6.ob)={vdd} v(qbf6)={vdd}
+.ic v(xf7.fa)=0 v(xf7.fb)=0 v(xf7.oa)=0 v(xf7.ob)={vdd} v(qbf7)={vdd} v(xf8.fa)=0 v(xf8.fb)=0 v(xf8.oa)=0 v(xf8.ob)={vdd} v(qbf8)={vdd}
 
 .control
 * ---- operating points

@@ -414,6 +414,23 @@ from the checks; *low* costs time or clarity.
        wireload2`` on commit 23f6440 (with the strobe table's longer windows, Design failures):
        the lane runs at tt, ss and ff with every wire load doubled, 0 PRBS7 errors, every binding
        row met (ss: eye 163.3 mV / 0.602 UI, model eye error 16.4 %, detectors 00 / 00).
+   * - W11
+     - The slicer leaves the specification's devices: its input pair was nmos_rvt and its latch
+       pair nmos_slvt, and the offset row was met only through them (an upsized lvt pair gave 17
+       to 18 mV at ss).
+     - high
+     - The slicer is rebuilt in nmos_lvt and pmos_lvt: a 160-fin pair on an 8-fin tail as a
+       clocked preamplifier, and a latch that the preamplifier outputs start through PMOS inputs,
+       so the latch's mismatch is divided by the preamplifier's gain. The tail is small so that
+       the byte's VREF kick stays within 5 mV. Three recorded attempts (Design failures, slicer in
+       low-threshold devices). The aperture widened past its 8 ps budget (pending
+       slicer-aperture).
+     - slicer_mc, runs of 2026-12-21: 11.27 / 11.76 / 11.02 mV at tt / ss / ff (row <= 15). Slicer
+       bench with the clock from dqsdly's out_r under the phase's load: clk-to-q at 10 mV 25.4 /
+       33.9 / 20.1 ps, no wrong decision. Model bench, slicer and VREF steps: kick peak 3.12 / 3.71
+       / 4.04 mV; at tt the VREF step's first operating point fails with the deck's 1 Tohm shunt
+       (tt's figure is from a 10 Gohm run, pending model-vref-op-tt). The lane has not been rerun
+       on it.
    * - L1
      - Found by the review of the logic: a centring that finds no eye stores its safe codes with
        the valid bit set, so STATUS bit 8 reports a trained set.

@@ -41,12 +41,12 @@ set_output_delay -clock ck2g -min -30 [get_ports {d[*]}]
 
 # SLICER OUTPUTS
 # Each slicer decides on its strobe edge and its output is taken on the next one. The input delays
-# are the slicer's clock-to-q (ss at 10 mV 24.7 ps, ff at 50 mV 11.8 ps). rx_r is against the
+# are the slicer's clock-to-q (ss at 10 mV 33.9 ps, ff at 50 mV 17.5 ps). rx_r is against the
 # clk_r rising edge that fires its slicer, rx_f against the clk_f rising edge (the strobe's fall).
-set_input_delay -clock clk_r -max 24.7 [get_ports rx_r*]
-set_input_delay -clock clk_r -min 11.8 [get_ports rx_r*]
-set_input_delay -clock clk_f -max 24.7 [get_ports rx_f*]
-set_input_delay -clock clk_f -min 11.8 [get_ports rx_f*]
+set_input_delay -clock clk_r -max 33.9 [get_ports rx_r*]
+set_input_delay -clock clk_r -min 17.5 [get_ports rx_r*]
+set_input_delay -clock clk_f -max 33.9 [get_ports rx_f*]
+set_input_delay -clock clk_f -min 17.5 [get_ports rx_f*]
 
 # REGISTER PORT AND ANALOG CONTROLS
 # The host and the analog blocks work on clk_out, which rises with clk. The host drives the

@@ -401,8 +401,9 @@ def test_vref_run_slicers_and_hold_value(tmp_path):
     text = mb.slicer_loads((("inp", "vref", "clk_r"), ("lo_in", "vref", "clk_f")), str(netlist),
                            "vsl", precharged=True)
     assert "xsl1_7 lo_in vref clk_f q1_7 qb1_7 vsl 0 slicer" in text
-    assert (".nodeset v(xsl1_7.oa)={vdd} v(xsl1_7.ob)={vdd} v(xsl1_7.xa)={vdd} v(xsl1_7.xb)={vdd} "
-            "v(xsl1_7.ia)=0 v(xsl1_7.ib)=0") in text
+    assert (".nodeset v(xsl1_7.fa)={vdd} v(xsl1_7.fb)={vdd} v(xsl1_7.ia)={vdd} v(xsl1_7.ib)={vdd} "
+            "v(xsl1_7.oa)=0 v(xsl1_7.ob)=0") in text
+    assert "Rq1_7 q1_7 0 1g" in text and "Rqb1_7 qb1_7 vsl 1g" in text
     plain = mb.slicer_loads((("a", "b", "clk_r"),), str(netlist), "vsl")
     assert "xsl0_0.oa" not in plain
     # VREF is held at the code sweep's level of the kick code, taken from that code's operating point

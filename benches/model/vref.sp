@@ -33,6 +33,8 @@ Vinp inp 0 pwl(@INP@)
 * VREF is held at its operating point while the falling group decides after clk_f rises, and let
 * go before the first input change. An operating point with clk_f high lands on the latches'
 * metastable point or fails to converge, and VREF takes tens of ns to recover from their decision.
+* The hold closes 1 ps into the run, after the transient's operating point: with VREF held in that
+* operating point, gmin and source stepping failed at ff on the slicer's preamplifier.
 Vhold vhold 0 0
 Vholdctl holdctl 0 pwl(0 0)
 Shold vref vhold holdctl 0 hold_switch
@@ -55,7 +57,7 @@ let vd = v(vvr)
 @SWEEP@
 alter Vcode dc = @KICK_CODE@
 alter Vhold dc = $&vk
-alter @vholdctl[pwl] = [ 0 1 @THOLD@ 1 @THOLD_END@ 0 ]
+alter @vholdctl[pwl] = [ 0 0 1p 1 @THOLD@ 1 @THOLD_END@ 0 ]
 alter @vck[pulse] = [ 0 $&vd @TCLK@ 20p 20p 105p 250p ]
 save v(vref) v(clk_r) v(clk_f)
 tran @TSTEP@ @TSTOP@ 0 @TMAX@

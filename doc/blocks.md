@@ -96,11 +96,50 @@ inverter of the line's N/P ratio, a phase splitter and two gated output drivers.
 
 ## slicer
 
-The slicer is a StrongARM latch (NMOS input pair on a clocked tail, NMOS and PMOS cross-coupled
-pairs, precharged high) followed by a driven set-reset latch. Two equal inverters isolate the
-StrongARM's outputs from the latch, so the latch's state loads both sides alike. The first cut drove
-a NAND latch straight from the regeneration nodes, and its state-dependent load made an offset of
-more than 10 mV. A weak cross-coupled inverter pair holds the decision during precharge.
+The slicer is a clocked preamplifier followed by a latch that its outputs start, and a driven
+set-reset latch, in nmos_lvt and pmos_lvt only (design review W11). The previous StrongARM met the
+offset row only with an rvt input pair and an slvt latch pair. In lvt its NMOS latch pair, which
+carries the input pair's current while it integrates, gave about as much offset as the pair itself.
+
+- While the clock is low, fa and fb are reset to vdd, and the latch outputs oa and ob are held low by
+  NMOS resets that fa and fb drive.
+- When the clock rises, the 160-fin pair on an 8-fin tail discharges fa and fb. Each of them drives
+  a PMOS input above its half of the cross-coupled latch, so the latch draws no current until its
+  preamplifier output has fallen by a PMOS threshold. By then the difference between fa and fb is
+  several times the input, and the latch devices' mismatch is divided by that gain. inp above inn
+  sets oa high.
+- The second stage takes no clock of its own. A double-tail latch with a second tail on the
+  inverted clock was faster, but it regenerated on its own mismatch before fa and fb had moved.
+- The small tail sets the pair's current density low, which raises its gain, and it makes the
+  pair's channel form slowly enough at each strobe edge for the precharging group's returning charge
+  to cancel it on VREF. With a 12-fin tail the byte's kick on VREF was 6.35 mV at ff.
+- Two equal 4-fin inverters isolate oa and ob from the set-reset latch, so the latch's state loads
+  both sides alike. q is set through ia and reset straight from ob, and one-fin keepers hold the
+  decision while the clock is low.
+- With the strobe stopped, a slicer held in precharge (clk low) and one parked after its decision
+  (clk high) both draw leakage only.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| offset, 3 sigma + mean over 40 seeds (mV; row <= 15) | 11.27 | 11.76 | 11.02 | slicer_mc |
+| offset sigma / mean (mV) | 3.63 / 0.39 | 3.78 / 0.43 | 3.55 / 0.36 | slicer_mc |
+| clk to q at 10 mV (ps; budget <= 35 at ss) | 25.4 | 33.9 | 20.1 | slicer |
+| clk to q at 50 / 200 mV (ps) | 22.4 / 23.6 | 30.8 / 32.7 | 17.5 / 18.0 | slicer |
+| kick charge on inn, peak to peak over a period (fC) | 3.62 | 3.23 | 4.18 | slicer |
+| charge into the clock pin over a rising edge, over vdd (fF) | 0.78 | 0.67 | 0.93 | slicer |
+| supply at 4 GHz (uA) | 52.4 | 48.3 | 60.8 | slicer |
+| leakage with the strobe stopped, clk low / clk high (nA) | 63 / 8.5 | 255 / 127 | 55 / 3.7 | scratch transient |
+| aperture width / centre after the clock (ps; budget 8 with setup) | 9.17 / 7.63 | 10.83 / 9.20 | 8.33 / 6.43 | model, slicer step |
+| VREF kick by 8 slicers deciding alike, data-dependent / peak from rest (mV; budget 5) | -0.64 / 3.12 | -0.53 / 3.71 | -0.77 / 4.04 | model, VREF step |
+
+Runs of 2026-12-21: `signoff sim signoff/coolant_dq.toml slicer_mc --corner C` and `signoff sim
+benches/blocks.toml slicer --corner C`. The slicer bench clocks the slicer from dqsdly's out_r at
+code 32, loaded by the phase's other 7 slicers (one m=7 copy) and 8 kit flops, and loads q with a
+kit flop's D pin. The leakage comes from a scratch transient of one slicer in each idle state after
+two decisions, read 1.8 ns after the strobe stopped. The model rows come from `python3
+benches/model.py --only slicer,vref` at each corner. At tt the VREF step's first operating point
+fails with the deck's 1 Tohm node shunt, and its figure is from a run with 10 Gohm (pending
+model-vref-op-tt).
 
 ## vrefdac
 

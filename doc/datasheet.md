@@ -67,6 +67,9 @@ decided. The model bench also measures the driver's edges at the typical ZQ code
 the logic's slew code, which a ZQ error loads (no slew figure: at ss that set's falling TX pad
 dwells on the far end's reflection over a UI).
 
+The slicer rows of these two tables (clk-to-q, aperture, VREF kick, slicer energy) are from the
+rvt/slvt StrongARM of that commit. The lvt slicer's figures are in its own section below.
+
 Bench `lane`
 
 | figure | tt | ss | ff |
@@ -353,27 +356,38 @@ plus its bits' single weights, by 9.9 ps at code 127 and 22.9 ps at code 255 (tt
 is closed, out_r is low and out_f high. Every run found its operating point by gmin stepping, and
 most printed "singular matrix" warnings there on the dummy gate load on xf. Every run completed.
 
-## slicer (bench `slicer`; 23 devices)
+## slicer (bench `slicer`; 25 devices)
 
-A 140-fin rvt input pair on a 12-fin tail, a 24-fin slvt NMOS latch pair and an 8-fin PMOS latch
-pair, sized for the 15 mV offset. Runs: `signoff sim benches/blocks.toml slicer --corner C` and
-`signoff sim signoff/coolant_dq.toml slicer_mc --corner C`, 2026-12-20.
+A 160-fin lvt input pair on an 8-fin tail as a clocked preamplifier, and a latch started by its
+outputs through 24-fin PMOS inputs, in nmos_lvt and pmos_lvt only (design review W11). Runs of
+2026-12-21: `signoff sim benches/blocks.toml slicer --corner C`, with the clock from dqsdly's out_r
+at code 32 under the phase's load (7 slicers and 8 kit flops) and a kit flop's D pin on q, and
+`signoff sim signoff/coolant_dq.toml slicer_mc --corner C`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| clk to q, 10 mV (ps; budget <= 35 at ss) | 23.6 | 31.3 | 18.7 |
-| clk to q, 50 / 200 mV (ps) | 21.9 / 22.6 | 28.9 / 29.9 | 17.1 / 17.6 |
+| clk to q, 10 mV (ps; budget <= 35 at ss) | 25.4 | 33.9 | 20.1 |
+| clk to q, 50 / 200 mV (ps) | 22.4 / 23.6 | 30.8 / 32.7 | 17.5 / 18.0 |
 | wrong decisions | 0 | 0 | 0 |
-| kick charge on inn, peak-to-peak over a period (fC) | 3.76 | 3.41 | 4.27 |
-| clk input capacitance (fF) | 1.18 | 1.05 | 1.39 |
-| supply at 4 GHz (uA) | 33.5 | 31.3 | 38.1 |
-| offset over 40 delvtrand seeds, 3-sigma (mV; limit <= 15) | 12.38 | 13.41 | 11.96 |
-| offset sigma / mean (mV) | 3.89 / 0.71 | 4.15 / 0.95 | 3.78 / 0.63 |
+| kick charge on inn, peak-to-peak over a period (fC) | 3.62 | 3.23 | 4.18 |
+| charge into the clock pin over a rising edge, over vdd (fF) | 0.78 | 0.67 | 0.93 |
+| supply at 4 GHz (uA) | 52.4 | 48.3 | 60.8 |
+| offset over 40 delvtrand seeds, 3-sigma (mV; limit <= 15) | 11.27 | 11.76 | 11.02 |
+| offset sigma / mean (mV) | 3.63 / 0.39 | 3.78 / 0.43 | 3.55 / 0.36 |
+| aperture width / centre after the clock (ps; budget 8 with setup) | 9.17 / 7.63 | 10.83 / 9.20 | 8.33 / 6.43 |
+| VREF kick by 8 slicers deciding alike, data-dependent / peak from rest (mV; budget 5) | -0.64 / 3.12 | -0.53 / 3.71 | -0.77 / 4.04 |
 
-The 40-fin lvt slicer before it read 31.7, 39.3 and 29.0 mV 3-sigma (CI run of commit 44e09b5) with
-17.9 / 24.7 / 13.4 ps clk-to-q at 10 mV and 1.03 / 0.93 / 1.17 fC of kick charge. The resized
-slicer's aperture in the model bench is 6.67 / 7.92 / 5.42 ps at tt / ss / ff (CI run of commit
-40c0560, budget 8 with setup).
+The aperture and VREF kick rows come from development runs of `python3 benches/model.py --only
+slicer,vref` at each corner (the model bench's slicer and VREF steps, on its own netlist of a
+`signoff sim` run folder). The aperture misses its budget at every corner (pending slicer-aperture).
+At tt the VREF step's first operating point fails with the deck's 1 Tohm node shunt, and its kick
+comes from a run with 10 Gohm (pending model-vref-op-tt). The clock charge is now taken at the
+slicer's own clock pin, through a 0 V source between out_r and the pin. It is 0.67 to 0.93 fF
+against the StrongARM's 1.05 to 1.39 fF (measured from an ideal clock source, which gives 0.69 fF
+for the new slicer at ss), so each of dqsdly's outputs carries about 3 to 4 fF less with its 8
+slicers, and the strobe table shortens when the model bench next measures it. The rvt/slvt StrongARM
+before it, with an ideal 20 ps clock and 1 fF on q, read 23.6 / 31.3 / 18.7 ps of clk-to-q at 10 mV,
+12.38 / 13.41 / 11.96 mV of offset and 3.76 / 3.41 / 4.27 fC of kick charge.
 
 ## vrefdac (bench `vrefdac`; 265 devices)
 

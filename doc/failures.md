@@ -383,6 +383,75 @@ figure of the kept line below is from those runs.
   vrefdac bench). Run: `python3 benches/model.py --only vref` at ss and ff, development runs of
   2026-12-20.
 
+## Slicer in low-threshold devices (design review W11)
+
+The rvt input pair and slvt latch pair of the 140-fin StrongARM were replaced by nmos_lvt and
+pmos_lvt. Development runs below are `python3 benches/slicer_mc.py --out DIR --sensitivity --span 16
+--bits 8` (one device at a time shifted by one sigma, 0.125 mV steps; the printed figure is the root
+sum of squares) with $SIGNOFF_HEADER and $SIGNOFF_NETLIST pointing at scratch netlists, and the
+slicer deck of the previous commit (ideal 20 ps clock) for clk-to-q, all at ss unless named. The
+rvt/slvt slicer reads 4.32 mV in that sensitivity run (13.41 mV 3-sigma in slicer_mc).
+- **Attempt 1, the StrongARM in lvt (not kept).** Symptom: with every device lvt and the sizes
+  unchanged the sensitivity sum was 5.70 mV a sigma (about 17 mV 3-sigma) and clk-to-q at 10 mV
+  34.7 ps. The input pair gave 2.5 mV a device, as its fins predict, but the 24-fin NMOS latch pair
+  gave 3.0 mV a device (1.6 with slvt) and the PMOS pair 1.0. With a 48-fin NMOS latch pair the sum
+  rose to 7.26 mV (3.5 and 2.6 mV). Cause: the NMOS latch pair carries the input pair's current
+  while it integrates, so its threshold error enters as a current against the pair's, divided only
+  by their transconductance ratio (about 2 at ss). A larger latch pair passes more current and
+  gained nothing, and a smaller tail, which would raise the pair's gain, was
+  already too slow at ss.
+- **Attempt 2, a double-tail latch (not kept).** Tried: the same 140-fin pair and 12-fin tail as a
+  preamplifier onto fa and fb (reset to vdd), and a second stage with its own PMOS tail on an
+  inverted clock, a cross-coupled pair and NMOS inputs driven by fa and fb that hold its outputs
+  low. clk-to-q at 10 mV was 31.2 ps at ss and 22.2 at tt, but the sensitivity sum was 10.45 mV:
+  6.1 mV a device from the second stage's 6-fin PMOS pair and 3.0 from its NMOS inputs. Cause: the
+  second stage's tail turns on one inverter delay after the clock, while fa and fb have barely
+  moved, so the second stage fights its own mismatch from the start.
+- **Attempt 3, a preamplifier whose outputs drive the latch (kept after resizing).** The
+  second stage takes no clock. Each of fa and fb drives a PMOS input above its half of the
+  cross-coupled latch and an NMOS reset of that half's output, so the latch starts only once its
+  preamplifier output has fallen by a PMOS threshold, with that much gain built up. Sizing steps:
+  - 140-fin pair, tail 12, PMOS inputs 8 fins: 6.16 mV (the PMOS inputs 2.8 mV a device) and
+    34.6 ps, of which 15 ps from oa to q through 2-fin isolating inverters and 3-fin drivers.
+  - Inverters 4 fins, set-reset drivers 6, PMOS inputs 16: 4.79 mV, 30.0 ps.
+  - Pair 160, PMOS inputs 24, latch pair 12 / 6, output resets 6, tail 12: 3.95 mV, 29.3 ps, and
+    slicer_mc 12.04 mV 3-sigma at ss (40 seeds). But the model bench's VREF run failed its
+    operating points at ff (gmin and source stepping failed, "trouble with node xvref.xdc.b0").
+  - With the PMOS inputs below the latch pair, so that sa and sb rest at vdd, the VREF run
+    completed at ff, but clk-to-q rose to 32.9 ps, the sensitivity sum to 4.99 mV, and the VREF
+    kick peak from rest to 6.35 mV at ff (budget 5; 6.75 with 8-fin resets on fa and fb). The VREF
+    waveform dipped 5.6 mV within 20 ps of every strobe edge, against 2.7 mV for the rvt StrongARM.
+    Cause: at each edge one group of 8 slicers evaluates and the other precharges. The evaluating
+    pairs' channels form as fast as a 12-fin tail pulls t down, and the precharging group gives
+    its charge back more slowly, so the two cancel late. An lvt pair holds more channel charge at
+    the 0.5 V VREF than an rvt pair, so the mismatch in timing costs more.
+  - The kick follows the tail: 3.45 mV at ff with tail 8 and a 140-fin pair, 5.45 mV with tail 10
+    and 160 fins. Kept: tail 8 with the 160-fin pair, PMOS inputs above the latch pair. The
+    slower tail also raises the pair's gain, so the offset fell as well.
+  Results of the kept slicer: offset 11.27 / 11.76 / 11.02 mV 3-sigma at tt / ss / ff (sigma 3.63 /
+  3.78 / 3.55 mV), clk-to-q at 10 mV 25.4 / 33.9 / 20.1 ps from dqsdly's out_r under the phase's
+  load, no wrong decision, kick charge 3.62 / 3.23 / 4.18 fC, and a VREF kick peak from rest of 3.12
+  / 3.71 / 4.04 mV in the model bench (budget 5; tt with the 10 Gohm shunt below). The aperture widened to 9.17 / 10.83 / 8.33 ps
+  (budget 8 with setup; 6.67 / 7.92 / 5.42 before), because the preamplifier integrates for longer
+  on the small tail: open. Runs: `signoff sim signoff/coolant_dq.toml slicer_mc --corner tt|ss|ff`,
+  `signoff sim benches/blocks.toml slicer --corner tt|ss|ff` and `python3 benches/model.py --only
+  slicer,vref --out DIR` at tt, ss and ff with the model bench's own netlist of a `signoff sim` run
+  folder, 2026-12-21.
+- **The model bench's VREF operating points with the new slicer (open at tt).** Symptom: at ff the
+  transient's operating point failed after every code of the sweep had converged, and on some
+  sizings the sweep itself failed, with nan on every node. Two causes were found and fixed. First,
+  VREF was held through its switch in the transient's operating point. With the same circuit and the
+  hold open the operating point converged, so the hold now closes 1 ps into the run. Second, every
+  operating point falls back to gmin stepping, which drops the node sets, and the set-reset latches
+  of the 16 slicers, each held by one-fin keepers in the low phase, were found at their metastable
+  point (q = qb = 0.35 V at ff in a one-slicer operating point). The VREF run now puts 1 Gohm on
+  each q and qb towards its node-set level. With both fixes the kept slicer's VREF step runs at ss
+  and ff, but at tt the first operating point still goes to nan. A 10 Gohm shunt on every node in
+  place of 1 Tohm made tt and ff converge (kick peak 3.12 and 4.01 mV) and failed the first
+  operating point at ss, and 100 Gohm failed at ss too, so the deck keeps 1 Tohm. Open (pending
+  model-vref-op-tt): the model bench stops at tt on this slicer. Runs: scratch copies of the VREF
+  deck at ff, tt and ss, and `model.py --only slicer,vref` at tt, ss and ff, 2026-12-21.
+
 ## Pre-driver rework (slew authority, design review V1)
 
 - **No code brought ff's falling edge under 9.0 V/ns.** Symptom: 9.69 V/ns all early and 9.47 all
