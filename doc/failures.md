@@ -392,14 +392,14 @@ sum of squares) with $SIGNOFF_HEADER and $SIGNOFF_NETLIST pointing at scratch ne
 slicer deck of the previous commit (ideal 20 ps clock) for clk-to-q, all at ss unless named. The
 rvt/slvt slicer reads 4.32 mV in that sensitivity run (13.41 mV 3-sigma in slicer_mc).
 - **Attempt 1, the StrongARM in lvt (not kept).** Symptom: with every device lvt and the sizes
-  unchanged the sensitivity sum was 5.70 mV a sigma (about 17 mV 3-sigma) and clk-to-q at 10 mV
-  34.7 ps. The input pair gave 2.5 mV a device, as its fins predict, but the 24-fin NMOS latch pair
-  gave 3.0 mV a device (1.6 with slvt) and the PMOS pair 1.0. With a 48-fin NMOS latch pair the sum
-  rose to 7.26 mV (3.5 and 2.6 mV). Cause: the NMOS latch pair carries the input pair's current
-  while it integrates, so its threshold error enters as a current against the pair's, divided only
-  by their transconductance ratio (about 2 at ss). A larger latch pair passes more current and
-  gained nothing, and a smaller tail, which would raise the pair's gain, was
-  already too slow at ss.
+  unchanged the sensitivity sum was 5.70 mV a sigma (at the bench's default 1 mV steps; three times
+  that is 17.1 mV) and clk-to-q at 10 mV 34.7 ps. The input pair gave 2.5 mV a device, as its fins
+  predict, but the 24-fin NMOS latch pair gave 3.0 mV a device (1.6 with slvt) and the PMOS pair
+  1.0. With a 48-fin NMOS latch pair the sum rose to 7.26 mV (3.5 and 2.6 mV). Cause: the NMOS latch
+  pair carries the input pair's current while it integrates, so its threshold error enters as a
+  current against the pair's, divided only by their transconductance ratio (about 2 at ss). A larger
+  latch pair passes more current and gained nothing. A smaller tail would raise the pair's gain but
+  slow a slicer already at 34.7 ps, so it was not tried on this topology.
 - **Attempt 2, a double-tail latch (not kept).** Tried: the same 140-fin pair and 12-fin tail as a
   preamplifier onto fa and fb (reset to vdd), and a second stage with its own PMOS tail on an
   inverted clock, a cross-coupled pair and NMOS inputs driven by fa and fb that hold its outputs
@@ -448,9 +448,10 @@ rvt/slvt slicer reads 4.32 mV in that sensitivity run (13.41 mV 3-sigma in slice
   each q and qb towards its node-set level. With both fixes the kept slicer's VREF step runs at ss
   and ff, but at tt the first operating point still goes to nan. A 10 Gohm shunt on every node in
   place of 1 Tohm made tt and ff converge (kick peak 3.12 and 4.01 mV) and failed the first
-  operating point at ss, and 100 Gohm failed at ss too, so the deck keeps 1 Tohm. Open (pending
-  model-vref-op-tt): the model bench stops at tt on this slicer. Runs: scratch copies of the VREF
-  deck at ff, tt and ss, and `model.py --only slicer,vref` at tt, ss and ff, 2026-12-21.
+  operating point at ss, 100 Gohm failed at ss too, and 50 or 200 gmin and source steps with 1 Tohm
+  failed at tt, so the deck keeps 1 Tohm. Open (pending model-vref-op-tt): the model bench stops at
+  tt on this slicer. Runs: scratch copies of the VREF deck at ff, tt and ss, and `model.py --only
+  slicer,vref` at tt, ss and ff, 2026-12-21.
 
 ## Pre-driver rework (slew authority, design review V1)
 
