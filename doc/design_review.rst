@@ -482,6 +482,16 @@ from the checks; *low* costs time or clarity.
        / 4.04 mV; at tt the VREF step's first operating point fails with the deck's 1 Tohm shunt
        (tt's figure is from a 10 Gohm run, pending model-vref-op-tt). The lane has not been rerun
        on it.
+   * - W17
+     - An offset trim would learn away the stated offset: calibrated on slicers that carry the
+       stated 15 mV, a trim cancels it and the budget is tested at about 12 mV.
+     - medium
+     - No trim. The lvt slicer meets its offset row by its preamplifier's gain (W11), so nothing
+       is calibrated and the stated +-15 mV stays a bench source in series with inn in the lane
+       and an offset in the model, on top of every trained code. slicer_mc's figure is the raw
+       3-sigma over its 40 seeds.
+     - slicer_mc at tt, ss and ff (W11), and the lane's voltage margin, taken with the stated
+       offset on each slicer (sample_margin_mv).
    * - L1
      - Found by the review of the logic: a centring that finds no eye stores its safe codes with
        the valid bit set, so STATUS bit 8 reports a trained set.
