@@ -482,7 +482,9 @@ def run_slicer(runner, vdd):
 def vref_ops():
     lines = []
     for c in VREF_CODES:
-        lines += [f"alter Vcode dc = {c}", "op", "let x = v(vref)", f'echo "vref_c{c} = $&x"',
+        # Each code's operating point starts from the node sets, as the first one does: from the
+        # previous code's solution Newton and gmin stepping failed at ff.
+        lines += ["reset", f"alter Vcode dc = {c}", "op", "let x = v(vref)", f'echo "vref_c{c} = $&x"',
                   "let x = i(Vvr)", f'echo "idd_c{c} = $&x"']
         if c == KICK_CODE:
             lines.append("let vk = v(vref)")

@@ -410,6 +410,11 @@ def test_vref_run_slicers_and_hold_value(tmp_path):
     ops = mb.vref_ops().split("\n")
     k = ops.index(f"alter Vcode dc = {mb.KICK_CODE}")
     assert "let vk = v(vref)" in ops[k:k + 7] and ops.count("let vk = v(vref)") == 1
+    # each code's operating point from the node sets: reset, then the code
+    assert ops[k - 1] == "reset" and ops[k + 1] == "op"
+    # every slicer output on its kit capture flop, clocked by the slicer's own clock
+    assert f"xcap1_7 0 vsl clk_f q1_7 capq1_7 {mb.CAPTURE_FLOP}" in text
+    assert sum(line.startswith("xcap") for line in plain.split("\n")) == 8
 
 
 # ---- STIMULI

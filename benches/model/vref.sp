@@ -41,9 +41,11 @@ Shold vref vhold holdctl 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * Every operating point starts from a singular matrix at the slicer devices' internal thermal
-* nodes and leans on gmin stepping, which failed at some codes. A 1 Tohm shunt on every node (under
-* 1 pA on VREF) made them converge at every code at tt, ss and ff.
-.option rshunt=1e12
+* nodes and leans on gmin stepping, which failed at some codes. A 10 Gohm shunt on every node (under
+* 0.1 nA on VREF) and each code's operating point from the node sets made them converge at every
+* code at tt, ss and ff with the preamplifier slicer and its capture flops; a 1 Tohm shunt failed
+* at tt, and each code from the previous code's solution failed at ff.
+.option rshunt=1e10
 
 .control
 set wr_singlescale
