@@ -1014,6 +1014,21 @@ rscale and cscale 0.8, and ff models with rscale and cscale 1.2 (doc/crossed_cor
   ideal copy; a 2 ps grid gave 10,600 corners). Fix, in part: the replay is thinned to the corners
   it needs within 1 mV (1,300 at ss). The flops stay, because the capture flop is the slicer's load.
   Runs: the development lanes at ss of 2026-12-21 and the 4 ns scratch decks beside them.
+- **Operating points with the kit capture flops.** Symptom: with the 16 kit flops on the strobe
+  phases, the operating point of the model bench's strobe-table deck and of the lane failed at ff
+  (gmin and source stepping failed, then the default transient operating point: "timestep too
+  small"), and the VREF deck failed at ff from the second code on, while at tt it converged with
+  the flops and failed without them (the lvt slicer's first cut). One flop alone converges at ff
+  in every state of its clock and D. Cause: not isolated; the slicer and flop latches at their
+  metastable points and the devices' thermal nodes leave gmin stepping little to work with. Fix:
+  the lane and strobe-table decks go from Newton straight to a 100 ns transient with the supplies
+  ramped over 2 ns (`optran 1 0 0 100p 100n 2n`), which converged at tt, ss and ff with VREF at
+  its trained level (510, 485 and 545 mV at t = 0 in op-only lane decks, 30 ps); the VREF deck
+  keeps the op command, because an operating point that the transient finds leaves the op
+  command's vectors at zero (vref_c0 read 4 nV), and instead takes each code's operating point
+  from the node sets after a reset with a 10 Gohm node shunt: every code converged at tt, ss and
+  ff, with kick peaks of 3.05, 4.47 and 4.04 mV. Runs: op-only decks and `model.py --only vref`
+  and `--only dqs` development runs of 2026-12-21 on the model bench's netlists of that day.
 
 ## The first strobe after a quiet line on the strobe chain (design review W10)
 
@@ -1059,18 +1074,3 @@ eighth after it, with delays from the bench source's crossing. Runs are `signoff
   data-carrying edge is 2.28, 4.96 and 1.98 ps off. Cause: DQ is launched on time, so a strobe edge
   that the channel's settling moves is late against the data whatever the blocks do. Fix: the row
   is taken from the source's crossing, and it stays pending at tt and ss. Runs: the same folders.
-- **Operating points with the kit capture flops.** Symptom: with the 16 kit flops on the strobe
-  phases, the operating point of the model bench's strobe-table deck and of the lane failed at ff
-  (gmin and source stepping failed, then the default transient operating point: "timestep too
-  small"), and the VREF deck failed at ff from the second code on, while at tt it converged with
-  the flops and failed without them (the lvt slicer's first cut). One flop alone converges at ff
-  in every state of its clock and D. Cause: not isolated; the slicer and flop latches at their
-  metastable points and the devices' thermal nodes leave gmin stepping little to work with. Fix:
-  the lane and strobe-table decks go from Newton straight to a 100 ns transient with the supplies
-  ramped over 2 ns (`optran 1 0 0 100p 100n 2n`), which converged at tt, ss and ff with VREF at
-  its trained level (510, 485 and 545 mV at t = 0 in op-only lane decks, 30 ps); the VREF deck
-  keeps the op command, because an operating point that the transient finds leaves the op
-  command's vectors at zero (vref_c0 read 4 nV), and instead takes each code's operating point
-  from the node sets after a reset with a 10 Gohm node shunt: every code converged at tt, ss and
-  ff, with kick peaks of 3.05, 4.47 and 4.04 mV. Runs: op-only decks and `model.py --only vref`
-  and `--only dqs` development runs of 2026-12-21 on the model bench's netlists of that day.
