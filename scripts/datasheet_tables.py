@@ -34,7 +34,8 @@ SECTIONS = {
         ("CPU of the model steps (s)", ("cpu_s",), "{:.0f}"),
     ],
     "lane": [
-        ("PRBS7 errors / bits compared", ("prbs_errors", "prbs_bits"), "{:.0f} / {:.0f}"),
+        ("errors / bits compared over the burst (1010, then PRBS7)", ("prbs_errors", "prbs_bits"), "{:.0f} / {:.0f}"),
+        ("burst bits no strobe edge sampled / strobe path n (UI) / preamble edges the gate swallowed", ("burst_unsampled", "strobe_bit_shift", "strobe_edges_swallowed"), "{:.0f} / {:.0f} / {:.0f}"),
         ("RX-pad eye height (mV) / width at the trained VREF (UI)", ("eye_height_mv", "eye_width_ui"), "{:.1f} / {:.3f}"),
         ("trained VREF at the slicers (mV)", ("eye_vref_mv",), "{:.1f}"),
         ("strobe to eye centre, lane / model (ps)", ("strobe_to_centre_ps", "model_strobe_to_centre_ps"), "{:.1f} / {:.1f}"),
