@@ -1069,6 +1069,15 @@ eighth after it, with delays from the bench source's crossing. Runs are `signoff
   width within 2 ps. The preamble is already the longest that DDR5 reads allow (4 tCK), and at ss
   bit 0 falls on the first edge that passes the gate. No fix; the row stays pending with these
   numbers. Runs: build/q4tt, build/q4ss, build/q4ff.
+- **Attempt 1 at the quiet rows: a quiet line at VDDQ (not kept).** Tried: in the gap both lines
+  held at VDDQ (the source at vdd behind its 40 ohm, as a DRAM whose DQS driver is off leaves them
+  with the termination), then dqs_t low for 1 tCK before the 8-edge preamble, so the line's
+  differential rests near its toggling mean. At ss the first data-carrying pulse's delay error
+  from the source fell to 1.74 ps (4.96) and its width error to 2.68 ps (8.53): the RX pad's pulse
+  1.90 ps narrow and dqsrx 0.48 ps more. Not kept, because the width row is still missed and the
+  driven quiet line (dqs_t low) is the harder case that a host also meets. Run: `signoff sim
+  signoff/coolant_dq.toml dqsdly_quiet --corner ss` on a scratch copy of commit d6371de,
+  2026-12-21.
 - **The delay row first hid the channel.** Symptom: taken from the RX pad's crossing, the delay
   row passed at every corner (0.34, 1.09 and 0.29 ps), while from the bench source the first
   data-carrying edge is 2.28, 4.96 and 1.98 ps off. Cause: DQ is launched on time, so a strobe edge
