@@ -1075,7 +1075,7 @@ eighth after it, with delays from the bench source's crossing. Runs are `signoff
   differential rests near its toggling mean. At ss the first data-carrying pulse's delay error
   from the source fell to 1.74 ps (4.96) and its width error to 2.68 ps (8.53): the RX pad's pulse
   1.90 ps narrow and dqsrx 0.48 ps more. Not kept, because the width row is still missed and the
-  driven quiet line (dqs_t low) is the harder case that a host also meets. Run: `signoff sim
+  driven quiet line (dqs_t low) is the harder case, which the bench keeps. Run: `signoff sim
   signoff/coolant_dq.toml dqsdly_quiet --corner ss` on a scratch copy of commit d6371de,
   2026-12-21.
 - **The delay row first hid the channel.** Symptom: taken from the RX pad's crossing, the delay
