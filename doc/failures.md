@@ -1078,6 +1078,15 @@ eighth after it, with delays from the bench source's crossing. Runs are `signoff
   driven quiet line (dqs_t low) is the harder case, which the bench keeps. Run: `signoff sim
   signoff/coolant_dq.toml dqsdly_quiet --corner ss` on a scratch copy of commit d6371de,
   2026-12-21.
+- **Attempt 2: a degenerated dqsrx input pair (not kept).** Tried: each amplifier's tail split in
+  two 2-fin halves with 10 kohm and 10 fF between the pair's sources (a zero near 1.6 GHz), so that
+  the receiver weighs the pad's recent edges above its slow settling. At ss the receiver's own part
+  of the width error fell from 1.47 to 0.23 ps, but the row's figures only went from 4.96 to 4.33
+  ps (delay) and 8.53 to 7.34 ps (width), because the RX pad's pulse is still 6.62 ps narrow at
+  the crossing the pair switches on, and the dqsrx bench's DCD grew from 0.51 to 1.24 ps (delay
+  27.4 / 26.2 ps, bias 34 uA). Run: `signoff sim signoff/coolant_dq.toml dqsdly_quiet --corner ss`
+  and `signoff sim benches/blocks.toml dqsrx --corner ss` on a scratch copy of commit f9d509b,
+  2026-12-21.
 - **The delay row first hid the channel.** Symptom: taken from the RX pad's crossing, the delay
   row passed at every corner (0.34, 1.09 and 0.29 ps), while from the bench source the first
   data-carrying edge is 2.28, 4.96 and 1.98 ps off. Cause: DQ is launched on time, so a strobe edge
