@@ -200,10 +200,10 @@ def deck(args, bits, tstop, behav, c, replay):
             "i(vtx) i(vodt) i(vrx) i(vvref) i(vdqs)")
     a(".option klu   $ KLU: about 17 % faster than Sparse 1.3 on this deck (151 to 125 s, tt, 3 ns)")
     a(".control")
-    # Newton from the operating point's start, then a 100 ns transient with the supplies ramped
-    # over 2 ns: gmin and source stepping failed at ff with the kit capture flops on the strobe,
-    # and the transient settles VREF's decoupling in its first 20 ns.
-    a("optran 1 0 0 100p 100n 2n")
+    # Where Newton, gmin and source stepping fail to find the operating point (at ff with the kit
+    # capture flops on the strobe), a 100 ns transient with the supplies ramped over 2 ns finds it
+    # and settles VREF's decoupling in its first 20 ns.
+    a("optran 1 1 1 100p 100n 2n")
     a("set wr_singlescale")
     a("set wr_vecnames")
     a("set numdgt=12")

@@ -46,11 +46,10 @@ Vinn sl_inn 0 0.50
 @SLICERS@
 
 .option klu
-* The operating point takes Newton from the node sets, then a 100 ns transient with the supplies
-* ramped over 2 ns: gmin and source stepping failed at ff with the kit capture flops on the
-* strobe, and the transient settles VREF's decoupling in its first 20 ns.
+* Where Newton, gmin and source stepping fail to find the operating point (at ff with the kit
+* capture flops on the strobe), a 100 ns transient with the supplies ramped over 2 ns finds it.
 .control
-optran 1 0 0 100p 100n 2n
+optran 1 1 1 100p 100n 2n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
