@@ -1021,9 +1021,13 @@ rscale and cscale 0.8, and ff models with rscale and cscale 1.2 (doc/crossed_cor
   the flops and failed without them (the lvt slicer's first cut). One flop alone converges at ff
   in every state of its clock and D. Cause: not isolated; the slicer and flop latches at their
   metastable points and the devices' thermal nodes leave gmin stepping little to work with. Fix:
-  the lane and strobe-table decks go from Newton straight to a 100 ns transient with the supplies
-  ramped over 2 ns (`optran 1 0 0 100p 100n 2n`), which converged at tt, ss and ff with VREF at
-  its trained level (510, 485 and 545 mV at t = 0 in op-only lane decks, 30 ps); the VREF deck
+  the lane and strobe-table decks keep Newton, gmin and source stepping, and where those fail the
+  operating point comes from a 100 ns transient with the supplies ramped over 2 ns (`optran 1 1 1
+  100p 100n 2n`, in place of ngspice's default 10 us transient without a ramp, which failed at
+  ff). That transient alone, straight after Newton, converged in op-only lane decks at tt, ss and
+  ff with VREF at its trained level (510, 485 and 545 mV at t = 0), but failed the strobe-table
+  deck at tt and ss ("timestep too small"), which stopped the first CI start on commit d6371de
+  after 22 minutes; the VREF deck
   keeps the op command, because an operating point that the transient finds leaves the op
   command's vectors at zero (vref_c0 read 4 nV), and instead takes each code's operating point
   from the node sets after a reset with a 10 Gohm node shunt: every code converged at tt, ss and
