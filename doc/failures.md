@@ -1091,6 +1091,13 @@ eighth after it, with delays from the bench source's crossing. Runs are `signoff
   27.4 / 26.2 ps, bias 34 uA). Run: `signoff sim signoff/coolant_dq.toml dqsdly_quiet --corner ss`
   and `signoff sim benches/blocks.toml dqsrx --corner ss` on a scratch copy of commit f9d509b,
   2026-12-21.
+- **Attempt 3: the same pair degenerated harder (not kept).** Tried: 30 kohm and 6 fF between the
+  sources (a zero near 0.9 GHz). At ss the receiver now widens the pulse by 0.71 ps against the
+  pad's 6.62 ps narrowing, and the row's figures are 3.83 ps (delay) and 6.40 ps (width), but the
+  dqsrx bench's DCD is 2.48 ps (budget 2; delay 27.6 / 25.1 ps, bias 33 uA). A linear equaliser
+  ahead of a receiver that limits at the crossing can move the crossing only by what it takes off
+  the low frequencies, and the pad's settling is most of the error, so no receiver change within
+  the DCD budget closes 2 ps. Run: as attempt 2, 2026-12-21.
 - **The delay row first hid the channel.** Symptom: taken from the RX pad's crossing, the delay
   row passed at every corner (0.34, 1.09 and 0.29 ps), while from the bench source the first
   data-carrying edge is 2.28, 4.96 and 1.98 ps off. Cause: DQ is launched on time, so a strobe edge
