@@ -481,9 +481,9 @@ from the checks; *low* costs time or clarity.
      - slicer_mc, runs of 2026-12-21: 11.27 / 11.76 / 11.02 mV at tt / ss / ff (row <= 15). Slicer
        bench with the clock from dqsdly's out_r under the phase's load: clk-to-q at 10 mV 25.4 /
        33.9 / 20.1 ps, no wrong decision. Model bench, slicer and VREF steps: kick peak 3.12 / 3.71
-       / 4.04 mV; at tt the VREF step's first operating point fails with the deck's 1 Tohm shunt
-       (tt's figure is from a 10 Gohm run, pending model-vref-op-tt). The lane has not been rerun
-       on it.
+       / 4.04 mV in development runs, 3.05 / 4.47 / 4.04 mV in the model bench of the CI run of
+       commit a2c64e1, where the VREF deck takes each code from its node sets with a 10 Gohm node
+       shunt.
    * - W17
      - An offset trim would learn away the stated offset: calibrated on slicers that carry the
        stated 15 mV, a trim cancels it and the budget is tested at about 12 mV.

@@ -149,9 +149,10 @@ benches/blocks.toml slicer --corner C`. The slicer bench clocks the slicer from 
 code 32, loaded by the phase's other 7 slicers (one m=7 copy) and 8 kit flops, and loads q with a
 kit flop's D pin. The leakage comes from a scratch transient of one slicer in each idle state after
 two decisions, read 1.8 ns after the strobe stopped. The model rows come from `python3
-benches/model.py --only slicer,vref` at each corner. At tt the VREF step's first operating point
-fails with the deck's 1 Tohm node shunt, and its figure is from a run with 10 Gohm (pending
-model-vref-op-tt).
+benches/model.py --only slicer,vref` at each corner. The VREF step's operating points converge at
+every corner with a 10 Gohm node shunt and each code started from the node sets (Design failures,
+The lane from a quiet strobe); in the model bench of the CI run of commit a2c64e1 its kick peaks
+were 3.05 / 4.47 / 4.04 mV.
 
 ## vrefdac
 

@@ -422,8 +422,8 @@ at code 32 under the phase's load (7 slicers and 8 kit flops) and a kit flop's D
 The aperture and VREF kick rows come from development runs of `python3 benches/model.py --only
 slicer,vref` at each corner (the model bench's slicer and VREF steps, on its own netlist of a
 `signoff sim` run folder). The aperture misses its budget at every corner (pending slicer-aperture).
-At tt the VREF step's first operating point fails with the deck's 1 Tohm node shunt, and its kick
-comes from a run with 10 Gohm (pending model-vref-op-tt). The clock charge is now taken at the
+The kick row's tt figure came from a run with a 10 Gohm node shunt, which the VREF deck now keeps
+(3.05 / 4.47 / 4.04 mV in the model bench of the CI run of commit a2c64e1). The clock charge is now taken at the
 slicer's own clock pin, through a 0 V source between out_r and the pin. It is 0.67 to 0.93 fF
 against the StrongARM's 1.05 to 1.39 fF (measured from an ideal clock source, which gives 0.69 fF
 for the new slicer at ss), so each of dqsdly's outputs carries about 3 to 4 fF less with its 8

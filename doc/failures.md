@@ -437,7 +437,7 @@ rvt/slvt slicer reads 4.32 mV in that sensitivity run (13.41 mV 3-sigma in slice
   `signoff sim benches/blocks.toml slicer --corner tt|ss|ff` and `python3 benches/model.py --only
   slicer,vref --out DIR` at tt, ss and ff with the model bench's own netlist of a `signoff sim` run
   folder, 2026-12-21.
-- **The model bench's VREF operating points with the new slicer (open at tt).** Symptom: at ff the
+- **The model bench's VREF operating points with the new slicer (closed later).** Symptom: at ff the
   transient's operating point failed after every code of the sweep had converged, and on some
   sizings the sweep itself failed, with nan on every node. Two causes were found and fixed. First,
   VREF was held through its switch in the transient's operating point. With the same circuit and the
@@ -449,9 +449,11 @@ rvt/slvt slicer reads 4.32 mV in that sensitivity run (13.41 mV 3-sigma in slice
   and ff, but at tt the first operating point still goes to nan. A 10 Gohm shunt on every node in
   place of 1 Tohm made tt and ff converge (kick peak 3.12 and 4.01 mV) and failed the first
   operating point at ss, 100 Gohm failed at ss too, and 50 or 200 gmin and source steps with 1 Tohm
-  failed at tt, so the deck keeps 1 Tohm. Open (pending model-vref-op-tt): the model bench stops at
-  tt on this slicer. Runs: scratch copies of the VREF deck at ff, tt and ss, and `model.py --only
-  slicer,vref` at tt, ss and ff, 2026-12-21.
+  failed at tt, so the deck kept 1 Tohm, and the model bench stopped at tt on this slicer. Closed
+  with the capture flops in the deck, each code's operating point started from the node sets and a
+  10 Gohm shunt (The lane from a quiet strobe, Operating points with the kit capture flops). Runs:
+  scratch copies of the VREF deck at ff, tt and ss, and `model.py --only slicer,vref` at tt, ss and
+  ff, 2026-12-21.
 
 ## Pre-driver rework (slew authority, design review V1)
 
