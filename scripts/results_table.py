@@ -16,7 +16,7 @@ BENCH = {  # which bench prints each row's figure (signoff/coolant_dq.toml and t
     "Duty": "lane", "Trained": "lane", "Channel": "channel", "ser4": "ser4", "Slicer": "slicer_mc",
     "Self-checking": "logic", "Output bits": "logic", "Routed": "flow", "Worst": "flow",
     "On-chip": "flow", "Model's predicted": "lane", "zqcal comparator": "zqcal_mc",
-    "dqsdly": "dqsdly_quiet", "Latest d[3:0]": "flow", "Earliest d[3:0]": "flow",
+    "dqsdly": "dqsdly_quiet", "Strobe chain": "dqsdly_quiet", "Latest d[3:0]": "flow", "Earliest d[3:0]": "flow",
     "Setup slack of rx": "flow", "Hold slack of rx": "flow",
 }
 
