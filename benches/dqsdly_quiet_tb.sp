@@ -156,15 +156,15 @@ xcf7 0 vcap out_f lo qnf7 DFFHQNx1_ASAP7_75t_L
 * TIME-STEP PACING
 * The channel needs a step near 2 ps while the strobe toggles, and the gap runs on steps of up to
 * 1 ns. Each unloaded node below carries a sine only over a burst and its tail or a code change,
-* and the truncation error of its capacitor holds the step there: near 2 ps over the bursts (26.8 to
+* and the truncation error of its capacitor holds the step there: near 1 ps over the bursts (26.8 to
 * 30 ns and from 128.5 ns) and 4 ps over the code changes. Breakpoints every 2 ps cost several times
 * as many steps, because the solver restarts with a tenth of the step after each one. The run aborted
 * (timestep too small) at ss with 1 ns steps over the code change at 58.6 ns, and at ff with 4 ps
-* steps over the run-in.
+* steps over the run-in, and with 2 ps there on the preamplifier slicer.
 Vgate1 gate1 0 pwl(0 0 58.4n 0 58.5n 1 59n 1 59.1n 0 88.4n 0 88.5n 1 89n 1 89.1n 0)
 Vgate2 gate2 0 pwl(0 0 26.7n 0 26.8n 1 30n 1 30.1n 0 128.4n 0 128.5n 1)
 Bpace1 pace1 0 v = v(gate1)*sin(6.283185*40e9*time)
-Bpace2 pace2 0 v = v(gate2)*sin(6.283185*80e9*time)
+Bpace2 pace2 0 v = v(gate2)*sin(6.283185*160e9*time)
 Cpace1 pace1 0 100p
 Cpace2 pace2 0 100p
 

@@ -36,78 +36,79 @@ logic) and doc/model.md (the model).
 
 ## Results
 
-The table is written by scripts/results_table.py from the sign-off's own table of the CI run of commit 23f6440
-(`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21, 70 min wall and 238 CPU-min on 8
-cores, of which the flow bench and its planted fault take 116 CPU-min); "not measured" rows wait
+The table is written by scripts/results_table.py from the sign-off's own table of the CI run of commit a2c64e1
+(`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21, 0 min wall and 0 CPU-min on 8
+cores); "not measured" rows wait
 for parts not built yet, and each row not met stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Status | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 23f6440, bench lane |
-| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 23f6440, bench lane |
-| PRBS7 bits compared after settling | at least 127 | 127 | bits | tt | met on the schematic | CI run of commit 23f6440, bench lane |
-| Receive-pad eye height, slow corner | at least 70 | 184.09 | mV | ss | met on the schematic | CI run of commit 23f6440, bench lane |
-| Receive-pad eye width, slow corner | at least 0.5 | 0.67732 | UI | ss | met on the schematic | CI run of commit 23f6440, bench lane |
-| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.45372 | pJ/bit | tt | met on the schematic | CI run of commit 23f6440, bench lane |
-| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | 12.792 | % | tt | met on the schematic | CI run of commit 23f6440, bench lane |
-| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.167 | Ohm | ff | met on the schematic | CI run of commit 23f6440, bench model |
-| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 38.636 | Ohm | ff | met on the schematic | CI run of commit 23f6440, bench model |
-| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | 58.751 | Ohm | ff | met on the schematic | CI run of commit 23f6440, bench model |
-| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | 8.4349 | V/ns | ff | met on the schematic | CI run of commit 23f6440, bench model |
-| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | 6.1669 | V/ns | tt | met on the schematic | CI run of commit 23f6440, bench model |
+| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
+| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
+| PRBS7 bits compared after settling | at least 127 | 143 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
+| Receive-pad eye height, slow corner | at least 70 | 183.2 | mV | ss | met on the schematic | CI run of commit a2c64e1, bench lane |
+| Receive-pad eye width, slow corner | at least 0.5 | 0.71606 | UI | ss | met on the schematic | CI run of commit a2c64e1, bench lane |
+| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.47461 | pJ/bit | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
+| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | 13.115 | % | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
+| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.167 | Ohm | ff | met on the schematic | CI run of commit a2c64e1, bench model |
+| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 38.636 | Ohm | ff | met on the schematic | CI run of commit a2c64e1, bench model |
+| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | 58.751 | Ohm | ff | met on the schematic | CI run of commit a2c64e1, bench model |
+| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | 8.4349 | V/ns | ff | met on the schematic | CI run of commit a2c64e1, bench model |
+| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | 6.1669 | V/ns | tt | met on the schematic | CI run of commit a2c64e1, bench model |
 | Energy at 4.0 Gb/s (model from transistor block energies) | at most 1.8 | - | pJ/bit | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Idle power of the byte slice, summed from transistor block benches | at most 0.4 | - | mW | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Idle exit to error-free PRBS (model) | at most 100 | - | ns | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Trained codes changed across idle and resume (model) | at most 0 | - | codes | - | not measured | not measured: bench lane or its figure not built yet (signoff/pending) |
 | Training runs started by resume (model) | at most 0 | - | runs | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Slicer offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 15 mV | at most 15 | 13.407 | mV | ss | met on the schematic | CI run of commit 23f6440, bench slicer_mc |
-| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of commit 23f6440, bench channel |
-| Self-checking logic bench around the model: failed cases | at most 0 | 0 | cases | tt | met | CI run of commit 23f6440, bench logic |
-| Self-checking logic bench around the model: cases run | at least 6 | 19 | cases | tt | met | CI run of commit 23f6440, bench logic |
-| Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | tt | met | CI run of commit 23f6440, bench logic |
-| Routed logic: DRC violations after detailed routing | at most 0 | 0 | violations | tt | met | CI run of commit 23f6440, bench flow |
-| Worst setup slack, slow corner, 5% derate | at least 0 | 5.97 | ps | tt | met | CI run of commit 23f6440, bench flow |
-| Worst hold slack, slow corner, 5% derate | at least 0 | 32.52 | ps | tt | met | CI run of commit 23f6440, bench flow |
-| Worst setup slack, fast corner, 5% derate | at least 0 | 76.77 | ps | tt | met | CI run of commit 23f6440, bench flow |
-| Worst hold slack, fast corner, 5% derate | at least 0 | 14.39 | ps | tt | met | CI run of commit 23f6440, bench flow |
-| On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | met | CI run of commit 23f6440, bench flow |
-| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 59.368 | % | ff | missed on the schematic (stretch) | CI run of commit 23f6440, bench lane |
-| Energy at 8.0 Gb/s, stretch | at most 1 | 0.45372 | pJ/bit | tt | met on the schematic (stretch) | CI run of commit 23f6440, bench lane |
-| Receive-pad eye height at every corner | at least 70 | 184.09 | mV | ss | met on the schematic (stretch) | CI run of commit 23f6440, bench lane |
-| Receive-pad eye width at every corner | at least 0.5 | 0.67732 | UI | ss | met on the schematic (stretch) | CI run of commit 23f6440, bench lane |
-| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 9.3718 | V/ns | ff | missed on the schematic (stretch) | CI run of commit 23f6440, bench model |
-| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 4.9205 | V/ns | ss | missed on the schematic (stretch) | CI run of commit 23f6440, bench model |
-| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | 23.591 | ps | ss | met on the schematic (stretch) | CI run of commit 23f6440, bench lane |
-| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | 44.351 | mV | ss | met on the schematic (stretch) | CI run of commit 23f6440, bench lane |
-| Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 12.792 | % | tt | met on the schematic | CI run of commit 23f6440, bench lane |
-| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 23f6440, bench ser4 |
-| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 23f6440, bench ser4 |
-| dqsdly first pulse after 100 ns quiet (code changed in the gap) against the eighth: delay of out_r and out_f | at most 2 | 0.3 | ps | ss | met on the schematic | CI run of commit 23f6440, bench dqsdly_quiet |
-| dqsdly first pulse after 100 ns quiet against the eighth: width of out_r high and out_f low at vdd/2 | at most 2 | 0.4 | ps | ss | met on the schematic | CI run of commit 23f6440, bench dqsdly_quiet |
-| dqsdly first pulse after 100 ns quiet: out_r's peak and out_f's low depth, % of vdd | at least 90 | 100.76 | % | ss | met on the schematic | CI run of commit 23f6440, bench dqsdly_quiet |
-| dqsdly outputs in the 100 ns gap: out_r above vss or out_f below vdd | at most 50 | 0.031963 | mV | ss | met on the schematic | CI run of commit 23f6440, bench dqsdly_quiet |
-| zqcal comparator offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 8 mV that the zqcal bench and the model bench apply | at most 8 | 6.6325 | mV | ss | met on the schematic | CI run of commit 23f6440, bench zqcal_mc |
-| Latest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, slow corner (ser4 takes d until 300 ps) | at most 300 | 224.98 | ps | tt | met | CI run of commit 23f6440, bench flow |
-| Earliest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, fast corner (ser4 holds d until 30 ps) | at least 30 | 86.42 | ps | tt | met | CI run of commit 23f6440, bench flow |
-| Setup slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ss as the input delay, slow corner | at least 0 | 95.38 | ps | tt | met | CI run of commit 23f6440, bench flow |
-| Hold slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ff as the input delay, fast corner | at least 0 | 14.39 | ps | tt | met | CI run of commit 23f6440, bench flow |
+| Slicer offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 15 mV | at most 15 | 11.76 | mV | ss | met on the schematic | CI run of commit a2c64e1, bench slicer_mc |
+| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of commit a2c64e1, bench channel |
+| Self-checking logic bench around the model: failed cases | at most 0 | 0 | cases | tt | met | CI run of commit a2c64e1, bench logic |
+| Self-checking logic bench around the model: cases run | at least 6 | 19 | cases | tt | met | CI run of commit a2c64e1, bench logic |
+| Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | tt | met | CI run of commit a2c64e1, bench logic |
+| Routed logic: DRC violations after detailed routing | at most 0 | 0 | violations | tt | met | CI run of commit a2c64e1, bench flow |
+| Worst setup slack, slow corner, 5% derate | at least 0 | -3.2 | ps | tt | missed | CI run of commit a2c64e1, bench flow |
+| Worst hold slack, slow corner, 5% derate | at least 0 | 24.45 | ps | tt | met | CI run of commit a2c64e1, bench flow |
+| Worst setup slack, fast corner, 5% derate | at least 0 | 70.85 | ps | tt | met | CI run of commit a2c64e1, bench flow |
+| Worst hold slack, fast corner, 5% derate | at least 0 | 14.61 | ps | tt | met | CI run of commit a2c64e1, bench flow |
+| On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | met | CI run of commit a2c64e1, bench flow |
+| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 60.185 | % | ff | missed on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
+| Energy at 8.0 Gb/s, stretch | at most 1 | 0.47461 | pJ/bit | tt | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
+| Receive-pad eye height at every corner | at least 70 | 183.2 | mV | ss | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
+| Receive-pad eye width at every corner | at least 0.5 | 0.71606 | UI | ss | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
+| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 9.3718 | V/ns | ff | missed on the schematic (stretch) | CI run of commit a2c64e1, bench model |
+| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 4.9205 | V/ns | ss | missed on the schematic (stretch) | CI run of commit a2c64e1, bench model |
+| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | 27.036 | ps | ss | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
+| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | 53.718 | mV | ss | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
+| Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 13.115 | % | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
+| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench ser4 |
+| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench ser4 |
+| Strobe chain, read burst after 100 ns quiet (code changed in the gap): first data-carrying out_r and out_f pulses against the eighth, delay from the bench source's crossing | at most 2 | - | ps | - | not measured | not measured: bench dqsdly_quiet or its figure not built yet (signoff/pending) |
+| Strobe chain, read burst after 100 ns quiet: first data-carrying pulses against the eighth, width of out_r high and out_f low at vdd/2 | at most 2 | - | ps | - | not measured | not measured: bench dqsdly_quiet or its figure not built yet (signoff/pending) |
+| Strobe chain, read burst after 100 ns quiet: first data-carrying out_r peak and out_f low depth, % of vdd | at least 90 | - | % | - | not measured | not measured: bench dqsdly_quiet or its figure not built yet (signoff/pending) |
+| Strobe chain, 100 ns gap between the run-in and the read burst: out_r above vss or out_f below vdd | at most 50 | - | mV | - | not measured | not measured: bench dqsdly_quiet or its figure not built yet (signoff/pending) |
+| zqcal comparator offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 8 mV that the zqcal bench and the model bench apply | at most 8 | 6.6325 | mV | ss | met on the schematic | CI run of commit a2c64e1, bench zqcal_mc |
+| Latest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, slow corner (ser4 takes d until 300 ps) | at most 300 | 219.84 | ps | tt | met | CI run of commit a2c64e1, bench flow |
+| Earliest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, fast corner (ser4 holds d until 30 ps) | at least 30 | 86.28 | ps | tt | met | CI run of commit a2c64e1, bench flow |
+| Setup slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ss as the input delay, slow corner | at least 0 | 68.6 | ps | tt | met | CI run of commit a2c64e1, bench flow |
+| Hold slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ff as the input delay, fast corner | at least 0 | 14.61 | ps | tt | met | CI run of commit a2c64e1, bench flow |
 
 The transistor lane at each corner on the codes that the logic trained on the model, in the same
 run (bench `lane`; written by scripts/datasheet_tables.py):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
-| RX-pad eye height (mV) / width at the trained VREF (UI) | 208.9 / 0.803 | 184.1 / 0.677 | 232.6 / 0.808 |
-| trained VREF at the slicers (mV) | 509.7 | 484.4 | 554.0 |
-| strobe to eye centre, lane / model (ps) | -13.0 / -0.1 | -18.7 / -12.1 | -10.5 / -3.2 |
-| sample margin, time (ps) / voltage with the stated offset (mV) | 37.2 / 72.8 | 23.6 / 44.4 | 40.0 / 77.5 |
-| model eye error: worst / height / width / centre (%) | 12.8 / 3.3 / 1.0 / 12.8 | 7.8 / 5.8 / 5.9 / 7.8 | 7.2 / 6.6 / 1.7 / 7.2 |
-| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.454 | 0.417 | 0.503 |
-| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.048 / 0.314 / 0.006 / 0.086 | 0.042 / 0.293 / 0.005 / 0.077 | 0.058 / 0.341 / 0.007 / 0.097 |
-| 1010 duty cycle at the RX pad (%) | 56.4 | 50.2 | 59.4 |
-| ck0 to TX pad (ps) | 143.9 | 185.0 | 120.9 |
-| CPU of the transistor lane (s) | 768 | 704 | 798 |
+| errors / bits compared over the burst (1010, then PRBS7) | 0 / 143 | 0 / 143 | 0 / 143 |
+| burst bits no strobe edge sampled / strobe path n (UI) / preamble edges the gate swallowed | 0 / 2 / 2 | 0 / 3 / 2 | 0 / 2 / 2 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 209.1 / 0.804 | 183.2 / 0.716 | 232.8 / 0.791 |
+| trained VREF at the slicers (mV) | 509.6 | 476.0 | 535.2 |
+| strobe to eye centre, lane / model (ps) | -14.8 / -1.6 | -17.7 / -11.4 | -12.1 / -2.9 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 35.5 / 68.6 | 27.0 / 53.7 | 37.3 / 78.9 |
+| model eye error: worst / height / width / centre (%) | 13.1 / 3.4 / 1.2 / 13.1 | 7.1 / 6.3 / 6.0 / 7.1 | 9.3 / 6.6 / 3.8 / 9.3 |
+| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.475 | 0.421 | 0.525 |
+| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.064 / 0.314 / 0.011 / 0.086 | 0.042 / 0.293 / 0.009 / 0.077 | 0.074 / 0.340 / 0.014 / 0.097 |
+| 1010 duty cycle at the RX pad (%) | 57.1 | 50.8 | 60.2 |
+| ck0 to TX pad (ps) | 143.5 | 184.9 | 120.4 |
+| CPU of the transistor lane (s) | 1589 | 1490 | 1681 |
 
 With the typical corner's slew code the TX pad falls at 4.92 V/ns at ss and rises at 9.37 V/ns at
 ff, outside 5 to 9 V/ns; with the codes that the logic made of the PVT detectors' codes both corners

@@ -29,7 +29,7 @@ whose wires carry the pad current and the largest gate loads, has twice the esti
 every local net (`2*wload*cscale`), standing for the drawn and extracted leg. Every other block
 keeps the estimate of one wire load a net (wload, 0.15 fF at every corner, scaled by cscale).
 
-## Model bench and lane by corner (CI run of commit 23f6440)
+## Model bench and lane by corner (CI run of commit a2c64e1)
 
 Bench `model`
 
@@ -47,18 +47,18 @@ Bench `model`
 | slew code the logic loaded, vgn / vgp (segment 3..1) | 001 / 001 | 111 / 111 | 000 / 000 |
 | TX-pad slew rise / fall, logic's code (V/ns) | 7.34 / 6.17 | 6.27 / 6.56 | 8.43 / 7.12 |
 | TX-pad slew rise / fall, typical code (V/ns) | 7.34 / 6.17 | 5.35 / 4.92 | 9.37 / 7.81 |
-| slicer clk-to-q at 10 mV (ps) | 23.6 | 31.3 | 18.7 |
-| slicer aperture width / centre (ps) | 6.67 / 5.37 | 7.92 / 6.78 | 5.42 / 4.50 |
-| VREF at code 0 / 63 (mV) | 350.0 / 630.0 | 333.3 / 598.2 | 367.5 / 661.5 |
-| VREF kick by 8 slicers deciding alike, data-dependent / peak from rest in the idle state (mV) | -0.55 / 2.82 | -0.47 / 2.61 | -0.65 / 3.92 |
+| slicer clk-to-q at 10 mV (ps) | 25.4 | 33.9 | 20.1 |
+| slicer aperture width / centre (ps) | 9.58 / 7.89 | 11.25 / 9.50 | 8.33 / 6.53 |
+| VREF at code 0 / 63 (mV) | 350.0 / 630.0 | 333.2 / 598.2 | 367.5 / 661.5 |
+| VREF kick by 8 slicers deciding alike, data-dependent / peak from rest in the idle state (mV) | -0.64 / 3.05 | -0.53 / 4.47 | -0.76 / 4.04 |
 | DQS channel copy, source to RX pad (ps) | 149.9 | 151.6 | 148.0 |
-| DQS pad to clk_r at strobe code 0 / 128 (ps) | 283.3 / 486.3 | 416.6 / 767.1 | 205.3 / 320.9 |
-| strobe table: out_f - out_r error, worst code (ps) | -3.0 | -4.3 | -2.6 |
-| VREF / strobe codes the logic trained | 36 / 32 | 36 / 29 | 38 / 116 |
-| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.717 | 217.3 / 0.797 |
-| model strobe to eye centre (ps) | -0.1 | -12.2 | -1.3 |
-| model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.460 | 0.416 | 0.514 |
-| CPU of the model steps (s) | 592 | 638 | 670 |
+| DQS pad to clk_r at strobe code 0 / 128 (ps) | 281.8 / 484.9 | 414.6 / 765.2 | 204.1 / 319.7 |
+| strobe table: out_f - out_r error, worst code (ps) | -3.0 | -4.3 | -2.5 |
+| VREF / strobe codes the logic trained | 36 / 32 | 34 / 30 | 36 / 116 |
+| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.759 | 217.3 / 0.761 |
+| model strobe to eye centre (ps) | -1.6 | -11.4 | -2.9 |
+| model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.463 | 0.419 | 0.518 |
+| CPU of the model steps (s) | 1311 | 1338 | 1513 |
 
 The ZQ trip codes are the zqcal block's own transistor search at 240 ohm, and the rows below them
 are the model's computed comparator at 240 ohm, which the logic trains against. The peak from rest
@@ -74,17 +74,18 @@ Bench `lane`
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
-| RX-pad eye height (mV) / width at the trained VREF (UI) | 208.9 / 0.803 | 184.1 / 0.677 | 232.7 / 0.832 |
-| trained VREF at the slicers (mV) | 509.7 | 484.4 | 544.6 |
-| strobe to eye centre, lane / model (ps) | -13.0 / -0.1 | -18.7 / -12.2 | -10.4 / -1.3 |
-| sample margin, time (ps) / voltage with the stated offset (mV) | 37.2 / 72.8 | 23.6 / 44.4 | 41.6 / 86.9 |
-| model eye error: worst / height / width / centre (%) | 12.8 / 3.3 / 1.0 / 12.8 | 7.8 / 5.8 / 5.9 / 7.8 | 8.7 / 6.6 / 4.2 / 8.7 |
-| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.454 | 0.417 | 0.503 |
-| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.048 / 0.314 / 0.006 / 0.086 | 0.042 / 0.293 / 0.005 / 0.077 | 0.058 / 0.341 / 0.007 / 0.097 |
-| 1010 duty cycle at the RX pad (%) | 56.4 | 50.2 | 59.4 |
-| ck0 to TX pad (ps) | 143.9 | 185.0 | 120.9 |
-| CPU of the transistor lane (s) | 675 | 580 | 686 |
+| errors / bits compared over the burst (1010, then PRBS7) | 0 / 143 | 0 / 143 | 0 / 143 |
+| burst bits no strobe edge sampled / strobe path n (UI) / preamble edges the gate swallowed | 0 / 2 / 2 | 0 / 3 / 2 | 0 / 2 / 2 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 209.1 / 0.804 | 183.2 / 0.716 | 232.8 / 0.791 |
+| trained VREF at the slicers (mV) | 509.6 | 476.0 | 535.2 |
+| strobe to eye centre, lane / model (ps) | -14.8 / -1.6 | -17.7 / -11.4 | -12.1 / -2.9 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 35.5 / 68.6 | 27.0 / 53.7 | 37.3 / 78.9 |
+| model eye error: worst / height / width / centre (%) | 13.1 / 3.4 / 1.2 / 13.1 | 7.1 / 6.3 / 6.0 / 7.1 | 9.3 / 6.6 / 3.8 / 9.3 |
+| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.475 | 0.421 | 0.525 |
+| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.064 / 0.314 / 0.011 / 0.086 | 0.042 / 0.293 / 0.009 / 0.077 | 0.074 / 0.340 / 0.014 / 0.097 |
+| 1010 duty cycle at the RX pad (%) | 57.1 | 50.8 | 60.2 |
+| ck0 to TX pad (ps) | 143.5 | 184.9 | 120.4 |
+| CPU of the transistor lane (s) | 1589 | 1490 | 1681 |
 
 The lane sends one read burst on a quiet line. DQ is held high for 10 UI, then carries 16 bits of
 1010 and 127 bits of PRBS7, and every bit of the burst is compared; a burst bit that no strobe edge

@@ -1100,6 +1100,15 @@ eighth after it, with delays from the bench source's crossing. Runs are `signoff
   ahead of a receiver that limits at the crossing can move the crossing only by what it takes off
   the low frequencies, and the pad's settling is most of the error, so no receiver change within
   the DCD budget closes 2 ps. Run: as attempt 2, 2026-12-21.
+- **The quiet bench aborts at ff on the preamplifier slicer.** Symptom: in the CI run of commit
+  a2c64e1 the ff run stopped at 28.1 ns in the run-in burst ("timestep too small", trouble with node
+  xen.m), so the four rows had no value at ff; gear integration, a 10 Gohm node shunt and a tighter
+  reltol aborted earlier still. Cause: the 2 ps pacing over the bursts was one step short of what
+  the run-in needs at ff with the new slicers on the strobe. Fix: the pacing sine over both bursts
+  at 160 GHz, near 1 ps a step; the ff run then completed with a delay error of 1.97 ps, a width
+  error of 3.63 ps, swing 101.9 % and glitch 0.011 mV. Run: `signoff sim signoff/coolant_dq.toml
+  dqsdly_quiet --corner ff` on a scratch copy of commit a2c64e1 with the change, 2026-12-21; tt and
+  ss were not rerun with it.
 - **The delay row first hid the channel.** Symptom: taken from the RX pad's crossing, the delay
   row passed at every corner (0.34, 1.09 and 0.29 ps), while from the bench source the first
   data-carrying edge is 2.28, 4.96 and 1.98 ps off. Cause: DQ is launched on time, so a strobe edge
