@@ -37,8 +37,10 @@ logic) and doc/model.md (the model).
 ## Results
 
 The table is written by scripts/results_table.py from the sign-off's own table of the CI run of commit a2c64e1
-(`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21, 0 min wall and 0 CPU-min on 8
-cores); "not measured" rows wait
+(`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21; its benches took 57 min on 8
+cores). That run ended SIGNOFF FAIL: the flow's worst setup slack at slow was -3.2 ps, and the
+quiet-strobe bench aborted at ff (its pacing is finer since, in a single-bench run only), so its four
+rows show no figure. "Not measured" rows wait
 for parts not built yet, and each row not met stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Status | Run |
