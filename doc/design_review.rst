@@ -451,7 +451,9 @@ from the checks; *low* costs time or clarity.
        ``--codes``): 0 errors in 143 burst bits, eye 183.0 mV / 0.677 UI (184.1 / 0.677 before),
        margins 24.2 ps / 45.0 mV (23.6 / 44.4). The kit flops cost about 40 % of the lane's CPU
        and the replay about 15 % (4 ns scratch decks against capacitors and the old copy); the ss
-       lane took 1353 s against 580.
+       lane took 1353 s against 580. CI run of commit a2c64e1: every binding lane row met at tt, ss
+       and ff (ss eye 183.2 mV / 0.716 UI, energy 0.475 pJ/bit at tt, model eye error 13.1 % at
+       worst).
    * - W15
      - The first bits of a burst are sampled by no strobe edge. Strobe edge k samples DQ bit
        k + n, n the strobe path in UI, while the lane's DQ and strobe ran from t = 0, so no bench
@@ -463,8 +465,9 @@ from the checks; *low* costs time or clarity.
        enable rises 1 UI before the first preamble edge. Every bit of the burst is compared, and a
        bit that no edge samples is an error. The lane prints n (strobe_bit_shift, counted back from
        the last source edge), the edges the gate swallowed and the first burst bit sampled.
-     - Lane at ss, development run above: every one of the 143 burst bits sampled and right
-       (burst_unsampled 0). tests/test_lane_behav.py: the stand-ins' lane samples bit 0 with
+     - Lane in the CI run of commit a2c64e1 at tt, ss and ff: 0 errors in 143 burst bits, every
+       bit sampled (burst_unsampled 0), n = 2 / 3 / 2 UI, 2 preamble edges swallowed by the gate,
+       sample margins 35.5 / 27.0 / 37.3 ps. Lane at ss, development run above: the same. tests/test_lane_behav.py: the stand-ins' lane samples bit 0 with
        n = 1 and the strobe pattern's preamble and postamble are tested in
        tests/test_lane_burst.py, pass.
    * - W11
