@@ -358,7 +358,8 @@ def main():
     slot0 = T0 + 10e-12 + TCK        # ck0 edge that starts slot 0 of nibble 0
     burst = slice(QUIET, QUIET + PREAMBLE + args.bits)
     prbs = slice(QUIET + PREAMBLE, burst.stop)
-    tstop = slot0 + DQS_LAUNCH + strobe_slots(args.bits)[1] * UI + 1.2e-9
+    first, last = strobe_slots(args.bits)
+    tstop = slot0 + DQS_LAUNCH + last * UI + 1.2e-9
     steps = None if args.codes else model_steps()
     codes = read_codes(args.codes) if args.codes else steps["codes"]
     try:
@@ -408,7 +409,6 @@ def main():
     # Every bit of the burst is compared, and a burst bit that no strobe edge samples is an error.
     errors, compared, offsets, volt_margins, decided = 0, 0, [], [], set()
     vmid = args.vdd / 2
-    first, last = strobe_slots(args.bits)
     edges = strobe_edges(t, col["v(clk_r)"], col["v(clk_f)"], vmid)
     # The last source edge makes the last strobe edge (the gate stays open), so counting back from
     # it gives each strobe edge's source slot, and bit k - slot is the strobe path in whole UI.
