@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "logic")
 CORNERS = ("tt", "ss", "ff")
 RESET_TIMEOUT_S = 120
-CASES_TIMEOUT_S = 900
+CASES_TIMEOUT_S = 2400   # the cases took 468 CPU-s on the slower machine of 2026-12-21
 
 
 def fail(message):

@@ -22,7 +22,7 @@ from model.zq import ZqPin  # noqa: E402
 DECKS = os.path.join(ROOT, "benches", "model")
 END_MARK = "MODEL_RUN_DONE"
 BLOCK_RUNS = ("zq", "pvt", "slicer", "vref", "dqs", "tx")
-LOGIC_TIMEOUT_S = 900            # one training case of the logic in cocotb
+LOGIC_TIMEOUT_S = 2400           # one training case of the logic in cocotb
 LOGIC_CPU = {}
 
 UI = timing.UI

@@ -75,8 +75,9 @@ set_false_path -from [get_ports {rst_n zq_cmp pcode* ncode*}]
 set_false_path -from [get_cells -filter "ref_name =~ DFF*" {u_clocks.sync_clk?1?*}] -to [get_clocks gclk]
 
 # The strobe domain's reset is pulsed from gclk while the strobe gate is closed and released
-# through two flops on clk_r once the strobe runs again, so it has no recovery check to meet.
-set_false_path -to [get_pins {u_rxpath.rst_sync*/RESETN}]
+# through two flops on clk_r once the strobe runs again (the write side's copy of the second is
+# set where it is cleared), so it has no recovery check to meet.
+set_false_path -to [get_pins {u_rxpath.rst_sync*/RESETN u_rxpath.rst_w*/SETN}]
 
 # STROBE CROSSINGS
 # The FIFO crosses from the strobe into gclk on a gray pointer that moves a strobe cycle after its

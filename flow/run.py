@@ -13,7 +13,7 @@ CONFIG = os.path.join(ROOT, "flow", "config.mk")
 SDC = os.path.join(ROOT, "flow", "dq_ctrl.sdc")
 CORNERS = ("slow", "fast")
 CORES = 2
-FLOW_TIMEOUT_S = 3600
+FLOW_TIMEOUT_S = 16200   # under the flow bench's 300 minutes, so that this error is the one seen
 STA_TIMEOUT_S = 600
 
 # One openroad session for each corner, so that no clock latency mixes the two.

@@ -19,6 +19,7 @@ module dq_rxpath #(
   localparam int DEPTH = 4;
 
   logic                    gate_q, strobe_clear, strobe_arst_n, rst_r_n;
+  logic                    rst_w;        // the write side's reset: the inverse of rst_r_n
   logic [1:0]              rst_sync;
   logic [NDQ-1:0]          r_cap, f_cap;
   logic [16*NDQ-1:0]       shift;
@@ -59,6 +60,14 @@ module dq_rxpath #(
 
   assign rst_r_n = rst_sync[1];
 
+  // The write side's synchronous reset takes a second copy of the release flop, so that the
+  // release reaches the cycle counter and the entry enables without the buffer tree of the whole
+  // reset net (a strobe period holds only a few gates at the slow corner). The copy holds the
+  // inverse, set where rst_sync[1] is cleared, so that synthesis does not merge the two flops.
+  always_ff @(posedge clk_r or negedge strobe_arst_n)
+    if (!strobe_arst_n) rst_w <= 1'b1;
+    else                rst_w <= !rst_sync[0];
+
   // CAPTURE AND DESERIALISER
   // Each slicer output is taken one strobe period after its decision. The odd bit reaches the
   // clk_r domain half a period after its capture on clk_f.
@@ -79,7 +88,7 @@ module dq_rxpath #(
   // is reset on the strobe's first two edges after the gate opens, and resettable flops are too
   // slow for a strobe period anyway.
   always_ff @(posedge clk_r)
-    if (!rst_r_n) begin
+    if (rst_w) begin
       count       <= 8'd1;
       wbin        <= '0;
       wbin_inc    <= 3'd1;

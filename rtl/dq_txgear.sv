@@ -16,6 +16,7 @@ module dq_txgear #(
   logic [8*NDQ-1:0] byte_now, byte_high;
   logic [4*NDQ-1:0] nibble;
   logic [1:0]       word_phase;     // the phase, on the gearbox's own clock
+  logic             high_nibble;    // phase[0], on the d register's clock
 
   // BYTES
   // The word is taken two ck2g cycles after the word clock edge that launches it, and its high
@@ -39,9 +40,17 @@ module dq_txgear #(
   // D REGISTER
   // On ungated ck2g beside the root, so that d lands early in ser4's window. It keeps its reset
   // because the pin must idle high before the first clock.
+  // The nibble select is a copy of phase[0] on ck2g of its own: phase[0] toggles every cycle, so
+  // the inverse of last cycle's phase[0] equals this cycle's, and it resets to phase 3's low bit.
+  // The hold buffers that phase needs on its way to the gated tree then stay off the d paths
+  // (they cost 3.2 ps of setup there in the routed logic of the CI run of commit a2c64e1).
+  always_ff @(posedge ck2g or negedge rst_n)
+    if (!rst_n) high_nibble <= 1'b1;
+    else        high_nibble <= !phase[0];
+
   always_comb
     for (int k = 0; k < NDQ; k++)
-      nibble[4*k +: 4] = phase[0] ? byte_now[8*k+4 +: 4] : byte_now[8*k +: 4];
+      nibble[4*k +: 4] = high_nibble ? byte_now[8*k+4 +: 4] : byte_now[8*k +: 4];
 
   always_ff @(posedge ck2g or negedge rst_n)
     if (!rst_n) d <= '1;

@@ -942,6 +942,23 @@ by their folder below).
   capture (setup at slow -41.4 ps, from the misses above). A catch that rests on 3 ps of one run's
   placement is no test, so the planted flow fault is a late derate typed 1.005 for 1.05, which the
   derate row reads back.
+- **Setup at slow missed by 3.2 ps after routing, then by 1.2 ps in the strobe domain** (CI run of
+  commit a2c64e1, flow_setup_slow -3.2 ps where the run before had +5.97; then run flow1 on
+  2026-12-21, whose global route left -1.16 ps). The only input that changed in the first was the
+  SDC's slicer clock-to-q (33.9 / 17.5 ps for the preamplifier slicer), which moved the placement.
+  Causes: the `d` register's nibble select still took `phase[0]` itself, and the six hold buffers
+  that `phase` needs on its way to the gated tree sat before the branch, in the `d` path; with that
+  path fixed, the strobe domain's reset release (a 107 ps resettable flop at slow) reached the
+  cycle counter and the entry enables through the buffer tree of the whole reset net, 1.2 ps late
+  in a 250 ps period. Fixes: the nibble select is a ck2g copy of `phase[0]` of its own; the write
+  side's synchronous reset takes a second release flop, which holds the inverse so that synthesis
+  keeps it apart (a plain copy was merged into the first; the SDC leaves its set pin untimed, as it
+  does the first's clear). Run flowB, with both: +7.81 ps after global route.
+- **The flow ran past its own 60-minute time-out** (run flow1, 2026-12-21, stopped in the detailed
+  router's second pass). Cause: that day's machine ran one thread about 2.4 times slower than the
+  one of the CI run of commit a2c64e1 (the tests took 157 s against about 65 s; a dqsdly_quiet
+  run took 1022 s). Fix: the flow's time-out is 270 minutes under the bench's 300, and every
+  bench's minutes were raised by the same measure.
 
 ## Every wire load doubled (make wireload2)
 
