@@ -220,33 +220,38 @@ convergence. Every figure carries a 5 % derate. The script then times the routed
 block in one OpenROAD session for each corner. It is the sign-off's `flow` bench, and
 `make layout` runs it on its own.
 
-The figures come from the CI run of commit 23f6440 (bench `flow`, 2026-12-21). Against the CI run
-of commit 21bdef6 only the ZQ spread bound's reset value changed in the logic (4 to 6), and the
-placement moved with it.
+The figures come from run flowB of 2026-12-21 (`python3 flow/run.py` on the logic of commit
+ecfa4ff, then `--reuse` for the timing), a development run of the sign-off's `flow` bench on the
+same sources. In the CI run of commit a2c64e1 the worst setup path at slow missed by 3.2 ps: the `d`
+register's nibble select took `phase[0]` through the six hold buffers that `phase` needs on its way
+to the gated tree; with the select on a ck2g flop of its own, the strobe domain's reset release
+missed next by 1.2 ps after global route (run flow1), and it now has a release flop of its own for
+the write side (Design failures, Logic after the clock and strobe-domain rework).
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack (ps) | 5.97 | 76.77 | >= 0 |
-| worst hold slack (ps) | 32.52 | 14.39 | >= 0 |
-| `d[*]` after ck0: latest at slow, earliest at fast (ps) | 224.98 | 86.42 | 30 to 300 (ser4's window) |
-| `rx_r` / `rx_f` at the capture flop after the firing edge: latest, earliest (ps) | 251.24 | 58.58 | |
-| `rx_r` / `rx_f` capture slack: setup at slow, hold at fast (ps) | 95.38 | 14.39 | >= 0 |
+| worst setup slack (ps) | 12.18 | 80.94 | >= 0 |
+| worst hold slack (ps) | 21.96 | 14.44 | >= 0 |
+| `d[*]` after ck0: latest at slow, earliest at fast (ps) | 220.08 | 85.46 | 30 to 300 (ser4's window) |
+| `rx_r` / `rx_f` at the capture flop after the firing edge: latest, earliest (ps) | 323.74 | 55.07 | |
+| `rx_r` / `rx_f` capture slack: setup at slow, hold at fast (ps) | 28.77 | 14.44 | >= 0 |
 | derate, early and late (%) | 5 | 5 | >= 5 |
 | detailed-route violations after convergence | 0 | | 0 |
 
-In the CI run of commit 21bdef6 the worst setup path at slow was in the strobe domain, the decode
-of the FIFO entry to write (`entry_write`) inside the 250 ps strobe period (+2.92 ps); the worst
-path of this run was not read. The run took 59.0 CPU-minutes and 32.2 minutes on two cores beside
-the other benches of the sign-off (65.5 and 36.3 in the run of commit 21bdef6), 44.8 CPU-minutes of
-it in the detailed router, whose passes leave 2857, 194, 67 and then no violations. That is over the aim of about 20 CPU-minutes, and the planted flow
-fault runs it again (pending `flow-cpu`).
+The slicer's clock-to-q in the SDC is that of the low-threshold preamplifier slicer (33.9 ps at ss
+at 10 mV, 17.5 ps at ff at 50 mV), which is why the latest `rx` arrival is later than before. Run
+flowB took about 72 minutes on two cores beside a CI run on the same machine, whose single thread
+was about 2.4 times slower than that of the CI run of commit a2c64e1 (where the flow took 69.4
+CPU-minutes and 38.2 minutes); its detailed router's passes left 2641, 200, 89 and then no
+violations. That is over the aim of about 20 CPU-minutes, and the planted flow fault runs it again
+(pending `flow-cpu`).
 
-The flow's synthesis gives 11,638 cells and 1,906 flops (13,003 and 2,407 in the first cut).
+The flow's synthesis gives 11,642 cells and 1,907 flops (13,003 and 2,407 in the first cut).
 Half and full adders are left to the gate mapping, because the resizer's hold repair crashes on
 their outputs (Design failures, Logic after the clock and strobe-domain rework). The strobe domain
-(capture, shift, word counter, write pointer and the FIFO entries' gate enables) holds 171 flops
+(capture, shift, word counter, write pointer and the FIFO entries' gate enables) holds 172 flops
 for the byte, and the four FIFO entries 512 more, each clocked once a word. The plot shows the routed block without the supply
-grid (`python3 scripts/plot_layout.py --odb` on the 6_final.odb of the CI run of commit 23f6440).
+grid (`python3 scripts/plot_layout.py --odb` on the 6_final.odb of run flowB).
 
 ![Routed dq_ctrl](img/layout_dq_ctrl.png)
 

@@ -953,7 +953,8 @@ by their folder below).
   in a 250 ps period. Fixes: the nibble select is a ck2g copy of `phase[0]` of its own; the write
   side's synchronous reset takes a second release flop, which holds the inverse so that synthesis
   keeps it apart (a plain copy was merged into the first; the SDC leaves its set pin untimed, as it
-  does the first's clear). Run flowB, with both: +7.81 ps after global route.
+  does the first's clear). Run flowB, with both: +7.81 ps after global route and +12.18 ps at slow
+  after routing (hold +21.96 / +14.44 ps at slow / fast); the logic bench on it: 19 cases, 0 failures.
 - **The flow ran past its own 60-minute time-out** (run flow1, 2026-12-21, stopped in the detailed
   router's second pass). Cause: that day's machine ran one thread about 2.4 times slower than the
   one of the CI run of commit a2c64e1 (the tests took 157 s against about 65 s; a dqsdly_quiet
