@@ -408,7 +408,10 @@ from the checks; *low* costs time or clarity.
        the bench source 2.28, 4.96 and 1.98 ps (0.34, 1.09 and 0.29 from the RX pad's crossing):
        missed at tt and ss, pending. Width error 5.00, 8.53 and 3.69 ps: missed, pending. The RX pad's pulse
        is 4.29, 6.62 and 3.16 ps narrow (6.23 at ss with ideal 60 ohm terminations), and dqsrx and
-       dqsdly add 0.5 to 1.9 ps. Three recorded attempts at ss, none kept: a quiet line at VDDQ with
+       dqsdly add 0.5 to 1.9 ps. On the low-threshold preamplifier slicers, in the CI run of commit
+       ecfa4ff: delay error 2.26, 5.00 and 1.97 ps, width error 5.04, 8.59 and 3.63 ps, the same
+       pending rows (the ff run, which aborted in the CI run of commit a2c64e1 on the new slicer,
+       ran with steps of about 1 ps over the bursts). Three recorded attempts at ss, none kept: a quiet line at VDDQ with
        1 tCK of static low (1.74 / 2.68 ps, delay / width), and a degenerated dqsrx pair (4.33 /
        7.34 ps, and 3.83 / 6.40 ps with dqsrx's DCD at 2.48 ps) (Design failures, The first strobe
        after a quiet line on the strobe chain).

@@ -36,63 +36,64 @@ logic) and doc/model.md (the model).
 
 ## Results
 
-The table is written by scripts/results_table.py from the sign-off's own table of the CI run of commit a2c64e1
-(`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21; its benches took 57 min on 8
-cores). That run ended SIGNOFF FAIL: the flow's worst setup slack at slow was -3.2 ps, and the
-quiet-strobe bench aborted at ff (its pacing is finer since, in a single-bench run only), so its four
-rows show no figure. "Not measured" rows wait
-for parts not built yet, and each row not met stands on signoff/pending with its reason.
+The table is written by scripts/results_table.py from the sign-off's own table of the CI run of commit ecfa4ff
+(`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21). That run passed and ended
+SIGNOFF OPEN: every row it failed stands on signoff/pending. It took 156 minutes wall and 678
+CPU-minutes on 8 cores, on a machine whose single thread was 1.4 to 2.4 times slower than that of
+the run before: the tests 147 s, the specification's benches 101 minutes and the three planted
+faults 53 minutes, the flow's fault 97 CPU-minutes of it. "Not measured" rows wait for parts not
+built yet, and each row not met stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Status | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
-| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
-| PRBS7 bits compared after settling | at least 127 | 143 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
-| Receive-pad eye height, slow corner | at least 70 | 183.2 | mV | ss | met on the schematic | CI run of commit a2c64e1, bench lane |
-| Receive-pad eye width, slow corner | at least 0.5 | 0.71606 | UI | ss | met on the schematic | CI run of commit a2c64e1, bench lane |
-| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.47461 | pJ/bit | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
-| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | 13.115 | % | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
-| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.167 | Ohm | ff | met on the schematic | CI run of commit a2c64e1, bench model |
-| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 38.636 | Ohm | ff | met on the schematic | CI run of commit a2c64e1, bench model |
-| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | 58.751 | Ohm | ff | met on the schematic | CI run of commit a2c64e1, bench model |
-| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | 8.4349 | V/ns | ff | met on the schematic | CI run of commit a2c64e1, bench model |
-| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | 6.1669 | V/ns | tt | met on the schematic | CI run of commit a2c64e1, bench model |
+| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit ecfa4ff, bench lane |
+| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit ecfa4ff, bench lane |
+| PRBS7 bits compared after settling | at least 127 | 143 | bits | tt | met on the schematic | CI run of commit ecfa4ff, bench lane |
+| Receive-pad eye height, slow corner | at least 70 | 183.2 | mV | ss | met on the schematic | CI run of commit ecfa4ff, bench lane |
+| Receive-pad eye width, slow corner | at least 0.5 | 0.71606 | UI | ss | met on the schematic | CI run of commit ecfa4ff, bench lane |
+| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.47461 | pJ/bit | tt | met on the schematic | CI run of commit ecfa4ff, bench lane |
+| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | 13.115 | % | tt | met on the schematic | CI run of commit ecfa4ff, bench lane |
+| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.167 | Ohm | ff | met on the schematic | CI run of commit ecfa4ff, bench model |
+| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 38.636 | Ohm | ff | met on the schematic | CI run of commit ecfa4ff, bench model |
+| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | 58.751 | Ohm | ff | met on the schematic | CI run of commit ecfa4ff, bench model |
+| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | 8.4349 | V/ns | ff | met on the schematic | CI run of commit ecfa4ff, bench model |
+| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | 6.1669 | V/ns | tt | met on the schematic | CI run of commit ecfa4ff, bench model |
 | Energy at 4.0 Gb/s (model from transistor block energies) | at most 1.8 | - | pJ/bit | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Idle power of the byte slice, summed from transistor block benches | at most 0.4 | - | mW | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Idle exit to error-free PRBS (model) | at most 100 | - | ns | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
 | Trained codes changed across idle and resume (model) | at most 0 | - | codes | - | not measured | not measured: bench lane or its figure not built yet (signoff/pending) |
 | Training runs started by resume (model) | at most 0 | - | runs | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Slicer offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 15 mV | at most 15 | 11.76 | mV | ss | met on the schematic | CI run of commit a2c64e1, bench slicer_mc |
-| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of commit a2c64e1, bench channel |
-| Self-checking logic bench around the model: failed cases | at most 0 | 0 | cases | tt | met | CI run of commit a2c64e1, bench logic |
-| Self-checking logic bench around the model: cases run | at least 6 | 19 | cases | tt | met | CI run of commit a2c64e1, bench logic |
-| Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | tt | met | CI run of commit a2c64e1, bench logic |
-| Routed logic: DRC violations after detailed routing | at most 0 | 0 | violations | tt | met | CI run of commit a2c64e1, bench flow |
-| Worst setup slack, slow corner, 5% derate | at least 0 | -3.2 | ps | tt | missed | CI run of commit a2c64e1, bench flow |
-| Worst hold slack, slow corner, 5% derate | at least 0 | 24.45 | ps | tt | met | CI run of commit a2c64e1, bench flow |
-| Worst setup slack, fast corner, 5% derate | at least 0 | 70.85 | ps | tt | met | CI run of commit a2c64e1, bench flow |
-| Worst hold slack, fast corner, 5% derate | at least 0 | 14.61 | ps | tt | met | CI run of commit a2c64e1, bench flow |
-| On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | met | CI run of commit a2c64e1, bench flow |
-| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 60.185 | % | ff | missed on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
-| Energy at 8.0 Gb/s, stretch | at most 1 | 0.47461 | pJ/bit | tt | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
-| Receive-pad eye height at every corner | at least 70 | 183.2 | mV | ss | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
-| Receive-pad eye width at every corner | at least 0.5 | 0.71606 | UI | ss | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
-| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 9.3718 | V/ns | ff | missed on the schematic (stretch) | CI run of commit a2c64e1, bench model |
-| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 4.9205 | V/ns | ss | missed on the schematic (stretch) | CI run of commit a2c64e1, bench model |
-| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | 27.036 | ps | ss | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
-| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | 53.718 | mV | ss | met on the schematic (stretch) | CI run of commit a2c64e1, bench lane |
-| Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 13.115 | % | tt | met on the schematic | CI run of commit a2c64e1, bench lane |
-| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench ser4 |
-| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit a2c64e1, bench ser4 |
-| Strobe chain, read burst after 100 ns quiet (code changed in the gap): first data-carrying out_r and out_f pulses against the eighth, delay from the bench source's crossing | at most 2 | - | ps | - | not measured | not measured: bench dqsdly_quiet or its figure not built yet (signoff/pending) |
-| Strobe chain, read burst after 100 ns quiet: first data-carrying pulses against the eighth, width of out_r high and out_f low at vdd/2 | at most 2 | - | ps | - | not measured | not measured: bench dqsdly_quiet or its figure not built yet (signoff/pending) |
-| Strobe chain, read burst after 100 ns quiet: first data-carrying out_r peak and out_f low depth, % of vdd | at least 90 | - | % | - | not measured | not measured: bench dqsdly_quiet or its figure not built yet (signoff/pending) |
-| Strobe chain, 100 ns gap between the run-in and the read burst: out_r above vss or out_f below vdd | at most 50 | - | mV | - | not measured | not measured: bench dqsdly_quiet or its figure not built yet (signoff/pending) |
-| zqcal comparator offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 8 mV that the zqcal bench and the model bench apply | at most 8 | 6.6325 | mV | ss | met on the schematic | CI run of commit a2c64e1, bench zqcal_mc |
-| Latest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, slow corner (ser4 takes d until 300 ps) | at most 300 | 219.84 | ps | tt | met | CI run of commit a2c64e1, bench flow |
-| Earliest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, fast corner (ser4 holds d until 30 ps) | at least 30 | 86.28 | ps | tt | met | CI run of commit a2c64e1, bench flow |
-| Setup slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ss as the input delay, slow corner | at least 0 | 68.6 | ps | tt | met | CI run of commit a2c64e1, bench flow |
-| Hold slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ff as the input delay, fast corner | at least 0 | 14.61 | ps | tt | met | CI run of commit a2c64e1, bench flow |
+| Slicer offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 15 mV | at most 15 | 11.76 | mV | ss | met on the schematic | CI run of commit ecfa4ff, bench slicer_mc |
+| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of commit ecfa4ff, bench channel |
+| Self-checking logic bench around the model: failed cases | at most 0 | 0 | cases | tt | met | CI run of commit ecfa4ff, bench logic |
+| Self-checking logic bench around the model: cases run | at least 6 | 19 | cases | tt | met | CI run of commit ecfa4ff, bench logic |
+| Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | tt | met | CI run of commit ecfa4ff, bench logic |
+| Routed logic: DRC violations after detailed routing | at most 0 | 0 | violations | tt | met | CI run of commit ecfa4ff, bench flow |
+| Worst setup slack, slow corner, 5% derate | at least 0 | 12.18 | ps | tt | met | CI run of commit ecfa4ff, bench flow |
+| Worst hold slack, slow corner, 5% derate | at least 0 | 21.96 | ps | tt | met | CI run of commit ecfa4ff, bench flow |
+| Worst setup slack, fast corner, 5% derate | at least 0 | 80.94 | ps | tt | met | CI run of commit ecfa4ff, bench flow |
+| Worst hold slack, fast corner, 5% derate | at least 0 | 14.44 | ps | tt | met | CI run of commit ecfa4ff, bench flow |
+| On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | met | CI run of commit ecfa4ff, bench flow |
+| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 60.185 | % | ff | missed on the schematic (stretch) | CI run of commit ecfa4ff, bench lane |
+| Energy at 8.0 Gb/s, stretch | at most 1 | 0.47461 | pJ/bit | tt | met on the schematic (stretch) | CI run of commit ecfa4ff, bench lane |
+| Receive-pad eye height at every corner | at least 70 | 183.2 | mV | ss | met on the schematic (stretch) | CI run of commit ecfa4ff, bench lane |
+| Receive-pad eye width at every corner | at least 0.5 | 0.71606 | UI | ss | met on the schematic (stretch) | CI run of commit ecfa4ff, bench lane |
+| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 9.3718 | V/ns | ff | missed on the schematic (stretch) | CI run of commit ecfa4ff, bench model |
+| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 4.9205 | V/ns | ss | missed on the schematic (stretch) | CI run of commit ecfa4ff, bench model |
+| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | 27.036 | ps | ss | met on the schematic (stretch) | CI run of commit ecfa4ff, bench lane |
+| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | 53.718 | mV | ss | met on the schematic (stretch) | CI run of commit ecfa4ff, bench lane |
+| Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 13.115 | % | tt | met on the schematic | CI run of commit ecfa4ff, bench lane |
+| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit ecfa4ff, bench ser4 |
+| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit ecfa4ff, bench ser4 |
+| Strobe chain, read burst after 100 ns quiet (code changed in the gap): first data-carrying out_r and out_f pulses against the eighth, delay from the bench source's crossing | at most 2 | 5.0016 | ps | ss | missed on the schematic | CI run of commit ecfa4ff, bench dqsdly_quiet |
+| Strobe chain, read burst after 100 ns quiet: first data-carrying pulses against the eighth, width of out_r high and out_f low at vdd/2 | at most 2 | 8.59 | ps | ss | missed on the schematic | CI run of commit ecfa4ff, bench dqsdly_quiet |
+| Strobe chain, read burst after 100 ns quiet: first data-carrying out_r peak and out_f low depth, % of vdd | at least 90 | 101.16 | % | ss | met on the schematic | CI run of commit ecfa4ff, bench dqsdly_quiet |
+| Strobe chain, 100 ns gap between the run-in and the read burst: out_r above vss or out_f below vdd | at most 50 | 0.039056 | mV | ss | met on the schematic | CI run of commit ecfa4ff, bench dqsdly_quiet |
+| zqcal comparator offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 8 mV that the zqcal bench and the model bench apply | at most 8 | 6.6325 | mV | ss | met on the schematic | CI run of commit ecfa4ff, bench zqcal_mc |
+| Latest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, slow corner (ser4 takes d until 300 ps) | at most 300 | 220.08 | ps | tt | met | CI run of commit ecfa4ff, bench flow |
+| Earliest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, fast corner (ser4 holds d until 30 ps) | at least 30 | 85.46 | ps | tt | met | CI run of commit ecfa4ff, bench flow |
+| Setup slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ss as the input delay, slow corner | at least 0 | 28.77 | ps | tt | met | CI run of commit ecfa4ff, bench flow |
+| Hold slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ff as the input delay, fast corner | at least 0 | 14.44 | ps | tt | met | CI run of commit ecfa4ff, bench flow |
 
 The transistor lane at each corner on the codes that the logic trained on the model, in the same
 run (bench `lane`; written by scripts/datasheet_tables.py):
@@ -110,7 +111,7 @@ run (bench `lane`; written by scripts/datasheet_tables.py):
 | energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.064 / 0.314 / 0.011 / 0.086 | 0.042 / 0.293 / 0.009 / 0.077 | 0.074 / 0.340 / 0.014 / 0.097 |
 | 1010 duty cycle at the RX pad (%) | 57.1 | 50.8 | 60.2 |
 | ck0 to TX pad (ps) | 143.5 | 184.9 | 120.4 |
-| CPU of the transistor lane (s) | 1589 | 1490 | 1681 |
+| CPU of the transistor lane (s) | 2179 | 1991 | 2302 |
 
 With the typical corner's slew code the TX pad falls at 4.92 V/ns at ss and rises at 9.37 V/ns at
 ff, outside 5 to 9 V/ns; with the codes that the logic made of the PVT detectors' codes both corners
@@ -130,8 +131,7 @@ routed logic (bench `flow`).
 
 - `make lane`: the main job at the typical corner. The model bench's block runs, the logic trained
   on the model in cocotb, then the transistor lane on the logic's codes (about 50 minutes of CPU on
-  one core in the CI run of commit a2c64e1, about 2.4 times that on the slower machine of
-  2026-12-21): prints its figures and writes the eye plot to doc/img/eye_tt.png.
+  one core in the CI run of commit a2c64e1, 73 in that of commit ecfa4ff on a slower machine): prints its figures and writes the eye plot to doc/img/eye_tt.png.
 - `make test`: the project's tests (`pytest tests`), then the whole sign-off,
   `signoff run signoff/coolant_dq.toml`.
 

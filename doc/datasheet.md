@@ -29,7 +29,7 @@ whose wires carry the pad current and the largest gate loads, has twice the esti
 every local net (`2*wload*cscale`), standing for the drawn and extracted leg. Every other block
 keeps the estimate of one wire load a net (wload, 0.15 fF at every corner, scaled by cscale).
 
-## Model bench and lane by corner (CI run of commit a2c64e1)
+## Model bench and lane by corner (CI run of commit ecfa4ff)
 
 Bench `model`
 
@@ -58,7 +58,7 @@ Bench `model`
 | model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.759 | 217.3 / 0.761 |
 | model strobe to eye centre (ps) | -1.6 | -11.4 | -2.9 |
 | model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.463 | 0.419 | 0.518 |
-| CPU of the model steps (s) | 1311 | 1338 | 1513 |
+| CPU of the model steps (s) | 2206 | 2228 | 2488 |
 
 The ZQ trip codes are the zqcal block's own transistor search at 240 ohm, and the rows below them
 are the model's computed comparator at 240 ohm, which the logic trains against. The peak from rest
@@ -85,7 +85,7 @@ Bench `lane`
 | energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.064 / 0.314 / 0.011 / 0.086 | 0.042 / 0.293 / 0.009 / 0.077 | 0.074 / 0.340 / 0.014 / 0.097 |
 | 1010 duty cycle at the RX pad (%) | 57.1 | 50.8 | 60.2 |
 | ck0 to TX pad (ps) | 143.5 | 184.9 | 120.4 |
-| CPU of the transistor lane (s) | 1589 | 1490 | 1681 |
+| CPU of the transistor lane (s) | 2179 | 1991 | 2302 |
 
 The lane sends one read burst on a quiet line. DQ is held high for 10 UI, then carries 16 bits of
 1010 and 127 bits of PRBS7, and every bit of the burst is compared; a burst bit that no strobe edge
@@ -241,7 +241,7 @@ the write side (Design failures, Logic after the clock and strobe-domain rework)
 The slicer's clock-to-q in the SDC is that of the low-threshold preamplifier slicer (33.9 ps at ss
 at 10 mV, 17.5 ps at ff at 50 mV), which is why the latest `rx` arrival is later than before. Run
 flowB took about 72 minutes on two cores beside a CI run on the same machine, whose single thread
-was about 2.4 times slower than that of the CI run of commit a2c64e1 (where the flow took 69.4
+was 1.4 to 2.4 times slower than that of the CI run of commit a2c64e1 (where the flow took 69.4
 CPU-minutes and 38.2 minutes); its detailed router's passes left 2641, 200, 89 and then no
 violations. That is over the aim of about 20 CPU-minutes, and the planted flow fault runs it again
 (pending `flow-cpu`).
@@ -380,29 +380,29 @@ flop. The line is then quiet for 100 ns while the code goes from 127 to 255 (hal
 and a read burst follows with an 8-edge preamble, 16 data edges and a 2-edge postamble. en rises
 before the preamble, and the preamble's first two edges are swallowed at every corner. Bit 0 is
 sampled by edge 8 - n, where n is the path from the RX pad in whole UI, and each row compares the
-first data-carrying pulse on each phase with the eighth after it. The figures are from
-`signoff sim signoff/coolant_dq.toml dqsdly_quiet --corner C` of 2026-12-21 (run folders
-build/q4tt, build/q4ss and build/q4ff of the work on design review W10).
+first data-carrying pulse on each phase with the eighth after it. The figures are from the CI run
+of commit ecfa4ff (bench `dqsdly_quiet`, the low-threshold preamplifier slicers on out_r and out_f).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | termination code (ohm at VDDQ/2) | 25 (60.13) | 56 (60.26) | 8 (60.02) |
-| path from the RX pad at code 128 (UI) / n | 3.894 / 3 | 6.147 / 6 | 2.569 / 2 |
+| path from the RX pad at code 128 (UI) / n | 3.874 / 3 | 6.124 / 6 | 2.549 / 2 |
 | edge that samples bit 0 (first out_r, out_f pulses through the gate: 2, 3) | 5 | 2 | 6 |
-| first data-carrying out_r pulse: delay from the RX pad (ps) | 487.1 | 769.6 | 321.4 |
-| delay error against the eighth from the bench source (ps; row <= 2) | 2.28 | 4.96 | 1.98 |
-| width error against the eighth (ps; row <= 2) | 5.00 | 8.53 | 3.69 |
-| of the width error: RX pad, dqsrx, dqsdly (ps) | -4.29, -0.73, +0.02 | -6.62, -1.47, -0.45 | -3.16, -0.33, -0.20 |
-| of it, from the RX pad's crossing on (ps) | 0.34 | 1.09 | 0.29 |
-| swing (% of vdd; row >= 90) | 101.4 | 101.1 | 101.4 |
-| largest output glitch in the gap (mV; row <= 50) | 0.008 | 0.042 | 0.007 |
-| first pulse through the gate: delay from the RX pad / width error (ps) | 0.68 / 7.72 | 1.09 / 8.53 | 0.61 / 7.26 |
+| first data-carrying out_r pulse: delay from the RX pad (ps) | 484.6 | 766.7 | 318.9 |
+| delay error against the eighth from the bench source (ps; row <= 2) | 2.26 | 5.00 | 1.97 |
+| width error against the eighth (ps; row <= 2) | 5.04 | 8.59 | 3.63 |
+| of the width error, on the worse phase: RX pad, dqsrx, dqsdly (ps) | -4.31, -0.74, +0.02 | -6.66, -1.40, -0.53 | -3.18, -0.43, -0.03 |
+| of the delay error, from the RX pad's crossing on (ps) | 0.32 | 1.11 | 0.26 |
+| swing (% of vdd; row >= 90) | 101.8 | 101.2 | 101.9 |
+| largest output glitch in the gap (mV; row <= 50) | 0.010 | 0.039 | 0.011 |
+| first pulse through the gate: delay error from the bench source / width error (ps) | 4.53 / 7.78 | 5.00 / 8.59 | 4.17 / 7.21 |
 
 The swing and glitch rows are met at every corner, the delay row at ff only and the width row at
 none. The delay is taken from the bench source, because DQ is launched on time. Most of the width error is in the RX pad's own pulse, which the channel copy has not settled
 two to six edges after 100 ns at one level: its rising crossing comes late and its falling crossing
-early against the source. dqsrx and dqsdly together add 0.5 to 1.9 ps. The run takes 6.6 to 6.9
-CPU-min a corner, most of it in the 2 ps steps over the two bursts.
+early against the source. dqsrx and dqsdly together add 0.5 to 1.9 ps. The run took 21 to 23
+CPU-min a corner in that CI run (on a machine slower a thread than before), most of it in the steps
+of about 1 ps over the two bursts that the ff corner needs with the preamplifier slicers.
 
 ## slicer (bench `slicer`; 25 devices)
 

@@ -955,11 +955,12 @@ by their folder below).
   keeps it apart (a plain copy was merged into the first; the SDC leaves its set pin untimed, as it
   does the first's clear). Run flowB, with both: +7.81 ps after global route and +12.18 ps at slow
   after routing (hold +21.96 / +14.44 ps at slow / fast); the logic bench on it: 19 cases, 0 failures.
+  The CI run of commit ecfa4ff routed the same sources to the same figures.
 - **The flow ran past its own 60-minute time-out** (run flow1, 2026-12-21, stopped in the detailed
-  router's second pass). Cause: that day's machine ran one thread about 2.4 times slower than the
-  one of the CI run of commit a2c64e1 (the tests took 157 s against about 65 s; a dqsdly_quiet
-  run took 1022 s). Fix: the flow's time-out is 270 minutes under the bench's 300, and every
-  bench's minutes were raised by the same measure.
+  router's second pass). Cause: that day's machine ran one thread 1.4 to 2.4 times slower than the
+  one of the CI run of commit a2c64e1 (the tests took 157 s against about 65 s; in the CI run of
+  commit ecfa4ff the model steps took 2206 CPU-s at tt against 1311, the lane 2179 against 1589). Fix: the flow's time-out is 270 minutes, under the bench's 300,
+  and every bench's minutes were raised with room for such a machine and shared cores.
 
 ## Every wire load doubled (make wireload2)
 
