@@ -317,7 +317,7 @@ def model_steps():
     spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    result = bench.main([])
+    result = bench.main(["--lane-steps"])
     if not result:
         fail("the model steps returned nothing")
     if result["trained"]["logic_train_failures"]:

@@ -1347,6 +1347,10 @@ def parse_args(argv):
                                   + ", ".join(BLOCK_RUNS) + "); writes no parameter file")
     p.add_argument("--codes", help="development run: ZPU,ZPD,VGN,VGP in place of the logic's "
                                    "calibration (e.g. 25,26,100,100)")
+    p.add_argument("--lane-steps", action="store_true",
+                   help="the lane bench's steps: the blocks, the 8.0 Gb/s model and the logic's "
+                        "training, without the half-rate, idle and resume steps that no lane row "
+                        "uses")
     p.add_argument("--zqsearch", action="store_true",
                    help="the zqcal block's whole search against the computed comparator, and "
                         "nothing else (make zqsearch)")
@@ -1466,8 +1470,12 @@ def run_all(args, runner, corner, work):
         raise BenchError("development run with --codes: the logic's calibration was not run")
     trained = run_logic(path, "train", runner.header)
     model = model_figures(path, trained)
-    print_figures(trained | {k: v for k, v in model.items() if not k.startswith("_")}
-                  | cpu_figures(runner))
+    print_figures(trained | {k: v for k, v in model.items() if not k.startswith("_")})
+
+    # HALF RATE, IDLE AND RESUME
+    if not args.lane_steps:
+        pass
+    print_figures(cpu_figures(runner))
     return {"params": path, "trained": trained, "model": model,
             "codes": {"zpu": trained["trained_zpu"], "zpd": trained["trained_zpd"],
                       "vgn": [(trained["trained_vgn"] >> k) & 1 for k in range(3)],
