@@ -66,8 +66,11 @@ def reset_test(work, sources):
     return int(found[0])
 
 
-# The model bench's calibration steps are cases of their own, outside the logic bench's list.
-BENCH_CASES = r"^(?!.*\.calibrate_)"
+# The model bench's calibration and resume steps are cases of their own, outside the logic bench's
+# list (its rate and idle cases resume too).
+BENCH_CASES = r"^(?!.*\.(calibrate|resume)_)"
+RESUME_FIGURES = ("resume_ns", "resume_code_changes", "resume_trainings", "resume_prbs_errors",
+                  "resume_prbs_bits")
 
 
 def cocotb_cases(work, sources, params_dir, only):
@@ -123,6 +126,23 @@ def train_only(work, sources, params_dir, corner, step):
         print(f"{key} = {''.join(str(b) for b in codes[key])}")
 
 
+def resume_only(work, sources, params_dir, corner):
+    """One corner's resume case: training, idle and the resume; prints its figures."""
+    figures_file = os.path.join(work, f"resume_{corner}.json")
+    if os.path.exists(figures_file):
+        os.remove(figures_file)
+    names, failed = cocotb_cases(work, sources, params_dir, [f"resume_{corner}"])
+    print(f"resume_failures = {len(failed)}")
+    if not os.path.isfile(figures_file):
+        return
+    with open(figures_file) as f:
+        figures = json.load(f)
+    for key in RESUME_FIGURES:
+        if key not in figures:
+            fail(f"the resume case at {corner} wrote no {key} (see {figures_file})")
+        print(f"{key} = {figures[key]}")
+
+
 def main():
     # Exits non-zero only when the bench cannot run; a failing case is a figure.
     p = argparse.ArgumentParser(description="reset test and cocotb cases of dq_ctrl on the model")
@@ -137,19 +157,25 @@ def main():
     p.add_argument("--calibrate", choices=CORNERS,
                    help="the model bench's first logic step: only the ZQ and PVT steps of this "
                         "corner's training, then their codes as figures")
+    p.add_argument("--resume", choices=CORNERS,
+                   help="the model bench's resume step: this corner's training, idle and resume, "
+                        "then the resume figures")
     args = p.parse_args()
-    if args.train and args.calibrate:
-        fail("--train and --calibrate are two steps: give one")
+    if sum(bool(step) for step in (args.train, args.calibrate, args.resume)) > 1:
+        fail("--train, --calibrate and --resume are steps of their own: give one")
     if not args.out:
         fail("no run folder: give --out or set $SIGNOFF_DIR")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
-    corner = args.train or args.calibrate
+    corner = args.train or args.calibrate or args.resume
     check_params(os.path.abspath(args.params), [corner] if corner else CORNERS)
     work = os.path.abspath(args.out)
     os.makedirs(work, exist_ok=True)
     sources = rtl_sources()
+    if args.resume:
+        resume_only(work, sources, os.path.abspath(args.params), corner)
+        return
     if corner:
         train_only(work, sources, os.path.abspath(args.params), corner,
                    "train" if args.train else "calibrate")

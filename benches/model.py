@@ -1230,7 +1230,8 @@ def run_logic(params_path, step, header):
 
     "calibrate" runs the ZQ and PVT steps of the corner's training and returns their codes
     ({"zpu", "zpd", "vgn", "vgp"}); "train" runs the corner's whole training case and returns every
-    trained code and the case's outcome as {name: number}.
+    trained code and the case's outcome as {name: number}; "resume" trains, enters idle and resumes,
+    and returns the resume figures.
     """
     with open(params_path) as f:
         corner = json.load(f)["corner"]
@@ -1255,6 +1256,8 @@ def run_logic(params_path, step, header):
         raise BenchError(f"the logic's {step} step at {corner} did not run (exit "
                          f"{run.returncode}): {run.stderr.strip()[-300:]}")
     found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    if step == "resume":
+        return resume_figures(found, corner, folder)
     wanted = (f"{step}_failures", "zpu", "zpd", "vgn", "vgp") + (
         ("vref", "dqsdly") if step == "train" else ())
     missing = [k for k in wanted if k not in found]
@@ -1270,6 +1273,25 @@ def run_logic(params_path, step, header):
             "trained_zpu": int(found["zpu"]), "trained_zpd": int(found["zpd"]),
             "trained_vref": int(found["vref"]), "trained_dqsdly": int(found["dqsdly"]),
             "trained_vgn": int(found["vgn"][::-1], 2), "trained_vgp": int(found["vgp"][::-1], 2)}
+
+
+RESUME_FIGURES = {"resume_ns": float, "resume_code_changes": int, "resume_trainings": int,
+                  "resume_prbs_errors": int, "resume_prbs_bits": int}
+
+
+def resume_figures(found, corner, folder):
+    """The resume step's figures as numbers; a failed case or a missing figure stops the bench."""
+    if found.get("resume_failures") != "0":
+        raise BenchError(f"the logic's resume case at {corner} failed (see "
+                         f"{os.path.join(folder, 'cases.log')})")
+    out = {}
+    for name, kind in RESUME_FIGURES.items():
+        try:
+            out[name] = kind(found[name])
+        except (KeyError, ValueError):
+            raise BenchError(f"the logic's resume step at {corner} printed no number for {name}: "
+                             f"{found.get(name)!r}") from None
+    return out
 
 
 def check_codes(codes):
@@ -1474,7 +1496,7 @@ def run_all(args, runner, corner, work):
 
     # HALF RATE, IDLE AND RESUME
     if not args.lane_steps:
-        pass
+        print_figures(run_logic(path, "resume", runner.header))
     print_figures(cpu_figures(runner))
     return {"params": path, "trained": trained, "model": model,
             "codes": {"zpu": trained["trained_zpu"], "zpd": trained["trained_zpd"],

@@ -55,6 +55,7 @@ module dq_ctrl #(
 
   // mode control
   logic       gate_en, half, tx_on, strobe_open, fifo_reset, resume_check, running, idle;
+  logic       resume_check_on;
   logic       start_refused;
   logic [7:0] resume_count;
 
@@ -96,8 +97,12 @@ module dq_ctrl #(
   );
 
   // REGISTERS AND MODE
+  // The mode's resume check pulse counts as waking, so the status stays waking from the idle exit
+  // until the checker has locked and compared its latency.
+  assign resume_check_on = resume_check && prbs_en;
+
   assign status = {1'b0, start_refused, half, overflow, latency_slip,
-                   (!running && !idle) || (train_active && !train_busy), idle,
+                   (!running && !idle) || resume_check_on || (train_active && !train_busy), idle,
                    half ? codes_half[15] : codes_full[15], all_locked,
                    rx_time_out || lock_time_out, no_eye, err_spread, err_pd_rail, err_pu_rail,
                    train_busy, train_done};
@@ -150,7 +155,7 @@ module dq_ctrl #(
 
   dq_train u_train (
     .clk(gclk), .rst_n(rst_clk_n), .start(start_pulse && running), .half, .prbs_en,
-    .resume_check(resume_check && prbs_en), .lock_timeout, .settle_wait,
+    .resume_check(resume_check_on), .lock_timeout, .settle_wait,
     .write_full, .write_half, .wdata(reg_wdata),
     .zq_start, .zq_done, .pvt_start, .pvt_done, .centre_start, .centre_done,
     .centre_no_eye(no_eye),

@@ -15,14 +15,34 @@ module dq_latency
 
   typedef enum logic [1:0] {IDLE, SNAP, SEARCH} state_t;
 
+  localparam int STEPS = 32;           // generator states tried in one clk cycle
+
   state_t     state;
   logic [6:0] snap_state, snap_position;
   logic [6:0] search_state, index;
+  logic [6:0] ahead [STEPS];
+  logic [6:0] found_step;
+  logic       found;
+  logic [6:0] hit;                     // the generator's index of the checker's state
 
   assign busy = state != IDLE;
+  assign hit  = index + found_step;
 
   // The checker's index is found by stepping a copy of the generator from its seed until the two
-  // states agree, at most 127 clk cycles, in place of a 127-entry table.
+  // states agree, STEPS states a cycle, so the search ends within 4 clk cycles and a resume's
+  // compare stays inside its time.
+  always_comb begin
+    found      = 1'b0;
+    found_step = '0;
+    ahead[0]   = search_state;
+    for (int j = 1; j < STEPS; j++) ahead[j] = prbs_step(ahead[j-1]);
+    for (int j = STEPS - 1; j >= 0; j--)
+      if (ahead[j] == snap_state && 8'(index) + 8'(j) < 8'd127) begin
+        found      = 1'b1;
+        found_step = 7'(j);
+      end
+  end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state         <= IDLE;
@@ -46,15 +66,17 @@ module dq_latency
             state         <= SEARCH;
           end
         SEARCH:
-          if (search_state == snap_state || index == 7'd127) begin
-            latency <= index == 7'd127 ? 7'd127
-                     : snap_position >= index ? snap_position - index
-                     : snap_position + 7'd127 - index;
+          if (found) begin
+            latency <= snap_position >= hit ? snap_position - hit : snap_position + 7'd127 - hit;
+            done    <= 1'b1;
+            state   <= IDLE;
+          end else if (8'(index) + 8'(STEPS) >= 8'd127) begin
+            latency <= 7'd127;
             done    <= 1'b1;
             state   <= IDLE;
           end else begin
-            search_state <= prbs_step(search_state);
-            index        <= index + 7'd1;
+            search_state <= prbs_step(ahead[STEPS-1]);
+            index        <= index + 7'(STEPS);
           end
         default: state <= IDLE;
       endcase

@@ -112,22 +112,21 @@ module dq_mode (
           end
         end
 
+        // The termination settles inside dqsrx's valid time, so both start together and the
+        // longer of the two waits holds.
         WAKE_ODT: begin
-          odt_en <= 1'b1;
-          tx_on  <= 1'b1;
-          if (count == ODT_WAIT) begin
-            count <= '0;
-            state <= WAKE_DQSRX;
-          end
+          odt_en   <= 1'b1;
+          tx_on    <= 1'b1;
+          dqsrx_en <= 1'b1;
+          count    <= '0;
+          state    <= WAKE_DQSRX;
         end
 
-        WAKE_DQSRX: begin
-          dqsrx_en <= 1'b1;
-          if (count == dqsrx_wait) begin
+        WAKE_DQSRX:
+          if (count >= dqsrx_wait && count >= ODT_WAIT) begin
             count <= '0;
             state <= WAKE_STROBE;
           end
-        end
 
         WAKE_STROBE: begin
           strobe_open <= 1'b1;

@@ -544,7 +544,8 @@ def stand_in_runs(monkeypatch, calls):
     monkeypatch.setattr(mb, "run_tx", tx)
 
 
-def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("lane_steps", [False, True])
+def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys, lane_steps):
     calls, steps = [], []
     stand_in_runs(monkeypatch, calls)
 
@@ -554,11 +555,13 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
                                                               else [1, 1, 1])
         if step == "calibrate":
             return {"zpu": 27, "zpd": 26, "vgn": [1, 1, 1], "vgp": [0, 0, 0]}
+        if step == "resume":
+            return {"resume_ns": 86.0, "resume_code_changes": 0, "resume_trainings": 0}
         return {"logic_train_failures": 0, "trained_zpu": 27, "trained_zpd": 26, "trained_vref": 30, "trained_dqsdly": 100, "trained_vgn": 7, "trained_vgp": 0}
 
     monkeypatch.setattr(mb, "run_logic", logic)
     monkeypatch.setattr(mb, "model_figures", lambda path, trained: {"model_eye_height_mv": 1.0})
-    args = mb.parse_args(["--out", str(tmp_path)])
+    args = mb.parse_args(["--out", str(tmp_path)] + (["--lane-steps"] if lane_steps else []))
     runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
     corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
     mb.run_all(args, runner, corner, str(tmp_path))
@@ -572,7 +575,8 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
     assert calls == [("tx", first["zpu"], first["zpd"], (1, 0, 0), (1, 0, 0)),
                      ("tx", 27, 26, (1, 0, 0), (1, 0, 0)), ("tx", 27, 26, (1, 1, 1), (0, 0, 0)),
                      ("tx", 25, 26, (1, 1, 1), (0, 0, 0))]
-    assert steps == ["calibrate", "train"]
+    assert steps == ["calibrate", "train"] + ([] if lane_steps else ["resume"])
+    assert ("resume_ns" in out) != lane_steps
     assert float(out["ron_pu_ohm"]) == 38.0 and float(out["ron_pd_ohm"]) == 39.0
     assert float(out["rtt_ohm"]) == 57.0
     assert float(out["slew_rise_vns"]) == 9.0 and float(out["slew_fall_vns"]) == 9.5
@@ -739,3 +743,31 @@ def test_aperture_passes_refuse_a_second_change(monkeypatch):
     monkeypatch.setattr(mb, "aperture_scan", scan)
     with pytest.raises(mb.BenchError, match="change 3 times"):
         mb.aperture_flips(None, 0.7)
+
+
+def test_resume_figures_read_as_numbers():
+    found = {"resume_failures": "0", "resume_ns": "86.0", "resume_code_changes": "0",
+             "resume_trainings": "1", "resume_prbs_errors": "0", "resume_prbs_bits": "512"}
+    out = mb.resume_figures(found, "tt", "/run")
+    assert out == {"resume_ns": 86.0, "resume_code_changes": 0, "resume_trainings": 1,
+                   "resume_prbs_errors": 0, "resume_prbs_bits": 512}
+    assert isinstance(out["resume_trainings"], int)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"resume_failures": "1"}, "failed"),
+    ({"resume_failures": None}, "failed"),
+    ({"resume_ns": None}, "resume_ns"),
+    ({"resume_code_changes": "0.5"}, "resume_code_changes"),
+    ({"resume_trainings": "many"}, "resume_trainings"),
+])
+def test_resume_figures_refused(change, words):
+    found = {"resume_failures": "0", "resume_ns": "86.0", "resume_code_changes": "0",
+             "resume_trainings": "0", "resume_prbs_errors": "0", "resume_prbs_bits": "512"}
+    for key, value in change.items():
+        if value is None:
+            del found[key]
+        else:
+            found[key] = value
+    with pytest.raises(mb.BenchError, match=words):
+        mb.resume_figures(found, "tt", "/run")

@@ -42,6 +42,8 @@ SCAN_RESET = 0x4482          # count_words 4, VREF step 4, strobe step 8, min_pa
 # settles that long before it counts (the product needs only VREF's 20 ns).
 SETTLE_CYCLES = 2 * (BATCH + 2) + 4
 DQSRX_WAIT = 10
+DQSRX_VALID_PS = 20000       # the resume case's dqsrx valid time: the block's bound, not its run
+IDLE_DWELL_NS = 200
 
 # Training sequencer states (rtl/dq_train.sv)
 TRAIN_IDLE, TRAIN_ZQ, TRAIN_PVT, TRAIN_CENTRE = 0, 1, 2, 3
@@ -409,6 +411,74 @@ async def train_ss(dut):
 @cocotb.test()
 async def train_ff(dut):
     await training_case(dut, "ff")
+
+
+async def resume_case(dut, corner):
+    """The model bench's resume figures: training, idle, then the time from the register write
+    that leaves idle to error-free PRBS (the checker locked and its latency compare passed), the
+    codes that moved and the trainings that started."""
+    bench = Bench(dut, corner_params(corner))
+    failures = []
+    try:
+        await bench.reset()
+        status = await bench.train()
+        check(status & ST_DONE and not status & ERRORS, f"training status 0x{status:04x}", failures)
+        errors = await bench.prbs_errors(MODE_FULL)
+        check(errors == 0, f"{errors} PRBS errors after training", failures)
+        trained = bench.codes()
+        trainings = (await bench.read(COUNT)) & 0xFF
+
+        await bench.enter_idle()
+        held = bench.codes()
+        dut.dqsrx_valid_ps.value = DQSRX_VALID_PS
+        await Timer(IDLE_DWELL_NS, "ns")
+
+        # RESUME
+        wake = cocotb.start_soon(bench.write(CTRL, MODE_FULL | PRBS_ON))
+        await RisingEdge(dut.reg_we)
+        t_write = get_sim_time("ps")
+        await wake
+        inner = dut.dut
+        for _ in range(4 * WAKE_BOUND):
+            await RisingEdge(dut.ck2g)
+            await ReadOnly()
+            if inner.u_mode.running.value == 1 and not int(inner.status.value) & ST_WAKING:
+                break
+        else:
+            raise AssertionError(f"no error-free PRBS within {WAKE_BOUND} clk cycles of the resume")
+        resume_ns = (get_sim_time("ps") - t_write) / 1000
+
+        errors = await bench.prbs_errors(MODE_FULL)
+        status = await bench.read(STATUS)
+        check(errors == 0, f"{errors} PRBS errors after the resume", failures)
+        check(not status & (ST_SLIP | ST_TIME_OUT | ST_OVERFLOW | ERRORS),
+              f"status 0x{status:04x} after the resume", failures)
+        resumed = bench.codes()
+        changes = sum(held[k] != trained[k] or resumed[k] != trained[k] for k in trained)
+        figures = {"resume_ns": resume_ns, "resume_code_changes": changes,
+                   "resume_trainings": ((await bench.read(COUNT)) & 0xFF) - trainings,
+                   "resume_prbs_errors": errors, "resume_prbs_bits": 16 * PRBS_WORDS_CHECKED}
+        dut._log.info("%s resume: %s", corner, figures)
+        with open(os.path.join(OUT, f"resume_{corner}.json"), "w") as f:
+            json.dump(figures, f)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def resume_tt(dut):
+    await resume_case(dut, "tt")
+
+
+@cocotb.test()
+async def resume_ss(dut):
+    await resume_case(dut, "ss")
+
+
+@cocotb.test()
+async def resume_ff(dut):
+    await resume_case(dut, "ff")
 
 
 async def zq_pin_case(dut, resistor):

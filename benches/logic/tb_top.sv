@@ -15,6 +15,7 @@ module tb_top #(
   logic              zq_cmp = 1'b0;
   logic [1:0]        pcode_set = 2'd1, ncode_set = 2'd1;
   integer            strobe_offset_ps = 0;     // strobe and data later against ck2g
+  integer            dqsrx_valid_ps = 0;       // dqsrx's valid time after its enable rises
   logic [8+BATCH*16*NDQ-1:0] rx_in = '0;       // {first word number, BATCH words of decisions}
 
   // DUT
@@ -71,6 +72,14 @@ module tb_top #(
 
   initial for (int w = 0; w < 32; w++) decisions[w] = '1;
 
+  // dqsrx passes no strobe edge until its valid time after en rises.
+  time dqsrx_rise = 0;
+  logic strobe_valid;
+
+  always @(posedge dqsrx_en) dqsrx_rise = $time;
+
+  assign strobe_valid = dly_en && dqsrx_en;
+
   always @(rx_in)
     for (int w = 0; w < BATCH; w++)
       decisions[(rx_in[8+BATCH*16*NDQ-1 -: 8] + w) % 32] = rx_in[16*NDQ*w +: 16*NDQ];
@@ -86,14 +95,14 @@ module tb_top #(
     word = decisions[(slot / 16 + 32 - AHEAD) % 32];
     if (slot % 2 == 0) begin
       clk_f = 1'b0;
-      on_f  = dly_en && dqsrx_en;
+      on_f  = strobe_valid && $time - dqsrx_rise >= dqsrx_valid_ps;
       if (on_r) begin
         clk_r = 1'b1;
         for (int k = 0; k < NDQ; k++) rx_r[k] <= #30 word[16*k + slot % 16];
       end
     end else begin
       clk_r = 1'b0;
-      on_r  = dly_en && dqsrx_en;
+      on_r  = strobe_valid && $time - dqsrx_rise >= dqsrx_valid_ps;
       if (on_f) begin
         clk_f = 1'b1;
         for (int k = 0; k < NDQ; k++) rx_f[k] <= #30 word[16*k + slot % 16];

@@ -88,8 +88,8 @@ zeros is refused, otherwise a dead input would lock on it.
 The fixed-latency compare measures the bits in flight on DQ 0, modulo 127, from the word being
 serialised to the next bit the checker expects. Each generated word carries its sequence index
 through the gearbox, so a word sent twice or dropped around idle does not count as an RX slip. A
-search steps a copy of the generator from its seed until it meets the checker's state (127 clk
-cycles at most). The first lock after a training, or after a code set written by the host, stores
+search steps a copy of the generator from its seed until it meets the checker's state, 32 states
+a clock cycle, so it ends within 4 cycles. The first lock after a training, or after a code set written by the host, stores
 the reference of that rate. After every resume the count is taken again, and any difference sets
 the slip flag.
 
@@ -171,11 +171,14 @@ Writing mode 0 or 1 resumes in this order, with the cycle counts at 2 ns:
 | step | action | wait (clk) |
 |---|---|---|
 | 1 | divide ratio set from the mode, clocks ungated | 4 |
-| 2 | `odt_en`, `ser_en`, `oe` on | 3 |
-| 3 | `dqsrx_en` on | `dqsrx_wait` (10, 20 ns) |
-| 4 | `dly_en` allowed | 2 |
-| 5 | RX FIFO and deserialiser reset in both domains | 4 + 2 |
-| 6 | checker restarted; lock and latency compare follow | - |
+| 2 | `odt_en`, `ser_en`, `oe` and `dqsrx_en` on | the longer of `dqsrx_wait` (10, 20 ns) and 3 |
+| 3 | `dly_en` allowed | 2 |
+| 4 | RX FIFO and deserialiser reset in both domains | 4 + 2 |
+| 5 | checker restarted; lock and latency compare follow | - |
+
+The termination settles well inside dqsrx's valid time, so both turn on together. STATUS bit 10
+(waking) stays set from the idle exit until the checker has locked and compared its latency,
+including the clock cycle in which mode control hands the check to the sequencer.
 
 A resume never retrains. A change of rate selects the other code set, which must have been
 trained (or written) once at that rate. A mode change requested during a training or a check
@@ -317,9 +320,16 @@ Two cases force a signal from cocotb. closed_eye_eight_words forces the byte's e
 each checked word (`word_errors`), because no state of the model lets the checker lock and then
 miss every bit. lost_strobe forces `dly_en` low at the testbench, so the play-back sends no strobe.
 
-The model bench runs two more cases, outside the logic bench's list: calibrate_tt, calibrate_ss
+The model bench runs more cases, outside the logic bench's list. calibrate_tt, calibrate_ss
 and calibrate_ff run a training's ZQ and PVT steps alone and write their codes, so that the model
-bench can measure the driver's edges at them before the whole training runs.
+bench can measure the driver's edges at them before the whole training runs. resume_tt,
+resume_ss and resume_ff train, check 512 bits a DQ, enter idle for 200 ns and resume at 8.0 Gb/s.
+They give the time from the `CTRL` write that leaves idle to the first clock edge at which the
+slice runs with STATUS bit 10 clear (the checker locked and its latency equal to the reference),
+the count of code fields (`zpu`, `zpd`, `vgp`, `vgn`, VREF, strobe) that moved in idle or after
+it, and the trainings started. 512 bits a DQ must then be error-free with no slip, time-out or
+overflow. In these cases the play-back strobe passes no edge until 20 ns after `dqsrx_en`
+rises, dqsrx's bound on its valid time (`dqsrx_valid_ps` in `tb_top.sv`).
 
 A case also fails when its training makes no scan point for 1000 cycles or runs past 20000. The
 bench prints `reset_unknown_bits`, `failures` and `cases`, lists each case by name, and writes
