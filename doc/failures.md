@@ -1337,3 +1337,20 @@ CPU-s of the flow's steps (user + sys, two threads).
   settings rerun on a busier machine (run flowH) gave every figure of flowG again, to the
   hundredth of a ps, but took 2748 CPU-s (45.8 CPU-minutes): first pass 816 s, detailed routing
   2113 s, global routing 315 s. Open: the bench meets 40 CPU-minutes only on a quiet machine.
+
+## Resume figures on the model
+
+- **Waking cleared for one cycle on the way out of idle.** Symptom: the first resume case on the
+  model gave 66 ns from the idle exit to "running and not waking" at tt, with the checker not yet
+  locked. Cause: mode control enters RUN and raises its resume-check pulse on the same clock edge,
+  and the sequencer's active flag rises one edge later, so STATUS bit 10 read clear for one cycle.
+  A host polling the bit could take the slice as ready before the check. Fix: the resume-check
+  pulse counts as waking. Run: `python3 benches/logic.py --resume tt` (runs/resume/r1, r2).
+- **The latency compare took up to 254 ns.** Symptom: with waking held through the hand-off the
+  same case gave 246 ns at tt, against the 100 ns row. Cause: the compare found the checker's
+  index by stepping a copy of the generator one state a clock cycle, up to 127 cycles. Fix: 32
+  states a cycle, so the search ends within 4 cycles; 16 states a cycle gave 98 ns, too close to
+  the row. The resume sequence also turns the termination and dqsrx on together, because the
+  termination's 3 cycles fall inside dqsrx's valid wait (94 to 86 ns with both changes). Runs:
+  runs/resume/r3 to r6; tt, ss and ff then gave 86, 86 and 88 ns, and the logic bench passed all
+  19 cases (166 CPU-s, runs/resume/logic).
