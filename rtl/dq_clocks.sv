@@ -21,8 +21,10 @@ module dq_clocks (
 );
 
   logic [1:0] sync_ck, sync_clk;
-  logic [1:0] phase_next;
+  logic [1:0] count_n, phase_next;   // the counter, held inverted so that synthesis keeps it
+                                     // apart from the phase it copies
   logic       word_tick, gate_on, half_next, word_edge, zq_on_next, pvt_on_next;
+  logic       half_ck;             // half, taken on ck2g
   logic       zq_on, pvt_on, zq_want, pvt_want;
 
   // RESET RELEASE
@@ -40,10 +42,17 @@ module dq_clocks (
 
   // PHASE COUNTER
   // Free-running on ck2g. word_tick is high in the cycle ahead of each word clock edge, once in
-  // four cycles, or twice at half rate where ck2g runs at 1 GHz.
-  assign phase_next = phase + 2'd1;
-  assign half_next  = half ? !phase_next[0] : !phase_next[1];
-  assign word_edge  = phase_next == 2'd0 || (half && phase_next == 2'd2);
+  // four cycles, or twice at half rate where ck2g runs at 1 GHz. The word logic and the gearbox
+  // take the phase from a copy, so the hold buffers that the gated trees need on it stay out of
+  // the counter's own loop (they cost the counter 11 to 22 ps of setup at slow after the clock
+  // tree).
+  assign phase_next = ~count_n + 2'd1;
+  assign half_next  = half_ck ? !phase_next[0] : !phase_next[1];
+  assign word_edge  = phase_next == 2'd0 || (half_ck && phase_next == 2'd2);
+
+  // half comes from the always-on word clock, whose tree lags the root by about half a ck2g
+  // period at slow, so the root's logic takes it through a flop of its own. It changes only in
+  // idle, so the one cycle it lags does not matter.
 
   // The analog clocks take a new enable only at a word clock edge, so every pulse is whole. The
   // enables come from the gated tree, which lags the root, so each passes one flop first.
@@ -52,6 +61,8 @@ module dq_clocks (
 
   always_ff @(posedge ck2g or negedge rst_ck_n)
     if (!rst_ck_n) begin
+      count_n   <= 2'd0;
+      half_ck   <= 1'b0;
       phase     <= 2'd3;
       word_tick <= 1'b1;
       gate_on   <= 1'b0;
@@ -64,8 +75,10 @@ module dq_clocks (
       zq_clk    <= 1'b0;
       pvt_clk   <= 1'b0;
     end else begin
+      count_n   <= ~phase_next;
+      half_ck   <= half;
       phase     <= phase_next;
-      word_tick <= phase_next == 2'd3 || (half && phase_next == 2'd1);
+      word_tick <= phase_next == 2'd3 || (half_ck && phase_next == 2'd1);
       gate_on   <= gate_en;
       tx_send   <= tx_on;
       clk_out   <= half_next;

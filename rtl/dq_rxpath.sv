@@ -91,14 +91,16 @@ module dq_rxpath #(
     if (rst_w) begin
       count       <= 8'd1;
       wbin        <= '0;
-      wbin_inc    <= 3'd1;
       entry_write <= '0;
     end else begin
       count <= {count[6:0], count[7]};
       if (count[7]) wbin <= wbin_inc;
-      if (count[0]) wbin_inc <= wbin + 3'd1;
       for (int i = 0; i < DEPTH; i++) entry_write[i] <= count[6] && wbin[1:0] == i[1:0];
     end
+
+  // The increment has no enable and no reset: wbin moves once a word, so wbin_inc has settled
+  // seven strobe cycles before it is taken, and the adder alone stays in the strobe period.
+  always_ff @(posedge clk_r) wbin_inc <= wbin + 3'd1;
 
   always_ff @(posedge clk_r or negedge rst_r_n)
     if (!rst_r_n) wgray <= '0;

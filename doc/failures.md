@@ -1354,3 +1354,16 @@ CPU-s of the flow's steps (user + sys, two threads).
   termination's 3 cycles fall inside dqsrx's valid wait (94 to 86 ns with both changes). Runs:
   runs/resume/r3 to r6; tt, ss and ff then gave 86, 86 and 88 ns, and the logic bench passed all
   19 cases (166 CPU-s, runs/resume/logic).
+- **Setup at slow missed after the clock tree.** Symptom: with the resume changes the flow_place
+  bench missed setup at slow by 31.5 ps (runs/resume/fp), and by 22.6 and 24.2 ps with the
+  latency search at 16 states a cycle and at one (fp_s16, fp_s1): the same two paths each time,
+  so the design, not the search, sat on the edge. Causes: the phase counter's own loop carried the
+  hold buffers that the gated trees need on `phase` (phase[0] to phase[1], -10.9 to -22.2 ps);
+  with a copy of the counter for those loads, `half` from the word clock's tree (218 ps late) into
+  the root's logic came next (-14.5 ps, fp_pc); and the strobe domain's pointer increment held an
+  enable and a reset mux behind the adder, one strobe period with 26 ps of clock skew against it
+  (-24 to -41 ps). Fixes: the counter held inverted beside its copy `phase`, `half` taken on ck2g
+  by a flop of its own (it changes only in idle), and the increment a plain flop with no enable or
+  reset, because the pointer moves once a word. flow_place then met every row: setup 9.74 / 68.07
+  ps and hold 11.36 / 10.44 ps at slow / fast (fp_pc3), and the logic bench passed 19 of 19
+  (logic_pc3, 166.6 CPU-s).
