@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import gzip
 import json
 import math
 import os
@@ -1173,6 +1174,416 @@ def tx_figures(col, j_fall, j_rise, vdd, vg, levels, slew=True):
 
 
 # ---------------------------------------------------------------------------------------------
+# IDLE: BLOCK BENCHES WITH EN LOW, AND THE LOGIC COSTED FROM LIBERTY
+
+# Supply sources of the idle deck: the block kind each feeds, and the byte's copies of that kind
+# behind one copy in the deck (one DQ pin of eight; the DQS pair's two terminations on one source).
+IDLE_SOURCES = {"vpre": ("predrv", 8), "vdrv": ("drv", 8), "vodt": ("odt", 8), "vodts": ("odt", 1),
+                "vrx": ("dqsrx", 1), "vdly": ("dqsdly", 1),
+                "vvr": ("vrefdac", 1), "vpp": ("pvtdet_p", 1), "vpn": ("pvtdet_n", 1),
+                "vzq": ("zqcal", 1)}
+IDLE_COPIES = {"ser4": 8, "predrv": 8, "drv": 8, "odt": 10, "slicer": 16, "dqsrx": 1,
+               "dqsdly": 1, "vrefdac": 1, "pvtdet_p": 1, "pvtdet_n": 1, "zqcal": 1}
+IDLE_SER4_COPIES = 8
+IDLE_SLICER_SCALE = 8         # the slicer run holds one DQ pin's two
+IDLE_SINK_W = 1e-9            # a supply may take back this much (leakage between supplies)
+
+# Nodes whose level is the idle state the deck must be in: (node, level as a share of vdd).
+IDLE_LEVELS = (("dout", 1), ("gp0", 1), ("gp3", 1), ("gn0", 0), ("gn3", 0), ("dqs_cmos", 0),
+               ("clk_r", 0), ("clk_f", 1), ("pc0", 0), ("pc1", 0), ("nc0", 0), ("nc1", 0),
+               ("xslr.oa", 0), ("xslr.ob", 0))
+IDLE_LEVEL_TOLERANCE = 0.1    # of vdd
+IDLE_NODES = ("dq", "dqst", "dqsc", "vref", "zq")
+IDLE_TMAX = "2p"
+IDLE_SER4_CYCLES = (2, 6)     # ck0 cycles after T0 between which ser4 is measured
+IDLE_SLICER_WINDOW = (2.5e-9, 3.0e-9)   # after clk_f's last edge at 1 ns
+
+
+def idle_read_lines():
+    """Echo lines of the idle deck: every supply's current and the idle-state node levels."""
+    lines = []
+    for source in IDLE_SOURCES:
+        lines += [f"let x = i({source})", f'echo "idle_i_{source} = $&x"']
+    for node in [n for n, _ in IDLE_LEVELS] + list(IDLE_NODES):
+        lines += [f"let x = v({node})", f'echo "idle_v_{node.replace(".", "_")} = $&x"']
+    return "\n".join(lines)
+
+
+def idle_parts(figures, vdd):
+    """Idle power of each block kind in the byte, in W, from the deck's supply currents.
+
+    A source delivering power has a negative current. Every source is scaled by the byte's copies
+    of its block behind it; a source that takes back more than IDLE_SINK_W is refused.
+    """
+    parts = {}
+    for source, (block, scale) in IDLE_SOURCES.items():
+        if f"idle_i_{source}" not in figures:
+            raise BenchError(f"idle: no current of the {block} supply ({source})")
+        p = -vdd * figures[f"idle_i_{source}"]
+        if p < -IDLE_SINK_W:
+            raise BenchError(f"idle: the {block} supply ({source}) takes back {-p * 1e6:.4g} uW")
+        parts[block] = parts.get(block, 0.0) + scale * p
+    return parts
+
+
+def idle_state_check(figures, vdd):
+    """Refuses a deck whose nodes are not at their idle levels (a block not off, a latch undecided)."""
+    wrong = []
+    for node, level in IDLE_LEVELS:
+        v = figures[f"idle_v_{node.replace('.', '_')}"]
+        if abs(v - level * vdd) > IDLE_LEVEL_TOLERANCE * vdd:
+            wrong.append(f"{node} {v:.3f} V")
+    if wrong:
+        raise BenchError(f"idle: the deck is not in the idle state: {', '.join(wrong)}")
+
+
+def pin_charge_power(t, i, vdd, t_start, t_stop):
+    """Power that a clock pin takes from its driver's supply: vdd times the charge that flows into
+    the pin (i > 0) over [t_start, t_stop], divided by the window. The charge that flows back out
+    returns to ground through the driver, so it is not counted again."""
+    t, i = np.asarray(t, dtype=float), np.asarray(i, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 2 or not np.all(np.diff(t) > 0):
+        raise BenchError("idle clock pins: the waveform is not a rising time axis with one current "
+                         "a sample")
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise BenchError(f"idle clock pins: the window [{t_start:.4g}, {t_stop:.4g}] s is not "
+                         f"inside the run")
+    inside = (t > t_start) & (t < t_stop)
+    tt = np.concatenate(([t_start], t[inside], [t_stop]))
+    q = np.maximum(np.interp(tt, t, i), 0.0)
+    return vdd * float(np.sum(0.5 * (q[1:] + q[:-1]) * np.diff(tt))) / (t_stop - t_start)
+
+
+def supply_power(t, i, vdd, t_start, t_stop):
+    """Mean power a supply source delivers over [t_start, t_stop]."""
+    try:
+        return ms.energy(t, vdd, i, t_start, t_stop, 1) / (t_stop - t_start)
+    except ms.MeasureError as e:
+        raise BenchError(f"idle supply: {e}") from None
+
+
+def idle_clock_sources(vdd):
+    """Quadrature 2 GHz clocks behind kit-size buffers, each through a sense source into its pin."""
+    lines = []
+    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        low, high = (0, vdd) if k < 2 else (vdd, 0)
+        td = T0 + (k % 2) * UI
+        lines += [f"V{name} {name}_src 0 pulse({low} {high} {td:.4e} {TEDGE:.1e} {TEDGE:.1e} "
+                  f"{TCK/2 - TEDGE:.4e} {TCK:.4e})",
+                  f"x{name} {name}_src {name}_drv vlog 0 bufx4",
+                  f"Vs{name[2:]} {name}_drv {name} 0"]
+    return "\n".join(lines)
+
+
+def run_idle_ser4(runner, vg, vdd):
+    """ser4 with en low and its clocks running: its own supply and its clock pins, one copy."""
+    t_a, t_b = (T0 + n * TCK for n in IDLE_SER4_CYCLES)
+    text = render("idle_ser4.sp", runner.tokens(
+        CLOCKS=idle_clock_sources(vdd), VGP=vg_nets(vg["vgp"]), VGN=vg_nets(vg["vgn"]),
+        TSTEP="0.5p", TSTOP=f"{t_b + 20e-12:.4e}", TMAX=IDLE_TMAX))
+    runner.run("idle_ser4", text)
+    pins = ("i(vs0)", "i(vs90)", "i(vs180)", "i(vs270)")
+    col = load_vectors(runner, "idle_ser4", ["v(ck0)", "i(vser)", *pins])
+    own = supply_power(col["time"], col["i(vser)"], vdd, t_a, t_b)
+    clocks = sum(pin_charge_power(col["time"], col[p], vdd, t_a, t_b) for p in pins)
+    if own <= 0 or clocks <= 0:
+        raise BenchError(f"idle ser4: supply {own * 1e6:.4g} uW, clock pins {clocks * 1e6:.4g} uW")
+    return own, clocks
+
+
+def run_idle_slicers(runner, dq, vref, vdd):
+    """The DQ pin's two slicers in idle: clk_r low, clk_f high after one decision. Mean power, W."""
+    t_a, t_b = IDLE_SLICER_WINDOW
+    text = render("idle_slicer.sp", runner.tokens(
+        DQ=f"{dq:.6f}", VREF=f"{vref:.6f}", TSTEP="1p", TSTOP=f"{t_b + 20e-12:.4e}",
+        TMAX=IDLE_TMAX))
+    runner.run("idle_slicer", text)
+    col = load_vectors(runner, "idle_slicer", ["v(clk_f)", "v(xslf.oa)", "v(xslf.ob)", "i(vsl)"])
+    at_end = {k: float(np.interp(t_b, col["time"], col[k])) for k in col}
+    if at_end["v(clk_f)"] < (1 - IDLE_LEVEL_TOLERANCE) * vdd:
+        raise BenchError(f"idle slicers: clk_f is {at_end['v(clk_f)']:.3f} V, not high")
+    if abs(at_end["v(xslf.oa)"] - at_end["v(xslf.ob)"]) < (1 - 2 * IDLE_LEVEL_TOLERANCE) * vdd:
+        raise BenchError(f"idle slicers: the falling slicer's latch is undecided "
+                         f"({at_end['v(xslf.oa)']:.3f} / {at_end['v(xslf.ob)']:.3f} V)")
+    return supply_power(col["time"], col["i(vsl)"], vdd, t_a, t_b)
+
+
+def run_idle_analog(runner, trained, vdd):
+    """Every block of the byte slice in idle at the corner: {part: W} and the printed figures."""
+    vg = {"vgn": [(trained["trained_vgn"] >> k) & 1 for k in range(3)],
+          "vgp": [(trained["trained_vgp"] >> k) & 1 for k in range(3)]}
+    zpu, zpd = trained["trained_zpu"], trained["trained_zpd"]
+    text = render("idle.sp", runner.tokens(
+        VGP=vg_nets(vg["vgp"]), VGN=vg_nets(vg["vgn"]), ZPU=code_nets(zpu, 6),
+        ZPD=code_nets(zpd, 6), DLY=code_nets(trained["trained_dqsdly"], 8),
+        VREF=code_nets(trained["trained_vref"], 6), READ=idle_read_lines()))
+    names = ([f"idle_i_{s}" for s in IDLE_SOURCES]
+             + [f"idle_v_{n.replace('.', '_')}" for n, _ in IDLE_LEVELS]
+             + [f"idle_v_{n.replace('.', '_')}" for n in IDLE_NODES])
+    log = runner.run("idle", text)
+    if "Transient op started" in log:
+        raise BenchError("idle: source stepping failed and ngspice fell back to a transient run-in, "
+                         "whose currents are not the idle operating point's")
+    figures = read_figures(log, names, "benches/model/idle.sp")
+    idle_state_check(figures, vdd)
+    parts = idle_parts(figures, vdd)
+    parts["slicer"] = IDLE_SLICER_SCALE * run_idle_slicers(runner, figures["idle_v_dq"],
+                                                           figures["idle_v_vref"], vdd)
+    own, clocks = run_idle_ser4(runner, vg, vdd)
+    parts["ser4"] = IDLE_SER4_COPIES * own
+    parts["ser4_clock_pins"] = IDLE_SER4_COPIES * clocks
+    printed = {f"idle_{part}_uw": p * 1e6 for part, p in parts.items()}
+    printed |= {f"idle_{block}_copies": n for block, n in IDLE_COPIES.items()}
+    printed |= {"idle_dq_pad_v": figures["idle_v_dq"], "idle_dqs_t_pad_v": figures["idle_v_dqst"],
+                "idle_dqs_c_pad_v": figures["idle_v_dqsc"], "idle_vref_v": figures["idle_v_vref"]}
+    return parts, printed
+
+
+# The flow's cells (ORFS asap7, its primary threshold RVT) and the files of each Liberty corner.
+FLOW_LIBERTY = ("asap7sc7p5t_AO_RVT_{c}_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_{c}_nldm_220122.lib.gz",
+                "asap7sc7p5t_OA_RVT_{c}_nldm_211120.lib.gz", "asap7sc7p5t_SIMPLE_RVT_{c}_nldm_211120.lib.gz",
+                "asap7sc7p5t_SEQ_RVT_{c}_nldm_220123.lib")
+FLOW_CELL_MODELS = ("asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v",
+                    "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v",
+                    "asap7sc7p5t_SEQ_RVT_TT_220101.v")
+FLOW_DONT_USE = ("*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*")
+FLOW_SYNTH_CORNER = "SS"              # the flow maps against its slow library
+LIBERTY_CORNER = {"tt": "TT", "ss": "SS", "ff": "FF"}
+IDLE_TOOL_TIMEOUT_S = 600
+IDLE_STATUS_BIT = 9                   # status register: the slice is in idle
+CK2G_PERIOD_PS = 500
+CLOCK_RATE_TOLERANCE = 0.02           # of the ck2g pin's toggle rate
+
+
+def flow_file(*parts):
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise BenchError("$FLOW_HOME is not set, so the flow's Liberty cells cannot be found")
+    path = os.path.join(home, "platforms", "asap7", *parts)
+    if not os.path.isfile(path):
+        raise BenchError(f"missing file {path}")
+    return path
+
+
+def run_tool(command, folder, log_name, source):
+    """One tool run in the logic's folder, its output kept in log_name; refused on a non-zero exit."""
+    try:
+        run = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                             timeout=IDLE_TOOL_TIMEOUT_S)
+    except FileNotFoundError:
+        raise BenchError(f"{command[0]} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{source} ran past {IDLE_TOOL_TIMEOUT_S} s") from None
+    with open(os.path.join(folder, log_name), "w") as f:
+        f.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"{source} failed (exit {run.returncode}); see "
+                         f"{os.path.join(folder, log_name)}")
+    return run.stdout
+
+
+def synth_script(sources, liberty, netlist):
+    dont_use = " ".join(f"-dont_use {c}" for c in FLOW_DONT_USE)
+    libs = " ".join(f"-liberty {lib}" for lib in liberty)
+    seq = [lib for lib in liberty if "_SEQ_" in lib]
+    return "\n".join([
+        f"read_slang {' '.join(sources)} --top dq_ctrl",
+        "synth -top dq_ctrl -flatten",
+        f"dfflibmap -liberty {seq[0]} {dont_use}",
+        "opt",
+        "setundef -zero",
+        f"abc {libs} {dont_use}",
+        "opt_clean -purge",
+        "hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L",
+        f"write_verilog -noattr -noexpr {netlist}", ""])
+
+
+def power_script(liberty, netlist, vcd):
+    reads = "\n".join(f"read_liberty {lib}" for lib in liberty)
+    return f"""{reads}
+read_verilog {netlist}
+link_design dq_ctrl
+create_clock -name ck2g -period {CK2G_PERIOD_PS} [get_ports ck2g]
+read_vcd -scope tb_idle/dut {vcd}
+puts "=== annotation"
+report_activity_annotation
+puts "=== power"
+report_power -digits 6
+puts "=== activity"
+foreach name {{ck2g zq_clk pvt_clk}} {{
+  puts "port $name [lindex [get_property [get_ports $name] activity] 0]"
+}}
+foreach reg [all_registers -cells] {{
+  set clock [get_pins -of_objects $reg -filter "name == CLK"]
+  puts "flop [get_full_name $reg] [get_property $reg ref_name] [lindex [get_property $clock activity] 0]"
+}}
+puts "=== end"
+"""
+
+
+_POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.M)
+
+
+def parse_power_report(text):
+    """The sections of the power session: total internal, switching, leakage and total (W), the
+    unannotated pin count, the ports' and every flop's clock toggle rates (per s)."""
+    parts, name = {}, None
+    for line in text.splitlines():
+        m = re.match(r"^=== (\w+)$", line)
+        if m:
+            name = m.group(1)
+            if name in parts:
+                raise BenchError(f"power report: section {name} appears twice")
+            parts[name] = []
+        elif name is not None:
+            parts[name].append(line)
+    missing = [k for k in ("annotation", "power", "activity", "end") if k not in parts]
+    if missing:
+        raise BenchError(f"power report: no section {', '.join(missing)}")
+    totals = _POWER_TOTAL.findall("\n".join(parts["power"]))
+    if len(totals) != 1:
+        raise BenchError(f"power report: {len(totals)} Total lines, expected one")
+    try:
+        internal, switching, leakage, total = (float(x) for x in totals[0])
+    except ValueError:
+        raise BenchError(f"power report: the Total line is not numbers: {totals[0]}") from None
+    if not all(math.isfinite(x) and x >= 0 for x in (internal, switching, leakage, total)) \
+            or abs(internal + switching + leakage - total) > 1e-3 * total + 1e-12:
+        raise BenchError(f"power report: the Total line does not add up: {totals[0]}")
+    unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", "\n".join(parts["annotation"]), re.M)
+    if len(unannotated) != 1:
+        raise BenchError("power report: no unannotated pin count")
+    ports, flops = {}, []
+    for line in parts["activity"]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "port" and len(fields) == 3:
+                ports[fields[1]] = float(fields[2])
+                continue
+            if fields[0] == "flop" and len(fields) == 4:
+                flops.append((fields[1], fields[2], float(fields[3])))
+                continue
+        except ValueError:
+            pass
+        raise BenchError(f"power report: unreadable activity line {line!r}")
+    return {"internal_w": internal, "switching_w": switching, "leakage_w": leakage,
+            "total_w": total, "unannotated": int(unannotated[0]), "ports": ports, "flops": flops}
+
+
+def flop_clock_counts(flops, ck2g_rate):
+    """Flops by the rate of their clock pin against ck2g's: on ck2g, on the word clock (a quarter),
+    gated (still), and any other rate."""
+    if not ck2g_rate > 0:
+        raise BenchError("idle logic: ck2g does not toggle in the activity window")
+    counts = {"ck2g": 0, "clk": 0, "gated": 0, "other": 0}
+    for _, _, rate in flops:
+        share = rate / ck2g_rate
+        if share == 0:
+            counts["gated"] += 1
+        elif abs(share - 1) < CLOCK_RATE_TOLERANCE:
+            counts["ck2g"] += 1
+        elif abs(share - 0.25) < CLOCK_RATE_TOLERANCE:
+            counts["clk"] += 1
+        else:
+            counts["other"] += 1
+    return counts
+
+
+def idle_tb_check(text):
+    """The idle testbench's read-back: the slice ran, then sat in idle with every analog enable low
+    and d at the POD idle level; returns the dumped window in s."""
+    found = dict(re.findall(r"^(idle_\w+) = (.*)$", text, re.M))
+    for key in ("idle_run_status", "idle_status", "idle_outputs", "idle_window_ps"):
+        if key not in found:
+            raise BenchError(f"idle testbench: no {key} printed")
+    try:
+        run, idle = int(found["idle_run_status"], 16), int(found["idle_status"], 16)
+        window = int(found["idle_window_ps"]) * 1e-12
+    except ValueError:
+        raise BenchError("idle testbench: a status or the window is not a number") from None
+    if run >> IDLE_STATUS_BIT & 1 or not idle >> IDLE_STATUS_BIT & 1:
+        raise BenchError(f"idle testbench: status {run:04x} before and {idle:04x} after the write: "
+                         f"the slice did not go from running to idle")
+    outputs = found["idle_outputs"].split()
+    levels = dict(zip(outputs[0::2], outputs[1::2]))
+    enables = ("ser_en", "oe", "odt_en", "dqsrx_en", "dly_en", "zq_en", "pvt_en")
+    if any(levels.get(k) != "0" for k in enables) or levels.get("d", "").lower() != "ffffffff":
+        raise BenchError(f"idle testbench: outputs in idle are {found['idle_outputs']}")
+    return window
+
+
+def run_idle_logic(runner, corner, header):
+    """The logic synthesised with the flow's cells, simulated into idle, costed by OpenSTA from the
+    corner's Liberty with every pin's activity from the simulation."""
+    folder = os.path.join(runner.work, "idle_logic")
+    os.makedirs(folder, exist_ok=True)
+    view = LIBERTY_CORNER[logic_case(corner["corner"], header)]
+    lib_dir = ("lib", "NLDM")
+    synth_libs = [flow_file(*lib_dir, f.format(c=FLOW_SYNTH_CORNER)) for f in FLOW_LIBERTY]
+    power_libs = [flow_file(*lib_dir, f.format(c=view)) for f in FLOW_LIBERTY]
+    models = [flow_file("verilog", "stdcell", f) for f in FLOW_CELL_MODELS]
+    local = []
+    for lib in synth_libs:
+        name = os.path.join(folder, os.path.basename(lib).removesuffix(".gz"))
+        opener = gzip.open if lib.endswith(".gz") else open
+        with opener(lib, "rb") as src, open(name, "wb") as dst:
+            shutil.copyfileobj(src, dst)
+        local.append(name)
+    rtl = os.path.join(ROOT, "rtl")
+    sources = [os.path.join(rtl, "dq_pkg.sv")] + sorted(
+        os.path.join(rtl, f) for f in os.listdir(rtl) if f.endswith(".sv") and f != "dq_pkg.sv")
+    netlist = os.path.join(folder, "dq_ctrl_syn.v")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(folder, "synth.ys"), "w") as f:
+        f.write(synth_script(sources, local, netlist))
+    run_tool(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys.out", "yosys")
+    for name in local:
+        os.remove(name)
+    with open(netlist) as f:
+        generic = sorted(set(re.findall(r"(?m)^\s*\\?(\$_\w+)", f.read())))
+    if generic:
+        raise BenchError(f"idle logic: synthesis left cells unmapped: {', '.join(generic[:4])}")
+    tb = os.path.join(ROOT, "benches", "logic", "tb_idle.sv")
+    run_tool(["iverilog", "-g2012", "-o", "idle.vvp", "-s", "tb_idle", tb, netlist, *models],
+             folder, "iverilog.log", "iverilog")
+    window = idle_tb_check(run_tool(["vvp", "-n", "idle.vvp"], folder, "vvp.log", "vvp"))
+    with open(os.path.join(folder, "power.tcl"), "w") as f:
+        f.write(power_script(power_libs, netlist, "idle.vcd"))
+    report = parse_power_report(run_tool(["sta", "-no_init", "-exit", "power.tcl"], folder,
+                                         "sta.log", "sta"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner.cpu["idle_logic"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    if report["unannotated"]:
+        raise BenchError(f"idle logic: {report['unannotated']} pins have no activity from the "
+                         f"simulation")
+    ck2g = report["ports"].get("ck2g", 0.0)
+    if abs(ck2g * CK2G_PERIOD_PS * 1e-12 - 2) > 0.01:
+        raise BenchError(f"idle logic: ck2g toggles {ck2g:.4g} times a second, not twice a period")
+    for port in ("zq_clk", "pvt_clk"):
+        if report["ports"].get(port, 1.0) != 0:
+            raise BenchError(f"idle logic: {port} still toggles in idle")
+    counts = flop_clock_counts(report["flops"], ck2g)
+    return {"idle_logic_mw": report["total_w"] * 1e3,
+            "idle_logic_leakage_uw": report["leakage_w"] * 1e6,
+            "idle_flops_clk": counts["clk"], "idle_flops_ck2g": counts["ck2g"],
+            "idle_flops_other": counts["other"], "idle_flops_gated": counts["gated"],
+            "idle_window_ns": window * 1e9}
+
+
+def run_idle(runner, corner, trained, header):
+    """Idle power of the byte slice: the analog blocks from transistor runs plus the logic."""
+    parts, printed = run_idle_analog(runner, trained, corner["vdd"])
+    logic = run_idle_logic(runner, corner, header)
+    analog_mw = sum(parts.values()) * 1e3
+    return printed | logic | {"idle_analog_mw": analog_mw,
+                              "idle_mw": analog_mw + logic["idle_logic_mw"]}
+
+
+# ---------------------------------------------------------------------------------------------
 # PARAMETER FILE AND THE LOGIC
 
 def check_params(params):
@@ -1474,7 +1885,7 @@ def run_all(args, runner, corner, work):
 
     # HALF RATE, IDLE AND RESUME
     if not args.lane_steps:
-        pass
+        print_figures(run_idle(runner, corner, trained, runner.header))
     print_figures(cpu_figures(runner))
     return {"params": path, "trained": trained, "model": model,
             "codes": {"zpu": trained["trained_zpu"], "zpd": trained["trained_zpd"],
