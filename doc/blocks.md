@@ -209,3 +209,22 @@ Each tap sits midway, in margin, between the two corners that bound it: tt and s
 tt and ff for the long one. With 1-fin resets in pvtdet_p the line runs 7 to 10 % faster than with
 the first cut's stacks (a stage's input drives one reset gate in place of two), and faster at ff
 than at ss, so its taps moved out by 4 and 6 stages and gained margin.
+
+## Idle state
+
+In idle every block keeps its codes and the logic drives the enables low, except vrefdac's. The
+model bench's idle step measures each block in this state.
+
+| block | idle state |
+|---|---|
+| ser4 | en = 0 holds dout high and the mux node low while the quadrature clocks run on; only the clock NAND2 inputs toggle |
+| predrv, drv | oe = 0 holds every pull-up gate high and every pull-down gate low, so both sides of every leg are off |
+| odt | en = 0 turns the four legs off, on the DQ pins and on both DQS pads |
+| pad | the driver and the termination are off at both ends, so the pad floats to where the off legs' leakage balances, between the rails |
+| slicer | out_r holds slicer_r in precharge; slicer_f holds its last decision with its clock high |
+| dqsrx | bias, amplifiers and the cross-coupled pair off, out low |
+| dqsdly | en = 0 shuts both output gates in the strobe's low phase: out_r low, out_f high |
+| vrefdac | on at the trained code |
+| pvtdet_p, pvtdet_n | the clock is held low by the logic and en = 0 holds the codes low |
+| zqcal | en = 0 turns off both replica gates, the reference divider, the preamplifier's bias and the latch clock; sel and swap stay high after a calibration |
+

@@ -1337,3 +1337,31 @@ CPU-s of the flow's steps (user + sys, two threads).
   settings rerun on a busier machine (run flowH) gave every figure of flowG again, to the
   hundredth of a ps, but took 2748 CPU-s (45.8 CPU-minutes): first pass 816 s, detailed routing
   2113 s, global routing 315 s. Open: the bench meets 40 CPU-minutes only on a quiet machine.
+
+## Idle power in the model bench
+
+The idle step solves the byte slice's blocks at one operating point, so every latch in it must sit
+in a state that a clocked history can reach. Attempts on the idle deck at tt, each run with the
+development driver `python3 /work/runs/idle/dev/idle_dev.py tt DIR tt0` (the model bench's idle
+functions on the header and cells of the tt run `/work/runs/idle/tt0`):
+
+- **Plain operating point (not kept).** Symptom: the slicers' supply drew 0.26 mA and zqcal's
+  35 uA, with the falling-edge slicer's oa and ob both at 0.357 V. Cause: the initial Newton
+  failed, gmin stepping failed, and source stepping raised every supply from zero with both sides
+  of each latch alike, which ends at the metastable point of a latch whose clock is held (the
+  falling-edge slicer with clk_f high, zqcal's set-reset latch). 34 CPU-s. Run: dev/a1.
+- **Transient run-in of 20 ns (not kept).** `optran 0 0 0 100p 20n 2n` decided every latch, but the
+  floating pads had only reached 11 mV and 4 mV of their 0.43 V and 0.50 V leakage levels, and
+  predrv drew 164 uA while its nodes were still moving, so the currents were not the idle state's.
+  17 CPU-s. Run: dev/a2.
+- **1 Gohm keepers on both latches (kept for zqcal only).** zqcal's latch then settled (52 nA), but
+  the slicer stayed at 0.357 / 0.357 V. With the slicer's keepers set the other way, in the
+  direction its inputs favour, source stepping failed and ngspice fell back to a transient run-in.
+  42 CPU-s. Run: dev/a1 (idle_k.sp, idle_k2.sp).
+- **A 1e12 ohm node shunt with node sets (not kept).** The initial Newton still failed and the
+  slicer ended at the same metastable point. 37 CPU-s. Run: dev/a1 (idle_r.sp).
+
+Kept: Newton straight to source stepping (2.4 CPU-s in place of 34 to 42), with zqcal's keepers and
+a refusal of the transient fallback. The DQ pin's two slicers run on their own with the idle
+deck's pad and VREF levels, clk_f rising once (4 CPU-s). Run: dev/a3, then the tt, ss and ff model
+runs in /work/runs/idle/tt1, ss1 and ff1.

@@ -158,6 +158,56 @@ bits in 127).
 | p_dqs_static_w | W | DQS path static power: the pair's termination and dqsrx bias |
 | p_vref_w | W | vrefdac static power |
 
+## Idle power
+
+Idle power is not a model estimate. The model bench measures it at each corner (the row holds it at
+tt) as the sum of the byte slice's analog blocks, each from transistor runs in its idle state, and
+the logic, costed from the kit's Liberty with the activity of its own simulation in idle.
+
+The analog blocks sit in one deck at their operating point, each kind on its own supply source,
+with the trained codes held and every enable as the logic drives it in idle:
+
+- one DQ pin of the eight: predrv and drv with oe = 0, the pad, odt off, the channel to the
+  memory's pad, and its two slicers, all counted 8 times;
+- the DQS pair: both pads and channels, two odt off, dqsrx off and dqsdly with en = 0, which holds
+  out_r low and out_f high;
+- vrefdac on at the trained code, pvtdet_p and pvtdet_n off with their clock low, and zqcal off
+  with sel and swap high (a calibration leaves them there) and the bench 240 ohm on its pin.
+
+With the driver and the terminations off at both ends, each pad floats at the level where the
+leakage of its off pull-up and pull-down legs balances, and the operating point gives that level
+(the bench prints it).
+
+Two parts need short transients. ser4 keeps its quadrature clocks in idle, so one ser4 runs with en
+= 0 and 2 GHz clocks through kit-size buffers, loaded by predrv. Its own supply and the charge its
+four clock pins take from their drivers are averaged over four ck0 cycles and counted 8 times. The
+falling-edge slicer parks with its clock high, where a DC operating point leaves its latch at the
+metastable point, so the pin's two slicers run on their own with the pad and VREF levels of the
+idle deck, clk_f rising once, and are measured 1.5 ns later, counted 8 times.
+
+The logic is synthesised by the bench itself from rtl/ (top dq_ctrl) onto the flow's RVT cells
+with its slow library, as the flow maps it. The netlist runs in Icarus on the kit's cell models:
+reset, the wake that follows it, then a register write of mode 2, which parks the running slice in
+idle as a host does after training (the mode register resets to full rate, so a slice left after
+reset wakes and runs). The testbench checks that the status shows idle, that every analog enable
+is low and that d sits at 1111, then dumps 1024 ck2g cycles at 2 GHz, over which every counter
+that still runs in idle wraps. OpenSTA reads that VCD onto the netlist and reports power from the
+Liberty corner nearest the transistor corner: TT for tt, SS for ss and FF for ff (0.70, 0.63 and
+0.77 V). Every flop and clock gate is costed at its own activity, and no pin may be left without
+one. The loads are pin capacitances alone, because the idle step does not place the logic.
+
+| figure | meaning |
+|---|---|
+| idle_mw | idle_analog_mw + idle_logic_mw |
+| idle_analog_mw | the sum of the idle_*_uw parts |
+| idle_BLOCK_uw | one block kind in the byte, idle_BLOCK_copies of it |
+| idle_ser4_clock_pins_uw | the charge that the 8 ser4 clock inputs take from the clock buffers |
+| idle_logic_mw, idle_logic_leakage_uw | the logic from Liberty, and its leakage share |
+| idle_flops_clk, idle_flops_ck2g | flops whose clock still toggles in idle, on the word clock and on ck2g |
+| idle_flops_gated, idle_flops_other | flops whose clock is stopped, and any at another rate |
+| idle_dq_pad_v, idle_dqs_t_pad_v, idle_dqs_c_pad_v, idle_vref_v | pad and VREF levels in idle |
+| cpu_idle_s, cpu_idle_ser4_s, cpu_idle_slicer_s, cpu_idle_logic_s | CPU time of each part |
+
 ## Parameters
 
 One JSON file per corner (schema 1), written by the model bench from block runs at that corner.
