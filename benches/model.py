@@ -1195,6 +1195,10 @@ IDLE_LEVELS = (("dout", 1), ("gp0", 1), ("gp3", 1), ("gn0", 0), ("gn3", 0), ("dq
 IDLE_LEVEL_TOLERANCE = 0.1    # of vdd
 IDLE_NODES = ("dq", "dqst", "dqsc", "vref", "zq")
 IDLE_TMAX = "2p"
+# Newton straight to source stepping finds the idle point in about 2 CPU-s at tt and ss, where gmin
+# stepping fails after half a minute; at ff source stepping fails and gmin stepping finds it in
+# 25. The fallback run-in is kept short, since its result is refused.
+IDLE_STEPPING = (("idle", "optran 1 0 1 100p 2n 1n"), ("idle_gmin", "optran 0 1 0 100p 2n 1n"))
 IDLE_SER4_CYCLES = (2, 6)     # ck0 cycles after T0 between which ser4 is measured
 IDLE_SLICER_WINDOW = (2.5e-9, 3.0e-9)   # after clk_f's last edge at 1 ns
 
@@ -1237,10 +1241,14 @@ def idle_state_check(figures, vdd):
         raise BenchError(f"idle: the deck is not in the idle state: {', '.join(wrong)}")
 
 
-def pin_charge_power(t, i, vdd, t_start, t_stop):
-    """Power that a clock pin takes from its driver's supply: vdd times the charge that flows into
-    the pin (i > 0) over [t_start, t_stop], divided by the window. The charge that flows back out
-    returns to ground through the driver, so it is not counted again."""
+def pin_charge_power(t, i, vdd, t_start, t_stop, period):
+    """Power that a clock pin takes from its driver's supply: vdd times the charge that the pin
+    stores and gives back in each clock period, over the period.
+
+    The charge is the running integral of i (into the pin). Its peak-to-peak swing in each whole
+    period of [t_start, t_stop] is taken, so that the solver's ringing on the sense current, which
+    moves charge in and out within a few steps, is not counted as charge drawn.
+    """
     t, i = np.asarray(t, dtype=float), np.asarray(i, dtype=float)
     if t.ndim != 1 or t.shape != i.shape or t.size < 2 or not np.all(np.diff(t) > 0):
         raise BenchError("idle clock pins: the waveform is not a rising time axis with one current "
@@ -1248,10 +1256,18 @@ def pin_charge_power(t, i, vdd, t_start, t_stop):
     if not (t[0] <= t_start < t_stop <= t[-1]):
         raise BenchError(f"idle clock pins: the window [{t_start:.4g}, {t_stop:.4g}] s is not "
                          f"inside the run")
-    inside = (t > t_start) & (t < t_stop)
-    tt = np.concatenate(([t_start], t[inside], [t_stop]))
-    q = np.maximum(np.interp(tt, t, i), 0.0)
-    return vdd * float(np.sum(0.5 * (q[1:] + q[:-1]) * np.diff(tt))) / (t_stop - t_start)
+    cycles = (t_stop - t_start) / period
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise BenchError(f"idle clock pins: the window holds {cycles:.4g} clock periods, not a "
+                         f"whole number")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    swings = []
+    for k in range(round(cycles)):
+        a, b = t_start + k * period, t_start + (k + 1) * period
+        inside = (t > a) & (t < b)
+        q = np.concatenate(([np.interp(a, t, charge)], charge[inside], [np.interp(b, t, charge)]))
+        swings.append(np.ptp(q))
+    return vdd * float(np.mean(swings)) / period
 
 
 def supply_power(t, i, vdd, t_start, t_stop):
@@ -1285,7 +1301,7 @@ def run_idle_ser4(runner, vg, vdd):
     pins = ("i(vs0)", "i(vs90)", "i(vs180)", "i(vs270)")
     col = load_vectors(runner, "idle_ser4", ["v(ck0)", "i(vser)", *pins])
     own = supply_power(col["time"], col["i(vser)"], vdd, t_a, t_b)
-    clocks = sum(pin_charge_power(col["time"], col[p], vdd, t_a, t_b) for p in pins)
+    clocks = sum(pin_charge_power(col["time"], col[p], vdd, t_a, t_b, TCK) for p in pins)
     if own <= 0 or clocks <= 0:
         raise BenchError(f"idle ser4: supply {own * 1e6:.4g} uW, clock pins {clocks * 1e6:.4g} uW")
     return own, clocks
@@ -1313,17 +1329,21 @@ def run_idle_analog(runner, trained, vdd):
     vg = {"vgn": [(trained["trained_vgn"] >> k) & 1 for k in range(3)],
           "vgp": [(trained["trained_vgp"] >> k) & 1 for k in range(3)]}
     zpu, zpd = trained["trained_zpu"], trained["trained_zpd"]
-    text = render("idle.sp", runner.tokens(
-        VGP=vg_nets(vg["vgp"]), VGN=vg_nets(vg["vgn"]), ZPU=code_nets(zpu, 6),
-        ZPD=code_nets(zpd, 6), DLY=code_nets(trained["trained_dqsdly"], 8),
-        VREF=code_nets(trained["trained_vref"], 6), READ=idle_read_lines()))
     names = ([f"idle_i_{s}" for s in IDLE_SOURCES]
              + [f"idle_v_{n.replace('.', '_')}" for n, _ in IDLE_LEVELS]
              + [f"idle_v_{n.replace('.', '_')}" for n in IDLE_NODES])
-    log = runner.run("idle", text)
-    if "Transient op started" in log:
-        raise BenchError("idle: source stepping failed and ngspice fell back to a transient run-in, "
-                         "whose currents are not the idle operating point's")
+    for name, stepping in IDLE_STEPPING:
+        text = render("idle.sp", runner.tokens(
+            VGP=vg_nets(vg["vgp"]), VGN=vg_nets(vg["vgn"]), ZPU=code_nets(zpu, 6),
+            ZPD=code_nets(zpd, 6), DLY=code_nets(trained["trained_dqsdly"], 8),
+            VREF=code_nets(trained["trained_vref"], 6), READ=idle_read_lines(),
+            STEPPING=stepping))
+        log = runner.run(name, text)
+        if "Transient op started" not in log:
+            break
+    else:
+        raise BenchError("idle: source and gmin stepping both failed, and the transient run-in that "
+                         "ngspice fell back to is not the idle operating point")
     figures = read_figures(log, names, "benches/model/idle.sp")
     idle_state_check(figures, vdd)
     parts = idle_parts(figures, vdd)

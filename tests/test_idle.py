@@ -76,27 +76,33 @@ def square_current(amplitude, period=500e-12, cycles=6, samples=200):
     return t, i
 
 
-def test_pin_charge_takes_the_inflow_only():
+def test_pin_charge_is_the_charge_stored_each_period():
     t, i = square_current(10e-6)
-    p = mb.pin_charge_power(t, i, VDD, 1e-9, 3e-9)
-    assert p == pytest.approx(VDD * 10e-6 / 2, rel=2e-3)
+    p = mb.pin_charge_power(t, i, VDD, 1e-9, 3e-9, 500e-12)
+    assert p == pytest.approx(VDD * 10e-6 / 2, rel=1e-2)
 
 
-def test_pin_charge_of_an_outflow_is_zero_and_scales_with_vdd():
-    t, i = square_current(10e-6)
-    assert mb.pin_charge_power(t, -np.abs(i), VDD, 1e-9, 3e-9) == 0
-    assert mb.pin_charge_power(t, i, 2 * VDD, 1e-9, 3e-9) == \
-        pytest.approx(2 * mb.pin_charge_power(t, i, VDD, 1e-9, 3e-9))
+def test_pin_charge_ignores_ringing_and_scales_with_vdd():
+    t, i = square_current(10e-6, samples=400)
+    ringing = 20e-6 * np.where(np.arange(t.size) % 2, 1.0, -1.0)
+    p = mb.pin_charge_power(t, i, VDD, 1e-9, 3e-9, 500e-12)
+    assert mb.pin_charge_power(t, i + ringing, VDD, 1e-9, 3e-9, 500e-12) == \
+        pytest.approx(p, rel=0.02)
+    assert mb.pin_charge_power(t, i, 2 * VDD, 1e-9, 3e-9, 500e-12) == pytest.approx(2 * p)
+    # the charge that flows out first is the same swing
+    assert mb.pin_charge_power(t, -i, VDD, 1e-9, 3e-9, 500e-12) == pytest.approx(p, rel=2e-3)
 
 
-def test_pin_charge_refuses_a_window_outside_and_a_garbled_waveform():
+def test_pin_charge_refuses_a_window_outside_part_periods_and_a_garbled_waveform():
     t, i = square_current(10e-6)
     with pytest.raises(BenchError, match="window"):
-        mb.pin_charge_power(t, i, VDD, 2e-9, 4e-9)
+        mb.pin_charge_power(t, i, VDD, 2e-9, 4e-9, 500e-12)
+    with pytest.raises(BenchError, match="whole"):
+        mb.pin_charge_power(t, i, VDD, 1e-9, 2.2e-9, 500e-12)
     with pytest.raises(BenchError, match="waveform"):
-        mb.pin_charge_power(t, i[:-1], VDD, 1e-9, 2e-9)
+        mb.pin_charge_power(t, i[:-1], VDD, 1e-9, 2e-9, 500e-12)
     with pytest.raises(BenchError, match="waveform"):
-        mb.pin_charge_power(t[::-1], i, VDD, 1e-9, 2e-9)
+        mb.pin_charge_power(t[::-1], i, VDD, 1e-9, 2e-9, 500e-12)
 
 
 def test_supply_power_of_a_constant_draw():
@@ -118,7 +124,8 @@ def test_idle_decks_fill_every_token():
     tokens = {"HEADER": "h", "NETLIST": "n", "ROOT": ROOT}
     mb.render("idle.sp", tokens | {"VGP": "lo lo lo", "VGN": "lo lo lo", "ZPU": "lo " * 6,
                                    "ZPD": "lo " * 6, "DLY": "lo " * 8, "VREF": "lo " * 6,
-                                   "READ": mb.idle_read_lines()})
+                                   "READ": mb.idle_read_lines(),
+                                   "STEPPING": mb.IDLE_STEPPING[0][1]})
     mb.render("idle_ser4.sp", tokens | {"CLOCKS": "", "VGP": "", "VGN": "", "TSTEP": "1p",
                                         "TSTOP": "1n", "TMAX": "2p"})
     mb.render("idle_slicer.sp", tokens | {"DQ": "0.4", "VREF": "0.5", "TSTEP": "1p",

@@ -83,11 +83,10 @@ Rk1 xzq.q 0 1g
 Rk2 xzq.qb hi 1g
 
 .option klu
-* Newton goes straight to source stepping, which finds the point in a few seconds where gmin
-* stepping fails after half a minute. The run refuses the transient fallback, whose currents are
-* not the idle state's.
+* The bench sets the stepping and refuses a run that falls back to the transient run-in, whose
+* currents are not the idle state's.
 .control
-optran 1 0 1 100p 100n 2n
+@STEPPING@
 op
 @READ@
 echo MODEL_RUN_DONE

@@ -1365,3 +1365,13 @@ Kept: Newton straight to source stepping (2.4 CPU-s in place of 34 to 42), with 
 a refusal of the transient fallback. The DQ pin's two slicers run on their own with the idle
 deck's pad and VREF levels, clk_f rising once (4 CPU-s). Run: dev/a3, then the tt, ss and ff model
 runs in /work/runs/idle/tt1, ss1 and ff1.
+- **Source stepping at ff (not kept alone).** Symptom: the ff model run stopped on the refused
+  transient fallback. Cause: source stepping fails on the idle deck at ff. Fix: where it fails, the
+  bench reruns the deck with gmin stepping alone, which finds the point at ff (25 CPU-s; about 34
+  more are lost on the failed source stepping). Run: /work/runs/idle/ff1, then dev/ff and dev/ff2.
+- **Clock pins costed from the inflow of their sense current (not kept).** The sum of the positive
+  part of each pin's current gave 9.36 / 6.33 / 19.0 uW for the 8 ser4 at tt / ss / ff. The sense
+  current rings from step to step (734 sign changes in four cycles at tt), so the sum counted the
+  ringing, 2 times the pin's charge at tt and 3.3 at ff. The swing of the running charge in each
+  period gives 0.100 / 0.086 / 0.121 fC a pin and period, the same in every cycle, and 4.50 /
+  3.67 / 5.72 uW. Runs: /work/runs/idle/tt1, ss1 and dev/ff2 (idle_ser4.dat).

@@ -179,8 +179,10 @@ leakage of its off pull-up and pull-down legs balances, and the operating point 
 (the bench prints it).
 
 Two parts need short transients. ser4 keeps its quadrature clocks in idle, so one ser4 runs with en
-= 0 and 2 GHz clocks through kit-size buffers, loaded by predrv. Its own supply and the charge its
-four clock pins take from their drivers are averaged over four ck0 cycles and counted 8 times. The
+= 0 and 2 GHz clocks through kit-size buffers, loaded by predrv. Its own supply is averaged over
+four ck0 cycles. Each clock pin is costed at vdd times the charge it stores and gives back in a
+period, the swing of the running integral of a sense source's current, because the solver's
+ringing on that current would double a sum of its inflow. Both are counted 8 times. The
 falling-edge slicer parks with its clock high, where a DC operating point leaves its latch at the
 metastable point, so the pin's two slicers run on their own with the pad and VREF levels of the
 idle deck, clk_f rising once, and are measured 1.5 ns later, counted 8 times.
@@ -206,7 +208,7 @@ one. The loads are pin capacitances alone, because the idle step does not place 
 | idle_flops_clk, idle_flops_ck2g | flops whose clock still toggles in idle, on the word clock and on ck2g |
 | idle_flops_gated, idle_flops_other | flops whose clock is stopped, and any at another rate |
 | idle_dq_pad_v, idle_dqs_t_pad_v, idle_dqs_c_pad_v, idle_vref_v | pad and VREF levels in idle |
-| cpu_idle_s, cpu_idle_ser4_s, cpu_idle_slicer_s, cpu_idle_logic_s | CPU time of each part |
+| cpu_idle_s, cpu_idle_gmin_s, cpu_idle_ser4_s, cpu_idle_slicer_s, cpu_idle_logic_s | CPU time of each part (idle_gmin runs only where source stepping fails) |
 
 ## Parameters
 
