@@ -542,6 +542,8 @@ def stand_in_runs(monkeypatch, calls):
          "t_rf_err": -1 * PS, "t_channel": 151 * PS},
         {"e_dqs_cycle_j": 0.18e-12, "p_dqs_static_w": 4.5e-3}, {}))
     monkeypatch.setattr(mb, "run_tx", tx)
+    monkeypatch.setattr(mb, "run_idle", lambda runner, corner, trained, header: {
+        "idle_mw": 0.25 + trained["trained_dqsdly"] / 1000})
 
 
 def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
@@ -578,6 +580,7 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
     assert float(out["slew_rise_vns"]) == 9.0 and float(out["slew_fall_vns"]) == 9.5
     assert float(out["slew_rise_uncomp_vns"]) == 7.0 and float(out["slew_fall_uncomp_vns"]) == 7.5
     assert out["trained_vref"] == "30"
+    assert float(out["idle_mw"]) == pytest.approx(0.35)   # the idle step on the trained codes
     from model.params import load_params
     params = load_params(str(tmp_path / "params.json"))
     assert params["tx"]["vg"]["vgn"] == [1, 1, 1]
@@ -739,3 +742,17 @@ def test_aperture_passes_refuse_a_second_change(monkeypatch):
     monkeypatch.setattr(mb, "aperture_scan", scan)
     with pytest.raises(mb.BenchError, match="change 3 times"):
         mb.aperture_flips(None, 0.7)
+
+
+def test_lane_steps_leave_the_idle_step_out(tmp_path, monkeypatch, capsys):
+    stand_in_runs(monkeypatch, [])
+    monkeypatch.setattr(mb, "run_logic", lambda path, step, header: (
+        {"zpu": 25, "zpd": 27, "vgn": [1, 0, 0], "vgp": [1, 0, 0]} if step == "calibrate" else {"logic_train_failures": 0, "trained_zpu": 27, "trained_zpd": 26, "trained_vref": 30, "trained_dqsdly": 100, "trained_vgn": 7, "trained_vgp": 0}))
+    monkeypatch.setattr(mb, "model_figures", lambda path, trained: {"model_eye_height_mv": 1.0})
+    args = mb.parse_args(["--out", str(tmp_path), "--lane-steps"])
+    runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
+    corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    mb.run_all(args, runner, corner, str(tmp_path))
+    out = capsys.readouterr().out
+    assert "trained_vref = 30" in out and "idle_mw" not in out
+
