@@ -1363,8 +1363,9 @@ functions on the header and cells of the tt run `/work/runs/idle/tt0`):
 
 Kept: Newton straight to source stepping (2.4 CPU-s in place of 34 to 42), with zqcal's keepers and
 a refusal of the transient fallback. The DQ pin's two slicers run on their own with the idle
-deck's pad and VREF levels, clk_f rising once (4 CPU-s). Run: dev/a3, then the tt, ss and ff model
-runs in /work/runs/idle/tt1, ss1 and ff1.
+deck's pad and VREF levels, clk_f rising once (4 CPU-s). Run: dev/a3, then `signoff sim
+signoff/coolant_dq.toml model --corner C --out /work/runs/idle/C2` at tt, ss and ff (tt1 and ss1
+before the two fixes below).
 - **Source stepping at ff (not kept alone).** Symptom: the ff model run stopped on the refused
   transient fallback. Cause: source stepping fails on the idle deck at ff. Fix: where it fails, the
   bench reruns the deck with gmin stepping alone, which finds the point at ff (25 CPU-s; about 34
