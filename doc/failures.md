@@ -1367,3 +1367,42 @@ CPU-s of the flow's steps (user + sys, two threads).
   reset, because the pointer moves once a word. flow_place then met every row: setup 9.74 / 68.07
   ps and hold 11.36 / 10.44 ps at slow / fast (fp_pc3), and the logic bench passed 19 of 19
   (logic_pc3, 166.6 CPU-s).
+
+## Idle power in the model bench
+
+The idle step solves the byte slice's blocks at one operating point, so every latch in it must sit
+in a state that a clocked history can reach. Attempts on the idle deck at tt, each run with the
+development driver `python3 /work/runs/idle/dev/idle_dev.py tt DIR tt0` (the model bench's idle
+functions on the header and cells of the tt run `/work/runs/idle/tt0`):
+
+- **Plain operating point (not kept).** Symptom: the slicers' supply drew 0.26 mA and zqcal's
+  35 uA, with the falling-edge slicer's oa and ob both at 0.357 V. Cause: the initial Newton
+  failed, gmin stepping failed, and source stepping raised every supply from zero with both sides
+  of each latch alike, which ends at the metastable point of a latch whose clock is held (the
+  falling-edge slicer with clk_f high, zqcal's set-reset latch). 34 CPU-s. Run: dev/a1.
+- **Transient run-in of 20 ns (not kept).** `optran 0 0 0 100p 20n 2n` decided every latch, but the
+  floating pads had only reached 11 mV and 4 mV of their 0.43 V and 0.50 V leakage levels, and
+  predrv drew 164 uA while its nodes were still moving, so the currents were not the idle state's.
+  17 CPU-s. Run: dev/a2.
+- **1 Gohm keepers on both latches (kept for zqcal only).** zqcal's latch then settled (52 nA), but
+  the slicer stayed at 0.357 / 0.357 V. With the slicer's keepers set the other way, in the
+  direction its inputs favour, source stepping failed and ngspice fell back to a transient run-in.
+  42 CPU-s. Run: dev/a1 (idle_k.sp, idle_k2.sp).
+- **A 1e12 ohm node shunt with node sets (not kept).** The initial Newton still failed and the
+  slicer ended at the same metastable point. 37 CPU-s. Run: dev/a1 (idle_r.sp).
+
+Kept: Newton straight to source stepping (2.4 CPU-s in place of 34 to 42), with zqcal's keepers and
+a refusal of the transient fallback. The DQ pin's two slicers run on their own with the idle
+deck's pad and VREF levels, clk_f rising once (4 CPU-s). Run: dev/a3, then `signoff sim
+signoff/coolant_dq.toml model --corner C --out /work/runs/idle/C2` at tt, ss and ff (tt1 and ss1
+before the two fixes below).
+- **Source stepping at ff (not kept alone).** Symptom: the ff model run stopped on the refused
+  transient fallback. Cause: source stepping fails on the idle deck at ff. Fix: where it fails, the
+  bench reruns the deck with gmin stepping alone, which finds the point at ff (25 CPU-s; about 34
+  more are lost on the failed source stepping). Run: /work/runs/idle/ff1, then dev/ff and dev/ff2.
+- **Clock pins costed from the inflow of their sense current (not kept).** The sum of the positive
+  part of each pin's current gave 9.36 / 6.33 / 19.0 uW for the 8 ser4 at tt / ss / ff. The sense
+  current rings from step to step (734 sign changes in four cycles at tt), so the sum counted the
+  ringing, 2 times the pin's charge at tt and 3.3 at ff. The swing of the running charge in each
+  period gives 0.100 / 0.086 / 0.121 fC a pin and period, the same in every cycle, and 4.50 /
+  3.67 / 5.72 uW. Runs: /work/runs/idle/tt1, ss1 and dev/ff2 (idle_ser4.dat).
