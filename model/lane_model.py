@@ -81,10 +81,13 @@ class ByteLane:
         full_rate_ui = 1e-9 / RATES_GBPS[0]
         if abs(p["ui"] - full_rate_ui) > 1e-3 * full_rate_ui:
             raise ValueError(f"ui: {p['ui']:.6g} s is not the 8.0 Gb/s UI ({full_rate_ui:.6g} s)")
+        # Strobe timing at this rate
+        dqs = p["dqs"]
         if self.rate_gbps == RATES_GBPS[0]:
-            table = p["dqs"]["t_pad_to_clk"]
-        elif "t_pad_to_clk_half" in p["dqs"]:
-            table = p["dqs"]["t_pad_to_clk_half"]
+            channel, table, rf_err = dqs["t_channel"], dqs["t_pad_to_clk"], dqs["t_rf_err"]
+        elif "t_pad_to_clk_half" in dqs:
+            channel, table, rf_err = (dqs["t_channel_half"], dqs["t_pad_to_clk_half"],
+                                      dqs["t_rf_err_half"])
         else:
             raise ValueError("dqs.t_pad_to_clk_half: missing, and the strobe delay table of "
                              f"the half-rate mode is needed at {self.rate_gbps} Gb/s")
@@ -98,10 +101,9 @@ class ByteLane:
         self.skew = np.asarray(p["byte"]["skew_s"], dtype=float)
 
         # STROBE PATH
-        dqs = p["dqs"]
         self.t_launch = dqs["t_launch"]
-        self.t_channel = dqs["t_channel"]
-        self.t_rf_err = dqs["t_rf_err"]
+        self.t_channel = channel
+        self.t_rf_err = rf_err
 
         # SLICERS AND VREF
         slicer = p["slicer"]
@@ -314,8 +316,8 @@ class ByteLane:
     def energy(self, rate_gbps=None, tx_bits=None):
         """Energy per bit of the byte, in J: an estimate from block energies, never a measurement.
 
-        Each DQ counts whole and the byte's shared parts (DQS path, VREF) are divided by 8; the
-        energies per event are taken as independent of the rate, the static powers as constant.
+        Each DQ counts whole and the byte's shared parts (DQS path, VREF) are divided by 8. Each
+        rate takes the block energies measured at that rate (energy, energy_half).
         """
         rate = self.rate_gbps if rate_gbps is None else rate_gbps
         if rate not in RATES_GBPS:
@@ -325,7 +327,13 @@ class ByteLane:
             tx_bits = [prbs7(127)] * NDQ
         b = self._tx_bits(tx_bits)
         n = b.shape[1]
-        e = self.params["energy"]
+        if rate == RATES_GBPS[0]:
+            e = self.params["energy"]
+        elif "energy_half" in self.params:
+            e = self.params["energy_half"]
+        else:
+            raise ValueError(f"energy_half: missing, and the block energies measured at {rate} "
+                             f"Gb/s are needed")
         previous = np.concatenate((np.ones((NDQ, 1), dtype=b.dtype), b[:, :-1]), axis=1)
 
         lows = np.count_nonzero(b == 0)
@@ -433,7 +441,8 @@ def main(argv=None):
         lane = ByteLane(load_params(args.params))
         eye = lane.eye(args.vref_code, args.dly_code)
         energy = lane.energy()
-        energy_half = lane.energy(rate_gbps=RATES_GBPS[1])
+        energy_half = (lane.energy(rate_gbps=RATES_GBPS[1]) if "energy_half" in lane.params
+                       else None)
         bits = np.array([prbs7(SCAN_BITS, seed=0x7F - 11 * k) for k in range(NDQ)])
         errors = lane.errors(bits, lane.decide(bits, args.vref_code, args.dly_code))
     except ValueError as e:
@@ -447,8 +456,9 @@ def main(argv=None):
         "model_bits": NDQ * (SCAN_BITS - 2 * MAX_BIT_SHIFT),
         "model_noise_mv_rms": lane.noise_v_rms * 1e3,
         "model_energy_pj_bit": energy["total"] * 1e12,
-        "model_energy4_pj_bit": energy_half["total"] * 1e12,
     }
+    if energy_half:
+        figures["model_energy4_pj_bit"] = energy_half["total"] * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if args.plot:

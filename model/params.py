@@ -19,6 +19,8 @@ SETTLE_WINDOW = 100e-12
 
 ENERGY_KEYS = ("p_term_low_w", "e_tx_rise_j", "e_tx_fall_j", "e_tx_clock_j", "e_rx_decision_j",
                "e_dqs_cycle_j", "p_dqs_static_w", "p_vref_w")
+# The figure families of the 4.0 Gb/s energies, each with its method string.
+ENERGY_HALF_METHODS = ("tx", "dqs", "rx", "dc")
 
 
 def load_params(path):
@@ -98,6 +100,9 @@ def validate_params(params):
     check.number_list("dqs.t_pad_to_clk", DLY_CODES, 0.0, 2e-9)
     if check.has("dqs.t_pad_to_clk_half"):
         check.number_list("dqs.t_pad_to_clk_half", DLY_CODES, 0.0, 4e-9)
+        check.text("dqs.t_pad_to_clk_half_method")
+        check.number("dqs.t_rf_err_half", -ui, ui)
+        check.number("dqs.t_channel_half", 0.0, 2e-9)
     check.number("dqs.t_rf_err", -ui / 2, ui / 2)
     check.number("dqs.t_channel", 0.0, 2e-9)
 
@@ -119,6 +124,11 @@ def validate_params(params):
     # ENERGY
     for key in ENERGY_KEYS:
         check.number(f"energy.{key}", 0.0, 1.0)
+    if check.has("energy_half"):
+        for key in ENERGY_KEYS:
+            check.number(f"energy_half.{key}", 0.0, 1.0)
+        for key in ENERGY_HALF_METHODS:
+            check.text(f"energy_half.method.{key}")
 
     return params
 

@@ -80,7 +80,10 @@ def synthetic_params(t_rise=T_RISE_2080, t_fall=T_FALL_2080, ideal=False):
         "dqs": {"t_launch": T_CK0_TO_PAD,
                 "t_pad_to_clk": [round(DLY_BASE + c * DLY_STEP, 15) for c in range(256)],
                 "t_pad_to_clk_half": [round(DLY_BASE + c * 2 * DLY_STEP, 15) for c in range(256)],
+                "t_pad_to_clk_half_method": "synthetic: twice the 8.0 Gb/s steps",
                 "t_rf_err": 0.0,
+                "t_rf_err_half": 3 * PS,
+                "t_channel_half": T_CHANNEL + 4 * PS,
                 "t_channel": T_CHANNEL},
         "slicer": {"offset_v": [0.015, -0.015], "noise_v_rms": 1.5e-3, "aperture_s": 8 * PS,
                    "clk_to_q_s": 30 * PS, "kick_v": 0.005},
@@ -89,6 +92,11 @@ def synthetic_params(t_rise=T_RISE_2080, t_fall=T_FALL_2080, ideal=False):
         "energy": {"p_term_low_w": 4.6e-3, "e_tx_rise_j": 0.20e-12, "e_tx_fall_j": 0.35e-12,
                    "e_tx_clock_j": 0.30e-12, "e_rx_decision_j": 0.02e-12,
                    "e_dqs_cycle_j": 0.80e-12, "p_dqs_static_w": 2.0e-3, "p_vref_w": 0.05e-3},
+        "energy_half": {"p_term_low_w": 4.6e-3, "e_tx_rise_j": 0.25e-12, "e_tx_fall_j": 0.40e-12,
+                        "e_tx_clock_j": 0.32e-12, "e_rx_decision_j": 0.03e-12,
+                        "e_dqs_cycle_j": 0.90e-12, "p_dqs_static_w": 2.1e-3, "p_vref_w": 0.05e-3,
+                        "method": {"tx": "synthetic", "dqs": "synthetic", "rx": "synthetic",
+                                   "dc": "synthetic"}},
     }
 
 

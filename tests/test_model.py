@@ -15,7 +15,7 @@ from model_cases import (PS, T_CHANNEL, T_FALL_2080, T_RISE_2080, UI, VOH, VOL, 
                          erf_edge, synthetic_params)
 from model.lane_model import (MAX_BIT_SHIFT, NDQ, ByteLane, eye_error_pct, lane_eye,  # noqa: E402
                               prbs7)
-from model.params import load_params  # noqa: E402
+from model.params import load_params, validate_params  # noqa: E402
 
 SWING = VOH - VOL
 
@@ -443,8 +443,37 @@ def test_half_rate_uses_its_own_strobe_table():
     lane = ByteLane(params, rate_gbps=4.0)
     assert lane.ui == pytest.approx(2 * UI, rel=1e-12, abs=0)
     dqs = params["dqs"]
-    first = dqs["t_launch"] + dqs["t_channel"] + dqs["t_pad_to_clk_half"][10]
+    first = dqs["t_launch"] + dqs["t_channel_half"] + dqs["t_pad_to_clk_half"][10]
     assert lane.strobe_times(1, 10)[0] == pytest.approx(first, rel=1e-12, abs=0)
+
+
+def test_half_rate_uses_its_own_rf_error():
+    params = synthetic_params()
+    full, half = ByteLane(params), ByteLane(params, rate_gbps=4.0)
+    dqs = params["dqs"]
+    for lane, table, rf_err, ui in ((full, "t_pad_to_clk", dqs["t_rf_err"], UI),
+                                    (half, "t_pad_to_clk_half", dqs["t_rf_err_half"], 2 * UI)):
+        t = lane.strobe_times(2, 10)
+        assert t[1] - t[0] == pytest.approx(ui + rf_err, rel=1e-12, abs=0)
+    assert dqs["t_rf_err_half"] != dqs["t_rf_err"]
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("t_rf_err_half", None, "t_rf_err_half: missing"),
+    ("t_rf_err_half", 300 * PS, "t_rf_err_half: .* outside"),
+    ("t_channel_half", None, "t_channel_half: missing"),
+    ("t_channel_half", "150p", "t_channel_half: expected a number"),
+    ("t_pad_to_clk_half_method", None, "t_pad_to_clk_half_method: missing"),
+    ("t_pad_to_clk_half_method", " ", "t_pad_to_clk_half_method: expected non-empty text"),
+])
+def test_half_rate_table_fields_refused(key, value, words):
+    params = synthetic_params()
+    if value is None:
+        del params["dqs"][key]
+    else:
+        params["dqs"][key] = value
+    with pytest.raises(ValueError, match=words):
+        validate_params(params)
 
 
 def test_half_rate_without_its_table_is_refused():
@@ -461,10 +490,10 @@ def test_half_rate_without_its_table_is_refused():
 def test_energy_known_answer():
     # Per DQ: 0 1 1 0 0 0 0 0 after the idle 1, so 6 low bits, 1 rise, 2 falls.
     params = synthetic_params()
-    e = params["energy"]
     lane = ByteLane(params)
     bits = np.tile([0, 1, 1, 0, 0, 0, 0, 0], (NDQ, 1))
-    for rate, ui in ((8.0, UI), (4.0, 2 * UI)):
+    for rate, ui, key in ((8.0, UI, "energy"), (4.0, 2 * UI, "energy_half")):
+        e = params[key]
         got = lane.energy(rate_gbps=rate, tx_bits=bits)
         assert got["termination"] == pytest.approx(6 * e["p_term_low_w"] * ui / 8, rel=1e-12, abs=0)
         assert got["tx"] == pytest.approx((e["e_tx_rise_j"] + 2 * e["e_tx_fall_j"]
@@ -474,6 +503,32 @@ def test_energy_known_answer():
         assert got["shared"] == pytest.approx(shared / 8 / 8, rel=1e-12, abs=0)
         assert got["total"] == pytest.approx(got["termination"] + got["tx"] + got["rx"]
                                              + got["shared"], rel=1e-12, abs=0)
+
+
+def test_energy_at_half_rate_needs_its_own_block_energies():
+    params = synthetic_params()
+    del params["energy_half"]
+    lane = ByteLane(params, rate_gbps=4.0)
+    assert lane.energy(rate_gbps=8.0)["total"] > 0
+    with pytest.raises(ValueError, match="energy_half: missing"):
+        lane.energy()
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("e_tx_rise_j", "0.2p", "energy_half.e_tx_rise_j: expected a number"),
+    ("e_dqs_cycle_j", -1e-13, "energy_half.e_dqs_cycle_j: .* outside"),
+    ("p_vref_w", None, "energy_half.p_vref_w: missing"),
+    ("method", {"tx": "x", "dqs": "x", "rx": "x"}, "energy_half.method.dc: missing"),
+    ("method", None, "energy_half.method.tx: missing"),
+])
+def test_garbled_half_rate_energies_refused(key, value, words):
+    params = synthetic_params()
+    if value is None:
+        del params["energy_half"][key]
+    else:
+        params["energy_half"][key] = value
+    with pytest.raises(ValueError, match=words):
+        validate_params(params)
 
 
 def test_energy_of_prbs7_counts_its_low_bits():
