@@ -66,8 +66,9 @@ def reset_test(work, sources):
     return int(found[0])
 
 
-# The model bench's calibration steps are cases of their own, outside the logic bench's list.
-BENCH_CASES = r"^(?!.*\.calibrate_)"
+# The model bench's calibration and half-rate training steps are cases of their own, outside the
+# logic bench's list.
+BENCH_CASES = r"^(?!.*\.(calibrate|train_half)_)"
 
 
 def cocotb_cases(work, sources, params_dir, only):
@@ -107,7 +108,8 @@ def cocotb_cases(work, sources, params_dir, only):
 
 
 def train_only(work, sources, params_dir, corner, step):
-    """One corner's training case, or its ZQ and PVT steps alone; prints the outcome and codes."""
+    """One corner's training case, its ZQ and PVT steps alone, or its training at 8.0 and then
+    4.0 Gb/s; prints the outcome and codes (the half-rate ones for the last)."""
     codes_file = os.path.join(work, f"codes_{corner}.json")
     if os.path.exists(codes_file):
         os.remove(codes_file)
@@ -117,7 +119,7 @@ def train_only(work, sources, params_dir, corner, step):
     with open(codes_file) as f:
         codes = json.load(f)
     print(f"{step}_failures = {len(failed)}")
-    for key in ("zpu", "zpd") + (("vref", "dqsdly") if step == "train" else ()):
+    for key in ("zpu", "zpd") + (("vref", "dqsdly") if step != "calibrate" else ()):
         print(f"{key} = {codes[key]}")
     for key in ("vgn", "vgp"):
         print(f"{key} = {''.join(str(b) for b in codes[key])}")
@@ -137,22 +139,25 @@ def main():
     p.add_argument("--calibrate", choices=CORNERS,
                    help="the model bench's first logic step: only the ZQ and PVT steps of this "
                         "corner's training, then their codes as figures")
+    p.add_argument("--train-half", choices=CORNERS,
+                   help="the model bench's half-rate step: this corner's training at 8.0 Gb/s, "
+                        "then at 4.0 Gb/s, then the half-rate codes as figures")
     args = p.parse_args()
-    if args.train and args.calibrate:
-        fail("--train and --calibrate are two steps: give one")
+    steps = [s for s in ("train", "calibrate", "train_half") if getattr(args, s)]
+    if len(steps) > 1:
+        fail("--train, --calibrate and --train-half are separate steps: give one")
     if not args.out:
         fail("no run folder: give --out or set $SIGNOFF_DIR")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
-    corner = args.train or args.calibrate
+    corner = args.train or args.calibrate or args.train_half
     check_params(os.path.abspath(args.params), [corner] if corner else CORNERS)
     work = os.path.abspath(args.out)
     os.makedirs(work, exist_ok=True)
     sources = rtl_sources()
     if corner:
-        train_only(work, sources, os.path.abspath(args.params), corner,
-                   "train" if args.train else "calibrate")
+        train_only(work, sources, os.path.abspath(args.params), corner, steps[0])
         return
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -49,6 +49,7 @@ KICK_CODE = 32
 VREF_LOAD_TOLERANCE = 0.1e-3   # the loaded level at KICK_CODE against the sweep's
 DQS_SETTLE = 110e-12       # RX pad edges this long after en falls see the window's code
 DQS_GAP = 6                # the source leaves out its 7th pulse: the mark that counts the line
+DQS_SETTLE_PULSES = 4      # code 0 is measured on the 5th pulse after the mark
 KICK_PATTERN = (1, 1, 0, 0, 1, 0, 0, 1)
 
 # The slicer's noise is the budget's figure, never a simulation: ngspice transients carry no device
@@ -657,7 +658,7 @@ SLICER_GROUP = 8             # slicers and capture flops on each strobe phase of
 SLICER_SCALED = re.compile(r"(?im)^\s*\.subckt\s+slicer\s+(\S+\s+){7}(params:\s*)?.*\bm\s*=")
 
 
-def merged_slicer_loads(nets, netlist, vdd_net, precharged=False):
+def merged_slicer_loads(nets, netlist, vdd_net, precharged=False, flop_net=None):
     """Eight slicers on each (inp, inn, clk) group of nets, each output on the kit flop that
     captures it: one slicer times 8 (its m) and one kit flop times 8 a group.
 
@@ -667,7 +668,8 @@ def merged_slicer_loads(nets, netlist, vdd_net, precharged=False):
     copy's 1 Gohm towards those levels, over 8: the VREF run's operating points, with every clock
     low, failed at some codes without them. Gmin stepping drops the node sets, and set-reset
     latches left at their metastable point failed the operating points at ff. The resistors
-    carry under 1 nA a copy against the keepers' microamps.
+    carry under 1 nA a copy against the keepers' microamps. flop_net, when given, supplies the
+    capture flops apart from the slicers.
     """
     try:
         with open(netlist) as f:
@@ -683,7 +685,7 @@ def merged_slicer_loads(nets, netlist, vdd_net, precharged=False):
     lines = [cell.rstrip("\n")]
     for k, (inp, inn, clk) in enumerate(nets):
         lines += [f"xsl{k} {inp} {inn} {clk} q{k} qb{k} {vdd_net} 0 slicer m={SLICER_GROUP}",
-                  f"xcap{k} 0 {vdd_net} {clk} q{k} capq{k} {flop}",
+                  f"xcap{k} 0 {flop_net or vdd_net} {clk} q{k} capq{k} {flop}",
                   f".nodeset v(q{k})=0 v(qb{k})={{vdd}}"]
         if precharged:
             lines += [precharge_nodesets(f"xsl{k}"),
@@ -824,25 +826,28 @@ def kick_shift(t, vref, clk, vdd, pattern, v_rest):
 # ---------------------------------------------------------------------------------------------
 # DQS PATH: CHANNEL AND STROBE DELAY TABLE
 
-def dqs_windows(codes):
+def dqs_windows(codes, period=TDQS, bound=None, gap=DQS_GAP, settle=DQS_SETTLE_PULSES):
     """Code windows of the DQS run: (code, en falls, code set, en rises, window end).
 
-    Window 0 holds code 0 from the start and carries the mark (a pulse left out); its fifth pulse
-    after the mark is measured, as out_f still comes about 4 ps early on the third. Each later window
+    Window 0 holds code 0 from the start and carries the mark (a pulse left out); its pulse settle
+    after the mark is measured (the fifth at 8.0 Gb/s, as out_f still comes about 4 ps early on
+    the third). Each later window
     drops en, sets its code and raises en again while the strobe runs on. It starts 25 ps before
     a rising edge of the source and measures the pulse after the one that reaches the RX pad about
     170 ps in, so the first edges after a code change or the mark are not measured. It lasts for
     the slowest line's delay at its code (ss with every wire load doubled) plus the falling half of
-    the strobe (checked after the run).
+    the strobe (checked after the run). period is the strobe period, bound the line's delay bound
+    at a code (dqs_bound at 8.0 Gb/s) and gap the pulse left out.
     """
+    bound = bound or dqs_bound
     t_first = 300e-12
-    t_mark = t_first + (DQS_GAP + 5) * TDQS + 200e-12
-    out = [(codes[0], None, None, None, t_mark + dqs_bound(codes[0]) + TDQS)]
+    t_mark = t_first + (gap + 1 + settle) * period + 200e-12
+    out = [(codes[0], None, None, None, t_mark + bound(codes[0]) + period)]
     for c in codes[1:]:
-        m = math.ceil((out[-1][4] + 25e-12 - t_first - TEDGE / 2) / TDQS)
-        start = t_first + TEDGE / 2 + m * TDQS - 25e-12
+        m = math.ceil((out[-1][4] + 25e-12 - t_first - TEDGE / 2) / period)
+        start = t_first + TEDGE / 2 + m * period - 25e-12
         out.append((c, start, start + 40e-12, start + 120e-12,
-                    start + 470e-12 + TDQS + dqs_bound(c)))
+                    start + 220e-12 + 2 * period + bound(c)))
     return t_first, out
 
 
@@ -873,13 +878,14 @@ def dqs_controls(windows, vdd):
     return "\n".join(lines)
 
 
-def dqs_source(t_first, tstop, vdd):
-    """PWL of dqs_t and dqs_c: low / high until t_first, then a 4 GHz strobe without pulse DQS_GAP."""
+def dqs_source(t_first, tstop, vdd, period=TDQS, gap=DQS_GAP):
+    """PWL of dqs_t and dqs_c: low / high until t_first, then a strobe of the given period (4 GHz
+    by default) without pulse gap."""
     pts_t, pts_c = [(0.0, 0.0)], [(0.0, vdd)]
     m = 0
-    while t_first + m * TDQS < tstop:
-        if m != DQS_GAP:
-            for t, level in ((t_first + m * TDQS, 1), (t_first + m * TDQS + UI, 0)):
+    while t_first + m * period < tstop:
+        if m != gap:
+            for t, level in ((t_first + m * period, 1), (t_first + m * period + period / 2, 0)):
                 pts_t += [(t, (1 - level) * vdd), (t + TEDGE, level * vdd)]
                 pts_c += [(t, level * vdd), (t + TEDGE, (1 - level) * vdd)]
         m += 1
@@ -887,9 +893,9 @@ def dqs_source(t_first, tstop, vdd):
             " ".join(f"{a:.6e} {b:.4f}" for a, b in pts_c))
 
 
-def after_gap(edges, source):
+def after_gap(edges, source, period=TDQS):
     """Index of the first edge after the one interval of about two periods (the mark)."""
-    gaps = np.nonzero(np.abs(np.diff(edges) - 2 * TDQS) < TDQS / 4)[0]
+    gaps = np.nonzero(np.abs(np.diff(edges) - 2 * period) < period / 4)[0]
     if gaps.size != 1:
         raise BenchError(f"{source}: {gaps.size} marks (a pulse left out) found, expected one")
     return int(gaps[0]) + 1
@@ -908,28 +914,25 @@ def match_delay(targets, sources, predicted, period, source):
     return float(delay)
 
 
-def strobe_table(delays):
+def strobe_table(delays, low_bits=DQS_LOW_BITS):
     """t_pad_to_clk for all 256 codes, by adding bit weights to code 0.
 
-    t(c) = t(0) + sum over the set bits b of c of w_b, with w_b = t(2^b) - t(0) for bits 3 to 7
-    and w_b = (2^b / 7) (t(7) - t(0)) for bits 0 to 2, whose loads are binary and whose weights
-    (2 to 11 ps) are measured together.
+    t(c) = t(0) + sum over the set bits b of c of w_b, with w_b = t(2^b) - t(0) for the higher
+    bits and w_b = (2^b / low_bits) (t(low_bits) - t(0)) for the low bits (code low_bits = 2^n - 1,
+    7 at 8.0 Gb/s), whose loads are binary and whose weights are measured together.
     """
+    n = low_bits.bit_length()
+    if low_bits != (1 << n) - 1:
+        raise BenchError(f"dqs: the low bits' code {low_bits} is not 2^n - 1")
     base = delays[0]
-    low = delays[DQS_LOW_BITS] - base
-    weights = [low * (1 << b) / DQS_LOW_BITS for b in range(3)]
-    weights += [delays[1 << b] - base for b in range(3, 8)]
+    low = delays[low_bits] - base
+    weights = [low * (1 << b) / low_bits for b in range(n)]
+    weights += [delays[1 << b] - base for b in range(n, 8)]
     return [base + sum(w for b, w in enumerate(weights) if (c >> b) & 1) for c in range(256)]
 
 
-HALF_TABLE_METHOD = ("estimate, not simulated: half = 1 doubles every load element, so each code's "
-                     "delay over code 0 is taken twice (the 4.0 Gb/s strobe table is measured with "
-                     "the half-rate mode)")
-
-
-def half_rate_table(table):
-    """The 4.0 Gb/s strobe table estimated from the 8.0 Gb/s one: every bit weight doubled."""
-    return [table[0] + 2 * (t - table[0]) for t in table]
+DQS_VECTORS = ["v(st)", "v(sc)", "v(dqst_rx)", "v(dqsc_rx)", "v(dqs_cmos)", "v(clk_r)", "v(clk_f)",
+               "i(vdqs)"]
 
 
 def run_dqs(runner, zpu, vdd):
@@ -941,15 +944,20 @@ def run_dqs(runner, zpu, vdd):
                                 runner.netlist, "vsl")
     text = render("dqs.sp", runner.tokens(
         DQS_T=dqs_t, DQS_C=dqs_c, ZPU=code_nets(zpu, 6), CONTROLS=dqs_controls(windows, vdd),
-        SLICERS=loads, TSTEP="0.5p", TSTOP=f"{tstop:.4e}", TMAX=DQS_TMAX))
+        SLICERS=loads, HALF="Vhalf half 0 0", VECTORS=" ".join(DQS_VECTORS), DATA="dqs.dat",
+        TSTEP="0.5p", TSTOP=f"{tstop:.4e}", TMAX=DQS_TMAX))
     runner.run("dqs", text)
-    vecs = ["v(st)", "v(sc)", "v(dqst_rx)", "v(dqsc_rx)", "v(dqs_cmos)", "v(clk_r)", "v(clk_f)",
-            "i(vdqs)"]
-    col = load_vectors(runner, "dqs", vecs)
+    col = load_vectors(runner, "dqs", DQS_VECTORS)
     return dqs_figures(col, windows, t_first, vdd)
 
 
-def dqs_figures(col, windows, t_first, vdd):
+def dqs_figures(col, windows, t_first, vdd, period=TDQS, gap=DQS_GAP, low_bits=DQS_LOW_BITS,
+                settle=DQS_SETTLE_PULSES):
+    """The strobe table, t_rf_err and the DQS path energies of a DQS run at the strobe period.
+
+    With the slicers' supply current (i(vsl)) in col, the energy of one slicer decision as well,
+    from the cycles after the mark in code 0's window (decision_energy).
+    """
     t = col["time"]
     try:
         src, src_dir = ms.crossings(t, col["v(st)"] - col["v(sc)"], 0.0)
@@ -965,16 +973,16 @@ def dqs_figures(col, windows, t_first, vdd):
         raise BenchError("dqs: the strobe does not reach clk_r and clk_f")
 
     # Channel: the k-th source edge against the k-th RX pad edge, before the mark.
-    k = np.arange(1, DQS_GAP)
+    k = np.arange(1, gap)
     channel = rx_r[k] - src_r[k]
-    if not ((channel > 0) & (channel < TDQS)).all():
+    if not ((channel > 0) & (channel < period)).all():
         raise BenchError(f"dqs: source to RX pad delays {channel*1e12} ps are not within a period")
     t_channel = float(np.median(channel))
 
     # Code 0: the first clk_r edge after the mark belongs to the first RX pad edge after it, which
     # fixes the count of periods in the line (the enable flops may swallow the first pulses).
-    g_rx = after_gap(rx_r[rx_r < windows[0][4]], "dqs RX pad")
-    g_ck = after_gap(ckr[ckr < windows[0][4]], "dqs clk_r")
+    g_rx = after_gap(rx_r[rx_r < windows[0][4]], "dqs RX pad", period)
+    g_ck = after_gap(ckr[ckr < windows[0][4]], "dqs clk_r", period)
     first = ckr[g_ck] - rx_r[g_rx]
     if first <= 0:
         raise BenchError("dqs: clk_r rises before the strobe reaches the RX pad")
@@ -982,26 +990,26 @@ def dqs_figures(col, windows, t_first, vdd):
     last = 0
     for code, t_off, t_code, t_on, t_end in windows:
         # The prediction that picks the clock edge: code 0 from the mark, the first code at 2 ps a
-        # step, each later code in proportion to the last one measured.
+        # step (scaled with the period), each later code in proportion to the last one measured.
         if code == 0:
-            edge = rx_r[g_rx + 4]
+            edge = rx_r[g_rx + settle]
             predicted = first
         else:
             edge = rx_r[rx_r >= t_off + DQS_SETTLE][1]
-            predicted = delays[0] + (code * 2e-12 if last == 0
+            predicted = delays[0] + (code * 2e-12 * period / TDQS if last == 0
                                      else (delays[last] - delays[0]) * code / last)
-        d = match_delay(ckr, edge, predicted, TDQS, f"dqs code {code}")
+        d = match_delay(ckr, edge, predicted, period, f"dqs code {code}")
         fall = rx_f[rx_f > edge][0]
-        d_f = match_delay(ckf, fall, d, TDQS, f"dqs code {code}, clk_f")
-        if fall + d_f + UI > t_end:
+        d_f = match_delay(ckf, fall, d, period, f"dqs code {code}, clk_f")
+        if fall + d_f + period / 2 > t_end:
             raise BenchError(f"dqs code {code}: the measured strobe ends after its window "
-                             f"({(fall + d_f + UI)*1e9:.3f} ns > {t_end*1e9:.3f} ns): the line is "
-                             f"slower than the window allows")
+                             f"({(fall + d_f + period / 2)*1e9:.3f} ns > {t_end*1e9:.3f} ns): the "
+                             f"line is slower than the window allows")
         delays[code] = d
         last = code
-        rf_errors.append(float((fall + d_f) - (edge + d) - UI))
+        rf_errors.append(float((fall + d_f) - (edge + d) - period / 2))
 
-    table = strobe_table(delays)
+    table = strobe_table(delays, low_bits)
     if any(table[c + 1] <= table[c] for c in range(255)):
         raise BenchError("dqs: the strobe delay table built from bit weights is not monotonic")
     t_rf_err = float(max(rf_errors, key=abs))
@@ -1015,19 +1023,37 @@ def dqs_figures(col, windows, t_first, vdd):
         e_cycle = ms.energy(t, vdd, col["i(vdqs)"], ta, tb, 1) - p_static * (tb - ta)
     except ms.MeasureError as e:
         raise BenchError(f"dqs energy: {e}") from None
+    energy = {"e_dqs_cycle_j": e_cycle, "p_dqs_static_w": p_static}
+    if "i(vsl)" in col:
+        energy["e_rx_decision_j"] = decision_energy(t, vdd, col["i(vsl)"], ckr, g_ck,
+                                                    windows[0][4], period, settle)
     section = {"t_launch": timing.DQS_LAUNCH, "t_pad_to_clk": table, "t_rf_err": float(t_rf_err),
                "t_channel": t_channel,
                "t_pad_to_clk_measured": {str(c): d for c, d in delays.items()},
                "t_rf_err_measured": {str(c): e for c, e in zip(delays, rf_errors)},
-               "t_pad_to_clk_half": half_rate_table(table),
-               "t_pad_to_clk_half_method": HALF_TABLE_METHOD,
                "t_pad_to_clk_method": "codes 0, 7, 8, 16, ..., 128 simulated; every other code "
                                       "is code 0 plus the bit weights it holds, bits 0 to 2 "
                                       "sharing code 7's weight 1 : 2 : 4"}
-    energy = {"e_dqs_cycle_j": e_cycle, "p_dqs_static_w": p_static}
     printed = {"t_channel_ps": t_channel * 1e12, "t_pad_to_clk_c0_ps": delays[0] * 1e12,
                "t_pad_to_clk_c128_ps": delays[128] * 1e12, "t_rf_err_ps": t_rf_err * 1e12}
     return section, energy, printed
+
+
+def decision_energy(t, vdd, i_slicers, ckr, g_ck, t_end, period, settle):
+    """One slicer decision: the slicers' supply over the strobe cycles from the second clk_r edge
+    after the mark to the measured one, over the 2 SLICER_GROUP slicers that decide once a cycle."""
+    cycles = settle - 1
+    if cycles < 1 or g_ck + settle >= ckr.size or ckr[g_ck + settle] > t_end:
+        raise BenchError(f"dqs: fewer than {settle + 1} clk_r edges after the mark in code 0's "
+                         f"window")
+    ta, tb = ckr[g_ck + 1] - period / 4, ckr[g_ck + settle] - period / 4
+    try:
+        e = ms.energy(t, vdd, i_slicers, ta, tb, cycles * 2 * SLICER_GROUP)
+    except ms.MeasureError as exc:
+        raise BenchError(f"dqs slicer energy: {exc}") from None
+    if not e > 0:
+        raise BenchError("dqs slicer energy: the slicers' supply delivers nothing")
+    return e
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1046,15 +1072,17 @@ def tx_bits():
     return bits + [1] * ((-len(bits)) % 4 + 4)
 
 
-def tx_sources(bits, vdd):
+def tx_sources(bits, vdd, ui=UI):
+    """Quadrature clocks of period 4 ui (2 GHz by default) and the data nibbles of bits."""
+    tck = 4 * ui
     lines = []
     # ck180 and ck270 start high, as the phases before T0 would leave them: with every phase low,
     # no slot of ser4 drives its output node and the operating point fails.
     for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         low, high = (0, vdd) if k < 2 else (vdd, 0)
-        td = T0 + (k % 2) * UI
+        td = T0 + (k % 2) * ui
         lines.append(f"V{name} {name}_src 0 pulse({low} {high} {td:.4e} {TEDGE:.1e} {TEDGE:.1e} "
-                     f"{TCK/2 - TEDGE:.4e} {TCK:.4e})")
+                     f"{tck/2 - TEDGE:.4e} {tck:.4e})")
         lines.append(f"x{name} {name}_src {name} vlog 0 bufx4")
     data = []
     nibbles = len(bits) // 4
@@ -1062,7 +1090,7 @@ def tx_sources(bits, vdd):
         changes = []
         for n in range(1, nibbles):
             if bits[4 * n + i] != bits[4 * (n - 1) + i]:
-                changes.append((T0 + TEDGE / 2 + n * TCK + timing.DATA_LAUNCH - TEDGE / 2,
+                changes.append((T0 + TEDGE / 2 + n * tck + timing.DATA_LAUNCH - TEDGE / 2,
                                 bits[4 * n + i]))
         data.append(f"Vd{i} d{i}_src 0 pwl({pwl_levels(changes, bits[i], vdd)})")
         data.append(f"xd{i} d{i}_src d{i} vlog 0 bufx2")
@@ -1107,27 +1135,55 @@ def run_tx(runner, zpu, zpd, vg, vdd, slew=True):
     return {"zpu": zpu, "zpd": zpd, **section}, energy
 
 
-def tx_figures(col, j_fall, j_rise, vdd, vg, levels, slew=True):
+def tx_edges(col, j_fall, j_rise, vdd, ui=UI):
+    """The ck0 edge of slot 0, the settled TX-pad levels and the pad's falling and rising mid
+    crossings at bits j_fall and j_rise: (slot0, low_tx, high_tx, tf, tr)."""
     t = col["time"]
-    vtx, vrx = col["v(pad_tx)"], col["v(pad_rx)"]
+    vtx = col["v(pad_tx)"]
     try:
         ck, ck_dir = ms.crossings(t, col["v(ck0)"], vdd / 2)
     except ms.MeasureError as e:
         raise BenchError(f"tx: {e}") from None
     ck = ck[ck_dir > 0]
-    slot0 = ck[ck > T0 + TCK - UI][0]
+    slot0 = ck[ck > T0 + 3 * ui][0]
 
     # Settled TX-pad levels at the end of each run, the mid level, and both crossings.
-    low_tx = float(np.mean(vtx[(t > slot0 + (j_rise - 0.5) * UI) & (t < slot0 + j_rise * UI)]))
-    high_tx = float(np.mean(vtx[(t > slot0 + (j_fall - 0.5) * UI) & (t < slot0 + j_fall * UI)]))
+    low_tx = float(np.mean(vtx[(t > slot0 + (j_rise - 0.5) * ui) & (t < slot0 + j_rise * ui)]))
+    high_tx = float(np.mean(vtx[(t > slot0 + (j_fall - 0.5) * ui) & (t < slot0 + j_fall * ui)]))
     mid = 0.5 * (low_tx + high_tx)
     try:
-        fall, fall_dir = ms.crossings(t, vtx, mid, slot0 + (j_fall - 1) * UI, slot0 + (j_fall + 4) * UI)
-        rise, rise_dir = ms.crossings(t, vtx, mid, slot0 + (j_rise - 1) * UI, slot0 + (j_rise + 4) * UI)
-        if fall.size != 1 or fall_dir[0] > 0 or rise.size != 1 or rise_dir[0] < 0:
-            raise BenchError(f"tx: the TX pad crosses its mid level {fall.size} and {rise.size} "
-                             f"times at the two edges (one each expected)")
-        tf, tr = float(fall[0]), float(rise[0])
+        fall, fall_dir = ms.crossings(t, vtx, mid, slot0 + (j_fall - 1) * ui, slot0 + (j_fall + 4) * ui)
+        rise, rise_dir = ms.crossings(t, vtx, mid, slot0 + (j_rise - 1) * ui, slot0 + (j_rise + 4) * ui)
+    except ms.MeasureError as e:
+        raise BenchError(f"tx: {e}") from None
+    if fall.size != 1 or fall_dir[0] > 0 or rise.size != 1 or rise_dir[0] < 0:
+        raise BenchError(f"tx: the TX pad crosses its mid level {fall.size} and {rise.size} "
+                         f"times at the two edges (one each expected)")
+    return slot0, low_tx, high_tx, float(fall[0]), float(rise[0])
+
+
+def tx_energies(col, vdd, slot0, j_fall, tf, tr, ui=UI):
+    """TX supply per ck0 cycle (4 ui) with no data edge (the settled ones before the fall), and
+    each edge's excess over that in the 1 ns after it."""
+    t, i_tx = col["time"], col["i(vtx)"]
+    e = {}
+    try:
+        quiet = ms.energy(t, vdd, i_tx, slot0 + (j_fall - 4) * ui, slot0 + j_fall * ui, 1)
+        base = quiet / (4 * ui)
+        for name, edge in (("fall", tf), ("rise", tr)):
+            window = ms.energy(t, vdd, i_tx, edge - ui / 2, edge + 1e-9, 1)
+            e[f"e_tx_{name}_j"] = window - base * (1e-9 + ui / 2)
+    except ms.MeasureError as exc:
+        raise BenchError(f"tx energy: {exc}") from None
+    e["e_tx_clock_j"] = quiet
+    return e
+
+
+def tx_figures(col, j_fall, j_rise, vdd, vg, levels, slew=True):
+    t = col["time"]
+    vtx, vrx = col["v(pad_tx)"], col["v(pad_rx)"]
+    slot0, low_tx, high_tx, tf, tr = tx_edges(col, j_fall, j_rise, vdd)
+    try:
         if slew:
             slew_fall = ms.slew(t, vtx, tf - UI / 2, UI, False, low_tx, high_tx)
             slew_rise = ms.slew(t, vtx, tr - UI / 2, UI, True, low_tx, high_tx)
@@ -1146,18 +1202,8 @@ def tx_figures(col, j_fall, j_rise, vdd, vg, levels, slew=True):
                        "v": [float(x) for x in np.interp(edge + rel, t, vrx)]}
                 for name, edge in (("fall", tf), ("rise", tr))}
 
-    # Energies: TX supply per ck0 cycle with no data edge (the settled ones before the fall), each
-    # edge's excess over that in the 1 ns after it, and the termination while low.
-    e = {}
-    try:
-        quiet = ms.energy(t, vdd, col["i(vtx)"], slot0 + (j_fall - 4) * UI, slot0 + j_fall * UI, 1)
-        base = quiet / TCK
-        for name, edge in (("fall", tf), ("rise", tr)):
-            window = ms.energy(t, vdd, col["i(vtx)"], edge - UI / 2, edge + 1e-9, 1)
-            e[f"e_tx_{name}_j"] = window - base * (1e-9 + UI / 2)
-    except ms.MeasureError as exc:
-        raise BenchError(f"tx energy: {exc}") from None
-    e["e_tx_clock_j"] = quiet
+    # Energies: the transmitter's, and the termination while low.
+    e = tx_energies(col, vdd, slot0, j_fall, tf, tr)
     e["p_term_low_w"] = -vdd * levels["low_odt_a"]
     if e["p_term_low_w"] <= 0 or e["e_tx_clock_j"] <= 0:
         raise BenchError("tx energy: the termination or the transmitter supply delivers nothing")
@@ -1230,7 +1276,8 @@ def run_logic(params_path, step, header):
 
     "calibrate" runs the ZQ and PVT steps of the corner's training and returns their codes
     ({"zpu", "zpd", "vgn", "vgp"}); "train" runs the corner's whole training case and returns every
-    trained code and the case's outcome as {name: number}.
+    trained code and the case's outcome as {name: number}; "train_half" trains at 8.0 Gb/s, then
+    at 4.0 Gb/s, and returns the half-rate codes and outcome under names that begin with half_.
     """
     with open(params_path) as f:
         corner = json.load(f)["corner"]
@@ -1242,7 +1289,7 @@ def run_logic(params_path, step, header):
     try:
         run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic.py"),
                               "--params", os.path.join(folder, "params"), "--out", folder,
-                              f"--{step}", case], capture_output=True, text=True,
+                              f"--{step.replace('_', '-')}", case], capture_output=True, text=True,
                              timeout=LOGIC_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise BenchError(f"the logic's {step} step at {corner} ran past {LOGIC_TIMEOUT_S} s") \
@@ -1256,7 +1303,7 @@ def run_logic(params_path, step, header):
                          f"{run.returncode}): {run.stderr.strip()[-300:]}")
     found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
     wanted = (f"{step}_failures", "zpu", "zpd", "vgn", "vgp") + (
-        ("vref", "dqsdly") if step == "train" else ())
+        ("vref", "dqsdly") if step != "calibrate" else ())
     missing = [k for k in wanted if k not in found]
     if missing:
         raise BenchError(f"the logic's {step} step at {corner} printed no {', '.join(missing)}")
@@ -1266,10 +1313,13 @@ def run_logic(params_path, step, header):
                              f"{os.path.join(folder, 'cases.log')})")
         return {"zpu": found["zpu"], "zpd": found["zpd"], "vgn": list(found["vgn"]),
                 "vgp": list(found["vgp"])}
-    return {"logic_train_failures": int(found["train_failures"]),
-            "trained_zpu": int(found["zpu"]), "trained_zpd": int(found["zpd"]),
-            "trained_vref": int(found["vref"]), "trained_dqsdly": int(found["dqsdly"]),
-            "trained_vgn": int(found["vgn"][::-1], 2), "trained_vgp": int(found["vgp"][::-1], 2)}
+    tag = "half_" if step == "train_half" else ""
+    failures = "half_logic_failures" if tag else "logic_train_failures"
+    return {failures: int(found[f"{step}_failures"]),
+            f"{tag}trained_zpu": int(found["zpu"]), f"{tag}trained_zpd": int(found["zpd"]),
+            f"{tag}trained_vref": int(found["vref"]), f"{tag}trained_dqsdly": int(found["dqsdly"]),
+            f"{tag}trained_vgn": int(found["vgn"][::-1], 2),
+            f"{tag}trained_vgp": int(found["vgp"][::-1], 2)}
 
 
 def check_codes(codes):
@@ -1473,14 +1523,20 @@ def run_all(args, runner, corner, work):
     print_figures(trained | {k: v for k, v in model.items() if not k.startswith("_")})
 
     # HALF RATE, IDLE AND RESUME
+    result = {}
     if not args.lane_steps:
-        pass
+        result["half_codes"] = run_half_rate(runner, path, params, codes, vdd)
     print_figures(cpu_figures(runner))
     return {"params": path, "trained": trained, "model": model,
-            "codes": {"zpu": trained["trained_zpu"], "zpd": trained["trained_zpd"],
-                      "vgn": [(trained["trained_vgn"] >> k) & 1 for k in range(3)],
-                      "vgp": [(trained["trained_vgp"] >> k) & 1 for k in range(3)],
-                      "vref": trained["trained_vref"], "dqsdly": trained["trained_dqsdly"]}}
+            "codes": trained_codes(trained, "trained_"), **result}
+
+
+def trained_codes(trained, prefix):
+    """The logic's codes as the lane takes them, the slew codes as bits of segments 1..3."""
+    return {"zpu": trained[f"{prefix}zpu"], "zpd": trained[f"{prefix}zpd"],
+            "vgn": [(trained[f"{prefix}vgn"] >> k) & 1 for k in range(3)],
+            "vgp": [(trained[f"{prefix}vgp"] >> k) & 1 for k in range(3)],
+            "vref": trained[f"{prefix}vref"], "dqsdly": trained[f"{prefix}dqsdly"]}
 
 
 def model_figures(path, trained):
@@ -1511,6 +1567,158 @@ def provisional_codes(params, args):
     found = ZqPin(params["zq"]).calibrate()
     return {"zpu": found["zpu"], "zpd": found["zpd"]}
 
+
+
+# ---------------------------------------------------------------------------------------------
+# HALF RATE: 1 GHZ CLOCKS, 2 GHZ STROBE, DQSDLY HALF = 1
+
+HALF_UI = 2 * UI             # 4.0 Gb/s
+HALF_TDQS = 2 * TDQS         # 2 GHz strobe
+HALF_TX_ONES = 4             # one ck0 cycle of ones before the falling edge
+HALF_TX_RUN = 6              # zeros, then ones: 1.5 ns, past each edge's 1 ns energy window
+HALF_PRINTED_CODES = (0, 32, 128)
+# The half-rate DQS run measures bits 0 to 4 together (binary twin loads, shared 1 : 2 : 4 : 8 :
+# 16), leaves out its 3rd pulse and measures code 0 on the 4th after it, so that it holds 12.8 ns
+# of simulated time in place of 21 ns.
+DQS_HALF_CODES = (0, 31, 32, 64, 128)
+DQS_HALF_LOW_BITS = 31
+DQS_HALF_GAP = 2
+DQS_HALF_SETTLE = 3
+
+HALF_TABLE_METHOD = ("codes 0, 31, 32, 64 and 128 simulated with dqsdly half = 1 (driven high "
+                     "through a logic buffer) and a 2 GHz bench strobe, on the chain of the 8.0 "
+                     "Gb/s table; every other code is code 0 plus the bit weights it holds, bits 0 "
+                     "to 4 sharing code 31's weight 1 : 2 : 4 : 8 : 16")
+HALF_ENERGY_METHOD = {
+    "tx": "ser4 with its clock buffers, predrv and drv at the logic's ZQ and slew codes, 1 GHz "
+          "quadrature clocks and 250 ps bits: e_tx_rise_j and e_tx_fall_j per pad edge, "
+          "e_tx_clock_j per 1 GHz ck0 cycle with the data held",
+    "dqs": "dqsrx and dqsdly (half = 1) driving the byte's 16 slicers and capture flops, 2 GHz "
+           "strobe: e_dqs_cycle_j per strobe cycle after the mark, p_dqs_static_w before the "
+           "strobe starts",
+    "rx": "the byte's 16 slicers on their own supply in the same run, each deciding once a 2 GHz "
+          "strobe cycle with its inputs held: e_rx_decision_j per decision (the capture flops, on "
+          "a supply of their own, are not counted)",
+    "dc": "p_term_low_w and p_vref_w are the 8.0 Gb/s runs' DC figures (the termination's "
+          "operating point, the VREF string), which do not depend on the rate",
+}
+
+
+def dqs_bound_half(table):
+    """The line's delay bound at half = 1, from the corner's 8.0 Gb/s strobe table: each code's
+    delay over code 0 taken twice, plus 10 % and 50 ps. It sizes the code windows only, and a
+    line slower than its window is refused after the run."""
+    table = list(table)
+    if len(table) != 256:
+        raise BenchError(f"dqs at half rate: the 8.0 Gb/s strobe table has {len(table)} codes")
+
+    def bound(code):
+        return 1.1 * (2 * table[code] - table[0]) + 50e-12
+    return bound
+
+
+def run_dqs_half(runner, zpu, vdd, table):
+    """The DQS run with half = 1 and a 2 GHz strobe: the half-rate strobe table and energies.
+    table is the corner's 8.0 Gb/s strobe table, which sizes the code windows."""
+    t_first, windows = dqs_windows(DQS_HALF_CODES, HALF_TDQS, dqs_bound_half(table), DQS_HALF_GAP,
+                                   DQS_HALF_SETTLE)
+    tstop = windows[-1][4]
+    dqs_t, dqs_c = dqs_source(t_first, tstop, vdd, HALF_TDQS, DQS_HALF_GAP)
+    loads = merged_slicer_loads((("sl_inp", "sl_inn", "clk_r"), ("sl_inp", "sl_inn", "clk_f")),
+                                runner.netlist, "vsl", flop_net="vcap")
+    supply = "Vcap vcap 0 {vdd}       $ the capture flops, apart from the slicers' supply"
+    half = "Vhalf half_src 0 {vdd}\nxhalf half_src half vlog 0 bufx4"
+    vectors = DQS_VECTORS + ["i(vsl)"]
+    text = render("dqs.sp", runner.tokens(
+        DQS_T=dqs_t, DQS_C=dqs_c, ZPU=code_nets(zpu, 6), CONTROLS=dqs_controls(windows, vdd),
+        SLICERS=f"{supply}\n{loads}", HALF=half, VECTORS=" ".join(vectors),
+        DATA="dqs_half.dat", TSTEP="0.5p", TSTOP=f"{tstop:.4e}", TMAX=DQS_TMAX))
+    runner.run("dqs_half", text)
+    col = load_vectors(runner, "dqs_half", vectors)
+    return dqs_figures(col, windows, t_first, vdd, HALF_TDQS, DQS_HALF_GAP, DQS_HALF_LOW_BITS,
+                       DQS_HALF_SETTLE)
+
+
+def half_tx_bits():
+    bits = [1] * HALF_TX_ONES + [0] * HALF_TX_RUN + [1] * HALF_TX_RUN
+    return bits + [1] * ((-len(bits)) % 4 + 4)
+
+
+def run_tx_half(runner, zpu, zpd, vg, vdd):
+    """The transmitter's energies with 1 GHz quadrature clocks at the given codes."""
+    bits = half_tx_bits()
+    clocks, data = tx_sources(bits, vdd, HALF_UI)
+    j_fall, j_rise = HALF_TX_ONES, HALF_TX_ONES + HALF_TX_RUN
+    slot0 = T0 + TEDGE / 2 + 4 * HALF_UI
+    tstop = slot0 + j_rise * HALF_UI + TX_LATENCY_BOUND + 1e-9 + 50e-12
+    text = render("tx.sp", runner.tokens(
+        CLOCKS=clocks, DATA=data, ZPU=code_nets(zpu, 6), ZPD=code_nets(zpd, 6),
+        VGN=vg_nets(vg["vgn"]), VGP=vg_nets(vg["vgp"]), TSTEP="0.5p", TSTOP=f"{tstop:.4e}",
+        TMAX=TX_TMAX))
+    runner.run("tx_half", text)
+    os.replace(os.path.join(runner.work, "tx.dat"), os.path.join(runner.work, "tx_half.dat"))
+    col = load_vectors(runner, "tx_half", ["v(ck0)", "v(pad_tx)", "v(pad_rx)", "i(vtx)",
+                                           "i(vodt)"])
+    return tx_half_energies(col, j_fall, j_rise, vdd)
+
+
+def tx_half_energies(col, j_fall, j_rise, vdd):
+    slot0, _, _, tf, tr = tx_edges(col, j_fall, j_rise, vdd, HALF_UI)
+    lat_fall, lat_rise = tf - (slot0 + j_fall * HALF_UI), tr - (slot0 + j_rise * HALF_UI)
+    if not (0 < lat_fall < TX_LATENCY_BOUND and 0 < lat_rise < TX_LATENCY_BOUND):
+        raise BenchError(f"tx at half rate: latencies {lat_fall*1e12:.1f} / {lat_rise*1e12:.1f} "
+                         f"ps are not within {TX_LATENCY_BOUND*1e12:.0f} ps of the slot")
+    e = tx_energies(col, vdd, slot0, j_fall, tf, tr, HALF_UI)
+    if not (e["e_tx_clock_j"] > 0 and e["e_tx_rise_j"] > 0 and e["e_tx_fall_j"] > 0):
+        raise BenchError(f"tx energy at half rate: not every figure is positive ({e})")
+    return e
+
+
+def run_half_rate(runner, path, params, codes, vdd):
+    """The 4.0 Gb/s mode on the logic's 8.0 Gb/s codes: the strobe table and block energies with
+    half = 1 and the 1 GHz clocks, then the logic trained at half rate on the model, and the
+    model's energy at 4.0 Gb/s. Returns the half-rate codes as the lane takes them."""
+    cpu_before = sum(runner.cpu.values())
+    dqs, e_dqs, _ = run_dqs_half(runner, codes["zpu"], vdd, params["dqs"]["t_pad_to_clk"])
+    e_tx = run_tx_half(runner, codes["zpu"], codes["zpd"], codes["vg"], vdd)
+    cpu_blocks = sum(runner.cpu.values()) - cpu_before
+
+    params["dqs"] |= {"t_pad_to_clk_half": dqs["t_pad_to_clk"],
+                      "t_pad_to_clk_half_method": HALF_TABLE_METHOD,
+                      "t_rf_err_half": dqs["t_rf_err"],
+                      "t_channel_half": dqs["t_channel"],
+                      "t_pad_to_clk_half_measured": dqs["t_pad_to_clk_measured"],
+                      "t_rf_err_half_measured": dqs["t_rf_err_measured"]}
+    energy = params["energy"]
+    params["energy_half"] = {"p_term_low_w": energy["p_term_low_w"], "p_vref_w": energy["p_vref_w"],
+                             **e_tx, **e_dqs, "method": dict(HALF_ENERGY_METHOD)}
+    write_params(path, params)
+
+    trained = run_logic(path, "train_half", runner.header)
+    from model.lane_model import ByteLane
+    from model.params import load_params
+    try:
+        e4 = ByteLane(load_params(path), seed=1, rate_gbps=4.0).energy()
+    except ValueError as e:
+        raise BenchError(f"the model refused its half-rate parameters: {e}") from None
+
+    measured = dqs["t_pad_to_clk_measured"]
+    figures = {f"half_t_pad_to_clk_c{c}_ps": measured[str(c)] * 1e12 for c in HALF_PRINTED_CODES}
+    figures |= {"half_t_rf_err_ps": dqs["t_rf_err"] * 1e12,
+                "half_t_channel_ps": dqs["t_channel"] * 1e12}
+    eh = params["energy_half"]
+    figures |= {f"half_{k[:-2]}_fj": eh[k] * 1e15 for k in ("e_tx_rise_j", "e_tx_fall_j",
+                                                          "e_tx_clock_j", "e_dqs_cycle_j",
+                                                          "e_rx_decision_j")}
+    figures |= {"half_p_dqs_static_mw": eh["p_dqs_static_w"] * 1e3}
+    figures |= trained
+    figures |= {f"energy4_{k}_pj_bit": e4[k] * 1e12 for k in ("termination", "tx", "rx", "shared")}
+    figures["energy4_pj_bit"] = e4["total"] * 1e12
+    figures |= {"cpu_half_blocks_s": round(cpu_blocks, 2),
+                "cpu_half_logic_s": round(LOGIC_CPU.get("train_half", 0.0), 2),
+                "cpu_half_s": round(cpu_blocks + LOGIC_CPU.get("train_half", 0.0), 2)}
+    print_figures(figures)
+    return trained_codes(trained, "half_trained_")
 
 
 if __name__ == "__main__":

@@ -250,16 +250,17 @@ def test_after_gap():
         mb.after_gap(np.array([0, 500, 750, 1250]) * PS, "case")
 
 
-def synthetic_dqs(t_channel, delay, rf_err, vdd=0.7):
+def synthetic_dqs(t_channel, delay, rf_err, vdd=0.7, period=mb.TDQS, bound=None,
+                  codes=mb.DQS_CODES, gap=mb.DQS_GAP, settle=mb.DQS_SETTLE_PULSES):
     """Waveforms of the DQS run for a line whose delay at code c is delay(c)."""
-    t_first, windows = mb.dqs_windows(mb.DQS_CODES)
+    t_first, windows = mb.dqs_windows(codes, period, bound, gap, settle)
     tstop = windows[-1][4]
     t = np.arange(0.0, tstop, 0.1 * PS)
     src = []
     m = 0
-    while t_first + m * mb.TDQS < tstop:
-        if m != mb.DQS_GAP:
-            src.append(t_first + mb.TEDGE / 2 + m * mb.TDQS)
+    while t_first + m * period < tstop:
+        if m != gap:
+            src.append(t_first + mb.TEDGE / 2 + m * period)
         m += 1
     src = np.array(src)
 
@@ -269,8 +270,8 @@ def synthetic_dqs(t_channel, delay, rf_err, vdd=0.7):
             v[(t >= r) & (t < r + width)] = 1.0
         return v
 
-    st = square(src, mb.UI)
-    rx = square(src + t_channel, mb.UI)
+    st = square(src, period / 2)
+    rx = square(src + t_channel, period / 2)
     code_at = np.zeros_like(src + t_channel)
     starts = [w[1] for w in windows[1:]]
     for k, r in enumerate(src + t_channel):
@@ -279,8 +280,8 @@ def synthetic_dqs(t_channel, delay, rf_err, vdd=0.7):
     rises = np.array([r + delay(int(c)) for r, c in zip(src + t_channel, code_at)])
     col = {"time": t, "v(st)": st * vdd, "v(sc)": (1 - st) * vdd, "v(dqst_rx)": 0.3 + 0.4 * rx,
            "v(dqsc_rx)": 0.7 - 0.4 * rx, "v(dqs_cmos)": rx * vdd,
-           "v(clk_r)": square(rises, mb.UI / 2) * vdd,
-           "v(clk_f)": square(rises + mb.UI + rf_err, mb.UI / 2) * vdd,
+           "v(clk_r)": square(rises, period / 4) * vdd,
+           "v(clk_f)": square(rises + period / 2 + rf_err, period / 4) * vdd,
            "i(vdqs)": np.full_like(t, -1e-3)}
     return col, windows, t_first
 
@@ -298,6 +299,90 @@ def test_dqs_figures_known_answer():
     assert section["t_rf_err"] == pytest.approx(1.2 * PS, abs=0.6 * PS)
     assert printed["t_pad_to_clk_c128_ps"] == pytest.approx(delay(128) / PS, abs=0.6)
     assert energy["p_dqs_static_w"] == pytest.approx(0.7e-3)
+
+
+FULL_RATE_TABLE = [(282 + 1.66 * c) * PS for c in range(256)]   # sizes the half-rate windows
+
+
+def half_rate_dqs(delay, rf_err):
+    return synthetic_dqs(147 * PS, delay, rf_err, period=mb.HALF_TDQS,
+                         bound=mb.dqs_bound_half(FULL_RATE_TABLE), codes=mb.DQS_HALF_CODES,
+                         gap=mb.DQS_HALF_GAP, settle=mb.DQS_HALF_SETTLE)
+
+
+def test_dqs_figures_at_half_rate_known_answer():
+    # A line whose steps are 3.4 ps behind a 2 GHz strobe; the slicers draw 1.6 mA, so a decision
+    # of one of 16 slicers over a 500 ps cycle takes 0.7 V * 1.6 mA * 500 ps / 16.
+    def delay(c):
+        return (282 + 3.4 * c) * PS
+
+    col, windows, t_first = half_rate_dqs(delay, -2.4 * PS)
+    col["i(vsl)"] = np.full_like(col["time"], -1.6e-3)
+    section, energy, printed = mb.dqs_figures(col, windows, t_first, 0.7, mb.HALF_TDQS,
+                                              mb.DQS_HALF_GAP, mb.DQS_HALF_LOW_BITS,
+                                              mb.DQS_HALF_SETTLE)
+    assert sorted(section["t_pad_to_clk_measured"], key=int) == [str(c) for c in mb.DQS_HALF_CODES]
+    assert section["t_channel"] == pytest.approx(147 * PS, abs=0.6 * PS)
+    assert section["t_pad_to_clk"][0] == pytest.approx(282 * PS, abs=0.6 * PS)
+    assert section["t_pad_to_clk"][17] == pytest.approx(delay(17), abs=0.6 * PS)
+    assert section["t_pad_to_clk"][128] == pytest.approx(delay(128), abs=0.6 * PS)
+    assert section["t_pad_to_clk"][255] == pytest.approx(delay(255), abs=1.2 * PS)
+    assert section["t_rf_err"] == pytest.approx(-2.4 * PS, abs=0.6 * PS)
+    assert energy["e_rx_decision_j"] == pytest.approx(0.7 * 1.6e-3 * 500 * PS / 16, rel=1e-3)
+    assert energy["p_dqs_static_w"] == pytest.approx(0.7e-3)
+
+
+def test_dqs_figures_at_half_rate_refused():
+    col, windows, t_first = half_rate_dqs(lambda c: (282 + 3.4 * c) * PS, 0.0)
+    with pytest.raises(mb.BenchError, match="marks"):
+        mb.dqs_figures(col, windows, t_first, 0.7)           # read at the 4 GHz period
+    # A line 100 ps and 30 % slower than twice the 8.0 Gb/s steps overruns the windows.
+    col, windows, t_first = half_rate_dqs(lambda c: (382 + 1.3 * 2 * 1.66 * c) * PS, 0.0)
+    with pytest.raises(mb.BenchError, match="slower than the window allows|no clock edge"):
+        mb.dqs_figures(col, windows, t_first, 0.7, mb.HALF_TDQS, mb.DQS_HALF_GAP,
+                       mb.DQS_HALF_LOW_BITS, mb.DQS_HALF_SETTLE)
+
+
+def test_five_code_half_rate_table_against_seven_codes():
+    # The half-rate run measures bits 0 to 4 together to stay inside its CPU budget. On the runs at
+    # tt the two tables stay within 3.5 ps (1.4 % of the 250 ps UI) of each other, and the codes
+    # both runs measured agree within 0.1 ps.
+    import json
+    with open(os.path.join(CASES, "half_rate_tables_tt.json")) as f:
+        runs = json.load(f)
+    seven = {int(c): d * PS for c, d in runs["seven_codes_ps"].items()}
+    five = {int(c): d * PS for c, d in runs["five_codes_ps"].items()}
+    assert sorted(five) == list(mb.DQS_HALF_CODES)
+    for c in set(seven) & set(five):
+        assert five[c] == pytest.approx(seven[c], abs=0.1 * PS)
+    a, b = np.array(mb.strobe_table(seven, 7)), np.array(mb.strobe_table(five, 31))
+    assert np.all(np.diff(a) > 0) and np.all(np.diff(b) > 0)
+    assert np.max(np.abs(a - b)) < 3.5 * PS
+    assert np.max(np.abs(a - b)) > 1 * PS          # the two ways of building the table differ
+
+
+def test_strobe_table_with_five_low_bits():
+    delays = {0: 280 * PS, 31: 380 * PS, 32: 390 * PS, 64: 500 * PS, 128: 700 * PS}
+    table = mb.strobe_table(delays, 31)
+    assert table[1] - table[0] == pytest.approx(100 / 31 * PS)
+    assert table[16] - table[0] == pytest.approx(1600 / 31 * PS)
+    assert table[31] == pytest.approx(380 * PS) and table[224] == pytest.approx(1030 * PS)
+    with pytest.raises(mb.BenchError, match="not 2\\^n - 1"):
+        mb.strobe_table(delays, 30)
+
+
+def test_decision_energy_needs_the_edges_after_the_mark():
+    t = np.arange(0.0, 4e-9, 1 * PS)
+    ckr = np.array([1.0, 1.5, 2.0]) * 1e-9
+    with pytest.raises(mb.BenchError, match="fewer than 4"):
+        mb.decision_energy(t, 0.7, np.full_like(t, -1e-3), ckr, 0, 3e-9, mb.HALF_TDQS, 3)
+    with pytest.raises(mb.BenchError, match="delivers nothing"):
+        mb.decision_energy(t, 0.7, np.zeros_like(t), np.append(ckr, 2.5e-9), 0, 3e-9,
+                           mb.HALF_TDQS, 3)
+    # two cycles of 16 decisions at 1 mA
+    e = mb.decision_energy(t, 0.7, np.full_like(t, -1e-3), np.append(ckr, 2.5e-9), 0, 3e-9,
+                           mb.HALF_TDQS, 3)
+    assert e == pytest.approx(0.7 * 1e-3 * 1e-9 / 32, rel=1e-6)
 
 
 def test_dqs_figures_slow_line_refused():
@@ -436,6 +521,47 @@ def test_vref_run_merged_loads(tmp_path, header):
     assert not any(line.startswith(("Rq", ".nodeset v(xsl")) for line in plain)
 
 
+def dqs_decks(tmp_path, monkeypatch):
+    """The decks of the 8.0 Gb/s and the half-rate DQS runs, as rendered for ngspice."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slicer inp inn clk q qb vdd vss m=1\n.ends slicer\n" + FLOP_TEXT)
+    decks = {}
+
+    class Runner:
+        def tokens(self, **extra):
+            return {"HEADER": "h.spice", "NETLIST": str(netlist), "ROOT": mb.ROOT, **extra}
+
+        def run(self, name, text):
+            decks[name] = text
+
+    runner = Runner()
+    runner.netlist = str(netlist)
+    monkeypatch.setattr(mb, "load_vectors", lambda runner, name, vectors: {"vectors": vectors})
+    monkeypatch.setattr(mb, "dqs_figures", lambda col, *args: col["vectors"])
+    full = mb.run_dqs(runner, 26, 0.7)
+    half = mb.run_dqs_half(runner, 26, 0.7, FULL_RATE_TABLE)
+    return decks["dqs"], decks["dqs_half"], full, half
+
+
+def test_dqs_half_deck(tmp_path, monkeypatch):
+    full, half, full_vectors, half_vectors = dqs_decks(tmp_path, monkeypatch)
+    flop = f"{mb.CAPTURE_FLOP}_x8"
+
+    # dqsdly's half input tied low at 8.0 Gb/s, the capture flops on the slicers' supply
+    assert "Vhalf half 0 0" in full and "xhalf" not in full and "Vcap" not in full
+    assert f"xcap0 0 vsl clk_r q0 capq0 {flop}" in full
+    assert "wrdata dqs.dat " in full and "i(vsl)" not in full and "i(vsl)" not in full_vectors
+
+    # at half rate: half driven high through a logic buffer, the flops on a supply of their own,
+    # and the slicers' current written
+    assert "Vhalf half_src 0 {vdd}\nxhalf half_src half vlog 0 bufx4" in half
+    assert "Vhalf half 0 0" not in half
+    assert "Vcap vcap 0 {vdd}" in half and f"xcap0 0 vcap clk_r q0 capq0 {flop}" in half
+    assert "xsl0 sl_inp sl_inn clk_r q0 qb0 vsl 0 slicer m=8" in half
+    assert "wrdata dqs_half.dat " in half and "i(vsl)" in half_vectors
+    assert "@" not in half
+
+
 def test_vref_run_merged_loads_refused(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt slicer inp inn clk q qb vdd vss\n.ends slicer\n" + FLOP_TEXT)
@@ -479,6 +605,53 @@ def test_levels_run_once_a_zq_code_pair(tmp_path):
 def test_code_bit_sources():
     lines = mb.code_bit_sources(["c0", "c1", "c2"], "code").split("\n")
     assert lines[2] == "Bc2 c2 0 v = {vdd}*(floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8))"
+
+
+def synthetic_tx_half(vdd=0.7, e_fall=60e-15, e_rise=280e-15, i_quiet=1e-3, latency=110 * PS):
+    """A 1 GHz TX run of half_tx_bits: a steady supply current, and each pad edge drawing its
+    energy as a 20 ps pulse."""
+    ui = mb.HALF_UI
+    t = np.arange(0.0, 8e-9, 0.5 * PS)
+    ck0 = np.where(((t - mb.T0 - mb.TEDGE / 2) % (4 * ui)) < 2 * ui, vdd, 0.0) * (t > mb.T0)
+    slot0 = mb.T0 + mb.TEDGE / 2 + 4 * ui
+    j_fall, j_rise = mb.HALF_TX_ONES, mb.HALF_TX_ONES + mb.HALF_TX_RUN
+    tf, tr = slot0 + j_fall * ui + latency, slot0 + j_rise * ui + latency
+    pad = np.where((t > tf) & (t < tr), 0.3, vdd)
+    i = np.full_like(t, -i_quiet)
+    for edge, e in ((tf, e_fall), (tr, e_rise)):
+        i[(t >= edge) & (t < edge + 20 * PS)] -= e / vdd / (20 * PS)
+    col = {"time": t, "v(ck0)": ck0, "v(pad_tx)": pad, "v(pad_rx)": pad, "i(vtx)": i,
+           "i(vodt)": np.zeros_like(t)}
+    return col, j_fall, j_rise
+
+
+def test_tx_energies_at_half_rate_known_answer():
+    col, j_fall, j_rise = synthetic_tx_half()
+    e = mb.tx_half_energies(col, j_fall, j_rise, 0.7)
+    assert e["e_tx_fall_j"] == pytest.approx(60e-15, rel=0.02)
+    assert e["e_tx_rise_j"] == pytest.approx(280e-15, rel=0.02)
+    assert e["e_tx_clock_j"] == pytest.approx(0.7 * 1e-3 * 1e-9, rel=0.01)   # one 1 ns ck0 cycle
+
+
+def test_tx_energies_at_half_rate_refused():
+    col, j_fall, j_rise = synthetic_tx_half(latency=300 * PS)
+    with pytest.raises(mb.BenchError, match="latencies"):
+        mb.tx_half_energies(col, j_fall, j_rise, 0.7)
+    col, j_fall, j_rise = synthetic_tx_half()
+    with pytest.raises(mb.BenchError, match="crosses its mid level"):
+        mb.tx_half_energies(col, j_rise, j_fall, 0.7)       # the edges swapped
+    col["i(vtx)"] = np.zeros_like(col["time"])
+    with pytest.raises(mb.BenchError, match="not every figure is positive"):
+        mb.tx_half_energies(col, j_fall, j_rise, 0.7)
+
+
+def test_half_tx_bits():
+    bits = mb.half_tx_bits()
+    assert len(bits) % 4 == 0
+    j_fall, j_rise = mb.HALF_TX_ONES, mb.HALF_TX_ONES + mb.HALF_TX_RUN
+    assert bits[:j_fall] == [1] * 4 and bits[j_fall:j_rise] == [0] * mb.HALF_TX_RUN
+    assert all(bits[j_rise:])
+    assert mb.HALF_TX_RUN * mb.HALF_UI > 1e-9 + mb.HALF_UI / 2   # the fall's window ends first
 
 
 def test_tx_data_launch():
@@ -543,25 +716,55 @@ def stand_in_runs(monkeypatch, calls):
         {"e_dqs_cycle_j": 0.18e-12, "p_dqs_static_w": 4.5e-3}, {}))
     monkeypatch.setattr(mb, "run_tx", tx)
 
+    def dqs_half(runner, zpu, vdd, table):
+        assert len(table) == 256
+        calls.append(("dqs_half", zpu))
+        measured = {str(c): (215 + 3.32 * c) * PS for c in mb.DQS_CODES}
+        return ({"t_launch": 112 * PS, "t_pad_to_clk": [(215 + 3.32 * c) * PS for c in range(256)],
+                 "t_rf_err": -2 * PS, "t_channel": 151 * PS, "t_pad_to_clk_measured": measured,
+                 "t_rf_err_measured": {c: -2 * PS for c in measured}},
+                {"e_dqs_cycle_j": 0.2e-12, "p_dqs_static_w": 4.5e-3, "e_rx_decision_j": 8e-15}, {})
+
+    def tx_half(runner, zpu, zpd, vg, vdd):
+        calls.append(("tx_half", zpu, zpd, tuple(vg["vgn"]), tuple(vg["vgp"])))
+        return {"e_tx_rise_j": 0.3e-12, "e_tx_fall_j": 0.06e-12, "e_tx_clock_j": 0.01e-12}
+
+    monkeypatch.setattr(mb, "run_dqs_half", dqs_half)
+    monkeypatch.setattr(mb, "run_tx_half", tx_half)
+
+
+def logic_stand_in(calibrated, steps=None):
+    """The logic's steps: the calibration's codes, then fixed trained codes at each rate."""
+    def logic(path, step, header):
+        if steps is not None:
+            steps.append(step)
+        if step == "calibrate":
+            return calibrated
+        if step == "train_half":
+            return {"half_logic_failures": 0, "half_trained_zpu": 27, "half_trained_zpd": 26,
+                    "half_trained_vref": 33, "half_trained_dqsdly": 60, "half_trained_vgn": 7,
+                    "half_trained_vgp": 0}
+        return {"logic_train_failures": 0, "trained_zpu": 27, "trained_zpd": 26, "trained_vref": 30,
+                "trained_dqsdly": 100, "trained_vgn": 7, "trained_vgp": 0}
+    return logic
+
 
 def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
     calls, steps = [], []
     stand_in_runs(monkeypatch, calls)
+    stand_in = logic_stand_in({"zpu": 27, "zpd": 26, "vgn": [1, 1, 1], "vgp": [0, 0, 0]}, steps)
 
     def logic(path, step, header):
-        steps.append(step)
         assert mb.json.load(open(path))["tx"]["vg"]["vgn"] == ([1, 0, 0] if step == "calibrate"
                                                               else [1, 1, 1])
-        if step == "calibrate":
-            return {"zpu": 27, "zpd": 26, "vgn": [1, 1, 1], "vgp": [0, 0, 0]}
-        return {"logic_train_failures": 0, "trained_zpu": 27, "trained_zpd": 26, "trained_vref": 30, "trained_dqsdly": 100, "trained_vgn": 7, "trained_vgp": 0}
+        return stand_in(path, step, header)
 
     monkeypatch.setattr(mb, "run_logic", logic)
     monkeypatch.setattr(mb, "model_figures", lambda path, trained: {"model_eye_height_mv": 1.0})
     args = mb.parse_args(["--out", str(tmp_path)])
     runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
     corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
-    mb.run_all(args, runner, corner, str(tmp_path))
+    result = mb.run_all(args, runner, corner, str(tmp_path))
     out = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
 
     # Provisional TX at the model's own ZQ codes and the typical slew code, again at the logic's
@@ -571,8 +774,9 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
     assert (first["zpu"], first["zpd"]) != (27, 26)
     assert calls == [("tx", first["zpu"], first["zpd"], (1, 0, 0), (1, 0, 0)),
                      ("tx", 27, 26, (1, 0, 0), (1, 0, 0)), ("tx", 27, 26, (1, 1, 1), (0, 0, 0)),
-                     ("tx", 25, 26, (1, 1, 1), (0, 0, 0))]
-    assert steps == ["calibrate", "train"]
+                     ("tx", 25, 26, (1, 1, 1), (0, 0, 0)),
+                     ("dqs_half", 27), ("tx_half", 27, 26, (1, 1, 1), (0, 0, 0))]
+    assert steps == ["calibrate", "train", "train_half"]
     assert float(out["ron_pu_ohm"]) == 38.0 and float(out["ron_pd_ohm"]) == 39.0
     assert float(out["rtt_ohm"]) == 57.0
     assert float(out["slew_rise_vns"]) == 9.0 and float(out["slew_fall_vns"]) == 9.5
@@ -583,6 +787,42 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys):
     assert params["tx"]["vg"]["vgn"] == [1, 1, 1]
     assert [(tx["zpu"], tx["zpd"], tx["vg"]["vgn"]) for tx in params["tx_sets"]] == [
         (27, 26, [1, 0, 0]), (25, 26, [1, 1, 1])]
+
+    # Half rate: the measured table, the 4.0 Gb/s energies (the DC figures from 8.0 Gb/s), the
+    # logic's half-rate codes and the model's energy on them.
+    assert params["dqs"]["t_pad_to_clk_half"][10] == pytest.approx((215 + 33.2) * PS)
+    assert params["dqs"]["t_rf_err_half"] == -2 * PS
+    assert "simulated with dqsdly half = 1" in params["dqs"]["t_pad_to_clk_half_method"]
+    half = params["energy_half"]
+    assert half["e_tx_fall_j"] == 0.06e-12 and half["e_rx_decision_j"] == 8e-15
+    assert half["p_term_low_w"] == params["energy"]["p_term_low_w"] == 4.6e-3
+    assert half["p_vref_w"] == params["energy"]["p_vref_w"]
+    assert float(out["half_t_pad_to_clk_c128_ps"]) == pytest.approx(215 + 3.32 * 128)
+    assert out["half_trained_vref"] == "33" and out["half_logic_failures"] == "0"
+    from model.lane_model import ByteLane
+    e4 = ByteLane(params, rate_gbps=4.0).energy()["total"]
+    assert float(out["energy4_pj_bit"]) == pytest.approx(e4 * 1e12, rel=1e-5)
+    scaled = dict(params, energy_half=dict(params["energy"], method=half["method"]))
+    assert abs(e4 - ByteLane(scaled, rate_gbps=4.0).energy()["total"]) > 1e-16
+    assert result["half_codes"] == {"zpu": 27, "zpd": 26, "vgn": [1, 1, 1], "vgp": [0, 0, 0],
+                                    "vref": 33, "dqsdly": 60}
+    assert result["codes"]["dqsdly"] == 100
+
+
+def test_lane_steps_leave_the_half_rate_out(tmp_path, monkeypatch, capsys):
+    calls, steps = [], []
+    stand_in_runs(monkeypatch, calls)
+    monkeypatch.setattr(mb, "run_logic", logic_stand_in(
+        {"zpu": 27, "zpd": 26, "vgn": [1, 1, 1], "vgp": [0, 0, 0]}, steps))
+    monkeypatch.setattr(mb, "model_figures", lambda path, trained: {"model_eye_height_mv": 1.0})
+    args = mb.parse_args(["--out", str(tmp_path), "--lane-steps"])
+    runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
+    corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    result = mb.run_all(args, runner, corner, str(tmp_path))
+    assert steps == ["calibrate", "train"]
+    assert not [c for c in calls if c[0] in ("dqs_half", "tx_half")]
+    assert "half_codes" not in result
+    assert "energy4_pj_bit" not in capsys.readouterr().out
 
 
 def test_sequence_without_the_logic_fails(tmp_path, monkeypatch, capsys):
@@ -615,16 +855,16 @@ def test_logic_code_outside_the_table(tmp_path, monkeypatch):
 def test_sequence_typical_slew_code_runs_tx_at_the_logic_and_safe_codes(tmp_path, monkeypatch, capsys):
     calls = []
     stand_in_runs(monkeypatch, calls)
-    monkeypatch.setattr(mb, "run_logic", lambda path, step, header: (
-        {"zpu": 25, "zpd": 27, "vgn": [1, 0, 0], "vgp": [1, 0, 0]} if step == "calibrate" else {"logic_train_failures": 0, "trained_zpu": 27, "trained_zpd": 26, "trained_vref": 30, "trained_dqsdly": 100, "trained_vgn": 7, "trained_vgp": 0}))
+    monkeypatch.setattr(mb, "run_logic", logic_stand_in(
+        {"zpu": 25, "zpd": 27, "vgn": [1, 0, 0], "vgp": [1, 0, 0]}))
     monkeypatch.setattr(mb, "model_figures", lambda path, trained: {"model_eye_height_mv": 1.0})
     args = mb.parse_args(["--out", str(tmp_path)])
     runner = type("R", (), {"cpu": {}, "header": "header.spice"})()
     corner = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
     mb.run_all(args, runner, corner, str(tmp_path))
     first = ZqPin(model_cases.zq_tables(0.7, 26, 27)).calibrate()
-    assert calls == [("tx", first["zpu"], first["zpd"], (1, 0, 0), (1, 0, 0)),
-                     ("tx", 25, 27, (1, 0, 0), (1, 0, 0)), ("tx", 25, 26, (1, 0, 0), (1, 0, 0))]
+    assert calls[:3] == [("tx", first["zpu"], first["zpd"], (1, 0, 0), (1, 0, 0)),
+                         ("tx", 25, 27, (1, 0, 0), (1, 0, 0)), ("tx", 25, 26, (1, 0, 0), (1, 0, 0))]
     out = capsys.readouterr().out
     assert "slew_rise_vns = 7\n" in out and "slew_rise_uncomp_vns = 7\n" in out
 

@@ -411,6 +411,51 @@ async def train_ff(dut):
     await training_case(dut, "ff")
 
 
+async def half_training_case(dut, corner):
+    """Trains at 8.0 Gb/s, changes to 4.0 Gb/s and trains there: the model bench's half-rate step."""
+    bench = Bench(dut, corner_params(corner))
+    failures = []
+    try:
+        await bench.reset()
+        status = await bench.train(MODE_FULL)
+        check(status & ST_DONE and not status & ERRORS,
+              f"8.0 Gb/s training status 0x{status:04x}", failures)
+
+        # RATE CHANGE, THEN THE HALF-RATE TRAINING
+        await bench.enter_idle()
+        dut.slow_clock.value = 1
+        await bench.resume(MODE_HALF)
+        status = await bench.train(MODE_HALF)
+        check(status & ST_DONE and not status & ERRORS,
+              f"4.0 Gb/s training status 0x{status:04x}", failures)
+        check(dut.dly_half.value == 1, "dly_half low at half rate", failures)
+        errors = await bench.prbs_errors(MODE_HALF)
+        check(errors == 0, f"{errors} PRBS errors at 4.0 Gb/s after training", failures)
+        got = bench.codes()
+        dut._log.info("%s at 4.0 Gb/s: codes %s, %d PRBS errors in %d bits a DQ", corner, got,
+                      errors, 16 * PRBS_WORDS_CHECKED)
+        write_trace(bench.trace, f"training_trace_half_{corner}.csv")
+        write_codes(got, f"codes_{corner}.json")
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def train_half_tt(dut):
+    await half_training_case(dut, "tt")
+
+
+@cocotb.test()
+async def train_half_ss(dut):
+    await half_training_case(dut, "ss")
+
+
+@cocotb.test()
+async def train_half_ff(dut):
+    await half_training_case(dut, "ff")
+
+
 async def zq_pin_case(dut, resistor):
     """An open pin reads pull-up too strong at every code and a shorted one too weak."""
     bench = Bench(dut, corner_params("tt"))

@@ -36,7 +36,7 @@ xodtc dqsc_rx hi @ZPU@ vdqs 0 odt
 * RECEIVER AND DELAY
 xdqsrx dqst_rx dqsc_rx hi dqs_cmos vdqs 0 dqsrx
 xdly dqs_cmos en half code0 code1 code2 code3 code4 code5 code6 code7 clk_r clk_f vdqs 0 dqsdly
-Vhalf half 0 0
+@HALF@
 
 * STROBE LOADS
 * The byte's 16 slicers, 8 on each phase, with their inputs held at a decided level, each on the
@@ -55,10 +55,10 @@ optran 1 0 1 100p 100n 2n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(st) v(sc) v(dqst_rx) v(dqsc_rx) v(dqs_cmos) v(clk_r) v(clk_f) i(vdqs)
+save @VECTORS@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
-linearize v(st) v(sc) v(dqst_rx) v(dqsc_rx) v(dqs_cmos) v(clk_r) v(clk_f) i(vdqs)
-wrdata dqs.dat v(st) v(sc) v(dqst_rx) v(dqsc_rx) v(dqs_cmos) v(clk_r) v(clk_f) i(vdqs)
+linearize @VECTORS@
+wrdata @DATA@ @VECTORS@
 rusage time
 echo MODEL_RUN_DONE
 .endc

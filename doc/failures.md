@@ -1337,3 +1337,46 @@ CPU-s of the flow's steps (user + sys, two threads).
   settings rerun on a busier machine (run flowH) gave every figure of flowG again, to the
   hundredth of a ps, but took 2748 CPU-s (45.8 CPU-minutes): first pass 816 s, detailed routing
   2113 s, global routing 315 s. Open: the bench meets 40 CPU-minutes only on a quiet machine.
+
+## The 4.0 Gb/s mode measured
+
+- **The 4.0 Gb/s strobe table and energies were estimates (design review W8).** Symptom: the model
+  took every 8.0 Gb/s bit weight twice for the half-rate strobe table, and its 4.0 Gb/s energy
+  reused the 8.0 Gb/s per-event energies. Measured with dqsdly's half input high and a 2 GHz
+  strobe at tt, code 0 agrees with the estimate within 0.6 ps, but codes 32 and 128 come 4.9 and
+  12.9 ps later (383.15 against 378.2 ps, 700.86 against 688.0 ps), because the delay grows
+  faster than linearly with the load. The DQS path takes 287 fJ a strobe cycle against 180 fJ at
+  8.0 Gb/s, since half = 1 switches in the twin loads. Fix: the model bench's half-rate step
+  measures the table, t_rf_err, t_channel and the block energies at 4.0 Gb/s, and the estimate is
+  gone. Run: `signoff sim signoff/coolant_dq.toml model --corner tt --out
+  /work/runs/half/params_tt`.
+- **The half-rate strobe run over the step's CPU budget.** Symptom: the DQS run at half = 1 with the
+  8.0 Gb/s run's seven codes, its mark and its fixed code windows holds 21.0 ns of simulated time
+  and took 232.6 CPU-s at tt, which with the TX run (25.7) and the logic (15.6) is over the
+  half-rate step's 200 CPU-s. Cause: the cost follows the simulated time (11,152 time points at
+  the 2 ps maximum step), and each window lasts two strobe periods plus the line's delay bound,
+  which doubles with half = 1. Attempts:
+  1. A 4 ps maximum step, not kept: 273.4 CPU-s, and every delay 2.0 to 4.5 ps later (code 0
+     286.80 against 282.34 ps). Run: scratch script `dev_half.py dqs tt ... 4p` calling
+     `run_dqs_half`, /work/runs/half/dev/dqs_tt_4p.
+  2. The first RX-pad edge after a code change measured in place of the second, not kept (read
+     from the 2 ps run's waveform): 10.8 ps early at code 128 (690.07 against 700.88 ps) and 0.23
+     ps at code 64, because the pulse in flight during the change disturbs the next one.
+  3. Kept: bits 0 to 4 measured together at code 31 (their twin loads are binary and are shared
+     1 : 2 : 4 : 8 : 16, as bits 0 to 2 share code 7 at 8.0 Gb/s), the windows sized from the
+     corner's 8.0 Gb/s table (twice each code's delay over code 0, plus 10 % and 50 ps; a slower
+     line is still refused after the run), the 3rd pulse left out and code 0 taken on the 4th
+     after it. That is 12.8 ns and 135.1 CPU-s at tt. The codes both runs measured agree within
+     0.03 ps, and the tables agree within 3.2 ps (code 15; rms 1.8 ps, 1.3 % of the 250 ps UI).
+     Code 31 measured is 3.1 ps later than the seven-code table's sum of bit weights, so neither
+     table is exact between its measured codes. t_rf_err moved from -2.20 to -2.90 ps (code 0
+     three pulses after the mark in place of five, where out_f has not settled), t_channel from
+     153.86 to 155.68 ps (one pulse before the mark in place of five), the DQS cycle energy from
+     290.9 to 287.1 fJ, and the decision energy stayed at 8.99 fJ. An intermediate step (the 4th
+     pulse left out and code 0 on the 5th after it) held 13.8 ns and took 156.5 CPU-s, and 209.4
+     CPU-s for the whole step in a model bench run on the loaded machine. Test:
+     test_five_code_half_rate_table_against_seven_codes. Runs: /work/runs/half/dev/dqs_tt,
+     dqs5_tt and dqs6_tt, /work/runs/half/model_tt.
+  4. The TX run's zeros and ones cut from 6 to 5 bits, not kept: 22.1 against 25.7 CPU-s, but
+     the rising edge's energy moved 3 % (296.4 against 287.6 fJ), because the pad has not settled
+     low by the rise. Run: /work/runs/half/dev/tx5_tt.

@@ -317,9 +317,12 @@ Two cases force a signal from cocotb. closed_eye_eight_words forces the byte's e
 each checked word (`word_errors`), because no state of the model lets the checker lock and then
 miss every bit. lost_strobe forces `dly_en` low at the testbench, so the play-back sends no strobe.
 
-The model bench runs two more cases, outside the logic bench's list: calibrate_tt, calibrate_ss
-and calibrate_ff run a training's ZQ and PVT steps alone and write their codes, so that the model
-bench can measure the driver's edges at them before the whole training runs.
+The model bench runs more cases, outside the logic bench's list. calibrate_tt, calibrate_ss and
+calibrate_ff run a training's ZQ and PVT steps alone and write their codes, so that the model
+bench can measure the driver's edges at them before the whole training runs. train_half_tt,
+train_half_ss and train_half_ff train at 8.0 Gb/s, go idle, resume at 4.0 Gb/s (`slow_clock` set)
+and train there. Each must end done with no error bit and `dly_half` high, and must then carry
+512 error-free bits a DQ at 4.0 Gb/s. It writes the half-rate codes for the half-rate lane.
 
 A case also fails when its training makes no scan point for 1000 cycles or runs past 20000. The
 bench prints `reset_unknown_bits`, `failures` and `cases`, lists each case by name, and writes

@@ -44,7 +44,13 @@ Strobe decision i (both edges of DQS, one decision per UI) takes place at
     t_i = t_launch + i * UI + t_channel + t_pad_to_clk[dly_code] + (i odd) * t_rf_err
 
 t_i is the clk_r or clk_f mid crossing. Even i are rising strobe edges (slicer_r), odd i falling
-ones (slicer_f). Decision i of DQ p is 1 when
+ones (slicer_f). At 4.0 Gb/s the UI is 250 ps, and t_channel, the strobe table and t_rf_err are
+the ones measured with dqsdly's half input high and a 2 GHz strobe (`dqs.t_channel_half`,
+`dqs.t_pad_to_clk_half`, `dqs.t_rf_err_half`). A lane built at 4.0 Gb/s without them is refused.
+The 8.0 Gb/s table is built from codes 0, 7, 8, 16, 32, 64 and 128, bits 0 to 2 sharing code 7's
+weight. The half-rate table is built from codes 0, 31, 32, 64 and 128, bits 0 to 4 sharing code
+31's weight, so that its run stays inside the step's CPU budget. On the runs at tt it is within
+3.2 ps of a seven-code table. Decision i of DQ p is 1 when
 
     mean of v(t) over t_i + c +- a/2  >  VREF[vref_code] + offset[i mod 2] + kick_i + n_i,p
 
@@ -143,9 +149,11 @@ shared parts are divided by 8. For the bits b of 8 DQ over n bit times:
     E_bit = [ N_low * P_term * UI + N_rise * E_rise + N_fall * E_fall + 8n/4 * E_clock
               + 8n * E_decision + n/2 * E_dqs + n * UI * (P_dqs + P_vref) ] / (8n)
 
-The energies per event are taken as independent of the rate. At 4.0 Gb/s the UI doubles, so the
-termination and static shares double. The default pattern is one PRBS7 period on every DQ (63 low
-bits in 127).
+Each rate takes its own block energies: `energy` at 8.0 Gb/s and `energy_half` at 4.0 Gb/s,
+which holds the same keys. At 4.0 Gb/s the UI doubles, so the termination and static shares
+double as well. A lane asked for its 4.0 Gb/s energy without `energy_half` raises a `ValueError`
+and never falls back on the 8.0 Gb/s figures. The default pattern is one PRBS7 period on every DQ
+(63 low bits in 127).
 
 | key (`energy.`) | unit | meaning |
 |---|---|---|
@@ -157,6 +165,17 @@ bits in 127).
 | e_dqs_cycle_j | J | dqsrx and dqsdly switching per DQS cycle (2 bits), with the byte's load |
 | p_dqs_static_w | W | DQS path static power: the pair's termination and dqsrx bias |
 | p_vref_w | W | vrefdac static power |
+
+The 4.0 Gb/s figures come from runs at that rate:
+
+- The TX energies come from a tx run with 1 GHz quadrature clocks and 250 ps bits at the logic's
+  ZQ and slew codes. `e_tx_clock_j` is per 1 GHz ck0 cycle, which still carries 4 bits.
+- The DQS path energies and the decision energy come from the half-rate DQS run (half = 1, 2 GHz
+  strobe). The byte's 16 slicers sit on their own supply there and decide once a strobe cycle
+  with their inputs held. The capture flops are on a supply of their own and are not counted.
+- `p_term_low_w` and `p_vref_w` are DC figures and are the 8.0 Gb/s ones.
+
+`energy_half.method` holds a method string for each family (`tx`, `dqs`, `rx`, `dc`).
 
 ## Parameters
 
@@ -180,8 +199,9 @@ All times are in s, voltages in V and resistances in ohm.
 | dqs.t_launch | bench DQS first rising mid crossing | bench timing (DQS_LAUNCH) |
 | dqs.t_channel | DQS source crossing to RX DQS pad zero crossing | dqs run |
 | dqs.t_pad_to_clk | RX DQS pad crossing to clk_r rising crossing, 256 codes | dqs run, dqsdly loaded by 16 slicers |
-| dqs.t_pad_to_clk_half | the same with half = 1 (optional, needed at 4.0 Gb/s) | dqs run |
+| dqs.t_pad_to_clk_half | the same with half = 1 (optional, needed at 4.0 Gb/s), with its `_method` | half-rate dqs run, 2 GHz strobe |
 | dqs.t_rf_err | out_f - out_r less half a DQS period, worst over codes | dqs run |
+| dqs.t_rf_err_half, t_channel_half | t_rf_err and t_channel at half rate (required with the half-rate table) | half-rate dqs run |
 | slicer.offset_v | [slicer_r, slicer_f] offsets | stated, +-15 mV |
 | slicer.noise_v_rms, aperture_s, clk_to_q_s | slicer noise, aperture width, clk-to-q | slicer run or budget |
 | slicer.aperture_centre_s | aperture centre from the clk crossing (optional) | aperture scans: 8 ps, then 1 ps and 0.25 ps steps inside the bracket |
@@ -189,6 +209,7 @@ All times are in s, voltages in V and resistances in ohm.
 | vref.v | vrefdac output, 64 codes | one DC sweep of the vrefdac, checked at code 32 with the byte's 16 slicers on it |
 | byte.skew_s | stated per-pin skew, 8 values within +-5 ps | stated |
 | energy | the keys above | block runs |
+| energy_half | the same keys at 4.0 Gb/s and their method strings (optional, needed at 4.0 Gb/s) | block runs at 4.0 Gb/s |
 
 The clk-to-q time is checked but does not enter the decisions. It adds the same latency to every
 decision, and the testbench reads the decisions on the logic's own strobe. Fields not named here
