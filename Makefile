@@ -1,11 +1,12 @@
 # coolant-dq: the two commands of the README, and the smaller targets they are made of.
 #   make lane   the transistor lane at the typical corner: prints its figures, writes the eye plot
+#   make lane-half   the same lane at 4.0 Gb/s on the half-rate codes, outside CI
 #   make test   the project's tests, then the whole sign-off (its last line is the verdict)
 PY     ?= python3
 CFG    := signoff/coolant_dq.toml
 CORNER ?= tt
 
-.PHONY: lane test pytest signoff bench blocks zqsearch channel-plot cases lock crossed params wireload2 layout drift
+.PHONY: lane lane-half test pytest signoff bench blocks zqsearch channel-plot cases lock crossed params wireload2 layout drift
 
 # signoff sim exits non-zero while rows of the lane bench are still open (the model's rows), so the
 # lane's own outcome is read from its run folder: its figures and its eye plot must be there.
@@ -17,6 +18,16 @@ lane:
 	mkdir -p doc/img
 	cp $(LANEDIR)/eye.png doc/img/eye_$(CORNER).png
 	@grep -E '^(prbs_errors|prbs_bits|eye_height_mv|eye_width_ui|energy_pj_bit|duty_pct|cpu_s) = ' $(LANEDIR)/command.log
+
+# The lane at 4.0 Gb/s, at the typical corner and outside CI (benches/blocks.toml, bench lane_half).
+LANEHALFDIR = build/lane_half/spec/lane_half/$(CORNER)
+lane-half:
+	-signoff sim benches/blocks.toml lane_half --corner $(CORNER) --out build/lane_half
+	@grep -q '^prbs_errors = ' $(LANEHALFDIR)/command.log 2>/dev/null && test -f $(LANEHALFDIR)/eye_half.png || \
+	  { echo "make lane-half: the lane did not finish (see $(LANEHALFDIR)/command.log)" >&2; exit 1; }
+	mkdir -p doc/img
+	cp $(LANEHALFDIR)/eye_half.png doc/img/eye_half_$(CORNER).png
+	@grep -E '^(prbs_errors|prbs_bits|eye_height_mv|eye_width_ui|energy_pj_bit|cpu_s) = ' $(LANEHALFDIR)/command.log
 
 test: pytest signoff
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The transistor lane at one corner: PRBS7 at 8.0 Gb/s from ser4 to the slicers, one DQ and the DQS path."""
+"""The transistor lane at one corner: PRBS7 at 8.0 Gb/s (or 4.0 Gb/s with --half) from ser4 to the slicers, one DQ and the DQS path."""
 import argparse
 import os
 import sys
@@ -13,7 +13,7 @@ from model.bench_timing import DATA_LAUNCH, DQS_LAUNCH, UI  # noqa: E402
 from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
 from benches.kitcell import KitCellError, multiplied  # noqa: E402
 
-TCK = 4 * UI                 # ck0 period, 2 GHz quadrature clocks
+TCK = 4 * UI                 # ck0 period, 2 GHz quadrature clocks (1 GHz with --half)
 T0 = 100e-12                 # first ck0 rising edge starts here (mid-swing at T0 + 10 ps)
 TEDGE = 20e-12               # bench clock and data edges
 QUIET = 10                   # DQ bits held high (a quiet POD line) before bit 0 of the burst
@@ -109,7 +109,7 @@ def deck(args, bits, tstop, behav, c, replay):
     dly = " ".join(code_nets(c["dqsdly"], 8))
     L = []
     a = L.append
-    a(f"* coolant-dq lane at corner {os.environ.get('SIGNOFF_CORNER', '?')}: PRBS7 at 8.0 Gb/s, one DQ and DQS")
+    a(f"* coolant-dq lane at corner {os.environ.get('SIGNOFF_CORNER', '?')}: PRBS7 at {rate_gbps():.1f} Gb/s, one DQ and DQS")
     a(f".include {args.header}")
     a(f".include {args.netlist}")
     if drv == "drv":
@@ -133,7 +133,7 @@ def deck(args, bits, tstop, behav, c, replay):
     # logic's port buffers), so its pins see real edges and a real source impedance.
     buf = (lambda src, pin, size: a(f"xb{pin} {src} {pin} vtx 0 bufx{size}")) if "ser4" not in behav \
         else (lambda src, pin, size: a(f"Rb{pin} {src} {pin} 1"))
-    a("* 2 GHz quadrature clocks")
+    a(f"* {1e-9 / TCK:.0f} GHz quadrature clocks")
     for k, nm in enumerate(("ck0", "ck90", "ck180", "ck270")):
         td = T0 + k * UI
         a(f"V{nm} {nm}_src 0 pulse(0 {vdd} {td:.4e} {TEDGE:.1e} {TEDGE:.1e} {TCK/2 - TEDGE:.4e} {TCK:.4e})")
@@ -177,7 +177,8 @@ def deck(args, bits, tstop, behav, c, replay):
     a(f"Ven en_src 0 pwl(0 0 {t_en:.6e} 0 {t_en + TEDGE:.6e} {vdd})")
     buf("en_src", "en", 2)
     inst = f" dly={BEHAV_DQSDLY:.4e}" if "dqsdly" in behav else ""
-    a(f"xdly dqs_cmos en lo {dly} clk_r clk_f vdqs 0 {name['dqsdly']}{inst}")
+    half = "hi" if args.half else "lo"
+    a(f"xdly dqs_cmos en {half} {dly} clk_r clk_f vdqs 0 {name['dqsdly']}{inst}")
     a("* VREF and the slicers; the stated 15 mV offsets as bench sources in series with inn")
     a(f"xvref {vref} hi vref vvref 0 {name['vrefdac']}")
     a("Voffr vref_r vref 15m")
@@ -238,6 +239,10 @@ def strobe_edges(t, clk_r, clk_f, vmid):
     return sorted(out)
 
 
+def rate_gbps():
+    return 1e-9 / UI
+
+
 def replay_pwl(params_path, codes, bits, t_origin, tstop):
     """The model's predicted DQ pad on these codes as the dummy pads' source, PWL text.
 
@@ -247,7 +252,7 @@ def replay_pwl(params_path, codes, bits, t_origin, tstop):
     from model.lane_model import ByteLane
     from model.params import load_params
     params = load_params(params_path)
-    lane = ByteLane(params)
+    lane = ByteLane(params, rate_gbps=rate_gbps())
     lane.set_tx_codes(codes["zpu"], codes["zpd"], sum(b << k for k, b in enumerate(codes["vgn"])),
                       sum(b << k for k, b in enumerate(codes["vgp"])))
     t = np.arange(0.0, tstop - t_origin, REPLAY_STEP)
@@ -311,22 +316,28 @@ def read_codes(path):
     return c
 
 
-def model_steps():
-    """The model bench's steps at this corner (block runs, model, the logic trained on it)."""
+def model_steps(half=False):
+    """The model bench's steps at this corner (block runs, model, the logic trained on it); with
+    half, all of them, the half-rate training included, and its codes."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    result = bench.main(["--lane-steps"])
+    result = bench.main([] if half else ["--lane-steps"])
     if not result:
         fail("the model steps returned nothing")
-    if result["trained"]["logic_train_failures"]:
+    if half:
+        if "half_codes" not in result:
+            fail("the model steps returned no half-rate codes")
+        result["codes"] = result["half_codes"]
+    elif result["trained"]["logic_train_failures"]:
         print("lane: the logic's training case failed at this corner; the lane runs on its codes",
               file=sys.stderr)
     return result
 
 
 def main():
+    global UI, TCK
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--bits", type=int, default=127,
                    help="PRBS7 bits after the preamble (>= 127; one CPU-bound lane costs ~4 s a bit)")
@@ -340,7 +351,13 @@ def main():
                                    "the logic's, for the bench's own test and for development runs")
     p.add_argument("--params", help="with --codes: the model's parameter file whose predicted pad the "
                                     "dummy slicers' pads replay")
+    p.add_argument("--half", action="store_true",
+                   help="4.0 Gb/s: 1 GHz quadrature clocks, a 2 GHz strobe and dqsdly half = 1, on the "
+                        "model bench's half-rate codes (make lane-half, outside CI)")
     args = p.parse_args()
+    if args.half:
+        # Every time of the deck and of the measurements follows the UI and the ck0 period.
+        UI, TCK = 2 * UI, 2 * TCK
     if bool(args.codes) != bool(args.params):
         fail("--codes and --params go together (the dummy pads replay the model's pad on those codes)")
     if args.bits < 127:
@@ -363,15 +380,16 @@ def main():
     work = os.environ["SIGNOFF_DIR"]
 
     bits = bits_pattern(args.bits)
-    # Ends 1.2 ns after the strobe's last source edge: covers the channel (150 ps), a strobe path of
-    # up to 1 ns (ss at code 255 is 1.1 ns from the pad), and the read of the last decision, so the
-    # last strobe edge is in the waveform and counting back from it names every edge's slot.
+    # Ends 1.2 ns after the strobe's last source edge (2.4 ns at half rate, where the strobe path's
+    # code steps double): covers the channel (150 ps), a strobe path of up to 1 ns (ss at code 255
+    # is 1.1 ns from the pad), and the read of the last decision, so the last strobe edge is in the
+    # waveform and counting back from it names every edge's slot.
     slot0 = T0 + 10e-12 + TCK        # ck0 edge that starts slot 0 of nibble 0
     burst = slice(QUIET, QUIET + PREAMBLE + args.bits)
     prbs = slice(QUIET + PREAMBLE, burst.stop)
     first, last = strobe_slots(args.bits)
-    tstop = slot0 + DQS_LAUNCH + last * UI + 1.2e-9
-    steps = None if args.codes else model_steps()
+    tstop = slot0 + DQS_LAUNCH + last * UI + 1.2e-9 * (2 if args.half else 1)
+    steps = None if args.codes else model_steps(args.half)
     codes = read_codes(args.codes) if args.codes else steps["codes"]
     try:
         replay = replay_pwl(args.params or steps["params"], codes, bits, slot0, tstop)
@@ -487,7 +505,7 @@ def main():
     out["eye_vref_mv"] = vref_v * 1e3
     out["sample_margin_ps"] = (ey["width_ui"] * UI / 2 - abs(strobe)) * 1e12
     out["sample_margin_mv"] = min(volt_margins) * 1e3
-    if steps:
+    if steps and not args.half:
         out |= comparison(steps, out)
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
@@ -530,7 +548,8 @@ def plot_eye(path, t, v, t0, args, ey):
     ax.axhline(ey["vref"] * 1e3, color="k", lw=0.6, ls=":")
     ax.axvline(ey["t_centre"] * 1e12, color="tab:red", lw=0.6, ls=":")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    ax.set_title(f"RX pad eye, lane at {corner}, {args.bits} PRBS7 bits: {ey['height_v']*1e3:.0f} mV, "
+    ax.set_title(f"RX pad eye, lane at {corner}, {rate_gbps():.1f} Gb/s, {args.bits} PRBS7 bits: "
+                 f"{ey['height_v']*1e3:.0f} mV, "
                  f"{ey['width_ui']:.2f} UI (benches/lane.py)", fontsize=8)
     ax.set_xlabel("time in the UI (ps)")
     ax.set_ylabel("RX pad (mV)")

@@ -55,6 +55,26 @@ def test_behavioural_lane_carries_prbs7(tmp_path):
     assert 45 < f["duty_pct"] < 55
     assert f["energy_pj_bit"] > 0
     assert (tmp_path / "eye.png").stat().st_size > 0
+    deck = (tmp_path / "lane.sp").read_text()
+    assert "PRBS7 at 8.0 Gb/s" in deck and "* 2 GHz quadrature clocks" in deck
+    assert "xdly dqs_cmos en lo " in deck
+
+
+def test_behavioural_lane_at_half_rate(tmp_path):
+    r = run_lane(tmp_path, "--half", "--bits", "127", "--plot", "eye_half.png")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["prbs_errors"] == 0 and f["prbs_bits"] == 16 + 127
+    assert f["strobe_edges_swallowed"] == 0
+    assert f["eye_width_ui"] > 0.5 and f["eye_height_mv"] > 70
+    # the model comparison belongs to the 8.0 Gb/s lane
+    assert "model_eye_err_pct" not in f
+    deck = (tmp_path / "lane.sp").read_text()
+    assert "PRBS7 at 4.0 Gb/s" in deck and "* 1 GHz quadrature clocks" in deck
+    assert "xdly dqs_cmos en hi " in deck
+    # 1 GHz clocks: 500 ps high in a 1 ns period; bits 250 ps apart on the strobe
+    assert "pulse(0 {vdd} 1.0000e-10 2.0e-11 2.0e-11 4.8000e-10 1.0000e-09)" in deck
+    assert (tmp_path / "eye_half.png").stat().st_size > 0
 
 
 def test_lane_refuses_too_few_bits(tmp_path):
