@@ -9,6 +9,8 @@ import re
 import sys
 import types
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from benches import lane  # noqa: E402
@@ -57,12 +59,13 @@ def test_device_reader_sees_another_flavour():
         ["nmos_rvt", "pmos_slvt"]
 
 
-def test_transistor_lane_deck_holds_no_controlled_source(tmp_path):
+@pytest.mark.parametrize("half", [False, True])
+def test_transistor_lane_deck_holds_no_controlled_source(tmp_path, half):
     # The deck reads the kit flop from the cell netlist to write the dummy capture flops times seven.
     cells = tmp_path / "cells.spice"
     cells.write_text(f".subckt {lane.FLOP} VSS VDD CLK D QN\nNM0 QN D VSS VSS nmos_lvt l=20n nfin=1\n.ends\n")
     args = types.SimpleNamespace(header="header.spice", netlist=str(cells), vdd=0.7, bits=127,
-                                 tstep=1e-12, tmax=1e-12)
+                                 tstep=1e-12, tmax=1e-12, half=half)
     bits = lane.bits_pattern(args.bits)
     text, _ = lane.deck(args, bits, 20e-9, (), CODES, "0 0.7 1e-9 0.7")
     lines = text.split(".control")[0].splitlines()   # the circuit, ahead of the commands

@@ -1380,3 +1380,17 @@ CPU-s of the flow's steps (user + sys, two threads).
   4. The TX run's zeros and ones cut from 6 to 5 bits, not kept: 22.1 against 25.7 CPU-s, but
      the rising edge's energy moved 3 % (296.4 against 287.6 fJ), because the pad has not settled
      low by the rise. Run: /work/runs/half/dev/tx5_tt.
+- **The logic's half-rate centring finds no eye at ss.** Symptom: train_half_ss ended with status
+  0x20a1 (no eye), the safe codes (VREF 30, strobe 60) and 1871 PRBS errors in 512 bits a DQ,
+  while tt trained at VREF 34 and strobe 34 with no error. The coarse scan at VREF 30 failed only
+  at strobe codes 24, 72, 160 and 248, so its widest run (80 to 152) held the closure near 116
+  that the 8-code grid stepped over, and every VREF code failed at its centre, 116. Cause: at
+  4.0 Gb/s the eye is about 0.93 UI wide (half-rate lane at tt), so the closure between two
+  openings is about 17 ps, 2 to 3 strobe codes at ss, narrower than the coarse step of 8 codes.
+  Tried and not kept: the case wrote a coarse step of 4 into SCAN before the half-rate training.
+  ss then trained (VREF 32, strobe 93, no error) and tt moved to the opening at strobe 186 (about
+  0.9 ns of strobe path), but a 3-code closure can still fall between 4-code points, so a host
+  setting does not close it. Open: the coarse step must follow the rate in the logic, or the
+  centring must find the closure it stepped over. Runs: `signoff sim signoff/coolant_dq.toml
+  model --corner ss --out /work/runs/half/params_ss` (logic_train_half), and the case with the
+  4-code step in a scratch copy, /work/runs/half/dev/ss_step4 and tt_step4.
