@@ -141,6 +141,10 @@ one VREF code and every VREF code at one strobe code (`plot_margin` draws it). T
 `python3 -m model.lane_model PARAMS --vref-code V --dly-code D [--plot PNG]` prints the model's eye,
 errors and energy.
 
+The half-rate lane (`make lane-half`, outside CI) runs the transistor lane at 4.0 Gb/s on the
+codes of the logic's half-rate training and prints the same eye, error and energy figures. It
+makes no comparison with the model.
+
 ## Energy
 
 Energy is an estimate from block energies, per bit of the byte. Every DQ counts whole and the byte's
