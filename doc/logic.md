@@ -320,16 +320,19 @@ Two cases force a signal from cocotb. closed_eye_eight_words forces the byte's e
 each checked word (`word_errors`), because no state of the model lets the checker lock and then
 miss every bit. lost_strobe forces `dly_en` low at the testbench, so the play-back sends no strobe.
 
-The model bench runs more cases, outside the logic bench's list. calibrate_tt, calibrate_ss
-and calibrate_ff run a training's ZQ and PVT steps alone and write their codes, so that the model
-bench can measure the driver's edges at them before the whole training runs. resume_tt,
-resume_ss and resume_ff train, check 512 bits a DQ, enter idle for 200 ns and resume at 8.0 Gb/s.
-They give the time from the `CTRL` write that leaves idle to the first clock edge at which the
-slice runs with STATUS bit 10 clear (the checker locked and its latency equal to the reference),
-the count of code fields (`zpu`, `zpd`, `vgp`, `vgn`, VREF, strobe) that moved in idle or after
-it, and the trainings started. 512 bits a DQ must then be error-free with no slip, time-out or
-overflow. In these cases the play-back strobe passes no edge until 20 ns after `dqsrx_en`
-rises, dqsrx's bound on its valid time (`dqsrx_valid_ps` in `tb_top.sv`).
+The model bench runs more cases, outside the logic bench's list. calibrate_tt, calibrate_ss and
+calibrate_ff run a training's ZQ and PVT steps alone and write their codes, so that the model
+bench can measure the driver's edges at them before the whole training runs. train_half_tt,
+train_half_ss and train_half_ff train at 8.0 Gb/s, go idle, resume at 4.0 Gb/s (`slow_clock` set)
+and train there. Each must end done with no error bit and `dly_half` high, and must then carry
+512 error-free bits a DQ at 4.0 Gb/s. It writes the half-rate codes for the half-rate lane.
+resume_tt, resume_ss and resume_ff train, check 512 bits a DQ, enter idle for 200 ns and resume at
+8.0 Gb/s. They give the time from the `CTRL` write that leaves idle to the first clock edge at
+which the slice runs with STATUS bit 10 clear (the checker locked and its latency equal to the
+reference), the count of code fields (`zpu`, `zpd`, `vgp`, `vgn`, VREF, strobe) that moved in
+idle or after it, and the trainings started. 512 bits a DQ must then be error-free with no slip,
+time-out or overflow. In these cases the play-back strobe passes no edge until 20 ns after
+`dqsrx_en` rises, dqsrx's bound on its valid time (`dqsrx_valid_ps` in `tb_top.sv`).
 
 A case also fails when its training makes no scan point for 1000 cycles or runs past 20000. The
 bench prints `reset_unknown_bits`, `failures` and `cases`, lists each case by name, and writes
