@@ -8,7 +8,8 @@ module dq_centre
   input  logic [5:0] vref_initial,    // codes in use when the centring starts
   input  logic [7:0] dly_initial,
   input  logic [3:0] min_pass,        // fewer passing points in the widest opening: no eye
-  input  logic [3:0] strobe_step,     // coarse strobe scan step in codes
+  input  logic [3:0] strobe_step,     // coarse strobe scan step in codes at 8.0 Gb/s
+  input  logic       half,            // 4.0 Gb/s: a quarter of that step
   input  logic [3:0] vref_step,
   input  logic [3:0] count_words,     // words counted at each point
   input  logic [7:0] settle_wait,     // clk cycles after a code change
@@ -61,7 +62,12 @@ module dq_centre
 
   assign busy        = state != IDLE;
   assign centre      = best_start + (((best_length - 9'd1) * step) >> 1);
-  assign coarse_step = {5'd0, strobe_step == 4'd0 ? 4'd1 : strobe_step};
+  // At 4.0 Gb/s each strobe code is twice the delay and the eye's closures are about half as
+  // wide in time (about 17 ps, 3 codes at ss), so an 8-code step can pass over a closure and join
+  // two openings into one, whose centre then sits on the closure. A quarter of the step finds every
+  // closure of 2 codes or more.
+  assign coarse_step = half ? {5'd0, strobe_step[3:2] == 2'd0 ? 4'd1 : {2'd0, strobe_step[3:2]}}
+                            : {5'd0, strobe_step == 4'd0 ? 4'd1 : strobe_step};
   assign vref_target = scan == SCAN_VREF ? code[5:0] : vref_hold;
   assign dly_target  = scan == SCAN_VREF || scan == LOAD ? dly_hold : code[7:0];
 

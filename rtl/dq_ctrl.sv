@@ -146,8 +146,8 @@ module dq_ctrl #(
   dq_centre u_centre (
     .clk(gclk), .rst_n(rst_clk_n), .start(centre_start),
     .vref_initial(set_vref), .dly_initial(set_dly),
-    .min_pass, .strobe_step, .vref_step, .count_words, .settle_wait, .lock_timeout, .rx_timeout,
-    .rx_valid, .all_locked, .checked, .errors(word_errors),
+    .min_pass, .strobe_step, .half, .vref_step, .count_words, .settle_wait, .lock_timeout,
+    .rx_timeout, .rx_valid, .all_locked, .checked, .errors(word_errors),
     .checker_restart(centre_restart), .strobe_gate(centre_gate),
     .vref_code(centre_vref), .dly_code(centre_dly), .busy(), .done(centre_done), .no_eye,
     .rx_time_out, .point_done, .point_scan, .point_errors, .point_pass

@@ -1463,3 +1463,17 @@ before the two fixes below).
   centring must find the closure it stepped over. Runs: `signoff sim signoff/coolant_dq.toml
   model --corner ss --out /work/runs/half/params_ss` (logic_train_half), and the case with the
   4-code step in a scratch copy, /work/runs/half/dev/ss_step4 and tt_step4.
+
+## The half-rate training at ss
+
+- **No eye at 4.0 Gb/s at ss.** Symptom: the model bench's half-rate training ended with no eye
+  at ss and loaded the safe codes (half_logic_failures 1); tt and ff trained. The coarse scan at
+  VREF 30 failed at strobe codes 24, 72, 120, 160 and 248 and passed at every other point, so its
+  widest opening (168 to 240) held two eyes, and the VREF scan at its centre, 204, failed at every
+  code. Cause: at 4.0 Gb/s each strobe code is twice the delay and the eye is nearly a whole UI
+  wide, so its closures are 2 to 3 codes wide at ss and an 8-code step passes over some of them.
+  Fix: the coarse step at 4.0 Gb/s is a quarter of the register's, 2 codes by default. A coarse
+  step of 4 written by the case was tried on the half-rate branch: ss trained, but a 3-code
+  closure can still fall between 4-code points. Runs: `python3 benches/logic.py --train-half ss`
+  on the committed parameter files (runs/halfss: no eye; runs/halfss2: VREF 34, strobe 180, no
+  error); tt and ff then trained to 34 / 35 and 34 / 88 (runs/half2_tt, half2_ff), 20 CPU-s each.

@@ -125,7 +125,10 @@ sequence goes on to `train_done`.
    - two strobe scans in steps of one code over the coarse step that holds each end of the
      opening, at the new VREF.
    Each coarse or VREF scan takes the centre of its widest run of passing points. The final
-   strobe code is the middle of the two edges found.
+   strobe code is the middle of the two edges found. At 4.0 Gb/s the coarse step is a quarter of
+   the register's (2 codes for the reset value of 8). Each code is twice the delay there, and the
+   eye's closures are about 17 ps wide (about 3 codes at ss), so the full step could pass over a
+   closure and join two openings, whose centre then sat on the closure (no eye at ss).
 4. The trained set is loaded, the checker is restarted and must lock within the lock time-out,
    and the latency reference is measured.
 
@@ -231,7 +234,7 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | 0x0B | TIMEOUT | 7:0, 15:8 | rw | 32, 40 | lock time-out, RX time-out (clk cycles) |
 | 0x0C | ZQ_BOUND | 3:0 | rw | 6 | comparator offset bound in LSB |
 | 0x0D | SCAN | 3:0 | rw | 2 | `min_pass`: passing points needed in an opening; 0 is taken as 1 |
-| | | 7:4 | rw | 8 | coarse strobe step (codes) |
+| | | 7:4 | rw | 8 | coarse strobe step (codes; a quarter of it at 4.0 Gb/s) |
 | | | 11:8 | rw | 4 | VREF step (codes) |
 | | | 15:12 | rw | 4 | `count_words` at each point |
 | 0x0E | WAIT | 7:0 | rw, always-on | 10 | `dqsrx_wait` (clk cycles) |
