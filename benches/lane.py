@@ -21,6 +21,7 @@ PREAMBLE = 16                # 1010... bits that open the burst: settling, and t
 DUTY_SKIP = 8                # of these, left out of the duty measurement (channel settling)
 STROBE_PREAMBLE = 8          # strobe edges before bit 0 (4 tCK, the longest DDR5 read preamble)
 STROBE_POSTAMBLE = 4         # strobe edges at least after the last bit (2 tCK)
+T_DLY_CODE = 200e-12         # dqsdly's code lines rise here, 0.6 ns before the gate's enable
 STATED_OFFSET = 15e-3        # slicer_r +15 mV, slicer_f -15 mV, as bench sources in series with inn
 FLOP = "DFFHQNx1_ASAP7_75t_L"   # the logic's capture flop (ports VSS VDD CLK D QN)
 BLOCKS = ("ser4", "predrv", "drvleg", "dqsrx", "dqsdly", "slicer", "vrefdac")
@@ -106,7 +107,7 @@ def deck(args, bits, tstop, behav, c, replay):
     vgp = " ".join("hi" if b else "lo" for b in c["vgp"])
     vgn = " ".join("hi" if b else "lo" for b in c["vgn"])
     vref = " ".join(code_nets(c["vref"], 6))
-    dly = " ".join(code_nets(c["dqsdly"], 8))
+    dly = " ".join(code_nets(c["dqsdly"], 8)).replace("hi", "dlyhi")
     L = []
     a = L.append
     a(f"* coolant-dq lane at corner {os.environ.get('SIGNOFF_CORNER', '?')}: PRBS7 at {rate_gbps():.1f} Gb/s, one DQ and DQS")
@@ -175,6 +176,12 @@ def deck(args, bits, tstop, behav, c, replay):
     # the gate takes it on the first falling edge that reaches it, inside the preamble.
     t_en = t_first - UI
     a(f"Ven en_src 0 pwl(0 0 {t_en:.6e} 0 {t_en + TEDGE:.6e} {vdd})")
+    # dqsdly's code is loaded after the operating point, with the strobe quiet and the gate closed,
+    # because the transient operating point fails with code bit 7 set (timestep too small at tt
+    # on code 188) and finds the point with the code at 0.
+    if T_DLY_CODE + TEDGE >= t_en:
+        fail("dqsdly's code would load after the gate's enable")
+    a(f"Vdly dlyhi 0 pwl(0 0 {T_DLY_CODE:.4e} 0 {T_DLY_CODE + TEDGE:.4e} {vdd})")
     buf("en_src", "en", 2)
     inst = f" dly={BEHAV_DQSDLY:.4e}" if "dqsdly" in behav else ""
     half = "hi" if args.half else "lo"

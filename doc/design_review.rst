@@ -88,7 +88,9 @@ from the checks; *low* costs time or clarity.
      - medium
      - clk gated everywhere but an always-on island, costed from the kit's Liberty in the model
        bench.
-     - Model bench idle_logic_mw beside idle_mw (not built yet: idle row). Not built yet: idle power comes with the idle rows; the logic has an always-on island of about 80 flops (doc/logic.md).
+     - Model bench idle_logic_mw beside idle_mw, with the logic costed by OpenSTA on its own
+       idle simulation: idle_mw 0.282 / 0.277 / 0.365 mW at tt / ss / ff, the logic 0.226 at tt
+       (development runs of 2026-12-22; see W18).
    * - S1
      - ser4 retimed on ck90 or ck180, where d[3:0] may still be changing.
      - high
@@ -502,6 +504,28 @@ from the checks; *low* costs time or clarity.
        3-sigma over its 40 seeds.
      - slicer_mc at tt, ss and ff (W11), and the lane's voltage margin, taken with the stated
        offset on each slicer (sample_margin_mv).
+   * - W8
+     - The 4.0 Gb/s figures were scaled from 8.0 Gb/s: the half-rate strobe table doubled the
+       full-rate increments and the energy reused the full-rate per-event energies.
+     - medium
+     - The model bench measures the mode: the strobe chain at half = 1 with a 2 GHz strobe (codes
+       0, 31, 32, 64 and 128), the TX and slicer energies with 1 GHz clocks, and the training at
+       4.0 Gb/s (``--train-half``). The coarse strobe step at 4.0 Gb/s is a quarter of the
+       register's, so that no closure is passed over. The TX edge responses stay the 8.0 Gb/s
+       ones (pending ``half-rate-model-edges``).
+     - Model bench energy4_pj_bit 0.839 / 0.760 / 0.933 at tt / ss / ff (row 1.8 at tt) and the
+       half-rate training at every corner, development runs of 2026-12-22; the half-rate lane at
+       tt (``make lane-half``) carried 143 bits with 0 errors, eye 329.5 mV and 0.927 UI.
+   * - W18
+     - ck2g still clocked the d register, the phase counter and the gate enables in idle, about 40
+       flops at 2 GHz outside the island's budget.
+     - medium
+     - Costed, not gated: the model bench's idle step synthesises the logic, simulates it idle in
+       Icarus and costs every toggling flop with OpenSTA from the kit's Liberty, the 49 flops on
+       ck2g included (pending ``idle-logic-budget`` holds the logic's share over the plan's split).
+     - Model bench idle_mw 0.282 / 0.277 / 0.365 mW at tt / ss / ff (row 0.4 at tt), of which the
+       logic 0.226 at tt, development runs of 2026-12-22; the planted fault that leaves zqcal
+       enabled in idle moves idle_mw to 1.318 mW at tt and fails the row.
    * - L1
      - Found by the review of the logic: a centring that finds no eye stores its safe codes with
        the valid bit set, so STATUS bit 8 reports a trained set.

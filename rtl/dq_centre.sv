@@ -250,7 +250,11 @@ module dq_centre
           if (locked_ok && total == '0) begin
             if (run_length == '0) run_start <= code;
             run_length <= run_length + 9'd1;
-            if (run_length + 9'd1 > best_length) begin
+            // A later strobe opening must be wider by two coarse points to win, because one point
+            // is the scan's own quantisation and a later opening has a longer strobe path, which
+            // drifts more after training.
+            if ((run_length != '0 && run_start == best_start)
+                || run_length + 9'd1 > best_length + (scan == SCAN_COARSE && best_length != '0 ? 9'd1 : 9'd0)) begin
               best_length <= run_length + 9'd1;
               best_start  <= run_length == '0 ? code : run_start;
             end

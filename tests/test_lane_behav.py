@@ -58,6 +58,8 @@ def test_behavioural_lane_carries_prbs7(tmp_path):
     deck = (tmp_path / "lane.sp").read_text()
     assert "PRBS7 at 8.0 Gb/s" in deck and "* 2 GHz quadrature clocks" in deck
     assert "xdly dqs_cmos en lo " in deck
+    # dqsdly's code lines rise after the operating point, before the gate's enable
+    assert "Vdly dlyhi 0 pwl(0 0 2.0000e-10 0 2.2000e-10 {vdd})" in deck
 
 
 def test_behavioural_lane_at_half_rate(tmp_path):

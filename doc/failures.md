@@ -1477,3 +1477,32 @@ before the two fixes below).
   closure can still fall between 4-code points. Runs: `python3 benches/logic.py --train-half ss`
   on the committed parameter files (runs/halfss: no eye; runs/halfss2: VREF 34, strobe 180, no
   error); tt and ff then trained to 34 / 35 and 34 / 88 (runs/half2_tt, half2_ff), 20 CPU-s each.
+
+## The lane on a strobe code of 128 or more
+
+- **The lane's operating point failed at tt.** Symptom: the CI run of stop 26 ended with the lane
+  at tt and one more corner stopped before its transient ("Transient op failed, timestep too small",
+  then "initial timepoint: trouble with node xchq.xbrd.x8.x5.x1.n1"), so every lane row read no
+  value. The logic had trained the strobe to code 188 at tt (VREF 38). Cause: with dqsdly's code
+  bit 7 set, the transient operating point of the lane deck does not converge. On the same deck
+  with a 3 ns run-in, codes 188, 128, 192 and 255 (and 128 with half high) failed, while 0, 8, 32,
+  60 and 64 passed. The run-in step of 100 ps failed, and so did 50, 30 and 20 ps, a supply ramp of
+  1, 5 or 10 ns, rshunt 1e12, gmin 1e-11, Gear integration, Sparse 1.3 and an operating point with
+  Newton skipped. A 10 ps run-in step found the point, but its 100 ns run-in took 357 CPU-s against
+  49. Fix: dqsdly's code lines rise 200 ps into the transient, with the strobe quiet and the gate
+  closed, so the operating point is found with the code at 0 (the run-in and 1 ns of transient
+  through the code's rise: 111 CPU-s, no error). Runs: `signoff sim signoff/coolant_dq.toml lane
+  --corner tt --out /work/runs/lane_tt` (the failure reproduced), op-only decks in
+  /work/runs/optest, and the lane on the stop's tt codes (VREF 38, strobe 188) with the fix in
+  /work/runs/lane188: 0 errors over 143 bits, eye 207.1 mV and 0.765 UI, time margin 39.9 ps, in
+  1071 CPU-s.
+- **The centring took a later strobe opening at tt.** Symptom: at tt the coarse scan at VREF 30
+  passed at strobe codes 16 to 48, 96 to 128 and 168 to 208, and the centring took the last (6
+  points against 5), so the strobe path grew by about 2 UI (code 188 against 32 in the CI run of
+  commit 91c54c9). Cause: code 168 failed with 1 error in that run and passed in this one (the
+  resume changes moved the point at which the checker counts), and the widest opening wins by a
+  single point. One coarse point is the scan's own quantisation, while a longer strobe path drifts
+  more after training (Strobe drift after training in the datasheet). Fix: in the coarse strobe
+  scan a later opening must be wider by two points to win. The training then gave 38 / 32, 34 / 29
+  and 40 / 116 at tt, ss and ff on the committed parameter files, and the logic bench passed 19 of
+  19 cases (runs /work/runs/trn, trn2 and logic_all).
