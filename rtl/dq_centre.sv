@@ -18,6 +18,7 @@ module dq_centre
   input  logic       rx_valid,        // a word came out of the RX FIFO
   input  logic       all_locked,
   input  logic       checked,
+  input  logic       gate_closed,     // no read in flight, the strobe gate closed
   input  logic [7:0] errors,
   output logic       checker_restart,
   output logic       strobe_gate,     // holds dly_en low
@@ -163,8 +164,8 @@ module dq_centre
 
         GATE: begin
           strobe_gate <= 1'b1;
-          wait_count  <= wait_count + 8'd1;
-          if (wait_count == 8'd2) begin
+          if (wait_count < 8'd2) wait_count <= wait_count + 8'd1;
+          if (wait_count == 8'd2 && gate_closed) begin
             wait_count <= '0;
             state      <= CHANGE;
           end

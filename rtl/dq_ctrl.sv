@@ -31,6 +31,8 @@ module dq_ctrl #(
   output logic              dly_half,
   output logic [7:0]        dly_code,
   output logic [5:0]        vref_code,
+  input  logic              read_req,      // ck2g: a host read command
+  output logic              read_cmd,      // ck2g: the read as issued to the memory
   input  logic              clk_r,
   input  logic              clk_f,
   input  logic [NDQ-1:0]    rx_r,
@@ -47,7 +49,7 @@ module dq_ctrl #(
 
   // registers
   logic [1:0]  mode;
-  logic        prbs_en, start_pulse, inject_pulse, clear_pulse;
+  logic        prbs_en, host_reads, start_pulse, inject_pulse, clear_pulse, clock_ready_pulse;
   logic [7:0]  dqsrx_wait, settle_wait, lock_timeout, rx_timeout;
   logic [3:0]  zq_bound, min_pass, strobe_step, vref_step, count_words;
   logic        write_zq, write_pvt, write_full, write_half;
@@ -56,7 +58,7 @@ module dq_ctrl #(
   // mode control
   logic       gate_en, half, tx_on, strobe_open, fifo_reset, resume_check, running, idle;
   logic       resume_check_on;
-  logic       start_refused;
+  logic       start_refused, parked, train_start;
   logic [7:0] resume_count;
 
   // ZQ and PVT
@@ -76,6 +78,9 @@ module dq_ctrl #(
   logic [9:0] point_errors;
   logic       zq_start, pvt_start, train_restart, train_gate, centring, train_busy, train_active;
   logic       lock_time_out, latency_slip, latency_measure, latency_done;
+  logic       gate_start, gate_done, gate_fail, gate_error, gate_busy, gate_marker, gate_once;
+  logic       gate_trial;
+  logic [3:0] gate_trial_latency, gate_trial_skip, gate_latency, word_skip;
   logic [15:0] codes_full, codes_half;
   logic [6:0] latency, latency_ref;
   logic [7:0] train_count;
@@ -84,7 +89,8 @@ module dq_ctrl #(
   logic [16*NDQ-1:0] tx_word, rx_word;
   logic [6:0]        word_position, sent_position, state0;
   logic              rx_valid, overflow;
-  logic [3:0]        word_slip;
+  logic              stream, gate_closed, run_reset;
+  logic [3:0]        burst_gray;
   logic [NDQ-1:0]    locked;
   logic              all_locked, checked;
   logic [7:0]        word_errors;
@@ -101,15 +107,16 @@ module dq_ctrl #(
   // until the checker has locked and compared its latency.
   assign resume_check_on = resume_check && prbs_en;
 
-  assign status = {1'b0, start_refused, half, overflow, latency_slip,
+  assign status = {parked, start_refused, half, overflow, latency_slip,
                    (!running && !idle) || resume_check_on || (train_active && !train_busy), idle,
                    half ? codes_half[15] : codes_full[15], all_locked,
-                   rx_time_out || lock_time_out, no_eye, err_spread, err_pd_rail, err_pu_rail,
+                   rx_time_out || lock_time_out || gate_error, no_eye, err_spread, err_pd_rail, err_pu_rail,
                    train_busy, train_done};
 
   dq_regs u_regs (
     .clk, .gclk, .rst_n(rst_clk_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .mode, .prbs_en, .start_pulse, .inject_pulse, .clear_pulse, .dqsrx_wait, .settle_wait,
+    .mode, .prbs_en, .host_reads, .start_pulse, .inject_pulse, .clear_pulse, .clock_ready_pulse,
+    .dqsrx_wait, .settle_wait,
     .lock_timeout, .rx_timeout, .zq_bound, .min_pass, .strobe_step, .vref_step, .count_words,
     .write_zq, .write_pvt, .write_full, .write_half,
     .status,
@@ -120,13 +127,15 @@ module dq_ctrl #(
     .codes_full, .codes_half,
     .prbs_errors(error_total), .prbs_words(word_total),
     .latency({1'b0, latency_ref, 1'b0, latency}),
-    .counts({resume_count, train_count})
+    .counts({resume_count, train_count}),
+    .read_gate({4'd0, word_skip, 4'd0, gate_latency})
   );
 
   dq_mode u_mode (
-    .clk, .rst_n(rst_clk_n), .mode, .train_active, .start(start_pulse), .dqsrx_wait,
+    .clk, .rst_n(rst_clk_n), .mode, .train_active, .start(start_pulse),
+    .clock_ready(clock_ready_pulse), .gate_closed, .dqsrx_wait,
     .gate_en, .half, .tx_on, .odt_en, .dqsrx_en, .strobe_open, .fifo_reset, .resume_check,
-    .running, .idle, .start_refused, .resume_count
+    .train_start, .running, .idle, .parked, .start_refused, .resume_count
   );
 
   // TRAINING
@@ -147,27 +156,36 @@ module dq_ctrl #(
     .clk(gclk), .rst_n(rst_clk_n), .start(centre_start),
     .vref_initial(set_vref), .dly_initial(set_dly),
     .min_pass, .strobe_step, .half, .vref_step, .count_words, .settle_wait, .lock_timeout,
-    .rx_timeout, .rx_valid, .all_locked, .checked, .errors(word_errors),
+    .rx_timeout, .rx_valid, .all_locked, .checked, .gate_closed, .errors(word_errors),
     .checker_restart(centre_restart), .strobe_gate(centre_gate),
     .vref_code(centre_vref), .dly_code(centre_dly), .busy(), .done(centre_done), .no_eye,
     .rx_time_out, .point_done, .point_scan, .point_errors, .point_pass
   );
 
   dq_train u_train (
-    .clk(gclk), .rst_n(rst_clk_n), .start(start_pulse && running), .half, .prbs_en,
+    .clk(gclk), .rst_n(rst_clk_n), .start(train_start), .half, .prbs_en,
     .resume_check(resume_check_on), .lock_timeout, .settle_wait,
     .write_full, .write_half, .wdata(reg_wdata),
     .zq_start, .zq_done, .pvt_start, .pvt_done, .centre_start, .centre_done,
     .centre_no_eye(no_eye),
-    .centre_vref, .centre_dly, .all_locked, .latency_measure, .latency_done, .latency,
+    .centre_vref, .centre_dly, .all_locked, .gate_closed, .latency_measure, .latency_done,
+    .latency, .gate_start, .gate_done, .gate_fail, .gate_trial_latency, .gate_trial_skip,
     .checker_restart(train_restart), .strobe_gate(train_gate), .centring, .busy(train_busy),
     .active(train_active),
-    .done(train_done), .lock_time_out, .latency_slip, .vref_code(set_vref), .dly_code(set_dly),
-    .codes_full, .codes_half, .latency_ref, .word_slip, .train_count
+    .done(train_done), .lock_time_out, .latency_slip, .gate_error, .vref_code(set_vref),
+    .dly_code(set_dly), .codes_full, .codes_half, .latency_ref, .gate_latency, .word_skip,
+    .train_count
+  );
+
+  dq_gatetrain #(.NDQ(NDQ)) u_gatetrain (
+    .clk(gclk), .rst_n(rst_clk_n), .start(gate_start), .settle_wait, .gate_closed, .rx_valid,
+    .rx_word, .marker(gate_marker), .once(gate_once), .use_trial(gate_trial),
+    .trial_latency(gate_trial_latency), .trial_skip(gate_trial_skip), .busy(gate_busy),
+    .done(gate_done), .fail(gate_fail)
   );
 
   assign train_error = err_pu_rail || err_pd_rail || err_spread || no_eye || rx_time_out
-                       || lock_time_out;
+                       || lock_time_out || gate_error;
 
   // ANALOG CONTROLS
   assign ser_en    = tx_on;
@@ -178,16 +196,22 @@ module dq_ctrl #(
   assign dly_code  = centring ? centre_dly : set_dly;
   assign vref_code = centring ? centre_vref : set_vref;
 
-  // STROBE GATE
-  // dly_en moves only on edges that carry a word, so that at half rate too the strobe domain
-  // restarts at the same point of the word after every opening.
-  always_ff @(posedge gclk or negedge rst_clk_n)
-    if (!rst_clk_n)      dly_en <= 1'b0;
-    else if (word_valid) dly_en <= strobe_open && !centre_gate && !train_gate;
+  // READS AND THE STROBE GATE
+  // The logic reads back to back while it trains, checks a resume or counts PRBS, and otherwise
+  // only on the host's commands. A code change stops the reads and waits for the gate to close.
+  assign stream = strobe_open && !fifo_reset && !centre_gate && !train_gate && !gate_busy
+                  && (train_active || (prbs_en && !host_reads));
+
+  dq_readgate u_readgate (
+    .ck2g(gck2g), .rst_n(rst_ck_n), .read_req, .stream, .once(gate_once), .phase,
+    .gate_latency(gate_trial ? gate_trial_latency : gate_latency), .read_cmd, .dly_en,
+    .run_reset, .burst_gray, .closed(gate_closed)
+  );
 
   // DATA PATH
   dq_prbs_gen #(.NDQ(NDQ)) u_gen (
     .clk(gclk), .rst_n(rst_clk_n), .word_valid, .enable(train_busy || prbs_en),
+    .marker(gate_marker),
     .inject(inject_pulse), .word(tx_word), .word_position
   );
 
@@ -197,8 +221,9 @@ module dq_ctrl #(
   );
 
   dq_rxpath #(.NDQ(NDQ)) u_rxpath (
-    .clk_r, .clk_f, .rx_r, .rx_f, .clk(gclk), .rst_n(rst_clk_n), .dly_en, .flush(fifo_reset),
-    .slip(word_slip), .word(rx_word), .valid(rx_valid), .overflow
+    .clk_r, .clk_f, .rx_r, .rx_f, .clk(gclk), .rst_n(rst_clk_n), .run_reset, .burst_gray,
+    .flush(fifo_reset), .skip(gate_trial ? gate_trial_skip : word_skip), .word(rx_word),
+    .valid(rx_valid), .overflow
   );
 
   dq_prbs_check #(.NDQ(NDQ)) u_check (

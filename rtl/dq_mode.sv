@@ -5,6 +5,8 @@ module dq_mode (
   input  logic [1:0] mode,            // 0 full rate, 1 half rate, 2 or 3 idle
   input  logic       train_active,    // a training or a check is running
   input  logic       start,           // start written, taken only while running
+  input  logic       clock_ready,     // the host has switched ck2g to the new rate
+  input  logic       gate_closed,     // no read in flight, the strobe gate closed
   input  logic [7:0] dqsrx_wait,
   output logic       gate_en,         // word clock and ck2g to the gated logic
   output logic       half,
@@ -14,8 +16,10 @@ module dq_mode (
   output logic       strobe_open,     // allows dly_en
   output logic       fifo_reset,
   output logic       resume_check,    // one cycle: start the checker
+  output logic       train_start,     // a start taken, or one held over a rate change
   output logic       running,
   output logic       idle,
+  output logic       parked,          // a rate change waits for clock-ready
   output logic       start_refused,   // the last start was written while not running
   output logic [7:0] resume_count
 );
@@ -33,10 +37,11 @@ module dq_mode (
 
   state_t     state;
   logic [7:0] count;
-  logic       want_idle, want_half;
+  logic       want_idle, want_half, rate_change, start_after;
 
   assign want_idle = mode[1];
   assign want_half = mode == 2'd1;
+  assign rate_change = !want_idle && want_half != half;
   assign running   = state == RUN;
   assign idle      = state == IDLE;
 
@@ -54,22 +59,30 @@ module dq_mode (
       resume_check <= 1'b0;
       start_refused <= 1'b0;
       resume_count <= '0;
+      train_start  <= 1'b0;
+      parked       <= 1'b0;
+      start_after  <= 1'b0;
     end else begin
       resume_check <= 1'b0;
+      train_start  <= 1'b0;
       count        <= count + 8'd1;
       if (start) start_refused <= state != RUN;
       case (state)
         // The sequencer's active flag rises one edge after a start, so the guard also reads the
-        // start itself: a start written with a mode change trains at the rate in use first.
+        // start itself: a start written with idle trains at the rate in use first. A start
+        // written with a rate change is held, and trains once the slice runs at the new rate.
         RUN: begin
           count <= '0;
-          if ((want_idle || want_half != half) && !train_active && !start) state <= STOP_STROBE;
+          if (start && rate_change) start_after <= 1'b1;
+          train_start <= start && !rate_change;
+          if (rate_change && !train_active) state <= STOP_STROBE;
+          else if (want_idle && !train_active && !start) state <= STOP_STROBE;
         end
 
         // IDLE ENTRY
         STOP_STROBE: begin
           strobe_open <= 1'b0;
-          if (count == STOP_WAIT) begin
+          if (count >= STOP_WAIT && gate_closed) begin
             count <= '0;
             state <= STOP_ANALOG;
           end
@@ -93,10 +106,17 @@ module dq_mode (
           end
         end
 
-        // The divide ratio follows the mode only here, with every clock but this one gated.
+        // The divide ratio follows the mode only here, with every clock but this one gated. A
+        // new rate parks the slice until the host writes clock-ready, because ck2g may still run
+        // at the old rate while its source relocks.
         IDLE: begin
-          if (!want_idle) half <= want_half;
-          if (count < STOP_WAIT || want_idle || want_half != half) count <= count + 8'd1;
+          if (rate_change) begin
+            half   <= want_half;
+            parked <= 1'b1;
+          end else if (clock_ready) begin
+            parked <= 1'b0;
+          end
+          if (count < STOP_WAIT || want_idle || rate_change || parked) count <= count + 8'd1;
           else begin
             count <= '0;
             state <= WAKE_CLOCK;
@@ -145,7 +165,9 @@ module dq_mode (
         end
 
         WAKE_CHECK: begin
-          resume_check <= 1'b1;
+          resume_check <= !start_after;
+          train_start  <= start_after;
+          start_after  <= 1'b0;
           resume_count <= resume_count + 8'd1;
           state        <= RUN;
         end

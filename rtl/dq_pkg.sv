@@ -6,6 +6,7 @@ package dq_pkg;
   localparam logic [5:0] ZPD_TYP   = 6'd26;
   localparam logic [5:0] VREF_SAFE = 6'd30;
   localparam logic [7:0] DLY_SAFE  = 8'd60;
+  localparam logic [3:0] GATE_SAFE = 4'd4;    // read gate latency before training (ck2g cycles)
 
   // PVT CODE MAP
   // Detector code (0 slow, 1 typical, 2 read as typical, 3 fast) to the three segment bits,
@@ -34,6 +35,7 @@ package dq_pkg;
   localparam logic [5:0] A_SCAN       = 6'h0D;
   localparam logic [5:0] A_WAIT       = 6'h0E;
   localparam logic [5:0] A_COUNT      = 6'h0F;
+  localparam logic [5:0] A_READ       = 6'h10;
 
   // PRBS7 (x^7 + x^6 + 1)
   // The state holds the next seven bits of the sequence, the oldest in bit 6, so bit 6 is the one

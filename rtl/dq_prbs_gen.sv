@@ -8,6 +8,7 @@ module dq_prbs_gen
   input  logic                 rst_n,
   input  logic                 word_valid,
   input  logic                 enable,     // PRBS in place of the idle level (all ones)
+  input  logic                 marker,     // the read gate training's marker in place of PRBS
   input  logic                 inject,     // flip bit 0 of DQ 0 in the next word sent
   output logic [16*NDQ-1:0]    word,
   output logic [6:0]           word_position  // DQ 0: sequence index of the word's first bit
@@ -30,7 +31,9 @@ module dq_prbs_gen
   // two ck2g cycles after the word clock edge, so the state has a multicycle path to it.
   always_comb
     for (int k = 0; k < NDQ; k++)
-      word[16*k +: 16] = word_on ? prbs_word(state[k]) ^ {15'd0, k == 0 && inject_shown} : '1;
+      word[16*k +: 16] = !word_on ? '1
+                       : marker  ? 16'hFF00
+                       : prbs_word(state[k]) ^ {15'd0, k == 0 && inject_shown};
 
   assign word_position = position;
 

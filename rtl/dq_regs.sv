@@ -13,9 +13,11 @@ module dq_regs
   // control, always-on
   output logic [1:0]  mode,           // 0 full rate, 1 half rate, 2 or 3 idle
   output logic        prbs_en,
+  output logic        host_reads,     // reads only on the host's commands
   output logic        start_pulse,
   output logic        inject_pulse,
   output logic        clear_pulse,
+  output logic        clock_ready_pulse,
   output logic [7:0]  dqsrx_wait,     // clk cycles from dqsrx_en to a valid strobe
   output logic [7:0]  settle_wait,    // clk cycles after a code change
 
@@ -45,7 +47,8 @@ module dq_regs
   input  logic [15:0] prbs_errors,
   input  logic [15:0] prbs_words,
   input  logic [15:0] latency,
-  input  logic [15:0] counts
+  input  logic [15:0] counts,
+  input  logic [15:0] read_gate
 );
 
   logic write_ctrl;
@@ -61,18 +64,22 @@ module dq_regs
     if (!rst_n) begin
       mode         <= 2'd0;
       prbs_en      <= 1'b0;
+      host_reads   <= 1'b0;
       start_pulse  <= 1'b0;
       inject_pulse <= 1'b0;
       clear_pulse  <= 1'b0;
+      clock_ready_pulse <= 1'b0;
       dqsrx_wait   <= 8'd10;
       settle_wait  <= 8'd12;
     end else begin
       start_pulse  <= write_ctrl && reg_wdata[8];
       inject_pulse <= write_ctrl && reg_wdata[9];
       clear_pulse  <= write_ctrl && reg_wdata[10];
+      clock_ready_pulse <= write_ctrl && reg_wdata[4];
       if (write_ctrl) begin
         mode    <= reg_wdata[1:0];
         prbs_en <= reg_wdata[2];
+        host_reads <= reg_wdata[3];
       end
       if (reg_we && reg_addr == A_WAIT) {settle_wait, dqsrx_wait} <= reg_wdata;
     end
@@ -106,7 +113,7 @@ module dq_regs
     if (!rst_n) reg_rdata <= '0;
     else
       case (reg_addr)
-        A_CTRL:       reg_rdata <= {13'd0, prbs_en, mode};
+        A_CTRL:       reg_rdata <= {12'd0, host_reads, prbs_en, mode};
         A_STATUS:     reg_rdata <= status;
         A_ZQ:         reg_rdata <= zq_word;
         A_ZQ_TRIP_PU: reg_rdata <= zq_trip_pu;
@@ -122,6 +129,7 @@ module dq_regs
         A_SCAN:       reg_rdata <= {count_words, vref_step, strobe_step, min_pass};
         A_WAIT:       reg_rdata <= {settle_wait, dqsrx_wait};
         A_COUNT:      reg_rdata <= counts;
+        A_READ:       reg_rdata <= read_gate;
         default:      reg_rdata <= '0;
       endcase
 

@@ -1,4 +1,4 @@
-// RX capture on the strobe, 2:16 deserialiser, a gray-pointer FIFO into the word clock, and the bit slip.
+// RX capture on the strobe, 2:16 deserialiser framed by runs of bursts, and a gray-pointer FIFO.
 module dq_rxpath #(
   parameter int NDQ = 8
 ) (
@@ -8,9 +8,10 @@ module dq_rxpath #(
   input  logic [NDQ-1:0]    rx_f,
   input  logic              clk,          // gated word clock
   input  logic              rst_n,        // clk domain reset
-  input  logic              dly_en,       // the strobe gate, clk domain
-  input  logic              flush,        // clk domain: drop the words queued
-  input  logic [3:0]        slip,         // bits taken from the previous word
+  input  logic              run_reset,    // ck2g domain, gate closed: frame the next run
+  input  logic [3:0]        burst_gray,   // ck2g domain: bursts of the run
+  input  logic              flush,        // clk domain, gate closed: empty the FIFO
+  input  logic [3:0]        skip,         // bits of a run's first strobe edges ahead of bit 0
   output logic [16*NDQ-1:0] word,
   output logic              valid,
   output logic              overflow      // sticky
@@ -18,18 +19,21 @@ module dq_rxpath #(
 
   localparam int DEPTH = 4;
 
-  logic                    gate_q, strobe_clear, strobe_arst_n, rst_r_n;
-  logic                    rst_w;        // the write side's reset: the inverse of rst_r_n
-  logic [1:0]              rst_sync;
+  logic                    rst_w;        // the first edge of a run loads the framing
+  logic                    pointer_clear;
   logic [NDQ-1:0]          r_cap, f_cap;
-  logic [16*NDQ-1:0]       shift;
-  logic [7:0]              count;        // one-hot, the strobe cycle within a word
+  logic [18*NDQ-1:0]       shift;
+  logic [16*NDQ-1:0]       framed;
+  logic [7:0]              ring, ring_load;   // one-hot, the strobe cycle within a word
+  logic                    first, first_load, odd;
+  logic [3:0]              words, bursts;
+  logic [3:0]              burst_meta, burst_sync;
+  logic                    due;
   logic [2:0]              wbin, wbin_inc, wgray, wgray_meta, wgray_sync;
   logic [2:0]              rbin, rgray, wbin_sync;
   logic [DEPTH-1:0]        entry_write, entry_clk;
   logic [DEPTH-1:0][16*NDQ-1:0] mem;   // packed, so that synthesis keeps flops and their clocks
-  logic [16*NDQ-1:0]       current, previous;
-  logic                    empty, read, filled;
+  logic                    empty, read;
 
   function automatic logic [2:0] to_gray(input logic [2:0] b);
     return b ^ (b >> 1);
@@ -39,34 +43,30 @@ module dq_rxpath #(
     return {g[2], g[2] ^ g[1], g[2] ^ g[1] ^ g[0]};
   endfunction
 
-  // STROBE DOMAIN RESET
-  // Pulsed one clk cycle after every close of the strobe gate, while the strobe is quiet, and
-  // released on the strobe's second edge after the gate opens again. The word boundary then
-  // falls on the same strobe edge after every opening, whatever the strobe's phase against clk.
+  // FRAMING SET-UP
+  // Bit 0 of a run's first burst lies skip bits after the run's first rising strobe edge. Its
+  // word is complete in the shift ceil(skip/2) + 9 edges after that edge, and later words follow
+  // every eight. The ring's load and the odd select are formed here, on the word clock, from a
+  // skip that changes only while the gate is closed.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      gate_q       <= 1'b0;
-      strobe_clear <= 1'b1;
+      ring_load     <= 8'd1;
+      first_load    <= 1'b0;
+      odd           <= 1'b0;
+      pointer_clear <= 1'b1;
     end else begin
-      gate_q       <= dly_en;
-      strobe_clear <= gate_q && !dly_en;
+      ring_load     <= 8'd1 << (3'd0 - 3'((skip + 4'd1) >> 1));
+      first_load    <= skip != '0;
+      odd           <= skip[0];
+      pointer_clear <= flush;
     end
 
-  assign strobe_arst_n = rst_n && !strobe_clear;
-
-  always_ff @(posedge clk_r or negedge strobe_arst_n)
-    if (!strobe_arst_n) rst_sync <= '0;
-    else                rst_sync <= {rst_sync[0], 1'b1};
-
-  assign rst_r_n = rst_sync[1];
-
-  // The write side's synchronous reset takes a second copy of the release flop, so that the
-  // release reaches the cycle counter and the entry enables without the buffer tree of the whole
-  // reset net (a strobe period holds only a few gates at the slow corner). The copy holds the
-  // inverse, set where rst_sync[1] is cleared, so that synthesis does not merge the two flops.
-  always_ff @(posedge clk_r or negedge strobe_arst_n)
-    if (!strobe_arst_n) rst_w <= 1'b1;
-    else                rst_w <= !rst_sync[0];
+  // RUN RESET
+  // Set from the ck2g side while the gate is closed, and cleared by the run's first edge, which
+  // loads the framing. Every run, the first after a wake included, starts the same way.
+  always_ff @(posedge clk_r or posedge run_reset)
+    if (run_reset) rst_w <= 1'b1;
+    else           rst_w <= 1'b0;
 
   // CAPTURE AND DESERIALISER
   // Each slicer output is taken one strobe period after its decision. The odd bit reaches the
@@ -76,47 +76,65 @@ module dq_rxpath #(
 
   always_ff @(posedge clk_r)
     for (int k = 0; k < NDQ; k++)
-      shift[16*k +: 16] <= {f_cap[k], r_cap[k], shift[16*k+2 +: 14]};
+      shift[18*k +: 18] <= {f_cap[k], r_cap[k], shift[18*k+2 +: 16]};
+
+  always_comb
+    for (int k = 0; k < NDQ; k++)
+      framed[16*k +: 16] = odd ? shift[18*k+1 +: 16] : shift[18*k+2 +: 16];
 
   // WRITE SIDE
-  // Eight strobe cycles make a word. Entry i is clocked only by the falling strobe edge that
-  // writes it, half a cycle after the shift moved, so the gated entry clocks' later arrival costs
-  // no hold. The pointer's gray copy moves half a strobe cycle after the write, so a reader that
-  // sees it finds the entry settled. A strobe period holds only a few gates at the slow corner, so
-  // the cycle count is a one-hot ring and the pointer's increment is formed a word ahead.
-  // Only the pointer's gray copy, which the reader sees, keeps an asynchronous reset. The rest
-  // is reset on the strobe's first two edges after the gate opens, and resettable flops are too
-  // slow for a strobe period anyway.
+  // A word is written while the run has bursts left: the ck2g side's gray count of the run's
+  // bursts against the words written. The postamble's edges after the last word write nothing.
+  // Entry i is clocked only by the falling strobe edge that writes it, half a cycle after the
+  // shift moved, and the pointer's gray copy moves a strobe cycle later, so a reader that sees it
+  // finds the entry settled.
+  always_ff @(posedge clk_r) begin
+    burst_meta <= burst_gray;
+    burst_sync <= burst_meta;
+  end
+
+  assign bursts = {burst_sync[3], burst_sync[3] ^ burst_sync[2],
+                   burst_sync[3] ^ burst_sync[2] ^ burst_sync[1],
+                   burst_sync[3] ^ burst_sync[2] ^ burst_sync[1] ^ burst_sync[0]};
+  assign due    = ring[7] && !first && words != bursts;
+
   always_ff @(posedge clk_r)
     if (rst_w) begin
-      count       <= 8'd1;
-      wbin        <= '0;
+      ring        <= ring_load;
+      first       <= first_load;
+      words       <= '0;
       entry_write <= '0;
     end else begin
-      count <= {count[6:0], count[7]};
-      if (count[7]) wbin <= wbin_inc;
-      for (int i = 0; i < DEPTH; i++) entry_write[i] <= count[6] && wbin[1:0] == i[1:0];
+      ring <= {ring[6:0], ring[7]};
+      if (ring[7]) first <= 1'b0;
+      if (due) words <= words + 4'd1;
+      for (int i = 0; i < DEPTH; i++) entry_write[i] <= due && wbin[1:0] == i[1:0];
+    end
+
+  // The pointer is cleared only by a flush, with the gate closed, and runs on from run to run.
+  always_ff @(posedge clk_r or posedge pointer_clear)
+    if (pointer_clear) begin
+      wbin  <= '0;
+      wgray <= '0;
+    end else begin
+      if (|entry_write) wbin <= wbin_inc;
+      wgray <= to_gray(wbin);
     end
 
   // The increment has no enable and no reset: wbin moves once a word, so wbin_inc has settled
   // seven strobe cycles before it is taken, and the adder alone stays in the strobe period.
   always_ff @(posedge clk_r) wbin_inc <= wbin + 3'd1;
 
-  always_ff @(posedge clk_r or negedge rst_r_n)
-    if (!rst_r_n) wgray <= '0;
-    else          wgray <= to_gray(wbin);
-
   for (genvar i = 0; i < DEPTH; i++) begin : g_entry
-    dq_clkgate #(.ON_FALL(1'b1)) u_gate (.clk_in(clk_r), .rst_n(rst_r_n),
+    dq_clkgate #(.ON_FALL(1'b1)) u_gate (.clk_in(clk_r), .rst_n(!rst_w),
                                          .enable(entry_write[i]), .clk_out(entry_clk[i]));
 
-    always_ff @(posedge entry_clk[i]) mem[i] <= shift;
+    always_ff @(posedge entry_clk[i]) mem[i] <= framed;
   end
 
   // READ SIDE
-  // Both domains move one word each 16 UI, so the reader runs a word or two behind the writer and
-  // an entry is rewritten only four words after its write. A reader three words behind sets
-  // overflow.
+  // The reader runs a word or two behind the writer, and an entry is rewritten only four words
+  // after its write. A reader three words behind sets overflow.
   assign empty     = rgray == wgray_sync;
   assign read      = !empty && !flush;
   assign wbin_sync = from_gray(wgray_sync);
@@ -128,44 +146,25 @@ module dq_rxpath #(
       rbin       <= '0;
       rgray      <= '0;
       valid      <= 1'b0;
-      filled     <= 1'b0;
       overflow   <= 1'b0;
-    end else if (strobe_clear) begin
+    end else if (flush) begin
       wgray_meta <= '0;
       wgray_sync <= '0;
       rbin       <= '0;
       rgray      <= '0;
       valid      <= 1'b0;
-      filled     <= 1'b0;
     end else begin
       wgray_meta <= wgray;
       wgray_sync <= wgray_meta;
-      valid      <= read && filled;
-      if (read) filled <= 1'b1;
+      valid      <= read;
       if (wbin_sync - rbin >= 3'd3) overflow <= 1'b1;
-      if (flush) begin
-        rbin  <= wbin_sync;
-        rgray <= wgray_sync;
-      end else if (read) begin
+      if (read) begin
         rbin  <= rbin + 3'd1;
         rgray <= to_gray(rbin + 3'd1);
       end
     end
 
-  // A word is valid once the one before it is in, because the slip reaches back into it.
   always_ff @(posedge clk)
-    if (read) begin
-      current  <= mem[rbin[1:0]];
-      previous <= current;
-    end
-
-  // BIT SLIP
-  // The word boundary is set by training: slip bits of the previous word lead the current one.
-  always_comb
-    for (int k = 0; k < NDQ; k++) begin
-      logic [31:0] window;
-      window          = {current[16*k +: 16], previous[16*k +: 16]} << slip;
-      word[16*k +: 16] = window[31:16];
-    end
+    if (read) word <= mem[rbin[1:0]];
 
 endmodule

@@ -1,4 +1,4 @@
-// Training sequencer: ZQ, PVT and centring in turn, then the rate's code set and its latency.
+// Training sequencer: ZQ, PVT, centring and the read gate in turn, then the rate's latency.
 module dq_train
   import dq_pkg::*;
 (
@@ -25,9 +25,15 @@ module dq_train
   input  logic [5:0]  centre_vref,
   input  logic [7:0]  centre_dly,
   input  logic        all_locked,
+  input  logic        gate_closed,     // no read in flight, the strobe gate closed
   output logic        latency_measure,
   input  logic        latency_done,
   input  logic [6:0]  latency,
+  output logic        gate_start,
+  input  logic        gate_done,
+  input  logic        gate_fail,
+  input  logic [3:0]  gate_trial_latency,
+  input  logic [3:0]  gate_trial_skip,
 
   // results
   output logic        checker_restart,
@@ -37,18 +43,21 @@ module dq_train
   output logic        active,          // training, resume check, override or one pending
   output logic        done,
   output logic        lock_time_out,
-  output logic        latency_slip,
+  output logic        latency_slip,    // a resume's compare failed: retrain
+  output logic        gate_error,
   output logic [5:0]  vref_code,
   output logic [7:0]  dly_code,
   output logic [15:0] codes_full,
   output logic [15:0] codes_half,
   output logic [6:0]  latency_ref,
-  output logic [3:0]  word_slip,       // bits of the previous RX word that lead the current one
+  output logic [3:0]  gate_latency,    // ck2g cycles from a run's first read to the opening
+  output logic [3:0]  word_skip,       // bits ahead of bit 0 in a run
   output logic [7:0]  train_count
 );
 
   typedef enum logic [3:0] {
-    IDLE, ZQ, PVT, CENTRE, VERIFY, MEASURE, RESUME_LOCK, RESUME_MEASURE, OVERRIDE, OVERRIDE_SETTLE
+    IDLE, ZQ, PVT, CENTRE, GATE, VERIFY, MEASURE, RESUME_LOCK, RESUME_MEASURE, OVERRIDE,
+    OVERRIDE_SETTLE
   } state_t;
 
   typedef struct packed {
@@ -56,10 +65,11 @@ module dq_train
     logic [5:0] vref;
     logic [7:0] dly;
     logic [6:0] latency;              // 127: no reference
-    logic [3:0] slip;
+    logic [3:0] gate;
+    logic [3:0] skip;
   } code_set_t;
 
-  localparam code_set_t SAFE_SET = {1'b0, VREF_SAFE, DLY_SAFE, 7'd127, 4'd0};
+  localparam code_set_t SAFE_SET = {1'b0, VREF_SAFE, DLY_SAFE, 7'd127, GATE_SAFE, 4'd0};
 
   state_t     state;
   code_set_t  set_full, set_half, set_now;
@@ -69,27 +79,21 @@ module dq_train
   logic       override_pending, override_half;
   logic [15:0] override_data;
   logic [6:0] slip;
-  logic [3:0] align;                  // slip that puts the latency on a word boundary
-  logic       aligned;
 
   assign set_now         = half ? set_half : set_full;
   assign active          = state != IDLE || start_pending || resume_pending || override_pending;
   assign centring        = state == CENTRE;
-  assign busy            = state == ZQ || state == PVT || state == CENTRE || state == VERIFY
-                           || state == MEASURE;
+  assign busy            = state == ZQ || state == PVT || state == CENTRE || state == GATE
+                           || state == VERIFY || state == MEASURE;
   assign vref_code       = set_now.vref;
   assign dly_code        = set_now.dly;
   assign latency_ref     = set_now.latency;
-  assign word_slip       = set_now.slip;
+  assign gate_latency    = set_now.gate;
+  assign word_skip       = set_now.skip;
   assign codes_full      = {set_full.valid, 1'b0, set_full.vref, set_full.dly};
   assign codes_half      = {set_half.valid, 1'b0, set_half.vref, set_half.dly};
   assign slip            = latency >= set_now.latency ? latency - set_now.latency
                                                        : set_now.latency - latency;
-
-  // WORD ALIGNMENT
-  // The latency is counted modulo 127, the PRBS period. The slip adds its bits to the latency, so
-  // it is the distance up to the next multiple of 16, or up to 127 (that is 0) past 112.
-  assign align = latency > 7'd112 ? 4'(7'd127 - latency) : 4'(7'd0 - latency);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -111,14 +115,16 @@ module dq_train
       done            <= 1'b0;
       lock_time_out   <= 1'b0;
       latency_slip    <= 1'b0;
+      gate_error      <= 1'b0;
+      gate_start      <= 1'b0;
       train_count     <= '0;
-      aligned         <= 1'b0;
     end else begin
       zq_start        <= 1'b0;
       pvt_start       <= 1'b0;
       centre_start    <= 1'b0;
       latency_measure <= 1'b0;
       checker_restart <= 1'b0;
+      gate_start      <= 1'b0;
       if (start)        start_pending  <= 1'b1;
       if (resume_check) resume_pending <= 1'b1;
       if (write_full || write_half) begin
@@ -133,6 +139,7 @@ module dq_train
             done          <= 1'b0;
             lock_time_out <= 1'b0;
             latency_slip  <= 1'b0;
+            gate_error    <= 1'b0;
             train_count   <= train_count + 8'd1;
             zq_start      <= 1'b1;
             state         <= ZQ;
@@ -162,9 +169,21 @@ module dq_train
 
         CENTRE:
           if (centre_done) begin
-            if (half) set_half <= {!centre_no_eye, centre_vref, centre_dly, 7'd127, 4'd0};
-            else      set_full <= {!centre_no_eye, centre_vref, centre_dly, 7'd127, 4'd0};
-            aligned         <= 1'b0;
+            if (half) set_half <= {!centre_no_eye, centre_vref, centre_dly, 7'd127, GATE_SAFE, 4'd0};
+            else      set_full <= {!centre_no_eye, centre_vref, centre_dly, 7'd127, GATE_SAFE, 4'd0};
+            gate_start <= 1'b1;
+            state      <= GATE;
+          end
+
+        // The gate is trained at the centred strobe code. A training with no result keeps the
+        // safe gate and sets its error bit.
+        GATE:
+          if (gate_done) begin
+            gate_error <= gate_fail;
+            if (!gate_fail) begin
+              if (half) {set_half.gate, set_half.skip} <= {gate_trial_latency, gate_trial_skip};
+              else      {set_full.gate, set_full.skip} <= {gate_trial_latency, gate_trial_skip};
+            end
             checker_restart <= 1'b1;
             wait_count      <= '0;
             state           <= VERIFY;
@@ -182,22 +201,12 @@ module dq_train
             wait_count <= wait_count + 8'd1;
           end
 
-        // Off a word boundary, the slip is set and the checker locks and measures again.
         MEASURE:
           if (latency_done) begin
-            if (!aligned && align != 4'd0) begin
-              if (half) set_half.slip <= align;
-              else      set_full.slip <= align;
-              aligned         <= 1'b1;
-              checker_restart <= 1'b1;
-              wait_count      <= '0;
-              state           <= VERIFY;
-            end else begin
-              if (half) set_half.latency <= latency;
-              else      set_full.latency <= latency;
-              done  <= 1'b1;
-              state <= IDLE;
-            end
+            if (half) set_half.latency <= latency;
+            else      set_full.latency <= latency;
+            done  <= 1'b1;
+            state <= IDLE;
           end
 
         // RESUME CHECK
@@ -209,6 +218,7 @@ module dq_train
             state           <= RESUME_MEASURE;
           end else if (wait_count >= lock_timeout) begin
             lock_time_out <= 1'b1;
+            latency_slip  <= set_now.latency != 7'd127;
             state         <= IDLE;
           end else begin
             wait_count <= wait_count + 8'd1;
@@ -230,13 +240,15 @@ module dq_train
         // A new strobe code for the rate in use is applied with the strobe gated. With PRBS on,
         // the checker then settles, locks again and takes the latency reference.
         OVERRIDE: begin
-          wait_count  <= wait_count + 8'd1;
+          wait_count  <= wait_count == 8'd3 && !gate_closed ? wait_count : wait_count + 8'd1;
           strobe_gate <= override_half == half && wait_count < 8'd6;
-          if (wait_count == 8'd3) begin
+          if (wait_count == 8'd3 && gate_closed) begin
             if (override_half)
-              set_half <= {1'b1, override_data[13:8], override_data[7:0], 7'd127, 4'd0};
+              set_half <= {1'b1, override_data[13:8], override_data[7:0], 7'd127, set_half.gate,
+                           set_half.skip};
             else
-              set_full <= {1'b1, override_data[13:8], override_data[7:0], 7'd127, 4'd0};
+              set_full <= {1'b1, override_data[13:8], override_data[7:0], 7'd127, set_full.gate,
+                           set_full.skip};
           end
           if (wait_count == 8'd7) begin
             wait_count <= '0;

@@ -27,11 +27,13 @@ SEED = 1
 # REGISTERS
 CTRL, STATUS, ZQ, ZQ_TRIP_PU, ZQ_TRIP_PD, PVT = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
 CODES_FULL, CODES_HALF, PRBS_ERR, PRBS_WORDS, LATENCY = 0x06, 0x07, 0x08, 0x09, 0x0A
-TIMEOUT, ZQ_BOUND, SCAN, WAIT, COUNT = 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
+TIMEOUT, ZQ_BOUND, SCAN, WAIT, COUNT, READ = 0x0B, 0x0C, 0x0D, 0x0E, 0x0F, 0x10
 MODE_FULL, MODE_HALF, MODE_IDLE = 0, 1, 2
-PRBS_ON, START, INJECT, CLEAR = 1 << 2, 1 << 8, 1 << 9, 1 << 10
+PRBS_ON, HOST_READS, CLOCK_READY = 1 << 2, 1 << 3, 1 << 4
+START, INJECT, CLEAR = 1 << 8, 1 << 9, 1 << 10
 (ST_DONE, ST_BUSY, ST_PU_RAIL, ST_PD_RAIL, ST_SPREAD, ST_NO_EYE, ST_TIME_OUT, ST_LOCKED, ST_VALID,
- ST_IDLE, ST_WAKING, ST_SLIP, ST_OVERFLOW, ST_HALF, ST_REFUSED) = (1 << k for k in range(15))
+ ST_IDLE, ST_WAKING, ST_RETRAIN, ST_OVERFLOW, ST_HALF, ST_REFUSED, ST_PARKED) = (1 << k for k in range(16))
+ST_SLIP = ST_RETRAIN
 ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
 ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
 CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
@@ -87,6 +89,7 @@ class Bench:
         self.trace_times = []        # ns, one a scan point
         self.at_done = {}
         self.tasks = []
+        self.tx_words = {}           # TX word number: bits (NDQ x 16), the tags of the reads
 
     def lane(self, half):
         """The model at 8.0 or 4.0 Gb/s, built when first needed."""
@@ -117,6 +120,7 @@ class Bench:
         pcode, ncode = self.lane(False).pvt_codes()
         dut.pcode_set.value = pcode
         dut.ncode_set.value = ncode
+        self.set_path(False)
         for _ in range(8):
             await RisingEdge(dut.ck2g)
         await Timer(round(500 * release_ck2g_periods), "ps")
@@ -125,6 +129,12 @@ class Bench:
                       cocotb.start_soon(self.trace_loop())]
         await self.wait_running()
         await self.write(WAIT, (SETTLE_CYCLES << 8) | DQSRX_WAIT)
+
+    def set_path(self, half):
+        """The strobe path of the corner: its delay at code 0 beyond the play-back's 100 ps."""
+        lane = self.lane(half)
+        base_ps = lane.t_pad_to_clk[0] * 1e12
+        self.dut.path_ps.value = max(0, int(round(base_ps - 100)))
 
     def stop(self):
         for task in self.tasks:
@@ -187,10 +197,12 @@ class Bench:
             bits = np.unpackbits(np.frombuffer(raw, np.uint8), bitorder="little")
             words.append(bits.reshape(NDQ, 16).astype(int))
             numbers.append(int(dut.tx_number.value))
+            self.tx_words[numbers[-1]] = words[-1]
+            self.tx_words.pop(numbers[-1] - 256, None)
             if len(words) < BATCH + 1:
                 continue
             stream = np.concatenate([history] + words, axis=1)
-            strobe_on = dut.dly_en.value == 1 and dut.dqsrx_en.value == 1
+            strobe_on = dut.dqsrx_en.value == 1
             if strobe_on and self.pad_modelled and self.reads_data():
                 lane = self.lane(dut.dly_half.value == 1)
                 codes = tuple(int(getattr(dut, name).value) for name in ("zpu", "zpd", "vgn", "vgp"))
@@ -237,6 +249,8 @@ class Bench:
         self.trace = []
         self.trace_times = []
         await self.write(CTRL, mode | flags | START)
+        if mode == MODE_HALF and not int(dut.dut.u_mode.half.value):
+            await self.change_clock(1, flags)
         points = -1
         for _ in range(TRAIN_BOUND // STALL_BOUND):
             if points == len(self.trace):
@@ -266,10 +280,25 @@ class Bench:
         await self.write(CTRL, MODE_IDLE | mode_flags)
         await self.wait_idle()
 
+    async def change_clock(self, slow, flags=PRBS_ON, mode=None):
+        """A rate change parks the slice: switch ck2g, then write clock-ready."""
+        dut = self.dut
+        await self.wait_until(lambda: dut.dut.u_mode.parked.value == 1,
+                              "the slice did not park for its rate change")
+        dut.slow_clock.value = slow
+        self.set_path(bool(slow))
+        await ClockCycles(dut.clk_out, 2)
+        await self.write(CTRL, (MODE_HALF if slow else MODE_FULL) | flags | CLOCK_READY)
+
     async def resume(self, mode):
-        """Leave idle; returns the clk cycles to the end of the resume sequence."""
+        """Leave idle; returns the clk cycles to the end of the resume sequence. A new rate
+        parks first, and ck2g is switched before clock-ready is written."""
+        dut = self.dut
         await self.write(CTRL, mode | PRBS_ON)
-        await ClockCycles(self.dut.clk_out, 2)
+        await ClockCycles(dut.clk_out, 2)
+        if (mode == MODE_HALF) != bool(int(dut.dut.u_mode.half.value)) or \
+                int(dut.dut.u_mode.parked.value):
+            await self.change_clock(int(mode == MODE_HALF))
         cycles = await self.wait_running()
         await self.wait_checked()
         return cycles
@@ -773,30 +802,32 @@ async def rate_and_idle_phase2(dut):
 
 
 async def start_with_mode_case(dut, mode, flags):
-    """A start and a mode change in one CTRL word from 8.0 Gb/s: the training comes first."""
+    """A start and a mode change in one CTRL word from 8.0 Gb/s: with idle the training comes
+    first; with half rate the slice parks, and trains at 4.0 Gb/s after clock-ready."""
     bench = Bench(dut, corner_params("tt"))
     failures = []
     try:
         await bench.reset()
         status = await bench.train(mode, flags)
         check(status & ST_DONE and not status & ERRORS, f"training status 0x{status:04x}", failures)
-        check(bench.at_done == {"running": 1, "half": 0},
-              f"the training ended with the slice at {bench.at_done}, not running at 8.0 Gb/s",
+        expected_at_done = {"running": 1, "half": int(mode == MODE_HALF)}
+        check(bench.at_done == expected_at_done,
+              f"the training ended with the slice at {bench.at_done}, not {expected_at_done}",
               failures)
 
-        # THEN THE MODE CHANGE
-        await bench.wait_idle()
-        if mode == MODE_HALF:
-            dut.slow_clock.value = 1
-            await bench.wait_running()
+        # THEN THE MODE
+        if mode == MODE_IDLE:
+            await bench.wait_idle()
         status = await bench.read(STATUS)
         expected = ST_IDLE if mode == MODE_IDLE else ST_HALF
-        check(status & expected, f"status 0x{status:04x} after the mode change", failures)
+        check(status & expected and not status & ST_PARKED,
+              f"status 0x{status:04x} after the mode change", failures)
         check(dut.zq_en.value == 0, "zq_en high after the training", failures)
         full, half = await bench.read(CODES_FULL), await bench.read(CODES_HALF)
-        check(full & CODE_VALID and not half & CODE_VALID,
-              f"code sets 0x{full:04x} (8.0 Gb/s) and 0x{half:04x} (4.0 Gb/s): only the 8.0 Gb/s "
-              "set should be trained", failures)
+        trained, other = (full, half) if mode == MODE_IDLE else (half, full)
+        check(trained & CODE_VALID and not other & CODE_VALID,
+              f"code sets 0x{full:04x} (8.0 Gb/s) and 0x{half:04x} (4.0 Gb/s): only the "
+              f"{'8.0' if mode == MODE_IDLE else '4.0'} Gb/s set should be trained", failures)
         trainings = (await bench.read(COUNT)) & 0xFF
         check(trainings == 1, f"{trainings} trainings counted", failures)
     finally:

@@ -16,6 +16,10 @@ module tb_top #(
   logic [1:0]        pcode_set = 2'd1, ncode_set = 2'd1;
   integer            strobe_offset_ps = 0;     // strobe and data later against ck2g
   integer            dqsrx_valid_ps = 0;       // dqsrx's valid time after its enable rises
+  integer            path_ps = 0;              // strobe path at code 0 beyond the first 100 ps
+  integer            postamble = 2;            // strobe edges after a run's last burst
+  integer            drift_ps = 0;             // strobe drift after training
+  logic              read_req = 1'b0;
   logic [8+BATCH*16*NDQ-1:0] rx_in = '0;       // {first word number, BATCH words of decisions}
 
   // DUT
@@ -30,6 +34,7 @@ module tb_top #(
   logic [1:0]        pcode = '0, ncode = '0;
   logic              clk_r = 1'b0, clk_f = 1'b0;
   logic [NDQ-1:0]    rx_r = '0, rx_f = '0;
+  logic              read_cmd;
 
   dq_ctrl #(.NDQ(NDQ)) dut (.*);
 
@@ -45,7 +50,8 @@ module tb_top #(
     end
 
   // TX CAPTURE
-  // ser4 idles high with ser_en low, the POD idle level.
+  // ser4 idles high with ser_en low, the POD idle level. A word's last nibble is on d while the
+  // logic's phase is 2, so the words collected here are the logic's own.
   logic [31:0]       ck_count = 0;
   logic [16*NDQ-1:0] tx_accumulate, tx_word = '1;
   logic [31:0]       tx_number = 0;
@@ -54,17 +60,50 @@ module tb_top #(
   always @(posedge ck2g) begin
     for (int k = 0; k < NDQ; k++)
       tx_accumulate[16*k +: 16] = {ser_en && oe ? d[4*k +: 4] : 4'hF, tx_accumulate[16*k+4 +: 12]};
-    if (ck_count % 4 == 3) begin
+    if (dut.phase == 2'd2) begin
       tx_word   <= tx_accumulate;
       tx_number <= ck_count / 4;
     end
-    tx_tick  <= ck_count % 4 == 3;
+    tx_tick  <= dut.phase == 2'd2;
     ck_count <= ck_count + 1;
   end
 
+  // MEMORY
+  // Each read returns one tagged TX word, AHEAD words older than its command, as a burst that
+  // starts RL_MEMORY ck2g cycles after the command. A run's DQS toggles PREAMBLE edges ahead of
+  // its first burst and postamble edges after its last; seamless reads (BL/2 apart) add no
+  // preamble. Edge k of a burst plays the model's decision of edge k - PREAMBLE of its word in
+  // the TX stream, so that the strobe path at the code (the UI by which a strobe edge trails the
+  // DQ bit it samples) is the model's own.
+  localparam int RL_MEMORY = 6;
+  localparam int PREAMBLE  = 8;
+  localparam int SLOTS     = 256;
+
+  logic              slot_edge [SLOTS];
+  integer            slot_index [SLOTS];      // decision number: 16 x word number + bit
+  integer            last_read = -100;
+
+  initial for (int s = 0; s < SLOTS; s++) begin
+    slot_edge[s]  = 1'b0;
+    slot_index[s] = 0;
+  end
+
+  always @(posedge ck2g)
+    if (read_cmd) begin
+      integer first, tag;
+      first = 4 * (ck_count + RL_MEMORY);
+      tag   = ck_count / 4 - AHEAD;
+      for (int k = ck_count - last_read == 4 ? PREAMBLE : 0; k < PREAMBLE + 16 + postamble; k++)
+      begin
+        slot_edge[(first + k) % SLOTS]  = 1'b1;
+        slot_index[(first + k) % SLOTS] = 16 * tag + k - PREAMBLE;
+      end
+      last_read = ck_count;
+    end
+
   // STROBE AND SLICER PLAY-BACK
-  // Four strobe slots follow each ck2g edge, one UI apart, delayed by the strobe code. Slot s
-  // plays decision s mod 16 of word s / 16 - AHEAD; even slots are clk_r edges, odd ones clk_f.
+  // Four strobe slots follow each ck2g edge, one UI apart, delayed by the strobe path and code.
+  // Even slots are clk_r edges, odd ones clk_f, and a slot carries an edge only inside a burst.
   logic [16*NDQ-1:0] decisions [32];
   integer            slot = -1;
   integer            ui_ps, phase_ps;
@@ -86,28 +125,32 @@ module tb_top #(
 
   always @(posedge ck2g) begin
     ui_ps    = slow_clock ? 250 : 125;
-    phase_ps = 100 + strobe_offset_ps + dly_code * (dly_half ? 2 : 1);
+    phase_ps = 100 + path_ps + drift_ps + strobe_offset_ps + dly_code * (dly_half ? 2 : 1);
     for (int k = 0; k < 4; k++) slot <= #(phase_ps + k * ui_ps) 4 * ck_count + k;
   end
 
   always @(slot) begin
-    logic [16*NDQ-1:0] word;
-    word = decisions[(slot / 16 + 32 - AHEAD) % 32];
+    logic [NDQ-1:0] level;
+    integer         s;
+    s = slot % SLOTS;
+    for (int k = 0; k < NDQ; k++)
+      level[k] = decisions[(slot_index[s] / 16) % 32][16*k + slot_index[s] % 16];
     if (slot % 2 == 0) begin
       clk_f = 1'b0;
       on_f  = strobe_valid && $time - dqsrx_rise >= dqsrx_valid_ps;
-      if (on_r) begin
+      if (on_r && slot_edge[s]) begin
         clk_r = 1'b1;
-        for (int k = 0; k < NDQ; k++) rx_r[k] <= #30 word[16*k + slot % 16];
+        rx_r <= #30 level;
       end
     end else begin
       clk_r = 1'b0;
       on_r  = strobe_valid && $time - dqsrx_rise >= dqsrx_valid_ps;
-      if (on_f) begin
+      if (on_f && slot_edge[s]) begin
         clk_f = 1'b1;
-        for (int k = 0; k < NDQ; k++) rx_f[k] <= #30 word[16*k + slot % 16];
+        rx_f <= #30 level;
       end
     end
+    slot_edge[s] = 1'b0;
   end
 
 endmodule
