@@ -24,13 +24,15 @@ set_timing_derate -late 1.05
 # PORT ELECTRICALS
 set word_inputs [get_ports {reg_addr* reg_wdata* reg_we}]
 set word_outputs [get_ports {reg_rdata* ser_en oe vgp* vgn* zpu* zpd* odt_en zq_en zq_sel zq_swap
-  pvt_en dqsrx_en dly_en dly_half dly_code* vref_code* train_done train_error}]
+  pvt_en dqsrx_en dly_half dly_code* vref_code* train_done train_error}]
+set read_outputs [get_ports {dly_en read_cmd}]
 set analog_clocks [get_ports {clk_out zq_clk pvt_clk}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2 [get_ports {d[*]}]
 set_load 4 $word_outputs
 set_load 4 $analog_clocks
+set_load 4 $read_outputs
 
 # SERIALISER DATA
 # ser4 takes d[3:0] on ck270 (75 ps setup, 155 ps hold), which holds d still from 300 ps after ck0
@@ -58,6 +60,14 @@ set_output_delay -clock clk -min 0 $word_outputs
 set_output_delay -clock ck2g -max 100 $analog_clocks
 set_output_delay -clock ck2g -min 0 $analog_clocks
 
+# READ COMMANDS AND THE STROBE GATE
+# Reads are taken and issued on ck2g, and the gate opens a whole ck2g cycle ahead of a run's
+# first strobe edge, so both hold the budget of the analog clocks.
+set_input_delay -clock ck2g -max 200 [get_ports read_req]
+set_input_delay -clock ck2g -min 50 [get_ports read_req]
+set_output_delay -clock ck2g -max 100 $read_outputs
+set_output_delay -clock ck2g -min 0 $read_outputs
+
 # WORD HAND-OFF
 # The gearbox takes each word at phase 1, two ck2g cycles after the word clock edge that launches it.
 set gearbox_loads [get_pins {u_txgear.byte_now*/D u_txgear.byte_high*/D u_txgear.sent_position*/D}]
@@ -74,14 +84,19 @@ set_false_path -from [get_ports {rst_n zq_cmp pcode* ncode*}]
 # removal check against gclk.
 set_false_path -from [get_cells -filter "ref_name =~ DFF*" {u_clocks.sync_clk?1?*}] -to [get_clocks gclk]
 
-# The strobe domain's reset is pulsed from gclk while the strobe gate is closed and released
-# through two flops on clk_r once the strobe runs again (the write side's copy of the second is
-# set where it is cleared), so it has no recovery check to meet.
-set_false_path -to [get_pins {u_rxpath.rst_sync*/RESETN u_rxpath.rst_w*/SETN}]
+# The strobe domain's run reset and the FIFO's pointer clear are pulsed while the strobe gate is
+# closed and end before it opens, so neither has a recovery check to meet against the strobe.
+set_false_path -to [get_pins {u_rxpath.rst_w*/SETN u_rxpath.wbin*/RESETN u_rxpath.wbin*/SETN
+  u_rxpath.wgray*/RESETN u_rxpath.wgray*/SETN}]
 
 # STROBE CROSSINGS
-# The FIFO crosses from the strobe into gclk on a gray pointer that moves a strobe cycle after its
-# entry is written, and an entry is read at least two gclk cycles after its pointer arrives. The
-# crossings are held to one ck2g period, with no hold check.
+# The FIFO crosses from the strobe into gclk on a gray pointer that moves half a strobe cycle
+# before its entry is written, and an entry is read at least two gclk cycles after its pointer
+# arrives. The
+# crossings are held to one ck2g period, with no hold check. Into the strobe domain go the run's
+# gray-coded burst count, through two flops on clk_r and read at least eight strobe edges after
+# it moves, and the framing set-up, which changes only while the gate is closed: neither has a
+# path to time.
+set_false_path -from [get_clocks {gck2g gclk}] -to [get_clocks {clk_r clk_f}]
 set_max_delay 500 -ignore_clock_latency -from [get_clocks {clk_r clk_f}] -to [get_clocks gclk]
 set_false_path -hold -from [get_clocks {clk_r clk_f}] -to [get_clocks gclk]

@@ -71,6 +71,7 @@ class ByteLane:
         p = validate_params(params)
         self.params = p
         self.dead = False
+        self.strobe_drift_s = 0.0   # the strobe path's move since training (s), from the drift tables
         self.rng = np.random.default_rng(seed)
 
         # RATE
@@ -206,6 +207,7 @@ class ByteLane:
                              f"got {dly_code!r}")
         i = np.arange(n)
         return (self.t_launch + i * self.ui + self.t_channel + self.t_pad_to_clk[dly_code]
+                + self.strobe_drift_s
                 + (i % 2) * self.t_rf_err)
 
     def decide(self, tx_bits, vref_code, dly_code, tx_codes=None):

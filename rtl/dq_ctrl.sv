@@ -52,7 +52,7 @@ module dq_ctrl #(
   logic        prbs_en, host_reads, start_pulse, inject_pulse, clear_pulse, clock_ready_pulse;
   logic [7:0]  dqsrx_wait, settle_wait, lock_timeout, rx_timeout;
   logic [3:0]  zq_bound, min_pass, strobe_step, vref_step, count_words;
-  logic        write_zq, write_pvt, write_full, write_half;
+  logic        write_zq, write_pvt, write_full, write_half, write_read;
   logic [15:0] status;
 
   // mode control
@@ -118,7 +118,7 @@ module dq_ctrl #(
     .mode, .prbs_en, .host_reads, .start_pulse, .inject_pulse, .clear_pulse, .clock_ready_pulse,
     .dqsrx_wait, .settle_wait,
     .lock_timeout, .rx_timeout, .zq_bound, .min_pass, .strobe_step, .vref_step, .count_words,
-    .write_zq, .write_pvt, .write_full, .write_half,
+    .write_zq, .write_pvt, .write_full, .write_half, .write_read,
     .status,
     .zq_word({2'b00, zpd_code, 2'b00, zpu_code}),
     .zq_trip_pu({2'b00, trip_pu[1], 2'b00, trip_pu[0]}),
@@ -128,7 +128,7 @@ module dq_ctrl #(
     .prbs_errors(error_total), .prbs_words(word_total),
     .latency({1'b0, latency_ref, 1'b0, latency}),
     .counts({resume_count, train_count}),
-    .read_gate({4'd0, word_skip, 4'd0, gate_latency})
+    .read_gate({half, 3'd0, word_skip, 4'd0, gate_latency})
   );
 
   dq_mode u_mode (
@@ -165,7 +165,7 @@ module dq_ctrl #(
   dq_train u_train (
     .clk(gclk), .rst_n(rst_clk_n), .start(train_start), .half, .prbs_en,
     .resume_check(resume_check_on), .lock_timeout, .settle_wait,
-    .write_full, .write_half, .wdata(reg_wdata),
+    .write_full, .write_half, .write_read, .wdata(reg_wdata),
     .zq_start, .zq_done, .pvt_start, .pvt_done, .centre_start, .centre_done,
     .centre_no_eye(no_eye),
     .centre_vref, .centre_dly, .all_locked, .gate_closed, .latency_measure, .latency_done,

@@ -35,6 +35,7 @@ module dq_regs
   output logic        write_pvt,
   output logic        write_full,
   output logic        write_half,
+  output logic        write_read,
 
   // read back
   input  logic [15:0] status,
@@ -58,6 +59,7 @@ module dq_regs
   assign write_pvt  = reg_we && reg_addr == A_PVT;
   assign write_full = reg_we && reg_addr == A_CODES_FULL;
   assign write_half = reg_we && reg_addr == A_CODES_HALF;
+  assign write_read = reg_we && reg_addr == A_READ;
 
   // ALWAYS-ON FIELDS
   always_ff @(posedge clk or negedge rst_n)

@@ -86,8 +86,9 @@ module dq_rxpath #(
   // A word is written while the run has bursts left: the ck2g side's gray count of the run's
   // bursts against the words written. The postamble's edges after the last word write nothing.
   // Entry i is clocked only by the falling strobe edge that writes it, half a cycle after the
-  // shift moved, and the pointer's gray copy moves a strobe cycle later, so a reader that sees it
-  // finds the entry settled.
+  // shift moved. The pointer moves on the rising edge before, so that a run needs no strobe edge
+  // after its last word: the reader sees the pointer through two flops of its own, nanoseconds
+  // after the entry has settled.
   always_ff @(posedge clk_r) begin
     burst_meta <= burst_gray;
     burst_sync <= burst_meta;
@@ -116,9 +117,9 @@ module dq_rxpath #(
     if (pointer_clear) begin
       wbin  <= '0;
       wgray <= '0;
-    end else begin
-      if (|entry_write) wbin <= wbin_inc;
-      wgray <= to_gray(wbin);
+    end else if (|entry_write) begin
+      wbin  <= wbin_inc;
+      wgray <= to_gray(wbin_inc);
     end
 
   // The increment has no enable and no reset: wbin moves once a word, so wbin_inc has settled

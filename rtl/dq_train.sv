@@ -12,6 +12,7 @@ module dq_train
   input  logic [7:0]  settle_wait,
   input  logic        write_full,      // host override of a code set
   input  logic        write_half,
+  input  logic        write_read,      // host override of a rate's gate latency and skip
   input  logic [15:0] wdata,
 
   // parts of the sequence
@@ -127,6 +128,12 @@ module dq_train
       gate_start      <= 1'b0;
       if (start)        start_pending  <= 1'b1;
       if (resume_check) resume_pending <= 1'b1;
+      // The gate latency and skip take effect at the next run, so the host writes them with its
+      // reads stopped.
+      if (write_read) begin
+        if (wdata[15]) {set_half.gate, set_half.skip} <= {wdata[3:0], wdata[11:8]};
+        else           {set_full.gate, set_full.skip} <= {wdata[3:0], wdata[11:8]};
+      end
       if (write_full || write_half) begin
         override_pending <= 1'b1;
         override_half    <= write_half;

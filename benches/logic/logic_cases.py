@@ -90,6 +90,7 @@ class Bench:
         self.at_done = {}
         self.tasks = []
         self.tx_words = {}           # TX word number: bits (NDQ x 16), the tags of the reads
+        self.drift_ps = 0.0
 
     def lane(self, half):
         """The model at 8.0 or 4.0 Gb/s, built when first needed."""
@@ -97,12 +98,21 @@ class Bench:
             self.lanes[half] = ByteLane(self.params, seed=SEED, rate_gbps=4.0 if half else 8.0,
                                         zq_resistor=self.zq_resistor)
             self.lanes[half].dead = self.dead
+            self.lanes[half].strobe_drift_s = self.drift_ps * 1e-12
         return self.lanes[half]
 
     def set_zq_resistor(self, ohm):
         self.zq_resistor = ohm
         for lane in self.lanes.values():
             lane.zq_resistor = ohm
+
+    def set_drift(self, ps):
+        """The strobe path moved by ps since training: in the model's sampling and in the
+        play-back's timing alike."""
+        self.drift_ps = ps
+        self.dut.drift_ps.value = int(round(ps))
+        for lane in self.lanes.values():
+            lane.strobe_drift_s = ps * 1e-12
 
     def set_dead(self, dead):
         self.dead = dead
@@ -311,6 +321,77 @@ class Bench:
                 return
         raise AssertionError(f"the check after a resume or override ran past {WAKE_BOUND} cycles")
 
+    # ---- HOST READS
+
+    async def collect_words(self, received):
+        rx = self.dut.dut.u_rxpath
+        while True:
+            await RisingEdge(self.dut.dut.gclk)
+            await ReadOnly()
+            if int(rx.valid.value):
+                received.append(int(rx.word.value))
+
+    async def wait_gate_closed(self, extra=8):
+        await self.wait_until(lambda: self.dut.dut.gate_closed.value == 1,
+                              "the read gate did not close")
+        await ClockCycles(self.dut.clk_out, extra)
+
+    async def host_reads(self, mode, gaps, postambles=None, label=""):
+        """Host reads on the command port, each gap ck2g cycles after the request before it.
+        Every word received is compared bit for bit with the TX word its read returned. Returns
+        the failures and the ck2g cycles between the reads as issued."""
+        dut = self.dut
+        failures = []
+        if not int(dut.dut.u_regs.host_reads.value):
+            await self.write(CTRL, mode | PRBS_ON | HOST_READS)
+        await self.wait_gate_closed()
+        first = int(dut.read_count.value)
+        received = []
+        monitor = cocotb.start_soon(self.collect_words(received))
+        for i, gap in enumerate(gaps):
+            for _ in range(gap):
+                await RisingEdge(dut.ck2g)
+            if postambles:
+                dut.postamble.value = postambles[i]
+            dut.read_req.value = 1
+            await RisingEdge(dut.ck2g)
+            dut.read_req.value = 0
+        await ClockCycles(dut.ck2g, 8)
+        await self.wait_gate_closed(16)
+        monitor.cancel()
+        dut.postamble.value = 2
+        count = int(dut.read_count.value) - first
+        tags = [int(dut.read_tag[(first + i) % 256].value) for i in range(count)]
+        cycles = [int(dut.read_cycle[(first + i) % 256].value) for i in range(count)]
+        spacing = list(np.diff(cycles))
+        check(count == len(gaps), f"{label}{count} reads issued for {len(gaps)} requested", failures)
+        check(len(received) == count, f"{label}{len(received)} words received for {count} reads",
+              failures)
+        for n, (tag, word) in enumerate(zip(tags, received)):
+            sent = self.tx_words.get(tag)
+            if sent is None:
+                failures.append(f"{label}read {n}: TX word {tag} not recorded")
+                continue
+            got = np.array([[(word >> (16 * k + j)) & 1 for j in range(16)] for k in range(NDQ)])
+            wrong = int((got != sent).sum())
+            check(wrong == 0, f"{label}read {n} (TX word {tag}): {wrong} bits differ", failures)
+        self.dut._log.info("%sreads at spacings %s: %d words, %d compared", label, spacing,
+                           len(received), min(count, len(received)))
+        return failures, spacing
+
+    async def load_trained(self, corner, mode=MODE_FULL):
+        """A corner's trained codes and read gate, from its training case if it ran, or trained."""
+        if corner in TRAINED and "read" in TRAINED[corner]:
+            await self.write(CTRL, mode | PRBS_ON)
+            await self.write(READ, TRAINED[corner]["read"])
+            await self.write(CODES_FULL, TRAINED[corner]["codes_full"])
+            await self.wait_checked()
+            return 0
+        status = await self.train(mode)
+        TRAINED[corner] = {"codes_full": await self.read(CODES_FULL), "read": await self.read(READ),
+                           **self.codes()}
+        return status & ERRORS
+
     def codes(self):
         dut = self.dut
         return {name: int(getattr(dut, name).value)
@@ -388,7 +469,8 @@ async def training_case(dut, corner):
         check(errors == 0, f"{errors} PRBS errors after training", failures)
         dut._log.info("%s: codes %s, %d PRBS errors in %d bits a DQ", corner, got, errors,
                       16 * PRBS_WORDS_CHECKED)
-        TRAINED[corner] = {"codes_full": await bench.read(CODES_FULL), **got}
+        TRAINED[corner] = {"codes_full": await bench.read(CODES_FULL),
+                           "read": await bench.read(READ), **got}
         write_trace(bench.trace, f"training_trace_{corner}.csv")
         write_codes(got, f"codes_{corner}.json")
     finally:
@@ -726,9 +808,11 @@ async def rate_and_idle_case(dut, release):
             check(not status & ERRORS, f"full-rate training status 0x{status:04x}", failures)
         else:
             await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await bench.write(READ, sets["read_full"])
             await bench.write(CODES_FULL, sets["full"])
             await bench.wait_checked()
         full = bench.codes()
+        read_full = await bench.read(READ)
         errors = await bench.prbs_errors(MODE_FULL)
         check(errors == 0, f"{errors} errors at 8.0 Gb/s before idle", failures)
 
@@ -754,9 +838,11 @@ async def rate_and_idle_case(dut, release):
         if sets is None:
             status = await bench.train(MODE_HALF)
             check(not status & ERRORS, f"half-rate training status 0x{status:04x}", failures)
-            sets = {"full": await bench.read(CODES_FULL), "half": await bench.read(CODES_HALF)}
+            sets = {"full": await bench.read(CODES_FULL), "half": await bench.read(CODES_HALF),
+                    "read_full": read_full, "read_half": await bench.read(READ)}
             TRAINED["rate"] = sets
         else:
+            await bench.write(READ, sets["read_half"])
             await bench.write(CODES_HALF, sets["half"])
             await bench.wait_checked()
         half = bench.codes()
@@ -986,4 +1072,219 @@ async def strobe_phase_step(dut):
         dut.strobe_offset_ps.value = 0
         if bench is not None:
             bench.stop()
+    finish(failures)
+
+
+# READ BURSTS
+# Host reads on the command port after a training, each word compared bit for bit with the TX
+# word that its read returned. Reads that are neither seamless (4 ck2g cycles apart) nor at least
+# MIN_GAP_CYCLES apart are held to that gap.
+SEAMLESS_CYCLES = 4
+MIN_GAP_CYCLES = 14
+
+
+def expected_spacing(gaps):
+    return [gap if gap == SEAMLESS_CYCLES or gap >= MIN_GAP_CYCLES else MIN_GAP_CYCLES
+            for gap in gaps[1:]]
+
+
+async def read_case(dut, gaps, postambles=None, corner="tt"):
+    bench = Bench(dut, corner_params(corner))
+    failures = []
+    try:
+        await bench.reset()
+        errors = await bench.load_trained(corner)
+        check(not errors, f"training errors 0x{errors:04x}", failures)
+        found, spacing = await bench.host_reads(MODE_FULL, gaps, postambles)
+        failures += found
+        check(spacing == expected_spacing(gaps),
+              f"reads issued {spacing} ck2g cycles apart, expected {expected_spacing(gaps)}",
+              failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def read_bursts_quiet(dut):
+    """Four bursts with quiet gaps between them and postambles of 1 and 3 edges."""
+    await read_case(dut, [1, 20, 17, 31], postambles=[1, 3, 1, 3])
+
+
+@cocotb.test()
+async def read_bursts_seamless(dut):
+    """A run of four seamless bursts, a quiet gap, then a run of three."""
+    await read_case(dut, [1, 4, 4, 4, 20, 4, 4], postambles=[3, 3, 3, 3, 1, 1, 1])
+
+
+@cocotb.test()
+async def read_gap_one_cycle(dut):
+    """Reads one port cycle (two tCK) later than seamless: each is held to the minimum gap."""
+    await read_case(dut, [1, 5, 4, 5])
+
+
+@cocotb.test()
+async def read_gap_minimum(dut):
+    """Reads exactly the minimum gap apart, then one a cycle short of it."""
+    await read_case(dut, [1, MIN_GAP_CYCLES, MIN_GAP_CYCLES, MIN_GAP_CYCLES - 1])
+
+
+# FIRST READ AFTER A WAKE
+# The strobe domain's framing is set with the gate closed, so the first burst after a resume is
+# received as every later one: at the slow and fast strobe paths, and after a 45 C step in idle
+# (the strobe path's worst slope at tt, 0.30 ps/C, so 13.5 ps later).
+DRIFT_45C_PS = 0.30 * 45
+
+
+async def first_read_case(dut, corner, drift_ps=0.0):
+    bench = Bench(dut, corner_params(corner))
+    failures = []
+    try:
+        await bench.reset()
+        errors = await bench.load_trained(corner)
+        check(not errors, f"training errors 0x{errors:04x}", failures)
+        before = await bench.read(LATENCY)
+
+        await bench.enter_idle(PRBS_ON | HOST_READS)
+        bench.set_drift(drift_ps)
+        await Timer(IDLE_DWELL_NS, "ns")
+        await bench.write(CTRL, MODE_FULL | PRBS_ON | HOST_READS)
+        await ClockCycles(dut.clk_out, 2)
+        await bench.wait_running()
+        found, _ = await bench.host_reads(MODE_FULL, [1, 4, 20], label="after the wake: ")
+        failures += found
+
+        # the logic's own reads after the host's: the resume compare
+        await bench.write(CTRL, MODE_FULL | PRBS_ON)
+        errors = await bench.prbs_errors(MODE_FULL)
+        status = await bench.read(STATUS)
+        check(errors == 0, f"{errors} PRBS errors after the wake", failures)
+        check(not status & (ST_RETRAIN | ST_TIME_OUT | ST_OVERFLOW),
+              f"status 0x{status:04x} after the wake", failures)
+        check((await bench.read(LATENCY)) >> 8 == before >> 8, "the latency reference moved",
+              failures)
+    finally:
+        bench.set_drift(0.0)
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def first_read_after_wake_ss(dut):
+    await first_read_case(dut, "ss")
+
+
+@cocotb.test()
+async def first_read_after_wake_ff(dut):
+    await first_read_case(dut, "ff")
+
+
+@cocotb.test()
+async def first_read_after_drift(dut):
+    await first_read_case(dut, "tt", DRIFT_45C_PS)
+
+
+# RATE CHANGE WAITING FOR ITS CLOCK
+CLOCK_SWITCH_NS = 1000
+
+
+@cocotb.test()
+async def half_rate_clock_ready(dut):
+    """Half rate written while running at 8.0 Gb/s, ck2g switched 1 us later: the slice parks
+    with the old clock, then resumes at 4.0 Gb/s with no unknown output, no slip and no errors."""
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    outputs = ("d", "ser_en", "oe", "odt_en", "dqsrx_en", "dly_en", "dly_half", "dly_code",
+               "vref_code", "zpu", "zpd", "vgp", "vgn", "read_cmd", "clk_out")
+    try:
+        await bench.reset()
+        sets = TRAINED.get("rate")
+        if sets is None:
+            status = await bench.train(MODE_FULL)
+            check(not status & ERRORS, f"8.0 Gb/s training status 0x{status:04x}", failures)
+            status = await bench.train(MODE_HALF)
+            check(not status & ERRORS, f"4.0 Gb/s training status 0x{status:04x}", failures)
+            sets = {"full": await bench.read(CODES_FULL), "half": await bench.read(CODES_HALF),
+                    "read_half": await bench.read(READ)}
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await bench.change_clock(0)
+            await bench.wait_running()
+            await bench.wait_checked()
+        else:
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await bench.write(CODES_FULL, sets["full"])
+            await bench.wait_checked()
+            await bench.write(CODES_HALF, sets["half"])
+            await bench.write(READ, sets["read_half"])
+        errors = await bench.prbs_errors(MODE_FULL)
+        check(errors == 0, f"{errors} errors at 8.0 Gb/s before the change", failures)
+
+        # WRITTEN, THEN 1 US ON THE OLD CLOCK
+        await bench.write(CTRL, MODE_HALF | PRBS_ON)
+        await Timer(CLOCK_SWITCH_NS, "ns")
+        status = await bench.read(STATUS)
+        check(status & ST_PARKED and status & ST_IDLE,
+              f"status 0x{status:04x} 1 us after the rate change (parked and idle expected)",
+              failures)
+        check(dut.dut.u_mode.gate_en.value == 0 and dut.dqsrx_en.value == 0,
+              "the slice woke before clock-ready", failures)
+
+        # CLOCK-READY
+        dut.slow_clock.value = 1
+        bench.set_path(True)
+        await ClockCycles(dut.clk_out, 4)
+        await bench.write(CTRL, MODE_HALF | PRBS_ON | CLOCK_READY)
+        await ClockCycles(dut.clk_out, 2)
+        await bench.wait_running()
+        await bench.wait_checked()
+        unknown = [name for name in outputs if not getattr(dut, name).value.is_resolvable]
+        check(not unknown, f"unknown bits on {unknown} after the wake", failures)
+        errors = await bench.prbs_errors(MODE_HALF)
+        status = await bench.read(STATUS)
+        check(errors == 0, f"{errors} errors at 4.0 Gb/s after clock-ready", failures)
+        check(not status & (ST_RETRAIN | ST_TIME_OUT | ST_OVERFLOW | ST_PARKED),
+              f"status 0x{status:04x} at 4.0 Gb/s", failures)
+        check(dut.dly_half.value == 1, "dly_half low at half rate", failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+# DRIFT IN IDLE AT SS
+# The datasheet's resume row holds for supply steps of -12.7 to +13.7 mV at ss, from the drift
+# tables (-0.90 ps/mV at ss's trained code). A rise of 13 mV in idle moves the strobe 11.7 ps
+# earlier and the resume must pass; a rise of 35 mV moves it 31.5 ps, past the trained margin,
+# and the resume must set the retrain bit.
+SS_PS_PER_MV = -0.90
+DRIFT_STEPS_MV = ((13.0, False), (35.0, True))
+
+
+@cocotb.test()
+async def resume_drift_ss(dut):
+    bench = Bench(dut, corner_params("ss"))
+    failures = []
+    try:
+        await bench.reset()
+        errors = await bench.load_trained("ss")
+        check(not errors, f"training errors 0x{errors:04x}", failures)
+        for step_mv, retrain in DRIFT_STEPS_MV:
+            await bench.enter_idle()
+            bench.set_drift(SS_PS_PER_MV * step_mv)
+            await Timer(IDLE_DWELL_NS, "ns")
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await ClockCycles(dut.clk_out, 2)
+            await bench.wait_running()
+            await bench.wait_checked()
+            status = await bench.read(STATUS)
+            dut._log.info("resume after +%.0f mV in idle (strobe %+.1f ps): status 0x%04x",
+                          step_mv, SS_PS_PER_MV * step_mv, status)
+            check(bool(status & ST_RETRAIN) == retrain,
+                  f"+{step_mv:.0f} mV: retrain bit {'clear' if retrain else 'set'} "
+                  f"(status 0x{status:04x})", failures)
+            if not retrain:
+                errors = await bench.prbs_errors(MODE_FULL)
+                check(errors == 0, f"+{step_mv:.0f} mV: {errors} PRBS errors", failures)
+    finally:
+        bench.set_drift(0.0)
+        bench.stop()
     finish(failures)

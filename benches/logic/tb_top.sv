@@ -19,6 +19,8 @@ module tb_top #(
   integer            path_ps = 0;              // strobe path at code 0 beyond the first 100 ps
   integer            postamble = 2;            // strobe edges after a run's last burst
   integer            drift_ps = 0;             // strobe drift after training
+  integer            ahead = AHEAD;            // play-back depth: a read returns the TX word this
+                                               // many words older than its command
   logic              read_req = 1'b0;
   logic [8+BATCH*16*NDQ-1:0] rx_in = '0;       // {first word number, BATCH words of decisions}
 
@@ -69,7 +71,7 @@ module tb_top #(
   end
 
   // MEMORY
-  // Each read returns one tagged TX word, AHEAD words older than its command, as a burst that
+  // Each read returns one tagged TX word, ahead words older than its command, as a burst that
   // starts RL_MEMORY ck2g cycles after the command. A run's DQS toggles PREAMBLE edges ahead of
   // its first burst and postamble edges after its last; seamless reads (BL/2 apart) add no
   // preamble. Edge k of a burst plays the model's decision of edge k - PREAMBLE of its word in
@@ -82,6 +84,9 @@ module tb_top #(
   logic              slot_edge [SLOTS];
   integer            slot_index [SLOTS];      // decision number: 16 x word number + bit
   integer            last_read = -100;
+  integer            read_count = 0;          // reads taken, and the tag and cycle of each
+  integer            read_tag [256];
+  integer            read_cycle [256];
 
   initial for (int s = 0; s < SLOTS; s++) begin
     slot_edge[s]  = 1'b0;
@@ -92,13 +97,16 @@ module tb_top #(
     if (read_cmd) begin
       integer first, tag;
       first = 4 * (ck_count + RL_MEMORY);
-      tag   = ck_count / 4 - AHEAD;
+      tag   = ck_count / 4 - ahead;
       for (int k = ck_count - last_read == 4 ? PREAMBLE : 0; k < PREAMBLE + 16 + postamble; k++)
       begin
         slot_edge[(first + k) % SLOTS]  = 1'b1;
         slot_index[(first + k) % SLOTS] = 16 * tag + k - PREAMBLE;
       end
       last_read = ck_count;
+      read_tag[read_count % 256]   = tag;
+      read_cycle[read_count % 256] = ck_count;
+      read_count = read_count + 1;
     end
 
   // STROBE AND SLICER PLAY-BACK
