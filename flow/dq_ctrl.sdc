@@ -74,6 +74,12 @@ set gearbox_loads [get_pins {u_txgear.byte_now*/D u_txgear.byte_high*/D u_txgear
 set_multicycle_path -setup 2 -from [get_clocks gclk] -to $gearbox_loads
 set_multicycle_path -hold 1 -from [get_clocks gclk] -to $gearbox_loads
 
+# half reaches the root's own flop from the always-on word clock. It changes only in idle, with
+# the gated clocks stopped and at least four word clocks before any use, so it has two ck2g
+# cycles.
+set_multicycle_path -setup 2 -from [get_clocks clk] -to [get_pins {u_clocks.half_ck*/D}]
+set_multicycle_path -hold 1 -from [get_clocks clk] -to [get_pins {u_clocks.half_ck*/D}]
+
 # ASYNCHRONOUS INPUTS
 # rst_n is released through two-flop synchronisers on ck2g and clk, and the comparator and detector
 # codes pass two flops before use, so none of them has a path to time.

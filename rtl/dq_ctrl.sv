@@ -58,7 +58,7 @@ module dq_ctrl #(
   // mode control
   logic       gate_en, half, tx_on, strobe_open, fifo_reset, resume_check, running, idle;
   logic       resume_check_on;
-  logic       start_refused, parked, train_start;
+  logic       start_refused, parked, train_start, host_reads_q;
   logic [7:0] resume_count;
 
   // ZQ and PVT
@@ -89,7 +89,9 @@ module dq_ctrl #(
   logic [16*NDQ-1:0] tx_word, rx_word;
   logic [6:0]        word_position, sent_position, state0;
   logic              rx_valid, overflow;
-  logic              stream, gate_closed, run_reset;
+  logic              stream, gate_closed, run_reset, gate_open, read_issue, read_req_q;
+  logic              closed_clk, closed_gclk;   // gate_closed on the word clocks
+  logic              rst_read_n;                // the read gate's own reset release
   logic [3:0]        burst_gray;
   logic [NDQ-1:0]    locked;
   logic              all_locked, checked;
@@ -105,7 +107,13 @@ module dq_ctrl #(
   // REGISTERS AND MODE
   // The mode's resume check pulse counts as waking, so the status stays waking from the idle exit
   // until the checker has locked and compared its latency.
-  assign resume_check_on = resume_check && prbs_en;
+  // Leaving host reads restarts the checker and its latency compare, as a resume does, because
+  // the checker saw unrelated words.
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) host_reads_q <= 1'b0;
+    else            host_reads_q <= host_reads;
+
+  assign resume_check_on = (resume_check || (host_reads_q && !host_reads && running)) && prbs_en;
 
   assign status = {parked, start_refused, half, overflow, latency_slip,
                    (!running && !idle) || resume_check_on || (train_active && !train_busy), idle,
@@ -133,7 +141,7 @@ module dq_ctrl #(
 
   dq_mode u_mode (
     .clk, .rst_n(rst_clk_n), .mode, .train_active, .start(start_pulse),
-    .clock_ready(clock_ready_pulse), .gate_closed, .dqsrx_wait,
+    .clock_ready(clock_ready_pulse), .gate_closed(closed_clk), .dqsrx_wait,
     .gate_en, .half, .tx_on, .odt_en, .dqsrx_en, .strobe_open, .fifo_reset, .resume_check,
     .train_start, .running, .idle, .parked, .start_refused, .resume_count
   );
@@ -156,7 +164,8 @@ module dq_ctrl #(
     .clk(gclk), .rst_n(rst_clk_n), .start(centre_start),
     .vref_initial(set_vref), .dly_initial(set_dly),
     .min_pass, .strobe_step, .half, .vref_step, .count_words, .settle_wait, .lock_timeout,
-    .rx_timeout, .rx_valid, .all_locked, .checked, .gate_closed, .errors(word_errors),
+    .rx_timeout, .rx_valid, .all_locked, .checked, .gate_closed(closed_gclk),
+    .errors(word_errors),
     .checker_restart(centre_restart), .strobe_gate(centre_gate),
     .vref_code(centre_vref), .dly_code(centre_dly), .busy(), .done(centre_done), .no_eye,
     .rx_time_out, .point_done, .point_scan, .point_errors, .point_pass
@@ -168,7 +177,8 @@ module dq_ctrl #(
     .write_full, .write_half, .write_read, .wdata(reg_wdata),
     .zq_start, .zq_done, .pvt_start, .pvt_done, .centre_start, .centre_done,
     .centre_no_eye(no_eye),
-    .centre_vref, .centre_dly, .all_locked, .gate_closed, .latency_measure, .latency_done,
+    .centre_vref, .centre_dly, .all_locked, .gate_closed(closed_gclk), .latency_measure,
+    .latency_done,
     .latency, .gate_start, .gate_done, .gate_fail, .gate_trial_latency, .gate_trial_skip,
     .checker_restart(train_restart), .strobe_gate(train_gate), .centring, .busy(train_busy),
     .active(train_active),
@@ -178,7 +188,8 @@ module dq_ctrl #(
   );
 
   dq_gatetrain #(.NDQ(NDQ)) u_gatetrain (
-    .clk(gclk), .rst_n(rst_clk_n), .start(gate_start), .settle_wait, .gate_closed, .rx_valid,
+    .clk(gclk), .rst_n(rst_clk_n), .start(gate_start), .settle_wait, .gate_closed(closed_gclk),
+    .rx_valid,
     .rx_word, .marker(gate_marker), .once(gate_once), .use_trial(gate_trial),
     .trial_latency(gate_trial_latency), .trial_skip(gate_trial_skip), .busy(gate_busy),
     .done(gate_done), .fail(gate_fail)
@@ -203,10 +214,39 @@ module dq_ctrl #(
                   && (train_active || (prbs_en && !host_reads));
 
   dq_readgate u_readgate (
-    .ck2g(gck2g), .rst_n(rst_ck_n), .read_req, .stream, .once(gate_once), .phase,
-    .gate_latency(gate_trial ? gate_trial_latency : gate_latency), .read_cmd, .dly_en,
-    .run_reset, .burst_gray, .closed(gate_closed)
+    .ck2g(gck2g), .rst_n(rst_read_n), .read_req(read_req_q), .stream, .once(gate_once), .phase,
+    .gate_latency(gate_trial ? gate_trial_latency : gate_latency), .read_cmd(read_issue),
+    .dly_en(gate_open), .run_reset, .burst_gray, .closed(gate_closed)
   );
+
+  // The read side's reset is released through a flop of its own, so that the root's reset net
+  // keeps its size (with the read gate on it, phase missed recovery by 19 ps at slow).
+  always_ff @(posedge ck2g or negedge rst_ck_n)
+    if (!rst_ck_n) rst_read_n <= 1'b0;
+    else           rst_read_n <= 1'b1;
+
+  // The command port, the gate and the command to the memory sit on ungated ck2g beside the
+  // root, like d: the gated tree's insertion delay left the outputs 34 ps late at slow and the
+  // port's input 43 ps short of hold.
+  always_ff @(posedge ck2g or negedge rst_read_n)
+    if (!rst_read_n) begin
+      read_req_q <= 1'b0;
+      read_cmd   <= 1'b0;
+      dly_en     <= 1'b0;
+    end else begin
+      read_req_q <= read_req;
+      read_cmd   <= read_issue;
+      dly_en     <= gate_open;
+    end
+
+  // Each word clock takes the gate's state through a flop of its own.
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) closed_clk <= 1'b1;
+    else            closed_clk <= gate_closed;
+
+  always_ff @(posedge gclk or negedge rst_clk_n)
+    if (!rst_clk_n) closed_gclk <= 1'b1;
+    else            closed_gclk <= gate_closed;
 
   // DATA PATH
   dq_prbs_gen #(.NDQ(NDQ)) u_gen (

@@ -37,11 +37,12 @@ module dq_mode (
 
   state_t     state;
   logic [7:0] count;
-  logic       want_idle, want_half, rate_change, start_after;
+  logic       want_idle, want_half, rate_change, start_after, start_held;
 
   assign want_idle = mode[1];
   assign want_half = mode == 2'd1;
   assign rate_change = !want_idle && want_half != half;
+  assign train_start = (start && state == RUN && !rate_change) || start_held;
   assign running   = state == RUN;
   assign idle      = state == IDLE;
 
@@ -59,12 +60,12 @@ module dq_mode (
       resume_check <= 1'b0;
       start_refused <= 1'b0;
       resume_count <= '0;
-      train_start  <= 1'b0;
+      start_held   <= 1'b0;
       parked       <= 1'b0;
       start_after  <= 1'b0;
     end else begin
       resume_check <= 1'b0;
-      train_start  <= 1'b0;
+      start_held   <= 1'b0;
       count        <= count + 8'd1;
       if (start) start_refused <= state != RUN;
       case (state)
@@ -74,7 +75,6 @@ module dq_mode (
         RUN: begin
           count <= '0;
           if (start && rate_change) start_after <= 1'b1;
-          train_start <= start && !rate_change;
           if (rate_change && !train_active) state <= STOP_STROBE;
           else if (want_idle && !train_active && !start) state <= STOP_STROBE;
         end
@@ -166,7 +166,7 @@ module dq_mode (
 
         WAKE_CHECK: begin
           resume_check <= !start_after;
-          train_start  <= start_after;
+          start_held   <= start_after;
           start_after  <= 1'b0;
           resume_count <= resume_count + 8'd1;
           state        <= RUN;

@@ -2,7 +2,7 @@
 module dq_readgate (
   input  logic       ck2g,            // gck2g, stopped in idle
   input  logic       rst_n,           // ck2g domain
-  input  logic       read_req,        // host read, one ck2g cycle a command
+  input  logic       read_req,        // host read, one ck2g cycle a command; three can wait
   input  logic       stream,          // gclk domain: back-to-back reads while high
   input  logic       once,            // gclk domain: one read (gate training)
   input  logic [1:0] phase,           // word phase; stream reads start at phase 0
@@ -24,7 +24,12 @@ module dq_readgate (
   logic [3:0]  close_count;
   logic [1:0]  reset_count;
   logic [3:0]  burst_count;
-  logic        once_q, pending, want, issue, seamless, gap_ok, stream_ok, at_gate, in_run;
+  logic [1:0]  pending;               // host commands held for their gap
+  logic        read_req_q, once_q, once_seen, stream_q, request, want, host_issue, issue;
+  logic        seamless, gap_ok;
+  logic [1:0]  phase_q;
+  logic        stream_ok, at_gate, in_run, no_command;
+  logic [3:0]  latency_q;
 
   function automatic logic [3:0] to_gray(input logic [3:0] b);
     return b ^ (b >> 1);
@@ -35,32 +40,46 @@ module dq_readgate (
   // gap is met, so that the previous run's gate has closed and its reset has ended first.
   assign seamless  = since == SEAMLESS;
   assign gap_ok    = since >= MIN_GAP;
-  assign stream_ok = seamless || (gap_ok && phase == 2'd0);
-  assign want      = pending || read_req || (once && !once_q);
-  assign issue     = (want && (seamless || gap_ok)) || (stream && stream_ok);
+  assign stream_ok = seamless || (gap_ok && phase_q == 2'd0);
+  assign request    = read_req_q || (once_q && !once_seen);
+  assign want       = pending != '0 || request;
+  assign host_issue = want && (seamless || gap_ok);
+  assign issue      = host_issue || (stream_q && stream_ok);
 
   always_ff @(posedge ck2g or negedge rst_n)
     if (!rst_n) begin
       since    <= 5'd31;
-      pending  <= 1'b0;
-      once_q   <= 1'b0;
-      read_cmd <= 1'b0;
+      pending  <= '0;
+      read_req_q <= 1'b0;
+      phase_q   <= '0;
+      once_q    <= 1'b0;
+      once_seen <= 1'b0;
+      stream_q  <= 1'b0;
+      latency_q <= '0;
+      read_cmd  <= 1'b0;
       delayed  <= '0;
     end else begin
-      once_q   <= once;
-      read_cmd <= issue;
-      pending  <= want && !issue;
+      // Every input passes a flop first. The word clock's tree lags this one and the root's
+      // leads it, and the hold buffers of the root's crossings then stay on these nets alone.
+      read_req_q <= read_req;
+      phase_q   <= phase;
+      once_q    <= once;
+      once_seen <= once_q;
+      stream_q  <= stream;
+      latency_q <= gate_latency;
+      read_cmd  <= issue;
+      if (request && !host_issue && pending != 2'd3) pending <= pending + 2'd1;
+      else if (!request && host_issue)               pending <= pending - 2'd1;
       delayed  <= {delayed[14:0], issue};
       if (issue)               since <= 5'd1;
       else if (since != 5'd31) since <= since + 5'd1;
     end
 
   // GATE
-  // Each command reaches the gate gate_latency cycles after its issue. The first of a run opens
-  // the gate and every one moves the close, so the runs seen here keep the spacing of the
+  // Each command reaches the gate gate_latency + 1 cycles after its issue. The first of a run
+  // opens the gate and every one moves the close, so the runs seen here keep the spacing of the
   // commands and never overlap.
-  assign at_gate = delayed[gate_latency];
-  assign in_run  = close_count != '0;
+  assign in_run = close_count != '0;
 
   always_ff @(posedge ck2g or negedge rst_n)
     if (!rst_n) begin
@@ -71,7 +90,10 @@ module dq_readgate (
       dly_en      <= 1'b0;
       run_reset   <= 1'b0;
       closed      <= 1'b1;
+      no_command  <= 1'b1;
+      at_gate     <= 1'b0;
     end else begin
+      at_gate <= delayed[latency_q];
       if (at_gate) begin
         dly_en      <= 1'b1;
         close_count <= RUN_TAIL;
@@ -93,9 +115,12 @@ module dq_readgate (
         burst_count <= '0;
         burst_gray  <= '0;
       end
-      run_reset <= reset_count != '0;
-      closed    <= !dly_en && !in_run && reset_count == '0 && !run_reset && delayed == '0
-                   && !want && !issue && !stream;
+      // closed is formed over two cycles and is read by the word clocks at least two word
+      // clocks after a request, so a cycle of it that is stale does no harm.
+      run_reset  <= reset_count != '0;
+      no_command <= delayed == '0 && !want && !issue && !stream && !stream_q && !once_q;
+      closed     <= no_command && !dly_en && !in_run && !at_gate && reset_count == '0
+                    && !run_reset;
     end
 
 endmodule

@@ -21,15 +21,16 @@ module dq_rxpath #(
 
   logic                    rst_w;        // the first edge of a run loads the framing
   logic                    pointer_clear;
-  logic [NDQ-1:0]          r_cap, f_cap;
-  logic [18*NDQ-1:0]       shift;
+  logic [NDQ-1:0]          f_cap;
+  logic [17*NDQ-1:0]       shift;
   logic [16*NDQ-1:0]       framed;
   logic [7:0]              ring, ring_load;   // one-hot, the strobe cycle within a word
   logic                    first, first_load, odd;
-  logic [3:0]              words, bursts;
+  logic [3:0]              words, words_gray, words_inc, words_inc_gray;
   logic [3:0]              burst_meta, burst_sync;
-  logic                    due;
-  logic [2:0]              wbin, wbin_inc, wgray, wgray_meta, wgray_sync;
+  logic                    due;             // a word is complete in the shift
+  logic [2:0]              wbin, wbin_inc, wgray, wgray_inc, wgray_meta, wgray_sync;
+  logic                    wrote;           // an entry is written in this strobe cycle
   logic [2:0]              rbin, rgray, wbin_sync;
   logic [DEPTH-1:0]        entry_write, entry_clk;
   logic [DEPTH-1:0][16*NDQ-1:0] mem;   // packed, so that synthesis keeps flops and their clocks
@@ -45,7 +46,7 @@ module dq_rxpath #(
 
   // FRAMING SET-UP
   // Bit 0 of a run's first burst lies skip bits after the run's first rising strobe edge. Its
-  // word is complete in the shift ceil(skip/2) + 9 edges after that edge, and later words follow
+  // word is complete in the shift floor(skip/2) + 9 edges after that edge, and later words follow
   // every eight. The ring's load and the odd select are formed here, on the word clock, from a
   // skip that changes only while the gate is closed.
   always_ff @(posedge clk or negedge rst_n)
@@ -55,8 +56,8 @@ module dq_rxpath #(
       odd           <= 1'b0;
       pointer_clear <= 1'b1;
     end else begin
-      ring_load     <= 8'd1 << (3'd0 - 3'((skip + 4'd1) >> 1));
-      first_load    <= skip != '0;
+      ring_load     <= 8'd1 << (3'd0 - 3'(skip >> 1));
+      first_load    <= skip >= 4'd2;
       odd           <= skip[0];
       pointer_clear <= flush;
     end
@@ -69,18 +70,19 @@ module dq_rxpath #(
     else           rst_w <= 1'b0;
 
   // CAPTURE AND DESERIALISER
-  // Each slicer output is taken one strobe period after its decision. The odd bit reaches the
-  // clk_r domain half a period after its capture on clk_f.
-  always_ff @(posedge clk_r) r_cap <= rx_r;
+  // Each slicer output is taken one strobe period after its decision: rx_r straight into the
+  // shift, rx_f on clk_f first, reaching the clk_r domain half a period later. The shift holds
+  // the 17 bits up to the last even one, so a word ending on an even bit is written one edge
+  // after it and a run needs no more than three strobe edges after its last bit.
   always_ff @(posedge clk_f) f_cap <= rx_f;
 
   always_ff @(posedge clk_r)
     for (int k = 0; k < NDQ; k++)
-      shift[18*k +: 18] <= {f_cap[k], r_cap[k], shift[18*k+2 +: 16]};
+      shift[17*k +: 17] <= {rx_r[k], f_cap[k], shift[17*k+2 +: 15]};
 
   always_comb
     for (int k = 0; k < NDQ; k++)
-      framed[16*k +: 16] = odd ? shift[18*k+1 +: 16] : shift[18*k+2 +: 16];
+      framed[16*k +: 16] = odd ? shift[17*k+1 +: 16] : shift[17*k +: 16];
 
   // WRITE SIDE
   // A word is written while the run has bursts left: the ck2g side's gray count of the run's
@@ -94,21 +96,27 @@ module dq_rxpath #(
     burst_sync <= burst_meta;
   end
 
-  assign bursts = {burst_sync[3], burst_sync[3] ^ burst_sync[2],
-                   burst_sync[3] ^ burst_sync[2] ^ burst_sync[1],
-                   burst_sync[3] ^ burst_sync[2] ^ burst_sync[1] ^ burst_sync[0]};
-  assign due    = ring[7] && !first && words != bursts;
-
+  // The words written and the bursts counted are compared in gray code, and the word's due
+  // flag and the counts' increments are registered a strobe cycle ahead of use: formed in the
+  // cycle of the write they took 441 ps against a 250 ps period at slow.
   always_ff @(posedge clk_r)
     if (rst_w) begin
       ring        <= ring_load;
       first       <= first_load;
       words       <= '0;
+      words_gray  <= '0;
+      due         <= 1'b0;
+      wrote       <= 1'b0;
       entry_write <= '0;
     end else begin
       ring <= {ring[6:0], ring[7]};
+      due  <= ring[6] && !first && words_gray != burst_sync;
       if (ring[7]) first <= 1'b0;
-      if (due) words <= words + 4'd1;
+      if (due) begin
+        words      <= words_inc;
+        words_gray <= words_inc_gray;
+      end
+      wrote <= due;
       for (int i = 0; i < DEPTH; i++) entry_write[i] <= due && wbin[1:0] == i[1:0];
     end
 
@@ -117,14 +125,20 @@ module dq_rxpath #(
     if (pointer_clear) begin
       wbin  <= '0;
       wgray <= '0;
-    end else if (|entry_write) begin
+    end else if (wrote) begin
       wbin  <= wbin_inc;
-      wgray <= to_gray(wbin_inc);
+      wgray <= wgray_inc;
     end
 
-  // The increment has no enable and no reset: wbin moves once a word, so wbin_inc has settled
-  // seven strobe cycles before it is taken, and the adder alone stays in the strobe period.
-  always_ff @(posedge clk_r) wbin_inc <= wbin + 3'd1;
+  // The increments have no enable and no reset: wbin moves once a word, so they have settled
+  // seven strobe cycles before they are taken, and the pointer's flops, slow with their
+  // asynchronous clear, see a select and a flop output alone.
+  always_ff @(posedge clk_r) begin
+    wbin_inc       <= wbin + 3'd1;
+    wgray_inc      <= to_gray(wbin + 3'd1);
+    words_inc      <= words + 4'd1;
+    words_inc_gray <= (words + 4'd1) ^ ((words + 4'd1) >> 1);
+  end
 
   for (genvar i = 0; i < DEPTH; i++) begin : g_entry
     dq_clkgate #(.ON_FALL(1'b1)) u_gate (.clk_in(clk_r), .rst_n(!rst_w),

@@ -57,8 +57,8 @@ module dq_train
 );
 
   typedef enum logic [3:0] {
-    IDLE, ZQ, PVT, CENTRE, GATE, VERIFY, MEASURE, RESUME_LOCK, RESUME_MEASURE, OVERRIDE,
-    OVERRIDE_SETTLE
+    IDLE, ZQ, PVT, CENTRE, GATE, GATE_SETTLE, VERIFY, MEASURE, RESUME_LOCK, RESUME_MEASURE,
+    OVERRIDE, OVERRIDE_SETTLE
   } state_t;
 
   typedef struct packed {
@@ -85,7 +85,7 @@ module dq_train
   assign active          = state != IDLE || start_pending || resume_pending || override_pending;
   assign centring        = state == CENTRE;
   assign busy            = state == ZQ || state == PVT || state == CENTRE || state == GATE
-                           || state == VERIFY || state == MEASURE;
+                           || state == GATE_SETTLE || state == VERIFY || state == MEASURE;
   assign vref_code       = set_now.vref;
   assign dly_code        = set_now.dly;
   assign latency_ref     = set_now.latency;
@@ -191,9 +191,19 @@ module dq_train
               if (half) {set_half.gate, set_half.skip} <= {gate_trial_latency, gate_trial_skip};
               else      {set_full.gate, set_full.skip} <= {gate_trial_latency, gate_trial_skip};
             end
+            wait_count <= '0;
+            state      <= GATE_SETTLE;
+          end
+
+        // The logic's reads start again after the gate training's last run, a minimum gap and a
+        // read latency later, so the lock wait starts after a settle.
+        GATE_SETTLE:
+          if (wait_count >= settle_wait) begin
             checker_restart <= 1'b1;
             wait_count      <= '0;
             state           <= VERIFY;
+          end else begin
+            wait_count <= wait_count + 8'd1;
           end
 
         VERIFY:
@@ -247,9 +257,10 @@ module dq_train
         // A new strobe code for the rate in use is applied with the strobe gated. With PRBS on,
         // the checker then settles, locks again and takes the latency reference.
         OVERRIDE: begin
-          wait_count  <= wait_count == 8'd3 && !gate_closed ? wait_count : wait_count + 8'd1;
+          wait_count  <= wait_count == 8'd3 && !gate_closed && override_half == half ? wait_count
+                                                                                 : wait_count + 8'd1;
           strobe_gate <= override_half == half && wait_count < 8'd6;
-          if (wait_count == 8'd3 && gate_closed) begin
+          if (wait_count == 8'd3 && (gate_closed || override_half != half)) begin
             if (override_half)
               set_half <= {1'b1, override_data[13:8], override_data[7:0], 7'd127, set_half.gate,
                            set_half.skip};

@@ -349,7 +349,7 @@ class Bench:
         received = []
         monitor = cocotb.start_soon(self.collect_words(received))
         for i, gap in enumerate(gaps):
-            for _ in range(gap):
+            for _ in range(gap - 1):
                 await RisingEdge(dut.ck2g)
             if postambles:
                 dut.postamble.value = postambles[i]
@@ -382,6 +382,9 @@ class Bench:
     async def load_trained(self, corner, mode=MODE_FULL):
         """A corner's trained codes and read gate, from its training case if it ran, or trained."""
         if corner in TRAINED and "read" in TRAINED[corner]:
+            codes = TRAINED[corner]
+            await self.write(ZQ, codes["zpd"] << 8 | codes["zpu"])
+            await self.write(PVT, codes["vgn"] << 4 | codes["vgp"])
             await self.write(CTRL, mode | PRBS_ON)
             await self.write(READ, TRAINED[corner]["read"])
             await self.write(CODES_FULL, TRAINED[corner]["codes_full"])
@@ -1031,10 +1034,12 @@ async def min_pass_zero(dut):
     assert scan == (SCAN_RESET & ~0xF) | 1, f"SCAN reads 0x{scan:04x} after min_pass 0 was written"
 
 
-# STROBE PHASE AGAINST THE STROBE DOMAIN'S RESTART
+# STROBE PHASE AGAINST THE RUN FRAMING
 # The strobe and its data move together against ck2g over one strobe period. At each step the
-# training must put the latency on a word boundary, and a resume must bring it back exactly.
+# training must find the word boundary, host reads must return their tagged TX words bit for bit
+# at two play-back depths, and a resume must bring the latency back exactly.
 STROBE_STEPS_PS = (0, 50, 100, 150, 200, 240, 250)
+PLAYBACK_DEPTHS = (10, 13)
 
 
 @cocotb.test()
@@ -1045,23 +1050,39 @@ async def strobe_phase_step(dut):
         for offset in STROBE_STEPS_PS:
             await Timer(1, "ns")
             dut.strobe_offset_ps.value = offset
+            dut.ahead.value = PLAYBACK_DEPTHS[0]
             bench = Bench(dut, corner_params("tt"))
             await bench.reset()
             status = await bench.train(MODE_FULL)
             check(not status & ERRORS, f"{offset} ps: training status 0x{status:04x}", failures)
+            codes_full = await bench.read(CODES_FULL)
+            gate = await bench.read(READ)
+
+            for depth in PLAYBACK_DEPTHS:
+                if depth != int(dut.ahead.value):
+                    await bench.write(CTRL, MODE_FULL | PRBS_ON | HOST_READS)
+                    await bench.wait_gate_closed()
+                    dut.ahead.value = depth
+                    await bench.write(CTRL, MODE_FULL | PRBS_ON)
+                    await bench.write(CODES_FULL, codes_full)
+                    await bench.wait_checked()
+                found, _ = await bench.host_reads(MODE_FULL, [1, 4, 20],
+                                                  label=f"{offset} ps, depth {depth}: ")
+                failures += found
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await ClockCycles(dut.clk_out, 2)
+            await bench.wait_checked()
             reference = (await bench.read(LATENCY)) >> 8 & 0x7F
-            check(reference % 16 == 0, f"{offset} ps: latency {reference} off a word boundary",
-                  failures)
 
             await bench.enter_idle()
             await bench.resume(MODE_FULL)
             errors = await bench.prbs_errors(MODE_FULL)
             status = await bench.read(STATUS)
             latency = (await bench.read(LATENCY)) & 0x7F
-            dut._log.info("strobe %d ps later: slip %d, latency %d, reference %d, %d errors",
-                          offset, int(dut.dut.word_slip.value), latency, reference, errors)
+            dut._log.info("strobe %d ps later: gate 0x%04x, latency %d, reference %d, %d errors",
+                          offset, gate, latency, reference, errors)
             check(errors == 0, f"{offset} ps: {errors} errors after the resume", failures)
-            check(not status & (ST_SLIP | ST_TIME_OUT | ST_OVERFLOW),
+            check(not status & (ST_RETRAIN | ST_TIME_OUT | ST_OVERFLOW),
                   f"{offset} ps: status 0x{status:04x} after the resume", failures)
             check(latency == reference, f"{offset} ps: latency {latency} against {reference}",
                   failures)
@@ -1070,6 +1091,7 @@ async def strobe_phase_step(dut):
     finally:
         await Timer(1, "ns")
         dut.strobe_offset_ps.value = 0
+        dut.ahead.value = PLAYBACK_DEPTHS[0]
         if bench is not None:
             bench.stop()
     finish(failures)
@@ -1084,8 +1106,19 @@ MIN_GAP_CYCLES = 14
 
 
 def expected_spacing(gaps):
-    return [gap if gap == SEAMLESS_CYCLES or gap >= MIN_GAP_CYCLES else MIN_GAP_CYCLES
-            for gap in gaps[1:]]
+    """The ck2g cycles between reads as issued: a request waits until it is seamless (4 after
+    the last) or at least the minimum gap after it, and requests wait in order."""
+    requests = list(np.cumsum(gaps))
+    issued = []
+    t = requests[0]
+    for request in requests:
+        t = max(t, request)
+        if issued:
+            while not (t - issued[-1] == SEAMLESS_CYCLES or t - issued[-1] >= MIN_GAP_CYCLES):
+                t += 1
+        issued.append(t)
+        t += 1
+    return [int(b - a) for a, b in zip(issued, issued[1:])]
 
 
 async def read_case(dut, gaps, postambles=None, corner="tt"):
@@ -1097,6 +1130,7 @@ async def read_case(dut, gaps, postambles=None, corner="tt"):
         check(not errors, f"training errors 0x{errors:04x}", failures)
         found, spacing = await bench.host_reads(MODE_FULL, gaps, postambles)
         failures += found
+        spacing = [int(x) for x in spacing]
         check(spacing == expected_spacing(gaps),
               f"reads issued {spacing} ck2g cycles apart, expected {expected_spacing(gaps)}",
               failures)
@@ -1119,8 +1153,9 @@ async def read_bursts_seamless(dut):
 
 @cocotb.test()
 async def read_gap_one_cycle(dut):
-    """Reads one port cycle (two tCK) later than seamless: each is held to the minimum gap."""
-    await read_case(dut, [1, 5, 4, 5])
+    """Reads one port cycle (two tCK) later than seamless: each is held to the minimum gap, and a
+    read that waits behind it keeps its own spacing."""
+    await read_case(dut, [1, 5, 30, 4, 5])
 
 
 @cocotb.test()
@@ -1154,8 +1189,10 @@ async def first_read_case(dut, corner, drift_ps=0.0):
         found, _ = await bench.host_reads(MODE_FULL, [1, 4, 20], label="after the wake: ")
         failures += found
 
-        # the logic's own reads after the host's: the resume compare
+        # the logic's own reads after the host's: the checker restarts and compares its latency
         await bench.write(CTRL, MODE_FULL | PRBS_ON)
+        await ClockCycles(dut.clk_out, 2)
+        await bench.wait_checked()
         errors = await bench.prbs_errors(MODE_FULL)
         status = await bench.read(STATUS)
         check(errors == 0, f"{errors} PRBS errors after the wake", failures)
@@ -1164,6 +1201,7 @@ async def first_read_case(dut, corner, drift_ps=0.0):
         check((await bench.read(LATENCY)) >> 8 == before >> 8, "the latency reference moved",
               failures)
     finally:
+        await Timer(1, "ns")
         bench.set_drift(0.0)
         bench.stop()
     finish(failures)
@@ -1230,6 +1268,7 @@ async def half_rate_clock_ready(dut):
               "the slice woke before clock-ready", failures)
 
         # CLOCK-READY
+        await Timer(1, "ns")
         dut.slow_clock.value = 1
         bench.set_path(True)
         await ClockCycles(dut.clk_out, 4)
@@ -1251,12 +1290,13 @@ async def half_rate_clock_ready(dut):
 
 
 # DRIFT IN IDLE AT SS
-# The datasheet's resume row holds for supply steps of -12.7 to +13.7 mV at ss, from the drift
-# tables (-0.90 ps/mV at ss's trained code). A rise of 13 mV in idle moves the strobe 11.7 ps
-# earlier and the resume must pass; a rise of 35 mV moves it 31.5 ps, past the trained margin,
-# and the resume must set the retrain bit.
-SS_PS_PER_MV = -0.90
-DRIFT_STEPS_MV = ((13.0, False), (35.0, True))
+# The datasheet's resume row holds at ss for supply steps of -12.7 to +13.7 mV, or cooling by up
+# to 43 C, from the drift tables at ss's trained code (-0.90 ps/mV, +0.25 ps/C). A rise of 13 mV
+# in idle moves the strobe 11.7 ps earlier and the resume must pass. A rise of 35 mV with the die
+# cooling from 105 to 0 C, both inside the operating range, moves it 57.8 ps earlier, and the
+# resume must set the retrain bit.
+SS_PS_PER_MV, SS_PS_PER_C = -0.90, 0.25
+DRIFT_STEPS = ((13.0, 0.0, False), (35.0, -105.0, True))
 
 
 @cocotb.test()
@@ -1267,17 +1307,18 @@ async def resume_drift_ss(dut):
         await bench.reset()
         errors = await bench.load_trained("ss")
         check(not errors, f"training errors 0x{errors:04x}", failures)
-        for step_mv, retrain in DRIFT_STEPS_MV:
+        for step_mv, step_c, retrain in DRIFT_STEPS:
+            drift = SS_PS_PER_MV * step_mv + SS_PS_PER_C * step_c
             await bench.enter_idle()
-            bench.set_drift(SS_PS_PER_MV * step_mv)
+            bench.set_drift(drift)
             await Timer(IDLE_DWELL_NS, "ns")
             await bench.write(CTRL, MODE_FULL | PRBS_ON)
             await ClockCycles(dut.clk_out, 2)
             await bench.wait_running()
             await bench.wait_checked()
             status = await bench.read(STATUS)
-            dut._log.info("resume after +%.0f mV in idle (strobe %+.1f ps): status 0x%04x",
-                          step_mv, SS_PS_PER_MV * step_mv, status)
+            dut._log.info("resume after +%.0f mV and %+.0f C in idle (strobe %+.1f ps): "
+                          "status 0x%04x", step_mv, step_c, drift, status)
             check(bool(status & ST_RETRAIN) == retrain,
                   f"+{step_mv:.0f} mV: retrain bit {'clear' if retrain else 'set'} "
                   f"(status 0x{status:04x})", failures)
@@ -1285,6 +1326,7 @@ async def resume_drift_ss(dut):
                 errors = await bench.prbs_errors(MODE_FULL)
                 check(errors == 0, f"+{step_mv:.0f} mV: {errors} PRBS errors", failures)
     finally:
+        await Timer(1, "ns")
         bench.set_drift(0.0)
         bench.stop()
     finish(failures)

@@ -11,6 +11,7 @@ module tb_idle;
   logic [15:0]       reg_wdata = '0;
   logic              clk_out, ser_en, oe, odt_en, zq_en, zq_sel, zq_swap, zq_clk;
   logic              pvt_en, pvt_clk, dqsrx_en, dly_en, dly_half, train_done, train_error;
+  logic              read_cmd;
   logic [15:0]       reg_rdata;
   logic [4*NDQ-1:0]  d;
   logic [2:0]        vgp, vgn;
@@ -23,7 +24,7 @@ module tb_idle;
     .ck2g, .rst_n, .clk_out, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .d, .ser_en, .oe, .vgp, .vgn, .zpu, .zpd, .odt_en, .zq_en, .zq_sel, .zq_swap, .zq_clk,
     .zq_cmp(1'b0), .pvt_en, .pvt_clk, .pcode(2'b01), .ncode(2'b01), .dqsrx_en,
-    .dly_en, .dly_half, .dly_code, .vref_code,
+    .dly_en, .dly_half, .dly_code, .vref_code, .read_req(1'b0), .read_cmd,
     .clk_r(1'b0), .clk_f(1'b0), .rx_r('0), .rx_f('0),
     .train_done, .train_error
   );

@@ -7,6 +7,7 @@ module tb_reset;
   logic              ck2g = 1'b0, rst_n = 1'b1, run_clock = 1'b0, level = 1'b0;
   logic              clk_out, ser_en, oe, odt_en, zq_en, zq_sel, zq_swap, zq_clk;
   logic              pvt_en, pvt_clk, dqsrx_en, dly_en, dly_half, train_done, train_error;
+  logic              read_cmd;
   logic [15:0]       reg_rdata;
   logic [4*NDQ-1:0]  d;
   logic [2:0]        vgp, vgn;
@@ -19,14 +20,15 @@ module tb_reset;
     .reg_addr({6{level}}), .reg_wdata({16{level}}), .reg_we(level), .reg_rdata,
     .d, .ser_en, .oe, .vgp, .vgn, .zpu, .zpd, .odt_en, .zq_en, .zq_sel, .zq_swap, .zq_clk,
     .zq_cmp(level), .pvt_en, .pvt_clk, .pcode({2{level}}), .ncode({2{level}}), .dqsrx_en,
-    .dly_en, .dly_half, .dly_code, .vref_code,
+    .dly_en, .dly_half, .dly_code, .vref_code, .read_req(level), .read_cmd,
     .clk_r(level), .clk_f(level), .rx_r({NDQ{level}}), .rx_f({NDQ{level}}),
     .train_done, .train_error
   );
 
-  wire [62+4*NDQ-1:0] outputs = {clk_out, reg_rdata, d, ser_en, oe, vgp, vgn, zpu, zpd, odt_en,
+  wire [63+4*NDQ-1:0] outputs = {clk_out, reg_rdata, d, ser_en, oe, vgp, vgn, zpu, zpd, odt_en,
                                   zq_en, zq_sel, zq_swap, zq_clk, pvt_en, pvt_clk, dqsrx_en,
-                                  dly_en, dly_half, dly_code, vref_code, train_done, train_error};
+                                  dly_en, dly_half, dly_code, vref_code, train_done, train_error,
+                                  read_cmd};
 
   always #250 if (run_clock) ck2g = !ck2g;
 

@@ -18,6 +18,7 @@ module tb_top #(
   integer            dqsrx_valid_ps = 0;       // dqsrx's valid time after its enable rises
   integer            path_ps = 0;              // strobe path at code 0 beyond the first 100 ps
   integer            postamble = 2;            // strobe edges after a run's last burst
+  integer            preamble = 8;             // strobe edges ahead of a run's first burst
   integer            drift_ps = 0;             // strobe drift after training
   integer            ahead = AHEAD;            // play-back depth: a read returns the TX word this
                                                // many words older than its command
@@ -72,13 +73,12 @@ module tb_top #(
 
   // MEMORY
   // Each read returns one tagged TX word, ahead words older than its command, as a burst that
-  // starts RL_MEMORY ck2g cycles after the command. A run's DQS toggles PREAMBLE edges ahead of
+  // starts RL_MEMORY ck2g cycles after the command. A run's DQS toggles preamble edges ahead of
   // its first burst and postamble edges after its last; seamless reads (BL/2 apart) add no
-  // preamble. Edge k of a burst plays the model's decision of edge k - PREAMBLE of its word in
+  // preamble. Edge k of a burst plays the model's decision of edge k - preamble of its word in
   // the TX stream, so that the strobe path at the code (the UI by which a strobe edge trails the
   // DQ bit it samples) is the model's own.
   localparam int RL_MEMORY = 6;
-  localparam int PREAMBLE  = 8;
   localparam int SLOTS     = 256;
 
   logic              slot_edge [SLOTS];
@@ -98,10 +98,10 @@ module tb_top #(
       integer first, tag;
       first = 4 * (ck_count + RL_MEMORY);
       tag   = ck_count / 4 - ahead;
-      for (int k = ck_count - last_read == 4 ? PREAMBLE : 0; k < PREAMBLE + 16 + postamble; k++)
+      for (int k = ck_count - last_read == 4 ? preamble : 0; k < preamble + 16 + postamble; k++)
       begin
         slot_edge[(first + k) % SLOTS]  = 1'b1;
-        slot_index[(first + k) % SLOTS] = 16 * tag + k - PREAMBLE;
+        slot_index[(first + k) % SLOTS] = 16 * tag + k - preamble;
       end
       last_read = ck_count;
       read_tag[read_count % 256]   = tag;

@@ -144,6 +144,25 @@ a supply that rises by 35 mV within the specification moves the strobe 28.5 ps, 
 must re-centre (train again) when either has moved by these steps, or periodically. Wider drift
 needs a strobe delay referenced to the clock, which is beyond the specification.
 
+### Resume after drift in idle
+
+A resume keeps the trained codes, so the resume row (error-free PRBS within 100 ns, no code
+changed, no training) holds only while the strobe path has moved by less than half of the trained
+time margin since training. From the table above, it holds for these steps in idle, each alone
+with the other at the corner:
+
+| corner | supply step in idle | temperature step in idle |
+|---|---|---|
+| tt | -31 to +35 mV | warming by up to 79 C, or cooling to 0 C (7.4 ps) |
+| ss | -12.7 to +13.7 mV | cooling by up to 43 C (ss sits at 105 C) |
+| ff | -35 to +35 mV (at most 17.4 ps) | warming by up to 83 C (ff sits at 0 C) |
+
+Steps that add (the die cooling while the supply rises, or the reverse) must stay inside the
+same half margin together. A resume whose checker does not lock, or locks at another latency,
+sets STATUS bit 11 (retrain), and the host then trains again. On the model at ss (logic bench
+case resume_drift_ss), a supply rise of 13 mV in idle resumed with no errors and no retrain bit,
+and a rise of 35 mV with the die cooling from 105 to 0 C set the bit.
+
 ## Every wire load doubled
 
 Each row of the model and the lane at the estimated wire load (1x: the CI run of commit 23f6440)

@@ -1477,3 +1477,65 @@ before the two fixes below).
   closure can still fall between 4-code points. Runs: `python3 benches/logic.py --train-half ss`
   on the committed parameter files (runs/halfss: no eye; runs/halfss2: VREF 34, strobe 180, no
   error); tt and ff then trained to 34 / 35 and 34 / 88 (runs/half2_tt, half2_ff), 20 CPU-s each.
+
+## Read bursts and the read gate (design review X2, X3, X9, X10)
+
+Development runs of 2026-12-22, `python3 benches/logic.py --cases ...` in run folders of our own.
+
+- **The marker came back 8 bits round.** Symptom: the first read gate training at tt read the
+  marker word (eight zeros, then eight ones) with its bit 0 twelve places into the framed word,
+  where the model's strobe path (edge i samples bit i + 4 at code 188) put it four places in.
+  Cause in the testbench: it collected the nibbles on `d` into words on its own count of `ck2g`
+  cycles, two nibbles away from the logic's word, so each tagged TX word was half of two. Fix:
+  the testbench closes a word on the logic's phase 2, where `d` carries the word's last nibble.
+  Run: `--cases train_tt`, then the same case passing with gate latency 5 and skip 4.
+- **A first cut of the testbench counted the strobe path twice.** Symptom: bit 0 nine places in.
+  Cause: the memory model shifted the data by the strobe path in UI on top of the model's own
+  decisions, which already sample bit i + n on edge i. Fix: edge k of a burst plays the model's
+  decision of edge k - 8 of its word. Run: `--cases train_tt`.
+- **No read gate at ss and ff.** Symptom: train_ss and train_ff ended with the time-out bit
+  (status 0x01c1), train_tt passed. Every single read's word reached the word clock only with the
+  next read. Cause: the write pointer moved on the strobe edge after a word's last edge, and a run
+  has no edge after its postamble; at tt the skip of 4 left just enough postamble, at ss and ff the
+  skip did not. Fix: the pointer and its gray copy move on the word's own edge (the reader takes
+  them through two flops, nanoseconds after the entry settles), so a run needs no edge after its
+  last word. Run: `--cases train_ss,train_ff`, both passing.
+- **No read gate at 4.0 Gb/s.** Symptom: the half-rate trainings of rate_and_idle_phase0 and
+  start_with_half ended with the time-out bit (status 0x21c1). The marker came back at skip 7
+  for latencies 0 to 6, and the check read at skip 7 returned no word. Cause: at 4.0 Gb/s the
+  strobe path is about 1 UI, so only the postamble's 2 edges and one more follow the edge of a
+  run's last bit, and the word then needed 4: one to capture `rx_r`, one into the shift, and the
+  write. First attempt, not kept: a preamble of 2 tCK at 4.0 Gb/s in the testbench's memory, which
+  moved the marker to skip 3 and failed the same way (odd skips need the most edges). Fix kept:
+  `rx_r` goes straight into the shift, which holds 17 bits, so a word is written one rising edge
+  after a last bit on a rising edge, and a run needs 3 edges after its last bit. A testbench of
+  the receive path alone wrote the marker at skips 2 to 7 with exactly 3 edges after it. Runs:
+  `--cases start_with_half` with the gate's scan printed, and that testbench.
+- **The lock after the gate training timed out at 4.0 Gb/s.** Symptom: the same cases, time-out
+  bit with the gate trained; every DQ locked 8 ns after the 64 ns lock time-out. Cause: the
+  checker restarted as the gate training ended, while the logic's reads restarted only a minimum
+  gap and a read latency later, at 1 ns a `ck2g` cycle. Fix: the sequencer waits `settle` cycles
+  after the gate training before it restarts the checker. Run: the same.
+
+## Read path timing after placement (flow_place, design review X2)
+
+Development runs of `signoff sim signoff/coolant_dq.toml flow_place` of 2026-12-22 (fp1 to fp3),
+slacks at the slow Liberty corner with the 5 % derate.
+
+- **Setup -280 ps on the read gate, -259 ps in the strobe domain.** Symptom (fp1): the burst
+  count missed setup by 280 ps on gck2g, the strobe domain's word count by 259 ps against a
+  250 ps period, the read command and gate outputs by 34 ps, and the hold of the command port's
+  input by 43 ps (14 ps at fast). Cause: the gate latency from the word clock ran through a
+  16:1 select into the burst count in one `ck2g` cycle; the strobe side decoded the burst count
+  from gray to binary and compared it in the cycle of the write; the outputs left from the gated
+  tree. Fix: the latency, the stream and the one-shot request pass a flop on the read gate's own
+  clock, the selected command is registered, the count is compared in gray code a cycle ahead,
+  and the command port, `read_cmd` and `dly_en` sit on flops on ungated `ck2g`. Run: fp2, setup
+  -76.7 ps at slow, hold met at both corners.
+- **Setup -77 ps in the strobe domain, -51 ps on the read gate, recovery -19 ps.** Symptom
+  (fp2). Cause: the word count's increment still followed the due flag in the same strobe
+  cycle; the command port's hold buffers sat in the logic cone of the read gate's command
+  counter; the read gate's 40 asynchronous resets deepened the root's reset net. Fix: the due
+  flag and both increments are registered a cycle ahead, every input of the read gate passes a
+  flop of its own first, the read side has its own reset release flop, and `half` into the
+  root's flop has two `ck2g` cycles (it changes only in idle). Run: fp3.

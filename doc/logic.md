@@ -18,8 +18,8 @@ clock is `ck2g` itself with edges taken away.
 | `ck2g` | the port | every edge | reset synchronisers, phase counter, gate enables, `d` register, the analog clocks that leave the block |
 | `clk` | `ck2g` gated by the word tick | one in four (one in two at half rate) | register port and read-back, control and wait fields, mode control, resume sequence, `word_valid` |
 | `gclk` | `ck2g` gated by the word tick and `gate_en` | as `clk`, stopped in idle | configuration, training, ZQ, PVT, centring, PRBS, FIFO read side, latency compare |
-| `gck2g` | `ck2g` gated by `gate_en` | every edge, stopped in idle | TX gearbox (16:8 on the 1 GHz phase, 8:4 on every edge) |
-| `clk_r`, `clk_f` | the strobe | every edge after the strobe gate opens | capture, 2:16 shift, word counter, FIFO write pointer |
+| `gck2g` | `ck2g` gated by `gate_en` | every edge, stopped in idle | TX gearbox (16:8 on the 1 GHz phase, 8:4 on every edge), read commands and the strobe gate |
+| `clk_r`, `clk_f` | the strobe | the edges of a run of bursts, with the gate open | capture, 17-bit shift, run framing, FIFO write pointer |
 | FIFO entries | `clk_r` gated, one gate an entry | one edge in 32 | the four FIFO entries |
 
 | rate | ck2g | word clocks | words | dly_half |
@@ -41,9 +41,10 @@ clock is `ck2g` itself with edges taken away.
   Control state keeps an asynchronous reset with this synchronous release. Data registers (the
   gearbox's bytes, the PRBS word, the shift, the FIFO entries and the read side's words) carry no
   reset. The `d` register keeps its reset, because the pin must idle high before the first clock.
-  In the strobe domain only the write pointer's gray copy keeps an asynchronous reset; the ring,
-  the pointer and the entry gates' enables reset synchronously on the strobe's first two edges,
-  because a resettable flop's clock-to-q takes half of a 250 ps strobe period at the slow corner.
+  In the strobe domain only the run reset flop (set) and the write pointer (cleared by a flush)
+  are asynchronous, and both move only while the strobe gate is closed. The framing state loads
+  synchronously on a run's first edge, because a resettable flop's clock-to-q takes half of a
+  250 ps strobe period at the slow corner.
 
 The flow's SDC creates `clk`, `gclk` and `gck2g` as generated clocks (`-edges`) on their gates'
 outputs, and the tree is built without latency balancing. The gated trees are deeper than the
@@ -59,27 +60,19 @@ are all ones, the POD idle level. `d` carries the gearbox's nibbles only while `
 all ones otherwise.
 
 On the RX side `rx_r` is captured on the next rising edge of `clk_r`, one strobe period after its
-decision, and `rx_f` on the next rising edge of `clk_f`. The even and odd bits enter a 16-bit
-shift per DQ on `clk_r`. A one-hot ring of eight flops counts the strobe cycles of a word, and on
-the eighth the word is written into one of four FIFO entries, each clocked by its own gate on
-`clk_r` for that one edge. The write pointer's gray copy moves one strobe cycle after the write, so
-a reader that sees it finds the entry settled. The flop count of each clock domain is in the datasheet, from the flow's synthesis.
+decision, straight into a 17-bit shift per DQ, and `rx_f` on the next rising edge of `clk_f`,
+which then enters the shift beside it. The strobe runs only during read bursts, so the deserialiser is framed
+by runs (see Read bursts): a one-hot ring of eight flops, loaded on a run's first rising edge,
+marks the edge on which a word is complete, and the word is taken from the shift at an even or
+odd bit offset. It is written into one of four FIFO entries, each clocked by its own gate on
+`clk_r` for that one edge. The write pointer and its gray copy move on the rising edge of the
+write, so a run needs no strobe edge after its postamble. The flop count of each clock domain
+is in the datasheet, from the flow's synthesis.
 
 The read side on `gclk` follows the gray pointer through two flops and reads one word whenever
-the FIFO is not empty. Both sides move one word each 16 UI, so the reader runs one or two words
-behind and an entry is rewritten only four words after its write. A reader three words behind
-sets `overflow`. A resume flushes the words queued.
-
-The strobe domain is reset one `gclk` cycle after every close of the strobe gate (`dly_en` low),
-while the strobe is quiet, and its reset is released on the strobe's second edge after the gate
-opens again. `dly_en` moves only on word clock edges that carry a word. The word boundary therefore
-falls on the same strobe edge after every opening, whatever the strobe's phase against `ck2g`, and
-a training and a later resume at the same phase see the same boundary.
-
-After the FIFO a bit slip takes 0 to 15 bits of the previous word ahead of the current one. The
-training sets it for the rate, so that the latency reference is a multiple of 16 bits, and keeps it
-in the rate's code set, which a resume reloads. The latency is counted modulo 127, the PRBS period,
-so a boundary is defined on that count (past 112 the next boundary is 127, that is 0).
+the FIFO is not empty. An entry is rewritten only four words after its write, and a reader three
+words behind sets `overflow`. A resume flushes the words queued and clears both pointers, with
+the gate closed.
 
 The checker of each DQ seeds from one received word and locks after two further error-free
 words. Once locked it runs on its own state, so each wrong bit is counted once. A seed of all
@@ -89,14 +82,50 @@ The fixed-latency compare measures the bits in flight on DQ 0, modulo 127, from 
 serialised to the next bit the checker expects. Each generated word carries its sequence index
 through the gearbox, so a word sent twice or dropped around idle does not count as an RX slip. A
 search steps a copy of the generator from its seed until it meets the checker's state, 32 states
-a clock cycle, so it ends within 4 cycles. The first lock after a training, or after a code set written by the host, stores
-the reference of that rate. After every resume the count is taken again, and any difference sets
-the slip flag.
+a clock cycle, so it ends within 4 cycles. The first lock after a training, or after a code set
+written by the host, stores the reference of that rate. After every resume the count is taken
+again, and a difference, or no lock within the lock time-out, sets the retrain bit. The word
+boundary itself does not come from this count: it is fixed by the read gate training below,
+because PRBS7's period of 127 is -1 modulo 16 and a latency modulo 127 fixes no boundary.
 
-Note that the boundary is fixed against the strobe's first edge after the gate opens, not against
-the data. Drift between a training and a resume that carries a strobe edge across the instant the
-gate opens moves the boundary by two bits, and the compare then sets the slip flag. Placing the
-gate's opening away from the strobe edges (read-gate training) is beyond this design.
+## Read bursts
+
+The strobe toggles only while read data come back, so the logic owns one strobe gate (`dly_en`)
+on the `gck2g` side and frames each run of bursts in the strobe domain.
+
+- A read command comes from the host on `read_req` (one `ck2g` cycle a command) or, while the
+  logic trains, checks a resume or counts PRBS without host reads, from the logic itself, back
+  to back. Each command leaves on `read_cmd` to the memory.
+- Commands four `ck2g` cycles apart (BL/2, 16 UI) are seamless and extend the run. A command
+  that is neither seamless nor at least 14 `ck2g` cycles (7 ns at 8.0 Gb/s, 14 ns at 4.0 Gb/s)
+  after the last is held until that gap has passed. The host can keep one command waiting.
+- Each command reaches the gate `gate_latency` + 2 cycles after its issue. The first of a run
+  opens the gate, every one moves its close 11 cycles on, and the count of the run's bursts goes to
+  the strobe domain in gray code. After the close the strobe domain's run reset is pulsed for two
+  cycles, still with the gate closed, and the burst count returns to zero.
+- The strobe side loads its framing on the run's first rising edge, skips `skip` bits of
+  preamble, then writes one word each 16 bits while the words written are fewer than the bursts
+  counted. The postamble's edges write nothing.
+- The shift takes `rx_r` straight from the port and `rx_f` through a flop on `clk_f`, so a word
+  whose last bit falls on a rising strobe edge is written one rising edge later, and one on a
+  falling edge a rising edge and a half later. A run therefore needs three strobe edges after
+  the edge that samples its last bit. The strobe path (edge k samples bit k + n, n from 1 at
+  4.0 Gb/s to about 4 at ss) and the postamble give them.
+
+Every run, the first after a wake included, starts from the same state, so training and later
+reads see the same boundary. The 14-cycle gap holds the run's tail (a preamble of up to 8
+edges, the last burst and a postamble of up to 4 edges, 11 cycles from the opening), the reset
+and one cycle of lead. With host reads the PRBS checker sees unrelated words and is not used.
+Leaving host reads restarts the checker and its latency compare, as a resume does, and a
+different latency sets the retrain bit.
+
+The host reads as follows:
+
+1. Train (or load CODES_FULL, CODES_HALF and READ) with the slice running.
+2. Write `CTRL` with the rate, PRBS on and host reads (bit 3), and wait until STATUS bit 1 and
+   bit 10 are clear.
+3. Drive `read_req` for one `ck2g` cycle a command, seamless or at least 14 cycles apart.
+4. Read data come out of the FIFO in command order.
 
 ## Training sequence
 
@@ -129,7 +158,16 @@ sequence goes on to `train_done`.
    the register's (2 codes for the reset value of 8). Each code is twice the delay there, and the
    eye's closures are about 17 ps wide (about 3 codes at ss), so the full step could pass over a
    closure and join two openings, whose centre then sat on the closure (no eye at ss).
-4. The trained set is loaded, the checker is restarted and must lock within the lock time-out,
+4. Read gate, at the centred codes: the TX sends a marker word (eight zeros, then eight ones) on
+   every DQ and the logic issues single reads, one a gate latency from 0 to 15 `ck2g` cycles,
+   with a skip of 0. A read returns the marker rotated by the place of its bit 0 in the framed
+   word. Every latency that opens the gate in the quiet stretch gives the same rotation, and a
+   later one loses preamble edges and moves it. The latest latency whose rotation equals the one
+   before it, less one cycle of lead, and its rotation as the skip, go into the rate's code set.
+   A last read must then return the marker unrotated. The marker's period of 16 bits fixes the
+   boundary absolutely, which the PRBS latency cannot. The logic's reads then restart, and the
+   lock wait of the next step begins `settle` cycles later.
+5. The trained set is loaded, the checker is restarted and must lock within the lock time-out,
    and the latency reference is measured.
 
 Each scan point runs as follows. A point passes when every DQ locks and the byte counts no error.
@@ -156,6 +194,8 @@ after an RX time-out.
 | ZQ spread | straight and swapped trips more than 2 x `zq_bound` (12 at reset) apart | as the rail error of that leg | 4 |
 | no eye | a coarse or VREF scan whose widest opening has fewer than `min_pass` points | VREF 30, strobe 60, stored as not valid | 5 |
 | time-out | no RX word within the RX time-out at a point, or no lock after the training or a resume | unchanged | 6 |
+| read gate | no two neighbouring latencies return the marker alike, or the last read is rotated | gate latency 4, skip 0 | 6 |
+| retrain | a resume whose checker does not lock, or locks at another latency | unchanged | 11 |
 
 A lock time-out during a scan only fails that point. A rail or spread error never leaves a rail
 code in place, so `train_done` with an error always carries the typical ZQ codes. The ZQ and PVT
@@ -164,7 +204,7 @@ and carry no time-out.
 
 ## Idle, resume and rate change
 
-`CTRL.mode` 2 or 3 enters idle. The strobe gate closes first, then `ser_en`, `oe`, `odt_en`,
+`CTRL.mode` 2 or 3 enters idle. The logic's reads stop and the strobe gate closes first, then `ser_en`, `oe`, `odt_en`,
 `dqsrx_en` (and `pvt_en`, already low) fall, then every clock but the always-on one stops. VREF
 stays on, and every code is held in the gated flops. Writes to gated registers are lost in idle,
 while reads return the held values.
@@ -175,22 +215,39 @@ Writing mode 0 or 1 resumes in this order, with the cycle counts at 2 ns:
 |---|---|---|
 | 1 | divide ratio set from the mode, clocks ungated | 4 |
 | 2 | `odt_en`, `ser_en`, `oe` and `dqsrx_en` on | the longer of `dqsrx_wait` (10, 20 ns) and 3 |
-| 3 | `dly_en` allowed | 2 |
-| 4 | RX FIFO and deserialiser reset in both domains | 4 + 2 |
-| 5 | checker restarted; lock and latency compare follow | - |
+| 3 | reads allowed | 2 |
+| 4 | RX FIFO pointers cleared in both domains, reads held | 4 + 2 |
+| 5 | checker restarted and the logic's reads run; lock and latency compare follow | - |
+
+The first read opens the gate at the trained latency, and its run is framed as every run of the
+training was.
 
 The termination settles well inside dqsrx's valid time, so both turn on together. STATUS bit 10
 (waking) stays set from the idle exit until the checker has locked and compared its latency,
 including the clock cycle in which mode control hands the check to the sequencer.
 
-A resume never retrains. A change of rate selects the other code set, which must have been
-trained (or written) once at that rate. A mode change requested during a training or a check
+A resume never retrains, and a resume whose compare fails sets STATUS bit 11 (retrain), so that
+the host retrains. The datasheet gives the supply and temperature steps in idle that a resume
+holds for. A change of rate selects the other code set, which must have been trained (or
+written) once at that rate.
+
+A rate change parks the slice. The slice enters idle as for mode 2, takes the new divide ratio,
+sets STATUS bit 15 (parked) and stays idle until the host writes clock-ready (`CTRL` bit 4),
+because the quadrature clock's source needs microseconds to relock and the logic must not wake on
+the old clock. The host's sequence is:
+
+1. Write `CTRL` with the new rate (and PRBS and start as wanted).
+2. Wait for STATUS bit 15, then switch `ck2g` to the new rate (2 GHz or 1 GHz) and let it
+   settle.
+3. Write `CTRL` with the same rate and bit 4 set. The resume sequence follows, and STATUS bit
+   10 clears when the checker has locked at the reference of that rate. A mode change requested during a training or a check
 waits for its end, and a start, a resume check or a code set written while the sequencer is busy
 is held until it is free.
 
-A start and a mode change written in one `CTRL` word train first. The training runs at the rate
-in use, and the slice then enters idle or changes rate, so `CTRL` = idle | PRBS | start leaves
-the slice idle with a trained code set and `zq_en` low. Mode control reads the start itself as
+A start written with idle trains first, at the rate in use, and the slice then enters idle, so
+`CTRL` = idle | PRBS | start leaves the slice idle with a trained code set and `zq_en` low. A
+start written with a rate change is held: the slice parks, and the training runs after
+clock-ready at the new rate, in place of the resume's check. Mode control reads the start itself as
 well as the sequencer's active flag, because that flag rises one clock edge after the start.
 
 A start is taken only while the slice runs. One written while the slice is idle, entering idle
@@ -209,6 +266,8 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 |---|---|---|---|---|---|
 | 0x00 | CTRL | 1:0 | rw, always-on | 0 | mode: 0 full rate, 1 half rate, 2 or 3 idle |
 | | | 2 | rw, always-on | 0 | PRBS on (generator, checker counting, resume check) |
+| | | 3 | rw, always-on | 0 | host reads: the logic reads only on `read_req` once it is not training or checking |
+| | | 4 | write 1 | - | clock-ready: `ck2g` runs at the rate written |
 | | | 8 | write 1 | - | start training |
 | | | 9 | write 1 | - | inject one error (bit 0 of DQ 0 in the next word) |
 | | | 10 | write 1 | - | clear PRBS_ERR and PRBS_WORDS |
@@ -217,10 +276,11 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | | | 7 | ro | 0 | checker locked on every DQ |
 | | | 8 | ro | 0 | code set of the rate in use is valid |
 | | | 9 / 10 | ro | 0 | idle / entering or leaving idle, or a check after a resume or code write |
-| | | 11 | ro | 0 | latency slip after a resume |
+| | | 11 | ro | 0 | retrain: a resume's checker did not lock, or locked at another latency |
 | | | 12 | ro | 0 | RX FIFO overflow (sticky) |
 | | | 13 | ro | 0 | half rate |
 | | | 14 | ro | 0 | the last start was refused (written while not running) |
+| | | 15 | ro | 0 | parked: a rate change waits for clock-ready |
 | 0x02 | ZQ | 5:0, 13:8 | rw | 25, 26 | `zpu`, `zpd`; a write overrides |
 | 0x03 | ZQ_TRIP_PU | 5:0, 13:8 | ro | 0 | pull-up trip codes, straight and swapped |
 | 0x04 | ZQ_TRIP_PD | 5:0, 13:8 | ro | 0 | pull-down trip codes, straight and swapped |
@@ -240,6 +300,8 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | 0x0E | WAIT | 7:0 | rw, always-on | 10 | `dqsrx_wait` (clk cycles) |
 | | | 15:8 | rw, always-on | 12 | `settle` after a code change (clk cycles) |
 | 0x0F | COUNT | 7:0, 15:8 | ro | 0 | trainings started, resumes done |
+| 0x10 | READ | 3:0, 11:8 | rw | 4, 0 | read gate latency (`ck2g` cycles) and skip (bits) of the rate in use; a write sets the rate's of bit 15 |
+| | | 15 | rw | 0 | half rate (reads back the rate in use, selects the set on a write) |
 
 ## Timing constraints
 
@@ -256,6 +318,8 @@ where they are fastest: `clk_r` 250 ps, and `clk_f` the same shifted by 125 ps.
 | `rx_f[7:0]` | `clk_f` rising (the strobe's fall) | as `rx_r` | as `rx_r` |
 | register port, analog controls | `clk` | 1000 ps in and out, inputs held 100 ps | half a word period |
 | `clk_out`, `zq_clk`, `pvt_clk` | `ck2g` | 100 ps | budget |
+| `read_cmd`, `dly_en` | `ck2g` | 100 ps | budget; the gate opens a cycle ahead of the preamble |
+| `read_req` | `ck2g` | 50 to 200 ps in | budget |
 
 The `d` window becomes an output delay of 200 ps (max) and -30 ps (min) against the next and the
 same ck0 edge. The flow derates every corner by 5 % early and late, so the window holds with
@@ -265,10 +329,12 @@ Exceptions, each with its reason in the SDC:
 - The gearbox takes each word two `ck2g` cycles after the `gclk` edge that launches it, so
   `gclk` to the gearbox registers is a two-cycle path.
 - `rst_n`, `zq_cmp`, `pcode` and `ncode` are synchronised and have no path to time. The strobe
-  domain's reset is pulsed while the strobe is quiet, so its synchroniser's reset pins have no
-  recovery check.
-- The FIFO's crossing into `gclk` is held to one `ck2g` period, with no hold check. Nothing
-  crosses into the strobe domain but its reset.
+  domain's run reset and the FIFO's pointer clear are pulsed while the gate is closed, so their
+  pins have no recovery check.
+- The FIFO's crossing into `gclk` is held to one `ck2g` period, with no hold check. Into the
+  strobe domain go the run's gray-coded burst count, through two flops and read at least eight
+  edges after it moves, and the framing set-up, which changes only with the gate closed: neither
+  is timed.
 
 Two benches run the stock flow (`flow/run.py`) and time the result at the slow and the fast
 Liberty corner, each corner in an OpenROAD session of its own. `flow` routes the logic and times
@@ -288,9 +354,18 @@ output bits that are X or Z at each of the three points.
 The cocotb cases (`benches/logic/logic_cases.py` around `tb_top.sv`) close the loops around the
 byte-lane model at the parameters of each corner. The testbench collects the nibbles on `d` into
 words. The model's `ByteLane.decide` turns them into slicer decisions 8 words at a time, with
-16 bits of history and one word of look-ahead. The decisions are played back on `rx_r` and
-`rx_f` on a strobe locked to `ck2g`, whose phase follows `dly_code` and a bench offset
-(`strobe_offset_ps`) and which stops while `dly_en` or `dqsrx_en` is low. The model takes the
+16 bits of history and one word of look-ahead. The testbench answers each `read_cmd` as a
+memory would: 6 `ck2g` cycles later a run's strobe toggles a preamble of 8 edges, 16 edges a
+burst and a postamble of 2 edges (or what the case sets), with no preamble or postamble between
+seamless reads. A read returns one TX word, `ahead` words (10 unless the case sets another)
+older than its command, and edge k of its burst plays the model's decision of edge k less the preamble of
+that word in the TX stream, so the UI by which a strobe edge trails the bit it samples is the
+model's own at the code. The strobe is locked to `ck2g`. Its phase is 100 ps plus the corner's
+strobe path at code 0 (from the model's table), `dly_code`, a bench offset (`strobe_offset_ps`)
+and a drift (`drift_ps`), and it passes no edge while `dly_en` or `dqsrx_en` is low. Each read's
+tag (its TX word number) is kept, so a case compares every received word bit for bit with the
+word its read returned. A drift moves the model's sampling (`ByteLane.strobe_drift_s`) with the
+play-back. The model takes the
 driver codes the logic drives (`zpu`, `zpd`, `vgn`, `vgp`) with every batch and uses the edges
 measured at those codes; a code set with no measured edge stops the case with an error. The pad
 is modelled only while the logic reads receive data, that is in every step of the training
@@ -312,12 +387,20 @@ to 24 cycles. The product needs only the 20 ns of VREF settling.
 | no_eye | model dead: no-eye and time-out bits, VREF 30 and strobe 60 stored as not valid, done within the bound |
 | prbs_injection | 5 injected errors counted as exactly 5 |
 | rate_and_idle_phase0..2 | three reset phases of `ck2g`: idle outputs low and clocks stopped, 8.0 to 4.0 Gb/s and back twice, resume within 50 cycles, codes unchanged, no training, no slip, error-free after each resume |
-| start_with_idle, start_with_half | `CTRL` = idle \| PRBS \| start and half \| start from 8.0 Gb/s: the training ends with no error while the slice still runs at 8.0 Gb/s, then the slice goes idle (or runs at 4.0 Gb/s), `zq_en` low, only the 8.0 Gb/s code set valid, one training counted |
+| start_with_idle, start_with_half | `CTRL` = idle \| PRBS \| start from 8.0 Gb/s: the training ends with no error while the slice still runs at 8.0 Gb/s, then the slice goes idle, only the 8.0 Gb/s code set valid. half \| start: the slice parks, `ck2g` is switched and clock-ready written, and the training runs at 4.0 Gb/s, only the 4.0 Gb/s set valid. Both: `zq_en` low, one training counted |
 | start_refused | a start written in idle, and one written while waking, set STATUS bit 14 and start nothing; a start written while running clears it and starts a training |
 | closed_eye_eight_words | `count_words` 8 and the byte's count of every checked word forced to 128: no scan point passes, no eye, safe codes stored as not valid |
 | lost_strobe | the strobe held off at the slicers: every scan point ends on the RX time-out within `settle` + RX time-out + 16 cycles, no eye and time-out bits, safe codes stored as not valid |
 | min_pass_zero | `min_pass` 0 written to SCAN reads back as 1 |
-| strobe_phase_step | the strobe and its data 0, 50, 100, 150, 200, 240 and 250 ps later against `ck2g`: at each, the training ends with the latency reference on a word boundary, and after idle and a resume the latency equals it exactly, with no slip and no errors |
+| strobe_phase_step | the strobe and its data 0, 50, 100, 150, 200, 240 and 250 ps later against `ck2g`, at play-back depths of 10 and 13 words: at each, the training ends with no error, three host reads return their tagged TX words bit for bit, and after idle and a resume the latency equals the reference, with no retrain bit and no errors |
+| read_bursts_quiet | four host reads with quiet gaps of 20, 17 and 31 cycles and postambles of 1 and 3 edges: each word equal to its tagged TX word, issued as requested |
+| read_bursts_seamless | a run of four seamless reads, a gap, a run of three: every word equal to its tag, spacings 4, 4, 4, 20, 4, 4 |
+| read_gap_one_cycle | reads 5 cycles apart (one port cycle, two tCK, late for seamless), with a seamless one between: the late ones held to 14 cycles, every word equal to its tag |
+| read_gap_minimum | reads 14, 14 and 13 cycles apart: the first two issued as requested, the last held to 14, every word equal to its tag |
+| first_read_after_wake_ss, first_read_after_wake_ff | trained at the corner, 200 ns idle, resume with host reads set: the resume's check passes (its run is the first after the wake), three host reads return their tags, and when host reads end the checker's latency equals the reference, with no retrain bit and no errors |
+| first_read_after_drift | as above at tt, with the strobe 13.5 ps later in idle (45 C at the worst 0.30 ps/C of the drift tables at tt) |
+| half_rate_clock_ready | half rate written while running at 8.0 Gb/s, `ck2g` switched 1 us later: parked and idle until clock-ready, then running at 4.0 Gb/s with no unknown output bit, no retrain bit and no errors |
+| resume_drift_ss | trained at ss, a supply rise in idle of 13 mV (strobe 11.7 ps earlier, inside the datasheet's range): the resume passes with no errors; a rise of 35 mV with the die cooling from 105 to 0 C (57.8 ps earlier, outside it): the retrain bit sets |
 
 Two cases force a signal from cocotb. closed_eye_eight_words forces the byte's error count of
 each checked word (`word_errors`), because no state of the model lets the checker lock and then

@@ -41,10 +41,12 @@ The sum therefore runs over the last ceil(span / UI) + 1 bits (14 for a 1.6 ns t
 
 Strobe decision i (both edges of DQS, one decision per UI) takes place at
 
-    t_i = t_launch + i * UI + t_channel + t_pad_to_clk[dly_code] + (i odd) * t_rf_err
+    t_i = t_launch + i * UI + t_channel + t_pad_to_clk[dly_code] + t_drift + (i odd) * t_rf_err
 
 t_i is the clk_r or clk_f mid crossing. Even i are rising strobe edges (slicer_r), odd i falling
-ones (slicer_f). At 4.0 Gb/s the UI is 250 ps, and t_channel, the strobe table and t_rf_err are
+ones (slicer_f). t_drift (`ByteLane.strobe_drift_s`, 0 unless a case sets it) is the strobe
+path's move since training, which a logic case takes from the drift tables of the datasheet to
+step the supply or temperature in idle. At 4.0 Gb/s the UI is 250 ps, and t_channel, the strobe table and t_rf_err are
 the ones measured with dqsdly's half input high and a 2 GHz strobe (`dqs.t_channel_half`,
 `dqs.t_pad_to_clk_half`, `dqs.t_rf_err_half`). A lane built at 4.0 Gb/s without them is refused.
 The 8.0 Gb/s table is built from codes 0, 7, 8, 16, 32, 64 and 128, bits 0 to 2 sharing code 7's
