@@ -92,8 +92,8 @@ set_false_path -from [get_cells -filter "ref_name =~ DFF*" {u_clocks.sync_clk?1?
 
 # The strobe domain's run reset and the FIFO's pointer clear are pulsed while the strobe gate is
 # closed and end before it opens, so neither has a recovery check to meet against the strobe.
-set_false_path -to [get_pins {u_rxpath.rst_w*/SETN u_rxpath.wbin*/RESETN u_rxpath.wbin*/SETN
-  u_rxpath.wgray*/RESETN u_rxpath.wgray*/SETN}]
+set_false_path -to [get_pins {u_rxpath.rst_w*/SETN u_rxpath.load_n*/RESETN u_rxpath.wbin*/RESETN
+  u_rxpath.wbin*/SETN u_rxpath.wgray*/RESETN u_rxpath.wgray*/SETN}]
 
 # STROBE CROSSINGS
 # The FIFO crosses from the strobe into gclk on a gray pointer that moves half a strobe cycle

@@ -210,8 +210,11 @@ module dq_ctrl #(
   // READS AND THE STROBE GATE
   // The logic reads back to back while it trains, checks a resume or counts PRBS, and otherwise
   // only on the host's commands. A code change stops the reads and waits for the gate to close.
-  assign stream = strobe_open && !fifo_reset && !centre_gate && !train_gate && !gate_busy
-                  && (train_active || (prbs_en && !host_reads));
+  // The request is registered on the word clock before it crosses to the read gate's clock.
+  always_ff @(posedge gclk or negedge rst_clk_n)
+    if (!rst_clk_n) stream <= 1'b0;
+    else            stream <= strobe_open && !fifo_reset && !centre_gate && !train_gate
+                              && !gate_busy && (train_active || (prbs_en && !host_reads));
 
   dq_readgate u_readgate (
     .ck2g(gck2g), .rst_n(rst_read_n), .read_req(read_req_q), .stream, .once(gate_once), .phase,

@@ -118,7 +118,7 @@ module dq_readgate (
       // closed is formed over two cycles and is read by the word clocks at least two word
       // clocks after a request, so a cycle of it that is stale does no harm.
       run_reset  <= reset_count != '0;
-      no_command <= delayed == '0 && !want && !issue && !stream && !stream_q && !once_q;
+      no_command <= delayed == '0 && !want && !issue && !stream_q && !once_q;
       closed     <= no_command && !dly_en && !in_run && !at_gate && reset_count == '0
                     && !run_reset;
     end

@@ -20,6 +20,7 @@ module dq_rxpath #(
   localparam int DEPTH = 4;
 
   logic                    rst_w;        // the first edge of a run loads the framing
+  logic                    load_n;       // the same for the ring alone, held inverted
   logic                    pointer_clear;
   logic [NDQ-1:0]          f_cap;
   logic [17*NDQ-1:0]       shift;
@@ -29,6 +30,10 @@ module dq_rxpath #(
   logic [3:0]              words, words_gray, words_inc, words_inc_gray;
   logic [3:0]              burst_meta, burst_sync;
   logic                    due;             // a word is complete in the shift
+  logic                    due_n;           // the same, held inverted, for the counts alone
+  logic                    more;            // the run has bursts left
+  logic [3:0]              differ;          // words and bursts, bit by bit
+  logic [DEPTH-1:0]        next_entry;      // one-hot, the entry the next word goes to
   logic [2:0]              wbin, wbin_inc, wgray, wgray_inc, wgray_meta, wgray_sync;
   logic                    wrote;           // an entry is written in this strobe cycle
   logic [2:0]              rbin, rgray, wbin_sync;
@@ -69,6 +74,12 @@ module dq_rxpath #(
     if (run_reset) rst_w <= 1'b1;
     else           rst_w <= 1'b0;
 
+  // The ring and its first flag take a copy of their own, held inverted so that synthesis keeps
+  // it apart: on the shared net they missed the strobe period by 20 ps at slow.
+  always_ff @(posedge clk_r or posedge run_reset)
+    if (run_reset) load_n <= 1'b0;
+    else           load_n <= 1'b1;
+
   // CAPTURE AND DESERIALISER
   // Each slicer output is taken one strobe period after its decision: rx_r straight into the
   // shift, rx_f on clk_f first, reaching the clk_r domain half a period later. The shift holds
@@ -96,28 +107,41 @@ module dq_rxpath #(
     burst_sync <= burst_meta;
   end
 
-  // The words written and the bursts counted are compared in gray code, and the word's due
-  // flag and the counts' increments are registered a strobe cycle ahead of use: formed in the
-  // cycle of the write they took 441 ps against a 250 ps period at slow.
+  // The words written and the bursts counted are compared in gray code over two strobe cycles,
+  // and the word's due flag, the entry it goes to and the counts' increments are registered
+  // ahead of use: formed in the cycle of the write they took 441 ps against a 250 ps period at
+  // slow. A word moves the counts seven cycles before the next is due. The counts take an
+  // inverted copy of the due flag, which has the entry enables to drive.
+  always_ff @(posedge clk_r)
+    if (!load_n) begin
+      ring  <= ring_load;
+      first <= first_load;
+    end else begin
+      ring <= {ring[6:0], ring[7]};
+      if (ring[7]) first <= 1'b0;
+    end
+
   always_ff @(posedge clk_r)
     if (rst_w) begin
-      ring        <= ring_load;
-      first       <= first_load;
       words       <= '0;
       words_gray  <= '0;
+      differ      <= '0;
+      more        <= 1'b0;
       due         <= 1'b0;
+      due_n       <= 1'b1;
       wrote       <= 1'b0;
       entry_write <= '0;
     end else begin
-      ring <= {ring[6:0], ring[7]};
-      due  <= ring[6] && !first && words_gray != burst_sync;
-      if (ring[7]) first <= 1'b0;
-      if (due) begin
+      differ <= words_gray ^ burst_sync;
+      more   <= differ != '0;
+      due   <= ring[6] && !first && more;
+      due_n <= !(ring[6] && !first && more);
+      if (!due_n) begin
         words      <= words_inc;
         words_gray <= words_inc_gray;
       end
       wrote <= due;
-      for (int i = 0; i < DEPTH; i++) entry_write[i] <= due && wbin[1:0] == i[1:0];
+      for (int i = 0; i < DEPTH; i++) entry_write[i] <= due && next_entry[i];
     end
 
   // The pointer is cleared only by a flush, with the gate closed, and runs on from run to run.
@@ -136,6 +160,7 @@ module dq_rxpath #(
   always_ff @(posedge clk_r) begin
     wbin_inc       <= wbin + 3'd1;
     wgray_inc      <= to_gray(wbin + 3'd1);
+    for (int i = 0; i < DEPTH; i++) next_entry[i] <= wbin[1:0] == i[1:0];
     words_inc      <= words + 4'd1;
     words_inc_gray <= (words + 4'd1) ^ ((words + 4'd1) >> 1);
   end

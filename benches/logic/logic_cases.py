@@ -1062,8 +1062,9 @@ async def strobe_phase_step(dut):
                 if depth != int(dut.ahead.value):
                     await bench.write(CTRL, MODE_FULL | PRBS_ON | HOST_READS)
                     await bench.wait_gate_closed()
+                    # A new depth is a new read latency: the code write takes a new reference,
+                    # with the logic reading for its check alone.
                     dut.ahead.value = depth
-                    await bench.write(CTRL, MODE_FULL | PRBS_ON)
                     await bench.write(CODES_FULL, codes_full)
                     await bench.wait_checked()
                 found, _ = await bench.host_reads(MODE_FULL, [1, 4, 20],

@@ -1538,4 +1538,23 @@ slacks at the slow Liberty corner with the 5 % derate.
   counter; the read gate's 40 asynchronous resets deepened the root's reset net. Fix: the due
   flag and both increments are registered a cycle ahead, every input of the read gate passes a
   flop of its own first, the read side has its own reset release flop, and `half` into the
-  root's flop has two `ck2g` cycles (it changes only in idle). Run: fp3.
+  root's flop has two `ck2g` cycles (it changes only in idle). Run: fp3, setup -50.8 ps at
+  slow, hold met.
+- **Setup -51 ps on the write pointer, -27 ps on the gate's closed flag.** Symptom (fp3). Cause:
+  the pointer's flops, slow with their asynchronous clear, took their enable from an OR of the
+  four entry enables and the gray code of the increment; the closed flag gathered every request
+  and command term in one cycle. Fix: the pointer loads precomputed increments on a single
+  registered write flag, and the closed flag is formed over two cycles (the word clocks read it
+  two word clocks after a request at the earliest). Run: fp4, setup -21.9 ps at slow.
+- **Setup -22 ps on the due flag, -20 ps on the ring, -3 ps on the closed flag.** Symptom (fp4).
+  Cause: the gray compare of words and bursts still fed the due flag in one strobe cycle; the
+  ring's load shared the run reset flop's net with twenty other loads; the closed flag still read
+  the word clock's stream request. Fix: the compare is registered a cycle ahead of the due flag,
+  the ring and its first flag load from a copy of the run reset flop of their own, and the closed
+  flag reads the registered stream request. Run: fp5, setup -23.2 ps at slow.
+- **Setup -23 ps on the compare, -2 ps on the entry enables.** Symptom (fp5). Cause: the gray
+  compare (four XORs and an OR4) after a 117 ps clock-to-q still filled a strobe period at slow,
+  and the entry enables decoded the pointer, whose flops are slow with their clear. Fix: the
+  compare is split over two strobe cycles (bitwise difference, then its OR) and the next entry is
+  decoded one-hot a cycle ahead; a word moves the counts seven cycles before the next is due.
+  Run: fp6.
