@@ -228,18 +228,21 @@ module dq_ctrl #(
     if (!rst_ck_n) rst_read_n <= 1'b0;
     else           rst_read_n <= 1'b1;
 
-  // The command port, the gate and the command to the memory sit on ungated ck2g beside the
-  // root, like d: the gated tree's insertion delay left the outputs 34 ps late at slow and the
-  // port's input 43 ps short of hold.
+  // The gate and the command to the memory sit on ungated ck2g beside the root, like d: the
+  // gated tree's insertion delay left them 34 ps late at slow. The command port is taken on the
+  // fall of ck2g, half a cycle from the input and from the read gate's flops, because on the rise
+  // it missed hold by 43 ps at the gated tree and by 5 ps at the root's crossing into it.
+  always_ff @(negedge ck2g or negedge rst_read_n)
+    if (!rst_read_n) read_req_q <= 1'b0;
+    else             read_req_q <= read_req;
+
   always_ff @(posedge ck2g or negedge rst_read_n)
     if (!rst_read_n) begin
-      read_req_q <= 1'b0;
-      read_cmd   <= 1'b0;
-      dly_en     <= 1'b0;
+      read_cmd <= 1'b0;
+      dly_en   <= 1'b0;
     end else begin
-      read_req_q <= read_req;
-      read_cmd   <= read_issue;
-      dly_en     <= gate_open;
+      read_cmd <= read_issue;
+      dly_en   <= gate_open;
     end
 
   // Each word clock takes the gate's state through a flop of its own.

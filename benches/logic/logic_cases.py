@@ -344,6 +344,8 @@ class Bench:
         failures = []
         if not int(dut.dut.u_regs.host_reads.value):
             await self.write(CTRL, mode | PRBS_ON | HOST_READS)
+        await self.wait_until(lambda: not int(dut.dut.train_active.value),
+                              "the sequencer stayed busy")
         await self.wait_gate_closed()
         first = int(dut.read_count.value)
         received = []
@@ -1187,6 +1189,7 @@ async def first_read_case(dut, corner, drift_ps=0.0):
         await bench.write(CTRL, MODE_FULL | PRBS_ON | HOST_READS)
         await ClockCycles(dut.clk_out, 2)
         await bench.wait_running()
+        await bench.wait_checked()
         found, _ = await bench.host_reads(MODE_FULL, [1, 4, 20], label="after the wake: ")
         failures += found
 

@@ -1557,4 +1557,30 @@ slacks at the slow Liberty corner with the 5 % derate.
   and the entry enables decoded the pointer, whose flops are slow with their clear. Fix: the
   compare is split over two strobe cycles (bitwise difference, then its OR) and the next entry is
   decoded one-hot a cycle ahead; a word moves the counts seven cycles before the next is due.
-  Run: fp6.
+  Run: fp6, setup -15.0 ps at slow.
+- **Setup -15 ps on the word count, -2 ps on the read gate's stream request.** Symptom (fp6).
+  Cause: the due flag drove the entry enables and eight count flops through their enable muxes;
+  the stream request was formed from the sequencer's state in the cycle it crossed to the read
+  gate's clock. Fix: the counts take an inverted copy of the due flag, and the stream request is
+  a register on the word clock. Run: fp7, setup 7.4 ps at slow, hold -2.61 ps at fast.
+- **Hold -2.6 ps at fast on the slicer inputs.** Symptom (fp7): `rx_r[3]` into
+  the shift, after six hold buffers, with a capture clock delay of 92 ps against the input's
+  17.5 ps. Cause: `rx_r` is taken one strobe period after its decision, so its hold rests on the
+  slicer's clock-to-q alone against the strobe domain's own clock delay, and the repair did not
+  close it (it had closed it to 10.9 to 12.1 ps in fp4 to fp6, with a different placement).
+  Attempts, none kept: a hold margin of 20 ps in the flow's repair (fp8, the same -2.61 ps, and
+  the repair reported it could not meet every hold check); `rx_r` taken on the fall of `clk_r`
+  into a flop that fed the rise-clocked shift (fp9: the half-period transfer missed setup by
+  36.6 ps at slow, the fall flop's clock-to-q alone being 122 ps there); the even bits shifted
+  on the fall and the word assembled at the entry's write on the fall (fp10 and fp11: the logic
+  bench passed 27 of 27 cases, run full6, but the entry flops, on the gated fall, missed hold by
+  6.5 ps at fast and setup by 1.0 ps at slow). The design stays with the capture on the next
+  rising edge. In fp12 (this capture, the command port on the fall of ck2g) the repair closed
+  it and every flow_place row is met (hold 10.84 ps at fast), but the margin of this input moved
+  from -2.61 to +12.1 ps with placement alone over fp4 to fp12, so a capture half a period after
+  the decision that also times at slow is the fix still open.
+- **Hold -5.0 ps at fast on the command port.** Symptom (fp10, with the capture of fp10): the read gate's first flop of
+  `read_req`, on gck2g, from the root's copy of it on ck2g, which the gated tree lags. Cause: the
+  command port crossed from the root to the gated tree on the same edge, and the repair left it
+  short. Fix: the port is taken on the fall of ck2g, half a cycle from the input and from the
+  read gate. Run: fp11 (no hold path of the port left), and fp12 with the capture of fp7.

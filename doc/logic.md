@@ -106,11 +106,11 @@ on the `gck2g` side and frames each run of bursts in the strobe domain.
 - The strobe side loads its framing on the run's first rising edge, skips `skip` bits of
   preamble, then writes one word each 16 bits while the words written are fewer than the bursts
   counted. The postamble's edges write nothing.
-- The shift takes `rx_r` straight from the port and `rx_f` through a flop on `clk_f`, so a word
-  whose last bit falls on a rising strobe edge is written one rising edge later, and one on a
-  falling edge a rising edge and a half later. A run therefore needs three strobe edges after
-  the edge that samples its last bit. The strobe path (edge k samples bit k + n, n from 1 at
-  4.0 Gb/s to about 4 at ss) and the postamble give them.
+- A word is written one rising strobe edge after its last bit when that bit falls on a rising
+  edge (odd skip), and a rising edge and a half after it otherwise, so a run needs three strobe
+  edges after the edge that samples its last bit. The strobe
+  path (edge k samples bit k + n, n from 1 at 4.0 Gb/s to about 4 at ss) and the postamble give
+  them.
 
 Every run, the first after a wake included, starts from the same state, so training and later
 reads see the same boundary. The 14-cycle gap holds the run's tail (a preamble of up to 8
@@ -319,7 +319,7 @@ where they are fastest: `clk_r` 250 ps, and `clk_f` the same shifted by 125 ps.
 | register port, analog controls | `clk` | 1000 ps in and out, inputs held 100 ps | half a word period |
 | `clk_out`, `zq_clk`, `pvt_clk` | `ck2g` | 100 ps | budget |
 | `read_cmd`, `dly_en` | `ck2g` | 100 ps | budget; the gate opens a cycle ahead of the preamble |
-| `read_req` | `ck2g` | 50 to 200 ps in | budget |
+| `read_req` | `ck2g` | 50 to 200 ps in, taken on the fall of `ck2g` | budget |
 
 The `d` window becomes an output delay of 200 ps (max) and -30 ps (min) against the next and the
 same ck0 edge. The flow derates every corner by 5 % early and late, so the window holds with
