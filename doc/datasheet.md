@@ -294,7 +294,7 @@ for the byte, and the four FIFO entries 512 more, each clocked once a word.
 
 With the read bursts (one gate owner, run framing, the trained read gate and clock-ready), the
 flow_place bench's synthesis gives 10,567 cells and 1,944 flops (development run of 2026-12-22,
-fp12), and the strobe domain holds about 200 flops by count of the RTL (the 17-bit shift of each
+fp12), and the strobe domain holds 211 flops by count of the RTL (the 17-bit shift of each
 DQ, the framing and counts, and the pointer). That run meets every flow_place row: setup 5.83 /
 66.40 ps and hold 10.03 / 10.84 ps at slow / fast, derate 5 %, `d` output delays 200 / -30 ps. The
 routed `flow` bench was not run with them. The plot shows the
