@@ -27,11 +27,13 @@ SEED = 1
 # REGISTERS
 CTRL, STATUS, ZQ, ZQ_TRIP_PU, ZQ_TRIP_PD, PVT = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
 CODES_FULL, CODES_HALF, PRBS_ERR, PRBS_WORDS, LATENCY = 0x06, 0x07, 0x08, 0x09, 0x0A
-TIMEOUT, ZQ_BOUND, SCAN, WAIT, COUNT = 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
+TIMEOUT, ZQ_BOUND, SCAN, WAIT, COUNT, READ = 0x0B, 0x0C, 0x0D, 0x0E, 0x0F, 0x10
 MODE_FULL, MODE_HALF, MODE_IDLE = 0, 1, 2
-PRBS_ON, START, INJECT, CLEAR = 1 << 2, 1 << 8, 1 << 9, 1 << 10
+PRBS_ON, HOST_READS, CLOCK_READY = 1 << 2, 1 << 3, 1 << 4
+START, INJECT, CLEAR = 1 << 8, 1 << 9, 1 << 10
 (ST_DONE, ST_BUSY, ST_PU_RAIL, ST_PD_RAIL, ST_SPREAD, ST_NO_EYE, ST_TIME_OUT, ST_LOCKED, ST_VALID,
- ST_IDLE, ST_WAKING, ST_SLIP, ST_OVERFLOW, ST_HALF, ST_REFUSED) = (1 << k for k in range(15))
+ ST_IDLE, ST_WAKING, ST_RETRAIN, ST_OVERFLOW, ST_HALF, ST_REFUSED, ST_PARKED) = (1 << k for k in range(16))
+ST_SLIP = ST_RETRAIN
 ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
 ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
 CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
@@ -87,6 +89,8 @@ class Bench:
         self.trace_times = []        # ns, one a scan point
         self.at_done = {}
         self.tasks = []
+        self.tx_words = {}           # TX word number: bits (NDQ x 16), the tags of the reads
+        self.drift_ps = 0.0
 
     def lane(self, half):
         """The model at 8.0 or 4.0 Gb/s, built when first needed."""
@@ -94,12 +98,21 @@ class Bench:
             self.lanes[half] = ByteLane(self.params, seed=SEED, rate_gbps=4.0 if half else 8.0,
                                         zq_resistor=self.zq_resistor)
             self.lanes[half].dead = self.dead
+            self.lanes[half].strobe_drift_s = self.drift_ps * 1e-12
         return self.lanes[half]
 
     def set_zq_resistor(self, ohm):
         self.zq_resistor = ohm
         for lane in self.lanes.values():
             lane.zq_resistor = ohm
+
+    def set_drift(self, ps):
+        """The strobe path moved by ps since training: in the model's sampling and in the
+        play-back's timing alike."""
+        self.drift_ps = ps
+        self.dut.drift_ps.value = int(round(ps))
+        for lane in self.lanes.values():
+            lane.strobe_drift_s = ps * 1e-12
 
     def set_dead(self, dead):
         self.dead = dead
@@ -117,6 +130,7 @@ class Bench:
         pcode, ncode = self.lane(False).pvt_codes()
         dut.pcode_set.value = pcode
         dut.ncode_set.value = ncode
+        self.set_path(False)
         for _ in range(8):
             await RisingEdge(dut.ck2g)
         await Timer(round(500 * release_ck2g_periods), "ps")
@@ -125,6 +139,12 @@ class Bench:
                       cocotb.start_soon(self.trace_loop())]
         await self.wait_running()
         await self.write(WAIT, (SETTLE_CYCLES << 8) | DQSRX_WAIT)
+
+    def set_path(self, half):
+        """The strobe path of the corner: its delay at code 0 beyond the play-back's 100 ps."""
+        lane = self.lane(half)
+        base_ps = lane.t_pad_to_clk[0] * 1e12
+        self.dut.path_ps.value = max(0, int(round(base_ps - 100)))
 
     def stop(self):
         for task in self.tasks:
@@ -187,10 +207,12 @@ class Bench:
             bits = np.unpackbits(np.frombuffer(raw, np.uint8), bitorder="little")
             words.append(bits.reshape(NDQ, 16).astype(int))
             numbers.append(int(dut.tx_number.value))
+            self.tx_words[numbers[-1]] = words[-1]
+            self.tx_words.pop(numbers[-1] - 256, None)
             if len(words) < BATCH + 1:
                 continue
             stream = np.concatenate([history] + words, axis=1)
-            strobe_on = dut.dly_en.value == 1 and dut.dqsrx_en.value == 1
+            strobe_on = dut.dqsrx_en.value == 1
             if strobe_on and self.pad_modelled and self.reads_data():
                 lane = self.lane(dut.dly_half.value == 1)
                 codes = tuple(int(getattr(dut, name).value) for name in ("zpu", "zpd", "vgn", "vgp"))
@@ -237,6 +259,8 @@ class Bench:
         self.trace = []
         self.trace_times = []
         await self.write(CTRL, mode | flags | START)
+        if mode == MODE_HALF and not int(dut.dut.u_mode.half.value):
+            await self.change_clock(1, flags)
         points = -1
         for _ in range(TRAIN_BOUND // STALL_BOUND):
             if points == len(self.trace):
@@ -266,10 +290,25 @@ class Bench:
         await self.write(CTRL, MODE_IDLE | mode_flags)
         await self.wait_idle()
 
+    async def change_clock(self, slow, flags=PRBS_ON, mode=None):
+        """A rate change parks the slice: switch ck2g, then write clock-ready."""
+        dut = self.dut
+        await self.wait_until(lambda: dut.dut.u_mode.parked.value == 1,
+                              "the slice did not park for its rate change")
+        dut.slow_clock.value = slow
+        self.set_path(bool(slow))
+        await ClockCycles(dut.clk_out, 2)
+        await self.write(CTRL, (MODE_HALF if slow else MODE_FULL) | flags | CLOCK_READY)
+
     async def resume(self, mode):
-        """Leave idle; returns the clk cycles to the end of the resume sequence."""
+        """Leave idle; returns the clk cycles to the end of the resume sequence. A new rate
+        parks first, and ck2g is switched before clock-ready is written."""
+        dut = self.dut
         await self.write(CTRL, mode | PRBS_ON)
-        await ClockCycles(self.dut.clk_out, 2)
+        await ClockCycles(dut.clk_out, 2)
+        if (mode == MODE_HALF) != bool(int(dut.dut.u_mode.half.value)) or \
+                int(dut.dut.u_mode.parked.value):
+            await self.change_clock(int(mode == MODE_HALF))
         cycles = await self.wait_running()
         await self.wait_checked()
         return cycles
@@ -281,6 +320,82 @@ class Bench:
             if not await self.read(STATUS) & ST_WAKING:
                 return
         raise AssertionError(f"the check after a resume or override ran past {WAKE_BOUND} cycles")
+
+    # ---- HOST READS
+
+    async def collect_words(self, received):
+        rx = self.dut.dut.u_rxpath
+        while True:
+            await RisingEdge(self.dut.dut.gclk)
+            await ReadOnly()
+            if int(rx.valid.value):
+                received.append(int(rx.word.value))
+
+    async def wait_gate_closed(self, extra=8):
+        await self.wait_until(lambda: self.dut.dut.gate_closed.value == 1,
+                              "the read gate did not close")
+        await ClockCycles(self.dut.clk_out, extra)
+
+    async def host_reads(self, mode, gaps, postambles=None, label=""):
+        """Host reads on the command port, each gap ck2g cycles after the request before it.
+        Every word received is compared bit for bit with the TX word its read returned. Returns
+        the failures and the ck2g cycles between the reads as issued."""
+        dut = self.dut
+        failures = []
+        if not int(dut.dut.u_regs.host_reads.value):
+            await self.write(CTRL, mode | PRBS_ON | HOST_READS)
+        await self.wait_until(lambda: not int(dut.dut.train_active.value),
+                              "the sequencer stayed busy")
+        await self.wait_gate_closed()
+        first = int(dut.read_count.value)
+        received = []
+        monitor = cocotb.start_soon(self.collect_words(received))
+        for i, gap in enumerate(gaps):
+            for _ in range(gap - 1):
+                await RisingEdge(dut.ck2g)
+            if postambles:
+                dut.postamble.value = postambles[i]
+            dut.read_req.value = 1
+            await RisingEdge(dut.ck2g)
+            dut.read_req.value = 0
+        await ClockCycles(dut.ck2g, 8)
+        await self.wait_gate_closed(16)
+        monitor.cancel()
+        dut.postamble.value = 2
+        count = int(dut.read_count.value) - first
+        tags = [int(dut.read_tag[(first + i) % 256].value) for i in range(count)]
+        cycles = [int(dut.read_cycle[(first + i) % 256].value) for i in range(count)]
+        spacing = list(np.diff(cycles))
+        check(count == len(gaps), f"{label}{count} reads issued for {len(gaps)} requested", failures)
+        check(len(received) == count, f"{label}{len(received)} words received for {count} reads",
+              failures)
+        for n, (tag, word) in enumerate(zip(tags, received)):
+            sent = self.tx_words.get(tag)
+            if sent is None:
+                failures.append(f"{label}read {n}: TX word {tag} not recorded")
+                continue
+            got = np.array([[(word >> (16 * k + j)) & 1 for j in range(16)] for k in range(NDQ)])
+            wrong = int((got != sent).sum())
+            check(wrong == 0, f"{label}read {n} (TX word {tag}): {wrong} bits differ", failures)
+        self.dut._log.info("%sreads at spacings %s: %d words, %d compared", label, spacing,
+                           len(received), min(count, len(received)))
+        return failures, spacing
+
+    async def load_trained(self, corner, mode=MODE_FULL):
+        """A corner's trained codes and read gate, from its training case if it ran, or trained."""
+        if corner in TRAINED and "read" in TRAINED[corner]:
+            codes = TRAINED[corner]
+            await self.write(ZQ, codes["zpd"] << 8 | codes["zpu"])
+            await self.write(PVT, codes["vgn"] << 4 | codes["vgp"])
+            await self.write(CTRL, mode | PRBS_ON)
+            await self.write(READ, TRAINED[corner]["read"])
+            await self.write(CODES_FULL, TRAINED[corner]["codes_full"])
+            await self.wait_checked()
+            return 0
+        status = await self.train(mode)
+        TRAINED[corner] = {"codes_full": await self.read(CODES_FULL), "read": await self.read(READ),
+                           **self.codes()}
+        return status & ERRORS
 
     def codes(self):
         dut = self.dut
@@ -359,7 +474,8 @@ async def training_case(dut, corner):
         check(errors == 0, f"{errors} PRBS errors after training", failures)
         dut._log.info("%s: codes %s, %d PRBS errors in %d bits a DQ", corner, got, errors,
                       16 * PRBS_WORDS_CHECKED)
-        TRAINED[corner] = {"codes_full": await bench.read(CODES_FULL), **got}
+        TRAINED[corner] = {"codes_full": await bench.read(CODES_FULL),
+                           "read": await bench.read(READ), **got}
         write_trace(bench.trace, f"training_trace_{corner}.csv")
         write_codes(got, f"codes_{corner}.json")
     finally:
@@ -697,9 +813,11 @@ async def rate_and_idle_case(dut, release):
             check(not status & ERRORS, f"full-rate training status 0x{status:04x}", failures)
         else:
             await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await bench.write(READ, sets["read_full"])
             await bench.write(CODES_FULL, sets["full"])
             await bench.wait_checked()
         full = bench.codes()
+        read_full = await bench.read(READ)
         errors = await bench.prbs_errors(MODE_FULL)
         check(errors == 0, f"{errors} errors at 8.0 Gb/s before idle", failures)
 
@@ -725,9 +843,11 @@ async def rate_and_idle_case(dut, release):
         if sets is None:
             status = await bench.train(MODE_HALF)
             check(not status & ERRORS, f"half-rate training status 0x{status:04x}", failures)
-            sets = {"full": await bench.read(CODES_FULL), "half": await bench.read(CODES_HALF)}
+            sets = {"full": await bench.read(CODES_FULL), "half": await bench.read(CODES_HALF),
+                    "read_full": read_full, "read_half": await bench.read(READ)}
             TRAINED["rate"] = sets
         else:
+            await bench.write(READ, sets["read_half"])
             await bench.write(CODES_HALF, sets["half"])
             await bench.wait_checked()
         half = bench.codes()
@@ -773,30 +893,32 @@ async def rate_and_idle_phase2(dut):
 
 
 async def start_with_mode_case(dut, mode, flags):
-    """A start and a mode change in one CTRL word from 8.0 Gb/s: the training comes first."""
+    """A start and a mode change in one CTRL word from 8.0 Gb/s: with idle the training comes
+    first; with half rate the slice parks, and trains at 4.0 Gb/s after clock-ready."""
     bench = Bench(dut, corner_params("tt"))
     failures = []
     try:
         await bench.reset()
         status = await bench.train(mode, flags)
         check(status & ST_DONE and not status & ERRORS, f"training status 0x{status:04x}", failures)
-        check(bench.at_done == {"running": 1, "half": 0},
-              f"the training ended with the slice at {bench.at_done}, not running at 8.0 Gb/s",
+        expected_at_done = {"running": 1, "half": int(mode == MODE_HALF)}
+        check(bench.at_done == expected_at_done,
+              f"the training ended with the slice at {bench.at_done}, not {expected_at_done}",
               failures)
 
-        # THEN THE MODE CHANGE
-        await bench.wait_idle()
-        if mode == MODE_HALF:
-            dut.slow_clock.value = 1
-            await bench.wait_running()
+        # THEN THE MODE
+        if mode == MODE_IDLE:
+            await bench.wait_idle()
         status = await bench.read(STATUS)
         expected = ST_IDLE if mode == MODE_IDLE else ST_HALF
-        check(status & expected, f"status 0x{status:04x} after the mode change", failures)
+        check(status & expected and not status & ST_PARKED,
+              f"status 0x{status:04x} after the mode change", failures)
         check(dut.zq_en.value == 0, "zq_en high after the training", failures)
         full, half = await bench.read(CODES_FULL), await bench.read(CODES_HALF)
-        check(full & CODE_VALID and not half & CODE_VALID,
-              f"code sets 0x{full:04x} (8.0 Gb/s) and 0x{half:04x} (4.0 Gb/s): only the 8.0 Gb/s "
-              "set should be trained", failures)
+        trained, other = (full, half) if mode == MODE_IDLE else (half, full)
+        check(trained & CODE_VALID and not other & CODE_VALID,
+              f"code sets 0x{full:04x} (8.0 Gb/s) and 0x{half:04x} (4.0 Gb/s): only the "
+              f"{'8.0' if mode == MODE_IDLE else '4.0'} Gb/s set should be trained", failures)
         trainings = (await bench.read(COUNT)) & 0xFF
         check(trainings == 1, f"{trainings} trainings counted", failures)
     finally:
@@ -914,10 +1036,12 @@ async def min_pass_zero(dut):
     assert scan == (SCAN_RESET & ~0xF) | 1, f"SCAN reads 0x{scan:04x} after min_pass 0 was written"
 
 
-# STROBE PHASE AGAINST THE STROBE DOMAIN'S RESTART
+# STROBE PHASE AGAINST THE RUN FRAMING
 # The strobe and its data move together against ck2g over one strobe period. At each step the
-# training must put the latency on a word boundary, and a resume must bring it back exactly.
+# training must find the word boundary, host reads must return their tagged TX words bit for bit
+# at two play-back depths, and a resume must bring the latency back exactly.
 STROBE_STEPS_PS = (0, 50, 100, 150, 200, 240, 250)
+PLAYBACK_DEPTHS = (10, 13)
 
 
 @cocotb.test()
@@ -928,23 +1052,40 @@ async def strobe_phase_step(dut):
         for offset in STROBE_STEPS_PS:
             await Timer(1, "ns")
             dut.strobe_offset_ps.value = offset
+            dut.ahead.value = PLAYBACK_DEPTHS[0]
             bench = Bench(dut, corner_params("tt"))
             await bench.reset()
             status = await bench.train(MODE_FULL)
             check(not status & ERRORS, f"{offset} ps: training status 0x{status:04x}", failures)
+            codes_full = await bench.read(CODES_FULL)
+            gate = await bench.read(READ)
+
+            for depth in PLAYBACK_DEPTHS:
+                if depth != int(dut.ahead.value):
+                    await bench.write(CTRL, MODE_FULL | PRBS_ON | HOST_READS)
+                    await bench.wait_gate_closed()
+                    # A new depth is a new read latency: the code write takes a new reference,
+                    # with the logic reading for its check alone.
+                    dut.ahead.value = depth
+                    await bench.write(CODES_FULL, codes_full)
+                    await bench.wait_checked()
+                found, _ = await bench.host_reads(MODE_FULL, [1, 4, 20],
+                                                  label=f"{offset} ps, depth {depth}: ")
+                failures += found
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await ClockCycles(dut.clk_out, 2)
+            await bench.wait_checked()
             reference = (await bench.read(LATENCY)) >> 8 & 0x7F
-            check(reference % 16 == 0, f"{offset} ps: latency {reference} off a word boundary",
-                  failures)
 
             await bench.enter_idle()
             await bench.resume(MODE_FULL)
             errors = await bench.prbs_errors(MODE_FULL)
             status = await bench.read(STATUS)
             latency = (await bench.read(LATENCY)) & 0x7F
-            dut._log.info("strobe %d ps later: slip %d, latency %d, reference %d, %d errors",
-                          offset, int(dut.dut.word_slip.value), latency, reference, errors)
+            dut._log.info("strobe %d ps later: gate 0x%04x, latency %d, reference %d, %d errors",
+                          offset, gate, latency, reference, errors)
             check(errors == 0, f"{offset} ps: {errors} errors after the resume", failures)
-            check(not status & (ST_SLIP | ST_TIME_OUT | ST_OVERFLOW),
+            check(not status & (ST_RETRAIN | ST_TIME_OUT | ST_OVERFLOW),
                   f"{offset} ps: status 0x{status:04x} after the resume", failures)
             check(latency == reference, f"{offset} ps: latency {latency} against {reference}",
                   failures)
@@ -953,6 +1094,243 @@ async def strobe_phase_step(dut):
     finally:
         await Timer(1, "ns")
         dut.strobe_offset_ps.value = 0
+        dut.ahead.value = PLAYBACK_DEPTHS[0]
         if bench is not None:
             bench.stop()
+    finish(failures)
+
+
+# READ BURSTS
+# Host reads on the command port after a training, each word compared bit for bit with the TX
+# word that its read returned. Reads that are neither seamless (4 ck2g cycles apart) nor at least
+# MIN_GAP_CYCLES apart are held to that gap.
+SEAMLESS_CYCLES = 4
+MIN_GAP_CYCLES = 14
+
+
+def expected_spacing(gaps):
+    """The ck2g cycles between reads as issued: a request waits until it is seamless (4 after
+    the last) or at least the minimum gap after it, and requests wait in order."""
+    requests = list(np.cumsum(gaps))
+    issued = []
+    t = requests[0]
+    for request in requests:
+        t = max(t, request)
+        if issued:
+            while not (t - issued[-1] == SEAMLESS_CYCLES or t - issued[-1] >= MIN_GAP_CYCLES):
+                t += 1
+        issued.append(t)
+        t += 1
+    return [int(b - a) for a, b in zip(issued, issued[1:])]
+
+
+async def read_case(dut, gaps, postambles=None, corner="tt"):
+    bench = Bench(dut, corner_params(corner))
+    failures = []
+    try:
+        await bench.reset()
+        errors = await bench.load_trained(corner)
+        check(not errors, f"training errors 0x{errors:04x}", failures)
+        found, spacing = await bench.host_reads(MODE_FULL, gaps, postambles)
+        failures += found
+        spacing = [int(x) for x in spacing]
+        check(spacing == expected_spacing(gaps),
+              f"reads issued {spacing} ck2g cycles apart, expected {expected_spacing(gaps)}",
+              failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def read_bursts_quiet(dut):
+    """Four bursts with quiet gaps between them and postambles of 1 and 3 edges."""
+    await read_case(dut, [1, 20, 17, 31], postambles=[1, 3, 1, 3])
+
+
+@cocotb.test()
+async def read_bursts_seamless(dut):
+    """A run of four seamless bursts, a quiet gap, then a run of three."""
+    await read_case(dut, [1, 4, 4, 4, 20, 4, 4], postambles=[3, 3, 3, 3, 1, 1, 1])
+
+
+@cocotb.test()
+async def read_gap_one_cycle(dut):
+    """Reads one port cycle (two tCK) later than seamless: each is held to the minimum gap, and a
+    read that waits behind it keeps its own spacing."""
+    await read_case(dut, [1, 5, 30, 4, 5])
+
+
+@cocotb.test()
+async def read_gap_minimum(dut):
+    """Reads exactly the minimum gap apart, then one a cycle short of it."""
+    await read_case(dut, [1, MIN_GAP_CYCLES, MIN_GAP_CYCLES, MIN_GAP_CYCLES - 1])
+
+
+# FIRST READ AFTER A WAKE
+# The strobe domain's framing is set with the gate closed, so the first burst after a resume is
+# received as every later one: at the slow and fast strobe paths, and after a 45 C step in idle
+# (the strobe path's worst slope at tt, 0.30 ps/C, so 13.5 ps later).
+DRIFT_45C_PS = 0.30 * 45
+
+
+async def first_read_case(dut, corner, drift_ps=0.0):
+    bench = Bench(dut, corner_params(corner))
+    failures = []
+    try:
+        await bench.reset()
+        errors = await bench.load_trained(corner)
+        check(not errors, f"training errors 0x{errors:04x}", failures)
+        before = await bench.read(LATENCY)
+
+        await bench.enter_idle(PRBS_ON | HOST_READS)
+        bench.set_drift(drift_ps)
+        await Timer(IDLE_DWELL_NS, "ns")
+        await bench.write(CTRL, MODE_FULL | PRBS_ON | HOST_READS)
+        await ClockCycles(dut.clk_out, 2)
+        await bench.wait_running()
+        await bench.wait_checked()
+        found, _ = await bench.host_reads(MODE_FULL, [1, 4, 20], label="after the wake: ")
+        failures += found
+
+        # the logic's own reads after the host's: the checker restarts and compares its latency
+        await bench.write(CTRL, MODE_FULL | PRBS_ON)
+        await ClockCycles(dut.clk_out, 2)
+        await bench.wait_checked()
+        errors = await bench.prbs_errors(MODE_FULL)
+        status = await bench.read(STATUS)
+        check(errors == 0, f"{errors} PRBS errors after the wake", failures)
+        check(not status & (ST_RETRAIN | ST_TIME_OUT | ST_OVERFLOW),
+              f"status 0x{status:04x} after the wake", failures)
+        check((await bench.read(LATENCY)) >> 8 == before >> 8, "the latency reference moved",
+              failures)
+    finally:
+        await Timer(1, "ns")
+        bench.set_drift(0.0)
+        bench.stop()
+    finish(failures)
+
+
+@cocotb.test()
+async def first_read_after_wake_ss(dut):
+    await first_read_case(dut, "ss")
+
+
+@cocotb.test()
+async def first_read_after_wake_ff(dut):
+    await first_read_case(dut, "ff")
+
+
+@cocotb.test()
+async def first_read_after_drift(dut):
+    await first_read_case(dut, "tt", DRIFT_45C_PS)
+
+
+# RATE CHANGE WAITING FOR ITS CLOCK
+CLOCK_SWITCH_NS = 1000
+
+
+@cocotb.test()
+async def half_rate_clock_ready(dut):
+    """Half rate written while running at 8.0 Gb/s, ck2g switched 1 us later: the slice parks
+    with the old clock, then resumes at 4.0 Gb/s with no unknown output, no slip and no errors."""
+    bench = Bench(dut, corner_params("tt"))
+    failures = []
+    outputs = ("d", "ser_en", "oe", "odt_en", "dqsrx_en", "dly_en", "dly_half", "dly_code",
+               "vref_code", "zpu", "zpd", "vgp", "vgn", "read_cmd", "clk_out")
+    try:
+        await bench.reset()
+        sets = TRAINED.get("rate")
+        if sets is None:
+            status = await bench.train(MODE_FULL)
+            check(not status & ERRORS, f"8.0 Gb/s training status 0x{status:04x}", failures)
+            status = await bench.train(MODE_HALF)
+            check(not status & ERRORS, f"4.0 Gb/s training status 0x{status:04x}", failures)
+            sets = {"full": await bench.read(CODES_FULL), "half": await bench.read(CODES_HALF),
+                    "read_half": await bench.read(READ)}
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await bench.change_clock(0)
+            await bench.wait_running()
+            await bench.wait_checked()
+        else:
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await bench.write(CODES_FULL, sets["full"])
+            await bench.wait_checked()
+            await bench.write(CODES_HALF, sets["half"])
+            await bench.write(READ, sets["read_half"])
+        errors = await bench.prbs_errors(MODE_FULL)
+        check(errors == 0, f"{errors} errors at 8.0 Gb/s before the change", failures)
+
+        # WRITTEN, THEN 1 US ON THE OLD CLOCK
+        await bench.write(CTRL, MODE_HALF | PRBS_ON)
+        await Timer(CLOCK_SWITCH_NS, "ns")
+        status = await bench.read(STATUS)
+        check(status & ST_PARKED and status & ST_IDLE,
+              f"status 0x{status:04x} 1 us after the rate change (parked and idle expected)",
+              failures)
+        check(dut.dut.u_mode.gate_en.value == 0 and dut.dqsrx_en.value == 0,
+              "the slice woke before clock-ready", failures)
+
+        # CLOCK-READY
+        await Timer(1, "ns")
+        dut.slow_clock.value = 1
+        bench.set_path(True)
+        await ClockCycles(dut.clk_out, 4)
+        await bench.write(CTRL, MODE_HALF | PRBS_ON | CLOCK_READY)
+        await ClockCycles(dut.clk_out, 2)
+        await bench.wait_running()
+        await bench.wait_checked()
+        unknown = [name for name in outputs if not getattr(dut, name).value.is_resolvable]
+        check(not unknown, f"unknown bits on {unknown} after the wake", failures)
+        errors = await bench.prbs_errors(MODE_HALF)
+        status = await bench.read(STATUS)
+        check(errors == 0, f"{errors} errors at 4.0 Gb/s after clock-ready", failures)
+        check(not status & (ST_RETRAIN | ST_TIME_OUT | ST_OVERFLOW | ST_PARKED),
+              f"status 0x{status:04x} at 4.0 Gb/s", failures)
+        check(dut.dly_half.value == 1, "dly_half low at half rate", failures)
+    finally:
+        bench.stop()
+    finish(failures)
+
+
+# DRIFT IN IDLE AT SS
+# The datasheet's resume row holds at ss for supply steps of -12.7 to +13.7 mV, or cooling by up
+# to 43 C, from the drift tables at ss's trained code (-0.90 ps/mV, +0.25 ps/C). A rise of 13 mV
+# in idle moves the strobe 11.7 ps earlier and the resume must pass. A rise of 35 mV with the die
+# cooling from 105 to 0 C, both inside the operating range, moves it 57.8 ps earlier, and the
+# resume must set the retrain bit.
+SS_PS_PER_MV, SS_PS_PER_C = -0.90, 0.25
+DRIFT_STEPS = ((13.0, 0.0, False), (35.0, -105.0, True))
+
+
+@cocotb.test()
+async def resume_drift_ss(dut):
+    bench = Bench(dut, corner_params("ss"))
+    failures = []
+    try:
+        await bench.reset()
+        errors = await bench.load_trained("ss")
+        check(not errors, f"training errors 0x{errors:04x}", failures)
+        for step_mv, step_c, retrain in DRIFT_STEPS:
+            drift = SS_PS_PER_MV * step_mv + SS_PS_PER_C * step_c
+            await bench.enter_idle()
+            bench.set_drift(drift)
+            await Timer(IDLE_DWELL_NS, "ns")
+            await bench.write(CTRL, MODE_FULL | PRBS_ON)
+            await ClockCycles(dut.clk_out, 2)
+            await bench.wait_running()
+            await bench.wait_checked()
+            status = await bench.read(STATUS)
+            dut._log.info("resume after +%.0f mV and %+.0f C in idle (strobe %+.1f ps): "
+                          "status 0x%04x", step_mv, step_c, drift, status)
+            check(bool(status & ST_RETRAIN) == retrain,
+                  f"+{step_mv:.0f} mV: retrain bit {'clear' if retrain else 'set'} "
+                  f"(status 0x{status:04x})", failures)
+            if not retrain:
+                errors = await bench.prbs_errors(MODE_FULL)
+                check(errors == 0, f"+{step_mv:.0f} mV: {errors} PRBS errors", failures)
+    finally:
+        await Timer(1, "ns")
+        bench.set_drift(0.0)
+        bench.stop()
     finish(failures)

@@ -144,6 +144,25 @@ a supply that rises by 35 mV within the specification moves the strobe 28.5 ps, 
 must re-centre (train again) when either has moved by these steps, or periodically. Wider drift
 needs a strobe delay referenced to the clock, which is beyond the specification.
 
+### Resume after drift in idle
+
+A resume keeps the trained codes, so the resume row (error-free PRBS within 100 ns, no code
+changed, no training) holds only while the strobe path has moved by less than half of the trained
+time margin since training. From the table above, it holds for these steps in idle, each alone
+with the other at the corner:
+
+| corner | supply step in idle | temperature step in idle |
+|---|---|---|
+| tt | -31 to +35 mV | warming by up to 79 C, or cooling to 0 C (7.4 ps) |
+| ss | -12.7 to +13.7 mV | cooling by up to 43 C (ss sits at 105 C) |
+| ff | -35 to +35 mV (at most 17.4 ps) | warming by up to 83 C (ff sits at 0 C) |
+
+Steps that add (the die cooling while the supply rises, or the reverse) must stay inside the
+same half margin together. A resume whose checker does not lock, or locks at another latency,
+sets STATUS bit 11 (retrain), and the host then trains again. On the model at ss (logic bench
+case resume_drift_ss), a supply rise of 13 mV in idle resumed with no errors and no retrain bit,
+and a rise of 35 mV with the die cooling from 105 to 0 C set the bit.
+
 ## Every wire load doubled
 
 Each row of the model and the lane at the estimated wire load (1x: the CI run of commit 23f6440)
@@ -271,7 +290,14 @@ The flow's synthesis in the CI run of commit 91c54c9 gives 11,642 cells and 1,90
 Half and full adders are left to the gate mapping, because the resizer's hold repair crashes on
 their outputs (Design failures, Logic after the clock and strobe-domain rework). The strobe domain
 (capture, shift, word counter, write pointer and the FIFO entries' gate enables) holds 172 flops
-for the byte, and the four FIFO entries 512 more, each clocked once a word. The plot shows the
+for the byte, and the four FIFO entries 512 more, each clocked once a word.
+
+With the read bursts (one gate owner, run framing, the trained read gate and clock-ready), the
+flow_place bench's synthesis gives 10,567 cells and 1,944 flops (development run of 2026-12-22,
+fp12), and the strobe domain holds 211 flops by count of the RTL (the 17-bit shift of each
+DQ, the framing and counts, and the pointer). That run meets every flow_place row: setup 5.83 /
+66.40 ps and hold 10.03 / 10.84 ps at slow / fast, derate 5 %, `d` output delays 200 / -30 ps. The
+routed `flow` bench was not run with them. The plot shows the
 routed block without the supply grid (`python3 scripts/plot_layout.py --odb` on the 6_final.odb of
 the CI run of commit 91c54c9).
 

@@ -1506,3 +1506,110 @@ before the two fixes below).
   scan a later opening must be wider by two points to win. The training then gave 38 / 32, 34 / 29
   and 40 / 116 at tt, ss and ff on the committed parameter files, and the logic bench passed 19 of
   19 cases (runs /work/runs/trn, trn2 and logic_all).
+
+## Read bursts and the read gate (design review X2, X3, X9, X10)
+
+Development runs of 2026-12-22, `python3 benches/logic.py --cases ...` in run folders of our own.
+
+- **The marker came back 8 bits round.** Symptom: the first read gate training at tt read the
+  marker word (eight zeros, then eight ones) with its bit 0 twelve places into the framed word,
+  where the model's strobe path (edge i samples bit i + 4 at code 188) put it four places in.
+  Cause in the testbench: it collected the nibbles on `d` into words on its own count of `ck2g`
+  cycles, two nibbles away from the logic's word, so each tagged TX word was half of two. Fix:
+  the testbench closes a word on the logic's phase 2, where `d` carries the word's last nibble.
+  Run: `--cases train_tt`, then the same case passing with gate latency 5 and skip 4.
+- **A first cut of the testbench counted the strobe path twice.** Symptom: bit 0 nine places in.
+  Cause: the memory model shifted the data by the strobe path in UI on top of the model's own
+  decisions, which already sample bit i + n on edge i. Fix: edge k of a burst plays the model's
+  decision of edge k - 8 of its word. Run: `--cases train_tt`.
+- **No read gate at ss and ff.** Symptom: train_ss and train_ff ended with the time-out bit
+  (status 0x01c1), train_tt passed. Every single read's word reached the word clock only with the
+  next read. Cause: the write pointer moved on the strobe edge after a word's last edge, and a run
+  has no edge after its postamble; at tt the skip of 4 left just enough postamble, at ss and ff the
+  skip did not. Fix: the pointer and its gray copy move on the word's own edge (the reader takes
+  them through two flops, nanoseconds after the entry settles), so a run needs no edge after its
+  last word. Run: `--cases train_ss,train_ff`, both passing.
+- **No read gate at 4.0 Gb/s.** Symptom: the half-rate trainings of rate_and_idle_phase0 and
+  start_with_half ended with the time-out bit (status 0x21c1). The marker came back at skip 7
+  for latencies 0 to 6, and the check read at skip 7 returned no word. Cause: at 4.0 Gb/s the
+  strobe path is about 1 UI, so only the postamble's 2 edges and one more follow the edge of a
+  run's last bit, and the word then needed 4: one to capture `rx_r`, one into the shift, and the
+  write. First attempt, not kept: a preamble of 2 tCK at 4.0 Gb/s in the testbench's memory, which
+  moved the marker to skip 3 and failed the same way (odd skips need the most edges). Fix kept:
+  `rx_r` goes straight into the shift, which holds 17 bits, so a word is written one rising edge
+  after a last bit on a rising edge, and a run needs 3 edges after its last bit. A testbench of
+  the receive path alone wrote the marker at skips 2 to 7 with exactly 3 edges after it. Runs:
+  `--cases start_with_half` with the gate's scan printed, and that testbench.
+- **The lock after the gate training timed out at 4.0 Gb/s.** Symptom: the same cases, time-out
+  bit with the gate trained; every DQ locked 8 ns after the 64 ns lock time-out. Cause: the
+  checker restarted as the gate training ended, while the logic's reads restarted only a minimum
+  gap and a read latency later, at 1 ns a `ck2g` cycle. Fix: the sequencer waits `settle` cycles
+  after the gate training before it restarts the checker. Run: the same.
+
+## Read path timing after placement (flow_place, design review X2)
+
+Development runs of `signoff sim signoff/coolant_dq.toml flow_place` of 2026-12-22 (fp1 to fp3),
+slacks at the slow Liberty corner with the 5 % derate.
+
+- **Setup -280 ps on the read gate, -259 ps in the strobe domain.** Symptom (fp1): the burst
+  count missed setup by 280 ps on gck2g, the strobe domain's word count by 259 ps against a
+  250 ps period, the read command and gate outputs by 34 ps, and the hold of the command port's
+  input by 43 ps (14 ps at fast). Cause: the gate latency from the word clock ran through a
+  16:1 select into the burst count in one `ck2g` cycle; the strobe side decoded the burst count
+  from gray to binary and compared it in the cycle of the write; the outputs left from the gated
+  tree. Fix: the latency, the stream and the one-shot request pass a flop on the read gate's own
+  clock, the selected command is registered, the count is compared in gray code a cycle ahead,
+  and the command port, `read_cmd` and `dly_en` sit on flops on ungated `ck2g`. Run: fp2, setup
+  -76.7 ps at slow, hold met at both corners.
+- **Setup -77 ps in the strobe domain, -51 ps on the read gate, recovery -19 ps.** Symptom
+  (fp2). Cause: the word count's increment still followed the due flag in the same strobe
+  cycle; the command port's hold buffers sat in the logic cone of the read gate's command
+  counter; the read gate's 40 asynchronous resets deepened the root's reset net. Fix: the due
+  flag and both increments are registered a cycle ahead, every input of the read gate passes a
+  flop of its own first, the read side has its own reset release flop, and `half` into the
+  root's flop has two `ck2g` cycles (it changes only in idle). Run: fp3, setup -50.8 ps at
+  slow, hold met.
+- **Setup -51 ps on the write pointer, -27 ps on the gate's closed flag.** Symptom (fp3). Cause:
+  the pointer's flops, slow with their asynchronous clear, took their enable from an OR of the
+  four entry enables and the gray code of the increment; the closed flag gathered every request
+  and command term in one cycle. Fix: the pointer loads precomputed increments on a single
+  registered write flag, and the closed flag is formed over two cycles (the word clocks read it
+  two word clocks after a request at the earliest). Run: fp4, setup -21.9 ps at slow.
+- **Setup -22 ps on the due flag, -20 ps on the ring, -3 ps on the closed flag.** Symptom (fp4).
+  Cause: the gray compare of words and bursts still fed the due flag in one strobe cycle; the
+  ring's load shared the run reset flop's net with twenty other loads; the closed flag still read
+  the word clock's stream request. Fix: the compare is registered a cycle ahead of the due flag,
+  the ring and its first flag load from a copy of the run reset flop of their own, and the closed
+  flag reads the registered stream request. Run: fp5, setup -23.2 ps at slow.
+- **Setup -23 ps on the compare, -2 ps on the entry enables.** Symptom (fp5). Cause: the gray
+  compare (four XORs and an OR4) after a 117 ps clock-to-q still filled a strobe period at slow,
+  and the entry enables decoded the pointer, whose flops are slow with their clear. Fix: the
+  compare is split over two strobe cycles (bitwise difference, then its OR) and the next entry is
+  decoded one-hot a cycle ahead; a word moves the counts seven cycles before the next is due.
+  Run: fp6, setup -15.0 ps at slow.
+- **Setup -15 ps on the word count, -2 ps on the read gate's stream request.** Symptom (fp6).
+  Cause: the due flag drove the entry enables and eight count flops through their enable muxes;
+  the stream request was formed from the sequencer's state in the cycle it crossed to the read
+  gate's clock. Fix: the counts take an inverted copy of the due flag, and the stream request is
+  a register on the word clock. Run: fp7, setup 7.4 ps at slow, hold -2.61 ps at fast.
+- **Hold -2.6 ps at fast on the slicer inputs.** Symptom (fp7): `rx_r[3]` into
+  the shift, after six hold buffers, with a capture clock delay of 92 ps against the input's
+  17.5 ps. Cause: `rx_r` is taken one strobe period after its decision, so its hold rests on the
+  slicer's clock-to-q alone against the strobe domain's own clock delay, and the repair did not
+  close it (it had closed it to 10.9 to 12.1 ps in fp4 to fp6, with a different placement).
+  Attempts, none kept: a hold margin of 20 ps in the flow's repair (fp8, the same -2.61 ps, and
+  the repair reported it could not meet every hold check); `rx_r` taken on the fall of `clk_r`
+  into a flop that fed the rise-clocked shift (fp9: the half-period transfer missed setup by
+  36.6 ps at slow, the fall flop's clock-to-q alone being 122 ps there); the even bits shifted
+  on the fall and the word assembled at the entry's write on the fall (fp10 and fp11: the logic
+  bench passed 27 of 27 cases, run full6, but the entry flops, on the gated fall, missed hold by
+  6.5 ps at fast and setup by 1.0 ps at slow). The design stays with the capture on the next
+  rising edge. In fp12 (this capture, the command port on the fall of ck2g) the repair closed
+  it and every flow_place row is met (hold 10.84 ps at fast), but the margin of this input moved
+  from -2.61 to +12.1 ps with placement alone over fp4 to fp12, so a capture half a period after
+  the decision that also times at slow is the fix still open.
+- **Hold -5.0 ps at fast on the command port.** Symptom (fp10, with the capture of fp10): the read gate's first flop of
+  `read_req`, on gck2g, from the root's copy of it on ck2g, which the gated tree lags. Cause: the
+  command port crossed from the root to the gated tree on the same edge, and the repair left it
+  short. Fix: the port is taken on the fall of ck2g, half a cycle from the input and from the
+  read gate. Run: fp11 (no hold path of the port left), and fp12 with the capture of fp7.
