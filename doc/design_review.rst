@@ -624,38 +624,53 @@ from the checks; *low* costs time or clarity.
      - One read burst per strobe-gate opening: the strobe domain's word count carries one burst's
        preamble and postamble into the next, whose bit 0 lands about 12 bits off.
      - high
-     - Not built yet: one gate owner on the ck2g side with a gray-coded burst count (pending
-       ``review-X2``).
-     - Not run yet: a logic case with three or more bursts, compared word for word.
+     - One gate owner on the ck2g side (dq_readgate) opens the gate before a run's first preamble
+       edge and passes a gray-coded count of the run's bursts into the strobe domain, which skips
+       the preamble, writes one word a burst and ignores the postamble.
+     - Logic case read_bursts_quiet: four bursts with gaps of 20, 17 and 31 bits and postambles of
+       1 and 3 edges, compared word for word against the tagged transmitted words. The logic bench
+       passed 27 of 27 cases (development run of 2026-12-22, runs/reads/full7).
    * - X3
      - The word boundary is known only modulo PRBS7's period of 127, which is -1 modulo 16.
      - medium
-     - Not built yet: the latency in absolute bits (pending ``review-X3``).
-     - Not run yet: every phase of strobe_phase_step at two playback depths against tagged words.
+     - The gate training (dq_gatetrain) reads a marker word of period 16 at gate latencies 0 to 15,
+       so the boundary is absolute; the skip is kept for each rate in the READ register and reloaded
+       on resume.
+     - Logic case strobe_phase_step: seven strobe phases at playback depths 10 and 13 against
+       tagged words, with the resume latency equal (runs/reads/full7).
    * - X4
      - A rate change wakes three clk cycles after it is written, before a PLL could relock.
      - medium
-     - Not built yet: a parked state and a clock-ready write (pending ``review-X4``).
-     - Not run yet: half rate written from running with ck2g switched 1 us later.
+     - A rate change parks the slice in idle (STATUS bit 15) until the host writes clock-ready (CTRL
+       bit 4); a start written with the rate change trains after clock-ready at the new rate.
+     - Logic cases half_rate_clock_ready (ck2g switched 1 us after the write: parked, then no
+       unknown bit, no retraining and no errors) and start_with_half (runs/reads/full7).
    * - X5
      - A resume after 35 mV of supply drift in idle at ss lands the strobe 28.5 ps off, past the
        time margin, with nothing to tell the host.
      - high
-     - Not built yet: a status bit on a failed fixed-latency compare at resume, and the resume
-       row's stated drift range (pending ``review-X5``).
-     - Not run yet: a resume on the model at ss inside and outside the stated range.
+     - A resume whose checker does not lock, or locks at another latency, sets STATUS bit 11
+       (retrain); the datasheet's resume row states the supply and temperature steps in idle that
+       it holds for at each corner, from the drift table.
+     - Logic case resume_drift_ss on the model: +13 mV passes, +35 mV with the die cooling to 0 C
+       sets the bit (runs/reads/full7, t8). On the model +35 mV alone did not set it, because the
+       model's eye is wider than the lane's margin (pending ``resume-drift-model-margin``).
    * - X9
      - A per-burst gate loses seamless reads and races its own close against the next open.
      - high
-     - Not built yet: comes with X2's gate owner (pending ``review-X9``).
-     - Not run yet: seamless, one-tCK-gap and minimum-gap reads in the logic bench.
+     - Seamless reads (commands 4 ck2g cycles apart) extend the run through the gray-coded burst
+       count; any other read is held until 14 ck2g cycles after the last (doc/logic.md).
+     - Logic cases read_bursts_seamless, read_gap_one_cycle and read_gap_minimum
+       (runs/reads/full7). The command port takes one command a ck2g cycle (2 tCK), so the
+       one-tCK gap is a one-cycle gap at the port (pending ``read-port-one-tck``).
    * - X10
      - The first burst after a wake is counted differently, because the strobe domain's reset
        release eats preamble edges of that burst only.
      - high
-     - Not built yet: the reset released with the gate closed and a trained gate opening (pending
-       ``review-X10``).
-     - Not run yet: the first burst after a wake at ss and ff and after a 45 C step.
+     - The run reset is set and released with the gate closed, after every run, and the gate's
+       opening is trained at the centred codes.
+     - Logic cases first_read_after_wake_ss, first_read_after_wake_ff and first_read_after_drift
+       (+13.5 ps, 45 C); resume 92 / 88 / 90 ns at tt / ss / ff (runs/reads/full7, fresume).
    * - X11
      - Six binary bits cannot give ZQ headroom and steps of 1.75 % together on ASAP7.
      - medium-high
