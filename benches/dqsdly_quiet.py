@@ -55,7 +55,7 @@ def zq_code(log):
         code, ohm = float(found["quiet_zpu_code"]), float(found["quiet_rtt_ohm"])
     except KeyError:
         raise BenchError("the replica sweep printed no quiet_zpu_code or quiet_rtt_ohm") from None
-    if code != int(code) or not 0 <= code <= 63:
+    if code != int(code) or not 0 <= code <= 127:
         raise BenchError(f"the replica sweep found no pull-up code (quiet_zpu_code = {code:g})")
     return int(code), ohm
 

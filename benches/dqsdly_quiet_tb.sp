@@ -47,11 +47,11 @@ xcht dqst_tx dqst_rx channel
 xchc dqsc_tx dqsc_rx channel
 xprt dqst_rx vdqs 0 pad
 xprc dqsc_rx vdqs 0 pad
-xodtt dqst_rx hi zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vdqs 0 odt
-xodtc dqsc_rx hi zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vdqs 0 odt
+xodtt dqst_rx hi zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 vdqs 0 odt
+xodtc dqsc_rx hi zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 vdqs 0 odt
 
 * TERMINATION CODE
-* The pull-up code nearest 60 ohm comes from a replica odt swept over the 64 codes in a deck of its
+* The pull-up code nearest 60 ohm comes from a replica odt swept over every code in a deck of its
 * own (benches/dqsdly_quiet_zq.sp), and the bench script sets zpu_code to it.
 .param zpu_code=-1
 Vz0 zsrc0 0 {vdd*(floor(zpu_code/1) - 2*floor(zpu_code/2))}
@@ -60,12 +60,14 @@ Vz2 zsrc2 0 {vdd*(floor(zpu_code/4) - 2*floor(zpu_code/8))}
 Vz3 zsrc3 0 {vdd*(floor(zpu_code/8) - 2*floor(zpu_code/16))}
 Vz4 zsrc4 0 {vdd*(floor(zpu_code/16) - 2*floor(zpu_code/32))}
 Vz5 zsrc5 0 {vdd*(floor(zpu_code/32) - 2*floor(zpu_code/64))}
+Vz6 zsrc6 0 {vdd*(floor(zpu_code/64) - 2*floor(zpu_code/128))}
 xz0 zsrc0 zpu0 vlog 0 bufx2
 xz1 zsrc1 zpu1 vlog 0 bufx2
 xz2 zsrc2 zpu2 vlog 0 bufx2
 xz3 zsrc3 zpu3 vlog 0 bufx2
 xz4 zsrc4 zpu4 vlog 0 bufx2
 xz5 zsrc5 zpu5 vlog 0 bufx2
+xz6 zsrc6 zpu6 vlog 0 bufx2
 
 * LOGIC CONTROLS
 * en rises in each preamble. It falls in the run-in postamble, so the gate closes while the strobe

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import measure as ms  # noqa: E402
 from model.bench_timing import DATA_LAUNCH, DQS_LAUNCH, UI  # noqa: E402
+from model.params import ZQ_BITS  # noqa: E402
 from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
 from benches.kitcell import KitCellError, multiplied  # noqa: E402
 
@@ -101,8 +102,8 @@ def deck(args, bits, tstop, behav, c, replay):
     drv = "drv_behav" if "drvleg" in behav else "drv"
     odt = "odt_behav" if "drvleg" in behav else "odt"
     vdd = "{vdd}"
-    zpu = " ".join(code_nets(c["zpu"], 6))
-    zpd = " ".join(code_nets(c["zpd"], 6))
+    zpu = " ".join(code_nets(c["zpu"], ZQ_BITS))
+    zpd = " ".join(code_nets(c["zpd"], ZQ_BITS))
     vgp = " ".join("hi" if b else "lo" for b in c["vgp"])
     vgn = " ".join("hi" if b else "lo" for b in c["vgn"])
     vref = " ".join(code_nets(c["vref"], 6))

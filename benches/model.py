@@ -18,7 +18,7 @@ from model import bench_timing as timing  # noqa: E402
 from model import measure as ms  # noqa: E402
 from benches.kitcell import KitCellError, multiplied  # noqa: E402
 from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
-from model.params import VREF_CODES, ZQ_CODES, tx_codes as tx_set_key  # noqa: E402
+from model.params import VREF_CODES, ZQ_BITS, ZQ_CODES, tx_codes as tx_set_key  # noqa: E402
 from model.zq import ZqPin  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -39,7 +39,6 @@ TYPICAL_ZPU = 25
 TYPICAL_ZPD = 26
 TYPICAL_VG = (1, 0, 0)
 
-ZQ_SPAN = 3                  # codes measured each side of the trip codes
 ZQ_TRIP_TOLERANCE = 1        # computed against transistor trip codes at 240 ohm
 PVT_TMAX = "4p"              # the pvtdet run's maximum step
 DQS_TMAX = "2p"              # the DQS run's maximum step
@@ -240,9 +239,6 @@ def zq_reads(kind, codes, first, nodes):
     return "\n".join(lines)
 
 
-def zq_codes(trips, typical):
-    codes = set(range(min(trips) - ZQ_SPAN, max(trips) + ZQ_SPAN + 1)) | {typical}
-    return sorted(c for c in codes if 0 <= c <= 63)
 
 
 def zq_tables(figures, pu_codes, pd_codes, vdd):
@@ -269,7 +265,7 @@ def cmp_reads(kind):
 
 
 def cmp_tables(figures):
-    """Leg currents at the two thresholds, [straight, swapped] x 64 codes, out of the pull-up into the
+    """Leg currents at the two thresholds, [straight, swapped] x every code, out of the pull-up into the
     pad and out of the pad into the pull-down."""
     tables = {}
     for side, sign in (("pu", 1.0), ("pd", -1.0)):
@@ -298,7 +294,7 @@ def zq_decision_control(decisions, vdd):
     for k, (sel, swap, pu, pd, old_pu, old_pd) in enumerate(decisions):
         lines += [f"alter Vsel dc = {sel * vdd:.6f}", f"alter Vswap dc = {swap * vdd:.6f}"]
         for prefix, new, old in (("vu", pu, old_pu), ("vd", pd, old_pd)):
-            for bit, (a, b) in enumerate(zip(bits_of(old, 6), bits_of(new, 6))):
+            for bit, (a, b) in enumerate(zip(bits_of(old, ZQ_BITS), bits_of(new, ZQ_BITS))):
                 lines.append(f"alter @{prefix}{bit}[pwl] = [ 0 {a * vdd:.6f} 0.55n {a * vdd:.6f} "
                              f"0.57n {b * vdd:.6f} ]")
         lines += ["destroy all", "tran 2p 2.8n", f"meas tran cmp{k} find v(cmp) at=2.75n",
@@ -336,18 +332,18 @@ def zq_block_trips(runner, name, sel, codes, pu_code, vdd):
     """The zqcal block's trip codes [straight, swapped] near the computed ones.
 
     Trip T reads 1 at code T - 1 and 0 at T, as in the search, with every code below 0 reading 1 and
-    every code above 63 reading 0. The decisions are taken at the computed code and the code below;
+    every code above the end code reading 0. The decisions are taken at the computed code and the code below;
     where they do not bracket the block's trip, the check walks on, one code a run, until they do
     or the trip is more than ZQ_TRIP_TOLERANCE codes out. Each decision follows a change from the
     neighbouring code, as the last steps of a search do.
     """
-    found = [{-1: 1, 64: 0} for _ in codes]
-    todo = [(swap, c) for swap, t in enumerate(codes) for c in (t - 1, t) if 0 <= c <= 63]
+    found = [{-1: 1, ZQ_CODES: 0} for _ in codes]
+    todo = [(swap, c) for swap, t in enumerate(codes) for c in (t - 1, t) if 0 <= c < ZQ_CODES]
     trips = [None] * len(codes)
     for attempt in range(ZQ_TRIP_TOLERANCE + 1):
         runs = []
         for swap, c in todo:
-            old = min(max(c + 1 if c < codes[swap] else c - 1, 0), 63)
+            old = min(max(c + 1 if c < codes[swap] else c - 1, 0), ZQ_CODES - 1)
             runs.append((sel, swap, pu_code, c, pu_code, old) if sel else (sel, swap, c, 0, old, 0))
         for (swap, c), d in zip(todo, zq_decisions(runner, f"{name}{attempt or ''}", runs, vdd)):
             found[swap][c] = d
@@ -374,8 +370,8 @@ def zq_comparator(runner, vdd, found):
     vref = vdd / 2 + found["vref_err_mv"] * 1e-3
     offset = found["zq_offset_mv"] * 1e-3
     thresholds = [vref + offset, vref - offset]
-    bits = (code_bit_sources([f"zpu{k}" for k in range(6)], "pucode") + "\n"
-            + code_bit_sources([f"zpd{k}" for k in range(6)], "pdcode"))
+    bits = (code_bit_sources([f"zpu{k}" for k in range(ZQ_BITS)], "pucode") + "\n"
+            + code_bit_sources([f"zpd{k}" for k in range(ZQ_BITS)], "pdcode"))
     text = render("zqcmp.sp", runner.tokens(
         CODE_BITS=bits, THR_STRAIGHT=f"{thresholds[0]:.6f}", THR_SWAPPED=f"{thresholds[1]:.6f}",
         **{f"{side.upper()}_{way}_READ": cmp_reads(f"{side}_{tag}")
@@ -416,11 +412,10 @@ def run_zq(runner, vdd):
     pd = zq_block_trips(runner, "zqtrip_pd", 1, model["pd_trip"], against, vdd)
     printed, _ = zq_trip_check(model, pu, pd)
 
-    # Impedance tables near the trips
-    pu_codes = zq_codes(pu + [against], TYPICAL_ZPU)
-    pd_codes = zq_codes(pd, TYPICAL_ZPD)
-    bits = (code_bit_sources([f"zpu{k}" for k in range(6)], "pucode") + "\n"
-            + code_bit_sources([f"zpd{k}" for k in range(6)], "pdcode"))
+    # Impedance tables over every code, so that any resistor a case sets finds its codes
+    pu_codes = pd_codes = list(range(ZQ_CODES))
+    bits = (code_bit_sources([f"zpu{k}" for k in range(ZQ_BITS)], "pucode") + "\n"
+            + code_bit_sources([f"zpd{k}" for k in range(ZQ_BITS)], "pdcode"))
     text = render("zq.sp", runner.tokens(
         CODE_BITS=bits, PU_FIRST=pu_codes[0], PU_LAST=pu_codes[-1], PD_FIRST=pd_codes[0],
         PD_LAST=pd_codes[-1],
@@ -448,9 +443,9 @@ def run_zq_search(runner, vdd):
     found = run_block_bench(runner, "zqcal", "zqcal_tb.sp", names,
                             settings=(("let passes = 3", "let passes = 1"),))
     src = "benches/zqcal_tb.sp"
-    pu = [integer_figure(found, f"pu_trip_{w}", 0, 64, src) for w in ("straight", "swapped")]
-    pd = [integer_figure(found, f"pd_trip_{w}", 0, 64, src) for w in ("straight", "swapped")]
-    against = integer_figure(found, "pd_against_pu_code", 0, 63, src)
+    pu = [integer_figure(found, f"pu_trip_{w}", 0, ZQ_CODES, src) for w in ("straight", "swapped")]
+    pd = [integer_figure(found, f"pd_trip_{w}", 0, ZQ_CODES, src) for w in ("straight", "swapped")]
+    against = integer_figure(found, "pd_against_pu_code", 0, ZQ_CODES - 1, src)
     _, model = zq_comparator(runner, vdd, found)
     printed, worst = zq_trip_check(model, pu, pd)
     return printed | {"pd_against_pu_code": against, "zqsearch_worst_codes": worst}
@@ -944,7 +939,7 @@ def run_dqs(runner, zpu, vdd):
     loads = merged_slicer_loads((("sl_inp", "sl_inn", "clk_r"), ("sl_inp", "sl_inn", "clk_f")),
                                 runner.netlist, "vsl")
     text = render("dqs.sp", runner.tokens(
-        DQS_T=dqs_t, DQS_C=dqs_c, ZPU=code_nets(zpu, 6), CONTROLS=dqs_controls(windows, vdd),
+        DQS_T=dqs_t, DQS_C=dqs_c, ZPU=code_nets(zpu, ZQ_BITS), CONTROLS=dqs_controls(windows, vdd),
         SLICERS=loads, HALF="Vhalf half 0 0", VECTORS=" ".join(DQS_VECTORS), DATA="dqs.dat",
         TSTEP="0.5p", TSTOP=f"{tstop:.4e}", TMAX=DQS_TMAX))
     runner.run("dqs", text)
@@ -1101,7 +1096,7 @@ def tx_sources(bits, vdd, ui=UI):
 def run_levels(runner, zpu, zpd):
     if (zpu, zpd) in runner.levels:
         return runner.levels[(zpu, zpd)]
-    text = render("levels.sp", runner.tokens(ZPU=code_nets(zpu, 6), ZPD=code_nets(zpd, 6)))
+    text = render("levels.sp", runner.tokens(ZPU=code_nets(zpu, ZQ_BITS), ZPD=code_nets(zpd, ZQ_BITS)))
     names = ("high_rx_v", "high_tx_v", "low_rx_v", "low_tx_v", "low_odt_a")
     levels = read_figures(runner.run(f"levels_{zpu}_{zpd}", text), names,
                           "benches/model/levels.sp")
@@ -1125,7 +1120,7 @@ def run_tx(runner, zpu, zpd, vg, vdd, slew=True):
     tstop = slot0 + j_rise * UI + TX_LATENCY_BOUND + TX_RESPONSE + 50e-12
     tag = f"{zpu}_{zpd}_{''.join(map(str, vg['vgn']))}{''.join(map(str, vg['vgp']))}"
     text = render("tx.sp", runner.tokens(
-        CLOCKS=clocks, DATA=data, ZPU=code_nets(zpu, 6), ZPD=code_nets(zpd, 6),
+        CLOCKS=clocks, DATA=data, ZPU=code_nets(zpu, ZQ_BITS), ZPD=code_nets(zpd, ZQ_BITS),
         VGN=vg_nets(vg["vgn"]), VGP=vg_nets(vg["vgp"]), TSTEP="0.5p", TSTOP=f"{tstop:.4e}",
         TMAX=TX_TMAX))
     runner.run(f"tx_{tag}", text)
@@ -1380,8 +1375,8 @@ def run_idle_analog(runner, trained, vdd):
              + [f"idle_v_{n.replace('.', '_')}" for n in IDLE_NODES])
     for name, stepping in IDLE_STEPPING:
         text = render("idle.sp", runner.tokens(
-            VGP=vg_nets(vg["vgp"]), VGN=vg_nets(vg["vgn"]), ZPU=code_nets(zpu, 6),
-            ZPD=code_nets(zpd, 6), DLY=code_nets(trained["trained_dqsdly"], 8),
+            VGP=vg_nets(vg["vgp"]), VGN=vg_nets(vg["vgn"]), ZPU=code_nets(zpu, ZQ_BITS),
+            ZPD=code_nets(zpd, ZQ_BITS), DLY=code_nets(trained["trained_dqsdly"], 8),
             VREF=code_nets(trained["trained_vref"], 6), READ=idle_read_lines(),
             STEPPING=stepping))
         log = runner.run(name, text)
@@ -1781,7 +1776,7 @@ def check_codes(codes):
         vgn, vgp = [int(b) for b in codes["vgn"]], [int(b) for b in codes["vgp"]]
     except (KeyError, TypeError, ValueError) as e:
         raise BenchError(f"the logic's codes are incomplete or garbled: {codes!r} ({e})") from None
-    if not (0 <= zpu <= 63 and 0 <= zpd <= 63) or len(vgn) != 3 or len(vgp) != 3 \
+    if not (0 <= zpu < ZQ_CODES and 0 <= zpd < ZQ_CODES) or len(vgn) != 3 or len(vgp) != 3 \
             or not set(vgn + vgp) <= {0, 1}:
         raise BenchError(f"the logic's codes are out of range: {codes!r}")
     return {"zpu": zpu, "zpd": zpd, "vg": {"vgn": vgn, "vgp": vgp}}
@@ -2085,7 +2080,7 @@ def run_dqs_half(runner, zpu, vdd, table):
     half = "Vhalf half_src 0 {vdd}\nxhalf half_src half vlog 0 bufx4"
     vectors = DQS_VECTORS + ["i(vsl)"]
     text = render("dqs.sp", runner.tokens(
-        DQS_T=dqs_t, DQS_C=dqs_c, ZPU=code_nets(zpu, 6), CONTROLS=dqs_controls(windows, vdd),
+        DQS_T=dqs_t, DQS_C=dqs_c, ZPU=code_nets(zpu, ZQ_BITS), CONTROLS=dqs_controls(windows, vdd),
         SLICERS=f"{supply}\n{loads}", HALF=half, VECTORS=" ".join(vectors),
         DATA="dqs_half.dat", TSTEP="0.5p", TSTOP=f"{tstop:.4e}", TMAX=DQS_TMAX))
     runner.run("dqs_half", text)
@@ -2107,7 +2102,7 @@ def run_tx_half(runner, zpu, zpd, vg, vdd):
     slot0 = T0 + TEDGE / 2 + 4 * HALF_UI
     tstop = slot0 + j_rise * HALF_UI + TX_LATENCY_BOUND + 1e-9 + 50e-12
     text = render("tx.sp", runner.tokens(
-        CLOCKS=clocks, DATA=data, ZPU=code_nets(zpu, 6), ZPD=code_nets(zpd, 6),
+        CLOCKS=clocks, DATA=data, ZPU=code_nets(zpu, ZQ_BITS), ZPD=code_nets(zpd, ZQ_BITS),
         VGN=vg_nets(vg["vgn"]), VGP=vg_nets(vg["vgp"]), TSTEP="0.5p", TSTOP=f"{tstop:.4e}",
         TMAX=TX_TMAX))
     runner.run("tx_half", text)

@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import bench_timing as timing  # noqa: E402
 from model import measure as ms  # noqa: E402
+from model.params import ZQ_BITS, ZQ_CODES  # noqa: E402
 from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "strobe_drift.sp")
@@ -70,7 +71,7 @@ def render(header, netlist, code, zpu, vdd):
     tstop = stop_time(code)
     dqs_t, dqs_c = source(vdd, tstop)
     tokens = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "DQS_T": dqs_t, "DQS_C": dqs_c,
-              "ZPU": code_nets(zpu, 6), "CODE": code_nets(code, 8), "TSTEP": TSTEP,
+              "ZPU": code_nets(zpu, ZQ_BITS), "CODE": code_nets(code, 8), "TSTEP": TSTEP,
               "TSTOP": f"{tstop:.4e}", "TMAX": TMAX}
     for key, value in tokens.items():
         text = text.replace(f"@{key}@", str(value))
@@ -174,7 +175,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", required=True, type=lambda s: code(s, 255),
                         help="dqsdly's delay code (the trained code)")
-    parser.add_argument("--zpu", required=True, type=lambda s: code(s, 63),
+    parser.add_argument("--zpu", required=True, type=lambda s: code(s, ZQ_CODES - 1),
                         help="the termination's pull-up code (the ZQ code trained with it)")
     args = parser.parse_args(argv)
     try:

@@ -24,21 +24,23 @@ Vgp3 vgp3 0 {vdd*floor(cvg/4)}
 
 * ZQ CODES
 * The code nearest 240 ohm a leg at each corner (benches/drvleg_tb.sp: code240_pu, code240_pd), as
-* calibration would load them: tt 25/26, ss 57/56, ff 8/8. ODT takes the pull-up code.
-.param cpu = {vdd < 0.68 ? 57 : (vdd > 0.72 ? 8 : 25)}
-.param cpd = {vdd < 0.68 ? 56 : (vdd > 0.72 ? 8 : 26)}
+* calibration would load them: tt 41/38, ss 93/81, ff 13/13. ODT takes the pull-up code.
+.param cpu = {vdd < 0.68 ? 93 : (vdd > 0.72 ? 13 : 41)}
+.param cpd = {vdd < 0.68 ? 81 : (vdd > 0.72 ? 13 : 38)}
 Vzu0 zpu0 0 {vdd*(floor(cpu/1) - 2*floor(cpu/2))}
 Vzu1 zpu1 0 {vdd*(floor(cpu/2) - 2*floor(cpu/4))}
 Vzu2 zpu2 0 {vdd*(floor(cpu/4) - 2*floor(cpu/8))}
 Vzu3 zpu3 0 {vdd*(floor(cpu/8) - 2*floor(cpu/16))}
 Vzu4 zpu4 0 {vdd*(floor(cpu/16) - 2*floor(cpu/32))}
-Vzu5 zpu5 0 {vdd*floor(cpu/32)}
+Vzu5 zpu5 0 {vdd*(floor(cpu/32) - 2*floor(cpu/64))}
+Vzu6 zpu6 0 {vdd*floor(cpu/64)}
 Vzd0 zpd0 0 {vdd*(floor(cpd/1) - 2*floor(cpd/2))}
 Vzd1 zpd1 0 {vdd*(floor(cpd/2) - 2*floor(cpd/4))}
 Vzd2 zpd2 0 {vdd*(floor(cpd/4) - 2*floor(cpd/8))}
 Vzd3 zpd3 0 {vdd*(floor(cpd/8) - 2*floor(cpd/16))}
 Vzd4 zpd4 0 {vdd*(floor(cpd/16) - 2*floor(cpd/32))}
-Vzd5 zpd5 0 {vdd*floor(cpd/32)}
+Vzd5 zpd5 0 {vdd*(floor(cpd/32) - 2*floor(cpd/64))}
+Vzd6 zpd6 0 {vdd*floor(cpd/64)}
 
 * DATA SOURCE
 * Settled high, falling edge A at 0.1 ns, six zeros, rising edge B at 0.85 ns, ones to the end.
@@ -56,17 +58,17 @@ Vto1 zto1 0 {vdd*(floor(cpu/2) - 2*floor(cpu/4))}
 Vto2 zto2 0 {vdd*(floor(cpu/4) - 2*floor(cpu/8))}
 Vto3 zto3 0 {vdd*(floor(cpu/8) - 2*floor(cpu/16))}
 Vto4 zto4 0 {vdd*(floor(cpu/16) - 2*floor(cpu/32))}
-Vto5 zto5 0 {vdd*floor(cpu/32)}
+Vto5 zto5 0 {vdd*(floor(cpu/32) - 2*floor(cpu/64))}
+Vto6 zto6 0 {vdd*floor(cpu/64)}
 
 * EXTREME CODES
 * Codes nearest 216 and 264 ohm a leg (benches/drvleg_tb.sp: code216_*, code264_*), so Ron 36 and
-* 44 ohm and Rtt 54 and 66 ohm: tt 33/34 and 19/19, ss 63/63 and 47/45, ff 13/14 and 4/3. At ss
-* code 63 is 226 ohm a leg (Ron 37.7, Rtt 56.5), the lowest that calibration can reach there.
+* 44 ohm and Rtt 54 and 66 ohm: tt 53/51 and 32/28, ss 113/100 and 78/67, ff 21/22 and 6/5.
 * They ride on sources so that the control section can read them.
-Vk1 k216u 0 {vdd < 0.68 ? 63 : (vdd > 0.72 ? 13 : 33)}
-Vk2 k216d 0 {vdd < 0.68 ? 63 : (vdd > 0.72 ? 14 : 34)}
-Vk3 k264u 0 {vdd < 0.68 ? 47 : (vdd > 0.72 ? 4 : 19)}
-Vk4 k264d 0 {vdd < 0.68 ? 45 : (vdd > 0.72 ? 3 : 19)}
+Vk1 k216u 0 {vdd < 0.68 ? 113 : (vdd > 0.72 ? 21 : 53)}
+Vk2 k216d 0 {vdd < 0.68 ? 100 : (vdd > 0.72 ? 22 : 51)}
+Vk3 k264u 0 {vdd < 0.68 ? 78 : (vdd > 0.72 ? 6 : 32)}
+Vk4 k264d 0 {vdd < 0.68 ? 67 : (vdd > 0.72 ? 5 : 28)}
 Rk1 k216u 0 1meg
 Rk2 k216d 0 1meg
 Rk3 k264u 0 1meg
@@ -74,11 +76,11 @@ Rk4 k264d 0 1meg
 
 * TRANSMITTER, CHANNEL, RECEIVE END
 Xpre din oe vgp1 vgp2 vgp3 vgn1 vgn2 vgn3 gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 vddp 0 predrv
-Xdrv gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 txp vddq 0 drv
+Xdrv gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 txp vddq 0 drv
 Xtxpad txp vddq 0 pad
 Xch txp rxp channel
 Xrxpad rxp vddt 0 pad
-Xodt rxp ten zto0 zto1 zto2 zto3 zto4 zto5 vddt 0 odt
+Xodt rxp ten zto0 zto1 zto2 zto3 zto4 zto5 zto6 vddt 0 odt
 .options method=gear
 
 * Run 0 is the corner's own code over 1.5 ns: settled levels (vol_mv over 0.80..0.84 ns at the
@@ -136,19 +138,22 @@ while run < 13
     alter Vzu2 dc = vd*(floor(cu/4) - 2*floor(cu/8))
     alter Vzu3 dc = vd*(floor(cu/8) - 2*floor(cu/16))
     alter Vzu4 dc = vd*(floor(cu/16) - 2*floor(cu/32))
-    alter Vzu5 dc = vd*floor(cu/32)
+    alter Vzu5 dc = vd*(floor(cu/32) - 2*floor(cu/64))
+    alter Vzu6 dc = vd*floor(cu/64)
     alter Vzd0 dc = vd*(cd - 2*floor(cd/2))
     alter Vzd1 dc = vd*(floor(cd/2) - 2*floor(cd/4))
     alter Vzd2 dc = vd*(floor(cd/4) - 2*floor(cd/8))
     alter Vzd3 dc = vd*(floor(cd/8) - 2*floor(cd/16))
     alter Vzd4 dc = vd*(floor(cd/16) - 2*floor(cd/32))
-    alter Vzd5 dc = vd*floor(cd/32)
+    alter Vzd5 dc = vd*(floor(cd/32) - 2*floor(cd/64))
+    alter Vzd6 dc = vd*floor(cd/64)
     alter Vto0 dc = vd*(ct - 2*floor(ct/2))
     alter Vto1 dc = vd*(floor(ct/2) - 2*floor(ct/4))
     alter Vto2 dc = vd*(floor(ct/4) - 2*floor(ct/8))
     alter Vto3 dc = vd*(floor(ct/8) - 2*floor(ct/16))
     alter Vto4 dc = vd*(floor(ct/16) - 2*floor(ct/32))
-    alter Vto5 dc = vd*floor(ct/32)
+    alter Vto5 dc = vd*(floor(ct/32) - 2*floor(ct/64))
+    alter Vto6 dc = vd*floor(ct/64)
     tran 2p 1.5n 0 2p
     meas tran m_vol avg v(txp) from=0.80n to=0.84n
     meas tran m_voh avg v(txp) from=1.45n to=1.50n

@@ -34,7 +34,7 @@ NULL_POINTS_V = tuple(k * 4e-3 for k in range(-4, 5))   # operating points about
 FIRST_STEP_V = 0.5e-3         # first bracket each side of the guessed trip
 RESOLUTION_V = 0.25e-3        # final bracket width
 MAX_WIDEN = 8                 # doublings of the first step before a sample is refused
-CODE_BITS = 6
+CODE_BITS = 7
 
 # Decision transient: the clock rises at 20 ps from a settled precharge. At ss the set-reset latch
 # has flipped 85 ps after the clock source's edge with the input 0.02 mV from the trip, so 0.2 ns
@@ -344,7 +344,7 @@ Nc2n clk ck1 0 0 nmos_lvt l=20n nfin=4
 {codes}
 
 * BLOCK
-Xzq zq sel swap clk en zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 cmp crossn cmpn vdd 0 zqcal
+Xzq zq sel swap clk en zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 cmp crossn cmpn vdd 0 zqcal
 Voffset cmpn crossn 0
 Ccmp cmp 0 1f
 {nodesets}
@@ -449,7 +449,7 @@ def trip_code(runner):
     low, high = 0, (1 << CODE_BITS) - 1
     if at(low) >= 0 or at(high) < 0:
         raise BenchError(f"the sense node does not cross the reference over the codes "
-                         f"({at(low) * 1e3:.2f} mV at code 0, {at(high) * 1e3:.2f} mV at 63)")
+                         f"({at(low) * 1e3:.2f} mV at code 0, {at(high) * 1e3:.2f} mV at {high})")
     while high - low > 1:
         middle = (low + high) // 2
         if at(middle) < 0:

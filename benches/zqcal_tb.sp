@@ -32,27 +32,31 @@ Vu2 u2 0 pwl(0 0 0.55n 0 0.57n 0)
 Vu3 u3 0 pwl(0 0 0.55n 0 0.57n 0)
 Vu4 u4 0 pwl(0 0 0.55n 0 0.57n 0)
 Vu5 u5 0 pwl(0 0 0.55n 0 0.57n 0)
+Vu6 u6 0 pwl(0 0 0.55n 0 0.57n 0)
 Vd0 d0 0 pwl(0 0 0.55n 0 0.57n 0)
 Vd1 d1 0 pwl(0 0 0.55n 0 0.57n 0)
 Vd2 d2 0 pwl(0 0 0.55n 0 0.57n 0)
 Vd3 d3 0 pwl(0 0 0.55n 0 0.57n 0)
 Vd4 d4 0 pwl(0 0 0.55n 0 0.57n 0)
 Vd5 d5 0 pwl(0 0 0.55n 0 0.57n 0)
+Vd6 d6 0 pwl(0 0 0.55n 0 0.57n 0)
 Ru0 u0 zpu0 2k                                  $ register output resistance
 Ru1 u1 zpu1 2k
 Ru2 u2 zpu2 2k
 Ru3 u3 zpu3 2k
 Ru4 u4 zpu4 2k
 Ru5 u5 zpu5 2k
+Ru6 u6 zpu6 2k
 Rd0 d0 zpd0 2k
 Rd1 d1 zpd1 2k
 Rd2 d2 zpd2 2k
 Rd3 d3 zpd3 2k
 Rd4 d4 zpd4 2k
 Rd5 d5 zpd5 2k
+Rd6 d6 zpd6 2k
 
 * BLOCK
-Xzq zq sel swap clk en zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 cmp crossn cmpn vdd 0 zqcal
+Xzq zq sel swap clk en zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 cmp crossn cmpn vdd 0 zqcal
 Voffset cmpn crossn {zq_offset}   $ the stated comparator offset, behind the crossing
 Ccmp cmp 0 1f                                   $ the logic's synchroniser input
 
@@ -85,12 +89,14 @@ let a2 = 0
 let a3 = 0
 let a4 = 0
 let a5 = 0
+let a6 = 0
 let b0 = 0
 let b1 = 0
 let b2 = 0
 let b3 = 0
 let b4 = 0
 let b5 = 0
+let b6 = 0
 let k = 0
 let trips = vector(12)
 let good = vector(12)
@@ -148,7 +154,9 @@ while rs < passes
       let ok = okside
       let x = 0
       let ndec = 0
-      let bit = 32
+      * The end code 127 is probed first (bit 128), and a 1 there ends the search at 128, as the ZQ
+      * FSM does.
+      let bit = 128
       while bit >= 1
         let c = x + bit - 1
         if side = 0
@@ -164,31 +172,36 @@ while rs < passes
         let a2 = floor(oldpu/4) - 2*floor(oldpu/8)
         let a3 = floor(oldpu/8) - 2*floor(oldpu/16)
         let a4 = floor(oldpu/16) - 2*floor(oldpu/32)
-        let a5 = floor(oldpu/32)
+        let a5 = floor(oldpu/32) - 2*floor(oldpu/64)
+        let a6 = floor(oldpu/64)
         let b0 = pucode - 2*floor(pucode/2)
         let b1 = floor(pucode/2) - 2*floor(pucode/4)
         let b2 = floor(pucode/4) - 2*floor(pucode/8)
         let b3 = floor(pucode/8) - 2*floor(pucode/16)
         let b4 = floor(pucode/16) - 2*floor(pucode/32)
-        let b5 = floor(pucode/32)
+        let b5 = floor(pucode/32) - 2*floor(pucode/64)
+        let b6 = floor(pucode/64)
         let a0 = a0*vd
         let a1 = a1*vd
         let a2 = a2*vd
         let a3 = a3*vd
         let a4 = a4*vd
         let a5 = a5*vd
+        let a6 = a6*vd
         let b0 = b0*vd
         let b1 = b1*vd
         let b2 = b2*vd
         let b3 = b3*vd
         let b4 = b4*vd
         let b5 = b5*vd
+        let b6 = b6*vd
         alter @vu0[pwl] = [ 0 $&a0 0.55n $&a0 0.57n $&b0 ]
         alter @vu1[pwl] = [ 0 $&a1 0.55n $&a1 0.57n $&b1 ]
         alter @vu2[pwl] = [ 0 $&a2 0.55n $&a2 0.57n $&b2 ]
         alter @vu3[pwl] = [ 0 $&a3 0.55n $&a3 0.57n $&b3 ]
         alter @vu4[pwl] = [ 0 $&a4 0.55n $&a4 0.57n $&b4 ]
         alter @vu5[pwl] = [ 0 $&a5 0.55n $&a5 0.57n $&b5 ]
+        alter @vu6[pwl] = [ 0 $&a6 0.55n $&a6 0.57n $&b6 ]
 
         * pull-down lines
         let a0 = oldpd - 2*floor(oldpd/2)
@@ -196,37 +209,43 @@ while rs < passes
         let a2 = floor(oldpd/4) - 2*floor(oldpd/8)
         let a3 = floor(oldpd/8) - 2*floor(oldpd/16)
         let a4 = floor(oldpd/16) - 2*floor(oldpd/32)
-        let a5 = floor(oldpd/32)
+        let a5 = floor(oldpd/32) - 2*floor(oldpd/64)
+        let a6 = floor(oldpd/64)
         let b0 = pdcode - 2*floor(pdcode/2)
         let b1 = floor(pdcode/2) - 2*floor(pdcode/4)
         let b2 = floor(pdcode/4) - 2*floor(pdcode/8)
         let b3 = floor(pdcode/8) - 2*floor(pdcode/16)
         let b4 = floor(pdcode/16) - 2*floor(pdcode/32)
-        let b5 = floor(pdcode/32)
+        let b5 = floor(pdcode/32) - 2*floor(pdcode/64)
+        let b6 = floor(pdcode/64)
         let a0 = a0*vd
         let a1 = a1*vd
         let a2 = a2*vd
         let a3 = a3*vd
         let a4 = a4*vd
         let a5 = a5*vd
+        let a6 = a6*vd
         let b0 = b0*vd
         let b1 = b1*vd
         let b2 = b2*vd
         let b3 = b3*vd
         let b4 = b4*vd
         let b5 = b5*vd
+        let b6 = b6*vd
         alter @vd0[pwl] = [ 0 $&a0 0.55n $&a0 0.57n $&b0 ]
         alter @vd1[pwl] = [ 0 $&a1 0.55n $&a1 0.57n $&b1 ]
         alter @vd2[pwl] = [ 0 $&a2 0.55n $&a2 0.57n $&b2 ]
         alter @vd3[pwl] = [ 0 $&a3 0.55n $&a3 0.57n $&b3 ]
         alter @vd4[pwl] = [ 0 $&a4 0.55n $&a4 0.57n $&b4 ]
         alter @vd5[pwl] = [ 0 $&a5 0.55n $&a5 0.57n $&b5 ]
+        alter @vd6[pwl] = [ 0 $&a6 0.55n $&a6 0.57n $&b6 ]
         let oldpu = pucode
         let oldpd = pdcode
 
         * one decision
         * A run that fails leaves d1 at -1, and the search is dropped. An ngspice error inside the
-        * loop ends the loop early, so a search also needs all six decisions counted in ndec. The
+        * loop ends the loop early, so a search also needs all eight decisions counted in ndec
+        * (one, when the end code reads 1). The
         * edge of 0.5 ns decides on the previous code, so its kick is on the nodes at the counted edge.
         destroy all
         let d1 = -1
@@ -250,10 +269,13 @@ while rs < passes
         end
         let ndec = ndec + 1
         let bit = bit/2
+        if x = 128
+          let bit = 0
+        end
       end
       let k = 4*rs + 2*side + sw
       let trips[k] = x
-      let good[k] = ok * (ndec eq 6)
+      let good[k] = ok * ((ndec eq 8) + (x eq 128)*(ndec eq 1))
       let sw = sw + 1
     end
     let side = side + 1
@@ -272,6 +294,7 @@ while rs < passes
     alter @vu3[pwl] = [ 0 0 0.55n 0 0.57n 0 ]
     alter @vu4[pwl] = [ 0 0 0.55n 0 0.57n 0 ]
     alter @vu5[pwl] = [ 0 $&b5 0.55n $&b5 0.57n $&b5 ]
+    alter @vu6[pwl] = [ 0 0 0.55n 0 0.57n 0 ]
     let oldpu = 32
     destroy all
     let idd = 1
@@ -387,16 +410,16 @@ end
 * MARGINS
 * Over all twelve trips, so the rscale extremes count; printed only when every search succeeded.
 let allgood = 1
-let lo = 63
-let hi = 63
+let lo = 127
+let hi = 127
 let k = 0
 while k < 4*passes
   let allgood = allgood * good[k]
   if trips[k] < lo
     let lo = trips[k]
   end
-  if 63 - trips[k] < hi
-    let hi = 63 - trips[k]
+  if 127 - trips[k] < hi
+    let hi = 127 - trips[k]
   end
   let k = k + 1
 end

@@ -1,5 +1,5 @@
 * zqcal: ZQ calibration replicas, VDDQ/2 reference and clocked comparator
-.subckt zqcal zq sel swap clk en zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 cmp crossn cmpn vdd vss
+.subckt zqcal zq sel swap clk en zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 cmp crossn cmpn vdd vss
 
 * ---- CONTROL DECODE
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1        $ static control lines, minimum size
@@ -9,7 +9,7 @@ Nselbn selb sel vss vss nmos_lvt l=20n nfin=1
 Nswbp swapb swap vdd vdd pmos_lvt l=20n nfin=1
 Nswbn swapb swap vss vss nmos_lvt l=20n nfin=1
 * gpu = NAND(en, selb): pull-up replica on the ZQ pin, sel = 0
-Ngpu1 gpu en vdd vdd pmos_lvt l=20n nfin=2        $ drives 97 data fins of one pull-up, static
+Ngpu1 gpu en vdd vdd pmos_lvt l=20n nfin=2        $ drives 161 data fins of one pull-up, static
 Ngpu2 gpu selb vdd vdd pmos_lvt l=20n nfin=2
 Ngpu3 gpu en ngpu vss nmos_lvt l=20n nfin=2
 Ngpu4 ngpu selb vss vss nmos_lvt l=20n nfin=2
@@ -18,14 +18,14 @@ Ngpin1 gpin en vdd vdd pmos_lvt l=20n nfin=2        $ same load as gpu
 Ngpin2 gpin sel vdd vdd pmos_lvt l=20n nfin=2
 Ngpin3 gpin en ngpin vss nmos_lvt l=20n nfin=2
 Ngpin4 ngpin sel vss vss nmos_lvt l=20n nfin=2
-Ngnin1 gnin gpin vdd vdd pmos_lvt l=20n nfin=2       $ drives 108 data fins of one pull-down, static
+Ngnin1 gnin gpin vdd vdd pmos_lvt l=20n nfin=2       $ drives 171 data fins of one pull-down, static
 Ngnin2 gnin gpin vss vss nmos_lvt l=20n nfin=2
 
 * ---- REPLICA LEGS
 * The pull-down of Xinner is calibrated against its own pull-up, which carries the code that the
 * pull-up search on the ZQ pin has just found, so the two halves meet at VDDQ/2 on node mid.
-Xpin gpu vss zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zq vdd vss drvleg
-Xinner gpin gnin zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 mid vdd vss drvleg
+Xpin gpu vss zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpub6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 zq vdd vss drvleg
+Xinner gpin gnin zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpub6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 mid vdd vss drvleg
 
 * ---- PULL-UP CODE INVERTERS
 * The replicas' code PMOS switches take zpuK inverted, so one inverter a bit serves both.
@@ -41,6 +41,8 @@ Nzi4n zpub4 zpu4 vss vss nmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's 
 Nzi4p zpub4 zpu4 vdd vdd pmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
 Nzi5n zpub5 zpu5 vss vss nmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
 Nzi5p zpub5 zpu5 vdd vdd pmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi6n zpub6 zpu6 vss vss nmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
+Nzi6p zpub6 zpu6 vdd vdd pmos_lvt l=20n nfin=2   $ one fin a leg, as each leg's own inverter had
 
 * ---- SENSE SELECT
 Nmz1 sense selb zq vss nmos_lvt l=20n nfin=8      $ transmission gates into a gate, so no DC current; 8 fins, because two in series must settle the pair's input within 0.2 ns

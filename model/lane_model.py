@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from model import measure
-from model.params import NDQ, load_params, validate_params
+from model.params import NDQ, ZQ_CODES, load_params, validate_params
 from model.zq import ZqPin
 
 RATES_GBPS = (8.0, 4.0)
@@ -132,8 +132,8 @@ class ByteLane:
         self.t_ck0_to_rise, self.t_ck0_to_fall = tx.t_ck0_to_rise, tx.t_ck0_to_fall
 
     def set_tx_codes(self, zpu, zpd, vgn, vgp):
-        """The driver codes the logic drives: zpu, zpd (0 to 63), vgn, vgp (bit k = segment k + 1)."""
-        for name, x, high in (("zpu", zpu, 63), ("zpd", zpd, 63), ("vgn", vgn, 7), ("vgp", vgp, 7)):
+        """The driver codes the logic drives: zpu, zpd (0 to 127), vgn, vgp (bit k = segment k + 1)."""
+        for name, x, high in (("zpu", zpu, ZQ_CODES - 1), ("zpd", zpd, ZQ_CODES - 1), ("vgn", vgn, 7), ("vgp", vgp, 7)):
             if isinstance(x, bool) or not isinstance(x, (int, np.integer)) or not 0 <= x <= high:
                 raise ValueError(f"set_tx_codes: {name} must be an integer from 0 to {high}, "
                                  f"got {x!r}")
@@ -150,8 +150,8 @@ class ByteLane:
         self.zq.resistor = ohm
 
     def zq_cmp(self, sel, swap, code_pu, code_pd):
-        for name, x, high in (("sel", sel, 1), ("swap", swap, 1), ("code_pu", code_pu, 63),
-                              ("code_pd", code_pd, 63)):
+        for name, x, high in (("sel", sel, 1), ("swap", swap, 1), ("code_pu", code_pu, ZQ_CODES - 1),
+                              ("code_pd", code_pd, ZQ_CODES - 1)):
             if isinstance(x, bool) or not isinstance(x, (int, np.integer)) or not 0 <= x <= high:
                 raise ValueError(f"zq_cmp: {name} must be an integer from 0 to {high}, got {x!r}")
         return self.zq.cmp(int(sel), int(swap), int(code_pu), int(code_pd))

@@ -4,7 +4,8 @@ import os
 
 SCHEMA = 1
 NDQ = 8
-ZQ_CODES = 64
+ZQ_BITS = 7
+ZQ_CODES = 1 << ZQ_BITS
 DLY_CODES = 256
 VREF_CODES = 64
 PVT_CODES = (0, 1, 3)

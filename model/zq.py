@@ -1,5 +1,7 @@
 import math
 
+from model.params import ZQ_BITS, ZQ_CODES
+
 SHORT = 0.0
 
 
@@ -42,11 +44,20 @@ class ZqPin:
         return int(self.i_pu[swap][code_pu] > self.i_pd[swap][code_pd])
 
     def trip(self, sel, swap, code_pu):
-        """The logic's successive approximation: codes below the trip read 1 (6 bits, 0 to 63)."""
+        """The logic's search: codes below the trip read 1, from 0 to ZQ_CODES.
+
+        The end code is probed first, and a trip of ZQ_CODES means that it read 1 itself. Otherwise
+        the successive approximation over the code's bits follows, and a trip of 0 means that code 0
+        read 0.
+        """
+        def reads(probe):
+            return self.cmp(sel, swap, code_pu if sel else probe, probe)
+
+        if reads(ZQ_CODES - 1):
+            return ZQ_CODES
         low = 0
-        for bit in range(5, -1, -1):
-            probe = low + (1 << bit) - 1
-            low += self.cmp(sel, swap, code_pu if sel else probe, probe) << bit
+        for bit in range(ZQ_BITS - 1, -1, -1):
+            low += reads(low + (1 << bit) - 1) << bit
         return low
 
     def calibrate(self):

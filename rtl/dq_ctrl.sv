@@ -14,8 +14,8 @@ module dq_ctrl #(
   output logic              oe,
   output logic [2:0]        vgp,
   output logic [2:0]        vgn,
-  output logic [5:0]        zpu,
-  output logic [5:0]        zpd,
+  output logic [6:0]        zpu,
+  output logic [6:0]        zpd,
   output logic              odt_en,
   output logic              zq_en,
   output logic              zq_sel,
@@ -61,8 +61,8 @@ module dq_ctrl #(
 
   // ZQ and PVT
   logic            zq_clk_en, zq_busy, zq_done;
-  logic [5:0]      probe_pu, probe_pd, zpu_code, zpd_code;
-  logic [1:0][5:0] trip_pu, trip_pd;
+  logic [6:0]      probe_pu, probe_pd, zpu_code, zpd_code;
+  logic [1:0][7:0] trip_pu, trip_pd;
   logic            err_pu_rail, err_pd_rail, err_spread;
   logic            pvt_clk_en, pvt_busy, pvt_done;
   logic [1:0]      pcode_major, ncode_major;
@@ -113,9 +113,9 @@ module dq_ctrl #(
     .lock_timeout, .rx_timeout, .zq_bound, .min_pass, .strobe_step, .vref_step, .count_words,
     .write_zq, .write_pvt, .write_full, .write_half,
     .status,
-    .zq_word({2'b00, zpd_code, 2'b00, zpu_code}),
-    .zq_trip_pu({2'b00, trip_pu[1], 2'b00, trip_pu[0]}),
-    .zq_trip_pd({2'b00, trip_pd[1], 2'b00, trip_pd[0]}),
+    .zq_word({1'b0, zpd_code, 1'b0, zpu_code}),
+    .zq_trip_pu({trip_pu[1], trip_pu[0]}),
+    .zq_trip_pd({trip_pd[1], trip_pd[0]}),
     .pvt_word({2'b00, ncode_major, 2'b00, pcode_major, 1'b0, vgn, 1'b0, vgp}),
     .codes_full, .codes_half,
     .prbs_errors(error_total), .prbs_words(word_total),

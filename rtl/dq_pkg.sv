@@ -2,8 +2,8 @@
 package dq_pkg;
 
   // SAFE AND TYPICAL CODES
-  localparam logic [5:0] ZPU_TYP   = 6'd25;
-  localparam logic [5:0] ZPD_TYP   = 6'd26;
+  localparam logic [6:0] ZPU_TYP   = 7'd41;
+  localparam logic [6:0] ZPD_TYP   = 7'd38;
   localparam logic [5:0] VREF_SAFE = 6'd30;
   localparam logic [7:0] DLY_SAFE  = 8'd60;
 

@@ -13,14 +13,14 @@ module dq_zq
   output logic       zq_sel,
   output logic       zq_swap,
   output logic       zq_clk_en,
-  output logic [5:0] probe_pu,
-  output logic [5:0] probe_pd,
+  output logic [6:0] probe_pu,
+  output logic [6:0] probe_pd,
   output logic       busy,
   output logic       done,            // one cycle, with the results below
-  output logic [5:0] zpu,
-  output logic [5:0] zpd,
-  output logic [1:0][5:0] trip_pu, // straight, swapped
-  output logic [1:0][5:0] trip_pd,
+  output logic [6:0] zpu,
+  output logic [6:0] zpd,
+  output logic [1:0][7:0] trip_pu, // straight, swapped; 128 when code 127 is too weak
+  output logic [1:0][7:0] trip_pd,
   output logic       err_pu_rail,
   output logic       err_pd_rail,
   output logic       err_spread
@@ -34,23 +34,29 @@ module dq_zq
   state_t     state;
   logic [1:0] search;                 // 0, 1: pull-up straight, swapped; 2, 3: pull-down
   logic [2:0] bit_index;
-  logic [5:0] low;                    // every code below low reads 1
+  logic [7:0] low;                    // every code below low reads 1
   logic [2:0] wait_count;
   logic [8:0] enable_count;
   logic       cmp_q;
-  logic [5:0] probe;
-  logic [5:0] trip_a, trip_b;
-  logic [6:0] average;
-  logic [5:0] spread;
-  logic       rail, wide;
+  logic [7:0] probe, step, trip;
+  logic [7:0] trip_a, trip_b;
+  logic [8:0] average;
+  logic [7:0] spread;
+  logic       last, rail, wide;
 
-  assign probe   = low + (6'd1 << bit_index) - 6'd1;
+  // END CODE FIRST
+  // bit_index 7 probes code 127 alone. If it reads 1 the trip is 128 and the search ends, so a rail
+  // trip means that the end code itself failed.
+  assign step    = 8'd1 << bit_index;
+  assign probe   = low + step - 8'd1;
+  assign last    = bit_index == 3'd0 || (bit_index == 3'd7 && cmp_q);
+  assign trip    = cmp_q ? low + step : low;
   assign trip_a  = search[1] ? trip_pd[0] : trip_pu[0];
   assign trip_b  = search[1] ? trip_pd[1] : trip_pu[1];
-  assign average = ({1'b0, trip_a} + {1'b0, trip_b} + 7'd1) >> 1;
+  assign average = ({1'b0, trip_a} + {1'b0, trip_b} + 9'd1) >> 1;
   assign spread  = trip_a > trip_b ? trip_a - trip_b : trip_b - trip_a;
-  assign rail    = trip_a == 6'd0 || trip_a == 6'd63 || trip_b == 6'd0 || trip_b == 6'd63;
-  assign wide    = {1'b0, spread} > {2'b0, bound, 1'b0};
+  assign rail    = trip_a == 8'd0 || trip_a == 8'd128 || trip_b == 8'd0 || trip_b == 8'd128;
+  assign wide    = spread > {3'b0, bound, 1'b0};
 
   assign zq_sel  = search[1];
   assign zq_swap = search[0];
@@ -85,13 +91,13 @@ module dq_zq
       case (state)
         IDLE:
           if (write) begin
-            zpu <= wdata[5:0];
-            zpd <= wdata[13:8];
+            zpu <= wdata[6:0];
+            zpd <= wdata[14:8];
           end else if (start) begin
             zq_en       <= 1'b1;
             enable_count <= '0;
             search      <= 2'd0;
-            bit_index   <= 3'd5;
+            bit_index   <= 3'd7;
             low         <= '0;
             wait_count  <= '0;
             probe_pd    <= ZPD_TYP;
@@ -114,25 +120,25 @@ module dq_zq
 
         // SUCCESSIVE APPROXIMATION
         PROBE: begin
-          if (search[1]) probe_pd <= probe;
-          else           probe_pu <= probe;
+          if (search[1]) probe_pd <= probe[6:0];
+          else           probe_pu <= probe[6:0];
           wait_count <= wait_count + 3'd1;
           if (wait_count == SETTLE[2:0]) state <= READ;
         end
 
         READ: begin
           wait_count <= '0;
-          if (cmp_q) low <= low + (6'd1 << bit_index);
-          if (bit_index == 3'd0) begin
+          low <= trip;
+          if (last) begin
             state <= CHECK;
             if (!search[0]) begin
               state     <= PROBE;
               search    <= search + 2'd1;
-              bit_index <= 3'd5;
+              bit_index <= 3'd7;
               low       <= '0;
             end
-            if (search[1]) trip_pd[search[0]] <= cmp_q ? low + 6'd1 : low;
-            else           trip_pu[search[0]] <= cmp_q ? low + 6'd1 : low;
+            if (search[1]) trip_pd[search[0]] <= trip;
+            else           trip_pu[search[0]] <= trip;
           end else begin
             bit_index <= bit_index - 3'd1;
             state     <= PROBE;
@@ -151,17 +157,17 @@ module dq_zq
               zpd         <= ZPD_TYP;
               state       <= FINISH;
             end else begin
-              zpu       <= average[5:0];
-              probe_pu  <= average[5:0];
+              zpu       <= average[6:0];
+              probe_pu  <= average[6:0];
               search    <= 2'd2;
-              bit_index <= 3'd5;
+              bit_index <= 3'd7;
               low       <= '0;
               state     <= PROBE;
             end
           end else begin
             err_pd_rail <= rail;
             err_spread  <= err_spread | wide;
-            zpd         <= rail || wide ? ZPD_TYP : average[5:0];
+            zpd         <= rail || wide ? ZPD_TYP : average[6:0];
             state       <= FINISH;
           end
 

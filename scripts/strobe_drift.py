@@ -106,7 +106,7 @@ def lane_values(text, source):
             raise Refused(f"{source}: {m[1]} is {m[2]}")
         found[m[1]] = value
     out = {}
-    for key, name, top in (("code", "trained_dqsdly", 255), ("zpu", "trained_zpu", 63)):
+    for key, name, top in (("code", "trained_dqsdly", 255), ("zpu", "trained_zpu", 127)):
         if name in found:
             value = found[name]
             if value != round(value) or not 0 <= value <= top:
@@ -163,8 +163,8 @@ def trained_values(selected, run, codes, margins, zpus):
             values = found | values
         if not 0 <= values["code"] <= 255:
             raise Refused(f"corner {name}: code {values['code']} is not from 0 to 255")
-        if not 0 <= values["zpu"] <= 63:
-            raise Refused(f"corner {name}: termination code {values['zpu']} is not from 0 to 63")
+        if not 0 <= values["zpu"] <= 127:
+            raise Refused(f"corner {name}: termination code {values['zpu']} is not from 0 to 127")
         if not (math.isfinite(values["margin_ps"]) and values["margin_ps"] > 0):
             raise Refused(f"corner {name}: the time margin {values['margin_ps']:g} ps is not positive")
         out[name] = values | {"source": source}

@@ -74,7 +74,7 @@ Aoutp [p0 p1 p2 p3] [gp0 gp1 gp2 gp3] bh_dac
 .ends predrv_behav
 
 * drvleg: 240 ohm pull-up and pull-down as gate-controlled conductances (trim codes not modelled).
-.subckt drvleg_behav gp gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss
+.subckt drvleg_behav gp gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad vdd vss
 Bpd pad vss I = v(pad,vss)/240 * min(max(v(gn,vss)/v(vdd,vss),0),1)
 Bpu vdd pad I = v(vdd,pad)/240 * min(max(1 - v(gp,vss)/v(vdd,vss),0),1)
 .ends drvleg_behav
@@ -120,22 +120,22 @@ Bv vref vss V = v(vdd,vss) * (0.5 + 0.4/63 * ((v(code0,vss)>v(vdd,vss)/2) + 2*(v
 
 * drv and odt with the stand-in legs: drv splits its 6 legs 2/1/1/2 among segments 0..3 as the
 * transistor parent does; odt is 4 pull-up legs on while en = 1.
-.subckt drv_behav gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3
-+ zpd4 zpd5 pad vdd vss
-xa gp0 gn0 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss drvleg_behav
-xb gp0 gn0 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss drvleg_behav
-xc gp1 gn1 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss drvleg_behav
-xd gp2 gn2 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss drvleg_behav
-xe gp3 gn3 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss drvleg_behav
-xf gp3 gn3 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad vdd vss drvleg_behav
+.subckt drv_behav gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3
++ zpd4 zpd5 zpd6 pad vdd vss
+xa gp0 gn0 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad vdd vss drvleg_behav
+xb gp0 gn0 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad vdd vss drvleg_behav
+xc gp1 gn1 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad vdd vss drvleg_behav
+xd gp2 gn2 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad vdd vss drvleg_behav
+xe gp3 gn3 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad vdd vss drvleg_behav
+xf gp3 gn3 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad vdd vss drvleg_behav
 .ends drv_behav
 
-.subckt odt_behav pad en zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vdd vss
+.subckt odt_behav pad en zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 vdd vss
 Bgp gpo vss V = v(vdd,vss) - v(en,vss)
-xa gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vss vss vss vss vss vss pad vdd vss drvleg_behav
-xb gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vss vss vss vss vss vss pad vdd vss drvleg_behav
-xc gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vss vss vss vss vss vss pad vdd vss drvleg_behav
-xd gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vss vss vss vss vss vss pad vdd vss drvleg_behav
+xa gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 vss vss vss vss vss vss vss pad vdd vss drvleg_behav
+xb gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 vss vss vss vss vss vss vss pad vdd vss drvleg_behav
+xc gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 vss vss vss vss vss vss vss pad vdd vss drvleg_behav
+xd gpo vss zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 vss vss vss vss vss vss vss pad vdd vss drvleg_behav
 .ends odt_behav
 
 * the logic's capture flop (the kit cell's ports): its pins' load only

@@ -33,7 +33,8 @@ PRBS_ON, START, INJECT, CLEAR = 1 << 2, 1 << 8, 1 << 9, 1 << 10
 (ST_DONE, ST_BUSY, ST_PU_RAIL, ST_PD_RAIL, ST_SPREAD, ST_NO_EYE, ST_TIME_OUT, ST_LOCKED, ST_VALID,
  ST_IDLE, ST_WAKING, ST_SLIP, ST_OVERFLOW, ST_HALF, ST_REFUSED) = (1 << k for k in range(15))
 ERRORS = ST_PU_RAIL | ST_PD_RAIL | ST_SPREAD | ST_NO_EYE | ST_TIME_OUT
-ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 25, 26, 30, 60
+ZPU_TYP, ZPD_TYP, VREF_SAFE, DLY_SAFE = 41, 38, 30, 60
+ZQ_CODES = 128               # a trip of ZQ_CODES: the end code itself read too weak
 CODE_VALID = 1 << 15         # CODES_FULL and CODES_HALF
 RX_TIMEOUT_CYCLES = 40       # the register's reset value
 SCAN_RESET = 0x4482          # count_words 4, VREF step 4, strobe step 8, min_pass 2
@@ -541,8 +542,8 @@ async def zq_pin_case(dut, resistor):
               f"codes {got['zpu']}/{got['zpd']}, expected the typical {ZPU_TYP}/{ZPD_TYP}",
               failures)
         trips = await bench.read(ZQ_TRIP_PU)
-        rail = 0 if resistor == math.inf else 63
-        check((trips & 0x3F) == rail and (trips >> 8) == rail,
+        rail = 0 if resistor == math.inf else ZQ_CODES
+        check((trips & 0xFF) == rail and (trips >> 8) == rail,
               f"pull-up trips 0x{trips:04x}, expected both {rail}", failures)
         check(dut.train_error.value == 1, "train_error low", failures)
         check(not status & ST_NO_EYE, "the centring after the ZQ error found no eye", failures)
@@ -577,14 +578,16 @@ async def zq_sequence(bench):
     await ReadOnly()
     trip_pu, trip_pd = int(zq.trip_pu.value), int(zq.trip_pd.value)
     return {"zpu": int(zq.zpu.value), "zpd": int(zq.zpd.value),
-            "pu_trip": [trip_pu & 0x3F, trip_pu >> 6], "pd_trip": [trip_pd & 0x3F, trip_pd >> 6],
+            "pu_trip": [trip_pu & 0xFF, trip_pu >> 8], "pd_trip": [trip_pd & 0xFF, trip_pd >> 8],
             "errors": [name for name in ("err_pu_rail", "err_pd_rail", "err_spread")
                        if int(getattr(zq, name).value)]}
 
 
-async def zq_resistor_case(dut, corner, resistors, failures):
+async def zq_resistor_case(dut, corner, resistors, failures, impedance=False):
     """The logic's ZQ sequence at each resistor against the model's own search; no error expected.
-    These cases read no receive data, so the pad is not modelled."""
+    With impedance, ron and rtt at the codes reached, from the model's tables, must also lie within
+    ZQ_IMPEDANCE_TOLERANCE of 40 R / 240 and 60 R / 240 (resistor.csv in the run folder). These
+    cases read no receive data, so the pad is not modelled."""
     results = {}
     for ohm in resistors:
         bench = Bench(dut, corner_params(corner))
@@ -603,9 +606,27 @@ async def zq_resistor_case(dut, corner, resistors, failures):
             check(got[key] == expected[key],
                   f"{corner} at {ohm} ohm: {key} {got[key]}, the model's search gives "
                   f"{expected[key]}", failures)
+        if impedance:
+            got |= zq_impedance(bench.params["zq"], got, ohm)
+            for name, target in (("ron_pu", 40.0), ("ron_pd", 40.0), ("rtt", 60.0)):
+                want = target * ohm / 240.0
+                check(got[name] is not None and abs(got[name] / want - 1) <= ZQ_IMPEDANCE_TOLERANCE,
+                      f"{corner} at {ohm} ohm: {name} {got[name]} ohm at codes "
+                      f"{got['zpu']} / {got['zpd']}, {want:.2f} +-{100 * ZQ_IMPEDANCE_TOLERANCE:.0f} "
+                      f"% wanted", failures)
         results[ohm] = got
         await RisingEdge(dut.clk_out)
     return results
+
+
+ZQ_IMPEDANCE_TOLERANCE = 0.10
+
+
+def zq_impedance(zq, got, ohm):
+    """ron_pu, rtt at zpu and ron_pd at zpd from the model's tables (None where a code is not in
+    them)."""
+    return {"ron_pu": zq["ron_pu"].get(str(got["zpu"])), "rtt": zq["rtt"].get(str(got["zpu"])),
+            "ron_pd": zq["ron_pd"].get(str(got["zpd"]))}
 
 
 @cocotb.test()
@@ -626,6 +647,29 @@ async def zq_resistor_tracking(dut):
 
 # A good pin steps 238 to 242 ohm by 0.5 ohm at the corners with the smallest and largest LSB.
 ZQ_STEP_RESISTORS = tuple(238.0 + 0.5 * k for k in range(9))
+
+
+# The resistor's tolerance band and beyond it at every corner: no error bit, and the impedances of
+# the codes reached follow the resistor (design review X1).
+ZQ_BAND_RESISTORS = (228.0, 232.0, 236.0, 237.0, 240.0, 244.0, 248.0, 252.0)
+
+
+@cocotb.test()
+async def zq_resistors(dut):
+    failures = []
+    rows = []
+    for corner in ("tt", "ss", "ff"):
+        got = await zq_resistor_case(dut, corner, ZQ_BAND_RESISTORS, failures, impedance=True)
+        for ohm, r in got.items():
+            rows.append([corner, ohm, *r["pu_trip"], *r["pd_trip"], r["zpu"], r["zpd"],
+                         r["ron_pu"], r["ron_pd"], r["rtt"], " ".join(r["errors"])])
+    with open(os.path.join(OUT, "resistor.csv"), "w", newline="") as f:
+        out = csv.writer(f)
+        out.writerow(["corner", "resistor_ohm", "pu_trip_straight", "pu_trip_swapped",
+                      "pd_trip_straight", "pd_trip_swapped", "zpu", "zpd", "ron_pu_ohm",
+                      "ron_pd_ohm", "rtt_ohm", "errors"])
+        out.writerows(rows)
+    finish(failures)
 
 
 @cocotb.test()

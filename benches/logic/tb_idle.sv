@@ -14,7 +14,8 @@ module tb_idle;
   logic [15:0]       reg_rdata;
   logic [4*NDQ-1:0]  d;
   logic [2:0]        vgp, vgn;
-  logic [5:0]        zpu, zpd, vref_code;
+  logic [6:0]        zpu, zpd;
+  logic [5:0]        vref_code;
   logic [7:0]        dly_code;
 
   always #HALF_CK2G ck2g = !ck2g;

@@ -10,7 +10,8 @@ module tb_reset;
   logic [15:0]       reg_rdata;
   logic [4*NDQ-1:0]  d;
   logic [2:0]        vgp, vgn;
-  logic [5:0]        zpu, zpd, vref_code;
+  logic [6:0]        zpu, zpd;
+  logic [5:0]        vref_code;
   logic [7:0]        dly_code;
   integer            unknown = 0;
 
@@ -24,7 +25,7 @@ module tb_reset;
     .train_done, .train_error
   );
 
-  wire [62+4*NDQ-1:0] outputs = {clk_out, reg_rdata, d, ser_en, oe, vgp, vgn, zpu, zpd, odt_en,
+  wire [65+4*NDQ-1:0] outputs = {clk_out, reg_rdata, d, ser_en, oe, vgp, vgn, zpu, zpd, odt_en,
                                   zq_en, zq_sel, zq_swap, zq_clk, pvt_en, pvt_clk, dqsrx_en,
                                   dly_en, dly_half, dly_code, vref_code, train_done, train_error};
 

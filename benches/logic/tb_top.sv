@@ -25,7 +25,8 @@ module tb_top #(
   logic [15:0]       reg_rdata;
   logic [4*NDQ-1:0]  d;
   logic [2:0]        vgp, vgn;
-  logic [5:0]        zpu, zpd, vref_code;
+  logic [6:0]        zpu, zpd;
+  logic [5:0]        vref_code;
   logic [7:0]        dly_code;
   logic [1:0]        pcode = '0, ncode = '0;
   logic              clk_r = 1'b0, clk_f = 1'b0;

@@ -33,9 +33,11 @@ Nbi4n zpub4 zpu4 0 0 nmos_lvt l=20n nfin=1
 Nbi4p zpub4 zpu4 vdd vdd pmos_lvt l=20n nfin=1
 Nbi5n zpub5 zpu5 0 0 nmos_lvt l=20n nfin=1
 Nbi5p zpub5 zpu5 vdd vdd pmos_lvt l=20n nfin=1
-Xleg gp gn zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad_leg vdd 0 drvleg
-Xdrv gp gp gp gp gn gn gn gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad_drv vdd 0 drv
-Xodt pad_odt hi zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 vdd 0 odt
+Nbi6n zpub6 zpu6 0 0 nmos_lvt l=20n nfin=1
+Nbi6p zpub6 zpu6 vdd vdd pmos_lvt l=20n nfin=1
+Xleg gp gn zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpub6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad_leg vdd 0 drvleg
+Xdrv gp gp gp gp gn gn gn gn zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad_drv vdd 0 drv
+Xodt pad_odt hi zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 vdd 0 odt
 
 .control
 let vd = 0

@@ -27,24 +27,26 @@ Nbi4n zpub4 zpu4 0 0 nmos_lvt l=20n nfin=2
 Nbi4p zpub4 zpu4 vdd vdd pmos_lvt l=20n nfin=2
 Nbi5n zpub5 zpu5 0 0 nmos_lvt l=20n nfin=2
 Nbi5p zpub5 zpu5 vdd vdd pmos_lvt l=20n nfin=2
-Xleg gp gn zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 pad_leg vdd 0 drvleg
+Nbi6n zpub6 zpu6 0 0 nmos_lvt l=20n nfin=2
+Nbi6p zpub6 zpu6 vdd vdd pmos_lvt l=20n nfin=2
+Xleg gp gn zpub0 zpub1 zpub2 zpub3 zpub4 zpub5 zpub6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 pad_leg vdd 0 drvleg
 
 .control
 let cur = 0
 let vd = 0
 op
 let vd = v(vdd)
-dc Vpd 0 63 1
+dc Vpd 0 127 1
 @PD_STRAIGHT_READ@
 alter Vleg dc = @THR_SWAPPED@
-dc Vpd 0 63 1
+dc Vpd 0 127 1
 @PD_SWAPPED_READ@
 alter Vgp dc = 0
 alter Vgn dc = 0
-dc Vpu 0 63 1
+dc Vpu 0 127 1
 @PU_SWAPPED_READ@
 alter Vleg dc = @THR_STRAIGHT@
-dc Vpu 0 63 1
+dc Vpu 0 127 1
 @PU_STRAIGHT_READ@
 echo MODEL_RUN_DONE
 .endc
