@@ -35,8 +35,8 @@ T0 = 100e-12                 # first ck0 ramp starts here
 
 # The logic's typical corner codes: the ZQ codes it loads after a ZQ error, and the slew code of
 # detector code 01 (vgn = vgp = 001, bit i-1 drives segment i, so segment 1 alone is early).
-TYPICAL_ZPU = 25
-TYPICAL_ZPD = 26
+TYPICAL_ZPU = 41
+TYPICAL_ZPD = 38
 TYPICAL_VG = (1, 0, 0)
 
 ZQ_TRIP_TOLERANCE = 1        # computed against transistor trip codes at 240 ohm

@@ -2,6 +2,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 
 
@@ -30,6 +31,12 @@ def write_spiceinit(work, extra=()):
             f.write(line + "\n")
 
 
+# ngspice writes its notes to stderr at once and its echo lines to stdout in blocks, so a note
+# (gmin stepping in a DC sweep of codes) can land inside a printed figure. Line buffering keeps
+# every figure's line whole.
+STDBUF = shutil.which("stdbuf")
+
+
 def run_deck(work, name, text, end_mark):
     """Writes NAME.sp, runs ngspice on it into NAME.log, and returns (log text, CPU seconds).
 
@@ -41,9 +48,12 @@ def run_deck(work, name, text, end_mark):
         f.write(text)
     env = dict(os.environ, SPICE_USERINIT_DIR=work, OPENBLAS_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if shutil.which("ngspice", path=env.get("PATH")) is None:
+        raise BenchError("ngspice is not on PATH")
+    line_buffered = [STDBUF, "-oL"] if STDBUF else []
     try:
         with open(log, "w") as lf:
-            rc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=lf,
+            rc = subprocess.run(line_buffered + ["ngspice", "-b", deck], cwd=work, stdout=lf,
                                 stderr=subprocess.STDOUT, env=env).returncode
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None

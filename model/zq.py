@@ -63,6 +63,10 @@ class ZqPin:
     def calibrate(self):
         """Trip codes and the codes they give, as the logic's ZQ sequence reaches them."""
         pu = [self.trip(0, swap, 0) for swap in (0, 1)]
+        if not all(0 < trip < ZQ_CODES for trip in pu):
+            # A pull-up trip on a rail ends the sequence with the logic's typical codes, and no
+            # pull-down search.
+            return {"pu_trip": pu, "pd_trip": None, "zpu": None, "zpd": None}
         zpu = (pu[0] + pu[1] + 1) // 2
         pd = [self.trip(1, swap, zpu) for swap in (0, 1)]
         zpd = (pd[0] + pd[1] + 1) // 2

@@ -83,7 +83,7 @@ module dq_regs
     if (!rst_n) begin
       lock_timeout <= 8'd32;
       rx_timeout   <= 8'd40;
-      zq_bound     <= 4'd6;
+      zq_bound     <= 4'd10;
       min_pass     <= 4'd2;   // at ss an eye of 0.7 UI spans only three coarse strobe points
       strobe_step  <= 4'd8;
       vref_step    <= 4'd4;

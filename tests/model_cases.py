@@ -6,6 +6,7 @@ import math
 import os
 import sys
 
+ZQ_CODES = 128                # model.params.ZQ_CODES
 GENERATOR = "tests/model_cases.py"
 OUTPUT = "model_synthetic.json"
 
@@ -44,8 +45,9 @@ ZQ_OFFSET = 0.008
 
 
 def leg_ohm(code, centre):
-    """A replica leg as a resistor: 240 ohm at its centre code, 1.2 % a code."""
-    return 240.0 * (1 + 0.012 * (centre - code))
+    """A replica leg as a resistor: 240 ohm at its centre code, 1.2 % a code and positive at every
+    code."""
+    return 240.0 * math.exp(0.012 * (centre - code))
 
 
 def zq_tables(vdd, pu_centre=31, pd_centre=28):
@@ -53,8 +55,8 @@ def zq_tables(vdd, pu_centre=31, pd_centre=28):
     pull-down current out of it."""
     thresholds = [vdd / 2 + ZQ_OFFSET, vdd / 2 - ZQ_OFFSET]
     return {"cmp_v": thresholds,
-            "leg_pu_i": [[(vdd - v) / leg_ohm(c, pu_centre) for c in range(64)] for v in thresholds],
-            "leg_pd_i": [[v / leg_ohm(c, pd_centre) for c in range(64)] for v in thresholds]}
+            "leg_pu_i": [[(vdd - v) / leg_ohm(c, pu_centre) for c in range(ZQ_CODES)] for v in thresholds],
+            "leg_pd_i": [[v / leg_ohm(c, pd_centre) for c in range(ZQ_CODES)] for v in thresholds]}
 
 
 def synthetic_params(t_rise=T_RISE_2080, t_fall=T_FALL_2080, ideal=False):

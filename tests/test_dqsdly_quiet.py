@@ -44,7 +44,7 @@ def test_zq_deck_and_code():
     assert text.splitlines()[1:3] == [".include /h/header.sp", ".include /h/cells.spice"]
     assert f"echo {bench.END_MARK}\n.endc" in text
     assert bench.zq_code("quiet_zpu_code = 25\nquiet_rtt_ohm = 60.13\n") == (25, 60.13)
-    for bad in ("quiet_zpu_code = -1\nquiet_rtt_ohm = -1\n", "quiet_zpu_code = 64\nquiet_rtt_ohm = 9\n",
+    for bad in ("quiet_zpu_code = -1\nquiet_rtt_ohm = -1\n", "quiet_zpu_code = 128\nquiet_rtt_ohm = 9\n",
                 "quiet_rtt_ohm = 60.1\n"):
         with pytest.raises(BenchError):
             bench.zq_code(bad)

@@ -7,7 +7,7 @@ import pytest
 from spice_measures import PDK, measures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CODES = "vdd 0 vdd 0 0 vdd hi hi lo hi hi lo"   # zpub0..5 for zpu = 26, zpd0..5 for zpd = 27
+CODES = "0 vdd vdd 0 vdd 0 vdd lo hi hi lo lo hi lo"   # zpub0..6 for zpu = 41, zpd0..6 for zpd = 38
 
 # ---- DRIVE CASES
 # As in drv: the gates switch together and the pad drives a 60 ohm line termination. As in odt: the
@@ -27,7 +27,7 @@ def run_legs(tmp_path, tag, case, legs, n):
     load = 60.0 / n
     gn = "g" if case == "driver" else "lo"
     mid = 0.35 if case == "driver" else 0.5   # the pad's mid-swing
-    codes = CODES if case == "driver" else CODES.replace("hi hi lo hi hi lo", "lo lo lo lo lo lo")
+    codes = CODES if case == "driver" else CODES.replace("lo hi hi lo lo hi lo", "lo lo lo lo lo lo lo")
     deck = f"""* drvleg {tag}
 .include {PDK}/asap7/models/ngspice/7nm_TT.pm
 .include {ROOT}/blocks/drvleg.sp

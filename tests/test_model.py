@@ -317,13 +317,13 @@ def test_zq_comparator_from_resistor_legs():
     # divider, about two codes each side.
     lane = ByteLane(synthetic_params())
     for swap in (0, 1):
-        pu = [lane.zq_cmp(0, swap, code, 0) for code in range(64)]
+        pu = [lane.zq_cmp(0, swap, code, 0) for code in range(cases.ZQ_CODES)]
         trip = pu.index(0)
-        assert pu == [1] * trip + [0] * (64 - trip)
+        assert pu == [1] * trip + [0] * (cases.ZQ_CODES - trip)
         v = lane.zq.thresholds[swap]
-        r = 240.0 * (1 + 0.012 * (31 - trip))
+        r = cases.leg_ohm(trip, 31)
         assert 0.7 * 240 / (240 + r) > v                         # first code that reads 0
-        r = 240.0 * (1 + 0.012 * (31 - trip + 1))
+        r = cases.leg_ohm(trip - 1, 31)
         assert 0.7 * 240 / (240 + r) < v                         # last code that reads 1
     found = lane.zq.calibrate()
     assert found["pu_trip"][0] > found["zpu"] > found["pu_trip"][1]
@@ -337,7 +337,7 @@ def test_zq_pull_down_follows_the_live_pull_up_code():
     weak = lane.zq.trip(1, 0, 20)
     strong = lane.zq.trip(1, 0, 40)
     assert strong > weak + 8
-    assert [lane.zq_cmp(1, 0, 40, c) for c in range(64)].index(0) == strong
+    assert [lane.zq_cmp(1, 0, 40, c) for c in range(cases.ZQ_CODES)].index(0) == strong
 
 
 def test_zq_resistor_moves_the_codes_the_right_way():
@@ -351,7 +351,7 @@ def test_zq_open_and_shorted_pins_read_the_rails():
     lane = ByteLane(synthetic_params(), zq_resistor=math.inf)
     assert lane.zq.calibrate()["pu_trip"] == [0, 0]
     lane.zq_resistor = 0.0
-    assert lane.zq.calibrate()["pu_trip"] == [63, 63]
+    assert lane.zq.calibrate()["pu_trip"] == [cases.ZQ_CODES, cases.ZQ_CODES]
 
 
 @pytest.mark.parametrize("ohm", [-1.0, math.nan, "240", True])
@@ -360,7 +360,7 @@ def test_zq_resistor_refuses_bad_values(ohm):
         ByteLane(synthetic_params(), zq_resistor=ohm)
 
 
-@pytest.mark.parametrize("args", [(2, 0, 0, 0), (0, 2, 0, 0), (0, 0, 64, 0), (1, 0, 0, -1),
+@pytest.mark.parametrize("args", [(2, 0, 0, 0), (0, 2, 0, 0), (0, 0, 128, 0), (1, 0, 0, -1),
                                   (0, True, 0, 0)])
 def test_zq_cmp_refuses_bad_arguments(args):
     with pytest.raises(ValueError, match="zq_cmp"):
@@ -630,9 +630,9 @@ RISE_T_SHORT = [x * 0.5 for x in synthetic_params()["tx"]["rise"]["t"]]
     ("zq.pu_trip", [28], r"zq\.pu_trip: 1 entries, expected 2"),
     ("zq.rtt", {"x": 60.0}, r"zq\.rtt: 'x' is not a code"),
     ("zq.cmp_v", [0.34, 0.36], r"zq\.cmp_v: the straight threshold"),
-    ("zq.leg_pu_i", [[1e-3] * 64], r"zq\.leg_pu_i: 1 entries, expected 2"),
-    ("zq.leg_pd_i", [[1e-3] * 64, [0.0] * 64], r"zq\.leg_pd_i\[1\]\[0\]: 0 is outside \(0"),
-    ("tx.zpu", 64, r"tx\.zpu: 64 is outside"),
+    ("zq.leg_pu_i", [[1e-3] * 128], r"zq\.leg_pu_i: 1 entries, expected 2"),
+    ("zq.leg_pd_i", [[1e-3] * 128, [0.0] * 128], r"zq\.leg_pd_i\[1\]\[0\]: 0 is outside \(0"),
+    ("tx.zpu", 128, r"tx\.zpu: 128 is outside"),
     ("tx_sets", [{"zpu": 1}], r"tx_sets\[0\]: tx\.zpd: missing"),
     ("tx.vol", 0.68, r"tx\.vol: .* not at least 50 mV below"),
     ("dqs", [], r"dqs: expected an object"),

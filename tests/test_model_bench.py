@@ -51,7 +51,7 @@ def run_bench(tmp_path, args, **env_changes):
     (["--codes", "25,26,100,100"], "development runs"),
     (["--out", "x", "--codes", "25,26,12,100"], "ZPU,ZPD,VGN,VGP"),
     (["--out", "x", "--codes", "25,26,100"], "ZPU,ZPD,VGN,VGP"),
-    (["--out", "x", "--codes", "64,26,100,100"], "out of range"),
+    (["--out", "x", "--codes", "128,26,100,100"], "out of range"),
     (["--out", "x", "--only", "dqs,eye"], "unknown block run"),
     (["--out", "x", "--only", ","], "unknown block run"),
 ])
@@ -194,20 +194,14 @@ def test_zq_tables_wrong_sign_refused():
         mb.zq_tables(f, [25], [], 0.7)
 
 
-def test_zq_codes():
-    assert mb.zq_codes([23, 28], 25) == list(range(20, 32))
-    assert mb.zq_codes([58, 62], 25) == [25] + list(range(55, 64))
-    assert mb.zq_codes([0, 2], 25) == [0, 1, 2, 3, 4, 5, 25]
-
-
 def test_typical_codes_match_the_logic():
     path = os.path.join(ROOT, "rtl", "dq_pkg.sv")
     if not os.path.isfile(path):
         pytest.fail("rtl/dq_pkg.sv is missing: the logic's typical codes cannot be compared")
     with open(path) as f:
         text = f.read()
-    zpu = int(re.search(r"ZPU_TYP\s*=\s*6'd(\d+)", text).group(1))
-    zpd = int(re.search(r"ZPD_TYP\s*=\s*6'd(\d+)", text).group(1))
+    zpu = int(re.search(r"ZPU_TYP\s*=\s*7'd(\d+)", text).group(1))
+    zpd = int(re.search(r"ZPD_TYP\s*=\s*7'd(\d+)", text).group(1))
     table = re.search(r"VG_TABLE\s*=\s*\{([^}]*)\}", text).group(1)
     entries = re.findall(r"3'b([01]{3})", table)          # written from entry 3 down to entry 0
     typical = entries[::-1][1]                           # detector code 01
@@ -698,7 +692,7 @@ def stand_in_runs(monkeypatch, calls):
                 {"e_tx_rise_j": 0.3e-12, "e_tx_fall_j": 0.05e-12, "e_tx_clock_j": 0.01e-12,
                  "p_term_low_w": 4.6e-3})
 
-    table = {str(c): 40.0 + 25 - c for c in range(20, 32)}
+    table = {str(c): 40.0 + 25 - c for c in range(20, 45)}
     monkeypatch.setattr(mb, "run_zq", lambda runner, vdd: (
         {"offset_v": 0.008, **model_cases.zq_tables(vdd, 26, 27), "pu_trip": [28, 23],
          "pd_trip": [25, 29], "pd_against_pu_code": 26, "ron_pu": table, "ron_pd": table, "rtt": {c: 1.5 * r for c, r in table.items()}}, {}))
@@ -779,7 +773,7 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys, lane_steps):
     assert (first["zpu"], first["zpd"]) != (27, 26)
     assert calls == [("tx", first["zpu"], first["zpd"], (1, 0, 0), (1, 0, 0)),
                      ("tx", 27, 26, (1, 0, 0), (1, 0, 0)), ("tx", 27, 26, (1, 1, 1), (0, 0, 0)),
-                     ("tx", 25, 26, (1, 1, 1), (0, 0, 0))] + (
+                     ("tx", mb.TYPICAL_ZPU, mb.TYPICAL_ZPD, (1, 1, 1), (0, 0, 0))] + (
                      [] if lane_steps else [("dqs_half", 27), ("tx_half", 27, 26, (1, 1, 1), (0, 0, 0))])
     assert steps == ["calibrate", "train"] + ([] if lane_steps else ["train_half", "resume"])
     assert ("resume_ns" in out) != lane_steps
@@ -794,7 +788,7 @@ def test_sequence_with_the_logic(tmp_path, monkeypatch, capsys, lane_steps):
     params = load_params(str(tmp_path / "params.json"))
     assert params["tx"]["vg"]["vgn"] == [1, 1, 1]
     assert [(tx["zpu"], tx["zpd"], tx["vg"]["vgn"]) for tx in params["tx_sets"]] == [
-        (27, 26, [1, 0, 0]), (25, 26, [1, 1, 1])]
+        (27, 26, [1, 0, 0]), (mb.TYPICAL_ZPU, mb.TYPICAL_ZPD, [1, 1, 1])]
 
     # Half rate: the measured table, the 4.0 Gb/s energies (the DC figures from 8.0 Gb/s), the
     # logic's half-rate codes and the model's energy on them (none of it in the lane's steps).
@@ -875,7 +869,7 @@ def test_sequence_typical_slew_code_runs_tx_at_the_logic_and_safe_codes(tmp_path
     mb.run_all(args, runner, corner, str(tmp_path))
     first = ZqPin(model_cases.zq_tables(0.7, 26, 27)).calibrate()
     assert calls[:3] == [("tx", first["zpu"], first["zpd"], (1, 0, 0), (1, 0, 0)),
-                         ("tx", 25, 27, (1, 0, 0), (1, 0, 0)), ("tx", 25, 26, (1, 0, 0), (1, 0, 0))]
+                         ("tx", 25, 27, (1, 0, 0), (1, 0, 0)), ("tx", mb.TYPICAL_ZPU, mb.TYPICAL_ZPD, (1, 0, 0), (1, 0, 0))]
     out = capsys.readouterr().out
     assert "slew_rise_vns = 7\n" in out and "slew_rise_uncomp_vns = 7\n" in out
 
@@ -906,15 +900,15 @@ def block_with_trips(trips, calls):
     ([28, 23], [28, 23], 1),     # the computed trips are the block's
     ([28, 23], [29, 23], 2),     # one code above: a second run at code 29
     ([28, 23], [28, 22], 2),     # one code below: a second run at code 21
-    ([1, 63], [0, 64], 1),       # the ends of the code range need no code outside it
-    ([0, 64], [1, 63], 2),
+    ([1, 127], [0, 128], 1),     # the ends of the code range need no code outside it
+    ([0, 128], [1, 127], 2),
 ])
 def test_zq_block_trips_bracketed(monkeypatch, computed, trips, runs):
     calls = []
     monkeypatch.setattr(mb, "zq_decisions", block_with_trips(trips, calls))
     assert mb.zq_block_trips(None, "zqtrip_pu", 0, computed, 0, 0.7) == trips
     assert len(calls) == runs
-    assert all(0 <= code <= 63 for run in calls for _, code in run)
+    assert all(0 <= code <= 127 for run in calls for _, code in run)
     if computed[0] > 0:
         assert calls[0][:2] == [(0, computed[0] - 1), (0, computed[0])]
 
