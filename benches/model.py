@@ -40,6 +40,8 @@ TYPICAL_ZPD = 38
 TYPICAL_VG = (1, 0, 0)
 
 ZQ_TRIP_TOLERANCE = 1        # computed against transistor trip codes at 240 ohm
+ZQ_SPAN = 16                 # codes measured each side of the trips: the resistor cases' 5 % and
+                             # half the offset spread at ss
 PVT_TMAX = "4p"              # the pvtdet run's maximum step
 DQS_TMAX = "2p"              # the DQS run's maximum step
 TX_TMAX = "2p"               # the TX run's maximum step
@@ -91,6 +93,24 @@ def code_bit_sources(nets, sweep):
     n = f"floor(v({sweep})+0.5)"
     return "\n".join(f"B{net} {net} 0 v = {{vdd}}*(floor({n}/{1 << k}) - 2*floor({n}/{2 << k}))"
                       for k, net in enumerate(nets))
+
+
+def code_bit_ramps(nets, sweep):
+    """B-sources holding nets[k] at bit k of the code that the node `sweep` carries, in 0/vdd, with
+    ramps between neighbouring codes.
+
+    A DC sweep of the code that jumped every bit at once failed to converge at ff (and converged to
+    a wrong root where each code was an operating point of its own); the ramps let the sweep
+    subdivide a step through intermediate gate levels, and every whole code is still exact.
+    """
+    lines = []
+    for k, net in enumerate(nets):
+        points = []
+        for c in range(ZQ_CODES):
+            level = "{vdd}" if (c >> k) & 1 else "0"
+            points += [f"{c - 0.3:g}", level, f"{c + 0.3:g}", level]
+        lines.append(f"B{net} {net} 0 v = pwl(v({sweep}), {', '.join(points)})")
+    return "\n".join(lines)
 
 
 def render(template, tokens):
@@ -241,6 +261,14 @@ def zq_reads(kind, codes, first, nodes):
 
 
 
+def zq_codes(trips, typical):
+    """The contiguous codes from ZQ_SPAN below the lowest trip to ZQ_SPAN above the highest, and on
+    to the typical code, inside the code range."""
+    low = max(min(min(trips) - ZQ_SPAN, typical), 0)
+    high = min(max(max(trips) + ZQ_SPAN, typical), ZQ_CODES - 1)
+    return list(range(low, high + 1))
+
+
 def zq_tables(figures, pu_codes, pd_codes, vdd):
     """Impedance tables {code: ohm} from the currents at a pad held at VDDQ/2."""
     half = vdd / 2
@@ -370,8 +398,8 @@ def zq_comparator(runner, vdd, found):
     vref = vdd / 2 + found["vref_err_mv"] * 1e-3
     offset = found["zq_offset_mv"] * 1e-3
     thresholds = [vref + offset, vref - offset]
-    bits = (code_bit_sources([f"zpu{k}" for k in range(ZQ_BITS)], "pucode") + "\n"
-            + code_bit_sources([f"zpd{k}" for k in range(ZQ_BITS)], "pdcode"))
+    bits = (code_bit_ramps([f"zpu{k}" for k in range(ZQ_BITS)], "pucode") + "\n"
+            + code_bit_ramps([f"zpd{k}" for k in range(ZQ_BITS)], "pdcode"))
     text = render("zqcmp.sp", runner.tokens(
         CODE_BITS=bits, THR_STRAIGHT=f"{thresholds[0]:.6f}", THR_SWAPPED=f"{thresholds[1]:.6f}",
         **{f"{side.upper()}_{way}_READ": cmp_reads(f"{side}_{tag}")
@@ -412,10 +440,11 @@ def run_zq(runner, vdd):
     pd = zq_block_trips(runner, "zqtrip_pd", 1, model["pd_trip"], against, vdd)
     printed, _ = zq_trip_check(model, pu, pd)
 
-    # Impedance tables over every code, so that any resistor a case sets finds its codes
-    pu_codes = pd_codes = list(range(ZQ_CODES))
-    bits = (code_bit_sources([f"zpu{k}" for k in range(ZQ_BITS)], "pucode") + "\n"
-            + code_bit_sources([f"zpd{k}" for k in range(ZQ_BITS)], "pdcode"))
+    # Impedance tables over the codes of the resistor cases and the typical codes
+    pu_codes = zq_codes(pu + [against], TYPICAL_ZPU)
+    pd_codes = zq_codes(pd, TYPICAL_ZPD)
+    bits = (code_bit_ramps([f"zpu{k}" for k in range(ZQ_BITS)], "pucode") + "\n"
+            + code_bit_ramps([f"zpd{k}" for k in range(ZQ_BITS)], "pdcode"))
     text = render("zq.sp", runner.tokens(
         CODE_BITS=bits, PU_FIRST=pu_codes[0], PU_LAST=pu_codes[-1], PD_FIRST=pd_codes[0],
         PD_LAST=pd_codes[-1],

@@ -194,6 +194,13 @@ def test_zq_tables_wrong_sign_refused():
         mb.zq_tables(f, [25], [], 0.7)
 
 
+def test_zq_codes():
+    assert mb.zq_codes([23, 28], 41) == list(range(23 - mb.ZQ_SPAN, 28 + mb.ZQ_SPAN + 1))
+    assert mb.zq_codes([94, 101], 41) == list(range(41, 101 + mb.ZQ_SPAN + 1))
+    assert mb.zq_codes([110, 118], 41) == list(range(41, 128))
+    assert mb.zq_codes([2, 5], 41) == list(range(0, 42))
+
+
 def test_typical_codes_match_the_logic():
     path = os.path.join(ROOT, "rtl", "dq_pkg.sv")
     if not os.path.isfile(path):

@@ -4,6 +4,10 @@ model bench: driver leg, driver and termination impedance at VDDQ/2 over ZQ code
 .include @ROOT@/blocks/drv.sp
 .include @ROOT@/blocks/odt.sp
 
+* A DC sweep over the codes found no operating point near code 90 at tt without a shunt on every
+* node (1 Gohm, under 1 nA against the legs' milliamps).
+.option rshunt=1e9
+
 * SUPPLY AND PADS HELD AT VDDQ/2
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
