@@ -95,10 +95,14 @@ def test_open_and_shorted_pins_rail_on_the_end_code(image, tmp_path, ohm, rail):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_every_step_of_the_measured_legs(corner):
-    zq = load_params(os.path.join(PARAMS, f"{corner}.json"))["zq"]
-    for name in ("leg_pu", "leg_pd"):
-        ohms = [zq[name][str(c)] for c in range(ZQ_CODES)]
-        steps = [100 * abs(b - a) / a for a, b in zip(ohms, ohms[1:])]
-        assert all(b < a for a, b in zip(ohms, ohms[1:])), f"{corner} {name}: not monotonic"
-        assert max(steps) <= STEP_LIMIT_PCT, \
-            f"{corner} {name}: largest step {max(steps):.2f} % at code {steps.index(max(steps))}"
+    """The replica leg at every code, from the comparator tables (the pad at either threshold)."""
+    params = load_params(os.path.join(PARAMS, f"{corner}.json"))
+    zq, vdd = params["zq"], params["vdd"]
+    for swap, v in enumerate(zq["cmp_v"]):
+        for name, ohms in (("pull-up", [(vdd - v) / i for i in zq["leg_pu_i"][swap]]),
+                           ("pull-down", [v / i for i in zq["leg_pd_i"][swap]])):
+            assert len(ohms) == ZQ_CODES
+            assert all(b < a for a, b in zip(ohms, ohms[1:])), f"{corner} {name}: not monotonic"
+            steps = [100 * (a - b) / a for a, b in zip(ohms, ohms[1:])]
+            assert max(steps) <= STEP_LIMIT_PCT, \
+                f"{corner} {name}: largest step {max(steps):.2f} % at code {steps.index(max(steps))}"

@@ -42,13 +42,56 @@ gates, and the pull-up waits for a NOR4 sense of the four real pull-down gates.
 Each trim finger is a data transistor at the rail in series with a code switch toward the pad, so
 the code never sits in the data path and the data-gate load does not change with the code. A base
 finger carries the part of the conductance that the code never removes, and bit K has 2^K times the
-LSB finger, so the code is exactly binary. Each side meets the pad through its own series resistor
-of 40 ohm (1/6 of the leg), which damps the code step and linearises the leg over the POD swing.
+LSB finger in every device, so the code is exactly binary. Each side meets the pad through its own
+series resistor of 40 ohm (1/6 of the leg), which damps the code step and linearises the leg over the
+POD swing.
 
-The pull-up unit is coarser than the pull-down's because the PMOS spread over the corners is wider
-(2.2 times in conductance from ff with rscale 0.8 to ss with rscale 1.2, against 1.9 for the NMOS).
-The 240 ohm code falls near 25 (pull-up) and 26 (pull-down) at tt, 57/56 at ss and 8/8 at ff, and
-the tt code sits below mid-range because the spread is lopsided.
+The trim has seven bits (design review X11). The pull-up's conductance moves about 2.1 times from ff
+(rscale 0.8) to ss (rscale 1.2) and the pull-down's about 1.9 times, so six bits could not give steps
+of 1.75 % at ff together with headroom at ss. The units are sized so that the step stays under
+1.75 % at every code of every corner, code 0 included:
+
+- The pull-up bit is an equal pair of code switch and data device, about 0.58 of the base unit (one
+  data fin behind six switch fins). The base keeps 34 such units.
+- The pull-down bit is a stack of three equal devices (code switch, a tied-on device, data device),
+  because a one-fin pair stepped 1.9 % near code 0 at ff and no device is narrower than one fin. The
+  base is 44 one-fin pairs.
+
+The data gates carry more fins than the six-bit leg did (161 on gp and 171 on gn a leg, against 97
+and 108), which the pre-driver sees on every edge.
+
+| corner | code nearest 240 ohm, pull-up / pull-down | largest step at that code | largest step over all codes |
+|---|---|---|---|
+| tt | 41 / 38 | 0.97 % | 1.68 % |
+| ss | 93 / 81 | 0.62 % | 1.68 % |
+| ff | 13 / 13 | 1.42 % | 1.67 % |
+
+The table is from `signoff sim benches/blocks.toml drvleg --corner tt,ss,ff` (development run of
+2026-12-22). The largest step over all codes is the pull-up's step from code 0 to 1 at every corner.
+
+### Headroom and the spread bound
+
+The ZQ FSM averages a straight and a swapped trip, which lie the stated 8 mV offset either side of the
+pin's trip. The averaged 240 ohm code must therefore sit at least half the offset spread, plus 1 % of
+the resistor, plus two codes inside either end of the range. In codes of the comparator tables at the
+trip (model bench, development run of 2026-12-22) that is:
+
+| corner | LSB at the pin near the trip (mV) | 16 mV in codes | 1 % of the resistor in codes | headroom needed | averaged code at 240 ohm |
+|---|---|---|---|---|---|
+| tt | 1.53 | 10.5 | 1.2 | 8.4 | 42 |
+| ss | 0.90 | 17.7 | 1.8 | 12.7 | 94 (33 under the top code) |
+| ff | 2.34 | 6.8 | 0.8 | 6.2 | 14 |
+
+The spread bound (the zq_bound register, in codes of half the spread) resets to 10, so a straight and
+a swapped trip more than 20 codes apart are an error. Twice the offset is 17.7 codes at the smallest
+LSB near the ss trip, and one more code covers quantisation.
+
+### Impedance budget
+
+Driver and termination after ZQ must hold +-10 %. The pull-up leg lands within +-2 % after the
+averaged trip codes, and the pull-down, calibrated against it, adds +-2 %. Quantisation is half a
+step, at most +-0.84 % (the largest step of 1.68 %, at code 0) and +-0.71 % at ff's own code; the
+pull-down carries it twice. Leg to driver adds +-1 %. The sum is 6.7 % at worst, inside the 10 %.
 
 odt is four drvleg pull-ups in parallel (60 ohm) on the ZQ pull-up code. Each leg's pull-down is
 held off, so only the pull-ups and their series resistors hang on the pad.

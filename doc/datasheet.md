@@ -310,17 +310,24 @@ bench) took data starting up to 380 ps at ss and from -110 ps at ff without an e
 
 ## Driver leg, driver and termination (benches `drvleg`, `odt`)
 
+The seven-bit leg (design review X11). Runs: `signoff sim benches/blocks.toml drvleg --corner
+tt,ss,ff`, development run of 2026-12-22 (runs/zq7/drvleg1).
+
 | figure | tt | ss | ff |
 |---|---|---|---|
-| one leg pull-up / pull-down at the tt code 25 / 26 (ohm) | 240.6 / 238.9 | 352.8 / 329.1 | 176.3 / 183.9 |
-| code for 240 ohm, pull-up / pull-down | 25 / 26 | 57 / 56 | 8 / 8 |
-| trip codes at rscale 0.8 ; 1.2, pull-up/pull-down | 23/24 ; 26/27 | 52/51 ; 56/55 | 8/7 ; 9/10 |
-| pull-up range, code 0..63 (ohm) | 401.8..155.9 | 592.7..226.0 | 292.6..115.4 |
-| pull-down range, code 0..63 (ohm) | 364.6..165.4 | 505.2..225.8 | 279.3..128.2 |
-| largest step near the corner's own code (%) | 1.63 | 1.00 | 2.39 (> 1.75) |
-| whole driver pull-up / pull-down at the tt code (ohm) | 40.09 / 39.81 | 58.8 / 54.8 | 29.4 / 30.7 |
-| termination at the tt code (ohm) | 60.14 | 88.2 | 44.1 |
-| termination off (en = 0): leakage (uA) | 0.043 | 0.91 | 0.014 |
+| one leg pull-up / pull-down at the tt code 41 / 38 (ohm) | 240.4 / 239.9 | 353.7 / 331.0 | 176.2 / 184.8 |
+| code for 240 ohm, pull-up / pull-down | 41 / 38 | 93 / 81 | 13 / 13 |
+| codes for 216 and 264 ohm (Ron 36 and 44 ohm), pull-up / pull-down | 53 / 51 and 32 / 28 | 113 / 100 and 78 / 67 | 21 / 22 and 6 / 5 |
+| trip codes at rscale 0.8 ; 1.2, pull-up/pull-down | 39/35 ; 43/40 | 86/75 ; 93/81 | 13/12 ; 16/16 |
+| pull-up range, code 0..127 (ohm) | 401.9..139.5 | 593.3..201.9 | 292.6..103.7 |
+| pull-down range, code 0..127 (ohm) | 372.4..140.0 | 516.1..190.2 | 285.3..109.1 |
+| largest step near the corner's own code (%) | 0.97 | 0.62 | 1.42 |
+| largest step over every code, pull-up / pull-down (%) | 1.68 / 1.49 | 1.68 / 1.50 | 1.67 / 1.48 |
+| whole driver pull-up / pull-down at the tt code (ohm) | 40.06 / 39.98 | 58.95 / 55.16 | 29.36 / 30.81 |
+
+The largest step over every code is the step from code 0 to 1. The termination's leakage with en
+= 0 and its impedance at the tt code were not rerun on the seven-bit leg; the termination at each
+corner's own code is in the model bench's figures.
 
 ## Pre-driver and driver at the TX pad (bench `tx`: predrv + drv + pads + channel + odt)
 

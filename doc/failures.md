@@ -1477,3 +1477,35 @@ before the two fixes below).
   closure can still fall between 4-code points. Runs: `python3 benches/logic.py --train-half ss`
   on the committed parameter files (runs/halfss: no eye; runs/halfss2: VREF 34, strobe 180, no
   error); tt and ff then trained to 34 / 35 and 34 / 88 (runs/half2_tt, half2_ff), 20 CPU-s each.
+
+## ZQ with seven bits (design review X1, X11)
+
+- **Six bits at the top of the range at ss.** Symptom: at ss the 240 ohm codes were 57 / 57 of 63,
+  and a resistor 1.25 % low put the pull-up trip on 63, so the rail flag loaded the typical codes
+  (Ron_pu 58.8 ohm and Rtt 88.2 ohm at ss). The search never probed code 63. Cause: the pull-up's
+  conductance moves about 2.1 times from ff to ss, and six bits cannot hold both a 1.75 % step at ff
+  and headroom at ss. Fix: seven bits, a pull-up bit of one equal pair, a pull-down bit of a
+  three-high stack, and a search that probes code 127 first. Runs: `signoff sim benches/blocks.toml
+  drvleg --corner tt,ss,ff` (runs/zq7/drvleg1), `signoff sim ... model --corner tt,ss,ff`
+  (runs/zq7/model5).
+- **A pull-down LSB of one pair stepped too far at ff.** Symptom: with one-fin pairs as the pull-down
+  LSB, 1.75 % at code 0 at ff needs a base of about 62 pairs, but ff reaches 240 ohm with 54 pairs
+  in all. Cause: no device is narrower than one fin. Fix: a tied-on third device in every pull-down
+  bit, two thirds of a pair; its largest step is 1.50 % at code 0. Run: a sweep of a scratch leg at
+  tt, ss and ff (runs/zq7/explore).
+- **A DC sweep of 128 codes did not converge at ff.** Symptom: the comparator tables' deck stopped
+  with "Timestep too small; vpu = 84: trouble with node zpub0" at ff (runs/zq7/model2). Cause: every
+  bit source jumped at the half code, and the sweep could not subdivide a jump. Tried and not kept:
+  one operating point a code. It converged, but to a wrong root at code 49 at ff (1.9 % too much
+  current, so the table was not monotonic), while a DC sweep of the pad voltage at the same code
+  gave the smooth value (runs/zq7/model3ff, runs/zq7/explore). Fix: the code bits ramp over the
+  middle 0.4 of each code, so the sweep can subdivide, and every whole code is exact.
+- **The impedance sweep over every code failed at tt.** Symptom: the drv and odt tables over all 128
+  codes stopped near code 90 at tt, and cost about 110 CPU-s where they had converged
+  (runs/zq7/model4, runs/zq7/explore/zqt). Fix: a 1 Gohm shunt on every node of that deck (under
+  1 nA against the legs' milliamps), and tables over the trips plus and minus 16 codes and the
+  typical code, which hold every resistor case. Run: runs/zq7/model5.
+- **A note inside a printed figure.** Symptom: "no figure cmp_pu_w_i_c9" while the log held
+  "...Note: Starting dynamic gmin stepping" and then "mp_pu_w_i_c9 = 0.00101559" (runs/zq7/model1).
+  Cause: ngspice writes notes to stderr at once and echo lines to stdout in blocks, and both go to
+  one log. Fix: the benches' ngspice runs are line-buffered (stdbuf -oL). Run: runs/zq7/model4.
