@@ -104,6 +104,62 @@ pads' source resistance, 45 ohm of channel in parallel with 60 ohm of terminatio
 their 7 pad capacitances). Every slicer output, the dummies' included, drives the kit flop
 DFFHQNx1_ASAP7_75t_L that captures it, clocked by its strobe phase.
 
+## ZQ calibration on the seven-bit trim
+
+The trim has seven bits and the search probes code 127 before its successive approximation, so a
+trip of 128 means that code 127 itself is too weak and a trip of 0 that code 0 is strong enough
+(design review X1, X11). The rows of the model bench above come from the six-bit trim of that
+commit. On the seven-bit trim, the model bench of a development run of 2026-12-22 (`signoff sim
+signoff/coolant_dq.toml model --corner tt,ss,ff`, runs/zq7/model5) gave:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ZQ trip codes, pull-up straight / swapped | 46 / 38 | 101 / 87 | 16 / 11 |
+| ZQ trip codes, pull-down straight / swapped | 36 / 42 | 78 / 88 | 12 / 16 |
+| ZQ codes the logic loaded, pull-up / pull-down | 42 / 39 | 94 / 83 | 14 / 14 |
+| driver pull-up / pull-down impedance at VDDQ/2 (ohm) | 39.69 / 39.62 | 39.87 / 39.64 | 39.53 / 39.41 |
+| termination at VDDQ/2 (ohm) | 59.54 | 59.81 | 59.30 |
+| TX-pad slew rise / fall, logic's code (V/ns) | 6.98 / 6.68 | 6.05 / 7.23 | 7.69 / 7.44 |
+| TX-pad slew rise / fall, typical code (V/ns) | 6.98 / 6.68 | 5.13 / 5.25 | 8.79 / 8.12 |
+| model eye at the RX pad: height (mV) / width (UI) | 207.1 / 0.769 | 205.8 / 0.758 | 215.9 / 0.747 |
+
+The block's own transistor trips equal the computed comparator's at every corner. A ZQ error loads
+the typical codes 41 / 38, the codes nearest 240 ohm at tt.
+
+The codes and impedances against the ZQ resistor come from the logic bench's case zq_resistors
+(`python3 benches/logic.py --params model/params --cases zq_resistors`, development run of
+2026-12-22 on the parameter files above). The logic runs its ZQ sequence on the model's computed
+comparator, the codes equal the model's own search at every resistor, and no error bit is set.
+Ron and Rtt are the model's tables at the codes reached, each within 2.8 % of 40 R / 240 and
+60 R / 240 (the case allows 10 %).
+
+| corner | resistor (ohm) | pull-up trips, straight / swapped | pull-down trips, straight / swapped | zpu / zpd | Ron pull-up / pull-down (ohm) | Rtt (ohm) |
+|---|---|---|---|---|---|---|
+| tt | 228 | 52 / 43 | 42 / 49 | 48 / 46 | 37.62 / 37.33 | 56.43 |
+| tt | 232 | 50 / 41 | 40 / 47 | 46 / 44 | 38.28 / 37.95 | 57.43 |
+| tt | 236 | 48 / 40 | 38 / 45 | 44 / 42 | 38.97 / 38.60 | 58.46 |
+| tt | 237 | 47 / 39 | 37 / 43 | 43 / 40 | 39.33 / 39.27 | 59.00 |
+| tt | 240 | 46 / 38 | 36 / 42 | 42 / 39 | 39.69 / 39.62 | 59.54 |
+| tt | 244 | 44 / 36 | 34 / 40 | 40 / 37 | 40.44 / 40.34 | 60.66 |
+| tt | 248 | 42 / 35 | 33 / 39 | 39 / 36 | 40.83 / 40.71 | 61.24 |
+| tt | 252 | 40 / 33 | 31 / 37 | 37 / 34 | 41.63 / 41.47 | 62.44 |
+| ss | 228 | 111 / 96 | 87 / 98 | 104 / 93 | 37.71 / 37.43 | 56.57 |
+| ss | 232 | 107 / 93 | 83 / 94 | 100 / 89 | 38.54 / 38.27 | 57.81 |
+| ss | 236 | 104 / 90 | 80 / 91 | 97 / 86 | 39.19 / 38.94 | 58.79 |
+| ss | 237 | 103 / 89 | 79 / 90 | 96 / 85 | 39.42 / 39.17 | 59.13 |
+| ss | 240 | 101 / 87 | 78 / 88 | 94 / 83 | 39.87 / 39.64 | 59.81 |
+| ss | 244 | 98 / 85 | 76 / 86 | 92 / 81 | 40.34 / 40.12 | 60.51 |
+| ss | 248 | 95 / 82 | 73 / 83 | 89 / 78 | 41.07 / 40.86 | 61.61 |
+| ss | 252 | 92 / 80 | 70 / 80 | 86 / 75 | 41.83 / 41.64 | 62.74 |
+| ff | 228 | 20 / 15 | 16 / 21 | 18 / 19 | 37.55 / 37.19 | 56.32 |
+| ff | 232 | 19 / 14 | 15 / 20 | 17 / 18 | 38.02 / 37.61 | 57.03 |
+| ff | 236 | 18 / 12 | 13 / 18 | 15 / 16 | 39.01 / 38.49 | 58.52 |
+| ff | 237 | 17 / 12 | 13 / 18 | 15 / 16 | 39.01 / 38.49 | 58.52 |
+| ff | 240 | 16 / 11 | 12 / 16 | 14 / 14 | 39.53 / 39.41 | 59.30 |
+| ff | 244 | 15 / 10 | 11 / 15 | 13 / 13 | 40.07 / 39.89 | 60.10 |
+| ff | 248 | 14 / 9 | 10 / 14 | 12 / 12 | 40.61 / 40.38 | 60.92 |
+| ff | 252 | 13 / 8 | 9 / 13 | 11 / 11 | 41.18 / 40.89 | 61.77 |
+
 ## Strobe drift after training
 
 The strobe path (dqsrx, then dqsdly at the trained code, loaded by the byte's 16 slicers) is 2.5 to

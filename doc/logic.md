@@ -104,16 +104,18 @@ A training is started by the start bit of `CTRL` in full or half rate. It trains
 the rate in use and runs these steps in turn. Every step ends, with or without an error, and the
 sequence goes on to `train_done`.
 
-1. ZQ: four successive-approximation searches of six probes, pull-up straight (`zq_sel` 0,
-   `zq_swap` 0), pull-up swapped, then pull-down straight and swapped against the averaged
-   pull-up code. `zq_en` rises 260 cycles (0.52 us) before the first probe, with `zq_clk` still
-   off, because zqcal's reference needs 0.35 us at ss to settle within 0.1 mV from its idle level.
-   Each probe waits 4 `zq_clk` cycles before the comparator is read. The trip code is the lowest
-   code where `zq_cmp` reads 0, and 63 when it never does. The code loaded is
-   (straight + swapped + 1) / 2. Twice the stated 8 mV offset is 9.4 codes at the smallest LSB
-   (ss, 1.7 mV at the pin), so the straight and swapped trips of a good pin lie 9 or 10 codes
-   apart there. The spread bound's reset value of 6 (12 codes) leaves two codes of quantisation
-   on top.
+1. ZQ: four searches over the seven-bit code, pull-up straight (`zq_sel` 0, `zq_swap` 0),
+   pull-up swapped, then pull-down straight and swapped against the averaged pull-up code. Each
+   search probes the end code 127 first. If it reads 1 the trip is 128 and the search ends there;
+   otherwise seven successive-approximation probes follow. The trip code is the lowest code where
+   `zq_cmp` reads 0, so a trip of 0 means that code 0 is already strong enough and a trip of 128
+   that code 127 is too weak. `zq_en` rises 260 cycles (0.52 us) before the first probe, with
+   `zq_clk` still off, because zqcal's reference needs 0.35 us at ss to settle within 0.1 mV from
+   its idle level. Each probe waits 4 `zq_clk` cycles before the comparator is read. The code
+   loaded is (straight + swapped + 1) / 2. Twice the stated 8 mV offset is 17.7 codes at the
+   smallest LSB near a trip (ss, 0.90 mV at the pin), and the straight and swapped trips of a good
+   pin lay up to 15 codes apart at ss over 228 to 252 ohm. The spread bound's reset value of 10
+   (20 codes) leaves two codes of quantisation on top.
 2. PVT: `pvt_en` for 2 cycles, then 8 launches on `pvt_clk`. The codes pass a two-flop
    synchroniser and each launch is sampled 3 cycles later. A code read by at least 5 of the 8
    samples as slow (0) or fast (3) wins, otherwise the result is typical (1). Code 2 counts as
@@ -151,9 +153,9 @@ after an RX time-out.
 
 | error | condition | codes loaded | status bit |
 |---|---|---|---|
-| ZQ pull-up rail | a pull-up trip of 0 or 63 | `ZPU_TYP` 25 and `ZPD_TYP` 26, pull-down search skipped | 2 |
-| ZQ pull-down rail | a pull-down trip of 0 or 63 | `ZPD_TYP` 26 | 3 |
-| ZQ spread | straight and swapped trips more than 2 x `zq_bound` (12 at reset) apart | as the rail error of that leg | 4 |
+| ZQ pull-up rail | a pull-up trip of 0 or 128 | `ZPU_TYP` 41 and `ZPD_TYP` 38, pull-down search skipped | 2 |
+| ZQ pull-down rail | a pull-down trip of 0 or 128 | `ZPD_TYP` 38 | 3 |
+| ZQ spread | straight and swapped trips more than 2 x `zq_bound` (20 at reset) apart | as the rail error of that leg | 4 |
 | no eye | a coarse or VREF scan whose widest opening has fewer than `min_pass` points | VREF 30, strobe 60, stored as not valid | 5 |
 | time-out | no RX word within the RX time-out at a point, or no lock after the training or a resume | unchanged | 6 |
 
@@ -221,9 +223,9 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | | | 12 | ro | 0 | RX FIFO overflow (sticky) |
 | | | 13 | ro | 0 | half rate |
 | | | 14 | ro | 0 | the last start was refused (written while not running) |
-| 0x02 | ZQ | 5:0, 13:8 | rw | 25, 26 | `zpu`, `zpd`; a write overrides |
-| 0x03 | ZQ_TRIP_PU | 5:0, 13:8 | ro | 0 | pull-up trip codes, straight and swapped |
-| 0x04 | ZQ_TRIP_PD | 5:0, 13:8 | ro | 0 | pull-down trip codes, straight and swapped |
+| 0x02 | ZQ | 6:0, 14:8 | rw | 41, 38 | `zpu`, `zpd`; a write overrides |
+| 0x03 | ZQ_TRIP_PU | 7:0, 15:8 | ro | 0 | pull-up trip codes (0 to 128), straight and swapped |
+| 0x04 | ZQ_TRIP_PD | 7:0, 15:8 | ro | 0 | pull-down trip codes (0 to 128), straight and swapped |
 | 0x05 | PVT | 2:0, 6:4 | rw | 001, 001 | `vgp`, `vgn`; a write overrides |
 | | | 9:8, 13:12 | ro | 1, 1 | majority `pcode`, `ncode` |
 | 0x06 | CODES_FULL | 7:0, 13:8, 15 | rw | 60, 30, 0 | strobe code, VREF code and valid bit at 8.0 Gb/s; a write overrides, with the strobe gated |
@@ -232,7 +234,7 @@ The port is synchronous to `clk_out`. A write takes effect on the clock edge tha
 | 0x09 | PRBS_WORDS | 15:0 | ro | 0 | words checked, saturating |
 | 0x0A | LATENCY | 6:0, 14:8 | ro | 127, 127 | last measured bits in flight, and the reference of the rate in use (127: none) |
 | 0x0B | TIMEOUT | 7:0, 15:8 | rw | 32, 40 | lock time-out, RX time-out (clk cycles) |
-| 0x0C | ZQ_BOUND | 3:0 | rw | 6 | comparator offset bound in LSB |
+| 0x0C | ZQ_BOUND | 3:0 | rw | 10 | comparator offset bound in LSB |
 | 0x0D | SCAN | 3:0 | rw | 2 | `min_pass`: passing points needed in an opening; 0 is taken as 1 |
 | | | 7:4 | rw | 8 | coarse strobe step (codes; a quarter of it at 4.0 Gb/s) |
 | | | 11:8 | rw | 4 | VREF step (codes) |
@@ -306,9 +308,10 @@ to 24 cycles. The product needs only the 20 ns of VREF settling.
 | case | what must hold |
 |---|---|
 | train_tt, train_ss, train_ff | done with no error; `zpu`, `zpd` as the model's own search finds them at 240 ohm and `vgp`, `vgn` from the detector codes; 512 error-free bits a DQ |
-| zq_open, zq_short | an open pin reads the pull-up too strong at every code and a shorted one too weak: both pull-up trips on 0 (63), rail error, typical ZQ codes, and the centring and 512 error-free bits a DQ on the typical ZQ codes' own edges |
+| zq_open, zq_short | an open pin reads the pull-up too strong at every code and a shorted one too weak: both pull-up trips on 0 (128), rail error, typical ZQ codes, and the centring and 512 error-free bits a DQ on the typical ZQ codes' own edges |
 | zq_resistor_tracking | tt at 228, 240 and 252 ohm (ZQ step alone): trips and codes equal to the model's search, no error bit, and `zpu` and `zpd` higher at the smaller resistor |
 | zq_resistor_steps | ss and ff at 238 to 242 ohm in steps of 0.5 ohm (ZQ step alone): trips and codes equal to the model's search and no error bit |
+| zq_resistors | tt, ss and ff at 228, 232, 236, 237, 240, 244, 248 and 252 ohm (ZQ step alone): trips and codes equal to the model's search, no error bit, and Ron and Rtt from the model's tables at the codes reached within 10 % of 40 R / 240 and 60 R / 240; the table is written to resistor.csv |
 | no_eye | model dead: no-eye and time-out bits, VREF 30 and strobe 60 stored as not valid, done within the bound |
 | prbs_injection | 5 injected errors counted as exactly 5 |
 | rate_and_idle_phase0..2 | three reset phases of `ck2g`: idle outputs low and clocks stopped, 8.0 to 4.0 Gb/s and back twice, resume within 50 cycles, codes unchanged, no training, no slip, error-free after each resume |
