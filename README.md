@@ -26,7 +26,7 @@ then carries PRBS7 through the channel on the codes that the logic found.
 ```
 
 Blocks, one subcircuit a file in `blocks/`: ser4 (quarter-rate 4:1 serialiser), predrv (non-overlap
-pre-driver with the slew-code sequencing), drvleg (one 240 ohm leg with 6-bit ZQ trim), drv (six
+pre-driver with the slew-code sequencing), drvleg (one 240 ohm leg with 7-bit ZQ trim), drv (six
 legs in four segments, 2/1/1/2), pad (200 fF), odt (four pull-up legs, 60 ohm), dqsrx (differential
 strobe receiver), dqsdly (8-bit switched-load strobe delay with glitch-free enable), slicer
 (StrongARM with an SR latch), vrefdac (64-step VREF), pvtdet_p and pvtdet_n (PVT detectors), zqcal

@@ -83,7 +83,7 @@ The file holds one measured code set in `tx` (the logic's trained codes at the c
 sets in `tx_sets`. Each set carries its codes (`zpu`, `zpd`, `vg.vgn`, `vg.vgp`), its edges,
 latencies and levels, all from a tx run and an operating point at those codes. The model bench
 measures three sets a corner: the logic's ZQ codes with its slew code, the same ZQ codes with the
-typical slew code (the uncompensated slew figures), and the typical ZQ codes 25 and 26 with the
+typical slew code (the uncompensated slew figures), and the typical ZQ codes 41 and 38 with the
 logic's slew code, which a ZQ error loads. `ByteLane.set_tx_codes(zpu, zpd, vgn, vgp)` and the
 `tx_codes` argument of `decide` select a set; a code set with no measured edge raises a
 `ValueError` naming the sets that were measured. The logic's testbench passes the codes the logic
@@ -105,8 +105,12 @@ I_pu and I_pd are the replica leg's pull-up and pull-down currents at every code
 at each threshold (`zq.leg_pu_i`, `zq.leg_pd_i`). cmp = 1 asks for a higher code. R is 240 ohm by
 default, any value a case sets (`ByteLane(..., zq_resistor=R)` or `lane.zq_resistor`), infinity for
 an open pin (the pull-up reads too strong at every code) and 0 for a shorted one (too weak).
-`ZqPin.calibrate()` runs the logic's successive approximation on the comparator and returns the
-trips and codes a correct logic reaches. The model bench checks at 240 ohm that these trips are the
+`ZqPin.calibrate()` runs the logic's search on the comparator and returns the trips and codes a
+correct logic reaches. As in the logic, each search probes code 127 first and ends with a trip of 128
+when it reads 1; a pull-up trip of 0 or 128 returns no pull-down trips or codes, because the logic
+then skips the pull-down search and loads its typical codes. The tables hold all 128 codes, and the
+impedance tables (`zq.ron_pu`, `zq.ron_pd`, `zq.rtt`) span the trips plus and minus 16 codes and the
+typical codes, which holds every resistor case from 228 to 252 ohm. The model bench checks at 240 ohm that these trips are the
 zqcal block's own transistor trips within one code. It takes the block's decisions at each computed
 trip and the code below it, and where the two do not bracket the block's trip, at one code further;
 the pull-down's decisions are taken against the pull-up at the rounded mean of the block's pull-up
