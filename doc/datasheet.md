@@ -381,7 +381,11 @@ tt,ss,ff`, development run of 2026-12-22 (runs/zq7/drvleg1).
 | largest step over every code, pull-up / pull-down (%) | 1.68 / 1.49 | 1.68 / 1.50 | 1.67 / 1.48 |
 | whole driver pull-up / pull-down at the tt code (ohm) | 40.06 / 39.98 | 58.95 / 55.16 | 29.36 / 30.81 |
 
-The largest step over every code is the step from code 0 to 1. The termination's leakage with en
+The largest step over every code is the step from code 0 to 1. At the crossed corners (`python3
+scripts/crossed.py --bench drvleg`, development run of 2026-12-22) it is 1.70 % at ss 0 C, 1.65 % at
+ff 0.665 V 105 C, 1.71 % at ss with fast passives and 1.60 % at ff with slow passives, and the step
+at each crossing's own 240 ohm code is 0.69 to 1.28 %. doc/crossed_corners.md still holds the
+six-bit leg of its own run. The termination's leakage with en
 = 0 and its impedance at the tt code were not rerun on the seven-bit leg; the termination at each
 corner's own code is in the model bench's figures.
 
