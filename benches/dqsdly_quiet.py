@@ -8,7 +8,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from benches.kitcell import KitCellError, multiplied  # noqa: E402
-from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
+from benches.spice_run import BenchError, code_bit_ramps, run_deck, write_spiceinit  # noqa: E402
+from model.params import ZQ_BITS, ZQ_CODES  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "benches", "dqsdly_quiet_tb.sp")
 ZQ_TEMPLATE = os.path.join(ROOT, "benches", "dqsdly_quiet_zq.sp")
@@ -45,7 +46,8 @@ def with_corner(template, source, header, netlist, cells=""):
 
 def zq_deck(template, header, netlist):
     """The replica sweep that picks the pull-up code."""
-    return with_corner(template, ZQ_TEMPLATE, header, netlist)
+    bits = code_bit_ramps([f"cz{k}" for k in range(ZQ_BITS)], "code", ZQ_CODES)
+    return with_corner(template.replace("@CODE_BITS@", bits), ZQ_TEMPLATE, header, netlist)
 
 
 def zq_code(log):
@@ -55,7 +57,7 @@ def zq_code(log):
         code, ohm = float(found["quiet_zpu_code"]), float(found["quiet_rtt_ohm"])
     except KeyError:
         raise BenchError("the replica sweep printed no quiet_zpu_code or quiet_rtt_ohm") from None
-    if code != int(code) or not 0 <= code <= 127:
+    if code != int(code) or not 0 <= code < ZQ_CODES:
         raise BenchError(f"the replica sweep found no pull-up code (quiet_zpu_code = {code:g})")
     return int(code), ohm
 

@@ -2,19 +2,16 @@ dqsdly quiet line: the pull-up code nearest 60 ohm from a replica odt swept over
 .include blocks/odt.sp
 
 * The replica's pad sits at VDDQ/2 while a DC sweep walks its pull-up code, which stands for ZQ
-* calibration. Bit k of the code is bit k of the value of Vcode.
+* calibration. Bit k of the code is bit k of the value of Vcode, with ramps between codes that the
+* bench script writes in place of CODE_BITS. The shunt on every node (1 Gohm, under 1 nA against
+* the legs' milliamps) lets the sweep converge near code 30 at tt.
+.option rshunt=1e9
 Vzq vzq 0 {vdd}
 Vhi hi 0 {vdd}
 Vcalpad calpad 0 {vdd/2}
 Vcode code 0 0
 xzq calpad hi cz0 cz1 cz2 cz3 cz4 cz5 cz6 vzq 0 odt
-Bcz0 cz0 0 v = {vdd}*(floor(floor(v(code)+0.5)/1) - 2*floor(floor(v(code)+0.5)/2))
-Bcz1 cz1 0 v = {vdd}*(floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4))
-Bcz2 cz2 0 v = {vdd}*(floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8))
-Bcz3 cz3 0 v = {vdd}*(floor(floor(v(code)+0.5)/8) - 2*floor(floor(v(code)+0.5)/16))
-Bcz4 cz4 0 v = {vdd}*(floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32))
-Bcz5 cz5 0 v = {vdd}*(floor(floor(v(code)+0.5)/32) - 2*floor(floor(v(code)+0.5)/64))
-Bcz6 cz6 0 v = {vdd}*(floor(floor(v(code)+0.5)/64) - 2*floor(floor(v(code)+0.5)/128))
+@CODE_BITS@
 
 .control
 set num_threads=1

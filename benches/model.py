@@ -17,7 +17,7 @@ sys.path.insert(0, ROOT)
 from model import bench_timing as timing  # noqa: E402
 from model import measure as ms  # noqa: E402
 from benches.kitcell import KitCellError, multiplied  # noqa: E402
-from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
+from benches.spice_run import BenchError, code_bit_ramps as bit_ramps, run_deck, write_spiceinit  # noqa: E402
 from model.params import VREF_CODES, ZQ_BITS, ZQ_CODES, tx_codes as tx_set_key  # noqa: E402
 from model.zq import ZqPin  # noqa: E402
 
@@ -96,21 +96,7 @@ def code_bit_sources(nets, sweep):
 
 
 def code_bit_ramps(nets, sweep):
-    """B-sources holding nets[k] at bit k of the code that the node `sweep` carries, in 0/vdd, with
-    ramps between neighbouring codes.
-
-    A DC sweep of the code that jumped every bit at once failed to converge at ff (and converged to
-    a wrong root where each code was an operating point of its own); the ramps let the sweep
-    subdivide a step through intermediate gate levels, and every whole code is still exact.
-    """
-    lines = []
-    for k, net in enumerate(nets):
-        points = []
-        for c in range(ZQ_CODES):
-            level = "{vdd}" if (c >> k) & 1 else "0"
-            points += [f"{c - 0.3:g}", level, f"{c + 0.3:g}", level]
-        lines.append(f"B{net} {net} 0 v = pwl(v({sweep}), {', '.join(points)})")
-    return "\n".join(lines)
+    return bit_ramps(nets, sweep, ZQ_CODES)
 
 
 def render(template, tokens):

@@ -66,3 +66,21 @@ def run_deck(work, name, text, end_mark):
         why = "; ".join(bad[:3]) if bad else ("exit code %d" % rc if rc else "no end marker")
         raise BenchError(f"the {name} run failed ({why}); see {log}")
     return out, cpu
+
+
+def code_bit_ramps(nets, sweep, codes):
+    """B-sources holding nets[k] at bit k of the code that the node `sweep` carries, in 0/vdd, with
+    ramps between neighbouring codes.
+
+    A DC sweep of a code that jumps every bit at once failed to converge (and one operating point a
+    code converged to a wrong root at ff); the ramps let the sweep subdivide a step through
+    intermediate gate levels, and every whole code is still exact.
+    """
+    lines = []
+    for k, net in enumerate(nets):
+        points = []
+        for c in range(codes):
+            level = "{vdd}" if (c >> k) & 1 else "0"
+            points += [f"{c - 0.3:g}", level, f"{c + 0.3:g}", level]
+        lines.append(f"B{net} {net} 0 v = pwl(v({sweep}), {', '.join(points)})")
+    return "\n".join(lines)
