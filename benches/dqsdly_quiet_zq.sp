@@ -16,6 +16,7 @@ xzq calpad hi cz0 cz1 cz2 cz3 cz4 cz5 cz6 vzq 0 odt
 .control
 set num_threads=1
 set numdgt=12
+let vz = 0
 op
 let vz = v(vzq)
 dc Vcode 0 127 1
