@@ -11,7 +11,7 @@ from benches import lane  # noqa: E402
 from model.lane_model import prbs7  # noqa: E402
 
 PARAMS_TT = os.path.join(ROOT, "model", "params", "tt.json")
-CODES_TT = {"zpu": 26, "zpd": 27, "vgp": [1, 0, 0], "vgn": [1, 0, 0], "vref": 36, "dqsdly": 32}
+CODES_TT = {"zpu": 42, "zpd": 39, "vgp": [1, 0, 0], "vgn": [1, 0, 0], "vref": 36, "dqsdly": 32}
 
 
 def test_burst_starts_on_a_quiet_line_and_ends_on_one():
@@ -61,7 +61,7 @@ def test_replay_follows_the_model_pad_behind_the_pad_impedance():
     t0, tstop = 0.6e-9, 0.6e-9 + len(bits) * lane.UI
     t, v = edges_of(lane.replay_pwl(PARAMS_TT, CODES_TT, bits, t0, tstop))
     model = ByteLane(load_params(PARAMS_TT))
-    model.set_tx_codes(26, 27, 1, 1)
+    model.set_tx_codes(42, 39, 1, 1)
     fine = np.arange(0.0, tstop - t0, lane.REPLAY_STEP)
     pad = model.pad_voltage(bits, fine)
     slope = np.gradient(pad, fine)
