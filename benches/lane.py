@@ -95,6 +95,10 @@ def code_nets(value, width):
     return ["hi" if (value >> k) & 1 else "lo" for k in range(width)]
 
 
+RUN_IN = "optran 1 0 0 100p 100n 2n"
+RUN_IN_FINE = "optran 1 0 0 10p 100n 2n"
+
+
 def deck(args, bits, tstop, behav, c, replay):
     """The corner's whole lane deck as text, on the codes c; replay is the dummy pads' PWL text."""
     name = {b: (b + "_behav" if b in behav else b) for b in BLOCKS}
@@ -216,7 +220,7 @@ def deck(args, bits, tstop, behav, c, replay):
     # are skipped, because they failed at tt after about 100 CPU-s and, where one converges, it can
     # leave a slicer latch in its other state. A 50 ns run-in left the pre-driver's slow nodes
     # unsettled and moved the TX energy by 0.6 %.
-    a("optran 1 0 0 100p 100n 2n")
+    a(RUN_IN)
     a("set wr_singlescale")
     a("set wr_vecnames")
     a("set numdgt=12")
@@ -404,7 +408,15 @@ def main():
     try:
         _, cpu = run_deck(work, "lane", text, "LANE_TRAN_DONE")   # time bound: the bench's minutes
     except BenchError as e:
-        fail(str(e))
+        # RUN-IN RETRY
+        # At ff on the seven-bit leg the run-in failed at its first steps of 100 ps. It is run again
+        # with steps of 10 ps, which the other corners do not need.
+        if "Transient op failed" not in str(e):
+            fail(str(e))
+        try:
+            _, cpu = run_deck(work, "lane_fine", text.replace(RUN_IN, RUN_IN_FINE, 1), "LANE_TRAN_DONE")
+        except BenchError as e2:
+            fail(f"{e}; at a run-in step of 10 ps: {e2}")
 
     try:
         d = ms.load_wrdata(os.path.join(work, "lane.dat"), 1 + len(vecs))

@@ -1509,3 +1509,10 @@ before the two fixes below).
   "...Note: Starting dynamic gmin stepping" and then "mp_pu_w_i_c9 = 0.00101559" (runs/zq7/model1).
   Cause: ngspice writes notes to stderr at once and echo lines to stdout in blocks, and both go to
   one log. Fix: the benches' ngspice runs are line-buffered (stdbuf -oL). Run: runs/zq7/model4.
+- **The quiet bench's replica sweep.** Symptom: dqsdly_quiet stopped at tt with "Timestep too
+  small; vcode = 30: trouble with node vzq" (runs/zq7/dqsdly_quiet), then with "vector vz is not
+  available" (runs/zq7/dqsdly_quiet2). Cause: its replica odt had moved from a 25 ns transient of
+  64 codes to a DC sweep of 128 codes with jumping bits, and the supply value was read into the
+  operating point's plot, which the sweep replaced. Fix: the ramped code bits and the 1 Gohm shunt of
+  the model bench's tables, and the supply value made in the constant plot. Run: `signoff sim ...
+  dqsdly_quiet --corner tt` (runs/zq7/dqsdly_quiet3: code 41, 60.10 ohm).
