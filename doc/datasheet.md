@@ -590,6 +590,13 @@ pull-down is searched against the second replica's pull-up at the rounded mean o
 | reference with en = 0, settling start (V) | 0.419 | 0.619 | 0.268 |
 | reference settling after en, within 0.1 mV (ns) | 199 | 347 | 135 |
 
+On the seven-bit trim, the bench's whole search (code 127 probed first, then seven probes) gave at tt
+the pull-up trips 46 / 38 and the pull-down trips 36 / 42 against code 42, equal to the model
+bench's; 43/36 ; 35/40 at rscale 0.8 and 48/40 ; 38/45 at rscale 1.2; the smallest margin of any
+trip to code 0 / 127 is 35 / 79 LSB (`signoff sim benches/blocks.toml zqcal --corner tt`,
+development run of 2026-12-22, runs/zq7/zqcal_blk). The table above is of the six-bit trim, and ss
+and ff were not rerun on the seven-bit one.
+
 The stated offset is bounded by the zqcal_mc bench: 50 fixed seeds, each drawing delvtrand with a
 sigma of sigvt1/sqrt(nfin) on the 34 comparator devices, and the offset found from clocked decisions
 of the whole block at the 240 ohm code (runs of `signoff sim signoff/coolant_dq.toml zqcal_mc`).
@@ -599,6 +606,8 @@ of the whole block at the 240 ohm code (runs of `signoff sim signoff/coolant_dq.
 | offset, 3 sigma (row zqcal_offset_3sigma, at most 8) | 6.18 | 6.63 | 6.03 |
 | offset mean / sigma | 0.12 / 2.06 | 0.09 / 2.21 | 0.12 / 2.01 |
 | worst seed (offset) | 17 (5.89) | 17 (5.89) | 17 (5.81) |
+
+On the seven-bit trim zqcal_mc gave 6.18 mV at tt (3 sigma; mean 0.12, sigma 2.06, trip code 41; development run of 2026-12-22, runs/zq7/zqcal_mc); ss and ff were not rerun.
 
 The settling is measured from the operating point with en = 0, where leakage holds the reference,
 with the comparator clock stopped as the ZQ FSM keeps it. The FSM waits 260 cycles (0.52 us) after
