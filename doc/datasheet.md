@@ -126,17 +126,20 @@ signoff/coolant_dq.toml model --corner tt,ss,ff`, runs/zq7/model5) gave:
 The block's own transistor trips equal the computed comparator's at every corner. A ZQ error loads
 the typical codes 41 / 38, the codes nearest 240 ohm at tt.
 
-The transistor lane on these codes (`signoff sim signoff/coolant_dq.toml lane --corner tt,ss`,
-development run of 2026-12-22, runs/zq7/lane1):
+The transistor lane on these codes (`signoff sim signoff/coolant_dq.toml lane --corner C`,
+development runs of 2026-12-22, runs/zq7/lane1 at tt and ss, runs/zq7/lane_ff2 at ff):
 
-| figure | tt | ss |
-|---|---|---|
-| PRBS errors / bits compared | 0 / 143 | 0 / 143 |
-| eye at the RX pad: height (mV) / width (UI) | 213.7 / 0.777 | 195.6 / 0.716 |
-| sampling margin, time (ps) / voltage (mV) | 30.0 / 56.8 | 22.9 / 44.6 |
-| model's strobe position against the lane's (% of the eye width) | 14.5 | 6.4 |
-| energy at 8.0 Gb/s (pJ/bit) | 0.471 | 0.418 |
-| duty of a 1010 section at the RX pad (%) | 57.5 | 51.3 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS errors / bits compared | 0 / 143 | 0 / 143 | 0 / 143 |
+| eye at the RX pad: height (mV) / width (UI) | 213.7 / 0.777 | 195.6 / 0.716 | 230.0 / 0.770 |
+| sampling margin, time (ps) / voltage (mV) | 30.0 / 56.8 | 22.9 / 44.6 | 35.5 / 76.9 |
+| model's strobe position against the lane's (% of the eye width) | 14.5 | 6.4 | 8.6 |
+| energy at 8.0 Gb/s (pJ/bit) | 0.471 | 0.418 | 0.521 |
+| duty of a 1010 section at the RX pad (%) | 57.5 | 51.3 | 60.6 |
+
+At ff the lane's run-in failed at its first 100 ps steps and passed on the retry at 10 ps steps,
+which the lane now makes by itself (1412 CPU-s for the corner's model steps and both lane runs).
 
 The codes and impedances against the ZQ resistor come from the logic bench's case zq_resistors
 (`python3 benches/logic.py --params model/params --cases zq_resistors`, development run of
