@@ -1516,3 +1516,9 @@ before the two fixes below).
   operating point's plot, which the sweep replaced. Fix: the ramped code bits and the 1 Gohm shunt of
   the model bench's tables, and the supply value made in the constant plot. Run: `signoff sim ...
   dqsdly_quiet --corner tt` (runs/zq7/dqsdly_quiet3: code 41, 60.10 ohm).
+- **The lane's run-in at ff.** Symptom: the ff lane stopped with "Transient op failed, timestep too
+  small" in the 100 ns run-in, at its first steps (runs/zq7/lane_ff); tt and ss ran. A 1 Gohm shunt
+  on every node, a 50 ps step and a 10 ns supply ramp failed alike, and a 10 ps step passed
+  (runs/zq7/laneff_try, decks B to E). Fix: the lane retries the run-in at 10 ps steps when the
+  first one fails, so tt and ss keep their run. Run: `signoff sim ... lane --corner ff`
+  (runs/zq7/lane_ff2: 0 errors in 143 bits).
