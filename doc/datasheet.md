@@ -593,12 +593,18 @@ pull-down is searched against the second replica's pull-up at the rounded mean o
 | reference with en = 0, settling start (V) | 0.419 | 0.619 | 0.268 |
 | reference settling after en, within 0.1 mV (ns) | 199 | 347 | 135 |
 
-On the seven-bit trim, the bench's whole search (code 127 probed first, then seven probes) gave at tt
-the pull-up trips 46 / 38 and the pull-down trips 36 / 42 against code 42, equal to the model
-bench's; 43/36 ; 35/40 at rscale 0.8 and 48/40 ; 38/45 at rscale 1.2; the smallest margin of any
-trip to code 0 / 127 is 35 / 79 LSB (`signoff sim benches/blocks.toml zqcal --corner tt`,
-development run of 2026-12-22, runs/zq7/zqcal_blk). The table above is of the six-bit trim, and ss
-and ff were not rerun on the seven-bit one.
+On the seven-bit trim the bench's whole search (code 127 probed first, then seven probes) gave the
+trips of the model bench at every corner (`signoff sim benches/blocks.toml zqcal --corner
+tt,ss,ff`, development run of 2026-12-22, runs/zq7/zqcal_blk); the table above is of the six-bit
+trim.
+
+| figure (seven bits) | tt | ss | ff |
+|---|---|---|---|
+| pull-up trips | 46 / 38 | 101 / 87 | 16 / 11 |
+| pull-down trips (against pull-up code) | 36 / 42 (42) | 78 / 88 (94) | 12 / 16 (14) |
+| pull-up ; pull-down trips at rscale 0.8 | 43/36 ; 35/40 | 93/81 ; 72/80 | 16/11 ; 12/16 |
+| pull-up ; pull-down trips at rscale 1.2 | 48/40 ; 38/45 | 101/87 ; 78/88 | 20/14 ; 15/20 |
+| smallest margin of any trip to code 0 / 127 (LSB) | 35 / 79 | 72 / 26 | 11 / 107 |
 
 The stated offset is bounded by the zqcal_mc bench: 50 fixed seeds, each drawing delvtrand with a
 sigma of sigvt1/sqrt(nfin) on the 34 comparator devices, and the offset found from clocked decisions
