@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import measure as ms  # noqa: E402
 from model.bench_timing import DATA_LAUNCH, DQS_LAUNCH, UI  # noqa: E402
+from model.params import ZQ_BITS  # noqa: E402
 from benches.spice_run import BenchError, run_deck, write_spiceinit  # noqa: E402
 from benches.kitcell import KitCellError, multiplied  # noqa: E402
 
@@ -95,6 +96,10 @@ def code_nets(value, width):
     return ["hi" if (value >> k) & 1 else "lo" for k in range(width)]
 
 
+RUN_IN = "optran 1 0 0 100p 100n 2n"
+RUN_IN_FINE = "optran 1 0 0 10p 100n 2n"
+
+
 def deck(args, bits, tstop, behav, c, replay):
     """The corner's whole lane deck as text, on the codes c; replay is the dummy pads' PWL text."""
     name = {b: (b + "_behav" if b in behav else b) for b in BLOCKS}
@@ -102,8 +107,8 @@ def deck(args, bits, tstop, behav, c, replay):
     drv = "drv_behav" if "drvleg" in behav else "drv"
     odt = "odt_behav" if "drvleg" in behav else "odt"
     vdd = "{vdd}"
-    zpu = " ".join(code_nets(c["zpu"], 6))
-    zpd = " ".join(code_nets(c["zpd"], 6))
+    zpu = " ".join(code_nets(c["zpu"], ZQ_BITS))
+    zpd = " ".join(code_nets(c["zpd"], ZQ_BITS))
     vgp = " ".join("hi" if b else "lo" for b in c["vgp"])
     vgn = " ".join("hi" if b else "lo" for b in c["vgn"])
     vref = " ".join(code_nets(c["vref"], 6))
@@ -222,7 +227,7 @@ def deck(args, bits, tstop, behav, c, replay):
     # are skipped, because they failed at tt after about 100 CPU-s and, where one converges, it can
     # leave a slicer latch in its other state. A 50 ns run-in left the pre-driver's slow nodes
     # unsettled and moved the TX energy by 0.6 %.
-    a("optran 1 0 0 100p 100n 2n")
+    a(RUN_IN)
     a("set wr_singlescale")
     a("set wr_vecnames")
     a("set numdgt=12")
@@ -410,7 +415,15 @@ def main():
     try:
         _, cpu = run_deck(work, "lane", text, "LANE_TRAN_DONE")   # time bound: the bench's minutes
     except BenchError as e:
-        fail(str(e))
+        # RUN-IN RETRY
+        # At ff on the seven-bit leg the run-in failed at its first steps of 100 ps. It is run again
+        # with steps of 10 ps, which the other corners do not need.
+        if "Transient op failed" not in str(e):
+            fail(str(e))
+        try:
+            _, cpu = run_deck(work, "lane_fine", text.replace(RUN_IN, RUN_IN_FINE, 1), "LANE_TRAN_DONE")
+        except BenchError as e2:
+            fail(f"{e}; at a run-in step of 10 ps: {e2}")
 
     try:
         d = ms.load_wrdata(os.path.join(work, "lane.dat"), 1 + len(vecs))

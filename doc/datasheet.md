@@ -104,6 +104,77 @@ pads' source resistance, 45 ohm of channel in parallel with 60 ohm of terminatio
 their 7 pad capacitances). Every slicer output, the dummies' included, drives the kit flop
 DFFHQNx1_ASAP7_75t_L that captures it, clocked by its strobe phase.
 
+## ZQ calibration on the seven-bit trim
+
+The trim has seven bits and the search probes code 127 before its successive approximation, so a
+trip of 128 means that code 127 itself is too weak and a trip of 0 that code 0 is strong enough
+(design review X1, X11). The rows of the model bench above come from the six-bit trim of that
+commit. On the seven-bit trim, the model bench of a development run of 2026-12-22 (`signoff sim
+signoff/coolant_dq.toml model --corner tt,ss,ff`, runs/zq7/model5) gave:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ZQ trip codes, pull-up straight / swapped | 46 / 38 | 101 / 87 | 16 / 11 |
+| ZQ trip codes, pull-down straight / swapped | 36 / 42 | 78 / 88 | 12 / 16 |
+| ZQ codes the logic loaded, pull-up / pull-down | 42 / 39 | 94 / 83 | 14 / 14 |
+| driver pull-up / pull-down impedance at VDDQ/2 (ohm) | 39.69 / 39.62 | 39.87 / 39.64 | 39.53 / 39.41 |
+| termination at VDDQ/2 (ohm) | 59.54 | 59.81 | 59.30 |
+| TX-pad slew rise / fall, logic's code (V/ns) | 6.98 / 6.68 | 6.05 / 7.23 | 7.69 / 7.44 |
+| TX-pad slew rise / fall, typical code (V/ns) | 6.98 / 6.68 | 5.13 / 5.25 | 8.79 / 8.12 |
+| model eye at the RX pad: height (mV) / width (UI) | 207.1 / 0.769 | 205.8 / 0.758 | 215.9 / 0.747 |
+
+The block's own transistor trips equal the computed comparator's at every corner. A ZQ error loads
+the typical codes 41 / 38, the codes nearest 240 ohm at tt.
+
+The transistor lane on these codes (`signoff sim signoff/coolant_dq.toml lane --corner C`,
+development runs of 2026-12-22, runs/zq7/lane1 at tt and ss, runs/zq7/lane_ff2 at ff):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS errors / bits compared | 0 / 143 | 0 / 143 | 0 / 143 |
+| eye at the RX pad: height (mV) / width (UI) | 213.7 / 0.777 | 195.6 / 0.716 | 230.0 / 0.770 |
+| sampling margin, time (ps) / voltage (mV) | 30.0 / 56.8 | 22.9 / 44.6 | 35.5 / 76.9 |
+| model's strobe position against the lane's (% of the eye width) | 14.5 | 6.4 | 8.6 |
+| energy at 8.0 Gb/s (pJ/bit) | 0.471 | 0.418 | 0.521 |
+| duty of a 1010 section at the RX pad (%) | 57.5 | 51.3 | 60.6 |
+
+At ff the lane's run-in failed at its first 100 ps steps and passed on the retry at 10 ps steps,
+which the lane now makes by itself (1412 CPU-s for the corner's model steps and both lane runs).
+
+The codes and impedances against the ZQ resistor come from the logic bench's case zq_resistors
+(`python3 benches/logic.py --params model/params --cases zq_resistors`, development run of
+2026-12-22 on the parameter files above). The logic runs its ZQ sequence on the model's computed
+comparator, the codes equal the model's own search at every resistor, and no error bit is set.
+Ron and Rtt are the model's tables at the codes reached, each within 2.8 % of 40 R / 240 and
+60 R / 240 (the case allows 10 %).
+
+| corner | resistor (ohm) | pull-up trips, straight / swapped | pull-down trips, straight / swapped | zpu / zpd | Ron pull-up / pull-down (ohm) | Rtt (ohm) |
+|---|---|---|---|---|---|---|
+| tt | 228 | 52 / 43 | 42 / 49 | 48 / 46 | 37.62 / 37.33 | 56.43 |
+| tt | 232 | 50 / 41 | 40 / 47 | 46 / 44 | 38.28 / 37.95 | 57.43 |
+| tt | 236 | 48 / 40 | 38 / 45 | 44 / 42 | 38.97 / 38.60 | 58.46 |
+| tt | 237 | 47 / 39 | 37 / 43 | 43 / 40 | 39.33 / 39.27 | 59.00 |
+| tt | 240 | 46 / 38 | 36 / 42 | 42 / 39 | 39.69 / 39.62 | 59.54 |
+| tt | 244 | 44 / 36 | 34 / 40 | 40 / 37 | 40.44 / 40.34 | 60.66 |
+| tt | 248 | 42 / 35 | 33 / 39 | 39 / 36 | 40.83 / 40.71 | 61.24 |
+| tt | 252 | 40 / 33 | 31 / 37 | 37 / 34 | 41.63 / 41.47 | 62.44 |
+| ss | 228 | 111 / 96 | 87 / 98 | 104 / 93 | 37.71 / 37.43 | 56.57 |
+| ss | 232 | 107 / 93 | 83 / 94 | 100 / 89 | 38.54 / 38.27 | 57.81 |
+| ss | 236 | 104 / 90 | 80 / 91 | 97 / 86 | 39.19 / 38.94 | 58.79 |
+| ss | 237 | 103 / 89 | 79 / 90 | 96 / 85 | 39.42 / 39.17 | 59.13 |
+| ss | 240 | 101 / 87 | 78 / 88 | 94 / 83 | 39.87 / 39.64 | 59.81 |
+| ss | 244 | 98 / 85 | 76 / 86 | 92 / 81 | 40.34 / 40.12 | 60.51 |
+| ss | 248 | 95 / 82 | 73 / 83 | 89 / 78 | 41.07 / 40.86 | 61.61 |
+| ss | 252 | 92 / 80 | 70 / 80 | 86 / 75 | 41.83 / 41.64 | 62.74 |
+| ff | 228 | 20 / 15 | 16 / 21 | 18 / 19 | 37.55 / 37.19 | 56.32 |
+| ff | 232 | 19 / 14 | 15 / 20 | 17 / 18 | 38.02 / 37.61 | 57.03 |
+| ff | 236 | 18 / 12 | 13 / 18 | 15 / 16 | 39.01 / 38.49 | 58.52 |
+| ff | 237 | 17 / 12 | 13 / 18 | 15 / 16 | 39.01 / 38.49 | 58.52 |
+| ff | 240 | 16 / 11 | 12 / 16 | 14 / 14 | 39.53 / 39.41 | 59.30 |
+| ff | 244 | 15 / 10 | 11 / 15 | 13 / 13 | 40.07 / 39.89 | 60.10 |
+| ff | 248 | 14 / 9 | 10 / 14 | 12 / 12 | 40.61 / 40.38 | 60.92 |
+| ff | 252 | 13 / 8 | 9 / 13 | 11 / 11 | 41.18 / 40.89 | 61.77 |
+
 ## Strobe drift after training
 
 The strobe path (dqsrx, then dqsdly at the trained code, loaded by the byte's 16 slicers) is 2.5 to
@@ -336,17 +407,28 @@ bench) took data starting up to 380 ps at ss and from -110 ps at ff without an e
 
 ## Driver leg, driver and termination (benches `drvleg`, `odt`)
 
+The seven-bit leg (design review X11). Runs: `signoff sim benches/blocks.toml drvleg --corner
+tt,ss,ff`, development run of 2026-12-22 (runs/zq7/drvleg1).
+
 | figure | tt | ss | ff |
 |---|---|---|---|
-| one leg pull-up / pull-down at the tt code 25 / 26 (ohm) | 240.6 / 238.9 | 352.8 / 329.1 | 176.3 / 183.9 |
-| code for 240 ohm, pull-up / pull-down | 25 / 26 | 57 / 56 | 8 / 8 |
-| trip codes at rscale 0.8 ; 1.2, pull-up/pull-down | 23/24 ; 26/27 | 52/51 ; 56/55 | 8/7 ; 9/10 |
-| pull-up range, code 0..63 (ohm) | 401.8..155.9 | 592.7..226.0 | 292.6..115.4 |
-| pull-down range, code 0..63 (ohm) | 364.6..165.4 | 505.2..225.8 | 279.3..128.2 |
-| largest step near the corner's own code (%) | 1.63 | 1.00 | 2.39 (> 1.75) |
-| whole driver pull-up / pull-down at the tt code (ohm) | 40.09 / 39.81 | 58.8 / 54.8 | 29.4 / 30.7 |
-| termination at the tt code (ohm) | 60.14 | 88.2 | 44.1 |
-| termination off (en = 0): leakage (uA) | 0.043 | 0.91 | 0.014 |
+| one leg pull-up / pull-down at the tt code 41 / 38 (ohm) | 240.4 / 239.9 | 353.7 / 331.0 | 176.2 / 184.8 |
+| code for 240 ohm, pull-up / pull-down | 41 / 38 | 93 / 81 | 13 / 13 |
+| codes for 216 and 264 ohm (Ron 36 and 44 ohm), pull-up / pull-down | 53 / 51 and 32 / 28 | 113 / 100 and 78 / 67 | 21 / 22 and 6 / 5 |
+| trip codes at rscale 0.8 ; 1.2, pull-up/pull-down | 39/35 ; 43/40 | 86/75 ; 93/81 | 13/12 ; 16/16 |
+| pull-up range, code 0..127 (ohm) | 401.9..139.5 | 593.3..201.9 | 292.6..103.7 |
+| pull-down range, code 0..127 (ohm) | 372.4..140.0 | 516.1..190.2 | 285.3..109.1 |
+| largest step near the corner's own code (%) | 0.97 | 0.62 | 1.42 |
+| largest step over every code, pull-up / pull-down (%) | 1.68 / 1.49 | 1.68 / 1.50 | 1.67 / 1.48 |
+| whole driver pull-up / pull-down at the tt code (ohm) | 40.06 / 39.98 | 58.95 / 55.16 | 29.36 / 30.81 |
+
+The largest step over every code is the step from code 0 to 1. At the crossed corners (`python3
+scripts/crossed.py --bench drvleg`, development run of 2026-12-22) it is 1.70 % at ss 0 C, 1.65 % at
+ff 0.665 V 105 C, 1.71 % at ss with fast passives and 1.60 % at ff with slow passives, and the step
+at each crossing's own 240 ohm code is 0.69 to 1.28 %. doc/crossed_corners.md still holds the
+six-bit leg of its own run. The termination's leakage with en
+= 0 and its impedance at the tt code were not rerun on the seven-bit leg; the termination at each
+corner's own code is in the model bench's figures.
 
 ## Pre-driver and driver at the TX pad (bench `tx`: predrv + drv + pads + channel + odt)
 
@@ -537,6 +619,19 @@ pull-down is searched against the second replica's pull-up at the rounded mean o
 | reference with en = 0, settling start (V) | 0.419 | 0.619 | 0.268 |
 | reference settling after en, within 0.1 mV (ns) | 199 | 347 | 135 |
 
+On the seven-bit trim the bench's whole search (code 127 probed first, then seven probes) gave the
+trips of the model bench at every corner (`signoff sim benches/blocks.toml zqcal --corner
+tt,ss,ff`, development run of 2026-12-22, runs/zq7/zqcal_blk); the table above is of the six-bit
+trim.
+
+| figure (seven bits) | tt | ss | ff |
+|---|---|---|---|
+| pull-up trips | 46 / 38 | 101 / 87 | 16 / 11 |
+| pull-down trips (against pull-up code) | 36 / 42 (42) | 78 / 88 (94) | 12 / 16 (14) |
+| pull-up ; pull-down trips at rscale 0.8 | 43/36 ; 35/40 | 93/81 ; 72/80 | 16/11 ; 12/16 |
+| pull-up ; pull-down trips at rscale 1.2 | 48/40 ; 38/45 | 101/87 ; 78/88 | 20/14 ; 15/20 |
+| smallest margin of any trip to code 0 / 127 (LSB) | 35 / 79 | 72 / 26 | 11 / 107 |
+
 The stated offset is bounded by the zqcal_mc bench: 50 fixed seeds, each drawing delvtrand with a
 sigma of sigvt1/sqrt(nfin) on the 34 comparator devices, and the offset found from clocked decisions
 of the whole block at the 240 ohm code (runs of `signoff sim signoff/coolant_dq.toml zqcal_mc`).
@@ -546,6 +641,8 @@ of the whole block at the 240 ohm code (runs of `signoff sim signoff/coolant_dq.
 | offset, 3 sigma (row zqcal_offset_3sigma, at most 8) | 6.18 | 6.63 | 6.03 |
 | offset mean / sigma | 0.12 / 2.06 | 0.09 / 2.21 | 0.12 / 2.01 |
 | worst seed (offset) | 17 (5.89) | 17 (5.89) | 17 (5.81) |
+
+On the seven-bit trim zqcal_mc gave 6.18 mV at tt (3 sigma; mean 0.12, sigma 2.06, trip code 41; development run of 2026-12-22, runs/zq7/zqcal_mc); ss and ff were not rerun.
 
 The settling is measured from the operating point with en = 0, where leakage holds the reference,
 with the comparator clock stopped as the ZQ FSM keeps it. The FSM waits 260 cycles (0.52 us) after

@@ -1613,3 +1613,48 @@ slacks at the slow Liberty corner with the 5 % derate.
   command port crossed from the root to the gated tree on the same edge, and the repair left it
   short. Fix: the port is taken on the fall of ck2g, half a cycle from the input and from the
   read gate. Run: fp11 (no hold path of the port left), and fp12 with the capture of fp7.
+
+## ZQ with seven bits (design review X1, X11)
+
+- **Six bits at the top of the range at ss.** Symptom: at ss the 240 ohm codes were 57 / 57 of 63,
+  and a resistor 1.25 % low put the pull-up trip on 63, so the rail flag loaded the typical codes
+  (Ron_pu 58.8 ohm and Rtt 88.2 ohm at ss). The search never probed code 63. Cause: the pull-up's
+  conductance moves about 2.1 times from ff to ss, and six bits cannot hold both a 1.75 % step at ff
+  and headroom at ss. Fix: seven bits, a pull-up bit of one equal pair, a pull-down bit of a
+  three-high stack, and a search that probes code 127 first. Runs: `signoff sim benches/blocks.toml
+  drvleg --corner tt,ss,ff` (runs/zq7/drvleg1), `signoff sim ... model --corner tt,ss,ff`
+  (runs/zq7/model5).
+- **A pull-down LSB of one pair stepped too far at ff.** Symptom: with one-fin pairs as the pull-down
+  LSB, 1.75 % at code 0 at ff needs a base of about 62 pairs, but ff reaches 240 ohm with 54 pairs
+  in all. Cause: no device is narrower than one fin. Fix: a tied-on third device in every pull-down
+  bit, two thirds of a pair; its largest step is 1.50 % at code 0. Run: a sweep of a scratch leg at
+  tt, ss and ff (runs/zq7/explore).
+- **A DC sweep of 128 codes did not converge at ff.** Symptom: the comparator tables' deck stopped
+  with "Timestep too small; vpu = 84: trouble with node zpub0" at ff (runs/zq7/model2). Cause: every
+  bit source jumped at the half code, and the sweep could not subdivide a jump. Tried and not kept:
+  one operating point a code. It converged, but to a wrong root at code 49 at ff (1.9 % too much
+  current, so the table was not monotonic), while a DC sweep of the pad voltage at the same code
+  gave the smooth value (runs/zq7/model3ff, runs/zq7/explore). Fix: the code bits ramp over the
+  middle 0.4 of each code, so the sweep can subdivide, and every whole code is exact.
+- **The impedance sweep over every code failed at tt.** Symptom: the drv and odt tables over all 128
+  codes stopped near code 90 at tt, and cost about 110 CPU-s where they had converged
+  (runs/zq7/model4, runs/zq7/explore/zqt). Fix: a 1 Gohm shunt on every node of that deck (under
+  1 nA against the legs' milliamps), and tables over the trips plus and minus 16 codes and the
+  typical code, which hold every resistor case. Run: runs/zq7/model5.
+- **A note inside a printed figure.** Symptom: "no figure cmp_pu_w_i_c9" while the log held
+  "...Note: Starting dynamic gmin stepping" and then "mp_pu_w_i_c9 = 0.00101559" (runs/zq7/model1).
+  Cause: ngspice writes notes to stderr at once and echo lines to stdout in blocks, and both go to
+  one log. Fix: the benches' ngspice runs are line-buffered (stdbuf -oL). Run: runs/zq7/model4.
+- **The quiet bench's replica sweep.** Symptom: dqsdly_quiet stopped at tt with "Timestep too
+  small; vcode = 30: trouble with node vzq" (runs/zq7/dqsdly_quiet), then with "vector vz is not
+  available" (runs/zq7/dqsdly_quiet2). Cause: its replica odt had moved from a 25 ns transient of
+  64 codes to a DC sweep of 128 codes with jumping bits, and the supply value was read into the
+  operating point's plot, which the sweep replaced. Fix: the ramped code bits and the 1 Gohm shunt of
+  the model bench's tables, and the supply value made in the constant plot. Run: `signoff sim ...
+  dqsdly_quiet --corner tt` (runs/zq7/dqsdly_quiet3: code 41, 60.10 ohm).
+- **The lane's run-in at ff.** Symptom: the ff lane stopped with "Transient op failed, timestep too
+  small" in the 100 ns run-in, at its first steps (runs/zq7/lane_ff); tt and ss ran. A 1 Gohm shunt
+  on every node, a 50 ps step and a 10 ns supply ramp failed alike, and a 10 ps step passed
+  (runs/zq7/laneff_try, decks B to E). Fix: the lane retries the run-in at 10 ps steps when the
+  first one fails, so tt and ss keep their run. Run: `signoff sim ... lane --corner ff`
+  (runs/zq7/lane_ff2: 0 errors in 143 bits).
