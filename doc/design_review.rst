@@ -6,8 +6,7 @@ Every review of coolant-dq ends here as one row a finding: the failing case, its
 are recorded: the design review of the plan (R1 to R10), the second review of the plan (S1 to S3),
 the review of the first lane (V1 to V11), the review of the logic, model, corners and layout
 stand-in (W1 to W18, with the smaller logic findings L1 to L4), and the review of the routed logic,
-the model's codes and the lvt receive side (X1 to X12), whose rows on the ZQ trim, the read bursts
-and the rate change wait for their parts. Later changes to the architecture
+the model's codes and the lvt receive side (X1 to X12). Later changes to the architecture
 are reviewed the same way (C1 to C5). A row whose part is not built yet says so, and its item
 stands on the pending list (``signoff/pending``) until the part exists.
 
@@ -617,9 +616,15 @@ from the checks; *low* costs time or clarity.
        probes code 63, and with the resistor 1.25 % low the rail flag loads the typical codes
        (Ron_pu 58.8 ohm and Rtt 88.2 ohm at ss).
      - high
-     - Not built yet: seven-bit trim with headroom at both ends and a search that probes its end
-       codes (pending ``review-X1``).
-     - Not run yet: logic cases at tt, ss and ff over 228 to 252 ohm.
+     - Seven-bit trim (X11). The averaged 240 ohm codes are 42 / 39, 94 / 83 and 14 / 14 at tt, ss
+       and ff, which leaves 33 codes under the top at ss and 14 above code 0 at ff against 12.7 and
+       6.2 needed. Each search probes code 127 first, so a trip of 128 means code 127 itself reads
+       too weak and a trip of 0 means code 0 reads strong enough; the spread bound is 10 (20
+       codes).
+     - Logic case zq_resistors at tt, ss and ff over 228 to 252 ohm: no error bit, the RTL's codes
+       equal the model's, Ron and Rtt within 2.8 % (case limit 10 %); tests/test_zq_trim.py; the
+       model bench and the lane at tt, ss and ff with 0 errors (development runs of 2026-12-22,
+       runs/zq7/logic_zq, model5, lane1 and lane_ff2).
    * - X2
      - One read burst per strobe-gate opening: the strobe domain's word count carries one burst's
        preamble and postamble into the next, whose bit 0 lands about 12 bits off.
@@ -672,8 +677,13 @@ from the checks; *low* costs time or clarity.
      - Logic cases first_read_after_wake_ss, first_read_after_wake_ff and first_read_after_drift
        (+13.5 ps, 45 C); resume 92 / 88 / 90 ns at tt / ss / ff (runs/reads/full7, fresume).
    * - X11
-     - Six binary bits cannot give ZQ headroom and steps of 1.75 % together on ASAP7.
+     - Six binary bits cannot give ZQ headroom and steps of 1.75 % together on ASAP7: the six-bit
+       leg stepped 2.39 % at ff's own code.
      - medium-high
-     - Not built yet: seven bits through drvleg, drv, odt, zqcal, the model and the registers
-       (pending ``review-X11``).
-     - Not run yet: the resistor cases of X1 and drvleg's step at every corner.
+     - Seven binary bits through drvleg, drv, odt, zqcal, the model and the registers. A pull-up
+       bit is an equal pair of code switch and data device, a pull-down bit a stack of three equal
+       devices, so the smallest bit is below one fin. The headroom rule (half of the 16 mV offset
+       spread, 1 % of the resistor and two codes) asks for 12.7 codes at ss and 6.2 at ff.
+     - drvleg bench step_all_pct: the largest step over every code is 1.68 % at tt, ss and ff and
+       1.60 to 1.71 % at the crossed corners (runs/zq7/drvleg1 and the crossed drvleg runs);
+       test_zq_trim checks every step of the model's tables.
