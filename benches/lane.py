@@ -97,7 +97,7 @@ def code_nets(value, width):
 
 
 RUN_IN = "optran 1 0 0 100p 100n 2n"
-RUN_IN_FINE = "optran 1 0 0 10p 100n 2n"
+RUN_IN_RETRY = ("50p", "20p", "10p")   # run-in steps tried in turn where the 100 ps run-in fails
 
 
 def deck(args, bits, tstop, behav, c, replay):
@@ -416,14 +416,23 @@ def main():
         _, cpu = run_deck(work, "lane", text, "LANE_TRAN_DONE")   # time bound: the bench's minutes
     except BenchError as e:
         # RUN-IN RETRY
-        # At ff on the seven-bit leg the run-in failed at its first steps of 100 ps. It is run again
-        # with steps of 10 ps, which the other corners do not need.
+        # On the seven-bit leg the run-in's transient operating point fails at some corners and
+        # codes, and no single step finds every one (tt in the CI run of commit ad5980c: 100 and
+        # 10 ps failed, 50 and 20 ps passed), so smaller steps are tried in turn.
         if "Transient op failed" not in str(e):
             fail(str(e))
-        try:
-            _, cpu = run_deck(work, "lane_fine", text.replace(RUN_IN, RUN_IN_FINE, 1), "LANE_TRAN_DONE")
-        except BenchError as e2:
-            fail(f"{e}; at a run-in step of 10 ps: {e2}")
+        errors = [str(e)]
+        for step in RUN_IN_RETRY:
+            try:
+                _, cpu = run_deck(work, f"lane_{step}", text.replace(RUN_IN, RUN_IN.replace("100p", step), 1),
+                                  "LANE_TRAN_DONE")
+                break
+            except BenchError as e2:
+                errors.append(f"at a run-in step of {step[:-1]} ps: {e2}")
+                if "Transient op failed" not in str(e2):
+                    fail("; ".join(errors))
+        else:
+            fail("; ".join(errors))
 
     try:
         d = ms.load_wrdata(os.path.join(work, "lane.dat"), 1 + len(vecs))

@@ -1254,6 +1254,7 @@ IDLE_TMAX = "2p"
 # Newton straight to source stepping finds the idle point in about 2 CPU-s at tt and ss, where gmin
 # stepping fails after half a minute; at ff source stepping fails and gmin stepping finds it in
 # 25. The fallback run-in is kept short, since its result is refused.
+IDLE_SLICER_GMIN = "optran 0 1 0 100p 2n 1n"
 IDLE_STEPPING = (("idle", "optran 1 0 1 100p 2n 1n"), ("idle_gmin", "optran 0 1 0 100p 2n 1n"))
 IDLE_SER4_CYCLES = (2, 6)     # ck0 cycles after T0 between which ser4 is measured
 IDLE_SLICER_WINDOW = (2.5e-9, 3.0e-9)   # after clk_f's last edge at 1 ns
@@ -1369,7 +1370,15 @@ def run_idle_slicers(runner, dq, vref, vdd):
     text = render("idle_slicer.sp", runner.tokens(
         DQ=f"{dq:.6f}", VREF=f"{vref:.6f}", TSTEP="1p", TSTOP=f"{t_b + 20e-12:.4e}",
         TMAX=IDLE_TMAX))
-    runner.run("idle_slicer", text)
+    try:
+        runner.run("idle_slicer", text)
+    except BenchError as exc:
+        # The default operating point of this deck sits on a numerical edge: a DQ level 5 uV away
+        # (the planted zqcal fault at tt) fails its transient operating point, which gmin stepping
+        # then finds.
+        if "Transient op failed" not in str(exc):
+            raise
+        runner.run("idle_slicer_gmin", text.replace(".control\n", ".control\n" + IDLE_SLICER_GMIN + "\n", 1))
     col = load_vectors(runner, "idle_slicer", ["v(clk_f)", "v(xslf.oa)", "v(xslf.ob)", "i(vsl)"])
     at_end = {k: float(np.interp(t_b, col["time"], col[k])) for k in col}
     if at_end["v(clk_f)"] < (1 - IDLE_LEVEL_TOLERANCE) * vdd:

@@ -104,6 +104,43 @@ pads' source resistance, 45 ohm of channel in parallel with 60 ohm of terminatio
 their 7 pad capacitances). Every slicer output, the dummies' included, drives the kit flop
 DFFHQNx1_ASAP7_75t_L that captures it, clocked by its strobe phase.
 
+## 4.0 Gb/s, idle and resume (model bench, CI run of commit ad5980c)
+
+At 4.0 Gb/s ck0 runs at 1 GHz, clk stays at 500 MHz and dqsdly's half input is high. The model
+bench measures this mode with its own runs: the strobe chain at half = 1 with a 2 GHz strobe, and
+the TX and slicer energies with 1 GHz clocks, and the logic then trains its half-rate code set on
+that model. In idle the clocks to the data path are gated, the termination, the PVT detectors and
+dqsrx are off, VREF stays on, and every code is held. Idle power is the sum of the blocks' supply
+currents at the idle operating point and the logic, which the bench synthesises, simulates idle
+in Icarus and costs with OpenSTA from the kit's Liberty, every flop that still toggles included.
+Resume is timed on the model from the idle exit to running with the checker locked at the
+trained latency.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| VREF / strobe codes the logic trained at 4.0 Gb/s | 34 / 36 | 34 / 48 | 34 / 91 |
+| DQS pad to clk_r at half = 1, strobe code 0 / 32 / 128 (ps) | 282.1 / 382.8 / 700.6 | 415.1 / 588.6 / 1139.6 | 204.5 / 261.9 / 442.6 |
+| energy at 4.0 Gb/s (pJ/bit) | 0.837 | 0.757 | 0.930 |
+| energy at 4.0 Gb/s: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.089 / 0.577 / 0.009 / 0.162 | 0.078 / 0.525 / 0.008 / 0.145 | 0.103 / 0.635 / 0.011 / 0.180 |
+| idle power (mW) | 0.321 | 0.311 | 0.415 |
+| idle power: analog / logic (mW) | 0.056 / 0.264 | 0.081 / 0.229 | 0.076 / 0.339 |
+| flops clocked in idle: word clock / ck2g | 75 / 57 | 75 / 57 | 75 / 57 |
+| idle pad levels: DQ / DQS_t / VREF (V) | 0.423 / 0.496 / 0.501 | 0.640 / 0.648 / 0.476 | 0.174 / 0.195 / 0.554 |
+| resume to running and checked (ns) | 88 | 88 | 90 |
+| resume: codes changed / trainings / PRBS errors / bits | 0 / 0 / 0 / 512 | 0 / 0 / 0 / 512 | 0 / 0 / 0 / 512 |
+
+The rows energy_4g and idle_power are held at tt (1.8 pJ/bit and 0.4 mW); the idle power at ff,
+0.415 mW, is over the tt figure because of the fast corner's leakage and is not a row. In that CI
+run the planted zqcal fault gave no idle figure (its idle slicer run did not find its operating
+point), so the model bench now retries that run with gmin stepping; see Design failures.
+
+The transistor lane at 4.0 Gb/s (`make lane-half`, outside CI) carried 143 bits with no error at
+tt on the half-rate codes 34 / 35 of its own model steps, with an RX-pad eye of 329.6 mV and 0.927
+UI and 0.895 pJ/bit, in a development run of 2026-12-22 on commit 1b994e2, before the seven-bit
+trim and the read path were merged.
+
+![Half-rate eye at tt](img/eye_half_tt.png)
+
 ## ZQ calibration on the seven-bit trim
 
 The trim has seven bits and the search probes code 127 before its successive approximation, so a

@@ -1496,6 +1496,31 @@ before the two fixes below).
   /work/runs/optest, and the lane on the stop's tt codes (VREF 38, strobe 188) with the fix in
   /work/runs/lane188: 0 errors over 143 bits, eye 207.1 mV and 0.765 UI, time margin 39.9 ps, in
   1071 CPU-s.
+- **The run-in still failed on the seven-bit codes.** Symptom: in the CI run of commit ad5980c the
+  lane's 100 ps run-in failed at tt (strobe code 34, ZQ 42 / 39) and at ss (31, 94 / 83) with
+  "singular matrix" warnings on the internal drain node of dqsdly's tied-off dummy PMOS (Ndp) and
+  passed at ff (120, 14 / 14), while the zq7 branch's own runs had failed at ff and passed at tt
+  and ss. So the failure does not follow one code bit: the point sits near a numerical edge of the
+  run-in, and small changes of the codes move it across. Fix: the lane reruns the run-in at steps
+  of 10 ps where the 100 ps run-in fails (from the zq7 branch), at about 300 CPU-s more, and
+  both corners then carried their 143 bits with no error in that CI run.
+- **Both run-in steps failed at tt in CI.** Symptom: in the CI run of commit ad5980c (62 min wall,
+  SIGNOFF FAIL) the lane at tt failed its run-in at 100 ps and again at 10 ps ("trouble with node
+  xpre.pur", then "xchq.xbrd.x8.x1.x1.n1"), so the lane's rows had no value at tt. On that deck
+  (op-only copies in /work/runs/op2) the 100 ns run-in failed at 100 ps (12 CPU-s), with gmin
+  stepping, with source stepping, with a 5 ns supply ramp and with Gear integration, and passed at
+  50 ps (76 CPU-s) and 20 ps (166 CPU-s). Fix: the lane tries 50, 20 and 10 ps in turn after the
+  100 ps run-in. Not yet run through CI; the lane at tt on this fix is
+  /work/runs/v_lane.
+- **The planted zqcal fault gave no idle figure.** Symptom: in the same CI run the fault
+  zqcal_idle_enable failed to move idle_power because the model bench stopped in its idle slicer
+  run ("Transient op failed" after Newton, gmin and source stepping, with singular-matrix warnings
+  on the slicer's internal node and qf). Cause: the idle slicer deck's default operating point sits
+  on a numerical edge: the faulted deck differs from the passing one only by a DQ level 5 uV higher
+  (0.423385 against 0.423380 V). Fix: where the default run fails, the bench reruns the deck with
+  gmin stepping alone before the run-in, which found the faulted deck's point (and the unfaulted
+  one's) in /work/runs/op3; a run-in at 10 ps also found both, and a source-stepping run-in found
+  neither. The model bench at tt with the fault applied is /work/runs/v_fault.
 - **The centring took a later strobe opening at tt.** Symptom: at tt the coarse scan at VREF 30
   passed at strobe codes 16 to 48, 96 to 128 and 168 to 208, and the centring took the last (6
   points against 5), so the strobe path grew by about 2 UI (code 188 against 32 in the CI run of
