@@ -1520,7 +1520,9 @@ before the two fixes below).
   (0.423385 against 0.423380 V). Fix: where the default run fails, the bench reruns the deck with
   gmin stepping alone before the run-in, which found the faulted deck's point (and the unfaulted
   one's) in /work/runs/op3; a run-in at 10 ps also found both, and a source-stepping run-in found
-  neither. The model bench at tt with the fault applied is /work/runs/v_fault.
+  neither. The model bench at tt with the fault applied to a copy (/work/runs/v_fault) then failed
+  its default idle slicer run, found the point with gmin stepping, and gave idle_mw 1.350 mW
+  against the row's 0.4, so the fault moves its row again.
 - **The centring took a later strobe opening at tt.** Symptom: at tt the coarse scan at VREF 30
   passed at strobe codes 16 to 48, 96 to 128 and 168 to 208, and the centring took the last (6
   points against 5), so the strobe path grew by about 2 UI (code 188 against 32 in the CI run of
