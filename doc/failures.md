@@ -1510,8 +1510,9 @@ before the two fixes below).
   (op-only copies in /work/runs/op2) the 100 ns run-in failed at 100 ps (12 CPU-s), with gmin
   stepping, with source stepping, with a 5 ns supply ramp and with Gear integration, and passed at
   50 ps (76 CPU-s) and 20 ps (166 CPU-s). Fix: the lane tries 50, 20 and 10 ps in turn after the
-  100 ps run-in. Not yet run through CI; the lane at tt on this fix is
-  /work/runs/v_lane.
+  100 ps run-in. The lane at tt on this fix (/work/runs/v_lane, not a whole CI run) failed at
+  100 ps, found the point at 50 ps and carried 143 bits with no error: eye 213.5 mV and 0.777 UI,
+  time margin 31.3 ps, 0.471 pJ/bit, 630 CPU-s of model steps and 1089 of transient.
 - **The planted zqcal fault gave no idle figure.** Symptom: in the same CI run the fault
   zqcal_idle_enable failed to move idle_power because the model bench stopped in its idle slicer
   run ("Transient op failed" after Newton, gmin and source stepping, with singular-matrix warnings
