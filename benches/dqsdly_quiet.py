@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The strobe chain's first pulse after a quiet line, its capture flops as kit flops times 8."""
+"""The strobe chain's gate over two runs and its first pulse after a quiet line, its capture flops
+as kit flops times 8."""
 import argparse
 import os
 import re
@@ -16,7 +17,8 @@ ZQ_TEMPLATE = os.path.join(ROOT, "benches", "dqsdly_quiet_zq.sp")
 END_MARK = "DQSDLY_QUIET_DONE"
 FLOP = "DFFHQNx1_ASAP7_75t_L"
 FLOPS_A_PHASE = 8
-FIGURES = ("quiet_dly_err_ps", "quiet_width_err_ps", "quiet_swing_pct", "quiet_glitch_mv")
+FIGURES = ("quiet_dly_err_ps", "quiet_width_err_ps", "quiet_swing_pct", "quiet_glitch_mv",
+           "quiet_runs_pulse_diff", "quiet_runs_first_dly_diff_ps")
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _PRINTED = re.compile(rf"^(quiet_\w+) = ({_NUMBER})\s*$", re.M)
 

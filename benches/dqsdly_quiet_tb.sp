@@ -1,4 +1,4 @@
-dqsdly quiet line on the strobe chain: the first data-carrying pulse of a read burst after 100 ns quiet
+dqsdly quiet line on the strobe chain: two runs 14 cycles apart, then a read burst after 100 ns quiet
 .include blocks/odt.sp
 .include channel/channel.sp
 .include benches/drivers.sp
@@ -13,30 +13,38 @@ Vlo lo 0 0
 
 * BENCH DQS SOURCE
 * 40 ohm and 20 ps edges, resting with dqs_t low from the operating point. The run-in burst at 27 ns
-* has 14 edges (a preamble of 4, 8 data edges and a postamble of 2). The read burst follows exactly
-* 100 ns after its last edge, with 26 edges: a preamble of 8, 16 data edges (BL16) and a postamble
-* of 2.
+* has 14 edges (a preamble of 4, 8 data edges and a postamble of 2), and a second run of the same
+* edges starts 14 ck2g cycles (7 ns) after it, the logic's shortest spacing of two runs. The read
+* burst follows exactly 100 ns after the second run's last edge, with 26 edges: a preamble of 8, 16
+* data edges (BL16) and a postamble of 2.
 Vdqst st 0 pwl(0n 0 27n 0 27.02n {vdd} 27.125n {vdd} 27.145n 0 27.25n 0 27.27n {vdd} 27.375n {vdd}
 + 27.395n 0 27.5n 0 27.52n {vdd} 27.625n {vdd} 27.645n 0 27.75n 0 27.77n {vdd} 27.875n {vdd}
 + 27.895n 0 28n 0 28.02n {vdd} 28.125n {vdd} 28.145n 0 28.25n 0 28.27n {vdd} 28.375n {vdd} 28.395n 0
-+ 28.5n 0 28.52n {vdd} 28.625n {vdd} 28.645n 0 128.625n 0 128.645n {vdd} 128.75n {vdd} 128.77n 0
-+ 128.875n 0 128.895n {vdd} 129n {vdd} 129.02n 0 129.125n 0 129.145n {vdd} 129.25n {vdd} 129.27n 0
-+ 129.375n 0 129.395n {vdd} 129.5n {vdd} 129.52n 0 129.625n 0 129.645n {vdd} 129.75n {vdd} 129.77n 0
-+ 129.875n 0 129.895n {vdd} 130n {vdd} 130.02n 0 130.125n 0 130.145n {vdd} 130.25n {vdd} 130.27n 0
-+ 130.375n 0 130.395n {vdd} 130.5n {vdd} 130.52n 0 130.625n 0 130.645n {vdd} 130.75n {vdd} 130.77n 0
-+ 130.875n 0 130.895n {vdd} 131n {vdd} 131.02n 0 131.125n 0 131.145n {vdd} 131.25n {vdd} 131.27n 0
-+ 131.375n 0 131.395n {vdd} 131.5n {vdd} 131.52n 0 131.625n 0 131.645n {vdd} 131.75n {vdd} 131.77n 0)
++ 28.5n 0 28.52n {vdd} 28.625n {vdd} 28.645n 0 34n 0 34.02n {vdd} 34.125n {vdd} 34.145n 0 34.25n 0
++ 34.27n {vdd} 34.375n {vdd} 34.395n 0 34.5n 0 34.52n {vdd} 34.625n {vdd} 34.645n 0 34.75n 0
++ 34.77n {vdd} 34.875n {vdd} 34.895n 0 35n 0 35.02n {vdd} 35.125n {vdd} 35.145n 0 35.25n 0
++ 35.27n {vdd} 35.375n {vdd} 35.395n 0 35.5n 0 35.52n {vdd} 35.625n {vdd} 35.645n 0 135.625n 0
++ 135.645n {vdd} 135.75n {vdd} 135.77n 0 135.875n 0 135.895n {vdd} 136n {vdd} 136.02n 0 136.125n 0
++ 136.145n {vdd} 136.25n {vdd} 136.27n 0 136.375n 0 136.395n {vdd} 136.5n {vdd} 136.52n 0 136.625n 0
++ 136.645n {vdd} 136.75n {vdd} 136.77n 0 136.875n 0 136.895n {vdd} 137n {vdd} 137.02n 0 137.125n 0
++ 137.145n {vdd} 137.25n {vdd} 137.27n 0 137.375n 0 137.395n {vdd} 137.5n {vdd} 137.52n 0 137.625n 0
++ 137.645n {vdd} 137.75n {vdd} 137.77n 0 137.875n 0 137.895n {vdd} 138n {vdd} 138.02n 0 138.125n 0
++ 138.145n {vdd} 138.25n {vdd} 138.27n 0 138.375n 0 138.395n {vdd} 138.5n {vdd} 138.52n 0 138.625n 0
++ 138.645n {vdd} 138.75n {vdd} 138.77n 0)
 Vdqsc sc 0 pwl(0n {vdd} 27n {vdd} 27.02n 0 27.125n 0 27.145n {vdd} 27.25n {vdd} 27.27n 0 27.375n 0
 + 27.395n {vdd} 27.5n {vdd} 27.52n 0 27.625n 0 27.645n {vdd} 27.75n {vdd} 27.77n 0 27.875n 0
 + 27.895n {vdd} 28n {vdd} 28.02n 0 28.125n 0 28.145n {vdd} 28.25n {vdd} 28.27n 0 28.375n 0
-+ 28.395n {vdd} 28.5n {vdd} 28.52n 0 28.625n 0 28.645n {vdd} 128.625n {vdd} 128.645n 0 128.75n 0
-+ 128.77n {vdd} 128.875n {vdd} 128.895n 0 129n 0 129.02n {vdd} 129.125n {vdd} 129.145n 0 129.25n 0
-+ 129.27n {vdd} 129.375n {vdd} 129.395n 0 129.5n 0 129.52n {vdd} 129.625n {vdd} 129.645n 0 129.75n 0
-+ 129.77n {vdd} 129.875n {vdd} 129.895n 0 130n 0 130.02n {vdd} 130.125n {vdd} 130.145n 0 130.25n 0
-+ 130.27n {vdd} 130.375n {vdd} 130.395n 0 130.5n 0 130.52n {vdd} 130.625n {vdd} 130.645n 0 130.75n 0
-+ 130.77n {vdd} 130.875n {vdd} 130.895n 0 131n 0 131.02n {vdd} 131.125n {vdd} 131.145n 0 131.25n 0
-+ 131.27n {vdd} 131.375n {vdd} 131.395n 0 131.5n 0 131.52n {vdd} 131.625n {vdd} 131.645n 0 131.75n 0
-+ 131.77n {vdd})
++ 28.395n {vdd} 28.5n {vdd} 28.52n 0 28.625n 0 28.645n {vdd} 34n {vdd} 34.02n 0 34.125n 0
++ 34.145n {vdd} 34.25n {vdd} 34.27n 0 34.375n 0 34.395n {vdd} 34.5n {vdd} 34.52n 0 34.625n 0
++ 34.645n {vdd} 34.75n {vdd} 34.77n 0 34.875n 0 34.895n {vdd} 35n {vdd} 35.02n 0 35.125n 0
++ 35.145n {vdd} 35.25n {vdd} 35.27n 0 35.375n 0 35.395n {vdd} 35.5n {vdd} 35.52n 0 35.625n 0
++ 35.645n {vdd} 135.625n {vdd} 135.645n 0 135.75n 0 135.77n {vdd} 135.875n {vdd} 135.895n 0 136n 0
++ 136.02n {vdd} 136.125n {vdd} 136.145n 0 136.25n 0 136.27n {vdd} 136.375n {vdd} 136.395n 0 136.5n 0
++ 136.52n {vdd} 136.625n {vdd} 136.645n 0 136.75n 0 136.77n {vdd} 136.875n {vdd} 136.895n 0 137n 0
++ 137.02n {vdd} 137.125n {vdd} 137.145n 0 137.25n 0 137.27n {vdd} 137.375n {vdd} 137.395n 0 137.5n 0
++ 137.52n {vdd} 137.625n {vdd} 137.645n 0 137.75n 0 137.77n {vdd} 137.875n {vdd} 137.895n 0 138n 0
++ 138.02n {vdd} 138.125n {vdd} 138.145n 0 138.25n 0 138.27n {vdd} 138.375n {vdd} 138.395n 0 138.5n 0
++ 138.52n {vdd} 138.625n {vdd} 138.645n 0 138.75n 0 138.77n {vdd})
 Rst st dqst_tx 40
 Rsc sc dqsc_tx 40
 
@@ -70,19 +78,21 @@ xz5 zsrc5 zpu5 vlog 0 bufx2
 xz6 zsrc6 zpu6 vlog 0 bufx2
 
 * LOGIC CONTROLS
-* en rises in each preamble. It falls in the run-in postamble, so the gate closes while the strobe
-* still reaches the flop, and it stays high after the read burst. The code goes from 127 to 255 with
-* half = 1 at 58.6 ns and to 128 with half = 0 at 88.6 ns, 30 and 60 ns into the gap.
-Ven ensrc 0 pwl(0 0 27.185n 0 27.205n {vdd} 28.56n {vdd} 28.58n 0 128.525n 0 128.545n {vdd})
-Vhf hsrc 0 pwl(0 0 58.6n 0 58.62n {vdd} 88.6n {vdd} 88.62n 0)
-Vk0 csrc0 0 pwl(0 {vdd} 88.6n {vdd} 88.62n 0)
-Vk1 csrc1 0 pwl(0 {vdd} 88.6n {vdd} 88.62n 0)
-Vk2 csrc2 0 pwl(0 {vdd} 88.6n {vdd} 88.62n 0)
-Vk3 csrc3 0 pwl(0 {vdd} 88.6n {vdd} 88.62n 0)
-Vk4 csrc4 0 pwl(0 {vdd} 88.6n {vdd} 88.62n 0)
-Vk5 csrc5 0 pwl(0 {vdd} 88.6n {vdd} 88.62n 0)
-Vk6 csrc6 0 pwl(0 {vdd} 88.6n {vdd} 88.62n 0)
-Vk7 csrc7 0 pwl(0 0 58.6n 0 58.62n {vdd})
+* en follows the logic's read gate. It rises ahead of each run's first edge at dqsdly and falls 11
+* ck2g cycles (5.5 ns) later, with the strobe quiet, and the read burst ends with it still high.
+* The code goes from 127 to 255 with half = 1 at 65.6 ns and to 128 with half = 0 at 95.6 ns, 30
+* and 60 ns into the gap.
+Ven ensrc 0 pwl(0 0 27.185n 0 27.205n {vdd} 32.685n {vdd} 32.705n 0 34.185n 0 34.205n {vdd}
++ 39.685n {vdd} 39.705n 0 135.525n 0 135.545n {vdd})
+Vhf hsrc 0 pwl(0 0 65.6n 0 65.62n {vdd} 95.6n {vdd} 95.62n 0)
+Vk0 csrc0 0 pwl(0 {vdd} 95.6n {vdd} 95.62n 0)
+Vk1 csrc1 0 pwl(0 {vdd} 95.6n {vdd} 95.62n 0)
+Vk2 csrc2 0 pwl(0 {vdd} 95.6n {vdd} 95.62n 0)
+Vk3 csrc3 0 pwl(0 {vdd} 95.6n {vdd} 95.62n 0)
+Vk4 csrc4 0 pwl(0 {vdd} 95.6n {vdd} 95.62n 0)
+Vk5 csrc5 0 pwl(0 {vdd} 95.6n {vdd} 95.62n 0)
+Vk6 csrc6 0 pwl(0 {vdd} 95.6n {vdd} 95.62n 0)
+Vk7 csrc7 0 pwl(0 0 65.6n 0 65.62n {vdd})
 xen ensrc en vlog 0 bufx2
 xhf hsrc half vlog 0 bufx2
 xk0 csrc0 code0 vlog 0 bufx2
@@ -113,15 +123,17 @@ xcf 0 vcap out_f lo qnf DFFHQNx1_ASAP7_75t_L_x8
 * TIME-STEP PACING
 * The channel needs a step near 2 ps while the strobe toggles, and the gap runs on steps of up to
 * 1 ns. Each unloaded node below carries a sine only where it paces the run, and the truncation
-* error of its capacitor holds the step there: 4 ps over the code changes, 2 ps over both bursts,
-* and 1 ps over the read burst's two windows whose pulses the rows compare, from each source edge
-* to the end of its output pulse. The control section places these windows after the run-in (Vwa1,
-* Vwb1, Vwa2, Vwb2 in ns, each ramp 100 ps). Breakpoints every 2 ps cost several times as many
-* steps, because the solver restarts with a tenth of the step after each one. The run aborted
-* (timestep too small) with 4 ps steps over the run-in at tt and ff, and at ss with 1 ns steps over
-* the code change at 58.6 ns.
-Vgate1 gate1 0 pwl(0 0 58.4n 0 58.5n 1 59n 1 59.1n 0 88.4n 0 88.5n 1 89n 1 89.1n 0)
-Vgate2 gate2 0 pwl(0 0 26.7n 0 26.8n 1 30n 1 30.1n 0 128.4n 0 128.5n 1)
+* error of its capacitor holds the step there: 4 ps over the code changes and the falls of en,
+* 2 ps over the three runs, and 1 ps over the read burst's two windows whose pulses the rows
+* compare, from each source edge to the end of its output pulse. The control section places these
+* windows after the run-in (Vwa1, Vwb1, Vwa2, Vwb2 in ns, each ramp 100 ps). Breakpoints every
+* 2 ps cost several times as many steps, because the solver restarts with a tenth of the step
+* after each one. Steps of 4 ps over a run, or of 1 ns over a code change or a fall of en, abort
+* the run (timestep too small).
+Vgate1 gate1 0 pwl(0 0 32.4n 0 32.5n 1 33n 1 33.1n 0 39.4n 0 39.5n 1 40n 1 40.1n 0 65.4n 0 65.5n 1
++ 66n 1 66.1n 0 95.4n 0 95.5n 1 96n 1 96.1n 0)
+Vgate2 gate2 0 pwl(0 0 26.7n 0 26.8n 1 30n 1 30.1n 0 33.7n 0 33.8n 1 37n 1 37.1n 0 135.4n 0
++ 135.5n 1)
 Vwa1 wa1 0 1000
 Vwb1 wb1 0 0
 Vwa2 wa2 0 1000
@@ -152,9 +164,9 @@ save v(st) v(sc) v(dqst_rx) v(dqsc_rx) v(dqs_cmos) v(out_r) v(out_f) v(vdqs) v(x
 * The stop must fall on the run-in's short steps: resumed from a 0.5 ns step in the gap, the run
 * aborted (timestep too small).
 stop when time > 29.9n
-tran 1n 133n
+tran 1n 140n
 let ui = 125p
-let ts0 = 128.635n
+let ts0 = 135.635n
 let vh = 0.5*vecmax(v(vdqs))
 let dpad = v(dqst_rx) - v(dqsc_rx)
 let p12 = -1
@@ -212,7 +224,7 @@ let missing = 0
 * source's crossing and dqsrx's delay from it. Each crossing is the first after half a UI before
 * its expected time.
 let ui = 125p
-let tb = 128.625n
+let tb = 135.625n
 let vq = vecmax(v(vdqs))
 let vh = 0.5*vq
 let dsrc = v(st) - v(sc)
@@ -557,11 +569,12 @@ let quiet_pass_r_rx_width_err_ps = 1e12*(wrx[passr] - wrx[kr8])
 let quiet_channel_ps = 1e12*ch[kr8]
 
 * ---- GLITCH IN THE GAP
-* From 2 ns after the run-in's last edge to the read burst's first RX pad crossing.
+* From 2 ns after the second run's last edge to the read burst's first RX pad crossing. The gate
+* closes in it.
 let gr = 2*vq
 let gf = -1
-meas tran gr max v(out_r) from=30.6n to=$&pad0
-meas tran gf min v(out_f) from=30.6n to=$&pad0
+meas tran gr max v(out_r) from=37.6n to=$&pad0
+meas tran gf min v(out_f) from=37.6n to=$&pad0
 if gr gt vq
   echo "dqsdly_quiet_tb: glitch measures not found"
   quit 1
@@ -576,6 +589,91 @@ if vq - gf gt e1
 end
 let quiet_glitch_mv = e1*1000
 
+* ---- TWO RUNS 14 CYCLES APART
+* Every out_r and out_f rise from each run's first source crossing to the next run's (7 ns for the
+* second), and the first one's delay from that crossing. Both runs must start from a closed gate.
+let sa = -1
+let sb = -1
+meas tran sa when dsrc=0 rise=1 td=26.9n
+meas tran sb when dsrc=0 rise=1 td=33.9n
+if sa lt 0
+  echo "dqsdly_quiet_tb: the run-in's first source edge not found"
+  quit 1
+end
+if sb lt 34n
+  echo "dqsdly_quiet_tb: the second run's first source edge not found"
+  quit 1
+end
+let count = vector(4)
+let first = vector(4)
+let j = 0
+while j lt 4
+  let t0 = sa
+  let t1 = sb
+  if j ge 2
+    let t0 = sb
+    let t1 = sb + 7n
+  end
+  let t = t0
+  let nrise = 0
+  let more = 1
+  while more eq 1
+    let x = -1
+    if j eq 2*floor(j/2)
+      meas tran x when v(out_r)=$&vh rise=1 td=$&t
+    else
+      meas tran x when v(out_f)=$&vh rise=1 td=$&t
+    end
+    let more = 0
+    if x gt t
+      if x lt t1
+        if nrise eq 0
+          let first[j] = x - t0
+        end
+        let nrise = nrise + 1
+        let t = x + 1p
+        let more = 1
+      end
+    end
+  end
+  if nrise eq 0
+    echo "dqsdly_quiet_tb: no pulse in run $&j of the two runs 14 cycles apart"
+    quit 1
+  end
+  let count[j] = nrise
+  let j = j + 1
+end
+let quiet_runs_pulses_r_a = count[0]
+let quiet_runs_pulses_f_a = count[1]
+let quiet_runs_pulses_r_b = count[2]
+let quiet_runs_pulses_f_b = count[3]
+let quiet_runs_first_r_a_ps = 1e12*first[0]
+let quiet_runs_first_f_a_ps = 1e12*first[1]
+let quiet_runs_first_r_b_ps = 1e12*first[2]
+let quiet_runs_first_f_b_ps = 1e12*first[3]
+let e1 = abs(count[0] - count[2])
+let e2 = abs(count[1] - count[3])
+let quiet_runs_pulse_diff = e1
+if e2 gt e1
+  let quiet_runs_pulse_diff = e2
+end
+let e1 = abs(first[0] - first[2])
+let e2 = abs(first[1] - first[3])
+let quiet_runs_first_dly_diff_ps = 1e12*e1
+if e2 gt e1
+  let quiet_runs_first_dly_diff_ps = 1e12*e2
+end
+
+echo "quiet_runs_pulses_r_a = $&quiet_runs_pulses_r_a"
+echo "quiet_runs_pulses_r_b = $&quiet_runs_pulses_r_b"
+echo "quiet_runs_pulses_f_a = $&quiet_runs_pulses_f_a"
+echo "quiet_runs_pulses_f_b = $&quiet_runs_pulses_f_b"
+echo "quiet_runs_first_r_a_ps = $&quiet_runs_first_r_a_ps"
+echo "quiet_runs_first_r_b_ps = $&quiet_runs_first_r_b_ps"
+echo "quiet_runs_first_f_a_ps = $&quiet_runs_first_f_a_ps"
+echo "quiet_runs_first_f_b_ps = $&quiet_runs_first_f_b_ps"
+echo "quiet_runs_pulse_diff = $&quiet_runs_pulse_diff"
+echo "quiet_runs_first_dly_diff_ps = $&quiet_runs_first_dly_diff_ps"
 echo "quiet_channel_ps = $&quiet_channel_ps"
 echo "quiet_r_pad_err_ps = $&quiet_r_pad_err_ps"
 echo "quiet_r_pad_width_err_ps = $&quiet_r_pad_width_err_ps"

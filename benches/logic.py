@@ -86,7 +86,8 @@ def cocotb_cases(work, sources, params_dir, only):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     runner = get_runner("icarus")
-    runner.build(sources=[*sources, os.path.join(BENCH, "tb_top.sv")], hdl_toplevel="tb_top",
+    bench = [os.path.join(BENCH, name) for name in ("strobe_gate.sv", "tb_top.sv")]
+    runner.build(sources=[*sources, *bench], hdl_toplevel="tb_top",
                  build_dir=build_dir, timescale=("1ps", "1ps"), always=True,
                  log_file=os.path.join(work, "build.log"))
     env = {"LOGIC_ROOT": ROOT, "LOGIC_PARAMS_DIR": params_dir, "LOGIC_OUT": work}

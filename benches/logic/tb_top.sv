@@ -76,9 +76,10 @@ module tb_top #(
   // Each read returns one tagged TX word, ahead words older than its command, as a burst that
   // starts RL_MEMORY ck2g cycles after the command. A run's DQS toggles preamble edges ahead of
   // its first burst and postamble edges after its last; seamless reads (BL/2 apart) add no
-  // preamble. Edge k of a burst plays the model's decision of edge k - preamble of its word in
-  // the TX stream, so that the strobe path at the code (the UI by which a strobe edge trails the
-  // DQ bit it samples) is the model's own.
+  // preamble. The memory parks DQS_t low after its postamble, so a read whose edges would end
+  // high gets one more falling edge. Edge k of a burst plays the model's decision of edge
+  // k - preamble of its word in the TX stream, so that the strobe path at the code (the UI by
+  // which a strobe edge trails the DQ bit it samples) is the model's own.
   localparam int RL_MEMORY = 6;
   localparam int SLOTS     = 256;
 
@@ -96,11 +97,12 @@ module tb_top #(
 
   always @(posedge ck2g)
     if (read_cmd) begin
-      integer first, tag;
+      integer first, tag, edges;
       first = 4 * (ck_count + RL_MEMORY);
       tag   = ck_count / 4 - ahead;
-      for (int k = ck_count - last_read == 4 ? preamble : 0; k < preamble + 16 + postamble; k++)
-      begin
+      edges = preamble + 16 + postamble;
+      edges = edges + edges % 2;
+      for (int k = ck_count - last_read == 4 ? preamble : 0; k < edges; k++) begin
         slot_edge[(first + k) % SLOTS]  = 1'b1;
         slot_index[(first + k) % SLOTS] = 16 * tag + k - preamble;
       end
@@ -116,17 +118,22 @@ module tb_top #(
   logic [16*NDQ-1:0] decisions [32];
   integer            slot = -1;
   integer            ui_ps, phase_ps;
-  logic              on_r = 1'b0, on_f = 1'b0;
+  logic              strobe = 1'b0;           // the strobe at dqsdly's gate
+  logic              open_gate;
 
   initial for (int w = 0; w < 32; w++) decisions[w] = '1;
 
-  // dqsrx passes no strobe edge until its valid time after en rises.
+  // dqsrx passes no strobe edge until its valid time after en rises, and holds its output low
+  // while en is low.
   time dqsrx_rise = 0;
-  logic strobe_valid;
 
   always @(posedge dqsrx_en) dqsrx_rise = $time;
+  always @(negedge dqsrx_en) strobe = 1'b0;
 
-  assign strobe_valid = dly_en && dqsrx_en;
+  // GATE
+  // The gate changes only on the strobe edges that reach it (benches/logic/strobe_gate.sv). An
+  // out_f edge passes on a falling strobe edge when the gate was open before it.
+  strobe_gate gate (.strobe, .en(dly_en), .open_gate);
 
   always @(rx_in)
     for (int w = 0; w < BATCH; w++)
@@ -141,22 +148,28 @@ module tb_top #(
   always @(slot) begin
     logic [NDQ-1:0] level;
     integer         s;
+    logic           strobe_valid;
     s = slot % SLOTS;
+    strobe_valid = dqsrx_en && $time - dqsrx_rise >= dqsrx_valid_ps;
     for (int k = 0; k < NDQ; k++)
       level[k] = decisions[(slot_index[s] / 16) % 32][16*k + slot_index[s] % 16];
     if (slot % 2 == 0) begin
       clk_f = 1'b0;
-      on_f  = strobe_valid && $time - dqsrx_rise >= dqsrx_valid_ps;
-      if (on_r && slot_edge[s]) begin
-        clk_r = 1'b1;
-        rx_r <= #30 level;
+      if (slot_edge[s] && strobe_valid) begin
+        strobe = 1'b1;
+        if (open_gate) begin
+          clk_r = 1'b1;
+          rx_r <= #30 level;
+        end
       end
     end else begin
       clk_r = 1'b0;
-      on_r  = strobe_valid && $time - dqsrx_rise >= dqsrx_valid_ps;
-      if (on_f && slot_edge[s]) begin
-        clk_f = 1'b1;
-        rx_f <= #30 level;
+      if (slot_edge[s] && strobe_valid) begin
+        if (open_gate) begin
+          clk_f = 1'b1;
+          rx_f <= #30 level;
+        end
+        strobe = 1'b0;
       end
     end
     slot_edge[s] = 1'b0;
