@@ -81,14 +81,19 @@ Np2 y a x vdd pmos_lvt l=20n nfin=6              $ the timed input next to the o
 Cw x vss {wload*cscale}
 .ends dqsdly_nor
 
-* ---- negative-edge D flop (transmission-gate master-slave): takes en when its output's phase falls
+* ---- GATE FLOP
+* A negative-edge D flop (transmission-gate master-slave) whose master is cleared while d is low.
+* The slave follows the master only while ck is low, so a d that falls while ck is low clears q at
+* once, and one that falls while ck is high clears it at the next falling edge of ck.
 .subckt dqsdly_dffn d ck q vdd vss
 Nib ckb ck vss vss nmos_lvt l=20n nfin=1         $ local clock inverse; 1 fin keeps the load on ck small
 Npib ckb ck vdd vdd pmos_lvt l=20n nfin=1
 Nt1 d ck m1 vss nmos_lvt l=20n nfin=1            $ master transparent while ck is high
 Npt1 d ckb m1 vdd pmos_lvt l=20n nfin=1
-Nm1 m2 m1 vss vss nmos_lvt l=20n nfin=1
+Nm1 m2 m1 mc vss nmos_lvt l=20n nfin=2          $ master NAND of m1 and d: d low holds m2 high
+Nmc mc d vss vss nmos_lvt l=20n nfin=2           $ series pair 2 fins: the 1-fin inverter's pull-down
 Npm1 m2 m1 vdd vdd pmos_lvt l=20n nfin=1
+Npmc m2 d vdd vdd pmos_lvt l=20n nfin=1
 Nm2 m3 m2 vss vss nmos_lvt l=20n nfin=1          $ master keeper
 Npm2 m3 m2 vdd vdd pmos_lvt l=20n nfin=1
 Nt2 m3 ckb m1 vss nmos_lvt l=20n nfin=1          $ keeper closes while ck is low
@@ -108,6 +113,7 @@ Cw4 m3 vss {wload*cscale}
 Cw5 s1 vss {wload*cscale}
 Cw6 s3 vss {wload*cscale}
 Cw7 q vss {wload*cscale}
+Cw8 mc vss {wload*cscale}
 .ends dqsdly_dffn
 
 .subckt dqsdly in en half code0 code1 code2 code3 code4 code5 code6 code7 out_r out_f vdd vss
@@ -254,9 +260,12 @@ Cwf1 f1 vss {wload*cscale}
 Cwxr xr vss {wload*cscale}
 Cwxf xf vss {wload*cscale}
 
-* ---- glitch-free gates: one flop takes en on the falling edge of xr, so both gates change while
-* ---- in is low. out_r idles low and out_f idles high, and the first edge through either gate is
-* ---- out_r rising with out_f falling, from the same strobe edge.
+* ---- GLITCH-FREE GATES
+* One flop takes en on the falling edge of xr, and en = 0 clears it while xr is low, so both gates
+* change only while the strobe is low. A run that ends with en falling in the quiet stretch leaves
+* the gate closed, and the next run opens it on its first falling edge, as every run does. out_r
+* idles low and out_f idles high, and the first edge through either gate is out_r rising with
+* out_f falling, from the same strobe edge.
 Xq en xr qr vdd vss dqsdly_dffn
 Nqi qfb qr vss vss nmos_lvt l=20n nfin=1          $ qfb = not qr, for the NOR
 Npqi qfb qr vdd vdd pmos_lvt l=20n nfin=1

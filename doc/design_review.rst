@@ -7,7 +7,7 @@ are recorded: the design review of the plan (R1 to R10), the second review of th
 the review of the first lane (V1 to V11), the review of the logic, model, corners and layout
 stand-in (W1 to W18, with the smaller logic findings L1 to L4), and the review of the routed logic,
 the model's codes and the lvt receive side (X1 to X12). Later changes to the architecture
-are reviewed the same way (C1 to C5). A row whose part is not built yet says so, and its item
+are reviewed the same way (C1 to C6). A row whose part is not built yet says so, and its item
 stands on the pending list (``signoff/pending``) until the part exists.
 
 Severity: *high* loses data or a binding row at some corner; *medium* costs margin or hides a fault
@@ -249,6 +249,11 @@ from the checks; *low* costs time or clarity.
        overflow.
      - Logic cases rate_and_idle_phase0..2 and strobe_phase_step check the overflow bit clear
        after every resume at both rates. Logic bench in the CI run of commit 21bdef6: 17 cases, 0 failures.
+   * - C6
+     - dqsdly's gate took en only on strobe edges, so later runs started open.
+     - high
+     - en low clears the gate while the strobe is low.
+     - Rows dqsdly_runs_* at tt, ss, ff; logic bench 28 of 28 (run logic_fixed4).
    * - W1
      - Word clocks from a divider flop behind gates. After the tree ck2g reached its flops at 149
        to 223 ps and the word flops at 808 to 1,005 ps at slow, and the latency balancer put

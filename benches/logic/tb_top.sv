@@ -131,8 +131,8 @@ module tb_top #(
   always @(negedge dqsrx_en) strobe = 1'b0;
 
   // GATE
-  // The gate changes only on the strobe edges that reach it (benches/logic/strobe_gate.sv). An
-  // out_f edge passes on a falling strobe edge when the gate was open before it.
+  // dqsdly's gate (benches/logic/strobe_gate.sv) opens on a falling strobe edge that reaches it.
+  // An out_f edge passes on a falling strobe edge when the gate was open before it.
   strobe_gate gate (.strobe, .en(dly_en), .open_gate);
 
   always @(rx_in)

@@ -137,22 +137,28 @@ inverter of the line's N/P ratio, a phase splitter and two gated output drivers.
   mode.
 - Both stages of a pair carry the same elements, so a rising and a falling strobe edge meet the same
   loads and out_f - out_r stays half a DQS period (design review R3).
-- One flop takes en on the falling edge of xr, so both gates change while the strobe is low. out_r
-  idles low and out_f idles high (its slicers parked decided), so the first strobe edge after the
-  gate opens evaluates the rising-edge slicers while it precharges the falling-edge ones, and their
-  kicks on VREF cancel. The last edge before the gate closes does the same.
-- A read burst starts from a quiet strobe, and en rises before the preamble's first edge. The flop
-  takes it on the first falling edge of xr, so the preamble's first two edges are swallowed: out_r's
-  first pulse comes from edge 2 and out_f's from edge 3. Because edge k samples DQ bit k + n, with n
-  the path from the RX pad in whole UI, bit 0 is sampled by edge 8 - n of the 8-edge preamble, and
-  n must stay at 6 or less at the trained code. At ss the path reaches 7 UI near code 165 (6.15 UI
-  at code 128 and the ss LSB).
+- One flop takes en on the falling edge of xr, and en = 0 clears its master, which the slave
+  follows while xr is low. Both gates therefore change only while the strobe is low. en falling in
+  the quiet stretch after a run closes the gate at once, with no strobe edge to take it, so every
+  run starts closed. out_r idles low and out_f idles high (its slicers parked decided), so the first
+  strobe edge after the gate opens evaluates the rising-edge slicers while it precharges the
+  falling-edge ones, and their kicks on VREF cancel. The last edge before the gate closes does the
+  same.
+- en must not fall within the flop's setup time ahead of a rising edge of xr, where the slave
+  closes. The logic drops it in the quiet stretch, 11 `ck2g` cycles after a run's last opening.
+- A read burst starts from a quiet strobe and a closed gate, and en rises before the preamble's
+  first edge. The flop takes it on the first falling edge of xr, so the preamble's first two edges
+  are swallowed in every run: out_r's first pulse comes from edge 2 and out_f's from edge 3. Because
+  edge k samples DQ bit k + n, with n the path from the RX pad in whole UI, bit 0 is sampled by edge
+  8 - n of the 8-edge preamble, and n must stay at 6 or less at the trained code. At ss the path
+  reaches 7 UI near code 165 (6.15 UI at code 128 and the ss LSB).
 - The quiet bench (dqsdly_quiet) measures this on the strobe chain: the bench DQS source, two
   channel copies with their pads and odt, dqsrx, and dqsdly loaded by the byte's 16 slicers and 16
-  capture flops. Its first data-carrying pulse comes out whole, and its delay from the RX pad is
-  within 2 ps of the steady pulses at every corner. Its width is not. The channel copy has not
-  settled two to six edges after 100 ns at one level, so the RX pad's own pulse is already several
-  ps narrow, and dqsrx and dqsdly add less than 2 ps to that (Datasheet, dqsdly).
+  capture flops, with en on the logic's timing. Two runs 14 `ck2g` cycles apart pass the same pulses
+  at the same delay. After 100 ns quiet the first data-carrying pulse comes out whole, and its delay
+  from the RX pad is within 2 ps of the steady pulses at every corner. Its width is not. The channel
+  copy has not settled two to six edges after 100 ns at one level, so the RX pad's own pulse is
+  already several ps narrow, and dqsrx and dqsdly add less than 2 ps to that (Datasheet, dqsdly).
 
 ## slicer
 
@@ -266,7 +272,7 @@ model bench's idle step measures each block in this state.
 | pad | the driver and the termination are off at both ends, so the pad floats to where the off legs' leakage balances, between the rails |
 | slicer | out_r holds slicer_r in precharge; slicer_f holds its last decision with its clock high |
 | dqsrx | bias, amplifiers and the cross-coupled pair off, out low |
-| dqsdly | en = 0 shuts both output gates in the strobe's low phase: out_r low, out_f high |
+| dqsdly | en = 0 shuts both output gates at once, the strobe input being held low by dqsrx: out_r low, out_f high |
 | vrefdac | on at the trained code |
 | pvtdet_p, pvtdet_n | the clock is held low by the logic and en = 0 holds the codes low |
 | zqcal | en = 0 turns off both replica gates, the reference divider, the preamplifier's bias and the latch clock; sel and swap stay high after a calibration |

@@ -511,11 +511,12 @@ and ff at 001 rises at 8.98 V/ns. The gaps at ss and the DCD at ss and ff are ov
 | en = 0: supply (uA) / out's highest (mV) | 0.003 / 0.006 | 0.048 / 0.051 | 0.001 / 0.005 |
 | valid after en rises (ns; budget <= 20) | 3.9 | 6.1 | 2.1 |
 
-## dqsdly (bench `dqsdly`; 386 devices)
+## dqsdly (bench `dqsdly`; 388 devices)
 
 Each output loaded with 15 fF, the charge equivalent of 8 slicer clocks and the capture clock. The
-figures are from runs of 2026-12-20 on the 32-stage line, with
-`signoff sim benches/blocks.toml dqsdly --corner C`.
+figures are from development runs of 2026-12-23 on the gate flop with its clear (run blk_dqsdly,
+`signoff sim benches/blocks.toml dqsdly --corner C`). They equal those of the runs of 2026-12-20,
+before the clear, to the digits given.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -538,42 +539,50 @@ plus its bits' single weights, by 9.9 ps at code 127 and 22.9 ps at code 255 (tt
 is closed, out_r is low and out_f high. Every run found its operating point by gmin stepping, and
 most printed "singular matrix" warnings there on the dummy gate load on xf. Every run completed.
 
-### After a quiet line, on the strobe chain (bench `dqsdly_quiet`)
+### Two runs and a quiet line, on the strobe chain (bench `dqsdly_quiet`)
 
-The rows dqsdly_quiet_* are measured on the strobe chain: the bench DQS source behind 40 ohm, pads,
-two channel copies, odt at the code nearest 60 ohm (a replica swept over the 64 codes at VDDQ/2),
-dqsrx, and dqsdly driving the byte's 16 slicers and 16 capture flops. A run-in burst sets the gate
-flop. The line is then quiet for 100 ns while the code goes from 127 to 255 (half = 1) and to 128,
-and a read burst follows with an 8-edge preamble, 16 data edges and a 2-edge postamble. en rises
-before the preamble, and the preamble's first two edges are swallowed at every corner. Bit 0 is
-sampled by edge 8 - n, where n is the path from the RX pad in whole UI, and each row compares the
-first data-carrying pulse on each phase with the eighth after it. The figures are from the CI run
-of commit 91c54c9 (bench `dqsdly_quiet`, the low-threshold preamplifier slicers on out_r and out_f).
+The rows dqsdly_quiet_* and dqsdly_runs_* are measured on the strobe chain: the bench DQS source
+behind 40 ohm, pads, two channel copies, odt at the code nearest 60 ohm (a replica swept over the
+128 codes at VDDQ/2), dqsrx, and dqsdly driving the byte's 16 slicers and 16 capture flops. en
+follows the logic's read gate: it rises ahead of each run and falls 11 `ck2g` cycles (5.5 ns)
+later, with the strobe quiet. A run-in burst of 14 edges is followed 14 `ck2g` cycles later by a
+second run of the same edges, and the rows dqsdly_runs_* compare the two. The line is then quiet
+for 100 ns while the code goes from 127 to 255 (half = 1) and to 128, and a read burst follows
+with an 8-edge preamble, 16 data edges and a 2-edge postamble. Every run starts with the gate
+closed, and its first two edges are swallowed at every corner. Bit 0 is sampled by edge 8 - n,
+where n is the path from the RX pad in whole UI, and the rows dqsdly_quiet_* compare the first
+data-carrying pulse on each phase with the eighth after it. The figures are from development runs
+of 2026-12-23 (`signoff sim signoff/coolant_dq.toml dqsdly_quiet --corner C`, runs
+quiet_fixed2tt and quiet_fixed2).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| termination code (ohm at VDDQ/2) | 25 (60.13) | 57 (59.72) | 8 (60.07) |
-| path from the RX pad at code 128 (UI) / n | 3.877 / 3 | 6.126 / 6 | 2.551 / 2 |
+| termination code (ohm at VDDQ/2) | 41 (60.10) | 93 (60.16) | 13 (60.10) |
+| two runs: out_r pulses, run-in / second run | 6 / 6 | 6 / 6 | 6 / 6 |
+| two runs: first out_r pulse after the run's first source edge, run-in / second run (ps) | 885.61 / 885.60 | 1167.65 / 1167.60 | 718.87 / 718.85 |
+| two runs: largest difference of the first out_r or out_f pulse (ps; row <= 2) | 0.05 | 0.05 | 0.02 |
+| path from the RX pad at code 128 (UI) / n | 3.875 / 3 | 6.124 / 6 | 2.551 / 2 |
 | edge that samples bit 0 (first out_r, out_f pulses through the gate: 2, 3) | 5 | 2 | 6 |
-| first data-carrying out_r pulse: delay from the RX pad (ps) | 484.6 | 766.8 | 318.9 |
-| delay error against the eighth from the bench source (ps; row <= 2) | 2.25 | 5.04 | 1.98 |
-| width error against the eighth (ps; row <= 2) | 5.04 | 8.65 | 3.63 |
-| of the width error, on the worse phase: RX pad, dqsrx, dqsdly (ps) | -4.31, -0.75, +0.02 | -6.70, -1.40, -0.55 | -3.18, -0.43, -0.03 |
-| of the delay error, from the RX pad's crossing on (ps) | 0.32 | 1.12 | 0.26 |
+| first data-carrying out_r pulse: delay from the RX pad (ps) | 484.4 | 766.4 | 318.7 |
+| delay error against the eighth from the bench source (ps; row <= 2) | 2.21 | 4.83 | 1.95 |
+| width error against the eighth (ps; row <= 2) | 4.93 | 8.33 | 3.58 |
+| of the width error, on the worse phase: RX pad, dqsrx, dqsdly (ps) | -4.21, -0.72, -0.01 | -6.47, -1.33, -0.53 | -3.11, -0.44, -0.02 |
+| of the delay error, from the RX pad's crossing on (ps) | 0.31 | 1.07 | 0.26 |
 | swing (% of vdd; row >= 90) | 101.8 | 101.2 | 101.9 |
-| largest output glitch in the gap (mV; row <= 50) | 0.010 | 0.039 | 0.011 |
-| first pulse through the gate: delay error from the bench source / width error (ps) | 4.53 / 7.77 | 5.04 / 8.65 | 4.17 / 7.21 |
-| CPU (s) | 174 | 160 | 182 |
+| largest output glitch in the gap, the gate's close included (mV; row <= 50) | 0.080 | 0.097 | 0.099 |
+| first pulse through the gate: delay error from the bench source / width error (ps) | 4.44 / 7.61 | 4.83 / 8.33 | 4.11 / 7.10 |
+| CPU (s) | 258 | 222 | 227 |
 
-The swing and glitch rows are met at every corner, the delay row at ff only and the width row at
-none. The delay is taken from the bench source, because DQ is launched on time. Most of the width
-error is in the RX pad's own pulse, which the channel copy has not settled two to six edges after
-100 ns at one level: its rising crossing comes late and its falling crossing early against the
-source. dqsrx and dqsdly together add 0.5 to 1.9 ps. At ss the termination code is 57 (59.72 ohm)
-against 56 (60.26 ohm) in the CI run of commit ecfa4ff, since odt's four legs became one leg times
-4, and the ss errors moved by 0.04 and 0.06 ps. Each phase's 8 capture flops are one kit flop times 8, the
-replica's code sweep is a deck of its own, and the steps are 1 ps only over the read burst's two
-windows whose pulses the rows compare (2 ps over the rest of both bursts).
+The runs rows, the swing and the glitch rows are met at every corner, the delay row at ff only
+and the width row at none. On the gate as first drawn, which took en only on a falling strobe
+edge, the second run at tt passed 7 out_r pulses, the first 644.7 ps after its first source edge
+(preamble edge 0), a strobe period earlier than the run-in's (run quiet_drawn). The delay is taken
+from the bench source, because DQ is launched on time. Most of the width error is in the RX pad's
+own pulse, which the channel copy has not settled two to six edges after 100 ns at one level: its
+rising crossing comes late and its falling crossing early against the source. dqsrx and dqsdly
+together add 0.5 to 1.9 ps. Each phase's 8 capture flops are one kit flop times 8, the replica's
+code sweep is a deck of its own, and the steps are 1 ps only over the read burst's two windows
+whose pulses the rows compare (2 ps over the rest of the three runs).
 
 ## slicer (bench `slicer`; 25 devices)
 

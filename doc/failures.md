@@ -1686,3 +1686,41 @@ slacks at the slow Liberty corner with the 5 % derate.
   (runs/zq7/laneff_try, decks B to E). Fix: the lane retries the run-in at 10 ps steps when the
   first one fails, so tt and ss keep their run. Run: `signoff sim ... lane --corner ff`
   (runs/zq7/lane_ff2: 0 errors in 143 bits).
+
+## The read gate between runs (dqsdly)
+
+Development runs of 2026-12-23: `python3 benches/logic.py` and `signoff sim ... dqsdly_quiet`
+in run folders of our own.
+
+- **The gate stayed open between read runs.** Symptom: with the logic bench's gate modelled as
+  dqsdly's flop (it takes `dly_en` only on a falling strobe edge that reaches it), 14 of 28 cases
+  failed: train_tt, train_ss and train_ff ended with STATUS 0x01c1 (read gate and error), and every
+  read after a run's first came back with 64 or 65 of its 128 bits wrong (run logic_drawn2). On
+  the strobe chain at tt, with en on the logic's timing, the run-in passed 6 out_r pulses, the
+  first 885.6 ps after its first source edge (preamble edge 2), and a second run 14 `ck2g` cycles
+  later passed 7, the first at 644.7 ps (edge 0) (run quiet_drawn). Cause: the logic drops
+  `dly_en` 11 cycles after a run opens, after the run's last edge has passed dqsdly at every corner
+  and code, so the flop never took the low enable, and the next run started open and two edges
+  early. The testbench had set its gate from `dly_en` at every strobe slot, edge or not, and the
+  quiet bench had dropped en inside the run-in's postamble, so neither showed it. Fix: the flop's
+  master inverter became a NAND with en, so en = 0 clears the master, and the slave, which follows
+  the master while xr is low, clears the gate at once in the quiet stretch. q still changes only
+  while xr is low. Runs: the logic bench with the gate so modelled, 28 of 28 (run logic_fixed4);
+  dqsdly_quiet at tt, ss and ff, both runs 6 pulses with first pulses within 0.05 ps (runs
+  quiet_fixed2tt and quiet_fixed2); the dqsdly block bench unchanged to the digits of its table,
+  with no runt and no unpaired edge while en toggles (run blk_dqsdly).
+- **The testbench's strobe rested high after an odd postamble.** Symptom: with the cleared gate,
+  read_bursts_quiet and read_bursts_seamless still misframed every read after a run whose
+  postamble had 1 or 3 edges (run logic_fixed). Cause: the testbench's runs start on a rising edge,
+  so an odd count of edges left its strobe high, where no gate can close without cutting a pulse. A
+  DDR5 memory parks DQS_t low after its postamble. Fix: the testbench's memory ends such a run with
+  one more falling edge. Run: the four read cases passing (run logic_fixed2).
+- **A valid time read once.** Symptom: resume_tt, resume_ss and resume_ff stopped with "the checker
+  did not count 32 words" (run logic_model_cases). Cause: a first cut of the new testbench took
+  dqsrx's valid time in a continuous assignment of `$time`, which is evaluated only when dqsrx's
+  enable changes, so after a wake no strobe edge ever became valid. Fix: the valid time is taken at
+  each strobe slot. Run: resume_tt, resume_ss and resume_ff each alone, as the model bench runs
+  them, passing (runs resume_alone_tt, _ss, _ff).
+- **The quiet bench stopped at the en fall.** Symptom: dqsdly_quiet at ss and ff stopped with
+  "Timestep too small ... trouble with node xen.m" at 32.7 ns, where en falls in the gap on steps
+  of up to 1 ns (run quiet_fixed). Fix: 4 ps pacing over each fall of en. Run: quiet_fixed2.

@@ -113,7 +113,9 @@ on the `gck2g` side and frames each run of bursts in the strobe domain.
   them.
 
 Every run, the first after a wake included, starts from the same state, so training and later
-reads see the same boundary. The 14-cycle gap holds the run's tail (a preamble of up to 8
+reads see the same boundary. The run reset frames the strobe domain, and dqsdly's gate closes
+when `dly_en` falls with the strobe quiet, so each run opens it on its own first falling edge and
+loses the same two preamble edges. The 14-cycle gap holds the run's tail (a preamble of up to 8
 edges, the last burst and a postamble of up to 4 edges, 11 cycles from the opening), the reset
 and one cycle of lead. With host reads the PRBS checker sees unrelated words and is not used.
 Leaving host reads restarts the checker and its latency compare, as a resume does, and a
@@ -364,7 +366,10 @@ older than its command, and edge k of its burst plays the model's decision of ed
 that word in the TX stream, so the UI by which a strobe edge trails the bit it samples is the
 model's own at the code. The strobe is locked to `ck2g`. Its phase is 100 ps plus the corner's
 strobe path at code 0 (from the model's table), `dly_code`, a bench offset (`strobe_offset_ps`)
-and a drift (`drift_ps`), and it passes no edge while `dly_en` or `dqsrx_en` is low. Each read's
+and a drift (`drift_ps`). No edge passes while `dqsrx_en` is low. The gate is a model of dqsdly's
+(`benches/logic/strobe_gate.sv`): it takes `dly_en` on each falling strobe edge that reaches it
+and closes when `dly_en` falls with the strobe low, so a rising edge passes only when the gate
+was opened by an earlier falling edge. Each read's
 tag (its TX word number) is kept, so a case compares every received word bit for bit with the
 word its read returned. A drift moves the model's sampling (`ByteLane.strobe_drift_s`) with the
 play-back. The model takes the
@@ -407,7 +412,8 @@ to 24 cycles. The product needs only the 20 ns of VREF settling.
 
 Two cases force a signal from cocotb. closed_eye_eight_words forces the byte's error count of
 each checked word (`word_errors`), because no state of the model lets the checker lock and then
-miss every bit. lost_strobe forces `dly_en` low at the testbench, so the play-back sends no strobe.
+miss every bit. lost_strobe forces `dly_en` low at the testbench, so the gate passes no strobe
+edge.
 
 The model bench runs more cases, outside the logic bench's list. calibrate_tt, calibrate_ss and
 calibrate_ff run a training's ZQ and PVT steps alone and write their codes, so that the model
