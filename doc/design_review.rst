@@ -293,7 +293,8 @@ from the checks; *low* costs time or clarity.
      - Flow bench in CI. CI run of commit 21bdef6: 11,638 cells and 1,906 flops after synthesis (13,003 and
        2,407 on the first cut; the adders are left to the gate mapping, Design failures), the
        router converges in four passes (2868, 194, 59, 0 violations), 65.5 CPU-min and 36.3 min on
-       two cores for the whole flow, over the aim of about 20 CPU-min (pending flow-cpu).
+       two cores for the whole flow, over the aim of about 20 CPU-min; 2,231 CPU-s in the CI run
+       of commit b707dd2, inside the plan's budget of 2,400.
    * - W16
      - Nothing fixes the word boundary: which strobe edge carries bit 0 of a word depends on where
        the strobe domain's reset release falls against the strobe, and a boundary two bits off
@@ -577,12 +578,13 @@ from the checks; *low* costs time or clarity.
        flow's router reuses pin access and global routing leaves M2 and M3 spare tracks; the
        flow's fault on a short bench, flow_place. Every cut was measured against the figures it
        touches; those not kept are in the design failures note.
-     - CI run of commit 91c54c9 (a clean clone, empty HOME, 8 cores): 33.5 min wall and 166
-       CPU-min, every row met before met again and the three faults caught; the lane 1,205 to
-       1,292 CPU-s a corner (its transient 757 to 845), dqsdly_quiet 160 to 182, flow_place 252.
-       Still over budget, on the pending list: the model steps 386 to 478 CPU-s a corner against
-       300 (``model-steps-cpu``), the flow 2,559 CPU-s against 2,400 (``flow-cpu``) and
-       slicer_mc 126 to 189 CPU-s against 120 (``slicer-mc-cpu``). Multiplied instances are
+     - CI run of commit b707dd2 (a clean clone, empty HOME, 8 cores): 38.3 min wall and 180
+       CPU-min, every row met before met again and the four faults caught; the lane 1,105 to
+       1,165 CPU-s a corner (its transient 695 to 714), dqsdly_quiet 188 to 206, the flow 2,231,
+       the logic 274, flow_place 203. Still over budget, on the pending list: the model bench 633
+       to 736 CPU-s a corner and the lane's model steps 410 to 451 against 300
+       (``model-steps-cpu``), the zqcal fault's model run 596 against 300 (``fault-model-cpu``)
+       and slicer_mc 125 to 178 CPU-s against 120 (``slicer-mc-cpu``). Multiplied instances are
        checked against their copies in tests/test_kitcell.py, test_drvleg_m.py, test_model_flops.py
        and test_dqsdly_quiet.py.
    * - X7
@@ -602,9 +604,9 @@ from the checks; *low* costs time or clarity.
      - high
      - The plan's budget table (about 225 CPU-min, 40 min wall on 8 cores); the flow and the lane
        listed first in signoff/coolant_dq.toml so both start at once; faults on short benches.
-     - CI run of commit 91c54c9: 166 CPU-min and 33.5 min wall on 8 cores against 225 and 45; the
-       flow and the lane's corners started first; the lane's corners ended 21 to 22 min into the
-       sign-off and the flow, the last bench, after 28.7 min; the faults then took 2.9 min.
+     - CI run of commit b707dd2: 180 CPU-min and 38.3 min wall on 8 cores against 225 and 40; the
+       flow and the lane's corners started first; the specification's benches took 25.5 min and
+       the four faults 10.0 min.
    * - X12
      - The flow fault's example would not be caught on a short bench: a window written in ns only
        widens it, and a one-corner repair shows only after the clock tree with hold repair.

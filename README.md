@@ -37,74 +37,76 @@ logic) and doc/model.md (the model).
 ## Results
 
 The table is written by scripts/results_table.py from the sign-off's own table of the CI run of
-commit 91c54c9 (`bash .ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-22). That
-run passed and ended SIGNOFF OPEN: every row it failed stands on signoff/pending. It took 33.5
-minutes wall and 166 CPU-minutes on 8 cores: the tests 111 s, the specification's benches 28.7
-minutes and the three planted faults 2.9 minutes. By bench, in CPU-seconds: the lane 1,205 /
-1,235 / 1,292 at tt / ss / ff (the model steps 411 / 478 / 447, then the transient 794 / 757 /
-845), the model 386 / 420 / 465, the flow 2,559 on two threads, dqsdly_quiet 174 / 160 / 182,
-slicer_mc 174 / 126 / 189, zqcal_mc 85 / 75 / 88, flow_place 252, the logic 179, and the faults
-218 (flow_place), 50 (logic) and the ser4 runs. The ser4 and channel decks print no CPU; run
-apart on the same commit at tt they took 39 and 3 CPU-s. "Not measured" rows wait for parts not built yet,
-and each row not met stands on signoff/pending with its reason.
+commit b707dd2 (`bash .ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-23). That
+run passed and ended SIGNOFF OPEN: every row it failed stands on signoff/pending. It took 38.3
+minutes wall and 180 CPU-minutes on 8 cores: the tests 167 s, the specification's benches 25.5
+minutes and the four planted faults 10.0 minutes. By bench, in CPU-seconds: the lane 1,105 /
+1,156 / 1,165 at tt / ss / ff (the model steps 410 / 444 / 451, then the transient 695 / 712 /
+714; at ss the 100 ps run-in failed in 9 s and the 50 ps retry ran), the model 649 / 633 / 736,
+the flow 2,231 on two threads, dqsdly_quiet 206 / 196 / 188, slicer_mc 163 / 125 / 178, zqcal_mc
+78 / 68 / 81, flow_place 203, the logic 274, and the faults 197 (flow_place), 105 (logic), 596
+(the model at tt) and the ser4 runs. The ser4 and channel decks print no CPU. "Not measured" rows
+wait for parts not built yet, and each row not met stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Status | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 91c54c9, bench lane |
-| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 91c54c9, bench lane |
-| PRBS7 bits compared after settling | at least 127 | 143 | bits | tt | met on the schematic | CI run of commit 91c54c9, bench lane |
-| Receive-pad eye height, slow corner | at least 70 | 183.2 | mV | ss | met on the schematic | CI run of commit 91c54c9, bench lane |
-| Receive-pad eye width, slow corner | at least 0.5 | 0.71606 | UI | ss | met on the schematic | CI run of commit 91c54c9, bench lane |
-| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.47461 | pJ/bit | tt | met on the schematic | CI run of commit 91c54c9, bench lane |
-| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | 13.114 | % | tt | met on the schematic | CI run of commit 91c54c9, bench lane |
-| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.168 | Ohm | ff | met on the schematic | CI run of commit 91c54c9, bench model |
-| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 38.636 | Ohm | ff | met on the schematic | CI run of commit 91c54c9, bench model |
-| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | 58.753 | Ohm | ff | met on the schematic | CI run of commit 91c54c9, bench model |
-| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | 8.4348 | V/ns | ff | met on the schematic | CI run of commit 91c54c9, bench model |
-| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | 6.1667 | V/ns | tt | met on the schematic | CI run of commit 91c54c9, bench model |
-| Energy at 4.0 Gb/s (model from transistor block energies) | at most 1.8 | - | pJ/bit | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Idle power of the byte slice, summed from transistor block benches | at most 0.4 | - | mW | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Idle exit to error-free PRBS (model) | at most 100 | - | ns | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Trained codes changed across idle and resume (model) | at most 0 | - | codes | - | not measured | not measured: bench lane or its figure not built yet (signoff/pending) |
-| Training runs started by resume (model) | at most 0 | - | runs | - | not measured | not measured: bench model or its figure not built yet (signoff/pending) |
-| Slicer offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 15 mV | at most 15 | 11.76 | mV | ss | met on the schematic | CI run of commit 91c54c9, bench slicer_mc |
-| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of commit 91c54c9, bench channel |
-| Self-checking logic bench around the model: failed cases | at most 0 | 0 | cases | RTL | met | CI run of commit 91c54c9, bench logic |
-| Self-checking logic bench around the model: cases run | at least 6 | 19 | cases | RTL | met | CI run of commit 91c54c9, bench logic |
-| Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | RTL | met | CI run of commit 91c54c9, bench logic |
-| Routed logic: DRC violations after detailed routing | at most 0 | 0 | violations | routed layout | met | CI run of commit 91c54c9, bench flow |
-| Worst setup slack, slow corner, 5% derate | at least 0 | 12.55 | ps | slow | met | CI run of commit 91c54c9, bench flow |
-| Worst hold slack, slow corner, 5% derate | at least 0 | 22.93 | ps | slow | met | CI run of commit 91c54c9, bench flow |
-| Worst setup slack, fast corner, 5% derate | at least 0 | 80.44 | ps | fast | met | CI run of commit 91c54c9, bench flow |
-| Worst hold slack, fast corner, 5% derate | at least 0 | 13.48 | ps | fast | met | CI run of commit 91c54c9, bench flow |
-| On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | slow and fast | met | CI run of commit 91c54c9, bench flow |
-| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 60.184 | % | ff | missed on the schematic (stretch) | CI run of commit 91c54c9, bench lane |
-| Energy at 8.0 Gb/s, stretch | at most 1 | 0.47461 | pJ/bit | tt | met on the schematic (stretch) | CI run of commit 91c54c9, bench lane |
-| Receive-pad eye height at every corner | at least 70 | 183.2 | mV | ss | met on the schematic (stretch) | CI run of commit 91c54c9, bench lane |
-| Receive-pad eye width at every corner | at least 0.5 | 0.71606 | UI | ss | met on the schematic (stretch) | CI run of commit 91c54c9, bench lane |
-| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 9.3718 | V/ns | ff | missed on the schematic (stretch) | CI run of commit 91c54c9, bench model |
-| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 4.9204 | V/ns | ss | missed on the schematic (stretch) | CI run of commit 91c54c9, bench model |
-| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | 27.036 | ps | ss | met on the schematic (stretch) | CI run of commit 91c54c9, bench lane |
-| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | 53.719 | mV | ss | met on the schematic (stretch) | CI run of commit 91c54c9, bench lane |
-| Latest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, slow corner (ser4 takes d until 300 ps) | at most 300 | 218.68 | ps | slow | met | CI run of commit 91c54c9, bench flow |
-| Earliest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, fast corner (ser4 holds d until 30 ps) | at least 30 | 84.82 | ps | fast | met | CI run of commit 91c54c9, bench flow |
-| Setup slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ss as the input delay, slow corner | at least 0 | 26.97 | ps | slow | met | CI run of commit 91c54c9, bench flow |
-| Hold slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ff as the input delay, fast corner | at least 0 | 13.48 | ps | fast | met | CI run of commit 91c54c9, bench flow |
-| Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 13.114 | % | tt | met on the schematic | CI run of commit 91c54c9, bench lane |
-| Strobe chain, read burst after 100 ns quiet (code changed in the gap): first data-carrying out_r and out_f pulses against the eighth, delay from the bench source's crossing | at most 2 | 5.0365 | ps | ss | missed on the schematic | CI run of commit 91c54c9, bench dqsdly_quiet |
-| Strobe chain, read burst after 100 ns quiet: first data-carrying pulses against the eighth, width of out_r high and out_f low at vdd/2 | at most 2 | 8.6532 | ps | ss | missed on the schematic | CI run of commit 91c54c9, bench dqsdly_quiet |
-| Strobe chain, read burst after 100 ns quiet: first data-carrying out_r peak and out_f low depth, % of vdd | at least 90 | 101.16 | % | ss | met on the schematic | CI run of commit 91c54c9, bench dqsdly_quiet |
-| Strobe chain, 100 ns gap between the run-in and the read burst: out_r above vss or out_f below vdd | at most 50 | 0.039075 | mV | ss | met on the schematic | CI run of commit 91c54c9, bench dqsdly_quiet |
-| Worst setup slack after the clock tree and its repair, slow corner, 5% derate, placement parasitics | at least 0 | 7.77 | ps | slow | met | CI run of commit 91c54c9, bench flow |
-| Worst hold slack after the clock tree and its repair, slow corner, 5% derate, placement parasitics | at least 0 | 10.01 | ps | slow | met | CI run of commit 91c54c9, bench flow |
-| Worst setup slack after the clock tree and its repair, fast corner, 5% derate, placement parasitics | at least 0 | 82.55 | ps | fast | met | CI run of commit 91c54c9, bench flow |
-| Worst hold slack after the clock tree and its repair, fast corner, 5% derate, placement parasitics | at least 0 | 11.71 | ps | fast | met | CI run of commit 91c54c9, bench flow |
-| On-chip variation derate as the timer holds it, the smaller of early and late on cells and nets, both corners | at least 5 | 5 | % | slow and fast | met | CI run of commit 91c54c9, bench flow |
-| Smallest -max output delay on d[*] as the timer holds it (500 ps ck2g period less ser4's 300 ps) | at least 200 | 200 | ps | tt | met | CI run of commit 91c54c9, bench model |
-| Largest -min output delay on d[*] as the timer holds it (ser4 holds d until 30 ps after ck0) | at most -30 | -30 | ps | tt | met | CI run of commit 91c54c9, bench model |
-| zqcal comparator offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 8 mV that the zqcal bench and the model bench apply | at most 8 | 6.6325 | mV | ss | met on the schematic | CI run of commit 91c54c9, bench zqcal_mc |
-| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 91c54c9, bench ser4 |
-| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit 91c54c9, bench ser4 |
+| PRBS7 errors at 8.0 Gb/s through the channel, typical corner | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit b707dd2, bench lane |
+| PRBS7 errors at 8.0 Gb/s through the channel, with the logic's codes | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit b707dd2, bench lane |
+| PRBS7 bits compared after settling | at least 127 | 143 | bits | tt | met on the schematic | CI run of commit b707dd2, bench lane |
+| Receive-pad eye height, slow corner | at least 70 | 195.63 | mV | ss | met on the schematic | CI run of commit b707dd2, bench lane |
+| Receive-pad eye width, slow corner | at least 0.5 | 0.75365 | UI | ss | met on the schematic | CI run of commit b707dd2, bench lane |
+| Energy at 8.0 Gb/s, termination included | at most 1.3 | 0.47085 | pJ/bit | tt | met on the schematic | CI run of commit b707dd2, bench lane |
+| Bit-by-bit model eye against the transistor lane: worst of height, width and centre position, each as % of the transistor eye's height or width | at most 20 | 11.844 | % | tt | met on the schematic | CI run of commit b707dd2, bench lane |
+| Driver pull-up impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.532 | Ohm | ff | met on the schematic | CI run of commit b707dd2, bench model |
+| Driver pull-down impedance after ZQ calibration, at VDDQ/2 | at least 36, at most 44 | 39.411 | Ohm | ff | met on the schematic | CI run of commit b707dd2, bench model |
+| Receive termination to VDDQ after ZQ calibration, at VDDQ/2 | at least 54, at most 66 | 59.3 | Ohm | ff | met on the schematic | CI run of commit b707dd2, bench model |
+| Transmit-pad slew, 20-80% of settled swing, rising, PVT codes applied | at least 5, at most 9 | 6.0457 | V/ns | ss | met on the schematic | CI run of commit b707dd2, bench model |
+| Transmit-pad slew, 20-80% of settled swing, falling, PVT codes applied | at least 5, at most 9 | 7.4445 | V/ns | ff | met on the schematic | CI run of commit b707dd2, bench model |
+| Energy at 4.0 Gb/s (model from transistor block energies) | at most 1.8 | 0.83662 | pJ/bit | tt | met on the schematic | CI run of commit b707dd2, bench model |
+| Idle power of the byte slice, summed from transistor block benches | at most 0.4 | 0.32081 | mW | tt | met on the schematic | CI run of commit b707dd2, bench model |
+| Idle exit to error-free PRBS (model) | at most 100 | 92 | ns | ss | met on the schematic | CI run of commit b707dd2, bench model |
+| Trained codes changed across idle and resume (model) | at most 0 | 0 | codes | tt | met on the schematic | CI run of commit b707dd2, bench lane |
+| Training runs started by resume (model) | at most 0 | 0 | runs | tt | met on the schematic | CI run of commit b707dd2, bench model |
+| Slicer offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 15 mV | at most 15 | 11.76 | mV | ss | met on the schematic | CI run of commit b707dd2, bench slicer_mc |
+| Channel insertion loss at 4 GHz, pad to pad | at least 5, at most 5.25 | 5.13 | dB | tt | met on the schematic | CI run of commit b707dd2, bench channel |
+| Self-checking logic bench around the model: failed cases | at most 0 | 0 | cases | RTL | met | CI run of commit b707dd2, bench logic |
+| Self-checking logic bench around the model: cases run | at least 6 | 28 | cases | RTL | met | CI run of commit b707dd2, bench logic |
+| Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | RTL | met | CI run of commit b707dd2, bench logic |
+| Routed logic: DRC violations after detailed routing | at most 0 | 0 | violations | routed layout | met | CI run of commit b707dd2, bench flow |
+| Worst setup slack, slow corner, 5% derate | at least 0 | 11 | ps | slow | met | CI run of commit b707dd2, bench flow |
+| Worst hold slack, slow corner, 5% derate | at least 0 | 28.71 | ps | slow | met | CI run of commit b707dd2, bench flow |
+| Worst setup slack, fast corner, 5% derate | at least 0 | 63.4 | ps | fast | met | CI run of commit b707dd2, bench flow |
+| Worst hold slack, fast corner, 5% derate | at least 0 | 20.3 | ps | fast | met | CI run of commit b707dd2, bench flow |
+| On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | slow and fast | met | CI run of commit b707dd2, bench flow |
+| Duty cycle of a 1010 pattern at the receive pad | at least 48, at most 52 | 60.637 | % | ff | missed on the schematic (stretch) | CI run of commit b707dd2, bench lane |
+| Energy at 8.0 Gb/s, stretch | at most 1 | 0.47085 | pJ/bit | tt | met on the schematic (stretch) | CI run of commit b707dd2, bench lane |
+| Receive-pad eye height at every corner | at least 70 | 195.63 | mV | ss | met on the schematic (stretch) | CI run of commit b707dd2, bench lane |
+| Receive-pad eye width at every corner | at least 0.5 | 0.75365 | UI | ss | met on the schematic (stretch) | CI run of commit b707dd2, bench lane |
+| Transmit-pad slew, rising, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 5.1344 | V/ns | ss | met on the schematic (stretch) | CI run of commit b707dd2, bench model |
+| Transmit-pad slew, falling, with the typical corner's code at every corner (uncompensated) | at least 5, at most 9 | 5.2466 | V/ns | ss | met on the schematic (stretch) | CI run of commit b707dd2, bench model |
+| Trained sampling instant to the nearer edge of the transistor eye (0.1 UI) | at least 12.5 | 25.319 | ps | ss | met on the schematic (stretch) | CI run of commit b707dd2, bench lane |
+| Trained VREF, with the stated slicer offset, to the nearer edge of the transistor eye | at least 10 | 53.125 | mV | ss | met on the schematic (stretch) | CI run of commit b707dd2, bench lane |
+| Latest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, slow corner (ser4 takes d until 300 ps) | at most 300 | 231.48 | ps | slow | met | CI run of commit b707dd2, bench flow |
+| Earliest d[3:0] arrival at the logic's pins after the ck0 edge that launches it, fast corner (ser4 holds d until 30 ps) | at least 30 | 90.03 | ps | fast | met | CI run of commit b707dd2, bench flow |
+| Setup slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ss as the input delay, slow corner | at least 0 | 57.61 | ps | slow | met | CI run of commit b707dd2, bench flow |
+| Hold slack of rx_r and rx_f into their capture flops, slicer clock-to-q at ff as the input delay, fast corner | at least 0 | 21.64 | ps | fast | met | CI run of commit b707dd2, bench flow |
+| Model's predicted strobe position against the transistor lane's, as % of the eye width | at most 20 | 11.844 | % | tt | met on the schematic | CI run of commit b707dd2, bench lane |
+| Strobe chain, read burst after 100 ns quiet (code changed in the gap): first data-carrying out_r and out_f pulses against the eighth, delay from the bench source's crossing | at most 2 | 4.8292 | ps | ss | missed on the schematic | CI run of commit b707dd2, bench dqsdly_quiet |
+| Strobe chain, read burst after 100 ns quiet: first data-carrying pulses against the eighth, width of out_r high and out_f low at vdd/2 | at most 2 | 8.3262 | ps | ss | missed on the schematic | CI run of commit b707dd2, bench dqsdly_quiet |
+| Strobe chain, read burst after 100 ns quiet: first data-carrying out_r peak and out_f low depth, % of vdd | at least 90 | 101.17 | % | ss | met on the schematic | CI run of commit b707dd2, bench dqsdly_quiet |
+| Strobe chain, two runs 14 ck2g cycles apart with en on the logic's timing: difference of their out_r (or out_f) pulse counts | at most 0 | 0 | pulses | tt | met on the schematic | CI run of commit b707dd2, bench dqsdly_quiet |
+| Strobe chain, two runs 14 ck2g cycles apart with en on the logic's timing: difference of their first out_r (or out_f) pulse's delay from the run's first source edge | at most 2 | 0.05 | ps | tt | met on the schematic | CI run of commit b707dd2, bench dqsdly_quiet |
+| Strobe chain, 100 ns gap between the run-in and the read burst: out_r above vss or out_f below vdd | at most 50 | 0.098749 | mV | ff | met on the schematic | CI run of commit b707dd2, bench dqsdly_quiet |
+| Worst setup slack after the clock tree and its repair, slow corner, 5% derate, placement parasitics | at least 0 | 6.51 | ps | slow | met | CI run of commit b707dd2, bench flow |
+| Worst hold slack after the clock tree and its repair, slow corner, 5% derate, placement parasitics | at least 0 | 10.01 | ps | slow | met | CI run of commit b707dd2, bench flow |
+| Worst setup slack after the clock tree and its repair, fast corner, 5% derate, placement parasitics | at least 0 | 66.75 | ps | fast | met | CI run of commit b707dd2, bench flow |
+| Worst hold slack after the clock tree and its repair, fast corner, 5% derate, placement parasitics | at least 0 | 12.89 | ps | fast | met | CI run of commit b707dd2, bench flow |
+| On-chip variation derate as the timer holds it, the smaller of early and late on cells and nets, both corners | at least 5 | 5 | % | slow and fast | met | CI run of commit b707dd2, bench flow |
+| Smallest -max output delay on d[*] as the timer holds it (500 ps ck2g period less ser4's 300 ps) | at least 200 | 200 | ps | tt | met | CI run of commit b707dd2, bench model |
+| Largest -min output delay on d[*] as the timer holds it (ser4 holds d until 30 ps after ck0) | at most -30 | -30 | ps | tt | met | CI run of commit b707dd2, bench model |
+| zqcal comparator offset, 3 sigma of a fixed-seed delvtrand loop; bounds the stated 8 mV that the zqcal bench and the model bench apply | at most 8 | 6.6519 | mV | ss | met on the schematic | CI run of commit b707dd2, bench zqcal_mc |
+| ser4 bit errors with d[3:0] changing 30 ps after ck0 rises (window's early edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit b707dd2, bench ser4 |
+| ser4 bit errors with d[3:0] settling 320 ps after ck0 rises (past the window's late edge) | at most 0 | 0 | bits | tt | met on the schematic | CI run of commit b707dd2, bench ser4 |
 
 The transistor lane at each corner on the codes that the logic trained on the model, in the same
 run (bench `lane`; written by scripts/datasheet_tables.py):
@@ -113,25 +115,27 @@ run (bench `lane`; written by scripts/datasheet_tables.py):
 |---|---|---|---|
 | errors / bits compared over the burst (1010, then PRBS7) | 0 / 143 | 0 / 143 | 0 / 143 |
 | burst bits no strobe edge sampled / strobe path n (UI) / preamble edges the gate swallowed | 0 / 2 / 2 | 0 / 3 / 2 | 0 / 2 / 2 |
-| RX-pad eye height (mV) / width at the trained VREF (UI) | 209.1 / 0.804 | 183.2 / 0.716 | 232.8 / 0.791 |
-| trained VREF at the slicers (mV) | 509.6 | 476.0 | 535.2 |
-| strobe to eye centre, lane / model (ps) | -14.8 / -1.6 | -17.7 / -11.4 | -12.1 / -2.9 |
-| sample margin, time (ps) / voltage with the stated offset (mV) | 35.5 / 68.6 | 27.0 / 53.7 | 37.3 / 78.9 |
-| model eye error: worst / height / width / centre (%) | 13.1 / 3.4 / 1.2 / 13.1 | 7.1 / 6.3 / 6.0 / 7.1 | 9.3 / 6.6 / 3.8 / 9.3 |
-| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.475 | 0.421 | 0.525 |
-| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.064 / 0.314 / 0.011 / 0.086 | 0.042 / 0.293 / 0.009 / 0.077 | 0.074 / 0.340 / 0.014 / 0.097 |
-| 1010 duty cycle at the RX pad (%) | 57.1 | 50.8 | 60.2 |
-| ck0 to TX pad (ps) | 143.5 | 184.9 | 120.4 |
-| CPU of the transistor lane (s) | 794 | 757 | 845 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 213.2 / 0.794 | 195.6 / 0.754 | 230.1 / 0.806 |
+| trained VREF at the slicers (mV) | 518.5 | 476.0 | 544.6 |
+| strobe to eye centre, lane / model (ps) | -15.4 / -3.6 | -21.8 / -16.0 | -12.5 / -4.0 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 34.2 / 75.4 | 25.3 / 53.1 | 37.9 / 86.3 |
+| model eye error: worst / height / width / centre (%) | 11.8 / 2.9 / 1.0 / 11.8 | 6.1 / 5.2 / 5.8 / 6.1 | 8.4 / 6.2 / 2.9 / 8.4 |
+| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.471 | 0.418 | 0.521 |
+| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.067 / 0.308 / 0.011 / 0.085 | 0.045 / 0.287 / 0.009 / 0.076 | 0.079 / 0.332 / 0.014 / 0.096 |
+| 1010 duty cycle at the RX pad (%) | 57.5 | 51.3 | 60.6 |
+| ck0 to TX pad (ps) | 148.7 | 192.5 | 124.8 |
+| CPU of the transistor lane (s) | 695 | 712 | 714 |
 
-With the typical corner's slew code the TX pad falls at 4.92 V/ns at ss and rises at 9.37 V/ns at
-ff, outside 5 to 9 V/ns; with the codes that the logic made of the PVT detectors' codes both corners
-are inside (the stretch rows slew_*_uncomp against the rows slew_rise and slew_fall).
+With the typical corner's slew code the TX pad rises at 5.13 V/ns at ss and 8.79 V/ns at ff in this
+run, inside 5 to 9 V/ns by 0.13 and 0.21 V/ns; with the codes that the logic made of the PVT
+detectors' codes the edges at those corners are 6.05 to 7.69 V/ns (the stretch rows slew_*_uncomp
+against the rows slew_rise and slew_fall).
 
 Block figures by corner are in the datasheet, the findings of every review with their runs in the
-design review table, and each design failure in the design failures note (all under doc/). Plots from the CI
-run of commit 91c54c9: the RX-pad eye at each corner (bench `lane`), the training trace at tt (bench
-`logic`, `python3 scripts/plot_training.py`) and the margin scan at tt (`python3 -m
+design review table, and each design failure in the design failures note (all under doc/). The
+RX-pad eye at each corner is from the CI run of commit b707dd2 (bench `lane`). From the CI run of
+commit 91c54c9: the training trace at tt (bench `logic`, `python3 scripts/plot_training.py`) and
+the margin scan at tt (`python3 -m
 model.lane_model` on the tt lane's model parameters at its trained codes, 36 and 32). Also
 plotted: the channel's insertion loss (`make channel-plot`) and the
 routed logic (bench `flow`).

@@ -29,36 +29,36 @@ whose wires carry the pad current and the largest gate loads, has twice the esti
 every local net (`2*wload*cscale`), standing for the drawn and extracted leg. Every other block
 keeps the estimate of one wire load a net (wload, 0.15 fF at every corner, scaled by cscale).
 
-## Model bench and lane by corner (CI run of commit 91c54c9)
+## Model bench and lane by corner (CI run of commit b707dd2)
 
 Bench `model`
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ZQ trip codes, pull-up straight / swapped | 28 / 23 | 61 / 53 | 10 / 7 |
-| ZQ trip codes, pull-down straight / swapped | 25 / 29 | 53 / 60 | 8 / 11 |
-| ZQ trip codes of the model's computed comparator at 240 ohm, pull-up straight / swapped | 28 / 23 | 61 / 53 | 10 / 7 |
-| ZQ trip codes of the model's computed comparator at 240 ohm, pull-down straight / swapped | 25 / 29 | 53 / 60 | 8 / 11 |
-| ZQ codes the logic loaded, pull-up / pull-down | 26 / 27 | 57 / 57 | 9 / 10 |
-| driver pull-up / pull-down impedance at VDDQ/2 (ohm) | 39.49 / 39.31 | 39.81 / 39.55 | 39.17 / 38.64 |
-| termination at VDDQ/2 (ohm) | 59.23 | 59.72 | 58.75 |
+| ZQ trip codes, pull-up straight / swapped | 46 / 38 | 101 / 87 | 16 / 11 |
+| ZQ trip codes, pull-down straight / swapped | 36 / 42 | 78 / 88 | 12 / 16 |
+| ZQ trip codes of the model's computed comparator at 240 ohm, pull-up straight / swapped | 46 / 38 | 101 / 87 | 16 / 11 |
+| ZQ trip codes of the model's computed comparator at 240 ohm, pull-down straight / swapped | 36 / 42 | 78 / 88 | 12 / 16 |
+| ZQ codes the logic loaded, pull-up / pull-down | 42 / 39 | 94 / 83 | 14 / 14 |
+| driver pull-up / pull-down impedance at VDDQ/2 (ohm) | 39.69 / 39.62 | 39.87 / 39.64 | 39.53 / 39.41 |
+| termination at VDDQ/2 (ohm) | 59.54 | 59.81 | 59.30 |
 | PVT detector codes P / N (0 slow, 1 typical, 3 fast) | 1 / 1 | 0 / 0 | 3 / 3 |
 | detector margin to a code boundary, P / N (% of delay) | 16.4 / 15.5 | 22.1 / 20.0 | 12.2 / 10.9 |
 | slew code the logic loaded, vgn / vgp (segment 3..1) | 001 / 001 | 111 / 111 | 000 / 000 |
-| TX-pad slew rise / fall, logic's code (V/ns) | 7.34 / 6.17 | 6.27 / 6.56 | 8.43 / 7.12 |
-| TX-pad slew rise / fall, typical code (V/ns) | 7.34 / 6.17 | 5.35 / 4.92 | 9.37 / 7.81 |
+| TX-pad slew rise / fall, logic's code (V/ns) | 6.98 / 6.68 | 6.05 / 7.23 | 7.69 / 7.44 |
+| TX-pad slew rise / fall, typical code (V/ns) | 6.98 / 6.68 | 5.13 / 5.25 | 8.79 / 8.12 |
 | slicer clk-to-q at 10 mV (ps) | 25.4 | 33.9 | 20.1 |
 | slicer aperture width / centre (ps) | 9.58 / 7.89 | 11.25 / 9.50 | 8.33 / 6.54 |
 | VREF at code 0 / 63 (mV) | 350.0 / 630.0 | 333.2 / 598.2 | 367.5 / 661.5 |
 | VREF kick by 8 slicers deciding alike, data-dependent / peak from rest in the idle state (mV) | -0.64 / 3.07 | -0.53 / 4.47 | -0.77 / 4.07 |
-| DQS channel copy, source to RX pad (ps) | 149.9 | 151.6 | 148.0 |
-| DQS pad to clk_r at strobe code 0 / 128 (ps) | 281.8 / 484.9 | 414.6 / 765.2 | 204.1 / 319.7 |
-| strobe table: out_f - out_r error, worst code (ps) | -3.0 | -4.3 | -2.5 |
-| VREF / strobe codes the logic trained | 36 / 32 | 34 / 30 | 36 / 116 |
-| model eye at the RX pad: height (mV) / width (UI) | 202.0 / 0.795 | 194.8 / 0.759 | 217.3 / 0.761 |
-| model strobe to eye centre (ps) | -1.6 | -11.4 | -2.9 |
-| model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.463 | 0.419 | 0.518 |
-| CPU of the model steps (s) | 386 | 420 | 465 |
+| DQS channel copy, source to RX pad (ps) | 149.5 | 151.5 | 147.6 |
+| DQS pad to clk_r at strobe code 0 / 128 (ps) | 281.6 / 484.7 | 414.3 / 764.9 | 204.0 / 319.6 |
+| strobe table: out_f - out_r error, worst code (ps) | -3.0 | -4.2 | -2.4 |
+| VREF / strobe codes the logic trained | 38 / 35 | 34 / 31 | 38 / 120 |
+| model eye at the RX pad: height (mV) / width (UI) | 207.1 / 0.801 | 205.8 / 0.797 | 215.9 / 0.783 |
+| model strobe to eye centre (ps) | -3.6 | -16.0 | -4.0 |
+| model energy at 8.0 Gb/s, estimate (pJ/bit) | 0.462 | 0.416 | 0.517 |
+| CPU of the model steps (s) | 649 | 633 | 736 |
 
 The ZQ trip codes are the zqcal block's own transistor trips at 240 ohm, from its comparator's
 decisions at the model's computed trip codes and the codes below them (the whole transistor search
@@ -66,7 +66,7 @@ is `make zqsearch`, which gave the same codes at tt in a development run of 2026
 model's computed comparator at 240 ohm, which the logic trains against. The VREF levels come from
 one DC sweep of vrefdac over its 64 codes, checked against the loaded level at code 32. The peak from rest
 of the VREF kick starts from the strobe gate's idle state, with the falling-edge slicers parked
-decided. The model bench also measures the driver's edges at the typical ZQ codes 25 and 26 with
+decided. The model bench also measures the driver's edges at the typical ZQ codes 41 and 38 with
 the logic's slew code, which a ZQ error loads (no slew figure: at ss that set's falling TX pad
 dwells on the far end's reflection over a UI).
 
@@ -80,16 +80,16 @@ Bench `lane`
 |---|---|---|---|
 | errors / bits compared over the burst (1010, then PRBS7) | 0 / 143 | 0 / 143 | 0 / 143 |
 | burst bits no strobe edge sampled / strobe path n (UI) / preamble edges the gate swallowed | 0 / 2 / 2 | 0 / 3 / 2 | 0 / 2 / 2 |
-| RX-pad eye height (mV) / width at the trained VREF (UI) | 209.1 / 0.804 | 183.2 / 0.716 | 232.8 / 0.791 |
-| trained VREF at the slicers (mV) | 509.6 | 476.0 | 535.2 |
-| strobe to eye centre, lane / model (ps) | -14.8 / -1.6 | -17.7 / -11.4 | -12.1 / -2.9 |
-| sample margin, time (ps) / voltage with the stated offset (mV) | 35.5 / 68.6 | 27.0 / 53.7 | 37.3 / 78.9 |
-| model eye error: worst / height / width / centre (%) | 13.1 / 3.4 / 1.2 / 13.1 | 7.1 / 6.3 / 6.0 / 7.1 | 9.3 / 6.6 / 3.8 / 9.3 |
-| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.475 | 0.421 | 0.525 |
-| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.064 / 0.314 / 0.011 / 0.086 | 0.042 / 0.293 / 0.009 / 0.077 | 0.074 / 0.340 / 0.014 / 0.097 |
-| 1010 duty cycle at the RX pad (%) | 57.1 | 50.8 | 60.2 |
-| ck0 to TX pad (ps) | 143.5 | 184.9 | 120.4 |
-| CPU of the transistor lane (s) | 794 | 757 | 845 |
+| RX-pad eye height (mV) / width at the trained VREF (UI) | 213.2 / 0.794 | 195.6 / 0.754 | 230.1 / 0.806 |
+| trained VREF at the slicers (mV) | 518.5 | 476.0 | 544.6 |
+| strobe to eye centre, lane / model (ps) | -15.4 / -3.6 | -21.8 / -16.0 | -12.5 / -4.0 |
+| sample margin, time (ps) / voltage with the stated offset (mV) | 34.2 / 75.4 | 25.3 / 53.1 | 37.9 / 86.3 |
+| model eye error: worst / height / width / centre (%) | 11.8 / 2.9 / 1.0 / 11.8 | 6.1 / 5.2 / 5.8 / 6.1 | 8.4 / 6.2 / 2.9 / 8.4 |
+| energy at 8.0 Gb/s, termination included (pJ/bit) | 0.471 | 0.418 | 0.521 |
+| energy split: TX / termination / slicers / DQS and VREF share (pJ/bit) | 0.067 / 0.308 / 0.011 / 0.085 | 0.045 / 0.287 / 0.009 / 0.076 | 0.079 / 0.332 / 0.014 / 0.096 |
+| 1010 duty cycle at the RX pad (%) | 57.5 | 51.3 | 60.6 |
+| ck0 to TX pad (ps) | 148.7 | 192.5 | 124.8 |
+| CPU of the transistor lane (s) | 695 | 712 | 714 |
 
 The lane sends one read burst on a quiet line. DQ is held high for 10 UI, then carries 16 bits of
 1010 and 127 bits of PRBS7, and every bit of the burst is compared; a burst bit that no strobe edge
@@ -97,7 +97,7 @@ samples counts as an error (burst_unsampled). The strobe pair is held quiet (dqs
 operating point, toggles a preamble of 8 edges (4 tCK) before bit 0 and at least 4 edges after the
 last bit, and the logic's gate enable rises 1 UI before the first preamble edge leaves the source,
 so the dqsdly gate opens on the first falling edge that reaches it. Strobe edge k samples bit k + n,
-where n is the strobe path in UI (about 2 at tt and ff and 4 at ss at the trained codes), so bit 0 is
+where n is the strobe path in UI (2 at tt and ff and 3 at ss at the trained codes), so bit 0 is
 sampled by a preamble edge. The byte's 14 other slicers sit on VREF and the strobe as two 7-fold
 copies whose pads replay the model's predicted DQ pad on the logic's codes (a PWL source behind the
 pads' source resistance, 45 ohm of channel in parallel with 60 ohm of termination, divided by 7, and
@@ -376,7 +376,8 @@ the router, the detailed router reuses the pin access that global routing stored
 routing leaves M2 a tenth and M3 two fifths of their tracks, so the router's first pass leaves
 fewer violations on the lower layers; placement is not routability-driven, and the flow's own
 metrics and IR drop analysis are skipped, because the bench times the layout itself. That is
-still over the budget of 40 CPU-minutes (pending `flow-cpu`).
+over the budget of 40 CPU-minutes in that run. In the CI run of commit b707dd2 the flow took 2,231
+CPU-seconds, inside it.
 
 The flow's planted fault runs on a short bench of its own, `flow_place`: the same flow through
 synthesis, floorplan, placement and the clock tree with its hold repair at both corners, then

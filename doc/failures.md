@@ -936,7 +936,8 @@ by their folder below).
   ASAP7's lower layers and the next two take most of the time (2868, 194, 59, then 0). Attempt,
   not kept: one site of cell padding in global and detailed placement (run flowG), whose first two
   passes left 2431 and 264 violations against 2373 and 183 without it (run flowE); it was stopped
-  there. Open (pending `flow-cpu`).
+  there. The flow took 2,231 CPU-s in the CI run of commit b707dd2, inside the plan's budget
+  of 2,400.
 - **The first planted flow fault was caught by 2.9 ps only.** The flow given the slow corner alone
   (run flowC, the logic before the two fixes above) left hold at fast at -2.9 ps, on the rx
   capture (setup at slow -41.4 ps, from the misses above). A catch that rests on 3 ps of one run's
