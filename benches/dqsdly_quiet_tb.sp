@@ -605,7 +605,7 @@ if sb lt 34n
   quit 1
 end
 let count = vector(4)
-let first = vector(4)
+let firstrise = vector(4)
 let j = 0
 while j lt 4
   let t0 = sa
@@ -628,7 +628,7 @@ while j lt 4
     if x gt t
       if x lt t1
         if nrise eq 0
-          let first[j] = x - t0
+          let firstrise[j] = x - t0
         end
         let nrise = nrise + 1
         let t = x + 1p
@@ -647,18 +647,18 @@ let quiet_runs_pulses_r_a = count[0]
 let quiet_runs_pulses_f_a = count[1]
 let quiet_runs_pulses_r_b = count[2]
 let quiet_runs_pulses_f_b = count[3]
-let quiet_runs_first_r_a_ps = 1e12*first[0]
-let quiet_runs_first_f_a_ps = 1e12*first[1]
-let quiet_runs_first_r_b_ps = 1e12*first[2]
-let quiet_runs_first_f_b_ps = 1e12*first[3]
+let quiet_runs_first_r_a_ps = 1e12*firstrise[0]
+let quiet_runs_first_f_a_ps = 1e12*firstrise[1]
+let quiet_runs_first_r_b_ps = 1e12*firstrise[2]
+let quiet_runs_first_f_b_ps = 1e12*firstrise[3]
 let e1 = abs(count[0] - count[2])
 let e2 = abs(count[1] - count[3])
 let quiet_runs_pulse_diff = e1
 if e2 gt e1
   let quiet_runs_pulse_diff = e2
 end
-let e1 = abs(first[0] - first[2])
-let e2 = abs(first[1] - first[3])
+let e1 = abs(firstrise[0] - firstrise[2])
+let e2 = abs(firstrise[1] - firstrise[3])
 let quiet_runs_first_dly_diff_ps = 1e12*e1
 if e2 gt e1
   let quiet_runs_first_dly_diff_ps = 1e12*e2
